@@ -1,0 +1,41 @@
+# caddis-clock build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := bias ldo dco div23_cell pfd tdc_front tdc_cell clk_switch clk_buf
+SCHEMATIC_NETLISTS := $(patsubst %,build/schematic/%.spice,$(CELLS))
+
+.PHONY: all netlists test test-python test-rtl loop clean
+
+all: netlists
+
+netlists: $(SCHEMATIC_NETLISTS)
+
+# xschem needs a ~/.xschem folder, and undo in memory when many start together.
+# Its LVS mode would give the .subckt wrapper but drops junction areas, so we netlist
+# in simulation mode and uncomment the wrapper it writes around the top cell.
+build/schematic/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(abspath $(@D)) -N $*.raw.spice $(abspath $<) >$@.log 2>&1
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $(@D)/$*.raw.spice >$@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat $@.log; exit 1; }
+	@grep -q '^\.ends' $@ || { echo "no .ends in $@"; exit 1; }
+
+# unit tests of the measurement code and the logic
+test: test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl:
+	bash tests/rtl/run.sh
+
+# the closed loop on transistors at typical, with its figures
+loop: netlists
+	signoff sim signoff/caddis.toml loop --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,162 @@
+Divider chain, ratio steps and per-cycle changes at 0.3, 0.75 and 1.8 GHz
+.param fin=0.75e9
+.param tin={1/fin}
+.include $ROOT/netlist/drivers.spice
+.include $ROOT/netlist/divider.spice
+
+* supplies
+* The divider has its own source so that power leaves out the drivers.
+vcell vdd_cell 0 {vdd}
+vlogic vdd 0 {vdd}
+
+* input clock, as from the DCO output stage
+vclk_source clk_source 0 pulse(0 {vdd} {0.5*tin} 30p 30p {0.5*tin-30p} {tin})
+xclk_drive clk_source clk_in vdd 0 logic_drv
+
+* ratio word
+* A ring of one-hot flops advances on each divider output edge and launches the
+* next word 1.5 input cycles later, as the loop logic does half a reference
+* period after the divider edge. The ring holds 39 words: five of 8 to settle,
+* each ratio from 4 to 15 twice, then 7 8 7 8 6 9 4 9 5 8.
+aout_bridge [out] [out_digital] out_adc
+.model out_adc adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
+.model ring_first d_dff(clk_delay={1.5*tin} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=1)
+.model ring_stage d_dff(clk_delay={1.5*tin} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+aring0 s38 out_digital null null s0 null ring_first
+aring1 s0 out_digital null null s1 null ring_stage
+aring2 s1 out_digital null null s2 null ring_stage
+aring3 s2 out_digital null null s3 null ring_stage
+aring4 s3 out_digital null null s4 null ring_stage
+aring5 s4 out_digital null null s5 null ring_stage
+aring6 s5 out_digital null null s6 null ring_stage
+aring7 s6 out_digital null null s7 null ring_stage
+aring8 s7 out_digital null null s8 null ring_stage
+aring9 s8 out_digital null null s9 null ring_stage
+aring10 s9 out_digital null null s10 null ring_stage
+aring11 s10 out_digital null null s11 null ring_stage
+aring12 s11 out_digital null null s12 null ring_stage
+aring13 s12 out_digital null null s13 null ring_stage
+aring14 s13 out_digital null null s14 null ring_stage
+aring15 s14 out_digital null null s15 null ring_stage
+aring16 s15 out_digital null null s16 null ring_stage
+aring17 s16 out_digital null null s17 null ring_stage
+aring18 s17 out_digital null null s18 null ring_stage
+aring19 s18 out_digital null null s19 null ring_stage
+aring20 s19 out_digital null null s20 null ring_stage
+aring21 s20 out_digital null null s21 null ring_stage
+aring22 s21 out_digital null null s22 null ring_stage
+aring23 s22 out_digital null null s23 null ring_stage
+aring24 s23 out_digital null null s24 null ring_stage
+aring25 s24 out_digital null null s25 null ring_stage
+aring26 s25 out_digital null null s26 null ring_stage
+aring27 s26 out_digital null null s27 null ring_stage
+aring28 s27 out_digital null null s28 null ring_stage
+aring29 s28 out_digital null null s29 null ring_stage
+aring30 s29 out_digital null null s30 null ring_stage
+aring31 s30 out_digital null null s31 null ring_stage
+aring32 s31 out_digital null null s32 null ring_stage
+aring33 s32 out_digital null null s33 null ring_stage
+aring34 s33 out_digital null null s34 null ring_stage
+aring35 s34 out_digital null null s35 null ring_stage
+aring36 s35 out_digital null null s36 null ring_stage
+aring37 s36 out_digital null null s37 null ring_stage
+aring38 s37 out_digital null null s38 null ring_stage
+
+* word bits from the ring
+.model word_or d_or(rise_delay=1p fall_delay=1p)
+abit3 [s0 s1 s2 s3 s4 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s30 s32 s34 s36 s38] bit3 word_or
+abit2 [s5 s6 s7 s8 s9 s10 s11 s12 s21 s22 s23 s24 s25 s26 s27 s28 s29 s31 s33 s35 s37] bit2 word_or
+abit1 [s9 s10 s11 s12 s17 s18 s19 s20 s25 s26 s27 s28 s29 s31 s33] bit1 word_or
+abit0 [s7 s8 s11 s12 s15 s16 s19 s20 s23 s24 s27 s28 s29 s31 s34 s36 s37] bit0 word_or
+.model word_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p)
+aword_dac [bit3 bit2 bit1 bit0] [ratio3_source ratio2_source ratio1_source ratio0_source] word_dac
+xratio3_drive ratio3_source ratio3 vdd 0 logic_drv
+xratio2_drive ratio2_source ratio2 vdd 0 logic_drv
+xratio1_drive ratio1_source ratio1 vdd 0 logic_drv
+xratio0_drive ratio0_source ratio0 vdd 0 logic_drv
+
+* divider under test
+xdivider vdd_cell 0 clk_in ratio3 ratio2 ratio1 ratio0 out divider
+
+* load
+* PFD div input: one flip-flop clock and the first gate of its 2 ns delay stage.
+cpfd_load out 0 5f
+
+.options method=trap
+.control
+compose words values 8 8 8 8 8 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11 12 12 13 13 14 14 15 15 7 8 7 8 6 9 4 9 5 8
+let periods_checked = 36
+compose frequencies values 0.3e9 0.75e9 1.8e9
+let ratio_errors = 0
+let fmax_ok_ghz = 0
+let power_mw = 0
+let clk_to_out_ps = 0
+let run = 0
+while run < 3
+  let fin_now = frequencies[run]
+  alterparam fin = $&fin_now
+  reset
+  let tin_now = 1/fin_now
+  let t_stop = 352*tin_now
+  let t_step = tin_now/25
+  tran $&t_step $&t_stop 0 $&t_step
+
+  let half = v(vdd)[0]/2
+  let n = length(time)
+  let v_before = v(out)[0,n-2]
+  let v_after = v(out)[1,n-1]
+  let rising = (v_before lt half) and (v_after ge half)
+  let edges = mean(rising)*length(rising)
+
+* cycle count for every checked period
+* Periods 1 to 3 fall in the settling words. Period k runs on word k-1, the
+* one launched after edge k-1 and loaded just before edge k.
+  let errors = 0
+  let checked = 0
+  let k = 4
+  unlet t_edge
+  meas tran t_edge when v(out)=$&half rise=4
+  let t_previous = t_edge
+  while k < edges
+    if k > periods_checked + 3
+      break
+    end
+    let k_next = k + 1
+    meas tran t_edge when v(out)=$&half rise=$&k_next
+    let cycles = floor((t_edge - t_previous)*fin_now + 0.5)
+    let expected = words[k-1]
+    if cycles ne expected
+      let errors = errors + 1
+      echo mismatch at $&fin_now Hz, period $&k: $&cycles cycles for ratio $&expected
+    end
+    let checked = checked + 1
+    let t_previous = t_edge
+    let k = k + 1
+  end
+* Edges that never came count as wrong periods too.
+  let errors = errors + (periods_checked - checked)
+  let ratio_errors = ratio_errors + errors
+  if errors eq 0
+    let fmax_ok_ghz = fin_now/1e9
+  end
+
+* power over the settling words of ratio 8 and clk_in to out at 0.75 GHz
+  if run eq 1
+    unlet t_from t_to
+    meas tran t_from when v(out)=$&half rise=2
+    meas tran t_to when v(out)=$&half rise=4
+    meas tran cell_current avg i(vcell) from=$&t_from to=$&t_to
+    let power_mw = -cell_current*v(vdd)[0]*1e3
+    let t_launch_from = t_to - tin_now
+    meas tran t_clock when v(clk_in)=$&half rise=1 td=$&t_launch_from
+    let clk_to_out_ps = (t_to - t_clock)*1e12
+  end
+  let run = run + 1
+end
+
+echo ratio_errors = $&ratio_errors
+echo power_mw = $&power_mw
+echo fmax_ok_ghz = $&fmax_ok_ghz
+echo clk_to_out_ps = $&clk_to_out_ps
+.endc
+.end

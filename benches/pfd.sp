@@ -1,0 +1,180 @@
+PFD and TDC front end, normal and compensation modes
+.param ref_duty=0.5
+.include $ROOT/netlist/drivers.spice
+
+* supplies
+* The cells run from their own source so that power leaves out the logic drivers.
+vcell vdd_cell 0 {vdd}
+vlogic vdd 0 {vdd}
+
+* reference, 100 MHz
+vref_source ref_source 0 pulse(0 {vdd} 1n 50p 50p {ref_duty*10n-50p} 10n)
+xref_drive ref_source ref vdd 0 logic_drv
+
+* divider, offset per cycle
+* Cycles 2 to 6 step the offset through -1 ns, -100 ps, 0, +100 ps and +1 ns.
+* During compensation (cycles 7 to 12) the divider wanders so that up and dn
+* keep switching at odd times, which tdc_front must ignore.
+vdiv_source div_source 0 pwl(
++ 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0
++ 11n 0 11.05n {vdd} 15n {vdd} 15.05n 0
++ 20n 0 20.05n {vdd} 24n {vdd} 24.05n 0
++ 30.9n 0 30.95n {vdd} 35n {vdd} 35.05n 0
++ 41n 0 41.05n {vdd} 45n {vdd} 45.05n 0
++ 51.1n 0 51.15n {vdd} 55n {vdd} 55.05n 0
++ 62n 0 62.05n {vdd} 66n {vdd} 66.05n 0
++ 71n 0 71.05n {vdd} 75n {vdd} 75.05n 0
++ 84.3n 0 84.35n {vdd} 88n {vdd} 88.05n 0
++ 88.3n 0 88.35n {vdd} 92n {vdd} 92.05n 0
++ 105.4n 0 105.45n {vdd} 109n {vdd} 109.05n 0
++ 112.6n 0 112.65n {vdd} 116n {vdd} 116.05n 0
++ 118.1n 0 118.15n {vdd} 122n {vdd} 122.05n 0
++ 131n 0 131.05n {vdd} 135n {vdd} 135.05n 0
++ 141n 0 141.05n {vdd} 145n {vdd} 145.05n 0)
+xdiv_drive div_source div vdd 0 logic_drv
+
+* compensation controls
+* Launched 0.5 ns after the reference edge, as the logic does: comp in cycles
+* 7 to 12, phase in cycles 10 to 12.
+vcomp_source comp_source 0 pwl(0 0 71.4n 0 71.45n {vdd} 131.4n {vdd} 131.45n 0)
+xcomp_drive comp_source comp vdd 0 logic_drv
+vphase_source phase_source 0 pwl(0 0 101.4n 0 101.45n {vdd} 131.4n {vdd} 131.45n 0)
+xphase_drive phase_source phase vdd 0 logic_drv
+
+* cells under test
+xpfd vdd_cell 0 ref div up dn pfd
+xfront vdd_cell 0 up dn ref comp phase start stop sign tdc_front
+
+* loads
+* start: gate of the first starved inverter in the line plus about 30 um of wire, 5 fF.
+* stop: clock pins of 28 sense flops at about 2 fF each plus the wire along the line, 100 fF.
+cw_start start 0 5f
+cw_stop stop 0 100f
+xsign_load sign 0 logic_load
+
+.options method=trap
+.control
+tran 5p 152n
+
+let half = v(vdd)[0]/2
+let period = 10n
+
+* normal mode, one offset per cycle
+let err_max = 0
+let sign_errors = 0
+let k = 2
+while k <= 6
+  let t_from = k*period
+  unlet t_ref t_div t_up t_dn t_up_fall t_dn_fall t_start t_stop sign_level
+  meas tran t_ref when v(ref)=$&half rise=1 td=$&t_from
+  let t_div_from = t_from - 1.5n
+  meas tran t_div when v(div)=$&half rise=1 td=$&t_div_from
+  meas tran t_up when v(up)=$&half rise=1 td=$&t_from
+  meas tran t_dn when v(dn)=$&half rise=1 td=$&t_from
+  meas tran t_up_fall when v(up)=$&half fall=1 td=$&t_up
+  meas tran t_dn_fall when v(dn)=$&half fall=1 td=$&t_dn
+  meas tran t_start when v(start)=$&half rise=1 td=$&t_from
+  meas tran t_stop when v(stop)=$&half rise=1 td=$&t_from
+  let t_sample = t_from + 8n
+  meas tran sign_level find v(sign) at=$&t_sample
+
+  let offset = t_div - t_ref
+  let error = (t_stop - t_start) - abs(offset)
+  if abs(error) > abs(err_max)
+    let err_max = error
+  end
+  if offset > 50p
+    if sign_level < half
+      let sign_errors = sign_errors + 1
+    end
+  end
+  if offset < -50p
+    if sign_level > half
+      let sign_errors = sign_errors + 1
+    end
+  end
+  if k eq 4
+    let mismatch = (t_up - t_ref) - (t_dn - t_div)
+    let first_fall = t_up_fall
+    if t_dn_fall < t_up_fall
+      let first_fall = t_dn_fall
+    end
+    let last_rise = t_up
+    if t_dn > t_up
+      let last_rise = t_dn
+    end
+    let reset_ps = (first_fall - last_rise)*1e12
+  end
+  let k = k + 1
+end
+
+* compensation, high phase in cycle 9 and low phase in cycle 12
+unlet high_start high_stop low_start low_stop
+meas tran high_start when v(start)=$&half rise=1 td=91.5n
+meas tran high_stop when v(stop)=$&half rise=1 td=$&high_start
+meas tran low_start when v(start)=$&half rise=1 td=116.5n
+meas tran low_stop when v(stop)=$&half rise=1 td=$&low_start
+
+* output window
+* Every stop rise and every sign change is placed in its reference cycle.
+* Start-up (cycles 0 and 1) and the cycle after each mode change (7, 10, 13)
+* are left out, because the logic discards those measurements.
+unlet t_first_ref
+meas tran t_first_ref when v(ref)=$&half rise=1
+let n = length(time)
+let t_before = time[0,n-2]
+let t_after = time[1,n-1]
+let valid_cycles = 10
+
+let v_before = v(stop)[0,n-2]
+let v_after = v(stop)[1,n-1]
+let crossing = (v_before lt half) and (v_after ge half)
+let t_cross = t_before + (half - v_before)/(v_after - v_before + 1e-12)*(t_after - t_before)
+let cycle = floor((t_cross - t_first_ref)/period)
+let keep = crossing and (cycle ge 2) and (cycle ne 7) and (cycle ne 10) and (cycle ne 13)
+let late = t_cross - t_first_ref - cycle*period
+let window_min = vecmin(late*keep + (1 - keep))
+let window_max = vecmax(late*keep - (1 - keep))
+let stop_edges = mean(keep)*length(keep)
+
+let v_before = v(sign)[0,n-2]
+let v_after = v(sign)[1,n-1]
+let crossing = ((v_before lt half) and (v_after ge half)) or ((v_before ge half) and (v_after lt half))
+let t_cross = t_before + (half - v_before)/(v_after - v_before + 1e-12)*(t_after - t_before)
+let cycle = floor((t_cross - t_first_ref)/period)
+let keep = crossing and (cycle ge 2) and (cycle ne 7) and (cycle ne 10) and (cycle ne 13)
+let late = t_cross - t_first_ref - cycle*period
+let sign_min = vecmin(late*keep + (1 - keep))
+let sign_max = vecmax(late*keep - (1 - keep))
+
+* power in normal mode, cycles 2 to 6
+unlet cell_current
+meas tran cell_current avg i(vcell) from=20n to=70n
+
+* figures
+let delay_mismatch_ps = mismatch*1e12
+let interval_error_ps = err_max*1e12
+let comp_high_ns = (high_stop - high_start)*1e9
+let comp_low_ns = (low_stop - low_start)*1e9
+let comp_sum_ns = comp_high_ns + comp_low_ns
+let out_window_ns_min = window_min*1e9
+let out_window_ns_max = window_max*1e9
+let sign_window_ns_min = sign_min*1e9
+let sign_window_ns_max = sign_max*1e9
+let extra_stop_edges = stop_edges - valid_cycles
+let power_uw = -cell_current*2*half*1e6
+echo reset_ps = $&reset_ps
+echo delay_mismatch_ps = $&delay_mismatch_ps
+echo interval_error_ps = $&interval_error_ps
+echo sign_errors = $&sign_errors
+echo comp_high_ns = $&comp_high_ns
+echo comp_low_ns = $&comp_low_ns
+echo comp_sum_ns = $&comp_sum_ns
+echo out_window_ns_min = $&out_window_ns_min
+echo out_window_ns_max = $&out_window_ns_max
+echo sign_window_ns_min = $&sign_window_ns_min
+echo sign_window_ns_max = $&sign_window_ns_max
+echo extra_stop_edges = $&extra_stop_edges
+echo power_uw = $&power_uw
+.endc
+.end

@@ -1,0 +1,141 @@
+* Behavioural blocks for the loop model, with the transistor cells' ports
+*
+* Each stands in for one cell or level while the loop is brought up and for the model's
+* corner runs. The run folder holds dco_model.osdi.
+
+* DCO: tuning law fitted to the dco bench
+.subckt dco_bhv vreg vdd vss en ibias band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
++ f_ref=0.75e9 band_ref=8 fine_ref=128 k_band=30e6 k_fine=0.5e6 k_vreg=0
+rbias ibias vss 100k
+nosc vreg vss band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out dco_va
+.model dco_va dco_model(f_ref={f_ref} band_ref={band_ref} fine_ref={fine_ref} k_band={k_band} k_fine={k_fine}
++ k_vreg={k_vreg} vdd={vdd} vth={vdd/2})
+.ends
+
+* divider: the counter runs inside the logic's Verilated library (model/caddis_model_cosim.sv),
+* so this only bridges the DCO clock in and the divided clock out
+.subckt divider_link vdd vss clk_in d_clk d_out out
+ain [clk_in] [d_clk] divl_in
+aout [d_out] [out] divl_out
+.model divl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model divl_out dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
+.ends
+
+* PFD with matched 2 ns input delays and a 200 ps reset
+.subckt pfd_bhv vdd vss ref div up dn
+ain [ref div] [d_ref d_div] pfdb_in
+aref_delay d_ref d_ref_late pfdb_delay
+adiv_delay d_div d_div_late pfdb_delay
+ahigh high pfdb_high
+aup high d_ref_late NULL reset d_up d_up_n pfdb_dff
+adn high d_div_late NULL reset d_dn d_dn_n pfdb_dff
+areset [d_up d_dn] reset pfdb_reset
+aout [d_up d_dn] [up dn] pfdb_out
+.model pfdb_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model pfdb_delay d_buffer(rise_delay=2n fall_delay=2n)
+.model pfdb_high d_pullup
+.model pfdb_dff d_dff(clk_delay=50p set_delay=50p reset_delay=50p rise_delay=1p fall_delay=1p ic=0)
+.model pfdb_reset d_and(rise_delay=200p fall_delay=50p)
+.model pfdb_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+.ends
+
+* TDC front end and 28-cell line at the trimmed step; normal mode only
+.subckt tdc_bhv vdd vss ibias up dn ref comp phase pvt_cap5 pvt_cap4 pvt_cap3 pvt_cap2 pvt_cap1 pvt_cap0
++ q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 sign
++ step=196p
+rbias ibias vss 100k
+ain [up dn] [d_up d_dn] tdcb_in
+astart [d_up d_dn] start tdcb_or
+astop [d_up d_dn] stop tdcb_and
+asign d_up d_dn NULL NULL d_sign d_sign_n tdcb_dff
+acell0 start tap0 tdcb_cell
+asense0 tap0 stop NULL NULL d_q0 d_q0_n tdcb_dff
+acell1 tap0 tap1 tdcb_cell
+asense1 tap1 stop NULL NULL d_q1 d_q1_n tdcb_dff
+acell2 tap1 tap2 tdcb_cell
+asense2 tap2 stop NULL NULL d_q2 d_q2_n tdcb_dff
+acell3 tap2 tap3 tdcb_cell
+asense3 tap3 stop NULL NULL d_q3 d_q3_n tdcb_dff
+acell4 tap3 tap4 tdcb_cell
+asense4 tap4 stop NULL NULL d_q4 d_q4_n tdcb_dff
+acell5 tap4 tap5 tdcb_cell
+asense5 tap5 stop NULL NULL d_q5 d_q5_n tdcb_dff
+acell6 tap5 tap6 tdcb_cell
+asense6 tap6 stop NULL NULL d_q6 d_q6_n tdcb_dff
+acell7 tap6 tap7 tdcb_cell
+asense7 tap7 stop NULL NULL d_q7 d_q7_n tdcb_dff
+acell8 tap7 tap8 tdcb_cell
+asense8 tap8 stop NULL NULL d_q8 d_q8_n tdcb_dff
+acell9 tap8 tap9 tdcb_cell
+asense9 tap9 stop NULL NULL d_q9 d_q9_n tdcb_dff
+acell10 tap9 tap10 tdcb_cell
+asense10 tap10 stop NULL NULL d_q10 d_q10_n tdcb_dff
+acell11 tap10 tap11 tdcb_cell
+asense11 tap11 stop NULL NULL d_q11 d_q11_n tdcb_dff
+acell12 tap11 tap12 tdcb_cell
+asense12 tap12 stop NULL NULL d_q12 d_q12_n tdcb_dff
+acell13 tap12 tap13 tdcb_cell
+asense13 tap13 stop NULL NULL d_q13 d_q13_n tdcb_dff
+acell14 tap13 tap14 tdcb_cell
+asense14 tap14 stop NULL NULL d_q14 d_q14_n tdcb_dff
+acell15 tap14 tap15 tdcb_cell
+asense15 tap15 stop NULL NULL d_q15 d_q15_n tdcb_dff
+acell16 tap15 tap16 tdcb_cell
+asense16 tap16 stop NULL NULL d_q16 d_q16_n tdcb_dff
+acell17 tap16 tap17 tdcb_cell
+asense17 tap17 stop NULL NULL d_q17 d_q17_n tdcb_dff
+acell18 tap17 tap18 tdcb_cell
+asense18 tap18 stop NULL NULL d_q18 d_q18_n tdcb_dff
+acell19 tap18 tap19 tdcb_cell
+asense19 tap19 stop NULL NULL d_q19 d_q19_n tdcb_dff
+acell20 tap19 tap20 tdcb_cell
+asense20 tap20 stop NULL NULL d_q20 d_q20_n tdcb_dff
+acell21 tap20 tap21 tdcb_cell
+asense21 tap21 stop NULL NULL d_q21 d_q21_n tdcb_dff
+acell22 tap21 tap22 tdcb_cell
+asense22 tap22 stop NULL NULL d_q22 d_q22_n tdcb_dff
+acell23 tap22 tap23 tdcb_cell
+asense23 tap23 stop NULL NULL d_q23 d_q23_n tdcb_dff
+acell24 tap23 tap24 tdcb_cell
+asense24 tap24 stop NULL NULL d_q24 d_q24_n tdcb_dff
+acell25 tap24 tap25 tdcb_cell
+asense25 tap25 stop NULL NULL d_q25 d_q25_n tdcb_dff
+acell26 tap25 tap26 tdcb_cell
+asense26 tap26 stop NULL NULL d_q26 d_q26_n tdcb_dff
+acell27 tap26 tap27 tdcb_cell
+asense27 tap27 stop NULL NULL d_q27 d_q27_n tdcb_dff
+aout [d_sign d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] [sign q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] tdcb_out
+.model tdcb_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model tdcb_or d_or(rise_delay=50p fall_delay=50p)
+.model tdcb_and d_and(rise_delay=50p fall_delay=50p)
+.model tdcb_dff d_dff(clk_delay=50p set_delay=50p reset_delay=50p rise_delay=1p fall_delay=1p ic=0)
+.model tdcb_cell d_buffer(rise_delay={step} fall_delay={step})
+.model tdcb_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+.ends
+
+* bias: three currents once enabled
+.subckt bias_bhv vdd vss en ibias_ldo ibias_dco ibias_tdc
+bldo vdd ibias_ldo i='5u * (v(en, vss) > v(vdd, vss) / 2)'
+bdco vdd ibias_dco i='10u * (v(en, vss) > v(vdd, vss) / 2)'
+btdc vdd ibias_tdc i='10u * (v(en, vss) > v(vdd, vss) / 2)'
+.ends
+
+* regulator: 5/6 of the supply behind a small output resistance
+.subckt ldo_bhv vdd vss en fast_start ibias vreg
+rbias ibias vss 100k
+ereg internal vss vol='v(vdd, vss) * 5 / 6 * (v(en, vss) > v(vdd, vss) / 2)'
+rout internal vreg 2
+creg vreg vss 100p
+.ends
+
+* clock switch and output buffer as plain selectors
+.subckt clk_switch_bhv vdd vss dco ref sel rst_n force_ref out
+bout out vss v='v(sel, vss) > v(vdd, vss) / 2 && v(rst_n, vss) > v(vdd, vss) / 2 ? v(dco, vss) : v(ref, vss)'
+.ends
+
+.subckt clk_buf_bhv vdd vss in out
+ain [in] [d_in] bufb_in
+aout [d_in] [out] bufb_out
+.model bufb_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=60p fall_delay=60p)
+.model bufb_out dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)
+.ends

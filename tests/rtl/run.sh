@@ -1,0 +1,35 @@
+#!/bin/sh
+# Icarus testbenches for the logic, run from anywhere
+set -u
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+out="$root/build/rtl"
+mkdir -p "$out"
+
+passed=0
+failed=0
+
+run() {
+    name=$1
+    shift
+    if iverilog -g2012 -Wall -Wno-timescale -o "$out/$name" "$root/tests/rtl/$name.sv" "$@" \
+            >"$out/$name.log" 2>&1 \
+        && vvp -n "$out/$name" >>"$out/$name.log" 2>&1 \
+        && grep -q "^PASS $name" "$out/$name.log"; then
+        echo "PASS $name"
+        passed=$((passed + 1))
+    else
+        echo "FAIL $name (log in $out/$name.log)"
+        grep "^FAIL\|error" "$out/$name.log" | head -20
+        failed=$((failed + 1))
+    fi
+}
+
+run tb_loop_filter "$root/rtl/loop_filter.sv" "$root/rtl/popcount.sv"
+run tb_mash11 "$root/rtl/mash11.sv"
+run tb_tdc_cal "$root/rtl/tdc_cal.sv" "$root/rtl/popcount.sv"
+run tb_caddis_logic "$root"/rtl/*.sv
+run tb_loop_closed "$root"/rtl/*.sv
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
