@@ -1,26 +1,93 @@
-* bypass bench: glitch-free switch and output buffer into 200 fF
+* bypass bench: glitch-free switch and output buffer into 200 fF, DCO near 0.8 GHz
 
 .include $ROOT/netlist/drivers.spice
 
 .param ref_duty=0.5
-.param ref_period=10n dco_period=1.25n dco_duty=0.485 edge=50p
-.param t_begin=40n t_rst=25.3n t_sel_up=63.7n t_sel_down=143.1n
+.param ref_period=10n edge=50p
+.param t_dco_start=1n t_begin=40n t_rst=25.3n t_sel_up=63.7n t_sel_down=143.1n
 .param t_sel_up2=223.9n t_dco_stop=300.2n t_force=310.4n t_duty=88.7n
+.csparam supply_nominal={vdd}
 .csparam t_begin={t_begin}
 .csparam t_sel_up={t_sel_up}
 .csparam t_sel_down={t_sel_down}
 .csparam t_force={t_force}
+.csparam t_dco_stop={t_dco_stop}
 .csparam t_duty={t_duty}
 
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* DCO stand-in, temporary: an ideal 0.8 GHz clock at the worst budgeted DCO duty
-* through a logic driver, held high from t_dco_stop to stand for a stopped DCO
-vdco_clock dco_clock 0 pulse(0 {vdd} 0.137n {edge} {edge} {dco_duty*dco_period-edge} {dco_period})
-bdco_stop dco_source 0 v = time < t_dco_stop ? v(dco_clock) : {vdd}
-xdrive_dco dco_source dco vdd vss logic_drv
+* bias and regulator
+vbias_en bias_en_source 0 {vdd}
+xdrive_bias_en bias_en_source bias_en vdd vss logic_drv
+vfast_start fast_start_source 0 0
+xdrive_fast_start fast_start_source fast_start vdd vss logic_drv
+xbias vdd vss bias_en ibias_ldo ibias_dco ibias_tdc bias
+xldo vdd vss bias_en fast_start ibias_ldo vreg ldo
+xtdc_reference ibias_tdc ibias_tdc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* regulator preload
+* The preload draws the running DCO current in the operating point and is switched
+* off as the DCO starts, so vreg starts settled. Its value is fitted in the code search,
+* because the regulator needs over 1 us to recover from the DCO load step.
+vpreload_source preload_source 0 pwl(0 {vdd} {t_dco_start} {vdd} {t_dco_start+edge} 0)
+xdrive_preload preload_source preload_on vdd vss logic_drv
+vpreload_meter vreg preload_top 0
+rpreload preload_top preload_mid 1400
+xpreload_switch preload_mid preload_on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* DCO enable
+* The stop request is retimed to a rising DCO edge. A stopped DCO holds its output
+* high, so a stop in a low phase would put a runt of the DCO itself on the output.
+ven_plan en_plan 0 pwl(0 0 {t_dco_start} 0 {t_dco_start+edge} {vdd})
+vstop_plan stop_plan 0 pwl(0 0 {t_dco_stop} 0 {t_dco_stop+edge} {vdd})
+astop_bridge [dco stop_plan] [stop_clock stop_request] stop_in
+astop_flop stop_request stop_clock null null stopped null stop_flop
+astop_level [stopped] [stop_level] stop_out
+ben en_source 0 v = v(en_plan)*(1 - v(stop_level)/{vdd})
+xdrive_en en_source en vdd vss logic_drv
+.model stop_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model stop_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)
+.model stop_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
+
+* DCO codes, set by the search
+vband3 band3_source 0 0
+vband2 band2_source 0 0
+vband1 band1_source 0 0
+vband0 band0_source 0 0
+xdrive_band3 band3_source band3 vdd vss logic_drv
+xdrive_band2 band2_source band2 vdd vss logic_drv
+xdrive_band1 band1_source band1 vdd vss logic_drv
+xdrive_band0 band0_source band0 vdd vss logic_drv
+vfine7 fine7_source 0 0
+vfine6 fine6_source 0 0
+vfine5 fine5_source 0 0
+vfine4 fine4_source 0 0
+vfine3 fine3_source 0 0
+vfine2 fine2_source 0 0
+vfine1 fine1_source 0 0
+vfine0 fine0_source 0 0
+xdrive_fine7 fine7_source fine7 vdd vss logic_drv
+xdrive_fine6 fine6_source fine6 vdd vss logic_drv
+xdrive_fine5 fine5_source fine5 vdd vss logic_drv
+xdrive_fine4 fine4_source fine4 vdd vss logic_drv
+xdrive_fine3 fine3_source fine3 vdd vss logic_drv
+xdrive_fine2 fine2_source fine2 vdd vss logic_drv
+xdrive_fine1 fine1_source fine1 vdd vss logic_drv
+xdrive_fine0 fine0_source fine0 vdd vss logic_drv
+
+* DCO and its divider load
+vreg_meter vreg vreg_dco 0
+xdco vreg_dco vdd vss en ibias_dco band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ dco dco
+vdivider_controls divider_controls_source 0 0
+xdrive_divider_controls divider_controls_source divider_controls vdd vss logic_drv
+xdivider vdd vss dco divider_controls divider_controls divider_clk divider_mod div23_cell
+xdivider_clk_load divider_clk vss logic_load
+xdivider_mod_load divider_mod vss logic_load
+* about 60 um of metal from the DCO to the divider and the switch
+Cw_dco dco vss 10f
 
 * reference
 vref_clock ref_source 0 pulse(0 {vdd} 1.31n {edge} {edge} {ref_duty*ref_period-edge} {ref_period})
@@ -41,16 +108,181 @@ xbuffer vdd vss switch_out clk_out clk_buf
 cload clk_out vss 200f
 
 .options method=trap
-.save v(clk_out) v(dco) v(sel) v(force_ref) v(vdd)
+.save v(clk_out) v(dco) v(sel) v(force_ref) v(vdd) v(vreg) i(vreg_meter) i(vpreload_meter)
 
 .control
-tran 2p 360n 0 5p
-
-meas tran supply avg v(vdd) from=1n to=2n > /dev/null
+let supply = supply_nominal
 let half = supply/2
-let low20 = 0.2*supply
-let high80 = 0.8*supply
 let failures = 0
+
+* code search
+* Each try times 16 DCO periods from 72 ns, after the DCO has settled from its start,
+* where the frequency is within 0.05% of the switching run's. It also refits the
+* preload to the DCO current it measured. A 20 ps step moves the frequency by under 0.01%.
+let band = 15
+let fine = 248
+let fine_slope = 0.64e-3
+let band_slope = 0.04
+let preload_ohm = 1400
+let best_ghz = 0
+let best_band = -1
+let best_fine = -1
+let best_preload = preload_ohm
+let last_ghz = 0
+let last_band = band
+let last_fine = fine
+let ghz = 0
+let slope = 0
+let move = 0
+let next_band = 0
+let next_fine = 0
+let level = 0
+let bit = 0
+let weight = 0
+let rise_first = -1
+let rise_last = -1
+let dco_current = 0
+let idle_current = 0
+let preload_current = 0
+let try = 0
+while try lt 6
+  reset
+  alter rpreload = $&preload_ohm
+  let level = supply*floor(band/8)
+  alter vband3 dc = $&level
+  let level = supply*(floor(band/4) - 2*floor(band/8))
+  alter vband2 dc = $&level
+  let level = supply*(floor(band/2) - 2*floor(band/4))
+  alter vband1 dc = $&level
+  let level = supply*(band - 2*floor(band/2))
+  alter vband0 dc = $&level
+  let bit = 7
+  while bit ge 0
+    let weight = 2^bit
+    let level = supply*(floor(fine/weight) - 2*floor(fine/(2*weight)))
+    alter vfine$&bit dc = $&level
+    let bit = bit - 1
+  end
+  tran 20p 100n 0 20p
+
+  let rise_first = -1
+  let rise_last = -1
+  meas tran rise_first when v(dco)=$&half rise=1 td=72n > /dev/null
+  meas tran rise_last when v(dco)=$&half rise=17 td=72n > /dev/null
+  meas tran idle_current find i(vreg_meter) at=0.5n > /dev/null
+  meas tran preload_current find i(vpreload_meter) at=0.5n > /dev/null
+  if rise_last le rise_first
+    let failures = failures + 1
+    break
+  end
+  meas tran dco_current avg i(vreg_meter) from=$&rise_first to=$&rise_last > /dev/null
+  let ghz = 16e-9/(rise_last - rise_first)
+  let preload_ohm = preload_ohm*preload_current/(dco_current - idle_current)
+  echo "try $&try: band $&band fine $&fine $&ghz GHz, preload $&preload_ohm ohm"
+
+  if ghz le 0.8
+    if ghz gt best_ghz
+      let best_ghz = ghz
+      let best_band = band
+      let best_fine = fine
+      let best_preload = preload_ohm
+    end
+  end
+
+  * slopes from the last two tries
+  if try gt 0
+    if band eq last_band
+      if fine ne last_fine
+        let slope = (ghz - last_ghz)/(fine - last_fine)
+        if slope gt 0
+          let fine_slope = slope
+        end
+      end
+    else
+      let slope = (ghz - last_ghz - fine_slope*(fine - last_fine))/(band - last_band)
+      if slope gt 0
+        let band_slope = slope
+      end
+    end
+  end
+  let last_ghz = ghz
+  let last_band = band
+  let last_fine = fine
+
+  * next setting, highest at or below 0.8 GHz
+  let move = floor((0.8 - ghz)/fine_slope)
+  if move eq 0
+    break
+  end
+  let next_band = band
+  let next_fine = fine + move
+  if next_fine lt 0
+    let next_band = band + floor((next_fine - 128)*fine_slope/band_slope + 0.5)
+  end
+  if next_fine gt 255
+    let next_band = band + floor((next_fine - 128)*fine_slope/band_slope + 0.5)
+  end
+  if next_band lt 0
+    let next_band = 0
+  end
+  if next_band gt 15
+    let next_band = 15
+  end
+  let next_fine = fine + floor((0.8 - ghz - band_slope*(next_band - band))/fine_slope)
+  if next_fine lt 0
+    let next_fine = 0
+  end
+  if next_fine gt 255
+    let next_fine = 255
+  end
+  if next_band eq band
+    if next_fine eq fine
+      break
+    end
+  end
+  let band = next_band
+  let fine = next_fine
+  let try = try + 1
+  destroy $curplot
+end
+if best_band lt 0
+  let failures = failures + 1
+  let best_band = 15
+  let best_fine = 248
+end
+
+* switching run at the chosen setting
+reset
+alter rpreload = $&best_preload
+let band = best_band
+let fine = best_fine
+let level = supply*floor(band/8)
+alter vband3 dc = $&level
+let level = supply*(floor(band/4) - 2*floor(band/8))
+alter vband2 dc = $&level
+let level = supply*(floor(band/2) - 2*floor(band/4))
+alter vband1 dc = $&level
+let level = supply*(band - 2*floor(band/2))
+alter vband0 dc = $&level
+let bit = 7
+while bit ge 0
+  let weight = 2^bit
+  let level = supply*(floor(fine/weight) - 2*floor(fine/(2*weight)))
+  alter vfine$&bit dc = $&level
+  let bit = bit - 1
+end
+* A 10 ps step moves every figure by under 0.5 ps against a 5 ps step, at half the CPU time.
+tran 2p 360n 0 10p
+
+let vreg_start = 0
+let vreg_end = 0
+meas tran vreg_start find v(vreg) at=$&t_sel_up > /dev/null
+meas tran vreg_end find v(vreg) at=$&t_dco_stop > /dev/null
+echo "vreg $&vreg_start V at the first switch, $&vreg_end V at the DCO stop"
+
+let low20 = 0.2*supply
+let dco_ghz = 0
+let high80 = 0.8*supply
 
 * output crossings after reset
 meas tran start_level find v(clk_out) at=$&t_begin > /dev/null
@@ -204,10 +436,19 @@ while node lt 2
   let duty_k = high_sum/(rise_k - first_k)
   if node eq 0
     let duty_in = duty_k
+    let dco_ghz = 40e-9/(rise_k - first_k)
   else
     let duty_out = duty_k
   end
   let node = node + 1
+end
+
+* the DCO must have stopped for the forced return
+let dco_late = 0
+let stop_late = t_dco_stop + 5n
+meas tran dco_late min v(dco) from=$&stop_late to=350n > /dev/null
+if dco_late lt half
+  let failures = failures + 1
 end
 
 * a missing measure or switch event spoils every figure
@@ -222,6 +463,7 @@ if failures gt 0
   let worst_edge = 1
   let duty_in = 0
   let force_ok = 0
+  let dco_ghz = 0
 end
 
 let min_phase_ps = min_phase*1e12
@@ -230,6 +472,10 @@ let duty_shift_pct = (duty_out - duty_in)*100
 let switch_ns_to_dco = to_dco*1e9
 let switch_ns_to_ref = to_ref*1e9
 let force_ref_ok = force_ok
+let f_dco_ghz = dco_ghz
+let dco_duty_pct = duty_in*100
+let dco_band = best_band
+let dco_fine = best_fine
 echo "min_phase_ps = $&min_phase_ps"
 echo "edge_ps = $&edge_ps"
 echo "duty_shift_pct = $&duty_shift_pct"
@@ -238,6 +484,10 @@ echo "switch_ns_to_ref = $&switch_ns_to_ref"
 echo "force_ref_ok = $&force_ref_ok"
 echo "output_crossings = $&count"
 echo "measure_failures = $&failures"
+echo "f_dco_ghz = $&f_dco_ghz"
+echo "dco_duty_pct = $&dco_duty_pct"
+echo "dco_band = $&dco_band"
+echo "dco_fine = $&dco_fine"
 .endc
 
 .end

@@ -6,8 +6,8 @@ DCO band map, fine step, duty, regulator current and vreg sensitivity
 vsupply vdd 0 {vdd}
 
 * bias and regulator
-* They are enabled from the start and the DCO only after the operating point, so
-* no run simulates the regulator start-up.
+* Both are on at the operating point, so the transient starts from a settled
+* regulator with the DCO off. fast_start is raised only for the vreg step.
 vbias_en_source bias_en_source 0 {vdd}
 xbias_en bias_en_source bias_en vdd 0 logic_drv
 vfast_start_source fast_start_source 0 0
@@ -66,14 +66,18 @@ Cw_out out 0 10f
 .control
 set num_threads=1
 
-* Each run sets band, fine code and supply from the run plan below, then measures
-* eight output periods after 30 ns. Note that the regulator has not recovered from
-* the DCO load step by then (vreg near 1.43 V at 25 C), so every figure is taken
-* below the nominal 1.5 V and vreg_075_v is printed with them.
+* The whole bench is one transient. The DCO starts at 2 ns, and after the
+* regulator has recovered the run is paused at the end of every segment so that
+* the next codes can be chosen from what was measured.
+let settle_time = 700n
+let segment = 24n
+let sens_segment = 150n
+let wait = 4n
 let freq = vector(32)
 let plan_band = 0
 let plan_fine = 0
 let plan_supply = vdd_nominal
+let plan_fast = 0
 let freq_minus = 0
 let freq_plus = 0
 let kdco = 0
@@ -91,9 +95,14 @@ let fine_best = -1
 let duty_pct = 0
 let failed = 0
 
+save v(out) v(vreg_dco) i(vreg_meter)
+stop when time > $&settle_time
+tran 20p 2.2u
+
 let run = 0
 while run < 40
   let phase = -1
+  let length_now = segment
 
   * band map at fine 0 and 255
   if run < 32
@@ -102,7 +111,7 @@ while run < 40
     let plan_fine = 255 * (run - 2 * floor(run / 2))
   end
 
-  * pick the band that holds 0.75 GHz nearest mid-code
+  * band that holds 0.75 GHz nearest mid-code
   if run = 32
     let phase = 1
     let best = 1000
@@ -134,7 +143,7 @@ while run < 40
     let plan_fine = fine_first + 16
   end
 
-  * correct the code once from the measured gain
+  * one correction from the measured gain
   if run = 34
     let phase = 3
     let code = fine_first + floor((0.75 - (freq_minus + freq_plus) / 2) / kdco + 0.5)
@@ -148,16 +157,9 @@ while run < 40
     let plan_fine = fine_075
   end
 
-  * supply step for vreg sensitivity
-  if run = 35
-    let phase = 4
-    let plan_supply = vdd_nominal + 0.06
-  end
-
   * setting nearest 0.8 GHz from below, at most four tries
-  if run = 36
+  if run = 35
     let phase = 5
-    let plan_supply = vdd_nominal
     let best = 1000
     let b = 0
     while b < 16
@@ -175,23 +177,33 @@ while run < 40
       end
       let b = b + 1
     end
+    * A short range is left to the output_high row, so the top code is
+    * measured instead and the bench still prints every figure.
     if band_080 < 0
-      let failed = 1
       let band_080 = 15
       let fine_080 = 255
     end
     let plan_band = band_080
     let plan_fine = fine_080
   end
-  if run > 36
-    let phase = 6
+  if run > 35
+    let phase = 5
     let plan_fine = fine_080
   end
 
+  * vreg step for the sensitivity
+  * vreg follows vdd only through the 10 kHz reference filter, so fast_start
+  * shorts the filter for this segment and the step reaches vreg within it.
+  if run = 39
+    let phase = 4
+    let plan_band = band_075
+    let plan_fine = fine_075
+    let plan_supply = vdd_nominal + 0.06
+    let plan_fast = 1
+    let length_now = sens_segment
+  end
+
   * apply band, fine code and supply
-  * Reset before every run, because the plates of switched-off band capacitors
-  * float and the operating point would otherwise inherit them from the last run.
-  reset
   let bit3 = floor(plan_band / 8)
   let bit2 = floor(plan_band / 4) - 2 * floor(plan_band / 8)
   let bit1 = floor(plan_band / 2) - 2 * floor(plan_band / 4)
@@ -228,27 +240,36 @@ while run < 40
   let rest = rest - 2 * floor(rest / 2)
   let level = rest * plan_supply
   alter vfine0 dc = $&level
+  let level = plan_fast * plan_supply
+  alter vfast_start_source dc = $&level
   alter vsupply dc = $&plan_supply
 
-  * simulate and measure
-  tran 20p 62n
+  * run the segment
+  let start = time[length(time) - 1]
+  let finish = start + length_now
+  let from = finish - segment + wait
+  delete all
+  stop when time > $&finish
+  resume
+
+  * measure five periods
   let half = plan_supply / 2
   let rise_first = -1
   let rise_last = -1
   let fall_first = -1
-  meas tran rise_first when v(out)=$&half rise=1 td=30n
-  meas tran rise_last when v(out)=$&half rise=9 td=30n
-  meas tran fall_first when v(out)=$&half fall=1 td=30n
-  if rise_first < 0
+  meas tran rise_first when v(out)=$&half rise=1 td=$&from
+  meas tran rise_last when v(out)=$&half rise=6 td=$&from
+  meas tran fall_first when v(out)=$&half fall=1 td=$&from
+  if rise_first < from
     let failed = 1
   end
-  if rise_last < 0
+  if rise_last < from
     let failed = 1
   end
-  if fall_first < 0
+  if fall_first < from
     let failed = 1
   end
-  let period = (rise_last - rise_first) / 8
+  let period = (rise_last - rise_first) / 5
   let frequency = 1e-9 / period
   let high_time = fall_first - rise_first
   if high_time < 0
@@ -256,8 +277,8 @@ while run < 40
   end
   let reg_current = 0
   let reg_voltage = 0
-  meas tran reg_current avg i(vreg_meter) from=rise_first to=rise_last
-  meas tran reg_voltage avg v(vreg_dco) from=rise_first to=rise_last
+  meas tran reg_current avg i(vreg_meter) from=$&rise_first to=$&rise_last
+  meas tran reg_voltage avg v(vreg_dco) from=$&rise_first to=$&rise_last
 
   * keep results
   if phase = 0
@@ -278,7 +299,7 @@ while run < 40
   if phase = 4
     let vreg_sens = 1000 * (frequency - f_075) / (reg_voltage - vreg_075)
   end
-  if phase > 4
+  if phase = 5
     if frequency <= 0.8
       if frequency > f_080
         let f_080 = frequency
@@ -289,7 +310,7 @@ while run < 40
     let slope = (freq[2 * band_080 + 1] - freq[2 * band_080]) / 255
     let move = floor((0.8 - frequency) / slope)
     if move = 0
-      let run = 40
+      let run = 38
     end
     let fine_080 = fine_080 + move
     if fine_080 < 0
@@ -299,7 +320,6 @@ while run < 40
       let fine_080 = 255
     end
   end
-  destroy $curplot
   let run = run + 1
 end
 
@@ -334,6 +354,10 @@ let fine_span_bands = (freq[2 * band_075 + 1] - freq[2 * band_075]) / largest_st
 let fine_step_mhz = 1000 * kdco
 let kdco_mhz = 1000 * kdco
 let vreg_sens_mhz_per_v = vreg_sens
+* range first, so that it is reported even when no band holds 0.75 GHz
+echo fmin_ghz = $&fmin_ghz
+echo fmax_ghz = $&fmax_ghz
+echo overlap_pct = $&overlap_pct
 if fine_best < 0
   let failed = 1
 end
@@ -341,9 +365,6 @@ if failed > 0
   echo a measurement or a code search failed
   quit 1
 end
-echo fmin_ghz = $&fmin_ghz
-echo fmax_ghz = $&fmax_ghz
-echo overlap_pct = $&overlap_pct
 echo fine_span_bands = $&fine_span_bands
 echo fine_step_mhz = $&fine_step_mhz
 echo band_075 = $&band_075

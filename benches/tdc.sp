@@ -8,7 +8,7 @@ TDC bench: PVT_CAP compensation search, step and power
 .param ref_high={ref_duty*ref_period}
 .param code=32
 .param comp_on=1
-.param phase_switch=14.5n
+.param phase_switch=24.5n
 
 * supplies, the TDC on its own source for power
 vdd vdd 0 {vdd}
@@ -87,9 +87,10 @@ xlsign sign 0 logic_load
 * Scalars live in the const plot, because every tran opens a new plot and drops the
 * vectors made in the previous one. Results cross over as shell variables.
 
-* Phase starts low, so the first reference pulse gives the high-phase count (stop near
-* 8.5 ns, read at 12 ns). Phase rises at 14.5 ns while the delayed reference is high, which
-* resets the line, and the low phase is stopped near 24 ns and read at 30 ns.
+* Phase starts low. The high phase is read from the second reference pulse (stop near 18.5 ns,
+* read at 22 ns), because the first one leaves the front end's RC from 0 V rather than from its
+* periodic level and arrives about 0.5 ns late. Phase rises at 24.5 ns while the delayed reference
+* is high, which resets the line, and the low phase is stopped near 33.5 ns and read at 40 ns.
 setplot const
 let code = 32
 let previous_code = -1
@@ -103,14 +104,14 @@ let codes = vector(5)
 while trials < 64
   alterparam code = $&code
   reset
-  tran 20p 30n
+  tran 20p 40n
   let half = v(vdd)[0]/2
 
   * high phase
   let high_count = 0
   let k = 0
   while k < 28
-    meas tran qk find v(q$&k) at=12n
+    meas tran qk find v(q$&k) at=22n
     if qk > half
       let high_count = high_count + 1
     end
@@ -121,7 +122,7 @@ while trials < 64
   let low_count = 0
   let k = 0
   while k < 28
-    meas tran qk find v(q$&k) at=30n
+    meas tran qk find v(q$&k) at=40n
     if qk > half
       let low_count = low_count + 1
     end
@@ -221,11 +222,15 @@ let step_code0_ps = steps[3]
 let step_code63_ps = steps[4]
 let code_pct = abs(steps[1] - steps[0])/steps[0]*100
 
+* line delay that a count sum of 50 stands for, less one period, per phase
+let offset_ps = (50*step_ps - 10000)/2
+
 echo "step_ps = $&step_ps"
 echo "untrimmed_step_ps = $&untrimmed_step_ps"
 echo "cal_code = $&held"
 echo "cal_fail = $&cal_fail"
 echo "code_pct = $&code_pct"
+echo "offset_ps = $&offset_ps"
 echo "step_code0_ps = $&step_code0_ps"
 echo "step_code63_ps = $&step_code63_ps"
 echo "power_mw = $power_text"

@@ -28,9 +28,7 @@ F_TARGET = N_TARGET * F_REF
 BANDWIDTH = 1e6
 DAMPING = 0.8
 FINE_OFFSET = 16
-TDC_PERIOD_STEPS = 51
 REF_DELAY_NS = 0.5
-RING_NODE = "ring1"
 
 # transistor cells (True) or behavioural models (False), in the order the loop was brought up
 BLOCKS = ("dco", "divider", "pfd", "tdc", "bias_ldo", "output")
@@ -44,7 +42,7 @@ STEPS = {
 }
 
 BEHAVIOURAL_NAMES = {
-    "bias": "bias_bhv", "ldo": "ldo_bhv", "dco": "dco_bhv", "divider": "divider_link",
+    "bias": "bias_bhv", "ldo": "ldo_bhv", "dco": "dco_bhv", "divider": "divider_bhv",
     "pfd": "pfd_bhv", "tdc": "tdc_bhv", "clk_switch": "clk_switch_bhv", "clk_buf": "clk_buf_bhv",
 }
 CELL_BLOCK = {
@@ -54,6 +52,7 @@ CELL_BLOCK = {
 
 
 FINE_NODES = " ".join(f"v(xpll.fine{bit})" for bit in range(7, -1, -1))
+WAVE_COLUMNS = 13
 
 
 class LoopError(RuntimeError):
@@ -128,7 +127,8 @@ def bench_deck(corner, bench, params=None):
 def measure_blocks(corner, folder):
     """Run the dco and tdc benches at this corner for the loop's presets."""
     figures = {}
-    for bench, needed in (("dco", ("band_075", "fine_075", "kdco_mhz")), ("tdc", ("cal_code", "step_ps", "cal_fail"))):
+    for bench, needed in (("dco", ("band_075", "fine_075", "kdco_mhz", "current_ma")),
+                          ("tdc", ("cal_code", "step_ps", "cal_fail"))):
         log = run_ngspice(bench_deck(corner, bench), folder / bench, bench)
         found = parse_figures(log)
         absent = [name for name in needed if name not in found]
@@ -169,24 +169,25 @@ def gain_registers(kp, ki):
     return kp_code, ki_code
 
 
+def cancellation_register(step_s, n=N_TARGET, f_ref=F_REF):
+    """kc, the DCO period over the trimmed TDC step, in 8.8 fixed point (51/N after a good trim)."""
+    code = round(1 / (n * f_ref) / step_s * 256)
+    if not 0 < code < 65536:
+        raise LoopError(f"cancellation gain {code / 256:.3f} does not fit its register")
+    return code
+
+
 def n_word(n):
     integer = int(math.floor(n))
     fraction = round((n - integer) * 65536)
     return (integer << 16) | fraction
 
 
-def build_logic(folder, parameters, with_divider=False):
-    """Verilate the logic with its configuration as parameters, for d_cosim.
-
-    With the behavioural divider the counter joins the logic's library, because ngspice
-    does not survive two d_cosim instances in one run.
-    """
+def build_logic(folder, parameters):
+    """Verilate the logic with its configuration as parameters, for d_cosim."""
     folder.mkdir(parents=True, exist_ok=True)
     sources = [ROOT / "rtl" / "sim" / "caddis_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
     top = "caddis_cosim"
-    if with_divider:
-        sources = [ROOT / "model" / "caddis_model_cosim.sv", ROOT / "model" / "divider_model.sv"] + sources
-        top = "caddis_model_cosim"
     options = [f"-G{key}={value}" for key, value in parameters.items()]
     return vlnggen(folder, "caddis_logic.so", options + ["--top-module", top] + [str(s) for s in sources])
 
@@ -219,7 +220,7 @@ def build_models(folder):
 
 def top_level(step, presets):
     """netlist/pll.spice with each block's instance pointed at its cell or its model."""
-    text = (ROOT / "netlist" / "pll.spice").read_text()
+    text = split_output_bridge((ROOT / "netlist" / "pll.spice").read_text(), presets)
     choice = STEPS[step]
     model_parameters = {
         "dco": f" f_ref={F_TARGET:.6g} band_ref={presets['band']} fine_ref={presets['fine_target']}"
@@ -227,42 +228,61 @@ def top_level(step, presets):
         "tdc": f" step={presets['step_s']:.6g}",
     }
     for cell, model in BEHAVIOURAL_NAMES.items():
-        if not choice[CELL_BLOCK[cell]] and cell != "divider":
+        if not choice[CELL_BLOCK[cell]]:
             text = re.sub(rf"^(x\w+ (?:.*\n\+)*.*) {cell}$", rf"\1 {model}{model_parameters.get(cell, '')}",
                           text, flags=re.M)
-    if not choice["divider"]:
-        replacements = [
-            ("xdivider vdd vss dco_out ratio3 ratio2 ratio1 ratio0 div divider",
-             "xdivider vdd vss dco_out d_dco_clock d_divider div divider_link\nazero d_zero zero_source\n"
-             ".model zero_source d_pulldown"),
-            ("alogic [d_bypass d_ref", "alogic [d_dco_clock d_ref"),
-            ("d_sel d_force_ref] caddis_logic_model", "d_sel d_divider] caddis_logic_model"),
-            ("d_sel d_force_ref]\n", "d_sel d_zero]\n"),
-        ]
-        for old, new in replacements:
-            if old not in text:
-                raise LoopError(f"netlist/pll.spice no longer holds {old!r}")
-            text = text.replace(old, new)
     return text
 
 
-def preset_levels(presets, vdd):
-    """Logic outputs at their preset levels, for the operating point the run starts from."""
-    levels = {"en_bias": 1, "en_ldo": 1, "en_dco": 1, "fast_start": 0, "comp": 0, "phase": 0, "sel": 1,
-              "force_ref": 0}
-    for name, value, width in (("band", presets["band"], 4), ("fine", presets["fine_start"], 8),
-                               ("pvt_cap", presets["pvt_cap"], 6)):
+OUTPUT_BITS = ([f"ratio{b}" for b in range(3, -1, -1)] + [f"fine{b}" for b in range(7, -1, -1)]
+               + [f"band{b}" for b in range(3, -1, -1)] + [f"pvt{b}" for b in range(5, -1, -1)]
+               + ["comp", "phase", "en_bias", "en_ldo", "fast_start", "en_dco", "lock", "cal_fail", "sel",
+                  "force_ref"])
+
+
+def preset_outputs(presets):
+    """The logic's outputs at a preset start, by name, most significant bit first."""
+    levels = {"en_bias": 1, "en_ldo": 1, "en_dco": 1, "sel": 1}
+    for name, value, width in (("ratio", 8, 4), ("fine", presets["fine_start"], 8), ("band", presets["band"], 4),
+                               ("pvt", presets["pvt_cap"], 6)):
         for bit in range(width):
             levels[f"{name}{bit}"] = (int(value) >> bit) & 1
-    return "\n".join(f".ic v(xpll.{name})={vdd * level:.4g}" for name, level in sorted(levels.items()))
+    return {name: levels.get(name, 0) for name in OUTPUT_BITS}
+
+
+def inversion_mask(presets):
+    """The preset-high output bits as a signed 32-bit int, for the int parameter OUT_INVERT."""
+    mask = sum(level << (31 - index) for index, level in enumerate(preset_outputs(presets).values()))
+    return mask - (1 << 32) if mask >= 1 << 31 else mask
+
+
+def split_output_bridge(text, presets):
+    """Give the preset-high bits of the logic's output bridge the opposite polarity."""
+    match = re.search(r"^aout \[([^\]]*)\]\s*\n?\+?\s*\[([^\]]*)\] caddis_logic_out$", text, re.M)
+    if match is None:
+        raise LoopError("netlist/pll.spice has no single aout bridge to split")
+    digital = match.group(1).replace("+", " ").split()
+    analog = match.group(2).replace("+", " ").split()
+    levels = list(preset_outputs(presets).values())
+    if len(digital) != 32 or len(analog) != 32:
+        raise LoopError("the logic's output bridge does not have 32 bits")
+    normal = [index for index in range(32) if not levels[index]]
+    inverted = [index for index in range(32) if levels[index]]
+    lines = []
+    for name, indices, model in (("aout", normal, "caddis_logic_out"), ("aout_inverted", inverted, "caddis_logic_out_inverted")):
+        if indices:
+            lines.append(f"{name} [{' '.join(digital[i] for i in indices)}] [{' '.join(analog[i] for i in indices)}] {model}")
+    lines.append(".model caddis_logic_out_inverted dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} "
+                 "t_rise=50p t_fall=50p)")
+    return text[:match.start()] + "\n".join(lines) + text[match.end():]
 
 
 def loop_deck(corner, step, presets, run):
     """The closed-loop deck: IP top level, reference, supply and probes.
 
-    The run starts from an operating point with every logic output held at its preset level
-    (and one ring node held low, so the DCO starts at once). The logic's own outputs take over
-    on its first clock edge, half a nanosecond in.
+    The run starts from the operating point with the logic's outputs at their preset levels
+    (see inversion_mask), so the bias block and the regulator start where they run, and the
+    ring starts from one node held low.
     """
     choice = STEPS[step]
     includes = [ROOT / "netlist" / "drivers.spice"]
@@ -275,7 +295,7 @@ def loop_deck(corner, step, presets, run):
         includes.append(ROOT / "model" / "blocks.spice")
     include_lines = "\n".join(f".include {path}" for path in includes)
     osdi = "pre_osdi dco_model.osdi\n" if behavioural else ""
-    kick = f".ic v(xpll.xdco.{run['ring_node']})=0" if choice["dco"] else ""
+    kick = ".ic v(xpll.xdco.ring1)=0" if choice["dco"] else ""
     stop = run["stop_us"] * 1e-6
     step_time = 1 / (50 * F_TARGET)
     return f"""caddis-clock closed loop, step {step}, corner {corner.name}
@@ -283,7 +303,9 @@ def loop_deck(corner, step, presets, run):
 .include {corner.netlist}
 {include_lines}
 {top_level(step, presets)}
-.model caddis_logic_model d_cosim(simulation="./caddis_logic.so" delay=300p)
+* d_cosim puts out its first values at the start of the run, after this delay, and the preset
+* voltages hold only while the logic's outputs agree with them, so the delay is kept short
+.model caddis_logic_model d_cosim(simulation="./caddis_logic.so" delay=10p)
 
 * supply, reference through a pad buffer, supply_good already high
 vsupply vdd 0 {{vdd}}
@@ -296,17 +318,16 @@ xbypass_pad bypass_raw bypass vdd 0 logic_drv
 xpll vdd 0 ref_clk supply_good bypass clk_out lock cal_fail caddis_pll
 cload clk_out 0 200f
 
-* preset codes and voltages
-{preset_levels(presets, corner.vdd)}
+* the ring starts from one node held low at the operating point
 {kick}
 
 * tolerances for a long run of mostly digital activity, with the step held to 50 a DCO cycle
-.options method=trap reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13
+.options method=trap reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 bypass=1
 .tran {step_time:.4g} {stop:.4g}
 .control
-{osdi}save v(ref_clk) v(xpll.div) v(clk_out) i(vsupply) {FINE_NODES}
+{osdi}save v(ref_clk) v(xpll.div) v(clk_out) i(vsupply) v(xpll.vreg) {FINE_NODES}
 run
-wrdata waves.txt v(ref_clk) v(xpll.div) v(clk_out) i(vsupply) {FINE_NODES}
+wrdata waves.txt v(ref_clk) v(xpll.div) v(clk_out) i(vsupply) v(xpll.vreg) {FINE_NODES}
 rusage all
 .endc
 .end
@@ -329,8 +350,8 @@ def analyse(folder, vdd, settle_band=100e-12, average=16):
     after which that average stays within `settle_band` of its value over the last quarter
     of the run.
     """
-    time, signals = measure.read_wrdata(folder / "waves.txt", columns=12)
-    ref, div, out, current = signals[:4]
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=WAVE_COLUMNS)
+    ref, div, out, current, vreg = signals[:5]
     level = vdd / 2
     out_edges = measure.crossings(time, out, level, "rise")
     ref_edges = measure.crossings(time, ref, level, "rise")
@@ -345,7 +366,7 @@ def analyse(folder, vdd, settle_band=100e-12, average=16):
     # fine code half a period after each reference edge, where the logic's outputs are still
     end = time[-1]
     samples = ref_edges[ref_edges + 5e-9 < end] + 5e-9
-    codes = fine_codes(time, signals[4:], samples, level)
+    codes = fine_codes(time, signals[5:], samples, level)
 
     last = out_edges[out_edges >= end - 1e-6]
     tie = measure.time_error(last, 1 / F_TARGET)
@@ -358,6 +379,8 @@ def analyse(folder, vdd, settle_band=100e-12, average=16):
         "final_frequency_ghz": measure.mean_frequency(last) / 1e9,
         "final_fine_code": float(codes[samples >= end - 1e-6].mean()),
         "analog_power_mw": power * 1e3,
+        "vreg_min_v": float(vreg[window].min()),
+        "vreg_max_v": float(vreg[window].max()),
         "run_us": end * 1e6,
     }
 
@@ -372,16 +395,17 @@ def run_loop(corner, step, stop_us, folder, assumed=None, q_delay=2, gear_cycles
     fine_start = int(round(blocks["fine_075"])) - FINE_OFFSET
     parameters = {
         "N_WORD": n_word(N_TARGET), "KP": kp_code, "KI": ki_code,
-        "KC": round(TDC_PERIOD_STEPS / N_TARGET * 256), "Q_DELAY": q_delay, "GEAR_CYCLES": gear_cycles, "PRESET": 1,
+        "KC": cancellation_register(step_s), "Q_DELAY": q_delay, "GEAR_CYCLES": gear_cycles, "PRESET": 1,
         "BAND_OVR": int(blocks["band_075"]), "FINE_OVR": fine_start, "PVT_OVR": int(blocks["cal_code"]),
     }
-    run_folder = folder / step
-    build_logic(run_folder, parameters, with_divider=not STEPS[step]["divider"])
     presets = {"kdco_hz": kdco, "band": int(blocks["band_075"]), "fine_target": blocks["fine_075"], "step_s": step_s,
                "fine_start": fine_start, "pvt_cap": int(blocks["cal_code"])}
+    parameters["OUT_INVERT"] = inversion_mask(presets)
+    run_folder = folder / step
+    build_logic(run_folder, parameters)
     if not all(STEPS[step].values()):
         build_models(run_folder)
-    run = {"stop_us": stop_us, "ref_delay_ns": REF_DELAY_NS, "ring_node": RING_NODE}
+    run = {"stop_us": stop_us, "ref_delay_ns": REF_DELAY_NS}
     loop_cpu = cpu_seconds()
     run_ngspice(loop_deck(corner, step, presets, run), run_folder, "loop")
     figures = analyse(run_folder, corner.vdd)
@@ -397,8 +421,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("stage", choices=["loop"], help="what to run")
     parser.add_argument("--step", choices=sorted(STEPS), default="transistors")
-    parser.add_argument("--stop-us", type=float, default=4.0)
-    parser.add_argument("--gear-cycles", type=int, default=0, help="cycles of four times the bandwidth at the start")
+    parser.add_argument("--stop-us", type=float, default=1.6)
+    parser.add_argument("--gear-cycles", type=int, default=50, help="cycles of four times the bandwidth at the start")
     parser.add_argument("--q-delay", type=int, default=2, choices=range(4),
                         help="reference cycles between the modulator's error and the divider edge that carries it")
     parser.add_argument("--assume", metavar="NAME=VALUE,...",

@@ -12,13 +12,51 @@ nosc vreg vss band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 
 + k_vreg={k_vreg} vdd={vdd} vth={vdd/2})
 .ends
 
-* divider: the counter runs inside the logic's Verilated library (model/caddis_model_cosim.sv),
-* so this only bridges the DCO clock in and the divided clock out
-.subckt divider_link vdd vss clk_in d_clk d_out out
-ain [clk_in] [d_clk] divl_in
-aout [d_out] [out] divl_out
-.model divl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model divl_out dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
+* divider: a 4-bit down counter of XSPICE gates that loads the ratio when it reaches 1,
+* with a registered terminal count as its output (one input cycle wide, like the chain's)
+.subckt divider_bhv vdd vss clk_in ratio3 ratio2 ratio1 ratio0 out
+ain [clk_in ratio3 ratio2 ratio1 ratio0] [clock r3 r2 r1 r0] divb_in
+
+* count and its decrement
+ac0 next0 clock NULL NULL c0 c0_n divb_dff
+ac1 next1 clock NULL NULL c1 c1_n divb_dff
+ac2 next2 clock NULL NULL c2 c2_n divb_dff
+ac3 next3 clock NULL NULL c3 c3_n divb_dff
+ad1 [c1 c0] d1 divb_xnor
+az01 [c1 c0] z01 divb_nor
+ad2 [c2 z01] d2 divb_xor
+az012 [c2 c1 c0] z012 divb_nor
+ad3 [c3 z012] d3 divb_xor
+
+* load at a count of 1 (or 0, after power-up)
+atc [c3 c2 c1] load divb_nor
+ahold load hold divb_inv
+aload0 [load r0] l0 divb_and
+aload1 [load r1] l1 divb_and
+aload2 [load r2] l2 divb_and
+aload3 [load r3] l3 divb_and
+akeep0 [hold c0_n] k0 divb_and
+akeep1 [hold d1] k1 divb_and
+akeep2 [hold d2] k2 divb_and
+akeep3 [hold d3] k3 divb_and
+anext0 [l0 k0] next0 divb_or
+anext1 [l1 k1] next1 divb_or
+anext2 [l2 k2] next2 divb_or
+anext3 [l3 k3] next3 divb_or
+
+* registered output
+aout_reg load clock NULL NULL pulse pulse_n divb_dff
+aout [pulse] [out] divb_out
+
+.model divb_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model divb_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=1p fall_delay=1p ic=0)
+.model divb_xnor d_xnor(rise_delay=10p fall_delay=10p)
+.model divb_xor d_xor(rise_delay=10p fall_delay=10p)
+.model divb_nor d_nor(rise_delay=10p fall_delay=10p)
+.model divb_and d_and(rise_delay=10p fall_delay=10p)
+.model divb_or d_or(rise_delay=10p fall_delay=10p)
+.model divb_inv d_inverter(rise_delay=10p fall_delay=10p)
+.model divb_out dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 .ends
 
 * PFD with matched 2 ns input delays and a 200 ps reset

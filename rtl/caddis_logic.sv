@@ -75,15 +75,23 @@ module caddis_logic (
     assign pvt_cap = preset ? pvt_ovr : cal_code;
 
     // Band search is not built yet, so the band comes from its override
+    logic [3:0] band_q;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            band <= 4'd8;
+            band_q <= 4'd8;
         else
-            band <= band_ovr;
+            band_q <= band_ovr;
     end
+
+    assign band = preset ? band_ovr : band_q;
 
     // Divider modulation and loop
     logic signed [17:0] q_acc;
+    logic [7:0]         fine_filter;
+
+    // a preset start shows its fine code until acquisition loads it into the filter
+    assign fine = (preset && !acquire) ? fine_ovr : fine_filter;
 
     mash11 modulator (
         .clk    (clk),
@@ -108,7 +116,7 @@ module caddis_logic (
         .gear      (gear),
         .load      (!acquire),
         .fine_init (preset ? fine_ovr : 8'd128),
-        .fine      (fine),
+        .fine      (fine_filter),
         .e_out     ()
     );
     /* verilator lint_on PINCONNECTEMPTY */

@@ -38,16 +38,27 @@ module sequencer (
 
     state_t     state;
     logic [9:0] count;
+    logic       en_bias_q;
+    logic       en_ldo_q;
+    logic       en_dco_q;
+    logic       sel_q;
+
+    // A preset start holds its enables from the first instant, before any clock edge, so
+    // that a run from preset voltages does not see the bias or the regulator turn off
+    assign en_bias = en_bias_q || preset;
+    assign en_ldo  = en_ldo_q || preset;
+    assign en_dco  = en_dco_q || preset;
+    assign sel     = sel_q || (preset && !bypass);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= START;
             count      <= '0;
-            en_bias    <= 1'b0;
-            sel        <= 1'b0;
-            en_ldo     <= 1'b0;
+            en_bias_q    <= 1'b0;
+            sel_q        <= 1'b0;
+            en_ldo_q     <= 1'b0;
             fast_start <= 1'b0;
-            en_dco     <= 1'b0;
+            en_dco_q     <= 1'b0;
             cal_start  <= 1'b0;
             acquire    <= 1'b0;
             gear       <= 1'b0;
@@ -56,10 +67,10 @@ module sequencer (
 
             case (state)
                 START: begin
-                    en_bias <= 1'b1;
+                    en_bias_q <= 1'b1;
                     if (preset) begin
-                        en_ldo  <= 1'b1;
-                        en_dco  <= 1'b1;
+                        en_ldo_q  <= 1'b1;
+                        en_dco_q  <= 1'b1;
                         acquire <= 1'b1;
                         gear    <= gear_cycles != 10'd0;
                         count   <= gear_cycles;
@@ -72,7 +83,7 @@ module sequencer (
 
                 BIAS_WAIT:
                     if (count == BIAS_CYCLES) begin
-                        en_ldo     <= 1'b1;
+                        en_ldo_q     <= 1'b1;
                         fast_start <= 1'b1;
                         count      <= 10'd1;
                         state      <= REGULATOR_WAIT;
@@ -86,7 +97,7 @@ module sequencer (
                         fast_start <= 1'b0;
 
                     if (count == REGULATOR_CYCLES) begin
-                        en_dco    <= 1'b1;
+                        en_dco_q    <= 1'b1;
                         cal_start <= 1'b1;
                         state     <= CALIBRATE;
                     end else begin
@@ -112,7 +123,7 @@ module sequencer (
                     state <= START;
             endcase
 
-            sel <= en_dco && !bypass && (lock || preset);
+            sel_q <= en_dco_q && !bypass && lock;
         end
     end
 

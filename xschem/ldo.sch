@@ -70,13 +70,13 @@ C {devices/lab_pin.sym} 320 330 0 0 {name=l27 lab=gate}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l28 lab=vdd}
 T {matches Mload_diode} 360 330 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=Mpass L=0.3 W=10 nf=1 mult=100 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=Mpass L=0.3 W=10 nf=1 mult=70 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l30 lab=gate}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l31 lab=vreg}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l32 lab=vdd}
-T {4 mA at 285 mV, small Cgg} 660 330 0 0 0.2 0.2 {}
+T {4 mA at 285 mV, less Cgg} 660 330 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=Moff L=0.15 W=2 nf=1 mult=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps m=@mult"}
@@ -140,18 +140,18 @@ C {devices/lab_pin.sym} 300 870 0 0 {name=l61 lab=feedback}
 C {devices/lab_pin.sym} 300 930 0 0 {name=l62 lab=vreg}
 T {lead near 20 MHz crossover} 340 930 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=Rzero W=1 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 900 0 0 {name=Rzero W=1 L=30 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 870 0 0 {name=l63 lab=gate}
 C {devices/lab_pin.sym} 600 930 0 0 {name=l64 lab=compensation}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l65 lab=vss}
-T {5.6 kOhm, zero near 310 kHz} 640 930 0 0 0.2 0.2 {}
+T {10.5 kOhm, zero near 340 kHz} 640 930 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=Ccomp W=30 L=30 MF=50 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 900 0 0 {name=Ccomp W=30 L=30 MF=25 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 870 0 0 {name=l66 lab=compensation}
 C {devices/lab_pin.sym} 900 930 0 0 {name=l67 lab=vdd}
-T {91 pF to vdd, gate tracks it} 940 930 0 0 0.2 0.2 {}
+T {45 pF to vdd, fast gate slew} 940 930 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=Cout W=30 L=30 MF=165 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=Cout W=30 L=30 MF=250 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 870 0 0 {name=l68 lab=vreg}
 C {devices/lab_pin.sym} 1200 930 0 0 {name=l69 lab=vss}
-T {300 pF output reservoir} 1240 930 0 0 0.2 0.2 {}
+T {450 pF, DCO start dip} 1240 930 0 0 0.2 0.2 {}

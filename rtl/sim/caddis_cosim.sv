@@ -9,7 +9,8 @@ module caddis_cosim #(
     parameter int PRESET      = 1,
     parameter int BAND_OVR    = 8,
     parameter int FINE_OVR    = 128,
-    parameter int PVT_OVR     = 32
+    parameter int PVT_OVR     = 32,
+    parameter int OUT_INVERT  = 0
 ) (
     input  logic [31:0] din,
     output logic [31:0] dout
@@ -62,7 +63,10 @@ module caddis_cosim #(
         .force_ref   (force_ref)
     );
 
+    // d_cosim starts every output at 0, before the logic has run. A run that starts from preset
+    // levels inverts those bits here and again in its output bridges, so that the operating
+    // point already sees the preset levels.
     assign dout = {ratio, fine, band, pvt_cap, comp, phase, en_bias, en_ldo,
-                   fast_start, en_dco, lock, cal_fail, sel, force_ref};
+                   fast_start, en_dco, lock, cal_fail, sel, force_ref} ^ OUT_INVERT[31:0];
 
 endmodule

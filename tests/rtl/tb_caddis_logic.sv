@@ -100,9 +100,9 @@ module tb_caddis_logic;
             $display("FAIL %s: unknown output in reset, %b", name, outputs);
             failures++;
         end
-        expect_value({name, ": en_bias in reset"}, en_bias, 0);
+        expect_value({name, ": en_bias in reset"}, en_bias, preset);
         expect_value({name, ": ratio in reset"}, ratio, 8);
-        expect_value({name, ": fine in reset"}, fine, 128);
+        expect_value({name, ": fine in reset"}, fine, preset ? fine_ovr : 8'd128);
         repeat (3) @(negedge clk);
 
         bias_cycle = -1; ldo_cycle = -1; fast_end_cycle = -1; dco_cycle = -1;

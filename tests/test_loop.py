@@ -1,0 +1,67 @@
+import math
+
+import pytest
+
+from caddis import loop
+
+
+def test_gains_give_the_bandwidth_and_damping():
+    kp, ki = loop.loop_gains(0.5e6, 196e-12)
+    k = 0.5e6 / 0.75e9 / (100e6 * 196e-12)
+    wn = 100e6 * math.sqrt(k * ki)
+    zeta = kp * math.sqrt(k) / (2 * math.sqrt(ki))
+    assert zeta == pytest.approx(0.8, rel=1e-9)
+    # closed-loop -3 dB point of a type-II loop with this wn and zeta
+    shape = math.sqrt(1 + 2 * 0.64 + math.sqrt((1 + 2 * 0.64) ** 2 + 1))
+    assert wn * shape / (2 * math.pi) == pytest.approx(1e6, rel=1e-9)
+
+
+def test_gains_scale_with_dco_gain():
+    slow = loop.loop_gains(0.25e6, 196e-12)
+    fast = loop.loop_gains(0.5e6, 196e-12)
+    assert slow[0] == pytest.approx(2 * fast[0])
+    assert slow[1] == pytest.approx(2 * fast[1])
+
+
+def test_gain_registers_round_and_refuse():
+    assert loop.gain_registers(1.5, 0.04) == (24, 41)
+    with pytest.raises(loop.LoopError):
+        loop.gain_registers(20.0, 0.04)
+    with pytest.raises(loop.LoopError):
+        loop.loop_gains(-1.0, 196e-12)
+
+
+def test_cancellation_register_is_period_over_step():
+    assert loop.cancellation_register(1 / (51 * 100e6)) == round(51 / 7.5 * 256)
+    assert loop.cancellation_register(2 / (51 * 100e6)) == round(51 / 7.5 * 128)
+
+
+def test_n_word():
+    assert loop.n_word(7.5) == (7 << 16) | 0x8000
+    assert loop.n_word(5.0) == 5 << 16
+
+
+def test_fine_codes_read_msb_first():
+    time = [0.0, 1.0]
+    bits = [[1.8, 1.8]] + [[0.0, 0.0]] * 6 + [[0.0, 1.8]]
+    assert list(loop.fine_codes(time, bits, [0.0, 1.0], 0.9)) == [128, 129]
+
+
+def test_figures_parse_and_skip_garbage():
+    text = "fmin_ghz = 0.45\nnote = none\n  kdco_mhz = 5.6e-01\nfmin_ghz = 0.44\n"
+    assert loop.parse_figures(text) == {"fmin_ghz": 0.44, "kdco_mhz": 0.56}
+
+
+def test_inversion_mask_marks_the_preset_high_bits():
+    presets = {"band": 15, "fine_start": 135, "pvt_cap": 32}
+    assert loop.inversion_mask(presets) & 0xFFFFFFFF == 0x887F80D2
+    low = loop.inversion_mask({"band": 0, "fine_start": 0, "pvt_cap": 0})
+    assert low & 0xFFFFFFFF == 0x800000D2 and low < 0
+
+
+def test_output_bridge_split_by_preset():
+    presets = {"band": 15, "fine_start": 135, "pvt_cap": 32}
+    text = loop.split_output_bridge((loop.ROOT / "netlist" / "pll.spice").read_text(), presets)
+    inverted = next(line for line in text.splitlines() if line.startswith("aout_inverted"))
+    assert "d_band0" in inverted and "d_en_ldo" in inverted and "d_fine7" in inverted
+    assert "d_fine6" not in inverted and "d_lock" not in inverted
