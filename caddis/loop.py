@@ -29,6 +29,8 @@ BANDWIDTH = 1e6
 DAMPING = 0.8
 FINE_OFFSET = 16
 REF_DELAY_NS = 0.5
+HOLD_CYCLES = 60
+STOP_US = 2.2
 
 # transistor cells (True) or behavioural models (False), in the order the loop was brought up
 BLOCKS = ("dco", "divider", "pfd", "tdc", "bias_ldo", "output")
@@ -55,6 +57,9 @@ FINE_NODES = " ".join(f"v(xpll.fine{bit})" for bit in range(7, -1, -1))
 WAVE_COLUMNS = 13
 
 
+CELLS = ("bias", "ldo", "dco", "div23_cell", "pfd", "tdc_front", "tdc_cell", "clk_switch", "clk_buf")
+
+
 class LoopError(RuntimeError):
     pass
 
@@ -76,6 +81,23 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise LoopError(f"{path}: not found")
+
+    def cell_includes(self):
+        """signoff's netlist of the bench's own cell, and the other leaf cells' schematic netlists.
+
+        signoff hands the command bench only its own cell (the DCO, extracted once drawn), so
+        the rest come from make netlists.
+        """
+        defined = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), re.M | re.I))
+        lines = [f".include {self.netlist}"]
+        for cell in CELLS:
+            if cell in defined:
+                continue
+            path = ROOT / "build" / "schematic" / f"{cell}.spice"
+            if not path.is_file():
+                raise LoopError(f"{path}: not found; run make netlists")
+            lines.append(f".include {path}")
+        return "\n".join(lines)
 
 
 def cpu_seconds():
@@ -121,7 +143,7 @@ def bench_deck(corner, bench, params=None):
         match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.I)
         body.append(f".include {ROOT / match.group(1)}" if match else line)
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
-    return f"{lines[0]}\n.include {corner.header}\n.include {corner.netlist}\n{extra}" + "\n".join(body) + "\n"
+    return f"{lines[0]}\n.include {corner.header}\n{corner.cell_includes()}\n{extra}" + "\n".join(body) + "\n"
 
 
 def measure_blocks(corner, folder):
@@ -300,12 +322,10 @@ def loop_deck(corner, step, presets, run):
     step_time = 1 / (50 * F_TARGET)
     return f"""caddis-clock closed loop, step {step}, corner {corner.name}
 .include {corner.header}
-.include {corner.netlist}
+{corner.cell_includes()}
 {include_lines}
 {top_level(step, presets)}
-* d_cosim puts out its first values at the start of the run, after this delay, and the preset
-* voltages hold only while the logic's outputs agree with them, so the delay is kept short
-.model caddis_logic_model d_cosim(simulation="./caddis_logic.so" delay=10p)
+.model caddis_logic_model d_cosim(simulation="./caddis_logic.so" delay=300p)
 
 * supply, reference through a pad buffer, supply_good already high
 vsupply vdd 0 {{vdd}}
@@ -318,8 +338,11 @@ xbypass_pad bypass_raw bypass vdd 0 logic_drv
 xpll vdd 0 ref_clk supply_good bypass clk_out lock cal_fail caddis_pll
 cload clk_out 0 200f
 
-* the ring starts from one node held low at the operating point
+* the ring starts from one node held low at the operating point, and the regulator's slow
+* reference filter from its divider's voltage, because the operating point of the whole IP
+* does not converge
 {kick}
+.ic v(xpll.xldo.reference)={{vdd * 5 / 9}} v(xpll.xldo.divider)={{vdd * 5 / 9}}
 
 * tolerances for a long run of mostly digital activity, with the step held to 50 a DCO cycle
 .options method=trap reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 bypass=1
@@ -342,13 +365,13 @@ def fine_codes(time, bits, sample_times, level):
     return code
 
 
-def analyse(folder, vdd, settle_band=100e-12, average=16):
+def analyse(folder, vdd, start_s=0.0, settle_band=100e-12, average=16):
     """Settling, time error over the last microsecond, and supply power.
 
     The divider-to-reference offset carries the modulator's pattern, so we judge settling on
     its average over `average` reference cycles: the loop is settled from the first cycle
     after which that average stays within `settle_band` of its value over the last quarter
-    of the run.
+    of the run. Acquisition starts at start_s, after the hold on the preset codes.
     """
     time, signals = measure.read_wrdata(folder / "waves.txt", columns=WAVE_COLUMNS)
     ref, div, out, current, vreg = signals[:5]
@@ -375,7 +398,7 @@ def analyse(folder, vdd, settle_band=100e-12, average=16):
     return {
         "settle_us": settled_s * 1e6,
         "tie_pp_ps": measure.peak_to_peak(tie) * 1e12,
-        "initial_phase_error_ns": float(np.max(np.abs(offsets[:5]))) * 1e9,
+        "initial_phase_error_ns": float(np.max(np.abs(offsets[divider_times >= start_s][:5]))) * 1e9,
         "final_frequency_ghz": measure.mean_frequency(last) / 1e9,
         "final_fine_code": float(codes[samples >= end - 1e-6].mean()),
         "analog_power_mw": power * 1e3,
@@ -385,7 +408,7 @@ def analyse(folder, vdd, settle_band=100e-12, average=16):
     }
 
 
-def run_loop(corner, step, stop_us, folder, assumed=None, q_delay=2, gear_cycles=0):
+def run_loop(corner, step, stop_us, folder, assumed=None, q_delay=2, gear_cycles=0, hold_cycles=0):
     start_cpu = cpu_seconds()
     blocks = assumed or measure_blocks(corner, folder / "blocks")
     kdco = blocks["kdco_mhz"] * 1e6
@@ -395,7 +418,8 @@ def run_loop(corner, step, stop_us, folder, assumed=None, q_delay=2, gear_cycles
     fine_start = int(round(blocks["fine_075"])) - FINE_OFFSET
     parameters = {
         "N_WORD": n_word(N_TARGET), "KP": kp_code, "KI": ki_code,
-        "KC": cancellation_register(step_s), "Q_DELAY": q_delay, "GEAR_CYCLES": gear_cycles, "PRESET": 1,
+        "KC": cancellation_register(step_s), "Q_DELAY": q_delay, "GEAR_CYCLES": gear_cycles,
+        "HOLD_CYCLES": hold_cycles, "PRESET": 1,
         "BAND_OVR": int(blocks["band_075"]), "FINE_OVR": fine_start, "PVT_OVR": int(blocks["cal_code"]),
     }
     presets = {"kdco_hz": kdco, "band": int(blocks["band_075"]), "fine_target": blocks["fine_075"], "step_s": step_s,
@@ -408,7 +432,7 @@ def run_loop(corner, step, stop_us, folder, assumed=None, q_delay=2, gear_cycles
     run = {"stop_us": stop_us, "ref_delay_ns": REF_DELAY_NS}
     loop_cpu = cpu_seconds()
     run_ngspice(loop_deck(corner, step, presets, run), run_folder, "loop")
-    figures = analyse(run_folder, corner.vdd)
+    figures = analyse(run_folder, corner.vdd, start_s=(hold_cycles + 1) / F_REF)
     figures.update({
         "kdco_mhz": blocks["kdco_mhz"], "tdc_step_ps": blocks["step_ps"], "kp_code": kp_code, "ki_code": ki_code,
         "pvt_cap": blocks["cal_code"], "band": blocks["band_075"], "fine_start": fine_start,
@@ -421,8 +445,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("stage", choices=["loop"], help="what to run")
     parser.add_argument("--step", choices=sorted(STEPS), default="transistors")
-    parser.add_argument("--stop-us", type=float, default=1.6)
+    parser.add_argument("--stop-us", type=float, default=STOP_US)
     parser.add_argument("--gear-cycles", type=int, default=50, help="cycles of four times the bandwidth at the start")
+    parser.add_argument("--hold-cycles", type=int, default=HOLD_CYCLES,
+                        help="cycles the preset codes are held while the regulator settles")
     parser.add_argument("--q-delay", type=int, default=2, choices=range(4),
                         help="reference cycles between the modulator's error and the divider edge that carries it")
     parser.add_argument("--assume", metavar="NAME=VALUE,...",
@@ -435,7 +461,7 @@ def main(argv=None):
             assumed = {key: float(value) for key, value in (item.split("=") for item in arguments.assume.split(","))}
             print("loop: block figures assumed, not measured", file=sys.stderr)
         figures = run_loop(corner, arguments.step, arguments.stop_us, corner.folder, assumed, arguments.q_delay,
-                           arguments.gear_cycles)
+                           arguments.gear_cycles, arguments.hold_cycles)
     except (LoopError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

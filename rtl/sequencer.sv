@@ -3,13 +3,15 @@
 // regulator has had 260 cycles the DCO starts and tdc_cal runs, so the divider is already
 // clocked when a loss-of-reference detector needs it. Acquisition follows calibration, with the
 // gear raised for the first gear_cycles cycles. With preset every enable is high from the first
-// cycle and acquisition starts at once. sel hands clk_out to the DCO only in lock (or preset)
-// and with bypass low.
+// instant, the preset codes are held for hold_cycles cycles with fast_start high, and then
+// acquisition starts.
+// sel hands clk_out to the DCO only in lock (or preset) and with bypass low.
 module sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       preset,
     input  logic [9:0] gear_cycles,
+    input  logic [9:0] hold_cycles,
     input  logic       cal_done,
     input  logic       bypass,
     output logic       en_bias,
@@ -33,6 +35,7 @@ module sequencer (
         BIAS_WAIT,
         REGULATOR_WAIT,
         CALIBRATE,
+        HOLD,
         ACQUIRE
     } state_t;
 
@@ -69,12 +72,11 @@ module sequencer (
                 START: begin
                     en_bias_q <= 1'b1;
                     if (preset) begin
-                        en_ldo_q  <= 1'b1;
-                        en_dco_q  <= 1'b1;
-                        acquire <= 1'b1;
-                        gear    <= gear_cycles != 10'd0;
-                        count   <= gear_cycles;
-                        state   <= ACQUIRE;
+                        en_ldo_q   <= 1'b1;
+                        en_dco_q   <= 1'b1;
+                        fast_start <= 1'b1;
+                        count      <= hold_cycles;
+                        state      <= HOLD;
                     end else begin
                         count <= 10'd1;
                         state <= BIAS_WAIT;
@@ -107,6 +109,18 @@ module sequencer (
 
                 CALIBRATE:
                     if (cal_done && !cal_start) begin
+                        acquire <= 1'b1;
+                        gear    <= gear_cycles != 10'd0;
+                        count   <= gear_cycles;
+                        state   <= ACQUIRE;
+                    end
+
+                // Preset codes held while the regulator settles
+                HOLD:
+                    if (count != 10'd0) begin
+                        count <= count - 10'd1;
+                    end else begin
+                        fast_start <= 1'b0;
                         acquire <= 1'b1;
                         gear    <= gear_cycles != 10'd0;
                         count   <= gear_cycles;

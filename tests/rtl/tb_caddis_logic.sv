@@ -15,6 +15,7 @@ module tb_caddis_logic;
     logic [15:0] kc = 16'd1741;
     logic [1:0]  q_delay = 2'd1;
     logic [9:0]  gear_cycles = 10'd200;
+    logic [9:0]  hold_cycles = 10'd0;
     logic        preset = 1'b0;
     logic [3:0]  band_ovr = 4'd5;
     logic [7:0]  fine_ovr = 8'd90;
@@ -136,12 +137,12 @@ module tb_caddis_logic;
         gear_cycles = 10'd37;
         reset_and_check("preset");
         @(negedge clk);
-        expect_value("preset: enables after one edge", {en_bias, en_ldo, en_dco, fast_start}, 4'b1110);
+        expect_value("preset: enables after one edge", {en_bias, en_ldo, en_dco}, 3'b111);
         expect_value("preset: pvt_cap", pvt_cap, 20);
         expect_value("preset: band", band, 5);
         expect_value("preset: fine starts at fine_ovr", fine, 90);
         repeat (100) @(negedge clk);
-        expect_value("preset: acquisition cycle", acquire_cycle, 1);
+        expect_value("preset: acquisition cycle", acquire_cycle, 2);
         expect_value("preset: gear cycles", gear_cycles_seen, 37);
         expect_value("preset: calibration never starts", cal_cycle, -1);
         expect_value("preset: sel on the DCO", sel, 1);
@@ -149,6 +150,18 @@ module tb_caddis_logic;
         repeat (2) @(negedge clk);
         expect_value("preset: bypass returns sel to the reference", sel, 0);
         bypass = 1'b0;
+
+        // a hold keeps the preset fine code until acquisition
+        hold_cycles = 10'd20;
+        reset_and_check("hold");
+        repeat (15) @(negedge clk);
+        expect_value("hold: fine held at fine_ovr", fine, fine_ovr);
+        expect_value("hold: fast_start during the hold", fast_start, 1);
+        expect_value("hold: no acquisition yet", acquire_cycle, -1);
+        repeat (20) @(negedge clk);
+        expect_value("hold: acquisition cycle", acquire_cycle, 22);
+        expect_value("hold: fast_start off after the hold", fast_start, 0);
+        hold_cycles = 10'd0;
 
         // gear_cycles = 0 turns the gear off
         gear_cycles = 10'd0;

@@ -29,12 +29,14 @@ module tb_loop_closed;
         .rst_n       (rst_n),
         .q           (q),
         .sign        (sign),
+        .bypass      (1'b0),
         .n_word      (20'h78000),
         .kp          (8'd30),
         .ki          (8'd48),
         .kc          (kc),
         .q_delay     (q_delay),
         .gear_cycles (10'd200),
+        .hold_cycles (10'd0),
         .preset      (1'b1),
         .band_ovr    (4'd8),
         .fine_ovr    (8'd128),
@@ -50,7 +52,9 @@ module tb_loop_closed;
         .fine        (fine),
         .ratio       (ratio),
         .cal_fail    (cal_fail),
-        .lock        (lock)
+        .lock        (lock),
+        .sel         (),
+        .force_ref   ()
     );
 
     // Ratio launched on the falling edge after each rising edge
