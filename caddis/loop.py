@@ -318,6 +318,7 @@ def loop_deck(corner, step, presets, run):
     include_lines = "\n".join(f".include {path}" for path in includes)
     osdi = "pre_osdi dco_model.osdi\n" if behavioural else ""
     kick = ".ic v(xpll.xdco.ring1)=0" if choice["dco"] else ""
+    reference = ".ic v(xpll.xldo.reference)={vdd * 5 / 9} v(xpll.xldo.divider)={vdd * 5 / 9}" if choice["bias_ldo"] else ""
     stop = run["stop_us"] * 1e-6
     step_time = 1 / (50 * F_TARGET)
     return f"""caddis-clock closed loop, step {step}, corner {corner.name}
@@ -342,7 +343,7 @@ cload clk_out 0 200f
 * reference filter from its divider's voltage, because the operating point of the whole IP
 * does not converge
 {kick}
-.ic v(xpll.xldo.reference)={{vdd * 5 / 9}} v(xpll.xldo.divider)={{vdd * 5 / 9}}
+{reference}
 
 * tolerances for a long run of mostly digital activity, with the step held to 50 a DCO cycle
 .options method=trap reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 bypass=1

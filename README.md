@@ -46,8 +46,8 @@ Every figure below names the run that made it and whether it comes from the sche
 | PFD | reset overlap, delay mismatch | 247 ps, 1.4 ps | 150 ps, matched | pfd bench, tt, schematic |
 | Output | shortest phase through a bypass switch at 0.8 GHz | 616 ps at ref_duty 0.49 and 0.51 | 560 ps | bypass bench, tt, schematic |
 | Output | 20-80% edge into 200 fF | 67 ps | 120 ps | bypass bench, tt, schematic |
-| Loop | time error over the last 1 us, behavioural blocks | 40 ps p-p, settled 0.49 us after a 2.8 ns start | 500 ps | loop runner, step behavioural, tt, model |
-| Loop | time error over the last 1 us, transistors | LOOP_RESULT | 500 ps | loop bench, tt, schematic |
+| Loop | time error over the last 1 us, behavioural blocks | 83 ps p-p, settled 0.48 us after the start from preset codes | 500 ps | loop runner, step behavioural, tt, model (gains from the dco and tdc benches at tt) |
+| Loop | time error over the last 1 us, transistors | not locked yet: vreg sags when the ring starts (see `signoff/pending` and doc/failures/loop-start-from-preset.md) | 500 ps | loop bench, tt, schematic |
 
 Figures at the ss and ff corners and the rows that miss there are in `signoff/pending` and in the report of `signoff run`.
 
@@ -76,7 +76,16 @@ The loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) fir
 
 The loop does not lock on transistors yet. The whole IP has no DC operating point that ngspice can find, so the run starts from the logic's preset levels (an inversion mask in the simulation wrapper keeps the operating point consistent with them) and from the regulator's reference held at its divider voltage, and the preset codes are held for 60 cycles while the regulator settles. In the runs so far the regulator has not held vreg against the ring's start, so the DCO slows out of the fine range. A 2.2 us run takes about 32 CPU-minutes on one thread (1.6 us took 21). That is over the 30 minutes at which the specification's two-run form (a settling run with behavioural oscillator and divider, plus ten reference cycles on transistors started in lock) takes the single run's place. The two-run form is not built yet, so the row stays open in `signoff/pending`.
 
-The same runner brings the loop up one block at a time (`python3 -m caddis.loop loop --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc and transistors). With every block behavioural the loop settles in 0.49 us and holds 40 ps peak-to-peak over the last microsecond.
+The same runner brings the loop up one block at a time (`python3 -m caddis.loop loop --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc and transistors). With every block behavioural the loop settles in 0.48 us and holds 83 ps peak-to-peak over the last microsecond (1.4 CPU-minutes for 2 us).
+
+## Plots
+
+`caddis/plots.py` makes the plots in `doc/plots/` from the folder of a loop run.
+
+| Plot | Run |
+|---|---|
+| `doc/plots/dco_tuning.png`: the 16 bands at fine codes 0 and 255 | dco bench inside the loop bench, tt 25 C, schematic |
+| `doc/plots/lock_transient_model.png`: divider-to-reference offset and fine code from a preset start | loop runner, every block behavioural, tt, model |
 
 ## Documents
 
