@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := bias ldo dco div23_cell pfd tdc_front tdc_cell clk_switch clk_buf
 SCHEMATIC_NETLISTS := $(patsubst %,build/schematic/%.spice,$(CELLS))
 
-.PHONY: all netlists test test-python test-rtl loop clean
+.PHONY: all netlists test test-python test-rtl loop loop-long clean
 
 all: netlists
 
@@ -32,10 +32,15 @@ test-python:
 
 test-rtl:
 	bash tests/rtl/run.sh
+	bash tests/rtl/cosim.sh
 
-# the closed loop on transistors at typical, with its figures
+# the closed loop at typical in its two runs (settling, and the transistor step), with its figures
 loop: netlists
 	signoff sim signoff/caddis.toml loop --corner tt
+
+# the single run on transistors from a preset start to settling plus 1 us, about 45 CPU-minutes
+loop-long: netlists
+	signoff sim signoff/caddis.toml loop_long --corner tt
 
 clean:
 	rm -rf build

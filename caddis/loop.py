@@ -1,16 +1,24 @@
 """Closed-loop runs of caddis-clock at one corner.
 
 We measure the DCO and the TDC at the corner with their own benches, set the loop gains
-from what was measured, build the logic with those settings, and run the loop deck from
-preset codes with a phase error. Each block can be its transistor cell or its behavioural
-model, so the loop can be brought up one block at a time (see STEPS).
+from what was measured, and build the logic with those settings. One whole transistor run
+from a preset start to settling plus 1 us of hold costs over 30 CPU-minutes, so the loop
+bench uses the two-run form of the specification, both runs side by side:
+
+- settling: the DCO and divider behavioural, fitted to this corner's dco bench, every other
+  block on transistors, from preset codes 16 fine codes off, with the phase error that the
+  start gives (at least 1 ns, or the run fails);
+- step: every block on transistors, restarted in lock from a node snapshot of the DCO,
+  regulator, bias and divider, with a 1 ns phase step at the first reference edge.
+
+The single run from a preset start on transistors is `long` (make loop-long).
 """
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -18,19 +26,41 @@ from pathlib import Path
 
 import numpy as np
 
-from caddis import measure
+from caddis import measure, snapshot
 
 ROOT = Path(__file__).resolve().parent.parent
 
 F_REF = 100e6
+T_REF = 1 / F_REF
 N_TARGET = 7.5
 F_TARGET = N_TARGET * F_REF
 BANDWIDTH = 1e6
 DAMPING = 0.8
 FINE_OFFSET = 16
-REF_DELAY_NS = 0.5
-HOLD_CYCLES = 60
-STOP_US = 2.2
+GEAR_CYCLES = 50
+Q_DELAY = 2
+
+LONG_STEP_S = 1.5e-9
+SETTLE_STOP_US = 2.4
+SETTLE_BAND_S = 100e-12
+SETTLE_PHASE_S = 2e-9
+LOCK_STEP_S = 1e-9
+STEP_STOP_US = 1.2
+STEP_CYCLES = 10
+SNAPSHOT_US = 3.0
+SNAPSHOT_SPACING_S = 3e-9
+SNAPSHOT_CANDIDATES = 5
+SNAPSHOT_TRIES = 3
+SNAPSHOT_TOLERANCE_CODES = 2
+LONG_STOP_US = 2.6
+
+# The behavioural divider reads its ratio only once the logic first moves it, so its first edge
+# follows the reference's first falling edge and cannot be placed against the reference. The
+# settling run therefore holds its preset codes until the fine code's offset has moved the phase
+# by SETTLE_PHASE_S, and at ss the offset is above the target instead of below, so the phase
+# error takes both signs over the corners.
+SETTLE_REF_DELAY_S = 1.5e-9
+FINE_SIGN = {"ss": 1}
 
 # transistor cells (True) or behavioural models (False), in the order the loop was brought up
 BLOCKS = ("dco", "divider", "pfd", "tdc", "bias_ldo", "output")
@@ -40,6 +70,7 @@ STEPS = {
     "divider": {**dict.fromkeys(BLOCKS, False), "dco": True, "bias_ldo": True, "divider": True},
     "pfd": {**dict.fromkeys(BLOCKS, True), "tdc": False, "output": False},
     "tdc": {**dict.fromkeys(BLOCKS, True), "output": False},
+    "settling": {**dict.fromkeys(BLOCKS, True), "dco": False, "divider": False},
     "transistors": dict.fromkeys(BLOCKS, True),
 }
 
@@ -52,12 +83,18 @@ CELL_BLOCK = {
     "pfd": "pfd", "tdc": "tdc", "clk_switch": "output", "clk_buf": "output",
 }
 
-
-FINE_NODES = " ".join(f"v(xpll.fine{bit})" for bit in range(7, -1, -1))
-WAVE_COLUMNS = 13
-
+FINE_NODES = [f"v(xpll.fine{bit})" for bit in range(7, -1, -1)]
+RATIO_NODES = [f"v(xpll.ratio{bit})" for bit in range(3, -1, -1)]
+BASE_NODES = ["v(ref_clk)", "v(xpll.div)", "v(clk_out)", "i(vsupply)", "v(xpll.vreg)"] + FINE_NODES
+STEP_NODES = BASE_NODES + ["v(xpll.dco_out)"] + RATIO_NODES + ["v(xpll.xdivider.mod0)"]
+WAVE_COLUMNS = len(BASE_NODES)
 
 CELLS = ("bias", "ldo", "dco", "div23_cell", "pfd", "tdc_front", "tdc_cell", "clk_switch", "clk_buf")
+
+# tolerances for long runs of mostly digital activity, with the step held to 50 a DCO cycle
+GOOD_RISE_S = 1e-9
+SIM_OPTIONS = ".options method=trap reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 bypass=1"
+STEP_TIME = 1 / (50 * F_TARGET)
 
 
 class LoopError(RuntimeError):
@@ -100,11 +137,6 @@ class Corner:
         return "\n".join(lines)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def parse_figures(text):
     """Lines `name = number` as a dict; the last value of a name wins."""
     figures = {}
@@ -117,21 +149,25 @@ def parse_figures(text):
 
 
 def run_ngspice(deck, folder, name):
-    """Run one deck in batch mode; any ngspice error fails the run."""
+    """Run one deck in batch mode; any ngspice error fails the run. Returns its log and CPU seconds."""
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     shutil.copy(ROOT / ".spiceinit", folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_path.open("w"),
-                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    with log_path.open("w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        # wait4 gives this child's own CPU time, also while another run goes on beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     log = log_path.read_text(errors="replace")
     errors = [line for line in log.splitlines()
               if re.match(r"\s*(error|fatal)", line, re.I) and "no error" not in line.lower()]
-    if result.returncode != 0 or errors:
+    if process.returncode != 0 or errors:
         tail = "\n".join((errors or log.splitlines())[-15:])
-        raise LoopError(f"ngspice failed on {deck_path} (exit {result.returncode}):\n{tail}")
-    return log
+        raise LoopError(f"ngspice failed on {deck_path} (exit {process.returncode}):\n{tail}")
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def bench_deck(corner, bench, params=None):
@@ -147,11 +183,13 @@ def bench_deck(corner, bench, params=None):
 
 
 def measure_blocks(corner, folder):
-    """Run the dco and tdc benches at this corner for the loop's presets."""
-    figures = {}
-    for bench, needed in (("dco", ("band_075", "fine_075", "kdco_mhz", "current_ma")),
+    """Run the dco and tdc benches at this corner for the loop's codes, gains and model."""
+    figures = {"cpu_s": 0.0}
+    for bench, needed in (("dco", ("band_075", "fine_075", "f_075_ghz", "kdco_mhz", "current_ma", "vreg_075_v",
+                                   "vreg_sens_mhz_per_v")),
                           ("tdc", ("cal_code", "step_ps", "cal_fail"))):
-        log = run_ngspice(bench_deck(corner, bench), folder / bench, bench)
+        log, cpu = run_ngspice(bench_deck(corner, bench), folder / bench, bench)
+        figures["cpu_s"] += cpu
         found = parse_figures(log)
         absent = [name for name in needed if name not in found]
         if absent:
@@ -159,6 +197,8 @@ def measure_blocks(corner, folder):
         figures.update({name: found[name] for name in needed})
     if figures["cal_fail"]:
         raise LoopError(f"TDC compensation failed at {corner.name} (code {figures['cal_code']:.0f})")
+    if figures["band_075"] < 0 or figures["fine_075"] < 0:
+        raise LoopError(f"no band and fine code hold 0.75 GHz at {corner.name}")
     return figures
 
 
@@ -245,8 +285,9 @@ def top_level(step, presets):
     text = split_output_bridge((ROOT / "netlist" / "pll.spice").read_text(), presets)
     choice = STEPS[step]
     model_parameters = {
-        "dco": f" f_ref={F_TARGET:.6g} band_ref={presets['band']} fine_ref={presets['fine_target']}"
-               f" k_fine={presets['kdco_hz']:.6g}",
+        "dco": f" f_ref={presets['f_fit_hz']:.6g} band_ref={presets['band']} fine_ref={presets['fine_fit']}"
+               f" k_fine={presets['kdco_hz']:.6g} k_vreg={presets['kvreg_hz_per_v']:.6g}"
+               f" vreg_ref={presets['vreg_fit_v']:.6g} i_ring={presets['ring_a']:.6g}",
         "tdc": f" step={presets['step_s']:.6g}",
     }
     for cell, model in BEHAVIOURAL_NAMES.items():
@@ -299,12 +340,40 @@ def split_output_bridge(text, presets):
     return text[:match.start()] + "\n".join(lines) + text[match.end():]
 
 
-def loop_deck(corner, step, presets, run):
-    """The closed-loop deck: IP top level, reference, supply and probes.
+def logic_parameters(blocks, fine_start, gear_cycles, hold_cycles=0):
+    kp, ki = loop_gains(blocks["kdco_mhz"] * 1e6, blocks["step_ps"] * 1e-12)
+    kp_code, ki_code = gain_registers(kp, ki)
+    return {
+        "N_WORD": n_word(N_TARGET), "KP": kp_code, "KI": ki_code,
+        "KC": cancellation_register(blocks["step_ps"] * 1e-12), "Q_DELAY": Q_DELAY, "GEAR_CYCLES": gear_cycles,
+        "HOLD_CYCLES": hold_cycles, "PRESET": 1,
+        "BAND_OVR": int(blocks["band_075"]), "FINE_OVR": fine_start, "PVT_OVR": int(blocks["cal_code"]),
+    }
 
-    The run starts from the operating point with the logic's outputs at their preset levels
-    (see inversion_mask), so the bias block and the regulator start where they run, and the
-    ring starts from one node held low.
+
+def presets_for(blocks, fine_start):
+    return {"kdco_hz": blocks["kdco_mhz"] * 1e6, "band": int(blocks["band_075"]), "fine_fit": int(blocks["fine_075"]),
+            "f_fit_hz": blocks["f_075_ghz"] * 1e9, "kvreg_hz_per_v": blocks["vreg_sens_mhz_per_v"] * 1e6,
+            "vreg_fit_v": blocks["vreg_075_v"], "ring_a": blocks["current_ma"] * 1e-3, "step_s": blocks["step_ps"] * 1e-12,
+            "fine_start": fine_start, "pvt_cap": int(blocks["cal_code"])}
+
+
+def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0):
+    """Build the logic (and the behavioural models where the step has any) into the run folder."""
+    parameters = logic_parameters(blocks, fine_start, gear_cycles, hold_cycles)
+    presets = presets_for(blocks, fine_start)
+    parameters["OUT_INVERT"] = inversion_mask(presets)
+    build_logic(folder, parameters)
+    if not all(STEPS[step].values()):
+        build_models(folder)
+    return presets
+
+
+def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial=""):
+    """The closed-loop deck: IP top level, reference through a pad driver, supply and probes.
+
+    The logic's outputs start at their preset levels (see inversion_mask), so the operating
+    point already sees the preset codes and enables.
     """
     choice = STEPS[step]
     includes = [ROOT / "netlist" / "drivers.spice"]
@@ -317,167 +386,514 @@ def loop_deck(corner, step, presets, run):
         includes.append(ROOT / "model" / "blocks.spice")
     include_lines = "\n".join(f".include {path}" for path in includes)
     osdi = "pre_osdi dco_model.osdi\n" if behavioural else ""
-    kick = ".ic v(xpll.xdco.ring1)=0" if choice["dco"] else ""
-    reference = ".ic v(xpll.xldo.reference)={vdd * 5 / 9} v(xpll.xldo.divider)={vdd * 5 / 9}" if choice["bias_ldo"] else ""
-    stop = run["stop_us"] * 1e-6
-    step_time = 1 / (50 * F_TARGET)
-    return f"""caddis-clock closed loop, step {step}, corner {corner.name}
+    probes = " ".join(nodes)
+    return f"""caddis-clock closed loop, {step}, corner {corner.name}
 .include {corner.header}
 {corner.cell_includes()}
 {include_lines}
 {top_level(step, presets)}
 .model caddis_logic_model d_cosim(simulation="./caddis_logic.so" delay=300p)
 
-* supply, reference through a pad buffer, supply_good already high
+* supply, and the reference through a pad buffer. supply_good pulses low before the first
+* reference edge: the logic's registers take their reset values only on the falling edge of a
+* reset, and for a preset start those are the levels that the operating point saw.
 vsupply vdd 0 {{vdd}}
-vref_source ref_raw 0 pulse(0 {{vdd}} {run['ref_delay_ns']}n 50p 50p {0.5 / F_REF - 50e-12} {1 / F_REF})
+vref_source ref_raw 0 pulse(0 {{vdd}} {ref_delay_s:.6e} 50p 50p {0.5 * T_REF - 50e-12:.6e} {T_REF:.6e})
 xref_pad ref_raw ref_clk vdd 0 logic_drv
-vgood_source good_raw 0 {{vdd}}
+vgood_source good_raw 0 pwl(0 {{vdd}} 50p {{vdd}} 100p 0 {GOOD_RISE_S:.4g} 0 {GOOD_RISE_S + 50e-12:.4g} {{vdd}})
 xgood_pad good_raw supply_good vdd 0 logic_drv
 vbypass_source bypass_raw 0 0
 xbypass_pad bypass_raw bypass vdd 0 logic_drv
 xpll vdd 0 ref_clk supply_good bypass clk_out lock cal_fail caddis_pll
 cload clk_out 0 200f
 
-* the ring starts from one node held low at the operating point, and the regulator's slow
-* reference filter from its divider's voltage, because the operating point of the whole IP
-* does not converge
-{kick}
-{reference}
+{initial}
 
-* tolerances for a long run of mostly digital activity, with the step held to 50 a DCO cycle
-.options method=trap reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 bypass=1
-.tran {step_time:.4g} {stop:.4g}
+{SIM_OPTIONS}
+.tran {STEP_TIME:.4g} {stop_s:.6g}
 .control
-{osdi}save v(ref_clk) v(xpll.div) v(clk_out) i(vsupply) v(xpll.vreg) {FINE_NODES}
+{osdi}save {probes}
 run
-wrdata waves.txt v(ref_clk) v(xpll.div) v(clk_out) i(vsupply) v(xpll.vreg) {FINE_NODES}
+wrdata waves.txt {probes}
 rusage all
 .endc
 .end
 """
 
 
+# Snapshot of the DCO, regulator, bias and divider
+
+SNAPSHOT_INSTANCES = ("xbias", "xldo", "xdco", "xdivider")
+SNAPSHOT_DRIVEN = re.compile(r"en_bias|en_ldo|fast_start|en_dco|band\d|fine\d|ratio\d")
+# nodes held by sources in the snapshot deck and by the logic's bridges in the IP
+SNAPSHOT_LEAVE_OUT = (r"vdd", r"mark", r"xpll\.b_\w+")
+
+
+def statements(text):
+    """SPICE lines with their continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def snapshot_core(presets):
+    """The IP's bias, regulator, DCO and divider with their instance names, their logic
+    inputs held at the preset levels through the same output stages, and the TDC's bias diode.
+    """
+    levels = preset_outputs(presets)
+    body = []
+    found = set()
+    for statement in statements((ROOT / "netlist" / "pll.spice").read_text()):
+        fields = statement.split()
+        if not fields:
+            continue
+        driver = re.fullmatch(r"xdr_(\w+)", fields[0])
+        if driver and SNAPSHOT_DRIVEN.fullmatch(driver.group(1)):
+            name = driver.group(1)
+            # the output stage inverts, so a high level is driven from 0 V
+            body.append(f"vb_{name} b_{name} vss {'0' if levels[name] else '{vdd}'}")
+            body.append(statement)
+        elif fields[0] in SNAPSHOT_INSTANCES:
+            body.append(statement)
+            found.add(fields[0])
+    if found != set(SNAPSHOT_INSTANCES):
+        raise LoopError(f"netlist/pll.spice lacks {sorted(set(SNAPSHOT_INSTANCES) - found)}")
+    body.append("xtdc_diode ibias_tdc ibias_tdc vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 "
+                "ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1")
+    return ".subckt caddis_pll_core vdd vss\n" + "\n".join(body) + "\n.ends\n"
+
+
+def snapshot_deck(corner, presets, instants, after_s):
+    """A run of the core from its operating point with the ring enabled, kept from 35 ns before
+    the first candidate instant to after_s past the last. PWL corners put a time point on each
+    candidate instant."""
+    includes = "\n".join(f".include {ROOT / 'netlist' / name}" for name in ("drivers.spice", "divider.spice"))
+    corners = " ".join(f"{instant:.6e} 0" for instant in instants)
+    return f"""caddis-clock snapshot of the DCO, regulator, bias and divider, corner {corner.name}
+.include {corner.header}
+{corner.cell_includes()}
+{includes}
+{snapshot_core(presets)}
+vsupply vdd 0 {{vdd}}
+xpll vdd 0 caddis_pll_core
+vmark mark 0 pwl(0 0 {corners} {instants[-1] + 10e-12:.6e} 1)
+
+{SIM_OPTIONS}
+.tran {STEP_TIME:.4g} {instants[-1] + after_s:.6e} {instants[0] - 35e-9:.6e}
+.control
+set filetype=ascii
+save all
+run
+write snapshot.raw
+rusage all
+.endc
+.end
+"""
+
+
+def take_snapshot(corner, presets, folder, lead_s):
+    """Run the core, and take its nodes at the candidate instant whose next divider edge comes
+    between lead_s and lead_s plus one candidate spacing after it.
+
+    The reference in the next run must have an edge before the divider's first edge, or the
+    PFD takes that divider edge against no reference edge. Candidates 3 ns apart, over more
+    than a divider period, always hold one such instant. Returns the .ic card, the nodes, the
+    time from the instant to that divider edge, the DCO's frequency over the 20 ns before the
+    instant, vreg and the CPU seconds.
+    """
+    last = SNAPSHOT_US * 1e-6
+    instants = [last - SNAPSHOT_SPACING_S * index for index in range(SNAPSHOT_CANDIDATES - 1, -1, -1)]
+    _, cpu = run_ngspice(snapshot_deck(corner, presets, instants, 30e-9), folder, "snapshot")
+    names, values = snapshot.read_raw(folder / "snapshot.raw")
+    column = {name: index for index, name in enumerate(names)}
+    for needed in ("v(xpll.div)", "v(xpll.dco_out)", "v(xpll.vreg)"):
+        if needed not in column:
+            raise LoopError(f"the snapshot has no node {needed}")
+    time = values[:, 0]
+    level = corner.vdd / 2
+    divider = measure.crossings(time, values[:, column["v(xpll.div)"]], level, "rise")
+    chosen = None
+    for instant in reversed(instants):
+        following = divider[divider > instant]
+        if following.size and lead_s <= following[0] - instant:
+            chosen, after = instant, following[0] - instant
+            break
+    if chosen is None:
+        raise LoopError("no candidate instant leaves the reference room before the divider's next edge")
+    nodes = snapshot.node_values(names, values, chosen)
+    dco = measure.crossings(time, values[:, column["v(xpll.dco_out)"]], level, "rise")
+    return {
+        "nodes": nodes,
+        "card": snapshot.ic_card(nodes, SNAPSHOT_LEAVE_OUT),
+        "divider_after_s": float(after),
+        "frequency_hz": measure.mean_frequency(dco[(dco <= chosen) & (dco >= chosen - 20e-9)]),
+        "vreg_v": nodes["v(xpll.vreg)"],
+        "cpu_s": cpu,
+    }
+
+
+def pad_delay(corner, step, presets, folder):
+    """The reference pad's delay into the IP's load, from a short run with one reference edge."""
+    probe_edge = 12e-9
+    _, cpu = run_ngspice(ip_deck(corner, step, presets, probe_edge + 2e-9, probe_edge, BASE_NODES), folder, "pad")
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=WAVE_COLUMNS)
+    reference = measure.crossings(time, signals[0], corner.vdd / 2, "rise")
+    if reference.size != 1:
+        raise LoopError(f"the pad run shows {reference.size} reference edges, expected 1")
+    return float(reference[0] - probe_edge), cpu
+
+
 def fine_codes(time, bits, sample_times, level):
-    """The fine code read from its eight driven bits (most significant first) at each sample time."""
+    """A code read from its bits (most significant first) at each sample time."""
     code = np.zeros(len(sample_times), dtype=int)
     for bit in bits:
         code = 2 * code + (np.interp(sample_times, time, bit) > level)
     return code
 
 
-def analyse(folder, vdd, start_s=0.0, settle_band=100e-12, average=16):
-    """Settling, time error over the last microsecond, and supply power.
+def settling_analysis(folder, vdd, start_cycle=0, settle_band=SETTLE_BAND_S):
+    """Settling, time error over the last microsecond, and the start's phase error.
 
-    The divider-to-reference offset carries the modulator's pattern, so we judge settling on
-    its average over `average` reference cycles: the loop is settled from the first cycle
-    after which that average stays within `settle_band` of its value over the last quarter
-    of the run. Acquisition starts at start_s, after the hold on the preset codes.
+    The output's time error against the ideal 0.75 GHz grid, averaged over each reference
+    cycle, carries no modulator pattern (that is only on the divider's edges), so we judge
+    settling on it: the loop is settled from the first cycle after which that average stays
+    within settle_band of its mean over the last quarter of the run. The start's phase error
+    is that average in the cycle where acquisition starts (start_cycle reference cycles in)
+    against the settled mean, positive where the output is late.
     """
     time, signals = measure.read_wrdata(folder / "waves.txt", columns=WAVE_COLUMNS)
-    ref, div, out, current, vreg = signals[:5]
+    ref, _, out, _, vreg = signals[:5]
     level = vdd / 2
     out_edges = measure.crossings(time, out, level, "rise")
     ref_edges = measure.crossings(time, ref, level, "rise")
-    div_edges = measure.crossings(time, div, level, "rise")
-    if out_edges.size < 100 or ref_edges.size < 2 * average or div_edges.size < 2 * average:
-        raise LoopError(f"too few edges: clk_out {out_edges.size}, ref {ref_edges.size}, div {div_edges.size}")
+    if out_edges.size < 100 or ref_edges.size < 20:
+        raise LoopError(f"too few edges: clk_out {out_edges.size}, ref {ref_edges.size}")
 
-    divider_times, offsets = measure.phase_offsets(ref_edges, div_edges, 1 / F_REF)
-    smooth = np.convolve(offsets, np.ones(average) / average, mode="valid")
-    settled_s = measure.settling_time(divider_times[average - 1:], smooth, settle_band)
+    error = measure.grid_error(out_edges, 1 / F_TARGET, out_edges)
+    cycles = ref_edges[(ref_edges >= out_edges[0]) & (ref_edges <= out_edges[-1])]
+    means = measure.interval_means(out_edges, error, cycles)
+    settled_s = measure.settling_time(cycles[:-1], means, settle_band)
+    # the phase error when acquisition starts, against the settled mean
+    initial = means[start_cycle] - means[-max(1, means.size // 4):].mean()
 
-    # fine code half a period after each reference edge, where the logic's outputs are still
     end = time[-1]
-    samples = ref_edges[ref_edges + 5e-9 < end] + 5e-9
-    codes = fine_codes(time, signals[5:], samples, level)
-
     last = out_edges[out_edges >= end - 1e-6]
     tie = measure.time_error(last, 1 / F_TARGET)
-    window = time >= end - 1e-6
-    power = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * vdd
+    samples = ref_edges[ref_edges + 5e-9 < end] + 5e-9
+    codes = fine_codes(time, signals[5:13], samples, level)
+    running = vreg[time >= end - 1e-6].mean()
     return {
         "settle_us": settled_s * 1e6,
         "tie_pp_ps": measure.peak_to_peak(tie) * 1e12,
-        "initial_phase_error_ns": float(np.max(np.abs(offsets[divider_times >= start_s][:5]))) * 1e9,
+        "initial_phase_error_ns": initial * 1e9,
         "final_frequency_ghz": measure.mean_frequency(last) / 1e9,
         "final_fine_code": float(codes[samples >= end - 1e-6].mean()),
-        "analog_power_mw": power * 1e3,
-        "vreg_min_v": float(vreg[window].min()),
-        "vreg_max_v": float(vreg[window].max()),
+        "vreg_excursion_mv": float(np.max(np.abs(vreg - running))) * 1e3,
         "run_us": end * 1e6,
     }
 
 
-def run_loop(corner, step, stop_us, folder, assumed=None, q_delay=2, gear_cycles=0, hold_cycles=0):
-    start_cpu = cpu_seconds()
-    blocks = assumed or measure_blocks(corner, folder / "blocks")
-    kdco = blocks["kdco_mhz"] * 1e6
-    step_s = blocks["step_ps"] * 1e-12
-    kp, ki = loop_gains(kdco, step_s)
-    kp_code, ki_code = gain_registers(kp, ki)
-    fine_start = int(round(blocks["fine_075"])) - FINE_OFFSET
-    parameters = {
-        "N_WORD": n_word(N_TARGET), "KP": kp_code, "KI": ki_code,
-        "KC": cancellation_register(step_s), "Q_DELAY": q_delay, "GEAR_CYCLES": gear_cycles,
-        "HOLD_CYCLES": hold_cycles, "PRESET": 1,
-        "BAND_OVR": int(blocks["band_075"]), "FINE_OVR": fine_start, "PVT_OVR": int(blocks["cal_code"]),
+def ratios_given(time, ratio_bits, mod0, divider_edges, level):
+    """The ratio word latched for each divider cycle that starts at one of divider_edges.
+
+    The chain takes its word while mod0 is high, and mod0's pulse closes as the cycle that
+    uses it begins, so we read the word just before the fall of the last mod0 pulse that rose
+    before each edge.
+    """
+    rises = measure.crossings(time, mod0, level, "rise")
+    falls = measure.crossings(time, mod0, level, "fall")
+    words = []
+    for edge in divider_edges:
+        before = rises[rises < edge]
+        if before.size == 0:
+            raise LoopError(f"no mod0 pulse before the divider edge at {edge:.4g} s")
+        closing = falls[falls > before[-1]]
+        if closing.size == 0:
+            raise LoopError(f"the mod0 pulse at {before[-1]:.4g} s does not close")
+        words.append(fine_codes(time, ratio_bits, [closing[0] - 20e-12], level)[0])
+    return np.array(words)
+
+
+def step_analysis(folder, vdd, step_s, fine_lock, kdco_hz, tdc_step_s, cycles=STEP_CYCLES):
+    """Counts, correction signs and the response of the run started in lock with a phase step.
+
+    The phase error of each reference cycle is the DCO's time error against the ideal grid at
+    that reference edge, taken as zero before the first edge, plus the step: the reference was
+    placed `step_s` early, so a positive error is a DCO behind its new place, which a fine code
+    that raises the frequency corrects. This is the error that the TDC reads once the
+    modulator's accumulated error is removed.
+    """
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(STEP_NODES))
+    ref, div, out, current, vreg = signals[:5]
+    fine_bits = signals[5:13]
+    dco, ratio_bits, mod0 = signals[13], signals[14:18], signals[18]
+    level = vdd / 2
+    ref_edges = measure.crossings(time, ref, level, "rise")
+    div_edges = measure.crossings(time, div, level, "rise")
+    dco_edges = measure.crossings(time, dco, level, "rise")
+    if ref_edges.size < cycles + 2:
+        raise LoopError(f"{ref_edges.size} reference edges, fewer than {cycles + 2}")
+
+    start = ref_edges[0]
+    following = div_edges[div_edges > start - T_REF / 2]
+    if following.size < cycles + 1:
+        raise LoopError(f"{following.size} divider edges after the first reference edge")
+    boundaries = following[:cycles + 1]
+    counts = measure.edge_counts(dco_edges, boundaries)
+    given = ratios_given(time, ratio_bits, mod0, boundaries[:-1], level)
+
+    before = dco_edges[(dco_edges >= start - 5e-9) & (dco_edges < start)]
+    if before.size == 0:
+        raise LoopError("no DCO edge before the first reference edge")
+    grid = measure.grid_error(dco_edges, 1 / F_TARGET, ref_edges[:cycles + 1])
+    zero = measure.grid_error(dco_edges, 1 / F_TARGET, before).mean()
+    errors = grid - zero + step_s
+    # The modulator counts its error from the logic's reset, but the divider's first cycle ran
+    # at the ratio it held in the snapshot, so the loop sees that cycle's excess over N as
+    # phase error from the next reference edge on.
+    errors[1:] += (counts[0] - N_TARGET) / F_TARGET
+
+    codes = fine_codes(time, fine_bits, ref_edges[:cycles + 1] + 5e-9, level)
+    running = vreg[0]
+    return {
+        "count_errors": int(np.sum(counts != given)),
+        "correction_sign_errors": correction_errors(errors, codes, fine_lock, kdco_hz, tdc_step_s / 2),
+        "initial_phase_error_ns": float(following[0] - start) * 1e9,
+        "vreg_excursion_mv": float(np.max(np.abs(vreg - running))) * 1e3,
+        "analog_power_mw": float(-np.trapezoid(current, time) / (time[-1] - time[0]) * vdd) * 1e3,
+        "counts": counts, "given": given, "errors_ps": errors * 1e12, "codes": codes,
     }
-    presets = {"kdco_hz": kdco, "band": int(blocks["band_075"]), "fine_target": blocks["fine_075"], "step_s": step_s,
-               "fine_start": fine_start, "pvt_cap": int(blocks["cal_code"])}
-    parameters["OUT_INVERT"] = inversion_mask(presets)
-    run_folder = folder / step
-    build_logic(run_folder, parameters)
-    if not all(STEPS[step].values()):
-        build_models(run_folder)
-    run = {"stop_us": stop_us, "ref_delay_ns": REF_DELAY_NS}
-    loop_cpu = cpu_seconds()
-    run_ngspice(loop_deck(corner, step, presets, run), run_folder, "loop")
-    figures = analyse(run_folder, corner.vdd, start_s=(hold_cycles + 1) / F_REF)
-    figures.update({
-        "kdco_mhz": blocks["kdco_mhz"], "tdc_step_ps": blocks["step_ps"], "kp_code": kp_code, "ki_code": ki_code,
-        "pvt_cap": blocks["cal_code"], "band": blocks["band_075"], "fine_start": fine_start,
-        "loop_cpu_min": (cpu_seconds() - loop_cpu) / 60, "cpu_min": (cpu_seconds() - start_cpu) / 60,
-    })
+
+
+def correction_errors(errors, codes, fine_lock, kdco_hz, threshold):
+    """Cycles in which the fine code stands against the phase error measured a cycle before.
+
+    codes[k + 1] answers errors[k]. A code above fine_lock raises the frequency where kdco_hz is
+    positive, which corrects a positive (late) error. Errors smaller than threshold are not
+    judged. A loop whose code never moved toward the error is an error, not a pass.
+    """
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes)
+    if codes.size != errors.size or errors.size < 2:
+        raise LoopError("need a fine code for each phase error, and at least two")
+    deviation = codes[1:] - fine_lock
+    direction = np.sign(errors[:-1]) * math.copysign(1, kdco_hz)
+    if not np.any(deviation * direction > 0):
+        raise LoopError(f"the fine code did not move toward the error: {list(codes)}")
+    return int(np.sum((np.abs(errors[:-1]) >= threshold) & (deviation * direction < 0)))
+
+
+# The runs
+
+def snapshot_nodes(step):
+    """The snapshot's nodes that a step's transistor blocks take: the bias block and regulator,
+    and the DCO and divider where those are on transistors too."""
+    choice = STEPS[step]
+    parts = []
+    if choice["bias_ldo"]:
+        parts += [r"xbias\.\S+", r"xldo\.\S+", "vreg", "ibias_ldo", "ibias_tdc"]
+    if choice["dco"]:
+        parts += [r"xdco\.\S+", "ibias_dco", "dco_out"]
+    if choice["divider"]:
+        parts += [r"xdivider\.\S+", "div"]
+    return re.compile(r"v\(xpll\.(" + "|".join(parts) + r")\)") if parts else None
+
+
+def settling_run(corner, blocks, folder, taken, step="settling"):
+    """A run from preset codes FINE_OFFSET from 0.75 GHz with the step's blocks, its
+    transistor blocks restarted from the snapshot (taken at that offset where the DCO is on
+    transistors), held until the phase has moved by SETTLE_PHASE_S. The settling run has the behavioural DCO and divider, fitted to the dco
+    bench, and every other block on transistors."""
+    sign = FINE_SIGN.get(corner.name, -1)
+    if STEPS[step]["dco"]:
+        fine_start = taken["fine_lock"] + sign * FINE_OFFSET
+    else:
+        fine_start = int(blocks["fine_075"]) + sign * FINE_OFFSET
+    drift = T_REF * FINE_OFFSET * blocks["kdco_mhz"] * 1e6 / F_TARGET
+    hold = math.ceil(SETTLE_PHASE_S / drift)
+    presets = prepare_logic(folder, step, blocks, fine_start, GEAR_CYCLES, hold)
+    pattern = snapshot_nodes(step)
+    initial = ""
+    if pattern is not None:
+        initial = snapshot.ic_card({name: value for name, value in taken["nodes"].items() if pattern.fullmatch(name)})
+    ref_delay = SETTLE_REF_DELAY_S
+    _, cpu = run_ngspice(ip_deck(corner, step, presets, SETTLE_STOP_US * 1e-6, ref_delay, BASE_NODES, initial),
+                         folder, "loop")
+    figures = settling_analysis(folder, corner.vdd, hold)
+    figures.update({"cpu_min": cpu / 60, "hold_cycles": hold, "fine_start": fine_start})
     return figures
+
+
+def lock_snapshot(corner, blocks, folder, fine_offset, step_s):
+    """A snapshot of the DCO, regulator, bias and divider running near 0.75 GHz.
+
+    The DCO in the IP does not run exactly where the dco bench put it, so the snapshot is
+    retaken with the fine code moved until the core runs within SNAPSHOT_TOLERANCE_CODES fine
+    steps of 0.75 GHz (fine_offset codes away from that where asked). The regulator's state at
+    the instant moves the frequency by about a fine step from one snapshot to the next, so a
+    tighter aim does not converge.
+    """
+    kdco = blocks["kdco_mhz"] * 1e6
+    fine_lock = int(blocks["fine_075"])
+    lead = 3e-9 + step_s
+    cpu = 0.0
+    for attempt in range(SNAPSHOT_TRIES):
+        presets = presets_for(blocks, fine_lock + fine_offset)
+        taken = take_snapshot(corner, presets, folder / f"snapshot{attempt}", lead)
+        cpu += taken["cpu_s"]
+        correction = round((F_TARGET + fine_offset * kdco - taken["frequency_hz"]) / kdco)
+        if abs(correction) <= SNAPSHOT_TOLERANCE_CODES:
+            break
+        fine_lock += correction
+        if not 0 <= fine_lock + fine_offset <= 255:
+            raise LoopError(f"the DCO in the IP needs fine code {fine_lock + fine_offset} for 0.75 GHz")
+    else:
+        raise LoopError(f"the snapshot stayed {correction} fine codes from 0.75 GHz after {SNAPSHOT_TRIES} tries")
+    taken.update({"cpu_s": cpu, "fine_lock": fine_lock, "tries": attempt + 1})
+    return taken
+
+
+def transistor_run(corner, blocks, folder, taken, fine_offset, step_s, stop_us, gear_cycles):
+    """Every block on transistors, restarted from the snapshot with a phase step at the first
+    reference edge."""
+    presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"] + fine_offset, gear_cycles)
+    # the reference's first edge (after the pad's delay) falls step_s before the divider's
+    ref_delay = taken["divider_after_s"] - step_s - blocks["pad_delay_s"]
+    _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, stop_us * 1e-6, ref_delay, STEP_NODES,
+                                 taken["card"]), folder, "loop")
+    return cpu
+
+
+def step_run(corner, blocks, folder, taken):
+    cpu = transistor_run(corner, blocks, folder, taken, 0, LOCK_STEP_S, STEP_STOP_US, 0)
+    figures = step_analysis(folder, corner.vdd, LOCK_STEP_S, taken["fine_lock"], blocks["kdco_mhz"],
+                            blocks["step_ps"] * 1e-12)
+    figures["cpu_min"] = cpu / 60
+    return figures
+
+
+def long_run(corner, blocks, folder):
+    taken = lock_snapshot(corner, blocks, folder, -FINE_OFFSET, LONG_STEP_S)
+    cpu = transistor_run(corner, blocks, folder, taken, -FINE_OFFSET, LONG_STEP_S, LONG_STOP_US, GEAR_CYCLES)
+    figures = settling_analysis(folder, corner.vdd)
+    figures.update({"snapshot_cpu_min": taken["cpu_s"] / 60, "cpu_min": cpu / 60})
+    return figures
+
+
+def measured_pad_delay(corner, blocks, folder):
+    """The reference pad's delay into the IP's load, from a short settling-step probe."""
+    presets = prepare_logic(folder, "settling", blocks, int(blocks["fine_075"]), 0)
+    return pad_delay(corner, "settling", presets, folder)
+
+
+def print_run(prefix, figures, names):
+    for name in names:
+        print(f"{prefix}{name} = {figures[name]:.6g}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("stage", choices=["loop"], help="what to run")
-    parser.add_argument("--step", choices=sorted(STEPS), default="transistors")
-    parser.add_argument("--stop-us", type=float, default=STOP_US)
-    parser.add_argument("--gear-cycles", type=int, default=50, help="cycles of four times the bandwidth at the start")
-    parser.add_argument("--hold-cycles", type=int, default=HOLD_CYCLES,
-                        help="cycles the preset codes are held while the regulator settles")
-    parser.add_argument("--q-delay", type=int, default=2, choices=range(4),
-                        help="reference cycles between the modulator's error and the divider edge that carries it")
+    parser.add_argument("stage", choices=["loop", "long", "bringup"],
+                        help="the two-run loop bench, the single long run, or one bring-up step")
+    parser.add_argument("--step", choices=sorted(STEPS), default="settling",
+                        help="bringup: which blocks are on transistors (the rest behavioural)")
     parser.add_argument("--assume", metavar="NAME=VALUE,...",
                         help="bring-up only: take the block figures as given instead of measuring them")
     arguments = parser.parse_args(argv)
     try:
         corner = Corner()
-        assumed = None
+        folder = corner.folder
         if arguments.assume:
-            assumed = {key: float(value) for key, value in (item.split("=") for item in arguments.assume.split(","))}
+            blocks = {key: float(value) for key, value in (item.split("=") for item in arguments.assume.split(","))}
+            blocks["cpu_s"] = 0.0
             print("loop: block figures assumed, not measured", file=sys.stderr)
-        figures = run_loop(corner, arguments.step, arguments.stop_us, corner.folder, assumed, arguments.q_delay,
-                           arguments.gear_cycles, arguments.hold_cycles)
+        else:
+            blocks = measure_blocks(corner, folder / "blocks")
+        kp, ki = loop_gains(blocks["kdco_mhz"] * 1e6, blocks["step_ps"] * 1e-12)
+        print(f"blocks: dco and tdc benches at {corner.name}, schematic")
+        print_run("", blocks, ("kdco_mhz", "band_075", "fine_075", "f_075_ghz", "step_ps", "cal_code"))
+        print(f"kp_code = {gain_registers(kp, ki)[0]}\nki_code = {gain_registers(kp, ki)[1]}")
+        delay, probe_cpu = measured_pad_delay(corner, blocks, folder / "pad")
+        blocks["pad_delay_s"] = delay
+
+        if arguments.stage == "bringup":
+            taken = None
+            if STEPS[arguments.step]["bias_ldo"]:
+                offset = FINE_SIGN.get(corner.name, -1) * FINE_OFFSET if STEPS[arguments.step]["dco"] else 0
+                taken = lock_snapshot(corner, blocks, folder / arguments.step, offset, LONG_STEP_S)
+            figures = settling_run(corner, blocks, folder / arguments.step, taken, arguments.step)
+            print(f"bring-up run, step {arguments.step}: {', '.join(b for b in BLOCKS if STEPS[arguments.step][b]) or 'no'}"
+                  f" blocks on transistors, from preset codes, {corner.name}")
+            print_run("", figures, ("fine_start", "hold_cycles", "settle_us", "initial_phase_error_ns",
+                                    "final_frequency_ghz", "final_fine_code", "vreg_excursion_mv", "run_us", "cpu_min"))
+            if figures["settle_us"] + 1 <= figures["run_us"]:
+                print(f"bringup_tie_pp_ps = {figures['tie_pp_ps']:.6g}")
+            return 0
+
+        if arguments.stage == "long":
+            figures = long_run(corner, blocks, folder / "long")
+            print(f"long run: every block on transistors from a snapshot, fine code {FINE_OFFSET} below, "
+                  f"{LONG_STEP_S * 1e9:g} ns phase error, {corner.name}")
+            print_run("long_", figures, ("settle_us", "initial_phase_error_ns", "final_frequency_ghz",
+                                         "final_fine_code", "vreg_excursion_mv", "run_us", "snapshot_cpu_min",
+                                         "cpu_min"))
+            settled = figures["settle_us"] + 1 <= figures["run_us"]
+            if settled:
+                print(f"long_tie_pp_ps = {figures['tie_pp_ps']:.6g}")
+            else:
+                print(f"loop: long run not settled {figures['settle_us']:.2f} us into {figures['run_us']:.2f} us",
+                      file=sys.stderr)
+            return 0 if settled else 1
+
+        taken = lock_snapshot(corner, blocks, folder / "step", 0, LOCK_STEP_S)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            settling = pool.submit(settling_run, corner, blocks, folder / "settling", taken)
+            stepping = pool.submit(step_run, corner, blocks, folder / "step", taken)
+            settle_figures = settling.result()
+            step_figures = stepping.result()
+        step_figures.update({"snapshot_ghz": taken["frequency_hz"] / 1e9, "snapshot_vreg_v": taken["vreg_v"],
+                             "fine_lock": taken["fine_lock"], "snapshot_tries": taken["tries"],
+                             "snapshot_cpu_min": taken["cpu_s"] / 60})
     except (LoopError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    # figures judged only when the loop settled early enough to leave a whole microsecond
-    settled = figures["settle_us"] + 1 <= figures["run_us"]
-    for name, value in figures.items():
-        if name == "tie_pp_ps" and not settled:
-            print(f"loop: not settled {figures['settle_us']:.2f} us into a {figures['run_us']:.2f} us run", file=sys.stderr)
-            continue
-        print(f"{name} = {value:.6g}")
-    if figures["initial_phase_error_ns"] < 1:
-        print("loop: the start had less than 1 ns of phase error", file=sys.stderr)
+    print(f"settling run: DCO and divider behavioural, fitted to the dco bench at {corner.name}, "
+          f"every other block on transistors")
+    print_run("settling_", settle_figures, ("fine_start", "hold_cycles", "settle_us", "initial_phase_error_ns",
+                                            "final_frequency_ghz", "final_fine_code", "vreg_excursion_mv", "run_us",
+                                            "cpu_min"))
+    print(f"step run: every block on transistors, from a snapshot in lock, "
+          f"{LOCK_STEP_S * 1e9:g} ns phase step, {corner.name}")
+    print_run("step_", step_figures, ("initial_phase_error_ns", "vreg_excursion_mv", "analog_power_mw",
+                                      "fine_lock", "snapshot_ghz", "snapshot_vreg_v", "snapshot_tries",
+                                      "snapshot_cpu_min", "cpu_min"))
+    print("step run, cycle by cycle: count, ratio given, phase error (ps), fine code in the next cycle")
+    for cycle in range(STEP_CYCLES):
+        print(f"  {cycle} {step_figures['counts'][cycle]} {step_figures['given'][cycle]} "
+              f"{step_figures['errors_ps'][cycle]:.0f} {step_figures['codes'][cycle + 1]}")
+    print(f"count_errors = {step_figures['count_errors']}")
+    print(f"correction_sign_errors = {step_figures['correction_sign_errors']}")
+    total = blocks["cpu_s"] / 60 + probe_cpu / 60 + settle_figures["cpu_min"] + step_figures["snapshot_cpu_min"] \
+        + step_figures["cpu_min"]
+    print(f"blocks_cpu_min = {blocks['cpu_s'] / 60:.6g}")
+    print(f"cpu_min = {total:.6g}")
+
+    # a lock figure only from a settling run that left a whole microsecond after settling
+    settled = settle_figures["settle_us"] + 1 <= settle_figures["run_us"]
+    if not settled:
+        print(f"loop: settling run not settled {settle_figures['settle_us']:.2f} us into "
+              f"{settle_figures['run_us']:.2f} us", file=sys.stderr)
         return 1
-    return 0 if settled else 1
+    if abs(settle_figures["initial_phase_error_ns"]) < 1:
+        print("loop: the settling run started with less than 1 ns of phase error", file=sys.stderr)
+        return 1
+    print(f"tie_pp_ps = {settle_figures['tie_pp_ps']:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

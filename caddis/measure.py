@@ -88,13 +88,18 @@ def time_error(edges, period):
 
     Edges are taken as consecutive: a missing or extra edge shows as a step of one period.
     """
+    error = grid_offsets(edges, period)
+    return error - error.mean()
+
+
+def grid_offsets(edges, period):
+    """Each edge's offset from an ideal grid of `period` that starts at the first edge."""
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2:
         raise MeasureError("need at least two edges for a time error")
     if not period > 0:
         raise MeasureError(f"period must be positive, got {period}")
-    error = edges - edges[0] - period * np.arange(edges.size)
-    return error - error.mean()
+    return edges - edges[0] - period * np.arange(edges.size)
 
 
 def peak_to_peak(values):
@@ -160,3 +165,45 @@ def settling_time(times, values, band):
     if last == values.size - 1:
         return math.inf
     return float(times[last + 1])
+
+
+def edge_counts(clock_edges, boundaries):
+    """Clock edges in each interval (b_k, b_k+1] between successive boundary times."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    boundaries = np.asarray(boundaries, dtype=float)
+    if boundaries.size < 2:
+        raise MeasureError("need two boundaries for an edge count")
+    if np.any(np.diff(boundaries) <= 0) or np.any(np.diff(clock_edges) <= 0):
+        raise MeasureError("edges and boundaries must be in increasing time")
+    return np.diff(np.searchsorted(clock_edges, boundaries, side="right"))
+
+
+def grid_error(edges, period, instants):
+    """Time error of an edge train against an ideal grid of `period`, at each instant.
+
+    The grid starts at the first edge, so the error is zero there and grows where the edges
+    come late. Between edges the error is interpolated.
+    """
+    edges = np.asarray(edges, dtype=float)
+    error = grid_offsets(edges, period)
+    instants = np.asarray(instants, dtype=float)
+    if np.any(instants < edges[0]) or np.any(instants > edges[-1]):
+        raise MeasureError("an instant lies outside the edges")
+    return np.interp(instants, edges, error)
+
+
+def interval_means(times, values, boundaries):
+    """Mean of the values whose times fall in each interval [b_k, b_k+1); an empty one is an error."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    boundaries = np.asarray(boundaries, dtype=float)
+    if times.shape != values.shape:
+        raise MeasureError("times and values must match")
+    index = np.searchsorted(boundaries, times, side="right") - 1
+    means = []
+    for interval in range(boundaries.size - 1):
+        inside = values[index == interval]
+        if inside.size == 0:
+            raise MeasureError(f"no value between {boundaries[interval]:.4g} and {boundaries[interval + 1]:.4g} s")
+        means.append(inside.mean())
+    return np.array(means)

@@ -3,7 +3,7 @@
     python3 -m caddis.plots RUN_FOLDER doc/
 
 RUN_FOLDER is the folder of one `loop` bench run (it holds blocks/dco/dco.log and
-transistors/waves.txt). The plots say which run made them.
+settling/waves.txt). The plots say which run made them.
 """
 
 import argparse
@@ -11,7 +11,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from caddis import loop, measure
 
@@ -54,24 +53,25 @@ def tuning_curves(rows, title, path):
     plt.close(figure)
 
 
-def lock_transient(folder, vdd, title, path, average=16):
+def lock_transient(folder, vdd, title, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     time, signals = measure.read_wrdata(Path(folder) / "waves.txt", columns=loop.WAVE_COLUMNS)
     ref_edges = measure.crossings(time, signals[0], vdd / 2, "rise")
-    div_edges = measure.crossings(time, signals[1], vdd / 2, "rise")
-    divider_times, offsets = measure.phase_offsets(ref_edges, div_edges, 1 / loop.F_REF)
-    smooth = np.convolve(offsets, np.ones(average) / average, mode="valid")
+    out_edges = measure.crossings(time, signals[2], vdd / 2, "rise")
+    error = measure.grid_error(out_edges, 1 / loop.F_TARGET, out_edges)
+    cycles = ref_edges[(ref_edges >= out_edges[0]) & (ref_edges <= out_edges[-1])]
+    means = measure.interval_means(out_edges, error, cycles)
+    means -= means[-max(1, means.size // 4):].mean()
     samples = ref_edges[ref_edges + 5e-9 < time[-1]] + 5e-9
-    codes = loop.fine_codes(time, signals[5:], samples, vdd / 2)
+    codes = loop.fine_codes(time, signals[5:13], samples, vdd / 2)
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
-    upper.plot(divider_times * 1e6, offsets * 1e9, ".", markersize=2, color="0.6", label="each cycle")
-    upper.plot(divider_times[average - 1:] * 1e6, smooth * 1e9, color="C0", label=f"mean of {average}")
-    upper.set_ylabel("divider - reference (ns)")
-    upper.legend(fontsize=8)
+    upper.plot(cycles[:-1] * 1e6, means * 1e9, color="C0")
+    upper.axhspan(-loop.SETTLE_BAND_S * 1e9, loop.SETTLE_BAND_S * 1e9, color="0.9", zorder=0)
+    upper.set_ylabel("output time error (ns)")
     upper.set_title(title, fontsize=9)
     lower.step(samples * 1e6, codes, where="post", color="C1")
     lower.set_ylabel("fine code")
@@ -91,8 +91,8 @@ def main(argv=None):
     try:
         rows = band_table((arguments.run / "blocks" / "dco" / "dco.log").read_text())
         tuning_curves(rows, f"DCO bands, fine code 0 and 255 ({arguments.label})", arguments.out / "dco_tuning.png")
-        lock_transient(arguments.run / "transistors", arguments.vdd, f"Lock from preset codes, N = 7.5 ({arguments.label})",
-                       arguments.out / "lock_transient.png")
+        lock_transient(arguments.run / "settling", arguments.vdd,
+                       f"Settling run from preset codes, N = 7.5 ({arguments.label})", arguments.out / "lock_transient.png")
     except (OSError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

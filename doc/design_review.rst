@@ -120,3 +120,167 @@ Second review
        running (about 1 us more to lock).
      - The start-up order in tests/rtl/tb_caddis_logic.sv. The restart on a loss needs the
        loss-of-reference detector (pending).
+
+Review of the first transistor cut and of the changed plan
+----------------------------------------------------------
+
+The first transistor cut of every block, the logic and the loop runner was read against the
+plan, and the plan as changed after that cut was read once more. The smaller faults of the
+first reading take one row each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At band 8 and fine 128 the ring runs from 0.347 GHz (ss, -40 C) to 0.945 GHz (ff,
+       125 C), a spread of 2.72:1, while a 4-bit band bank whose fine span is three of its
+       largest steps absorbs only about 1.27:1. At tt alone the two temperature ends differ
+       by 1.50:1, because ibias_dco rises 1.5 times from -40 to 125 C.
+     - Breaks output_low, output_high and band_overlap
+     - A 3-bit range trim of the DCO's starving current is searched before the band, and
+       ibias_dco is made flat over temperature, so that a lock made cold is held through
+       heating by band tracking.
+     - output_low, output_high and band_overlap at both temperature ends at every corner.
+       Not built yet (pending): the range trim, the flat ibias_dco, and the logic-bench
+       cases at N = 5.0 and 8.0 that come with the logic bench.
+   * - The TDC cell spreads further over the corners than the PVT_CAP bank can span, so the
+       compensation search ends at an end of the bank at ss and ff. At ff and -40 C the tdc
+       bench does not finish, because it walks one transient a code.
+     - Breaks tdc_step
+     - The 2-bit coarse trim of the starving current is set before the PVT_CAP search, and
+       the bench finds the held code by bisection.
+     - tdc_step at every corner, both temperature ends and both duties. Not built yet
+       (pending): the coarse trim (tdc_coarse_trim) and the bisecting tdc bench, which
+       tdc_power also waits on.
+   * - The path from the sampled TDC word through popcount, the cancellation product and the
+       PI arithmetic to fine takes about 10.8 ns at tt and 21 ns at the slow corner on the
+       unplaced netlist. Only about 2 ns are left once the TDC has settled in acquisition.
+     - Breaks the setup rows, and in silicon fine comes from a half-settled word
+     - The TDC word and sign are registered on the sampling edge and the filter is
+       pipelined. The model carries the added latency.
+     - Not built yet (pending): the pipelined filter, and the logic's flow that brings
+       setup_slack_slow and setup_slack_fast. Until the flow exists, a timing estimate at
+       the slow corner printed by the logic bench will stand in.
+   * - No operating point is found for the whole IP. Holding one ring node low at the start
+       throws vreg 83 mV high, enabling the DCO after an operating point with it off throws
+       vreg 111 mV low, and either takes 0.6 to 0.8 us to come within 20 mV. The whole IP
+       costs about 800 CPU-seconds for each microsecond of run.
+     - The lock rows on transistors cannot be met
+     - Every transistor run starts from a node snapshot of a short run of the DCO,
+       regulator, bias and divider (caddis/snapshot.py, caddis/loop.py), and the phase step
+       is applied from there. Where one run would exceed 30 CPU-minutes, the two-run form is
+       used.
+     - lock_transistors_count and lock_transistors_correction at tt, from the loop bench's
+       step run. At ss and ff both rows are pending, because the TDC trim fails there before
+       the loop can run.
+   * - The bias bench times its currents into small diodes (0.17 us), while a replica of the
+       TDC's starving tail needs 1.86 us to come within 1%. The divider checker counts a
+       start-up runt as an edge and reports 66 wrong periods at ss and -40 C for a divider
+       that divides correctly. The regulator's rejection is measured into an ideal current
+       load instead of the DCO. The bypass and dco benches fall back to the fastest setting
+       when none reaches 0.8 GHz, so 0.717 GHz would pass the 560 ps row.
+     - A row passes or fails for the wrong reason
+     - The bias bench times a replica of the TDC's tail, the divider checker numbers edges
+       from a settled edge, and the regulator is loaded with the DCO. The bypass and dco
+       benches fail when no setting lies within 10 MHz below 0.8 GHz.
+     - bias_settle, divider_ratios, ldo_psrr, bypass_pulse and dco_duty. Not built yet
+       (pending): the four bench changes, without which these rows still judge the old
+       conditions.
+   * - The bias block's start-up load (pfet, W 0.42 um, L 20 um) sits in a model bin whose
+       channel-length modulation term is negative at ss. A plain deck stops on it, but
+       signoff's own initialisation lets it pass.
+     - The start-up leg cannot be trusted at ss
+     - The device is resized into a valid bin, and a make target runs the operating point of
+       every cell at every corner with the model check on.
+     - Not built yet (pending): the resized device, and the make target, which is to run
+       before each change lands.
+   * - Seven of the nine cells and the levels above them carry no estimated wire load,
+       although the TDC's stop line and PVT_CAP lines run along 28 cells. The switch's
+       synchroniser latches are transmission gates into static gates with no feedback, so a
+       sample taken on an edge of sel never regenerates. The switch has no release on loss
+       of reference either, so a dead reference can hold it.
+     - Risks the window rows, bypass_pulse and output_edge
+     - Every net between devices carries an estimated wire load, and the long lines are
+       loaded by their length. The latches are made regenerative, and a lor input releases
+       the reference side of the switch.
+     - tdc_window_early, tdc_window_late, bypass_pulse and output_edge. Not built yet
+       (pending): the wire loads, the new latches and the lor input, and a bypass case with
+       the reference stopped, which needs the loss-of-reference detector (lor_detect).
+   * - The loop runner judged settling on a 16-cycle average of the divider offsets, which
+       keeps the modulator's pattern (125 ps at N = 5.013). It stopped at 2.2 us and printed
+       a lock figure whichever blocks had run.
+     - Minor
+     - Settling is judged on the output's time error against the ideal 0.75 GHz grid,
+       averaged over each reference cycle, which carries no modulator pattern. A lock figure
+       is printed only from the run named as the settling run, and only when that run leaves
+       a whole microsecond after settling.
+     - lock_transistors_typical.
+   * - tdc_cal steps one code every three cycles, where the specification gives two.
+     - Minor
+     - tdc_cal steps a code every two cycles and keeps the sum of each code.
+     - Not built yet (pending): the two-cycle tdc_cal, and a check of its rhythm in the
+       tdc_cal logic test (tests/rtl/tb_tdc_cal.sv).
+   * - supply_good resets every flop with no synchroniser.
+     - Minor
+     - Each clock domain has its own reset synchroniser.
+     - Not built yet (pending): the synchronisers, and a logic test of their release.
+   * - A whole CI run takes over an hour.
+     - Minor
+     - Every bench has a CPU limit at one corner.
+     - Not built yet (pending). The tdc bench still walks one transient a code, and its
+       bisection is what will bring it within a limit (tdc_power).
+   * - The band step from the search is the difference of two counts of 12.5 MHz each, so it
+       can be one count off, which is 2.5% of 0.5 GHz. A tracking step that moves the
+       integrator by it leaves a frequency error whose phase error peaks near 19 LSB at
+       N = 5.0, and loss of lock fires at the first step of an ordinary temperature drift.
+       Moving the band a few cycles before the integrator adds 2 to 2.7 ns on its own.
+     - Lock lost in service
+     - The band and the integrator move on the same edge. Each tracking step runs under the
+       acquisition gains with loss of lock held off for 1 us, and the integrator's settled
+       change is taken as the next step.
+     - Not built yet (pending): band tracking and the lock detectors, and the logic-bench
+       case that drifts the DCO model through two band steps in lock at N = 5.0 and 7.5.
+   * - A coarse step moves the starving current of all 28 cells through ibias_tdc, about
+       23 pF of gate, with a time constant of 40 to 100 ns. A sum read 20 ns later, with the
+       current still 10% low, holds a code whose settled step is about 176 ps, below the
+       188 ps floor. A bench that bisects on settled sums cannot see this.
+     - Risks tdc_step where the coarse code moves
+     - tdc_cal waits 64 reference cycles after each coarse step. The tdc bench runs one
+       coarse step and the first codes of the walk at the logic's rhythm.
+     - tdc_step at every corner. Not built yet (pending): the coarse trim with its wait, and
+       the tdc bench's run at the logic's rhythm.
+   * - From an operating point the ring starts on numerical noise after an unknown delay.
+       From a snapshot of the DCO alone the divider's first edge may fall anywhere in its
+       10 ns period. Either way the phase error at the first reference edge can be anything
+       within 5 ns instead of the chosen step, and the ten-cycle run cannot start in lock.
+     - Risks the lock rows and model_agreement at every corner
+     - The snapshot holds the divider at its ratio together with the DCO, regulator and
+       bias, and the reference is placed from the divider's next edge, so that the phase
+       step at the first reference edge is the one chosen.
+     - lock_transistors_count and lock_transistors_correction at tt, from the loop bench's
+       step run. At ss and ff both rows are pending, because the TDC trim fails there before
+       the loop can run. Not built yet (pending): model_agreement, the model against the
+       transistors on a phase step.
+   * - A reference lost in the first range trial and then returned still leaves the checks,
+       eight trials, acquisition and lock detection to run, 10.6 us in all, and 13.2 us if
+       the loss came in the regulator's wait.
+     - The 9.1 us relock budget was wrong, and relock fails if it counts start-up losses
+     - relock is measured after a first lock. A loss before the first lock must still end
+       in lock within 20 us of supply-good plus the outage.
+     - Not built yet (pending): the loss-of-reference detector, the model bench that the
+       relock row waits on, and the logic-bench cases with the reference lost during tdc_cal
+       and during a trial.
+   * - Settling plus 1 us of hold from an exact 1 ns step is about 2.2 us on transistors, or
+       32 CPU-minutes on one thread, and 39 CPU-minutes from a 5 ns error, before the block
+       benches that the fit needs.
+     - CI misses its 30-minute aim
+     - The loop bench uses the two-run form. The settling run has the DCO and divider
+       behavioural, fitted to the dco bench at that corner, and every other block on
+       transistors. The 1.2 us step run has every block on transistors and starts in lock.
+       The two run side by side as one-thread processes, and the bench prints the CPU
+       minutes of each. The single long run is ``make loop-long``.
+     - The CPU time of each run, printed by the loop bench.

@@ -3,13 +3,15 @@
 * Each stands in for one cell or level while the loop is brought up and for the model's
 * corner runs. The run folder holds dco_model.osdi.
 
-* DCO: tuning law fitted to the dco bench
+* DCO: tuning law fitted to the dco bench, drawing the ring's current from vreg so that
+* the regulator runs where it does with the real DCO
 .subckt dco_bhv vreg vdd vss en ibias band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
-+ f_ref=0.75e9 band_ref=8 fine_ref=128 k_band=30e6 k_fine=0.5e6 k_vreg=0
++ f_ref=0.75e9 band_ref=8 fine_ref=128 k_band=30e6 k_fine=0.5e6 k_vreg=0 vreg_ref=1.5 i_ring=0
 rbias ibias vss 100k
+iring vreg vss {i_ring}
 nosc vreg vss band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out dco_va
 .model dco_va dco_model(f_ref={f_ref} band_ref={band_ref} fine_ref={fine_ref} k_band={k_band} k_fine={k_fine}
-+ k_vreg={k_vreg} vdd={vdd} vth={vdd/2})
++ k_vreg={k_vreg} vreg_ref={vreg_ref} vdd={vdd} vth={vdd/2})
 .ends
 
 * divider: a 4-bit down counter of XSPICE gates that loads the ratio when it reaches 1,

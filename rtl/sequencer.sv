@@ -4,7 +4,8 @@
 // clocked when a loss-of-reference detector needs it. Acquisition follows calibration, with the
 // gear raised for the first gear_cycles cycles. With preset every enable is high from the first
 // instant, the preset codes are held for hold_cycles cycles with fast_start high, and then
-// acquisition starts.
+// acquisition starts. A preset start with no hold acquires from the first edge, which is how a
+// run started in lock from a snapshot continues.
 // sel hands clk_out to the DCO only in lock (or preset) and with bypass low.
 module sequencer (
     input  logic       clk,
@@ -71,7 +72,14 @@ module sequencer (
             case (state)
                 START: begin
                     en_bias_q <= 1'b1;
-                    if (preset) begin
+                    if (preset && hold_cycles == 10'd0) begin
+                        en_ldo_q <= 1'b1;
+                        en_dco_q <= 1'b1;
+                        acquire  <= 1'b1;
+                        gear     <= gear_cycles != 10'd0;
+                        count    <= gear_cycles;
+                        state    <= ACQUIRE;
+                    end else if (preset) begin
                         en_ldo_q   <= 1'b1;
                         en_dco_q   <= 1'b1;
                         fast_start <= 1'b1;

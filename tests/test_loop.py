@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from caddis import loop
@@ -65,3 +66,32 @@ def test_output_bridge_split_by_preset():
     inverted = next(line for line in text.splitlines() if line.startswith("aout_inverted"))
     assert "d_band0" in inverted and "d_en_ldo" in inverted and "d_fine7" in inverted
     assert "d_fine6" not in inverted and "d_lock" not in inverted
+
+
+def test_correction_counts_codes_against_the_error():
+    errors = [1e-9, 0.8e-9, 0.5e-9, -0.4e-9, 0.05e-9]
+    codes = [80, 85, 83, 79, 84]
+    # cycle 2: code 79 below lock against a late error; cycle 3: 84 above lock against an early one
+    assert loop.correction_errors(errors, codes, 80, 0.5e6, 0.1e-9) == 2
+    # a falling tuning law turns every judgement round
+    assert loop.correction_errors(errors, codes, 80, -0.5e6, 0.1e-9) == 2
+    assert loop.correction_errors(errors, [80, 75, 77, 78, 84], 80, -0.5e6, 0.1e-9) == 0
+
+
+def test_correction_skips_small_errors_and_needs_a_move():
+    assert loop.correction_errors([1e-9, 0.05e-9, 0.0], [80, 85, 70], 80, 0.5e6, 0.1e-9) == 0
+    with pytest.raises(loop.LoopError):
+        loop.correction_errors([1e-9, 1e-9, 1e-9], [80, 80, 80], 80, 0.5e6, 0.1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.correction_errors([1e-9, 1e-9], [80, 85, 86], 80, 0.5e6, 0.1e-9)
+
+
+def test_ratio_read_before_the_mod0_pulse_closes():
+    time = np.linspace(0, 40e-9, 4001)
+    # mod0 high from 9 to 10 ns and from 29 to 30 ns; ratio 8 until 20 ns, then 7
+    mod0 = np.where(((time > 9e-9) & (time < 10e-9)) | ((time > 29e-9) & (time < 30e-9)), 1.8, 0.0)
+    high = lambda on: np.where(on, 1.8, 0.0)
+    bits = [high(time < 20e-9), high(time >= 20e-9), high(time >= 20e-9), high(time >= 20e-9)]
+    assert list(loop.ratios_given(time, bits, mod0, [10.2e-9, 30.2e-9], 0.9)) == [8, 7]
+    with pytest.raises(loop.LoopError):
+        loop.ratios_given(time, bits, mod0, [5e-9], 0.9)

@@ -116,3 +116,44 @@ def test_too_few_edges_fail():
         measure.time_error([], 1e-9)
     with pytest.raises(measure.MeasureError):
         measure.crossings([0, 1], [0, float("nan")], 0.5)
+
+
+def test_edge_counts_between_divider_edges():
+    period = 1 / 0.75e9
+    clock = np.arange(40) * period + 10e-12
+    # divider edges just after clock edges 0, 8, 15 and 23: cycles of 8, 7 and 8
+    divider = clock[[0, 8, 15, 23]] + 30e-12
+    assert list(measure.edge_counts(clock, divider)) == [8, 7, 8]
+
+
+def test_edge_counts_refuse_unordered_or_short():
+    with pytest.raises(measure.MeasureError):
+        measure.edge_counts([0.0, 1.0, 2.0], [1.5])
+    with pytest.raises(measure.MeasureError):
+        measure.edge_counts([0.0, 1.0, 2.0], [1.5, 0.5])
+
+
+def test_grid_error_sign_and_size():
+    period = 1 / 0.75e9
+    late = np.arange(100) * period
+    late[50:] += 40e-12
+    error = measure.grid_error(late, period, [late[10], late[60], 0.5 * (late[70] + late[71])])
+    assert error == pytest.approx([0.0, 40e-12, 40e-12], abs=1e-15)
+    slow = np.arange(101) * period * 1.001
+    assert measure.grid_error(slow, period, [slow[100]])[0] == pytest.approx(100 * period * 0.001, rel=1e-6)
+
+
+def test_grid_error_refuses_instants_outside():
+    edges = np.arange(10) * 1e-9
+    with pytest.raises(measure.MeasureError):
+        measure.grid_error(edges, 1e-9, [-1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.grid_error(edges, 0.0, [1e-9])
+
+
+def test_interval_means_and_an_empty_interval():
+    times = np.array([0.1, 0.2, 1.1, 1.5, 1.9])
+    values = np.array([1.0, 3.0, 10.0, 20.0, 60.0])
+    assert list(measure.interval_means(times, values, [0.0, 1.0, 2.0])) == [2.0, 30.0]
+    with pytest.raises(measure.MeasureError):
+        measure.interval_means(times, values, [0.0, 1.0, 1.05, 2.0])

@@ -68,7 +68,17 @@ module caddis_cosim #(
     // d_cosim starts every output at 0, before the logic has run. A run that starts from preset
     // levels inverts those bits here and again in its output bridges, so that the operating
     // point already sees the preset levels.
-    assign dout = {ratio, fine, band, pvt_cap, comp, phase, en_bias, en_ldo,
-                   fast_start, en_dco, lock, cal_fail, sel, force_ref} ^ OUT_INVERT[31:0];
+    //
+    // Before its first reset the logic's registers hold Verilator's zeros, not their reset
+    // values, so the outputs stay at their starting levels until a reset has been seen. A deck
+    // must pulse supply_good low, because a reset that is low from the start has no edge.
+    logic reset_seen = 1'b0;
+
+    always @(negedge din[29])
+        reset_seen <= 1'b1;
+
+    assign dout = reset_seen ? {ratio, fine, band, pvt_cap, comp, phase, en_bias, en_ldo,
+                                fast_start, en_dco, lock, cal_fail, sel, force_ref} ^ OUT_INVERT[31:0]
+                             : 32'd0;
 
 endmodule

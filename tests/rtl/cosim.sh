@@ -18,7 +18,8 @@ mv .so caddis_cosim.so
 
 ngspice -b "$root/tests/rtl/cosim_smoke.cir" >smoke.log 2>&1
 
-# Each measure must have run, and enables must come on the first edge after reset (30 ns)
+# Each measure must have run. The library is built with PRESET=1, so the enables come with
+# the reset values, one d_cosim delay after the reset falls (1.05 ns)
 python3 - "$out/smoke.log" <<'PYTHON'
 import re
 import sys
@@ -33,8 +34,8 @@ for name in ("en_dco_rise", "ratio0_rise_10", "fine0_rise_10", "fine7_fall_1"):
     values[name] = float(match.group(1))
     print(f"{name} = {values[name]:.4g}")
 
-if not 30e-9 < values["en_dco_rise"] < 31e-9:
-    print("FAIL cosim smoke: en_dco should rise just after 30 ns")
+if not 1.3e-9 < values["en_dco_rise"] < 1.5e-9:
+    print("FAIL cosim smoke: en_dco should rise 300 ps after the reset falls")
     sys.exit(1)
 print("PASS cosim smoke")
 PYTHON

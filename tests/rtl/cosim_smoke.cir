@@ -5,9 +5,9 @@ caddis_logic through d_cosim and Verilator, smoke test
 .model to_digital adc_bridge(in_low=0.6 in_high=1.2 rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=50p t_fall=50p)
 
-* Reference, reset, and a TDC count of 2 whose sign flips every two cycles
+* Reference, a reset pulse (the wrapper passes outputs only after a falling reset), and a TDC count of 2 whose sign flips every two cycles
 vclk clk 0 pulse(0 1.8 0 50p 50p 4.95n 10n)
-vrst rst_n 0 pwl(0 0 25n 0 25.05n 1.8)
+vrst rst_n 0 pwl(0 1.8 1n 1.8 1.05n 0 25n 0 25.05n 1.8)
 vsign sign 0 pulse(0 1.8 3n 50p 50p 19.95n 40n)
 vlow q_low 0 0
 vhigh q_high 0 1.8

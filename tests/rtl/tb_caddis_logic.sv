@@ -76,7 +76,7 @@ module tb_caddis_logic;
     // Rising-edge cycle numbers of each step
     int cycle = 0;
     int bias_cycle, ldo_cycle, fast_end_cycle, dco_cycle, cal_cycle, cal_done_cycle;
-    int acquire_cycle, gear_cycles_seen;
+    int acquire_cycle, gear_cycles_seen, fast_seen;
 
     always @(posedge clk) begin
         #1;
@@ -89,6 +89,7 @@ module tb_caddis_logic;
         if (dut.cal_done && cal_done_cycle < 0) cal_done_cycle = cycle;
         if (dut.acquire && acquire_cycle < 0) acquire_cycle = cycle;
         if (dut.gear) gear_cycles_seen++;
+        if (fast_start) fast_seen++;
     end
 
     task automatic reset_and_check(input string name);
@@ -107,7 +108,7 @@ module tb_caddis_logic;
         repeat (3) @(negedge clk);
 
         bias_cycle = -1; ldo_cycle = -1; fast_end_cycle = -1; dco_cycle = -1;
-        cal_cycle = -1; cal_done_cycle = -1; acquire_cycle = -1; gear_cycles_seen = 0;
+        cal_cycle = -1; cal_done_cycle = -1; acquire_cycle = -1; gear_cycles_seen = 0; fast_seen = 0;
         cycle = 0;
         rst_n = 1'b1;
     endtask
@@ -142,7 +143,8 @@ module tb_caddis_logic;
         expect_value("preset: band", band, 5);
         expect_value("preset: fine starts at fine_ovr", fine, 90);
         repeat (100) @(negedge clk);
-        expect_value("preset: acquisition cycle", acquire_cycle, 2);
+        expect_value("preset: acquisition cycle", acquire_cycle, 1);
+        expect_value("preset: no fast_start without a hold", fast_seen, 0);
         expect_value("preset: gear cycles", gear_cycles_seen, 37);
         expect_value("preset: calibration never starts", cal_cycle, -1);
         expect_value("preset: sel on the DCO", sel, 1);

@@ -55,28 +55,34 @@ The rows of the specification that are not met or not built yet are listed with 
 
 ## Using it
 
-Two commands cover daily work, run from the project's root after `make netlists`:
+Three commands cover daily work, run from the project's root after `make netlists`:
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the closed loop on transistors at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures |
-| `make test` | runs the unit tests of the measurement code (pytest) and the logic (Icarus) |
+| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 35 CPU-minutes on two cores |
+| `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
+| `make loop-long` | runs the single transistor run from a preset start at typical, about 50 CPU-minutes on one core |
 
-`signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, loop, logic).
+`signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, loop, loop_long, logic).
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and vlnggen, xschem, Icarus Verilog, Verilator, Yosys, OpenVAF, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run signoff/caddis.toml` judges the project against the specification's rows at the tt, ss and ff corners. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with d_cosim and vlnggen, xschem, Icarus Verilog, Verilator, Yosys, OpenVAF, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run signoff/caddis.toml` judges the project against the specification's rows at the tt, ss and ff corners, and `signoff run signoff/caddis_dco.toml` judges the DCO alone once it is drawn. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 `.ci/run` installs the packages, builds the netlists, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## The closed loop on transistors
 
-The loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) first runs the dco and tdc benches at the corner, takes the band and fine codes nearest 0.75 GHz, the DCO gain and the trimmed TDC step from them, and sets the filter gains for a 1 MHz bandwidth at a damping of 0.8 from the measured gain. It then builds the logic with those settings and runs the whole IP on transistors from preset codes (the fine code 16 codes below its target) and preset voltages, at N = 7.5, with an initial phase error of over 1 ns. The acquisition gear (four times the bandwidth) is on for the first 50 reference cycles. The run lasts 1.6 us, and its figures count only if the loop has settled at least 1 us before the end.
+One transistor run of the whole IP from a preset start to settling plus 1 us of hold costs more than 30 CPU-minutes on one thread, so the loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) uses the two-run form that the specification allows. Both runs start from the same measurements, and they run side by side as two one-thread ngspice processes.
 
-The loop does not lock on transistors yet. The whole IP has no DC operating point that ngspice can find, so the run starts from the logic's preset levels (an inversion mask in the simulation wrapper keeps the operating point consistent with them) and from the regulator's reference held at its divider voltage, and the preset codes are held for 60 cycles while the regulator settles. In the runs so far the regulator has not held vreg against the ring's start, so the DCO slows out of the fine range. A 2.2 us run takes about 32 CPU-minutes on one thread (1.6 us took 21). That is over the 30 minutes at which the specification's two-run form (a settling run with behavioural oscillator and divider, plus ten reference cycles on transistors started in lock) takes the single run's place. The two-run form is not built yet, so the row stays open in `signoff/pending`.
+1. The bench runs the dco and tdc benches at the corner. It takes from them the band and fine codes for 0.75 GHz, the DCO's gain, current and vreg sensitivity, the trimmed PVT_CAP code and the TDC step, and sets the filter gains for a 1 MHz bandwidth at a damping of 0.8 from the measured DCO gain.
+2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, where the regulator has settled, and retakes it with the fine code moved until that core runs within two fine codes of 0.75 GHz. The DCO in the IP does not run exactly where the dco bench puts it (see doc/failures/loop-snapshot-frequency.md).
+3. The settling run has the DCO and divider behavioural, fitted to the dco bench at the corner, and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The bias block and regulator restart from the snapshot, and the behavioural DCO draws the ring's measured current. The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 50 cycles. Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, which carries no modulator pattern, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
+4. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run lasts 1.2 us. Over its first ten reference cycles it prints count_errors (cycles in which the divider's count of DCO edges differs from the ratio word it latched) and correction_sign_errors (cycles in which the fine code stands on the wrong side of its locked value for the phase error measured a cycle before).
 
-The same runner brings the loop up one block at a time (`python3 -m caddis.loop loop --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc and transistors). With every block behavioural the loop settles in 0.48 us and holds 83 ps peak-to-peak over the last microsecond (1.4 CPU-minutes for 2 us).
+RESULTS_PLACEHOLDER
+
+The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
 ## Plots
 

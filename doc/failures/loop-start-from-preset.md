@@ -8,3 +8,5 @@ The loop bench starts the whole IP from preset codes and voltages. Four tries so
 4. As 3, with the regulator's reference held at its divider voltage at the operating point and fast_start high while the preset codes are held for 60 cycles.
 
 The common cause is the regulator's slow start against the ring's current, which the architecture's 2.6 us regulator slot hides in a cold start. The fix to aim at is a regulator that holds vreg within about 20 mV when the DCO starts, and an operating point of the whole IP that converges (the dynamic nodes of the TSPC divider and the sense flops float at DC).
+
+The fix is not in the regulator. Every transistor run now starts from a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8 (one `.ic` card with every named node, and no `uic`), so vreg starts where it runs and the ring where it was. The reference's delay is set from the divider's next edge in the snapshot's run, so the phase step at the first reference edge is the one chosen. One run from such a start to settling plus 1 us is still over 30 CPU-minutes, so the loop bench uses the two-run form (see the README).
