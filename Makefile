@@ -38,7 +38,7 @@ test-rtl:
 loop: netlists
 	signoff sim signoff/caddis.toml loop --corner tt
 
-# the single run on transistors from a preset start to settling plus 1 us, about 45 CPU-minutes
+# the single run on transistors from a preset start to settling plus 1 us, about 34 CPU-minutes
 loop-long: netlists
 	signoff sim signoff/caddis.toml loop_long --corner tt
 

@@ -41,7 +41,7 @@ GEAR_CYCLES = 50
 Q_DELAY = 2
 
 LONG_STEP_S = 1.5e-9
-SETTLE_STOP_US = 2.4
+SETTLE_STOP_US = 2.6
 SETTLE_BAND_S = 100e-12
 SETTLE_PHASE_S = 2e-9
 LOCK_STEP_S = 1e-9
@@ -185,8 +185,7 @@ def bench_deck(corner, bench, params=None):
 def measure_blocks(corner, folder):
     """Run the dco and tdc benches at this corner for the loop's codes, gains and model."""
     figures = {"cpu_s": 0.0}
-    for bench, needed in (("dco", ("band_075", "fine_075", "f_075_ghz", "kdco_mhz", "current_ma", "vreg_075_v",
-                                   "vreg_sens_mhz_per_v")),
+    for bench, needed in (("dco", ("band_075", "fine_075", "f_075_ghz", "kdco_mhz", "current_ma", "vreg_075_v")),
                           ("tdc", ("cal_code", "step_ps", "cal_fail"))):
         log, cpu = run_ngspice(bench_deck(corner, bench), folder / bench, bench)
         figures["cpu_s"] += cpu
@@ -352,8 +351,12 @@ def logic_parameters(blocks, fine_start, gear_cycles, hold_cycles=0):
 
 
 def presets_for(blocks, fine_start):
+    """Codes and the behavioural blocks' fit. The behavioural DCO takes no vreg term: it draws
+    the ring's measured current as a DC load, which leaves the regulator wandering by several mV
+    over microseconds where the real ring does not, and at the measured sensitivity that wander
+    would move the model's frequency by megahertz."""
     return {"kdco_hz": blocks["kdco_mhz"] * 1e6, "band": int(blocks["band_075"]), "fine_fit": int(blocks["fine_075"]),
-            "f_fit_hz": blocks["f_075_ghz"] * 1e9, "kvreg_hz_per_v": blocks["vreg_sens_mhz_per_v"] * 1e6,
+            "f_fit_hz": blocks["f_075_ghz"] * 1e9, "kvreg_hz_per_v": 0.0,
             "vreg_fit_v": blocks["vreg_075_v"], "ring_a": blocks["current_ma"] * 1e-3, "step_s": blocks["step_ps"] * 1e-12,
             "fine_start": fine_start, "pvt_cap": int(blocks["cal_code"])}
 
@@ -496,8 +499,8 @@ rusage all
 
 
 def take_snapshot(corner, presets, folder, lead_s):
-    """Run the core, and take its nodes at the candidate instant whose next divider edge comes
-    between lead_s and lead_s plus one candidate spacing after it.
+    """Run the core, and take its nodes at the latest candidate instant whose next divider
+    edge comes at least lead_s after it.
 
     The reference in the next run must have an edge before the divider's first edge, or the
     PFD takes that divider edge against no reference edge. Candidates 3 ns apart, over more
@@ -565,7 +568,9 @@ def settling_analysis(folder, vdd, start_cycle=0, settle_band=SETTLE_BAND_S):
     is that average in the cycle where acquisition starts (start_cycle reference cycles in)
     against the settled mean, positive where the output is late.
     """
-    time, signals = measure.read_wrdata(folder / "waves.txt", columns=WAVE_COLUMNS)
+    time, signals = measure.read_wrdata(folder / "waves.txt")
+    if len(signals) < WAVE_COLUMNS:
+        raise LoopError(f"{folder / 'waves.txt'}: {len(signals)} vectors, expected at least {WAVE_COLUMNS}")
     ref, _, out, _, vreg = signals[:5]
     level = vdd / 2
     out_edges = measure.crossings(time, out, level, "rise")

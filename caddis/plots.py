@@ -92,7 +92,8 @@ def main(argv=None):
         rows = band_table((arguments.run / "blocks" / "dco" / "dco.log").read_text())
         tuning_curves(rows, f"DCO bands, fine code 0 and 255 ({arguments.label})", arguments.out / "dco_tuning.png")
         lock_transient(arguments.run / "settling", arguments.vdd,
-                       f"Settling run from preset codes, N = 7.5 ({arguments.label})", arguments.out / "lock_transient.png")
+                       f"Settling run from preset codes, N = 7.5 ({arguments.label}, DCO and divider model)",
+                       arguments.out / "lock_transient.png")
     except (OSError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

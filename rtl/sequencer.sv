@@ -3,9 +3,9 @@
 // regulator has had 260 cycles the DCO starts and tdc_cal runs, so the divider is already
 // clocked when a loss-of-reference detector needs it. Acquisition follows calibration, with the
 // gear raised for the first gear_cycles cycles. With preset every enable is high from the first
-// instant, the preset codes are held for hold_cycles cycles with fast_start high, and then
-// acquisition starts. A preset start with no hold acquires from the first edge, which is how a
-// run started in lock from a snapshot continues.
+// instant, the preset codes are held for hold_cycles cycles with the loop open, and then
+// acquisition starts. fast_start stays low in a preset start, because such a run starts from a
+// regulator that has settled, and shorting its reference filter would move vreg.
 // sel hands clk_out to the DCO only in lock (or preset) and with bypass low.
 module sequencer (
     input  logic       clk,
@@ -80,11 +80,10 @@ module sequencer (
                         count    <= gear_cycles;
                         state    <= ACQUIRE;
                     end else if (preset) begin
-                        en_ldo_q   <= 1'b1;
-                        en_dco_q   <= 1'b1;
-                        fast_start <= 1'b1;
-                        count      <= hold_cycles;
-                        state      <= HOLD;
+                        en_ldo_q <= 1'b1;
+                        en_dco_q <= 1'b1;
+                        count    <= hold_cycles;
+                        state    <= HOLD;
                     end else begin
                         count <= 10'd1;
                         state <= BIAS_WAIT;
@@ -123,12 +122,11 @@ module sequencer (
                         state   <= ACQUIRE;
                     end
 
-                // Preset codes held while the regulator settles
+                // Preset codes held with the loop open
                 HOLD:
                     if (count != 10'd0) begin
                         count <= count - 10'd1;
                     end else begin
-                        fast_start <= 1'b0;
                         acquire <= 1'b1;
                         gear    <= gear_cycles != 10'd0;
                         count   <= gear_cycles;

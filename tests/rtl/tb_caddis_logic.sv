@@ -158,7 +158,7 @@ module tb_caddis_logic;
         reset_and_check("hold");
         repeat (15) @(negedge clk);
         expect_value("hold: fine held at fine_ovr", fine, fine_ovr);
-        expect_value("hold: fast_start during the hold", fast_start, 1);
+        expect_value("hold: no fast_start during the hold", fast_start, 0);
         expect_value("hold: no acquisition yet", acquire_cycle, -1);
         repeat (20) @(negedge clk);
         expect_value("hold: acquisition cycle", acquire_cycle, 22);

@@ -46,8 +46,11 @@ Every figure below names the run that made it and whether it comes from the sche
 | PFD | reset overlap, delay mismatch | 247 ps, 1.4 ps | 150 ps, matched | pfd bench, tt, schematic |
 | Output | shortest phase through a bypass switch at 0.8 GHz | 616 ps at ref_duty 0.49 and 0.51 | 560 ps | bypass bench, tt, schematic |
 | Output | 20-80% edge into 200 fF | 67 ps | 120 ps | bypass bench, tt, schematic |
-| Loop | time error over the last 1 us, behavioural blocks | 83 ps p-p, settled 0.48 us after the start from preset codes | 500 ps | loop runner, step behavioural, tt, model (gains from the dco and tdc benches at tt) |
-| Loop | time error over the last 1 us, transistors | not locked yet: vreg sags when the ring starts (see `signoff/pending` and doc/failures/loop-start-from-preset.md) | 500 ps | loop bench, tt, schematic |
+| Loop | time error over the last 1 us, settling run | 30.9 ps p-p, settled 0.57 us after a start 16 fine codes low with a 2.25 ns phase error | 500 ps | loop bench settling run, tt, DCO and divider model fitted to the schematic, every other block schematic |
+| Loop | cycles of ten with a wrong divider count, and with the fine code against the phase error, after a 1 ns step | 0 and 0 | 0 and 0 | loop bench step run, tt, schematic |
+| Loop | supply power of the analog blocks in lock | 5.1 mW | 16 mW with the logic | loop bench step run, tt, schematic |
+| Loop | single run from a preset start to settling plus 1 us | not settled in 2.6 us: the phase wanders by about 1.5 ns (doc/failures/loop-long-run-wander.md) | 500 ps | loop_long bench, tt, schematic |
+| Loop | time error over the last 1 us, every block behavioural | 38 ps p-p, settled 0.50 us after the same start | none | bring-up step behavioural, tt, model |
 
 Figures at the ss and ff corners and the rows that miss there are in `signoff/pending` and in the report of `signoff run`.
 
@@ -59,9 +62,9 @@ Three commands cover daily work, run from the project's root after `make netlist
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 35 CPU-minutes on two cores |
+| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 41 CPU-minutes over two cores and 30 minutes of wall time |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
-| `make loop-long` | runs the single transistor run from a preset start at typical, about 50 CPU-minutes on one core |
+| `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
 
 `signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, loop, loop_long, logic).
 
@@ -77,21 +80,33 @@ One transistor run of the whole IP from a preset start to settling plus 1 us of 
 
 1. The bench runs the dco and tdc benches at the corner. It takes from them the band and fine codes for 0.75 GHz, the DCO's gain, current and vreg sensitivity, the trimmed PVT_CAP code and the TDC step, and sets the filter gains for a 1 MHz bandwidth at a damping of 0.8 from the measured DCO gain.
 2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, where the regulator has settled, and retakes it with the fine code moved until that core runs within two fine codes of 0.75 GHz. The DCO in the IP does not run exactly where the dco bench puts it (see doc/failures/loop-snapshot-frequency.md).
-3. The settling run has the DCO and divider behavioural, fitted to the dco bench at the corner, and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The bias block and regulator restart from the snapshot, and the behavioural DCO draws the ring's measured current. The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 50 cycles. Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, which carries no modulator pattern, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
+3. The settling run has the DCO and divider behavioural, fitted to the dco bench at the corner, and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The bias block and regulator restart from the snapshot, and the behavioural DCO draws the ring's measured current but takes no vreg term (see doc/failures/loop-settling-regulator-unloaded.md). The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 50 cycles. Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, which carries no modulator pattern, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
 4. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run lasts 1.2 us. Over its first ten reference cycles it prints count_errors (cycles in which the divider's count of DCO edges differs from the ratio word it latched) and correction_sign_errors (cycles in which the fine code stands on the wrong side of its locked value for the phase error measured a cycle before).
 
-RESULTS_PLACEHOLDER
+At tt the bench printed the figures below (`signoff sim signoff/caddis.toml loop --corner tt`, schematic netlists). CPU minutes are per process, one ngspice thread each.
+
+| Run | Figure | Value |
+|---|---|---|
+| blocks | dco and tdc benches at tt | 4.9 CPU-minutes, fine code 114 in band 14 for 0.750 GHz, 0.536 MHz a code, PVT_CAP 32 at 198.7 ps |
+| snapshot | core at 0.75 GHz | fine code 78 (0.7498 GHz, vreg 1.498 V) after 2 snapshots, 7.9 CPU-minutes |
+| settling | tie_pp_ps | 30.9 ps, settled 0.57 us into a 2.6 us run, 16.5 CPU-minutes |
+| step | count_errors, correction_sign_errors | 0 and 0, phase step 0.998 ns, vreg within 3.4 mV of its snapshot value, 11.5 CPU-minutes |
+| whole bench | CPU | 40.9 CPU-minutes |
+
+At ss and ff the loop bench cannot run yet: at ss its dco run stops on a device in a model bin that is invalid there, and at ff the tdc bench that it runs first walks the PVT_CAP bank toward its end (`signoff/pending`). Both phase-error signs over the corners therefore wait for those corners; the settling run starts its fine code above the target at ss so that the error there is negative.
+
+The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, and 33.7 CPU-minutes with its block benches and snapshots, and did not settle (see the table above).
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
 ## Plots
 
-`caddis/plots.py` makes the plots in `doc/plots/` from the folder of a loop run.
+`caddis/plots.py` makes the plots in `doc/plots/` from the folder of a loop bench run (`python3 -m caddis.plots build/signoff/caddis.sim.loop/spec/loop/tt doc/plots`).
 
 | Plot | Run |
 |---|---|
 | `doc/plots/dco_tuning.png`: the 16 bands at fine codes 0 and 255 | dco bench inside the loop bench, tt 25 C, schematic |
-| `doc/plots/lock_transient_model.png`: divider-to-reference offset and fine code from a preset start | loop runner, every block behavioural, tt, model |
+| `doc/plots/lock_transient.png`: the output's time error averaged over each reference cycle, and the fine code, from the preset start | loop bench settling run, tt, DCO and divider model, every other block schematic |
 
 ## Documents
 
