@@ -175,8 +175,8 @@ first reading take one row each.
        is applied from there. Where one run would exceed 30 CPU-minutes, the two-run form is
        used.
      - lock_transistors_count and lock_transistors_correction at tt, from the loop bench's
-       step run. At ss and ff both rows are pending, because the TDC trim fails there before
-       the loop can run.
+       step run. At ss and ff both rows are pending, because the loop bench stops there
+       before its runs (a model bin invalid at ss, the TDC trim at ff).
    * - The bias bench times its currents into small diodes (0.17 us), while a replica of the
        TDC's starving tail needs 1.86 us to come within 1%. The divider checker counts a
        start-up runt as an edge and reports 66 wrong periods at ss and -40 C for a divider
@@ -262,8 +262,8 @@ first reading take one row each.
        bias, and the reference is placed from the divider's next edge, so that the phase
        step at the first reference edge is the one chosen.
      - lock_transistors_count and lock_transistors_correction at tt, from the loop bench's
-       step run. At ss and ff both rows are pending, because the TDC trim fails there before
-       the loop can run. Not built yet (pending): model_agreement, the model against the
+       step run. At ss and ff both rows are pending, because the loop bench stops there
+       before its runs (a model bin invalid at ss, the TDC trim at ff). Not built yet (pending): model_agreement, the model against the
        transistors on a phase step.
    * - A reference lost in the first range trial and then returned still leaves the checks,
        eight trials, acquisition and lock detection to run, 10.6 us in all, and 13.2 us if
