@@ -711,8 +711,8 @@ def snapshot_nodes(step):
 def settling_run(corner, blocks, folder, taken, step="settling"):
     """A run from preset codes FINE_OFFSET from 0.75 GHz with the step's blocks, its
     transistor blocks restarted from the snapshot (taken at that offset where the DCO is on
-    transistors), held until the phase has moved by SETTLE_PHASE_S. The settling run has the behavioural DCO and divider, fitted to the dco
-    bench, and every other block on transistors."""
+    transistors), held until the phase has moved by SETTLE_PHASE_S. The settling run has the
+    behavioural DCO and divider, fitted to the dco bench, and every other block on transistors."""
     sign = FINE_SIGN.get(corner.name, -1)
     if STEPS[step]["dco"]:
         fine_start = taken["fine_lock"] + sign * FINE_OFFSET
@@ -795,6 +795,11 @@ def measured_pad_delay(corner, blocks, folder):
     return pad_delay(corner, "settling", presets, folder)
 
 
+def settled_with_hold(figures):
+    """A run counts for a lock figure only if it settled at least 1 us before its end."""
+    return figures["settle_us"] + 1 <= figures["run_us"]
+
+
 def print_run(prefix, figures, names):
     for name in names:
         print(f"{prefix}{name} = {figures[name]:.6g}")
@@ -835,7 +840,7 @@ def main(argv=None):
                   f" blocks on transistors, from preset codes, {corner.name}")
             print_run("", figures, ("fine_start", "hold_cycles", "settle_us", "initial_phase_error_ns",
                                     "final_frequency_ghz", "final_fine_code", "vreg_excursion_mv", "run_us", "cpu_min"))
-            if figures["settle_us"] + 1 <= figures["run_us"]:
+            if settled_with_hold(figures):
                 print(f"bringup_tie_pp_ps = {figures['tie_pp_ps']:.6g}")
             return 0
 
@@ -846,7 +851,7 @@ def main(argv=None):
             print_run("long_", figures, ("settle_us", "initial_phase_error_ns", "final_frequency_ghz",
                                          "final_fine_code", "vreg_excursion_mv", "run_us", "snapshot_cpu_min",
                                          "cpu_min"))
-            settled = figures["settle_us"] + 1 <= figures["run_us"]
+            settled = settled_with_hold(figures)
             if settled:
                 print(f"long_tie_pp_ps = {figures['tie_pp_ps']:.6g}")
             else:
@@ -889,8 +894,7 @@ def main(argv=None):
     print(f"cpu_min = {total:.6g}")
 
     # a lock figure only from a settling run that left a whole microsecond after settling
-    settled = settle_figures["settle_us"] + 1 <= settle_figures["run_us"]
-    if not settled:
+    if not settled_with_hold(settle_figures):
         print(f"loop: settling run not settled {settle_figures['settle_us']:.2f} us into "
               f"{settle_figures['run_us']:.2f} us", file=sys.stderr)
         return 1
