@@ -3,11 +3,12 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+JOBS ?= 2
 
 CELLS := bias ldo dco div23_cell pfd tdc_front tdc_cell clk_switch clk_buf
 SCHEMATIC_NETLISTS := $(patsubst %,build/schematic/%.spice,$(CELLS))
 
-.PHONY: all netlists test test-python test-rtl loop loop-long clean
+.PHONY: all netlists test test-python test-rtl model loop loop-long crossings modelcheck clean
 
 all: netlists
 
@@ -15,12 +16,13 @@ netlists: $(SCHEMATIC_NETLISTS)
 
 # xschem needs a ~/.xschem folder, and undo in memory when many start together.
 # Its LVS mode would give the .subckt wrapper but drops junction areas, so we netlist
-# in simulation mode and uncomment the wrapper it writes around the top cell.
+# in simulation mode and uncomment the wrapper it writes around the top cell, with the
+# continuation of a port line that it wraps.
 build/schematic/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(abspath $(@D)) -N $*.raw.spice $(abspath $<) >$@.log 2>&1
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $(@D)/$*.raw.spice >$@
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' $(@D)/$*.raw.spice >$@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat $@.log; exit 1; }
 	@grep -q '^\.ends' $@ || { echo "no .ends in $@"; exit 1; }
 
@@ -34,6 +36,10 @@ test-rtl:
 	bash tests/rtl/run.sh
 	bash tests/rtl/cosim.sh
 
+# the behavioural loop fitted at typical, from cold through the whole sequence, about 8 CPU-minutes
+model: netlists
+	signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5
+
 # the closed loop at typical in its two runs (settling, and the transistor step), with its figures
 loop: netlists
 	signoff sim signoff/caddis.toml loop --corner tt
@@ -41,6 +47,14 @@ loop: netlists
 # the single run on transistors from a preset start to settling plus 1 us, about 34 CPU-minutes
 loop-long: netlists
 	signoff sim signoff/caddis.toml loop_long --corner tt
+
+# every block's shortest bench at the crossings of the ranges, outside CI; results go in the README
+crossings: netlists
+	$(PYTHON) -m caddis.crossings
+
+# every cell's operating point at tt, ss and ff with ngspice's model check on
+modelcheck: netlists
+	$(PYTHON) -m caddis.modelcheck --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -12,6 +12,8 @@ vlogic vdd 0 {vdd}
 * input clock, as from the DCO output stage
 vclk_source clk_source 0 pulse(0 {vdd} {0.5*tin} 30p 30p {0.5*tin-30p} {tin})
 xclk_drive clk_source clk_in vdd 0 logic_drv
+* dco_out wire: about 60 um of met2 at 0.17 fF/um to the divider and the switch
+cw_dco_out clk_in 0 10f
 
 * ratio word
 * A ring of one-hot flops advances on each divider output edge and launches the
@@ -79,78 +81,150 @@ xratio0_drive ratio0_source ratio0 vdd 0 logic_drv
 xdivider vdd_cell 0 clk_in ratio3 ratio2 ratio1 ratio0 out divider
 
 * load
-* PFD div input: one flip-flop clock and the first gate of its 2 ns delay stage.
+* PFD div input: one flip-flop clock and the first gate of its 2 ns delay stage,
+* and about 40 um of met1 at 0.15 fF/um to reach it.
 cpfd_load out 0 5f
+cw_out out 0 6f
 
 .options method=trap
 .control
 compose words values 8 8 8 8 8 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11 12 12 13 13 14 14 15 15 7 8 7 8 6 9 4 9 5 8
-let periods_checked = 36
 compose frequencies values 0.3e9 0.75e9 1.8e9
+let first_checked_word = 5
+let periods_per_run = 36
 let ratio_errors = 0
 let fmax_ok_ghz = 0
 let power_mw = 0
 let clk_to_out_ps = 0
+let all_ok = 1
+let checked_periods = 0
 let run = 0
-while run < 3
+let edge_time = vector(200)*0
+let edge_word = vector(200)*0
+let edges = 0
+let settled = -1
+while run lt 3
   let fin_now = frequencies[run]
   alterparam fin = $&fin_now
   reset
   let tin_now = 1/fin_now
-  let t_stop = 352*tin_now
+  let t_stop = 370*tin_now
   let t_step = tin_now/25
   tran $&t_step $&t_stop 0 $&t_step
 
-  let half = v(vdd)[0]/2
+  * full-swing edges
+  * An edge counts only when out rises through 80% after it last fell through 20%,
+  * so a start-up runt or a dip on a high output is never numbered.
+  let low20 = 0.2*v(vdd)[0]
+  let high80 = 0.8*v(vdd)[0]
+  let half = 0.5*v(vdd)[0]
   let n = length(time)
   let v_before = v(out)[0,n-2]
   let v_after = v(out)[1,n-1]
-  let rising = (v_before lt half) and (v_after ge half)
-  let edges = mean(rising)*length(rising)
+  let crossing_up = (v_before lt high80) * (v_after ge high80)
+  let crossing_down = (v_before gt low20) * (v_after le low20)
+  let ups = floor(mean(crossing_up)*length(crossing_up) + 0.5)
+  let downs = floor(mean(crossing_down)*length(crossing_down) + 0.5)
+  let edges = 0
+  let up = 1
+  let down = 1
+  let t_down = -1
+  if v(out)[0] lt low20
+    let t_down = 0
+  end
+  while up le ups
+    meas tran t_up when v(out)=$&high80 rise=$&up > /dev/null
+    while down le downs
+      meas tran t_next_down when v(out)=$&low20 fall=$&down > /dev/null
+      if t_next_down gt t_up
+        break
+      end
+      let t_down = t_next_down
+      let down = down + 1
+    end
+    if t_down ge 0
+      if edges lt 200
+        let edge_time[edges] = t_up
+        meas tran pin3 find v(ratio3) at=$&t_up > /dev/null
+        meas tran pin2 find v(ratio2) at=$&t_up > /dev/null
+        meas tran pin1 find v(ratio1) at=$&t_up > /dev/null
+        meas tran pin0 find v(ratio0) at=$&t_up > /dev/null
+        let edge_word[edges] = 8*(pin3 gt half) + 4*(pin2 gt half) + 2*(pin1 gt half) + (pin0 gt half)
+        let edges = edges + 1
+      end
+      let t_down = -1
+    end
+    let up = up + 1
+  end
 
-* cycle count for every checked period
-* Periods 1 to 3 fall in the settling words. Period k runs on word k-1, the
-* one launched after edge k-1 and loaded just before edge k.
-  let errors = 0
-  let checked = 0
-  let k = 4
-  unlet t_edge
-  meas tran t_edge when v(out)=$&half rise=4
-  let t_previous = t_edge
-  while k < edges
-    if k > periods_checked + 3
+  * settled edge
+  * The word at the ratio pins during an edge is the one that the period after it
+  * runs on. Numbering starts at the first edge that carries the ring's first word
+  * after the five settling words of 8, with two full periods before it.
+  let settled = -1
+  let j = 2
+  while j lt edges
+    if edge_word[j] eq words[first_checked_word]
+      let settled = j
       break
     end
-    let k_next = k + 1
-    meas tran t_edge when v(out)=$&half rise=$&k_next
-    let cycles = floor((t_edge - t_previous)*fin_now + 0.5)
-    let expected = words[k-1]
-    if cycles ne expected
-      let errors = errors + 1
-      echo mismatch at $&fin_now Hz, period $&k: $&cycles cycles for ratio $&expected
-    end
-    let checked = checked + 1
-    let t_previous = t_edge
-    let k = k + 1
+    let j = j + 1
   end
-* Edges that never came count as wrong periods too.
-  let errors = errors + (periods_checked - checked)
+
+  let errors = 0
+  let checked = 0
+  if settled lt 0
+    echo no settled edge at $&fin_now Hz: $&edges full-swing edges
+  else
+    let j = settled - 2
+    let position = first_checked_word - 2
+    while j lt edges - 1
+      if checked ge periods_per_run
+        break
+      end
+      let cycles = floor((edge_time[j+1] - edge_time[j])*fin_now + 0.5)
+      let expected = words[position]
+      let word_seen = edge_word[j]
+      if word_seen ne expected
+        let errors = errors + 1
+        echo word out of step at $&fin_now Hz, period $&checked: $&word_seen on the pins for ring word $&expected
+      else
+        if cycles ne expected
+          let errors = errors + 1
+          echo mismatch at $&fin_now Hz, period $&checked: $&cycles cycles for ratio $&expected
+        end
+      end
+      let checked = checked + 1
+      let position = position + 1
+      let j = j + 1
+    end
+  end
+  let checked_periods = checked_periods + checked
+  echo $&checked periods checked at $&fin_now Hz from full-swing edge $&settled of $&edges
+  * Periods that never came count as wrong periods too.
+  let errors = errors + (periods_per_run - checked)
   let ratio_errors = ratio_errors + errors
-  if errors eq 0
+  if errors ne 0
+    let all_ok = 0
+  end
+  if all_ok eq 1
     let fmax_ok_ghz = fin_now/1e9
   end
 
-* power over the settling words of ratio 8 and clk_in to out at 0.75 GHz
+  * power over the two settled periods of ratio 8, and clk_in to out, at 0.75 GHz
   if run eq 1
-    unlet t_from t_to
-    meas tran t_from when v(out)=$&half rise=2
-    meas tran t_to when v(out)=$&half rise=4
-    meas tran cell_current avg i(vcell) from=$&t_from to=$&t_to
-    let power_mw = -cell_current*v(vdd)[0]*1e3
-    let t_launch_from = t_to - tin_now
-    meas tran t_clock when v(clk_in)=$&half rise=1 td=$&t_launch_from
-    let clk_to_out_ps = (t_to - t_clock)*1e12
+    if settled ge 2
+      let t_from = edge_time[settled-2]
+      let t_to = edge_time[settled]
+      meas tran cell_current avg i(vcell) from=$&t_from to=$&t_to > /dev/null
+      let power_mw = -cell_current*v(vdd)[0]*1e3
+      let t_launch_from = t_to - tin_now
+      meas tran t_out when v(out)=$&half rise=1 td=$&t_launch_from > /dev/null
+      meas tran t_clock when v(clk_in)=$&half rise=1 td=$&t_launch_from > /dev/null
+      let clk_to_out_ps = (t_out - t_clock)*1e12
+    end
   end
+  destroy $curplot
   let run = run + 1
 end
 
@@ -158,5 +232,6 @@ echo ratio_errors = $&ratio_errors
 echo power_mw = $&power_mw
 echo fmax_ok_ghz = $&fmax_ok_ghz
 echo clk_to_out_ps = $&clk_to_out_ps
+echo checked_periods = $&checked_periods
 .endc
 .end

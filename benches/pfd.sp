@@ -1,6 +1,7 @@
 PFD and TDC front end, normal and compensation modes
 .param ref_duty=0.5
 .include $ROOT/netlist/drivers.spice
+.include $ROOT/netlist/tdc.spice
 
 * supplies
 * The cells run from their own source so that power leaves out the logic drivers.
@@ -34,23 +35,65 @@ vdiv_source div_source 0 pwl(
 xdiv_drive div_source div vdd 0 logic_drv
 
 * compensation controls
-* Launched 0.5 ns after the reference edge, as the logic does: comp in cycles
-* 7 to 12, phase in cycles 10 to 12.
+* comp is launched 0.5 ns after a rising reference edge (cycles 7 to 12) and phase 0.5 ns after a
+* falling one (cycles 10 to 13). Phase must move just after a falling edge, because neither of the
+* front end's reference paths is timing an interval there.
 vcomp_source comp_source 0 pwl(0 0 71.4n 0 71.45n {vdd} 131.4n {vdd} 131.45n 0)
+vphase_source phase_source 0 pwl(0 0 {106.5n+(ref_duty-0.5)*10n} 0 {106.55n+(ref_duty-0.5)*10n} {vdd}
++ {136.5n+(ref_duty-0.5)*10n} {vdd} {136.55n+(ref_duty-0.5)*10n} 0)
 xcomp_drive comp_source comp vdd 0 logic_drv
-vphase_source phase_source 0 pwl(0 0 101.4n 0 101.45n {vdd} 131.4n {vdd} 131.45n 0)
 xphase_drive phase_source phase vdd 0 logic_drv
 
 * cells under test
 xpfd vdd_cell 0 ref div up dn pfd
-xfront vdd_cell 0 up dn ref comp phase start stop sign tdc_front
+xtdc vdd_cell 0 ibias_tdc up dn ref comp phase code5 code4 code3 code2 code1 code0 coarse1 coarse0
++ q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 sign tdc
+
+* bias and codes for the line
+* The line loads start and stop as it does in the IP, at PVT_CAP 32 and coarse code 1.
+ven en_source 0 {vdd}
+xen_drive en_source en vdd 0 logic_drv
+xbias vdd 0 en ibias_ldo ibias_dco ibias_tdc bias
+vcode_high code_high 0 {vdd}
+xcode5 code_high code5 vdd 0 logic_drv
+xcode4 0 code4 vdd 0 logic_drv
+xcode3 0 code3 vdd 0 logic_drv
+xcode2 0 code2 vdd 0 logic_drv
+xcode1 0 code1 vdd 0 logic_drv
+xcode0 0 code0 vdd 0 logic_drv
+xcoarse1 0 coarse1 vdd 0 logic_drv
+xcoarse0 code_high coarse0 vdd 0 logic_drv
 
 * loads
-* start: gate of the first starved inverter in the line plus about 30 um of wire, 5 fF.
-* stop: clock pins of 28 sense flops at about 2 fF each plus the wire along the line, 100 fF.
-cw_start start 0 5f
-cw_stop stop 0 100f
 xsign_load sign 0 logic_load
+xq_load0 q0 0 logic_load
+xq_load1 q1 0 logic_load
+xq_load2 q2 0 logic_load
+xq_load3 q3 0 logic_load
+xq_load4 q4 0 logic_load
+xq_load5 q5 0 logic_load
+xq_load6 q6 0 logic_load
+xq_load7 q7 0 logic_load
+xq_load8 q8 0 logic_load
+xq_load9 q9 0 logic_load
+xq_load10 q10 0 logic_load
+xq_load11 q11 0 logic_load
+xq_load12 q12 0 logic_load
+xq_load13 q13 0 logic_load
+xq_load14 q14 0 logic_load
+xq_load15 q15 0 logic_load
+xq_load16 q16 0 logic_load
+xq_load17 q17 0 logic_load
+xq_load18 q18 0 logic_load
+xq_load19 q19 0 logic_load
+xq_load20 q20 0 logic_load
+xq_load21 q21 0 logic_load
+xq_load22 q22 0 logic_load
+xq_load23 q23 0 logic_load
+xq_load24 q24 0 logic_load
+xq_load25 q25 0 logic_load
+xq_load26 q26 0 logic_load
+xq_load27 q27 0 logic_load
 
 .options method=trap
 .control
@@ -73,8 +116,8 @@ while k <= 6
   meas tran t_dn when v(dn)=$&half rise=1 td=$&t_from
   meas tran t_up_fall when v(up)=$&half fall=1 td=$&t_up
   meas tran t_dn_fall when v(dn)=$&half fall=1 td=$&t_dn
-  meas tran t_start when v(start)=$&half rise=1 td=$&t_from
-  meas tran t_stop when v(stop)=$&half rise=1 td=$&t_from
+  meas tran t_start when v(xtdc.start)=$&half rise=1 td=$&t_from
+  meas tran t_stop when v(xtdc.stop)=$&half rise=1 td=$&t_from
   let t_sample = t_from + 8n
   meas tran sign_level find v(sign) at=$&t_sample
 
@@ -110,10 +153,10 @@ end
 
 * compensation, high phase in cycle 9 and low phase in cycle 12
 unlet high_start high_stop low_start low_stop
-meas tran high_start when v(start)=$&half rise=1 td=91.5n
-meas tran high_stop when v(stop)=$&half rise=1 td=$&high_start
-meas tran low_start when v(start)=$&half rise=1 td=116.5n
-meas tran low_stop when v(stop)=$&half rise=1 td=$&low_start
+meas tran high_start when v(xtdc.start)=$&half rise=1 td=90.5n
+meas tran high_stop when v(xtdc.stop)=$&half rise=1 td=$&high_start
+meas tran low_start when v(xtdc.start)=$&half rise=1 td=116.5n
+meas tran low_stop when v(xtdc.stop)=$&half rise=1 td=$&low_start
 
 * output window
 * Every stop rise and every sign change is placed in its reference cycle.
@@ -126,8 +169,8 @@ let t_before = time[0,n-2]
 let t_after = time[1,n-1]
 let valid_cycles = 10
 
-let v_before = v(stop)[0,n-2]
-let v_after = v(stop)[1,n-1]
+let v_before = v(xtdc.stop)[0,n-2]
+let v_after = v(xtdc.stop)[1,n-1]
 let crossing = (v_before lt half) and (v_after ge half)
 let t_cross = t_before + (half - v_before)/(v_after - v_before + 1e-12)*(t_after - t_before)
 let cycle = floor((t_cross - t_first_ref)/period)

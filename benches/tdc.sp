@@ -1,4 +1,4 @@
-TDC bench: PVT_CAP compensation search, step and power
+TDC bench: coarse trim, PVT_CAP compensation, step and power
 
 .include $ROOT/netlist/drivers.spice
 .include $ROOT/netlist/tdc.spice
@@ -6,9 +6,13 @@ TDC bench: PVT_CAP compensation search, step and power
 .param ref_duty=0.5
 .param ref_period=10n
 .param ref_high={ref_duty*ref_period}
-.param code=32
 .param comp_on=1
-.param phase_switch=24.5n
+
+.param code=32
+.param coarse=1
+
+* the high time, for the control block
+vduty duty 0 dc {ref_high}
 
 * supplies, the TDC on its own source for power
 vdd vdd 0 {vdd}
@@ -26,28 +30,31 @@ xref ref_src ref vdd 0 logic_drv
 xdiv div_src div vdd 0 logic_drv
 xpfd vdd 0 ref div up dn pfd
 
-* comp and phase from the logic
-vcomp comp_src 0 {vdd*comp_on}
-vphase phase_src 0 pwl(0 0 {phase_switch} 0 {phase_switch+50p} {vdd})
+* comp, phase, PVT_CAP and coarse bits from the logic
+* These are DC sources that the control block alters between stops, each through a logic driver.
+.func bit(c, n) {vdd*(floor(c/2**n) - 2*floor(c/2**(n+1)))}
+vcomp comp_src 0 dc {vdd*comp_on}
+vphase phase_src 0 dc 0
+vc5 c5_src 0 dc {bit(code,5)}
+vc4 c4_src 0 dc {bit(code,4)}
+vc3 c3_src 0 dc {bit(code,3)}
+vc2 c2_src 0 dc {bit(code,2)}
+vc1 c1_src 0 dc {bit(code,1)}
+vc0 c0_src 0 dc {bit(code,0)}
+vk1 k1_src 0 dc {bit(coarse,1)}
+vk0 k0_src 0 dc {bit(coarse,0)}
 xcomp comp_src comp vdd 0 logic_drv
 xphase phase_src phase vdd 0 logic_drv
-
-* PVT_CAP bits
-.func bit(n) {floor(code/2**n) - 2*floor(code/2**(n+1))}
-vc5 c5_src 0 {vdd*bit(5)}
-vc4 c4_src 0 {vdd*bit(4)}
-vc3 c3_src 0 {vdd*bit(3)}
-vc2 c2_src 0 {vdd*bit(2)}
-vc1 c1_src 0 {vdd*bit(1)}
-vc0 c0_src 0 {vdd*bit(0)}
 xc5 c5_src pvt_cap5 vdd 0 logic_drv
 xc4 c4_src pvt_cap4 vdd 0 logic_drv
 xc3 c3_src pvt_cap3 vdd 0 logic_drv
 xc2 c2_src pvt_cap2 vdd 0 logic_drv
 xc1 c1_src pvt_cap1 vdd 0 logic_drv
 xc0 c0_src pvt_cap0 vdd 0 logic_drv
+xk1 k1_src tdc_coarse1 vdd 0 logic_drv
+xk0 k0_src tdc_coarse0 vdd 0 logic_drv
 
-xtdc vdd_tdc 0 ibias up dn ref comp phase pvt_cap5 pvt_cap4 pvt_cap3 pvt_cap2 pvt_cap1 pvt_cap0
+xtdc vdd_tdc 0 ibias up dn ref comp phase pvt_cap5 pvt_cap4 pvt_cap3 pvt_cap2 pvt_cap1 pvt_cap0 tdc_coarse1 tdc_coarse0
 + q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 sign tdc
 
 * logic inputs on every output
@@ -84,157 +91,416 @@ xlsign sign 0 logic_load
 .options method=trap
 
 .control
-* Scalars live in the const plot, because every tran opens a new plot and drops the
-* vectors made in the previous one. Results cross over as shell variables.
+* The whole calibration runs in one transient that stops at the logic's edges, where the control
+* block reads the line and alters the sources. A code slot takes two reference cycles from a rising
+* edge r: the high phase is measured from r, phase rises 0.5 ns after the falling edge, the low phase
+* ends 10 ns later through the delayed reference, and phase falls with the next code 0.5 ns after
+* the following falling edge. The bench decides at once where the logic keeps each sum a slot later,
+* so the held code is the same.
+*
+* Scalars live in the const plot, and results of the tran plot cross over as shell variables. A
+* measure that fails keeps its old value, so each one is preset to -1 and counted if it stays there.
 
-* Phase starts low. The high phase is read from the second reference pulse (stop near 18.5 ns,
-* read at 22 ns), because the first one leaves the front end's RC from 0 V rather than from its
-* periodic level and arrives about 0.5 ns late. Phase rises at 24.5 ns while the delayed reference
-* is high, which resets the line, and the low phase is stopped near 33.5 ns and read at 40 ns.
+* only the nodes that the figures need, which keeps the long run light
+save vdd xtdc.xline.tap2 xtdc.xline.tap7 xtdc.xline.tap12 xtdc.xline.tap22 vtdc#branch
+save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
+save q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27
 setplot const
+let failures = 0
+let target = 50
+let reach = 3
+let high_time = @vduty[dc]
+let vdd_value = @vdd[dc]
+let late_pending = 0
+let extra_slots = 0
+let sums = vector(64)*0 - 1
+let steps = vector(64)*0 - 1
+let slots = 0
+
+* stage 0 coarse search at PVT_CAP 32, 1 first walk codes, 2 end of the bank, 3 bisection,
+* 4 walk over the last codes, 5 extra codes for the figures, 6 power, 7 done
+let stage = 0
+let coarse = 1
+let coarse_moves = 0
+let coarse_was_up = 0
 let code = 32
-let previous_code = -1
+let direction = 1
+let walk_count = 0
 let previous_sum = -1
+let low_code = 32
+let high_code = 32
 let held = -1
 let cal_fail = 0
-let trials = 0
-let steps = vector(5)
-let codes = vector(5)
+let untrimmed_sum = -1
+let untrimmed_step = -1
+let first_settled_sum = -1
+let late_sum = -1
+let restart = 1
+let r = 11e-9
 
-while trials < 64
-  alterparam code = $&code
-  reset
-  tran 20p 40n
+while stage < 7
+
+  * A later coarse step restarts from the operating point, because the first one already runs
+  * through the logic's 64-cycle wait.
+  if restart = 1
+    set coarse_text = $&coarse
+    set code_text = $&code
+    alterparam coarse = $coarse_text
+    alterparam code = $code_text
+    reset
+    let r = 11e-9
+  end
+
+  * phase rises after the falling edge
+  let t_event = r + high_time + 0.5e-9
+  set t_text = $&t_event
+  delete all
+  stop when time = $t_text
+  if restart = 1
+    tran 20p 3u
+    set tran_plot = $curplot
+  else
+    resume
+  end
+  setplot const
+  let restart = 0
+  alter vphase dc = $&vdd_value
+
+  * high phase count and taps
+  let t_event = r + 9.9e-9
+  let tap_from = r
+  let tap_to = r + high_time
+  set t_text = $&t_event
+  set tap_from_text = $&tap_from
+  set tap_to_text = $&tap_to
+  delete all
+  stop when time = $t_text
+  resume
+  setplot $tran_plot
   let half = v(vdd)[0]/2
-
-  * high phase
-  let high_count = 0
+  let n = length(time)
+  let count = 0
   let k = 0
   while k < 28
-    meas tran qk find v(q$&k) at=22n
-    if qk > half
-      let high_count = high_count + 1
+    if v(q$&k)[n-1] > half
+      let count = count + 1
     end
     let k = k + 1
   end
+  * Tap crossings are found on the vectors, not by measure, because a slow code may not reach
+  * tap 22 or even tap 12 before the high phase ends, and a failed measure is an error. The step
+  * comes from the longest of the three spans that the high phase covers.
+  let before = time[0,n-2]
+  let after = time[1,n-1]
+  let window = (before ge $tap_from_text) and (after le $tap_to_text)
+  let v_before = v(xtdc.xline.tap2)[0,n-2]
+  let v_after = v(xtdc.xline.tap2)[1,n-1]
+  let crossing = (v_before lt half) and (v_after ge half) and window
+  let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
+  let t_tap2 = vecmin(t_cross*crossing + (1 - crossing))
+  let v_before = v(xtdc.xline.tap12)[0,n-2]
+  let v_after = v(xtdc.xline.tap12)[1,n-1]
+  let crossing = (v_before lt half) and (v_after ge half) and window
+  let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
+  let t_tap12 = vecmin(t_cross*crossing + (1 - crossing))
+  let v_before = v(xtdc.xline.tap7)[0,n-2]
+  let v_after = v(xtdc.xline.tap7)[1,n-1]
+  let crossing = (v_before lt half) and (v_after ge half) and window
+  let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
+  let t_tap7 = vecmin(t_cross*crossing + (1 - crossing))
+  let v_before = v(xtdc.xline.tap22)[0,n-2]
+  let v_after = v(xtdc.xline.tap22)[1,n-1]
+  let crossing = (v_before lt half) and (v_after ge half) and window
+  let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
+  let t_tap22 = vecmin(t_cross*crossing + (1 - crossing))
+  let step_value = -1
+  if t_tap2 < 0.5 & t_tap7 < 0.5
+    let step_value = (t_tap7 - t_tap2)/5*1e12
+  end
+  if t_tap2 < 0.5 & t_tap12 < 0.5
+    let step_value = (t_tap12 - t_tap2)/10*1e12
+  end
+  if t_tap2 < 0.5 & t_tap22 < 0.5
+    let step_value = (t_tap22 - t_tap2)/20*1e12
+  end
+  set high_text = $&count
+  set step_text = $&step_value
 
-  * low phase
-  let low_count = 0
+  * low phase count, then the decision and the next code
+  let t_event = r + 10e-9 + high_time + 0.5e-9
+  set t_text = $&t_event
+  delete all
+  stop when time = $t_text
+  resume
+  setplot $tran_plot
+  let n = length(time)
+  let count = 0
   let k = 0
   while k < 28
-    meas tran qk find v(q$&k) at=40n
-    if qk > half
-      let low_count = low_count + 1
+    if v(q$&k)[n-1] > half
+      let count = count + 1
     end
     let k = k + 1
   end
-  set high_text = $&high_count
-  set low_text = $&low_count
-  set half_text = $&half
-
+  set low_text = $&count
   setplot const
   let sum = $high_text + $low_text
-  echo "trial code $&code high $high_text low $low_text sum $&sum"
-  let trials = trials + 1
+  let slots = slots + 1
+  echo "slot $&slots at $&r coarse $&coarse code $&code high $high_text low $low_text sum $&sum step $step_text"
+  let next_r = r + 20e-9
+  let next_stage = stage
 
-  if sum = 50
-    let held = code
-    break
-  end
-  if previous_sum >= 0
-    if (previous_sum - 50)*(sum - 50) < 0
-      if abs(previous_sum - 50) < abs(sum - 50)
-        let held = previous_code
-      else
-        let held = code
+  * coarse search, by tdc_cal's rule: a sum within 3 of 50, an end, or a reversal stops it
+  if stage = 0
+    if untrimmed_sum < 0
+      let untrimmed_sum = sum
+      let untrimmed_step = $step_text
+    end
+    let go_up = 0
+    if sum < target
+      let go_up = 1
+    end
+    let stop = 0
+    if abs(sum - target) <= reach
+      let stop = 1
+    end
+    if (go_up = 1 & coarse = 3) | (go_up = 0 & coarse = 0)
+      let stop = 1
+    end
+    if coarse_moves > 0 & coarse_was_up ne go_up
+      let stop = 1
+    end
+    if stop = 1
+      let sums = vector(64)*0 - 1
+      let steps = vector(64)*0 - 1
+      let first_settled_sum = sum
+      if sum < target
+        let direction = -1
       end
-      break
+      let next_stage = 1
+      if sum = target
+        let held = 32
+        let next_stage = 5
+      end
+    else
+      let coarse_moves = coarse_moves + 1
+      let coarse_was_up = go_up
+      let coarse = coarse + 2*go_up - 1
+      if coarse_moves = 1
+        let next_r = next_r + 640e-9
+      else
+        let restart = 1
+      end
     end
   end
-  if code = 0 | code = 63
-    let cal_fail = 1
-    let held = code
-    break
+  if stage > 0
+    let sums[code] = sum
+    let steps[code] = $step_text
   end
 
-  let previous_code = code
-  let previous_sum = sum
-  if sum > 50
-    let code = code + 1
-  else
-    let code = code - 1
+  * first codes of the walk, then the bank's end, as tdc_cal would meet them
+  if stage = 1 | stage = 4
+    let crossed = 0
+    if (previous_sum > target & sum < target) | (previous_sum < target & sum > target)
+      let crossed = 1
+    end
+    if sum = target
+      let held = code
+      let next_stage = 5
+    else
+      if crossed = 1
+        let held = code
+        if abs(previous_sum - target) < abs(sum - target)
+          let held = code - direction
+        end
+        let next_stage = 5
+      end
+    end
+    let walk_count = walk_count + 1
+    let previous_sum = sum
+    if stage = 1 & next_stage = 1 & walk_count >= 2
+      let next_stage = 2
+      let low_code = code
+    end
   end
-end
-if held < 0
-  let cal_fail = 1
-  let held = code
+  if stage = 2
+    if (direction > 0 & sum > target) | (direction < 0 & sum < target)
+      let held = code
+      let cal_fail = 1
+      let next_stage = 5
+    else
+      let high_code = code
+      let next_stage = 3
+    end
+  end
+  if stage = 3
+    if (direction > 0 & sum > target) | (direction < 0 & sum < target)
+      let low_code = code
+    else
+      let high_code = code
+    end
+  end
+
+  * next code
+  if next_stage = 0
+    let code = 32
+  end
+  if next_stage = 1
+    if stage = 0
+      let previous_sum = sum
+    end
+    let code = code + direction
+  end
+  if next_stage = 2
+    let code = 32 + 31*direction + (direction - 1)/2
+  end
+  if next_stage = 3
+    if abs(high_code - low_code) > 2
+      let code = floor((low_code + high_code)/2)
+    else
+      let next_stage = 4
+      let previous_sum = sums[low_code]
+      let code = low_code + direction
+    end
+  end
+  if next_stage = 4 & stage = 4
+    let code = code + direction
+  end
+
+  * Extra codes: the held code's neighbour, both ends of the bank, and PVT_CAP 32 read again
+  * after the walk, whose sum against the first read after the coarse wait shows any bias drift.
+  if stage = 5 & late_pending = 1 & code = 32
+    let late_sum = sum
+    let late_pending = 0
+  end
+
+  * A code whose step cannot be read would be asked for again, so the extras stop after six slots.
+  if stage = 5
+    let extra_slots = extra_slots + 1
+  end
+  if next_stage = 5 & extra_slots >= 6
+    let failures = failures + 1
+    let next_stage = 6
+  end
+  if next_stage = 5
+    let want = -1
+    let neighbour = held + 1
+    if held = 63
+      let neighbour = held - 1
+    end
+    if sums[held] < 0
+      let want = held
+    end
+    if want < 0 & steps[neighbour] < 0
+      let want = neighbour
+    end
+    if want < 0 & steps[0] < 0
+      let want = 0
+    end
+    if want < 0 & steps[63] < 0
+      let want = 63
+    end
+    if want < 0 & late_sum < 0
+      let want = 32
+      let late_pending = 1
+    end
+    if want < 0
+      let next_stage = 6
+    else
+      let code = want
+    end
+  end
+  if next_stage = 6
+    let code = held
+  end
+
+  * power in normal mode at the held code, after the loop
+  if next_stage = 6
+    let next_stage = 7
+    alter vcomp dc = 0
+  end
+
+  alter vphase dc = 0
+  let bit5 = vdd_value*(floor(code/32) - 2*floor(code/64))
+  let bit4 = vdd_value*(floor(code/16) - 2*floor(code/32))
+  let bit3 = vdd_value*(floor(code/8) - 2*floor(code/16))
+  let bit2 = vdd_value*(floor(code/4) - 2*floor(code/8))
+  let bit1 = vdd_value*(floor(code/2) - 2*floor(code/4))
+  let bit0 = vdd_value*(code - 2*floor(code/2))
+  let coarse_bit1 = vdd_value*(floor(coarse/2) - 2*floor(coarse/4))
+  let coarse_bit0 = vdd_value*(coarse - 2*floor(coarse/2))
+  alter vc5 dc = $&bit5
+  alter vc4 dc = $&bit4
+  alter vc3 dc = $&bit3
+  alter vc2 dc = $&bit2
+  alter vc1 dc = $&bit1
+  alter vc0 dc = $&bit0
+  alter vk1 dc = $&coarse_bit1
+  alter vk0 dc = $&coarse_bit0
+  let r = next_r
+  let stage = next_stage
 end
 
-* power in normal mode at the held code, zero phase offset
-alterparam code = $&held
-alterparam comp_on = 0
-reset
-tran 20p 30n
-meas tran tdc_current avg i(vtdc) from=20n to=30n
-let power_value = -tdc_current*v(vdd)[0]*1e3
-set power_text = $&power_value
+* power, averaged over the second cycle after comp falls
+let t_from = r + 10e-9
+let t_event = r + 20e-9
+set t_from_text = $&t_from
+set t_text = $&t_event
+delete all
+stop when time = $t_text
+resume
+setplot $tran_plot
+let tdc_current = 1
+meas tran tdc_current avg i(vtdc) from=$t_from_text to=$t_text
+set current_text = $&tdc_current
 setplot const
-
-* Step runs keep phase low and stretch the reference high time to 20 ns, so the start
-* edge runs the whole line from a reset line even at the slowest code.
-alterparam comp_on = 1
-alterparam phase_switch = 1u
-alterparam ref_period = 40n
-alterparam ref_high = 20n
-
-let codes[0] = held
-if held < 63
-  let codes[1] = held + 1
-else
-  let codes[1] = held - 1
+let tdc_current = $current_text
+if tdc_current > 0
+  let failures = failures + 1
 end
-let codes[2] = 32
-let codes[3] = 0
-let codes[4] = 63
-let n = 0
-while n < 5
-  let c = codes[n]
-  alterparam code = $&c
-  reset
-  tran 20p 20n
-  let t_first = -1
-  let t_last = -1
-  meas tran t_first when v(xtdc.xline.tap2)=$half_text rise=1 from=2n
-  meas tran t_last when v(xtdc.xline.tap27)=$half_text rise=1 from=2n
-  let step_value = -1
-  if t_first > 0 & t_last > t_first
-    let step_value = (t_last - t_first)/25*1e12
-  end
-  set step_text = $&step_value
-  setplot const
-  let steps[n] = $step_text
-  let n = n + 1
-end
+let power_mw = -tdc_current*vdd_value*1e3
 
-let step_ps = steps[0]
-let untrimmed_step_ps = steps[2]
-let step_code0_ps = steps[3]
-let step_code63_ps = steps[4]
-let code_pct = abs(steps[1] - steps[0])/steps[0]*100
+* figures
+let neighbour = held + 1
+if held = 63
+  let neighbour = held - 1
+end
+if held < 0 | held > 63
+  let failures = failures + 1
+  let held = 0
+  let neighbour = 1
+end
+let step_ps = steps[held]
+let code_pct = abs(steps[neighbour] - steps[held])/steps[held]*100
+let untrimmed_step_ps = untrimmed_step
+let step_code0_ps = steps[0]
+let step_code63_ps = steps[63]
+let paced_sum_error = abs(late_sum - first_settled_sum)
+if step_ps < 0 | steps[neighbour] < 0 | untrimmed_step < 0 | step_code0_ps < 0 | step_code63_ps < 0 | late_sum < 0
+  let failures = failures + 1
+end
 
 * line delay that a count sum of 50 stands for, less one period, per phase
 let offset_ps = (50*step_ps - 10000)/2
 
-echo "step_ps = $&step_ps"
-echo "untrimmed_step_ps = $&untrimmed_step_ps"
-echo "cal_code = $&held"
-echo "cal_fail = $&cal_fail"
-echo "code_pct = $&code_pct"
-echo "offset_ps = $&offset_ps"
-echo "step_code0_ps = $&step_code0_ps"
-echo "step_code63_ps = $&step_code63_ps"
-echo "power_mw = $power_text"
-echo "search_trials = $&trials"
+if failures > 0
+  echo "tdc bench: $&failures measures failed, no figures"
+else
+  echo "step_ps = $&step_ps"
+  echo "untrimmed_step_ps = $&untrimmed_step_ps"
+  echo "cal_code = $&held"
+  echo "coarse_code = $&coarse"
+  echo "cal_fail = $&cal_fail"
+  echo "code_pct = $&code_pct"
+  echo "power_mw = $&power_mw"
+  echo "offset_ps = $&offset_ps"
+  echo "step_code0_ps = $&step_code0_ps"
+  echo "step_code63_ps = $&step_code63_ps"
+  echo "untrimmed_sum = $&untrimmed_sum"
+  echo "paced_sum_error = $&paced_sum_error"
+  echo "slots = $&slots"
+end
+rusage
 .endc
 
 .end

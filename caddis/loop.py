@@ -16,6 +16,7 @@ The single run from a preset start on transistors is `long` (make loop-long).
 
 import argparse
 import concurrent.futures
+import functools
 import math
 import os
 import re
@@ -35,9 +36,8 @@ T_REF = 1 / F_REF
 N_TARGET = 7.5
 F_TARGET = N_TARGET * F_REF
 BANDWIDTH = 1e6
-DAMPING = 0.8
 FINE_OFFSET = 16
-GEAR_CYCLES = 50
+GEAR_CYCLES = 100
 Q_DELAY = 2
 
 LONG_STEP_S = 1.5e-9
@@ -185,8 +185,9 @@ def bench_deck(corner, bench, params=None):
 def measure_blocks(corner, folder):
     """Run the dco and tdc benches at this corner for the loop's codes, gains and model."""
     figures = {"cpu_s": 0.0}
-    for bench, needed in (("dco", ("band_075", "fine_075", "f_075_ghz", "kdco_mhz", "current_ma", "vreg_075_v")),
-                          ("tdc", ("cal_code", "step_ps", "cal_fail"))):
+    for bench, needed in (("dco", ("range_075", "band_075", "fine_075", "f_075_ghz", "kdco_mhz", "current_ma",
+                                   "vreg_075_v")),
+                          ("tdc", ("cal_code", "coarse_code", "step_ps", "cal_fail"))):
         log, cpu = run_ngspice(bench_deck(corner, bench), folder / bench, bench)
         figures["cpu_s"] += cpu
         found = parse_figures(log)
@@ -201,24 +202,52 @@ def measure_blocks(corner, folder):
     return figures
 
 
-def loop_gains(kdco_hz, step_s, f_out=F_TARGET, f_ref=F_REF, bandwidth=BANDWIDTH, damping=DAMPING):
+# Reference cycles from a phase error to the fine code's first effect on the divider edge beyond
+# the DCO's own cycle: the sampling edge, the registered TDC word and the filter's three stages
+LOOP_DELAY_CYCLES = 4
+PHASE_MARGIN_DEG = 55
+
+
+@functools.lru_cache(maxsize=None)
+def normalised_gains(delay=LOOP_DELAY_CYCLES, bandwidth=BANDWIDTH, margin=PHASE_MARGIN_DEG, f_ref=F_REF):
+    """kp and ki times the loop's gain k, for the sampled loop with its latency.
+
+    Per reference cycle the open loop is L(z) = k (kp + ki / (1 - 1/z)) / (z - 1) / z^delay,
+    so it depends on k kp and k ki alone. Over a grid of both we keep the pair with at least
+    `margin` degrees of phase margin and a closed-loop -3 dB bandwidth within 10% of
+    `bandwidth` that has the largest integral gain.
+    """
+    f = np.logspace(4, math.log10(0.49 * f_ref), 400)
+    zi = np.exp(-2j * math.pi * f / f_ref)
+    gp = np.logspace(-2.5, -0.3, 100)[:, None, None]
+    gi = np.logspace(-4, -1.3, 100)[None, :, None]
+    loop = (gp + gi / (1 - zi)) * zi / (1 - zi) * zi ** delay
+    below = np.abs(loop) < 1
+    crossing = np.argmax(below, axis=2)
+    at_crossing = np.take_along_axis(loop, crossing[..., None], axis=2)[..., 0]
+    phase_margin = np.degrees(np.angle(-at_crossing))
+    closed = np.abs(loop / (1 + loop))
+    corner = f[np.argmax(closed < 1 / math.sqrt(2), axis=2)]
+    usable = below.any(axis=2) & (phase_margin >= margin) & (closed[..., -1] < 1 / math.sqrt(2))
+    near = usable & (np.abs(np.log(corner / bandwidth)) < math.log(1.1))
+    if not near.any():
+        raise LoopError(f"no gains give {margin} degrees and {bandwidth:.3g} Hz with a delay of {delay} cycles")
+    # the PI zero sets the slow tail of the settling, so the largest integral gain wins
+    i, j = np.unravel_index(np.argmax(np.where(near, np.broadcast_to(gi[..., 0], near.shape), -np.inf)), near.shape)
+    return float(gp[i, 0, 0]), float(gi[0, j, 0]), float(phase_margin[i, j]), float(corner[i, j])
+
+
+def loop_gains(kdco_hz, step_s, f_out=F_TARGET, f_ref=F_REF, bandwidth=BANDWIDTH):
     """Proportional and integral gains, in fine codes per TDC LSB, for a type-II loop.
 
     One code moves the output by kdco_hz, which moves the divider edge by kdco/f_out of a
     reference period per cycle, that is k = kdco / f_out * T_ref / step LSB per cycle.
-    With fine = kp e + ki sum(e), the continuous-time equivalent has
-    wn = f_ref sqrt(k ki) and zeta = kp sqrt(k) / (2 sqrt(ki)).
-    We place wn so that the -3 dB bandwidth of the closed loop is `bandwidth`.
     """
     if kdco_hz <= 0 or step_s <= 0:
         raise LoopError(f"DCO gain {kdco_hz} Hz and TDC step {step_s} s must be positive")
     k = kdco_hz / f_out / (f_ref * step_s)
-    zeta2 = damping * damping
-    shape = math.sqrt(1 + 2 * zeta2 + math.sqrt((1 + 2 * zeta2) ** 2 + 1))
-    wn = 2 * math.pi * bandwidth / shape
-    ki = (wn / f_ref) ** 2 / k
-    kp = 2 * damping * math.sqrt(ki / k)
-    return kp, ki
+    gp, gi, _, _ = normalised_gains(bandwidth=bandwidth, f_ref=f_ref)
+    return gp / k, gi / k
 
 
 def gain_registers(kp, ki):
@@ -296,6 +325,7 @@ def top_level(step, presets):
     return text
 
 
+OUTPUT_BITS_EXT = ["range2", "range1", "range0", "coarse1", "coarse0", "lol", "lor"]
 OUTPUT_BITS = ([f"ratio{b}" for b in range(3, -1, -1)] + [f"fine{b}" for b in range(7, -1, -1)]
                + [f"band{b}" for b in range(3, -1, -1)] + [f"pvt{b}" for b in range(5, -1, -1)]
                + ["comp", "phase", "en_bias", "en_ldo", "fast_start", "en_dco", "lock", "cal_fail", "sel",
@@ -303,19 +333,23 @@ OUTPUT_BITS = ([f"ratio{b}" for b in range(3, -1, -1)] + [f"fine{b}" for b in ra
 
 
 def preset_outputs(presets):
-    """The logic's outputs at a preset start, by name, most significant bit first."""
+    """The logic's outputs at a preset start, by name, in the bridge's order (dout_ext, then dout)."""
     levels = {"en_bias": 1, "en_ldo": 1, "en_dco": 1, "sel": 1}
     for name, value, width in (("ratio", 8, 4), ("fine", presets["fine_start"], 8), ("band", presets["band"], 4),
-                               ("pvt", presets["pvt_cap"], 6)):
+                               ("pvt", presets["pvt_cap"], 6), ("range", presets["range"], 3),
+                               ("coarse", presets["coarse"], 2)):
         for bit in range(width):
             levels[f"{name}{bit}"] = (int(value) >> bit) & 1
-    return {name: levels.get(name, 0) for name in OUTPUT_BITS}
+    return {name: levels.get(name, 0) for name in OUTPUT_BITS_EXT + OUTPUT_BITS}
 
 
-def inversion_mask(presets):
-    """The preset-high output bits as a signed 32-bit int, for the int parameter OUT_INVERT."""
-    mask = sum(level << (31 - index) for index, level in enumerate(preset_outputs(presets).values()))
-    return mask - (1 << 32) if mask >= 1 << 31 else mask
+def inversion_masks(presets):
+    """The preset-high output bits as the int parameters OUT_INVERT (dout, 32 bits, signed) and
+    OUT_INVERT_EXT (dout_ext)."""
+    levels = preset_outputs(presets)
+    mask = sum(levels[name] << (31 - index) for index, name in enumerate(OUTPUT_BITS))
+    ext = sum(levels[name] << (len(OUTPUT_BITS_EXT) - 1 - index) for index, name in enumerate(OUTPUT_BITS_EXT))
+    return (mask - (1 << 32) if mask >= 1 << 31 else mask), ext
 
 
 def split_output_bridge(text, presets):
@@ -326,10 +360,11 @@ def split_output_bridge(text, presets):
     digital = match.group(1).replace("+", " ").split()
     analog = match.group(2).replace("+", " ").split()
     levels = list(preset_outputs(presets).values())
-    if len(digital) != 32 or len(analog) != 32:
-        raise LoopError("the logic's output bridge does not have 32 bits")
-    normal = [index for index in range(32) if not levels[index]]
-    inverted = [index for index in range(32) if levels[index]]
+    width = len(levels)
+    if len(digital) != width or len(analog) != width:
+        raise LoopError(f"the logic's output bridge does not have {width} bits")
+    normal = [index for index in range(width) if not levels[index]]
+    inverted = [index for index in range(width) if levels[index]]
     lines = []
     for name, indices, model in (("aout", normal, "caddis_logic_out"), ("aout_inverted", inverted, "caddis_logic_out_inverted")):
         if indices:
@@ -346,7 +381,8 @@ def logic_parameters(blocks, fine_start, gear_cycles, hold_cycles=0):
         "N_WORD": n_word(N_TARGET), "KP": kp_code, "KI": ki_code,
         "KC": cancellation_register(blocks["step_ps"] * 1e-12), "Q_DELAY": Q_DELAY, "GEAR_CYCLES": gear_cycles,
         "HOLD_CYCLES": hold_cycles, "PRESET": 1,
-        "BAND_OVR": int(blocks["band_075"]), "FINE_OVR": fine_start, "PVT_OVR": int(blocks["cal_code"]),
+        "RANGE_OVR": int(blocks["range_075"]), "BAND_OVR": int(blocks["band_075"]), "FINE_OVR": fine_start,
+        "PVT_OVR": int(blocks["cal_code"]), "COARSE_OVR": int(blocks["coarse_code"]),
     }
 
 
@@ -358,14 +394,15 @@ def presets_for(blocks, fine_start):
     return {"kdco_hz": blocks["kdco_mhz"] * 1e6, "band": int(blocks["band_075"]), "fine_fit": int(blocks["fine_075"]),
             "f_fit_hz": blocks["f_075_ghz"] * 1e9, "kvreg_hz_per_v": 0.0,
             "vreg_fit_v": blocks["vreg_075_v"], "ring_a": blocks["current_ma"] * 1e-3, "step_s": blocks["step_ps"] * 1e-12,
-            "fine_start": fine_start, "pvt_cap": int(blocks["cal_code"])}
+            "fine_start": fine_start, "pvt_cap": int(blocks["cal_code"]), "range": int(blocks["range_075"]),
+            "coarse": int(blocks["coarse_code"])}
 
 
 def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0):
     """Build the logic (and the behavioural models where the step has any) into the run folder."""
     parameters = logic_parameters(blocks, fine_start, gear_cycles, hold_cycles)
     presets = presets_for(blocks, fine_start)
-    parameters["OUT_INVERT"] = inversion_mask(presets)
+    parameters["OUT_INVERT"], parameters["OUT_INVERT_EXT"] = inversion_masks(presets)
     build_logic(folder, parameters)
     if not all(STEPS[step].values()):
         build_models(folder)
@@ -375,7 +412,7 @@ def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0):
 def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial=""):
     """The closed-loop deck: IP top level, reference through a pad driver, supply and probes.
 
-    The logic's outputs start at their preset levels (see inversion_mask), so the operating
+    The logic's outputs start at their preset levels (see inversion_masks), so the operating
     point already sees the preset codes and enables.
     """
     choice = STEPS[step]
@@ -426,8 +463,8 @@ rusage all
 
 # Snapshot of the DCO, regulator, bias and divider
 
-SNAPSHOT_INSTANCES = ("xbias", "xldo", "xdco", "xdivider")
-SNAPSHOT_DRIVEN = re.compile(r"en_bias|en_ldo|fast_start|en_dco|band\d|fine\d|ratio\d")
+SNAPSHOT_INSTANCES = ("xbias", "xldo", "xdco", "cw_dco_out", "xdivider")
+SNAPSHOT_DRIVEN = re.compile(r"en_bias|en_ldo|fast_start|en_dco|range\d|band\d|fine\d|ratio\d")
 # nodes held by sources in the snapshot deck and by the logic's bridges in the IP
 SNAPSHOT_LEAVE_OUT = (r"vdd", r"mark", r"xpll\.b_\w+")
 

@@ -5,7 +5,7 @@ The plan was reviewed twice before design work: first by three reviewers who wor
 cases through it at the worst corners, then by a second reading of the plan and the
 specification. Each row below is a case that broke the plan as written, how bad it was, what
 we changed, and which test or run covers it. Where the covering part is not built yet, the row
-names it and the case stands on the pending list (signoff/pending) until it is.
+names it and the case stands on the pending list that CI prints until it is.
 
 First review
 ------------
@@ -24,9 +24,10 @@ First review
      - Breaks tdc_step
      - The TDC cells are starved from the bias block to keep their own spread near 1.5:1,
        and the search also stops where the count sum steps across 50. A 2-bit coarse trim
-       of the starving current is kept in reserve.
-     - tdc_step at -40 and 125 C at every corner, tdc_step_mismatch; the tdc_cal logic test
-       with a code wider than the window.
+       of the starving current is set before the PVT_CAP search.
+     - tdc_step at -40 and 125 C at every corner (191 to 200 ps on the schematic), and the
+       tdc_cal logic test with a code wider than the window. tdc_step_mismatch is pending,
+       because the tdc bench with the coarse trim has not been run under mismatch.
    * - Trimming on the high phase alone lands the step at the edge of 188 to 206 ps once
        the duty cycle and the rise-fall skew of the buffers are counted.
      - Breaks tdc_step
@@ -38,47 +39,58 @@ First review
      - Breaks lock_from_cold
      - A fifth trial counts the neighbouring band, and the fine span is at least three
        band steps.
-     - The dco bench's fine_span_bands row now. Band search is not built yet (pending),
-       nor the model's cold-start runs at band edges.
+     - The band search logic test (tests/rtl/tb_band_search.sv), and the logic bench's cold
+       starts at N = 5.0, 7.5 and 8.0 and its band_edge case. The model bench locks from
+       cold at tt at the same three values of N. dco_fine_span is pending, because it is
+       1.53 band steps at ss and -40 C and the dco bench stops at ss and 125 C.
    * - Supply or temperature drift after lock walks the fine code out of its range,
        because bands are searched only from cold.
      - Lock lost in service
      - Band tracking in the loop filter, using the band step measured in the search.
-     - Not built yet (pending): the logic-bench ramp case and the model's supply ramp.
+     - The logic bench's drift cases, which slow the DCO model by 10% in lock through two
+       band steps at N = 5.0 and 7.5 (drift_n5p0, drift_n7p5). A supply ramp in the model
+       bench is not built yet (pending).
    * - A reference lost before the first lock relocks from half-searched codes.
      - Breaks relock
      - Held codes are used only after a first lock, otherwise the interrupted step
        restarts.
-     - Not built yet (pending): the full sequencer and loss-of-reference detector.
+     - The logic bench's cases with the reference lost during tdc_cal and during a band
+       trial (lor_in_tdc_cal, lor_in_band_trial), and the lor_detect logic test. The lor
+       bench on transistors is not built yet (pending).
    * - At 0.8 GHz the bypass budget left the switch 2.5 ps.
      - Breaks bypass_pulse
      - The DCO's output stage follows vreg/2, its duty is held to 48.5 to 51.5%, and the
        switch and the buffer get one point each.
-     - bypass_pulse at both duty cycles; the dco bench's duty row at 0.8 GHz.
+     - bypass_pulse at both duty cycles, and dco_duty at 0.8 GHz. dco_duty is pending, as
+       the dco bench gives 45.3% at ff and -40 C and 47.7% at tt and 125 C.
    * - A sign-magnitude TDC reading has a dead zone two steps wide, which raises the
        in-band noise about 1.7 times.
      - May break jitter
      - Mid-rise arithmetic, e = sign x (code + 1/2) in half-LSB units.
-     - The loop_filter logic test (tests/rtl/tb_loop_filter.sv), and the jitter row once
-       the noise budget exists.
+     - The loop_filter logic test (tests/rtl/tb_loop_filter.sv). The jitter row waits on
+       the noise budget, which is not built yet (pending).
    * - The DCO's range and current were set on the bare schematic and do not survive
        extraction.
      - Breaks output_high once drawn
      - The schematic carries estimated wire loads and keeps room above 0.8 GHz, the DCO is
        budgeted at 3 mA, and the regulator is stable from 0 to 4 mA.
-     - The dco bench's current row, the ldo bench at 0 and 4 mA, and the output rows on
-       the extracted DCO once it is drawn (pending).
+     - dco_current (1.15 to 1.38 mA at tt and ff) and the ldo bench at 0 and 4 mA, with a
+       wire load on every net of the DCO schematic. The output rows on the extracted DCO
+       are pending, because the DCO is not drawn yet.
    * - The DCO rows ran at the wrong temperature ends.
      - Hides a range failure
      - output_low, output_high and band_overlap run at -40 and 125 C at every corner.
-     - Those rows.
+     - Those rows, met at tt and ff at both temperature ends. At ss the dco bench stops at
+       125 C, so the rows are pending there.
    * - Smaller cases: an unmatched reference delay adds supply jitter, N = 8.0 with dither
        needs ratio 10, the TDC noise term was computed with the wrong noise bandwidth, and
        loss of reference near N = 8 has little margin.
      - Minor
      - Matched delays on both PFD inputs, dither only for a non-zero fraction, the budget
        recomputed, lor rows at three values of N.
-     - The pfd bench's delay-match row; the mash11 logic test at N = 8.0; lor rows pending.
+     - pfd_delay_match, the mash11 logic test at N = 8.0, and the lor rows from the model
+       bench at tt at N = 5.0, 7.5 and 8.0 (lor flagged in 3.9 to 5.0 periods). The lor
+       rows at ss and ff and supply_jitter are pending.
 
 Second review
 -------------
@@ -98,28 +110,35 @@ Second review
      - Breaks relock
      - Outside lock, the band steps whenever the fine code reaches an end and acquisition
        goes on. A write of N starts a new band search.
-     - Not built yet (pending): band tracking, band search and the sequencer.
+     - The logic bench's relock after a loss in lock (lor_after_lock, lor_after_lock_n8p0),
+       where the model bench also relocks at tt in 2.9 us. Not built yet (pending): the
+       band step outside lock, the new band search on a write of N, and a logic-bench case
+       for each.
    * - With bypass low, clk_out could follow the DCO while the band search tries bands
        far from the target.
      - Wrong clock to the cores
      - The sequencer drives sel: the DCO only once lock is reached and bypass is low, and
        back to the reference before any band search. force_ref is kept for a stopped DCO.
-     - sel is driven this way now (tests/rtl/tb_caddis_logic.sv). Lock detection and the
-       return before a band search are not built yet (pending).
+     - tests/rtl/tb_caddis_logic.sv, and the logic bench, which checks in each of its 18
+       cases that sel rises only after lock and never while bypass is high. The return to
+       the reference before a band search started by a write of N is not built yet
+       (pending).
    * - The band step is counted at ratio 8 over 64 cycles, about 47 fine codes a count at
        N = 5, so band tracking can jump the integrator by half a band and trip loss of lock.
      - Lock lost on a band change
-     - Measure the band step with the loop closed: change band before asserting lock, let
-       it settle, and store the integrator's change.
-     - Not built yet (pending): band search and band tracking.
+     - The band search measures the band step with the loop closed before lock is
+       asserted. In lock the band and the integrator then move on the same edge, and the
+       integrator's settled change is taken as the next step.
+     - The band search logic test, and the logic bench's drift cases at N = 5.0 and 7.5.
    * - tdc_cal ran while the regulator was starting, so the divider gave the
        loss-of-reference detector no clock, and a reference lost mid-search could leave a
        wrong trim with no flag.
      - Wrong TDC step, silently
-     - tdc_cal now runs after the regulator has settled and the DCO and divider are
-       running (about 1 us more to lock).
-     - The start-up order in tests/rtl/tb_caddis_logic.sv. The restart on a loss needs the
-       loss-of-reference detector (pending).
+     - The DCO starts when fast_start ends, so the divider clocks the loss-of-reference
+       detector, and tdc_cal runs beside the rest of the regulator's wait.
+     - The start-up order in tests/rtl/tb_caddis_logic.sv, and the logic bench's cases with
+       the reference lost during tdc_cal (lor_in_tdc_cal) and with supply_good dropped
+       during it (reset_in_cal).
 
 Review of the first transistor cut and of the changed plan
 ----------------------------------------------------------
@@ -144,27 +163,30 @@ first reading take one row each.
      - A 3-bit range trim of the DCO's starving current is searched before the band, and
        ibias_dco is made flat over temperature, so that a lock made cold is held through
        heating by band tracking.
-     - output_low, output_high and band_overlap at both temperature ends at every corner.
-       Not built yet (pending): the range trim, the flat ibias_dco, and the logic-bench
-       cases at N = 5.0 and 8.0 that come with the logic bench.
+     - output_low, output_high, band_overlap, dco_range_overlap and dco_temp_ratio from the
+       dco bench, which runs the logic's range search. They are met at tt and ff at both
+       temperature ends and are pending at ss, where no band of the searched range holds
+       0.75 GHz within fine codes 16 to 239 at 125 C. bias_dco_flat (drift 1.1 to 2.2%),
+       and the logic bench's cold starts at N = 5.0, 7.5 and 8.0.
    * - The TDC cell spreads further over the corners than the PVT_CAP bank can span, so the
        compensation search ends at an end of the bank at ss and ff. At ff and -40 C the tdc
        bench does not finish, because it walks one transient a code.
      - Breaks tdc_step
      - The 2-bit coarse trim of the starving current is set before the PVT_CAP search, and
        the bench finds the held code by bisection.
-     - tdc_step at every corner, both temperature ends and both duties. Not built yet
-       (pending): the coarse trim (tdc_coarse_trim) and the bisecting tdc bench, which
-       tdc_power also waits on.
+     - tdc_step at every corner and both temperature ends (191 to 200 ps). tdc_code_size
+       is pending (2.22% at ff and -40 C), and so is the bench's CPU limit, as runs that
+       include a coarse step take 9 to 12 minutes.
    * - The path from the sampled TDC word through popcount, the cancellation product and the
        PI arithmetic to fine takes about 10.8 ns at tt and 21 ns at the slow corner on the
        unplaced netlist. Only about 2 ns are left once the TDC has settled in acquisition.
      - Breaks the setup rows, and in silicon fine comes from a half-settled word
      - The TDC word and sign are registered on the sampling edge and the filter is
        pipelined. The model carries the added latency.
-     - Not built yet (pending): the pipelined filter, and the logic's flow that brings
-       setup_slack_slow and setup_slack_fast. Until the flow exists, a timing estimate at
-       the slow corner printed by the logic bench will stand in.
+     - The loop_filter logic test (a word sampled on edge k reaches fine on edge k+3), and
+       the loop bench, whose filter gains are chosen for the four cycles of latency.
+       setup_slack_estimate is pending (-4.07 ns at ss and 100 C), and the OpenROAD flow
+       that brings setup_slack_slow and setup_slack_fast is not built yet (pending).
    * - No operating point is found for the whole IP. Holding one ring node low at the start
        throws vreg 83 mV high, enabling the DCO after an operating point with it off throws
        vreg 111 mV low, and either takes 0.6 to 0.8 us to come within 20 mV. The whole IP
@@ -175,8 +197,8 @@ first reading take one row each.
        is applied from there. Where one run would exceed 30 CPU-minutes, the two-run form is
        used.
      - lock_transistors_count and lock_transistors_correction at tt, from the loop bench's
-       step run. At ss and ff both rows are pending, because the loop bench stops there
-       before its runs (a model bin invalid at ss, the TDC trim at ff).
+       step run. Both rows are pending at ss, where the loop bench stops because the dco
+       bench stops, and at ff, where the loop bench was not run.
    * - The bias bench times its currents into small diodes (0.17 us), while a replica of the
        TDC's starving tail needs 1.86 us to come within 1%. The divider checker counts a
        start-up runt as an edge and reports 66 wrong periods at ss and -40 C for a divider
@@ -187,17 +209,18 @@ first reading take one row each.
      - The bias bench times a replica of the TDC's tail, the divider checker numbers edges
        from a settled edge, and the regulator is loaded with the DCO. The bypass and dco
        benches fail when no setting lies within 10 MHz below 0.8 GHz.
-     - bias_settle, divider_ratios, ldo_psrr, bypass_pulse and dco_duty. Not built yet
-       (pending): the four bench changes, without which these rows still judge the old
-       conditions.
+     - bias_settle (0.24 us at tt, 0.51 us at ss and ff), divider_ratios, ldo_psrr (40.8,
+       40.5 and 39.5 dB at tt, ss and ff, from two transient runs with the tone's sign
+       flipped), bypass_pulse and dco_duty.
    * - The bias block's start-up load (pfet, W 0.42 um, L 20 um) sits in a model bin whose
        channel-length modulation term is negative at ss. A plain deck stops on it, but
        signoff's own initialisation lets it pass.
      - The start-up leg cannot be trusted at ss
      - The device is resized into a valid bin, and a make target runs the operating point of
        every cell at every corner with the model check on.
-     - Not built yet (pending): the resized device, and the make target, which is to run
-       before each change lands.
+     - The device is now W 0.42 um, L 15 um. ``make modelcheck`` runs the operating point
+       of every cell at tt, ss and ff in both kit libraries with the model check on, and CI
+       runs it.
    * - Seven of the nine cells and the levels above them carry no estimated wire load,
        although the TDC's stop line and PVT_CAP lines run along 28 cells. The switch's
        synchroniser latches are transmission gates into static gates with no feedback, so a
@@ -207,9 +230,10 @@ first reading take one row each.
      - Every net between devices carries an estimated wire load, and the long lines are
        loaded by their length. The latches are made regenerative, and a lor input releases
        the reference side of the switch.
-     - tdc_window_early, tdc_window_late, bypass_pulse and output_edge. Not built yet
-       (pending): the wire loads, the new latches and the lor input, and a bypass case with
-       the reference stopped, which needs the loss-of-reference detector (lor_detect).
+     - tdc_window_early and tdc_window_late (2.19 ns at ff, 3.16 ns at tt), and the bypass
+       bench, with its case with the reference stopped and its latch-resolution case, for
+       bypass_pulse and output_edge. The long lines carry 56 fF each (a 20 um pitch) and
+       dco_out 10 fF. Loads from an extracted layout are pending, as nothing is drawn yet.
    * - The loop runner judged settling on a 16-cycle average of the divider offsets, which
        keeps the modulator's pattern (125 ps at N = 5.013). It stopped at 2.2 us and printed
        a lock figure whichever blocks had run.
@@ -222,17 +246,20 @@ first reading take one row each.
    * - tdc_cal steps one code every three cycles, where the specification gives two.
      - Minor
      - tdc_cal steps a code every two cycles and keeps the sum of each code.
-     - Not built yet (pending): the two-cycle tdc_cal, and a check of its rhythm in the
-       tdc_cal logic test (tests/rtl/tb_tdc_cal.sv).
+     - The tdc_cal logic test (tests/rtl/tb_tdc_cal.sv), which checks the two-cycle rhythm
+       and the 64-cycle wait after a coarse step.
    * - supply_good resets every flop with no synchroniser.
      - Minor
      - Each clock domain has its own reset synchroniser.
-     - Not built yet (pending): the synchronisers, and a logic test of their release.
+     - The reset test in tests/rtl/tb_caddis_logic.sv, which finds no unknown output after
+       reset and times the first step from the synchroniser's release, and the logic
+       bench's reset_in_cal case.
    * - A whole CI run takes over an hour.
      - Minor
      - Every bench has a CPU limit at one corner.
-     - Not built yet (pending). The tdc bench still walks one transient a code, and its
-       bisection is what will bring it within a limit (tdc_power).
+     - The CPU limit of each bench. The tdc bench now bisects, but its runs that include a
+       coarse step take 9 to 12 minutes, and a whole CI run is still expected to exceed an
+       hour, so this row is pending.
    * - The band step from the search is the difference of two counts of 12.5 MHz each, so it
        can be one count off, which is 2.5% of 0.5 GHz. A tracking step that moves the
        integrator by it leaves a frequency error whose phase error peaks near 19 LSB at
@@ -242,8 +269,8 @@ first reading take one row each.
      - The band and the integrator move on the same edge. Each tracking step runs under the
        acquisition gains with loss of lock held off for 1 us, and the integrator's settled
        change is taken as the next step.
-     - Not built yet (pending): band tracking and the lock detectors, and the logic-bench
-       case that drifts the DCO model through two band steps in lock at N = 5.0 and 7.5.
+     - The logic bench's drift cases through two band steps in lock at N = 5.0 and 7.5
+       (drift_n5p0, drift_n7p5), with the lock_detect logic test.
    * - A coarse step moves the starving current of all 28 cells through ibias_tdc, about
        23 pF of gate, with a time constant of 40 to 100 ns. A sum read 20 ns later, with the
        current still 10% low, holds a code whose settled step is about 176 ps, below the
@@ -251,8 +278,9 @@ first reading take one row each.
      - Risks tdc_step where the coarse code moves
      - tdc_cal waits 64 reference cycles after each coarse step. The tdc bench runs one
        coarse step and the first codes of the walk at the logic's rhythm.
-     - tdc_step at every corner. Not built yet (pending): the coarse trim with its wait, and
-       the tdc bench's run at the logic's rhythm.
+     - tdc_step at every corner, from the tdc bench's run of the coarse step and the first
+       codes at the logic's rhythm with the 64-cycle wait. The tdc_cal logic test checks
+       the wait, and the logic fault logic_tdc_cal_direction is caught by the logic bench.
    * - From an operating point the ring starts on numerical noise after an unknown delay.
        From a snapshot of the DCO alone the divider's first edge may fall anywhere in its
        10 ns period. Either way the phase error at the first reference edge can be anything
@@ -262,18 +290,18 @@ first reading take one row each.
        bias, and the reference is placed from the divider's next edge, so that the phase
        step at the first reference edge is the one chosen.
      - lock_transistors_count and lock_transistors_correction at tt, from the loop bench's
-       step run. At ss and ff both rows are pending, because the loop bench stops there
-       before its runs (a model bin invalid at ss, the TDC trim at ff). Not built yet (pending): model_agreement, the model against the
-       transistors on a phase step.
+       step run. Both rows are pending at ss, where the loop bench stops because the dco
+       bench stops, and at ff, where the loop bench was not run. model_agreement, the model
+       against the transistors on a phase step, is not built yet (pending).
    * - A reference lost in the first range trial and then returned still leaves the checks,
        eight trials, acquisition and lock detection to run, 10.6 us in all, and 13.2 us if
        the loss came in the regulator's wait.
      - The 9.1 us relock budget was wrong, and relock fails if it counts start-up losses
      - relock is measured after a first lock. A loss before the first lock must still end
        in lock within 20 us of supply-good plus the outage.
-     - Not built yet (pending): the loss-of-reference detector, the model bench that the
-       relock row waits on, and the logic-bench cases with the reference lost during tdc_cal
-       and during a trial.
+     - The logic bench's cases with the reference lost during tdc_cal and during a band
+       trial (lor_in_tdc_cal, lor_in_band_trial), and relock from the model bench, met at tt
+       (2.9 us). relock is pending at ss and ff, where the model bench was not run.
    * - Settling plus 1 us of hold from an exact 1 ns step is about 2.2 us on transistors, or
        32 CPU-minutes on one thread, and 39 CPU-minutes from a 5 ns error, before the block
        benches that the fit needs.

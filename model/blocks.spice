@@ -3,14 +3,15 @@
 * Each stands in for one cell or level while the loop is brought up and for the model's
 * corner runs. The run folder holds dco_model.osdi.
 
-* DCO: tuning law fitted to the dco bench, drawing the ring's current from vreg so that
+* DCO: tuning law fitted to the dco bench at its range code, which the loop runs hold, drawing
+* the ring's current from vreg so that
 * the regulator runs where it does with the real DCO
-.subckt dco_bhv vreg vdd vss en ibias band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
+.subckt dco_bhv vreg vdd vss en ibias range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
 + f_ref=0.75e9 band_ref=8 fine_ref=128 k_band=30e6 k_fine=0.5e6 k_vreg=0 vreg_ref=1.5 i_ring=0
 rbias ibias vss 100k
 iring vreg vss {i_ring}
 nosc vreg vss band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out dco_va
-.model dco_va dco_model(f_ref={f_ref} band_ref={band_ref} fine_ref={fine_ref} k_band={k_band} k_fine={k_fine}
+.model dco_va dco_model (f_ref={f_ref} band_ref={band_ref} fine_ref={fine_ref} k_band={k_band} k_fine={k_fine}
 + k_vreg={k_vreg} vreg_ref={vreg_ref} vdd={vdd} vth={vdd/2})
 .ends
 
@@ -81,7 +82,7 @@ aout [d_up d_dn] [up dn] pfdb_out
 
 * TDC front end and 28-cell line at the trimmed step; normal mode only
 .subckt tdc_bhv vdd vss ibias up dn ref comp phase pvt_cap5 pvt_cap4 pvt_cap3 pvt_cap2 pvt_cap1 pvt_cap0
-+ q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 sign
++ tdc_coarse1 tdc_coarse0 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 sign
 + step=196p
 rbias ibias vss 100k
 ain [up dn] [d_up d_dn] tdcb_in
@@ -169,8 +170,8 @@ creg vreg vss 100p
 .ends
 
 * clock switch and output buffer as plain selectors
-.subckt clk_switch_bhv vdd vss dco ref sel rst_n force_ref out
-bout out vss v='v(sel, vss) > v(vdd, vss) / 2 && v(rst_n, vss) > v(vdd, vss) / 2 ? v(dco, vss) : v(ref, vss)'
+.subckt clk_switch_bhv vdd vss dco ref sel rst_n force_ref lor out
+bout out vss v='(v(sel, vss) > v(vdd, vss) / 2 || v(lor, vss) > v(vdd, vss) / 2) && v(rst_n, vss) > v(vdd, vss) / 2 && v(force_ref, vss) < v(vdd, vss) / 2 ? v(dco, vss) : v(ref, vss)'
 .ends
 
 .subckt clk_buf_bhv vdd vss in out

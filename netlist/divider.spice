@@ -53,12 +53,27 @@ xret_n4 out clk_in ret_out_tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3
 xret_n5 ret_out_tail ret_eval vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * wire loads
-* Estimates for a compact row of cells: 1 fF for each short clock or modulus hop,
-* 2 fF for mod0, which also runs along the four latches and the flop.
+* Estimates for a compact row of cells in met1 at about 0.15 fF/um: 1 fF for each
+* short clock or modulus hop (about 7 um), 2 fF for clk_in and mod0, which run along
+* the latches and the flop, 0.5 fF for gate nets inside a group, 0.2 fF for stack nodes.
+cw_clk_in clk_in vss 2f
 cw_clk1 clk1 vss 1f
 cw_clk2 clk2 vss 1f
 cw_clk2_gated clk2_gated vss 1f
 cw_mod0 mod0 vss 2f
 cw_mod1 mod1 vss 1f
 cw_mod2 mod2 vss 1f
+cw_mod0_b mod0_b vss 1f
+cw_ratio3_held ratio3_held vss 0.5f
+cw_ratio2_held ratio2_held vss 0.5f
+cw_ratio1_held ratio1_held vss 0.5f
+cw_ratio0_held ratio0_held vss 0.5f
+cw_clk2_gate_b clk2_gate_b vss 0.5f
+cw_gate_stack gate_stack vss 0.2f
+cw_ret_pstack ret_pstack vss 0.2f
+cw_ret_pre ret_pre vss 0.5f
+cw_ret_eval ret_eval vss 0.5f
+cw_ret_eval_tail ret_eval_tail vss 0.2f
+cw_ret_out_tail ret_out_tail vss 0.2f
+cw_out out vss 1f
 .ends

@@ -1,22 +1,35 @@
-// Reference-domain logic of the PLL
-module caddis_logic (
+// Logic of the PLL: sequencer, TDC trim, band search, loop filter, modulator, detectors and
+// registers. Nearly everything runs on the reference (clk). Two small domains run on the
+// divider output: the edge counter that band search reads, and the loss-of-reference detector
+// on the divider output halved. Each domain has its own reset synchroniser.
+module caddis_logic #(
+    parameter int N_WORD         = 'h78000,
+    parameter int KP             = 17,
+    parameter int KI             = 15,
+    parameter int KC             = 1741,
+    parameter int Q_DELAY        = 2,
+    parameter int GEAR_CYCLES    = 200,
+    parameter int HOLD_CYCLES    = 0,
+    parameter int PRESET         = 0,
+    parameter int RANGE_OVR      = 4,
+    parameter int BAND_OVR       = 8,
+    parameter int FINE_OVR       = 128,
+    parameter int PVT_OVR        = 32,
+    parameter int COARSE_OVR     = 1,
+    parameter int LOCK_WINDOW    = 2,
+    parameter int LOSS_WINDOW    = 8,
+    parameter int FINE_PER_COUNT = 23
+) (
     input  logic        clk,
+    input  logic        div_clk,
     input  logic        rst_n,
     input  logic [27:0] q,
     input  logic        sign,
     input  logic        bypass,
-
-    input  logic [19:0] n_word,
-    input  logic [7:0]  kp,
-    input  logic [7:0]  ki,
-    input  logic [15:0] kc,
-    input  logic [1:0]  q_delay,
-    input  logic [9:0]  gear_cycles,
-    input  logic [9:0]  hold_cycles,
-    input  logic        preset,
-    input  logic [3:0]  band_ovr,
-    input  logic [7:0]  fine_ovr,
-    input  logic [5:0]  pvt_ovr,
+    input  logic [4:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_write,
+    output logic [15:0] reg_rdata,
 
     output logic        en_bias,
     output logic        en_ldo,
@@ -25,102 +38,349 @@ module caddis_logic (
     output logic        comp,
     output logic        phase,
     output logic [5:0]  pvt_cap,
+    output logic [1:0]  tdc_coarse,
+    output logic [2:0]  dco_range,
     output logic [3:0]  band,
     output logic [7:0]  fine,
     output logic [3:0]  ratio,
     output logic        cal_fail,
     output logic        lock,
+    output logic        lol,
+    output logic        lor,
     output logic        sel,
     output logic        force_ref
 );
 
+    // Reset per clock domain. The modulator and the TDC trim's outputs run on the falling
+    // reference edge, so they get a reset released on that edge.
+    logic ref_rst_n;
+    logic fall_rst_n;
+    logic fall_stage;
+    logic div_rst_n;
+    logic half_rst_n;
+    logic div_half;
+
+    reset_sync ref_reset (.clk(clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
+    reset_sync div_reset (.clk(div_clk), .rst_n(rst_n), .rst_n_sync(div_rst_n));
+    reset_sync half_reset (.clk(div_half), .rst_n(rst_n), .rst_n_sync(half_rst_n));
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fall_stage <= 1'b0;
+            fall_rst_n <= 1'b0;
+        end else begin
+            fall_stage <= 1'b1;
+            fall_rst_n <= fall_stage;
+        end
+    end
+
+    always_ff @(posedge div_clk or negedge div_rst_n) begin
+        if (!div_rst_n)
+            div_half <= 1'b0;
+        else
+            div_half <= !div_half;
+    end
+
+    // Registers
+    logic [19:0] n_word;
+    logic [7:0]  kp;
+    logic [7:0]  ki;
+    logic [7:0]  kc_short;
+    logic [3:0]  lock_window;
+    logic [3:0]  loss_window;
+    logic        preset;
+    logic [1:0]  q_delay;
+    logic [9:0]  gear_cycles;
+    logic [9:0]  hold_cycles;
+    logic [7:0]  fine_per_count;
+    logic [4:0]  override_enable;
+    logic [2:0]  range_ovr;
+    logic [3:0]  band_ovr;
+    logic [7:0]  fine_ovr;
+    logic [5:0]  pvt_ovr;
+    logic [1:0]  coarse_ovr;
+    logic [15:0] status;
+    logic [3:0]  state_code;
+    logic        locked_once;
+    logic [7:0]  band_step;
+
+    assign status = {4'd0, state_code, 3'd0, locked_once, cal_fail, lor, lol, lock};
+
+    registers #(
+        .N_WORD         (N_WORD),
+        .KP             (KP),
+        .KI             (KI),
+        .KC             (KC),
+        .Q_DELAY        (Q_DELAY),
+        .GEAR_CYCLES    (GEAR_CYCLES),
+        .HOLD_CYCLES    (HOLD_CYCLES),
+        .PRESET         (PRESET),
+        .RANGE_OVR      (RANGE_OVR),
+        .BAND_OVR       (BAND_OVR),
+        .FINE_OVR       (FINE_OVR),
+        .PVT_OVR        (PVT_OVR),
+        .COARSE_OVR     (COARSE_OVR),
+        .LOCK_WINDOW    (LOCK_WINDOW),
+        .LOSS_WINDOW    (LOSS_WINDOW),
+        .FINE_PER_COUNT (FINE_PER_COUNT)
+    ) register_file (
+        .clk             (clk),
+        .rst_n           (ref_rst_n),
+        .reg_addr        (reg_addr),
+        .reg_wdata       (reg_wdata),
+        .reg_write       (reg_write),
+        .reg_rdata       (reg_rdata),
+        .status          (status),
+        .codes           ({1'b0, dco_range, band, fine}),
+        .trims           ({6'd0, tdc_coarse, 2'd0, pvt_cap}),
+        .band_step       (band_step),
+        .n_word          (n_word),
+        .kp              (kp),
+        .ki              (ki),
+        .kc_short        (kc_short),
+        .lock_window     (lock_window),
+        .loss_window     (loss_window),
+        .preset          (preset),
+        .q_delay         (q_delay),
+        .gear_cycles     (gear_cycles),
+        .hold_cycles     (hold_cycles),
+        .fine_per_count  (fine_per_count),
+        .override_enable (override_enable),
+        .range_ovr       (range_ovr),
+        .band_ovr        (band_ovr),
+        .fine_ovr        (fine_ovr),
+        .pvt_ovr         (pvt_ovr),
+        .coarse_ovr      (coarse_ovr)
+    );
+
+    // TDC word and sign, registered on the edge that samples them
+    logic [27:0] q_word;
+    logic        sign_word;
+
+    always_ff @(posedge clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            q_word    <= '0;
+            sign_word <= 1'b0;
+        end else begin
+            q_word    <= q;
+            sign_word <= sign;
+        end
+    end
+
+    // Loss of reference
+    logic lor_meta;
+    logic lor_ref;
+
+    lor_detect reference_watch (
+        .clk          (clk),
+        .rst_n        (ref_rst_n),
+        .sample_clk   (div_half),
+        .sample_rst_n (half_rst_n),
+        .lor          (lor)
+    );
+
+    always_ff @(posedge clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            lor_meta <= 1'b0;
+            lor_ref  <= 1'b0;
+        end else begin
+            lor_meta <= lor;
+            lor_ref  <= lor_meta;
+        end
+    end
+
+    // Sequencer
     logic cal_start;
+    logic cal_busy;
     logic cal_done;
-    logic acquire;
+    logic search_start;
+    logic search_restart;
+    logic search_done;
+    logic ratio_fixed;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic search_busy;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic filter_load;
+    logic filter_hold;
     logic gear;
+    logic lock_enable;
+    logic track_enable;
+    logic lock_detected;
+    logic loss;
+    logic tracking;
 
     sequencer control (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .preset      (preset),
-        .gear_cycles (gear_cycles),
-        .hold_cycles (hold_cycles),
-        .cal_done    (cal_done),
-        .bypass      (bypass),
-        .en_bias     (en_bias),
-        .en_ldo      (en_ldo),
-        .fast_start  (fast_start),
-        .en_dco      (en_dco),
-        .cal_start   (cal_start),
-        .acquire     (acquire),
-        .gear        (gear),
-        .lock        (lock),
-        .sel         (sel),
-        .force_ref   (force_ref)
+        .clk            (clk),
+        .rst_n          (ref_rst_n),
+        .preset         (preset),
+        .gear_cycles    (gear_cycles),
+        .hold_cycles    (hold_cycles),
+        .bypass         (bypass),
+        .cal_busy       (cal_busy),
+        .cal_done       (cal_done),
+        .cal_fail       (cal_fail),
+        .search_done    (search_done),
+        .lock_detected  (lock_detected),
+        .loss           (loss),
+        .lor            (lor_ref),
+        .tracking       (tracking),
+        .en_bias        (en_bias),
+        .en_ldo         (en_ldo),
+        .fast_start     (fast_start),
+        .en_dco         (en_dco),
+        .cal_start      (cal_start),
+        .search_start   (search_start),
+        .search_restart (search_restart),
+        .ratio_fixed    (ratio_fixed),
+        .filter_load    (filter_load),
+        .filter_hold    (filter_hold),
+        .gear           (gear),
+        .lock_enable    (lock_enable),
+        .track_enable   (track_enable),
+        .lol            (lol),
+        .locked_once    (locked_once),
+        .sel            (sel),
+        .force_ref      (force_ref),
+        .state_code     (state_code)
     );
 
     // TDC trim
     logic [5:0] cal_code;
+    logic [1:0] cal_coarse;
 
     tdc_cal trim (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .start    (cal_start),
-        .q        (q),
-        .pvt_cap  (cal_code),
-        .comp     (comp),
-        .phase    (phase),
-        .done     (cal_done),
-        .cal_fail (cal_fail)
+        .clk         (clk),
+        .rst_n       (ref_rst_n),
+        .fall_rst_n  (fall_rst_n),
+        .start       (cal_start),
+        .skip_coarse (override_enable[4]),
+        .skip_walk   (override_enable[3]),
+        .coarse_init (override_enable[4] ? coarse_ovr : 2'd1),
+        .q_word      (q_word),
+        .pvt_cap     (cal_code),
+        .tdc_coarse  (cal_coarse),
+        .comp        (comp),
+        .phase       (phase),
+        .busy        (cal_busy),
+        .done        (cal_done),
+        .cal_fail    (cal_fail)
     );
 
-    assign pvt_cap = preset ? pvt_ovr : cal_code;
+    assign pvt_cap    = preset || override_enable[3] ? pvt_ovr : cal_code;
+    assign tdc_coarse = preset || override_enable[4] ? coarse_ovr : cal_coarse;
 
-    // Band search is not built yet, so the band comes from its override
-    logic [3:0] band_q;
+    // Range and band search
+    logic [7:0] edge_gray;
+    logic [2:0] search_range;
+    logic [3:0] search_band;
+    logic [7:0] search_step;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            band_q <= 4'd8;
-        else
-            band_q <= band_ovr;
-    end
+    edge_counter divider_edges (.clk(div_clk), .rst_n(div_rst_n), .gray(edge_gray));
 
-    assign band = preset ? band_ovr : band_q;
+    band_search search (
+        .clk            (clk),
+        .rst_n          (ref_rst_n),
+        .start          (search_start),
+        .restart        (search_restart),
+        .n_word         (n_word),
+        .skip_range     (override_enable[0]),
+        .skip_band      (override_enable[1]),
+        .range_init     (range_ovr),
+        .band_init      (band_ovr),
+        .fine_per_count (fine_per_count),
+        .edge_gray      (edge_gray),
+        .dco_range      (search_range),
+        .band           (search_band),
+        .band_step      (search_step),
+        .busy           (search_busy),
+        .done           (search_done)
+    );
 
-    // Divider modulation and loop
+    assign dco_range = preset || override_enable[0] ? range_ovr : search_range;
+
+    // Band tracking
+    logic [3:0] band_start;
+    logic [3:0] track_band;
+    logic       track_up;
+    logic       track_down;
+    logic [7:0] integrator_code;
+
+    assign band_start = preset ? band_ovr : search_band;
+
+    band_track tracker (
+        .clk             (clk),
+        .rst_n           (ref_rst_n),
+        .load            (filter_load),
+        .band_init       (band_start),
+        .band_step_init  (search_step),
+        .enable          (track_enable && !override_enable[1] && !override_enable[2]),
+        .fine            (fine),
+        .integrator_code (integrator_code),
+        .band            (track_band),
+        .band_step       (band_step),
+        .track_up        (track_up),
+        .track_down      (track_down),
+        .tracking        (tracking)
+    );
+
+    assign band = override_enable[1] ? band_ovr : filter_load ? band_start : track_band;
+
+    // Modulator and loop
     logic signed [17:0] q_acc;
     logic [7:0]         fine_filter;
-
-    // a preset start shows its fine code until acquisition loads it into the filter
-    assign fine = (preset && !acquire) ? fine_ovr : fine_filter;
+    logic signed [11:0] error;
 
     mash11 modulator (
         .clk    (clk),
-        .rst_n  (rst_n),
+        .rst_n  (fall_rst_n),
         .n_word (n_word),
+        .fixed  (ratio_fixed),
         .ratio  (ratio),
         .q_acc  (q_acc)
     );
 
-    // e_out stays open until the lock detector takes it
-    /* verilator lint_off PINCONNECTEMPTY */
     loop_filter filter (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .q         (q),
-        .sign      (sign),
-        .q_acc     (q_acc),
-        .kc        (kc),
-        .q_delay   (q_delay),
-        .kp        (kp),
-        .ki        (ki),
-        .gear      (gear),
-        .load      (!acquire),
-        .fine_init (preset ? fine_ovr : 8'd128),
-        .fine      (fine_filter),
-        .e_out     ()
+        .clk             (clk),
+        .rst_n           (ref_rst_n),
+        .q_word          (q_word),
+        .sign_word       (sign_word),
+        .q_acc           (q_acc),
+        .kc              (kc_short),
+        .q_delay         (q_delay),
+        .kp              (kp),
+        .ki              (ki),
+        .gear            (gear),
+        .load            (filter_load),
+        .hold            (filter_hold),
+        .fine_init       (preset || override_enable[2] ? fine_ovr : 8'd128),
+        .band_step       (band_step),
+        .track_up        (track_up),
+        .track_down      (track_down),
+        .fine            (fine_filter),
+        .error           (error),
+        .integrator_code (integrator_code)
     );
-    /* verilator lint_on PINCONNECTEMPTY */
+
+    // A preset start shows its fine code until acquisition loads it into the filter
+    assign fine = override_enable[2] || (preset && filter_load) ? fine_ovr : fine_filter;
+
+    // Lock
+    logic lock_q;
+
+    lock_detect lock_watch (
+        .clk           (clk),
+        .rst_n         (ref_rst_n),
+        .enable        (lock_enable),
+        .hold_loss     (tracking),
+        .error         (error),
+        .fine          (fine),
+        .lock_window   (lock_window),
+        .loss_window   (loss_window),
+        .lock          (lock_q),
+        .loss          (loss)
+    );
+
+    assign lock_detected = lock_q;
+    assign lock          = lock_q && !lor;
 
 endmodule

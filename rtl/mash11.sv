@@ -1,12 +1,13 @@
-// MASH 1-1 modulator for the divider ratio, running on the falling reference edge.
-// A non-zero fraction gets a pseudo-random bit added at its LSB to break idle tones.
-// q_acc is the running sum of (ratio - N) in DCO periods with 16 fractional bits, where N
-// includes that dither bit, because the divider really runs at the dithered N and a ramp of
-// half an LSB per cycle would otherwise build up in q_acc.
+// MASH 1-1 modulator for the divider ratio, on the falling reference edge. The second
+// accumulator takes the first one's registered error and the first carry is delayed to match,
+// so the ratio follows N one cycle late and q_acc is the running sum of (ratio - N) against that
+// delayed N, in DCO periods with 16 fractional bits. A non-zero fraction gets a pseudo-random
+// LSB to break idle tones, and N includes it, because the divider really runs at the dithered N.
 module mash11 (
     input  logic               clk,
     input  logic               rst_n,
     input  logic [19:0]        n_word,
+    input  logic               fixed,
     output logic [3:0]         ratio,
     output logic signed [17:0] q_acc
 );
@@ -21,28 +22,69 @@ module mash11 (
     logic        carry2_previous;
     logic        dither;
 
-    assign integer_part = n_word[19:16];
-    assign fraction     = n_word[15:0];
-    assign dither       = (fraction != 16'd0) && lfsr[0];
+    logic [19:0] n_word_q;
+    logic        fixed_q;
+    logic        fraction_q;
 
-    // Two accumulators
-    logic [16:0] input_word;
+    // N and the band-search hold (fixed) retimed from the rising-edge domain. These flops have
+    // no reset, so they follow their inputs through a reset and the first cycle after it already
+    // has the right N.
+    always_ff @(negedge clk) begin
+        n_word_q   <= n_word;
+        fixed_q    <= fixed;
+        fraction_q <= n_word[15:0] != 16'd0;
+    end
+
+    assign integer_part = n_word_q[19:16];
+    assign fraction     = n_word_q[15:0];
+    assign dither       = fraction_q && lfsr[0];
+
+    // Two accumulators, the dither bit entering as a carry. Each is a carry-select add whose
+    // upper byte is added both ways in parallel. The halves are kept as named nets, because
+    // area-driven mapping would otherwise fold them back into one ripple adder that does not
+    // fit a period at ss.
+    (* keep *) logic [8:0] low1;
+    (* keep *) logic [8:0] high1;
+    (* keep *) logic [8:0] high1_carry;
+    (* keep *) logic [8:0] low2;
+    (* keep *) logic [8:0] high2;
+    (* keep *) logic [8:0] high2_carry;
     logic [16:0] sum1;
     logic [16:0] sum2;
     logic        carry1;
     logic        carry2;
+    logic        carry1_previous;
 
-    assign input_word = {1'b0, fraction} + {16'd0, dither};
-    assign sum1       = {1'b0, error1} + input_word;
-    assign carry1     = sum1[16];
-    assign sum2       = {1'b0, error2} + {1'b0, sum1[15:0]};
-    assign carry2     = sum2[16];
+    assign low1        = {1'b0, error1[7:0]} + {1'b0, fraction[7:0]} + {8'd0, dither};
+    assign high1       = {1'b0, error1[15:8]} + {1'b0, fraction[15:8]};
+    assign high1_carry = {1'b0, error1[15:8]} + {1'b0, fraction[15:8]} + 9'd1;
+    assign sum1        = low1[8] ? {high1_carry, low1[7:0]} : {high1, low1[7:0]};
+    assign carry1      = sum1[16];
+
+    assign low2        = {1'b0, error2[7:0]} + {1'b0, error1[7:0]};
+    assign high2       = {1'b0, error2[15:8]} + {1'b0, error1[15:8]};
+    assign high2_carry = {1'b0, error2[15:8]} + {1'b0, error1[15:8]} + 9'd1;
+    assign sum2        = low2[8] ? {high2_carry, low2[7:0]} : {high2, low2[7:0]};
+    assign carry2      = sum2[16];
+
+    // Ratio and accumulated error, prepared from registers so that carry2 only selects.
+    // With e2' = e2 + e1 - carry2 x 2^16, the error e2 - e2' is carry2 x 2^16 - e1.
+    logic [3:0]         ratio_base;
+    logic [3:0]         ratio_next;
+    logic signed [17:0] error_no_carry;
+    logic signed [17:0] error_carry;
+
+    assign ratio_base     = integer_part + {3'd0, carry1_previous} - {3'd0, carry2_previous};
+    assign ratio_next     = carry2 ? ratio_base + 4'd1 : ratio_base;
+    assign error_no_carry = -$signed({2'b00, error1});
+    assign error_carry    = 18'sd65536 - $signed({2'b00, error1});
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             lfsr            <= LFSR_SEED;
             error1          <= '0;
             error2          <= '0;
+            carry1_previous <= 1'b0;
             carry2_previous <= 1'b0;
             ratio           <= 4'd8;
             q_acc           <= '0;
@@ -50,9 +92,10 @@ module mash11 (
             lfsr            <= {1'b0, lfsr[15:1]} ^ (lfsr[0] ? 16'hB400 : 16'h0000);
             error1          <= sum1[15:0];
             error2          <= sum2[15:0];
+            carry1_previous <= carry1;
             carry2_previous <= carry2;
-            ratio           <= integer_part + {3'd0, carry1} + {3'd0, carry2} - {3'd0, carry2_previous};
-            q_acc           <= $signed({2'b00, error2}) - $signed({2'b00, sum2[15:0]});
+            ratio           <= fixed_q ? 4'd8 : ratio_next;
+            q_acc           <= carry2 ? error_carry : error_no_carry;
         end
     end
 

@@ -1,156 +1,249 @@
-// Start-up order of bias, regulator, TDC calibration and acquisition.
-// Bias comes up first, and 130 cycles later the regulator starts with fast_start. Once the
-// regulator has had 260 cycles the DCO starts and tdc_cal runs, so the divider is already
-// clocked when a loss-of-reference detector needs it. Acquisition follows calibration, with the
-// gear raised for the first gear_cycles cycles. With preset every enable is high from the first
-// instant, the preset codes are held for hold_cycles cycles with the loop open, and then
-// acquisition starts. fast_start stays low in a preset start, because such a run starts from a
-// regulator that has settled, and shorting its reference filter would move vreg.
-// sel hands clk_out to the DCO only in lock (or preset) and with bypass low.
+// Start-up order and recovery. Bias comes up first, then the regulator with fast_start, and
+// when fast_start ends the DCO starts (so the divider clocks the loss-of-reference detector)
+// and tdc_cal runs beside the regulator's wait. Band search, acquisition with the gear raised
+// and lock detection follow. After a loss of reference and 20 cycles of checks we relock from
+// the held codes, or before a first lock we restart the interrupted step.
 module sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       preset,
     input  logic [9:0] gear_cycles,
     input  logic [9:0] hold_cycles,
-    input  logic       cal_done,
     input  logic       bypass,
+    input  logic       cal_busy,
+    input  logic       cal_done,
+    input  logic       cal_fail,
+    input  logic       search_done,
+    input  logic       lock_detected,
+    input  logic       loss,
+    input  logic       lor,
+    input  logic       tracking,
     output logic       en_bias,
     output logic       en_ldo,
     output logic       fast_start,
     output logic       en_dco,
     output logic       cal_start,
-    output logic       acquire,
+    output logic       search_start,
+    output logic       search_restart,
+    output logic       ratio_fixed,
+    output logic       filter_load,
+    output logic       filter_hold,
     output logic       gear,
-    output logic       lock,
+    output logic       lock_enable,
+    output logic       track_enable,
+    output logic       lol,
+    output logic       locked_once,
     output logic       sel,
-    output logic       force_ref
+    output logic       force_ref,
+    output logic [3:0] state_code
 );
 
     localparam logic [9:0] BIAS_CYCLES       = 10'd130;
     localparam logic [9:0] FAST_START_CYCLES = 10'd100;
     localparam logic [9:0] REGULATOR_CYCLES  = 10'd260;
+    localparam logic [9:0] CHECK_CYCLES      = 10'd20;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         START,
         BIAS_WAIT,
         REGULATOR_WAIT,
         CALIBRATE,
+        SEARCH,
         HOLD,
-        ACQUIRE
+        ACQUIRE,
+        LOCKING,
+        LOCKED,
+        REF_CHECK,
+        FAILED
     } state_t;
 
     state_t     state;
+    state_t     resume;
     logic [9:0] count;
+    logic [9:0] check_count;
     logic       en_bias_q;
     logic       en_ldo_q;
     logic       en_dco_q;
     logic       sel_q;
+    logic       cal_pending;
+
+    assign state_code = state;
 
     // A preset start holds its enables from the first instant, before any clock edge, so
     // that a run from preset voltages does not see the bias or the regulator turn off
     assign en_bias = en_bias_q || preset;
     assign en_ldo  = en_ldo_q || preset;
     assign en_dco  = en_dco_q || preset;
-    assign sel     = sel_q || (preset && !bypass);
+
+    // bypass reaches sel without a clock, because the switch has its own synchronisers
+    assign sel       = (sel_q || preset) && !bypass;
+    assign force_ref = !en_dco || state == FAILED;
+
+    assign ratio_fixed  = state == SEARCH || (state == REF_CHECK && resume == SEARCH);
+    assign lock_enable  = state == LOCKING || state == LOCKED;
+    assign track_enable = state == LOCKED;
+    // The loop stays open until acquisition, also across an outage before it
+    logic open_state;
+    logic open_resume;
+
+    assign open_state  = state == START || state == BIAS_WAIT || state == REGULATOR_WAIT
+                         || state == CALIBRATE || state == SEARCH || state == HOLD || state == FAILED;
+    assign open_resume = resume == BIAS_WAIT || resume == REGULATOR_WAIT || resume == CALIBRATE
+                         || resume == SEARCH || resume == HOLD;
+    assign filter_load = open_state || (state == REF_CHECK && !locked_once && open_resume);
+    assign filter_hold  = state == REF_CHECK;
+    assign gear         = tracking || (state == ACQUIRE && count != 10'd0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= START;
-            count      <= '0;
-            en_bias_q    <= 1'b0;
-            sel_q        <= 1'b0;
-            en_ldo_q     <= 1'b0;
-            fast_start <= 1'b0;
-            en_dco_q     <= 1'b0;
-            cal_start  <= 1'b0;
-            acquire    <= 1'b0;
-            gear       <= 1'b0;
+            state          <= START;
+            resume         <= START;
+            count          <= '0;
+            check_count    <= '0;
+            en_bias_q      <= 1'b0;
+            en_ldo_q       <= 1'b0;
+            en_dco_q       <= 1'b0;
+            fast_start     <= 1'b0;
+            sel_q          <= 1'b0;
+            cal_start      <= 1'b0;
+            cal_pending    <= 1'b0;
+            search_start   <= 1'b0;
+            search_restart <= 1'b0;
+            lol            <= 1'b0;
+            locked_once    <= 1'b0;
         end else begin
-            cal_start <= 1'b0;
+            cal_start      <= 1'b0;
+            search_start   <= 1'b0;
+            search_restart <= 1'b0;
 
-            case (state)
-                START: begin
-                    en_bias_q <= 1'b1;
-                    if (preset && hold_cycles == 10'd0) begin
-                        en_ldo_q <= 1'b1;
-                        en_dco_q <= 1'b1;
-                        acquire  <= 1'b1;
-                        gear     <= gear_cycles != 10'd0;
-                        count    <= gear_cycles;
-                        state    <= ACQUIRE;
-                    end else if (preset) begin
-                        en_ldo_q <= 1'b1;
-                        en_dco_q <= 1'b1;
-                        count    <= hold_cycles;
-                        state    <= HOLD;
-                    end else begin
-                        count <= 10'd1;
-                        state <= BIAS_WAIT;
-                    end
-                end
-
-                BIAS_WAIT:
-                    if (count == BIAS_CYCLES) begin
-                        en_ldo_q     <= 1'b1;
-                        fast_start <= 1'b1;
-                        count      <= 10'd1;
-                        state      <= REGULATOR_WAIT;
-                    end else begin
-                        count <= count + 10'd1;
-                    end
-
-                // Wait out the regulator, then start the DCO and the trim
-                REGULATOR_WAIT: begin
-                    if (count == FAST_START_CYCLES)
-                        fast_start <= 1'b0;
-
-                    if (count == REGULATOR_CYCLES) begin
-                        en_dco_q    <= 1'b1;
-                        cal_start <= 1'b1;
-                        state     <= CALIBRATE;
-                    end else begin
-                        count <= count + 10'd1;
-                    end
-                end
-
-                CALIBRATE:
-                    if (cal_done && !cal_start) begin
-                        acquire <= 1'b1;
-                        gear    <= gear_cycles != 10'd0;
-                        count   <= gear_cycles;
-                        state   <= ACQUIRE;
+            if (lor && state != REF_CHECK && state != FAILED && state != START) begin
+                // Reference lost: everything waits here until it has been back for a while
+                if (state == LOCKING || state == LOCKED)
+                    resume <= ACQUIRE;
+                else
+                    resume <= state;
+                cal_pending <= cal_busy || state == CALIBRATE;
+                check_count <= '0;
+                state       <= REF_CHECK;
+            end else begin
+                case (state)
+                    START: begin
+                        en_bias_q <= 1'b1;
+                        if (preset && hold_cycles == 10'd0) begin
+                            en_ldo_q <= 1'b1;
+                            en_dco_q <= 1'b1;
+                            count    <= gear_cycles;
+                            state    <= ACQUIRE;
+                        end else if (preset) begin
+                            en_ldo_q <= 1'b1;
+                            en_dco_q <= 1'b1;
+                            count    <= hold_cycles;
+                            state    <= HOLD;
+                        end else begin
+                            count <= 10'd1;
+                            state <= BIAS_WAIT;
+                        end
                     end
 
-                // Preset codes held with the loop open
-                HOLD:
-                    if (count != 10'd0) begin
-                        count <= count - 10'd1;
-                    end else begin
-                        acquire <= 1'b1;
-                        gear    <= gear_cycles != 10'd0;
-                        count   <= gear_cycles;
-                        state   <= ACQUIRE;
+                    BIAS_WAIT:
+                        if (count == BIAS_CYCLES) begin
+                            en_ldo_q   <= 1'b1;
+                            fast_start <= 1'b1;
+                            count      <= 10'd1;
+                            state      <= REGULATOR_WAIT;
+                        end else begin
+                            count <= count + 10'd1;
+                        end
+
+                    // DCO and trim start as fast_start ends
+                    REGULATOR_WAIT: begin
+                        if (count == FAST_START_CYCLES) begin
+                            fast_start <= 1'b0;
+                            en_dco_q   <= 1'b1;
+                            cal_start  <= 1'b1;
+                        end
+
+                        if (cal_done && cal_fail && !cal_start)
+                            state <= FAILED;
+                        else if (count == REGULATOR_CYCLES)
+                            state <= CALIBRATE;
+                        else
+                            count <= count + 10'd1;
                     end
 
-                ACQUIRE:
-                    if (count != 10'd0) begin
-                        count <= count - 10'd1;
-                        gear  <= count > 10'd1;
+                    CALIBRATE:
+                        if (cal_done && !cal_start) begin
+                            if (cal_fail) begin
+                                state <= FAILED;
+                            end else begin
+                                search_start <= 1'b1;
+                                state        <= SEARCH;
+                            end
+                        end
+
+                    SEARCH:
+                        if (search_done && !search_start) begin
+                            count <= gear_cycles;
+                            state <= ACQUIRE;
+                        end
+
+                    // Preset codes held with the loop open
+                    HOLD:
+                        if (count != 10'd0) begin
+                            count <= count - 10'd1;
+                        end else begin
+                            count <= gear_cycles;
+                            state <= ACQUIRE;
+                        end
+
+                    ACQUIRE:
+                        if (count != 10'd0)
+                            count <= count - 10'd1;
+                        else
+                            state <= LOCKING;
+
+                    LOCKING:
+                        if (lock_detected) begin
+                            locked_once <= 1'b1;
+                            lol         <= 1'b0;
+                            state       <= LOCKED;
+                        end
+
+                    LOCKED:
+                        if (loss) begin
+                            lol   <= 1'b1;
+                            count <= gear_cycles;
+                            state <= ACQUIRE;
+                        end
+
+                    // Restart what the outage interrupted, or relock from the held codes
+                    REF_CHECK:
+                        if (lor) begin
+                            check_count <= '0;
+                        end else if (check_count != CHECK_CYCLES) begin
+                            check_count <= check_count + 10'd1;
+                        end else if (locked_once || resume == ACQUIRE) begin
+                            count <= gear_cycles;
+                            state <= ACQUIRE;
+                        end else begin
+                            cal_start      <= cal_pending;
+                            search_restart <= resume == SEARCH;
+                            state          <= resume;
+                        end
+
+                    FAILED: begin
+                        en_dco_q <= 1'b0;
+                        sel_q    <= 1'b0;
                     end
 
-                default:
-                    state <= START;
-            endcase
+                    default:
+                        state <= START;
+                endcase
+            end
 
-            sel_q <= en_dco_q && !bypass && lock;
+            if (state != FAILED)
+                sel_q <= en_dco_q && locked_once;
         end
     end
-
-    // The lock detector is not built yet, so lock stays low
-    assign lock = 1'b0;
-
-    // Loss of reference is not detected yet, so nothing forces the switch to the reference
-    assign force_ref = 1'b0;
 
 endmodule

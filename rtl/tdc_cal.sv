@@ -1,116 +1,262 @@
-// Trims PVT_CAP until the high and low halves of a reference period add up to 50 TDC steps.
-// Each code takes three cycles. The edge that sets phase 1 also moves the code, so the code
-// settles in the cycle whose sample we throw away anyway. Two edges later we read the low-phase
-// count and set phase 0, and on the next edge we read the high-phase count and decide.
-module tdc_cal (
+// TDC compensation. We first step the coarse trim with PVT_CAP at 32, waiting 64 cycles after
+// each step for ibias_tdc, until the count sum is within the bank's reach of 50. PVT_CAP then
+// walks from 32 one code every two cycles, high phase first and low phase second, toward a sum
+// of 50 (a mean of 25 taps). A code's sum is known only after later codes are applied, so every
+// sum is kept with its code and the walk holds at the first code whose sum is 50 or steps back
+// to the nearer of the two codes whose sums lie across 50.
+module tdc_cal #(
+    parameter int COARSE_REACH = 3
+) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        fall_rst_n,
     input  logic        start,
-    input  logic [27:0] q,
+    input  logic        skip_coarse,
+    input  logic        skip_walk,
+    input  logic [1:0]  coarse_init,
+    input  logic [27:0] q_word,
     output logic [5:0]  pvt_cap,
+    output logic [1:0]  tdc_coarse,
     output logic        comp,
     output logic        phase,
+    output logic        busy,
     output logic        done,
     output logic        cal_fail
 );
 
-    localparam logic [5:0] START_CODE = 6'd32;
-    localparam logic [5:0] TARGET_SUM = 6'd50;
+    localparam logic [5:0] START_CODE    = 6'd32;
+    localparam logic [6:0] TARGET_SUM    = 7'd50;
+    localparam logic [6:0] SETTLE_CYCLES = 7'd64;
 
     typedef enum logic [1:0] {
         IDLE,
-        DISCARD,
-        READ_LOW,
-        READ_HIGH
+        SETTLE,
+        COARSE,
+        WALK
     } state_t;
 
     state_t     state;
-    logic [4:0] count;
-    logic [4:0] low_count;
-    logic [5:0] sum;
-    logic [5:0] previous_sum;
+    logic [6:0] wait_count;
+    logic       ending;
+
+    // Trim codes, decided on the rising edge and launched on the falling one
+    logic [5:0] code;
+    logic [1:0] coarse;
+
+    // Code pipeline. The front end measures the high phase in the first cycle of a code
+    // (second_cycle low) and the low phase on its delayed reference in the second. The high
+    // word is in q_word on the first rising edge after the code ends and the low word on the
+    // next one.
+    logic       second_cycle;
+    logic       pending;
+    logic [5:0] pending_code;
+    logic       high_taken;
+    logic [4:0] word_count;
+    logic [4:0] high_count;
+
+    popcount #(.WIDTH(28)) line (.bits(q_word), .count(word_count));
+
+    // Sum of the latest measured code, and the sum kept before it. The two counts are
+    // registered apart and added where the sum is used.
+    logic [4:0] low_kept;
+    logic [4:0] high_kept;
+    logic [6:0] sum;
+    logic [5:0] sum_code;
+    logic       sum_valid;
+    logic [6:0] previous_sum;
     logic [5:0] previous_code;
     logic       have_previous;
 
-    popcount #(.WIDTH(28)) line_count (.bits(q), .count(count));
+    assign sum = 7'(low_kept) + 7'(high_kept);
 
-    assign sum = {1'b0, low_count} + {1'b0, count};
-
-    // Decision on the high-phase edge
-    logic       too_short;
+    // Walk decision
+    logic       reached;
+    logic       above;
     logic       crossed;
-    logic [5:0] distance_now;
-    logic [5:0] distance_previous;
+    logic       at_end;
+    logic [6:0] distance;
+    logic [6:0] distance_previous;
     logic [5:0] next_code;
 
-    assign too_short         = sum > TARGET_SUM;
-    assign crossed           = have_previous && ((previous_sum > TARGET_SUM) != too_short);
-    assign distance_now      = too_short ? sum - TARGET_SUM : TARGET_SUM - sum;
+    assign reached           = sum == TARGET_SUM;
+    assign above             = sum > TARGET_SUM;
+    assign crossed           = have_previous && ((previous_sum > TARGET_SUM) != above);
+    assign at_end            = (sum_code == 6'd63 && above) || (sum_code == 6'd0 && !above);
+    assign distance          = above ? sum - TARGET_SUM : TARGET_SUM - sum;
     assign distance_previous = previous_sum > TARGET_SUM ? previous_sum - TARGET_SUM
                                                          : TARGET_SUM - previous_sum;
-    assign next_code         = too_short ? pvt_cap + 6'd1 : pvt_cap - 6'd1;
+
+    // A sum above 50 means a short step, so the code moves up to slow the cells
+    always_comb begin
+        if (!sum_valid)
+            next_code = code;
+        else if (above)
+            next_code = code == 6'd63 ? code : code + 6'd1;
+        else
+            next_code = code == 6'd0 ? code : code - 6'd1;
+    end
+
+    // Coarse decision. A higher coarse code gives more current and a shorter step.
+    logic       coarse_fits;
+    logic       coarse_up;
+    logic       coarse_moved;
+    logic       coarse_was_up;
+
+    assign coarse_fits = sum >= TARGET_SUM - 7'(COARSE_REACH) && sum <= TARGET_SUM + 7'(COARSE_REACH);
+    assign coarse_up   = sum < TARGET_SUM;
+
+    assign busy = state != IDLE;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state         <= IDLE;
-            pvt_cap       <= START_CODE;
+            wait_count    <= '0;
+            ending        <= 1'b0;
+            code          <= START_CODE;
+            coarse        <= 2'd1;
             comp          <= 1'b0;
-            phase         <= 1'b0;
             done          <= 1'b0;
             cal_fail      <= 1'b0;
-            low_count     <= '0;
+            second_cycle  <= 1'b0;
+            pending       <= 1'b0;
+            pending_code  <= START_CODE;
+            high_taken    <= 1'b0;
+            high_count    <= '0;
+            low_kept      <= '0;
+            high_kept     <= '0;
+            sum_code      <= START_CODE;
+            sum_valid     <= 1'b0;
             previous_sum  <= '0;
             previous_code <= START_CODE;
             have_previous <= 1'b0;
+            coarse_moved  <= 1'b0;
+            coarse_was_up <= 1'b0;
         end else if (start) begin
-            state         <= DISCARD;
-            pvt_cap       <= START_CODE;
-            comp          <= 1'b1;
-            phase         <= 1'b1;
+            ending        <= 1'b0;
+            code          <= START_CODE;
+            coarse        <= coarse_init;
             done          <= 1'b0;
             cal_fail      <= 1'b0;
+            second_cycle  <= 1'b0;
+            pending       <= 1'b0;
+            high_taken    <= 1'b0;
+            sum_valid     <= 1'b0;
             have_previous <= 1'b0;
+            coarse_moved  <= 1'b0;
+            wait_count    <= SETTLE_CYCLES;
+            if (skip_coarse && skip_walk) begin
+                state <= IDLE;
+                comp  <= 1'b0;
+                done  <= 1'b1;
+            end else if (skip_coarse) begin
+                state <= WALK;
+                comp  <= 1'b1;
+            end else begin
+                state <= SETTLE;
+                comp  <= 1'b1;
+            end
         end else begin
-            case (state)
-                DISCARD:
-                    state <= READ_LOW;
+            // comp falls a cycle after the last code, once the falling edge has launched it
+            if (ending) begin
+                comp   <= 1'b0;
+                ending <= 1'b0;
+            end
 
-                READ_LOW: begin
-                    low_count <= count;
-                    phase     <= 1'b0;
-                    state     <= READ_HIGH;
+            // Two-cycle rhythm and the sum pipeline
+            if (state == COARSE || state == WALK) begin
+                second_cycle <= !second_cycle;
+                if (second_cycle) begin
+                    pending      <= 1'b1;
+                    pending_code <= code;
+                    low_kept     <= word_count;
+                    high_kept    <= high_count;
+                    sum_code     <= pending_code;
+                    sum_valid    <= high_taken;
+                    high_taken   <= 1'b0;
+                end else begin
+                    high_count <= word_count;
+                    high_taken <= pending;
+                    pending    <= 1'b0;
                 end
+            end
+
+            case (state)
+                SETTLE:
+                    if (wait_count == 7'd1) begin
+                        state        <= COARSE;
+                        second_cycle <= 1'b0;
+                        pending      <= 1'b0;
+                        high_taken   <= 1'b0;
+                        sum_valid    <= 1'b0;
+                    end else begin
+                        wait_count <= wait_count - 7'd1;
+                    end
+
+                // Keep this coarse code, or step it and wait again. The codes still in the
+                // pipeline were measured at the kept coarse code, so the walk uses them.
+                COARSE:
+                    if (second_cycle && sum_valid) begin
+                        if (coarse_fits
+                                || (coarse_up && coarse == 2'd3)
+                                || (!coarse_up && coarse == 2'd0)
+                                || (coarse_moved && coarse_was_up != coarse_up)) begin
+                            state <= WALK;
+                            if (skip_walk) begin
+                                state  <= IDLE;
+                                ending <= 1'b1;
+                                done   <= 1'b1;
+                            end
+                        end else begin
+                            coarse        <= coarse_up ? coarse + 2'd1 : coarse - 2'd1;
+                            coarse_moved  <= 1'b1;
+                            coarse_was_up <= coarse_up;
+                            wait_count    <= SETTLE_CYCLES;
+                            state         <= SETTLE;
+                        end
+                    end
 
                 // Hold at 50, at the nearer code across 50, or fail at either end
-                READ_HIGH: begin
-                    if (sum == TARGET_SUM) begin
-                        state <= IDLE;
-                        done  <= 1'b1;
-                        comp  <= 1'b0;
-                    end else if (crossed) begin
-                        if (distance_previous < distance_now)
-                            pvt_cap <= previous_code;
-                        state <= IDLE;
-                        done  <= 1'b1;
-                        comp  <= 1'b0;
-                    end else if (next_code == 6'd0 || next_code == 6'd63) begin
-                        pvt_cap  <= next_code;
-                        state    <= IDLE;
-                        done     <= 1'b1;
-                        cal_fail <= 1'b1;
-                        comp     <= 1'b0;
-                    end else begin
-                        pvt_cap       <= next_code;
-                        previous_code <= pvt_cap;
-                        previous_sum  <= sum;
-                        have_previous <= 1'b1;
-                        phase         <= 1'b1;
-                        state         <= DISCARD;
+                WALK:
+                    if (second_cycle) begin
+                        if (sum_valid && (reached || crossed || at_end)) begin
+                            state  <= IDLE;
+                            done   <= 1'b1;
+                            ending <= 1'b1;
+                            if (crossed && !reached && distance_previous < distance)
+                                code <= previous_code;
+                            else
+                                code <= sum_code;
+                            cal_fail <= at_end && !reached && !crossed;
+                        end else begin
+                            code <= next_code;
+                            if (sum_valid) begin
+                                previous_sum  <= sum;
+                                previous_code <= sum_code;
+                                have_previous <= 1'b1;
+                            end
+                        end
                     end
-                end
 
                 default: ;
             endcase
+        end
+    end
+
+    // Launch on the falling edge. The high window ends on a falling edge and the low window on
+    // the delayed reference ends about 4 ns after the next rising edge, so only a falling edge
+    // lies outside both, and the front end selects its window by the level of phase. This is a
+    // hold-like constraint: phase must reach the front end after the stop of the high window,
+    // which the front end takes on its undelayed path. comp stays on the rising edge, because
+    // the windows it cuts as it turns on or off are never counted.
+    always_ff @(negedge clk or negedge fall_rst_n) begin
+        if (!fall_rst_n) begin
+            pvt_cap    <= START_CODE;
+            tdc_coarse <= 2'd1;
+            phase      <= 1'b0;
+        end else begin
+            pvt_cap    <= code;
+            tdc_coarse <= coarse;
+            phase      <= comp && second_cycle;
         end
     end
 

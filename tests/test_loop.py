@@ -6,15 +6,34 @@ import pytest
 from caddis import loop
 
 
-def test_gains_give_the_bandwidth_and_damping():
+def sampled_loop(kp, ki, k, delay, f):
+    zi = np.exp(-2j * np.pi * f / 100e6)
+    return k * (kp + ki / (1 - zi)) * zi / (1 - zi) * zi ** delay
+
+
+def margin_and_bandwidth(kp, ki, k, delay):
+    f = np.linspace(1e4, 10e6, 200001)
+    open_loop = sampled_loop(kp, ki, k, delay, f)
+    crossing = np.argmax(np.abs(open_loop) < 1)
+    closed = np.abs(open_loop / (1 + open_loop))
+    return 180 + np.degrees(np.angle(open_loop[crossing])), f[np.argmax(closed < 1 / np.sqrt(2))]
+
+
+def test_gains_give_the_bandwidth_and_margin():
     kp, ki = loop.loop_gains(0.5e6, 196e-12)
     k = 0.5e6 / 0.75e9 / (100e6 * 196e-12)
-    wn = 100e6 * math.sqrt(k * ki)
-    zeta = kp * math.sqrt(k) / (2 * math.sqrt(ki))
-    assert zeta == pytest.approx(0.8, rel=1e-9)
-    # closed-loop -3 dB point of a type-II loop with this wn and zeta
-    shape = math.sqrt(1 + 2 * 0.64 + math.sqrt((1 + 2 * 0.64) ** 2 + 1))
-    assert wn * shape / (2 * math.pi) == pytest.approx(1e6, rel=1e-9)
+    margin, bandwidth = margin_and_bandwidth(kp, ki, k, 4)
+    assert margin >= 55
+    assert bandwidth == pytest.approx(1e6, rel=0.1)
+
+
+def test_gains_follow_the_delay():
+    short = loop.normalised_gains(delay=1)
+    long = loop.normalised_gains(delay=8)
+    assert margin_and_bandwidth(long[0], long[1], 1.0, 8)[0] >= 55
+    assert margin_and_bandwidth(short[0], short[1], 1.0, 8)[0] < 55
+    with pytest.raises(loop.LoopError):
+        loop.normalised_gains(margin=89)
 
 
 def test_gains_scale_with_dco_gain():
@@ -53,19 +72,21 @@ def test_figures_parse_and_skip_garbage():
     assert loop.parse_figures(text) == {"fmin_ghz": 0.44, "kdco_mhz": 0.56}
 
 
-def test_inversion_mask_marks_the_preset_high_bits():
-    presets = {"band": 15, "fine_start": 135, "pvt_cap": 32}
-    assert loop.inversion_mask(presets) & 0xFFFFFFFF == 0x887F80D2
-    low = loop.inversion_mask({"band": 0, "fine_start": 0, "pvt_cap": 0})
-    assert low & 0xFFFFFFFF == 0x800000D2 and low < 0
+def test_inversion_masks_mark_the_preset_high_bits():
+    presets = {"band": 15, "fine_start": 135, "pvt_cap": 32, "range": 4, "coarse": 1}
+    mask, ext = loop.inversion_masks(presets)
+    assert mask & 0xFFFFFFFF == 0x887F80D2 and ext == 0b1000100
+    low, ext = loop.inversion_masks({"band": 0, "fine_start": 0, "pvt_cap": 0, "range": 3, "coarse": 2})
+    assert low & 0xFFFFFFFF == 0x800000D2 and low < 0 and ext == 0b0111000
 
 
 def test_output_bridge_split_by_preset():
-    presets = {"band": 15, "fine_start": 135, "pvt_cap": 32}
+    presets = {"band": 15, "fine_start": 135, "pvt_cap": 32, "range": 4, "coarse": 1}
     text = loop.split_output_bridge((loop.ROOT / "netlist" / "pll.spice").read_text(), presets)
     inverted = next(line for line in text.splitlines() if line.startswith("aout_inverted"))
     assert "d_band0" in inverted and "d_en_ldo" in inverted and "d_fine7" in inverted
-    assert "d_fine6" not in inverted and "d_lock" not in inverted
+    assert "d_range2" in inverted and "d_coarse0" in inverted
+    assert "d_fine6" not in inverted and "d_lock" not in inverted and "d_range1" not in inverted
 
 
 def test_correction_counts_codes_against_the_error():

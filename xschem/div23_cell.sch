@@ -171,3 +171,57 @@ C {devices/lab_pin.sym} 1480 900 0 0 {name=l98 lab=clk_out}
 C {devices/lab_pin.sym} 1520 930 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1520 900 0 0 {name=l100 lab=vss}
 T {minimum, one gate load} 1540 940 0 0 0.2 0.2 {}
+
+T {wire loads} -20 1120 0 0 0.3 0.3 {}
+T {met1 at about 0.15 fF/um: clk_in, clk_out and mod_out about 7 um across the cell, other gate nets about 3 um, stack nodes a short strap} -20 1160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1250 0 0 {name=Cw_clk_in m=1 value=1f}
+C {devices/lab_pin.sym} 0 1220 0 0 {name=l101 lab=clk_in}
+C {devices/lab_pin.sym} 0 1280 0 0 {name=l102 lab=vss}
+C {devices/capa.sym} 150 1250 0 0 {name=Cw_clk_out m=1 value=1f}
+C {devices/lab_pin.sym} 150 1220 0 0 {name=l103 lab=clk_out}
+C {devices/lab_pin.sym} 150 1280 0 0 {name=l104 lab=vss}
+C {devices/capa.sym} 300 1250 0 0 {name=Cw_mod_out m=1 value=1f}
+C {devices/lab_pin.sym} 300 1220 0 0 {name=l105 lab=mod_out}
+C {devices/lab_pin.sym} 300 1280 0 0 {name=l106 lab=vss}
+C {devices/capa.sym} 450 1250 0 0 {name=Cw_div_pre m=1 value=0.5f}
+C {devices/lab_pin.sym} 450 1220 0 0 {name=l107 lab=div_pre}
+C {devices/lab_pin.sym} 450 1280 0 0 {name=l108 lab=vss}
+C {devices/capa.sym} 600 1250 0 0 {name=Cw_div_eval m=1 value=0.5f}
+C {devices/lab_pin.sym} 600 1220 0 0 {name=l109 lab=div_eval}
+C {devices/lab_pin.sym} 600 1280 0 0 {name=l110 lab=vss}
+C {devices/capa.sym} 750 1250 0 0 {name=Cw_mod_pre m=1 value=0.5f}
+C {devices/lab_pin.sym} 750 1220 0 0 {name=l111 lab=mod_pre}
+C {devices/lab_pin.sym} 750 1280 0 0 {name=l112 lab=vss}
+C {devices/capa.sym} 900 1250 0 0 {name=Cw_mod_eval m=1 value=0.5f}
+C {devices/lab_pin.sym} 900 1220 0 0 {name=l113 lab=mod_eval}
+C {devices/lab_pin.sym} 900 1280 0 0 {name=l114 lab=vss}
+C {devices/capa.sym} 1050 1250 0 0 {name=Cw_clk_out_b m=1 value=0.5f}
+C {devices/lab_pin.sym} 1050 1220 0 0 {name=l115 lab=clk_out_b}
+C {devices/lab_pin.sym} 1050 1280 0 0 {name=l116 lab=vss}
+C {devices/capa.sym} 1200 1250 0 0 {name=Cw_div_pstack1 m=1 value=0.2f}
+C {devices/lab_pin.sym} 1200 1220 0 0 {name=l117 lab=div_pstack1}
+C {devices/lab_pin.sym} 1200 1280 0 0 {name=l118 lab=vss}
+C {devices/capa.sym} 1350 1250 0 0 {name=Cw_div_pstack2 m=1 value=0.2f}
+C {devices/lab_pin.sym} 1350 1220 0 0 {name=l119 lab=div_pstack2}
+C {devices/lab_pin.sym} 1350 1280 0 0 {name=l120 lab=vss}
+C {devices/capa.sym} 1500 1250 0 0 {name=Cw_div_nstack m=1 value=0.2f}
+C {devices/lab_pin.sym} 1500 1220 0 0 {name=l121 lab=div_nstack}
+C {devices/lab_pin.sym} 1500 1280 0 0 {name=l122 lab=vss}
+C {devices/capa.sym} 1650 1250 0 0 {name=Cw_div_eval_tail m=1 value=0.2f}
+C {devices/lab_pin.sym} 1650 1220 0 0 {name=l123 lab=div_eval_tail}
+C {devices/lab_pin.sym} 1650 1280 0 0 {name=l124 lab=vss}
+C {devices/capa.sym} 1800 1250 0 0 {name=Cw_div_out_tail m=1 value=0.2f}
+C {devices/lab_pin.sym} 1800 1220 0 0 {name=l125 lab=div_out_tail}
+C {devices/lab_pin.sym} 1800 1280 0 0 {name=l126 lab=vss}
+C {devices/capa.sym} 1950 1250 0 0 {name=Cw_mod_pstack m=1 value=0.2f}
+C {devices/lab_pin.sym} 1950 1220 0 0 {name=l127 lab=mod_pstack}
+C {devices/lab_pin.sym} 1950 1280 0 0 {name=l128 lab=vss}
+C {devices/capa.sym} 2100 1250 0 0 {name=Cw_mod_eval_mid m=1 value=0.2f}
+C {devices/lab_pin.sym} 2100 1220 0 0 {name=l129 lab=mod_eval_mid}
+C {devices/lab_pin.sym} 2100 1280 0 0 {name=l130 lab=vss}
+C {devices/capa.sym} 2250 1250 0 0 {name=Cw_mod_eval_tail m=1 value=0.2f}
+C {devices/lab_pin.sym} 2250 1220 0 0 {name=l131 lab=mod_eval_tail}
+C {devices/lab_pin.sym} 2250 1280 0 0 {name=l132 lab=vss}
+C {devices/capa.sym} 2400 1250 0 0 {name=Cw_mod_out_tail m=1 value=0.2f}
+C {devices/lab_pin.sym} 2400 1220 0 0 {name=l133 lab=mod_out_tail}
+C {devices/lab_pin.sym} 2400 1280 0 0 {name=l134 lab=vss}

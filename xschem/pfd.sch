@@ -242,3 +242,95 @@ C {devices/lab_pin.sym} 180 950 0 0 {name=l144 lab=dn_late_b}
 C {devices/lab_pin.sym} 220 980 0 0 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 220 950 0 0 {name=l146 lab=vss}
 T {min, release not timed} 230 930 0 0 0.15 0.15 {}
+
+T {wire loads at 0.1 fF/um} 0 1100 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 1200 0 0 {name=Cw_ref m=1 value=2f}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l_Cw_refa lab=ref}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l_Cw_refb lab=vss}
+T {20 um from the clock pin} 30 1180 0 0 0.15 0.15 {}
+C {devices/capa.sym} 250 1200 0 0 {name=Cw_div m=1 value=2f}
+C {devices/lab_pin.sym} 250 1170 0 0 {name=l_Cw_diva lab=div}
+C {devices/lab_pin.sym} 250 1230 0 0 {name=l_Cw_divb lab=vss}
+T {20 um from the divider} 280 1180 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 1200 0 0 {name=Cw_up_stack m=1 value=0.2f}
+C {devices/lab_pin.sym} 500 1170 0 0 {name=l_Cw_up_stacka lab=up_stack}
+C {devices/lab_pin.sym} 500 1230 0 0 {name=l_Cw_up_stackb lab=vss}
+T {2 um} 530 1180 0 0 0.15 0.15 {}
+C {devices/capa.sym} 750 1200 0 0 {name=Cw_up_set m=1 value=0.5f}
+C {devices/lab_pin.sym} 750 1170 0 0 {name=l_Cw_up_seta lab=up_set}
+C {devices/lab_pin.sym} 750 1230 0 0 {name=l_Cw_up_setb lab=vss}
+T {5 um} 780 1180 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 1200 0 0 {name=Cw_up_hold_b m=1 value=0.5f}
+C {devices/lab_pin.sym} 1000 1170 0 0 {name=l_Cw_up_hold_ba lab=up_hold_b}
+C {devices/lab_pin.sym} 1000 1230 0 0 {name=l_Cw_up_hold_bb lab=vss}
+T {5 um} 1030 1180 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1250 1200 0 0 {name=Cw_up_tail m=1 value=0.2f}
+C {devices/lab_pin.sym} 1250 1170 0 0 {name=l_Cw_up_taila lab=up_tail}
+C {devices/lab_pin.sym} 1250 1230 0 0 {name=l_Cw_up_tailb lab=vss}
+T {2 um} 1280 1180 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1500 1200 0 0 {name=Cw_up_early m=1 value=0.5f}
+C {devices/lab_pin.sym} 1500 1170 0 0 {name=l_Cw_up_earlya lab=up_early}
+C {devices/lab_pin.sym} 1500 1230 0 0 {name=l_Cw_up_earlyb lab=vss}
+T {5 um} 1530 1180 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 1400 0 0 {name=Cw_up_rc m=1 value=1f}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l_Cw_up_rca lab=up_rc}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l_Cw_up_rcb lab=vss}
+T {10 um} 30 1380 0 0 0.15 0.15 {}
+C {devices/capa.sym} 250 1400 0 0 {name=Cw_up_late_b m=1 value=1f}
+C {devices/lab_pin.sym} 250 1370 0 0 {name=l_Cw_up_late_ba lab=up_late_b}
+C {devices/lab_pin.sym} 250 1430 0 0 {name=l_Cw_up_late_bb lab=vss}
+T {10 um} 280 1380 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 1400 0 0 {name=Cw_dn_stack m=1 value=0.2f}
+C {devices/lab_pin.sym} 500 1370 0 0 {name=l_Cw_dn_stacka lab=dn_stack}
+C {devices/lab_pin.sym} 500 1430 0 0 {name=l_Cw_dn_stackb lab=vss}
+T {as up_stack} 530 1380 0 0 0.15 0.15 {}
+C {devices/capa.sym} 750 1400 0 0 {name=Cw_dn_set m=1 value=0.5f}
+C {devices/lab_pin.sym} 750 1370 0 0 {name=l_Cw_dn_seta lab=dn_set}
+C {devices/lab_pin.sym} 750 1430 0 0 {name=l_Cw_dn_setb lab=vss}
+T {as up_set} 780 1380 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 1400 0 0 {name=Cw_dn_hold_b m=1 value=0.5f}
+C {devices/lab_pin.sym} 1000 1370 0 0 {name=l_Cw_dn_hold_ba lab=dn_hold_b}
+C {devices/lab_pin.sym} 1000 1430 0 0 {name=l_Cw_dn_hold_bb lab=vss}
+T {as up_hold_b} 1030 1380 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1250 1400 0 0 {name=Cw_dn_tail m=1 value=0.2f}
+C {devices/lab_pin.sym} 1250 1370 0 0 {name=l_Cw_dn_taila lab=dn_tail}
+C {devices/lab_pin.sym} 1250 1430 0 0 {name=l_Cw_dn_tailb lab=vss}
+T {as up_tail} 1280 1380 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1500 1400 0 0 {name=Cw_dn_early m=1 value=0.5f}
+C {devices/lab_pin.sym} 1500 1370 0 0 {name=l_Cw_dn_earlya lab=dn_early}
+C {devices/lab_pin.sym} 1500 1430 0 0 {name=l_Cw_dn_earlyb lab=vss}
+T {as up_early} 1530 1380 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 1600 0 0 {name=Cw_dn_rc m=1 value=1f}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l_Cw_dn_rca lab=dn_rc}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=l_Cw_dn_rcb lab=vss}
+T {as up_rc} 30 1580 0 0 0.15 0.15 {}
+C {devices/capa.sym} 250 1600 0 0 {name=Cw_dn_late_b m=1 value=1f}
+C {devices/lab_pin.sym} 250 1570 0 0 {name=l_Cw_dn_late_ba lab=dn_late_b}
+C {devices/lab_pin.sym} 250 1630 0 0 {name=l_Cw_dn_late_bb lab=vss}
+T {as up_late_b} 280 1580 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 1600 0 0 {name=Cw_reset m=1 value=1f}
+C {devices/lab_pin.sym} 500 1570 0 0 {name=l_Cw_reseta lab=reset}
+C {devices/lab_pin.sym} 500 1630 0 0 {name=l_Cw_resetb lab=vss}
+T {10 um} 530 1580 0 0 0.15 0.15 {}
+C {devices/capa.sym} 750 1600 0 0 {name=Cw_reset_stack_up m=1 value=0.2f}
+C {devices/lab_pin.sym} 750 1570 0 0 {name=l_Cw_reset_stack_upa lab=reset_stack_up}
+C {devices/lab_pin.sym} 750 1630 0 0 {name=l_Cw_reset_stack_upb lab=vss}
+T {2 um} 780 1580 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 1600 0 0 {name=Cw_reset_stack_dn m=1 value=0.2f}
+C {devices/lab_pin.sym} 1000 1570 0 0 {name=l_Cw_reset_stack_dna lab=reset_stack_dn}
+C {devices/lab_pin.sym} 1000 1630 0 0 {name=l_Cw_reset_stack_dnb lab=vss}
+T {2 um} 1030 1580 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1250 1600 0 0 {name=Cw_up m=1 value=0.5f}
+C {devices/lab_pin.sym} 1250 1570 0 0 {name=l_Cw_upa lab=up}
+C {devices/lab_pin.sym} 1250 1630 0 0 {name=l_Cw_upb lab=vss}
+T {5 um, the route to the front end is its own} 1280 1580 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1500 1600 0 0 {name=Cw_dn m=1 value=0.5f}
+C {devices/lab_pin.sym} 1500 1570 0 0 {name=l_Cw_dna lab=dn}
+C {devices/lab_pin.sym} 1500 1630 0 0 {name=l_Cw_dnb lab=vss}
+T {as up} 1530 1580 0 0 0.15 0.15 {}
+
+T {The front end hangs a NAND input and an inverter input on ref, so div gets the same load here to keep the two delays matched.} 0 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1950 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1920 0 0 {name=l_C3a lab=div}
+C {devices/lab_pin.sym} 0 1980 0 0 {name=l_C3b lab=vss}
+T {9 fF, as the front end on ref} 30 1940 0 0 0.15 0.15 {}

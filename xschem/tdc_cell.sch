@@ -18,6 +18,8 @@ C {devices/ipin.sym} -400 30 0 0 {name=p9 lab=pvt_cap_b3}
 C {devices/ipin.sym} -400 60 0 0 {name=p10 lab=pvt_cap_b2}
 C {devices/ipin.sym} -400 90 0 0 {name=p11 lab=pvt_cap_b1}
 C {devices/ipin.sym} -400 120 0 0 {name=p12 lab=pvt_cap_b0}
+C {devices/ipin.sym} -400 150 0 0 {name=p14 lab=tdc_coarse_b1}
+C {devices/ipin.sym} -400 180 0 0 {name=p15 lab=tdc_coarse_b0}
 C {devices/opin.sym} -300 120 0 0 {name=p13 lab=q}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=16 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -34,12 +36,12 @@ C {devices/lab_pin.sym} 20 180 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l8 lab=vss}
 T {wide, so the tail limits} 50 130 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=0.5 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=200 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=0.5 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=110 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 lab=ibias}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
-T {mirror of the diode, sets step} 50 280 0 0 0.2 0.2 {}
+T {fixed part, all of coarse code 0} 50 280 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M4 L=0.15 W=3 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l13 lab=vdd}
@@ -199,3 +201,147 @@ C {devices/lab_pin.sym} 620 930 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l96 lab=vss}
 T {2x, stacked pull-down} 650 880 0 0 0.2 0.2 {}
 T {q floats while stop is low and holds for one reference period.} 0 1000 0 0 0.25 0.25 {}
+
+T {coarse trim of the starving current} 0 400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=M21 L=0.15 W=10 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 420 0 0 {name=l_M21d lab=tail}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l_M21g lab=coarse1_on}
+C {devices/lab_pin.sym} 20 480 0 0 {name=l_M21s lab=segment1}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l_M21b lab=vss}
+T {wide, little drop at 1 mA} 50 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 450 0 0 {name=M22 L=0.5 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=90 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 420 0 0 {name=l_M22d lab=segment1}
+C {devices/lab_pin.sym} 280 450 0 0 {name=l_M22g lab=ibias}
+C {devices/lab_pin.sym} 320 480 0 0 {name=l_M22s lab=vss}
+C {devices/lab_pin.sym} 320 450 0 0 {name=l_M22b lab=vss}
+T {90 fingers, coarse bit 1} 350 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=M23 L=0.15 W=5 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 420 0 0 {name=l_M23d lab=tail}
+C {devices/lab_pin.sym} 580 450 0 0 {name=l_M23g lab=coarse0_on}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l_M23s lab=segment0}
+C {devices/lab_pin.sym} 620 450 0 0 {name=l_M23b lab=vss}
+T {about half of M21, as its segment} 650 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 450 0 0 {name=M24 L=0.5 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=40 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 420 0 0 {name=l_M24d lab=segment0}
+C {devices/lab_pin.sym} 880 450 0 0 {name=l_M24g lab=ibias}
+C {devices/lab_pin.sym} 920 480 0 0 {name=l_M24s lab=vss}
+C {devices/lab_pin.sym} 920 450 0 0 {name=l_M24b lab=vss}
+T {40 fingers, coarse bit 0} 950 430 0 0 0.2 0.2 {}
+
+T {The coarse lines arrive active low, like PVT_CAP, and are turned round here for the NMOS switches.} 1200 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 650 0 0 {name=M25 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 620 0 0 {name=l_M25d lab=coarse1_on}
+C {devices/lab_pin.sym} 1180 650 0 0 {name=l_M25g lab=tdc_coarse_b1}
+C {devices/lab_pin.sym} 1220 680 0 0 {name=l_M25s lab=vdd}
+C {devices/lab_pin.sym} 1220 650 0 0 {name=l_M25b lab=vdd}
+T {static, minimum} 1250 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M26 L=0.15 W=0.42 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l_M26d lab=coarse1_on}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l_M26g lab=tdc_coarse_b1}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l_M26s lab=vss}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l_M26b lab=vss}
+T {static, minimum} 1250 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 650 0 0 {name=M27 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 620 0 0 {name=l_M27d lab=coarse0_on}
+C {devices/lab_pin.sym} 1480 650 0 0 {name=l_M27g lab=tdc_coarse_b0}
+C {devices/lab_pin.sym} 1520 680 0 0 {name=l_M27s lab=vdd}
+C {devices/lab_pin.sym} 1520 650 0 0 {name=l_M27b lab=vdd}
+T {static, minimum} 1550 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M28 L=0.15 W=0.42 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 770 0 0 {name=l_M28d lab=coarse0_on}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l_M28g lab=tdc_coarse_b0}
+C {devices/lab_pin.sym} 1520 830 0 0 {name=l_M28s lab=vss}
+C {devices/lab_pin.sym} 1520 800 0 0 {name=l_M28b lab=vss}
+T {static, minimum} 1550 780 0 0 0.2 0.2 {}
+
+T {q keeper. In compensation mode stop can sit low for 3 ns before the logic reads the word, and a floating q lost its ones at ff 125 C, so q is held here.} 1200 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 950 0 0 {name=M29 L=0.15 W=0.42 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 920 0 0 {name=l_M29d lab=q_b}
+C {devices/lab_pin.sym} 1180 950 0 0 {name=l_M29g lab=q}
+C {devices/lab_pin.sym} 1220 980 0 0 {name=l_M29s lab=vdd}
+C {devices/lab_pin.sym} 1220 950 0 0 {name=l_M29b lab=vdd}
+T {minimum, senses q} 1250 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1100 0 0 {name=M30 L=0.15 W=0.42 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1070 0 0 {name=l_M30d lab=q_b}
+C {devices/lab_pin.sym} 1180 1100 0 0 {name=l_M30g lab=q}
+C {devices/lab_pin.sym} 1220 1130 0 0 {name=l_M30s lab=vss}
+C {devices/lab_pin.sym} 1220 1100 0 0 {name=l_M30b lab=vss}
+T {minimum, senses q} 1250 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 950 0 0 {name=M31 L=1 W=0.42 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 920 0 0 {name=l_M31d lab=q}
+C {devices/lab_pin.sym} 1480 950 0 0 {name=l_M31g lab=q_b}
+C {devices/lab_pin.sym} 1520 980 0 0 {name=l_M31s lab=vdd}
+C {devices/lab_pin.sym} 1520 950 0 0 {name=l_M31b lab=vdd}
+T {long, the output stage wins} 1550 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=M32 L=1 W=0.42 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1070 0 0 {name=l_M32d lab=q}
+C {devices/lab_pin.sym} 1480 1100 0 0 {name=l_M32g lab=q_b}
+C {devices/lab_pin.sym} 1520 1130 0 0 {name=l_M32s lab=vss}
+C {devices/lab_pin.sym} 1520 1100 0 0 {name=l_M32b lab=vss}
+T {long, the output stage wins} 1550 1080 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 1400 0 0 {name=Cw_q_b m=1 value=0.3f}
+C {devices/lab_pin.sym} 1500 1370 0 0 {name=l_Cw_q_ba lab=q_b}
+C {devices/lab_pin.sym} 1500 1430 0 0 {name=l_Cw_q_bb lab=vss}
+T {3 um} 1530 1380 0 0 0.2 0.2 {}
+
+T {wire loads, 20 um cell pitch at 0.1 fF/um} 0 1100 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 1200 0 0 {name=Cw_tail m=1 value=3f}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l_Cw_taila lab=tail}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l_Cw_tailb lab=vss}
+T {mirror array, 30 um} 30 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 250 1200 0 0 {name=Cw_segment1 m=1 value=1.5f}
+C {devices/lab_pin.sym} 250 1170 0 0 {name=l_Cw_segment1a lab=segment1}
+C {devices/lab_pin.sym} 250 1230 0 0 {name=l_Cw_segment1b lab=vss}
+T {15 um} 280 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 1200 0 0 {name=Cw_segment0 m=1 value=1f}
+C {devices/lab_pin.sym} 500 1170 0 0 {name=l_Cw_segment0a lab=segment0}
+C {devices/lab_pin.sym} 500 1230 0 0 {name=l_Cw_segment0b lab=vss}
+T {10 um} 530 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 750 1200 0 0 {name=Cw_bank5 m=1 value=1f}
+C {devices/lab_pin.sym} 750 1170 0 0 {name=l_Cw_bank5a lab=bank5}
+C {devices/lab_pin.sym} 750 1230 0 0 {name=l_Cw_bank5b lab=vss}
+T {bank rows, 10 um} 780 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 1200 0 0 {name=Cw_bank4 m=1 value=0.7f}
+C {devices/lab_pin.sym} 1000 1170 0 0 {name=l_Cw_bank4a lab=bank4}
+C {devices/lab_pin.sym} 1000 1230 0 0 {name=l_Cw_bank4b lab=vss}
+T {7 um} 1030 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1250 1200 0 0 {name=Cw_bank3 m=1 value=0.5f}
+C {devices/lab_pin.sym} 1250 1170 0 0 {name=l_Cw_bank3a lab=bank3}
+C {devices/lab_pin.sym} 1250 1230 0 0 {name=l_Cw_bank3b lab=vss}
+T {5 um} 1280 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1500 1200 0 0 {name=Cw_bank2 m=1 value=0.4f}
+C {devices/lab_pin.sym} 1500 1170 0 0 {name=l_Cw_bank2a lab=bank2}
+C {devices/lab_pin.sym} 1500 1230 0 0 {name=l_Cw_bank2b lab=vss}
+T {4 um} 1530 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1750 1200 0 0 {name=Cw_bank1 m=1 value=0.3f}
+C {devices/lab_pin.sym} 1750 1170 0 0 {name=l_Cw_bank1a lab=bank1}
+C {devices/lab_pin.sym} 1750 1230 0 0 {name=l_Cw_bank1b lab=vss}
+T {3 um} 1780 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 1200 0 0 {name=Cw_bank0 m=1 value=0.3f}
+C {devices/lab_pin.sym} 2000 1170 0 0 {name=l_Cw_bank0a lab=bank0}
+C {devices/lab_pin.sym} 2000 1230 0 0 {name=l_Cw_bank0b lab=vss}
+T {3 um} 2030 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1400 0 0 {name=Cw_sample_stack m=1 value=0.3f}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l_Cw_sample_stacka lab=sample_stack}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l_Cw_sample_stackb lab=vss}
+T {3 um} 30 1380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 250 1400 0 0 {name=Cw_sample_b m=1 value=0.5f}
+C {devices/lab_pin.sym} 250 1370 0 0 {name=l_Cw_sample_ba lab=sample_b}
+C {devices/lab_pin.sym} 250 1430 0 0 {name=l_Cw_sample_bb lab=vss}
+T {5 um} 280 1380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 1400 0 0 {name=Cw_held m=1 value=0.5f}
+C {devices/lab_pin.sym} 500 1370 0 0 {name=l_Cw_helda lab=held}
+C {devices/lab_pin.sym} 500 1430 0 0 {name=l_Cw_heldb lab=vss}
+T {5 um} 530 1380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 750 1400 0 0 {name=Cw_held_stack m=1 value=0.3f}
+C {devices/lab_pin.sym} 750 1370 0 0 {name=l_Cw_held_stacka lab=held_stack}
+C {devices/lab_pin.sym} 750 1430 0 0 {name=l_Cw_held_stackb lab=vss}
+T {3 um} 780 1380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 1400 0 0 {name=Cw_out_stack m=1 value=0.3f}
+C {devices/lab_pin.sym} 1000 1370 0 0 {name=l_Cw_out_stacka lab=out_stack}
+C {devices/lab_pin.sym} 1000 1430 0 0 {name=l_Cw_out_stackb lab=vss}
+T {3 um} 1030 1380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1250 1400 0 0 {name=Cw_q m=1 value=1f}
+C {devices/lab_pin.sym} 1250 1370 0 0 {name=l_Cw_qa lab=q}
+C {devices/lab_pin.sym} 1250 1430 0 0 {name=l_Cw_qb lab=vss}
+T {10 um to the cell edge} 1280 1380 0 0 0.2 0.2 {}

@@ -16,45 +16,174 @@ C {devices/opin.sym} -300 -120 0 0 {name=p8 lab=start}
 C {devices/opin.sym} -300 -80 0 0 {name=p9 lab=stop}
 C {devices/opin.sym} -300 -40 0 0 {name=p10 lab=sign}
 
-T {reference delay, matched to the pfd delay} 0 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1
+T {reference delay for the low phase} -3000 -1100 0 0 0.3 0.3 {}
+T {Four equal RC sections, each driven and sensed by the same inverter. Two sections in a row see opposite edges, so the sensing threshold cancels and the rising and falling delays stay equal over the corners. The chain is gated by comp, so it is quiet in normal mode.} -3000 -1070 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -4200 -1000 0 0 {name=M40 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -4180 -1030 0 0 {name=l_M40d lab=ref_gated_b}
+C {devices/lab_pin.sym} -4220 -1000 0 0 {name=l_M40g lab=ref}
+C {devices/lab_pin.sym} -4180 -970 0 0 {name=l_M40s lab=vdd}
+C {devices/lab_pin.sym} -4180 -1000 0 0 {name=l_M40b lab=vdd}
+T {as M1, drives R1} -4170 -1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -4200 -850 0 0 {name=M41 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -4180 -880 0 0 {name=l_M41d lab=ref_gated_b}
+C {devices/lab_pin.sym} -4220 -850 0 0 {name=l_M41g lab=comp}
+C {devices/lab_pin.sym} -4180 -820 0 0 {name=l_M41s lab=vdd}
+C {devices/lab_pin.sym} -4180 -850 0 0 {name=l_M41b lab=vdd}
+T {as M40} -4170 -870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -4000 -1000 0 0 {name=M42 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -3980 -1030 0 0 {name=l_M42d lab=ref_gated_b}
+C {devices/lab_pin.sym} -4020 -1000 0 0 {name=l_M42g lab=ref}
+C {devices/lab_pin.sym} -3980 -970 0 0 {name=l_M42s lab=nand_stack}
+C {devices/lab_pin.sym} -3980 -1000 0 0 {name=l_M42b lab=vss}
+T {2x for the stack, as M2} -3970 -1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -4000 -850 0 0 {name=M43 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -3980 -880 0 0 {name=l_M43d lab=nand_stack}
+C {devices/lab_pin.sym} -4020 -850 0 0 {name=l_M43g lab=comp}
+C {devices/lab_pin.sym} -3980 -820 0 0 {name=l_M43s lab=vss}
+C {devices/lab_pin.sym} -3980 -850 0 0 {name=l_M43b lab=vss}
+T {2x for the stack, as M2} -3970 -870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -3800 -1000 0 0 {name=R1
 W=0.35
-L=53
+L=16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=ref}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=ref_rc}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {54 k with C1, 2.3 ns} 30 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 120 0 0 {name=l4 lab=ref_rc}
-C {devices/lab_pin.sym} 0 180 0 0 {name=l5 lab=vss}
-T {54 fF with R1, 2.3 ns} 30 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l6 lab=vdd}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l7 lab=ref_rc}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l8 lab=ref_late_b}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l9 lab=vdd}
-T {2:1, equal rise and fall} 230 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=M2 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 120 0 0 {name=l10 lab=ref_late_b}
-C {devices/lab_pin.sym} 180 150 0 0 {name=l11 lab=ref_rc}
-C {devices/lab_pin.sym} 220 180 0 0 {name=l12 lab=vss}
-C {devices/lab_pin.sym} 220 150 0 0 {name=l13 lab=vss}
-T {2:1, equal rise and fall} 230 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l14 lab=vdd}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l15 lab=ref_late_b}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l16 lab=ref_late}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l17 lab=vdd}
-T {sharp edge for the passes} 430 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 150 0 0 {name=M4 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 120 0 0 {name=l18 lab=ref_late}
-C {devices/lab_pin.sym} 380 150 0 0 {name=l19 lab=ref_late_b}
-C {devices/lab_pin.sym} 420 180 0 0 {name=l20 lab=vss}
-C {devices/lab_pin.sym} 420 150 0 0 {name=l21 lab=vss}
-T {sharp edge for the passes} 430 130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -3800 -1030 0 0 {name=l_R1a lab=ref_gated_b}
+C {devices/lab_pin.sym} -3800 -970 0 0 {name=l_R1b lab=rc1}
+C {devices/lab_pin.sym} -3820 -1000 0 0 {name=l_R1c lab=vss}
+T {section, 0.7 ns at tt} -3770 -1010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -3800 -850 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -3800 -880 0 0 {name=l_C1a lab=rc1}
+C {devices/lab_pin.sym} -3800 -820 0 0 {name=l_C1b lab=vss}
+T {53 fF, settles in a half period at ss} -3770 -860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -3600 -1000 0 0 {name=M1 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -3580 -1030 0 0 {name=l_M1d lab=stage1}
+C {devices/lab_pin.sym} -3620 -1000 0 0 {name=l_M1g lab=rc1}
+C {devices/lab_pin.sym} -3580 -970 0 0 {name=l_M1s lab=vdd}
+C {devices/lab_pin.sym} -3580 -1000 0 0 {name=l_M1b lab=vdd}
+T {2:1, equal rise and fall} -3570 -1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -3600 -850 0 0 {name=M2 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -3580 -880 0 0 {name=l_M2d lab=stage1}
+C {devices/lab_pin.sym} -3620 -850 0 0 {name=l_M2g lab=rc1}
+C {devices/lab_pin.sym} -3580 -820 0 0 {name=l_M2s lab=vss}
+C {devices/lab_pin.sym} -3580 -850 0 0 {name=l_M2b lab=vss}
+T {2:1, equal rise and fall} -3570 -870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -3400 -1000 0 0 {name=R2
+W=0.35
+L=16
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -3400 -1030 0 0 {name=l_R2a lab=stage1}
+C {devices/lab_pin.sym} -3400 -970 0 0 {name=l_R2b lab=rc2}
+C {devices/lab_pin.sym} -3420 -1000 0 0 {name=l_R2c lab=vss}
+T {as R1} -3370 -1010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -3400 -850 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -3400 -880 0 0 {name=l_C3a lab=rc2}
+C {devices/lab_pin.sym} -3400 -820 0 0 {name=l_C3b lab=vss}
+T {as C1} -3370 -860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -3200 -1000 0 0 {name=M44 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -3180 -1030 0 0 {name=l_M44d lab=stage2_b}
+C {devices/lab_pin.sym} -3220 -1000 0 0 {name=l_M44g lab=rc2}
+C {devices/lab_pin.sym} -3180 -970 0 0 {name=l_M44s lab=vdd}
+C {devices/lab_pin.sym} -3180 -1000 0 0 {name=l_M44b lab=vdd}
+T {2:1, equal rise and fall} -3170 -1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -3200 -850 0 0 {name=M45 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -3180 -880 0 0 {name=l_M45d lab=stage2_b}
+C {devices/lab_pin.sym} -3220 -850 0 0 {name=l_M45g lab=rc2}
+C {devices/lab_pin.sym} -3180 -820 0 0 {name=l_M45s lab=vss}
+C {devices/lab_pin.sym} -3180 -850 0 0 {name=l_M45b lab=vss}
+T {2:1, equal rise and fall} -3170 -870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -3000 -1000 0 0 {name=R3
+W=0.35
+L=16
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -3000 -1030 0 0 {name=l_R3a lab=stage2_b}
+C {devices/lab_pin.sym} -3000 -970 0 0 {name=l_R3b lab=rc3}
+C {devices/lab_pin.sym} -3020 -1000 0 0 {name=l_R3c lab=vss}
+T {as R1} -2970 -1010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -3000 -850 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -3000 -880 0 0 {name=l_C4a lab=rc3}
+C {devices/lab_pin.sym} -3000 -820 0 0 {name=l_C4b lab=vss}
+T {as C1} -2970 -860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -2800 -1000 0 0 {name=M46 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -2780 -1030 0 0 {name=l_M46d lab=stage3}
+C {devices/lab_pin.sym} -2820 -1000 0 0 {name=l_M46g lab=rc3}
+C {devices/lab_pin.sym} -2780 -970 0 0 {name=l_M46s lab=vdd}
+C {devices/lab_pin.sym} -2780 -1000 0 0 {name=l_M46b lab=vdd}
+T {2:1, equal rise and fall} -2770 -1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -2800 -850 0 0 {name=M47 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -2780 -880 0 0 {name=l_M47d lab=stage3}
+C {devices/lab_pin.sym} -2820 -850 0 0 {name=l_M47g lab=rc3}
+C {devices/lab_pin.sym} -2780 -820 0 0 {name=l_M47s lab=vss}
+C {devices/lab_pin.sym} -2780 -850 0 0 {name=l_M47b lab=vss}
+T {2:1, equal rise and fall} -2770 -870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} -2600 -1000 0 0 {name=R4
+W=0.35
+L=16
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -2600 -1030 0 0 {name=l_R4a lab=stage3}
+C {devices/lab_pin.sym} -2600 -970 0 0 {name=l_R4b lab=rc4}
+C {devices/lab_pin.sym} -2620 -1000 0 0 {name=l_R4c lab=vss}
+T {as R1} -2570 -1010 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -2600 -850 0 0 {name=C5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -2600 -880 0 0 {name=l_C5a lab=rc4}
+C {devices/lab_pin.sym} -2600 -820 0 0 {name=l_C5b lab=vss}
+T {as C1} -2570 -860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -2400 -1000 0 0 {name=M48 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -2380 -1030 0 0 {name=l_M48d lab=ref_late_b}
+C {devices/lab_pin.sym} -2420 -1000 0 0 {name=l_M48g lab=rc4}
+C {devices/lab_pin.sym} -2380 -970 0 0 {name=l_M48s lab=vdd}
+C {devices/lab_pin.sym} -2380 -1000 0 0 {name=l_M48b lab=vdd}
+T {as M50, edges cancel} -2370 -1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -2400 -850 0 0 {name=M49 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -2380 -880 0 0 {name=l_M49d lab=ref_late_b}
+C {devices/lab_pin.sym} -2420 -850 0 0 {name=l_M49g lab=rc4}
+C {devices/lab_pin.sym} -2380 -820 0 0 {name=l_M49s lab=vss}
+C {devices/lab_pin.sym} -2380 -850 0 0 {name=l_M49b lab=vss}
+T {as M50, edges cancel} -2370 -870 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -2000 -1000 0 0 {name=M3 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1980 -1030 0 0 {name=l_M3d lab=ref_late}
+C {devices/lab_pin.sym} -2020 -1000 0 0 {name=l_M3g lab=ref_late_b}
+C {devices/lab_pin.sym} -1980 -970 0 0 {name=l_M3s lab=vdd}
+C {devices/lab_pin.sym} -1980 -1000 0 0 {name=l_M3b lab=vdd}
+T {as M52, edges cancel} -1970 -1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -2000 -850 0 0 {name=M4 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1980 -880 0 0 {name=l_M4d lab=ref_late}
+C {devices/lab_pin.sym} -2020 -850 0 0 {name=l_M4g lab=ref_late_b}
+C {devices/lab_pin.sym} -1980 -820 0 0 {name=l_M4s lab=vss}
+C {devices/lab_pin.sym} -1980 -850 0 0 {name=l_M4b lab=vss}
+T {as M53, edges cancel} -1970 -870 0 0 0.15 0.15 {}
+
+T {undelayed reference for the high phase} -3000 -1250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -3000 -1400 0 0 {name=M50 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -2980 -1430 0 0 {name=l_M50d lab=ref_early_b}
+C {devices/lab_pin.sym} -3020 -1400 0 0 {name=l_M50g lab=ref}
+C {devices/lab_pin.sym} -2980 -1370 0 0 {name=l_M50s lab=vdd}
+C {devices/lab_pin.sym} -2980 -1400 0 0 {name=l_M50b lab=vdd}
+T {as M48, same load} -2970 -1420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -3000 -1150 0 0 {name=M51 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -2980 -1180 0 0 {name=l_M51d lab=ref_early_b}
+C {devices/lab_pin.sym} -3020 -1150 0 0 {name=l_M51g lab=ref}
+C {devices/lab_pin.sym} -2980 -1120 0 0 {name=l_M51s lab=vss}
+C {devices/lab_pin.sym} -2980 -1150 0 0 {name=l_M51b lab=vss}
+T {as M49, same load} -2970 -1170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -2800 -1400 0 0 {name=M52 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -2780 -1430 0 0 {name=l_M52d lab=ref_early}
+C {devices/lab_pin.sym} -2820 -1400 0 0 {name=l_M52g lab=ref_early_b}
+C {devices/lab_pin.sym} -2780 -1370 0 0 {name=l_M52s lab=vdd}
+C {devices/lab_pin.sym} -2780 -1400 0 0 {name=l_M52b lab=vdd}
+T {as M3, same load} -2770 -1420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -2800 -1150 0 0 {name=M53 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -2780 -1180 0 0 {name=l_M53d lab=ref_early}
+C {devices/lab_pin.sym} -2820 -1150 0 0 {name=l_M53g lab=ref_early_b}
+C {devices/lab_pin.sym} -2780 -1120 0 0 {name=l_M53s lab=vss}
+C {devices/lab_pin.sym} -2780 -1150 0 0 {name=l_M53b lab=vss}
+T {as M4, same load} -2770 -1170 0 0 0.15 0.15 {}
 
 T {mode inverters} 600 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -83,30 +212,31 @@ C {devices/lab_pin.sym} 820 150 0 0 {name=l37 lab=vss}
 T {static, pass gates only} 830 130 0 0 0.15 0.15 {}
 
 T {phase swap of the delayed reference} 0 300 0 0 0.3 0.3 {}
+T {Phase low takes the undelayed reference, phase high the delayed one. Each phase has one inverter more on one of its two edges, and the two cancel in the sum.} 0 330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M9 L=0.15 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l38 lab=ref_late_b}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l38 lab=ref_early_b}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l39 lab=phase_b}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l40 lab=start_comp}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l41 lab=vss}
-T {equal to M12, edges cancel} 30 380 0 0 0.15 0.15 {}
+T {equal to M12} 30 380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M10 L=0.15 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l42 lab=ref_late}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l43 lab=phase}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l44 lab=start_comp}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l45 lab=vss}
-T {equal to M11, edges cancel} 230 380 0 0 0.15 0.15 {}
+T {equal to M11} 230 380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M11 L=0.15 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l46 lab=ref_late}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l46 lab=ref_early}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l47 lab=phase_b}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l48 lab=stop_comp}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l49 lab=vss}
-T {equal to M10, edges cancel} 430 380 0 0 0.15 0.15 {}
+T {equal to M10} 430 380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M12 L=0.15 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l50 lab=ref_late_b}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l51 lab=phase}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l52 lab=stop_comp}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l53 lab=vss}
-T {equal to M9, edges cancel} 630 380 0 0 0.15 0.15 {}
+T {equal to M9} 630 380 0 0 0.15 0.15 {}
 
 T {mode select} 0 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M13 L=0.15 W=2 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -211,22 +341,22 @@ C {devices/lab_pin.sym} 380 1550 0 0 {name=l115 lab=start_b}
 C {devices/lab_pin.sym} 420 1580 0 0 {name=l116 lab=vss}
 C {devices/lab_pin.sym} 420 1550 0 0 {name=l117 lab=vss}
 T {same as M30, paths match} 430 1530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1550 0 0 {name=C2 model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1550 0 0 {name=C2 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1520 0 0 {name=l162 lab=start}
 C {devices/lab_pin.sym} 300 1580 0 0 {name=l163 lab=vss}
-T {95 fF, start load equals stop} 200 1600 0 0 0.15 0.15 {}
+T {230 fF, start load equals stop and its wire} 200 1600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=M29 L=0.15 W=6 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1370 0 0 {name=l118 lab=vdd}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l119 lab=stop_b}
 C {devices/lab_pin.sym} 620 1430 0 0 {name=l120 lab=stop}
 C {devices/lab_pin.sym} 620 1400 0 0 {name=l121 lab=vdd}
-T {sharp edge into 100 fF} 630 1380 0 0 0.15 0.15 {}
+T {sharp edge into 200 fF} 630 1380 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1550 0 0 {name=M30 L=0.15 W=3 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1520 0 0 {name=l122 lab=stop}
 C {devices/lab_pin.sym} 580 1550 0 0 {name=l123 lab=stop_b}
 C {devices/lab_pin.sym} 620 1580 0 0 {name=l124 lab=vss}
 C {devices/lab_pin.sym} 620 1550 0 0 {name=l125 lab=vss}
-T {sharp edge into 100 fF} 630 1530 0 0 0.15 0.15 {}
+T {sharp edge into 200 fF} 630 1530 0 0 0.15 0.15 {}
 
 T {sign flop, samples dn on the rising up} 0 1700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M31 L=0.15 W=1.68 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -283,3 +413,200 @@ C {devices/lab_pin.sym} 980 1950 0 0 {name=l159 lab=up}
 C {devices/lab_pin.sym} 1020 1980 0 0 {name=l160 lab=vss}
 C {devices/lab_pin.sym} 1020 1950 0 0 {name=l161 lab=vss}
 T {2x for the series stack} 1030 1930 0 0 0.15 0.15 {}
+
+T {PMOS halves of the passes} 3000 300 0 0 0.3 0.3 {}
+T {An NMOS pass alone leaves start_b and stop_b near 0.85 V at ss -40 C, below the output inverters' threshold, and the line never ran, so every pass is a transmission gate.} 3000 330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 450 0 0 {name=M54 L=0.15 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 420 0 0 {name=l_M54d lab=ref_early_b}
+C {devices/lab_pin.sym} 2980 450 0 0 {name=l_M54g lab=phase}
+C {devices/lab_pin.sym} 3020 480 0 0 {name=l_M54s lab=start_comp}
+C {devices/lab_pin.sym} 3020 450 0 0 {name=l_M54b lab=vdd}
+T {with M9} 3030 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3250 450 0 0 {name=M55 L=0.15 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3270 420 0 0 {name=l_M55d lab=ref_late}
+C {devices/lab_pin.sym} 3230 450 0 0 {name=l_M55g lab=phase_b}
+C {devices/lab_pin.sym} 3270 480 0 0 {name=l_M55s lab=start_comp}
+C {devices/lab_pin.sym} 3270 450 0 0 {name=l_M55b lab=vdd}
+T {with M10} 3280 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 450 0 0 {name=M56 L=0.15 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3520 420 0 0 {name=l_M56d lab=ref_early}
+C {devices/lab_pin.sym} 3480 450 0 0 {name=l_M56g lab=phase}
+C {devices/lab_pin.sym} 3520 480 0 0 {name=l_M56s lab=stop_comp}
+C {devices/lab_pin.sym} 3520 450 0 0 {name=l_M56b lab=vdd}
+T {with M11} 3530 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3750 450 0 0 {name=M57 L=0.15 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3770 420 0 0 {name=l_M57d lab=ref_late_b}
+C {devices/lab_pin.sym} 3730 450 0 0 {name=l_M57g lab=phase_b}
+C {devices/lab_pin.sym} 3770 480 0 0 {name=l_M57s lab=stop_comp}
+C {devices/lab_pin.sym} 3770 450 0 0 {name=l_M57b lab=vdd}
+T {with M12} 3780 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 450 0 0 {name=M58 L=0.15 W=2 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 420 0 0 {name=l_M58d lab=start_comp}
+C {devices/lab_pin.sym} 3980 450 0 0 {name=l_M58g lab=comp_b}
+C {devices/lab_pin.sym} 4020 480 0 0 {name=l_M58s lab=start_b}
+C {devices/lab_pin.sym} 4020 450 0 0 {name=l_M58b lab=vdd}
+T {with M13} 4030 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4250 450 0 0 {name=M59 L=0.15 W=2 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4270 420 0 0 {name=l_M59d lab=start_normal}
+C {devices/lab_pin.sym} 4230 450 0 0 {name=l_M59g lab=comp}
+C {devices/lab_pin.sym} 4270 480 0 0 {name=l_M59s lab=start_b}
+C {devices/lab_pin.sym} 4270 450 0 0 {name=l_M59b lab=vdd}
+T {with M14} 4280 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 450 0 0 {name=M60 L=0.15 W=2 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 420 0 0 {name=l_M60d lab=stop_comp}
+C {devices/lab_pin.sym} 4480 450 0 0 {name=l_M60g lab=comp_b}
+C {devices/lab_pin.sym} 4520 480 0 0 {name=l_M60s lab=stop_b}
+C {devices/lab_pin.sym} 4520 450 0 0 {name=l_M60b lab=vdd}
+T {with M15} 4530 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4750 450 0 0 {name=M61 L=0.15 W=2 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4770 420 0 0 {name=l_M61d lab=stop_normal}
+C {devices/lab_pin.sym} 4730 450 0 0 {name=l_M61g lab=comp}
+C {devices/lab_pin.sym} 4770 480 0 0 {name=l_M61s lab=stop_b}
+C {devices/lab_pin.sym} 4770 450 0 0 {name=l_M61b lab=vdd}
+T {with M16} 4780 430 0 0 0.15 0.15 {}
+
+T {wire loads at 0.1 fF/um} 0 2200 0 0 0.3 0.3 {}
+C {devices/capa.sym} 0 2300 0 0 {name=Cw_ref m=1 value=3f}
+C {devices/lab_pin.sym} 0 2270 0 0 {name=l_Cw_refa lab=ref}
+C {devices/lab_pin.sym} 0 2330 0 0 {name=l_Cw_refb lab=vss}
+T {30 um from the pfd side} 30 2280 0 0 0.15 0.15 {}
+C {devices/capa.sym} 250 2300 0 0 {name=Cw_up m=1 value=2f}
+C {devices/lab_pin.sym} 250 2270 0 0 {name=l_Cw_upa lab=up}
+C {devices/lab_pin.sym} 250 2330 0 0 {name=l_Cw_upb lab=vss}
+T {20 um from the pfd} 280 2280 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 2300 0 0 {name=Cw_dn m=1 value=2f}
+C {devices/lab_pin.sym} 500 2270 0 0 {name=l_Cw_dna lab=dn}
+C {devices/lab_pin.sym} 500 2330 0 0 {name=l_Cw_dnb lab=vss}
+T {20 um from the pfd} 530 2280 0 0 0.15 0.15 {}
+C {devices/capa.sym} 750 2300 0 0 {name=Cw_comp m=1 value=2f}
+C {devices/lab_pin.sym} 750 2270 0 0 {name=l_Cw_compa lab=comp}
+C {devices/lab_pin.sym} 750 2330 0 0 {name=l_Cw_compb lab=vss}
+T {20 um from the logic} 780 2280 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 2300 0 0 {name=Cw_phase m=1 value=2f}
+C {devices/lab_pin.sym} 1000 2270 0 0 {name=l_Cw_phasea lab=phase}
+C {devices/lab_pin.sym} 1000 2330 0 0 {name=l_Cw_phaseb lab=vss}
+T {20 um from the logic} 1030 2280 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1250 2300 0 0 {name=Cw_ref_gated_b m=1 value=0.5f}
+C {devices/lab_pin.sym} 1250 2270 0 0 {name=l_Cw_ref_gated_ba lab=ref_gated_b}
+C {devices/lab_pin.sym} 1250 2330 0 0 {name=l_Cw_ref_gated_bb lab=vss}
+T {5 um} 1280 2280 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1500 2300 0 0 {name=Cw_nand_stack m=1 value=0.2f}
+C {devices/lab_pin.sym} 1500 2270 0 0 {name=l_Cw_nand_stacka lab=nand_stack}
+C {devices/lab_pin.sym} 1500 2330 0 0 {name=l_Cw_nand_stackb lab=vss}
+T {2 um} 1530 2280 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1750 2300 0 0 {name=Cw_rc1 m=1 value=1f}
+C {devices/lab_pin.sym} 1750 2270 0 0 {name=l_Cw_rc1a lab=rc1}
+C {devices/lab_pin.sym} 1750 2330 0 0 {name=l_Cw_rc1b lab=vss}
+T {10 um} 1780 2280 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 2500 0 0 {name=Cw_rc2 m=1 value=1f}
+C {devices/lab_pin.sym} 0 2470 0 0 {name=l_Cw_rc2a lab=rc2}
+C {devices/lab_pin.sym} 0 2530 0 0 {name=l_Cw_rc2b lab=vss}
+T {10 um} 30 2480 0 0 0.15 0.15 {}
+C {devices/capa.sym} 250 2500 0 0 {name=Cw_rc3 m=1 value=1f}
+C {devices/lab_pin.sym} 250 2470 0 0 {name=l_Cw_rc3a lab=rc3}
+C {devices/lab_pin.sym} 250 2530 0 0 {name=l_Cw_rc3b lab=vss}
+T {10 um} 280 2480 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 2500 0 0 {name=Cw_rc4 m=1 value=1f}
+C {devices/lab_pin.sym} 500 2470 0 0 {name=l_Cw_rc4a lab=rc4}
+C {devices/lab_pin.sym} 500 2530 0 0 {name=l_Cw_rc4b lab=vss}
+T {10 um} 530 2480 0 0 0.15 0.15 {}
+C {devices/capa.sym} 750 2500 0 0 {name=Cw_stage1 m=1 value=0.5f}
+C {devices/lab_pin.sym} 750 2470 0 0 {name=l_Cw_stage1a lab=stage1}
+C {devices/lab_pin.sym} 750 2530 0 0 {name=l_Cw_stage1b lab=vss}
+T {5 um} 780 2480 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 2500 0 0 {name=Cw_stage2_b m=1 value=0.5f}
+C {devices/lab_pin.sym} 1000 2470 0 0 {name=l_Cw_stage2_ba lab=stage2_b}
+C {devices/lab_pin.sym} 1000 2530 0 0 {name=l_Cw_stage2_bb lab=vss}
+T {5 um} 1030 2480 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1250 2500 0 0 {name=Cw_stage3 m=1 value=0.5f}
+C {devices/lab_pin.sym} 1250 2470 0 0 {name=l_Cw_stage3a lab=stage3}
+C {devices/lab_pin.sym} 1250 2530 0 0 {name=l_Cw_stage3b lab=vss}
+T {5 um} 1280 2480 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1500 2500 0 0 {name=Cw_ref_late_b m=1 value=1f}
+C {devices/lab_pin.sym} 1500 2470 0 0 {name=l_Cw_ref_late_ba lab=ref_late_b}
+C {devices/lab_pin.sym} 1500 2530 0 0 {name=l_Cw_ref_late_bb lab=vss}
+T {10 um} 1530 2480 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1750 2500 0 0 {name=Cw_ref_late m=1 value=1f}
+C {devices/lab_pin.sym} 1750 2470 0 0 {name=l_Cw_ref_latea lab=ref_late}
+C {devices/lab_pin.sym} 1750 2530 0 0 {name=l_Cw_ref_lateb lab=vss}
+T {10 um} 1780 2480 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 2700 0 0 {name=Cw_ref_early_b m=1 value=1f}
+C {devices/lab_pin.sym} 0 2670 0 0 {name=l_Cw_ref_early_ba lab=ref_early_b}
+C {devices/lab_pin.sym} 0 2730 0 0 {name=l_Cw_ref_early_bb lab=vss}
+T {10 um} 30 2680 0 0 0.15 0.15 {}
+C {devices/capa.sym} 250 2700 0 0 {name=Cw_ref_early m=1 value=1f}
+C {devices/lab_pin.sym} 250 2670 0 0 {name=l_Cw_ref_earlya lab=ref_early}
+C {devices/lab_pin.sym} 250 2730 0 0 {name=l_Cw_ref_earlyb lab=vss}
+T {10 um} 280 2680 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 2700 0 0 {name=Cw_phase_b m=1 value=1f}
+C {devices/lab_pin.sym} 500 2670 0 0 {name=l_Cw_phase_ba lab=phase_b}
+C {devices/lab_pin.sym} 500 2730 0 0 {name=l_Cw_phase_bb lab=vss}
+T {10 um} 530 2680 0 0 0.15 0.15 {}
+C {devices/capa.sym} 750 2700 0 0 {name=Cw_comp_b m=1 value=1f}
+C {devices/lab_pin.sym} 750 2670 0 0 {name=l_Cw_comp_ba lab=comp_b}
+C {devices/lab_pin.sym} 750 2730 0 0 {name=l_Cw_comp_bb lab=vss}
+T {10 um} 780 2680 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 2700 0 0 {name=Cw_start_comp m=1 value=0.5f}
+C {devices/lab_pin.sym} 1000 2670 0 0 {name=l_Cw_start_compa lab=start_comp}
+C {devices/lab_pin.sym} 1000 2730 0 0 {name=l_Cw_start_compb lab=vss}
+T {5 um} 1030 2680 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1250 2700 0 0 {name=Cw_stop_comp m=1 value=0.5f}
+C {devices/lab_pin.sym} 1250 2670 0 0 {name=l_Cw_stop_compa lab=stop_comp}
+C {devices/lab_pin.sym} 1250 2730 0 0 {name=l_Cw_stop_compb lab=vss}
+T {5 um} 1280 2680 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1500 2700 0 0 {name=Cw_start_normal m=1 value=0.5f}
+C {devices/lab_pin.sym} 1500 2670 0 0 {name=l_Cw_start_normala lab=start_normal}
+C {devices/lab_pin.sym} 1500 2730 0 0 {name=l_Cw_start_normalb lab=vss}
+T {5 um} 1530 2680 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1750 2700 0 0 {name=Cw_stop_normal m=1 value=0.5f}
+C {devices/lab_pin.sym} 1750 2670 0 0 {name=l_Cw_stop_normala lab=stop_normal}
+C {devices/lab_pin.sym} 1750 2730 0 0 {name=l_Cw_stop_normalb lab=vss}
+T {5 um} 1780 2680 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 2900 0 0 {name=Cw_start_b m=1 value=1f}
+C {devices/lab_pin.sym} 0 2870 0 0 {name=l_Cw_start_ba lab=start_b}
+C {devices/lab_pin.sym} 0 2930 0 0 {name=l_Cw_start_bb lab=vss}
+T {10 um} 30 2880 0 0 0.15 0.15 {}
+C {devices/capa.sym} 250 2900 0 0 {name=Cw_stop_b m=1 value=1f}
+C {devices/lab_pin.sym} 250 2870 0 0 {name=l_Cw_stop_ba lab=stop_b}
+C {devices/lab_pin.sym} 250 2930 0 0 {name=l_Cw_stop_bb lab=vss}
+T {10 um} 280 2880 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 2900 0 0 {name=Cw_start_stack m=1 value=0.2f}
+C {devices/lab_pin.sym} 500 2870 0 0 {name=l_Cw_start_stacka lab=start_stack}
+C {devices/lab_pin.sym} 500 2930 0 0 {name=l_Cw_start_stackb lab=vss}
+T {2 um} 530 2880 0 0 0.15 0.15 {}
+C {devices/capa.sym} 750 2900 0 0 {name=Cw_stop_tail m=1 value=0.2f}
+C {devices/lab_pin.sym} 750 2870 0 0 {name=l_Cw_stop_taila lab=stop_tail}
+C {devices/lab_pin.sym} 750 2930 0 0 {name=l_Cw_stop_tailb lab=vss}
+T {2 um} 780 2880 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1000 2900 0 0 {name=Cw_start m=1 value=3f}
+C {devices/lab_pin.sym} 1000 2870 0 0 {name=l_Cw_starta lab=start}
+C {devices/lab_pin.sym} 1000 2930 0 0 {name=l_Cw_startb lab=vss}
+T {30 um to the first cell} 1030 2880 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1250 2900 0 0 {name=Cw_stop m=1 value=1f}
+C {devices/lab_pin.sym} 1250 2870 0 0 {name=l_Cw_stopa lab=stop}
+C {devices/lab_pin.sym} 1250 2930 0 0 {name=l_Cw_stopb lab=vss}
+T {10 um to the line} 1280 2880 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1500 2900 0 0 {name=Cw_sign_stack m=1 value=0.2f}
+C {devices/lab_pin.sym} 1500 2870 0 0 {name=l_Cw_sign_stacka lab=sign_stack}
+C {devices/lab_pin.sym} 1500 2930 0 0 {name=l_Cw_sign_stackb lab=vss}
+T {2 um} 1530 2880 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1750 2900 0 0 {name=Cw_sign_sample m=1 value=0.5f}
+C {devices/lab_pin.sym} 1750 2870 0 0 {name=l_Cw_sign_samplea lab=sign_sample}
+C {devices/lab_pin.sym} 1750 2930 0 0 {name=l_Cw_sign_sampleb lab=vss}
+T {5 um} 1780 2880 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 3100 0 0 {name=Cw_sign_eval m=1 value=0.5f}
+C {devices/lab_pin.sym} 0 3070 0 0 {name=l_Cw_sign_evala lab=sign_eval}
+C {devices/lab_pin.sym} 0 3130 0 0 {name=l_Cw_sign_evalb lab=vss}
+T {5 um} 30 3080 0 0 0.15 0.15 {}
+C {devices/capa.sym} 250 3100 0 0 {name=Cw_sign_tail m=1 value=0.2f}
+C {devices/lab_pin.sym} 250 3070 0 0 {name=l_Cw_sign_taila lab=sign_tail}
+C {devices/lab_pin.sym} 250 3130 0 0 {name=l_Cw_sign_tailb lab=vss}
+T {2 um} 280 3080 0 0 0.15 0.15 {}
+C {devices/capa.sym} 500 3100 0 0 {name=Cw_sign_hold m=1 value=0.2f}
+C {devices/lab_pin.sym} 500 3070 0 0 {name=l_Cw_sign_holda lab=sign_hold}
+C {devices/lab_pin.sym} 500 3130 0 0 {name=l_Cw_sign_holdb lab=vss}
+T {2 um} 530 3080 0 0 0.15 0.15 {}
+C {devices/capa.sym} 750 3100 0 0 {name=Cw_sign m=1 value=1f}
+C {devices/lab_pin.sym} 750 3070 0 0 {name=l_Cw_signa lab=sign}
+C {devices/lab_pin.sym} 750 3130 0 0 {name=l_Cw_signb lab=vss}
+T {10 um to the cell edge} 780 3080 0 0 0.15 0.15 {}

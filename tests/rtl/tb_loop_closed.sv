@@ -24,38 +24,62 @@ module tb_loop_closed;
 
     always #5 clk = ~clk;
 
-    caddis_logic dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .q           (q),
-        .sign        (sign),
-        .bypass      (1'b0),
-        .n_word      (20'h78000),
-        .kp          (8'd30),
-        .ki          (8'd48),
-        .kc          (kc),
-        .q_delay     (q_delay),
-        .gear_cycles (10'd200),
-        .hold_cycles (10'd0),
-        .preset      (1'b1),
-        .band_ovr    (4'd8),
-        .fine_ovr    (8'd128),
-        .pvt_ovr     (6'd32),
-        .en_bias     (en_bias),
-        .en_ldo      (en_ldo),
-        .fast_start  (fast_start),
-        .en_dco      (en_dco),
-        .comp        (comp),
-        .phase       (phase),
-        .pvt_cap     (pvt_cap),
-        .band        (band),
-        .fine        (fine),
-        .ratio       (ratio),
-        .cal_fail    (cal_fail),
-        .lock        (lock),
-        .sel         (),
-        .force_ref   ()
+    logic [4:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_write = 1'b0;
+
+    // The divider output is not needed here: band search does not run in a preset start
+    /* verilator lint_off PINCONNECTEMPTY */
+    caddis_logic #(
+        .PRESET   (1),
+        .RANGE_OVR(4),
+        .BAND_OVR (8),
+        .FINE_OVR (128),
+        .PVT_OVR  (32)
+    ) dut (
+        .clk        (clk),
+        .div_clk    (1'b0),
+        .rst_n      (rst_n),
+        .q          (q),
+        .sign       (sign),
+        .bypass     (1'b0),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_write  (reg_write),
+        .reg_rdata  (),
+        .en_bias    (en_bias),
+        .en_ldo     (en_ldo),
+        .fast_start (fast_start),
+        .en_dco     (en_dco),
+        .comp       (comp),
+        .phase      (phase),
+        .pvt_cap    (pvt_cap),
+        .tdc_coarse (),
+        .dco_range  (),
+        .band       (band),
+        .fine       (fine),
+        .ratio      (ratio),
+        .cal_fail   (cal_fail),
+        .lock       (lock),
+        .lol        (),
+        .lor        (),
+        .sel        (),
+        .force_ref  ()
     );
+    /* verilator lint_on PINCONNECTEMPTY */
+
+    // kc and q_delay go in through the register port once the reset synchroniser has released
+    task automatic configure();
+        repeat (3) @(negedge clk);
+        reg_addr  = 5'h04;
+        reg_wdata = kc;
+        reg_write = 1'b1;
+        @(negedge clk);
+        reg_addr  = 5'h06;
+        reg_wdata = {13'd0, q_delay, 1'b1};
+        @(negedge clk);
+        reg_write = 1'b0;
+    endtask
 
     // Ratio launched on the falling edge after each rising edge
     int ratio_history [0:CYCLES + 4];
@@ -91,6 +115,9 @@ module tb_loop_closed;
         #2;
         rst_n = 1'b1;
         edge_index = 0;
+        fork
+            configure();
+        join_none
 
         // DCO phase in cycles at the rising edge, divider edge j due at phase target
         phase_now          = 0.0;
@@ -132,7 +159,7 @@ module tb_loop_closed;
             if (j > SETTLED) begin
                 fine_sum         += real'(fine);
                 fine_square_sum  += real'(fine) * real'(fine);
-                error_square_sum += real'(dut.filter.e_out) * real'(dut.filter.e_out);
+                error_square_sum += real'(dut.filter.error) * real'(dut.filter.error);
                 samples++;
             end
         end

@@ -1,41 +1,31 @@
-// loop_filter phase-error arithmetic and PI gains
+// loop_filter phase-error arithmetic, pipeline latency, PI gains and band steps
 `timescale 1ns / 1ps
 
 module tb_loop_filter;
 
     logic               clk = 1'b0;
     logic               rst_n = 1'b0;
-    logic [27:0]        q = '0;
-    logic               sign = 1'b0;
+    logic [27:0]        q_word = '0;
+    logic               sign_word = 1'b0;
     logic signed [17:0] q_acc = '0;
-    logic [15:0]        kc = 16'd1741;
-    logic [1:0]         q_delay = 2'd0;
+    logic [7:0]         kc = 8'd109;
+    logic [1:0]         q_delay = 2'd1;
     logic [7:0]         kp = 8'd0;
     logic [7:0]         ki = 8'd0;
     logic               gear = 1'b0;
     logic               load = 1'b1;
+    logic               hold = 1'b0;
     logic [7:0]         fine_init = 8'd100;
+    logic [7:0]         band_step = 8'd10;
+    logic               track_up = 1'b0;
+    logic               track_down = 1'b0;
     logic [7:0]         fine;
-    logic signed [11:0] e_out;
+    logic signed [11:0] error;
+    logic [7:0]         integrator_code;
 
     always #5 clk = ~clk;
 
-    loop_filter dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .q         (q),
-        .sign      (sign),
-        .q_acc     (q_acc),
-        .kc        (kc),
-        .q_delay   (q_delay),
-        .kp        (kp),
-        .ki        (ki),
-        .gear      (gear),
-        .load      (load),
-        .fine_init (fine_init),
-        .fine      (fine),
-        .e_out     (e_out)
-    );
+    loop_filter dut (.*);
 
     int failures = 0;
 
@@ -47,24 +37,26 @@ module tb_loop_filter;
         return word;
     endfunction
 
-    // Inputs go in on the falling edge and e_out shows them after the next rising edge
+    // The word changes just after a rising edge, as the registered word does, and q_acc with it
     task automatic apply(input int count, input bit phase_sign, input int accumulated);
-        @(negedge clk);
-        q     = thermometer(count);
-        sign  = phase_sign;
-        q_acc = 18'(accumulated);
         @(posedge clk);
         #1;
+        q_word    = thermometer(count);
+        sign_word = phase_sign;
+        q_acc     = 18'(accumulated);
     endtask
 
+    // With q_delay = 1 the error of a word and its q_acc shows three rising edges later
     task automatic check_error(input string name, input int count, input bit phase_sign,
                                input int accumulated, input int expected);
         apply(count, phase_sign, accumulated);
-        if (e_out !== 12'(expected)) begin
-            $display("FAIL %s: e = %0d half-LSB, expected %0d", name, e_out, expected);
+        repeat (3) @(posedge clk);
+        #1;
+        if (error !== 12'(expected)) begin
+            $display("FAIL %s: e = %0d half-LSB, expected %0d", name, error, expected);
             failures++;
         end else begin
-            $display("ok   %s: e = %0d half-LSB", name, e_out);
+            $display("ok   %s: e = %0d half-LSB", name, error);
         end
     endtask
 
@@ -77,7 +69,21 @@ module tb_loop_filter;
         end
     endtask
 
+    task automatic settle(input int cycles);
+        repeat (cycles) @(posedge clk);
+        #1;
+    endtask
+
     int fine_total;
+
+    task automatic sum_fine(input int cycles);
+        fine_total = 0;
+        for (int i = 0; i < cycles; i++) begin
+            @(posedge clk);
+            #1;
+            fine_total += fine;
+        end
+    endtask
 
     initial begin
         repeat (2) @(negedge clk);
@@ -90,38 +96,44 @@ module tb_loop_filter;
         check_error("count 3, sign 0", 3, 1'b0, 0, -7);
         check_error("count 28, sign 1", 28, 1'b1, 0, 57);
 
-        // Cancellation at N = 7.5, kc = 1741/256
-        // q_acc = 0.25 is 2 x 6.8008 x 0.25 = 3.40 half-LSB, rounded to 3
+        // Cancellation at N = 7.5, kc = 1741/256 rounded to 109/16 = 6.8125
+        // q_acc = 0.25 is 2 x 6.8125 x 0.25 = 3.41 half-LSB, rounded to 3
         check_error("q_acc +0.25, count 3, sign 1", 3, 1'b1, 16384, 4);
         check_error("q_acc +0.25, count 3, sign 0", 3, 1'b0, 16384, -10);
         check_error("q_acc -0.25, count 3, sign 1", 3, 1'b1, -16384, 10);
         check_error("q_acc -0.25, count 3, sign 0", 3, 1'b0, -16384, -4);
-        // q_acc = 45875/65536 is 9.52 half-LSB, rounded to 10
+        // q_acc = 45875/65536 is used as 179/256, so 2 x 6.8125 x 0.699 = 9.53 half-LSB, rounded
+        // to 10
         check_error("q_acc +0.70, count 0, sign 1", 0, 1'b1, 45875, -9);
         check_error("q_acc -0.70, count 0, sign 0", 0, 1'b0, -45875, 9);
 
-        // q_acc delayed by two reference cycles
-        q_delay = 2'd2;
-        apply(3, 1'b1, 16384);
-        apply(3, 1'b1, 0);
-        check_error("q_delay 2, two cycles on", 3, 1'b1, 0, 4);
-        check_error("q_delay 2, three cycles on", 3, 1'b1, 0, 7);
-        q_delay = 2'd0;
-
-        // Proportional path, one fine code per half-LSB at kp = 32
+        // Latency: a word registered on one edge reaches fine on the third edge after it.
+        // kc = 1 and q_acc = 0.5 cancel one half-LSB, so count 3 gives e = +6 or -8.
         kp = 8'd32;
-        apply(3, 1'b1, 0);
         load = 1'b0;
-        apply(3, 1'b1, 0);
-        check_fine("kp 32, e = +7", 107);
-        apply(3, 1'b0, 0);
-        check_fine("kp 32, e = -7", 93);
+        apply(0, 1'b1, 32768);
+        kc = 8'd16;
+        settle(5);
+        check_fine("kp 32, e = 0", 100);
+        apply(3, 1'b1, 32768);
+        settle(1);
+        check_fine("one edge after the word", 100);
+        settle(1);
+        check_fine("two edges after the word", 100);
+        settle(1);
+        check_fine("three edges after the word, kp 32, e = +6", 106);
+        apply(3, 1'b0, 32768);
+        settle(3);
+        check_fine("kp 32, e = -8", 92);
         gear = 1'b1;
-        apply(3, 1'b1, 0);
-        check_fine("kp 32 geared, e = +7", 128);
+        apply(3, 1'b1, 32768);
+        settle(3);
+        check_fine("kp 32 geared, e = +6", 124);
         apply(28, 1'b1, 0);
+        settle(3);
         check_fine("clamped high", 255);
         apply(28, 1'b0, 0);
+        settle(3);
         check_fine("clamped low", 0);
         gear = 1'b0;
 
@@ -129,40 +141,75 @@ module tb_loop_filter;
         // kc = 1 and q_acc = 0.5 cancel count 0 to e = 0
         kp = 8'd0;
         ki = 8'd128;
-        kc = 16'd256;
         load = 1'b1;
         apply(0, 1'b1, 32768);
+        settle(4);
         load = 1'b0;
-        apply(3, 1'b1, 0);
-        fine_total = 0;
-        for (int i = 0; i < 32; i++) begin
-            apply(0, 1'b1, 32768);
-            fine_total += fine;
-        end
-        // 100 + 7/16 dithered, 3214 over 32 cycles
-        if (fine_total != 3214) begin
-            $display("FAIL ki 128, e = +7 once: fine sums to %0d over 32 cycles, expected 3214", fine_total);
+        apply(3, 1'b1, 32768);
+        apply(0, 1'b1, 32768);
+        settle(4);
+        // 100 + 6/16 dithered, 3212 over 32 cycles
+        sum_fine(32);
+        if (fine_total != 3212) begin
+            $display("FAIL ki 128, e = +6 once: fine sums to %0d over 32 cycles, expected 3212", fine_total);
             failures++;
         end else begin
-            $display("ok   ki 128, e = +7 once: fine averages %f", fine_total / 32.0);
+            $display("ok   ki 128, e = +6 once: fine averages %f", fine_total / 32.0);
         end
 
+        // The gear raises ki four times: 100 + 6/16 + 24/16
         gear = 1'b1;
-        apply(3, 1'b1, 0);
+        apply(3, 1'b1, 32768);
         apply(0, 1'b1, 32768);
-        // 100 + 7/16 + 7
-        fine_total = 0;
-        for (int i = 0; i < 32; i++) begin
-            apply(0, 1'b1, 32768);
-            fine_total += fine;
-        end
-        if (fine_total != 3438) begin
-            $display("FAIL ki 128 geared, e = +7 once: fine sums to %0d over 32 cycles, expected 3438", fine_total);
+        settle(4);
+        gear = 1'b0;
+        sum_fine(32);
+        if (fine_total != 3260) begin
+            $display("FAIL ki 128 geared, e = +6 once: fine sums to %0d over 32 cycles, expected 3260", fine_total);
             failures++;
         end else begin
-            $display("ok   ki 128 geared, e = +7 once: fine averages %f", fine_total / 32.0);
+            $display("ok   ki 128 geared, e = +6 once: fine averages %f", fine_total / 32.0);
         end
-        gear = 1'b0;
+
+        // Hold keeps the code through an error
+        hold = 1'b1;
+        apply(20, 1'b1, 0);
+        settle(6);
+        if (integrator_code != 8'd101) begin
+            $display("FAIL hold: integrator moved to %0d", integrator_code);
+            failures++;
+        end else begin
+            $display("ok   hold keeps the integrator at 101");
+        end
+        apply(0, 1'b1, 32768);
+        settle(4);
+        hold = 1'b0;
+
+        // A band step moves fine and the integrator on the same edge, and no other
+        ki = 8'd0;
+        settle(2);
+        @(negedge clk);
+        track_up = 1'b1;
+        @(posedge clk);
+        #1;
+        track_up = 1'b0;
+        if (integrator_code != 8'd91 || fine > 8'd92 || fine < 8'd91) begin
+            $display("FAIL band step up: integrator %0d, fine %0d, expected 91", integrator_code, fine);
+            failures++;
+        end else begin
+            $display("ok   band step up by 10 codes on the edge");
+        end
+        @(negedge clk);
+        track_down = 1'b1;
+        @(posedge clk);
+        #1;
+        track_down = 1'b0;
+        if (integrator_code != 8'd101) begin
+            $display("FAIL band step down: integrator %0d, expected 101", integrator_code);
+            failures++;
+        end else begin
+            $display("ok   band step down by 10 codes on the edge");
+        end
 
         if (failures != 0)
             $fatal(1, "FAIL tb_loop_filter: %0d failures", failures);

@@ -6,6 +6,7 @@ module tb_mash11;
     logic               clk = 1'b0;
     logic               rst_n = 1'b0;
     logic [19:0]        n_word = 20'h80000;
+    logic               fixed = 1'b0;
     logic [3:0]         ratio;
     logic signed [17:0] q_acc;
 
@@ -15,6 +16,7 @@ module tb_mash11;
         .clk    (clk),
         .rst_n  (rst_n),
         .n_word (n_word),
+        .fixed  (fixed),
         .ratio  (ratio),
         .q_acc  (q_acc)
     );
@@ -43,6 +45,7 @@ module tb_mash11;
         int      q_mismatches;
         int      q_peak;
         int      dither_bit;
+        longint  previous_input;
         int      shortest_period;
         bit      same;
         real     mean;
@@ -60,6 +63,7 @@ module tb_mash11;
         high            = -1;
         q_mismatches    = 0;
         q_peak          = 0;
+        previous_input  = 0;
         history.delete();
 
         for (int i = 0; i < cycles; i++) begin
@@ -76,8 +80,10 @@ module tb_mash11;
                 high = ratio;
             history.push_back(ratio);
 
-            // Running sum of (ratio - N) in 1/65536 DCO periods
-            running         += longint'(ratio) * 65536 - longint'(word) - dither_bit;
+            // Running sum of (ratio - N) in 1/65536 DCO periods, where the ratio follows the
+            // dithered N of the edge before
+            running         += longint'(ratio) * 65536 - longint'(word[19:16]) * 65536 - previous_input;
+            previous_input   = longint'(word[15:0]) + dither_bit;
             if (longint'(q_acc) != running)
                 q_mismatches++;
             if (q_acc > q_peak)
@@ -122,6 +128,20 @@ module tb_mash11;
         run_case("N = 5.0", 20'h50000, 4096, 0.0, 4, 9, 1'b0);
         run_case("N = 7.99", 20'h7FD71, 4096, 0.01, 4, 9, 1'b1);
         run_case("N = 5.001", 20'h50042, 4096, 0.01, 4, 9, 1'b1);
+
+        // Band search holds the ratio at 8 whatever N is
+        n_word = 20'h50042;
+        fixed  = 1'b1;
+        repeat (3) @(posedge clk);
+        for (int i = 0; i < 64; i++) begin
+            @(posedge clk);
+            if (ratio != 4'd8) begin
+                $display("FAIL fixed: ratio %0d", ratio);
+                failures++;
+                break;
+            end
+        end
+        fixed = 1'b0;
 
         if (rising_edge_moves != 0) begin
             $display("FAIL ratio moved on %0d rising edges", rising_edge_moves);

@@ -1,46 +1,71 @@
-// tdc_cal against a behavioural TDC line
+// tdc_cal against a behavioural TDC line with the front end's timing
 `timescale 1ns / 1ps
 
 module tb_tdc_cal;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        fall_rst_n;
     logic        start = 1'b0;
+    logic        skip_coarse = 1'b0;
+    logic        skip_walk = 1'b0;
+    logic [1:0]  coarse_init = 2'd1;
     logic [27:0] q = '0;
+    logic [27:0] q_word = '0;
     logic [5:0]  pvt_cap;
+    logic [1:0]  tdc_coarse;
     logic        comp;
     logic        phase;
+    logic        busy;
     logic        done;
     logic        cal_fail;
 
-    always #5 clk = ~clk;
+    real step_zero;
+    real duty = 0.49;
+
+    always begin
+        clk = 1'b1;
+        #(10.0 * duty);
+        clk = 1'b0;
+        #(10.0 * (1.0 - duty));
+    end
+
+    assign fall_rst_n = rst_n;
+
+    // The logic's outputs reach the front end a clock-to-output delay after the edge
+    localparam real LOGIC_NS = 0.3;
+
+    logic [5:0] launch_code;
+    logic [1:0] launch_coarse;
+    logic       launch_comp;
+    logic       launch_phase;
 
     tdc_cal dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .start    (start),
-        .q        (q),
-        .pvt_cap  (pvt_cap),
-        .comp     (comp),
-        .phase    (phase),
-        .done     (done),
-        .cal_fail (cal_fail)
+        .*,
+        .pvt_cap    (launch_code),
+        .tdc_coarse (launch_coarse),
+        .comp       (launch_comp),
+        .phase      (launch_phase)
     );
 
-    // Line model
-    real step_center;
-    real step_slope;
-    real high_time;
-    real low_time;
-    int  seed = 7;
+    assign #(LOGIC_NS) pvt_cap    = launch_code;
+    assign #(LOGIC_NS) tdc_coarse = launch_coarse;
+    assign #(LOGIC_NS) comp       = launch_comp;
+    assign #(LOGIC_NS) phase      = launch_phase;
 
-    function automatic real step_ps(input int code);
-        return step_center + step_slope * (code - 32);
+    // Word register of caddis_logic
+    always @(posedge clk)
+        q_word <= q;
+
+    // Line model. A higher coarse code gives a shorter step, a higher PVT_CAP a longer one.
+    function automatic real step_ns(input int code, input int coarse);
+        real factor [4] = '{1.12, 1.0, 0.9, 0.82};
+        return step_zero * factor[coarse] * (1.0 + 0.0013 * code);
     endfunction
 
-    function automatic int line_count(input real interval, input int code);
+    function automatic int line_count(input real interval, input int code, input int coarse);
         int count;
-        count = $rtoi(interval / step_ps(code));
+        count = $rtoi(interval / step_ns(code, coarse));
         return count > 28 ? 28 : count;
     endfunction
 
@@ -57,107 +82,249 @@ module tb_tdc_cal;
         return word;
     endfunction
 
-    // State after the last two rising edges
-    logic       comp_1 = 1'b0, phase_1 = 1'b0, comp_2 = 1'b0, phase_2 = 1'b0;
-    logic [5:0] code_1 = 6'd32, code_2 = 6'd32;
-    int         garbage_reads;
+    // Front end in compensation mode. The high phase is measured on the reference as it comes and
+    // the low phase on a copy delayed by LATE_NS, and phase selects between them by level, so a
+    // change of phase inside a window cuts it short or lets it run on.
+    localparam real EARLY_NS = 0.19;
+    localparam real LATE_NS  = 3.86;
+    localparam real SENSE_NS = 0.3;
+    localparam real HOLD_NS  = 0.15;
+
+    logic ref_early = 1'b0;
+    logic ref_late  = 1'b0;
+
+    always @(clk) begin
+        ref_early <= #(EARLY_NS) clk;
+        ref_late  <= #(LATE_NS) clk;
+    end
+
+    wire line_start = comp && (phase ? !ref_late : ref_early);
+    wire line_stop  = comp && (phase ? ref_late : !ref_early);
+
+    // Line as a count of steps, integrated while start is high with the code of the moment
+    real ramp = 0.0;
+    real ramp_ns = 0.0;
+    real step_now = 1.0;
+    real start_fall_ns = -1.0;
+    bit  running = 1'b0;
+    int  word_count;
+    int  window_moves = 0;
+
+    function automatic void advance();
+        if (running)
+            ramp += ($realtime - ramp_ns) / step_now;
+        ramp_ns = $realtime;
+    endfunction
+
+    always @(posedge line_start) begin
+        running  = 1'b1;
+        ramp     = 0.0;
+        ramp_ns  = $realtime;
+        step_now = step_ns(pvt_cap, tdc_coarse);
+    end
+
+    always @(negedge line_start) begin
+        advance();
+        running       = 1'b0;
+        start_fall_ns = $realtime;
+    end
+
+    always @(pvt_cap or tdc_coarse or phase) begin
+        if (running)
+            window_moves++;
+        advance();
+        step_now = step_ns(pvt_cap, tdc_coarse);
+    end
+
+    // The sense flops take the line on stop, which rises on the edge that ends start
+    always @(posedge line_stop) begin
+        advance();
+        if (running || $realtime - start_fall_ns <= HOLD_NS)
+            word_count = ramp >= 28.0 ? 28 : $rtoi(ramp);
+        else
+            word_count = 0;
+        fork
+            begin
+                #(SENSE_NS);
+                q = thermometer(word_count);
+            end
+        join_none
+    end
+
+    // Pace of the code and the coarse trim
+    int cycle = 0;
+    int code_changes;
+    int short_holds;
+    int last_code_cycle;
+    int coarse_changes;
+    int coarse_gap;
+    int last_coarse_cycle;
+    logic [5:0] last_code;
+    logic [1:0] last_coarse;
 
     always @(posedge clk) begin
         #1;
-        comp_2  = comp_1;
-        phase_2 = phase_1;
-        code_2  = code_1;
-        comp_1  = comp;
-        phase_1 = phase;
-        code_1  = pvt_cap;
-    end
-
-    // The sample of the next rising edge is valid only under the front end's timing rules
-    always @(negedge clk) begin
-        if (comp_1 && !phase_1 && code_1 == code_2)
-            q = thermometer(line_count(high_time, code_1));
-        else if (comp_1 && phase_1 && comp_2 && phase_2 && code_1 == code_2)
-            q = thermometer(line_count(low_time, code_1));
-        else
-            q = 28'($random(seed));
+        cycle++;
+        if (pvt_cap != last_code) begin
+            if (comp && cycle - last_code_cycle < 2)
+                short_holds++;
+            code_changes++;
+            last_code_cycle = cycle;
+            last_code = pvt_cap;
+        end
+        if (tdc_coarse != last_coarse) begin
+            if (coarse_changes > 0 && (coarse_gap == 0 || cycle - last_coarse_cycle < coarse_gap))
+                coarse_gap = cycle - last_coarse_cycle;
+            coarse_changes++;
+            last_coarse_cycle = cycle;
+            last_coarse = tdc_coarse;
+        end
     end
 
     int failures = 0;
+    int cycles_taken;
+    int code_at_comp_fall = -1;
 
-    task automatic run_case(input string name, input real center, input real slope,
-                            input real high, input real low, input int expected_code,
-                            input bit expected_fail, input int expected_steps);
-        int cycles;
-        int last_change;
-        int changes;
-        int bad_spacing;
-        logic [5:0] previous;
+    always @(negedge comp)
+        code_at_comp_fall = pvt_cap;
 
-        step_center = center;
-        step_slope  = slope;
-        high_time   = high;
-        low_time    = low;
+    function automatic int sum_at(input int code, input int coarse);
+        return line_count(10.0 * duty, code, coarse) + line_count(10.0 * (1.0 - duty), code, coarse);
+    endfunction
 
+    task automatic run(input string name, input real zero_ns, input real duty_cycle);
+        step_zero = zero_ns;
+        duty      = duty_cycle;
         @(negedge clk);
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
-
-        cycles      = 0;
-        last_change = 0;
-        changes     = 0;
-        bad_spacing = 0;
-        previous    = pvt_cap;
-        while (!done && cycles < 400) begin
+        #1;
+        code_changes = 0;
+        short_holds = 0;
+        coarse_changes = 0;
+        coarse_gap = 0;
+        window_moves = 0;
+        last_code = pvt_cap;
+        last_coarse = tdc_coarse;
+        last_code_cycle = cycle;
+        last_coarse_cycle = cycle;
+        cycles_taken = 0;
+        while (!done && cycles_taken < 2000) begin
             @(negedge clk);
-            cycles++;
-            if (pvt_cap != previous && !done) begin
-                if (cycles - last_change != 3)
-                    bad_spacing++;
-                last_change = cycles;
-                changes++;
-                previous = pvt_cap;
-            end
+            cycles_taken++;
         end
-
-        if (!done || pvt_cap !== 6'(expected_code) || cal_fail !== expected_fail
-                || cycles != 3 * expected_steps || bad_spacing != 0 || comp !== 1'b0) begin
-            $display("FAIL %s: code %0d fail %0b after %0d cycles (expected %0d %0b after %0d), %0d steps off the 3-cycle spacing",
-                     name, pvt_cap, cal_fail, cycles, expected_code, expected_fail,
-                     3 * expected_steps, bad_spacing);
+        repeat (2) @(posedge clk);
+        #1;
+        $display("     %s: code %0d, coarse %0d, sum %0d, step %.1f ps, cal_fail %0d, %0d cycles",
+                 name, pvt_cap, tdc_coarse, sum_at(pvt_cap, tdc_coarse),
+                 1000.0 * step_ns(pvt_cap, tdc_coarse), cal_fail, cycles_taken);
+        if (short_holds != 0) begin
+            $display("FAIL %s: the code moved after fewer than two cycles %0d times", name, short_holds);
             failures++;
-        end else begin
-            $display("ok   %s: code %0d fail %0b after %0d cycles", name, pvt_cap, cal_fail, cycles);
         end
-
-        repeat (3) @(negedge clk);
+        if (window_moves != 0) begin
+            $display("FAIL %s: phase or a trim code moved inside a window %0d times", name, window_moves);
+            failures++;
+        end
+        if (coarse_gap != 0 && coarse_gap < 68) begin
+            $display("FAIL %s: coarse steps %0d cycles apart", name, coarse_gap);
+            failures++;
+        end
     endtask
 
+    task automatic expect_value(input string name, input int actual, input int expected);
+        if (actual != expected) begin
+            $display("FAIL %s: %0d, expected %0d", name, actual, expected);
+            failures++;
+        end else begin
+            $display("ok   %s: %0d", name, actual);
+        end
+    endtask
+
+    // The code whose sum is 50, or the nearer of the two either side of 50
+    function automatic int best_code(input int coarse);
+        int best;
+        int distance;
+        int best_distance;
+        best = 0;
+        best_distance = 1000;
+        for (int code = 0; code < 64; code++) begin
+            distance = sum_at(code, coarse) > 50 ? sum_at(code, coarse) - 50 : 50 - sum_at(code, coarse);
+            if (distance < best_distance) begin
+                best_distance = distance;
+                best = code;
+            end
+        end
+        return best;
+    endfunction
+
+    int best;
+
     initial begin
-        repeat (3) @(negedge clk);
+        repeat (2) @(negedge clk);
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
 
-        if (pvt_cap !== 6'd32 || comp !== 1'b0 || done !== 1'b0) begin
-            $display("FAIL reset state: code %0d comp %b done %b", pvt_cap, comp, done);
+        // Line near the target at coarse 1: no coarse step
+        run("typical", 0.192, 0.49);
+        expect_value("typical: coarse", tdc_coarse, 1);
+        best = best_code(1);
+        if (sum_at(pvt_cap, 1) != sum_at(best, 1)) begin
+            $display("FAIL typical: held code %0d sums to %0d, best code %0d to %0d", pvt_cap,
+                     sum_at(pvt_cap, 1), best, sum_at(best, 1));
+            failures++;
+        end
+        expect_value("typical: cal_fail", cal_fail, 0);
+        expect_value("typical: comp off after the trim", comp, 0);
+        expect_value("typical: code as comp falls", code_at_comp_fall, pvt_cap);
+        // One coarse measurement after its 64-cycle wait, then two cycles a code and the lag
+        if (cycles_taken > 68 + 2 * (32 - best) + 8) begin
+            $display("FAIL typical: %0d cycles for %0d codes", cycles_taken, 32 - best);
             failures++;
         end
 
-        // Count sums from code 32 on
-        // 50% duty, step 183 ps + 2 ps/code: 54 54 52 52 52 50 from code 32 up
-        run_case("upward to an exact 50", 183.0, 2.0, 5000.0, 5000.0, 37, 1'b0, 6);
-        // 50% duty, step 202 ps + 1 ps/code: 48 48 50 from code 32 down
-        run_case("downward to an exact 50", 202.0, 1.0, 5000.0, 5000.0, 30, 1'b0, 3);
-        // 49% duty, 8.5 ps/code: 56 56 55 52 49, 49 is nearer
-        run_case("across 50, later code nearer", 163.0, 8.5, 4900.0, 5100.0, 36, 1'b0, 5);
-        // 49% duty, 8.5 ps/code: 56 56 55 53 51 47, 51 is nearer
-        run_case("across 50, earlier code nearer", 162.0, 8.5, 4900.0, 5100.0, 36, 1'b0, 6);
-        // 50% duty, 8.5 ps/code: 56 54 52 48, a tie keeps the later code
-        run_case("across 50 on a tie", 175.0, 8.5, 5000.0, 5000.0, 35, 1'b0, 4);
-        // 51% duty mirrors the 49% case
-        run_case("across 50 at 51% duty", 163.0, 8.5, 5100.0, 4900.0, 36, 1'b0, 5);
-        run_case("step never long enough", 150.0, 0.5, 4900.0, 5100.0, 63, 1'b1, 31);
-        run_case("step always too long", 300.0, 0.5, 4900.0, 5100.0, 0, 1'b1, 32);
+        // The same line at the other duty cycle holds a code of the same sum
+        run("typical, duty 0.51", 0.192, 0.51);
+        expect_value("duty 0.51: coarse", tdc_coarse, 1);
+        if (sum_at(pvt_cap, 1) < 49 || sum_at(pvt_cap, 1) > 51) begin
+            $display("FAIL duty 0.51: sum %0d", sum_at(pvt_cap, 1));
+            failures++;
+        end
+
+        // Slow line: two coarse steps up, each after a 64-cycle wait
+        run("slow", 0.235, 0.49);
+        expect_value("slow: coarse", tdc_coarse, 3);
+        expect_value("slow: coarse steps", coarse_changes, 2);
+        expect_value("slow: cal_fail", cal_fail, 0);
+        if (sum_at(pvt_cap, 3) < 49 || sum_at(pvt_cap, 3) > 51) begin
+            $display("FAIL slow: sum %0d at the held code", sum_at(pvt_cap, 3));
+            failures++;
+        end
+
+        // Fast line: coarse 0 and the whole bank still leave the sum above 50
+        run("fast beyond the bank", 0.140, 0.49);
+        expect_value("fast: coarse", tdc_coarse, 0);
+        expect_value("fast: end code", pvt_cap, 63);
+        expect_value("fast: cal_fail", cal_fail, 1);
+
+        // Slow line beyond coarse 3 and the bank's bottom
+        run("slow beyond the bank", 0.300, 0.49);
+        expect_value("too slow: coarse", tdc_coarse, 3);
+        expect_value("too slow: end code", pvt_cap, 0);
+        expect_value("too slow: cal_fail", cal_fail, 1);
+
+        // Overridden coarse and code skip the whole trim
+        skip_coarse = 1'b1;
+        skip_walk = 1'b1;
+        coarse_init = 2'd2;
+        run("both overridden", 0.192, 0.49);
+        expect_value("overridden: coarse", tdc_coarse, 2);
+        expect_value("overridden: comp", comp, 0);
+        if (cycles_taken > 2) begin
+            $display("FAIL overridden: %0d cycles", cycles_taken);
+            failures++;
+        end
 
         if (failures != 0)
             $fatal(1, "FAIL tb_tdc_cal: %0d failures", failures);

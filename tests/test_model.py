@@ -1,0 +1,424 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from caddis import model
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def square(frequency, stop, step=5e-12, start=0.0, high=1.8):
+    time = np.arange(0, stop, step)
+    wave = np.where(np.sin(2 * np.pi * frequency * (time - start)) > 0, high, 0.0)
+    wave[time < start] = 0.0
+    return time, wave
+
+
+def vcd(tmp_path, signals, scale="1 ps"):
+    """A VCD file from {name: [(time_ps, level), ...]}, first entries under $dumpvars."""
+    codes = {name: chr(33 + index) for index, name in enumerate(signals)}
+    lines = [f"$timescale {scale} $end"]
+    lines += [f"$var wire 1 {codes[name]} {name} $end" for name in signals]
+    lines += ["$enddefinitions $end", "$dumpvars"]
+    lines += [f"{changes[0][1]}{codes[name]}" for name, changes in signals.items()]
+    lines.append("$end")
+    later = sorted((time, name, level) for name, changes in signals.items() for time, level in changes[1:])
+    for time, name, level in later:
+        lines += [f"#{time}", f"{level}{codes[name]}"]
+    path = tmp_path / "events.vcd"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# SPICE text
+
+def test_ports_skip_parameters_and_continuations():
+    text = ".subckt dco vreg vdd\n+ en out w=2\n.ends\n.subckt pfd a b\n.ends\n"
+    assert model.subckt_ports(text, "dco") == ["vreg", "vdd", "en", "out"]
+    with pytest.raises(model.ModelError):
+        model.subckt_ports(text, "ldo")
+
+
+def test_bits_least_significant_first_and_range():
+    assert model.bit_levels(6, 4) == [0, 1, 1, 0]
+    with pytest.raises(model.ModelError):
+        model.bit_levels(16, 4)
+
+
+def test_instance_maps_ports_and_refuses_unknown():
+    line = model.instance("xs", "clk_switch", ["vdd", "dco", "lor", "out"], {"vdd": "vdd", "dco": "o", "out": "so"},
+                          "low")
+    assert line == "xs vdd o low so clk_switch"
+    with pytest.raises(model.ModelError):
+        model.instance("xs", "clk_switch", ["vdd", "lor"], {"vdd": "vdd"})
+
+
+# DCO
+
+def test_segment_frequencies_and_averages():
+    time, wave = square(0.75e9, 100e-9)
+    vreg = np.full(time.size, 1.5)
+    current = np.full(time.size, 1e-3)
+    figures = model.segment_figures(time, wave, vreg, current, [40e-9, 90e-9], 20e-9, 0.9)
+    assert figures[0]["frequency_hz"] == pytest.approx(0.75e9, rel=1e-3)
+    assert figures[1]["current_a"] == pytest.approx(1e-3)
+    time, wave = square(1.5e9, 100e-9)
+    assert model.segment_figures(time, wave, vreg, current, [40e-9], 20e-9, 0.9)[0]["frequency_hz"] == \
+        pytest.approx(1.5e9, rel=1e-3)
+
+
+def test_segment_without_edges_fails():
+    time, wave = square(0.75e9, 100e-9, start=80e-9)
+    flat = np.ones(time.size)
+    with pytest.raises(model.ModelError):
+        model.segment_figures(time, wave, flat, flat, [40e-9], 20e-9, 0.9)
+
+
+def test_tone_amplitude_beside_a_drift():
+    time = np.linspace(0, 2e-6, 4001)
+    value = 1.5 + 0.01 * time / 1e-6 + 0.002 * np.sin(2 * np.pi * 1e6 * (time - 0.5e-6) + 0.7)
+    assert model.tone_amplitude(time, value, 0.5e-6, 1.5e-6, 1e6) == pytest.approx(0.002, rel=1e-3)
+    doubled = 1.5 + 0.004 * np.sin(2 * np.pi * 1e6 * time)
+    assert model.tone_amplitude(time, doubled, 0.5e-6, 1.5e-6, 1e6) == pytest.approx(0.004, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.tone_amplitude(time, value, 0.5e-6, 0.6e-6, 1e6)
+
+
+def test_tone_figures_rejection_and_frequency():
+    step = 2e-12
+    time = np.arange(0, 1.2e-6, step)
+    supply = 1.8 + 0.025 * np.sin(2 * np.pi * 1e6 * time)
+    vreg = 1.5 + 0.0005 * np.sin(2 * np.pi * 1e6 * time)
+    # 0.75 GHz moved by 5 MHz peak in phase with the supply: 200 MHz/V
+    frequency = 0.75e9 + 5e6 * np.sin(2 * np.pi * 1e6 * time)
+    phase = np.cumsum(frequency) * step
+    out = np.where(np.sin(2 * np.pi * phase) > 0, 1.8, 0.0)
+    figures = model.tone_figures(time, out, vreg, supply, 0.1e-6, 1.1e-6, 0.9)
+    assert figures["psrr_db"] == pytest.approx(20 * np.log10(50), abs=0.05)
+    assert figures["passing"] == pytest.approx(0.02, rel=1e-3)
+    assert figures["supply_hz_per_v"] == pytest.approx(200e6, rel=0.02)
+
+
+def test_vreg_correction_sign():
+    segment = {"frequency_hz": 0.75e9, "vreg_v": 1.51}
+    assert model.vreg_corrected(segment, 700e6, 1.50) == pytest.approx(0.75e9 - 7e6)
+
+
+def law_points(law, settings):
+    return [setting + (model.tuned_frequency(law, *setting),) for setting in settings]
+
+
+RANGES = [0.52, 0.66, 0.83, 1.0, 1.17, 1.32, 1.5, 1.66]
+
+
+def test_tuning_law_recovered():
+    law = {"t_zero": 2.4e-9, "t_band": -68e-12, "t_fine": -0.9e-12, "range_factors": RANGES, "range_ref": 3}
+    fitted = model.fit_tuning(law_points(law, model.tuning_settings(True)), 3)
+    for name in ("t_zero", "t_band", "t_fine"):
+        assert fitted[name] == pytest.approx(law[name], rel=1e-6)
+    assert fitted["range_factors"] == pytest.approx(RANGES, rel=1e-6)
+    assert fitted["error_pct"] < 1e-6
+
+
+def test_tuning_law_without_range():
+    law = {"t_zero": 2.4e-9, "t_band": -68e-12, "t_fine": -0.9e-12, "range_factors": [1.0] * 8, "range_ref": 0}
+    fitted = model.fit_tuning(law_points(law, model.tuning_settings(False)), 0)
+    assert fitted["range_factors"] == [1.0] * 8
+    assert fitted["t_band"] == pytest.approx(-68e-12, rel=1e-6)
+
+
+def test_tuning_law_needs_band_and_fine_points():
+    with pytest.raises(model.ModelError):
+        model.fit_tuning([(0, 8, 128, 0.75e9), (0, 8, 0, 0.7e9)], 0)
+    with pytest.raises(model.ModelError):
+        model.fit_tuning([(0, 8, 128, 0.75e9), (0, 0, 128, 0.5e9), (0, 8, 0, -1.0)], 0)
+
+
+def test_fine_gain_and_nearest_band():
+    law = {"t_zero": 2.389e-9, "t_band": -67.7e-12, "t_fine": -0.93e-12, "range_factors": [1.0] * 8,
+           "range_ref": 0}
+    # near 0.75 GHz one fine code moves the period by 0.93 ps, f^2 x 0.93 ps
+    assert model.fine_gain(law, 0, 14, 116) == pytest.approx(0.75e9 ** 2 * 0.93e-12, rel=0.01)
+    assert model.nearest_setting(law, 0.75e9, [0]) == (0, 14)
+    assert model.nearest_setting(law, 0.5e9, [0]) == (0, 4)
+    law["range_factors"] = RANGES
+    # range 7 at 1.66 times: band 0 mid-code runs 0.74 GHz
+    assert model.nearest_setting(law, 0.74e9, [3, 7]) == (7, 0)
+
+
+# TDC
+
+def test_line_steps_from_tap_edges():
+    time = np.arange(0, 60e-9, 2e-12)
+    starts = [1e-9, 21e-9, 41e-9]
+    first = np.zeros(time.size)
+    last = np.zeros(time.size)
+    for start, step in zip(starts, (150e-12, 200e-12, 250e-12)):
+        first[(time >= start + 2 * step) & (time < start + 10e-9)] = 1.8
+        last[(time >= start + 27 * step) & (time < start + 10e-9)] = 1.8
+    steps = model.line_steps(time, first, last, starts, 10e-9, 0.9)
+    assert steps == pytest.approx([150e-12, 200e-12, 250e-12], rel=1e-3)
+
+
+def test_line_steps_swapped_taps_fail():
+    time = np.arange(0, 20e-9, 2e-12)
+    first = np.where(time >= 8e-9, 1.8, 0.0)
+    last = np.where(time >= 3e-9, 1.8, 0.0)
+    with pytest.raises(model.ModelError):
+        model.line_steps(time, first, last, [1e-9], 10e-9, 0.9)
+
+
+def test_tdc_law_and_coarse_factors():
+    windows = [(16, 1), (32, 1), (48, 1), (32, 0), (32, 2), (32, 3)]
+    steps = [(140e-12 + 1.9e-12 * code) * {0: 1.2, 1: 1.0, 2: 0.85, 3: 0.75}[coarse] for code, coarse in windows]
+    fitted = model.fit_tdc(windows, steps)
+    assert fitted["step_zero"] == pytest.approx(140e-12, rel=1e-6)
+    assert fitted["step_code"] == pytest.approx(1.9e-12, rel=1e-6)
+    assert fitted["coarse_factors"][0] == pytest.approx(1.2)
+    assert fitted["coarse_factors"][3] == pytest.approx(0.75)
+
+
+def test_tdc_law_refuses_a_falling_step():
+    with pytest.raises(model.ModelError):
+        model.fit_tdc([(16, 0), (48, 0)], [200e-12, 150e-12])
+    with pytest.raises(model.ModelError):
+        model.fit_tdc([(16, 0)], [200e-12])
+
+
+def test_trimmed_step_sits_near_one_fiftieth():
+    tdc = {"step_zero": 140e-12, "step_code": 1.9e-12, "coarse_factors": {0: 1, 1: 1, 2: 1, 3: 1}, "coarse_ref": 0}
+    code, step = model.trimmed_step(tdc)
+    assert code == 31
+    assert 10e-9 / 51 < step < 10e-9 / 50
+
+
+# Timing and start
+
+def test_delays_after_latest_cause():
+    assert model.delays_after([0, 1e-9, 2e-9], [1.1e-9, 2.3e-9], 0.5e-9) == pytest.approx(0.2e-9)
+    with pytest.raises(model.ModelError):
+        model.delays_after([5e-9], [1e-9], 1e-9)
+
+
+def test_timing_figures_from_edges():
+    time = np.arange(0, 40e-9, 1e-12)
+
+    def pulses(edges, width):
+        wave = np.zeros(time.size)
+        for edge in edges:
+            wave[(time >= edge) & (time < edge + width)] = 1.8
+        return wave
+
+    clock_edges = np.arange(1e-9, 40e-9, 1 / 0.75e9)
+    signals = [pulses(clock_edges, 0.6e-9), pulses(clock_edges[7::8] + 0.12e-9, 1.2e-9),
+               pulses([2e-9, 12e-9, 22e-9], 5e-9), pulses([2.5e-9, 12.5e-9, 22.5e-9], 5e-9),
+               pulses([4.8e-9, 14.8e-9, 24.8e-9], 0.7e-9), pulses([5.3e-9, 15.3e-9, 25.3e-9], 0.2e-9),
+               pulses([2.06e-9, 12.06e-9, 22.06e-9], 5e-9), pulses([4.9e-9, 14.9e-9, 24.9e-9], 5e-9)]
+    figures = model.timing_figures(time, signals, 0.9)
+    assert figures["front_early_s"] == pytest.approx(0.06e-9, abs=2e-12)
+    assert figures["front_late_s"] == pytest.approx(2.9e-9, abs=2e-12)
+    assert figures["divider_delay_s"] == pytest.approx(0.12e-9, abs=2e-12)
+    assert figures["pfd_delay_s"] == pytest.approx(2.8e-9, abs=2e-12)
+    assert figures["pfd_dn_delay_s"] == pytest.approx(2.8e-9, abs=2e-12)
+    assert figures["pfd_reset_s"] == pytest.approx(0.2e-9, abs=2e-12)
+    signals[1] = np.zeros(time.size)
+    with pytest.raises(model.ModelError):
+        model.timing_figures(time, signals, 0.9)
+
+
+def test_settle_after_exponential():
+    time = np.linspace(0, 10e-6, 10001)
+    value = 1 - np.exp(-np.clip(time - 1e-6, 0, None) / 0.5e-6)
+    # 1% at ln(100) time constants
+    assert model.settle_after(time, value, 1e-6, 0.01, 0.5e-6) == pytest.approx(0.5e-6 * np.log(100), rel=0.01)
+    slower = 1 - np.exp(-np.clip(time - 1e-6, 0, None) / 1e-6)
+    assert model.settle_after(time, slower, 1e-6, 0.01, 0.5e-6) == pytest.approx(1e-6 * np.log(100), rel=0.01)
+
+
+def test_latest_settle_picks_the_slower_in_either_order():
+    time = np.linspace(0, 10e-6, 10001)
+    fast = 1 - np.exp(-time / 0.3e-6)
+    slow = 1 - np.exp(-time / 0.9e-6)
+    one = model.latest_settle(time, (fast, slow), 0, 0.01, 0.5e-6)
+    other = model.latest_settle(time, (slow, fast), 0, 0.01, 0.5e-6)
+    assert one == other == pytest.approx(0.9e-6 * np.log(100), rel=0.01)
+
+
+def test_settle_fails_when_still_moving():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(model.ModelError):
+        model.settle_after(time, 1 + time * 1e6, 0, 0.01, 0.1e-6)
+
+
+# Logic pin map
+
+HEADER = """// wrapper
+//
+//   inputs, 4 pins
+//     0        div_clk
+//     1        clk (ref_clk)   din[1]
+//     2 to 3   q1 to q0        din[1:0]
+//
+//   outputs, 4 pins
+//     0 to 1   dco_range1 to dco_range0    dout[3:2]
+//     2        lor                         dout[1]
+//     3        lock                        dout[0]
+//
+module caddis_cosim;
+"""
+
+
+def test_pin_map_read_in_order(monkeypatch):
+    monkeypatch.setattr(model, "KNOWN_INPUTS", {"div", "d_ref", "q1", "q0"})
+    inputs, outputs = model.logic_pins(HEADER)
+    assert inputs == ["div", "d_ref", "q1", "q0"]
+    assert outputs == ["range1", "range0", "lor", "lock"]
+
+
+def test_pin_map_miscounted_or_unknown_fails(monkeypatch):
+    monkeypatch.setattr(model, "KNOWN_INPUTS", {"div", "d_ref", "q1", "q0"})
+    with pytest.raises(model.ModelError):
+        model.logic_pins(HEADER.replace("inputs, 4 pins", "inputs, 5 pins"))
+    with pytest.raises(model.ModelError):
+        model.logic_pins(HEADER.replace("lor ", "spare "))
+    with pytest.raises(model.ModelError):
+        model.logic_pins("module caddis_cosim;\n")
+
+
+def test_expand_counts_down_and_up():
+    assert model.expand("q2", "q0") == ["q2", "q1", "q0"]
+    assert model.expand("fine0", "fine1") == ["fine0", "fine1"]
+    with pytest.raises(model.ModelError):
+        model.expand("q2", "fine0")
+
+
+# Events
+
+def test_vcd_case_file():
+    events = model.read_vcd(CASES / "model_events.vcd")
+    assert list(model.rises(events, "d_ref")) == pytest.approx([1e-9, 11e-9])
+    instants, codes = model.bus_history(events, "fine", 2)
+    assert list(codes) == [2, 3, 1]
+    assert model.level_at(events, "lock", 12e-9) == 1
+    assert model.lock_time(events, 0.5e-9) == pytest.approx(10.5e-9)
+
+
+def test_vcd_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_vcd(tmp_path / "none.vcd")
+    bad = tmp_path / "bad.vcd"
+    bad.write_text("$timescale 1 ps $end\n$var wire 1 ! lock $end\n$enddefinitions $end\n#10\n1?\n")
+    with pytest.raises(model.ModelError):
+        model.read_vcd(bad)
+    with pytest.raises(model.ModelError):
+        model.lock_time(model.read_vcd(CASES / "model_events.vcd"), 20e-9)
+
+
+def reference_edges(start_ps, stop_ps):
+    changes = [(0, 0)]
+    for edge in range(start_ps, stop_ps, 10000):
+        changes += [(edge, 1), (edge + 5000, 0)]
+    return changes
+
+
+LAST_PS = 1_001_000
+CUT = 1_006_000e-12
+BACK = 2_006_000e-12
+
+
+def outage_events(tmp_path, fine_changes, band_changes, lor_ps=LAST_PS + 56_000, relock_ps=2_900_000):
+    # reference edges every 10 ns up to LAST_PS, then none until just after BACK
+    lock = [(0, 0), (500_000, 1), (lor_ps, 0)] + ([(relock_ps, 1)] if relock_ps else [])
+    return model.read_vcd(vcd(tmp_path, {
+        "d_ref": reference_edges(1000, LAST_PS + 1) + reference_edges(2_011_000, 4_000_000)[1:],
+        "lor": [(0, 0), (lor_ps, 1), (2_011_000, 0)],
+        "lock": lock,
+        "fine1": fine_changes[0], "fine0": fine_changes[1],
+        "band1": band_changes[0], "band0": band_changes[1],
+    }))
+
+
+def test_outage_figures(tmp_path):
+    held = [(0, 1)], [(0, 0)]
+    figures = model.outage_figures(outage_events(tmp_path, held, held), CUT, BACK, 4e-6, {"fine": 2, "band": 2})
+    assert figures["lor_flag_periods"] == pytest.approx(5.6)
+    assert figures["lor_code_change_lsb"] == 0
+    assert figures["relock_us"] == pytest.approx(0.894)
+
+
+def test_outage_code_change_is_the_largest_in_either_order(tmp_path):
+    # fine moves by 2 (2 to 0) and band by 1 (2 to 3) while the reference is away
+    fine = [(0, 1), (1_500_000, 0)], [(0, 0)]
+    band = [(0, 1)], [(0, 0), (1_600_000, 1)]
+    one = model.outage_figures(outage_events(tmp_path, fine, band), CUT, BACK, 4e-6, {"fine": 2, "band": 2})
+    other = model.outage_figures(outage_events(tmp_path, band, fine), CUT, BACK, 4e-6, {"fine": 2, "band": 2})
+    assert one["lor_code_change_lsb"] == other["lor_code_change_lsb"] == 2
+
+
+def test_outage_update_on_the_last_edge_is_not_a_change(tmp_path):
+    fine = [(0, 1)], [(0, 0), (LAST_PS + 300, 1)]
+    held = [(0, 1)], [(0, 0)]
+    figures = model.outage_figures(outage_events(tmp_path, fine, held), CUT, BACK, 4e-6, {"fine": 2, "band": 2})
+    assert figures["lor_code_change_lsb"] == 0
+    later = [(0, 1)], [(0, 0), (LAST_PS + 20_000, 1)]
+    figures = model.outage_figures(outage_events(tmp_path, later, held), CUT, BACK, 4e-6, {"fine": 2, "band": 2})
+    assert figures["lor_code_change_lsb"] == 1
+
+
+def test_outage_without_flag_or_relock_fails(tmp_path):
+    held = [(0, 1)], [(0, 0)]
+    with pytest.raises(model.ModelError):
+        model.outage_figures(outage_events(tmp_path, held, held, lor_ps=2_500_000), CUT, BACK, 4e-6, {"fine": 2})
+    with pytest.raises(model.ModelError):
+        model.outage_figures(outage_events(tmp_path, held, held, relock_ps=None), CUT, BACK, 4e-6, {"fine": 2})
+
+
+def test_calibration_figures(tmp_path):
+    events = model.read_vcd(vcd(tmp_path, {
+        "comp": [(0, 0), (2_000_000, 1), (3_000_000, 0)],
+        "cal_fail": [(0, 0)],
+        **{f"pvt{bit}": [(0, 0), (2_500_000, (31 >> bit) & 1)] for bit in range(6)},
+    }))
+    figures = model.calibration_figures(events, 100e-9)
+    assert figures["cal_code"] == 31
+    assert figures["cal_done_us"] == pytest.approx(2.9)
+    assert figures["cal_fail"] == 0
+
+
+def test_plot_writes_a_picture(tmp_path):
+    vcd(tmp_path, {"lock": [(0, 0), (5000, 1)], **{f"band{bit}": [(0, 0), (2000, 1)] for bit in range(4)}})
+    model.plot_cold_start(tmp_path, tmp_path / "cold.png")
+    assert (tmp_path / "cold.png").stat().st_size > 1000
+    with pytest.raises(model.ModelError):
+        model.plot_cold_start(tmp_path / "none", tmp_path / "none.png")
+
+
+def test_wrapper_pin_map_is_one_the_model_knows():
+    inputs, outputs = model.logic_pins((model.ROOT / "rtl" / "sim" / "caddis_cosim.sv").read_text())
+    assert {"d_ref", "d_rst_n", "sign", "q0", "q27"} <= set(inputs)
+    assert {"lock", "fine0", "band3", "pvt5", "comp", "phase"} <= set(outputs)
+
+
+def test_model_deck_writes_the_dco_card_at_top_level():
+    class Corner:
+        name, vdd, temp = "tt", 1.8, 25
+
+    blocks = {
+        "law": {"t_zero": 2.4e-9, "t_band": -68e-12, "t_fine": -0.9e-12, "range_factors": RANGES, "range_ref": 3,
+                "k_vreg": 6e8, "vreg_ref": 1.5, "i_per_hz": 1.4e-12, "passing": 0.02},
+        "tdc": {"step_zero": 140e-12, "step_code": 1.9e-12, "coarse_factors": {0: 1.1, 1: 1, 2: 0.9, 3: 0.8},
+                "coarse_ref": 1},
+        "timing": {"divider_delay_s": 1.3e-10, "pfd_delay_s": 2.8e-9, "pfd_reset_s": 2e-10, "front_early_s": 6e-11,
+                   "front_late_s": 2.9e-9},
+        "start": {"bias_settle_s": 1.3e-6, "regulator_settle_s": 1.5e-6},
+    }
+    pins = (["div", "d_bypass", "d_ref", "d_rst_n", "sign"] + [f"q{bit}" for bit in range(27, -1, -1)],
+            ["lock", "lor"] + [f"fine{bit}" for bit in range(7, -1, -1)])
+    deck = model.model_deck(Corner(), blocks, 7.5, True, pins)
+    # ngspice drops the first parameter of an OSDI card written name(param
+    assert ".model dco_ring_fit dco_phase (t_base=2.400000e-09" in deck
+    assert "range_factor7=1.66" in deck
+    # range and coarse trims that the logic does not drive are held low
+    assert "alow_range0 range0 model_low" in deck and "alow_coarse1 coarse1 model_low" in deck
+    assert "lor" in deck.split("eprvcd")[1]

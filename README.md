@@ -5,12 +5,13 @@ caddis-clock is a fractional-N all-digital PLL for SKY130 that clocks a many-cor
 ```
             +-----------+   up/dn    +-----------+  q[27:0]     +-------------------------+
 ref_clk --->| pfd       |----------->| tdc       |------------->| logic (100 MHz, ref)    |
-   |        | 2 ns      | start/stop | 28 cells  |   sign       | tdc_cal  sequencer      |
+   |        | 2 ns      | start/stop | 28 cells  |   sign       | tdc_cal  band_search    |
    |   +--->| delays    |            | PVT_CAP   |<-------------| loop_filter  mash11     |
-   |   |    +-----------+            +-----------+  pvt_cap     +-------------------------+
-   |   | div                                                         |        |
-   |   |    +-----------+  ratio 4..15                  band, fine   |        | enables
-   |   +----| divider   |<---------------------------------------------+      v
+   |   |    +-----------+            | coarse    | pvt_cap,     | sequencer  lock/lol/lor |
+   |   |                             +-----------+ tdc_coarse   | registers               |
+   |   | div                                                    +-------------------------+
+   |   |    +-----------+  ratio 4..15              range, band, fine |      | enables
+   |   +----| divider   |<--------------------------------------------+      v
    |        | TSPC 2/3  |<--+        +------+  vreg 1.5 V  +---------+  +------+
    |        +-----------+   +--------| dco  |<-------------| ldo     |<-| bias |
    |                                 +------+              +---------+  +------+
@@ -20,59 +21,100 @@ ref_clk --->| pfd       |----------->| tdc       |------------->| logic (100 MHz
             +------------+
 ```
 
-Every analog block is an xschem leaf cell under `xschem/`, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas and estimated wire loads. The TDC line (`netlist/tdc.spice`), the divider chain (`netlist/divider.spice`) and the whole IP (`netlist/pll.spice`) are hand-written SPICE. The logic is SystemVerilog in `rtl/`, and runs inside ngspice through d_cosim and Verilator in the closed-loop deck. The behavioural blocks used to bring the loop up are in `model/`, and the Python that runs and measures the loop is in `caddis/`.
+Every analog block is an xschem leaf cell under `xschem/`, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas and estimated wire loads. `xschem/dco.sch` is written by `xschem/generate_dco.py` from one parameter set. The TDC line (`netlist/tdc.spice`), the divider chain (`netlist/divider.spice`) and the whole IP (`netlist/pll.spice`) are hand-written SPICE. The logic is SystemVerilog in `rtl/`, and runs inside ngspice through d_cosim and Verilator in the model and the closed-loop decks. The behavioural blocks are in `model/`, and the Python that runs and measures the loop and the model is in `caddis/`.
+
+The DCO's ring runs from vreg into one long current sink fed by ibias_dco, which the bias block makes flat in temperature. Three binary segments of that sink (range[2:0]) scale its current from 1 to 2.84 times in steps of about 26%, so band search picks the range at each corner before it picks the band. The TDC's cells carry a 2-bit coarse trim of their starving current (tdc_coarse[1:0]), which tdc_cal sets before it walks PVT_CAP.
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistor netlists from xschem, with estimated wire loads), the model or an extracted layout. Nothing is drawn yet, so no figure is from an extracted layout.
+Every figure below names the run that made it and whether it comes from the schematic (transistor netlists from xschem, with estimated wire loads), the model or an extracted layout. Nothing is drawn yet, so no figure is from an extracted layout. The corners are tt (1.8 V, 25 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low), each bench also at the temperatures its rows name.
 
-| Block | Figure | Value | Budget or limit | Run |
-|---|---|---|---|---|
-| TDC | step after compensation | 194.4 to 199.3 ps at -40 and 125 C, ref_duty 0.49 and 0.51 | 188 to 206 ps | tdc bench, tt, schematic |
-| TDC | step before compensation (PVT_CAP 32) | 192.6 ps at -40 C, 198.7 ps at 25 C, 212.8 ps at 125 C | reported | tdc bench, tt, schematic |
-| TDC | line and front-end power | 0.57 mW | 1 mW | tdc bench, tt, schematic |
-| DCO | range, bands 0 to 15 | 0.419 to 0.882 GHz at 25 C | 0.5 to 0.8 GHz | dco bench, tt, schematic |
-| DCO | fine step near 0.75 GHz | 0.536 MHz | 0.6 MHz | dco bench, tt, schematic |
-| DCO | fine span | 3.35 band steps | 3 | dco bench, tt, schematic |
-| DCO | duty at 0.8 GHz | 50.3% | 48.5 to 51.5% | dco bench, tt, schematic |
-| DCO | current from vreg at 0.75 GHz | 1.08 mA | 3 mA | dco bench, tt, schematic |
-| DCO | sensitivity to vreg | 743 MHz/V | 400 MHz/V (missed) | dco bench, tt, schematic |
-| Regulator | phase margin at 0 and 4 mA | 50.8 and 47.2 degrees | 45 degrees | ldo bench, tt, schematic |
-| Regulator | PSRR at 1 MHz | 33.0 dB | 34 dB (missed) | ldo bench, tt, schematic |
-| Regulator | own current | 67 uA | 80 uA | ldo bench, tt, schematic |
-| Bias | supply current and settling | 36 uA, 0.22 us | 60 uA, 1 us | bias bench, tt, schematic |
-| Divider | ratios 4 to 15 at 0.3 to 1.8 GHz | no wrong period | none | divider bench, tt, schematic |
-| Divider | power at 0.75 GHz | 0.088 mW | 0.5 mW | divider bench, tt, schematic |
-| PFD | reset overlap, delay mismatch | 247 ps, 1.4 ps | 150 ps, matched | pfd bench, tt, schematic |
-| Output | shortest phase through a bypass switch at 0.8 GHz | 616 ps at ref_duty 0.49 and 0.51 | 560 ps | bypass bench, tt, schematic |
-| Output | 20-80% edge into 200 fF | 67 ps | 120 ps | bypass bench, tt, schematic |
-| Loop | time error over the last 1 us, settling run | 30.9 ps p-p, settled 0.57 us after a start 16 fine codes low with a 2.25 ns phase error | 500 ps | loop bench settling run, tt, DCO and divider model fitted to the schematic, every other block schematic |
-| Loop | cycles of ten with a wrong divider count, and with the fine code against the phase error, after a 1 ns step | 0 and 0 | 0 and 0 | loop bench step run, tt, schematic |
-| Loop | supply power of the analog blocks in lock | 5.1 mW | 16 mW with the logic | loop bench step run, tt, schematic |
-| Loop | single run from a preset start to settling plus 1 us | not settled in 2.6 us: the phase wanders by about 1.5 ns (doc/failures/loop-long-run-wander.md) | 500 ps | loop_long bench, tt, schematic |
-| Loop | time error over the last 1 us, every block behavioural | 38 ps p-p, settled 0.50 us after the same start | none | bring-up step behavioural, tt, model |
+| Block | Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|---|
+| Bias | supply current | 40.7 uA (36.5 to 46.4 over temperature) | 39.6 uA | 44.4 uA | 60 uA | bias bench, schematic |
+| Bias | settling, timed on a replica of the TDC's tails | 0.24 us | 0.51 us | 0.51 us | 1 us | bias bench, schematic |
+| Bias | ibias_dco drift, -40 to 125 C | 1.27% | 2.21% | 1.08% | 5% | bias bench, schematic |
+| Regulator | rejection at 1 MHz into the DCO | 40.8 dB | 40.5 dB | 39.5 dB | 34 dB | ldo bench, schematic |
+| Regulator | phase margin at 0 and 4 mA | 47.6 and 49.5 degrees | 46.3 and 53.2 | 51.0 and 47.2 | 45 degrees | ldo bench, schematic |
+| Regulator | dropout at 0 and 4 mA | 306 and 315 mV | 288 and 299 mV | 324 and 330 mV | 285 mV | ldo bench, schematic |
+| Regulator | own current | 67.5 uA | 62.5 uA | 77.8 uA | 80 uA | ldo bench, schematic |
+| DCO | range over every setting, -40 / 125 C | 0.315 to 1.27 / 0.361 to 1.35 GHz | stops at 125 C | 0.417 to 1.60 / 0.472 to 1.62 GHz | 0.5 to 0.8 GHz covered | dco bench, schematic |
+| DCO | least band overlap, -40 / 125 C | 68.4 / 70.1% | stops | 77.8 / 79.8% | 20% | dco bench, schematic |
+| DCO | fine step and span at 0.75 GHz, 25 C | 0.579 MHz, 3.18 band steps | stops | 0.699 MHz, 5.33 | 0.6 MHz (tt), 3 | dco bench, schematic |
+| DCO | duty near 0.8 GHz, -40 / 125 C | 50.2 / 47.7% | stops | 45.3 / 44.1% | 48.5 to 51.5% | dco bench, schematic |
+| DCO | vreg sensitivity at 0.75 GHz | 113 MHz/V | stops | 125 MHz/V | 400 MHz/V | dco bench, schematic |
+| DCO | frequency ratio -40 to 125 C at fixed codes | 1.10 | stops | 1.08 | 1.25 | dco bench, schematic |
+| DCO | current from vreg at 0.75 GHz | 1.37 mA | stops | 1.15 mA | 3 mA | dco bench, schematic |
+| TDC | step after trim, -40 / 125 C | 191.3 / 196.1 ps | 191.3 / 192.6 ps | 197.8 / 200.4 ps | 188 to 206 ps | tdc bench, schematic |
+| TDC | step before trim (PVT_CAP 32, coarse 1), -40 / 125 C | 219.4 / 227 ps | 290.8 / 288.6 ps | 165.1 / 188.7 ps | reported | tdc bench, schematic |
+| TDC | one code as a share of the step | 1.77% at -40 C | 1.35% | 2.22% at -40 C | 1.5% | tdc bench, schematic |
+| TDC | line and front-end power | 0.41 to 0.60 mW | 0.39 to 0.41 mW | 0.33 to 0.54 mW | 1 mW | tdc bench, schematic |
+| PFD | earliest and latest stop after a reference edge | 3.16 and 5.50 ns | 4.66 and 5.84 ns | 2.19 and 5.34 ns | 2 to 8 ns | pfd bench, schematic |
+| Divider | ratios 4 to 15 at 0.3 to 1.8 GHz | no wrong period | no wrong period | no wrong period | none | divider bench, schematic |
+| Divider | power at 0.75 GHz, ratio 8 | 0.103 mW | 0.097 mW | 0.110 mW | 0.5 mW | divider bench, schematic |
+| Output | shortest phase through a bypass switch at 0.8 GHz | 621 ps | 602 ps | 581 ps | 560 ps | bypass bench, schematic |
+| Output | 20-80% edge into 200 fF | 66.9 ps | 83.2 ps | 57.2 ps | 120 ps | bypass bench, schematic |
+| Logic | cases of the logic bench, and failures | 18, 0 | | | at least 6, none | logic bench, behavioural model in Icarus |
+| Logic | unknown outputs after reset | 0 | | | none | logic bench, Icarus |
+| Logic | worst setup slack, synthesised, unplaced | -3.66 ns at ss 100 C 1.60 V with a 5% derate | | | 0 | logic bench, Yosys and OpenROAD |
+| Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 12.62 us | not run | not run | 20 us | model bench, model fitted to this corner's blocks |
+| Model | loss of reference flagged, codes moved while lost | 3.9 to 5.0 reference periods, 0 LSB | not run | not run | 8 periods, none | model bench, model |
+| Model | relock after the reference returns | 2.9 us | not run | not run | 10 us | model bench, model |
 
-Figures at the ss and ff corners and the rows that miss there are in `signoff/pending` and in the report of `signoff run`.
-
-The rows of the specification that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+The TDC row at ss was run at ref_duty 0.49 only, and tt at 125 C with the final front end at 0.51 only. The ss dco figures are missing because the dco bench stops at ss 125 C: no band of the range that its search picks holds 0.75 GHz within fine codes 16 to 239. The model figures at tt come from the model bench after the trim's timing was mended (PVT_CAP 29, coarse code 2, 198.0 ps on the fitted step law, calibration done 3.86 us after supply_good). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Using it
 
-Three commands cover daily work, run from the project's root after `make netlists`:
+These commands cover daily work, run from the project's root. The first runs the model at typical from cold and prints the loop's figures.
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 41 CPU-minutes over two cores and 30 minutes of wall time |
+| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 8 CPU-minutes |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
+| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 45 CPU-minutes over two cores |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
+| `make modelcheck` | runs every cell's operating point at tt, ss and ff with ngspice's model check on, in the kit's binned and continuous models, and fails on any model error |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/ |
 
-`signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, loop, loop_long, logic).
+`signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, loop_long, logic).
+
+The CPU cost of each bench at one corner, one ngspice thread a run, as measured while the blocks were designed:
+
+| Bench | CPU minutes a run | Runs a corner |
+|---|---|---|
+| bias | 0.02 | 3 (25, -40, 125 C) |
+| ldo | 8 to 9 for the three runs | 3 (no load, 3 mA with the DCO, 4 mA) |
+| dco | 7.2 to 8.5 | 3 (25, -40, 125 C) |
+| divider | 1.2 to 1.4 | 1 |
+| pfd | about 5 | 1 |
+| tdc | 3 to 12 (wall time, see `signoff/pending`) | 5, and 10 mismatch samples at tt |
+| bypass | 5.7 to 7.6 | 3 (ref_duty 0.5, 0.49, 0.51) |
+| model | 5.1 to 8.4 | 3 (N 5.0, 7.5, 8.0) |
+| loop | about 45 over two processes | 1 |
+| logic | 0.4 | 1, no corner |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and vlnggen, xschem, Icarus Verilog, Verilator, Yosys, OpenVAF, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run signoff/caddis.toml` judges the project against the specification's rows at the tt, ss and ff corners, and `signoff run signoff/caddis_dco.toml` judges the DCO alone once it is drawn. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with d_cosim and vlnggen, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD (for the logic's timing estimate), OpenVAF, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run signoff/caddis.toml` judges the project against the specification's rows at the tt, ss and ff corners, and `signoff run signoff/caddis_dco.toml` judges the DCO alone once it is drawn. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` installs the packages, builds the netlists, runs `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs the packages, builds the netlists, runs `make test` and `make modelcheck`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+
+## Registers
+
+The register port is in the reference domain: a write is taken on the rising reference edge while `reg_write` is high, and `reg_rdata` follows `reg_addr`. Every register resets while supply_good is low and for two reference edges after it rises. `doc/registers.md` gives every bit, the preset start and the sequencer's states.
+
+| Address | Name | Function |
+|---|---|---|
+| 0x00, 0x01 | N_INTEGER, N_FRACTION | N, 5.0 to 8.0 with a 16-bit fraction (7.5 at reset) |
+| 0x02, 0x03 | KP, KI | filter gains, in 1/32 and 1/2048 fine code per half TDC LSB |
+| 0x04 | KC | cancellation gain, the DCO period over the trimmed step (8.8) |
+| 0x05 | WINDOWS | lock and loss-of-lock windows in TDC LSB |
+| 0x06 | CONTROL | preset start, and the modulator error's delay |
+| 0x07, 0x08 | GEAR, HOLD | cycles of raised gains, and of held preset codes |
+| 0x09 | FINE_PER_COUNT | fine codes worth one band-search count |
+| 0x0A | OVERRIDE | override enables for range, band, fine, PVT_CAP and tdc_coarse |
+| 0x0B to 0x0F | RANGE, BAND, FINE, PVT_CAP, TDC_COARSE | override and preset codes |
+| 0x10 to 0x13 | STATUS, CODES, TRIMS, BAND_STEP | read only: flags and sequencer state, the codes in use, the trims, the band step |
 
 ## The closed loop on transistors
 
