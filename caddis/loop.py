@@ -495,7 +495,16 @@ def snapshot_core(presets):
         if driver and SNAPSHOT_DRIVEN.fullmatch(driver.group(1)):
             name = driver.group(1)
             # the output stage inverts, so a high level is driven from 0 V
-            body.append(f"vb_{name} b_{name} vss {'0' if levels[name] else '{vdd}'}")
+            if name == "en_bias":
+                # the bias block starts on the rising edge of en, as in the IP's own sequence;
+                # held high through the operating point it drifts away and takes vreg with it
+                body.append(f"vb_{name} b_{name} vss pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)")
+            elif name == "en_dco":
+                # a 0.5 ns low pulse on en starts the ring from a known state, because from its
+                # metastable operating point the starved ring can stay put
+                body.append(f"vb_{name} b_{name} vss pwl(0 0 1n 0 1.05n {{vdd}} 1.5n {{vdd}} 1.55n 0)")
+            else:
+                body.append(f"vb_{name} b_{name} vss {'0' if levels[name] else '{vdd}'}")
             body.append(statement)
         elif fields[0] in SNAPSHOT_INSTANCES:
             body.append(statement)

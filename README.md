@@ -45,9 +45,10 @@ Every figure below names the run that made it and whether it comes from the sche
 | DCO | vreg sensitivity at 0.75 GHz | 113 MHz/V | stops | 125 MHz/V | 400 MHz/V | dco bench, schematic |
 | DCO | frequency ratio -40 to 125 C at fixed codes | 1.10 | stops | 1.08 | 1.25 | dco bench, schematic |
 | DCO | current from vreg at 0.75 GHz | 1.37 mA | stops | 1.15 mA | 3 mA | dco bench, schematic |
-| TDC | step after trim, -40 / 125 C | 191.3 / 196.1 ps | 191.3 / 192.6 ps | 197.8 / 200.4 ps | 188 to 206 ps | tdc bench, schematic |
+| TDC | step after trim, -40 / 125 C, both ref_duty values | 194.5 to 196.1 ps | 191.3 to 200.5 ps | 197.8 to 198.8 ps | 188 to 206 ps | tdc bench, schematic, CI run |
+| TDC | step after trim under mismatch, 10 samples | 191.9 to 198.7 ps | | | 188 to 206 ps | tdc bench, schematic, CI run |
 | TDC | step before trim (PVT_CAP 32, coarse 1), -40 / 125 C | 219.4 / 227 ps | 290.8 / 288.6 ps | 165.1 / 188.7 ps | reported | tdc bench, schematic |
-| TDC | one code as a share of the step | 1.77% at -40 C | 1.35% | 2.22% at -40 C | 1.5% | tdc bench, schematic |
+| TDC | one code as a share of the step | 0.95 to 1.04% | 0.96 to 1.37% | 2.30% at -40 C | 1.5% | tdc bench, schematic, CI run |
 | TDC | line and front-end power | 0.41 to 0.60 mW | 0.39 to 0.41 mW | 0.33 to 0.54 mW | 1 mW | tdc bench, schematic |
 | PFD | earliest and latest stop after a reference edge | 3.16 and 5.50 ns | 4.66 and 5.84 ns | 2.19 and 5.34 ns | 2 to 8 ns | pfd bench, schematic |
 | Divider | ratios 4 to 15 at 0.3 to 1.8 GHz | no wrong period | no wrong period | no wrong period | none | divider bench, schematic |
@@ -57,11 +58,11 @@ Every figure below names the run that made it and whether it comes from the sche
 | Logic | cases of the logic bench, and failures | 18, 0 | | | at least 6, none | logic bench, behavioural model in Icarus |
 | Logic | unknown outputs after reset | 0 | | | none | logic bench, Icarus |
 | Logic | worst setup slack, synthesised, unplaced | -3.66 ns at ss 100 C 1.60 V with a 5% derate | | | 0 | logic bench, Yosys and OpenROAD |
-| Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 12.62 us | not run | not run | 20 us | model bench, model fitted to this corner's blocks |
-| Model | loss of reference flagged, codes moved while lost | 3.9 to 5.0 reference periods, 0 LSB | not run | not run | 8 periods, none | model bench, model |
-| Model | relock after the reference returns | 2.9 us | not run | not run | 10 us | model bench, model |
+| Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 12.62 us | stops | no lock at N 5.0 (the trim does not end), 12.62 us at 7.5 and 8.0 | 20 us | model bench, model fitted to this corner's blocks, CI run |
+| Model | loss of reference flagged, codes moved while lost | 3.9 to 6.0 reference periods, 0 LSB | stops | 4.8 to 5.0 periods, 0 LSB | 8 periods, none | model bench, model, CI run |
+| Model | relock after the reference returns | 2.9 us | stops | 2.9 us | 10 us | model bench, model, CI run |
 
-The TDC row at ss was run at ref_duty 0.49 only, and tt at 125 C with the final front end at 0.51 only. The ss dco figures are missing because the dco bench stops at ss 125 C: no band of the range that its search picks holds 0.75 GHz within fine codes 16 to 239. The model figures at tt come from the model bench after the trim's timing was mended (PVT_CAP 29, coarse code 2, 198.0 ps on the fitted step law, calibration done 3.86 us after supply_good). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
+At ss the model bench stops while it measures the TDC line (its start edge at 41 ns does not run the line). The ss dco figures are missing because the dco bench stops at ss 125 C: no band of the range that its search picks holds 0.75 GHz within fine codes 16 to 239. The model figures at tt come from the model bench after the trim's timing was mended (PVT_CAP 29, coarse code 2, 198.0 ps on the fitted step law, calibration done 3.86 us after supply_good). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -120,22 +121,14 @@ The register port is in the reference domain: a write is taken on the rising ref
 
 One transistor run of the whole IP from a preset start to settling plus 1 us of hold costs more than 30 CPU-minutes on one thread, so the loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) uses the two-run form that the specification allows. Both runs start from the same measurements, and they run side by side as two one-thread ngspice processes.
 
-1. The bench runs the dco and tdc benches at the corner. It takes from them the band and fine codes for 0.75 GHz, the DCO's gain, current and vreg sensitivity, the trimmed PVT_CAP code and the TDC step, and sets the filter gains for a 1 MHz bandwidth at a damping of 0.8 from the measured DCO gain.
+1. The bench runs the dco and tdc benches at the corner. It takes from them the range, band and fine codes for 0.75 GHz, the DCO's gain, current and vreg, the trimmed PVT_CAP and coarse codes and the TDC step. It sets the filter gains from the measured DCO gain and TDC step for the sampled loop with its four cycles of latency (the registered TDC word and the filter's three stages): of the gain pairs with at least 55 degrees of phase margin and a closed-loop bandwidth within 10% of 1 MHz, it takes the one with the largest integral gain, which shortens the settling tail that the PI zero leaves.
 2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, where the regulator has settled, and retakes it with the fine code moved until that core runs within two fine codes of 0.75 GHz. The DCO in the IP does not run exactly where the dco bench puts it (see doc/failures/loop-snapshot-frequency.md).
-3. The settling run has the DCO and divider behavioural, fitted to the dco bench at the corner, and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The bias block and regulator restart from the snapshot, and the behavioural DCO draws the ring's measured current but takes no vreg term (see doc/failures/loop-settling-regulator-unloaded.md). The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 50 cycles. Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, which carries no modulator pattern, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
+3. The settling run has the DCO and divider behavioural, fitted to the dco bench at the corner, and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The bias block and regulator restart from the snapshot, and the behavioural DCO draws the ring's measured current but takes no vreg term (see doc/failures/loop-settling-regulator-unloaded.md). The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 100 cycles (see doc/failures/loop-gear-release.md). Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, which carries no modulator pattern, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
 4. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run lasts 1.2 us. Over its first ten reference cycles it prints count_errors (cycles in which the divider's count of DCO edges differs from the ratio word it latched) and correction_sign_errors (cycles in which the fine code stands on the wrong side of its locked value for the phase error measured a cycle before).
 
-At tt the bench printed the figures below (`signoff sim signoff/caddis.toml loop --corner tt`, schematic netlists). CPU minutes are per process, one ngspice thread each.
+The loop figures of the blocks before the range and coarse trims were, at tt: tie_pp_ps 30.9 ps (settling run, settled 0.57 us into 2.6 us), count_errors 0 and correction_sign_errors 0 (step run), analog supply power 5.1 mW, 40.9 CPU-minutes for the whole bench. With the new blocks the CI run stopped in the bench's snapshot at tt (no DCO edges) and at ff (no usable instant), because the snapshot deck held the bias block's en high through the operating point and vreg collapsed (doc/failures/loop-snapshot-bias-start.md). The snapshot deck now raises en_bias at 1 ns and pulses en_dco, as the IP's sequence and the dco bench do. At ss the loop bench stops in its dco bench (see the dco rows above). In that CI run the dco and tdc benches inside the loop bench took about 18 CPU-minutes at tt, so the bench as a whole is expected to exceed its 45 CPU-minute limit until it measures only what the loop needs.
 
-| Run | Figure | Value |
-|---|---|---|
-| blocks | dco and tdc benches at tt | 4.9 CPU-minutes, fine code 114 in band 14 for 0.750 GHz, 0.536 MHz a code, PVT_CAP 32 at 198.7 ps |
-| snapshot | core at 0.75 GHz | fine code 78 (0.7498 GHz, vreg 1.498 V) after 2 snapshots, 7.9 CPU-minutes |
-| settling | tie_pp_ps | 30.9 ps, settled 0.57 us into a 2.6 us run, 16.5 CPU-minutes |
-| step | count_errors, correction_sign_errors | 0 and 0, phase step 0.998 ns, vreg within 3.4 mV of its snapshot value, 11.5 CPU-minutes |
-| whole bench | CPU | 40.9 CPU-minutes |
-
-At ss and ff the loop bench cannot run yet: at ss its dco run stops on a device in a model bin that is invalid there, and at ff the tdc bench that it runs first ends at PVT_CAP 63 with cal_fail (`signoff/pending`). The whole CI run took 59.5 minutes, and the loop bench 41.7 CPU-minutes at tt. Both phase-error signs over the corners therefore wait for those corners; the settling run starts its fine code above the target at ss so that the error there is negative.
+After that change the loop bench was started again at tt outside CI, with the block figures of the CI run given to it rather than measured; its snapshot then ran the core at vreg 1.484 V and 0.755 GHz. Its settling and step runs had not finished when this was written.
 
 The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, and 33.7 CPU-minutes with its block benches and snapshots, and did not settle (see the table above).
 
