@@ -1,14 +1,16 @@
-// Free-running Gray count of divider edges, read by band search in the reference domain
-module edge_counter (
-    input  logic       clk,
-    input  logic       rst_n,
-    output logic [7:0] gray
+// Free-running Gray count of clock edges, read in another clock domain
+module edge_counter #(
+    parameter int WIDTH = 8
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    output logic [WIDTH-1:0] gray
 );
 
-    logic [7:0] count;
-    logic [7:0] count_next;
+    logic [WIDTH-1:0] count;
+    logic [WIDTH-1:0] count_next;
 
-    assign count_next = count + 8'd1;
+    assign count_next = count + WIDTH'(1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -11,21 +11,13 @@ module lor_detect (
 );
 
     // Reference edge count
-    logic [2:0] count;
     logic [2:0] gray;
-    logic [2:0] count_next;
 
-    assign count_next = count + 3'd1;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            count <= '0;
-            gray  <= '0;
-        end else begin
-            count <= count_next;
-            gray  <= count_next ^ (count_next >> 1);
-        end
-    end
+    edge_counter #(.WIDTH(3)) reference_edges (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .gray  (gray)
+    );
 
     // Samples on the divider output halved
     logic [2:0] sample;
