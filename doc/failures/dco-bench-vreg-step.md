@@ -4,4 +4,4 @@ The testbench stepped vdd by 60 mV with fast_start high for 150 ns and divided t
 
 The testbench now takes the figure from two short transients after the main run, each from its own operating point, at nominal vdd and at vdd + 60 mV. vreg is then settled in both (a 54 mV step), and the figure includes the supply dependence of ibias as the IP sees it. The DCO's mirror from ibias to the sink gate moved from 1 um to 4 um devices, which cut its share of that dependence from 6.8 to 2.6 MHz for the 60 mV step.
 
-Shown by the dco testbench at tt, -40 C and 125 C, and by decks of the DCO alone with ideal and with the bias block's ibias (build/work/dco).
+Shown by the dco testbench at tt, -40 C and 125 C, and by decks of the DCO alone with ideal and with the bias block's ibias.

@@ -4,4 +4,4 @@ At ff, 125 C the range search (band 8, fine 128, keep the highest range code who
 
 The band units grew from 2 um to 2.8 um (about twice the capacitance), and their switches with them. With ideal vreg and ibias at ff, 125 C, band 15 of range 0 now reaches 0.690 GHz against 0.629 GHz for band 8 of range 1, and the lowest setting falls from 0.481 to 0.404 GHz. Band 8 also sits lower in the node capacitance, which brings the fine step down there.
 
-Shown by the dco testbench at ff, 125 C (signoff sim, schematic) and by a deck of the DCO alone with ideal vreg and ibias (build/work/dco).
+Shown by the dco testbench at ff, 125 C (signoff sim, schematic) and by a deck of the DCO alone with ideal vreg and ibias.

@@ -6,4 +6,4 @@ We kept the NMOS at 0.3 um and moved the PMOS to 0.15 um, which raised the bare 
 
 Once the ring was fed from a shared starving sink, the NMOS moved to 0.15 um as well. The ring now has to pass the top range current on what is left of vreg above the sink, about 1.3 V at ss and 1.425 V, and with 0.3 um devices the sink fell out of saturation there and the vreg sensitivity rose to 750 MHz/V. The frequency follows the sink current, so the ring devices' own flicker noise matters less than before, and the sink is long and large instead. The phase-noise estimate must take its noise from the sink.
 
-Shown by exploratory ring decks at tt, 25 C, and at ss, -40 C with vreg at 1.425 V (build/work/dco).
+Shown by exploratory ring decks at tt, 25 C, and at ss, -40 C with vreg at 1.425 V.

@@ -4,4 +4,4 @@ The first try at the range trim put a long starving tail under each inverter, on
 
 We moved to one shared starving node (vstarve) under all three stages, fed by a single NMOS sink array and held by a 1.8 pF MIM capacitor to vreg. The ring's average current then equals the sink current, and vstarve settles wherever the ring draws exactly that. A PMOS source array on the top side was tried first. The pfet_01v8 threshold is near 1 V at L = 1 um, so the source needed about 1.2 V of gate drive and went into triode at the higher range codes. The NMOS sink keeps saturation down to about 0.15 V.
 
-Shown by exploratory decks of the DCO alone with ideal vreg and ibias at tt, 27 C (build/work/dco), before the dco testbench was rerun.
+Shown by exploratory decks of the DCO alone with ideal vreg and ibias at tt, 27 C, before the dco testbench was rerun.
