@@ -11,13 +11,15 @@ from caddis import timing
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "rtl" / "logic"
-CASES = BENCH / "cases"
+CASES = ROOT / "tests" / "cases" / "logic"
 
 CASE_MINUTES = 5
 COMPILE_MINUTES = 2
 
 # Case keys and how each reaches the testbench
-REAL_KEYS = {"f_base_ghz", "band_span", "tdc_scale", "run_us", "duty", "stop_ns", "reset_ns", "drift_pct", "drift_us", "bypass_ns"}
+REAL_KEYS = {"f_base_ghz", "band_span", "tdc_scale", "run_us", "duty", "stop_ns", "reset_ns", "drift_pct", "drift_us",
+             "bypass_ns", "outage_drift_pct"}
+N_KEYS = {"n", "write_n"}
 INT_KEYS = {"stop_after", "reset_after", "expect_cal_fail", "band_edge", "seed"}
 WORD_KEYS = {"stop_when": {"none", "cal", "band_trial", "locked"}, "reset_when": {"none", "cal"}}
 
@@ -46,7 +48,7 @@ def read_case(text, name):
         key, value = match.groups()
         if key in settings:
             raise ValueError(f"{name}, line {number}: {key} given twice")
-        if key == "n":
+        if key in N_KEYS:
             settings[key] = float(value)
             n_word(settings[key])
         elif key in REAL_KEYS:

@@ -1,60 +1,83 @@
-// Band tracking in lock. When the fine code leaves its middle half, the band steps by one and
+// Band tracking. In lock, when the fine code leaves its middle half, the band steps by one and
 // the loop filter moves its integrator by the band step on the same edge. The step then runs
 // for 1 us under the acquisition gains with loss of lock masked, and the integrator's settled
-// change becomes the band step for the next one.
+// change becomes the band step for the next one. While the loop acquires, the band steps once
+// the integrator reaches an end of the fine bank, so that a lock can be found from a band that
+// has drifted out of reach.
 module band_track (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       load,
     input  logic [3:0] band_init,
     input  logic [7:0] band_step_init,
-    input  logic       enable,
+    input  logic       locked,
+    input  logic       acquiring,
     input  logic [7:0] fine,
     input  logic [7:0] integrator_code,
     output logic [3:0] band,
     output logic [7:0] band_step,
-    output logic       track_up,
-    output logic       track_down,
+    output logic       request_up,
+    output logic       request_down,
     output logic       tracking
 );
 
     localparam logic [6:0] TRACK_CYCLES = 7'd100;
 
+    logic       track_up;
+    logic       track_down;
     logic [6:0] track_count;
     logic [7:0] integrator_before;
+    logic       measuring;
 
     assign tracking = track_count != 7'd0;
 
-    // The request is registered, and the band and the filter both act on it at the next edge
+    // Outside lock we look at the integrator, not at fine, because the geared proportional term
+    // takes fine to either end for a few cycles at the start of every acquisition
+    logic want_up;
+    logic want_down;
+    logic idle;
+
+    assign want_up   = (locked && fine > 8'd191) || (acquiring && integrator_code == 8'd255);
+    assign want_down = (locked && fine < 8'd64) || (acquiring && integrator_code == 8'd0);
+    assign idle      = !load && !tracking && !track_up && !track_down;
+
+    // The request is registered here and in the loop filter, and the band and the integrator
+    // both move on the next edge
+    assign request_up   = idle && want_up && band != 4'd15;
+    assign request_down = idle && want_down && band != 4'd0;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             track_up   <= 1'b0;
             track_down <= 1'b0;
         end else begin
-            track_up   <= enable && !load && !tracking && !track_up && !track_down
-                          && fine > 8'd191 && band != 4'd15;
-            track_down <= enable && !load && !tracking && !track_up && !track_down
-                          && fine < 8'd64 && band != 4'd0;
+            track_up   <= request_up;
+            track_down <= request_down;
         end
     end
 
+    // Only a step taken in lock measures the band step, because outside lock the integrator
+    // is still pulling toward the target
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             band              <= 4'd8;
             band_step         <= '0;
             track_count       <= '0;
             integrator_before <= '0;
+            measuring         <= 1'b0;
         end else if (load) begin
             band        <= band_init;
             band_step   <= band_step_init;
             track_count <= '0;
+            measuring   <= 1'b0;
         end else if (track_up || track_down) begin
             band              <= track_up ? band + 4'd1 : band - 4'd1;
             track_count       <= TRACK_CYCLES;
             integrator_before <= integrator_code;
+            measuring         <= locked;
         end else if (tracking) begin
             track_count <= track_count - 7'd1;
-            if (track_count == 7'd1)
+            if (track_count == 7'd1 && measuring)
                 band_step <= integrator_code > integrator_before ? integrator_code - integrator_before
                                                                  : integrator_before - integrator_code;
         end

@@ -54,13 +54,26 @@ module caddis_logic #(
     // Reset per clock domain. The modulator and the TDC trim's outputs run on the falling
     // reference edge, so they get a reset released on that edge.
     logic ref_rst_n;
+    logic reg_rst_n;
+    logic control_rst_n;
+    logic trim_rst_n;
+    logic search_rst_n;
+    logic track_rst_n;
+    logic filter_rst_n;
     logic fall_rst_n;
     logic fall_stage;
     logic div_rst_n;
     logic half_rst_n;
     logic div_half;
 
+    // One synchroniser for each group of reference-domain flops, because one would drive 600
     reset_sync ref_reset (.clk(clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
+    reset_sync register_reset (.clk(clk), .rst_n(rst_n), .rst_n_sync(reg_rst_n));
+    reset_sync control_reset (.clk(clk), .rst_n(rst_n), .rst_n_sync(control_rst_n));
+    reset_sync trim_reset (.clk(clk), .rst_n(rst_n), .rst_n_sync(trim_rst_n));
+    reset_sync search_reset (.clk(clk), .rst_n(rst_n), .rst_n_sync(search_rst_n));
+    reset_sync track_reset (.clk(clk), .rst_n(rst_n), .rst_n_sync(track_rst_n));
+    reset_sync filter_reset (.clk(clk), .rst_n(rst_n), .rst_n_sync(filter_rst_n));
     reset_sync div_reset (.clk(div_clk), .rst_n(rst_n), .rst_n_sync(div_rst_n));
     reset_sync half_reset (.clk(div_half), .rst_n(rst_n), .rst_n_sync(half_rst_n));
 
@@ -103,6 +116,7 @@ module caddis_logic #(
     logic [3:0]  state_code;
     logic        locked_once;
     logic [7:0]  band_step;
+    logic        n_written;
 
     assign status = {4'd0, state_code, 3'd0, locked_once, cal_fail, lor, lol, lock};
 
@@ -125,7 +139,7 @@ module caddis_logic #(
         .FINE_PER_COUNT (FINE_PER_COUNT)
     ) register_file (
         .clk             (clk),
-        .rst_n           (ref_rst_n),
+        .rst_n           (reg_rst_n),
         .reg_addr        (reg_addr),
         .reg_wdata       (reg_wdata),
         .reg_write       (reg_write),
@@ -134,6 +148,7 @@ module caddis_logic #(
         .codes           ({1'b0, dco_range, band, fine}),
         .trims           ({6'd0, tdc_coarse, 2'd0, pvt_cap}),
         .band_step       (band_step),
+        .n_written       (n_written),
         .n_word          (n_word),
         .kp              (kp),
         .ki              (ki),
@@ -153,16 +168,22 @@ module caddis_logic #(
         .coarse_ovr      (coarse_ovr)
     );
 
-    // TDC word and sign, registered on the edge that samples them
+    // TDC word and sign, registered on the edge that samples them. The trim reads the word as
+    // it is. The filter reads it complemented when the sign is negative (line_word), and that
+    // inversion is made ahead of the flops, where the word leaves 1.8 ns of the period unused,
+    // to shorten the filter's first stage.
     logic [27:0] q_word;
+    logic [27:0] line_word;
     logic        sign_word;
 
     always_ff @(posedge clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             q_word    <= '0;
-            sign_word <= 1'b0;
+            line_word <= '0;
+            sign_word <= 1'b1;
         end else begin
             q_word    <= q;
+            line_word <= sign ? q : ~q;
             sign_word <= sign;
         end
     end
@@ -204,14 +225,15 @@ module caddis_logic #(
     logic filter_hold;
     logic gear;
     logic lock_enable;
-    logic track_enable;
+    logic track_locked;
+    logic track_acquire;
     logic lock_detected;
     logic loss;
     logic tracking;
 
     sequencer control (
         .clk            (clk),
-        .rst_n          (ref_rst_n),
+        .rst_n          (control_rst_n),
         .preset         (preset),
         .gear_cycles    (gear_cycles),
         .hold_cycles    (hold_cycles),
@@ -224,6 +246,7 @@ module caddis_logic #(
         .loss           (loss),
         .lor            (lor_ref),
         .tracking       (tracking),
+        .n_written      (n_written),
         .en_bias        (en_bias),
         .en_ldo         (en_ldo),
         .fast_start     (fast_start),
@@ -236,7 +259,8 @@ module caddis_logic #(
         .filter_hold    (filter_hold),
         .gear           (gear),
         .lock_enable    (lock_enable),
-        .track_enable   (track_enable),
+        .track_locked   (track_locked),
+        .track_acquire  (track_acquire),
         .lol            (lol),
         .locked_once    (locked_once),
         .sel            (sel),
@@ -250,7 +274,7 @@ module caddis_logic #(
 
     tdc_cal trim (
         .clk         (clk),
-        .rst_n       (ref_rst_n),
+        .rst_n       (trim_rst_n),
         .fall_rst_n  (fall_rst_n),
         .start       (cal_start),
         .skip_coarse (override_enable[4]),
@@ -279,7 +303,7 @@ module caddis_logic #(
 
     band_search search (
         .clk            (clk),
-        .rst_n          (ref_rst_n),
+        .rst_n          (search_rst_n),
         .start          (search_start),
         .restart        (search_restart),
         .n_word         (n_word),
@@ -301,25 +325,33 @@ module caddis_logic #(
     // Band tracking
     logic [3:0] band_start;
     logic [3:0] track_band;
-    logic       track_up;
-    logic       track_down;
+    logic       request_up;
+    logic       request_down;
+    logic [7:0] fine_filter;
     logic [7:0] integrator_code;
 
     assign band_start = preset ? band_ovr : search_band;
 
+    // Tracking stops while the band or the fine code is overridden, so it reads the filter's own
+    // fine code, which is the output whenever tracking can act
+    logic track_free;
+
+    assign track_free = !override_enable[1] && !override_enable[2];
+
     band_track tracker (
         .clk             (clk),
-        .rst_n           (ref_rst_n),
+        .rst_n           (track_rst_n),
         .load            (filter_load),
         .band_init       (band_start),
         .band_step_init  (search_step),
-        .enable          (track_enable && !override_enable[1] && !override_enable[2]),
-        .fine            (fine),
+        .locked          (track_locked && track_free),
+        .acquiring       (track_acquire && track_free),
+        .fine            (fine_filter),
         .integrator_code (integrator_code),
         .band            (track_band),
         .band_step       (band_step),
-        .track_up        (track_up),
-        .track_down      (track_down),
+        .request_up      (request_up),
+        .request_down    (request_down),
         .tracking        (tracking)
     );
 
@@ -327,7 +359,6 @@ module caddis_logic #(
 
     // Modulator and loop
     logic signed [17:0] q_acc;
-    logic [7:0]         fine_filter;
     logic signed [11:0] error;
 
     mash11 modulator (
@@ -341,8 +372,8 @@ module caddis_logic #(
 
     loop_filter filter (
         .clk             (clk),
-        .rst_n           (ref_rst_n),
-        .q_word          (q_word),
+        .rst_n           (filter_rst_n),
+        .line_word       (line_word),
         .sign_word       (sign_word),
         .q_acc           (q_acc),
         .kc              (kc_short),
@@ -354,8 +385,8 @@ module caddis_logic #(
         .hold            (filter_hold),
         .fine_init       (preset || override_enable[2] ? fine_ovr : 8'd128),
         .band_step       (band_step),
-        .track_up        (track_up),
-        .track_down      (track_down),
+        .request_up      (request_up),
+        .request_down    (request_down),
         .fine            (fine_filter),
         .error           (error),
         .integrator_code (integrator_code)
@@ -369,7 +400,7 @@ module caddis_logic #(
 
     lock_detect lock_watch (
         .clk           (clk),
-        .rst_n         (ref_rst_n),
+        .rst_n         (track_rst_n),
         .enable        (lock_enable),
         .hold_loss     (tracking),
         .error         (error),

@@ -3,11 +3,12 @@
 // accumulated error scaled by kc = 51/N. Three register stages follow the registered word
 // (cancelled error, gain products, integrator and fine code), so a word registered on edge k
 // reaches fine on edge k + 3. The integrator and the fine word are kept in 1/4096 fine code, and
-// the four fractional bits that reach the 8-bit code go through a first-order dither.
+// the four fractional bits that reach the 8-bit code go through a first-order dither. The word
+// arrives complemented when its sign is negative (line_word).
 module loop_filter (
     input  logic               clk,
     input  logic               rst_n,
-    input  logic [27:0]        q_word,
+    input  logic [27:0]        line_word,
     input  logic               sign_word,
     input  logic signed [17:0] q_acc,
     input  logic [7:0]         kc,
@@ -19,8 +20,8 @@ module loop_filter (
     input  logic               hold,
     input  logic [7:0]         fine_init,
     input  logic [7:0]         band_step,
-    input  logic               track_up,
-    input  logic               track_down,
+    input  logic               request_up,
+    input  logic               request_down,
     output logic [7:0]         fine,
     output logic signed [11:0] error,
     output logic [7:0]         integrator_code
@@ -29,173 +30,318 @@ module loop_filter (
     // Modulator error aligned to the divider edge: q_delay = 1 for a divider that ends its
     // current output cycle with the ratio it loads, and 2 for one that applies it to the next
     // cycle. q_delay = 0 acts as 1, because q_acc itself changes on the falling edge and would
-    // leave the product half a period.
-    logic signed [17:0] q_history [3];
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic signed [17:0] q_aligned;
-    /* verilator lint_on UNUSEDSIGNAL */
+    // leave the product half a period. The tap is chosen a stage early, and its partial products
+    // for the cancellation are registered, so the product's sum starts from registers.
+    logic signed [17:0] q_history [2];
+    logic signed [17:0] q_tap;
 
     always_comb begin
         case (q_delay)
             2'd0,
-            2'd1:    q_aligned = q_history[0];
-            2'd2:    q_aligned = q_history[1];
-            default: q_aligned = q_history[2];
+            2'd1:    q_tap = q_acc;
+            2'd2:    q_tap = q_history[0];
+            default: q_tap = q_history[1];
         endcase
     end
 
+    // The gains are copied into the filter's own flops, one cycle behind the register file. Those
+    // reset to zero, while the register file's reset values make some of its flops set-type
+    // flops, which are slower to drive the multipliers.
+    logic [7:0] kp_copy;
+    logic [7:0] ki_copy;
+
     // Cancellation, registered beside the TDC word. kc comes rounded to 4.4 and q_acc is used
     // to 1/256 of a DCO period, which keeps the product to 8 x 10 bits and moves the cancelled
-    // error by well under one half-LSB.
+    // error by well under one half-LSB. kc changes only when it is written, so it is held as the
+    // five radix-4 Booth digits of {0, kc} (negate, double, single), and the product is five
+    // partial products of q rather than eight. The partial products are formed from the tap
+    // and registered (booth_rows). The digits' negations and the rounding term (12 fractional
+    // bits, doubled for half-LSB units) are summed once into booth_offset.
+    logic [14:0]        booth_digit;
+    logic [14:0]        booth_next;
+    logic [18:0]        booth_offset;
+    logic [18:0]        booth_offset_next;
     logic signed [9:0]  q_short;
-    logic signed [18:0] cancel_product;
+    logic [54:0]        booth_rows;
+    logic [54:0]        booth_rows_next;
+    logic [18:0]        cancel_product;
     logic signed [7:0]  cancel;
 
-    assign q_short        = q_aligned[17:8];
-    // 12 fractional bits, doubled for half-LSB units, with the rounding term in the same sum
-    assign cancel_product = $signed({1'b0, kc}) * q_short + 19'sd1024;
+    always_comb begin
+        logic [10:0] bits;
+        bits = {2'b0, kc, 1'b0};
+        booth_offset_next = 19'd1024;
+        for (int i = 0; i < 5; i++) begin
+            case (bits[2 * i +: 3])
+                3'b001, 3'b010: booth_next[3 * i +: 3] = 3'b001;
+                3'b011:         booth_next[3 * i +: 3] = 3'b010;
+                3'b100:         booth_next[3 * i +: 3] = 3'b110;
+                3'b101, 3'b110: booth_next[3 * i +: 3] = 3'b101;
+                default:        booth_next[3 * i +: 3] = 3'b000;
+            endcase
+            if (booth_next[3 * i + 2])
+                booth_offset_next = booth_offset_next + (19'd1 << (2 * i));
+        end
+    end
 
-    // Stage 1: phase error in half-LSB, at most 57 + 41
-    logic [4:0]        count;
-    logic signed [7:0] magnitude;
-    logic signed [7:0] raw_error;
+    assign q_short = q_tap[17:8];
+
+    always_comb begin
+        logic [10:0] multiple;
+        for (int i = 0; i < 5; i++) begin
+            if (booth_digit[3 * i + 1])
+                multiple = {q_short, 1'b0};
+            else if (booth_digit[3 * i])
+                multiple = 11'(q_short);
+            else
+                multiple = '0;
+            if (booth_digit[3 * i + 2])
+                multiple = ~multiple;
+            booth_rows_next[11 * i +: 11] = multiple;
+        end
+    end
+
+    always_comb begin
+        cancel_product = booth_offset;
+        for (int i = 0; i < 5; i++)
+            cancel_product = cancel_product
+                             + (19'($signed(booth_rows[11 * i +: 11])) << (2 * i));
+    end
+
+    // Stage 1: phase error in half-LSB, at most 57 + 41. With a negative sign we count the
+    // zeros, since -(2 count + 1) = 2 (28 - count) - 57, so the sign only sets a constant. The
+    // constant and the cancellation are added into the same sum as the line's bits, so that one
+    // adder tree ends in one carry chain rather than a popcount followed by a subtraction.
+    logic [7:0] error_offset;
+    logic [7:0] error_next;
+
+    assign error_offset = sign_word ? 8'd2 : 8'hC8;
+
+    always_comb begin
+        error_next = ~cancel + error_offset;
+        for (int i = 0; i < 28; i++)
+            error_next = error_next + {6'd0, line_word[i], 1'b0};
+    end
+
+    // Each product reads its own copy of the error, to halve the fanout at its input. keep
+    // stops synthesis merging the copies.
     logic signed [7:0] error_short;
+    logic signed [7:0] error_for_kp;
+    logic signed [7:0] error_for_ki;
 
-    popcount #(.WIDTH(28)) line_count (.bits(q_word), .count(count));
+    (* keep *) always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            error_short <= '0;
+        else
+            error_short <= error_next;
+    end
 
-    // -(2 count + 1) is the complement of 2 count, so no negation is needed
-    assign magnitude = $signed({2'd0, count, 1'b1});
-    assign raw_error = sign_word ? magnitude : ~$signed({2'd0, count, 1'b0});
-    assign error     = 12'(error_short);
+    (* keep *) always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            error_for_kp <= '0;
+        else
+            error_for_kp <= error_next;
+    end
 
-    // Stage 2: gain products in 1/4096 code, both four times higher with the gear. The
-    // proportional term is saturated to 22 bits, more than the whole fine range.
-    localparam logic signed [24:0] PRODUCT_MAX = 25'sh1F_FFFF;
-    localparam logic signed [24:0] PRODUCT_MIN = -25'sh1F_FFFF;
+    (* keep *) always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            error_for_ki <= '0;
+        else
+            error_for_ki <= error_next;
+    end
 
+    assign error = 12'(error_short);
+
+    // Stage 2: gain products. They are registered as they leave the multipliers, with the
+    // gear as it was on that edge, and the shifts to 1/4096 code (four times more with the
+    // gear) are made in stage 3, so nothing sits behind a multiplier.
     logic signed [15:0] kp_product;
     logic signed [15:0] ki_product;
-    logic signed [24:0] proportional_full;
-    logic signed [21:0] proportional;
-    logic signed [21:0] increment;
+    logic signed [15:0] proportional_product;
+    logic signed [15:0] integral_product;
 
-    assign kp_product = error_short * $signed({1'b0, kp});
-    assign ki_product = error_short * $signed({1'b0, ki});
+    // The gear as registered beside the products, in three flops (the integral term, and the
+    // low and high bits of the proportional term), because one flop would drive about 60 loads
+    logic geared_integral;
+    logic geared_low;
+    logic geared_high;
 
-    assign proportional_full = gear ? 25'(kp_product) <<< 9 : 25'(kp_product) <<< 7;
+    (* keep *) always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            geared_integral <= 1'b0;
+        else
+            geared_integral <= gear;
+    end
+
+    (* keep *) always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            geared_low <= 1'b0;
+        else
+            geared_low <= gear;
+    end
+
+    (* keep *) always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            geared_high <= 1'b0;
+        else
+            geared_high <= gear;
+    end
+
+    assign kp_product = error_for_kp * $signed({1'b0, kp_copy});
+    assign ki_product = error_for_ki * $signed({1'b0, ki_copy});
+
+    // Stage 3: integrator and fine word, each held to 0 to 256 codes less one LSB. The register
+    // keeps the integrator's sum before that clamp, and every reader clamps it, so the clamp
+    // sits ahead of the adder, where it overlaps the operand selection, rather than behind it.
+    // The integrator cannot leave the range by more than one increment, and 22 bits hold that.
+    logic signed [21:0] integrator;
+    logic [19:0]        integrator_value;
+
+    assign integrator_value = integrator[21] ? 20'd0
+                            : integrator[20] ? 20'hF_FFFF
+                            : integrator[19:0];
+    assign integrator_code  = integrator_value[19:12];
+
+    // Proportional term in 1/4096 code, up to 25 bits. The fine sum is wide enough to take it
+    // whole, so it is not saturated on the way.
+    logic signed [24:0] proportional;
+    logic [24:0]        proportional_geared;
+    logic [24:0]        proportional_plain;
+
+    assign proportional_geared = 25'(proportional_product) <<< 9;
+    assign proportional_plain  = 25'(proportional_product) <<< 7;
+    assign proportional[12:0]  = geared_low ? proportional_geared[12:0] : proportional_plain[12:0];
+    assign proportional[24:13] = geared_high ? proportional_geared[24:13]
+                                             : proportional_plain[24:13];
 
     // When the gear drops, the proportional term falls to a quarter. The integrator takes half
-    // of the last geared term on that edge, so the fine code jumps by a quarter of it where it
-    // would jump by three quarters. A shift keeps an adder off the path.
-    logic gear_last;
-
-    function automatic logic signed [21:0] saturate(input logic signed [24:0] value);
-        if (value > PRODUCT_MAX)
-            return PRODUCT_MAX[21:0];
-        if (value < PRODUCT_MIN)
-            return PRODUCT_MIN[21:0];
-        return value[21:0];
+    // of the last geared term on that edge, saturated to 21 bits, so the fine code jumps by a
+    // quarter of it where it would jump by three quarters.
+    function automatic logic signed [21:0] halve(input logic signed [24:0] value);
+        if (&value[24:21] || !(|value[24:21]))
+            return 22'($signed(value[21:1]));
+        return value[24] ? -22'sh0F_FFFF : 22'sh0F_FFFF;
     endfunction
 
-    // Stage 3: integrator and fine word, each clamped to 0 to 255 15/16 codes
-    logic signed [22:0] integrator;
-    logic signed [22:0] fine_sum;
-    logic signed [22:0] integrator_sum;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [19:0]        fine_clamped;
-    /* verilator lint_on UNUSEDSIGNAL */
-    logic [19:0]        integrator_next;
-    logic [11:0]        fine_word;
+    // A band step moves the integrator by the band step in place of that cycle's increment,
+    // through the same adder. The band tracker's request comes a cycle ahead of its step, so the
+    // step's operand, or the half step when the gear drops, is prepared in a register (side) and
+    // only one choice is left ahead of the adder.
+    logic signed [21:0] step_word;
+    logic signed [21:0] side_next;
+    logic signed [21:0] side_operand;
+    logic               use_side;
+    logic               side_carry;
+    logic               stepping;
+    logic               stepping_up;
+    logic [21:0]        integrator_operand;
+    logic [21:0]        integrator_sum;
 
-    function automatic logic [19:0] clamp(input logic signed [22:0] value);
-        if (value < 0)
-            return 20'd0;
-        if (value > 23'sh0F_FF00)
-            return 20'hF_FF00;
-        return value[19:0];
-    endfunction
+    assign step_word = $signed({2'd0, band_step, 12'd0});
+    assign side_next = request_up ? ~step_word : request_down ? step_word : halve(proportional);
 
-    // Carry-select sums, with the halves kept as named nets as in mash11
-    logic signed [22:0] proportional_wide;
-    logic signed [22:0] increment_wide;
-    (* keep *) logic [12:0] fine_low;
-    (* keep *) logic [10:0] fine_high;
-    (* keep *) logic [10:0] fine_high_carry;
-    (* keep *) logic [12:0] integrator_low;
-    (* keep *) logic [10:0] integrator_high;
-    (* keep *) logic [10:0] integrator_high_carry;
+    always_comb begin
+        if (use_side)
+            integrator_operand = side_operand;
+        else if (geared_integral)
+            integrator_operand = 22'(integral_product) <<< 3;
+        else
+            integrator_operand = 22'(integral_product) <<< 1;
+    end
 
-    assign proportional_wide     = 23'(proportional);
-    assign increment_wide        = 23'(increment);
-    assign fine_low              = {1'b0, integrator[11:0]} + {1'b0, proportional_wide[11:0]};
-    assign fine_high             = integrator[22:12] + proportional_wide[22:12];
-    assign fine_high_carry       = integrator[22:12] + proportional_wide[22:12] + 11'd1;
-    assign fine_sum              = fine_low[12] ? {fine_high_carry, fine_low[11:0]}
-                                                : {fine_high, fine_low[11:0]};
-    assign integrator_low        = {1'b0, integrator[11:0]} + {1'b0, increment_wide[11:0]};
-    assign integrator_high       = integrator[22:12] + increment_wide[22:12];
-    assign integrator_high_carry = integrator[22:12] + increment_wide[22:12] + 11'd1;
-    assign integrator_sum        = integrator_low[12] ? {integrator_high_carry, integrator_low[11:0]}
-                                                      : {integrator_high, integrator_low[11:0]};
-    assign fine_clamped    = clamp(fine_sum);
-    assign integrator_next = clamp(integrator_sum);
+    carry_select #(.WIDTH(22), .SEGMENT(4)) integrator_adder (
+        .a         ({2'd0, integrator_value}),
+        .b         (integrator_operand),
+        .carry_in  (side_carry),
+        .sum       (integrator_sum),
+        .carry_out ()
+    );
 
-    // 8.4 fine word, dropping the bits below 1/16 code
-    assign fine_word = fine_clamped[19:8];
+    // Fine word with its first-order dither. The dither accumulator is added at 1/16 code in the
+    // same sum through a carry-save step, so the sum's bits 19 to 12 are the dithered code and
+    // bits 11 to 8 the accumulator's next value. This gives the same code as clamping the sum to
+    // 8.4 and dithering after. At either end the accumulator runs on where it would hold, which
+    // keeps the end test off its path and only changes the dither's phase once the code leaves
+    // the end.
+    localparam int FINE_BITS = 26;
 
-    // First-order dither of the top four fractional bits
-    logic [3:0] dither_acc;
-    logic [4:0] dither_sum;
-    logic [8:0] fine_dithered;
+    logic [3:0]           dither_acc;
+    logic [FINE_BITS-1:0] integrator_wide;
+    logic [FINE_BITS-1:0] proportional_wide;
+    logic [FINE_BITS-1:0] dither_word;
+    logic [FINE_BITS-1:0] save_sum;
+    logic [FINE_BITS-1:0] carry_bits;
+    logic [FINE_BITS-1:0] fine_total;
+    logic                 fine_low;
+    logic                 fine_high;
 
-    assign dither_sum    = {1'b0, dither_acc} + {1'b0, fine_word[3:0]};
-    assign fine_dithered = {1'b0, fine_word[11:4]} + {8'd0, dither_sum[4]};
+    assign integrator_wide   = FINE_BITS'(integrator_value);
+    assign proportional_wide = FINE_BITS'(proportional);
+    assign dither_word       = FINE_BITS'({dither_acc, 8'd0});
+    assign save_sum          = integrator_wide ^ proportional_wide ^ dither_word;
+    assign carry_bits        = (integrator_wide & proportional_wide) | (integrator_wide & dither_word)
+                               | (proportional_wide & dither_word);
 
-    // A band step moves the integrator and the fine code by the band step on the edge that
-    // moves the band, and skips that cycle's integration
-    logic signed [22:0] step_word;
-    logic signed [9:0]  fine_stepped;
+    carry_select #(.WIDTH(FINE_BITS), .SEGMENT(4)) fine_adder (
+        .a         (save_sum),
+        .b         ({carry_bits[FINE_BITS-2:0], 1'b0}),
+        .carry_in  (1'b0),
+        .sum       (fine_total),
+        .carry_out ()
+    );
 
-    assign step_word    = $signed({3'd0, band_step, 12'd0});
-    assign fine_stepped = track_up ? $signed({2'b00, fine}) - $signed({2'b00, band_step})
-                                   : $signed({2'b00, fine}) + $signed({2'b00, band_step});
+    assign fine_low  = fine_total[FINE_BITS-1];
+    assign fine_high = !fine_total[FINE_BITS-1] && |fine_total[FINE_BITS-2:20];
 
-    assign integrator_code = integrator[19:12];
+    // On a band step the fine code moves by the band step at once, without dither
+    logic signed [9:0] fine_stepped;
+
+    assign fine_stepped = stepping_up ? $signed({2'b00, fine}) - $signed({2'b00, band_step})
+                                      : $signed({2'b00, fine}) + $signed({2'b00, band_step});
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            booth_digit  <= '0;
+            booth_offset <= '0;
+            kp_copy      <= '0;
+            ki_copy      <= '0;
             q_history[0] <= '0;
             q_history[1] <= '0;
-            q_history[2] <= '0;
+            booth_rows   <= '0;
             cancel       <= '0;
-            error_short  <= '0;
-            proportional <= '0;
-            increment    <= '0;
-            gear_last    <= 1'b0;
-            integrator   <= 23'sd128 <<< 12;
+            proportional_product <= '0;
+            integral_product     <= '0;
+            side_operand         <= '0;
+            use_side             <= 1'b0;
+            side_carry           <= 1'b0;
+            stepping             <= 1'b0;
+            stepping_up          <= 1'b0;
+            integrator   <= 22'sd128 <<< 12;
             dither_acc   <= '0;
             fine         <= 8'd128;
         end else begin
+            booth_digit  <= booth_next;
+            booth_offset <= booth_offset_next;
+            kp_copy      <= kp;
+            ki_copy      <= ki;
             q_history[0] <= q_acc;
             q_history[1] <= q_history[0];
-            q_history[2] <= q_history[1];
-            cancel       <= 8'(cancel_product >>> 11);
-            error_short  <= raw_error - cancel;
-            proportional <= saturate(proportional_full);
-            gear_last    <= gear;
-            if (gear)
-                increment <= 22'(ki_product) <<< 3;
-            else if (gear_last)
-                increment <= proportional >>> 1;
-            else
-                increment <= 22'(ki_product) <<< 1;
+            booth_rows   <= booth_rows_next;
+            cancel       <= 8'($signed(cancel_product) >>> 11);
+            proportional_product <= kp_product;
+            integral_product     <= ki_product;
+            side_operand         <= side_next;
+            use_side             <= request_up || request_down || (geared_high && !gear);
+            side_carry           <= request_up;
+            stepping             <= request_up || request_down;
+            stepping_up          <= request_up;
 
             if (load) begin
-                integrator <= $signed({3'd0, fine_init, 12'd0});
+                integrator <= $signed({2'd0, fine_init, 12'd0});
                 dither_acc <= '0;
                 fine       <= fine_init;
-            end else if (track_up || track_down) begin
-                integrator <= $signed({3'd0, clamp(track_up ? integrator - step_word : integrator + step_word)});
+            end else if (stepping) begin
+                integrator <= integrator_sum;
                 if (fine_stepped < 0)
                     fine <= 8'd0;
                 else if (fine_stepped > 10'sd255)
@@ -203,9 +349,14 @@ module loop_filter (
                 else
                     fine <= fine_stepped[7:0];
             end else if (!hold) begin
-                integrator <= $signed({3'd0, integrator_next});
-                dither_acc <= dither_sum[3:0];
-                fine       <= fine_dithered[8] ? 8'd255 : fine_dithered[7:0];
+                integrator <= integrator_sum;
+                dither_acc <= fine_total[11:8];
+                if (fine_low)
+                    fine <= 8'd0;
+                else if (fine_high)
+                    fine <= 8'd255;
+                else
+                    fine <= fine_total[19:12];
             end
         end
     end

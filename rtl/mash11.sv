@@ -39,33 +39,29 @@ module mash11 (
     assign fraction     = n_word_q[15:0];
     assign dither       = fraction_q && lfsr[0];
 
-    // Two accumulators, the dither bit entering as a carry. Each is a carry-select add whose
-    // upper byte is added both ways in parallel. The halves are kept as named nets, because
-    // area-driven mapping would otherwise fold them back into one ripple adder that does not
-    // fit a period at ss.
-    (* keep *) logic [8:0] low1;
-    (* keep *) logic [8:0] high1;
-    (* keep *) logic [8:0] high1_carry;
-    (* keep *) logic [8:0] low2;
-    (* keep *) logic [8:0] high2;
-    (* keep *) logic [8:0] high2_carry;
-    logic [16:0] sum1;
-    logic [16:0] sum2;
+    // Two accumulators, the dither bit entering as a carry. Each is a carry-select add of
+    // four-bit segments, because the falling-edge flops leave these sums half a period.
+    logic [15:0] sum1;
+    logic [15:0] sum2;
     logic        carry1;
     logic        carry2;
     logic        carry1_previous;
 
-    assign low1        = {1'b0, error1[7:0]} + {1'b0, fraction[7:0]} + {8'd0, dither};
-    assign high1       = {1'b0, error1[15:8]} + {1'b0, fraction[15:8]};
-    assign high1_carry = {1'b0, error1[15:8]} + {1'b0, fraction[15:8]} + 9'd1;
-    assign sum1        = low1[8] ? {high1_carry, low1[7:0]} : {high1, low1[7:0]};
-    assign carry1      = sum1[16];
+    carry_select #(.WIDTH(16), .SEGMENT(4)) first_adder (
+        .a         (error1),
+        .b         (fraction),
+        .carry_in  (dither),
+        .sum       (sum1),
+        .carry_out (carry1)
+    );
 
-    assign low2        = {1'b0, error2[7:0]} + {1'b0, error1[7:0]};
-    assign high2       = {1'b0, error2[15:8]} + {1'b0, error1[15:8]};
-    assign high2_carry = {1'b0, error2[15:8]} + {1'b0, error1[15:8]} + 9'd1;
-    assign sum2        = low2[8] ? {high2_carry, low2[7:0]} : {high2, low2[7:0]};
-    assign carry2      = sum2[16];
+    carry_select #(.WIDTH(16), .SEGMENT(4)) second_adder (
+        .a         (error2),
+        .b         (error1),
+        .carry_in  (1'b0),
+        .sum       (sum2),
+        .carry_out (carry2)
+    );
 
     // Ratio and accumulated error, prepared from registers so that carry2 only selects.
     // With e2' = e2 + e1 - carry2 x 2^16, the error e2 - e2' is carry2 x 2^16 - e1.
@@ -88,13 +84,23 @@ module mash11 (
             carry2_previous <= 1'b0;
             ratio           <= 4'd8;
             q_acc           <= '0;
+        end else if (fixed_q) begin
+            // Cleared while band search holds the ratio, so that after a write of N an integer N
+            // runs at its own ratio alone and not at a pattern left over from the old fraction
+            lfsr            <= {1'b0, lfsr[15:1]} ^ (lfsr[0] ? 16'hB400 : 16'h0000);
+            error1          <= '0;
+            error2          <= '0;
+            carry1_previous <= 1'b0;
+            carry2_previous <= 1'b0;
+            ratio           <= 4'd8;
+            q_acc           <= '0;
         end else begin
             lfsr            <= {1'b0, lfsr[15:1]} ^ (lfsr[0] ? 16'hB400 : 16'h0000);
-            error1          <= sum1[15:0];
-            error2          <= sum2[15:0];
+            error1          <= sum1;
+            error2          <= sum2;
             carry1_previous <= carry1;
             carry2_previous <= carry2;
-            ratio           <= fixed_q ? 4'd8 : ratio_next;
+            ratio           <= ratio_next;
             q_acc           <= carry2 ? error_carry : error_no_carry;
         end
     end

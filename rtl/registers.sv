@@ -29,6 +29,7 @@ module registers #(
     input  logic [15:0] trims,
     input  logic [7:0]  band_step,
 
+    output logic        n_written,
     output logic [19:0] n_word,
     output logic [7:0]  kp,
     output logic [7:0]  ki,
@@ -124,6 +125,8 @@ module registers #(
             endcase
         end
     end
+
+    assign n_written = reg_write && (reg_addr == N_INTEGER || reg_addr == N_FRACTION);
 
     // Readback
     logic [3:0] n_integer;

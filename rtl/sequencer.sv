@@ -2,7 +2,8 @@
 // when fast_start ends the DCO starts (so the divider clocks the loss-of-reference detector)
 // and tdc_cal runs beside the regulator's wait. Band search, acquisition with the gear raised
 // and lock detection follow. After a loss of reference and 20 cycles of checks we relock from
-// the held codes, or before a first lock we restart the interrupted step.
+// the held codes, or restart the step that the outage interrupted. A write of N returns the
+// output to the reference and runs a new band search.
 module sequencer (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,6 +19,7 @@ module sequencer (
     input  logic       loss,
     input  logic       lor,
     input  logic       tracking,
+    input  logic       n_written,
     output logic       en_bias,
     output logic       en_ldo,
     output logic       fast_start,
@@ -30,7 +32,8 @@ module sequencer (
     output logic       filter_hold,
     output logic       gear,
     output logic       lock_enable,
-    output logic       track_enable,
+    output logic       track_locked,
+    output logic       track_acquire,
     output logic       lol,
     output logic       locked_once,
     output logic       sel,
@@ -42,6 +45,7 @@ module sequencer (
     localparam logic [9:0] FAST_START_CYCLES = 10'd100;
     localparam logic [9:0] REGULATOR_CYCLES  = 10'd260;
     localparam logic [9:0] CHECK_CYCLES      = 10'd20;
+    localparam logic [9:0] RETURN_CYCLES     = 10'd4;
 
     typedef enum logic [3:0] {
         START,
@@ -54,7 +58,8 @@ module sequencer (
         LOCKING,
         LOCKED,
         REF_CHECK,
-        FAILED
+        FAILED,
+        RETURN
     } state_t;
 
     state_t     state;
@@ -66,6 +71,8 @@ module sequencer (
     logic       en_dco_q;
     logic       sel_q;
     logic       cal_pending;
+    logic       new_target;
+    logic       on_dco;
 
     assign state_code = state;
 
@@ -79,9 +86,9 @@ module sequencer (
     assign sel       = (sel_q || preset) && !bypass;
     assign force_ref = !en_dco || state == FAILED;
 
-    assign ratio_fixed  = state == SEARCH || (state == REF_CHECK && resume == SEARCH);
-    assign lock_enable  = state == LOCKING || state == LOCKED;
-    assign track_enable = state == LOCKED;
+    assign lock_enable   = state == LOCKING || state == LOCKED;
+    assign track_locked  = state == LOCKED;
+    assign track_acquire = state == ACQUIRE || state == LOCKING;
     // The loop stays open until acquisition, also across an outage before it
     logic open_state;
     logic open_resume;
@@ -90,9 +97,9 @@ module sequencer (
                          || state == CALIBRATE || state == SEARCH || state == HOLD || state == FAILED;
     assign open_resume = resume == BIAS_WAIT || resume == REGULATOR_WAIT || resume == CALIBRATE
                          || resume == SEARCH || resume == HOLD;
-    assign filter_load = open_state || (state == REF_CHECK && !locked_once && open_resume);
-    assign filter_hold  = state == REF_CHECK;
-    assign gear         = tracking || (state == ACQUIRE && count != 10'd0);
+    assign filter_load = open_state || (state == REF_CHECK && open_resume);
+    assign filter_hold = state == REF_CHECK || state == RETURN;
+    assign gear        = tracking || (state == ACQUIRE && count != 10'd0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -111,7 +118,14 @@ module sequencer (
             search_restart <= 1'b0;
             lol            <= 1'b0;
             locked_once    <= 1'b0;
+            new_target     <= 1'b0;
+            on_dco         <= 1'b0;
+            ratio_fixed    <= 1'b0;
         end else begin
+            // Registered, a cycle behind the state, because the modulator takes it on the
+            // falling edge. Band search settles for eight cycles before it counts.
+            ratio_fixed <= state == SEARCH || (state == REF_CHECK && resume == SEARCH);
+
             cal_start      <= 1'b0;
             search_start   <= 1'b0;
             search_restart <= 1'b0;
@@ -120,11 +134,17 @@ module sequencer (
                 // Reference lost: everything waits here until it has been back for a while
                 if (state == LOCKING || state == LOCKED)
                     resume <= ACQUIRE;
+                else if (state == RETURN)
+                    resume <= SEARCH;
                 else
                     resume <= state;
                 cal_pending <= cal_busy || state == CALIBRATE;
                 check_count <= '0;
                 state       <= REF_CHECK;
+            end else if (new_target && (state == ACQUIRE || state == LOCKING || state == LOCKED)) begin
+                on_dco <= 1'b0;
+                count  <= RETURN_CYCLES;
+                state  <= RETURN;
             end else begin
                 case (state)
                     START: begin
@@ -176,13 +196,17 @@ module sequencer (
                             if (cal_fail) begin
                                 state <= FAILED;
                             end else begin
+                                new_target   <= 1'b0;
                                 search_start <= 1'b1;
                                 state        <= SEARCH;
                             end
                         end
 
                     SEARCH:
-                        if (search_done && !search_start) begin
+                        if (new_target) begin
+                            new_target   <= 1'b0;
+                            search_start <= 1'b1;
+                        end else if (search_done && !search_start) begin
                             count <= gear_cycles;
                             state <= ACQUIRE;
                         end
@@ -205,6 +229,7 @@ module sequencer (
                     LOCKING:
                         if (lock_detected) begin
                             locked_once <= 1'b1;
+                            on_dco      <= 1'b1;
                             lol         <= 1'b0;
                             state       <= LOCKED;
                         end
@@ -216,13 +241,24 @@ module sequencer (
                             state <= ACQUIRE;
                         end
 
+                    // Codes held while the switch moves the output back to the reference, so the
+                    // cores never see the search's trial bands
+                    RETURN:
+                        if (count != 10'd0) begin
+                            count <= count - 10'd1;
+                        end else begin
+                            new_target   <= 1'b0;
+                            search_start <= 1'b1;
+                            state        <= SEARCH;
+                        end
+
                     // Restart what the outage interrupted, or relock from the held codes
                     REF_CHECK:
                         if (lor) begin
                             check_count <= '0;
                         end else if (check_count != CHECK_CYCLES) begin
                             check_count <= check_count + 10'd1;
-                        end else if (locked_once || resume == ACQUIRE) begin
+                        end else if (resume == ACQUIRE) begin
                             count <= gear_cycles;
                             state <= ACQUIRE;
                         end else begin
@@ -242,7 +278,12 @@ module sequencer (
             end
 
             if (state != FAILED)
-                sel_q <= en_dco_q && locked_once;
+                sel_q <= en_dco_q && on_dco;
+
+            // A new N needs a new band search, except in a preset start, which keeps its codes.
+            // This comes last so that a write on the edge that starts a search is not lost.
+            if (n_written && !preset)
+                new_target <= 1'b1;
         end
     end
 

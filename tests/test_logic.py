@@ -69,10 +69,21 @@ def test_case_file_read():
     assert logic.plusargs("x", settings) == ["+case=x", "+seed=3", "+stop_when=cal", "+stop_ns=1000.0"]
 
 
+def test_case_file_read_new_n_and_holdover_drift():
+    text = "n = 7.5\nwrite_n = 5.0\noutage_drift_pct = -12\nseed = 4\n"
+    settings = logic.read_case(text, "x")
+    assert settings == {"n": 7.5, "write_n": 5.0, "outage_drift_pct": -12.0, "seed": 4}
+    assert "+write_n=5.0" in logic.plusargs("x", settings)
+    assert "+outage_drift_pct=-12.0" in logic.plusargs("x", settings)
+
+
 @pytest.mark.parametrize("text", [
     "seed = 1\n",
     "n = 7.5\n",
     "n = 9.0\nseed = 1\n",
+    "n = 7.5\nwrite_n = 4.5\nseed = 1\n",
+    "n = 7.5\nwrite_n = five\nseed = 1\n",
+    "n = 7.5\noutage_drift_pct = a lot\nseed = 1\n",
     "n = 7.5\nseed = 1\nspeed = 2\n",
     "n = 7.5\nseed = 1\nstop_when = later\n",
     "n = 7.5\nseed = 1\nseed = 2\n",

@@ -133,12 +133,28 @@ module caddis_cosim #(
     // in its output bridges, so that the operating point already sees the preset levels.
     //
     // Before its first reset the logic's registers hold Verilator's zeros, not their reset
-    // values, so the outputs stay at their starting levels until a reset has been seen. A deck
-    // must pulse supply_good low, because a reset that is low from the start has no edge.
-    logic reset_seen = 1'b0;
+    // values. The reset synchronisers also start at zero, so their outputs have no falling
+    // edge, and each clock domain takes its reset values only on its first clock edge. The
+    // outputs therefore stay at their starting levels until the reset has fallen and then the
+    // reference and, in a preset start, the divider have each had a rising edge. A deck must
+    // pulse supply_good low, because a reset that is low from the start has no edge.
+    logic reset_fell   = 1'b0;
+    logic clock_seen   = 1'b0;
+    logic divider_seen = 1'b0;
+    logic reset_seen;
 
     always @(negedge din[29])
-        reset_seen <= 1'b1;
+        reset_fell <= 1'b1;
+
+    always @(posedge din[30])
+        if (reset_fell)
+            clock_seen <= 1'b1;
+
+    always @(posedge div_clk)
+        if (reset_fell)
+            divider_seen <= 1'b1;
+
+    assign reset_seen = clock_seen && (divider_seen || PRESET == 0);
 
     assign dout = reset_seen ? {ratio, fine, band, pvt_cap, comp, phase, en_bias, en_ldo,
                                 fast_start, en_dco, lock, cal_fail, sel, force_ref} ^ OUT_INVERT[31:0]

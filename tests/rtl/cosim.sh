@@ -27,8 +27,10 @@ fi
 
 ngspice -b "$root/tests/rtl/cosim_smoke.cir" >smoke.log 2>&1
 
-# Each measure must have run. With PRESET=1 the enables come with the reset values, one
-# d_cosim delay after the reset falls (1.05 ns). The last reference edge is at 990 ns.
+# Each measure must have run. With PRESET=1 the enables come with the reset values, and the
+# wrapper passes them once the reset has fallen (1.05 ns) and the divider (3 ns) and then the
+# reference (10 ns) have had a rising edge, one d_cosim delay later. The last reference edge is
+# at 990 ns.
 python3 - "$out/smoke.log" <<'PYTHON'
 import re
 import sys
@@ -46,8 +48,8 @@ for name in names:
     print(f"{name} = {values[name]:.4g}")
 
 failures = []
-if not 1.3e-9 < values["en_dco_rise"] < 1.5e-9:
-    failures.append("en_dco should rise 300 ps after the reset falls")
+if not 10.3e-9 < values["en_dco_rise"] < 10.5e-9:
+    failures.append("en_dco should rise 300 ps after the first reference edge that follows the reset")
 levels = [values[f"range{bit}_level"] > 0.9 for bit in (2, 1, 0)]
 levels += [values[f"coarse{bit}_level"] > 0.9 for bit in (1, 0)]
 if levels != [True, False, True, True, False]:

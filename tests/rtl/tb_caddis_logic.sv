@@ -254,7 +254,7 @@ module tb_caddis_logic;
         expect_value("cold: pvt_cap", pvt_cap, 35);
         expect_value("cold: tdc_coarse", tdc_coarse, 1);
         expect_value("cold: cal_fail", cal_fail, 0);
-        expect_value("cold: search after the regulator's wait", search_cycle, ldo_cycle + 261);
+        expect_value("cold: search after the regulator's wait", search_cycle, ldo_cycle + 262);
         expect_value("cold: dco_range", dco_range, 3);
         expect_range("cold: band", band, 8, 10);
         expect_value("cold: gear cycles", gear_cycles_seen, 200);
@@ -301,6 +301,25 @@ module tb_caddis_logic;
         bypass = 1'b0;
         repeat (2) @(negedge clk);
         expect_value("bypass released: sel", sel, 1);
+
+        // A write of N in lock returns sel to the reference, and only then does a new band
+        // search start. Lock comes back from it without a loss-of-lock flag.
+        clear_marks();
+        write_register(5'h00, 16'd7);
+        value = cycle;
+        wait (!sel || cycle > value + 10);
+        expect_range("new N: cycles from the write to sel low", cycle - value, 0, 3);
+        value = cycle;
+        wait (search_cycle >= 0 || cycle > value + 50);
+        expect_range("new N: cycles from sel low to the search", search_cycle - value, 5, 9);
+        expect_value("new N: sel low in the search", sel, 0);
+        lock_cycle = -1;
+        wait (lock || cycle > value + 3000);
+        expect_value("new N: lock again", lock, 1);
+        expect_value("new N: no loss-of-lock flag", lol, 0);
+        expect_value("new N: ratio 7 in lock", ratio, 7);
+        repeat (5) @(negedge clk);
+        expect_value("new N: sel on the DCO after the new lock", sel, 1);
 
         // A line that cannot be trimmed stops the sequence on the reference
         line_broken = 1'b1;

@@ -5,7 +5,7 @@ module tb_loop_filter;
 
     logic               clk = 1'b0;
     logic               rst_n = 1'b0;
-    logic [27:0]        q_word = '0;
+    logic [27:0]        line_word = '1;
     logic               sign_word = 1'b0;
     logic signed [17:0] q_acc = '0;
     logic [7:0]         kc = 8'd109;
@@ -17,8 +17,8 @@ module tb_loop_filter;
     logic               hold = 1'b0;
     logic [7:0]         fine_init = 8'd100;
     logic [7:0]         band_step = 8'd10;
-    logic               track_up = 1'b0;
-    logic               track_down = 1'b0;
+    logic               request_up = 1'b0;
+    logic               request_down = 1'b0;
     logic [7:0]         fine;
     logic signed [11:0] error;
     logic [7:0]         integrator_code;
@@ -41,7 +41,7 @@ module tb_loop_filter;
     task automatic apply(input int count, input bit phase_sign, input int accumulated);
         @(posedge clk);
         #1;
-        q_word    = thermometer(count);
+        line_word = phase_sign ? thermometer(count) : ~thermometer(count);
         sign_word = phase_sign;
         q_acc     = 18'(accumulated);
     endtask
@@ -113,7 +113,8 @@ module tb_loop_filter;
         load = 1'b0;
         apply(0, 1'b1, 32768);
         kc = 8'd16;
-        settle(5);
+        // A new kc reaches the error three edges after it is written
+        settle(6);
         check_fine("kp 32, e = 0", 100);
         apply(3, 1'b1, 32768);
         settle(1);
@@ -135,6 +136,55 @@ module tb_loop_filter;
         apply(28, 1'b0, 0);
         settle(3);
         check_fine("clamped low", 0);
+        gear = 1'b0;
+
+        // When the gear drops, the integrator takes half of the last geared proportional term.
+        // kp 32 geared at e = -8 is -32 codes, so the integrator moves from 100 to 84 and fine
+        // settles at 84 - 8.
+        kp = 8'd32;
+        ki = 8'd0;
+        load = 1'b1;
+        apply(0, 1'b1, 32768);
+        settle(4);
+        load = 1'b0;
+        gear = 1'b1;
+        apply(3, 1'b0, 32768);
+        settle(4);
+        check_fine("kp 32 geared, e = -8", 68);
+        gear = 1'b0;
+        settle(4);
+        check_fine("gear released, e = -8", 76);
+        if (integrator_code != 8'd84) begin
+            $display("FAIL gear released: integrator %0d, expected 84", integrator_code);
+            failures++;
+        end else begin
+            $display("ok   gear released: integrator takes half of -32 codes");
+        end
+
+        // The integrator stops at the top of the bank without winding up. ki = 255 geared at
+        // e = +57 is 28.4 codes a cycle. The next word gives e = -7 for two cycles, until the
+        // cancellation of q_acc = 0.5 arrives, which is -3.49 codes a cycle, so the integrator
+        // must read 256 - 2 x 3.49 = 249 codes if it leaves the top on the first edge.
+        kp = 8'd0;
+        ki = 8'd255;
+        gear = 1'b1;
+        apply(28, 1'b1, 0);
+        settle(30);
+        if (integrator_code != 8'd255 || fine != 8'd255) begin
+            $display("FAIL top: integrator %0d, fine %0d, expected 255", integrator_code, fine);
+            failures++;
+        end else begin
+            $display("ok   integrator and fine held at 255");
+        end
+        apply(3, 1'b0, 32768);
+        settle(4);
+        if (integrator_code != 8'd249) begin
+            $display("FAIL leaving the top: integrator %0d, expected 249",
+                     integrator_code);
+            failures++;
+        end else begin
+            $display("ok   integrator leaves the top at once");
+        end
         gear = 1'b0;
 
         // Integral path, ki = 128 is 1/16 code per half-LSB
@@ -185,14 +235,21 @@ module tb_loop_filter;
         settle(4);
         hold = 1'b0;
 
-        // A band step moves fine and the integrator on the same edge, and no other
+        // A band step moves fine and the integrator together, on the edge after the one that
+        // takes the band tracker's request, as the band itself moves
         ki = 8'd0;
         settle(2);
         @(negedge clk);
-        track_up = 1'b1;
+        request_up = 1'b1;
         @(posedge clk);
         #1;
-        track_up = 1'b0;
+        request_up = 1'b0;
+        if (integrator_code != 8'd101) begin
+            $display("FAIL band step up: integrator moved to %0d on the request's edge", integrator_code);
+            failures++;
+        end
+        @(posedge clk);
+        #1;
         if (integrator_code != 8'd91 || fine > 8'd92 || fine < 8'd91) begin
             $display("FAIL band step up: integrator %0d, fine %0d, expected 91", integrator_code, fine);
             failures++;
@@ -200,10 +257,12 @@ module tb_loop_filter;
             $display("ok   band step up by 10 codes on the edge");
         end
         @(negedge clk);
-        track_down = 1'b1;
+        request_down = 1'b1;
         @(posedge clk);
         #1;
-        track_down = 1'b0;
+        request_down = 1'b0;
+        @(posedge clk);
+        #1;
         if (integrator_code != 8'd101) begin
             $display("FAIL band step down: integrator %0d, expected 101", integrator_code);
             failures++;

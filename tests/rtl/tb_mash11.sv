@@ -143,6 +143,24 @@ module tb_mash11;
         end
         fixed = 1'b0;
 
+        // An integer N written after a fraction runs at its own ratio once the search has held
+        // the modulator at 8
+        n_word = 20'h78000;
+        repeat (64) @(posedge clk);
+        n_word = 20'h50000;
+        fixed  = 1'b1;
+        repeat (8) @(posedge clk);
+        fixed = 1'b0;
+        repeat (3) @(posedge clk);
+        for (int i = 0; i < 256; i++) begin
+            @(posedge clk);
+            if (ratio != 4'd5) begin
+                $display("FAIL N = 5.0 after 7.5 and a search: ratio %0d", ratio);
+                failures++;
+                break;
+            end
+        end
+
         if (rising_edge_moves != 0) begin
             $display("FAIL ratio moved on %0d rising edges", rising_edge_moves);
             failures++;

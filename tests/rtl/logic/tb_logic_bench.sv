@@ -28,6 +28,8 @@ module tb_logic_bench;
     real   drift_pct = 0.0;
     real   drift_us = 0.0;
     real   bypass_ns = 0.0;
+    real   outage_drift_pct = 0.0;
+    real   write_n = 0.0;
     int    stop_after = 10;
     int    reset_after = 10;
     int    expect_cal_fail = 0;
@@ -171,6 +173,7 @@ module tb_logic_bench;
     int ratio_out_of_range = 0;
     int ratio_off_integer = 0;
     int unknown_outputs = 0;
+    bit retuning = 1'b0;
 
     always @(posedge clk)
         if (rst_n) begin
@@ -178,7 +181,7 @@ module tb_logic_bench;
                 unknown_outputs++;
             else if (ratio < 4 || ratio > 9)
                 ratio_out_of_range++;
-            else if (lock && n_target == $floor(n_target) && ratio != $rtoi(n_target))
+            else if (lock && !retuning && n_target == $floor(n_target) && ratio != $rtoi(n_target))
                 ratio_off_integer++;
         end
 
@@ -266,7 +269,11 @@ module tb_logic_bench;
         lor_rise_ns = -1.0;
         held_codes = {dco_range, band, fine, pvt_cap, tdc_coarse};
         holding = 1'b1;
-        #(stop_ns + REFERENCE_NS * random_fraction());
+        // A supply or temperature move during the holdover shifts the DCO halfway through it
+        #(stop_ns / 2.0);
+        if (outage_drift_pct != 0.0)
+            model.drift = 1.0 - outage_drift_pct / 100.0;
+        #(stop_ns / 2.0 + REFERENCE_NS * random_fraction());
         holding = 1'b0;
         reference_on = 1'b1;
         #0.001;
@@ -274,11 +281,86 @@ module tb_logic_bench;
         outage_ns = outage_end_ns - outage_start_ns - REFERENCE_NS;
     endtask
 
+    // Register port, driven between rising edges
+    task automatic write_register(input int address, input int value);
+        @(negedge clk);
+        reg_addr  = 5'(address);
+        reg_wdata = 16'(value);
+        reg_write = 1'b1;
+        @(negedge clk);
+        reg_write = 1'b0;
+    endtask
+
+    // A new N, with the cancellation gain software writes beside it
+    real write_ns = -1.0;
+    real write_sel_low_ns = -1.0;
+    real write_code_ns = -1.0;
+    real write_lock_ns = -1.0;
+    real write_sel_high_ns = -1.0;
+    int  write_drops = 0;
+    real write_error_ppm = 0.0, write_worst_ns = 0.0;
+    bit  write_measured = 1'b0;
+    int  write_range = 0, write_band = 0;
+
+    always @(negedge sel)
+        if (write_ns >= 0.0 && write_sel_low_ns < 0.0)
+            write_sel_low_ns = $realtime;
+
+    always @(dco_range or band)
+        if (write_ns >= 0.0 && write_code_ns < 0.0)
+            write_code_ns = $realtime;
+
+    always @(posedge sel)
+        if (write_ns >= 0.0 && write_sel_high_ns < 0.0)
+            write_sel_high_ns = $realtime;
+
+    task automatic change_n();
+        int word;
+        int kc;
+        word = $rtoi(write_n * 65536.0 + 0.5);
+        kc = (51 * 256 * 65536 + word / 2) / word;
+        #(REFERENCE_NS * random_fraction());
+        lol_rises = 0;
+        retuning = 1'b1;
+        write_ns = $realtime;
+        write_register(5'h00, word >> 16);
+        write_register(5'h01, word & 16'hFFFF);
+        write_register(5'h04, kc);
+        n_target = write_n;
+
+        // The new lock is the start of the first stretch of 2 us with lock high
+        while (write_lock_ns < 0.0) begin
+            real candidate_ns;
+            bit  broken;
+            wait (lock);
+            candidate_ns = $realtime;
+            broken = 1'b0;
+            fork
+                begin
+                    wait (!lock);
+                    broken = 1'b1;
+                end
+                #(2000.0);
+            join_any
+            disable fork;
+            if (!broken)
+                write_lock_ns = candidate_ns;
+        end
+        retuning = 1'b0;
+        write_range = dco_range;
+        write_band = band;
+        write_drops = lock_drops;
+        #1000.0;
+        measure_frequency(write_error_ppm, write_worst_ns);
+        write_measured = 1'b1;
+    endtask
+
     // Scenario
     bit  trigger_seen = 1'b0;
     real lock_error_ppm = 0.0, lock_worst_ns = 0.0;
     bit  lock_measured = 1'b0;
     real relock_ns = -1.0;
+    int  relock_band = 0;
     int  relock_drops = 0;
     real relock_error_ppm = 0.0, relock_worst_ns = 0.0;
     bit  relock_measured = 1'b0;
@@ -323,6 +405,7 @@ module tb_logic_bench;
                 if (!broken)
                     relock_ns = candidate_ns - outage_end_ns;
             end
+            relock_band = band;
             relock_drops = lock_drops;
             #1000.0;
             measure_frequency(relock_error_ppm, relock_worst_ns);
@@ -359,6 +442,9 @@ module tb_logic_bench;
             disable fork;
             bypass_measured = 1'b1;
         end
+
+        if (write_n != 0.0)
+            change_n();
 
         if (drift_pct != 0.0) begin
             real drift_start_ns;
@@ -465,7 +551,36 @@ module tb_logic_bench;
             check("integer_ratio", ratio_off_integer == 0,
                   $sformatf("%0d cycles in lock at a ratio other than %0d", ratio_off_integer, $rtoi(n_target)));
 
-        if (stop_when == "none") begin
+        if (write_n != 0.0) begin
+            real write_lock_us;
+            write_lock_us = write_lock_ns < 0.0 ? -1.0 : (write_lock_ns - write_ns) / 1000.0;
+            if (write_sel_low_ns < 0.0)
+                detail = "sel stayed high";
+            else if (write_code_ns < 0.0)
+                detail = "no range or band change";
+            else
+                detail = $sformatf("sel low %.1f ns before the first range or band change",
+                                   write_code_ns - write_sel_low_ns);
+            check("reference_before_search", write_sel_low_ns >= 0.0 && write_code_ns >= 0.0
+                  && write_code_ns - write_sel_low_ns >= 2.0 * REFERENCE_NS, detail);
+            if (write_lock_ns < 0.0)
+                detail = $sformatf("no lock, limit %.2f us", LOCK_LIMIT_US);
+            else
+                detail = $sformatf("lock %.2f us after the write, range %0d band %0d, limit %.2f us",
+                                   write_lock_us, write_range, write_band, LOCK_LIMIT_US);
+            check("lock_after_write", write_lock_ns >= 0.0 && write_lock_us <= LOCK_LIMIT_US, detail);
+            check("sel_after_new_lock", write_lock_ns >= 0.0 && write_sel_high_ns >= write_lock_ns,
+                  $sformatf("sel back on the DCO %.2f us after the write",
+                            write_sel_high_ns < 0.0 ? -1.0 : (write_sel_high_ns - write_ns) / 1000.0));
+            check("frequency_after_write", write_measured && magnitude(write_error_ppm) <= FREQUENCY_LIMIT_PPM,
+                  $sformatf("%.0f ppm at N %.5f, worst PFD interval %.2f ns", write_error_ppm, n_target,
+                            write_worst_ns));
+            check("lock_held_after_write", write_measured && lock_drops == write_drops && lol_rises == 0
+                  && lock === 1'b1,
+                  $sformatf("%0d lock drops after the new lock, %0d loss-of-lock flags after the write",
+                            lock_drops - write_drops, lol_rises));
+            check("no_lor", lor_rises == 0, $sformatf("%0d flags", lor_rises));
+        end else if (stop_when == "none") begin
             check("lock_held", lock_drops == 0 && lol_rises == 0,
                   $sformatf("%0d lock drops, %0d loss-of-lock flags", lock_drops, lol_rises));
             check("no_lor", lor_rises == 0, $sformatf("%0d flags", lor_rises));
@@ -489,6 +604,10 @@ module tb_logic_bench;
             check("relock_time", relock_ns >= 0.0 && relock_ns <= RELOCK_LIMIT_US * 1000.0, detail);
             check("lock_held_after_relock", relock_measured && lock_drops == relock_drops && lock === 1'b1,
                   $sformatf("%0d lock drops after the relock", lock_drops - relock_drops));
+            if (outage_drift_pct != 0.0)
+                check("band_stepped_outside_lock",
+                      relock_ns >= 0.0 && (outage_drift_pct > 0.0 ? relock_band > lock_band : relock_band < lock_band),
+                      $sformatf("band %0d at the first lock, %0d at the relock", lock_band, relock_band));
             check("frequency_at_relock", relock_measured && magnitude(relock_error_ppm) <= FREQUENCY_LIMIT_PPM,
                   $sformatf("%.0f ppm, worst PFD interval %.2f ns", relock_error_ppm, relock_worst_ns));
         end
@@ -554,6 +673,8 @@ module tb_logic_bench;
         void'($value$plusargs("drift_pct=%f", drift_pct));
         void'($value$plusargs("drift_us=%f", drift_us));
         void'($value$plusargs("bypass_ns=%f", bypass_ns));
+        void'($value$plusargs("outage_drift_pct=%f", outage_drift_pct));
+        void'($value$plusargs("write_n=%f", write_n));
         void'($value$plusargs("stop_after=%d", stop_after));
         void'($value$plusargs("reset_after=%d", reset_after));
         void'($value$plusargs("expect_cal_fail=%d", expect_cal_fail));

@@ -47,6 +47,16 @@ With PRESET set, every enable is high from reset and sel selects the DCO unless 
 
 The preset bit is read by the sequencer only as it leaves reset. Writing it later changes the enables, sel and codes at once, but not the sequence.
 
+## Writing N
+
+A write of N_INTEGER or N_FRACTION asks for a new band search, because the band found for the old N can be out of the fine bank's reach at the new one (7.5 to 5.0, for example, moves the output by a third). Once the loop is closed (acquisition, lock detection or lock), the sequencer holds the codes, drops sel so that clk_out returns to the reference, waits four more reference cycles for the switch, and then runs the range and band search and a new acquisition. lock falls during the search, lol does not rise, and sel returns to the DCO with the new lock. A write before the first search only changes the target of that search, and a write during a search restarts it. With PRESET set a write of N changes the modulator alone.
+
+Software writes N_INTEGER, N_FRACTION and KC (51/N) together. The search starts six cycles after the first write, and a later write of N restarts it, so a search always counts against the whole new N. KC is only used once the loop closes again. The modulator's accumulators are cleared while the search holds the ratio at 8, so an integer N runs at its own ratio alone after the search.
+
+## Band tracking
+
+In lock the band steps when the fine code leaves its middle half (below 64 or above 191), as the architecture describes. While the loop acquires (ACQUIRE and LOCKING) the band steps when the integrator reaches either end of the fine bank (integer part 0 or 255), so that a lock can be found from a band that drifted out of reach during a holdover. The integrator is watched there rather than the fine code, because the raised proportional gain takes the fine code to an end for a few cycles at the start of almost every acquisition. Each step moves the integrator by BAND_STEP and is followed by 100 cycles of raised gains before the next one. Only a step taken in lock measures a new BAND_STEP.
+
 ## Sequencer states
 
 | Code | State | What happens |
@@ -62,3 +72,4 @@ The preset bit is read by the sequencer only as it leaves reset. Writing it late
 | 8 | LOCKED | Lock, band tracking on, sel on the DCO unless bypass is high |
 | 9 | REF_CHECK | Reference back after a loss, checked for 20 cycles |
 | 10 | FAILED | cal_fail, DCO off and force_ref high |
+| 11 | RETURN | N written with the loop closed: codes held and sel low for four cycles before the new search |
