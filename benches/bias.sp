@@ -31,7 +31,7 @@ xtdc_tail tail_drain load_tdc vss vss sky130_fd_pr__nfet_01v8 l=12 w=12 ad=3.48 
 xtdc_tails vdd load_tdc vss vss sky130_fd_pr__nfet_01v8 l=12 w=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=27
 
 * gear, because trap rings point to point on the meter currents at ss and 125 C
-.options method=gear
+.options klu method=gear
 .control
 tran 1n 4u
 

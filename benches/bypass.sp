@@ -126,7 +126,7 @@ xswitch vdd vss dco ref sel rst_n force_ref lor switch_out clk_switch
 xbuffer vdd vss switch_out clk_out clk_buf
 cload clk_out vss 200f
 
-.options method=trap
+.options klu method=trap
 .save v(clk_out) v(dco) v(sel) v(force_ref) v(lor) v(vdd) v(vreg) i(vreg_meter) i(vpreload_meter)
 + v(xswitch.ref_m1) v(xswitch.ref_clk)
 

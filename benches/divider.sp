@@ -86,7 +86,7 @@ xdivider vdd_cell 0 clk_in ratio3 ratio2 ratio1 ratio0 out divider
 cpfd_load out 0 5f
 cw_out out 0 6f
 
-.options method=trap
+.options klu method=trap
 .control
 compose words values 8 8 8 8 8 4 4 5 5 6 6 7 7 8 8 9 9 10 10 11 11 12 12 13 13 14 14 15 15 7 8 7 8 6 9 4 9 5 8
 compose frequencies values 0.3e9 0.75e9 1.8e9

@@ -95,7 +95,7 @@ xq_load25 q25 0 logic_load
 xq_load26 q26 0 logic_load
 xq_load27 q27 0 logic_load
 
-.options method=trap
+.options klu method=trap
 .control
 tran 5p 152n
 

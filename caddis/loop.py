@@ -48,11 +48,18 @@ LOCK_STEP_S = 1e-9
 STEP_STOP_US = 1.2
 STEP_CYCLES = 10
 SNAPSHOT_US = 3.0
+SNAPSHOT_RETAKE_US = 0.3
 SNAPSHOT_SPACING_S = 3e-9
 SNAPSHOT_CANDIDATES = 5
 SNAPSHOT_TRIES = 3
 SNAPSHOT_TOLERANCE_CODES = 2
 LONG_STOP_US = 2.6
+LOR_EDGES = 4
+LOR_PERIODS = 12
+
+# tdc_cal's aim: a count sum of 50 over both half periods, and the coarse step's reach
+TDC_TARGET_SUM = 50
+TDC_COARSE_REACH = 3
 
 # The behavioural divider reads its ratio only once the logic first moves it, so its first edge
 # follows the reference's first falling edge and cannot be placed against the reference. The
@@ -88,12 +95,18 @@ RATIO_NODES = [f"v(xpll.ratio{bit})" for bit in range(3, -1, -1)]
 BASE_NODES = ["v(ref_clk)", "v(xpll.div)", "v(clk_out)", "i(vsupply)", "v(xpll.vreg)"] + FINE_NODES
 STEP_NODES = BASE_NODES + ["v(xpll.dco_out)"] + RATIO_NODES + ["v(xpll.xdivider.mod0)"]
 WAVE_COLUMNS = len(BASE_NODES)
+BAND_NODES = [f"v(xpll.band{bit})" for bit in range(3, -1, -1)]
+PVT_NODES = [f"v(xpll.pvt_cap{bit})" for bit in range(5, -1, -1)]
+LOR_NODES = BASE_NODES + ["v(xpll.lor)"] + BAND_NODES + PVT_NODES
 
 CELLS = ("bias", "ldo", "dco", "div23_cell", "pfd", "tdc_front", "tdc_cell", "clk_switch", "clk_buf")
 
-# tolerances for long runs of mostly digital activity, with the step held to 50 a DCO cycle
+# Tolerances for long runs of mostly digital activity, with the step held to 50 a DCO cycle.
+# KLU rather than the default sparse solver: on a 60 ns step run it kept the DCO's edges within
+# 25 ps of a run with ten times tighter tolerances, where the default solver drifted by 350 ps,
+# and it runs faster.
 GOOD_RISE_S = 1e-9
-SIM_OPTIONS = ".options method=trap reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 bypass=1"
+SIM_OPTIONS = ".options klu method=trap reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 bypass=1"
 STEP_TIME = 1 / (50 * F_TARGET)
 
 
@@ -182,24 +195,70 @@ def bench_deck(corner, bench, params=None):
     return f"{lines[0]}\n.include {corner.header}\n{corner.cell_includes()}\n{extra}" + "\n".join(body) + "\n"
 
 
+def tdc_trim(tdc):
+    """The coarse and PVT_CAP codes that tdc_cal settles on, from the line's fitted law.
+
+    The count sum over both half periods is about T_REF over the step. tdc_cal steps the
+    coarse code from 1 at PVT_CAP 32 until the sum is within COARSE_REACH of 50, an end is
+    reached or the direction turns, then walks PVT_CAP to the code whose sum lies nearest 50.
+    """
+    def step(code, coarse):
+        return (tdc["step_zero"] + tdc["step_code"] * code) * tdc["coarse_factors"][coarse]
+
+    coarse, moved = 1, None
+    while True:
+        total = T_REF / step(32, coarse)
+        up = total < TDC_TARGET_SUM
+        if abs(total - TDC_TARGET_SUM) <= TDC_COARSE_REACH or (up and coarse == 3) or (not up and coarse == 0) \
+                or (moved is not None and moved != up):
+            break
+        coarse, moved = coarse + (1 if up else -1), up
+    code = min(range(64), key=lambda candidate: abs(T_REF / step(candidate, coarse) - TDC_TARGET_SUM))
+    failed = code in (0, 63) and abs(T_REF / step(code, coarse) - TDC_TARGET_SUM) > 0.5
+    return coarse, code, step(code, coarse), failed
+
+
+def logic_setting(law, target=F_TARGET):
+    """Range, band and fine code for the target, chosen as the logic's search does: the range
+    whose band 8 at fine 128 runs nearest the target, then the band nearest it at fine 128, then
+    the fine code from the tuning law."""
+    from caddis import model
+
+    range_code = min(range(8), key=lambda code: abs(model.tuned_frequency(law, code, 8, 128) - target))
+    band = min(range(16), key=lambda code: abs(model.tuned_frequency(law, range_code, code, 128) - target))
+    period = law["range_factors"][range_code] / target
+    fine = round((period - law["t_zero"] - law["t_band"] * band) / law["t_fine"])
+    return range_code, band, fine
+
+
 def measure_blocks(corner, folder):
-    """Run the dco and tdc benches at this corner for the loop's codes, gains and model."""
-    figures = {"cpu_s": 0.0}
-    for bench, needed in (("dco", ("range_075", "band_075", "fine_075", "f_075_ghz", "kdco_mhz", "current_ma",
-                                   "vreg_075_v")),
-                          ("tdc", ("cal_code", "coarse_code", "step_ps", "cal_fail"))):
-        log, cpu = run_ngspice(bench_deck(corner, bench), folder / bench, bench)
-        figures["cpu_s"] += cpu
-        found = parse_figures(log)
-        absent = [name for name in needed if name not in found]
-        if absent:
-            raise LoopError(f"{bench} bench printed no {', '.join(absent)}; see {folder / bench}")
-        figures.update({name: found[name] for name in needed})
-    if figures["cal_fail"]:
-        raise LoopError(f"TDC compensation failed at {corner.name} (code {figures['cal_code']:.0f})")
-    if figures["band_075"] < 0 or figures["fine_075"] < 0:
-        raise LoopError(f"no band and fine code hold 0.75 GHz at {corner.name}")
-    return figures
+    """The DCO's tuning and the TDC line at this corner, from the model bench's short decks.
+
+    The loop needs only the codes for 0.75 GHz, the DCO's gain, current and vreg there, and the
+    trimmed TDC step, so it takes them from the fitted tuning and line laws rather than from the
+    whole dco and tdc benches.
+    """
+    from caddis import model
+
+    try:
+        measured = model.measure_blocks(corner, folder, tone=True)
+    except model.ModelError as error:
+        raise LoopError(f"block decks: {error}") from None
+    law, tdc = measured["law"], measured["tdc"]
+    range_code, band, fine = logic_setting(law)
+    if not 0 <= fine <= 255:
+        raise LoopError(f"no fine code holds 0.75 GHz at {corner.name} (range {range_code}, band {band}, fine {fine})")
+    coarse, code, step, failed = tdc_trim(tdc)
+    if failed:
+        raise LoopError(f"TDC compensation fails at {corner.name} (code {code}, coarse {coarse})")
+    frequency = model.tuned_frequency(law, range_code, band, fine)
+    return {
+        "range_075": range_code, "band_075": band, "fine_075": fine, "f_075_ghz": frequency / 1e9,
+        "kdco_mhz": model.fine_gain(law, range_code, band, fine) / 1e6,
+        "current_ma": law["i_per_hz"] * frequency * 1e3, "vreg_075_v": law["vreg_ref"],
+        "cal_code": code, "coarse_code": coarse, "step_ps": step * 1e12, "cal_fail": 0,
+        "cpu_s": measured["cpu_s"],
+    }
 
 
 # Reference cycles from a phase error to the fine code's first effect on the divider edge beyond
@@ -409,7 +468,7 @@ def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0):
     return presets
 
 
-def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial=""):
+def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial="", ref_edges=None):
     """The closed-loop deck: IP top level, reference through a pad driver, supply and probes.
 
     The logic's outputs start at their preset levels (see inversion_masks), so the operating
@@ -427,6 +486,15 @@ def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial=""):
     include_lines = "\n".join(f".include {path}" for path in includes)
     osdi = "pre_osdi dco_model.osdi\n" if behavioural else ""
     probes = " ".join(nodes)
+    reference = f"pulse(0 {{vdd}} {ref_delay_s:.6e} 50p 50p {0.5 * T_REF - 50e-12:.6e} {T_REF:.6e})"
+    if ref_edges is not None:
+        # a reference that stops low after ref_edges rising edges
+        points = ["0 0"]
+        for edge in range(ref_edges):
+            rise = ref_delay_s + edge * T_REF
+            points.append(f"{rise:.6e} 0 {rise + 50e-12:.6e} {{vdd}} {rise + 0.5 * T_REF:.6e} {{vdd}} "
+                          f"{rise + 0.5 * T_REF + 50e-12:.6e} 0")
+        reference = "pwl(" + " ".join(points) + ")"
     return f"""caddis-clock closed loop, {step}, corner {corner.name}
 .include {corner.header}
 {corner.cell_includes()}
@@ -438,7 +506,7 @@ def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial=""):
 * reference edge: the logic's registers take their reset values only on the falling edge of a
 * reset, and for a preset start those are the levels that the operating point saw.
 vsupply vdd 0 {{vdd}}
-vref_source ref_raw 0 pulse(0 {{vdd}} {ref_delay_s:.6e} 50p 50p {0.5 * T_REF - 50e-12:.6e} {T_REF:.6e})
+vref_source ref_raw 0 {reference}
 xref_pad ref_raw ref_clk vdd 0 logic_drv
 vgood_source good_raw 0 pwl(0 {{vdd}} 50p {{vdd}} 100p 0 {GOOD_RISE_S:.4g} 0 {GOOD_RISE_S + 50e-12:.4g} {{vdd}})
 xgood_pad good_raw supply_good vdd 0 logic_drv
@@ -467,6 +535,8 @@ SNAPSHOT_INSTANCES = ("xbias", "xldo", "xdco", "cw_dco_out", "xdivider")
 SNAPSHOT_DRIVEN = re.compile(r"en_bias|en_ldo|fast_start|en_dco|range\d|band\d|fine\d|ratio\d")
 # nodes held by sources in the snapshot deck and by the logic's bridges in the IP
 SNAPSHOT_LEAVE_OUT = (r"vdd", r"mark", r"xpll\.b_\w+")
+# the codes' own nets, which a retake with other codes must not hold at their old levels
+SNAPSHOT_CODES = (r"xpll\.(fine|band|range)\d", r"xpll\.xdr_(fine|band|range)\d\.\S+")
 
 
 def statements(text):
@@ -480,9 +550,10 @@ def statements(text):
     return joined
 
 
-def snapshot_core(presets):
+def snapshot_core(presets, restart=False):
     """The IP's bias, regulator, DCO and divider with their instance names, their logic
     inputs held at the preset levels through the same output stages, and the TDC's bias diode.
+    A restart from an earlier snapshot holds every input at its running level from the start.
     """
     levels = preset_outputs(presets)
     body = []
@@ -495,11 +566,11 @@ def snapshot_core(presets):
         if driver and SNAPSHOT_DRIVEN.fullmatch(driver.group(1)):
             name = driver.group(1)
             # the output stage inverts, so a high level is driven from 0 V
-            if name == "en_bias":
+            if name == "en_bias" and not restart:
                 # the bias block starts on the rising edge of en, as in the IP's own sequence;
                 # held high through the operating point it drifts away and takes vreg with it
                 body.append(f"vb_{name} b_{name} vss pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)")
-            elif name == "en_dco":
+            elif name == "en_dco" and not restart:
                 # a 0.5 ns low pulse on en starts the ring from a known state, because from its
                 # metastable operating point the starved ring can stay put
                 body.append(f"vb_{name} b_{name} vss pwl(0 0 1n 0 1.05n {{vdd}} 1.5n {{vdd}} 1.55n 0)")
@@ -516,23 +587,24 @@ def snapshot_core(presets):
     return ".subckt caddis_pll_core vdd vss\n" + "\n".join(body) + "\n.ends\n"
 
 
-def snapshot_deck(corner, presets, instants, after_s):
-    """A run of the core from its operating point with the ring enabled, kept from 35 ns before
-    the first candidate instant to after_s past the last. PWL corners put a time point on each
-    candidate instant."""
+def snapshot_deck(corner, presets, instants, after_s, initial=""):
+    """A run of the core from its operating point with the ring enabled (or from an earlier
+    snapshot's .ic card), kept from 35 ns before the first candidate instant to after_s past the
+    last. PWL corners put a time point on each candidate instant."""
     includes = "\n".join(f".include {ROOT / 'netlist' / name}" for name in ("drivers.spice", "divider.spice"))
     corners = " ".join(f"{instant:.6e} 0" for instant in instants)
     return f"""caddis-clock snapshot of the DCO, regulator, bias and divider, corner {corner.name}
 .include {corner.header}
 {corner.cell_includes()}
 {includes}
-{snapshot_core(presets)}
+{snapshot_core(presets, restart=bool(initial))}
 vsupply vdd 0 {{vdd}}
 xpll vdd 0 caddis_pll_core
 vmark mark 0 pwl(0 0 {corners} {instants[-1] + 10e-12:.6e} 1)
+{initial}
 
 {SIM_OPTIONS}
-.tran {STEP_TIME:.4g} {instants[-1] + after_s:.6e} {instants[0] - 35e-9:.6e}
+.tran {STEP_TIME:.4g} {instants[-1] + after_s:.6e} {max(0.0, instants[0] - 35e-9):.6e}
 .control
 set filetype=ascii
 save all
@@ -544,19 +616,25 @@ rusage all
 """
 
 
-def take_snapshot(corner, presets, folder, lead_s):
+def take_snapshot(corner, presets, folder, lead_s, start=None):
     """Run the core, and take its nodes at the latest candidate instant whose next divider
     edge comes at least lead_s after it.
 
+    A first snapshot runs SNAPSHOT_US from the operating point; a retake with other codes runs
+    SNAPSHOT_RETAKE_US on from the nodes of an earlier one (start), without the codes' own nodes.
     The reference in the next run must have an edge before the divider's first edge, or the
     PFD takes that divider edge against no reference edge. Candidates 3 ns apart, over more
     than a divider period, always hold one such instant. Returns the .ic card, the nodes, the
     time from the instant to that divider edge, the DCO's frequency over the 20 ns before the
     instant, vreg and the CPU seconds.
     """
+    initial = ""
     last = SNAPSHOT_US * 1e-6
+    if start is not None:
+        initial = snapshot.ic_card(start, SNAPSHOT_LEAVE_OUT + SNAPSHOT_CODES)
+        last = SNAPSHOT_RETAKE_US * 1e-6
     instants = [last - SNAPSHOT_SPACING_S * index for index in range(SNAPSHOT_CANDIDATES - 1, -1, -1)]
-    _, cpu = run_ngspice(snapshot_deck(corner, presets, instants, 30e-9), folder, "snapshot")
+    _, cpu = run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, initial), folder, "snapshot")
     names, values = snapshot.read_raw(folder / "snapshot.raw")
     column = {name: index for index, name in enumerate(names)}
     for needed in ("v(xpll.div)", "v(xpll.dco_out)", "v(xpll.vreg)"):
@@ -720,6 +798,38 @@ def step_analysis(folder, vdd, step_s, fine_lock, kdco_hz, tdc_step_s, cycles=ST
     }
 
 
+def lor_analysis(folder, vdd, edges=LOR_EDGES):
+    """Reference periods from the last reference edge to the loss-of-reference flag, and the
+    largest change of the fine, band and PVT_CAP codes from that edge to the end of the run.
+
+    The reference must show exactly `edges` rising edges, the flag must be low at the last of
+    them, and it must rise before the run ends, or the run is an error.
+    """
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(LOR_NODES))
+    level = vdd / 2
+    ref = signals[0]
+    flag = signals[WAVE_COLUMNS]
+    fine_bits = signals[5:13]
+    band_bits = signals[WAVE_COLUMNS + 1:WAVE_COLUMNS + 5]
+    pvt_bits = signals[WAVE_COLUMNS + 5:WAVE_COLUMNS + 11]
+    ref_edges = measure.crossings(time, ref, level, "rise")
+    if ref_edges.size != edges:
+        raise LoopError(f"the reference shows {ref_edges.size} rising edges, expected {edges}")
+    last = ref_edges[-1]
+    if np.interp(last, time, flag) > level:
+        raise LoopError("the loss-of-reference flag is already high at the last reference edge")
+    rises = measure.crossings(time, flag, level, "rise")
+    rises = rises[rises > last]
+    if rises.size == 0:
+        raise LoopError(f"no loss-of-reference flag within {(time[-1] - last) / T_REF:.1f} periods of the last edge")
+    samples = time[time >= last]
+    change = 0
+    for bits in (fine_bits, band_bits, pvt_bits):
+        codes = fine_codes(time, bits, samples, level)
+        change = max(change, int(np.max(np.abs(codes - codes[0]))))
+    return {"flag_periods": float(rises[0] - last) / T_REF, "code_change_lsb": change, "last_edge_us": last * 1e6}
+
+
 def correction_errors(errors, codes, fine_lock, kdco_hz, threshold):
     """Cycles in which the fine code stands against the phase error measured a cycle before.
 
@@ -792,9 +902,10 @@ def lock_snapshot(corner, blocks, folder, fine_offset, step_s):
     fine_lock = int(blocks["fine_075"])
     lead = 3e-9 + step_s
     cpu = 0.0
+    taken = None
     for attempt in range(SNAPSHOT_TRIES):
         presets = presets_for(blocks, fine_lock + fine_offset)
-        taken = take_snapshot(corner, presets, folder / f"snapshot{attempt}", lead)
+        taken = take_snapshot(corner, presets, folder / f"snapshot{attempt}", lead, taken and taken["nodes"])
         cpu += taken["cpu_s"]
         correction = round((F_TARGET + fine_offset * kdco - taken["frequency_hz"]) / kdco)
         if abs(correction) <= SNAPSHOT_TOLERANCE_CODES:
@@ -835,6 +946,20 @@ def long_run(corner, blocks, folder):
     return figures
 
 
+def lor_run(corner, blocks, folder):
+    """Every block on transistors, restarted in lock from a snapshot with no phase step, and the
+    reference stopped low after LOR_EDGES edges."""
+    taken = lock_snapshot(corner, blocks, folder, 0, 0)
+    presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"], 0)
+    ref_delay = taken["divider_after_s"] - blocks["pad_delay_s"]
+    stop = ref_delay + (LOR_EDGES - 1 + LOR_PERIODS) * T_REF
+    _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, stop, ref_delay, LOR_NODES, taken["card"],
+                                 ref_edges=LOR_EDGES), folder, "loop")
+    figures = lor_analysis(folder, corner.vdd)
+    figures.update({"snapshot_cpu_min": taken["cpu_s"] / 60, "cpu_min": cpu / 60, "fine_lock": taken["fine_lock"]})
+    return figures
+
+
 def measured_pad_delay(corner, blocks, folder):
     """The reference pad's delay into the IP's load, from a short settling-step probe."""
     presets = prepare_logic(folder, "settling", blocks, int(blocks["fine_075"]), 0)
@@ -853,8 +978,9 @@ def print_run(prefix, figures, names):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("stage", choices=["loop", "long", "bringup"],
-                        help="the two-run loop bench, the single long run, or one bring-up step")
+    parser.add_argument("stage", choices=["loop", "long", "lor", "bringup"],
+                        help="the two-run loop bench, the single long run, the loss-of-reference run, "
+                             "or one bring-up step")
     parser.add_argument("--step", choices=sorted(STEPS), default="settling",
                         help="bringup: which blocks are on transistors (the rest behavioural)")
     parser.add_argument("--assume", metavar="NAME=VALUE,...",
@@ -870,8 +996,9 @@ def main(argv=None):
         else:
             blocks = measure_blocks(corner, folder / "blocks")
         kp, ki = loop_gains(blocks["kdco_mhz"] * 1e6, blocks["step_ps"] * 1e-12)
-        print(f"blocks: dco and tdc benches at {corner.name}, schematic")
-        print_run("", blocks, ("kdco_mhz", "band_075", "fine_075", "f_075_ghz", "step_ps", "cal_code"))
+        print(f"blocks: DCO tuning and TDC line decks at {corner.name}, fitted laws, schematic")
+        print_run("", blocks, ("range_075", "band_075", "fine_075", "f_075_ghz", "kdco_mhz", "current_ma", "vreg_075_v",
+                               "coarse_code", "cal_code", "step_ps"))
         print(f"kp_code = {gain_registers(kp, ki)[0]}\nki_code = {gain_registers(kp, ki)[1]}")
         delay, probe_cpu = measured_pad_delay(corner, blocks, folder / "pad")
         blocks["pad_delay_s"] = delay
@@ -888,6 +1015,15 @@ def main(argv=None):
                                     "final_frequency_ghz", "final_fine_code", "vreg_excursion_mv", "run_us", "cpu_min"))
             if settled_with_hold(figures):
                 print(f"bringup_tie_pp_ps = {figures['tie_pp_ps']:.6g}")
+            return 0
+
+        if arguments.stage == "lor":
+            figures = lor_run(corner, blocks, folder / "lor")
+            print(f"loss-of-reference run: every block on transistors from a snapshot in lock, reference stopped "
+                  f"after {LOR_EDGES} edges, {corner.name}")
+            print_run("", figures, ("flag_periods", "code_change_lsb", "last_edge_us", "fine_lock",
+                                    "snapshot_cpu_min", "cpu_min"))
+            print(f"blocks_cpu_min = {blocks['cpu_s'] / 60:.6g}")
             return 0
 
         if arguments.stage == "long":

@@ -116,3 +116,84 @@ def test_ratio_read_before_the_mod0_pulse_closes():
     assert list(loop.ratios_given(time, bits, mod0, [10.2e-9, 30.2e-9], 0.9)) == [8, 7]
     with pytest.raises(loop.LoopError):
         loop.ratios_given(time, bits, mod0, [5e-9], 0.9)
+
+
+TDC_LAW = {"step_zero": 140e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.93, 3: 0.90}}
+
+
+def test_tdc_trim_steps_coarse_then_holds_the_nearest_code():
+    # PVT_CAP 32 at coarse 1 gives 220 ps (sum 45.5, outside 50 +- 3), so coarse steps up to 2
+    coarse, code, step, failed = loop.tdc_trim(TDC_LAW)
+    assert coarse == 2 and not failed
+    assert abs(step - 200e-12) < 2.5e-12
+    assert code == round((200e-12 / 0.93 - 140e-12) / 2.5e-12)
+
+
+def test_tdc_trim_steps_down_for_a_short_step_and_fails_out_of_reach():
+    fast = dict(TDC_LAW, step_zero=60e-12)
+    coarse, _, step, failed = loop.tdc_trim(fast)
+    assert coarse == 0 and not failed and abs(step - 200e-12) < 3e-12
+    slow = dict(TDC_LAW, step_zero=400e-12)
+    assert loop.tdc_trim(slow)[3]
+
+
+def test_logic_setting_picks_range_band_and_fine():
+    law = {"t_zero": 1750e-12, "t_band": -36e-12, "t_fine": -0.53e-12, "range_factors": [0.6, 0.75, 0.9, 1.0, 1.15,
+                                                                                          1.25, 1.35, 1.45]}
+    range_code, band, fine = loop.logic_setting(law, 0.75e9)
+    assert (range_code, band) == (3, 10)
+    period = law["t_zero"] + law["t_band"] * band + law["t_fine"] * fine
+    assert abs(1 / period - 0.75e9) < 0.6e6
+    # a slower ring needs a higher range
+    slower = dict(law, range_factors=[factor * 0.8 for factor in law["range_factors"]])
+    assert loop.logic_setting(slower, 0.75e9)[0] > 3
+
+
+def write_lor_waves(folder, flag_rise_s, fine_after=200, edges=4, stop_s=200e-9):
+    """Synthetic lor-run waves: reference edges every 10 ns from 10 ns, fine code 200 until
+    the last edge and fine_after from 5 ns after it, band 10, PVT_CAP 30."""
+    time = np.arange(0, stop_s, 0.1e-9)
+    last = 10e-9 * edges
+    ref = np.zeros_like(time)
+    for edge in range(edges):
+        start = 10e-9 * (edge + 1)
+        ref[(time >= start) & (time < start + 5e-9)] = 1.8
+    flag = np.where(time >= flag_rise_s, 1.8, 0.0)
+    fine = np.where(time < last + 5e-9, 200, fine_after)
+    columns = [ref, ref, ref, np.zeros_like(time), np.full_like(time, 1.48)]
+    columns += [((fine >> bit) & 1) * 1.8 for bit in range(7, -1, -1)]
+    columns += [flag]
+    columns += [np.full_like(time, ((10 >> bit) & 1) * 1.8) for bit in range(3, -1, -1)]
+    columns += [np.full_like(time, ((30 >> bit) & 1) * 1.8) for bit in range(5, -1, -1)]
+    assert len(columns) == len(loop.LOR_NODES)
+    table = np.column_stack([part for column in columns for part in (time, column)])
+    np.savetxt(folder / "waves.txt", table)
+
+
+def test_lor_analysis_counts_periods_from_the_last_edge(tmp_path):
+    write_lor_waves(tmp_path, 40e-9 + 55e-9)
+    figures = loop.lor_analysis(tmp_path, 1.8)
+    assert abs(figures["flag_periods"] - 5.5) < 0.05
+    assert figures["code_change_lsb"] == 0
+
+
+def test_lor_analysis_reports_the_largest_code_change(tmp_path):
+    write_lor_waves(tmp_path, 100e-9, fine_after=197)
+    assert loop.lor_analysis(tmp_path, 1.8)["code_change_lsb"] == 3
+    write_lor_waves(tmp_path, 100e-9, fine_after=203)
+    assert loop.lor_analysis(tmp_path, 1.8)["code_change_lsb"] == 3
+
+
+def test_lor_analysis_refuses_a_missing_or_early_flag_and_a_wrong_edge_count(tmp_path):
+    write_lor_waves(tmp_path, 1.0)
+    with pytest.raises(loop.LoopError, match="no loss-of-reference flag"):
+        loop.lor_analysis(tmp_path, 1.8)
+    write_lor_waves(tmp_path, 25e-9)
+    with pytest.raises(loop.LoopError, match="already high"):
+        loop.lor_analysis(tmp_path, 1.8)
+    write_lor_waves(tmp_path, 100e-9, edges=3)
+    with pytest.raises(loop.LoopError, match="3 rising edges"):
+        loop.lor_analysis(tmp_path, 1.8)
+    (tmp_path / "waves.txt").write_text("0 1 0 x\n")
+    with pytest.raises(Exception):
+        loop.lor_analysis(tmp_path, 1.8)
