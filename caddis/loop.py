@@ -241,7 +241,7 @@ def measure_blocks(corner, folder):
     from caddis import model
 
     try:
-        measured = model.measure_blocks(corner, folder, tone=True)
+        measured = model.measure_blocks(corner, folder, tone=False)
     except model.ModelError as error:
         raise LoopError(f"block decks: {error}") from None
     law, tdc = measured["law"], measured["tdc"]

@@ -20,26 +20,33 @@ T_REF = 1 / F_REF
 DEFAULT_N = 7.5
 
 # DCO tuning deck
-DCO_START_S = 2e-9
-SETTLE_S = 300e-9
-SEGMENT_S = 30e-9
-SENSITIVITY_S = 150e-9
+EN_PULSE_S = 1e-9
+EN_LOW_S = 0.5e-9
+FIRST_SEGMENT_S = 90e-9
+FIRST_WINDOW_S = 20e-9
+CODE_SEGMENT_S = 25e-9
+RANGE_SEGMENT_S = 50e-9
+WINDOW_S = 15e-9
 TONE_S = 1e-6
 TONE_HZ = 1e6
 TONE_VPP = 0.05
-WINDOW_S = 20e-9
 SUPPLY_STEP_V = 0.06
-EDGE_S = 50e-12
+SUPPLY_RUN_S = 50e-9
+EDGE_S = 100e-12
 
 # TDC line deck
 TDC_PERIOD_S = 20e-9
-TDC_CODES = (16, 32, 48)
+TDC_HIGH_S = 12e-9
+TDC_CODE_CHANGE_S = 17e-9
+TDC_CODES = (16, 48)
 TDC_FIRST_TAP = 2
 TDC_LAST_TAP = 27
 
 # timing deck
 CLOCK_HZ = 0.75e9
 PFD_LEAD_S = 0.5e-9
+# the PFD's stop and the front end's delayed reference come 4.3 and 5.1 ns after the edge at ss
+PFD_LIMIT_S = 8e-9
 
 # bias and regulator start, as the sequencer orders them
 BIAS_CYCLES = 130
@@ -58,6 +65,8 @@ HOLD_AFTER_LOCK_S = 1e-6
 OUTAGE_PERIODS = 100
 RELOCK_LIMIT_S = 10e-6
 RELOCK_MARGIN_S = 1e-6
+RELOCK_HOLD_S = 1e-6
+LOCK_CHECK_S = 100e-9
 MODEL_STEP_S = 1 / (50 * 0.8e9)
 GEAR_CYCLES = 200
 Q_DELAY = 2
@@ -111,51 +120,72 @@ def deck_head(corner, title):
 
 # DCO tuning
 
-def tuning_settings(has_range):
-    """(range, band, fine) settings of the tuning deck; the first is the reference point."""
+def tuning_runs(has_range):
+    """(range, band, fine) settings of the tuning decks, one list for each run; the first
+    setting is the reference point. A range step disturbs the sink's bias for some tens of
+    nanoseconds, and a step down by several codes for longer, so the ranges above the
+    reference follow it one code at a time, and those below run up from 0 in a run of their
+    own."""
     base_range = 3 if has_range else 0
-    settings = [(base_range, 8, 128)]
-    settings += [(base_range, band, 128) for band in (0, 15)]
-    settings += [(base_range, 8, fine) for fine in (0, 255)]
-    if has_range:
-        settings += [(range_code, 8, 128) for range_code in range(8) if range_code != base_range]
-    return settings
+    first = [(base_range, 8, 128)]
+    first += [(base_range, band, 128) for band in (0, 15)]
+    first += [(base_range, 8, fine) for fine in (0, 255)]
+    if not has_range:
+        return [first]
+    first += [(range_code, 8, 128) for range_code in range(base_range + 1, 8)]
+    return [first, [(range_code, 8, 128) for range_code in range(base_range)]]
 
 
-def tuning_schedule(count, tone):
-    """Ends of the segments: the first (the reference setting) after the regulator has
-    recovered, one for each other setting, then at the reference setting a supply tone where
-    asked, a short segment and the supply step."""
-    ends = [SETTLE_S]
-    for length in [SEGMENT_S] * (count - 1) + [TONE_S] * tone + [SEGMENT_S, SENSITIVITY_S]:
-        ends.append(ends[-1] + length)
+def tuning_settings(has_range):
+    """Every setting of the tuning decks, the reference point first."""
+    return [setting for run in tuning_runs(has_range) for setting in run]
+
+
+def tuning_schedule(settings, tone):
+    """Ends of the segments, one for each setting, then, where asked, the reference setting
+    again and a supply tone on it."""
+    ends = [FIRST_SEGMENT_S]
+    for previous, setting in zip(settings, settings[1:]):
+        ends.append(ends[-1] + (CODE_SEGMENT_S if setting[0] == previous[0] else RANGE_SEGMENT_S))
+    if tone:
+        for length in (2 * RANGE_SEGMENT_S, TONE_S):
+            ends.append(ends[-1] + length)
     return ends
 
 
-def dco_deck(corner, ports, settings, tone):
+def segment_windows(settings, tone):
+    """Measuring window at the end of each segment of tuning_schedule."""
+    return [FIRST_WINDOW_S] + [WINDOW_S] * (len(settings) - 1) + [WINDOW_S, TONE_S] * tone
+
+
+def dco_deck(corner, ports, settings, tone, output="tuning", supply_run=True):
+    """The DCO with its regulator, bias and loads, stepped through the settings in one run,
+    written to OUTPUT.txt. A second run from its own operating point, at the supply raised by
+    SUPPLY_STEP_V, repeats the start of the first segment for the vreg sensitivity (supply.txt)."""
     has_range = "range0" in ports
-    ends = tuning_schedule(len(settings), tone)
-    # segment k holds settings[k]; the rest repeat the reference setting
-    plan = list(settings) + [settings[0]] * (2 + tone)
+    ends = tuning_schedule(settings, tone)
+    # segment k holds settings[k]; a tone runs on the reference setting
+    plan = list(settings) + [settings[0]] * (2 * tone)
     boundaries = ends[:-1]
     lines = [deck_head(corner, "caddis-clock model fit, DCO tuning")]
-    supply_at = boundaries[-1]
-    lines.append(f"vsupply vdd_source 0 pwl(0 {{vdd}} {supply_at:.6e} {{vdd}} {supply_at + EDGE_S:.6e} "
-                 f"{{vdd + {SUPPLY_STEP_V}}})")
+    lines.append("vsupply vdd_source 0 {vdd}")
+    lines.append("vstep vdd_stepped vdd_source 0")
     if tone:
-        tone_from, tone_to = ends[-4], ends[-3]
-        lines.append(f"btone vdd vdd_source v='time > {tone_from:.6e} && time < {tone_to:.6e} ? "
+        tone_from, tone_to = ends[-2], ends[-1]
+        lines.append(f"btone vdd vdd_stepped v='time > {tone_from:.6e} && time < {tone_to:.6e} ? "
                      f"{TONE_VPP / 2} * sin({2 * math.pi * TONE_HZ:.6e} * (time - {tone_from:.6e})) : 0'")
     else:
-        lines.append("vtone vdd vdd_source 0")
+        lines.append("vtone vdd vdd_stepped 0")
     lines.append(driven("bias_en", "bias_en", "{vdd}"))
-    # fast_start shorts the reference filter for the supply step, so the step reaches vreg at once
-    lines.append(driven("fast_start", "fast_start", pwl_vdd([0] * (len(plan) - 1) + [1], boundaries)))
+    lines.append(driven("fast_start", "fast_start", "0"))
     lines.append(bias_instance(corner, "ibias_dco", "ibias_tdc"))
     lines.append(ldo_instance(corner, "bias_en"))
     lines.append(TDC_REFERENCE)
     lines.append("vreg_meter vreg vreg_dco 0")
-    lines.append(driven("en", "en", f"pwl(0 0 {DCO_START_S:.6e} 0 {DCO_START_S + EDGE_S:.6e} {{vdd}})"))
+    # The ring is on at the operating point, so the regulator starts loaded. A short low pulse
+    # on en then starts it from a known state rather than from its metastable point.
+    lines.append(driven("en", "en", f"pwl(0 {{vdd}} {EN_PULSE_S:.6e} {{vdd}} {EN_PULSE_S + EDGE_S:.6e} 0 "
+                                    f"{EN_PULSE_S + EN_LOW_S:.6e} 0 {EN_PULSE_S + EN_LOW_S + EDGE_S:.6e} {{vdd}})"))
     codes = {}
     for index, (name, width) in enumerate((("range", 3), ("band", 4), ("fine", 8))):
         for bit in range(width):
@@ -171,13 +201,18 @@ def dco_deck(corner, ports, settings, tone):
         raise ModelError(f"the dco has ports the model does not know: {' '.join(missing)}")
     lines.append("xdco " + " ".join(nodes[port] for port in ports) + " dco")
     lines.append(dco_loads(corner))
+    supply = ""
+    if supply_run:
+        supply = f"alter vstep dc={SUPPLY_STEP_V}\ntran 20p {SUPPLY_RUN_S:.6e}\n" \
+                 "wrdata supply.txt v(out) v(vreg_dco) i(vreg_meter) v(vdd)"
     lines.append(f"""
 .options method=trap
 .tran 20p {ends[-1]:.6e}
 .control
 save v(out) v(vreg_dco) i(vreg_meter) v(vdd)
 run
-wrdata tuning.txt v(out) v(vreg_dco) i(vreg_meter) v(vdd)
+wrdata {output}.txt v(out) v(vreg_dco) i(vreg_meter) v(vdd)
+{supply}
 rusage all
 .endc
 .end
@@ -241,8 +276,7 @@ def dco_loads(corner):
     cell = instance("xdivider", "div23_cell", cell_ports(corner, "div23_cell"),
                     {"vdd": "vdd", "vss": "0", "clk_in": "out", "mod_in": "controls", "ratio_bit": "controls",
                      "clk_out": "divider_clk", "mod_out": "divider_mod"})
-    return f"""xcontrols_low controls_source controls vdd 0 logic_drv
-vcontrols controls_source 0 0
+    return f"""xcontrols_low 0 controls vdd 0 logic_drv
 {cell}
 xdivider_clk_load divider_clk 0 logic_load
 xdivider_mod_load divider_mod 0 logic_load
@@ -252,13 +286,15 @@ cwire out 0 10f"""
 
 
 def segment_figures(time, out, vreg, current, ends, window, level):
-    """Frequency, mean vreg and mean current over the last `window` of each segment."""
+    """Frequency, mean vreg and mean current over the last `window` of each segment (one
+    window for all, or one for each)."""
     edges = measure.crossings(time, out, level, "rise")
+    windows = np.broadcast_to(np.asarray(window, dtype=float), (len(ends),))
     figures = []
-    for end in ends:
+    for end, window in zip(ends, windows):
         inside = edges[(edges >= end - window) & (edges <= end)]
-        if inside.size < 6:
-            raise ModelError(f"{inside.size} DCO edges in the window before {end:.4g} s, expected at least 6")
+        if inside.size < 5:
+            raise ModelError(f"{inside.size} DCO edges in the window before {end:.4g} s, expected at least 5")
         span = (time >= inside[0]) & (time <= inside[-1])
         figures.append({"frequency_hz": measure.mean_frequency(inside),
                         "vreg_v": float(np.mean(vreg[span])), "current_a": float(np.mean(current[span]))})
@@ -294,6 +330,14 @@ def tone_figures(time, out, vreg, supply, start, stop, level, frequency=TONE_HZ)
     return {"passing": vreg_amplitude / supply_amplitude,
             "psrr_db": float(20 * np.log10(supply_amplitude / vreg_amplitude)),
             "supply_hz_per_v": tone_amplitude(middles, 1 / np.diff(edges), start, stop, frequency) / supply_amplitude}
+
+
+def vreg_sensitivity(nominal, raised):
+    """Frequency change per volt of vreg between two segments at the same codes. vreg follows
+    the supply, so this carries the supply's own effect on ibias too."""
+    if abs(raised["vreg_v"] - nominal["vreg_v"]) < 5e-3:
+        raise ModelError("the supply step did not move vreg")
+    return (raised["frequency_hz"] - nominal["frequency_hz"]) / (raised["vreg_v"] - nominal["vreg_v"])
 
 
 def vreg_corrected(segment, k_vreg, vreg_ref):
@@ -357,16 +401,18 @@ def nearest_setting(law, target_hz, ranges):
 # TDC line
 
 def tdc_deck(corner, ports, windows):
-    """The TDC in compensation mode with phase low and a 10 ns reference high phase, so each start
+    """The TDC in compensation mode with phase low and a 12 ns reference high phase, so each start
     edge runs the whole line. Each window holds its own PVT_CAP (and coarse) code."""
-    boundaries = [TDC_PERIOD_S * (index + 1) - 0.4 * TDC_PERIOD_S for index in range(len(windows) - 1)]
+    # The codes change once the line has reset, 5 ns after the reference falls. At ss and PVT_CAP 48
+    # the last tap rises about 10.2 ns after the start and falls 2.5 ns after the reference.
+    boundaries = [1e-9 + TDC_PERIOD_S * index + TDC_CODE_CHANGE_S for index in range(len(windows) - 1)]
     lines = [deck_head(corner, "caddis-clock model fit, TDC line"), f".include {ROOT / 'netlist' / 'tdc.spice'}"]
     lines.append("vsupply vdd 0 {vdd}")
     lines.append(driven("bias_en", "bias_en", "{vdd}"))
     lines.append(bias_instance(corner, "ibias_dco", "ibias_tdc"))
     period = TDC_PERIOD_S
-    lines.append(driven("ref", "ref", f"pulse(0 {{vdd}} 1n 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})"))
-    lines.append(driven("div", "div", f"pulse(0 {{vdd}} 1n 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})"))
+    lines.append(driven("ref", "ref", f"pulse(0 {{vdd}} 1n 40p 40p {TDC_HIGH_S - 40e-12:.6e} {period:.6e})"))
+    lines.append(driven("div", "div", f"pulse(0 {{vdd}} 1n 40p 40p {TDC_HIGH_S - 40e-12:.6e} {period:.6e})"))
     lines.append(pfd_instance(corner, "xpfd", "ref", "div", "up", "dn"))
     lines.append(driven("comp", "comp", "{vdd}"))
     lines.append(driven("phase", "phase", "0"))
@@ -494,7 +540,7 @@ def timing_deck(corner):
     probes = "v(clock) v(div) v(ref) v(late) v(up) v(dn) v(xfront_comp.ref_early) v(xfront_comp.ref_late)"
     lines.append(f"""
 .options method=trap
-.tran 5p 45n
+.tran 10p 26n
 .control
 save {probes}
 run
@@ -531,11 +577,11 @@ def timing_figures(time, signals, level):
     ref_rise = measure.crossings(time, ref, level, "rise")
     return {
         "divider_delay_s": delays_after(clock_edges, div_edges[1:], 1 / CLOCK_HZ),
-        "pfd_delay_s": delays_after(ref_rise, up_rise, 5e-9),
-        "pfd_dn_delay_s": delays_after(measure.crossings(time, late, level, "rise"), dn_rise, 5e-9),
+        "pfd_delay_s": delays_after(ref_rise, up_rise, PFD_LIMIT_S),
+        "pfd_dn_delay_s": delays_after(measure.crossings(time, late, level, "rise"), dn_rise, PFD_LIMIT_S),
         "pfd_reset_s": delays_after(dn_rise, dn_fall, 2e-9),
         "front_early_s": delays_after(ref_rise, measure.crossings(time, early_copy, level, "rise"), 1e-9),
-        "front_late_s": delays_after(ref_rise, measure.crossings(time, late_copy, level, "rise"), 5e-9),
+        "front_late_s": delays_after(ref_rise, measure.crossings(time, late_copy, level, "rise"), PFD_LIMIT_S),
     }
 
 
@@ -614,20 +660,31 @@ def measure_blocks(corner, folder, tone):
     cpu = 0.0
     level = corner.vdd / 2
 
-    settings = tuning_settings(has_range)
-    deck, ends = dco_deck(corner, dco_ports, settings, tone)
-    _, seconds = loop.run_ngspice(deck, folder / "tuning", "tuning")
-    cpu += seconds
-    time, (out, vreg, current, supply) = measure.read_wrdata(folder / "tuning" / "tuning.txt", columns=4)
-    segments = segment_figures(time, out, vreg, current, ends, WINDOW_S, level)
-    rejection = tone_figures(time, out, vreg, supply, ends[-4], ends[-3], level) if tone else {}
-    # segments 0 and len(settings) both hold the reference setting; the second sits just before the step
-    before, after = segments[-2], segments[-1]
-    if abs(after["vreg_v"] - before["vreg_v"]) < 5e-3:
-        raise ModelError("the supply step did not move vreg")
-    k_vreg = (after["frequency_hz"] - before["frequency_hz"]) / (after["vreg_v"] - before["vreg_v"])
-    # The regulator is still recovering from the ring's start, so each point is moved to the
-    # vreg of the reference point by the measured sensitivity.
+    runs = tuning_runs(has_range)
+    settings, segments, rejection = [], [], {}
+    for index, run in enumerate(runs):
+        name = "tuning" if index == 0 else f"tuning{index}"
+        with_tone = tone and index == 0
+        deck, ends = dco_deck(corner, dco_ports, run, with_tone, name, supply_run=index == 0)
+        _, seconds = loop.run_ngspice(deck, folder / "tuning", name)
+        cpu += seconds
+        time, (out, vreg, current, supply) = measure.read_wrdata(folder / "tuning" / f"{name}.txt", columns=4)
+        found = segment_figures(time, out, vreg, current, ends, segment_windows(run, with_tone), level)
+        if with_tone:
+            rejection = tone_figures(time, out, vreg, supply, ends[-2], ends[-1], level)
+        settings += run
+        segments += found[:len(run)]
+        if index == 0:
+            # the same early window as the raised-supply run, whose start is alike
+            nominal = segment_figures(time, out, vreg, current, [SUPPLY_RUN_S], FIRST_WINDOW_S, level)[0]
+    time, (out, vreg, current, supply) = measure.read_wrdata(folder / "tuning" / "supply.txt", columns=4)
+    if time[-1] < SUPPLY_RUN_S * 0.99:
+        raise ModelError(f"the raised-supply run ended at {time[-1]:.4g} s")
+    raised = segment_figures(time, out, vreg, current, [SUPPLY_RUN_S], FIRST_WINDOW_S, level)[0]
+    k_vreg = vreg_sensitivity(nominal, raised)
+    before = segments[0]
+    # Each range draws its own current, so vreg moves a little from segment to segment. Each
+    # point is moved to the vreg of the reference point by the measured sensitivity.
     points = [setting + (vreg_corrected(segment, k_vreg, before["vreg_v"]),)
               for setting, segment in zip(settings, segments)]
     law = fit_tuning(points, settings[0][0])
@@ -642,7 +699,7 @@ def measure_blocks(corner, folder, tone):
     _, seconds = loop.run_ngspice(deck, folder / "line", "line")
     cpu += seconds
     time, (first, last) = measure.read_wrdata(folder / "line" / "line.txt", columns=2)
-    steps = line_steps(time, first, last, starts, TDC_PERIOD_S / 2, level)
+    steps = line_steps(time, first, last, starts, TDC_CODE_CHANGE_S, level)
     tdc = fit_tdc(windows, steps)
     tdc["steps"] = list(zip(windows, steps))
 
@@ -736,11 +793,11 @@ def build_logic(folder, parameters, rtl):
                         options + ["--top-module", "caddis_cosim"] + [str(source) for source in sources])
 
 
-def logic_parameters(blocks, n_target, band):
+def logic_parameters(blocks, n_target, range_code, band):
     law = blocks["law"]
     f_target = n_target * F_REF
     _, step = trimmed_step(blocks["tdc"])
-    kdco = fine_gain(law, law["range_ref"], band, 128)
+    kdco = fine_gain(law, range_code, band, 128)
     kp, ki = loop.loop_gains(kdco, step, f_out=f_target)
     kp_code, ki_code = loop.gain_registers(kp, ki)
     # band search counts divider edges at ratio 8 over 64 reference cycles, 12.5 MHz a count
@@ -781,8 +838,37 @@ def model_deck(corner, blocks, n_target, lor, pins):
   stop when time > $&back
   resume
   alter vgate dc={corner.vdd}
+  * Run on for a while once lock returns, rather than to the end of the relock limit. lock
+  * can pulse for up to a reference period as the reference returns, so a lock counts only
+  * once it has lasted {LOCK_CHECK_S * 1e9:g} ns.
+  let hold = finish
+  let searching = 1
+  while searching > 0
+    let searching = 0
+    delete all
+    stop when v(lock_level) > 0.5
+    stop when time > $&finish
+    resume
+    let last = length(time) - 1
+    let check = time[last] + {LOCK_CHECK_S:.6e}
+    if check < finish
+      delete all
+      stop when time > $&check
+      resume
+      let last = length(time) - 1
+      let level = v(lock_level)
+      if level[last] > 0.5
+        let hold = time[last] + {RELOCK_HOLD_S:.6e}
+      else
+        let searching = 1
+      end
+    end
+  end
+  if hold > finish
+    let hold = finish
+  end
   delete all
-  stop when time > $&finish
+  stop when time > $&hold
   resume"""
     else:
         after_lock = ""
@@ -1026,9 +1112,12 @@ def calibration_figures(events, good_rise):
 def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl"):
     pins = logic_pins((rtl / "sim" / "caddis_cosim.sv").read_text())
     law = blocks["law"]
-    ranges = range(8) if blocks["has_range"] else [law["range_ref"]]
-    range_code, band = nearest_setting(law, n_target * F_REF, ranges)
-    parameters = logic_parameters(blocks, n_target, band)
+    # the gains are set for the range and band that the logic's search will pick
+    if blocks["has_range"]:
+        range_code, band, _ = loop.logic_setting(law, n_target * F_REF)
+    else:
+        range_code, band = nearest_setting(law, n_target * F_REF, [law["range_ref"]])
+    parameters = logic_parameters(blocks, n_target, range_code, band)
     parameters["RANGE_OVR"] = range_code
     folder.mkdir(parents=True, exist_ok=True)
     build_logic(folder, parameters, rtl)
@@ -1120,6 +1209,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--plot", nargs=2, metavar=("RUN", "PNG"),
                         help="plot the cold start of a finished bench run (its run folder) and exit")
+    parser.add_argument("--tone", action="store_true",
+                        help="also measure the regulator's rejection and the DCO's response to a 1 MHz supply tone")
     arguments = parser.parse_args(argv)
     if arguments.plot:
         try:
@@ -1134,9 +1225,9 @@ def main(argv=None):
         if not 5.0 <= n_target <= 8.0:
             raise ModelError(f"n_target {n_target} lies outside 5.0 to 8.0")
         folder = corner.folder
-        # The supply tone costs about 3 CPU-minutes and its figures do not depend on N, so only
-        # the run at the typical N measures it. The other runs hold vreg free of the supply.
-        blocks = measure_blocks(corner, folder / "blocks", tone=n_target == DEFAULT_N)
+        # The supply tone adds a microsecond of the DCO and regulator (about 2 CPU-minutes) and no
+        # row takes its figures yet, so it runs only when asked.
+        blocks = measure_blocks(corner, folder / "blocks", tone=arguments.tone)
         print_fit(blocks)
         lor = True
         figures, events, printed = run_model(corner, blocks, folder / "run", n_target, lor)

@@ -68,6 +68,20 @@ def test_segment_frequencies_and_averages():
         pytest.approx(1.5e9, rel=1e-3)
 
 
+def test_segment_windows_one_for_each_segment():
+    # 0.5 GHz up to 40 ns, then 1 GHz; a window reaching back past 40 ns reads between the two
+    time, slow = square(0.5e9, 40e-9)
+    later, fast = square(1e9, 60e-9, start=40e-9)
+    time = np.concatenate([time, later[later >= 40e-9]])
+    wave = np.concatenate([slow, fast[later >= 40e-9]])
+    flat = np.ones(time.size)
+    short, long = model.segment_figures(time, wave, flat, flat, [60e-9, 60e-9], [15e-9, 30e-9], 0.9)
+    assert short["frequency_hz"] == pytest.approx(1e9, rel=1e-3)
+    assert long["frequency_hz"] < 0.95e9
+    with pytest.raises(ValueError):
+        model.segment_figures(time, wave, flat, flat, [60e-9], [15e-9, 30e-9], 0.9)
+
+
 def test_segment_without_edges_fails():
     time, wave = square(0.75e9, 100e-9, start=80e-9)
     flat = np.ones(time.size)
@@ -103,6 +117,39 @@ def test_tone_figures_rejection_and_frequency():
 def test_vreg_correction_sign():
     segment = {"frequency_hz": 0.75e9, "vreg_v": 1.51}
     assert model.vreg_corrected(segment, 700e6, 1.50) == pytest.approx(0.75e9 - 7e6)
+
+
+def test_tuning_runs_step_one_range_at_a_time():
+    runs = model.tuning_runs(True)
+    assert runs[0][0] == (3, 8, 128)
+    settings = model.tuning_settings(True)
+    assert sorted(code for code, band, fine in settings if (band, fine) == (8, 128)) == list(range(8))
+    for run in runs:
+        assert all(abs(after[0] - before[0]) <= 1 for before, after in zip(run, run[1:]))
+    assert model.tuning_runs(False) == [model.tuning_settings(False)]
+    assert {code for code, _, _ in model.tuning_settings(False)} == {0}
+
+
+def test_tuning_schedule_longer_after_a_range_step():
+    settings = [(3, 8, 128), (3, 0, 128), (4, 8, 128), (5, 8, 128)]
+    ends = model.tuning_schedule(settings, False)
+    lengths = np.diff([0] + ends)
+    assert lengths == pytest.approx([model.FIRST_SEGMENT_S, model.CODE_SEGMENT_S, model.RANGE_SEGMENT_S,
+                                     model.RANGE_SEGMENT_S])
+    with_tone = model.tuning_schedule(settings, True)
+    assert with_tone[:4] == ends and with_tone[-1] - with_tone[-2] == pytest.approx(model.TONE_S)
+    assert len(model.segment_windows(settings, True)) == len(with_tone)
+
+
+def test_vreg_sensitivity_sign_and_refusal():
+    nominal = {"frequency_hz": 0.70e9, "vreg_v": 1.46}
+    raised = {"frequency_hz": 0.705e9, "vreg_v": 1.51}
+    assert model.vreg_sensitivity(nominal, raised) == pytest.approx(100e6)
+    assert model.vreg_sensitivity(raised, nominal) == pytest.approx(100e6)
+    slower = dict(raised, frequency_hz=0.695e9)
+    assert model.vreg_sensitivity(nominal, slower) == pytest.approx(-100e6)
+    with pytest.raises(model.ModelError):
+        model.vreg_sensitivity(nominal, dict(raised, vreg_v=1.462))
 
 
 def law_points(law, settings):
@@ -159,6 +206,17 @@ def test_line_steps_from_tap_edges():
         last[(time >= start + 27 * step) & (time < start + 10e-9)] = 1.8
     steps = model.line_steps(time, first, last, starts, 10e-9, 0.9)
     assert steps == pytest.approx([150e-12, 200e-12, 250e-12], rel=1e-3)
+
+
+def test_line_steps_need_a_span_past_a_slow_line():
+    # a slow line whose last tap rises 10.2 ns after the start, as at ss and PVT_CAP 48
+    time = np.arange(0, 20e-9, 2e-12)
+    first = np.where((time >= 2.4e-9) & (time < 13e-9), 1.8, 0.0)
+    last = np.where((time >= 11.2e-9) & (time < 14e-9), 1.8, 0.0)
+    assert model.line_steps(time, first, last, [1e-9], model.TDC_CODE_CHANGE_S, 0.9) == \
+        pytest.approx([8.8e-9 / 25], rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.line_steps(time, first, last, [1e-9], 10e-9, 0.9)
 
 
 def test_line_steps_swapped_taps_fail():
