@@ -88,7 +88,18 @@ xl26 q26 0 logic_load
 xl27 q27 0 logic_load
 xlsign sign 0 logic_load
 
-.options method=trap
+* time-step guard, tied to nothing else
+* The slots need steps of about 20 ps for their tap times (a 1 ns limit reads the step 2% long),
+* but the 64-cycle wait after a coarse step measures nothing and would cost most of the run at
+* that pace. The run therefore has a 1 ns step limit, and this source's own truncation error holds
+* the step near 18 ps while it swings. The control block silences it for the wait and the power
+* cycle. Its frequency is kept off the simple fractions of the step so that no sampling of it
+* looks flat.
+vguard guard 0 sin(0 1 6.7g)
+cguard guard 0 1p
+
+* KLU takes about a fifth less CPU than Sparse on this deck
+.options method=trap klu
 
 .control
 * The whole calibration runs in one transient that stops at the logic's edges, where the control
@@ -97,6 +108,18 @@ xlsign sign 0 logic_load
 * ends 10 ns later through the delayed reference, and phase falls with the next code 0.5 ns after
 * the following falling edge. The bench decides at once where the logic keeps each sum a slot later,
 * so the held code is the same.
+*
+* The run goes through these phases:
+* - PVT_CAP 32 at coarse code 1 from the operating point, for the untrimmed step and sum.
+* - The coarse search by tdc_cal's rule. The first coarse step stays in the run and is followed by
+*   the logic's 64-cycle wait with comp on and phase low, so that ibias_tdc (about 23 pF of mirror
+*   gates) settles as it would on chip. The read of PVT_CAP 32 after the wait counts for the walk.
+*   A later coarse step restarts from the operating point at the new code.
+* - The first two codes of the walk at the logic's rhythm, then the far end of the bank.
+* - A bracket search between them (the count sum falls as the code rises), then the walk over the
+*   last codes, which reuses the bracket's reads.
+* - The held code's neighbour, both ends of the bank and PVT_CAP 32 once more, for the figures.
+* - One cycle in normal mode at the held code, for the power.
 *
 * Scalars live in the const plot, and results of the tran plot cross over as shell variables. A
 * measure that fails keeps its old value, so each one is preset to -1 and counted if it stays there.
@@ -136,6 +159,8 @@ let untrimmed_step = -1
 let first_settled_sum = -1
 let late_sum = -1
 let restart = 1
+let guard_off = 0
+let creep = 0
 let r = 11e-9
 
 while stage < 7
@@ -151,104 +176,135 @@ while stage < 7
     let r = 11e-9
   end
 
-  * phase rises after the falling edge
-  let t_event = r + high_time + 0.5e-9
-  set t_text = $&t_event
-  delete all
-  stop when time = $t_text
-  if restart = 1
-    tran 20p 3u
-    set tran_plot = $curplot
-  else
+  * A walk code that the bracket search has already read at this coarse code is taken from it.
+  let known = 0
+  if stage = 4
+    if sums[code] >= 0
+      let known = 1
+    end
+  end
+
+  * the guard swings again one cycle before the slot after a wait
+  if guard_off = 1
+    let t_event = r - 10e-9
+    set t_text = $&t_event
+    delete all
+    stop when time = $t_text
     resume
+    setplot const
+    alter @vguard[sin] = [ 0 1 6.7g ]
+    let guard_off = 0
   end
-  setplot const
-  let restart = 0
-  alter vphase dc = $&vdd_value
 
-  * high phase count and taps
-  let t_event = r + 9.9e-9
-  let tap_from = r
-  let tap_to = r + high_time
-  set t_text = $&t_event
-  set tap_from_text = $&tap_from
-  set tap_to_text = $&tap_to
-  delete all
-  stop when time = $t_text
-  resume
-  setplot $tran_plot
-  let half = v(vdd)[0]/2
-  let n = length(time)
-  let count = 0
-  let k = 0
-  while k < 28
-    if v(q$&k)[n-1] > half
-      let count = count + 1
-    end
-    let k = k + 1
-  end
-  * Tap crossings are found on the vectors, not by measure, because a slow code may not reach
-  * tap 22 or even tap 12 before the high phase ends, and a failed measure is an error. The step
-  * comes from the longest of the three spans that the high phase covers.
-  let before = time[0,n-2]
-  let after = time[1,n-1]
-  let window = (before ge $tap_from_text) and (after le $tap_to_text)
-  let v_before = v(xtdc.xline.tap2)[0,n-2]
-  let v_after = v(xtdc.xline.tap2)[1,n-1]
-  let crossing = (v_before lt half) and (v_after ge half) and window
-  let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
-  let t_tap2 = vecmin(t_cross*crossing + (1 - crossing))
-  let v_before = v(xtdc.xline.tap12)[0,n-2]
-  let v_after = v(xtdc.xline.tap12)[1,n-1]
-  let crossing = (v_before lt half) and (v_after ge half) and window
-  let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
-  let t_tap12 = vecmin(t_cross*crossing + (1 - crossing))
-  let v_before = v(xtdc.xline.tap7)[0,n-2]
-  let v_after = v(xtdc.xline.tap7)[1,n-1]
-  let crossing = (v_before lt half) and (v_after ge half) and window
-  let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
-  let t_tap7 = vecmin(t_cross*crossing + (1 - crossing))
-  let v_before = v(xtdc.xline.tap22)[0,n-2]
-  let v_after = v(xtdc.xline.tap22)[1,n-1]
-  let crossing = (v_before lt half) and (v_after ge half) and window
-  let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
-  let t_tap22 = vecmin(t_cross*crossing + (1 - crossing))
-  let step_value = -1
-  if t_tap2 < 0.5 & t_tap7 < 0.5
-    let step_value = (t_tap7 - t_tap2)/5*1e12
-  end
-  if t_tap2 < 0.5 & t_tap12 < 0.5
-    let step_value = (t_tap12 - t_tap2)/10*1e12
-  end
-  if t_tap2 < 0.5 & t_tap22 < 0.5
-    let step_value = (t_tap22 - t_tap2)/20*1e12
-  end
-  set high_text = $&count
-  set step_text = $&step_value
+  if known = 0
 
-  * low phase count, then the decision and the next code
-  let t_event = r + 10e-9 + high_time + 0.5e-9
-  set t_text = $&t_event
-  delete all
-  stop when time = $t_text
-  resume
-  setplot $tran_plot
-  let n = length(time)
-  let count = 0
-  let k = 0
-  while k < 28
-    if v(q$&k)[n-1] > half
-      let count = count + 1
+    * phase rises after the falling edge
+    let t_event = r + high_time + 0.5e-9
+    set t_text = $&t_event
+    delete all
+    stop when time = $t_text
+    if restart = 1
+      tran 20p 3u 0 1n
+      set tran_plot = $curplot
+    else
+      resume
     end
-    let k = k + 1
+    setplot const
+    let restart = 0
+    alter vphase dc = $&vdd_value
+
+    * high phase count and taps
+    let t_event = r + 9.9e-9
+    let tap_from = r
+    let tap_to = r + high_time
+    set t_text = $&t_event
+    set tap_from_text = $&tap_from
+    set tap_to_text = $&tap_to
+    delete all
+    stop when time = $t_text
+    resume
+    setplot $tran_plot
+    let half = v(vdd)[0]/2
+    let n = length(time)
+    let count = 0
+    let k = 0
+    while k < 28
+      if v(q$&k)[n-1] > half
+        let count = count + 1
+      end
+      let k = k + 1
+    end
+    * Tap crossings are found on the vectors, not by measure, because a slow code may not reach
+    * tap 22 or even tap 12 before the high phase ends, and a failed measure is an error. The step
+    * comes from the longest of the three spans that the high phase covers.
+    let before = time[0,n-2]
+    let after = time[1,n-1]
+    let window = (before ge $tap_from_text) and (after le $tap_to_text)
+    let v_before = v(xtdc.xline.tap2)[0,n-2]
+    let v_after = v(xtdc.xline.tap2)[1,n-1]
+    let crossing = (v_before lt half) and (v_after ge half) and window
+    let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
+    let t_tap2 = vecmin(t_cross*crossing + (1 - crossing))
+    let v_before = v(xtdc.xline.tap12)[0,n-2]
+    let v_after = v(xtdc.xline.tap12)[1,n-1]
+    let crossing = (v_before lt half) and (v_after ge half) and window
+    let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
+    let t_tap12 = vecmin(t_cross*crossing + (1 - crossing))
+    let v_before = v(xtdc.xline.tap7)[0,n-2]
+    let v_after = v(xtdc.xline.tap7)[1,n-1]
+    let crossing = (v_before lt half) and (v_after ge half) and window
+    let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
+    let t_tap7 = vecmin(t_cross*crossing + (1 - crossing))
+    let v_before = v(xtdc.xline.tap22)[0,n-2]
+    let v_after = v(xtdc.xline.tap22)[1,n-1]
+    let crossing = (v_before lt half) and (v_after ge half) and window
+    let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
+    let t_tap22 = vecmin(t_cross*crossing + (1 - crossing))
+    let step_value = -1
+    if t_tap2 < 0.5 & t_tap7 < 0.5
+      let step_value = (t_tap7 - t_tap2)/5*1e12
+    end
+    if t_tap2 < 0.5 & t_tap12 < 0.5
+      let step_value = (t_tap12 - t_tap2)/10*1e12
+    end
+    if t_tap2 < 0.5 & t_tap22 < 0.5
+      let step_value = (t_tap22 - t_tap2)/20*1e12
+    end
+    set high_text = $&count
+    set step_text = $&step_value
+
+    * low phase count, then the decision and the next code
+    let t_event = r + 10e-9 + high_time + 0.5e-9
+    set t_text = $&t_event
+    delete all
+    stop when time = $t_text
+    resume
+    setplot $tran_plot
+    let n = length(time)
+    let count = 0
+    let k = 0
+    while k < 28
+      if v(q$&k)[n-1] > half
+        let count = count + 1
+      end
+      let k = k + 1
+    end
+    set low_text = $&count
+    setplot const
+    let sum = $high_text + $low_text
+    let slots = slots + 1
+    echo "slot $&slots at $&r coarse $&coarse code $&code high $high_text low $low_text sum $&sum step $step_text"
+    let next_r = r + 20e-9
+
+  else
+    let sum = sums[code]
+    let step_value = steps[code]
+    set step_text = $&step_value
+    let next_r = r
+    echo "code $&code read before, sum $&sum step $step_text"
   end
-  set low_text = $&count
-  setplot const
-  let sum = $high_text + $low_text
-  let slots = slots + 1
-  echo "slot $&slots at $&r coarse $&coarse code $&code high $high_text low $low_text sum $&sum step $step_text"
-  let next_r = r + 20e-9
   let next_stage = stage
+  let slot_code = code
 
   * coarse search, by tdc_cal's rule: a sum within 3 of 50, an end, or a reversal stops it
   if stage = 0
@@ -273,6 +329,8 @@ while stage < 7
     if stop = 1
       let sums = vector(64)*0 - 1
       let steps = vector(64)*0 - 1
+      let sums[32] = sum
+      let steps[32] = $step_text
       let first_settled_sum = sum
       if sum < target
         let direction = -1
@@ -288,6 +346,8 @@ while stage < 7
       let coarse = coarse + 2*go_up - 1
       if coarse_moves = 1
         let next_r = next_r + 640e-9
+        alter @vguard[sin] = [ 0 0 6.7g ]
+        let guard_off = 1
       else
         let restart = 1
       end
@@ -354,9 +414,46 @@ while stage < 7
   if next_stage = 2
     let code = 32 + 31*direction + (direction - 1)/2
   end
+  * The bracket search aims each read at the code where the sum would cross from the walk's side
+  * to 50, taking the product of sum and step at the bracket's nearer end as fixed and the step as
+  * linear in the code, and keeps it strictly inside the bracket. Several codes often share a sum,
+  * so when a second read in a row lands next to the one just taken, it goes one code further,
+  * which stops the search from creeping along them. It halves the bracket when a step is missing.
   if next_stage = 3
     if abs(high_code - low_code) > 2
       let code = floor((low_code + high_code)/2)
+      if steps[low_code] > 0 & steps[high_code] > 0 & steps[high_code] ne steps[low_code]
+        let nearer = low_code
+        if abs(sums[high_code] - target) < abs(sums[low_code] - target)
+          let nearer = high_code
+        end
+        let aim = sums[nearer]*steps[nearer]/(target + 0.5*direction)
+        let guess = low_code + (aim - steps[low_code])/(steps[high_code] - steps[low_code])*(high_code - low_code)
+        let code = floor(guess + 0.5)
+        let inner_low = low_code + 1
+        let inner_high = high_code - 1
+        if high_code < low_code
+          let inner_low = high_code + 1
+          let inner_high = low_code - 1
+        end
+        if code < inner_low
+          let code = inner_low
+        end
+        if code > inner_high
+          let code = inner_high
+        end
+        if abs(code - slot_code) = 1
+          let creep = creep + 1
+        else
+          let creep = 0
+        end
+        if creep >= 2
+          let further = 2*code - slot_code
+          if further >= inner_low & further <= inner_high
+            let code = further
+          end
+        end
+      end
     else
       let next_stage = 4
       let previous_sum = sums[low_code]
@@ -442,6 +539,8 @@ while stage < 7
 end
 
 * power, averaged over the second cycle after comp falls
+* The average current needs no tap times, so the guard rests here too.
+alter @vguard[sin] = [ 0 0 6.7g ]
 let t_from = r + 10e-9
 let t_event = r + 20e-9
 set t_from_text = $&t_from

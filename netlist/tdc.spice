@@ -51,21 +51,23 @@ xfront vdd vss up dn ref comp phase start stop sign tdc_front
 
 * code drivers
 * The bank switches are PMOS, so each PVT_CAP bit is inverted here. The inverters also hold the
-* gate lines against the kick of 28 switch channels, which moved a logic output by about 0.7 V,
-* hence 4/2 um. The coarse bits are inverted the same way and turned round again in each cell.
-* Their lines only carry 56 static gates, so 1/0.5 um is enough.
-xcode5_p pvt_cap_b5 pvt_cap5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xcode5_n pvt_cap_b5 pvt_cap5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xcode4_p pvt_cap_b4 pvt_cap4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xcode4_n pvt_cap_b4 pvt_cap4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xcode3_p pvt_cap_b3 pvt_cap3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xcode3_n pvt_cap_b3 pvt_cap3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+* gate lines against the kick of 28 switch channels, which moved a logic output by about 0.7 V.
+* Each inverter is sized with its bit's weight (1/0.5 um for bit 0, eight 4/2 um fingers for bit 5),
+* because a softer line lets its switches' channels load mid more: with one 4/2 um inverter on
+* every bit, bit 5 weighed 1.7 LSB. The coarse bits are inverted the same way and turned round
+* again in each cell. Their lines only carry 56 static gates, so 1/0.5 um is enough.
+xcode5_p pvt_cap_b5 pvt_cap5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xcode5_n pvt_cap_b5 pvt_cap5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+xcode4_p pvt_cap_b4 pvt_cap4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xcode4_n pvt_cap_b4 pvt_cap4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xcode3_p pvt_cap_b3 pvt_cap3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xcode3_n pvt_cap_b3 pvt_cap3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xcode2_p pvt_cap_b2 pvt_cap2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 xcode2_n pvt_cap_b2 pvt_cap2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xcode1_p pvt_cap_b1 pvt_cap1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xcode1_n pvt_cap_b1 pvt_cap1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-xcode0_p pvt_cap_b0 pvt_cap0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xcode0_n pvt_cap_b0 pvt_cap0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+xcode1_p pvt_cap_b1 pvt_cap1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+xcode1_n pvt_cap_b1 pvt_cap1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xcode0_p pvt_cap_b0 pvt_cap0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xcode0_n pvt_cap_b0 pvt_cap0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 xcoarse1_p tdc_coarse_b1 tdc_coarse1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xcoarse1_n tdc_coarse_b1 tdc_coarse1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 xcoarse0_p tdc_coarse_b0 tdc_coarse0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
@@ -84,6 +86,6 @@ xline vdd vss ibias start stop pvt_cap_b5 pvt_cap_b4 pvt_cap_b3 pvt_cap_b2 pvt_c
 + q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 tdc_line
 
 * mirror reference for the starving devices, one finger of their geometry
-* Each cell mirrors it 110 to 240 times, so ibias_tdc sets about 1.5 mA per cell while an edge runs.
+* Each cell mirrors it 130 to 240 times, so ibias_tdc sets about 1.5 mA per cell while an edge runs.
 xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 .ends

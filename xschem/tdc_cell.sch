@@ -36,12 +36,12 @@ C {devices/lab_pin.sym} 20 180 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l8 lab=vss}
 T {wide, so the tail limits} 50 130 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=0.5 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=110 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3 L=0.5 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=130 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 lab=ibias}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l12 lab=vss}
-T {fixed part, all of coarse code 0} 50 280 0 0 0.2 0.2 {}
+T {fixed part, all of coarse code 0. 110 fingers made one code 1.5% of the step at ff -40 C.} 50 280 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M4 L=0.15 W=3 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l13 lab=vdd}
@@ -221,12 +221,12 @@ C {devices/lab_pin.sym} 580 450 0 0 {name=l_M23g lab=coarse0_on}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l_M23s lab=segment0}
 C {devices/lab_pin.sym} 620 450 0 0 {name=l_M23b lab=vss}
 T {about half of M21, as its segment} 650 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 450 0 0 {name=M24 L=0.5 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=40 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 450 0 0 {name=M24 L=0.5 W=1 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=20 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 420 0 0 {name=l_M24d lab=segment0}
 C {devices/lab_pin.sym} 880 450 0 0 {name=l_M24g lab=ibias}
 C {devices/lab_pin.sym} 920 480 0 0 {name=l_M24s lab=vss}
 C {devices/lab_pin.sym} 920 450 0 0 {name=l_M24b lab=vss}
-T {40 fingers, coarse bit 0} 950 430 0 0 0.2 0.2 {}
+T {20 fingers, coarse bit 0, so codes 0 to 3 give 130, 150, 220 and 240} 950 430 0 0 0.2 0.2 {}
 
 T {The coarse lines arrive active low, like PVT_CAP, and are turned round here for the NMOS switches.} 1200 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 650 0 0 {name=M25 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -297,15 +297,15 @@ C {devices/capa.sym} 500 1200 0 0 {name=Cw_segment0 m=1 value=1f}
 C {devices/lab_pin.sym} 500 1170 0 0 {name=l_Cw_segment0a lab=segment0}
 C {devices/lab_pin.sym} 500 1230 0 0 {name=l_Cw_segment0b lab=vss}
 T {10 um} 530 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 750 1200 0 0 {name=Cw_bank5 m=1 value=1f}
+C {devices/capa.sym} 750 1200 0 0 {name=Cw_bank5 m=1 value=3.2f}
 C {devices/lab_pin.sym} 750 1170 0 0 {name=l_Cw_bank5a lab=bank5}
 C {devices/lab_pin.sym} 750 1230 0 0 {name=l_Cw_bank5b lab=vss}
-T {bank rows, 10 um} 780 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 1200 0 0 {name=Cw_bank4 m=1 value=0.7f}
+T {bank straps, 1 um and 0.1 fF a unit capacitor, so each bit's wire follows its weight} 780 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 1200 0 0 {name=Cw_bank4 m=1 value=1.6f}
 C {devices/lab_pin.sym} 1000 1170 0 0 {name=l_Cw_bank4a lab=bank4}
 C {devices/lab_pin.sym} 1000 1230 0 0 {name=l_Cw_bank4b lab=vss}
 T {7 um} 1030 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1250 1200 0 0 {name=Cw_bank3 m=1 value=0.5f}
+C {devices/capa.sym} 1250 1200 0 0 {name=Cw_bank3 m=1 value=0.8f}
 C {devices/lab_pin.sym} 1250 1170 0 0 {name=l_Cw_bank3a lab=bank3}
 C {devices/lab_pin.sym} 1250 1230 0 0 {name=l_Cw_bank3b lab=vss}
 T {5 um} 1280 1180 0 0 0.2 0.2 {}
@@ -313,11 +313,11 @@ C {devices/capa.sym} 1500 1200 0 0 {name=Cw_bank2 m=1 value=0.4f}
 C {devices/lab_pin.sym} 1500 1170 0 0 {name=l_Cw_bank2a lab=bank2}
 C {devices/lab_pin.sym} 1500 1230 0 0 {name=l_Cw_bank2b lab=vss}
 T {4 um} 1530 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1750 1200 0 0 {name=Cw_bank1 m=1 value=0.3f}
+C {devices/capa.sym} 1750 1200 0 0 {name=Cw_bank1 m=1 value=0.2f}
 C {devices/lab_pin.sym} 1750 1170 0 0 {name=l_Cw_bank1a lab=bank1}
 C {devices/lab_pin.sym} 1750 1230 0 0 {name=l_Cw_bank1b lab=vss}
 T {3 um} 1780 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 1200 0 0 {name=Cw_bank0 m=1 value=0.3f}
+C {devices/capa.sym} 2000 1200 0 0 {name=Cw_bank0 m=1 value=0.1f}
 C {devices/lab_pin.sym} 2000 1170 0 0 {name=l_Cw_bank0a lab=bank0}
 C {devices/lab_pin.sym} 2000 1230 0 0 {name=l_Cw_bank0b lab=vss}
 T {3 um} 2030 1180 0 0 0.2 0.2 {}
