@@ -41,18 +41,18 @@ GEAR_CYCLES = 100
 Q_DELAY = 2
 
 LONG_STEP_S = 1.5e-9
-SETTLE_STOP_US = 2.6
+SETTLE_STOP_US = 2.8
 SETTLE_BAND_S = 100e-12
 SETTLE_PHASE_S = 2e-9
 LOCK_STEP_S = 1e-9
 STEP_STOP_US = 1.2
 STEP_CYCLES = 10
 SNAPSHOT_US = 3.0
-SNAPSHOT_RETAKE_US = 0.3
+SNAPSHOT_RETAKE_US = 0.8
 SNAPSHOT_SPACING_S = 3e-9
 SNAPSHOT_CANDIDATES = 5
-SNAPSHOT_TRIES = 3
-SNAPSHOT_TOLERANCE_CODES = 2
+SNAPSHOT_TRIES = 4
+SNAPSHOT_TOLERANCE_CODES = 3
 LONG_STOP_US = 2.6
 LOR_EDGES = 4
 LOR_PERIODS = 12
@@ -536,6 +536,7 @@ SNAPSHOT_DRIVEN = re.compile(r"en_bias|en_ldo|fast_start|en_dco|range\d|band\d|f
 # nodes held by sources in the snapshot deck and by the logic's bridges in the IP
 SNAPSHOT_LEAVE_OUT = (r"vdd", r"mark", r"xpll\.b_\w+")
 # the codes' own nets, which a retake with other codes must not hold at their old levels
+OP_FAILED = "Dynamic gmin stepping failed"
 SNAPSHOT_CODES = (r"xpll\.(fine|band|range)\d", r"xpll\.xdr_(fine|band|range)\d\.\S+")
 
 
@@ -550,10 +551,11 @@ def statements(text):
     return joined
 
 
-def snapshot_core(presets, restart=False):
+def snapshot_core(presets, restart=False, bias_at_start=False):
     """The IP's bias, regulator, DCO and divider with their instance names, their logic
     inputs held at the preset levels through the same output stages, and the TDC's bias diode.
-    A restart from an earlier snapshot holds every input at its running level from the start.
+    A restart from an earlier snapshot holds every input at its running level from the start,
+    and bias_at_start holds the bias block's en high through the operating point.
     """
     levels = preset_outputs(presets)
     body = []
@@ -566,7 +568,7 @@ def snapshot_core(presets, restart=False):
         if driver and SNAPSHOT_DRIVEN.fullmatch(driver.group(1)):
             name = driver.group(1)
             # the output stage inverts, so a high level is driven from 0 V
-            if name == "en_bias" and not restart:
+            if name == "en_bias" and not restart and not bias_at_start:
                 # the bias block starts on the rising edge of en, as in the IP's own sequence;
                 # held high through the operating point it drifts away and takes vreg with it
                 body.append(f"vb_{name} b_{name} vss pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)")
@@ -587,24 +589,14 @@ def snapshot_core(presets, restart=False):
     return ".subckt caddis_pll_core vdd vss\n" + "\n".join(body) + "\n.ends\n"
 
 
-def snapshot_deck(corner, presets, instants, after_s, initial=""):
+def snapshot_deck(corner, presets, instants, after_s, initial="", bias_at_start=False, operating_point=False):
     """A run of the core from its operating point with the ring enabled (or from an earlier
     snapshot's .ic card), kept from 35 ns before the first candidate instant to after_s past the
-    last. PWL corners put a time point on each candidate instant."""
+    last. PWL corners put a time point on each candidate instant. With operating_point, the
+    deck solves the operating point alone."""
     includes = "\n".join(f".include {ROOT / 'netlist' / name}" for name in ("drivers.spice", "divider.spice"))
     corners = " ".join(f"{instant:.6e} 0" for instant in instants)
-    return f"""caddis-clock snapshot of the DCO, regulator, bias and divider, corner {corner.name}
-.include {corner.header}
-{corner.cell_includes()}
-{includes}
-{snapshot_core(presets, restart=bool(initial))}
-vsupply vdd 0 {{vdd}}
-xpll vdd 0 caddis_pll_core
-vmark mark 0 pwl(0 0 {corners} {instants[-1] + 10e-12:.6e} 1)
-{initial}
-
-{SIM_OPTIONS}
-.tran {STEP_TIME:.4g} {instants[-1] + after_s:.6e} {max(0.0, instants[0] - 35e-9):.6e}
+    analysis = f""".tran {STEP_TIME:.4g} {instants[-1] + after_s:.6e} {max(0.0, instants[0] - 35e-9):.6e}
 .control
 set filetype=ascii
 save all
@@ -612,7 +604,21 @@ run
 write snapshot.raw
 rusage all
 .endc
-.end
+.end"""
+    if operating_point:
+        analysis = ".control\nop\nprint v(xpll.vreg)\n.endc\n.end"
+    return f"""caddis-clock snapshot of the DCO, regulator, bias and divider, corner {corner.name}
+.include {corner.header}
+{corner.cell_includes()}
+{includes}
+{snapshot_core(presets, restart=bool(initial), bias_at_start=bias_at_start)}
+vsupply vdd 0 {{vdd}}
+xpll vdd 0 caddis_pll_core
+vmark mark 0 pwl(0 0 {corners} {instants[-1] + 10e-12:.6e} 1)
+{initial}
+
+{SIM_OPTIONS}
+{analysis}
 """
 
 
@@ -630,11 +636,24 @@ def take_snapshot(corner, presets, folder, lead_s, start=None):
     """
     initial = ""
     last = SNAPSHOT_US * 1e-6
+    bias_at_start = False
+    cpu = 0.0
     if start is not None:
         initial = snapshot.ic_card(start, SNAPSHOT_LEAVE_OUT + SNAPSHOT_CODES)
         last = SNAPSHOT_RETAKE_US * 1e-6
     instants = [last - SNAPSHOT_SPACING_S * index for index in range(SNAPSHOT_CANDIDATES - 1, -1, -1)]
-    _, cpu = run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, initial), folder, "snapshot")
+    if start is None:
+        # The core's operating point with the bias block off is found at tt, but at ss dynamic
+        # gmin stepping fails there and ends on a false solution with vreg collapsing, while
+        # with the bias block on it converges. We take whichever start converges.
+        log, cpu = run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, operating_point=True),
+                               folder, "operating_point")
+        bias_at_start = OP_FAILED in log
+    log, seconds = run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, initial, bias_at_start), folder,
+                               "snapshot")
+    cpu += seconds
+    if OP_FAILED in log:
+        raise LoopError(f"the snapshot's operating point did not converge ({OP_FAILED.lower()}); see {folder}")
     names, values = snapshot.read_raw(folder / "snapshot.raw")
     column = {name: index for index, name in enumerate(names)}
     for needed in ("v(xpll.div)", "v(xpll.dco_out)", "v(xpll.vreg)"):
@@ -892,11 +911,11 @@ def settling_run(corner, blocks, folder, taken, step="settling"):
 def lock_snapshot(corner, blocks, folder, fine_offset, step_s):
     """A snapshot of the DCO, regulator, bias and divider running near 0.75 GHz.
 
-    The DCO in the IP does not run exactly where the dco bench put it, so the snapshot is
+    The DCO in the IP does not run exactly where its tuning law puts it, so the snapshot is
     retaken with the fine code moved until the core runs within SNAPSHOT_TOLERANCE_CODES fine
-    steps of 0.75 GHz (fine_offset codes away from that where asked). The regulator's state at
-    the instant moves the frequency by about a fine step from one snapshot to the next, so a
-    tighter aim does not converge.
+    steps of 0.75 GHz (fine_offset codes away from that where asked). A retake that ran only
+    0.3 us after the code change read the frequency up to 3 MHz away from a settled run, so
+    each retake runs SNAPSHOT_RETAKE_US.
     """
     kdco = blocks["kdco_mhz"] * 1e6
     fine_lock = int(blocks["fine_075"])

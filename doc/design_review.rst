@@ -111,18 +111,20 @@ Second review
      - Outside lock, the band steps whenever the fine code reaches an end and acquisition
        goes on. A write of N starts a new band search.
      - The logic bench's relock after a loss in lock (lor_after_lock, lor_after_lock_n8p0),
-       where the model bench also relocks at tt in 2.9 us. Not built yet (pending): the
-       band step outside lock, the new band search on a write of N, and a logic-bench case
-       for each.
+       where the model bench also relocks at every corner in 2.9 us. The band step outside
+       lock is covered by the logic bench's holdover cases with the DCO drifting 12% slower
+       and faster (holdover_drift, holdover_drift_rising), and the new band search on a
+       write of N by write_n5p0 and write_n8p0; each of the four fails on the logic without
+       the fix.
    * - With bypass low, clk_out could follow the DCO while the band search tries bands
        far from the target.
      - Wrong clock to the cores
      - The sequencer drives sel: the DCO only once lock is reached and bypass is low, and
        back to the reference before any band search. force_ref is kept for a stopped DCO.
      - tests/rtl/tb_caddis_logic.sv, and the logic bench, which checks in each of its 18
-       cases that sel rises only after lock and never while bypass is high. The return to
-       the reference before a band search started by a write of N is not built yet
-       (pending).
+       cases that sel rises only after lock and never while bypass is high, and in
+       write_n5p0 and write_n8p0 that sel returns to the reference before the new band
+       search and to the DCO only after the new lock.
    * - The band step is counted at ratio 8 over 64 cycles, about 47 fine codes a count at
        N = 5, so band tracking can jump the integrator by half a band and trip loss of lock.
      - Lock lost on a band change
@@ -174,9 +176,10 @@ first reading take one row each.
      - Breaks tdc_step
      - The 2-bit coarse trim of the starving current is set before the PVT_CAP search, and
        the bench finds the held code by bisection.
-     - tdc_step at every corner and both temperature ends (191 to 200 ps). tdc_code_size
-       is pending (2.22% at ff and -40 C), and so is the bench's CPU limit, as runs that
-       include a coarse step take 9 to 12 minutes.
+     - tdc_step at every corner, both temperature ends and both duties (191 to 202 ps), and
+       tdc_code_size (0.87 to 1.33%) once the PVT_CAP drivers were sized with their bits
+       (doc/failures/tdc-code-size-carry.md). A run with a coarse step now takes 5 to 7
+       CPU-minutes.
    * - The path from the sampled TDC word through popcount, the cancellation product and the
        PI arithmetic to fine takes about 10.8 ns at tt and 21 ns at the slow corner on the
        unplaced netlist. Only about 2 ns are left once the TDC has settled in acquisition.
@@ -185,8 +188,9 @@ first reading take one row each.
        pipelined. The model carries the added latency.
      - The loop_filter logic test (a word sampled on edge k reaches fine on edge k+3), and
        the loop bench, whose filter gains are chosen for the four cycles of latency.
-       setup_slack_estimate is pending (-4.07 ns at ss and 100 C), and the OpenROAD flow
-       that brings setup_slack_slow and setup_slack_fast is not built yet (pending).
+       setup_slack_estimate (+0.96 ns at ss and 100 C, with carry-select sums and the
+       integrator's clamp ahead of its add), and the OpenROAD flow that brings
+       setup_slack_slow and setup_slack_fast is not built yet (pending).
    * - No operating point is found for the whole IP. Holding one ring node low at the start
        throws vreg 83 mV high, enabling the DCO after an operating point with it off throws
        vreg 111 mV low, and either takes 0.6 to 0.8 us to come within 20 mV. The whole IP
@@ -196,9 +200,10 @@ first reading take one row each.
        regulator, bias and divider (caddis/snapshot.py, caddis/loop.py), and the phase step
        is applied from there. Where one run would exceed 30 CPU-minutes, the two-run form is
        used.
-     - lock_transistors_count and lock_transistors_correction at tt, from the loop bench's
-       step run. Both rows are pending at ss, where the loop bench stops because the dco
-       bench stops, and at ff, where the loop bench was not run.
+     - lock_transistors_count and lock_transistors_correction (0 and 0 at tt, ss and ff),
+       from the loop bench's step run, and lock_transistors from its settling run. At ss the
+       snapshot's operating point is solved with the bias block on, because with it off
+       gmin stepping ends on a false solution (doc/failures/loop-snapshot-operating-point.md).
    * - The bias bench times its currents into small diodes (0.17 us), while a replica of the
        TDC's starving tail needs 1.86 us to come within 1%. The divider checker counts a
        start-up runt as an edge and reports 66 wrong periods at ss and -40 C for a divider
@@ -289,9 +294,10 @@ first reading take one row each.
      - The snapshot holds the divider at its ratio together with the DCO, regulator and
        bias, and the reference is placed from the divider's next edge, so that the phase
        step at the first reference edge is the one chosen.
-     - lock_transistors_count and lock_transistors_correction at tt, from the loop bench's
-       step run. Both rows are pending at ss, where the loop bench stops because the dco
-       bench stops, and at ff, where the loop bench was not run. model_agreement, the model
+     - lock_transistors_count and lock_transistors_correction (0 and 0 at tt, ss and ff),
+       from the loop bench's step run, and lock_transistors from its settling run. At ss the
+       snapshot's operating point is solved with the bias block on, because with it off
+       gmin stepping ends on a false solution (doc/failures/loop-snapshot-operating-point.md). model_agreement, the model
        against the transistors on a phase step, is not built yet (pending).
    * - A reference lost in the first range trial and then returned still leaves the checks,
        eight trials, acquisition and lock detection to run, 10.6 us in all, and 13.2 us if

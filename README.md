@@ -45,24 +45,26 @@ Every figure below names the run that made it and whether it comes from the sche
 | DCO | vreg sensitivity at 0.75 GHz | 113 MHz/V | stops | 125 MHz/V | 400 MHz/V | dco bench, schematic |
 | DCO | frequency ratio -40 to 125 C at fixed codes | 1.10 | stops | 1.08 | 1.25 | dco bench, schematic |
 | DCO | current from vreg at 0.75 GHz | 1.37 mA | stops | 1.15 mA | 3 mA | dco bench, schematic |
-| TDC | step after trim, -40 / 125 C, both ref_duty values | 194.5 to 196.1 ps | 191.3 to 200.5 ps | 197.8 to 198.8 ps | 188 to 206 ps | tdc bench, schematic, CI run |
-| TDC | step after trim under mismatch, 10 samples | 191.9 to 198.7 ps | | | 188 to 206 ps | tdc bench, schematic, CI run |
-| TDC | step before trim (PVT_CAP 32, coarse 1), -40 / 125 C | 219.4 / 227 ps | 290.8 / 288.6 ps | 165.1 / 188.7 ps | reported | tdc bench, schematic |
-| TDC | one code as a share of the step | 0.95 to 1.04% | 0.96 to 1.37% | 2.30% at -40 C | 1.5% | tdc bench, schematic, CI run |
-| TDC | line and front-end power | 0.41 to 0.60 mW | 0.39 to 0.41 mW | 0.33 to 0.54 mW | 1 mW | tdc bench, schematic |
+| TDC | step after trim, -40 / 125 C, both ref_duty values | 190.8 to 196.5 ps | 192.6 to 202.1 ps | 195.2 to 197.8 ps | 188 to 206 ps | tdc bench, schematic, signoff sim outside CI |
+| TDC | step after trim under mismatch, 10 samples | 191.9 to 198.7 ps on the cells before the PVT_CAP driver and coarse change (CI run); 193.9 and 194.4 ps for two samples of the present cells outside signoff | | | 188 to 206 ps | tdc bench, schematic |
+| TDC | step before trim (PVT_CAP 32, coarse 1), -40 / 125 C | 216.0 / 221.6 ps | 286.0 / 280.8 ps | 162.3 / 184.1 ps | reported | tdc bench, schematic, signoff sim outside CI |
+| TDC | one code as a share of the step | 0.87 to 1.07% | 0.89 to 1.33% | 1.03 to 1.31% | 1.5% | tdc bench, schematic, signoff sim outside CI |
+| TDC | line and front-end power | 0.34 to 0.38 mW | 0.37 to 0.41 mW | 0.33 to 0.47 mW | 1 mW | tdc bench, schematic, signoff sim outside CI |
 | PFD | earliest and latest stop after a reference edge | 3.16 and 5.50 ns | 4.66 and 5.84 ns | 2.19 and 5.34 ns | 2 to 8 ns | pfd bench, schematic |
 | Divider | ratios 4 to 15 at 0.3 to 1.8 GHz | no wrong period | no wrong period | no wrong period | none | divider bench, schematic |
 | Divider | power at 0.75 GHz, ratio 8 | 0.103 mW | 0.097 mW | 0.110 mW | 0.5 mW | divider bench, schematic |
 | Output | shortest phase through a bypass switch at 0.8 GHz | 621 ps | 602 ps | 581 ps | 560 ps | bypass bench, schematic |
 | Output | 20-80% edge into 200 fF | 66.9 ps | 83.2 ps | 57.2 ps | 120 ps | bypass bench, schematic |
-| Logic | cases of the logic bench, and failures | 18, 0 | | | at least 6, none | logic bench, behavioural model in Icarus |
+| Logic | cases of the logic bench, and failures | 22, 0 | | | at least 6, none | logic bench, behavioural model in Icarus |
 | Logic | unknown outputs after reset | 0 | | | none | logic bench, Icarus |
-| Logic | worst setup slack, synthesised, unplaced | -3.66 ns at ss 100 C 1.60 V with a 5% derate | | | 0 | logic bench, Yosys and OpenROAD |
-| Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 12.62 us | stops | no lock at N 5.0 (the trim does not end), 12.62 us at 7.5 and 8.0 | 20 us | model bench, model fitted to this corner's blocks, CI run |
-| Model | loss of reference flagged, codes moved while lost | 3.9 to 6.0 reference periods, 0 LSB | stops | 4.8 to 5.0 periods, 0 LSB | 8 periods, none | model bench, model, CI run |
-| Model | relock after the reference returns | 2.9 us | stops | 2.9 us | 10 us | model bench, model, CI run |
+| Logic | worst setup slack, synthesised, unplaced | +0.96 ns at ss 100 C 1.60 V with a 5% derate | | | 0 | logic bench, Yosys and OpenROAD, run outside CI |
+| Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 12.62 us | 13.65 us | 12.62 to 12.63 us | 20 us | model bench, model fitted to this corner's blocks, runs outside CI |
+| Model | loss of reference flagged, codes moved while lost | 4.0 to 6.4 reference periods, 0 LSB | 3.8 to 5.0 periods, 0 LSB | 4.0 to 6.4 periods, 0 LSB | 8 periods, none | model bench, model, runs outside CI |
+| Model | relock after the reference returns | 2.90 to 2.91 us | 2.91 us | 2.90 to 2.91 us | 10 us | model bench, model, runs outside CI |
 
-At ss the model bench stops while it measures the TDC line (its start edge at 41 ns does not run the line). The ss dco figures are missing because the dco bench stops at ss 125 C: no band of the range that its search picks holds 0.75 GHz within fine codes 16 to 239. The model figures at tt come from the model bench after the trim's timing was mended (PVT_CAP 29, coarse code 2, 198.0 ps on the fitted step law, calibration done 3.86 us after supply_good). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
+The ss dco figures are missing because the dco bench stops at ss 125 C: no band of the range that its search picks holds 0.75 GHz within fine codes 16 to 239. A reworked DCO with a duty-correction loop, wider fine units and narrower band units meets every dco row at every corner on its own bench, but the IP's snapshot deck finds no sound operating point with it yet, so it is not in the IP (doc/failures/dco-duty-loop-ip-operating-point.md).
+
+The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner, run outside CI while the DCO and TDC cells were being reworked, so they will move a little with the cells that landed. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -70,28 +72,30 @@ These commands cover daily work, run from the project's root. The first runs the
 
 | Command | What it does |
 |---|---|
-| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 8 CPU-minutes |
+| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 3 CPU-minutes |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
-| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 45 CPU-minutes over two cores |
+| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 30 to 35 CPU-minutes over two cores |
+| `make lor` | runs the lor bench at typical, the IP on transistors in lock with the reference stopped, about 6 CPU-minutes |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
 | `make modelcheck` | runs every cell's operating point at tt, ss and ff with ngspice's model check on, in the kit's binned and continuous models, and fails on any model error |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/ |
 
-`signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, loop_long, logic).
+`signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, lor, loop_long, logic).
 
 The CPU cost of each bench at one corner, one ngspice thread a run, as measured while the blocks were designed:
 
 | Bench | CPU minutes a run | Runs a corner |
 |---|---|---|
 | bias | 0.02 | 3 (25, -40, 125 C) |
-| ldo | 8 to 9 for the three runs | 3 (no load, 3 mA with the DCO, 4 mA) |
+| ldo | 4.5 for the three runs | 3 (no load, 3 mA with the DCO, 4 mA) |
 | dco | 7.2 to 8.5 | 3 (25, -40, 125 C) |
-| divider | 1.2 to 1.4 | 1 |
-| pfd | about 5 | 1 |
-| tdc | 3 to 12 (wall time, see `signoff/pending`) | 5, and 10 mismatch samples at tt |
-| bypass | 5.7 to 7.6 | 3 (ref_duty 0.5, 0.49, 0.51) |
-| model | 5.1 to 8.4 | 3 (N 5.0, 7.5, 8.0) |
-| loop | about 45 over two processes | 1 |
+| divider | 0.8 | 1 |
+| pfd | about 3 | 1 |
+| tdc | 5 to 7 | 7 (25 C, both temperature ends at both duties, and both ends alone), and 10 mismatch samples at tt |
+| bypass | about 3 | 3 (ref_duty 0.5, 0.49, 0.51) |
+| model | 2.7 to 4.1 | 3 (N 5.0, 7.5, 8.0) |
+| loop | 30 to 35 over two processes | 1 |
+| lor | about 6 | 1 |
 | logic | 0.4 | 1, no corner |
 
 ## Tools
@@ -121,16 +125,27 @@ The register port is in the reference domain: a write is taken on the rising ref
 
 One transistor run of the whole IP from a preset start to settling plus 1 us of hold costs more than 30 CPU-minutes on one thread, so the loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) uses the two-run form that the specification allows. Both runs start from the same measurements, and they run side by side as two one-thread ngspice processes.
 
-1. The bench runs the dco and tdc benches at the corner. It takes from them the range, band and fine codes for 0.75 GHz, the DCO's gain, current and vreg, the trimmed PVT_CAP and coarse codes and the TDC step. It sets the filter gains from the measured DCO gain and TDC step for the sampled loop with its four cycles of latency (the registered TDC word and the filter's three stages): of the gain pairs with at least 55 degrees of phase margin and a closed-loop bandwidth within 10% of 1 MHz, it takes the one with the largest integral gain, which shortens the settling tail that the PI zero leaves.
-2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, where the regulator has settled, and retakes it with the fine code moved until that core runs within two fine codes of 0.75 GHz. The DCO in the IP does not run exactly where the dco bench puts it (see doc/failures/loop-snapshot-frequency.md).
-3. The settling run has the DCO and divider behavioural, fitted to the dco bench at the corner, and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The bias block and regulator restart from the snapshot, and the behavioural DCO draws the ring's measured current but takes no vreg term (see doc/failures/loop-settling-regulator-unloaded.md). The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 100 cycles (see doc/failures/loop-gear-release.md). Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, which carries no modulator pattern, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
+1. The bench measures only what the loop needs, with the model bench's short decks at the corner: the DCO's tuning over range, band and fine code (one deck), and the TDC line's step against PVT_CAP and the coarse code (one deck), each fitted to its law. From the laws it takes the range, band and fine code for 0.75 GHz as the logic's search picks them, the fine gain there, the ring's current and vreg, and the coarse and PVT_CAP codes that tdc_cal settles on with their step. It sets the filter gains from that gain and step for the sampled loop with its four cycles of latency (the registered TDC word and the filter's three stages): of the gain pairs with at least 55 degrees of phase margin and a closed-loop bandwidth within 10% of 1 MHz, it takes the one with the largest integral gain, which shortens the settling tail that the PI zero leaves.
+2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, where the regulator has settled. If that core runs more than three fine codes from 0.75 GHz, it moves the fine code and runs on for 0.8 us from the snapshot's nodes, up to four times in all. The core's operating point is solved first with the bias block off and, where that fails as it does at ss, with the bias block on (doc/failures/loop-snapshot-operating-point.md). The DCO in the IP does not run exactly where its own deck puts it (see doc/failures/loop-snapshot-frequency.md).
+3. The settling run has the DCO and divider behavioural, fitted to the tuning law at the corner, and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The bias block and regulator restart from the snapshot, and the behavioural DCO draws the ring's measured current but takes no vreg term (see doc/failures/loop-settling-regulator-unloaded.md). The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 100 cycles, and the run lasts 2.8 us (see doc/failures/loop-gear-release.md). Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, which carries no modulator pattern, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
 4. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run lasts 1.2 us. Over its first ten reference cycles it prints count_errors (cycles in which the divider's count of DCO edges differs from the ratio word it latched) and correction_sign_errors (cycles in which the fine code stands on the wrong side of its locked value for the phase error measured a cycle before).
 
-The loop figures of the blocks before the range and coarse trims were, at tt: tie_pp_ps 30.9 ps (settling run, settled 0.57 us into 2.6 us), count_errors 0 and correction_sign_errors 0 (step run), analog supply power 5.1 mW, 40.9 CPU-minutes for the whole bench. With the new blocks the CI run stopped in the bench's snapshot at tt (no DCO edges) and at ff (no usable instant), because the snapshot deck held the bias block's en high through the operating point and vreg collapsed (doc/failures/loop-snapshot-bias-start.md). The snapshot deck now raises en_bias at 1 ns and pulses en_dco, as the IP's sequence and the dco bench do. At ss the loop bench stops in its dco bench (see the dco rows above). In that CI run the dco and tdc benches inside the loop bench took about 18 CPU-minutes at tt, so the bench as a whole is expected to exceed its 45 CPU-minute limit until it measures only what the loop needs.
+Every closed-loop deck uses ngspice's KLU solver. On a 60 ns piece of the step run at tt it kept the DCO's edges within 25 ps of a run with ten times tighter tolerances, where the default sparse solver drifted by 350 ps, and it is faster. The deck benches use it too.
 
-After that change the loop bench was started again at tt outside CI, with the block figures of the CI run given to it rather than measured; its snapshot then ran the core at vreg 1.484 V and 0.755 GHz. Its settling and step runs had not finished when this was written.
+The `lor` bench (`make lor`, `caddis/loop.py lor`) takes the same measurements and its own snapshot, restarts every block on transistors in lock with no phase step, stops the reference low after four edges, and prints flag_periods (reference periods from the last reference edge to the rise of lor) and code_change_lsb (the largest change of the fine, band and PVT_CAP codes from that edge to the end of the run, 12 periods later).
 
-The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, and 33.7 CPU-minutes with its block benches and snapshots, and did not settle (see the table above).
+The loop bench's figures, schematic, from runs outside CI on the blocks and logic of this landing:
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| tie_pp_ps over the last microsecond of the settling run | 96.0 ps | not yet settled 1 us before the end | 98.3 ps | 500 ps | settling run, 2.6 us, gear 100 cycles, on the TDC cells before their driver change |
+| settled after the start, with the start's phase error | 1.49 us, +3.03 ns | 0.80 us, -0.91 ns | 0.68 us, +2.97 ns | | settling runs as above at tt and ff; at ss a 2.2 us run with a 1.5 ns hold, whose start was too small |
+| count_errors and correction_sign_errors over ten cycles | 0 and 0 | 0 and 0 | 0 and 0 | none | step run, 1.2 us, on the cells of this landing |
+| analog supply power in the step run | 6.3 mW | 5.4 mW | 6.4 mW | | step run |
+| lor flag_periods and code_change_lsb | 6.72, 0 | | | 8 periods, none | lor bench at tt |
+| CPU minutes of the whole bench | 30.0 | 29.2 | 31.4 | 45 | runs with 2.2 us settling runs; the 2.8 us settling run of this landing adds about 4 |
+
+The settling runs of 2.2 us at tt and ff settled 1.30 and 1.54 us into the run, less than 1 us before its end, and the 1.5 ns hold left the ss run only 0.91 ns of phase error at the start. The bench therefore holds for 2 ns of phase and runs 2.8 us. The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
