@@ -127,7 +127,7 @@ One transistor run of the whole IP from a preset start to settling plus 1 us of 
 
 1. The bench measures only what the loop needs, with the model bench's short decks at the corner: the DCO's tuning over range, band and fine code (one deck), and the TDC line's step against PVT_CAP and the coarse code (one deck), each fitted to its law. From the laws it takes the range, band and fine code for 0.75 GHz as the logic's search picks them, the fine gain there, the ring's current and vreg, and the coarse and PVT_CAP codes that tdc_cal settles on with their step. It sets the filter gains from that gain and step for the sampled loop with its four cycles of latency (the registered TDC word and the filter's three stages): of the gain pairs with at least 55 degrees of phase margin and a closed-loop bandwidth within 10% of 1 MHz, it takes the one with the largest integral gain, which shortens the settling tail that the PI zero leaves.
 2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, where the regulator has settled. If that core runs more than three fine codes from 0.75 GHz, it moves the fine code and runs on for 0.8 us from the snapshot's nodes, up to four times in all. The core's operating point is solved first with the bias block off and, where that fails as it does at ss, with the bias block on (doc/failures/loop-snapshot-operating-point.md). The DCO in the IP does not run exactly where its own deck puts it (see doc/failures/loop-snapshot-frequency.md).
-3. The settling run has the DCO and divider behavioural, fitted to the tuning law at the corner, and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The bias block and regulator restart from the snapshot, and the behavioural DCO draws the ring's measured current but takes no vreg term (see doc/failures/loop-settling-regulator-unloaded.md). The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 50 cycles, and the run lasts 3.0 us (see doc/failures/loop-gear-release.md). Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, which carries no modulator pattern, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
+3. The settling run has the DCO and divider behavioural, fitted to the tuning law at the corner, and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The bias block and regulator restart from the snapshot, and the behavioural DCO draws the ring's measured current but takes no vreg term (see doc/failures/loop-settling-regulator-unloaded.md). The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 50 cycles, and the run lasts 3.6 us (see doc/failures/loop-gear-release.md). Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, which carries no modulator pattern, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
 4. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run lasts 1.2 us. Over its first ten reference cycles it prints count_errors (cycles in which the divider's count of DCO edges differs from the ratio word it latched) and correction_sign_errors (cycles in which the fine code stands on the wrong side of its locked value for the phase error measured a cycle before).
 
 Every closed-loop deck uses ngspice's KLU solver. On a 60 ns piece of the step run at tt it kept the DCO's edges within 25 ps of a run with ten times tighter tolerances, where the default sparse solver drifted by 350 ps, and it is faster. The deck benches use it too, except the ldo bench, whose run at ff stopped at its first time point under KLU (timestep too small on a source branch) and keeps the default solver.
@@ -143,9 +143,9 @@ The loop bench's figures, schematic, from runs outside CI on the blocks and logi
 | count_errors and correction_sign_errors over ten cycles | 0 and 0 | 0 and 0 | 0 and 0 | none | step run, 1.2 us, on the cells of this landing |
 | analog supply power in the step run | 6.3 mW | 5.4 mW | 6.4 mW | | step run |
 | lor flag_periods and code_change_lsb | 6.72, 0 | | | 8 periods, none | lor bench at tt |
-| CPU minutes of the whole bench | 30.0 | 29.2 | 31.4 | 45 | runs with 2.2 us settling runs; the 3.0 us settling run of this landing adds about 5 |
+| CPU minutes of the whole bench | 30.0 | 29.2 | 31.4 | 45 | runs with 2.2 us settling runs; the 3.6 us settling run of this landing adds about 8 |
 
-The settling runs of 2.2 us at tt and ff settled 1.30 and 1.54 us into the run, less than 1 us before its end, and the 1.5 ns hold left the ss run only 0.91 ns of phase error at the start. The bench therefore holds for 2 ns of phase and runs 3.0 us. In a CI run with the gear on for 100 cycles and a 2.8 us run, the tt settling run had not settled at its end: after the gear's release the averaged time error drifted by 390 ps over 50 cycles and was still moving back when the run ended, while ss and ff settled at 0.99 and 0.81 us (tie_pp_ps 86.3 and 64.1 ps). The gear is now on for 50 cycles, as in the 2.2 us runs above. The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
+The settling runs of 2.2 us at tt and ff settled 1.30 and 1.54 us into the run, less than 1 us before its end, and the 1.5 ns hold left the ss run only 0.91 ns of phase error at the start. The bench therefore holds for 2 ns of phase. In a CI run with the gear on for 100 cycles and a 2.8 us run, the tt settling run had not settled at its end: after the gear's release the averaged time error drifted by 390 ps over 50 cycles and was still moving back when the run ended, while ss and ff settled at 0.99 and 0.81 us (tie_pp_ps 86.3 and 64.1 ps). The gear is now on for 50 cycles, as in the 2.2 us runs above. In the next CI run, with 3.0 us, tt settled 2.10 us into the run, because after the release the averaged error rose by 400 ps over 50 cycles and took about 1.2 us to come back within 100 ps; ss settled at 0.67 us (tie_pp_ps 36.8 ps). The run now lasts 3.6 us. The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
