@@ -47,6 +47,9 @@ SETTLE_PHASE_S = 2e-9
 LOCK_STEP_S = 1e-9
 STEP_STOP_US = 1.2
 STEP_CYCLES = 10
+AGREEMENT_CYCLES = 100
+MODEL_PROBE_S = 45e-9
+MODEL_FREQUENCY_TOLERANCE = 2e-4
 SNAPSHOT_US = 3.0
 SNAPSHOT_RETAKE_US = 0.8
 SNAPSHOT_SPACING_S = 3e-9
@@ -94,6 +97,7 @@ FINE_NODES = [f"v(xpll.fine{bit})" for bit in range(7, -1, -1)]
 RATIO_NODES = [f"v(xpll.ratio{bit})" for bit in range(3, -1, -1)]
 BASE_NODES = ["v(ref_clk)", "v(xpll.div)", "v(clk_out)", "i(vsupply)", "v(xpll.vreg)"] + FINE_NODES
 STEP_NODES = BASE_NODES + ["v(xpll.dco_out)"] + RATIO_NODES + ["v(xpll.xdivider.mod0)"]
+MODEL_STEP_NODES = BASE_NODES + ["v(xpll.dco_out)"]
 WAVE_COLUMNS = len(BASE_NODES)
 BAND_NODES = [f"v(xpll.band{bit})" for bit in range(3, -1, -1)]
 PVT_NODES = [f"v(xpll.pvt_cap{bit})" for bit in range(5, -1, -1)]
@@ -376,6 +380,7 @@ def top_level(step, presets):
                f" k_fine={presets['kdco_hz']:.6g} k_vreg={presets['kvreg_hz_per_v']:.6g}"
                f" vreg_ref={presets['vreg_fit_v']:.6g} i_ring={presets['ring_a']:.6g}",
         "tdc": f" step={presets['step_s']:.6g}",
+        "divider": f" mid_cycle={presets.get('mid_cycle', 0)}",
     }
     for cell, model in BEHAVIOURAL_NAMES.items():
         if not choice[CELL_BLOCK[cell]]:
@@ -482,7 +487,7 @@ def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial="", ref_e
         includes.append(ROOT / "netlist" / "tdc.spice")
     behavioural = not all(choice.values())
     if behavioural:
-        includes.append(ROOT / "model" / "blocks.spice")
+        includes += [ROOT / "model" / "blocks.spice", ROOT / "model" / "loop_model.spice"]
     include_lines = "\n".join(f".include {path}" for path in includes)
     osdi = "pre_osdi dco_model.osdi\n" if behavioural else ""
     probes = " ".join(nodes)
@@ -531,10 +536,10 @@ rusage all
 
 # Snapshot of the DCO, regulator, bias and divider
 
-SNAPSHOT_INSTANCES = ("xbias", "xldo", "xdco", "cw_dco_out", "xdivider")
-SNAPSHOT_DRIVEN = re.compile(r"en_bias|en_ldo|fast_start|en_dco|range\d|band\d|fine\d|ratio\d")
+SNAPSHOT_INSTANCES = ("xbias", "xldo", "xdco", "cw_dco_out", "xdivider", "xswitch", "xbuffer")
+SNAPSHOT_DRIVEN = re.compile(r"en_bias|en_ldo|fast_start|en_dco|range\d|band\d|fine\d|ratio\d|sel|force_ref|lor")
 # nodes held by sources in the snapshot deck and by the logic's bridges in the IP
-SNAPSHOT_LEAVE_OUT = (r"vdd", r"mark", r"xpll\.b_\w+")
+SNAPSHOT_LEAVE_OUT = (r"vdd", r"mark", r"xpll\.b_\w+", r"xpll\.(ref_clk|supply_good|clk_out)")
 # the codes' own nets, which a retake with other codes must not hold at their old levels
 OP_FAILED = "Dynamic gmin stepping failed"
 SNAPSHOT_CODES = (r"xpll\.(fine|band|range)\d", r"xpll\.xdr_(fine|band|range)\d\.\S+")
@@ -552,8 +557,9 @@ def statements(text):
 
 
 def snapshot_core(presets, restart=False, bias_at_start=False):
-    """The IP's bias, regulator, DCO and divider with their instance names, their logic
-    inputs held at the preset levels through the same output stages, and the TDC's bias diode.
+    """The IP's bias, regulator, DCO, divider and output switch with their instance names, their
+    logic inputs held at the preset levels through the same output stages, and the TDC's bias
+    diode.
     A restart from an earlier snapshot holds every input at its running level from the start,
     and bias_at_start holds the bias block's en high through the operating point.
     """
@@ -586,6 +592,9 @@ def snapshot_core(presets, restart=False, bias_at_start=False):
         raise LoopError(f"netlist/pll.spice lacks {sorted(set(SNAPSHOT_INSTANCES) - found)}")
     body.append("xtdc_diode ibias_tdc ibias_tdc vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 "
                 "ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1")
+    # The output switch stays in, with the reference low and supply_good high as before the
+    # first reference edge: without its load on dco_out the ring ran 2.8 MHz slower at tt.
+    body += ["vref_core ref_clk vss 0", "vgood_core supply_good vss {vdd}", "cload_core clk_out vss 200f"]
     return ".subckt caddis_pll_core vdd vss\n" + "\n".join(body) + "\n.ends\n"
 
 
@@ -766,15 +775,51 @@ def ratios_given(time, ratio_bits, mod0, divider_edges, level):
     return np.array(words)
 
 
-def step_analysis(folder, vdd, step_s, fine_lock, kdco_hz, tdc_step_s, cycles=STEP_CYCLES):
-    """Counts, correction signs and the response of the run started in lock with a phase step.
+def phase_response(ref_edges, div_edges, dco_edges, step_s, cycles):
+    """Phase error at each of the first `cycles` + 1 reference edges of a run started in lock
+    with a phase step, and the DCO edges counted in each divider cycle from the first one.
 
-    The phase error of each reference cycle is the DCO's time error against the ideal grid at
-    that reference edge, taken as zero before the first edge, plus the step: the reference was
-    placed `step_s` early, so a positive error is a DCO behind its new place, which a fine code
-    that raises the frequency corrects. This is the error that the TDC reads once the
-    modulator's accumulated error is removed.
+    The phase error is the DCO's time error against the ideal grid at that reference edge,
+    taken as zero before the first edge, plus the step: the reference was placed `step_s`
+    early, so a positive error is a DCO behind its new place, which a fine code that raises
+    the frequency corrects. This is the error that the TDC reads once the modulator's
+    accumulated error is removed.
     """
+    ref_edges, div_edges, dco_edges = (np.asarray(edges, dtype=float) for edges in (ref_edges, div_edges, dco_edges))
+    if ref_edges.size < cycles + 1:
+        raise LoopError(f"{ref_edges.size} reference edges, fewer than {cycles + 1}")
+    start = ref_edges[0]
+    following = div_edges[div_edges > start - T_REF / 2]
+    if following.size < cycles + 1:
+        raise LoopError(f"{following.size} divider edges after the first reference edge, fewer than {cycles + 1}")
+    boundaries = following[:cycles + 1]
+    counts = measure.edge_counts(dco_edges, boundaries)
+    before = dco_edges[(dco_edges >= start - 5e-9) & (dco_edges < start)]
+    if before.size == 0:
+        raise LoopError("no DCO edge before the first reference edge")
+    grid = measure.grid_error(dco_edges, 1 / F_TARGET, ref_edges[:cycles + 1])
+    zero = measure.grid_error(dco_edges, 1 / F_TARGET, before).mean()
+    errors = grid - zero + step_s
+    # The modulator counts its error from the logic's reset, but the divider's first cycle ran
+    # at the ratio it held before the first reference edge, so the loop sees that cycle's
+    # excess over N as phase error from the next reference edge on.
+    errors[1:] += (counts[0] - N_TARGET) / F_TARGET
+    return errors, counts, boundaries
+
+
+def model_error(transistor_s, model_s, step_s):
+    """Largest difference between two phase-step responses, in percent of the step."""
+    transistor_s = np.asarray(transistor_s, dtype=float)
+    model_s = np.asarray(model_s, dtype=float)
+    if transistor_s.shape != model_s.shape or transistor_s.size < 2:
+        raise LoopError(f"responses of {transistor_s.size} and {model_s.size} cycles cannot be compared")
+    if not (np.all(np.isfinite(transistor_s)) and np.all(np.isfinite(model_s))) or step_s <= 0:
+        raise LoopError("a response holds no number, or the step is not positive")
+    return float(np.max(np.abs(transistor_s - model_s)) / step_s * 100)
+
+
+def step_analysis(folder, vdd, step_s, fine_lock, kdco_hz, tdc_step_s, cycles=STEP_CYCLES):
+    """Counts, correction signs and the response of the run started in lock with a phase step."""
     time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(STEP_NODES))
     ref, div, out, current, vreg = signals[:5]
     fine_bits = signals[5:13]
@@ -783,38 +828,29 @@ def step_analysis(folder, vdd, step_s, fine_lock, kdco_hz, tdc_step_s, cycles=ST
     ref_edges = measure.crossings(time, ref, level, "rise")
     div_edges = measure.crossings(time, div, level, "rise")
     dco_edges = measure.crossings(time, dco, level, "rise")
-    if ref_edges.size < cycles + 2:
-        raise LoopError(f"{ref_edges.size} reference edges, fewer than {cycles + 2}")
-
-    start = ref_edges[0]
-    following = div_edges[div_edges > start - T_REF / 2]
-    if following.size < cycles + 1:
-        raise LoopError(f"{following.size} divider edges after the first reference edge")
-    boundaries = following[:cycles + 1]
-    counts = measure.edge_counts(dco_edges, boundaries)
+    errors, counts, boundaries = phase_response(ref_edges, div_edges, dco_edges, step_s, cycles)
+    response, _, _ = phase_response(ref_edges, div_edges, dco_edges, step_s, AGREEMENT_CYCLES)
     given = ratios_given(time, ratio_bits, mod0, boundaries[:-1], level)
-
-    before = dco_edges[(dco_edges >= start - 5e-9) & (dco_edges < start)]
-    if before.size == 0:
-        raise LoopError("no DCO edge before the first reference edge")
-    grid = measure.grid_error(dco_edges, 1 / F_TARGET, ref_edges[:cycles + 1])
-    zero = measure.grid_error(dco_edges, 1 / F_TARGET, before).mean()
-    errors = grid - zero + step_s
-    # The modulator counts its error from the logic's reset, but the divider's first cycle ran
-    # at the ratio it held in the snapshot, so the loop sees that cycle's excess over N as
-    # phase error from the next reference edge on.
-    errors[1:] += (counts[0] - N_TARGET) / F_TARGET
 
     codes = fine_codes(time, fine_bits, ref_edges[:cycles + 1] + 5e-9, level)
     running = vreg[0]
     return {
         "count_errors": int(np.sum(counts != given)),
         "correction_sign_errors": correction_errors(errors, codes, fine_lock, kdco_hz, tdc_step_s / 2),
-        "initial_phase_error_ns": float(following[0] - start) * 1e9,
+        "initial_phase_error_ns": float(boundaries[0] - ref_edges[0]) * 1e9,
         "vreg_excursion_mv": float(np.max(np.abs(vreg - running))) * 1e3,
         "analog_power_mw": float(-np.trapezoid(current, time) / (time[-1] - time[0]) * vdd) * 1e3,
-        "counts": counts, "given": given, "errors_ps": errors * 1e12, "codes": codes,
+        "counts": counts, "given": given, "errors_ps": errors * 1e12, "codes": codes, "response_s": response,
     }
+
+
+def model_step_analysis(folder, vdd, step_s):
+    """The phase-step response of the model's run, as phase_response reads the transistor run's."""
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(MODEL_STEP_NODES))
+    level = vdd / 2
+    ref_edges, div_edges, dco_edges = (measure.crossings(time, signals[index], level, "rise") for index in (0, 1, 13))
+    response, _, boundaries = phase_response(ref_edges, div_edges, dco_edges, step_s, AGREEMENT_CYCLES)
+    return {"response_s": response, "initial_phase_error_ns": float(boundaries[0] - ref_edges[0]) * 1e9}
 
 
 def lor_analysis(folder, vdd, edges=LOR_EDGES):
@@ -880,6 +916,8 @@ def snapshot_nodes(step):
         parts += [r"xdco\.\S+", "ibias_dco", "dco_out"]
     if choice["divider"]:
         parts += [r"xdivider\.\S+", "div"]
+    if choice["output"]:
+        parts += [r"xswitch\.\S+", r"xbuffer\.\S+", "switch_out"]
     return re.compile(r"v\(xpll\.(" + "|".join(parts) + r")\)") if parts else None
 
 
@@ -954,6 +992,43 @@ def step_run(corner, blocks, folder, taken):
     figures = step_analysis(folder, corner.vdd, LOCK_STEP_S, taken["fine_lock"], blocks["kdco_mhz"],
                             blocks["step_ps"] * 1e-12)
     figures["cpu_min"] = cpu / 60
+    return figures
+
+
+def model_step_run(corner, blocks, folder, taken, step_s=LOCK_STEP_S):
+    """The step run on the model: every block behavioural, the DCO run where the snapshot ran
+    at its fine code, the divider started in the middle of its cycle, and the reference's first
+    edge step_s before the divider's first edge, as in the step run.
+
+    Probe runs with no reference edge give the DCO's frequency and the divider's first edge,
+    which the logic's preset outputs leave unchanged until the first reference edge arrives.
+    The behavioural DCO runs about 0.2% slow at this time step, so its fitted frequency is
+    moved by what the first probe measured before the second probe.
+    """
+    fitted = dict(blocks, fine_075=taken["fine_lock"], f_075_ghz=taken["frequency_hz"] / 1e9)
+    presets = dict(prepare_logic(folder, "behavioural", fitted, taken["fine_lock"], 0), mid_cycle=1)
+    pad, cpu = pad_delay(corner, "behavioural", presets, folder)
+    for probe in range(2):
+        if probe:
+            presets = dict(presets, f_fit_hz=presets["f_fit_hz"] * taken["frequency_hz"] / frequency)
+        _, seconds = run_ngspice(ip_deck(corner, "behavioural", presets, MODEL_PROBE_S, 1e-6,
+                                         MODEL_STEP_NODES), folder, f"probe{probe}")
+        cpu += seconds
+        time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(MODEL_STEP_NODES))
+        dco = measure.crossings(time, signals[13], corner.vdd / 2, "rise")
+        frequency = measure.mean_frequency(dco[dco >= MODEL_PROBE_S / 4])
+    if abs(frequency / taken["frequency_hz"] - 1) > MODEL_FREQUENCY_TOLERANCE:
+        raise LoopError(f"the model's DCO runs {frequency / 1e6:.3f} MHz against the snapshot's "
+                        f"{taken['frequency_hz'] / 1e6:.3f} MHz")
+
+    # the logic must see the reference's edge before any divider edge after its reset
+    edges = measure.crossings(time, signals[1], corner.vdd / 2, "rise")
+    if edges.size == 0 or edges[0] < GOOD_RISE_S + step_s + pad + 0.5e-9:
+        raise LoopError("the model's divider gives no first edge that leaves room for the reference")
+    _, seconds = run_ngspice(ip_deck(corner, "behavioural", presets, edges[0] + STEP_STOP_US * 1e-6,
+                                     edges[0] - step_s - pad, MODEL_STEP_NODES), folder, "loop")
+    figures = model_step_analysis(folder, corner.vdd, step_s)
+    figures.update({"cpu_min": (cpu + seconds) / 60, "probe_mhz": frequency / 1e6})
     return figures
 
 
@@ -1061,11 +1136,18 @@ def main(argv=None):
             return 0 if settled else 1
 
         taken = lock_snapshot(corner, blocks, folder / "step", 0, LOCK_STEP_S)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
             settling = pool.submit(settling_run, corner, blocks, folder / "settling", taken)
             stepping = pool.submit(step_run, corner, blocks, folder / "step", taken)
+            modelling = pool.submit(model_step_run, corner, blocks, folder / "model", taken)
             settle_figures = settling.result()
             step_figures = stepping.result()
+            # a failed model run leaves model_error_pct unprinted, not the transistor figures
+            try:
+                model_figures = modelling.result()
+            except (LoopError, measure.MeasureError) as error:
+                print(f"loop: model step run: {error}", file=sys.stderr)
+                model_figures = None
         step_figures.update({"snapshot_ghz": taken["frequency_hz"] / 1e9, "snapshot_vreg_v": taken["vreg_v"],
                              "fine_lock": taken["fine_lock"], "snapshot_tries": taken["tries"],
                              "snapshot_cpu_min": taken["cpu_s"] / 60})
@@ -1089,8 +1171,23 @@ def main(argv=None):
               f"{step_figures['errors_ps'][cycle]:.0f} {step_figures['codes'][cycle + 1]}")
     print(f"count_errors = {step_figures['count_errors']}")
     print(f"correction_sign_errors = {step_figures['correction_sign_errors']}")
+    status = 1
+    if model_figures is not None:
+        print(f"model step run: every block behavioural, fitted at {corner.name}, DCO at the snapshot's frequency, "
+              f"{LOCK_STEP_S * 1e9:g} ns phase step")
+        print_run("model_step_", model_figures, ("initial_phase_error_ns", "probe_mhz", "cpu_min"))
+        print(f"phase error over {AGREEMENT_CYCLES} reference cycles (ps), transistors then model, every tenth cycle")
+        for cycle in range(0, AGREEMENT_CYCLES + 1, 10):
+            print(f"  {cycle} {step_figures['response_s'][cycle] * 1e12:.0f} "
+                  f"{model_figures['response_s'][cycle] * 1e12:.0f}")
+        try:
+            agreement = model_error(step_figures["response_s"], model_figures["response_s"], LOCK_STEP_S)
+            print(f"model_error_pct = {agreement:.6g}")
+            status = 0
+        except LoopError as error:
+            print(f"loop: {error}", file=sys.stderr)
     total = blocks["cpu_s"] / 60 + probe_cpu / 60 + settle_figures["cpu_min"] + step_figures["snapshot_cpu_min"] \
-        + step_figures["cpu_min"]
+        + step_figures["cpu_min"] + (model_figures["cpu_min"] if model_figures else 0)
     print(f"blocks_cpu_min = {blocks['cpu_s'] / 60:.6g}")
     print(f"cpu_min = {total:.6g}")
 
@@ -1103,7 +1200,7 @@ def main(argv=None):
         print("loop: the settling run started with less than 1 ns of phase error", file=sys.stderr)
         return 1
     print(f"tie_pp_ps = {settle_figures['tie_pp_ps']:.6g}")
-    return 0
+    return status
 
 
 if __name__ == "__main__":

@@ -33,6 +33,7 @@ TONE_VPP = 0.05
 SUPPLY_STEP_V = 0.06
 SUPPLY_RUN_S = 50e-9
 EDGE_S = 100e-12
+FIT_LIMIT_PCT = 1.5
 
 # TDC line deck
 TDC_PERIOD_S = 20e-9
@@ -375,6 +376,15 @@ def fit_tuning(points, range_ref):
     return law
 
 
+def check_linear(law):
+    """The behavioural DCO is linear in band and fine code, so a law that misses a measured
+    point by FIT_LIMIT_PCT (about half a band step) would give a loop that is not the circuit's."""
+    if not law["error_pct"] <= FIT_LIMIT_PCT:
+        raise ModelError(f"the tuning law misses a measured point by {law['error_pct']:.2f}%, more than "
+                         f"{FIT_LIMIT_PCT}%: the DCO is not linear in its codes")
+    return law
+
+
 def tuned_frequency(law, range_code, band, fine):
     period = law["t_zero"] + law["t_band"] * band + law["t_fine"] * fine
     if period <= 0:
@@ -492,14 +502,6 @@ def fit_tdc(windows, steps):
     predicted = (step_zero + step_code * codes)
     return {"step_zero": float(step_zero), "step_code": float(step_code), "coarse_factors": factors,
             "coarse_ref": reference, "error_pct": float(np.max(np.abs(predicted / values - 1)) * 100)}
-
-
-def trimmed_step(tdc, coarse=None):
-    """The step that tdc_cal should hold: the nearest code to 1/50.5 of a reference period."""
-    factor = tdc["coarse_factors"][tdc["coarse_ref"] if coarse is None else coarse]
-    code = round((T_REF / 50.5 / factor - tdc["step_zero"]) / tdc["step_code"])
-    code = min(max(code, 0), 63)
-    return code, (tdc["step_zero"] + tdc["step_code"] * code) * factor
 
 
 # Divider and PFD timing
@@ -687,7 +689,7 @@ def measure_blocks(corner, folder, tone):
     # point is moved to the vreg of the reference point by the measured sensitivity.
     points = [setting + (vreg_corrected(segment, k_vreg, before["vreg_v"]),)
               for setting, segment in zip(settings, segments)]
-    law = fit_tuning(points, settings[0][0])
+    law = check_linear(fit_tuning(points, settings[0][0]))
     law["k_vreg"] = k_vreg
     law["vreg_ref"] = before["vreg_v"]
     law["i_per_hz"] = before["current_a"] / before["frequency_hz"]
@@ -796,7 +798,7 @@ def build_logic(folder, parameters, rtl):
 def logic_parameters(blocks, n_target, range_code, band):
     law = blocks["law"]
     f_target = n_target * F_REF
-    _, step = trimmed_step(blocks["tdc"])
+    _, _, step, _ = loop.tdc_trim(blocks["tdc"])
     kdco = fine_gain(law, range_code, band, 128)
     kp, ki = loop.loop_gains(kdco, step, f_out=f_target)
     kp_code, ki_code = loop.gain_registers(kp, ki)
@@ -1165,6 +1167,8 @@ def plot_cold_start(folder, path):
         if axis.get_lines():
             axis.legend(loc="upper left", fontsize="small")
     axes[-1].set_xlabel("time from supply_good (us)")
+    figure.suptitle(f"model bench run {Path(folder).resolve().parent.name}, model fitted to the schematic cells",
+                    fontsize="medium")
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)

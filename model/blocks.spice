@@ -18,13 +18,14 @@ nosc vreg vss band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 
 * divider: a 4-bit down counter of XSPICE gates that loads the ratio when it reaches 1,
 * with a registered terminal count as its output (one input cycle wide, like the chain's)
 .subckt divider_bhv vdd vss clk_in ratio3 ratio2 ratio1 ratio0 out
++ mid_cycle=0
 ain [clk_in ratio3 ratio2 ratio1 ratio0] [clock r3 r2 r1 r0] divb_in
 
 * count and its decrement
 ac0 next0 clock NULL NULL c0 c0_n divb_dff
 ac1 next1 clock NULL NULL c1 c1_n divb_dff
 ac2 next2 clock NULL NULL c2 c2_n divb_dff
-ac3 next3 clock NULL NULL c3 c3_n divb_dff
+ac3 next3 clock NULL NULL c3 c3_n divb_dff_c3
 ad1 [c1 c0] d1 divb_xnor
 az01 [c1 c0] z01 divb_nor
 ad2 [c2 z01] d2 divb_xor
@@ -53,6 +54,9 @@ aout [pulse] [out] divb_out
 
 .model divb_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model divb_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=1p fall_delay=1p ic=0)
+* mid_cycle=1 starts the count at 8, as a divider restarted in the middle of its cycle, so
+* that the first output edge comes eight input cycles in
+.model divb_dff_c3 d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=1p fall_delay=1p ic={mid_cycle})
 .model divb_xnor d_xnor(rise_delay=10p fall_delay=10p)
 .model divb_xor d_xor(rise_delay=10p fall_delay=10p)
 .model divb_nor d_nor(rise_delay=10p fall_delay=10p)
@@ -62,95 +66,28 @@ aout [pulse] [out] divb_out
 .model divb_out dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 .ends
 
-* PFD with matched 2 ns input delays and a 200 ps reset
+* PFD and TDC: the loop model's own blocks of model/loop_model.spice behind bridges. The TDC
+* holds the trimmed step at every PVT_CAP and coarse code, as the runs start trimmed.
 .subckt pfd_bhv vdd vss ref div up dn
 ain [ref div] [d_ref d_div] pfdb_in
-aref_delay d_ref d_ref_late pfdb_delay
-adiv_delay d_div d_div_late pfdb_delay
-ahigh high pfdb_high
-aup high d_ref_late NULL reset d_up d_up_n pfdb_dff
-adn high d_div_late NULL reset d_dn d_dn_n pfdb_dff
-areset [d_up d_dn] reset pfdb_reset
+xmodel d_ref d_div d_up d_dn pfd_model
 aout [d_up d_dn] [up dn] pfdb_out
 .model pfdb_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model pfdb_delay d_buffer(rise_delay=2n fall_delay=2n)
-.model pfdb_high d_pullup
-.model pfdb_dff d_dff(clk_delay=50p set_delay=50p reset_delay=50p rise_delay=1p fall_delay=1p ic=0)
-.model pfdb_reset d_and(rise_delay=200p fall_delay=50p)
 .model pfdb_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 .ends
 
-* TDC front end and 28-cell line at the trimmed step; normal mode only
 .subckt tdc_bhv vdd vss ibias up dn ref comp phase pvt_cap5 pvt_cap4 pvt_cap3 pvt_cap2 pvt_cap1 pvt_cap0
 + tdc_coarse1 tdc_coarse0 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 sign
 + step=196p
 rbias ibias vss 100k
-ain [up dn] [d_up d_dn] tdcb_in
-astart [d_up d_dn] start tdcb_or
-astop [d_up d_dn] stop tdcb_and
-asign d_up d_dn NULL NULL d_sign d_sign_n tdcb_dff
-acell0 start tap0 tdcb_cell
-asense0 tap0 stop NULL NULL d_q0 d_q0_n tdcb_dff
-acell1 tap0 tap1 tdcb_cell
-asense1 tap1 stop NULL NULL d_q1 d_q1_n tdcb_dff
-acell2 tap1 tap2 tdcb_cell
-asense2 tap2 stop NULL NULL d_q2 d_q2_n tdcb_dff
-acell3 tap2 tap3 tdcb_cell
-asense3 tap3 stop NULL NULL d_q3 d_q3_n tdcb_dff
-acell4 tap3 tap4 tdcb_cell
-asense4 tap4 stop NULL NULL d_q4 d_q4_n tdcb_dff
-acell5 tap4 tap5 tdcb_cell
-asense5 tap5 stop NULL NULL d_q5 d_q5_n tdcb_dff
-acell6 tap5 tap6 tdcb_cell
-asense6 tap6 stop NULL NULL d_q6 d_q6_n tdcb_dff
-acell7 tap6 tap7 tdcb_cell
-asense7 tap7 stop NULL NULL d_q7 d_q7_n tdcb_dff
-acell8 tap7 tap8 tdcb_cell
-asense8 tap8 stop NULL NULL d_q8 d_q8_n tdcb_dff
-acell9 tap8 tap9 tdcb_cell
-asense9 tap9 stop NULL NULL d_q9 d_q9_n tdcb_dff
-acell10 tap9 tap10 tdcb_cell
-asense10 tap10 stop NULL NULL d_q10 d_q10_n tdcb_dff
-acell11 tap10 tap11 tdcb_cell
-asense11 tap11 stop NULL NULL d_q11 d_q11_n tdcb_dff
-acell12 tap11 tap12 tdcb_cell
-asense12 tap12 stop NULL NULL d_q12 d_q12_n tdcb_dff
-acell13 tap12 tap13 tdcb_cell
-asense13 tap13 stop NULL NULL d_q13 d_q13_n tdcb_dff
-acell14 tap13 tap14 tdcb_cell
-asense14 tap14 stop NULL NULL d_q14 d_q14_n tdcb_dff
-acell15 tap14 tap15 tdcb_cell
-asense15 tap15 stop NULL NULL d_q15 d_q15_n tdcb_dff
-acell16 tap15 tap16 tdcb_cell
-asense16 tap16 stop NULL NULL d_q16 d_q16_n tdcb_dff
-acell17 tap16 tap17 tdcb_cell
-asense17 tap17 stop NULL NULL d_q17 d_q17_n tdcb_dff
-acell18 tap17 tap18 tdcb_cell
-asense18 tap18 stop NULL NULL d_q18 d_q18_n tdcb_dff
-acell19 tap18 tap19 tdcb_cell
-asense19 tap19 stop NULL NULL d_q19 d_q19_n tdcb_dff
-acell20 tap19 tap20 tdcb_cell
-asense20 tap20 stop NULL NULL d_q20 d_q20_n tdcb_dff
-acell21 tap20 tap21 tdcb_cell
-asense21 tap21 stop NULL NULL d_q21 d_q21_n tdcb_dff
-acell22 tap21 tap22 tdcb_cell
-asense22 tap22 stop NULL NULL d_q22 d_q22_n tdcb_dff
-acell23 tap22 tap23 tdcb_cell
-asense23 tap23 stop NULL NULL d_q23 d_q23_n tdcb_dff
-acell24 tap23 tap24 tdcb_cell
-asense24 tap24 stop NULL NULL d_q24 d_q24_n tdcb_dff
-acell25 tap24 tap25 tdcb_cell
-asense25 tap25 stop NULL NULL d_q25 d_q25_n tdcb_dff
-acell26 tap25 tap26 tdcb_cell
-asense26 tap26 stop NULL NULL d_q26 d_q26_n tdcb_dff
-acell27 tap26 tap27 tdcb_cell
-asense27 tap27 stop NULL NULL d_q27 d_q27_n tdcb_dff
-aout [d_sign d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] [sign q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] tdcb_out
+vsettled settled vss 1
+ain [up dn ref comp phase pvt_cap5 pvt_cap4 pvt_cap3 pvt_cap2 pvt_cap1 pvt_cap0 tdc_coarse1 tdc_coarse0]
++ [d_up d_dn d_ref d_comp d_phase d_pvt5 d_pvt4 d_pvt3 d_pvt2 d_pvt1 d_pvt0 d_coarse1 d_coarse0] tdcb_in
+xmodel vss settled d_up d_dn d_ref d_comp d_phase d_pvt5 d_pvt4 d_pvt3 d_pvt2 d_pvt1 d_pvt0 d_coarse1 d_coarse0
++ d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_sign tdc_model step_zero={step} step_code=0
+aout [d_sign d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
++ [sign q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] tdcb_out
 .model tdcb_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-.model tdcb_or d_or(rise_delay=50p fall_delay=50p)
-.model tdcb_and d_and(rise_delay=50p fall_delay=50p)
-.model tdcb_dff d_dff(clk_delay=50p set_delay=50p reset_delay=50p rise_delay=1p fall_delay=1p ic=0)
-.model tdcb_cell d_buffer(rise_delay={step} fall_delay={step})
 .model tdcb_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 .ends
 

@@ -197,3 +197,52 @@ def test_lor_analysis_refuses_a_missing_or_early_flag_and_a_wrong_edge_count(tmp
     (tmp_path / "waves.txt").write_text("0 1 0 x\n")
     with pytest.raises(Exception):
         loop.lor_analysis(tmp_path, 1.8)
+
+
+def locked_edges(step_s=1e-9, slip_s=0.0, cycles=20):
+    """Reference edges from 5 ns, placed step_s early against a DCO on the 0.75 GHz grid, whose
+    edges fall slip_s later every reference period after the first reference edge; the divider
+    takes every 8th then 7th DCO edge, with a divider edge 1/0.75 GHz after each grid point."""
+    period = 1 / 0.75e9
+    dco = np.arange(1, 8 * (cycles + 4)) * period
+    first = 5e-9
+    dco = dco + np.clip(dco - first, 0, None) / 10e-9 * slip_s
+    ref = first - step_s + np.arange(cycles + 3) * 10e-9
+    counts = np.tile([8, 7], cycles // 2 + 2)[:cycles + 3]
+    div = dco[3 + np.concatenate([[0], np.cumsum(counts)])]
+    return ref, div, dco
+
+
+def test_phase_response_reads_the_step_and_a_late_dco():
+    ref, div, dco = locked_edges()
+    errors, counts, _ = loop.phase_response(ref, div, dco, 1e-9, 10)
+    assert errors[0] == pytest.approx(1e-9, abs=1e-12)
+    assert list(counts[:2]) == [7, 8] or list(counts[:2]) == [8, 7]
+    ref, div, dco = locked_edges(slip_s=20e-12)
+    late, _, _ = loop.phase_response(ref, div, dco, 1e-9, 10)
+    assert np.diff(late - errors)[1:] == pytest.approx(np.full(9, 20e-12), abs=1e-13)
+
+
+def test_phase_response_needs_enough_edges():
+    ref, div, dco = locked_edges(cycles=5)
+    with pytest.raises(loop.LoopError):
+        loop.phase_response(ref, div, dco, 1e-9, 20)
+    with pytest.raises(loop.LoopError):
+        loop.phase_response(ref, div[:3], dco, 1e-9, 5)
+
+
+def test_model_error_is_the_largest_difference_in_both_orders():
+    transistors = np.array([1.0, 0.6, 0.3, 0.1, 0.0]) * 1e-9
+    model = np.array([1.0, 0.5, 0.35, 0.1, 0.02]) * 1e-9
+    assert loop.model_error(transistors, model, 1e-9) == pytest.approx(10.0)
+    assert loop.model_error(model, transistors, 1e-9) == pytest.approx(10.0)
+    assert loop.model_error(transistors, model, 0.5e-9) == pytest.approx(20.0)
+
+
+def test_model_error_refuses_unequal_or_garbled_responses():
+    with pytest.raises(loop.LoopError):
+        loop.model_error([1e-9, 0.5e-9], [1e-9], 1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.model_error([1e-9, float("nan")], [1e-9, 0.5e-9], 1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.model_error([1e-9, 0.5e-9], [1e-9, 0.5e-9], 0.0)

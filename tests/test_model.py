@@ -175,6 +175,22 @@ def test_tuning_law_without_range():
     assert fitted["t_band"] == pytest.approx(-68e-12, rel=1e-6)
 
 
+def test_a_fine_bank_wired_in_reverse_is_refused():
+    law = {"t_zero": 2.4e-9, "t_band": -68e-12, "t_fine": -0.9e-12, "range_factors": RANGES, "range_ref": 3}
+    settings = model.tuning_settings(True)
+    assert model.check_linear(model.fit_tuning(law_points(law, settings), 3))
+
+    def reversed_bits(code):
+        return int(f"{code:08b}"[::-1], 2)
+
+    wrong = [(r, b, f, model.tuned_frequency(law, r, b, reversed_bits(f))) for r, b, f in settings]
+    fitted = model.fit_tuning(wrong, 3)
+    with pytest.raises(model.ModelError):
+        model.check_linear(fitted)
+    with pytest.raises(model.ModelError):
+        model.check_linear(dict(fitted, error_pct=float("nan")))
+
+
 def test_tuning_law_needs_band_and_fine_points():
     with pytest.raises(model.ModelError):
         model.fit_tuning([(0, 8, 128, 0.75e9), (0, 8, 0, 0.7e9)], 0)
@@ -244,11 +260,16 @@ def test_tdc_law_refuses_a_falling_step():
         model.fit_tdc([(16, 0)], [200e-12])
 
 
-def test_trimmed_step_sits_near_one_fiftieth():
-    tdc = {"step_zero": 140e-12, "step_code": 1.9e-12, "coarse_factors": {0: 1, 1: 1, 2: 1, 3: 1}, "coarse_ref": 0}
-    code, step = model.trimmed_step(tdc)
-    assert code == 31
-    assert 10e-9 / 51 < step < 10e-9 / 50
+def test_logic_gains_use_the_step_that_tdc_cal_holds():
+    from caddis import loop
+    law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
+    # a long step at coarse 1, so tdc_cal moves the coarse code before it walks PVT_CAP
+    tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
+    coarse, _, step, _ = loop.tdc_trim(tdc)
+    assert coarse != 1
+    parameters = model.logic_parameters({"law": law, "tdc": tdc}, 7.5, 3, 8)
+    assert parameters["KC"] == loop.cancellation_register(step, 7.5)
+    assert parameters["KC"] != loop.cancellation_register(2 * step, 7.5)
 
 
 # Timing and start
