@@ -54,7 +54,7 @@ loop-long: netlists
 
 # every block's shortest bench at the crossings of the ranges, outside CI; results go in the README
 crossings: netlists
-	$(PYTHON) -m caddis.crossings
+	$(PYTHON) -m caddis.crossings --jobs $(JOBS)
 
 # every cell's operating point at tt, ss and ff with ngspice's model check on
 modelcheck: netlists

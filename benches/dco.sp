@@ -585,6 +585,7 @@ alter vfine1 dc = $&level
 let level = (rest - 2 * floor(rest / 2)) * vdd_nominal
 alter vfine0 dc = $&level
 
+set f_075_text = "$&f_075"
 save v(out) v(vreg_dco)
 tran 20p 60n
 let half = vdd_nominal / 2
@@ -605,6 +606,16 @@ let step_freq = 4e-9 / (rise_last - rise_first)
 set step_freq_text = "$&step_freq"
 set step_vreg_text = "$&reg_voltage"
 echo f_075_fresh_ghz = $&step_freq
+
+* A fresh run that is far off the main run at the same codes is still in the
+* regulator's recovery from the ring's start (over 1 us at ss, -40 C, 1.71 V), so
+* the vreg step and the temperature ends are not given from it.
+set fresh_settled = 1
+let fresh_error = abs(step_freq - $f_075_text) / $f_075_text
+if fresh_error > 0.05
+  echo the fresh run is more than 5% off the main run at the 0.75 GHz codes, so no vreg_sens_mhz_per_v or temp_ratio
+  set fresh_settled = 0
+end
 
 alter vsupply dc = $supply_high_text
 tran 20p 60n
@@ -628,8 +639,10 @@ let freq_low = $step_freq_text
 let vreg_low = $step_vreg_text
 let vreg_sens_mhz_per_v = 1000 * (step_freq - freq_low) / (reg_voltage - vreg_low)
 let vreg_step_mv = 1000 * (reg_voltage - vreg_low)
-echo vreg_step_mv = $&vreg_step_mv
-echo vreg_sens_mhz_per_v = $&vreg_sens_mhz_per_v
+if $fresh_settled > 0
+  echo vreg_step_mv = $&vreg_step_mv
+  echo vreg_sens_mhz_per_v = $&vreg_sens_mhz_per_v
+end
 alter vsupply dc = $&vdd_nominal
 
 option temp=-40
@@ -671,8 +684,10 @@ let temp_ratio = f_cold / f_hot
 if f_hot > f_cold
   let temp_ratio = f_hot / f_cold
 end
-echo f_cold_ghz = $&f_cold
-echo f_hot_ghz = $&f_hot
-echo temp_ratio = $&temp_ratio
+if $fresh_settled > 0
+  echo f_cold_ghz = $&f_cold
+  echo f_hot_ghz = $&f_hot
+  echo temp_ratio = $&temp_ratio
+end
 .endc
 .end

@@ -79,9 +79,21 @@ def configuration(name, corners, benches):
     return "\n".join(parts)
 
 
+def cores(text):
+    count = int(text)
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"at least one core, not {count}")
+    return count
+
+
+def run_command(path, jobs):
+    return ["signoff", "run", str(path), "-j", str(jobs), "-v"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write-only", action="store_true", help="write the configurations and run nothing")
+    parser.add_argument("--jobs", type=cores, default=3, help="cores each signoff run may use")
     arguments = parser.parse_args(argv)
 
     folder = ROOT / "build" / "crossings"
@@ -98,7 +110,7 @@ def main(argv=None):
 
     status = 0
     for path in configs:
-        result = subprocess.run(["signoff", "run", str(path), "-v"], cwd=ROOT)
+        result = subprocess.run(run_command(path, arguments.jobs), cwd=ROOT)
         status = status or result.returncode
     return status
 

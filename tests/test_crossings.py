@@ -26,3 +26,44 @@ def test_rows_keep_their_bench_and_lose_temperature():
     assert [row["name"] for row in kept] == ["step", "low"]
     assert kept[0]["at"] == {"ref_duty": [0.49, 0.51]}
     assert "at" not in kept[1] and "corners" not in kept[1]
+
+
+class Ran:
+    def __init__(self, returncode=0):
+        self.returncode = returncode
+
+
+def signoff_runs(monkeypatch, argv, returncode=0):
+    calls = []
+
+    def run(command, **options):
+        calls.append(command)
+        return Ran(returncode if command[1] == "run" else 0)
+
+    monkeypatch.setattr(crossings.subprocess, "run", run)
+    status = crossings.main(argv)
+    return status, [command for command in calls if command[:2] == ["signoff", "run"]]
+
+
+def test_jobs_reach_signoff(monkeypatch):
+    status, runs = signoff_runs(monkeypatch, ["--jobs", "5"])
+    assert status == 0
+    assert [command[2].rsplit("/", 1)[-1] for command in runs] == ["caddis_crossings.toml", "caddis_skewed.toml"]
+    assert all(command[command.index("-j") + 1] == "5" for command in runs)
+
+
+def test_jobs_default_to_three(monkeypatch):
+    status, runs = signoff_runs(monkeypatch, [])
+    assert len(runs) == 2
+    assert all(command[command.index("-j") + 1] == "3" for command in runs)
+
+
+def test_failed_run_fails(monkeypatch):
+    status, runs = signoff_runs(monkeypatch, ["--jobs", "1"], returncode=1)
+    assert status == 1 and len(runs) == 2
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", ""])
+def test_bad_jobs_fail(text):
+    with pytest.raises(SystemExit):
+        crossings.main(["--write-only", "--jobs", text])

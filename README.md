@@ -62,7 +62,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | Model | loss of reference flagged, codes moved while lost | 4.0 to 6.4 reference periods, 0 LSB | 3.8 to 5.0 periods, 0 LSB | 4.0 to 6.4 periods, 0 LSB | 8 periods, none | model bench, model, runs outside CI |
 | Model | relock after the reference returns | 2.90 to 2.91 us | 2.91 us | 2.90 to 2.91 us | 10 us | model bench, model, runs outside CI |
 
-The ss dco figures are missing because the dco bench stops at ss 125 C: no band of the range that its search picks holds 0.75 GHz within fine codes 16 to 239. A reworked DCO with a duty-correction loop, wider fine units and narrower band units meets every dco row at every corner on its own bench, but the IP's snapshot deck finds no sound operating point with it yet, so it is not in the IP (doc/failures/dco-duty-loop-ip-operating-point.md).
+The ss dco figures are missing because the dco bench stops at ss 125 C: no band of the range that its search picks holds 0.75 GHz within fine codes 16 to 239. A reworked DCO with a duty-correction loop, wider fine units and narrower band units meets every dco row at every corner on its own bench, and with a start card for its ring and integrator the loop bench's snapshot now solves with it and locks at tt. The bypass bench, however, measures it 89 ns after a fresh start, before its duty loop settles, so it is not in the IP yet (doc/failures/dco-duty-loop-ip-operating-point.md).
 
 The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner, run outside CI while the DCO and TDC cells were being reworked, so they will move a little with the cells that landed. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -74,11 +74,11 @@ These commands cover daily work, run from the project's root. The first runs the
 |---|---|
 | `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 3 CPU-minutes |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
-| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 30 to 35 CPU-minutes over two cores |
+| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 50 CPU-minutes over three cores |
 | `make lor` | runs the lor bench at typical, the IP on transistors in lock with the reference stopped, about 6 CPU-minutes |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
 | `make modelcheck` | runs every cell's operating point at tt, ss and ff with ngspice's model check on, in the kit's binned and continuous models, and fails on any model error |
-| `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/ |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/, on `$(JOBS)` cores; its results are in `doc/crossings.md` |
 
 `signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, lor, loop_long, logic).
 
@@ -94,7 +94,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | tdc | 5 to 7 | 7 (25 C, both temperature ends at both duties, and both ends alone), and 10 mismatch samples at tt |
 | bypass | about 3 | 3 (ref_duty 0.5, 0.49, 0.51) |
 | model | 2.7 to 4.1 | 3 (N 5.0, 7.5, 8.0) |
-| loop | 30 to 35 over two processes | 1 |
+| loop | about 50 over three processes, 25 to 30 of it in the settling run | 1 |
 | lor | about 6 | 1 |
 | logic | 0.4 | 1, no corner |
 
@@ -126,7 +126,7 @@ The register port is in the reference domain: a write is taken on the rising ref
 One transistor run of the whole IP from a preset start to settling plus 1 us of hold costs more than 30 CPU-minutes on one thread, so the loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) uses the two-run form that the specification allows. Both runs start from the same measurements, and they run side by side as one-thread ngspice processes, with the model's run of the same phase step beside them.
 
 1. The bench measures only what the loop needs, with the model bench's short decks at the corner: the DCO's tuning over range, band and fine code (one deck), and the TDC line's step against PVT_CAP and the coarse code (one deck), each fitted to its law. From the laws it takes the range, band and fine code for 0.75 GHz as the logic's search picks them, the fine gain there, the ring's current and vreg, and the coarse and PVT_CAP codes that tdc_cal settles on with their step. It sets the filter gains from that gain and step for the sampled loop with its four cycles of latency (the registered TDC word and the filter's three stages): of the gain pairs with at least 55 degrees of phase margin and a closed-loop bandwidth within 10% of 1 MHz, it takes the one with the largest integral gain, which shortens the settling tail that the PI zero leaves.
-2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, where the regulator has settled. If that core runs more than three fine codes from 0.75 GHz, it moves the fine code and runs on for 0.8 us from the snapshot's nodes, up to four times in all. The core's operating point is solved first with the bias block off and, where that fails as it does at ss, with the bias block on (doc/failures/loop-snapshot-operating-point.md). The DCO in the IP does not run exactly where its own deck puts it (see doc/failures/loop-snapshot-frequency.md).
+2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, where the regulator has settled. If that core runs more than three fine codes from 0.75 GHz, it moves the fine code and runs on for 0.8 us from the snapshot's nodes, up to four times in all. The core holds the output switch and buffer too, because their load on dco_out moves the ring by about ten fine codes at tt (doc/failures/loop-snapshot-switch-load.md). Its operating point is solved first with the bias block off and, where that fails as it does at ss, with the bias block on (doc/failures/loop-snapshot-operating-point.md).
 3. The settling run has the DCO and divider behavioural, fitted to the tuning law at the corner, and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The bias block and regulator restart from the snapshot, and the behavioural DCO draws the ring's measured current but takes no vreg term (see doc/failures/loop-settling-regulator-unloaded.md). The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 50 cycles, and the run lasts 3.6 us (see doc/failures/loop-gear-release.md). Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, which carries no modulator pattern, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
 4. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run lasts 1.2 us. Over its first ten reference cycles it prints count_errors (cycles in which the divider's count of DCO edges differs from the ratio word it latched) and correction_sign_errors (cycles in which the fine code stands on the wrong side of its locked value for the phase error measured a cycle before).
 5. The model step run repeats the step run on the model: every block behavioural, the DCO fitted to run at the snapshot's frequency at the snapshot's fine code, and the reference's first edge 1 ns before a divider edge found by a probe run without a reference. The bench compares the phase error at each of the first 100 reference edges of both runs (the output's time error against the ideal grid, as the TDC reads it once the modulator's pattern is removed) and prints model_error_pct, their largest difference as a share of the 1 ns step.
@@ -165,3 +165,4 @@ The same runner brings the loop up one block at a time (`python3 -m caddis.loop 
 
 - `doc/design_review.rst`: the faults found in the plan before design, their fixes and what covers them.
 - `doc/failures/`: one short note for each design failure met on the way, with its cause and fix.
+- `doc/crossings.md`: each block's shortest bench at the crossings of the ranges, with every figure, the misses and their causes.
