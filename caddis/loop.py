@@ -536,10 +536,10 @@ rusage all
 
 # Snapshot of the DCO, regulator, bias and divider
 
-SNAPSHOT_INSTANCES = ("xbias", "xldo", "xdco", "cw_dco_out", "xdivider", "xswitch", "xbuffer")
-SNAPSHOT_DRIVEN = re.compile(r"en_bias|en_ldo|fast_start|en_dco|range\d|band\d|fine\d|ratio\d|sel|force_ref|lor")
+SNAPSHOT_INSTANCES = ("xbias", "xldo", "xdco", "cw_dco_out", "xdivider")
+SNAPSHOT_DRIVEN = re.compile(r"en_bias|en_ldo|fast_start|en_dco|range\d|band\d|fine\d|ratio\d")
 # nodes held by sources in the snapshot deck and by the logic's bridges in the IP
-SNAPSHOT_LEAVE_OUT = (r"vdd", r"mark", r"xpll\.b_\w+", r"xpll\.(ref_clk|supply_good|clk_out)")
+SNAPSHOT_LEAVE_OUT = (r"vdd", r"mark", r"xpll\.b_\w+")
 # the codes' own nets, which a retake with other codes must not hold at their old levels
 OP_FAILED = "Dynamic gmin stepping failed"
 SNAPSHOT_CODES = (r"xpll\.(fine|band|range)\d", r"xpll\.xdr_(fine|band|range)\d\.\S+")
@@ -557,9 +557,8 @@ def statements(text):
 
 
 def snapshot_core(presets, restart=False, bias_at_start=False):
-    """The IP's bias, regulator, DCO, divider and output switch with their instance names, their
-    logic inputs held at the preset levels through the same output stages, and the TDC's bias
-    diode.
+    """The IP's bias, regulator, DCO and divider with their instance names, their logic
+    inputs held at the preset levels through the same output stages, and the TDC's bias diode.
     A restart from an earlier snapshot holds every input at its running level from the start,
     and bias_at_start holds the bias block's en high through the operating point.
     """
@@ -592,9 +591,6 @@ def snapshot_core(presets, restart=False, bias_at_start=False):
         raise LoopError(f"netlist/pll.spice lacks {sorted(set(SNAPSHOT_INSTANCES) - found)}")
     body.append("xtdc_diode ibias_tdc ibias_tdc vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 "
                 "ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1")
-    # The output switch stays in, with the reference low and supply_good high as before the
-    # first reference edge: without its load on dco_out the ring ran 2.8 MHz slower at tt.
-    body += ["vref_core ref_clk vss 0", "vgood_core supply_good vss {vdd}", "cload_core clk_out vss 200f"]
     return ".subckt caddis_pll_core vdd vss\n" + "\n".join(body) + "\n.ends\n"
 
 
@@ -916,8 +912,6 @@ def snapshot_nodes(step):
         parts += [r"xdco\.\S+", "ibias_dco", "dco_out"]
     if choice["divider"]:
         parts += [r"xdivider\.\S+", "div"]
-    if choice["output"]:
-        parts += [r"xswitch\.\S+", r"xbuffer\.\S+", "switch_out"]
     return re.compile(r"v\(xpll\.(" + "|".join(parts) + r")\)") if parts else None
 
 
