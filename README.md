@@ -58,13 +58,13 @@ Every figure below names the run that made it and whether it comes from the sche
 | Logic | cases of the logic bench, and failures | 22, 0 | | | at least 6, none | logic bench, behavioural model in Icarus |
 | Logic | unknown outputs after reset | 0 | | | none | logic bench, Icarus |
 | Logic | worst setup slack, synthesised, unplaced | +0.96 ns at ss 100 C 1.60 V with a 5% derate | | | 0 | logic bench, Yosys and OpenROAD, run outside CI |
-| Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 12.62 us | 13.65 us | 12.62 to 12.63 us | 20 us | model bench, model fitted to this corner's blocks, runs outside CI |
-| Model | loss of reference flagged, codes moved while lost | 4.0 to 6.4 reference periods, 0 LSB | 3.8 to 5.0 periods, 0 LSB | 4.0 to 6.4 periods, 0 LSB | 8 periods, none | model bench, model, runs outside CI |
-| Model | relock after the reference returns | 2.90 to 2.91 us | 2.91 us | 2.90 to 2.91 us | 10 us | model bench, model, runs outside CI |
+| Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 12.62 us | 13.65 us | 12.63 us | 20 us | model bench, model fitted to this corner's blocks, CI run |
+| Model | loss of reference flagged, codes moved while lost | 5.03 to 6.36 reference periods, 0 LSB | 3.83 to 5.05 periods, 0 LSB | 5.30 to 6.03 periods, 0 LSB | 8 periods, none | model bench, model, CI run |
+| Model | relock after the reference returns | 2.90 to 2.91 us | 2.91 us | 2.90 to 2.91 us | 10 us | model bench, model, CI run |
 
 The ss dco figures are missing because the dco bench stops at ss 125 C: no band of the range that its search picks holds 0.75 GHz within fine codes 16 to 239. A reworked DCO with a duty-correction loop, wider fine units and narrower band units meets every dco row at every corner on its own bench, and with a start card for its ring and integrator the loop bench's snapshot now solves with it and locks at tt. The bypass bench, however, measures it 89 ns after a fresh start, before its duty loop settles, so it is not in the IP yet (doc/failures/dco-duty-loop-ip-operating-point.md).
 
-The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner, run outside CI while the DCO and TDC cells were being reworked, so they will move a little with the cells that landed. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
+The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in the CI run of this landing. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -135,18 +135,19 @@ Every closed-loop deck uses ngspice's KLU solver. On a 60 ns piece of the step r
 
 The `lor` bench (`make lor`, `caddis/loop.py lor`) takes the same measurements and its own snapshot, restarts every block on transistors in lock with no phase step, stops the reference low after four edges, and prints flag_periods (reference periods from the last reference edge to the rise of lor) and code_change_lsb (the largest change of the fine, band and PVT_CAP codes from that edge to the end of the run, 12 periods later).
 
-The loop bench's figures, schematic, from runs outside CI on the blocks and logic of this landing:
+The loop bench's figures, schematic (the model step run is the model), from the whole CI run of this landing on a clean clone:
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| tie_pp_ps over the last microsecond of the settling run | 96.0 ps | not yet settled 1 us before the end | 98.3 ps | 500 ps | settling run, 2.6 us, gear 100 cycles, on the TDC cells before their driver change |
-| settled after the start, with the start's phase error | 1.49 us, +3.03 ns | 0.80 us, -0.91 ns | 0.68 us, +2.97 ns | | settling runs as above at tt and ff; at ss a 2.2 us run with a 1.5 ns hold, whose start was too small |
-| count_errors and correction_sign_errors over ten cycles | 0 and 0 | 0 and 0 | 0 and 0 | none | step run, 1.2 us, on the cells of this landing |
-| analog supply power in the step run | 6.3 mW | 5.4 mW | 6.4 mW | | step run |
-| lor flag_periods and code_change_lsb | 6.72, 0 | | | 8 periods, none | lor bench at tt |
-| CPU minutes of the whole bench | 30.0 | 29.2 | 31.4 | 45 | runs with 2.2 us settling runs; the 3.6 us settling run of this landing adds about 8 |
+| tie_pp_ps over the last microsecond of the settling run | 32.7 ps | 37.8 ps | 39.3 ps | 500 ps | settling run, 3.6 us, gear 50 cycles |
+| settled after the start | 2.10 us | 0.67 us | 0.80 us | | settling run |
+| count_errors and correction_sign_errors over ten cycles | 0 and 0 | 0 and 0 | 0 and 0 | none | step run, 1.2 us |
+| model_error_pct over 100 cycles | 290% | 170% | 148% | 20% | step run against the model step run |
+| analog supply power in the step run | 6.27 mW | 5.38 mW | 6.43 mW | | step run |
+| lor flag_periods and code_change_lsb | 6.74, 0 | 6.78, 0 | 6.81, 0 | 8 periods, none | lor bench |
+| CPU minutes of the whole bench | 49.1 | 47.1 | 51.3 | 45 | blocks, snapshot, settling run (25 to 29), step run (11 to 14) and model step run (0.7) |
 
-The settling runs of 2.2 us at tt and ff settled 1.30 and 1.54 us into the run, less than 1 us before its end, and the 1.5 ns hold left the ss run only 0.91 ns of phase error at the start. The bench therefore holds for 2 ns of phase. In a CI run with the gear on for 100 cycles and a 2.8 us run, the tt settling run had not settled at its end: after the gear's release the averaged time error drifted by 390 ps over 50 cycles and was still moving back when the run ended, while ss and ff settled at 0.99 and 0.81 us (tie_pp_ps 86.3 and 64.1 ps). The gear is now on for 50 cycles, as in the 2.2 us runs above. In the next CI run, with 3.0 us, tt settled 2.10 us into the run, because after the release the averaged error rose by 400 ps over 50 cycles and took about 1.2 us to come back within 100 ps; ss settled at 0.67 us (tie_pp_ps 36.8 ps). The run now lasts 3.6 us. The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
+After the gear's release at tt the averaged error rises by about 400 ps over 50 cycles and takes about 1.2 us to come back within 100 ps, so tt settles last and the run lasts 3.6 us. The model does not follow the transistors' phase step: the transistor run falls behind and then ahead of the model with the same fine codes, because the TDC's activity moves the DCO's bias (doc/failures/loop-model-agreement.md, doc/failures/loop-tdc-activity-moves-dco.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
