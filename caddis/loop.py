@@ -824,8 +824,10 @@ def step_analysis(folder, vdd, step_s, fine_lock, kdco_hz, tdc_step_s, cycles=ST
     ref_edges = measure.crossings(time, ref, level, "rise")
     div_edges = measure.crossings(time, div, level, "rise")
     dco_edges = measure.crossings(time, dco, level, "rise")
-    errors, counts, boundaries = phase_response(ref_edges, div_edges, dco_edges, step_s, cycles)
-    response, _, _ = phase_response(ref_edges, div_edges, dco_edges, step_s, AGREEMENT_CYCLES)
+    # the first cycles of the longer response, which model_error compares, are the ones counted
+    response, counts, boundaries = phase_response(ref_edges, div_edges, dco_edges, step_s,
+                                                  max(cycles, AGREEMENT_CYCLES))
+    errors, counts, boundaries = response[:cycles + 1], counts[:cycles], boundaries[:cycles + 1]
     given = ratios_given(time, ratio_bits, mod0, boundaries[:-1], level)
 
     codes = fine_codes(time, fine_bits, ref_edges[:cycles + 1] + 5e-9, level)
