@@ -18,10 +18,11 @@ COMPILE_MINUTES = 2
 
 # Case keys and how each reaches the testbench
 REAL_KEYS = {"f_base_ghz", "band_span", "tdc_scale", "run_us", "duty", "stop_ns", "reset_ns", "drift_pct", "drift_us",
-             "bypass_ns", "outage_drift_pct"}
+             "bypass_ns", "outage_drift_pct", "outage_step_ns", "acquire_drift_pct"}
 N_KEYS = {"n", "write_n"}
-INT_KEYS = {"stop_after", "reset_after", "expect_cal_fail", "band_edge", "seed"}
-WORD_KEYS = {"stop_when": {"none", "cal", "band_trial", "locked"}, "reset_when": {"none", "cal"}}
+INT_KEYS = {"stop_after", "reset_after", "expect_cal_fail", "band_edge", "seed", "outages", "search_range",
+            "search_band"}
+WORD_KEYS = {"stop_when": {"none", "cal", "range_trial", "band_trial", "locked"}, "reset_when": {"none", "cal"}}
 
 
 class BenchError(Exception):

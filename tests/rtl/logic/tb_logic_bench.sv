@@ -16,6 +16,9 @@ module tb_logic_bench;
     localparam real STEP_MAX_PS         = 206.0;
     localparam real FREQUENCY_LIMIT_PPM = 500.0;
     localparam real WINDOW_NS           = 2000.0;
+    localparam real EXCURSION_LIMIT_PCT = 0.5;
+    localparam real EXCURSION_NS        = 3000.0;
+    localparam real RETURN_WATCH_NS     = 1000.0;
 
     // Case settings
     string case_name = "unnamed";
@@ -29,12 +32,17 @@ module tb_logic_bench;
     real   drift_us = 0.0;
     real   bypass_ns = 0.0;
     real   outage_drift_pct = 0.0;
+    real   outage_step_ns = 0.0;
+    real   acquire_drift_pct = 0.0;
     real   write_n = 0.0;
     int    stop_after = 10;
     int    reset_after = 10;
     int    expect_cal_fail = 0;
     int    band_edge = 0;
     int    seed = 1;
+    int    outages = 1;
+    int    search_range = -1;
+    int    search_band = -1;
 
     real n_target;
     int  seed_state;
@@ -219,6 +227,46 @@ module tb_logic_bench;
         if (watch_interval && magnitude(model.interval_ns) > worst_interval_ns)
             worst_interval_ns = magnitude(model.interval_ns);
 
+    // Codes as the search ends, and the DCO moved as acquisition starts
+    int range_searched = -1;
+    int band_searched = -1;
+    bit acquire_drift_done = 1'b0;
+
+    always @(posedge dut.search_done)
+        if (rst_n && range_searched < 0) begin
+            range_searched = dco_range;
+            band_searched = band;
+        end
+
+    always @(negedge dut.filter_load)
+        if (rst_n && acquire_drift_pct != 0.0 && !acquire_drift_done) begin
+            model.drift = 1.0 - acquire_drift_pct / 100.0;
+            acquire_drift_done = 1'b1;
+        end
+
+    // Output frequency over each reference period just after the first lock
+    real excursion_pct = 0.0;
+    real excursion_at_ns = 0.0;
+    real excursion_phase = -1.0;
+    real excursion_edge_ns = 0.0;
+
+    always @(posedge clk) begin
+        real phase_now;
+        real offset_pct;
+        phase_now = model.dco_phase($realtime);
+        if (first_lock_ns >= 0.0 && $realtime <= first_lock_ns + EXCURSION_NS && excursion_phase >= 0.0
+            && $realtime > excursion_edge_ns) begin
+            offset_pct = magnitude((phase_now - excursion_phase) / ($realtime - excursion_edge_ns)
+                                   / (n_target * REFERENCE_GHZ) - 1.0) * 100.0;
+            if (offset_pct > excursion_pct) begin
+                excursion_pct = offset_pct;
+                excursion_at_ns = $realtime - first_lock_ns;
+            end
+        end
+        excursion_phase = phase_now;
+        excursion_edge_ns = $realtime;
+    end
+
     // Frequency over a window, from the DCO's phase at two reference edges
     task automatic measure_frequency(output real error_ppm, output real worst_ns);
         real start_ns;
@@ -243,6 +291,19 @@ module tb_logic_bench;
     real outage_ns = 0.0;
     bit  outage_before_lock = 1'b0;
 
+    // Lock rising while the reference is away or in the checks after its return, where no
+    // relock can come yet because the gear alone lasts 2 us
+    bit  watch_pulses = 1'b0;
+    int  lock_pulses = 0;
+    real first_pulse = -1.0;
+
+    always @(posedge lock)
+        if (rst_n && watch_pulses) begin
+            lock_pulses++;
+            if (first_pulse < 0.0)
+                first_pulse = $realtime - outage_start_ns;
+        end
+
     // Codes held while the reference is away
     logic [22:0] held_codes;
     int          held_changes = 0;
@@ -261,24 +322,31 @@ module tb_logic_bench;
         end
 
     // Stop after a falling edge, return at a seeded phase
-    task automatic stop_reference();
+    task automatic stop_reference(input real length_ns);
         @(negedge clk);
         reference_on = 1'b0;
+        watch_pulses = 1'b1;
         outage_start_ns = last_reference_ns;
         outage_before_lock = first_lock_ns < 0.0;
         lor_rise_ns = -1.0;
         held_codes = {dco_range, band, fine, pvt_cap, tdc_coarse};
         holding = 1'b1;
         // A supply or temperature move during the holdover shifts the DCO halfway through it
-        #(stop_ns / 2.0);
+        #(length_ns / 2.0);
         if (outage_drift_pct != 0.0)
             model.drift = 1.0 - outage_drift_pct / 100.0;
-        #(stop_ns / 2.0 + REFERENCE_NS * random_fraction());
+        #(length_ns / 2.0 + REFERENCE_NS * random_fraction());
         holding = 1'b0;
         reference_on = 1'b1;
         #0.001;
         outage_end_ns = last_reference_ns;
         outage_ns = outage_end_ns - outage_start_ns - REFERENCE_NS;
+        fork
+            begin
+                #(RETURN_WATCH_NS);
+                watch_pulses = 1'b0;
+            end
+        join_none
     endtask
 
     // Register port, driven between rising edges
@@ -357,6 +425,7 @@ module tb_logic_bench;
 
     // Scenario
     bit  trigger_seen = 1'b0;
+    int  outages_done = 0;
     real lock_error_ppm = 0.0, lock_worst_ns = 0.0;
     bit  lock_measured = 1'b0;
     real relock_ns = -1.0;
@@ -384,27 +453,38 @@ module tb_logic_bench;
         lock_measured = 1'b1;
 
         if (stop_when == "locked") begin
-            stop_reference();
-            trigger_seen = 1'b1;
+            real worst_relock_ns;
+            worst_relock_ns = 0.0;
 
-            // Relock is the start of the first stretch of 2 us with lock high and lor low
-            while (relock_ns < 0.0) begin
-                real candidate_ns;
-                bit  broken;
-                wait (lock && !lor);
-                candidate_ns = $realtime;
-                broken = 1'b0;
-                fork
-                    begin
-                        wait (!lock || lor);
-                        broken = 1'b1;
-                    end
-                    #(2000.0);
-                join_any
-                disable fork;
-                if (!broken)
-                    relock_ns = candidate_ns - outage_end_ns;
+            // Each outage of a sweep is longer by outage_step_ns than the one before
+            for (int i = 0; i < outages; i++) begin
+                stop_reference(stop_ns + i * outage_step_ns);
+                trigger_seen = 1'b1;
+                outages_done = i + 1;
+
+                // Relock is the start of the first stretch of 2 us with lock high and lor low
+                relock_ns = -1.0;
+                while (relock_ns < 0.0) begin
+                    real candidate_ns;
+                    bit  broken;
+                    wait (lock && !lor);
+                    candidate_ns = $realtime;
+                    broken = 1'b0;
+                    fork
+                        begin
+                            wait (!lock || lor);
+                            broken = 1'b1;
+                        end
+                        #(2000.0);
+                    join_any
+                    disable fork;
+                    if (!broken)
+                        relock_ns = candidate_ns - outage_end_ns;
+                end
+                if (relock_ns > worst_relock_ns)
+                    worst_relock_ns = relock_ns;
             end
+            relock_ns = worst_relock_ns;
             relock_band = band;
             relock_drops = lock_drops;
             #1000.0;
@@ -467,7 +547,25 @@ module tb_logic_bench;
             wait (comp);
             repeat (stop_after) @(posedge clk);
             trigger_seen = comp;
-            stop_reference();
+            stop_reference(stop_ns);
+        end else if (stop_when == "range_trial") begin
+            // Every range trial runs at band 8 from range 4, so the first range code other than
+            // 4 after calibration starts the second range trial
+            wait (comp);
+            wait (!comp);
+            fork
+                begin
+                    wait (dco_range != 3'd4);
+                    trigger_seen = 1'b1;
+                end
+                #(10000.0);
+            join_any
+            disable fork;
+            if (trigger_seen) begin
+                repeat (stop_after) @(posedge clk);
+                trigger_seen = first_lock_ns < 0.0 && dut.search_busy;
+                stop_reference(stop_ns);
+            end
         end else if (stop_when == "band_trial") begin
             // The first band code other than 8 after calibration is a band trial, since the range
             // trials all run at band 8
@@ -484,7 +582,7 @@ module tb_logic_bench;
             if (trigger_seen) begin
                 repeat (stop_after) @(posedge clk);
                 trigger_seen = first_lock_ns < 0.0;
-                stop_reference();
+                stop_reference(stop_ns);
             end
         end
 
@@ -547,6 +645,14 @@ module tb_logic_bench;
         check("ratio_range", ratio_out_of_range == 0 && model.ratio_low == 0 && model.ratio_high == 0,
               $sformatf("%0d cycles outside 4 to 9", ratio_out_of_range));
         check("outputs_known", unknown_outputs == 0, $sformatf("%0d cycles", unknown_outputs));
+        if (search_range >= 0 || search_band >= 0)
+            check("search_result", (search_range < 0 || range_searched == search_range)
+                                   && (search_band < 0 || band_searched == search_band),
+                  $sformatf("range %0d band %0d at the end of the search, expected range %0d band %0d",
+                            range_searched, band_searched, search_range, search_band));
+        check("frequency_excursion", first_lock_ns >= 0.0 && excursion_pct <= EXCURSION_LIMIT_PCT,
+              $sformatf("%.3f%% at %.0f ns after lock, limit %.1f%%", excursion_pct, excursion_at_ns,
+                        EXCURSION_LIMIT_PCT));
         if (n_target == $floor(n_target))
             check("integer_ratio", ratio_off_integer == 0,
                   $sformatf("%0d cycles in lock at a ratio other than %0d", ratio_off_integer, $rtoi(n_target)));
@@ -587,8 +693,10 @@ module tb_logic_bench;
         end else begin
             real flag_periods;
             flag_periods = lor_rise_ns < 0.0 ? -1.0 : (lor_rise_ns - outage_start_ns) / REFERENCE_NS;
-            check("outage_reached", trigger_seen && outage_end_ns > 0.0,
-                  $sformatf("reference stopped during %s", stop_when));
+            check("outage_reached", trigger_seen && outage_end_ns > 0.0
+                                    && (stop_when != "locked" || outages_done == outages),
+                  $sformatf("reference stopped during %s, %0d of %0d outages", stop_when,
+                            stop_when == "locked" ? outages_done : 1, stop_when == "locked" ? outages : 1));
             check("lor_flag", lor_rise_ns >= 0.0 && lor_rise_ns < outage_end_ns
                               && flag_periods <= LOR_LIMIT_PERIODS,
                   $sformatf("%.2f periods after the last edge", flag_periods));
@@ -596,6 +704,9 @@ module tb_logic_bench;
         end
 
         if (stop_when == "locked") begin
+            check("no_lock_pulse", lock_pulses == 0,
+                  $sformatf("%0d lock rises from a stop to 1 us after the return, first %.1f ns after the last edge",
+                            lock_pulses, first_pulse));
             check("codes_held", held_changes == 0, $sformatf("%0d changes while the reference was away, first %s", held_changes, first_change));
             if (relock_ns < 0.0)
                 detail = "no relock";
@@ -680,6 +791,11 @@ module tb_logic_bench;
         void'($value$plusargs("expect_cal_fail=%d", expect_cal_fail));
         void'($value$plusargs("band_edge=%d", band_edge));
         void'($value$plusargs("seed=%d", seed));
+        void'($value$plusargs("outages=%d", outages));
+        void'($value$plusargs("outage_step_ns=%f", outage_step_ns));
+        void'($value$plusargs("acquire_drift_pct=%f", acquire_drift_pct));
+        void'($value$plusargs("search_range=%d", search_range));
+        void'($value$plusargs("search_band=%d", search_band));
         seed_state = seed;
         n_target = real'(`N_WORD) / 65536.0;
 
