@@ -1,15 +1,16 @@
 // Range and band search at ratio 8 and fine code 128. Each trial counts divider edges over 64
 // reference cycles after a short settle and compares the count with 8 N. A binary search over
-// the range at band 8 keeps the nearer of the last range below 8 N and the one above it, and a
-// binary search over the band plus a trial of its neighbour leaves the two bands either side of
-// 8 N, of which the nearer is kept. Their count difference times fine_per_count is the band
-// step, multiplied out one bit a cycle, and each trial is judged over two cycles to keep paths
-// short.
+// the range at band 8 keeps the nearer of the last range below 8 N and the one above it, with a
+// trial of range 0 when every range counted lies above, and a binary search over the band plus a
+// trial of its neighbour leaves the two bands either side of 8 N, of which the nearer is kept.
+// Their count difference times fine_per_count is a first band step, multiplied out one bit a
+// cycle. While hold is high the trial in hand waits in its settle and then starts again, so no
+// window that saw the reference missing is ever judged.
 module band_search (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
-    input  logic        restart,
+    input  logic        hold,
     input  logic [19:0] n_word,
     input  logic        skip_range,
     input  logic        skip_band,
@@ -169,7 +170,7 @@ module band_search (
                 dco_range <= range_init;
                 band      <= band_init;
             end
-        end else if (restart && step != IDLE && step != FINISH && step != DONE) begin
+        end else if (hold && step != IDLE && step != FINISH && step != DONE) begin
             counting   <= 1'b0;
             judging    <= '0;
             wait_count <= SETTLE_CYCLES;
@@ -216,7 +217,10 @@ module band_search (
                         range_high_distance <= distance;
                         range_high_known    <= 1'b1;
                     end
-                    if (bit_index == 2'd0) begin
+                    if (bit_index == 2'd0 && !below && !range_low_known && dco_range != 3'd0) begin
+                        // Every range so far counts above 8 N, so range 0 is counted too
+                        dco_range <= 3'd0;
+                    end else if (bit_index == 2'd0) begin
                         step      <= BAND;
                         bit_index <= 2'd3;
                         dco_range <= range_up ? range_kept + 3'd1 : range_kept;

@@ -1,21 +1,26 @@
-// Band tracking. In lock, when the fine code leaves its middle half, the band steps by one and
-// the loop filter moves its integrator by the band step on the same edge. The step then runs
-// for 1 us under the acquisition gains with loss of lock masked, and the integrator's settled
-// change becomes the band step for the next one. While the loop acquires, the band steps once
-// the integrator reaches an end of the fine bank, so that a lock can be found from a band that
-// has drifted out of reach.
+// Band tracking. Before the first lock on a new band the sequencer asks for one step to the
+// neighbouring band on the side of the integrator's code, with the loop closed, and the
+// integrator's settled change 1 us later becomes the band step. In lock, when the fine code leaves
+// its middle half, the band steps by one and the loop filter moves its integrator by the band
+// step on the same edge. Every step runs for 1 us under the acquisition gains with loss of lock
+// masked, and a step taken in lock measures the band step again. While the loop acquires, the
+// band steps once the integrator reaches an end of the fine bank, so that a lock can be found
+// from a band that has drifted out of reach.
 module band_track (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       load,
+    input  logic       hold,
     input  logic [3:0] band_init,
     input  logic [7:0] band_step_init,
+    input  logic       measure,
     input  logic       locked,
     input  logic       acquiring,
     input  logic [7:0] fine,
     input  logic [7:0] integrator_code,
     output logic [3:0] band,
     output logic [7:0] band_step,
+    output logic       measured,
     output logic       request_up,
     output logic       request_down,
     output logic       tracking
@@ -33,13 +38,17 @@ module band_track (
 
     // Outside lock we look at the integrator, not at fine, because the geared proportional term
     // takes fine to either end for a few cycles at the start of every acquisition
+    logic measure_up;
     logic want_up;
     logic want_down;
     logic idle;
 
-    assign want_up   = (locked && fine > 8'd191) || (acquiring && integrator_code == 8'd255);
-    assign want_down = (locked && fine < 8'd64) || (acquiring && integrator_code == 8'd0);
-    assign idle      = !load && !tracking && !track_up && !track_down;
+    assign measure_up = band == 4'd0 || (band != 4'd15 && integrator_code[7]);
+    assign want_up    = (locked && fine > 8'd191) || (acquiring && integrator_code == 8'd255)
+                        || (measure && !measured && measure_up);
+    assign want_down  = (locked && fine < 8'd64) || (acquiring && integrator_code == 8'd0)
+                        || (measure && !measured && !measure_up);
+    assign idle       = !load && !hold && !tracking && !track_up && !track_down;
 
     // The request is registered here and in the loop filter, and the band and the integrator
     // both move on the next edge
@@ -56,8 +65,8 @@ module band_track (
         end
     end
 
-    // Only a step taken in lock measures the band step, because outside lock the integrator
-    // is still pulling toward the target
+    // Outside lock and the measuring step the integrator is still pulling toward the target, and
+    // a step that runs into a reference check is not measured either
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             band              <= 4'd8;
@@ -65,21 +74,27 @@ module band_track (
             track_count       <= '0;
             integrator_before <= '0;
             measuring         <= 1'b0;
+            measured          <= 1'b0;
         end else if (load) begin
             band        <= band_init;
             band_step   <= band_step_init;
             track_count <= '0;
             measuring   <= 1'b0;
+            measured    <= 1'b0;
         end else if (track_up || track_down) begin
             band              <= track_up ? band + 4'd1 : band - 4'd1;
             track_count       <= TRACK_CYCLES;
             integrator_before <= integrator_code;
-            measuring         <= locked;
+            measuring         <= locked || measure;
         end else if (tracking) begin
             track_count <= track_count - 7'd1;
-            if (track_count == 7'd1 && measuring)
+            if (hold)
+                measuring <= 1'b0;
+            if (track_count == 7'd1 && measuring && !hold) begin
                 band_step <= integrator_code > integrator_before ? integrator_code - integrator_before
                                                                  : integrator_before - integrator_code;
+                measured  <= 1'b1;
+            end
         end
     end
 

@@ -118,7 +118,12 @@ module caddis_logic #(
     logic [7:0]  band_step;
     logic        n_written;
 
-    assign status = {4'd0, state_code, 3'd0, locked_once, cal_fail, lor, lol, lock};
+    // The status word is read in the reference domain, so it takes lor as synchronised there
+    logic lock_q;
+    logic lock_valid;
+    logic lor_ref;
+
+    assign status = {4'd0, state_code, 3'd0, locked_once, cal_fail, lor_ref, lol, lock_valid && !lor_ref};
 
     registers #(
         .N_WORD         (N_WORD),
@@ -188,15 +193,18 @@ module caddis_logic #(
         end
     end
 
-    // Loss of reference
+    // Loss of reference. lor is acknowledged once the sequencer is in its reference check and
+    // lock has fallen, and only then may lor fall, so lock = lock_q && !lor cannot pulse.
     logic lor_meta;
-    logic lor_ref;
+    logic lor_ack;
+    logic checking;
 
     lor_detect reference_watch (
         .clk          (clk),
         .rst_n        (ref_rst_n),
         .sample_clk   (div_half),
         .sample_rst_n (half_rst_n),
+        .ack          (lor_ack),
         .lor          (lor)
     );
 
@@ -204,9 +212,11 @@ module caddis_logic #(
         if (!ref_rst_n) begin
             lor_meta <= 1'b0;
             lor_ref  <= 1'b0;
+            lor_ack  <= 1'b0;
         end else begin
             lor_meta <= lor;
             lor_ref  <= lor_meta;
+            lor_ack  <= lor_ref && checking && !lock_q;
         end
     end
 
@@ -215,7 +225,6 @@ module caddis_logic #(
     logic cal_busy;
     logic cal_done;
     logic search_start;
-    logic search_restart;
     logic search_done;
     logic ratio_fixed;
     /* verilator lint_off UNUSEDSIGNAL */
@@ -230,6 +239,8 @@ module caddis_logic #(
     logic lock_detected;
     logic loss;
     logic tracking;
+    logic measure;
+    logic step_ready;
 
     sequencer control (
         .clk            (clk),
@@ -246,6 +257,7 @@ module caddis_logic #(
         .loss           (loss),
         .lor            (lor_ref),
         .tracking       (tracking),
+        .step_ready     (step_ready),
         .n_written      (n_written),
         .en_bias        (en_bias),
         .en_ldo         (en_ldo),
@@ -253,7 +265,6 @@ module caddis_logic #(
         .en_dco         (en_dco),
         .cal_start      (cal_start),
         .search_start   (search_start),
-        .search_restart (search_restart),
         .ratio_fixed    (ratio_fixed),
         .filter_load    (filter_load),
         .filter_hold    (filter_hold),
@@ -261,6 +272,8 @@ module caddis_logic #(
         .lock_enable    (lock_enable),
         .track_locked   (track_locked),
         .track_acquire  (track_acquire),
+        .measure        (measure),
+        .checking       (checking),
         .lol            (lol),
         .locked_once    (locked_once),
         .sel            (sel),
@@ -305,7 +318,7 @@ module caddis_logic #(
         .clk            (clk),
         .rst_n          (search_rst_n),
         .start          (search_start),
-        .restart        (search_restart),
+        .hold           (lor_ref || checking),
         .n_word         (n_word),
         .skip_range     (override_enable[0]),
         .skip_band      (override_enable[1]),
@@ -333,23 +346,29 @@ module caddis_logic #(
     assign band_start = preset ? band_ovr : search_band;
 
     // Tracking stops while the band or the fine code is overridden, so it reads the filter's own
-    // fine code, which is the output whenever tracking can act
+    // fine code, which is the output whenever tracking can act. Without tracking, and in a preset
+    // start, lock comes without the measuring step.
     logic track_free;
+    logic step_measured;
 
     assign track_free = !override_enable[1] && !override_enable[2];
+    assign step_ready = step_measured || !track_free || preset;
 
     band_track tracker (
         .clk             (clk),
         .rst_n           (track_rst_n),
         .load            (filter_load),
+        .hold            (filter_hold),
         .band_init       (band_start),
         .band_step_init  (search_step),
+        .measure         (measure && track_free),
         .locked          (track_locked && track_free),
         .acquiring       (track_acquire && track_free),
         .fine            (fine_filter),
         .integrator_code (integrator_code),
         .band            (track_band),
         .band_step       (band_step),
+        .measured        (step_measured),
         .request_up      (request_up),
         .request_down    (request_down),
         .tracking        (tracking)
@@ -396,8 +415,6 @@ module caddis_logic #(
     assign fine = override_enable[2] || (preset && filter_load) ? fine_ovr : fine_filter;
 
     // Lock
-    logic lock_q;
-
     lock_detect lock_watch (
         .clk           (clk),
         .rst_n         (track_rst_n),
@@ -411,7 +428,9 @@ module caddis_logic #(
         .loss          (loss)
     );
 
+    // The first lock detected on a new band only starts the measuring step
     assign lock_detected = lock_q;
-    assign lock          = lock_q && !lor;
+    assign lock_valid    = lock_q && step_ready;
+    assign lock          = lock_valid && !lor;
 
 endmodule

@@ -1,9 +1,10 @@
 // Start-up order and recovery. Bias comes up first, then the regulator with fast_start, and
 // when fast_start ends the DCO starts (so the divider clocks the loss-of-reference detector)
 // and tdc_cal runs beside the regulator's wait. Band search, acquisition with the gear raised
-// and lock detection follow. After a loss of reference and 20 cycles of checks we relock from
-// the held codes, or restart the step that the outage interrupted. A write of N returns the
-// output to the reference and runs a new band search.
+// and lock detection follow, and before the first lock on a new band the loop steps to the
+// neighbouring band to measure the band step. After a loss of reference and 20 cycles of checks
+// we relock from the held codes, or restart the step that the outage interrupted. A write of N
+// returns the output to the reference and runs a new band search.
 module sequencer (
     input  logic       clk,
     input  logic       rst_n,
@@ -19,6 +20,7 @@ module sequencer (
     input  logic       loss,
     input  logic       lor,
     input  logic       tracking,
+    input  logic       step_ready,
     input  logic       n_written,
     output logic       en_bias,
     output logic       en_ldo,
@@ -26,7 +28,6 @@ module sequencer (
     output logic       en_dco,
     output logic       cal_start,
     output logic       search_start,
-    output logic       search_restart,
     output logic       ratio_fixed,
     output logic       filter_load,
     output logic       filter_hold,
@@ -34,6 +35,8 @@ module sequencer (
     output logic       lock_enable,
     output logic       track_locked,
     output logic       track_acquire,
+    output logic       measure,
+    output logic       checking,
     output logic       lol,
     output logic       locked_once,
     output logic       sel,
@@ -46,6 +49,7 @@ module sequencer (
     localparam logic [9:0] REGULATOR_CYCLES  = 10'd260;
     localparam logic [9:0] CHECK_CYCLES      = 10'd20;
     localparam logic [9:0] RETURN_CYCLES     = 10'd4;
+    localparam logic [9:0] TRACK_WAIT_CYCLES = 10'd100;
 
     typedef enum logic [3:0] {
         START,
@@ -59,7 +63,8 @@ module sequencer (
         LOCKED,
         REF_CHECK,
         FAILED,
-        RETURN
+        RETURN,
+        MEASURE
     } state_t;
 
     state_t     state;
@@ -86,9 +91,12 @@ module sequencer (
     assign sel       = (sel_q || preset) && !bypass;
     assign force_ref = !en_dco || state == FAILED;
 
+    // Band tracking waits until the loop has been in lock for 1 us
     assign lock_enable   = state == LOCKING || state == LOCKED;
-    assign track_locked  = state == LOCKED;
+    assign track_locked  = state == LOCKED && count == 10'd0;
     assign track_acquire = state == ACQUIRE || state == LOCKING;
+    assign measure       = state == MEASURE;
+    assign checking      = state == REF_CHECK;
     // The loop stays open until acquisition, also across an outage before it
     logic open_state;
     logic open_resume;
@@ -100,6 +108,14 @@ module sequencer (
     assign filter_load = open_state || (state == REF_CHECK && open_resume);
     assign filter_hold = state == REF_CHECK || state == RETURN;
     assign gear        = tracking || (state == ACQUIRE && count != 10'd0);
+
+    // The modulator holds ratio 8 while the DCO runs open, so that a fast DCO at its reset codes
+    // cannot run the divider past the loss-of-reference detector's limit
+    logic fixed_state;
+    logic fixed_resume;
+
+    assign fixed_state  = state == REGULATOR_WAIT || state == CALIBRATE || state == SEARCH;
+    assign fixed_resume = resume == REGULATOR_WAIT || resume == CALIBRATE || resume == SEARCH;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -115,7 +131,6 @@ module sequencer (
             cal_start      <= 1'b0;
             cal_pending    <= 1'b0;
             search_start   <= 1'b0;
-            search_restart <= 1'b0;
             lol            <= 1'b0;
             locked_once    <= 1'b0;
             new_target     <= 1'b0;
@@ -124,15 +139,14 @@ module sequencer (
         end else begin
             // Registered, a cycle behind the state, because the modulator takes it on the
             // falling edge. Band search settles for eight cycles before it counts.
-            ratio_fixed <= state == SEARCH || (state == REF_CHECK && resume == SEARCH);
+            ratio_fixed <= fixed_state || (state == REF_CHECK && fixed_resume);
 
-            cal_start      <= 1'b0;
-            search_start   <= 1'b0;
-            search_restart <= 1'b0;
+            cal_start    <= 1'b0;
+            search_start <= 1'b0;
 
             if (lor && state != REF_CHECK && state != FAILED && state != START) begin
                 // Reference lost: everything waits here until it has been back for a while
-                if (state == LOCKING || state == LOCKED)
+                if (state == LOCKING || state == LOCKED || state == MEASURE)
                     resume <= ACQUIRE;
                 else if (state == RETURN)
                     resume <= SEARCH;
@@ -141,7 +155,8 @@ module sequencer (
                 cal_pending <= cal_busy || state == CALIBRATE;
                 check_count <= '0;
                 state       <= REF_CHECK;
-            end else if (new_target && (state == ACQUIRE || state == LOCKING || state == LOCKED)) begin
+            end else if (new_target && (state == ACQUIRE || state == LOCKING || state == LOCKED
+                                        || state == MEASURE)) begin
                 on_dco <= 1'b0;
                 count  <= RETURN_CYCLES;
                 state  <= RETURN;
@@ -227,18 +242,28 @@ module sequencer (
                             state <= LOCKING;
 
                     LOCKING:
-                        if (lock_detected) begin
+                        if (lock_detected && !step_ready) begin
+                            state <= MEASURE;
+                        end else if (lock_detected) begin
                             locked_once <= 1'b1;
                             on_dco      <= 1'b1;
                             lol         <= 1'b0;
+                            count       <= TRACK_WAIT_CYCLES;
                             state       <= LOCKED;
                         end
+
+                    // One band step with the loop closed, then lock detection again
+                    MEASURE:
+                        if (step_ready)
+                            state <= LOCKING;
 
                     LOCKED:
                         if (loss) begin
                             lol   <= 1'b1;
                             count <= gear_cycles;
                             state <= ACQUIRE;
+                        end else if (count != 10'd0) begin
+                            count <= count - 10'd1;
                         end
 
                     // Codes held while the switch moves the output back to the reference, so the
@@ -262,9 +287,8 @@ module sequencer (
                             count <= gear_cycles;
                             state <= ACQUIRE;
                         end else begin
-                            cal_start      <= cal_pending;
-                            search_restart <= resume == SEARCH;
-                            state          <= resume;
+                            cal_start <= cal_pending;
+                            state     <= resume;
                         end
 
                     FAILED: begin

@@ -7,7 +7,7 @@ module tb_band_search;
     logic        div_clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
-    logic        restart = 1'b0;
+    logic        hold = 1'b0;
     logic [19:0] n_word = 20'h78000;
     logic        skip_range = 1'b0;
     logic        skip_band = 1'b0;
@@ -63,10 +63,7 @@ module tb_band_search;
         while (!done && cycles < 2000) begin
             @(negedge clk);
             cycles++;
-            if (interrupt && cycles == 300)
-                restart = 1'b1;
-            else
-                restart = 1'b0;
+            hold = interrupt && cycles >= 300 && cycles < 330;
         end
 
         target_ghz = word / 65536.0 * 0.1;
@@ -95,7 +92,7 @@ module tb_band_search;
             $display("FAIL %s: band step %0d codes, expected %.1f within one count", name, band_step, expected_step);
             failures++;
         end
-        if (cycles > (interrupt ? 9 * 74 + 16 : 8 * 74 + 16)) begin
+        if (cycles > (interrupt ? 10 * 74 + 46 : 9 * 74 + 16)) begin
             $display("FAIL %s: %0d cycles", name, cycles);
             failures++;
         end
@@ -113,6 +110,7 @@ module tb_band_search;
         run("fast, N = 8.0", 0.45, 20'h80000, 1'b0);
         run("target on a band edge", 0.40, 20'h7_5C29, 1'b0);
         run("interrupted trial", 0.40, 20'h78000, 1'b1);
+        run("every range above 8 N at band 8, N = 5.0", 0.25, 20'h50000, 1'b0);
 
         // Overridden range and band take no trial
         skip_range = 1'b1;

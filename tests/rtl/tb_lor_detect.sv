@@ -10,6 +10,15 @@ module tb_lor_detect;
     logic ref_rst_n;
     logic half_rst_n;
     logic lor;
+    logic ack = 1'b0;
+    logic lor_meta = 1'b0;
+    bit   acknowledging = 1'b1;
+
+    // The reference domain acknowledges through two flops, when allowed
+    always @(posedge clk) begin
+        lor_meta <= lor;
+        ack      <= lor_meta && acknowledging;
+    end
 
     bit  reference_on = 1'b1;
     real div_half_period = 5.0;
@@ -38,6 +47,7 @@ module tb_lor_detect;
         .rst_n        (ref_rst_n),
         .sample_clk   (div_half),
         .sample_rst_n (half_rst_n),
+        .ack          (ack),
         .lor          (lor)
     );
 
@@ -81,9 +91,16 @@ module tb_lor_detect;
             $display("ok   %s: lor %.1f ns after the last reference edge", name, flagged);
         end
 
-        // lor falls once the reference is back
+        // lor holds until the reference domain acknowledges it, and then falls
         #300;
+        acknowledging = 1'b0;
         reference_on = 1'b1;
+        #200;
+        if (!lor) begin
+            $display("FAIL %s: lor fell without an acknowledgement", name);
+            failures++;
+        end
+        acknowledging = 1'b1;
         #200;
         if (lor) begin
             $display("FAIL %s: lor still high 200 ns after the reference returned", name);
