@@ -3,9 +3,9 @@
 // the range at band 8 keeps the nearer of the last range below 8 N and the one above it, with a
 // trial of range 0 when every range counted lies above, and a binary search over the band plus a
 // trial of its neighbour leaves the two bands either side of 8 N, of which the nearer is kept.
-// Their count difference times fine_per_count is a first band step, multiplied out one bit a
-// cycle. While hold is high the trial in hand waits in its settle and then starts again, so no
-// window that saw the reference missing is ever judged.
+// Each trial is judged over two cycles to keep paths short. While hold is high the trial in hand
+// waits in its settle and then starts again, so no window that saw the reference missing is ever
+// judged.
 module band_search (
     input  logic        clk,
     input  logic        rst_n,
@@ -16,11 +16,9 @@ module band_search (
     input  logic        skip_band,
     input  logic [2:0]  range_init,
     input  logic [3:0]  band_init,
-    input  logic [7:0]  fine_per_count,
     input  logic [7:0]  edge_gray,
     output logic [2:0]  dco_range,
     output logic [3:0]  band,
-    output logic [7:0]  band_step,
     output logic        busy,
     output logic        done
 );
@@ -33,8 +31,7 @@ module band_search (
         RANGE,
         BAND,
         NEIGHBOUR,
-        FINISH,
-        DONE
+        FINISH
     } step_t;
 
     // Divider edge count, brought over from the divider domain in Gray code
@@ -88,17 +85,8 @@ module band_search (
 
     // The two bands either side of 8 N
     logic [3:0]  low_band;
-    logic [7:0]  low_count;
     logic [10:0] low_distance;
-    logic [7:0]  high_count;
     logic [10:0] high_distance;
-
-    // Band step, multiplied out by shift and add
-    logic [7:0]  step_counts;
-    logic [7:0]  step_factor;
-    logic [15:0] step_shifted;
-    logic [15:0] step_sum;
-    logic [3:0]  step_bits;
 
     assign busy = step != IDLE;
 
@@ -127,18 +115,10 @@ module band_search (
             band_result   <= '0;
             dco_range     <= 3'd4;
             band          <= 4'd8;
-            band_step     <= '0;
             done          <= 1'b0;
             low_band      <= '0;
-            low_count     <= '0;
             low_distance  <= '0;
-            high_count    <= '0;
             high_distance <= '0;
-            step_counts   <= '0;
-            step_factor   <= '0;
-            step_shifted  <= '0;
-            step_sum      <= '0;
-            step_bits     <= '0;
             range_low_distance  <= '0;
             range_low_known     <= 1'b0;
             range_high_distance <= '0;
@@ -148,9 +128,6 @@ module band_search (
             counting     <= 1'b0;
             judging      <= '0;
             wait_count   <= SETTLE_CYCLES;
-            band_step    <= '0;
-            step_counts  <= '0;
-            step_bits    <= 4'd8;
             range_low_known  <= 1'b0;
             range_high_known <= 1'b0;
             range_result <= skip_range ? range_init : 3'd0;
@@ -170,31 +147,13 @@ module band_search (
                 dco_range <= range_init;
                 band      <= band_init;
             end
-        end else if (hold && step != IDLE && step != FINISH && step != DONE) begin
+        end else if (hold && step != IDLE && step != FINISH) begin
             counting   <= 1'b0;
             judging    <= '0;
             wait_count <= SETTLE_CYCLES;
         end else if (step == FINISH) begin
-            // Band step = step_counts x fine_per_count, saturated
-            if (step_bits == 4'd8) begin
-                step_factor  <= fine_per_count;
-                step_shifted <= {8'd0, step_counts};
-                step_sum     <= '0;
-                step_bits    <= 4'd7;
-            end else begin
-                if (step_factor[0])
-                    step_sum <= step_sum + step_shifted;
-                step_factor  <= step_factor >> 1;
-                step_shifted <= step_shifted << 1;
-                if (step_bits == 4'd0)
-                    step <= DONE;
-                else
-                    step_bits <= step_bits - 4'd1;
-            end
-        end else if (step == DONE) begin
-            band_step <= step_sum > 16'd255 ? 8'd255 : step_sum[7:0];
-            done      <= 1'b1;
-            step      <= IDLE;
+            done <= 1'b1;
+            step <= IDLE;
         end else if (step == IDLE) begin
             // waiting for a start
         end else if (judging == 2'd1) begin
@@ -239,10 +198,8 @@ module band_search (
                     if (below) begin
                         band_result  <= band;
                         low_band     <= band;
-                        low_count    <= count;
                         low_distance <= distance;
                     end else begin
-                        high_count    <= count;
                         high_distance <= distance;
                     end
                     if (bit_index == 2'd0) begin
@@ -264,17 +221,13 @@ module band_search (
 
                 NEIGHBOUR: begin
                     step <= FINISH;
-                    if (band == 4'd14 && low_band == 4'd15) begin
-                        // Band 15 is below 8 N, and band 14 is its neighbour
-                        band        <= 4'd15;
-                        step_counts <= low_count > count ? low_count - count : 8'd0;
-                    end else if (band == low_band) begin
-                        band        <= distance <= high_distance ? low_band : low_band + 4'd1;
-                        step_counts <= high_count > count ? high_count - count : 8'd0;
-                    end else begin
-                        band        <= low_distance <= distance ? low_band : band;
-                        step_counts <= count > low_count ? count - low_count : 8'd0;
-                    end
+                    // Band 15 below 8 N has band 14 as its neighbour
+                    if (band == 4'd14 && low_band == 4'd15)
+                        band <= 4'd15;
+                    else if (band == low_band)
+                        band <= distance <= high_distance ? low_band : low_band + 4'd1;
+                    else
+                        band <= low_distance <= distance ? low_band : band;
                 end
 
                 default: ;

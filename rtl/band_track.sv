@@ -1,11 +1,9 @@
-// Band tracking. Before the first lock on a new band the sequencer asks for one step to the
-// neighbouring band on the side of the integrator's code, with the loop closed, and the
-// integrator's settled change 1 us later becomes the band step. In lock, when the fine code leaves
-// its middle half, the band steps by one and the loop filter moves its integrator by the band
-// step on the same edge. Every step runs for 1 us under the acquisition gains with loss of lock
-// masked, and a step taken in lock measures the band step again. While the loop acquires, the
-// band steps once the integrator reaches an end of the fine bank, so that a lock can be found
-// from a band that has drifted out of reach.
+// Band tracking. Before the first lock on a new band the sequencer asks for a step to the
+// neighbouring band and back with the loop closed, and the integrator's settled change 1 us after
+// each step becomes the band step. In lock, when the fine code leaves its middle half, the band
+// steps by one and the loop filter moves its integrator by the band step on the same edge, and
+// while the loop acquires it steps once the integrator reaches an end of the fine bank. Every
+// step runs for 1 us under the acquisition gains with loss of lock masked.
 module band_track (
     input  logic       clk,
     input  logic       rst_n,
@@ -33,8 +31,11 @@ module band_track (
     logic [6:0] track_count;
     logic [7:0] integrator_before;
     logic       measuring;
+    logic [1:0] measure_steps;
+    logic       first_up;
 
     assign tracking = track_count != 7'd0;
+    assign measured = measure_steps == 2'd2;
 
     // Outside lock we look at the integrator, not at fine, because the geared proportional term
     // takes fine to either end for a few cycles at the start of every acquisition
@@ -43,7 +44,10 @@ module band_track (
     logic want_down;
     logic idle;
 
-    assign measure_up = band == 4'd0 || (band != 4'd15 && integrator_code[7]);
+    // The step back is made with the band step just measured, so it lands the fine code near
+    // where it started and measures the step a second time from a close first guess
+    assign measure_up = measure_steps == 2'd0 ? band == 4'd0 || (band != 4'd15 && integrator_code[7])
+                                               : !first_up;
     assign want_up    = (locked && fine > 8'd191) || (acquiring && integrator_code == 8'd255)
                         || (measure && !measured && measure_up);
     assign want_down  = (locked && fine < 8'd64) || (acquiring && integrator_code == 8'd0)
@@ -74,18 +78,21 @@ module band_track (
             track_count       <= '0;
             integrator_before <= '0;
             measuring         <= 1'b0;
-            measured          <= 1'b0;
+            measure_steps     <= '0;
+            first_up          <= 1'b0;
         end else if (load) begin
-            band        <= band_init;
-            band_step   <= band_step_init;
-            track_count <= '0;
-            measuring   <= 1'b0;
-            measured    <= 1'b0;
+            band          <= band_init;
+            band_step     <= band_step_init;
+            track_count   <= '0;
+            measuring     <= 1'b0;
+            measure_steps <= '0;
         end else if (track_up || track_down) begin
             band              <= track_up ? band + 4'd1 : band - 4'd1;
             track_count       <= TRACK_CYCLES;
             integrator_before <= integrator_code;
             measuring         <= locked || measure;
+            if (measure_steps == 2'd0)
+                first_up <= track_up;
         end else if (tracking) begin
             track_count <= track_count - 7'd1;
             if (hold)
@@ -93,7 +100,8 @@ module band_track (
             if (track_count == 7'd1 && measuring && !hold) begin
                 band_step <= integrator_code > integrator_before ? integrator_code - integrator_before
                                                                  : integrator_before - integrator_code;
-                measured  <= 1'b1;
+                if (measure && !measured)
+                    measure_steps <= measure_steps + 2'd1;
             end
         end
     end

@@ -173,21 +173,18 @@ module caddis_logic #(
         .coarse_ovr      (coarse_ovr)
     );
 
-    // TDC word and sign, registered on the edge that samples them. The trim reads the word as
-    // it is. The filter reads it complemented when the sign is negative (line_word), and that
-    // inversion is made ahead of the flops, where the word leaves 1.8 ns of the period unused,
-    // to shorten the filter's first stage.
-    logic [27:0] q_word;
+    // TDC word and sign, registered on the edge that samples them. The word is complemented
+    // when the sign is negative (line_word), and that inversion is made ahead of the flops, where
+    // the word leaves 1.8 ns of the period unused, to shorten the filter's first stage. The trim
+    // counts the same flops and undoes the inversion on its count.
     logic [27:0] line_word;
     logic        sign_word;
 
     always_ff @(posedge clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            q_word    <= '0;
             line_word <= '0;
             sign_word <= 1'b1;
         end else begin
-            q_word    <= q;
             line_word <= sign ? q : ~q;
             sign_word <= sign;
         end
@@ -293,7 +290,8 @@ module caddis_logic #(
         .skip_coarse (override_enable[4]),
         .skip_walk   (override_enable[3]),
         .coarse_init (override_enable[4] ? coarse_ovr : 2'd1),
-        .q_word      (q_word),
+        .line_word   (line_word),
+        .sign_word   (sign_word),
         .pvt_cap     (cal_code),
         .tdc_coarse  (cal_coarse),
         .comp        (comp),
@@ -310,7 +308,6 @@ module caddis_logic #(
     logic [7:0] edge_gray;
     logic [2:0] search_range;
     logic [3:0] search_band;
-    logic [7:0] search_step;
 
     edge_counter divider_edges (.clk(div_clk), .rst_n(div_rst_n), .gray(edge_gray));
 
@@ -324,11 +321,9 @@ module caddis_logic #(
         .skip_band      (override_enable[1]),
         .range_init     (range_ovr),
         .band_init      (band_ovr),
-        .fine_per_count (fine_per_count),
         .edge_gray      (edge_gray),
         .dco_range      (search_range),
         .band           (search_band),
-        .band_step      (search_step),
         .busy           (search_busy),
         .done           (search_done)
     );
@@ -360,7 +355,7 @@ module caddis_logic #(
         .load            (filter_load),
         .hold            (filter_hold),
         .band_init       (band_start),
-        .band_step_init  (search_step),
+        .band_step_init  (fine_per_count),
         .measure         (measure && track_free),
         .locked          (track_locked && track_free),
         .acquiring       (track_acquire && track_free),

@@ -14,7 +14,8 @@ module tdc_cal #(
     input  logic        skip_coarse,
     input  logic        skip_walk,
     input  logic [1:0]  coarse_init,
-    input  logic [27:0] q_word,
+    input  logic [27:0] line_word,
+    input  logic        sign_word,
     output logic [5:0]  pvt_cap,
     output logic [1:0]  tdc_coarse,
     output logic        comp,
@@ -54,10 +55,15 @@ module tdc_cal #(
     logic [4:0] word_count;
     logic [4:0] high_count;
 
-    popcount #(.WIDTH(28)) line (.bits(q_word), .count(word_count));
+    logic [4:0] line_count;
+
+    popcount #(.WIDTH(28)) line (.bits(line_word), .count(line_count));
+
+    assign word_count = sign_word ? line_count : 5'd28 - line_count;
 
     // Sum of the latest measured code, and the sum kept before it. The two counts are
-    // registered apart and added where the sum is used.
+    // registered apart, and their sum a cycle later, because a decision reads the counts only
+    // two cycles after they are taken.
     logic [4:0] low_kept;
     logic [4:0] high_kept;
     logic [6:0] sum;
@@ -67,7 +73,12 @@ module tdc_cal #(
     logic [5:0] previous_code;
     logic       have_previous;
 
-    assign sum = 7'(low_kept) + 7'(high_kept);
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            sum <= '0;
+        else
+            sum <= 7'(low_kept) + 7'(high_kept);
+    end
 
     // Walk decision
     logic       reached;

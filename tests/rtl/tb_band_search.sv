@@ -13,11 +13,9 @@ module tb_band_search;
     logic        skip_band = 1'b0;
     logic [2:0]  range_init = 3'd2;
     logic [3:0]  band_init = 4'd6;
-    logic [7:0]  fine_per_count = 8'd23;
     logic [7:0]  edge_gray;
     logic [2:0]  dco_range;
     logic [3:0]  band;
-    logic [7:0]  band_step;
     logic        busy;
     logic        done;
 
@@ -51,7 +49,6 @@ module tb_band_search;
         real target_ghz;
         real error_ghz;
         real best_error;
-        real expected_step;
         int  cycles;
         base_ghz = base;
         n_word   = word;
@@ -72,9 +69,8 @@ module tb_band_search;
         for (int b = 0; b < 16; b++)
             if ((dco_ghz(dco_range, b) - target_ghz) ** 2 < best_error ** 2)
                 best_error = dco_ghz(dco_range, b) - target_ghz;
-        expected_step = band_ghz / 0.0125 * fine_per_count;
-        $display("     %s: range %0d band %0d, %.4f GHz for %.4f, step %0d codes (%.1f), %0d cycles",
-                 name, dco_range, band, dco_ghz(dco_range, band), target_ghz, band_step, expected_step, cycles);
+        $display("     %s: range %0d band %0d, %.4f GHz for %.4f, %0d cycles",
+                 name, dco_range, band, dco_ghz(dco_range, band), target_ghz, cycles);
 
         // A count is worth 12.5 MHz and can be off by one, so the band kept may be that much
         // further from the target than the best band
@@ -85,11 +81,6 @@ module tb_band_search;
         // The range kept has its band-8 count nearer 8 N, so the band stays near the middle
         if (searched && (band < 4 || band > 12)) begin
             $display("FAIL %s: band %0d leaves little room to track", name, band);
-            failures++;
-        end
-        if (searched && (band_step < expected_step - fine_per_count - 1
-                         || band_step > expected_step + fine_per_count + 1)) begin
-            $display("FAIL %s: band step %0d codes, expected %.1f within one count", name, band_step, expected_step);
             failures++;
         end
         if (cycles > (interrupt ? 10 * 74 + 46 : 9 * 74 + 16)) begin

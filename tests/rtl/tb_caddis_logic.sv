@@ -257,9 +257,9 @@ module tb_caddis_logic;
         expect_value("cold: search after the regulator's wait", search_cycle, ldo_cycle + 262);
         expect_value("cold: dco_range", dco_range, 3);
         expect_range("cold: band", band, 8, 10);
-        expect_value("cold: gear cycles, with the measuring step's", gear_cycles_seen, 200 + 100);
-        expect_value("cold: lock after the gear, the measuring step and twice 64 cycles", lock_cycle - acquire_cycle,
-                     200 + 100 + 2 * 64 + 5);
+        expect_value("cold: gear cycles, with the two measuring steps'", gear_cycles_seen, 200 + 2 * 100);
+        expect_value("cold: lock after the gear, two measuring steps and twice 64 cycles", lock_cycle - acquire_cycle,
+                     200 + 2 * 100 + 2 * 64 + 7);
         expect_value("cold: sel on the DCO in lock", sel, 1);
         expect_value("cold: force_ref", force_ref, 0);
         expect_value("cold: lor", lor, 0);

@@ -11,7 +11,9 @@ module tb_tdc_cal;
     logic        skip_walk = 1'b0;
     logic [1:0]  coarse_init = 2'd1;
     logic [27:0] q = '0;
-    logic [27:0] q_word = '0;
+    logic [27:0] line_word = '0;
+    logic        sign_word = 1'b1;
+    bit          sign = 1'b1;
     logic [5:0]  pvt_cap;
     logic [1:0]  tdc_coarse;
     logic        comp;
@@ -53,9 +55,13 @@ module tb_tdc_cal;
     assign #(LOGIC_NS) comp       = launch_comp;
     assign #(LOGIC_NS) phase      = launch_phase;
 
-    // Word register of caddis_logic
-    always @(posedge clk)
-        q_word <= q;
+    // Word register of caddis_logic. The sign alternates here, so the trim must undo the
+    // complement that a negative sign brings.
+    always @(posedge clk) begin
+        sign      <= !sign;
+        line_word <= sign ? q : ~q;
+        sign_word <= sign;
+    end
 
     // Line model. A higher coarse code gives a shorter step, a higher PVT_CAP a longer one.
     function automatic real step_ns(input int code, input int coarse);
