@@ -186,6 +186,7 @@ def main():
         cases, failures = run_bench(folder)
         unknowns, passed = reset_result(run_reset_test(folder))
         setup, hold = timing.estimate(folder)
+        cells, area, flops = timing.size(folder)
     except (BenchError, OSError, RuntimeError, ValueError, subprocess.SubprocessError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -203,6 +204,9 @@ def main():
     print(f"reset_unknowns = {unknowns}")
     print(f"setup_slack_est_ns = {setup:.3f}")
     print(f"hold_slack_est_ns = {hold:.3f}")
+    print(f"cells_tt = {cells}")
+    print(f"area_tt_um2 = {area:.0f}")
+    print(f"flops_tt = {flops}")
     return 0
 
 

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd"
 LIBERTY = "lib/sky130_fd_sc_hd__ss_100C_1v60.lib"
+TYPICAL_LIBERTY = "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 TECH_LEF = "techlef/sky130_fd_sc_hd__nom.tlef"
 CELL_LEF = "lef/sky130_fd_sc_hd.lef"
 TOP = "caddis_logic"
@@ -29,12 +30,12 @@ MAX_FANOUT = 16
 SYNTH_MINUTES = 10
 
 
-def library_files():
+def library_files(liberty=LIBERTY):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise FileNotFoundError("PDK_ROOT is not set")
     library = Path(root) / LIBRARY
-    files = [library / LIBERTY, library / TECH_LEF, library / CELL_LEF]
+    files = [library / liberty, library / TECH_LEF, library / CELL_LEF]
     for path in files:
         if not path.is_file():
             raise FileNotFoundError(f"no kit file at {path}")
@@ -120,6 +121,36 @@ def parse_slack(log):
         if values[kind] != values[kind] or abs(values[kind]) > 1e6:
             raise ValueError(f"slack {lines[0]} is no timing figure")
     return values["max"], values["min"]
+
+
+def parse_size(log):
+    """Cells, area in um2 and flops of the top module from the last Yosys stat report.
+
+    A report without its cell line, its area line or any flop is an error.
+    """
+    start = log.rfind("Printing statistics.")
+    if start < 0:
+        raise ValueError("Yosys printed no statistics")
+    report = log[start:]
+    cells = re.search(r"^\s+(\d+)\s+\S+\s+cells\s*$", report, re.M)
+    area = re.search(rf"^\s+Chip area for module '\\{TOP}': ([0-9.]+)\s*$", report, re.M)
+    if cells is None or area is None:
+        raise ValueError("the statistics have no cell count or no chip area")
+    flops = sum(int(count) for count in
+                re.findall(r"^\s+(\d+)\s+\S+\s+sky130_fd_sc_hd__(?:df|edf|sdf)\w*\s*$", report, re.M))
+    if flops == 0:
+        raise ValueError("the statistics list no flops")
+    return int(cells.group(1)), float(area.group(1)), flops
+
+
+def size(folder, files=None):
+    """Cells, area and flops of the logic synthesised with the typical library."""
+    folder = Path(folder)
+    liberty = library_files(TYPICAL_LIBERTY)[0]
+    (folder / "size.ys").write_text(synth_script(files or sources(), liberty, folder / "caddis_logic_tt.v"))
+    run(["yosys", "-q", "-l", str(folder / "size.log"), str(folder / "size.ys")],
+        folder / "yosys_size.out", SYNTH_MINUTES)
+    return parse_size((folder / "size.log").read_text())
 
 
 def run(command, log, minutes):

@@ -69,6 +69,19 @@ def test_case_file_read():
     assert logic.plusargs("x", settings) == ["+case=x", "+seed=3", "+stop_when=cal", "+stop_ns=1000.0"]
 
 
+def test_case_file_read_sweep_and_search_keys():
+    text = "n = 7.5\nstop_when = range_trial\nouta ges = 1\nseed = 4\n"
+    with pytest.raises(ValueError):
+        logic.read_case(text, "x")
+    text = ("n = 7.5\nstop_when = locked\noutages = 14\noutage_step_ns = 3\nsearch_range = 4\nsearch_band = 7\n"
+            "acquire_drift_pct = 3.5\nseed = 4\n")
+    settings = logic.read_case(text, "x")
+    assert settings == {"n": 7.5, "stop_when": "locked", "outages": 14, "outage_step_ns": 3.0, "search_range": 4,
+                        "search_band": 7, "acquire_drift_pct": 3.5, "seed": 4}
+    assert "+outages=14" in logic.plusargs("x", settings)
+    assert logic.read_case("n = 7.5\nstop_when = range_trial\nseed = 1\n", "x")["stop_when"] == "range_trial"
+
+
 def test_case_file_read_new_n_and_holdover_drift():
     text = "n = 7.5\nwrite_n = 5.0\noutage_drift_pct = -12\nseed = 4\n"
     settings = logic.read_case(text, "x")
@@ -88,6 +101,7 @@ def test_case_file_read_new_n_and_holdover_drift():
     "n = 7.5\nseed = 1\nstop_when = later\n",
     "n = 7.5\nseed = 1\nseed = 2\n",
     "n = 7.5\nseed = one\n",
+    "n = 7.5\nseed = 1\noutages = 2.5\n",
     "n 7.5\nseed = 1\n",
 ])
 def test_case_file_garbled(text):

@@ -44,3 +44,38 @@ def test_scripts_carry_the_constraints():
     synth = timing.synth_script(["a.sv"], "slow.lib", "net.v")
     assert "-dont_use *lpflow*" in synth
     assert "read_slang a.sv --top caddis_logic" in synth
+
+
+STAT = """2.27. Printing statistics.
+     6100 5.70E+04 cells
+       40 1.00E+03   sky130_fd_sc_hd__dfrtp_1
+   Chip area for module '\\caddis_logic': 57000.000000
+
+9. Printing statistics.
+
+=== caddis_logic ===
+
+     4845 4.63E+04 cells
+       66 1.65E+03   sky130_fd_sc_hd__dfrtn_1
+      669 1.67E+04   sky130_fd_sc_hd__dfrtp_1
+       60 1.58E+03   sky130_fd_sc_hd__dfstp_1
+       22  440.422   sky130_fd_sc_hd__dfxtp_1
+      271 1.36E+03   sky130_fd_sc_hd__a21oi_1
+   Chip area for module '\\caddis_logic': 46288.144000
+"""
+
+
+def test_size_read_from_the_last_report():
+    assert timing.parse_size(STAT) == (4845, 46288.144, 817)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    STAT.split("9. Printing")[0].replace("Printing statistics.", "Statistics."),
+    STAT.replace("     4845 4.63E+04 cells\n", ""),
+    STAT.replace("Chip area for module '\\caddis_logic': 46288.144000", "Chip area: 46288"),
+    "9. Printing statistics.\n     4845 4.63E+04 cells\n   Chip area for module '\\caddis_logic': 4.0\n",
+])
+def test_size_missing_or_garbled(log):
+    with pytest.raises(ValueError):
+        timing.parse_size(log)
