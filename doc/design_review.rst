@@ -318,3 +318,46 @@ first reading take one row each.
        The two run side by side as one-thread processes, and the bench prints the CPU
        minutes of each. The single long run is ``make loop-long``.
      - The CPU time of each run, printed by the loop bench.
+   * - A reference that returns within about 25 cycles of the end of a range or band trial's
+       window leaves the outage's divider edges in the count, because the search kept
+       counting through the reference check. At N = 7.5 the search ended at range 1, band 15
+       and never locked.
+     - Breaks lock_time after an outage before lock
+     - The search holds from the first cycle of lor_ref to the end of the check, and the
+       trial in hand starts its window again after it.
+     - The logic bench's lor_range_trial_end and lor_band_trial_end, each with the window's
+       last 20 or 12 cycles after the return.
+   * - During the regulator's wait and tdc_cal the modulator dithered the ratio from 4 to 7,
+       so at N = 5.05 a DCO above 0.8 GHz at its reset codes raised false lor flags (0.874 GHz
+       in the ff model).
+     - Breaks lock_time and no_lor at ff
+     - Ratio 8 is held from en_dco through calibration and the search, and through a check
+       that resumes one of them, which moves the detector's limit to 1.6 GHz.
+     - The logic bench's fast_dco_n5p05 and fast_dco_n5p05_fast_line.
+   * - When the range trials at 4, 2 and 1 all count above 8 N, range 0 was kept without a
+       trial, and at N = 5.0 with a fast DCO the loop could not reach 0.5 GHz from it.
+     - Breaks lock_time at ff
+     - Range 0 is counted whenever no range below 8 N has been seen, and the nearer of
+       ranges 0 and 1 is kept.
+     - The logic bench's range_zero_n5p0_f352, f357 and f363, and tb_band_search.
+   * - lock rose for up to a reference period as the reference returned, because lor fell
+       before the frozen lock_q was cleared.
+     - Breaks the lock output's meaning for the power manager
+     - lor holds until the reference domain acknowledges it with lock low, through two
+       flops. The status word reads lor_ref, and the sampler has a second flop.
+     - The logic bench's lor_return_sweep (14 outages from 2000 to 2039 ns) and every case
+       with an outage after lock, which fail on any lock pulse, and tb_lor_detect.
+   * - The band step from the search's count difference was 0, 23 or 46 fine codes for a
+       true 24, and band tracking could step in the first cycle of lock, so the output moved
+       1.39% with lock high at N = 6.37.
+     - Breaks frequency at lock after a band step
+     - At the first lock on a new band the loop steps to the neighbouring band and back,
+       each step measured over 1 us, before lock is asserted. Tracking waits 1 us in lock.
+     - The logic bench's band_step_at_lock and its frequency_excursion check on every case
+       (at most 0.5% over each reference period for 3 us after lock).
+   * - The logic had 907 flops at tt, with the TDC word registered twice and the band step
+       multiplied out in the search.
+     - Risks the logic's share of the power row
+     - One register for the TDC word, the trim's count corrected for the sign instead, and
+       the search's band-step product removed. 817 flops and 4,845 cells.
+     - The logic bench's synthesis at tt and its setup slack estimate (0.78 ns).

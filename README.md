@@ -55,9 +55,10 @@ Every figure below names the run that made it and whether it comes from the sche
 | Divider | power at 0.75 GHz, ratio 8 | 0.103 mW | 0.097 mW | 0.110 mW | 0.5 mW | divider bench, schematic |
 | Output | shortest phase through a bypass switch at 0.8 GHz | 621 ps | 602 ps | 581 ps | 560 ps | bypass bench, schematic |
 | Output | 20-80% edge into 200 fF | 66.9 ps | 83.2 ps | 57.2 ps | 120 ps | bypass bench, schematic |
-| Logic | cases of the logic bench, and failures | 22, 0 | | | at least 6, none | logic bench, behavioural model in Icarus |
+| Logic | cases of the logic bench, and failures | 31, 0 | | | at least 6, none | logic bench, behavioural model in Icarus |
 | Logic | unknown outputs after reset | 0 | | | none | logic bench, Icarus |
-| Logic | worst setup slack, synthesised, unplaced | +0.96 ns at ss 100 C 1.60 V with a 5% derate | | | 0 | logic bench, Yosys and OpenROAD, run outside CI |
+| Logic | worst setup slack, synthesised, unplaced | +0.78 ns at ss 100 C 1.60 V with a 5% derate | | | 0 | logic bench, Yosys and OpenROAD, run outside CI |
+| Logic | size, synthesised to sky130_fd_sc_hd at tt | 4,845 cells, 46,288 um2, 817 flops | | | reported | logic bench, Yosys, run outside CI |
 | Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 12.62 us | 13.65 us | 12.63 us | 20 us | model bench, model fitted to this corner's blocks, CI run |
 | Model | loss of reference flagged, codes moved while lost | 5.03 to 6.36 reference periods, 0 LSB | 3.83 to 5.05 periods, 0 LSB | 5.30 to 6.03 periods, 0 LSB | 8 periods, none | model bench, model, CI run |
 | Model | relock after the reference returns | 2.90 to 2.91 us | 2.91 us | 2.90 to 2.91 us | 10 us | model bench, model, CI run |
@@ -96,7 +97,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | model | 2.7 to 4.1 | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 50 over three processes, 25 to 30 of it in the settling run | 1 |
 | lor | about 6 | 1 |
-| logic | 0.4 | 1, no corner |
+| logic | 0.9 | 1, no corner |
 
 ## Tools
 
