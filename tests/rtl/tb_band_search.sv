@@ -45,7 +45,7 @@ module tb_band_search;
 
     // The band the search should keep: nearest to 8 N at the range it found
     task automatic run(input string name, input real base, input logic [19:0] word, input bit interrupt,
-                       input bit searched = 1'b1);
+                       input bit searched = 1'b1, input int expected_range = -1);
         real target_ghz;
         real error_ghz;
         real best_error;
@@ -78,6 +78,10 @@ module tb_band_search;
             $display("FAIL %s: %.4f GHz off where band %0d is only %.4f off", name, error_ghz, band, best_error);
             failures++;
         end
+        if (expected_range >= 0 && dco_range != expected_range) begin
+            $display("FAIL %s: range %0d kept, expected %0d", name, dco_range, expected_range);
+            failures++;
+        end
         // The range kept has its band-8 count nearer 8 N, so the band stays near the middle
         if (searched && (band < 4 || band > 12)) begin
             $display("FAIL %s: band %0d leaves little room to track", name, band);
@@ -101,7 +105,8 @@ module tb_band_search;
         run("fast, N = 8.0", 0.45, 20'h80000, 1'b0);
         run("target on a band edge", 0.40, 20'h7_5C29, 1'b0);
         run("interrupted trial", 0.40, 20'h78000, 1'b1);
-        run("every range above 8 N at band 8, N = 5.0", 0.25, 20'h50000, 1'b0);
+        // Ranges 4, 2 and 1 count above 8 N at band 8, and range 1 is much the nearer
+        run("every range above 8 N at band 8, N = 5.0", 0.2248, 20'h50000, 1'b0, 1'b1, 1);
 
         // Overridden range and band take no trial
         skip_range = 1'b1;

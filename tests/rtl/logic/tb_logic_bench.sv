@@ -295,13 +295,13 @@ module tb_logic_bench;
     // relock can come yet because the gear alone lasts 2 us
     bit  watch_pulses = 1'b0;
     int  lock_pulses = 0;
-    real first_pulse = -1.0;
+    real first_pulse_ns = -1.0;
 
     always @(posedge lock)
         if (rst_n && watch_pulses) begin
             lock_pulses++;
-            if (first_pulse < 0.0)
-                first_pulse = $realtime - outage_start_ns;
+            if (first_pulse_ns < 0.0)
+                first_pulse_ns = $realtime - outage_start_ns;
         end
 
     // Codes held while the reference is away
@@ -704,9 +704,12 @@ module tb_logic_bench;
         end
 
         if (stop_when == "locked") begin
-            check("no_lock_pulse", lock_pulses == 0,
-                  $sformatf("%0d lock rises from a stop to 1 us after the return, first %.1f ns after the last edge",
-                            lock_pulses, first_pulse));
+            if (lock_pulses == 0)
+                detail = $sformatf("no lock rise from any stop to 1 us after its return, outages %0d", outages_done);
+            else
+                detail = $sformatf("%0d lock rises from a stop to 1 us after its return, outages %0d, the first %.1f ns after its last edge",
+                                   lock_pulses, outages_done, first_pulse_ns);
+            check("no_lock_pulse", lock_pulses == 0, detail);
             check("codes_held", held_changes == 0, $sformatf("%0d changes while the reference was away, first %s", held_changes, first_change));
             if (relock_ns < 0.0)
                 detail = "no relock";
