@@ -97,7 +97,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | model | 2.7 to 4.1 | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 50 over three processes, 25 to 30 of it in the settling run | 1 |
 | lor | about 6 | 1 |
-| logic | 0.9 | 1, no corner |
+| logic | 0.8 to 0.9 | 1, no corner |
 
 ## Tools
 
