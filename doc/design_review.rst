@@ -333,7 +333,8 @@ first reading take one row each.
      - Breaks lock_time and no_lor at ff
      - Ratio 8 is held from en_dco through calibration and the search, and through a check
        that resumes one of them, which moves the detector's limit to 1.6 GHz.
-     - The logic bench's fast_dco_n5p05 and fast_dco_n5p05_fast_line.
+     - The logic bench's fast_dco_n5p05, fast_dco_n5p05_fast_line and
+       fast_dco_n5p05_slower (0.83 GHz).
    * - When the range trials at 4, 2 and 1 all count above 8 N, range 0 was kept without a
        trial, and at N = 5.0 with a fast DCO the loop could not reach 0.5 GHz from it.
      - Breaks lock_time at ff

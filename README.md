@@ -55,7 +55,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | Divider | power at 0.75 GHz, ratio 8 | 0.103 mW | 0.097 mW | 0.110 mW | 0.5 mW | divider bench, schematic |
 | Output | shortest phase through a bypass switch at 0.8 GHz | 621 ps | 602 ps | 581 ps | 560 ps | bypass bench, schematic |
 | Output | 20-80% edge into 200 fF | 66.9 ps | 83.2 ps | 57.2 ps | 120 ps | bypass bench, schematic |
-| Logic | cases of the logic bench, and failures | 31, 0 | | | at least 6, none | logic bench, behavioural model in Icarus |
+| Logic | cases of the logic bench, and failures | 32, 0 | | | at least 6, none | logic bench, behavioural model in Icarus |
 | Logic | unknown outputs after reset | 0 | | | none | logic bench, Icarus |
 | Logic | worst setup slack, synthesised, unplaced | +0.78 ns at ss 100 C 1.60 V with a 5% derate | | | 0 | logic bench, Yosys and OpenROAD, run outside CI |
 | Logic | size, synthesised to sky130_fd_sc_hd at tt | 4,845 cells, 46,288 um2, 817 flops | | | reported | logic bench, Yosys, run outside CI |
