@@ -348,9 +348,9 @@ first reading take one row each.
        flops. The status word reads lor_ref, and the sampler has a second flop.
      - The logic bench's lor_return_sweep (14 outages from 2000 to 2039 ns) and every case
        with an outage after lock, which fail on any lock pulse, and tb_lor_detect.
-   * - The band step from the search's count difference was 0, 23 or 46 fine codes for a
-       true 24, and band tracking could step in the first cycle of lock, so the output moved
-       1.39% with lock high at N = 6.37.
+   * - The band step from the search's count difference could only be a multiple of 23 fine
+       codes (46 where the loop measured 30 at N = 6.37), and band tracking could step in the
+       first cycle of lock, so the output moved 1.39% with lock high.
      - Breaks frequency at lock after a band step
      - At the first lock on a new band the loop steps to the neighbouring band and back,
        each step measured over 1 us, before lock is asserted. Tracking waits 1 us in lock.
