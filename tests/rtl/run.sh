@@ -1,5 +1,5 @@
 #!/bin/sh
-# Icarus testbenches for the logic, run from anywhere
+# Icarus testbenches for the logic, run from anywhere. A testbench that runs past 10 minutes fails.
 set -u
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -14,7 +14,7 @@ run() {
     shift
     if iverilog -g2012 -Wall -Wno-timescale -o "$out/$name" "$root/tests/rtl/$name.sv" "$@" \
             >"$out/$name.log" 2>&1 \
-        && vvp -n "$out/$name" >>"$out/$name.log" 2>&1 \
+        && timeout 600 vvp -n "$out/$name" >>"$out/$name.log" 2>&1 \
         && grep -q "^PASS $name" "$out/$name.log"; then
         echo "PASS $name"
         passed=$((passed + 1))
