@@ -52,9 +52,10 @@ lor: netlists
 loop-long: netlists
 	signoff sim signoff/caddis.toml loop_long --corner tt
 
-# every block's shortest bench at the crossings of the ranges, outside CI; results go in the README
+# every block's shortest bench at the crossings of the ranges, outside CI; results go in doc/crossings.md
+CROSSING_BENCHES ?= bias,ldo,dco,divider,pfd,tdc,bypass
 crossings: netlists
-	$(PYTHON) -m caddis.crossings --jobs $(JOBS)
+	$(PYTHON) -m caddis.crossings --jobs $(JOBS) --benches $(CROSSING_BENCHES)
 
 # every cell's operating point at tt, ss and ff with ngspice's model check on
 modelcheck: netlists

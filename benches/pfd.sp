@@ -97,7 +97,9 @@ xq_load27 q27 0 logic_load
 
 .options klu method=trap
 .control
-tran 5p 152n
+* A 15 ps step limit costs a third of a 5 ps one, and in trials moved delay_mismatch_ps by
+* under 0.6 ps. A 20 ps limit stopped on a time step too small at ff, 1.71 V and 125 C.
+tran 5p 152n 0 15p
 
 let half = v(vdd)[0]/2
 let period = 10n
@@ -178,6 +180,15 @@ let keep = crossing and (cycle ge 2) and (cycle ne 7) and (cycle ne 10) and (cyc
 let late = t_cross - t_first_ref - cycle*period
 let window_min = vecmin(late*keep + (1 - keep))
 let window_max = vecmax(late*keep - (1 - keep))
+
+* A stop counts only if it reaches 80% of the supply, because a runt that just crosses
+* mid-rail may not clock every sense flop of the line. More stops than cycles give a
+* positive extra_stop_edges, missing ones a negative figure.
+let high80 = 0.8*v(vdd)[0]
+let crossing = (v_before lt high80) and (v_after ge high80)
+let t_cross = t_before + (high80 - v_before)/(v_after - v_before + 1e-12)*(t_after - t_before)
+let cycle = floor((t_cross - t_first_ref)/period)
+let keep = crossing and (cycle ge 2) and (cycle ne 7) and (cycle ne 10) and (cycle ne 13)
 let stop_edges = mean(keep)*length(keep)
 
 let v_before = v(sign)[0,n-2]

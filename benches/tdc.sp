@@ -89,13 +89,13 @@ xl27 q27 0 logic_load
 xlsign sign 0 logic_load
 
 * time-step guard, tied to nothing else
-* The slots need steps of about 20 ps for their tap times (a 1 ns limit reads the step 2% long),
-* but the 64-cycle wait after a coarse step measures nothing and would cost most of the run at
-* that pace. The run therefore has a 1 ns step limit, and this source's own truncation error holds
-* the step near 18 ps while it swings. The control block silences it for the wait and the power
-* cycle. Its frequency is kept off the simple fractions of the step so that no sampling of it
-* looks flat.
-vguard guard 0 sin(0 1 6.7g)
+* The tap times need steps of about 20 ps (a 1 ns limit reads the step 2% long), but the rest of a
+* slot only needs the counts, and at that pace it would cost twice as much. The run therefore has
+* a 1 ns step limit, and this source's own truncation error holds the step near 18 ps while it
+* swings. It rests at the operating point, and the control block lets it swing only over each
+* high phase, where the taps are timed. Its frequency is kept off the simple fractions of the step
+* so that no sampling of it looks flat.
+vguard guard 0 sin(0 0 6.7g)
 cguard guard 0 1p
 
 * KLU takes about a fifth less CPU than Sparse on this deck
@@ -111,14 +111,14 @@ cguard guard 0 1p
 *
 * The run goes through these phases:
 * - PVT_CAP 32 at coarse code 1 from the operating point, for the untrimmed step and sum.
-* - The coarse search by tdc_cal's rule. The first coarse step stays in the run and is followed by
-*   the logic's 64-cycle wait with comp on and phase low, so that ibias_tdc (about 23 pF of mirror
-*   gates) settles as it would on chip. The read of PVT_CAP 32 after the wait counts for the walk.
-*   A later coarse step restarts from the operating point at the new code.
+* - The coarse search by tdc_cal's rule. Every coarse step restarts from the operating point at the
+*   new code, which stands for the logic's 64-cycle wait: ibias_tdc (about 23 pF of mirror gates)
+*   settles within it, and the read of PVT_CAP 32 after a simulated wait matched the restarted one.
+*   The read of PVT_CAP 32 at the last coarse code counts for the walk.
 * - The first two codes of the walk at the logic's rhythm, then the far end of the bank.
 * - A bracket search between them (the count sum falls as the code rises), then the walk over the
 *   last codes, which reuses the bracket's reads.
-* - The held code's neighbour, both ends of the bank and PVT_CAP 32 once more, for the figures.
+* - The held code and its neighbour, where not read before, for the figures.
 * - One cycle in normal mode at the held code, for the power.
 *
 * Scalars live in the const plot, and results of the tran plot cross over as shell variables. A
@@ -126,6 +126,7 @@ cguard guard 0 1p
 
 * only the nodes that the figures need, which keeps the long run light
 save vdd xtdc.xline.tap2 xtdc.xline.tap7 xtdc.xline.tap12 xtdc.xline.tap22 vtdc#branch
+save xtdc.start xtdc.stop
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
 save q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27
 setplot const
@@ -134,7 +135,6 @@ let target = 50
 let reach = 3
 let high_time = @vduty[dc]
 let vdd_value = @vdd[dc]
-let late_pending = 0
 let extra_slots = 0
 let sums = vector(64)*0 - 1
 let steps = vector(64)*0 - 1
@@ -156,17 +156,17 @@ let held = -1
 let cal_fail = 0
 let untrimmed_sum = -1
 let untrimmed_step = -1
-let first_settled_sum = -1
-let late_sum = -1
 let restart = 1
-let guard_off = 0
+let high_read = 9.9e-9
+let low_guard = -1
+let gating = 0
+let timed = 0
 let creep = 0
 let r = 11e-9
 
 while stage < 7
 
-  * A later coarse step restarts from the operating point, because the first one already runs
-  * through the logic's 64-cycle wait.
+  * a coarse step restarts from the operating point
   if restart = 1
     set coarse_text = $&coarse
     set code_text = $&code
@@ -184,22 +184,10 @@ while stage < 7
     end
   end
 
-  * the guard swings again one cycle before the slot after a wait
-  if guard_off = 1
-    let t_event = r - 10e-9
-    set t_text = $&t_event
-    delete all
-    stop when time = $t_text
-    resume
-    setplot const
-    alter @vguard[sin] = [ 0 1 6.7g ]
-    let guard_off = 0
-  end
-
   if known = 0
 
-    * phase rises after the falling edge
-    let t_event = r + high_time + 0.5e-9
+    * the guard swings from just before the rising edge
+    let t_event = r - 0.5e-9
     set t_text = $&t_event
     delete all
     stop when time = $t_text
@@ -211,10 +199,19 @@ while stage < 7
     end
     setplot const
     let restart = 0
+    alter @vguard[sin] = [ 0 1 6.7g ]
+
+    * phase rises after the falling edge
+    let t_event = r + high_time + 0.5e-9
+    set t_text = $&t_event
+    delete all
+    stop when time = $t_text
+    resume
+    setplot const
     alter vphase dc = $&vdd_value
 
     * high phase count and taps
-    let t_event = r + 9.9e-9
+    let t_event = r + high_read
     let tap_from = r
     let tap_to = r + high_time
     set t_text = $&t_event
@@ -273,6 +270,19 @@ while stage < 7
     set high_text = $&count
     set step_text = $&step_value
 
+    * the guard rests between the high phase's stop and the low phase's start
+    setplot const
+    if gating = 1
+      alter @vguard[sin] = [ 0 0 6.7g ]
+      let t_event = r + low_guard
+      set t_text = $&t_event
+      delete all
+      stop when time = $t_text
+      resume
+      setplot const
+      alter @vguard[sin] = [ 0 1 6.7g ]
+    end
+
     * low phase count, then the decision and the next code
     let t_event = r + 10e-9 + high_time + 0.5e-9
     set t_text = $&t_event
@@ -290,7 +300,41 @@ while stage < 7
       let k = k + 1
     end
     set low_text = $&count
+
+    * front-end timing from the first slot, which ran with the guard throughout
+    if const.timed = 0
+      let before = time[0,n-2]
+      let after = time[1,n-1]
+      let r_now = const.r
+      let window = (before ge r_now) and (after le r_now + 10e-9)
+      let v_before = v(xtdc.stop)[0,n-2]
+      let v_after = v(xtdc.stop)[1,n-1]
+      let crossing = (v_before lt half) and (v_after ge half) and window
+      let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
+      let stop_high = vecmin(t_cross*crossing + (1 - crossing)) - r_now
+      let window = (before ge r_now + stop_high) and (after le r_now + 20e-9)
+      let v_before = v(xtdc.start)[0,n-2]
+      let v_after = v(xtdc.start)[1,n-1]
+      let crossing = (v_before lt half) and (v_after ge half) and window
+      let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
+      let start_low = vecmin(t_cross*crossing + (1 - crossing)) - r_now
+      set stop_high_text = $&stop_high
+      set start_low_text = $&start_low
+      setplot const
+      let timed = 1
+      let stop_high = $stop_high_text
+      let start_low = $start_low_text
+      echo "front end: high phase stop at $&stop_high, low phase start at $&start_low after the edge"
+      if stop_high < 0.5e-6 & start_low < 0.5e-6
+        let high_read = stop_high + 1.5e-9
+        let low_guard = start_low - 0.5e-9
+        if low_guard - high_read > 1e-9
+          let gating = 1
+        end
+      end
+    end
     setplot const
+    alter @vguard[sin] = [ 0 0 6.7g ]
     let sum = $high_text + $low_text
     let slots = slots + 1
     echo "slot $&slots at $&r coarse $&coarse code $&code high $high_text low $low_text sum $&sum step $step_text"
@@ -331,7 +375,6 @@ while stage < 7
       let steps = vector(64)*0 - 1
       let sums[32] = sum
       let steps[32] = $step_text
-      let first_settled_sum = sum
       if sum < target
         let direction = -1
       end
@@ -344,13 +387,7 @@ while stage < 7
       let coarse_moves = coarse_moves + 1
       let coarse_was_up = go_up
       let coarse = coarse + 2*go_up - 1
-      if coarse_moves = 1
-        let next_r = next_r + 640e-9
-        alter @vguard[sin] = [ 0 0 6.7g ]
-        let guard_off = 1
-      else
-        let restart = 1
-      end
+      let restart = 1
     end
   end
   if stage > 0
@@ -464,18 +501,11 @@ while stage < 7
     let code = code + direction
   end
 
-  * Extra codes: the held code's neighbour, both ends of the bank, and PVT_CAP 32 read again
-  * after the walk, whose sum against the first read after the coarse wait shows any bias drift.
-  if stage = 5 & late_pending = 1 & code = 32
-    let late_sum = sum
-    let late_pending = 0
-  end
-
-  * A code whose step cannot be read would be asked for again, so the extras stop after six slots.
+  * A code whose step cannot be read would be asked for again, so the extras stop after four slots.
   if stage = 5
     let extra_slots = extra_slots + 1
   end
-  if next_stage = 5 & extra_slots >= 6
+  if next_stage = 5 & extra_slots >= 4
     let failures = failures + 1
     let next_stage = 6
   end
@@ -490,16 +520,6 @@ while stage < 7
     end
     if want < 0 & steps[neighbour] < 0
       let want = neighbour
-    end
-    if want < 0 & steps[0] < 0
-      let want = 0
-    end
-    if want < 0 & steps[63] < 0
-      let want = 63
-    end
-    if want < 0 & late_sum < 0
-      let want = 32
-      let late_pending = 1
     end
     if want < 0
       let next_stage = 6
@@ -539,8 +559,6 @@ while stage < 7
 end
 
 * power, averaged over the second cycle after comp falls
-* The average current needs no tap times, so the guard rests here too.
-alter @vguard[sin] = [ 0 0 6.7g ]
 let t_from = r + 10e-9
 let t_event = r + 20e-9
 set t_from_text = $&t_from
@@ -572,10 +590,7 @@ end
 let step_ps = steps[held]
 let code_pct = abs(steps[neighbour] - steps[held])/steps[held]*100
 let untrimmed_step_ps = untrimmed_step
-let step_code0_ps = steps[0]
-let step_code63_ps = steps[63]
-let paced_sum_error = abs(late_sum - first_settled_sum)
-if step_ps < 0 | steps[neighbour] < 0 | untrimmed_step < 0 | step_code0_ps < 0 | step_code63_ps < 0 | late_sum < 0
+if step_ps < 0 | steps[neighbour] < 0 | untrimmed_step < 0
   let failures = failures + 1
 end
 
@@ -593,10 +608,7 @@ else
   echo "code_pct = $&code_pct"
   echo "power_mw = $&power_mw"
   echo "offset_ps = $&offset_ps"
-  echo "step_code0_ps = $&step_code0_ps"
-  echo "step_code63_ps = $&step_code63_ps"
   echo "untrimmed_sum = $&untrimmed_sum"
-  echo "paced_sum_error = $&paced_sum_error"
   echo "slots = $&slots"
 end
 rusage

@@ -90,10 +90,20 @@ def run_command(path, jobs):
     return ["signoff", "run", str(path), "-j", str(jobs), "-v"]
 
 
+def bench_names(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    unknown = [name for name in names if name not in SHORTEST]
+    if not names or unknown:
+        raise argparse.ArgumentTypeError(f"benches from {', '.join(SHORTEST)}, not {text!r}")
+    return names
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write-only", action="store_true", help="write the configurations and run nothing")
     parser.add_argument("--jobs", type=cores, default=3, help="cores each signoff run may use")
+    parser.add_argument("--benches", type=bench_names, default=SHORTEST,
+                        help="only these benches, with commas between them")
     arguments = parser.parse_args(argv)
 
     folder = ROOT / "build" / "crossings"
@@ -101,6 +111,9 @@ def main(argv=None):
     configs = []
     for name, corners, benches in (("caddis_crossings", CROSSINGS, SHORTEST),
                                    ("caddis_skewed", SKEWED, DUTY_SENSITIVE)):
+        benches = [bench for bench in benches if bench in arguments.benches]
+        if not benches:
+            continue
         path = folder / f"{name}.toml"
         path.write_text(configuration(name, corners, benches))
         subprocess.run(["signoff", "validate", str(path)], check=True, cwd=ROOT)

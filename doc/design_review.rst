@@ -318,3 +318,51 @@ first reading take one row each.
        The two run side by side as one-thread processes, and the bench prints the CPU
        minutes of each. The single long run is ``make loop-long``.
      - The CPU time of each run, printed by the loop bench.
+
+Clean-clone CI run and the crossings
+------------------------------------
+
+A clean clone ran the whole CI on a second machine of the same kind, and the cells and benches
+were read again with single cases simulated at the crossings of the ranges. These rows cover
+what that turned up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CI took 98 minutes on the machine that landed it and over 200 on another of the same
+       kind, where 15 of 31 tdc runs passed their 20-minute limit and the loop bench started
+       113 minutes in. signoff starts runs in row order, and the sum of CPU minutes, not the
+       longest bench, sets CI's time on a machine with fewer cores.
+     - CI fails on a slower machine
+     - The locked rows put the loop bench first. The tdc bench restarts from the operating
+       point at each coarse step instead of simulating the 64-cycle wait, and lets its
+       time-step guard rest while the line is idle (3.2 CPU-minutes at its slowest run,
+       from 10.3). The pfd bench steps at up to 15 ps instead of 5 ps. The project's own
+       tdc and bias rows share the runs of the locked rows. Every time-out of these benches
+       is at least three times its run's CPU, and .ci/run prints the wall time of each step
+       and the CPU minutes of every run and bench.
+     - The CPU table that .ci/run prints, and doc/failures/tdc-bench-cost.md. The whole CI
+       has not been rerun after these changes, so ci_time stays pending.
+   * - While ratio3_held is low the third divider cell gets no clock, its div_eval is
+       precharged high and clk3 floats. At ff, 1.71 V and 125 C it leaked past mid-rail in
+       about 150 ns and the first period of 8 after ratio 7 counted 4. In the loop at N just
+       above 6 the cell can stay gated for microseconds.
+     - Breaks divider_ratios and divider_fmax at ff hot, and the lock rows with them
+     - A minimum nfet keeper holds clk3 low while the cell is gated, driven by its own
+       inverter of ratio3_held.
+     - divider_hold, a divider bench run at 0.3 GHz that holds one ratio below 8 for 2.2 us
+       and then asks for 8, at every corner and at the crossings
+       (doc/failures/crossings-divider.md).
+   * - The PFD's reset NOR fires as soon as the later output starts to rise. For a 1 ns
+       offset at ff, 1.71 V and 125 C that output stays above mid-rail for only 175 ps, the
+       stop pulse peaks at 0.73 V and the TDC gets no stop in that cycle.
+     - Loses TDC words during acquisition and relock
+     - Two inverters with 0.5 um channels delay the reset, so both outputs overlap for
+       about 640 ps at tt instead of 285 ps.
+     - pfd_stop_edges, one stop reaching 80% of the supply in each of the ten cycles that
+       need one, at every corner and at the crossings (doc/failures/crossings-pfd.md).

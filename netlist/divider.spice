@@ -38,6 +38,15 @@ xgate_inv_n clk2_gated clk2_gate_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.64
 * last, and the chain cannot stall after power-up.
 xmod2_keeper mod2 ratio3_held vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* clk3 floats as well while the cell is gated, because div_eval is precharged high and the clock
+* is low, so neither output device conducts. At ff and 125 C it leaked past mid-rail within 150 ns
+* and the cell restarted in the wrong state. This keeper holds it low, the state it had at the load
+* point, through its own inverter of ratio3_held. Both are minimum size, because the keeper only has
+* to beat leakage and is off before the gated clock returns.
+xratio3_inv_p ratio3_held_b ratio3_held vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xratio3_inv_n ratio3_held_b ratio3_held vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclk3_keeper clk3 ratio3_held_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * output retiming flop, TSPC on clk_in
 * The flop samples mod0_b, so out is mod0 one clk_in cycle later and is high
 * for one cycle only. A TSPC output that stays high across a clock edge dips
@@ -69,6 +78,7 @@ cw_ratio2_held ratio2_held vss 0.5f
 cw_ratio1_held ratio1_held vss 0.5f
 cw_ratio0_held ratio0_held vss 0.5f
 cw_clk2_gate_b clk2_gate_b vss 0.5f
+cw_ratio3_held_b ratio3_held_b vss 0.5f
 cw_gate_stack gate_stack vss 0.2f
 cw_ret_pstack ret_pstack vss 0.2f
 cw_ret_pre ret_pre vss 0.5f

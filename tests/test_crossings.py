@@ -67,3 +67,24 @@ def test_failed_run_fails(monkeypatch):
 def test_bad_jobs_fail(text):
     with pytest.raises(SystemExit):
         crossings.main(["--write-only", "--jobs", text])
+
+
+def test_bench_selection_reaches_the_configuration(monkeypatch):
+    status, runs = signoff_runs(monkeypatch, ["--benches", "pfd,divider"])
+    assert status == 0
+    assert [command[2].rsplit("/", 1)[-1] for command in runs] == ["caddis_crossings.toml"]
+    written = tomllib.loads((crossings.ROOT / "build/crossings/caddis_crossings.toml").read_text())
+    assert sorted(bench["name"] for bench in written["bench"]) == ["divider", "pfd"]
+    assert {row["figure"].split(".")[0] for row in written["spec"]} == {"divider", "pfd"}
+    assert sorted(cell["name"] for cell in written["cell"]) == ["div23_cell", "pfd"]
+
+
+def test_skewed_corners_run_for_their_benches_only(monkeypatch):
+    status, runs = signoff_runs(monkeypatch, ["--benches", "bypass"])
+    assert [command[2].rsplit("/", 1)[-1] for command in runs] == ["caddis_crossings.toml", "caddis_skewed.toml"]
+
+
+@pytest.mark.parametrize("text", ["", "nobench", "pfd,nobench", ","])
+def test_unknown_bench_fails(text):
+    with pytest.raises(SystemExit):
+        crossings.main(["--write-only", "--benches", text])

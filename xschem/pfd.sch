@@ -215,7 +215,7 @@ T {2x, sets overlap, mirrors M32} 30 780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=M30 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l127 lab=reset_stack_up}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l128 lab=dn_late_b}
-C {devices/lab_pin.sym} 220 830 0 0 {name=l129 lab=reset}
+C {devices/lab_pin.sym} 220 830 0 0 {name=l129 lab=reset_early}
 C {devices/lab_pin.sym} 220 800 0 0 {name=l130 lab=vdd}
 T {2x, sets overlap, mirrors M31} 230 780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=M31 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -227,21 +227,48 @@ T {2x, sets overlap, mirrors M30} 430 780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M32 L=0.15 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l135 lab=reset_stack_dn}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l136 lab=up_late_b}
-C {devices/lab_pin.sym} 620 830 0 0 {name=l137 lab=reset}
+C {devices/lab_pin.sym} 620 830 0 0 {name=l137 lab=reset_early}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l138 lab=vdd}
 T {2x, sets overlap, mirrors M29} 630 780 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 950 0 0 {name=M33 L=0.15 W=0.42 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 920 0 0 {name=l139 lab=reset}
+C {devices/lab_pin.sym} 20 920 0 0 {name=l139 lab=reset_early}
 C {devices/lab_pin.sym} -20 950 0 0 {name=l140 lab=up_late_b}
 C {devices/lab_pin.sym} 20 980 0 0 {name=l141 lab=vss}
 C {devices/lab_pin.sym} 20 950 0 0 {name=l142 lab=vss}
 T {min, release not timed} 30 930 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 950 0 0 {name=M34 L=0.15 W=0.42 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 920 0 0 {name=l143 lab=reset}
+C {devices/lab_pin.sym} 220 920 0 0 {name=l143 lab=reset_early}
 C {devices/lab_pin.sym} 180 950 0 0 {name=l144 lab=dn_late_b}
 C {devices/lab_pin.sym} 220 980 0 0 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 220 950 0 0 {name=l146 lab=vss}
 T {min, release not timed} 230 930 0 0 0.15 0.15 {}
+
+T {reset delay, so that the later output reaches full swing before the flops clear} 0 1000 0 0 0.3 0.3 {}
+T {Without it the NOR fired as the later output rose, and at ff and 125 C that output stayed above mid-rail for only 175 ps.} 0 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=M35 L=0.3 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l147 lab=vdd}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l148 lab=reset_early}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l149 lab=reset_b}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l150 lab=vdd}
+T {0.3 um channel for delay, about 85 ps a stage at ff 125 C} 830 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 950 0 0 {name=M36 L=0.3 W=0.42 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 920 0 0 {name=l151 lab=reset_b}
+C {devices/lab_pin.sym} 780 950 0 0 {name=l152 lab=reset_early}
+C {devices/lab_pin.sym} 820 980 0 0 {name=l153 lab=vss}
+C {devices/lab_pin.sym} 820 950 0 0 {name=l154 lab=vss}
+T {0.3 um channel for delay} 830 930 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=M37 L=0.3 W=0.84 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 770 0 0 {name=l155 lab=vdd}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l156 lab=reset_b}
+C {devices/lab_pin.sym} 1020 830 0 0 {name=l157 lab=reset}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l158 lab=vdd}
+T {0.3 um channel for delay, drives the four reset gates} 1030 780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 950 0 0 {name=M38 L=0.3 W=0.42 nf=1 ad="'W * 0.29'" as="'W * 0.29'" pd="'2*(W + 0.29)'" ps="'2*(W + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 920 0 0 {name=l159 lab=reset}
+C {devices/lab_pin.sym} 980 950 0 0 {name=l160 lab=reset_b}
+C {devices/lab_pin.sym} 1020 980 0 0 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 1020 950 0 0 {name=l162 lab=vss}
+T {0.3 um channel for delay} 1030 930 0 0 0.15 0.15 {}
 
 T {wire loads at 0.1 fF/um} 0 1100 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 1200 0 0 {name=Cw_ref m=1 value=2f}
@@ -334,3 +361,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1950 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2
 C {devices/lab_pin.sym} 0 1920 0 0 {name=l_C3a lab=div}
 C {devices/lab_pin.sym} 0 1980 0 0 {name=l_C3b lab=vss}
 T {9 fF, as the front end on ref} 30 1940 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1250 1700 0 0 {name=Cw_reset_early m=1 value=0.5f}
+C {devices/lab_pin.sym} 1250 1670 0 0 {name=l_Cw_reset_earlya lab=reset_early}
+C {devices/lab_pin.sym} 1250 1730 0 0 {name=l_Cw_reset_earlyb lab=vss}
+T {2 um} 1280 1680 0 0 0.15 0.15 {}
+C {devices/capa.sym} 1500 1700 0 0 {name=Cw_reset_b m=1 value=0.5f}
+C {devices/lab_pin.sym} 1500 1670 0 0 {name=l_Cw_reset_ba lab=reset_b}
+C {devices/lab_pin.sym} 1500 1730 0 0 {name=l_Cw_reset_bb lab=vss}
+T {2 um} 1530 1680 0 0 0.15 0.15 {}
