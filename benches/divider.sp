@@ -1,4 +1,4 @@
-Divider chain, ratio steps and per-cycle changes at 0.3, 0.75 and 1.8 GHz
+Divider chain, ratio steps and per-cycle changes at 0.3, 0.75 and 1.8 GHz, and a held ratio at 0.3 GHz
 .param fin=0.75e9
 .param tin={1/fin}
 .param hold_from=1

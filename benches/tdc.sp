@@ -92,9 +92,11 @@ xlsign sign 0 logic_load
 * The tap times need steps of about 20 ps (a 1 ns limit reads the step 2% long), but the rest of a
 * slot only needs the counts, and at that pace it would cost twice as much. The run therefore has
 * a 1 ns step limit, and this source's own truncation error holds the step near 18 ps while it
-* swings. It rests at the operating point, and the control block lets it swing only over each
-* high phase, where the taps are timed. Its frequency is kept off the simple fractions of the step
-* so that no sampling of it looks flat.
+* swings. It rests at the operating point, and the control block lets it swing only while the
+* line is busy, from just before each rising edge to 1.5 ns after the high phase's stop, and from
+* just before the low phase's start to the end of the slot. A guard that rested over the whole
+* low phase lost counts there. Its frequency is kept off the simple fractions of the step so that
+* no sampling of it looks flat.
 vguard guard 0 sin(0 0 6.7g)
 cguard guard 0 1p
 
@@ -112,8 +114,9 @@ cguard guard 0 1p
 * The run goes through these phases:
 * - PVT_CAP 32 at coarse code 1 from the operating point, for the untrimmed step and sum.
 * - The coarse search by tdc_cal's rule. Every coarse step restarts from the operating point at the
-*   new code, which stands for the logic's 64-cycle wait: ibias_tdc (about 23 pF of mirror gates)
-*   settles within it, and the read of PVT_CAP 32 after a simulated wait matched the restarted one.
+*   new code, which stands for the logic's 64-cycle wait, because ibias_tdc (about 23 pF of mirror
+*   gates) settles within it. At ss and -40 C a read of PVT_CAP 32 after the simulated wait gave the
+*   same sum as the restarted one.
 *   The read of PVT_CAP 32 at the last coarse code counts for the walk.
 * - The first two codes of the walk at the logic's rhythm, then the far end of the bank.
 * - A bracket search between them (the count sum falls as the code rises), then the walk over the

@@ -362,7 +362,8 @@ what that turned up.
        offset at ff, 1.71 V and 125 C that output stays above mid-rail for only 175 ps, the
        stop pulse peaks at 0.73 V and the TDC gets no stop in that cycle.
      - Loses TDC words during acquisition and relock
-     - Two inverters with 0.5 um channels delay the reset, so both outputs overlap for
-       about 640 ps at tt instead of 285 ps.
+     - Two inverters with 0.3 um channels delay the reset, so both outputs overlap for
+       456 ps at tt instead of 287 ps. The TDC line runs for longer in each normal-mode
+       cycle, and tdc_power rises from 0.34 to 0.41 mW to about 0.56 to 0.65 mW.
      - pfd_stop_edges, one stop reaching 80% of the supply in each of the ten cycles that
        need one, at every corner and at the crossings (doc/failures/crossings-pfd.md).

@@ -50,9 +50,13 @@ Every figure below names the run that made it and whether it comes from the sche
 | TDC | step before trim (PVT_CAP 32, coarse 1), -40 / 125 C | 216.0 / 221.6 ps | 286.0 / 280.8 ps | 162.3 / 184.1 ps | reported | tdc bench, schematic, signoff sim outside CI |
 | TDC | one code as a share of the step | 0.87 to 1.07% | 0.89 to 1.33% | 1.03 to 1.31% | 1.5% | tdc bench, schematic, signoff sim outside CI |
 | TDC | line and front-end power | 0.34 to 0.38 mW | 0.37 to 0.41 mW | 0.33 to 0.47 mW | 1 mW | tdc bench, schematic, signoff sim outside CI |
-| PFD | earliest and latest stop after a reference edge | 3.16 and 5.50 ns | 4.66 and 5.84 ns | 2.19 and 5.34 ns | 2 to 8 ns | pfd bench, schematic |
-| Divider | ratios 4 to 15 at 0.3 to 1.8 GHz | no wrong period | no wrong period | no wrong period | none | divider bench, schematic |
-| Divider | power at 0.75 GHz, ratio 8 | 0.103 mW | 0.097 mW | 0.110 mW | 0.5 mW | divider bench, schematic |
+| PFD | earliest and latest stop after a reference edge | 3.16 and 5.50 ns | 4.66 and 5.84 ns | 2.20 and 5.39 ns | 2 to 8 ns | pfd bench, schematic, signoff sim outside CI |
+| PFD | overlap of up and dn at zero offset | 456 ps | 608 ps | 342 ps | at least 150 ps | pfd bench, schematic, signoff sim outside CI |
+| PFD | reference-to-up less divider-to-dn delay | -1.86 ps | -3.43 ps | -1.86 ps | -10 to 10 ps | pfd bench, schematic, signoff sim outside CI |
+| PFD | stops missing or extra, of the ten that reach 80% of the supply | none | none | none | none | pfd bench, schematic, signoff sim outside CI |
+| Divider | ratios 4 to 15 at 0.3 to 1.8 GHz | no wrong period | no wrong period | no wrong period | none | divider bench, schematic, signoff sim outside CI |
+| Divider | a ratio below 8 held for 2.35 us at 0.3 GHz, then 8 | no wrong period | no wrong period | no wrong period | none | divider bench, schematic, signoff sim outside CI |
+| Divider | power at 0.75 GHz, ratio 8 | 0.104 mW | 0.097 mW | 0.111 mW | 0.5 mW | divider bench, schematic, signoff sim outside CI |
 | Output | shortest phase through a bypass switch at 0.8 GHz | 621 ps | 602 ps | 581 ps | 560 ps | bypass bench, schematic |
 | Output | 20-80% edge into 200 fF | 66.9 ps | 83.2 ps | 57.2 ps | 120 ps | bypass bench, schematic |
 | Logic | cases of the logic bench, and failures | 22, 0 | | | at least 6, none | logic bench, behavioural model in Icarus |
@@ -86,17 +90,17 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 
 | Bench | CPU minutes a run | Runs a corner |
 |---|---|---|
-| bias | 0.02 | 3 (25, -40, 125 C) |
+| bias | 0.06 | 2 (-40, 125 C) |
 | ldo | 8 to 9 for the three runs | 3 (no load, 3 mA with the DCO, 4 mA) |
 | dco | 7.2 to 8.5 | 3 (25, -40, 125 C) |
-| divider | 0.8 | 1 |
-| pfd | about 3 | 1 |
-| tdc | 5 to 7 | 7 (25 C, both temperature ends at both duties, and both ends alone), and 10 mismatch samples at tt |
+| divider | 2.2 to 2.9 | 1 |
+| pfd | 2.9 to 4.4 | 1 |
+| tdc | TDC_COST | 4 (both temperature ends at both duties), and 10 mismatch samples at tt |
 | bypass | about 3 | 3 (ref_duty 0.5, 0.49, 0.51) |
 | model | 2.7 to 4.1 | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 50 over three processes, 25 to 30 of it in the settling run | 1 |
 | lor | about 6 | 1 |
-| logic | 0.4 | 1, no corner |
+| logic | 0.7 | 1, no corner |
 
 ## Tools
 

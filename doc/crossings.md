@@ -1,6 +1,6 @@
 # Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI. `caddis/crossings.py` writes two configurations of kind models into `build/crossings/` from `signoff/caddis.toml`, with every row of the bias, ldo, dco, divider, pfd, tdc and bypass benches held at the crossing's own temperature (sampled rows left out), and runs `signoff run` on each with `-j` from `--jobs` (the Makefile passes `$(JOBS)`).
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI. `caddis/crossings.py` writes two configurations of kind models into `build/crossings/` from `signoff/caddis.toml`, with every row of the bias, ldo, dco, divider, pfd, tdc and bypass benches held at the crossing's own temperature (sampled rows left out), and runs `signoff run` on each with `-j` from `--jobs` (the Makefile passes `$(JOBS)`). `--benches` (the Makefile's `CROSSING_BENCHES`) keeps only the named benches, and a configuration left with none is not written or run.
 
 | Crossing | Process | vdd | Temperature | Resistors and capacitors | Benches |
 |---|---|---|---|---|---|
@@ -13,7 +13,35 @@
 
 The first configuration ran under `make crossings JOBS=3`. The script was stopped once the first signoff run had started its last benches, and the second configuration was started by hand with the same command that the script issues (`signoff run build/crossings/caddis_skewed.toml -j 3 -v`) after the first had finished, so that single decks could be rerun in between without more than three simulations at a time. The make target itself therefore ended as terminated, not with the second verdict. Every figure below is from the schematic (transistor netlists from xschem with estimated wire loads), from these runs.
 
-## Results
+## Divider and PFD after their fixes
+
+The divider gained a keeper on clk3 and a run that holds a ratio below 8 for 2.2 us, and the PFD a delay in its reset path with a row on its stop edges (doc/failures/crossings-divider.md, doc/failures/crossings-pfd.md). The pfd bench now also steps at up to 15 ps instead of 5 ps. Both benches were run again at the four crossings with `make crossings CROSSING_BENCHES=divider,pfd JOBS=2`, which gave SIGNOFF PASS with all 10 rows met at every crossing. The figures are from the schematic.
+
+| Row | Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|
+| divider_ratios | divider.ratio_errors | at most 0 | 0 | 0 | 0 | 0 |
+| divider_hold | divider.hold_errors | at most 0 | 0 | 0 | 0 | 0 |
+| divider_fmax | divider.fmax_ok_ghz | at least 1.8 | 1.8 | 1.8 | 1.8 | 1.8 |
+| divider_power | divider.power_mw | at most 0.5 | 0.0892 | 0.0991 | 0.0971 | 0.111 |
+| pfd_reset | pfd.reset_ps | at least 150 | 604.8 | 449.1 | 583.6 | 358.8 |
+| pfd_delay_match | pfd.delay_mismatch_ps | -10 to 10 | -2.60 | -1.43 | 1.43 | -6.66 |
+| pfd_sign | pfd.sign_errors | at most 0 | 0 | 0 | 0 | 0 |
+| pfd_stop_edges | pfd.extra_stop_edges | exactly 0 | 0 | 0 | 0 | 0 |
+| tdc_window_early | pfd.out_window_ns_min | at least 2 | 3.631 | 3.449 | 3.083 | 3.418 |
+| tdc_window_late | pfd.out_window_ns_max | at most 8 | 5.629 | 5.482 | 5.656 | 5.381 |
+
+The held-ratio run kept ratios below 8 for 2.34 to 2.36 us at every crossing. The pfd bench's interval error (not a row) is now -64 to -112 ps at every crossing, where it was 10965 ps at ff_hot_low before. pfd_delay_match at ff_passives_high moved from -5.06 to -6.66 ps.
+
+CPU minutes of these runs, one ngspice thread a run, sampled each second by `.ci/cpu_meter.py`:
+
+| Bench | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| divider | 2.82 | 2.65 | 2.49 | 2.88 |
+| pfd | 4.18 | 3.89 | 3.77 | 4.12 |
+
+The crossings of the other five benches were not rerun. Their figures below, and the divider and pfd figures of the same tables, are from the earlier run of all seven benches, made before these changes. The PFD's longer reset keeps the TDC's start and stop high for longer in normal mode, so the tdc bench's power at the crossings is likely higher than that run shows (at ss, -40 C the CI corner's tdc_power at ref_duty 0.49 rose from 0.417 to 0.562 mW).
+
+## Results of the earlier run
 
 Where a row has two `at` values the cell gives both (ref_duty 0.49 / 0.51 for tdc_step and bypass_pulse, iload 0 / 4 mA for the ldo rows). Rows without a limit are reported only.
 
@@ -56,7 +84,7 @@ Verdicts: caddis_crossings SIGNOFF FAIL, 24 of 31 rows met at every crossing (23
 
 The dco_fine_step row holds the fine step at typical only (its `corners` is tt in `signoff/caddis.toml`), but `caddis/crossings.py` drops `corners` along with `temp`, so the crossings judge it too. Its three misses (0.719 MHz at ff_hot_low, 0.612 MHz at ff_passives_high, 0.668 MHz at sf) are therefore not misses of the specification. The CI ff corner gives 0.699 MHz on the same row and is not judged.
 
-## CPU minutes
+## CPU minutes of the earlier run
 
 One ngspice thread a run. The figures are the process CPU time sampled every 15 s, so a run can be up to 0.25 minutes longer than shown, and runs under 15 s (bias, and the ldo bench's iload runs) show as under 0.3.
 
@@ -72,12 +100,12 @@ One ngspice thread a run. The figures are the process CPU time sampled every 15 
 
 The two configurations took 293 CPU-minutes in all (about 90 minutes of wall time for the first configuration and 21 for the second, on three cores). No run went over the 10 CPU-minutes of one bench at one corner; the tdc bench has its own 20.
 
-## Misses and their causes
+## Misses of the earlier run and their causes
 
 | Bench | Crossing | Row | Cause | Fix |
 |---|---|---|---|---|
 | ldo | ss_passives_low | ldo_quiescent, 84.7 uA | ibias_ldo from the bias block rises to 8.08 uA (3.5 to 6.1 uA elsewhere) with the low resistor corner at 125 C, and the regulator mirrors it about six times into its amplifier. | None here (circuit). Listed. |
-| divider | ff_hot_low | divider_ratios 1, divider_fmax 0 | At 0.3 GHz the third 2/3 cell sits with its clock gated low for about 150 ns during ratios 4 to 7, its output clk3 leaks up past mid-rail at 125 C, and the first period of ratio 8 after ratio 7 counts 4. | None here (circuit: a keeper or reset on the gated cell). Listed. |
+| divider | ff_hot_low | divider_ratios 1, divider_fmax 0 | At 0.3 GHz the third 2/3 cell sits with its clock gated low for about 150 ns during ratios 4 to 7, its output clk3 leaks up past mid-rail at 125 C, and the first period of ratio 8 after ratio 7 counts 4. | A keeper on clk3, added after this run and met at every crossing since (see above). |
 | dco | ss_cold, ff_hot_low, ff_passives_high | dco_duty, 53.1, 46.8 and 46.0% | The output stage's comparator and inverters move the ring's duty by a different amount at each corner, and the spread is wider than the 3-point window. | None here (the reworked DCO with its duty loop is the fix). Listed. |
 | dco | ss_cold, ff_passives_high | dco_fine_span, 2.12 and 2.86 | The fine bank's span falls short of three band steps where the fine step is small (0.30 MHz at ss_cold) or the MIM band units are large (high capacitor corner). | None here (the reworked DCO's wider fine units and narrower band units). Listed. |
 | dco | ss_cold | dco_supply_sensitivity, -1970 MHz/V (and temp_ratio 1.005, met but not usable) | Bench fault. The vreg step and the temperature ends come from fresh 60 ns runs started from an operating point, and at ss, -40 C, 1.71 V the regulator is still recovering from the ring's start there (vreg 1.378 V at 40 ns, 1.391 V at 780 ns), so the ring reads 0.851 GHz where the main run found 0.752 GHz at the same codes. | The bench now gives neither figure when the fresh run is more than 5% off the main run, so the rows fail for want of a figure instead of reporting on the wrong condition. The real figure needs the step taken from the running transient. |
@@ -88,7 +116,7 @@ Each design failure has a note in `doc/failures/` (crossings-dco, crossings-divi
 
 ## Faults that no row holds
 
-- pfd bench at ff_hot_low: extra_stop_edges = -2 and interval_error_ps = 10965. In the two normal-mode cycles with a 1 ns offset the later PFD output stays above mid-rail only about 175 ps and the front end's stop pulse peaks at 0.73 to 0.75 V, so no stop reaches the line. At zero and 100 ps offsets the stop peaks at only 1.00 to 1.14 V. The window rows pass on the stops that did arrive, and pfd_reset is measured at zero offset only. A row on extra_stop_edges (at most 0 and at least 0) would catch it. Circuit fix (a longer reset delay, or a latched stop in tdc_front) not made here.
+- pfd bench at ff_hot_low: extra_stop_edges = -2 and interval_error_ps = 10965. In the two normal-mode cycles with a 1 ns offset the later PFD output stays above mid-rail only about 175 ps and the front end's stop pulse peaks at 0.73 to 0.75 V, so no stop reaches the line. At zero and 100 ps offsets the stop peaks at only 1.00 to 1.14 V. The window rows pass on the stops that did arrive, and pfd_reset is measured at zero offset only. A row on extra_stop_edges (at most 0 and at least 0) would catch it. The reset delay added after this run fixes it, and pfd_stop_edges now holds it (see above).
 - tdc bench at ss_cold: power_mw is 0.412 mW at ref_duty 0.49 and 0.095 mW at 0.51 (0.409 mW in the run that the tdc_power row reads), and 0.669 against 0.358 mW at ff_passives_high. The power cycle is one reference period in normal mode at the held code, and the two duties were expected to draw about the same. A rerun of the ss_cold, 0.51 deck outside signoff (same netlist and seed, one thread, seven more nodes saved, 9.6 CPU-minutes) took a different walk: 12 slots instead of 13, held code 12 instead of 9, step 198.4 ps instead of 193.8 ps, and 0.413 mW. So the 0.095 mW was not reproduced, and the held code at this crossing moves by several codes for changes that should not matter (the held codes of the three ss_cold runs are 7, 9 and 10). Every step stays within 188 to 206 ps, but the cause was not found.
 - At ff_passives_high the pfd bench's operating point converged only through ngspice's transient fallback (gmin and source stepping failed), which signoff notes. Its figures there are in line with the other crossings.
 
@@ -100,4 +128,4 @@ At the CI ss corner the same fault gave f_075_fresh_ghz = 0.929 against 0.751 GH
 
 ## Not run
 
-Each crossing ran each bench once, with no mismatch samples. The tdc bench's untrimmed row was run only at each crossing's own temperature. The loop, lor and model benches were not run at the crossings. The dco bench change was rerun at tt, 25 C and at ss_cold only, not at the CI ss and ff corners or the other crossings. No circuit was changed, so no bench was rerun for a circuit change. The tdc power spread and the pfd bench at tt were not looked into beyond what is written above.
+Each crossing ran each bench once, with no mismatch samples. The tdc bench's untrimmed row was run only at each crossing's own temperature. The loop, lor and model benches were not run at the crossings. The dco bench change was rerun at tt, 25 C and at ss_cold only, not at the CI ss and ff corners or the other crossings. In that run no circuit was changed. After the divider and PFD changes only the divider and pfd benches were rerun at the crossings, and the tdc bench, which holds the PFD, was not. The tdc power spread and the pfd bench at tt were not looked into beyond what is written above.

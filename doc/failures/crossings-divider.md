@@ -10,7 +10,9 @@ We added a keeper on clk3 in `netlist/divider.spice`: a minimum nfet to ground, 
 
 | Run | Keeper | hold_errors | ratio_errors | fmax_ok_ghz |
 |---|---|---|---|---|
-| ff, 1.71 V, 125 C | none | HOLD_NOKEEPER | RATIO_NOKEEPER | FMAX_NOKEEPER |
+| ff, 1.71 V, 125 C | none | 1 | 1 | 0 |
 | ff, 1.71 V, 125 C | clk3 keeper | 0 | 0 | 1.8 |
 
-Shown by the divider bench at ff, 1.71 V, 125 C (schematic), with and without the keeper, through `signoff sim` on the crossings configuration.
+In the run without the keeper the held-ratio run's first period of 8 after the hold counted 4, as the 0.3 GHz ratio run did. With the keeper every period was right at tt, ss and ff and at the four crossings, and the divider's power at 0.75 GHz stayed at 0.089 to 0.111 mW.
+
+Shown by the divider bench (schematic) through `signoff sim`, at ff, 1.71 V, 125 C with and without the keeper, and at the CI corners and the crossings with it.

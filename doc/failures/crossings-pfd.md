@@ -6,11 +6,17 @@ A rerun of the deck with the waveforms saved showed why. The reset NOR took its 
 
 In the loop this loses the TDC word whenever the phase error is near 1 ns, which is during acquisition and after a relock.
 
-We put two inverters with 0.5 um channels (M35 to M38) between the NOR and the flops' reset gates, so the later output now stays high for the NOR delay plus about 250 ps before the clear starts. Both outputs see the same delay, so delay matching is unchanged, and the longer overlap only widens the stop pulse. The pfd bench now counts a stop only when it reaches 80% of the supply, and the new pfd_stop_edges row holds the count at exactly one stop for each of the ten cycles that need one.
+We put two inverters (M35 to M38) between the NOR and the flops' reset gates, so the clear starts about 170 ps later. Both outputs see the same delay, so delay matching is unchanged, and the longer overlap only widens the stop pulse. The pfd bench now counts a stop only when it reaches 80% of the supply, and the new pfd_stop_edges row holds the count at exactly one stop for each of the ten cycles that need one.
 
-| Run | Reset path | reset_ps | extra_stop_edges | interval_error_ps |
-|---|---|---|---|---|
-| ff, 1.71 V, 125 C, before | NOR only | 279.7 | -2 (mid-rail count) | 10965 |
-| ff, 1.71 V, 125 C | NOR and two inverters | RESET_FFHOT | STOP_FFHOT | INTERVAL_FFHOT |
+The channel length of the four devices was chosen from three trials at this crossing. Minimum channels left the stop at the 1 ns offsets peaking at 1.03 to 1.06 V, and six of the ten stops short of 80%. Channels of 0.5 um gave a full stop, but a 650 ps overlap and 953 uW in the bench's cells against 824 uW at 0.3 um, because the TDC line runs for as long as start is high. With 0.3 um channels the stop peaks at 1.52 V at the 1 ns offsets and 1.60 V at zero offset.
 
-Shown by the pfd bench at ff, 1.71 V, 125 C (schematic), through `signoff sim` on the crossings configuration, before and after the change.
+| Run at ff, 1.71 V, 125 C | Reset delay channels | reset_ps | extra_stop_edges | Stop peak at 1 ns offset | Cells' power |
+|---|---|---|---|---|---|
+| before | none | 279.7 | -2 (mid-rail count) | 0.73 to 0.75 V | |
+| trial | 0.15 um | 315.4 | -6 | 1.03 to 1.06 V | 713 uW |
+| trial | 0.5 um | 650.6 | 0 | | 953 uW |
+| kept | 0.3 um | 449.1 | 0 | 1.52 V | 824 uW |
+
+The longer overlap also costs power in the tdc bench's normal-mode cycle (tdc_power). At ss, -40 C and ref_duty 0.49 it rose from 0.417 mW to 0.673 mW with 0.5 um channels, and to 0.562 mW with 0.3 um, against 1 mW.
+
+Shown by the pfd bench (schematic) at ff, 1.71 V, 125 C through `signoff sim` on the crossings configuration before the change, by the same deck run alone with the trial channel lengths and the stop's peak measured, and by `make crossings` and the tt, ss and ff corners after it.
