@@ -341,8 +341,9 @@ what that turned up.
      - CI fails on a slower machine
      - The locked rows put the loop bench first. The tdc bench restarts from the operating
        point at each coarse step instead of simulating the 64-cycle wait, and lets its
-       time-step guard rest while the line is idle (3.2 CPU-minutes at its slowest run,
-       from 10.3). The pfd bench steps at up to 15 ps instead of 5 ps. The project's own
+       time-step guard rest while the line is idle (1.7 to 3.4 CPU-minutes a run where
+       timed, against 10.3 for one run before). The pfd bench steps at up to 15 ps
+       instead of 5 ps. The project's own
        tdc and bias rows share the runs of the locked rows. Every time-out of these benches
        is at least three times its run's CPU, and .ci/run prints the wall time of each step
        and the CPU minutes of every run and bench.
@@ -364,6 +365,6 @@ what that turned up.
      - Loses TDC words during acquisition and relock
      - Two inverters with 0.3 um channels delay the reset, so both outputs overlap for
        456 ps at tt instead of 287 ps. The TDC line runs for longer in each normal-mode
-       cycle, and tdc_power rises from 0.34 to 0.41 mW to about 0.56 to 0.65 mW.
+       cycle, and tdc_power rises from 0.33 to 0.47 mW to 0.49 to 0.66 mW.
      - pfd_stop_edges, one stop reaching 80% of the supply in each of the ten cycles that
        need one, at every corner and at the crossings (doc/failures/crossings-pfd.md).

@@ -12,9 +12,9 @@ The channel length of the four devices was chosen from three trials at this cros
 
 | Run at ff, 1.71 V, 125 C | Reset delay channels | reset_ps | extra_stop_edges | Stop peak at 1 ns offset | Cells' power |
 |---|---|---|---|---|---|
-| before | none | 279.7 | -2 (mid-rail count) | 0.73 to 0.75 V | |
+| before | none | 279.7 | -2 (mid-rail count) | 0.73 to 0.75 V | not measured |
 | trial | 0.15 um | 315.4 | -6 | 1.03 to 1.06 V | 713 uW |
-| trial | 0.5 um | 650.6 | 0 | | 953 uW |
+| trial | 0.5 um | 650.6 | 0 | not measured | 953 uW |
 | kept | 0.3 um | 449.1 | 0 | 1.52 V | 824 uW |
 
 The longer overlap also costs power in the tdc bench's normal-mode cycle (tdc_power). At ss, -40 C and ref_duty 0.49 it rose from 0.417 mW to 0.673 mW with 0.5 um channels, and to 0.562 mW with 0.3 um, against 1 mW.
