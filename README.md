@@ -46,7 +46,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | DCO | frequency ratio -40 to 125 C at fixed codes | 1.10 | stops | 1.08 | 1.25 | dco bench, schematic |
 | DCO | current from vreg at 0.75 GHz | 1.37 mA | stops | 1.15 mA | 3 mA | dco bench, schematic |
 | TDC | step after trim, -40 / 125 C, both ref_duty values | 192.2 to 196.5 ps | 192.6 to 202.1 ps | 197.4 to 197.6 ps | 188 to 206 ps | tdc bench, schematic, signoff sim outside CI |
-| TDC | step after trim under mismatch, 10 samples | 191.9 to 198.7 ps on the cells before the PVT_CAP driver and coarse change (CI run); 193.9 and 194.4 ps for two samples of the present cells outside signoff | | | 188 to 206 ps | tdc bench, schematic |
+| TDC | step after trim under mismatch, 10 samples | 191.9 to 198.7 ps on the cells before the PVT_CAP driver and coarse change (CI run); 193.1 and 196.0 ps for samples 1 and 2 of the present cells and PFD (signoff sim outside CI) | | | 188 to 206 ps | tdc bench, schematic |
 | TDC | step before trim (PVT_CAP 32, coarse 1), -40 / 125 C | 216.0 / 221.5 ps | 286.0 / 280.8 ps | 162.3 / 184.1 ps | reported | tdc bench, schematic, signoff sim outside CI |
 | TDC | one code as a share of the step | 0.91 to 1.08% | 0.90 to 1.34% | 1.08 to 1.31% | 1.5% | tdc bench, schematic, signoff sim outside CI |
 | TDC | line and front-end power, with the PFD's longer reset | 0.58 to 0.65 mW | 0.56 to 0.61 mW | 0.49 to 0.66 mW | 1 mW | tdc bench, schematic, signoff sim outside CI |
@@ -95,7 +95,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | dco | 7.2 to 8.5 | 3 (25, -40, 125 C) |
 | divider | 2.2 to 2.9 | 1 |
 | pfd | 2.9 to 4.4 | 1 |
-| tdc | 1.7 to 3.4, 1.9 for the slowest ten-slot run alone | 4 (both temperature ends at both duties), and 10 mismatch samples at tt |
+| tdc | 1.7 to 3.4 at the temperature ends, 0.7 to 1.0 for a mismatch sample at 25 C | 4 (both temperature ends at both duties), and 10 mismatch samples at tt |
 | bypass | about 3 | 3 (ref_duty 0.5, 0.49, 0.51) |
 | model | 2.7 to 4.1 | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 50 over three processes, 25 to 30 of it in the settling run | 1 |
