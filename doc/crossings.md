@@ -11,8 +11,6 @@
 | sf | sf | 1.8 V | 25 C | typical | dco, bypass |
 | fs | fs | 1.8 V | 25 C | typical | dco, bypass |
 
-The first configuration ran under `make crossings JOBS=3`. The script was stopped once the first signoff run had started its last benches, and the second configuration was started by hand with the same command that the script issues (`signoff run build/crossings/caddis_skewed.toml -j 3 -v`) after the first had finished, so that single decks could be rerun in between without more than three simulations at a time. The make target itself therefore ended as terminated, not with the second verdict. Every figure below is from the schematic (transistor netlists from xschem with estimated wire loads), from these runs.
-
 ## Divider and PFD after their fixes
 
 The divider gained a keeper on clk3 and a run that holds a ratio below 8 for 2.2 us, and the PFD a delay in its reset path with a row on its stop edges (doc/failures/crossings-divider.md, doc/failures/crossings-pfd.md). The pfd bench now also steps at up to 15 ps instead of 5 ps. Both benches were run again at the four crossings with `make crossings CROSSING_BENCHES=divider,pfd JOBS=2`, which gave SIGNOFF PASS with all 10 rows met at every crossing. The figures are from the schematic.
@@ -42,6 +40,8 @@ CPU minutes of these runs, one ngspice thread a run, sampled each second by `.ci
 The crossings of the other five benches were not rerun. Their figures below, and the divider and pfd figures of the same tables, are from the earlier run of all seven benches, made before these changes. The PFD's longer reset keeps the TDC's start and stop high for longer in normal mode, so the tdc bench's power at the crossings is likely higher than that run shows (at ss, -40 C the CI corner's tdc_power at ref_duty 0.49 rose from 0.417 to 0.562 mW).
 
 ## Results of the earlier run
+
+In the earlier run the first configuration ran under `make crossings JOBS=3`. The script was stopped once the first signoff run had started its last benches, and the second configuration was started by hand with the same command that the script issues (`signoff run build/crossings/caddis_skewed.toml -j 3 -v`) after the first had finished, so that single decks could be rerun in between without more than three simulations at a time. The make target itself therefore ended as terminated, not with the second verdict. Every figure below is from the schematic (transistor netlists from xschem with estimated wire loads), from these runs.
 
 Where a row has two `at` values the cell gives both (ref_duty 0.49 / 0.51 for tdc_step and bypass_pulse, iload 0 / 4 mA for the ldo rows). Rows without a limit are reported only.
 
