@@ -577,6 +577,10 @@ def snapshot_core(presets, restart=False, bias_at_start=False):
                 # the bias block starts on the rising edge of en, as in the IP's own sequence;
                 # held high through the operating point it drifts away and takes vreg with it
                 body.append(f"vb_{name} b_{name} vss pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)")
+            elif name == "fast_start" and not restart:
+                # the DCO's bias filter charges through its switch while fast_start is high, as in the
+                # IP's own sequence; from 0 V through the filter's resistor it would take over 20 us
+                body.append(f"vb_{name} b_{name} vss pwl(0 0 1.5u 0 1.505u {{vdd}})")
             elif name == "en_dco" and not restart:
                 # a 0.5 ns low pulse on en starts the ring from a known state, because from its
                 # metastable operating point the starved ring can stay put

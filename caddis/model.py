@@ -191,7 +191,8 @@ def dco_deck(corner, ports, settings, tone, output="tuning", supply_run=True):
     for index, (name, width) in enumerate((("range", 3), ("band", 4), ("fine", 8))):
         for bit in range(width):
             codes[f"{name}{bit}"] = [bit_levels(setting[index], width)[bit] for setting in plan]
-    nodes = {"vreg": "vreg_dco", "vdd": "vdd", "vss": "0", "en": "en", "ibias": "ibias_dco", "out": "out"}
+    nodes = {"vreg": "vreg_dco", "vdd": "vdd", "vss": "0", "en": "en", "fast_start": "fast_start", "ibias": "ibias_dco",
+             "out": "out"}
     for pin, levels in codes.items():
         if pin.startswith("range") and not has_range:
             continue
@@ -605,7 +606,8 @@ def start_deck(corner, ports):
     lines.append(ldo_instance(corner, "ldo_en"))
     lines.append(TDC_REFERENCE)
     # the DCO stays off, as it is until the regulator's wait ends
-    nodes = {"vreg": "vreg", "vdd": "vdd", "vss": "0", "en": "low", "ibias": "ibias_dco", "out": "out"}
+    nodes = {"vreg": "vreg", "vdd": "vdd", "vss": "0", "en": "low", "fast_start": "fast_start", "ibias": "ibias_dco",
+             "out": "out"}
     for port in ports:
         if re.fullmatch(r"(range|band|fine)\d", port):
             nodes[port] = "low"
