@@ -93,7 +93,7 @@ xdrive_fine0 fine0_source fine0 vdd vss logic_drv
 
 * DCO and its loads
 vreg_meter vreg vreg_dco 0
-xdco vreg_dco vdd vss en ibias_dco range2 range1 range0 band3 band2 band1 band0
+xdco vreg_dco vdd vss en fast_start ibias_dco range2 range1 range0 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dco dco
 vdivider_controls divider_controls_source 0 0
 xdrive_divider_controls divider_controls_source divider_controls vdd vss logic_drv

@@ -18,6 +18,15 @@ xtdc_reference ibias_tdc ibias_tdc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29
 * ammeter on the DCO rail
 vreg_meter vreg vreg_dco 0
 
+* regulator preload for the fresh runs
+* It draws the running DCO current less what the ring draws at its metastable
+* operating point, so that a fresh run starts with vreg settled, and it switches off
+* as the ring starts. It stays off in the main run.
+vpreload_source preload_source 0 pwl(0 0 1 0)
+xpreload preload_source preload_on vdd 0 logic_drv
+rpreload vreg preload_mid 1meg
+xpreload_switch preload_mid preload_on 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * DCO enable and codes
 * The DCO is on at the operating point, so the regulator starts loaded, and a
 * 0.5 ns low pulse on en starts the ring from a known state rather than from its
@@ -55,7 +64,7 @@ xfine2 fine2_source fine2 vdd 0 logic_drv
 xfine1 fine1_source fine1 vdd 0 logic_drv
 xfine0 fine0_source fine0 vdd 0 logic_drv
 
-xdco vreg_dco vdd 0 en ibias_dco range2 range1 range0 band3 band2 band1 band0
+xdco vreg_dco vdd 0 en fast_start ibias_dco range2 range1 range0 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out dco
 
 * loads on the output
@@ -64,24 +73,28 @@ xdivider_controls divider_controls_source divider_controls vdd 0 logic_drv
 xdivider vdd 0 out divider_controls divider_controls divider_clk divider_mod div23_cell
 xdivider_clk_load divider_clk 0 logic_load
 xdivider_mod_load divider_mod 0 logic_load
-vswitch_controls switch_controls_source 0 0
-xswitch_controls switch_controls_source switch_controls vdd 0 logic_drv
-xswitch vdd 0 out switch_controls switch_controls switch_controls switch_controls switch_controls
-+ switch_out clk_switch
-xswitch_load switch_out 0 logic_load
+* The switch is represented by its two input inverters (clk_switch's M1 to M4), which
+* are all of it that the DCO's output drives. The rest of the switch sits in reset here
+* and cost over a third of the run's CPU time.
+xswitch_input_p switch_dco_b out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xswitch_input_n switch_dco_b out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswitch_clock_p switch_dco_clock switch_dco_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xswitch_clock_n switch_dco_clock switch_dco_b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the nine flop gates that dco_clk drives in the switch
+Cswitch_clock switch_dco_clock 0 8f
 * about 60 um of metal from the DCO to the divider and the switch
 Cw_out out 0 10f
 
-.options method=trap
+.options klu method=trap
 .control
 set num_threads=1
 
 * The main run is one transient, paused at the end of every segment so that the
 * next codes can be chosen from what was measured.
 let settle_time = 60n
-let segment = 20n
-let wait = 4n
-let range_wait = 36n
+let segment = 10n
+let wait = 2.5n
+let range_wait = 30n
 let last_range = -1
 let target = 0.75
 let top = 0.8
@@ -207,7 +220,7 @@ while done = 0
   alter vfine0 dc = $&level
 
   * A range step kicks the sink's gate, which takes about 40 ns to settle, so a
-  * segment after a range change runs longer before it is measured.
+  * segment after a range change runs 30 ns longer before it is measured.
   if set_range <> last_range
     let length_now = length_now + range_wait
   end
@@ -218,6 +231,7 @@ while done = 0
   let finish = start + length_now
   let from = finish - segment + wait
   if finish > 4.45u
+    echo stop: the main run reached its end at phase $&phase
     let failed = 1
     let done = 1
   end
@@ -226,20 +240,39 @@ while done = 0
   resume
 
   * measure three periods
+  * A crossing asked for after td can come back up to a few ps before it, so the
+  * first rise is held to from with a 5 ps tolerance. A setting too slow for three
+  * periods in one segment gets up to two more segments.
   let half = set_supply / 2
-  let rise_first = -1
-  let rise_last = -1
-  let fall_first = -1
-  meas tran rise_first when v(out)=$&half rise=1 td=$&from
-  meas tran rise_last when v(out)=$&half rise=4 td=$&from
-  meas tran fall_first when v(out)=$&half fall=1 td=$&rise_first
-  if rise_first < from
+  let extensions = 0
+  while extensions < 3
+    let rise_first = -1
+    let rise_last = -1
+    let fall_first = -1
+    meas tran rise_first when v(out)=$&half rise=1 td=$&from
+    meas tran rise_last when v(out)=$&half rise=4 td=$&from
+    meas tran fall_first when v(out)=$&half fall=1 td=$&rise_first
+    if rise_last > rise_first
+      break
+    end
+    if extensions < 2
+      let finish = finish + segment
+      delete all
+      stop when time > $&finish
+      resume
+    end
+    let extensions = extensions + 1
+  end
+  if rise_first < from - 5e-12
+    echo stop: no rise after $&from s at range $&set_range band $&set_band fine $&set_fine
     let failed = 1
   end
   if rise_last <= rise_first
+    echo stop: no fourth rise within three segments after $&from s at range $&set_range band $&set_band fine $&set_fine
     let failed = 1
   end
   if fall_first <= rise_first
+    echo stop: no fall after the first rise at range $&set_range band $&set_band fine $&set_fine
     let failed = 1
   end
   let period = (rise_last - rise_first) / 3
@@ -259,10 +292,18 @@ while done = 0
     end
     let range_bit = floor(range_bit / 2)
     if range_bit < 1
+      * the searched range is mapped last, so the 0.75 GHz steps need no range change
       let full[range_075] = 1
       let plan_count = 0
-      let r = 0
-      while r < 8
+      let k = 0
+      while k < 8
+        let r = k
+        if k >= range_075
+          let r = k + 1
+        end
+        if k = 7
+          let r = range_075
+        end
         let b = 0
         while b < 16
           let low_edge = full[r]
@@ -293,7 +334,7 @@ while done = 0
           end
           let b = b + 1
         end
-        let r = r + 1
+        let k = k + 1
       end
       let next_phase = 1
       let index = 0
@@ -323,6 +364,7 @@ while done = 0
         let b = b + 1
       end
       if band_075 < 0
+        echo stop: no band of range $&range_075 holds 0.75 GHz within fine codes 16 to 239
         let failed = 1
         let done = 1
       end
@@ -386,6 +428,7 @@ while done = 0
         let r = r + 1
       end
       if range_080 < 0
+        echo stop: no band of any range reaches 0.8 GHz within its fine codes
         let failed = 1
         let done = 1
       end
@@ -506,15 +549,15 @@ echo fmax_ghz = $&fmax_ghz
 echo overlap_pct = $&overlap_pct
 echo range_overlap_pct = $&range_overlap_pct
 if fine_best < 0
-  echo no setting lies within 10 MHz below 0.8 GHz
+  echo stop: no try at 0.8 GHz came out at or below it
   let failed = 1
 end
 if f_080 < top - 0.01
-  echo no setting lies within 10 MHz below 0.8 GHz
+  echo stop: no setting lies within 10 MHz below 0.8 GHz, the best is $&f_080 GHz
   let failed = 1
 end
 if failed > 0
-  echo a measurement or a code search failed
+  echo stop: a measurement or a code search failed, see the stop lines above
   quit 1
 end
 echo fine_span_bands = $&fine_span_bands
@@ -537,9 +580,22 @@ echo duty_pct = $&duty_pct
 * regulator and its reference filter start settled. A vreg step needs a vdd step,
 * because vreg follows vdd x 5/6, so the figure also carries the supply
 * dependence of ibias. The temperature ends run with option temp rather than
-* reset, because reset would restore the codes as well.
+* reset, because reset would restore the codes as well. Each run is timed from
+* 80 ns, because a ring started from its operating point runs fast at first (40%
+* over its first 50 ns at ss, -40 C). A run that ends on a whole number of 20 ps
+* steps can stop on a last step of 1e-23 s, so each ends 13 ps later.
 let supply_high = vdd_nominal + 0.06
 set supply_high_text = "$&supply_high"
+
+* preload from the main run's currents, running and at its operating point
+let idle_current = 0
+meas tran idle_current find i(vreg_meter) at=0.5n
+let preload_ohm = 1e9
+if current_ma / 1000 > idle_current + 10u
+  let preload_ohm = vreg_075 / (current_ma / 1000 - idle_current)
+end
+alter rpreload resistance = $&preload_ohm
+alter @vpreload_source[pwl] = [ 0 $&vdd_nominal 1n $&vdd_nominal 1.05n 0 ]
 
 * back to the 0.75 GHz codes
 let rest = range_075
@@ -587,19 +643,19 @@ alter vfine0 dc = $&level
 
 set f_075_text = "$&f_075"
 save v(out) v(vreg_dco)
-tran 20p 60n
+tran 20p 100.013n
 let half = vdd_nominal / 2
 let rise_first = -1
 let rise_last = -1
-meas tran rise_first when v(out)=$&half rise=1 td=40n
-meas tran rise_last when v(out)=$&half rise=5 td=40n
-meas tran reg_voltage avg v(vreg_dco) from=40n to=60n
-if rise_first < 40n
-  echo the run at nominal vdd gave no edges
+meas tran rise_first when v(out)=$&half rise=1 td=80n
+meas tran rise_last when v(out)=$&half rise=5 td=80n
+meas tran reg_voltage avg v(vreg_dco) from=80n to=100n
+if rise_first < 79.995n
+  echo stop: the run at nominal vdd gave no edges
   quit 1
 end
 if rise_last <= rise_first
-  echo the run at nominal vdd gave no edges
+  echo stop: the run at nominal vdd gave no edges
   quit 1
 end
 let step_freq = 4e-9 / (rise_last - rise_first)
@@ -607,31 +663,31 @@ set step_freq_text = "$&step_freq"
 set step_vreg_text = "$&reg_voltage"
 echo f_075_fresh_ghz = $&step_freq
 
-* A fresh run that is far off the main run at the same codes is still in the
-* regulator's recovery from the ring's start (over 1 us at ss, -40 C, 1.71 V), so
-* the vreg step and the temperature ends are not given from it.
+* A fresh run that is far off the main run at the same codes has not settled from
+* the ring's start (at ss, -40 C it still reads 28% fast from 80 to 100 ns), so the
+* vreg step and the temperature ends are not given from it.
 set fresh_settled = 1
 let fresh_error = abs(step_freq - $f_075_text) / $f_075_text
 if fresh_error > 0.05
-  echo the fresh run is more than 5% off the main run at the 0.75 GHz codes, so no vreg_sens_mhz_per_v or temp_ratio
+  echo stop: the fresh run is more than 5% off the main run at the 0.75 GHz codes, so no vreg_sens_mhz_per_v or temp_ratio
   set fresh_settled = 0
 end
 
 alter vsupply dc = $supply_high_text
-tran 20p 60n
+tran 20p 100.013n
 let supply_high = $supply_high_text
 let half = supply_high / 2
 let rise_first = -1
 let rise_last = -1
-meas tran rise_first when v(out)=$&half rise=1 td=40n
-meas tran rise_last when v(out)=$&half rise=5 td=40n
-meas tran reg_voltage avg v(vreg_dco) from=40n to=60n
-if rise_first < 40n
-  echo the run with vdd 60 mV high gave no edges
+meas tran rise_first when v(out)=$&half rise=1 td=80n
+meas tran rise_last when v(out)=$&half rise=5 td=80n
+meas tran reg_voltage avg v(vreg_dco) from=80n to=100n
+if rise_first < 79.995n
+  echo stop: the run with vdd 60 mV high gave no edges
   quit 1
 end
 if rise_last <= rise_first
-  echo the run with vdd 60 mV high gave no edges
+  echo stop: the run with vdd 60 mV high gave no edges
   quit 1
 end
 let step_freq = 4e-9 / (rise_last - rise_first)
@@ -639,43 +695,48 @@ let freq_low = $step_freq_text
 let vreg_low = $step_vreg_text
 let vreg_sens_mhz_per_v = 1000 * (step_freq - freq_low) / (reg_voltage - vreg_low)
 let vreg_step_mv = 1000 * (reg_voltage - vreg_low)
-if $fresh_settled > 0
+let step_settled = $fresh_settled
+if abs(vreg_step_mv - 50) > 5
+  echo stop: vreg moved $&vreg_step_mv mV for 60 mV on vdd instead of 50, so no vreg_sens_mhz_per_v
+  let step_settled = 0
+end
+if step_settled > 0
   echo vreg_step_mv = $&vreg_step_mv
   echo vreg_sens_mhz_per_v = $&vreg_sens_mhz_per_v
 end
 alter vsupply dc = $&vdd_nominal
 
 option temp=-40
-tran 20p 60n
+tran 20p 100.013n
 let half = vdd_nominal / 2
 let rise_first = -1
 let rise_last = -1
-meas tran rise_first when v(out)=$&half rise=1 td=40n
-meas tran rise_last when v(out)=$&half rise=5 td=40n
-if rise_first < 40n
-  echo the run at -40 C gave no edges
+meas tran rise_first when v(out)=$&half rise=1 td=80n
+meas tran rise_last when v(out)=$&half rise=5 td=80n
+if rise_first < 79.995n
+  echo stop: the run at -40 C gave no edges
   quit 1
 end
 if rise_last <= rise_first
-  echo the run at -40 C gave no edges
+  echo stop: the run at -40 C gave no edges
   quit 1
 end
 let end_freq = 4e-9 / (rise_last - rise_first)
 set f_cold_text = "$&end_freq"
 
 option temp=125
-tran 20p 60n
+tran 20p 100.013n
 let half = vdd_nominal / 2
 let rise_first = -1
 let rise_last = -1
-meas tran rise_first when v(out)=$&half rise=1 td=40n
-meas tran rise_last when v(out)=$&half rise=5 td=40n
-if rise_first < 40n
-  echo the run at 125 C gave no edges
+meas tran rise_first when v(out)=$&half rise=1 td=80n
+meas tran rise_last when v(out)=$&half rise=5 td=80n
+if rise_first < 79.995n
+  echo stop: the run at 125 C gave no edges
   quit 1
 end
 if rise_last <= rise_first
-  echo the run at 125 C gave no edges
+  echo stop: the run at 125 C gave no edges
   quit 1
 end
 let f_hot = 4e-9 / (rise_last - rise_first)

@@ -54,7 +54,7 @@ vfine7 fine7_in vss {vdd}
 vfine_low fine_low_in vss 0
 xfine7 fine7_in fine7 vdd vss logic_drv
 xfine_low fine_low_in fine_low vdd vss logic_drv
-xdco vreg_dco vdd vss dco_en ibias_dco range2 range1 range0 band3 band2 band1 band0
+xdco vreg_dco vdd vss dco_en fast_start ibias_dco range2 range1 range0 band3 band2 band1 band0
 + fine7 fine_low fine_low fine_low fine_low fine_low fine_low fine_low dco_out dco
 * first divider cell and switch inputs with about 60 um of metal
 cdco_load dco_out vss 20f
@@ -338,6 +338,44 @@ if load_nominal = 0.003
   echo "vreg_tone_mv = $&vreg_tone_mv"
   echo "psrr_single_db = $&psrr_single_db"
   echo "psrr_db = $&psrr_db"
+
+  * dropout under the DCO's largest current
+  * The DCO runs at its top setting (range 7, band 15, fine 255) from an operating
+  * point with its ring on, so the regulator starts loaded, and a 0.5 ns low pulse
+  * on en starts the ring. Its mean current then loads the regulator as the ideal
+  * load in an operating point with the DCO off.
+  alter @vtone[sin] = [ 0 0 1meg ]
+  alter vrange2 dc = $&vdd_nominal
+  alter vrange1 dc = $&vdd_nominal
+  alter vrange0 dc = $&vdd_nominal
+  alter vband3 dc = $&vdd_nominal
+  alter vband2 dc = $&vdd_nominal
+  alter vband1 dc = $&vdd_nominal
+  alter vband0 dc = $&vdd_nominal
+  alter vfine_low dc = $&vdd_nominal
+  alter @vdco_en_source[pwl] = [ 0 $&vdd_nominal 1n $&vdd_nominal 1.05n 0 1.5n 0 1.55n $&vdd_nominal ]
+  save v(vreg) v(dco_out) i(vmeter_dco)
+  tran 26p 300n
+  let top_current = -1
+  let top_period = -1
+  meas tran top_current avg i(vmeter_dco) from=200n to=300n
+  meas tran top_period trig v(dco_out) val=$half rise=1 td=200n targ v(dco_out) val=$half rise=21 td=200n
+  let dco_top_ma = top_current * 1000
+  let dco_top_ghz = -1
+  if top_period > 0
+    let dco_top_ghz = 20 / top_period / 1e9
+  end
+  alter @vdco_en_source[pwl] = [ 0 0 1 0 ]
+  alter vload_level dc = $&top_current
+  op
+  let dropout_dco_mv = (vdd_nominal - v(vreg)) * 1000
+  if top_current < 0 or top_period < 0
+    echo "top setting run: no DCO current or no edges"
+    let dropout_dco_mv = -1
+  end
+  echo "dco_top_ghz = $&dco_top_ghz"
+  echo "dco_top_ma = $&dco_top_ma"
+  echo "dropout_dco_mv = $&dropout_dco_mv"
 
   * back to the start-up conditions
   alter vload_level dc = $&load_nominal

@@ -110,7 +110,7 @@ xbias vdd vss en_bias ibias_ldo ibias_dco ibias_tdc bias
 xldo vdd vss en_ldo fast_start ibias_ldo vreg ldo
 
 * oscillator and divider
-xdco vreg vdd vss en_dco ibias_dco range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
+xdco vreg vdd vss en_dco fast_start ibias_dco range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + dco_out dco
 * dco_out runs about 60 um of met2 to the divider and the switch (0.17 fF/um)
 cw_dco_out dco_out vss 10f
