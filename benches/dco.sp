@@ -320,6 +320,14 @@ while done = 0
           if b = 15
             let low_edge = 1
           end
+          * The first setting after a range change is run twice, because the sink gate
+          * is still settling and the first reading of band 0 came out 1% low.
+          if b = 0
+            let plan_range[plan_count] = r
+            let plan_band[plan_count] = 0
+            let plan_fine[plan_count] = 0
+            let plan_count = plan_count + 1
+          end
           if low_edge > 0
             let plan_range[plan_count] = r
             let plan_band[plan_count] = b

@@ -318,3 +318,54 @@ first reading take one row each.
        The two run side by side as one-thread processes, and the bench prints the CPU
        minutes of each. The single long run is ``make loop-long``.
      - The CPU time of each run, printed by the loop bench.
+   * - The dco bench stopped at ss, 125 C although the DCO reaches 0.75 GHz there. A
+       ``meas ... td=from`` returned a rise about 1 ps before ``from``, and the strict test
+       after it set the failure flag.
+     - Leaves every dco row without a figure at ss, 125 C
+     - The first rise is held to its window with a 5 ps tolerance, a slow setting gets up
+       to two more segments, and every stop prints the check that failed
+       (doc/failures/dco-bench-crossing-before-td.md).
+     - The dco bench at ss, 125 C, which now runs to its end and gives every dco row's
+       figure there.
+   * - The fine span at ss, -40 C was 1.53 band steps against 3, because the varactor fine
+       units switch little capacitance on 1.43 V at a high threshold while the MIM band
+       units switch the same charge at every corner.
+     - Breaks band tracking and acquisition at ss, -40 C
+     - Fine units of 0.6 um (from 0.42) and band units of 2.3 um (from 2.8), resized
+       together so that the fine step at tt stays under 0.6 MHz at both temperature ends
+       (doc/failures/dco-fine-span-slow-cold.md).
+     - dco_fine_span and dco_fine_step from the dco bench at tt, ss and ff at -40 and
+       125 C.
+   * - The output stage's comparator sent its rising and falling edges through different
+       paths, so the duty spread from 44.1% (ff, 125 C) to 53.4% (ss, -40 C).
+     - Breaks dco_duty, and narrows bypass_pulse
+     - Two comparators with swapped inputs, each with an nmos and a pmos pair, set and reset
+       a NAND latch with matched edges and need no settling. The ring's own crossings still
+       move from 47 to 53% between -40 and 125 C, so the hot corners stay about 1 point
+       over 51.5% (doc/failures/dco-output-duty.md).
+     - dco_duty from the dco bench at every corner and both temperature ends (pending at
+       125 C), and bypass_pulse and output_edge from the bypass bench.
+   * - The ring moves 1% for 1 mV on its bias gate, and nothing filtered ibias_dco.
+     - Any disturbance on the bias reaches the DCO's frequency outside the loop
+     - 560 kOhm of res_high_po and 10.9 pF of MIM on the mirror gate (near 26 kHz), shorted
+       while fast_start is high and while en is low, so the sequence keeps its lock time
+       (doc/failures/dco-bias-filter.md).
+     - A deck of the bias block and the DCO's bias input through the start sequence at four
+       corners, run outside CI: the gate is within 120 uV at the release and within 10 uV
+       4 to 7 us later.
+   * - The loop's snapshot core carries a one-finger diode on ibias_tdc in place of the
+       TDC line's 28 tails (about 23 pF of gate), and the step run's drift of ibias_dco was
+       put down to the TDC's activity.
+     - Misleads the search for model_agreement's cause
+     - A run of the bias block with the real 28-cell line measuring every 10 ns moved
+       ibias_dco by under 0.1 uV on average, and 49 mV pulled off ibias_tdc moved it by
+       0.12 uV, so the bias block is not the path
+       (doc/failures/loop-tdc-activity-moves-dco.md).
+     - That deck, run outside CI. The snapshot core's TDC load is unchanged.
+   * - The regulator under the real DCO falls about 43 Ohm from range 0 to range 6 at ss,
+       125 C, and the ldo bench's dropout row used only its own ideal load.
+     - Could hide a dropout with the DCO's largest current
+     - The ldo bench runs the DCO at its top setting (range 7, band 15, fine 255), takes its
+       mean current, and gives the dropout with that current as the load
+       (doc/failures/dco-regulator-load.md).
+     - ldo_dropout_dco from the ldo bench at every corner.

@@ -21,9 +21,9 @@ ref_clk --->| pfd       |----------->| tdc       |------------->| logic (100 MHz
             +------------+
 ```
 
-Every analog block is an xschem leaf cell under `xschem/`, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas and estimated wire loads. `xschem/dco.sch` is written by `xschem/generate_dco.py` from one parameter set. The TDC line (`netlist/tdc.spice`), the divider chain (`netlist/divider.spice`) and the whole IP (`netlist/pll.spice`) are hand-written SPICE. The logic is SystemVerilog in `rtl/`, and runs inside ngspice through d_cosim and Verilator in the model and the closed-loop decks. The behavioural blocks are in `model/`, and the Python that runs and measures the loop and the model is in `caddis/`.
+Every analog block is an xschem leaf cell under `xschem/`, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas and estimated wire loads. The TDC line (`netlist/tdc.spice`), the divider chain (`netlist/divider.spice`) and the whole IP (`netlist/pll.spice`) are hand-written SPICE. The logic is SystemVerilog in `rtl/`, and runs inside ngspice through d_cosim and Verilator in the model and the closed-loop decks. The behavioural blocks are in `model/`, and the Python that runs and measures the loop and the model is in `caddis/`.
 
-The DCO's ring runs from vreg into one long current sink fed by ibias_dco, which the bias block makes flat in temperature. Three binary segments of that sink (range[2:0]) scale its current from 1 to 2.84 times in steps of about 26%, so band search picks the range at each corner before it picks the band. The TDC's cells carry a 2-bit coarse trim of their starving current (tdc_coarse[1:0]), which tdc_cal sets before it walks PVT_CAP.
+The DCO's ring runs from vreg into one long current sink fed by ibias_dco, which the bias block makes flat in temperature. Three binary segments of that sink (range[2:0]) scale its current from 1 to 2.84 times in steps of about 26%, so band search picks the range at each corner before it picks the band. The DCO filters its bias on its mirror gate (560 kOhm and 10.9 pF, near 26 kHz), with the resistor shorted while fast_start is high and while en is low, so the filter is charged when the ring starts. Its output stage has two comparators with swapped inputs on ring1 and ring2 whose matched falling edges set and reset a latch, so the duty holds from the first cycle. The TDC's cells carry a 2-bit coarse trim of their starving current (tdc_coarse[1:0]), which tdc_cal sets before it walks PVT_CAP.
 
 ## Results
 
@@ -38,13 +38,15 @@ Every figure below names the run that made it and whether it comes from the sche
 | Regulator | phase margin at 0 and 4 mA | 47.6 and 49.5 degrees | 46.3 and 53.2 | 51.0 and 47.2 | 45 degrees | ldo bench, schematic |
 | Regulator | dropout at 0 and 4 mA | 306 and 315 mV | 288 and 299 mV | 324 and 330 mV | 285 mV | ldo bench, schematic |
 | Regulator | own current | 67.5 uA | 62.5 uA | 77.8 uA | 80 uA | ldo bench, schematic |
-| DCO | range over every setting, -40 / 125 C | 0.315 to 1.27 / 0.361 to 1.35 GHz | stops at 125 C | 0.417 to 1.60 / 0.472 to 1.62 GHz | 0.5 to 0.8 GHz covered | dco bench, schematic |
-| DCO | least band overlap, -40 / 125 C | 68.4 / 70.1% | stops | 77.8 / 79.8% | 20% | dco bench, schematic |
-| DCO | fine step and span at 0.75 GHz, 25 C | 0.579 MHz, 3.18 band steps | stops | 0.699 MHz, 5.33 | 0.6 MHz (tt), 3 | dco bench, schematic |
-| DCO | duty near 0.8 GHz, -40 / 125 C | 50.2 / 47.7% | stops | 45.3 / 44.1% | 48.5 to 51.5% | dco bench, schematic |
-| DCO | vreg sensitivity at 0.75 GHz | 113 MHz/V | stops | 125 MHz/V | 400 MHz/V | dco bench, schematic |
-| DCO | frequency ratio -40 to 125 C at fixed codes | 1.10 | stops | 1.08 | 1.25 | dco bench, schematic |
-| DCO | current from vreg at 0.75 GHz | 1.37 mA | stops | 1.15 mA | 3 mA | dco bench, schematic |
+| DCO | range over every setting, -40 / 125 C | 0.321 to 1.16 / 0.367 to 1.24 GHz | 0.258 to 0.956 / 0.293 to 1.04 GHz | 0.414 to 1.46 / 0.469 to 1.49 GHz | 0.5 to 0.8 GHz covered | dco bench, schematic |
+| DCO | least band overlap, -40 / 125 C | 82.9 / 82.4% | 71.0 / 75.4% | 88.5 / 84.7% | 20% | dco bench, schematic |
+| DCO | least range overlap, -40 / 125 C | 173 / 159% | 251 / 215% | 126 / 130% | 20% | dco bench, schematic |
+| DCO | fine span at 0.75 GHz, -40 / 125 C | 5.76 / 7.30 band steps | 3.81 / 5.38 | 9.47 / 10.1 | 3 | dco bench, schematic |
+| DCO | fine step at 0.75 GHz, -40 / 125 C | 0.359 / 0.372 MHz | 0.215 / 0.296 MHz | 0.525 / 0.525 MHz | 0.6 MHz (tt) | dco bench, schematic |
+| DCO | duty near 0.8 GHz, -40 / 125 C | 51.3 / 52.6% | 51.3 / 52.2% | 50.6 / 53.2% | 48.5 to 51.5% | dco bench, schematic |
+| DCO | vreg sensitivity at 0.75 GHz, -40 / 125 C | 142 / 87 MHz/V | 138 / 88 MHz/V | 131 / 102 MHz/V | 400 MHz/V | dco bench, schematic |
+| DCO | frequency ratio -40 to 125 C at fixed codes, from each end | 1.086 / 1.095 | 1.081 / 1.089 | 1.080 / 1.090 | 1.25 | dco bench, schematic |
+| DCO | current from vreg at 0.75 GHz, -40 / 125 C | 1.53 / 1.38 mA | 1.61 / 1.51 mA | 1.39 / 1.19 mA | 3 mA | dco bench, schematic |
 | TDC | step after trim, -40 / 125 C, both ref_duty values | 190.8 to 196.5 ps | 192.6 to 202.1 ps | 195.2 to 197.8 ps | 188 to 206 ps | tdc bench, schematic, signoff sim outside CI |
 | TDC | step after trim under mismatch, 10 samples | 191.9 to 198.7 ps on the cells before the PVT_CAP driver and coarse change (CI run); 193.9 and 194.4 ps for two samples of the present cells outside signoff | | | 188 to 206 ps | tdc bench, schematic |
 | TDC | step before trim (PVT_CAP 32, coarse 1), -40 / 125 C | 216.0 / 221.6 ps | 286.0 / 280.8 ps | 162.3 / 184.1 ps | reported | tdc bench, schematic, signoff sim outside CI |
@@ -62,7 +64,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | Model | loss of reference flagged, codes moved while lost | 5.03 to 6.36 reference periods, 0 LSB | 3.83 to 5.05 periods, 0 LSB | 5.30 to 6.03 periods, 0 LSB | 8 periods, none | model bench, model, CI run |
 | Model | relock after the reference returns | 2.90 to 2.91 us | 2.91 us | 2.90 to 2.91 us | 10 us | model bench, model, CI run |
 
-The ss dco figures are missing because the dco bench stops at ss 125 C: no band of the range that its search picks holds 0.75 GHz within fine codes 16 to 239. A reworked DCO with a duty-correction loop, wider fine units and narrower band units meets every dco row at every corner on its own bench, and with a start card for its ring and integrator the loop bench's snapshot now solves with it and locks at tt. The bypass bench, however, measures it 89 ns after a fresh start, before its duty loop settles, so it is not in the IP yet (doc/failures/dco-duty-loop-ip-operating-point.md).
+The dco figures come from one run of the dco bench at each corner and temperature end (signoff sim, schematic, run outside CI). The bench at ss, 125 C once stopped on a crossing that ngspice returned a picosecond before its window, not on the fine bank (doc/failures/dco-bench-crossing-before-td.md). The duty misses by 0.7 to 1.7 points at 125 C, because the output stage now follows the ring's own crossings, and those move with temperature (doc/failures/dco-output-duty.md).
 
 The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in the CI run of this landing. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -88,7 +90,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 |---|---|---|
 | bias | 0.02 | 3 (25, -40, 125 C) |
 | ldo | 8 to 9 for the three runs | 3 (no load, 3 mA with the DCO, 4 mA) |
-| dco | 7.2 to 8.5 | 3 (25, -40, 125 C) |
+| dco | 3.3 to 4.4 | 2 (-40 and 125 C) |
 | divider | 0.8 | 1 |
 | pfd | about 3 | 1 |
 | tdc | 5 to 7 | 7 (25 C, both temperature ends at both duties, and both ends alone), and 10 mismatch samples at tt |
