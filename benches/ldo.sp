@@ -125,7 +125,7 @@ if load_nominal = 0.003
     alter vband1 dc = 0
     alter vband0 dc = 0
     stop when time > 0.5u
-    tran 26p 3.4u
+    tran 26p 2.2u
 
     * Setting for 0.75 GHz at fine code 128 inside the same run: a binary
     * search over range at band 8, one over band, then the band above, 70 ns a
@@ -238,21 +238,22 @@ if load_nominal = 0.003
     let dco_range = floor(setting / 16)
     let dco_band = setting - 16 * dco_range
 
-    * the fit covers two whole periods of the tone
-    let window_start = 1.4u
-    let window_middle = 2.4u
-    let window_end = 3.4u
+    * The fit covers one whole period of the tone. Two periods cost 3.4 more
+    * CPU-minutes and moved psrr_db by 0.13 dB at tt.
+    let window_start = 1.2u
+    let window_middle = 1.7u
+    let window_end = 2.2u
     let dco_period = -1
     let dco_current = -1
     let vreg_first = -1
     let vreg_second = -1
-    meas tran dco_period trig v(dco_out) val=$half rise=1 td=$&window_start targ v(dco_out) val=$half rise=1001 td=$&window_start
+    meas tran dco_period trig v(dco_out) val=$half rise=1 td=$&window_start targ v(dco_out) val=$half rise=701 td=$&window_start
     meas tran dco_current avg i(vmeter_dco) from=$&window_start to=$&window_end
     meas tran vreg_first avg v(vreg) from=$&window_start to=$&window_middle
     meas tran vreg_second avg v(vreg) from=$&window_middle to=$&window_end
     let dco_ghz = -1
     if dco_period > 0
-      let dco_ghz = 1000 / dco_period / 1e9
+      let dco_ghz = 700 / dco_period / 1e9
     end
     let dco_ma = dco_current * 1000
     let vreg_drift_mv = (vreg_second - vreg_first) * 1000
@@ -269,7 +270,7 @@ if load_nominal = 0.003
     set vreg_first = "$&vreg_first"
     set vreg_drift_mv = "$&vreg_drift_mv"
     set window_start = "$&window_start"
-    set window_length = 2e-6
+    set window_length = 1e-6
 
     * Least squares on 1, t, t^2, sin and cos by Gram-Schmidt. The 26 ps grid
     * averages away the DCO's own ripple.
@@ -326,7 +327,7 @@ if load_nominal = 0.003
     let psrr_db = -1
   end
   if abs($vreg_drift_mv) > 20 or $vreg_first < 0
-    echo "rejection run: vreg moved $vreg_drift_mv mV between the two periods"
+    echo "rejection run: vreg moved $vreg_drift_mv mV between the two halves of the window"
     let psrr_db = -1
   end
   echo "dco_range = $dco_range"
@@ -339,12 +340,28 @@ if load_nominal = 0.003
   echo "psrr_single_db = $&psrr_single_db"
   echo "psrr_db = $&psrr_db"
 
-  * dropout under the DCO's largest current
+  * back to the start-up conditions
+  alter vload_level dc = $&load_nominal
+  alter @vbias_en_source[pwl] = [ 0 0 100n 0 110n $&vdd_nominal ]
+  alter @ven_source[pwl] = [ 0 0 1.2u 0 1.21u $&vdd_nominal ]
+  alter @vfast_source[pwl] = [ 0 0 1.2u 0 1.21u $&vdd_nominal 2.2u $&vdd_nominal 2.21u 0 ]
+  alter @vdco_en_source[pwl] = [ 0 0 1 0 ]
+  alter @vtone[sin] = [ 0 0 1meg ]
+  save all
+end
+
+* Dropout under the DCO's largest current runs once, in the run at no load.
+if load_nominal = 0
+  alter @vbias_en_source[pwl] = [ 0 $&vdd_nominal 1 $&vdd_nominal ]
+  alter @ven_source[pwl] = [ 0 $&vdd_nominal 1 $&vdd_nominal ]
+  alter @vfast_source[pwl] = [ 0 0 1 0 ]
+  let half_supply = vdd_nominal / 2
+  set half = "$&half_supply"
+
   * The DCO runs at its top setting (range 7, band 15, fine 255) from an operating
   * point with its ring on, so the regulator starts loaded, and a 0.5 ns low pulse
   * on en starts the ring. Its mean current then loads the regulator as the ideal
   * load in an operating point with the DCO off.
-  alter @vtone[sin] = [ 0 0 1meg ]
   alter vrange2 dc = $&vdd_nominal
   alter vrange1 dc = $&vdd_nominal
   alter vrange0 dc = $&vdd_nominal
@@ -365,25 +382,26 @@ if load_nominal = 0.003
   if top_period > 0
     let dco_top_ghz = 20 / top_period / 1e9
   end
+  set top_valid = 1
+  if top_current < 0 or top_period < 0
+    echo "top setting run: no DCO current or no edges"
+    set top_valid = 0
+  end
+  echo "dco_top_ghz = $&dco_top_ghz"
+  echo "dco_top_ma = $&dco_top_ma"
   alter @vdco_en_source[pwl] = [ 0 0 1 0 ]
   alter vload_level dc = $&top_current
   op
   let dropout_dco_mv = (vdd_nominal - v(vreg)) * 1000
-  if top_current < 0 or top_period < 0
-    echo "top setting run: no DCO current or no edges"
+  if $top_valid = 0
     let dropout_dco_mv = -1
   end
-  echo "dco_top_ghz = $&dco_top_ghz"
-  echo "dco_top_ma = $&dco_top_ma"
   echo "dropout_dco_mv = $&dropout_dco_mv"
 
-  * back to the start-up conditions
   alter vload_level dc = $&load_nominal
   alter @vbias_en_source[pwl] = [ 0 0 100n 0 110n $&vdd_nominal ]
   alter @ven_source[pwl] = [ 0 0 1.2u 0 1.21u $&vdd_nominal ]
   alter @vfast_source[pwl] = [ 0 0 1.2u 0 1.21u $&vdd_nominal 2.2u $&vdd_nominal 2.21u 0 ]
-  alter @vdco_en_source[pwl] = [ 0 0 1 0 ]
-  alter @vtone[sin] = [ 0 0 1meg ]
   save all
 end
 

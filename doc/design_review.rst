@@ -362,10 +362,11 @@ first reading take one row each.
        0.12 uV, so the bias block is not the path
        (doc/failures/loop-tdc-activity-moves-dco.md).
      - That deck, run outside CI. The snapshot core's TDC load is unchanged.
-   * - The regulator under the real DCO falls about 43 Ohm from range 0 to range 6 at ss,
-       125 C, and the ldo bench's dropout row used only its own ideal load.
+   * - The regulator's vreg falls with the DCO's range code, and the ldo bench's dropout row
+       used only its own ideal load.
      - Could hide a dropout with the DCO's largest current
      - The ldo bench runs the DCO at its top setting (range 7, band 15, fine 255), takes its
        mean current, and gives the dropout with that current as the load
        (doc/failures/dco-regulator-load.md).
-     - ldo_dropout_dco from the ldo bench at every corner.
+     - ldo_dropout_dco from the ldo bench at every corner (313.0 mV at tt and 297.1 mV at
+       ss, against 285).

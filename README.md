@@ -34,9 +34,10 @@ Every figure below names the run that made it and whether it comes from the sche
 | Bias | supply current | 40.7 uA (36.5 to 46.4 over temperature) | 39.6 uA | 44.4 uA | 60 uA | bias bench, schematic |
 | Bias | settling, timed on a replica of the TDC's tails | 0.24 us | 0.51 us | 0.51 us | 1 us | bias bench, schematic |
 | Bias | ibias_dco drift, -40 to 125 C | 1.27% | 2.21% | 1.08% | 5% | bias bench, schematic |
-| Regulator | rejection at 1 MHz into the DCO | 40.8 dB | 40.5 dB | 39.5 dB | 34 dB | ldo bench, schematic |
+| Regulator | rejection at 1 MHz into the DCO | 40.8 dB | 38.1 dB | 39.5 dB with the earlier DCO, not rerun | 34 dB | ldo bench, schematic |
 | Regulator | phase margin at 0 and 4 mA | 47.6 and 49.5 degrees | 46.3 and 53.2 | 51.0 and 47.2 | 45 degrees | ldo bench, schematic |
 | Regulator | dropout at 0 and 4 mA | 306 and 315 mV | 288 and 299 mV | 324 and 330 mV | 285 mV | ldo bench, schematic |
+| Regulator | dropout with the DCO's largest current (range 7, band 15, fine 255) | 313.0 mV at 2.14 mA | 297.1 mV at 1.85 mA | not run | 285 mV | ldo bench, schematic |
 | Regulator | own current | 67.5 uA | 62.5 uA | 77.8 uA | 80 uA | ldo bench, schematic |
 | DCO | range over every setting, -40 / 125 C | 0.321 to 1.16 / 0.367 to 1.24 GHz | 0.258 to 0.956 / 0.293 to 1.04 GHz | 0.414 to 1.46 / 0.469 to 1.49 GHz | 0.5 to 0.8 GHz covered | dco bench, schematic |
 | DCO | least band overlap, -40 / 125 C | 82.9 / 82.4% | 71.0 / 75.4% | 88.5 / 84.7% | 20% | dco bench, schematic |
@@ -89,7 +90,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | Bench | CPU minutes a run | Runs a corner |
 |---|---|---|
 | bias | 0.02 | 3 (25, -40, 125 C) |
-| ldo | 8 to 9 for the three runs | 3 (no load, 3 mA with the DCO, 4 mA) |
+| ldo | 4.5 to 4.9 at 3 mA with the DCO, 0.4 to 0.5 at no load | 3 (no load, 3 mA with the DCO, 4 mA) |
 | dco | 3.3 to 4.4 | 2 (-40 and 125 C) |
 | divider | 0.8 | 1 |
 | pfd | about 3 | 1 |
