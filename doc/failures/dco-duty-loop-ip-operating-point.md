@@ -26,4 +26,4 @@ The loop bench at tt (schematic, 25 C) then ran to its end. Its settling run set
 
 ## Still out of the IP
 
-The start card and the cell live on the branch dco-int, not in the IP's netlists. With the output switch added to the snapshot's core, the same DCO gave snapshots at 750.03 MHz at tt, 750.14 MHz at ss and 750.00 MHz at ff, the model bench locked with it at ss (N 7.5) and ff (N 5.0) with fits within 0.38%, and the loop bench at tt settled 1.73 us into its run with tie_pp_ps 31.5 ps and no count or sign errors (55.2 CPU-minutes on a loaded machine). The bypass bench at ss, 125 C, however, gave a shortest output phase of 378.8 ps against 560, because it starts the DCO fresh and measures its duty 89 ns later, long before the duty loop settles (34.7% there). The bench must let the loop settle, or start the integrator at its running level, before this DCO can replace the present one.
+The start card and this cell were never landed, so the IP's netlists do not carry them, and the DCO now has an open-loop output stage instead (doc/failures/dco-output-duty.md). With the output switch added to the snapshot's core, the same DCO gave snapshots at 750.03 MHz at tt, 750.14 MHz at ss and 750.00 MHz at ff, the model bench locked with it at ss (N 7.5) and ff (N 5.0) with fits within 0.38%, and the loop bench at tt settled 1.73 us into its run with tie_pp_ps 31.5 ps and no count or sign errors (55.2 CPU-minutes on a loaded machine). The bypass bench at ss, 125 C, however, gave a shortest output phase of 378.8 ps against 560, because it starts the DCO fresh and measures its duty 89 ns later, long before the duty loop settles (34.7% there). The bench must let the loop settle, or start the integrator at its running level, before this DCO can replace the present one.
