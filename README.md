@@ -56,8 +56,8 @@ Every figure below names the run that made it and whether it comes from the sche
 | PFD | earliest and latest stop after a reference edge | 3.16 and 5.50 ns | 4.66 and 5.84 ns | 2.19 and 5.34 ns | 2 to 8 ns | pfd bench, schematic |
 | Divider | ratios 4 to 15 at 0.3 to 1.8 GHz | no wrong period | no wrong period | no wrong period | none | divider bench, schematic |
 | Divider | power at 0.75 GHz, ratio 8 | 0.103 mW | 0.097 mW | 0.110 mW | 0.5 mW | divider bench, schematic |
-| Output | shortest phase through a bypass switch at 0.8 GHz | 621 ps | 602 ps | 581 ps | 560 ps | bypass bench, schematic |
-| Output | 20-80% edge into 200 fF | 66.9 ps | 83.2 ps | 57.2 ps | 120 ps | bypass bench, schematic |
+| Output | shortest phase through a bypass switch at 0.8 GHz, ref_duty 0.49 and 0.51 | 587.6 ps | 594.3 ps | 611.7 ps (0.49 only) | 560 ps | bypass bench, schematic |
+| Output | 20-80% edge into 200 fF | 66.9 ps | 83.3 ps | 57.2 ps | 120 ps | bypass bench, schematic |
 | Logic | cases of the logic bench, and failures | 22, 0 | | | at least 6, none | logic bench, behavioural model in Icarus |
 | Logic | unknown outputs after reset | 0 | | | none | logic bench, Icarus |
 | Logic | worst setup slack, synthesised, unplaced | +0.96 ns at ss 100 C 1.60 V with a 5% derate | | | 0 | logic bench, Yosys and OpenROAD, run outside CI |
@@ -95,7 +95,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | divider | 0.8 | 1 |
 | pfd | about 3 | 1 |
 | tdc | 5 to 7 | 7 (25 C, both temperature ends at both duties, and both ends alone), and 10 mismatch samples at tt |
-| bypass | about 3 | 3 (ref_duty 0.5, 0.49, 0.51) |
+| bypass | 3.8 to 5.5 | 2 (ref_duty 0.49 and 0.51) |
 | model | 2.7 to 4.1 | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 50 over three processes, 25 to 30 of it in the settling run | 1 |
 | lor | about 6 | 1 |
