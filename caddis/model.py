@@ -615,8 +615,10 @@ def start_deck(corner, ports):
     lines.append(instance("xdco", "dco", ports, nodes))
     lines.append(dco_loads(corner))
     probes = "v(vreg) i(vdco_meter) i(vtdc_meter)"
+    # gear, because under trap the current into the DCO's filtered bias pin alternates by 10 to
+    # 20% from one time point to the next and never settles, as the bias bench's meters once did
     lines.append(f"""
-.options method=trap
+.options method=gear
 .tran 1n {stop:.6e}
 .control
 save {probes}
