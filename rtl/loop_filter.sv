@@ -4,7 +4,9 @@
 // (cancelled error, gain products, integrator and fine code), so a word registered on edge k
 // reaches fine on edge k + 3. The integrator and the fine word are kept in 1/4096 fine code, and
 // the four fractional bits that reach the 8-bit code go through a first-order dither. The word
-// arrives complemented when its sign is negative (line_word).
+// arrives complemented when its sign is negative (line_word). The acquisition gear doubles kp and
+// quadruples ki, and on the edge where it drops the integrator takes the half of the proportional
+// term that goes away, so the fine code carries on without a step.
 module loop_filter (
     input  logic               clk,
     input  logic               rst_n,
@@ -153,8 +155,8 @@ module loop_filter (
     assign error = 12'(error_short);
 
     // Stage 2: gain products. They are registered as they leave the multipliers, with the
-    // gear as it was on that edge, and the shifts to 1/4096 code (four times more with the
-    // gear) are made in stage 3, so nothing sits behind a multiplier.
+    // gear as it was on that edge, and the shifts to 1/4096 code (twice kp and four times ki
+    // with the gear) are made in stage 3, so nothing sits behind a multiplier.
     logic signed [15:0] kp_product;
     logic signed [15:0] ki_product;
     logic signed [15:0] proportional_product;
@@ -208,25 +210,26 @@ module loop_filter (
     logic [24:0]        proportional_geared;
     logic [24:0]        proportional_plain;
 
-    assign proportional_geared = 25'(proportional_product) <<< 9;
+    assign proportional_geared = 25'(proportional_product) <<< 8;
     assign proportional_plain  = 25'(proportional_product) <<< 7;
     assign proportional[12:0]  = geared_low ? proportional_geared[12:0] : proportional_plain[12:0];
     assign proportional[24:13] = geared_high ? proportional_geared[24:13]
                                              : proportional_plain[24:13];
 
-    // When the gear drops, the proportional term falls to a quarter. The integrator takes half
-    // of the last geared term on that edge, saturated to 21 bits, so the fine code jumps by a
-    // quarter of it where it would jump by three quarters.
+    // When the gear drops, the proportional term falls to half. The integrator takes half of the
+    // last geared term on the same edge as that term's own increment, so the next fine code
+    // holds what the lost half carried. The share is saturated to 128 codes, which keeps the
+    // three-operand sum inside the integrator's 22 bits.
     function automatic logic signed [21:0] halve(input logic signed [24:0] value);
-        if (&value[24:21] || !(|value[24:21]))
-            return 22'($signed(value[21:1]));
-        return value[24] ? -22'sh0F_FFFF : 22'sh0F_FFFF;
+        if (&value[24:20] || !(|value[24:20]))
+            return 22'($signed(value[20:1]));
+        return value[24] ? -22'sh07_FFFF : 22'sh07_FFFF;
     endfunction
 
     // A band step moves the integrator by the band step in place of that cycle's increment,
     // through the same adder. The band tracker's request comes a cycle ahead of its step, so the
-    // step's operand, or the half step when the gear drops, is prepared in a register (side) and
-    // only one choice is left ahead of the adder.
+    // step's operand is prepared in a register (side) and only one choice is left ahead of the
+    // adder. The gear's share enters the same sum through a carry-save step.
     logic signed [21:0] step_word;
     logic signed [21:0] side_next;
     logic signed [21:0] side_operand;
@@ -236,9 +239,13 @@ module loop_filter (
     logic               stepping_up;
     logic [21:0]        integrator_operand;
     logic [21:0]        integrator_sum;
+    logic               releasing;
+    logic [21:0]        release_share;
+    logic [21:0]        share_save;
+    logic [21:0]        share_carry;
 
     assign step_word = $signed({2'd0, band_step, 12'd0});
-    assign side_next = request_up ? ~step_word : request_down ? step_word : halve(proportional);
+    assign side_next = request_up ? ~step_word : step_word;
 
     always_comb begin
         if (use_side)
@@ -249,9 +256,17 @@ module loop_filter (
             integrator_operand = 22'(integral_product) <<< 1;
     end
 
+    // gear release share
+    assign releasing     = geared_high && !gear;
+    assign release_share = releasing ? halve(proportional) : '0;
+    assign share_save    = {2'd0, integrator_value} ^ integrator_operand ^ release_share;
+    assign share_carry   = ({2'd0, integrator_value} & integrator_operand)
+                           | ({2'd0, integrator_value} & release_share)
+                           | (integrator_operand & release_share);
+
     carry_select #(.WIDTH(22), .SEGMENT(4)) integrator_adder (
-        .a         ({2'd0, integrator_value}),
-        .b         (integrator_operand),
+        .a         (share_save),
+        .b         ({share_carry[20:0], 1'b0}),
         .carry_in  (side_carry),
         .sum       (integrator_sum),
         .carry_out ()
@@ -331,7 +346,7 @@ module loop_filter (
             proportional_product <= kp_product;
             integral_product     <= ki_product;
             side_operand         <= side_next;
-            use_side             <= request_up || request_down || (geared_high && !gear);
+            use_side             <= request_up || request_down;
             side_carry           <= request_up;
             stepping             <= request_up || request_down;
             stepping_up          <= request_up;
