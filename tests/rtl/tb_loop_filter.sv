@@ -129,7 +129,8 @@ module tb_loop_filter;
         gear = 1'b1;
         apply(3, 1'b1, 32768);
         settle(3);
-        check_fine("kp 32 geared, e = +6", 124);
+        check_fine("kp 32 geared, e = +6", 112);
+        kp = 8'd64;
         apply(28, 1'b1, 0);
         settle(3);
         check_fine("clamped high", 255);
@@ -139,8 +140,8 @@ module tb_loop_filter;
         gear = 1'b0;
 
         // When the gear drops, the integrator takes half of the last geared proportional term.
-        // kp 32 geared at e = -8 is -32 codes, so the integrator moves from 100 to 84 and fine
-        // settles at 84 - 8.
+        // kp 32 geared at e = -8 is -16 codes, so the integrator moves from 100 to 92 and fine
+        // settles at 92 - 8, where it stood with the gear.
         kp = 8'd32;
         ki = 8'd0;
         load = 1'b1;
@@ -150,15 +151,15 @@ module tb_loop_filter;
         gear = 1'b1;
         apply(3, 1'b0, 32768);
         settle(4);
-        check_fine("kp 32 geared, e = -8", 68);
+        check_fine("kp 32 geared, e = -8", 84);
         gear = 1'b0;
         settle(4);
-        check_fine("gear released, e = -8", 76);
-        if (integrator_code != 8'd84) begin
-            $display("FAIL gear released: integrator %0d, expected 84", integrator_code);
+        check_fine("gear released, e = -8", 84);
+        if (integrator_code != 8'd92) begin
+            $display("FAIL gear released: integrator %0d, expected 92", integrator_code);
             failures++;
         end else begin
-            $display("ok   gear released: integrator takes half of -32 codes");
+            $display("ok   gear released: integrator takes half of -16 codes");
         end
 
         // The integrator stops at the top of the bank without winding up. ki = 255 geared at
