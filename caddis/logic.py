@@ -20,7 +20,7 @@ COMPILE_MINUTES = 2
 REAL_KEYS = {"f_base_ghz", "band_span", "tdc_scale", "run_us", "duty", "stop_ns", "reset_ns", "drift_pct", "drift_us",
              "bypass_ns", "outage_drift_pct"}
 N_KEYS = {"n", "write_n"}
-INT_KEYS = {"stop_after", "reset_after", "expect_cal_fail", "band_edge", "seed"}
+INT_KEYS = {"stop_after", "reset_after", "expect_cal_fail", "band_edge", "gear_release", "seed"}
 WORD_KEYS = {"stop_when": {"none", "cal", "band_trial", "locked"}, "reset_when": {"none", "cal"}}
 
 

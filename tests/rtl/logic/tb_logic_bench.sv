@@ -34,6 +34,7 @@ module tb_logic_bench;
     int    reset_after = 10;
     int    expect_cal_fail = 0;
     int    band_edge = 0;
+    int    gear_release = 0;
     int    seed = 1;
 
     real n_target;
@@ -183,6 +184,38 @@ module tb_logic_bench;
                 ratio_out_of_range++;
             else if (lock && !retuning && n_target == $floor(n_target) && ratio != $rtoi(n_target))
                 ratio_off_integer++;
+        end
+
+    // Fine code across the gear's release, sampled mid-cycle. The fine code set on an edge holds
+    // the integrator and the proportional term of the product registered on the edge before, so
+    // with a bumpless release it moves by the change of that term at its plain gain and by one
+    // integral increment on each edge after the release. The dither of both codes adds less
+    // than two codes.
+    int  releases = 0;
+    int  release_excess = 0;
+    int  release_cycles = 0;
+    int  fine_last = 0;
+    real plain_history [2];
+    real increment_history [2];
+
+    always @(negedge clk)
+        if (rst_n) begin
+            real allowed;
+            if (release_cycles > 0 && release_cycles < 3 && !dut.filter.stepping) begin
+                allowed = magnitude(plain_history[0] - plain_history[1]) + magnitude(increment_history[1]) + 2.0;
+                if (magnitude(real'(fine) - real'(fine_last)) > allowed)
+                    release_excess++;
+            end
+            release_cycles = release_cycles > 0 ? release_cycles - 1 : 0;
+            if (dut.filter.releasing) begin
+                releases++;
+                release_cycles = 3;
+            end
+            fine_last = fine;
+            plain_history[1] = plain_history[0];
+            increment_history[1] = increment_history[0];
+            plain_history[0] = real'($signed(dut.filter.proportional_plain)) / 4096.0;
+            increment_history[0] = real'($signed(dut.filter.integrator_operand)) / 4096.0;
         end
 
     // Codes after cal_fail
@@ -463,6 +496,11 @@ module tb_logic_bench;
     endtask
 
     task automatic before_lock();
+        // A short gear releases while the loop still moves, where a step would show
+        if (gear_release != 0) begin
+            repeat (8) @(posedge clk);
+            write_register(7, gear_release);
+        end
         if (stop_when == "cal") begin
             wait (comp);
             repeat (stop_after) @(posedge clk);
@@ -642,6 +680,11 @@ module tb_logic_bench;
             check("reset_in_calibration", trigger_seen, "supply_good dropped with comp high");
 
         // The target must sit halfway between two band centres of the range that was kept
+        if (gear_release != 0)
+            check("gear_release_bumpless", releases > 0 && release_excess == 0,
+                  $sformatf("%0d releases, %0d fine steps beyond the proportional change", releases,
+                            release_excess));
+
         if (band_edge != 0) begin
             real below, above, target;
             int  edge_band;
@@ -679,6 +722,7 @@ module tb_logic_bench;
         void'($value$plusargs("reset_after=%d", reset_after));
         void'($value$plusargs("expect_cal_fail=%d", expect_cal_fail));
         void'($value$plusargs("band_edge=%d", band_edge));
+        void'($value$plusargs("gear_release=%d", gear_release));
         void'($value$plusargs("seed=%d", seed));
         seed_state = seed;
         n_target = real'(`N_WORD) / 65536.0;
