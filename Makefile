@@ -8,7 +8,7 @@ JOBS ?= 2
 CELLS := bias ldo dco div23_cell pfd tdc_front tdc_cell clk_switch clk_buf
 SCHEMATIC_NETLISTS := $(patsubst %,build/schematic/%.spice,$(CELLS))
 
-.PHONY: all netlists test test-python test-rtl model loop lor loop-long crossings modelcheck clean
+.PHONY: all netlists test test-python test-rtl model loop loop-long crossings modelcheck clean
 
 all: netlists
 
@@ -40,13 +40,9 @@ test-rtl:
 model: netlists
 	signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5
 
-# the closed loop at typical in its two runs (settling, and the transistor step), with its figures
+# the closed loop at typical: settling, phase step, the model's step and loss of reference
 loop: netlists
 	signoff sim signoff/caddis.toml loop --corner tt
-
-# the IP on transistors restarted in lock, with the reference stopped after four edges
-lor: netlists
-	signoff sim signoff/caddis.toml lor --corner tt
 
 # the single run on transistors from a preset start to settling plus 1 us, about 34 CPU-minutes
 loop-long: netlists

@@ -16,7 +16,6 @@ The single run from a preset start on transistors is `long` (make loop-long).
 
 import argparse
 import concurrent.futures
-import functools
 import math
 import os
 import re
@@ -27,29 +26,29 @@ from pathlib import Path
 
 import numpy as np
 
-from caddis import measure, snapshot
+from caddis import design, measure, snapshot
 
 ROOT = Path(__file__).resolve().parent.parent
 
-F_REF = 100e6
-T_REF = 1 / F_REF
+F_REF = design.F_REF
+T_REF = design.T_REF
 N_TARGET = 7.5
 F_TARGET = N_TARGET * F_REF
-BANDWIDTH = 1e6
 FINE_OFFSET = 16
-GEAR_CYCLES = 50
+GEAR_CYCLES = 100
 Q_DELAY = 2
 
 LONG_STEP_S = 1.5e-9
-SETTLE_STOP_US = 3.6
+SETTLE_STOP_US = 2.2
 SETTLE_BAND_S = 100e-12
 SETTLE_PHASE_S = 2e-9
 LOCK_STEP_S = 1e-9
-STEP_STOP_US = 1.2
+STEP_STOP_US = 1.05
 STEP_CYCLES = 10
 AGREEMENT_CYCLES = 100
 MODEL_PROBE_S = 45e-9
 MODEL_FREQUENCY_TOLERANCE = 2e-4
+IP_PROBE_S = 40e-9
 SNAPSHOT_US = 3.0
 SNAPSHOT_RETAKE_US = 0.8
 SNAPSHOT_SPACING_S = 3e-9
@@ -59,10 +58,6 @@ SNAPSHOT_TOLERANCE_CODES = 3
 LONG_STOP_US = 2.6
 LOR_EDGES = 4
 LOR_PERIODS = 12
-
-# tdc_cal's aim: a count sum of 50 over both half periods, and the coarse step's reach
-TDC_TARGET_SUM = 50
-TDC_COARSE_REACH = 3
 
 # The behavioural divider reads its ratio only once the logic first moves it, so its first edge
 # follows the reference's first falling edge and cannot be placed against the reference. The
@@ -98,6 +93,7 @@ RATIO_NODES = [f"v(xpll.ratio{bit})" for bit in range(3, -1, -1)]
 BASE_NODES = ["v(ref_clk)", "v(xpll.div)", "v(clk_out)", "i(vsupply)", "v(xpll.vreg)"] + FINE_NODES
 STEP_NODES = BASE_NODES + ["v(xpll.dco_out)"] + RATIO_NODES + ["v(xpll.xdivider.mod0)"]
 MODEL_STEP_NODES = BASE_NODES + ["v(xpll.dco_out)"]
+PROBE_NODES = ["v(xpll.dco_out)", "v(xpll.vreg)"]
 WAVE_COLUMNS = len(BASE_NODES)
 BAND_NODES = [f"v(xpll.band{bit})" for bit in range(3, -1, -1)]
 PVT_NODES = [f"v(xpll.pvt_cap{bit})" for bit in range(5, -1, -1)]
@@ -199,29 +195,6 @@ def bench_deck(corner, bench, params=None):
     return f"{lines[0]}\n.include {corner.header}\n{corner.cell_includes()}\n{extra}" + "\n".join(body) + "\n"
 
 
-def tdc_trim(tdc):
-    """The coarse and PVT_CAP codes that tdc_cal settles on, from the line's fitted law.
-
-    The count sum over both half periods is about T_REF over the step. tdc_cal steps the
-    coarse code from 1 at PVT_CAP 32 until the sum is within COARSE_REACH of 50, an end is
-    reached or the direction turns, then walks PVT_CAP to the code whose sum lies nearest 50.
-    """
-    def step(code, coarse):
-        return (tdc["step_zero"] + tdc["step_code"] * code) * tdc["coarse_factors"][coarse]
-
-    coarse, moved = 1, None
-    while True:
-        total = T_REF / step(32, coarse)
-        up = total < TDC_TARGET_SUM
-        if abs(total - TDC_TARGET_SUM) <= TDC_COARSE_REACH or (up and coarse == 3) or (not up and coarse == 0) \
-                or (moved is not None and moved != up):
-            break
-        coarse, moved = coarse + (1 if up else -1), up
-    code = min(range(64), key=lambda candidate: abs(T_REF / step(candidate, coarse) - TDC_TARGET_SUM))
-    failed = code in (0, 63) and abs(T_REF / step(code, coarse) - TDC_TARGET_SUM) > 0.5
-    return coarse, code, step(code, coarse), failed
-
-
 def logic_setting(law, target=F_TARGET):
     """Range, band and fine code for the target, chosen as the logic's search does: the range
     whose band 8 at fine 128 runs nearest the target, then the band nearest it at fine 128, then
@@ -252,7 +225,7 @@ def measure_blocks(corner, folder):
     range_code, band, fine = logic_setting(law)
     if not 0 <= fine <= 255:
         raise LoopError(f"no fine code holds 0.75 GHz at {corner.name} (range {range_code}, band {band}, fine {fine})")
-    coarse, code, step, failed = tdc_trim(tdc)
+    coarse, code, step, failed = design.tdc_trim(tdc)
     if failed:
         raise LoopError(f"TDC compensation fails at {corner.name} (code {code}, coarse {coarse})")
     frequency = model.tuned_frequency(law, range_code, band, fine)
@@ -261,79 +234,8 @@ def measure_blocks(corner, folder):
         "kdco_mhz": model.fine_gain(law, range_code, band, fine) / 1e6,
         "current_ma": law["i_per_hz"] * frequency * 1e3, "vreg_075_v": law["vreg_ref"],
         "cal_code": code, "coarse_code": coarse, "step_ps": step * 1e12, "cal_fail": 0,
-        "cpu_s": measured["cpu_s"],
+        "cpu_s": measured["cpu_s"], "law": law,
     }
-
-
-# Reference cycles from a phase error to the fine code's first effect on the divider edge beyond
-# the DCO's own cycle: the sampling edge, the registered TDC word and the filter's three stages
-LOOP_DELAY_CYCLES = 4
-PHASE_MARGIN_DEG = 55
-
-
-@functools.lru_cache(maxsize=None)
-def normalised_gains(delay=LOOP_DELAY_CYCLES, bandwidth=BANDWIDTH, margin=PHASE_MARGIN_DEG, f_ref=F_REF):
-    """kp and ki times the loop's gain k, for the sampled loop with its latency.
-
-    Per reference cycle the open loop is L(z) = k (kp + ki / (1 - 1/z)) / (z - 1) / z^delay,
-    so it depends on k kp and k ki alone. Over a grid of both we keep the pair with at least
-    `margin` degrees of phase margin and a closed-loop -3 dB bandwidth within 10% of
-    `bandwidth` that has the largest integral gain.
-    """
-    f = np.logspace(4, math.log10(0.49 * f_ref), 400)
-    zi = np.exp(-2j * math.pi * f / f_ref)
-    gp = np.logspace(-2.5, -0.3, 100)[:, None, None]
-    gi = np.logspace(-4, -1.3, 100)[None, :, None]
-    loop = (gp + gi / (1 - zi)) * zi / (1 - zi) * zi ** delay
-    below = np.abs(loop) < 1
-    crossing = np.argmax(below, axis=2)
-    at_crossing = np.take_along_axis(loop, crossing[..., None], axis=2)[..., 0]
-    phase_margin = np.degrees(np.angle(-at_crossing))
-    closed = np.abs(loop / (1 + loop))
-    corner = f[np.argmax(closed < 1 / math.sqrt(2), axis=2)]
-    usable = below.any(axis=2) & (phase_margin >= margin) & (closed[..., -1] < 1 / math.sqrt(2))
-    near = usable & (np.abs(np.log(corner / bandwidth)) < math.log(1.1))
-    if not near.any():
-        raise LoopError(f"no gains give {margin} degrees and {bandwidth:.3g} Hz with a delay of {delay} cycles")
-    # the PI zero sets the slow tail of the settling, so the largest integral gain wins
-    i, j = np.unravel_index(np.argmax(np.where(near, np.broadcast_to(gi[..., 0], near.shape), -np.inf)), near.shape)
-    return float(gp[i, 0, 0]), float(gi[0, j, 0]), float(phase_margin[i, j]), float(corner[i, j])
-
-
-def loop_gains(kdco_hz, step_s, f_out=F_TARGET, f_ref=F_REF, bandwidth=BANDWIDTH):
-    """Proportional and integral gains, in fine codes per TDC LSB, for a type-II loop.
-
-    One code moves the output by kdco_hz, which moves the divider edge by kdco/f_out of a
-    reference period per cycle, that is k = kdco / f_out * T_ref / step LSB per cycle.
-    """
-    if kdco_hz <= 0 or step_s <= 0:
-        raise LoopError(f"DCO gain {kdco_hz} Hz and TDC step {step_s} s must be positive")
-    k = kdco_hz / f_out / (f_ref * step_s)
-    gp, gi, _, _ = normalised_gains(bandwidth=bandwidth, f_ref=f_ref)
-    return gp / k, gi / k
-
-
-def gain_registers(kp, ki):
-    """Register codes: kp in 1/32 code per half LSB, ki in 1/2048 code per half LSB."""
-    kp_code = round(kp / 2 * 32)
-    ki_code = round(ki / 2 * 2048)
-    if not (1 <= kp_code <= 255 and 1 <= ki_code <= 255):
-        raise LoopError(f"gains kp={kp:.3f}, ki={ki:.5f} do not fit the registers ({kp_code}, {ki_code})")
-    return kp_code, ki_code
-
-
-def cancellation_register(step_s, n=N_TARGET, f_ref=F_REF):
-    """kc, the DCO period over the trimmed TDC step, in 8.8 fixed point (51/N after a good trim)."""
-    code = round(1 / (n * f_ref) / step_s * 256)
-    if not 0 < code < 65536:
-        raise LoopError(f"cancellation gain {code / 256:.3f} does not fit its register")
-    return code
-
-
-def n_word(n):
-    integer = int(math.floor(n))
-    fraction = round((n - integer) * 65536)
-    return (integer << 16) | fraction
 
 
 def build_logic(folder, parameters):
@@ -364,10 +266,11 @@ def vlnggen(folder, name, arguments):
 
 def build_models(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = folder / "dco_model.osdi"
-    result = subprocess.run(["openvaf", str(ROOT / "model" / "dco.va"), "-o", str(osdi)], capture_output=True, text=True)
+    osdi = folder / "dco_phase.osdi"
+    result = subprocess.run(["openvaf", str(ROOT / "model" / "dco_phase.va"), "-o", str(osdi)],
+                            capture_output=True, text=True)
     if result.returncode != 0 or not osdi.is_file():
-        raise LoopError("openvaf failed on model/dco.va:\n" + result.stdout + result.stderr)
+        raise LoopError("openvaf failed on model/dco_phase.va:\n" + result.stdout + result.stderr)
     return osdi
 
 
@@ -376,9 +279,9 @@ def top_level(step, presets):
     text = split_output_bridge((ROOT / "netlist" / "pll.spice").read_text(), presets)
     choice = STEPS[step]
     model_parameters = {
-        "dco": f" f_ref={presets['f_fit_hz']:.6g} band_ref={presets['band']} fine_ref={presets['fine_fit']}"
-               f" k_fine={presets['kdco_hz']:.6g} k_vreg={presets['kvreg_hz_per_v']:.6g}"
-               f" vreg_ref={presets['vreg_fit_v']:.6g} i_ring={presets['ring_a']:.6g}",
+        "dco": f" t_base={presets['t_base_s']:.8g} t_band={presets['t_band_s']:.8g} t_fine={presets['t_fine_s']:.8g}"
+               f" range_factor={presets['range_factor']:.8g} k_vreg=0 vreg_ref={presets['vreg_fit_v']:.6g}"
+               f" i_per_hz={presets['i_per_hz']:.6g} f_edge={F_TARGET:.6g}",
         "tdc": f" step={presets['step_s']:.6g}",
         "divider": f" mid_cycle={presets.get('mid_cycle', 0)}",
     }
@@ -438,34 +341,56 @@ def split_output_bridge(text, presets):
     return text[:match.start()] + "\n".join(lines) + text[match.end():]
 
 
+def filter_registers(blocks):
+    """kp and ki register codes from the DCO's gain and the trimmed TDC step."""
+    kp, ki = design.loop_gains(blocks["kdco_mhz"] * 1e6, blocks["step_ps"] * 1e-12, F_TARGET)
+    return design.gain_registers(kp, ki)
+
+
 def logic_parameters(blocks, fine_start, gear_cycles, hold_cycles=0):
-    kp, ki = loop_gains(blocks["kdco_mhz"] * 1e6, blocks["step_ps"] * 1e-12)
-    kp_code, ki_code = gain_registers(kp, ki)
+    kp_code, ki_code = filter_registers(blocks)
     return {
-        "N_WORD": n_word(N_TARGET), "KP": kp_code, "KI": ki_code,
-        "KC": cancellation_register(blocks["step_ps"] * 1e-12), "Q_DELAY": Q_DELAY, "GEAR_CYCLES": gear_cycles,
+        "N_WORD": design.n_word(N_TARGET), "KP": kp_code, "KI": ki_code,
+        "KC": design.cancellation_register(blocks["step_ps"] * 1e-12, N_TARGET), "Q_DELAY": Q_DELAY,
+        "GEAR_CYCLES": gear_cycles,
         "HOLD_CYCLES": hold_cycles, "PRESET": 1,
         "RANGE_OVR": int(blocks["range_075"]), "BAND_OVR": int(blocks["band_075"]), "FINE_OVR": fine_start,
         "PVT_OVR": int(blocks["cal_code"]), "COARSE_OVR": int(blocks["coarse_code"]),
     }
 
 
-def presets_for(blocks, fine_start):
-    """Codes and the behavioural blocks' fit. The behavioural DCO takes no vreg term: it draws
-    the ring's measured current as a DC load, which leaves the regulator wandering by several mV
-    over microseconds where the real ring does not, and at the measured sensitivity that wander
-    would move the model's frequency by megahertz."""
-    return {"kdco_hz": blocks["kdco_mhz"] * 1e6, "band": int(blocks["band_075"]), "fine_fit": int(blocks["fine_075"]),
-            "f_fit_hz": blocks["f_075_ghz"] * 1e9, "kvreg_hz_per_v": 0.0,
-            "vreg_fit_v": blocks["vreg_075_v"], "ring_a": blocks["current_ma"] * 1e-3, "step_s": blocks["step_ps"] * 1e-12,
-            "fine_start": fine_start, "pvt_cap": int(blocks["cal_code"]), "range": int(blocks["range_075"]),
+def presets_for(blocks, fine_start, measured=None):
+    """Codes and the behavioural blocks' fit.
+
+    The behavioural DCO follows the fitted period law at the held range. With measured, a
+    (fine code, frequency) pair, its range factor is scaled so that it runs at that frequency
+    at that code. It takes no vreg term: it draws the ring's mean current, which leaves the
+    regulator wandering by several mV over microseconds where the real ring does not, and at
+    the measured sensitivity that wander would move the model's frequency by megahertz.
+    """
+    law = blocks["law"]
+    range_code, band = int(blocks["range_075"]), int(blocks["band_075"])
+    factor = law["range_factors"][range_code]
+    if measured is not None:
+        fine, frequency = measured
+        factor *= frequency / model_frequency(law, range_code, band, fine)
+    return {"t_base_s": law["t_zero"], "t_band_s": law["t_band"], "t_fine_s": law["t_fine"], "range_factor": factor,
+            "i_per_hz": law["i_per_hz"], "band": band,
+            "vreg_fit_v": blocks["vreg_075_v"], "step_s": blocks["step_ps"] * 1e-12,
+            "fine_start": fine_start, "pvt_cap": int(blocks["cal_code"]), "range": range_code,
             "coarse": int(blocks["coarse_code"])}
 
 
-def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0):
+def model_frequency(law, range_code, band, fine):
+    from caddis import model
+
+    return model.tuned_frequency(law, range_code, band, fine)
+
+
+def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0, measured=None):
     """Build the logic (and the behavioural models where the step has any) into the run folder."""
     parameters = logic_parameters(blocks, fine_start, gear_cycles, hold_cycles)
-    presets = presets_for(blocks, fine_start)
+    presets = presets_for(blocks, fine_start, measured)
     parameters["OUT_INVERT"], parameters["OUT_INVERT_EXT"] = inversion_masks(presets)
     build_logic(folder, parameters)
     if not all(STEPS[step].values()):
@@ -489,7 +414,7 @@ def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial="", ref_e
     if behavioural:
         includes += [ROOT / "model" / "blocks.spice", ROOT / "model" / "loop_model.spice"]
     include_lines = "\n".join(f".include {path}" for path in includes)
-    osdi = "pre_osdi dco_model.osdi\n" if behavioural else ""
+    osdi = "pre_osdi dco_phase.osdi\n" if behavioural else ""
     probes = " ".join(nodes)
     reference = f"pulse(0 {{vdd}} {ref_delay_s:.6e} 50p 50p {0.5 * T_REF - 50e-12:.6e} {T_REF:.6e})"
     if ref_edges is not None:
@@ -556,9 +481,53 @@ def statements(text):
     return joined
 
 
+def tdc_bias_load(node, ground):
+    """The TDC's load on its bias line as three devices: its mirror diode, every tail gate of
+    the line lumped into one device with its drain grounded, and the line's wire.
+
+    The tail count comes from the line and cell netlists, so the load follows the TDC.
+    """
+    line_text = (ROOT / "netlist" / "tdc.spice").read_text()
+    cell_path = ROOT / "build" / "schematic" / "tdc_cell.spice"
+    if not cell_path.is_file():
+        raise LoopError(f"{cell_path}: not found; run make netlists")
+    diode = cells = wire = None
+    subckt = None
+    for statement in statements(line_text):
+        fields = statement.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            subckt = fields[1]
+        elif subckt == "tdc_line" and fields[-1] == "tdc_cell":
+            cells = (cells or 0) + 1
+        elif subckt == "tdc_line" and fields[:3] == ["cw_ibias", "ibias", "vss"]:
+            wire = fields[3]
+        elif subckt == "tdc" and fields[1:3] == ["ibias", "ibias"]:
+            diode = fields[5:]
+    tails = {}
+    for statement in statements(cell_path.read_text()):
+        fields = statement.split()
+        if len(fields) > 5 and fields[0].upper().startswith("X") and fields[2] == "ibias":
+            values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+            key = (fields[5], float(values["L"]), float(values["W"]))
+            tails[key] = tails.get(key, 0) + int(values.get("m", 1))
+    if diode is None or not cells or wire is None or len(tails) != 1:
+        raise LoopError("the TDC's bias diode, cells, wire or tail devices are not as expected in its netlists")
+    (model, length, width), fingers = next(iter(tails.items()))
+    return "\n".join([
+        f"xtdc_diode {node} {node} {ground} {ground} " + " ".join(diode),
+        f"xtdc_tails {ground} {node} {ground} {ground} {model} L={length:g} W={width:g} nf=1 "
+        f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g} "
+        f"m={cells * fingers}",
+        f"cw_tdc_bias {node} {ground} {wire}",
+    ])
+
+
 def snapshot_core(presets, restart=False, bias_at_start=False):
     """The IP's bias, regulator, DCO and divider with their instance names, their logic
-    inputs held at the preset levels through the same output stages, and the TDC's bias diode.
+    inputs held at the preset levels through the same output stages, and the TDC's load on
+    its bias line.
     A restart from an earlier snapshot holds every input at its running level from the start,
     and bias_at_start holds the bias block's en high through the operating point.
     """
@@ -589,8 +558,7 @@ def snapshot_core(presets, restart=False, bias_at_start=False):
             found.add(fields[0])
     if found != set(SNAPSHOT_INSTANCES):
         raise LoopError(f"netlist/pll.spice lacks {sorted(set(SNAPSHOT_INSTANCES) - found)}")
-    body.append("xtdc_diode ibias_tdc ibias_tdc vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 "
-                "ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1")
+    body.append(tdc_bias_load("ibias_tdc", "vss"))
     return ".subckt caddis_pll_core vdd vss\n" + "\n".join(body) + "\n.ends\n"
 
 
@@ -847,8 +815,9 @@ def model_step_analysis(folder, vdd, step_s):
     time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(MODEL_STEP_NODES))
     level = vdd / 2
     ref_edges, div_edges, dco_edges = (measure.crossings(time, signals[index], level, "rise") for index in (0, 1, 13))
-    response, _, boundaries = phase_response(ref_edges, div_edges, dco_edges, step_s, AGREEMENT_CYCLES)
-    return {"response_s": response, "initial_phase_error_ns": float(boundaries[0] - ref_edges[0]) * 1e9}
+    response, counts, boundaries = phase_response(ref_edges, div_edges, dco_edges, step_s, AGREEMENT_CYCLES)
+    return {"response_s": response, "first_count": int(counts[0]),
+            "initial_phase_error_ns": float(boundaries[0] - ref_edges[0]) * 1e9}
 
 
 def lor_analysis(folder, vdd, edges=LOR_EDGES):
@@ -991,31 +960,41 @@ def step_run(corner, blocks, folder, taken):
     return figures
 
 
-def model_step_run(corner, blocks, folder, taken, step_s=LOCK_STEP_S):
-    """The step run on the model: every block behavioural, the DCO run where the snapshot ran
-    at its fine code, the divider started in the middle of its cycle, and the reference's first
-    edge step_s before the divider's first edge, as in the step run.
+def ip_probe(corner, blocks, folder, taken):
+    """The IP's own DCO frequency at the lock code: every block on transistors, restarted from
+    the snapshot with no reference edge, so that the logic holds its preset codes. The core
+    lacks the output switch, whose load moves the ring by about ten fine codes at tt, so the
+    core's own frequency is not the one that the step run starts from."""
+    presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"], 0)
+    _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, IP_PROBE_S, 1e-6, PROBE_NODES, taken["card"]),
+                         folder, "probe")
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(PROBE_NODES))
+    dco = measure.crossings(time, signals[0], corner.vdd / 2, "rise")
+    dco = dco[dco >= IP_PROBE_S / 4]
+    if dco.size < 10:
+        raise LoopError(f"the IP probe shows {dco.size} DCO edges after {IP_PROBE_S / 4 * 1e9:g} ns")
+    return measure.mean_frequency(dco), cpu
 
-    Probe runs with no reference edge give the DCO's frequency and the divider's first edge,
-    which the logic's preset outputs leave unchanged until the first reference edge arrives.
-    The behavioural DCO runs about 0.2% slow at this time step, so its fitted frequency is
-    moved by what the first probe measured before the second probe.
+
+def model_step_run(corner, blocks, folder, taken, probe_hz, step_s=LOCK_STEP_S):
+    """The step run on the model: every block behavioural, the DCO fitted to run at the IP
+    probe's frequency at the lock code, the divider started in the middle of its cycle, and the
+    reference's first edge step_s before the divider's first edge, as in the step run.
+
+    A probe run with no reference edge gives the divider's first edge, which the logic's preset
+    outputs leave unchanged until the first reference edge arrives, and checks the frequency.
     """
-    fitted = dict(blocks, fine_075=taken["fine_lock"], f_075_ghz=taken["frequency_hz"] / 1e9)
-    presets = dict(prepare_logic(folder, "behavioural", fitted, taken["fine_lock"], 0), mid_cycle=1)
+    presets = dict(prepare_logic(folder, "behavioural", blocks, taken["fine_lock"], 0,
+                                 measured=(taken["fine_lock"], probe_hz)), mid_cycle=1)
     pad, cpu = pad_delay(corner, "behavioural", presets, folder)
-    for probe in range(2):
-        if probe:
-            presets = dict(presets, f_fit_hz=presets["f_fit_hz"] * taken["frequency_hz"] / frequency)
-        _, seconds = run_ngspice(ip_deck(corner, "behavioural", presets, MODEL_PROBE_S, 1e-6,
-                                         MODEL_STEP_NODES), folder, f"probe{probe}")
-        cpu += seconds
-        time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(MODEL_STEP_NODES))
-        dco = measure.crossings(time, signals[13], corner.vdd / 2, "rise")
-        frequency = measure.mean_frequency(dco[dco >= MODEL_PROBE_S / 4])
-    if abs(frequency / taken["frequency_hz"] - 1) > MODEL_FREQUENCY_TOLERANCE:
-        raise LoopError(f"the model's DCO runs {frequency / 1e6:.3f} MHz against the snapshot's "
-                        f"{taken['frequency_hz'] / 1e6:.3f} MHz")
+    _, seconds = run_ngspice(ip_deck(corner, "behavioural", presets, MODEL_PROBE_S, 1e-6, MODEL_STEP_NODES),
+                             folder, "probe")
+    cpu += seconds
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(MODEL_STEP_NODES))
+    dco = measure.crossings(time, signals[13], corner.vdd / 2, "rise")
+    frequency = measure.mean_frequency(dco[dco >= MODEL_PROBE_S / 4])
+    if abs(frequency / probe_hz - 1) > MODEL_FREQUENCY_TOLERANCE:
+        raise LoopError(f"the model's DCO runs {frequency / 1e6:.3f} MHz against the IP's {probe_hz / 1e6:.3f} MHz")
 
     # the logic must see the reference's edge before any divider edge after its reset
     edges = measure.crossings(time, signals[1], corner.vdd / 2, "rise")
@@ -1028,6 +1007,19 @@ def model_step_run(corner, blocks, folder, taken, step_s=LOCK_STEP_S):
     return figures
 
 
+def model_and_lor_runs(corner, blocks, folder, taken):
+    """The IP probe, the model's step run at the probe's frequency, and the loss-of-reference
+    run, one after the other on one process."""
+    probe_hz, cpu = ip_probe(corner, blocks, folder / "probe", taken)
+    try:
+        model_figures = model_step_run(corner, blocks, folder / "model", taken, probe_hz)
+        model_failure = None
+    except (LoopError, measure.MeasureError) as error:
+        model_figures, model_failure = None, error
+    lor_figures = lor_run(corner, blocks, folder / "lor", taken)
+    return probe_hz, cpu, model_figures, model_failure, lor_figures
+
+
 def long_run(corner, blocks, folder):
     taken = lock_snapshot(corner, blocks, folder, -FINE_OFFSET, LONG_STEP_S)
     cpu = transistor_run(corner, blocks, folder, taken, -FINE_OFFSET, LONG_STEP_S, LONG_STOP_US, GEAR_CYCLES)
@@ -1036,17 +1028,16 @@ def long_run(corner, blocks, folder):
     return figures
 
 
-def lor_run(corner, blocks, folder):
-    """Every block on transistors, restarted in lock from a snapshot with no phase step, and the
-    reference stopped low after LOR_EDGES edges."""
-    taken = lock_snapshot(corner, blocks, folder, 0, 0)
+def lor_run(corner, blocks, folder, taken):
+    """Every block on transistors, restarted in lock from the snapshot with no phase step, and
+    the reference stopped low after LOR_EDGES edges."""
     presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"], 0)
     ref_delay = taken["divider_after_s"] - blocks["pad_delay_s"]
     stop = ref_delay + (LOR_EDGES - 1 + LOR_PERIODS) * T_REF
     _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, stop, ref_delay, LOR_NODES, taken["card"],
                                  ref_edges=LOR_EDGES), folder, "loop")
     figures = lor_analysis(folder, corner.vdd)
-    figures.update({"snapshot_cpu_min": taken["cpu_s"] / 60, "cpu_min": cpu / 60, "fine_lock": taken["fine_lock"]})
+    figures["cpu_min"] = cpu / 60
     return figures
 
 
@@ -1066,30 +1057,45 @@ def print_run(prefix, figures, names):
         print(f"{prefix}{name} = {figures[name]:.6g}")
 
 
+def comparison(blocks, step_figures, model_figures, probe_hz, step_s=LOCK_STEP_S):
+    """The designed response beside both runs, and the differences as shares of the step the
+    loop sees.
+
+    The divider's first cycle runs at the preset ratio, not N, so from edge 1 on the loop sees
+    the step plus that cycle's excess, and every figure is divided by that larger step.
+    """
+    extra = (step_figures["counts"][0] - N_TARGET) / F_TARGET
+    seen = step_s + extra
+    kp, ki = design.register_gains(*filter_registers(blocks))
+    k = design.loop_gain(blocks["kdco_mhz"] * 1e6, blocks["step_ps"] * 1e-12, F_TARGET)
+    inputs = design.step_inputs(step_s, AGREEMENT_CYCLES, extra, probe_hz - F_TARGET, F_TARGET)
+    designed = design.designed_response(k * kp, k * ki, inputs)
+    transistors = step_figures["response_s"]
+    figures = {"step_seen_ns": seen * 1e9, "offset_mhz": (probe_hz - F_TARGET) / 1e6, "designed_s": designed,
+               "design_error_pct": model_error(transistors, designed, seen)}
+    if model_figures is not None:
+        figures["model_design_error_pct"] = model_error(model_figures["response_s"], designed, seen)
+        figures["model_error_pct"] = model_error(transistors, model_figures["response_s"], seen)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("stage", choices=["loop", "long", "lor", "bringup"],
-                        help="the two-run loop bench, the single long run, the loss-of-reference run, "
-                             "or one bring-up step")
+    parser.add_argument("stage", choices=["loop", "long", "bringup"],
+                        help="the loop bench (settling, step, model step and loss-of-reference runs), the single "
+                             "long run, or one bring-up step")
     parser.add_argument("--step", choices=sorted(STEPS), default="settling",
                         help="bringup: which blocks are on transistors (the rest behavioural)")
-    parser.add_argument("--assume", metavar="NAME=VALUE,...",
-                        help="bring-up only: take the block figures as given instead of measuring them")
     arguments = parser.parse_args(argv)
     try:
         corner = Corner()
         folder = corner.folder
-        if arguments.assume:
-            blocks = {key: float(value) for key, value in (item.split("=") for item in arguments.assume.split(","))}
-            blocks["cpu_s"] = 0.0
-            print("loop: block figures assumed, not measured", file=sys.stderr)
-        else:
-            blocks = measure_blocks(corner, folder / "blocks")
-        kp, ki = loop_gains(blocks["kdco_mhz"] * 1e6, blocks["step_ps"] * 1e-12)
+        blocks = measure_blocks(corner, folder / "blocks")
+        kp_code, ki_code = filter_registers(blocks)
         print(f"blocks: DCO tuning and TDC line decks at {corner.name}, fitted laws, schematic")
         print_run("", blocks, ("range_075", "band_075", "fine_075", "f_075_ghz", "kdco_mhz", "current_ma", "vreg_075_v",
                                "coarse_code", "cal_code", "step_ps"))
-        print(f"kp_code = {gain_registers(kp, ki)[0]}\nki_code = {gain_registers(kp, ki)[1]}")
+        print(f"kp_code = {kp_code}\nki_code = {ki_code}")
         delay, probe_cpu = measured_pad_delay(corner, blocks, folder / "pad")
         blocks["pad_delay_s"] = delay
 
@@ -1105,15 +1111,6 @@ def main(argv=None):
                                     "final_frequency_ghz", "final_fine_code", "vreg_excursion_mv", "run_us", "cpu_min"))
             if settled_with_hold(figures):
                 print(f"bringup_tie_pp_ps = {figures['tie_pp_ps']:.6g}")
-            return 0
-
-        if arguments.stage == "lor":
-            figures = lor_run(corner, blocks, folder / "lor")
-            print(f"loss-of-reference run: every block on transistors from a snapshot in lock, reference stopped "
-                  f"after {LOR_EDGES} edges, {corner.name}")
-            print_run("", figures, ("flag_periods", "code_change_lsb", "last_edge_us", "fine_lock",
-                                    "snapshot_cpu_min", "cpu_min"))
-            print(f"blocks_cpu_min = {blocks['cpu_s'] / 60:.6g}")
             return 0
 
         if arguments.stage == "long":
@@ -1135,55 +1132,66 @@ def main(argv=None):
         with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
             settling = pool.submit(settling_run, corner, blocks, folder / "settling", taken)
             stepping = pool.submit(step_run, corner, blocks, folder / "step", taken)
-            modelling = pool.submit(model_step_run, corner, blocks, folder / "model", taken)
+            others = pool.submit(model_and_lor_runs, corner, blocks, folder, taken)
             settle_figures = settling.result()
             step_figures = stepping.result()
-            # a failed model run leaves model_error_pct unprinted, not the transistor figures
-            try:
-                model_figures = modelling.result()
-            except (LoopError, measure.MeasureError) as error:
-                print(f"loop: model step run: {error}", file=sys.stderr)
-                model_figures = None
+            probe_hz, ip_probe_cpu, model_figures, model_failure, lor_figures = others.result()
         step_figures.update({"snapshot_ghz": taken["frequency_hz"] / 1e9, "snapshot_vreg_v": taken["vreg_v"],
                              "fine_lock": taken["fine_lock"], "snapshot_tries": taken["tries"],
-                             "snapshot_cpu_min": taken["cpu_s"] / 60})
-    except (LoopError, measure.MeasureError) as error:
+                             "snapshot_cpu_min": taken["cpu_s"] / 60, "probe_ghz": probe_hz / 1e9,
+                             "probe_cpu_min": ip_probe_cpu / 60})
+        compared = comparison(blocks, step_figures, model_figures, probe_hz)
+    except (LoopError, design.DesignError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    print(f"settling run: DCO and divider behavioural, fitted to the dco bench at {corner.name}, "
+    print(f"settling run: DCO and divider behavioural, fitted to the tuning law at {corner.name}, "
           f"every other block on transistors")
-    print_run("settling_", settle_figures, ("fine_start", "hold_cycles", "settle_us", "initial_phase_error_ns",
-                                            "final_frequency_ghz", "final_fine_code", "vreg_excursion_mv", "run_us",
-                                            "cpu_min"))
+    print_run("settling_", settle_figures, ("fine_start", "hold_cycles", "settle_us",
+                                            "initial_phase_error_ns", "final_frequency_ghz", "final_fine_code",
+                                            "vreg_excursion_mv", "run_us", "cpu_min"))
     print(f"step run: every block on transistors, from a snapshot in lock, "
           f"{LOCK_STEP_S * 1e9:g} ns phase step, {corner.name}")
     print_run("step_", step_figures, ("initial_phase_error_ns", "vreg_excursion_mv", "analog_power_mw",
-                                      "fine_lock", "snapshot_ghz", "snapshot_vreg_v", "snapshot_tries",
-                                      "snapshot_cpu_min", "cpu_min"))
+                                      "fine_lock", "snapshot_ghz", "probe_ghz", "snapshot_vreg_v", "snapshot_tries",
+                                      "snapshot_cpu_min", "probe_cpu_min", "cpu_min"))
     print("step run, cycle by cycle: count, ratio given, phase error (ps), fine code in the next cycle")
     for cycle in range(STEP_CYCLES):
         print(f"  {cycle} {step_figures['counts'][cycle]} {step_figures['given'][cycle]} "
               f"{step_figures['errors_ps'][cycle]:.0f} {step_figures['codes'][cycle + 1]}")
     print(f"count_errors = {step_figures['count_errors']}")
     print(f"correction_sign_errors = {step_figures['correction_sign_errors']}")
-    status = 1
-    if model_figures is not None:
-        print(f"model step run: every block behavioural, fitted at {corner.name}, DCO at the snapshot's frequency, "
+
+    print(f"loss-of-reference run: every block on transistors from the same snapshot, reference stopped "
+          f"after {LOR_EDGES} edges, {corner.name}")
+    print_run("lor_", lor_figures, ("flag_periods", "code_change_lsb", "last_edge_us", "cpu_min"))
+
+    status = 0
+    print(f"designed response: registers kp {kp_code} and ki {ki_code}, DCO gain {blocks['kdco_mhz']:.4g} MHz, "
+          f"TDC step {blocks['step_ps']:.4g} ps, {design.LOOP_DELAY_CYCLES} cycles of latency, the IP's "
+          f"{compared['offset_mhz']:+.3f} MHz offset, step seen {compared['step_seen_ns']:.4g} ns")
+    print(f"design_error_pct = {compared['design_error_pct']:.6g}")
+    if model_figures is None:
+        print(f"loop: model step run: {model_failure}", file=sys.stderr)
+        status = 1
+    else:
+        print(f"model step run: every block behavioural, fitted at {corner.name}, DCO at the IP probe's frequency, "
               f"{LOCK_STEP_S * 1e9:g} ns phase step")
-        print_run("model_step_", model_figures, ("initial_phase_error_ns", "probe_mhz", "cpu_min"))
-        print(f"phase error over {AGREEMENT_CYCLES} reference cycles (ps), transistors then model, every tenth cycle")
-        for cycle in range(0, AGREEMENT_CYCLES + 1, 10):
-            print(f"  {cycle} {step_figures['response_s'][cycle] * 1e12:.0f} "
-                  f"{model_figures['response_s'][cycle] * 1e12:.0f}")
-        try:
-            agreement = model_error(step_figures["response_s"], model_figures["response_s"], LOCK_STEP_S)
-            print(f"model_error_pct = {agreement:.6g}")
-            status = 0
-        except LoopError as error:
-            print(f"loop: {error}", file=sys.stderr)
+        print_run("model_step_", model_figures, ("initial_phase_error_ns", "first_count", "probe_mhz", "cpu_min"))
+        print(f"model_design_error_pct = {compared['model_design_error_pct']:.6g}")
+        print(f"model_error_pct = {compared['model_error_pct']:.6g}")
+    print(f"phase error over {AGREEMENT_CYCLES} reference cycles (ps): transistors, model, designed, every tenth cycle")
+    for cycle in range(0, AGREEMENT_CYCLES + 1, 10):
+        model_value = f"{model_figures['response_s'][cycle] * 1e12:.0f}" if model_figures else "-"
+        print(f"  {cycle} {step_figures['response_s'][cycle] * 1e12:.0f} {model_value} "
+              f"{compared['designed_s'][cycle] * 1e12:.0f}")
+    np.savetxt(folder / "responses.txt", np.column_stack([
+        step_figures["response_s"], model_figures["response_s"] if model_figures else np.full(AGREEMENT_CYCLES + 1, np.nan),
+        compared["designed_s"]]), header="phase error (s) at each reference edge: transistors model designed")
+
     total = blocks["cpu_s"] / 60 + probe_cpu / 60 + settle_figures["cpu_min"] + step_figures["snapshot_cpu_min"] \
-        + step_figures["cpu_min"] + (model_figures["cpu_min"] if model_figures else 0)
+        + step_figures["cpu_min"] + step_figures["probe_cpu_min"] + lor_figures["cpu_min"] \
+        + (model_figures["cpu_min"] if model_figures else 0)
     print(f"blocks_cpu_min = {blocks['cpu_s'] / 60:.6g}")
     print(f"cpu_min = {total:.6g}")
 

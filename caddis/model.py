@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caddis import loop, measure
+from caddis import design, loop, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -181,7 +181,7 @@ def dco_deck(corner, ports, settings, tone, output="tuning", supply_run=True):
     lines.append(driven("fast_start", "fast_start", "0"))
     lines.append(bias_instance(corner, "ibias_dco", "ibias_tdc"))
     lines.append(ldo_instance(corner, "bias_en"))
-    lines.append(TDC_REFERENCE)
+    lines.append(loop.tdc_bias_load("ibias_tdc", "0"))
     lines.append("vreg_meter vreg vreg_dco 0")
     # The ring is on at the operating point, so the regulator starts loaded. A short low pulse
     # on en then starts it from a known state rather than from its metastable point.
@@ -219,10 +219,6 @@ rusage all
 .end
 """)
     return "\n".join(lines), ends
-
-
-TDC_REFERENCE = ("xtdc_reference ibias_tdc ibias_tdc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 "
-                 "pd=2.58 ps=2.58")
 
 
 def bias_instance(corner, dco_node, tdc_node):
@@ -603,7 +599,7 @@ def start_deck(corner, ports):
     lines.append("vdco_meter ibias_dco_pin ibias_dco 0")
     lines.append("vtdc_meter ibias_tdc_pin ibias_tdc 0")
     lines.append(ldo_instance(corner, "ldo_en"))
-    lines.append(TDC_REFERENCE)
+    lines.append(loop.tdc_bias_load("ibias_tdc", "0"))
     # the DCO stays off, as it is until the regulator's wait ends
     nodes = {"vreg": "vreg", "vdd": "vdd", "vss": "0", "en": "low", "ibias": "ibias_dco", "out": "out"}
     for port in ports:
@@ -798,14 +794,14 @@ def build_logic(folder, parameters, rtl):
 def logic_parameters(blocks, n_target, range_code, band):
     law = blocks["law"]
     f_target = n_target * F_REF
-    _, _, step, _ = loop.tdc_trim(blocks["tdc"])
+    _, _, step, _ = design.tdc_trim(blocks["tdc"])
     kdco = fine_gain(law, range_code, band, 128)
-    kp, ki = loop.loop_gains(kdco, step, f_out=f_target)
-    kp_code, ki_code = loop.gain_registers(kp, ki)
+    kp, ki = design.loop_gains(kdco, step, f_target)
+    kp_code, ki_code = design.gain_registers(kp, ki)
     # band search counts divider edges at ratio 8 over 64 reference cycles, 12.5 MHz a count
     count_hz = 8 * F_REF / 64
-    return {"N_WORD": loop.n_word(n_target), "KP": kp_code, "KI": ki_code,
-            "KC": loop.cancellation_register(step, n_target), "Q_DELAY": Q_DELAY, "GEAR_CYCLES": GEAR_CYCLES,
+    return {"N_WORD": design.n_word(n_target), "KP": kp_code, "KI": ki_code,
+            "KC": design.cancellation_register(step, n_target), "Q_DELAY": Q_DELAY, "GEAR_CYCLES": GEAR_CYCLES,
             "HOLD_CYCLES": 0, "PRESET": 0, "BAND_OVR": band, "FINE_OVR": 128, "PVT_OVR": 32, "OUT_INVERT": 0,
             "OUT_INVERT_EXT": 0, "FINE_PER_COUNT": round(count_hz / kdco)}
 
@@ -1235,7 +1231,7 @@ def main(argv=None):
         print_fit(blocks)
         lor = True
         figures, events, printed = run_model(corner, blocks, folder / "run", n_target, lor)
-    except (ModelError, loop.LoopError, measure.MeasureError) as error:
+    except (ModelError, loop.LoopError, design.DesignError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

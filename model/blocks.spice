@@ -1,18 +1,21 @@
 * Behavioural blocks for the loop model, with the transistor cells' ports
 *
 * Each stands in for one cell or level while the loop is brought up and for the model's
-* corner runs. The run folder holds dco_model.osdi.
+* corner runs. The run folder holds dco_phase.osdi.
 
-* DCO: tuning law fitted to the dco bench at its range code, which the loop runs hold, drawing
-* the ring's current from vreg so that
-* the regulator runs where it does with the real DCO
+* DCO: the model's phase-integrating ring of model/dco_phase.va with the tuning law fitted at
+* the corner. The runs hold one range code, so one range factor serves every code. The ring
+* draws its current from vreg in proportion to its frequency, and its vreg term stays off (see
+* caddis/loop.py, presets_for).
 .subckt dco_bhv vreg vdd vss en ibias range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
-+ f_ref=0.75e9 band_ref=8 fine_ref=128 k_band=30e6 k_fine=0.5e6 k_vreg=0 vreg_ref=1.5 i_ring=0
++ t_base=1.8e-9 t_band=-68e-12 t_fine=-0.93e-12 range_factor=1 k_vreg=0 vreg_ref=1.5 i_per_hz=1.4e-12 f_edge=0.75e9
 rbias ibias vss 100k
-iring vreg vss {i_ring}
-nosc vreg vss band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out dco_va
-.model dco_va dco_model (f_ref={f_ref} band_ref={band_ref} fine_ref={fine_ref} k_band={k_band} k_fine={k_fine}
-+ k_vreg={k_vreg} vreg_ref={vreg_ref} vdd={vdd} vth={vdd/2})
+vrun run vss 1
+nring vreg vss en run range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out dco_ring_bhv
+.model dco_ring_bhv dco_phase (t_base={t_base} t_band={t_band} t_fine={t_fine}
++ range_factor0={range_factor} range_factor1={range_factor} range_factor2={range_factor} range_factor3={range_factor}
++ range_factor4={range_factor} range_factor5={range_factor} range_factor6={range_factor} range_factor7={range_factor}
++ k_vreg={k_vreg} vreg_ref={vreg_ref} i_per_hz={i_per_hz} f_edge={f_edge} vdd={vdd})
 .ends
 
 * divider: a 4-bit down counter of XSPICE gates that loads the ratio when it reaches 1,

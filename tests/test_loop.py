@@ -6,61 +6,6 @@ import pytest
 from caddis import loop
 
 
-def sampled_loop(kp, ki, k, delay, f):
-    zi = np.exp(-2j * np.pi * f / 100e6)
-    return k * (kp + ki / (1 - zi)) * zi / (1 - zi) * zi ** delay
-
-
-def margin_and_bandwidth(kp, ki, k, delay):
-    f = np.linspace(1e4, 10e6, 200001)
-    open_loop = sampled_loop(kp, ki, k, delay, f)
-    crossing = np.argmax(np.abs(open_loop) < 1)
-    closed = np.abs(open_loop / (1 + open_loop))
-    return 180 + np.degrees(np.angle(open_loop[crossing])), f[np.argmax(closed < 1 / np.sqrt(2))]
-
-
-def test_gains_give_the_bandwidth_and_margin():
-    kp, ki = loop.loop_gains(0.5e6, 196e-12)
-    k = 0.5e6 / 0.75e9 / (100e6 * 196e-12)
-    margin, bandwidth = margin_and_bandwidth(kp, ki, k, 4)
-    assert margin >= 55
-    assert bandwidth == pytest.approx(1e6, rel=0.1)
-
-
-def test_gains_follow_the_delay():
-    short = loop.normalised_gains(delay=1)
-    long = loop.normalised_gains(delay=8)
-    assert margin_and_bandwidth(long[0], long[1], 1.0, 8)[0] >= 55
-    assert margin_and_bandwidth(short[0], short[1], 1.0, 8)[0] < 55
-    with pytest.raises(loop.LoopError):
-        loop.normalised_gains(margin=89)
-
-
-def test_gains_scale_with_dco_gain():
-    slow = loop.loop_gains(0.25e6, 196e-12)
-    fast = loop.loop_gains(0.5e6, 196e-12)
-    assert slow[0] == pytest.approx(2 * fast[0])
-    assert slow[1] == pytest.approx(2 * fast[1])
-
-
-def test_gain_registers_round_and_refuse():
-    assert loop.gain_registers(1.5, 0.04) == (24, 41)
-    with pytest.raises(loop.LoopError):
-        loop.gain_registers(20.0, 0.04)
-    with pytest.raises(loop.LoopError):
-        loop.loop_gains(-1.0, 196e-12)
-
-
-def test_cancellation_register_is_period_over_step():
-    assert loop.cancellation_register(1 / (51 * 100e6)) == round(51 / 7.5 * 256)
-    assert loop.cancellation_register(2 / (51 * 100e6)) == round(51 / 7.5 * 128)
-
-
-def test_n_word():
-    assert loop.n_word(7.5) == (7 << 16) | 0x8000
-    assert loop.n_word(5.0) == 5 << 16
-
-
 def test_fine_codes_read_msb_first():
     time = [0.0, 1.0]
     bits = [[1.8, 1.8]] + [[0.0, 0.0]] * 6 + [[0.0, 1.8]]
@@ -116,25 +61,6 @@ def test_ratio_read_before_the_mod0_pulse_closes():
     assert list(loop.ratios_given(time, bits, mod0, [10.2e-9, 30.2e-9], 0.9)) == [8, 7]
     with pytest.raises(loop.LoopError):
         loop.ratios_given(time, bits, mod0, [5e-9], 0.9)
-
-
-TDC_LAW = {"step_zero": 140e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.93, 3: 0.90}}
-
-
-def test_tdc_trim_steps_coarse_then_holds_the_nearest_code():
-    # PVT_CAP 32 at coarse 1 gives 220 ps (sum 45.5, outside 50 +- 3), so coarse steps up to 2
-    coarse, code, step, failed = loop.tdc_trim(TDC_LAW)
-    assert coarse == 2 and not failed
-    assert abs(step - 200e-12) < 2.5e-12
-    assert code == round((200e-12 / 0.93 - 140e-12) / 2.5e-12)
-
-
-def test_tdc_trim_steps_down_for_a_short_step_and_fails_out_of_reach():
-    fast = dict(TDC_LAW, step_zero=60e-12)
-    coarse, _, step, failed = loop.tdc_trim(fast)
-    assert coarse == 0 and not failed and abs(step - 200e-12) < 3e-12
-    slow = dict(TDC_LAW, step_zero=400e-12)
-    assert loop.tdc_trim(slow)[3]
 
 
 def test_logic_setting_picks_range_band_and_fine():

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from caddis import model
+from caddis import design, model
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -261,15 +261,14 @@ def test_tdc_law_refuses_a_falling_step():
 
 
 def test_logic_gains_use_the_step_that_tdc_cal_holds():
-    from caddis import loop
     law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
     # a long step at coarse 1, so tdc_cal moves the coarse code before it walks PVT_CAP
     tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
-    coarse, _, step, _ = loop.tdc_trim(tdc)
+    coarse, _, step, _ = design.tdc_trim(tdc)
     assert coarse != 1
     parameters = model.logic_parameters({"law": law, "tdc": tdc}, 7.5, 3, 8)
-    assert parameters["KC"] == loop.cancellation_register(step, 7.5)
-    assert parameters["KC"] != loop.cancellation_register(2 * step, 7.5)
+    assert parameters["KC"] == design.cancellation_register(step, 7.5)
+    assert parameters["KC"] != design.cancellation_register(2 * step, 7.5)
 
 
 # Timing and start

@@ -1,0 +1,144 @@
+"""Cycle model of the loop filter's arithmetic in a sampled loop, one step a reference cycle.
+
+    python3 -m caddis.cycle_model --kdco-mhz 0.55 --step-ps 199
+
+The filter follows rtl/loop_filter.sv: mid-rise error in half LSB, gain products registered
+with the gear, integrator and fine word in 1/4096 code with a first-order dither, and the
+gear's release share on the edge where the gear drops. The DCO is linear in its fine code and
+the TDC reads the phase error after an ideal cancellation of the modulator's pattern.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from caddis import design
+
+FRACTION = 4096
+LINE_CELLS = 28
+SETTLE_BAND_S = 100e-12
+
+
+def halve(value):
+    """Half of a geared proportional term, saturated to 128 codes, as the filter's halve()."""
+    limit = 128 * FRACTION - 1
+    return max(-limit, min(limit, value >> 1))
+
+
+def tdc_word(error_s, step_s, offset_s=0.0):
+    """Mid-rise error in half LSB, sign x (2 count + 1), from a line of LINE_CELLS cells."""
+    count = int(max(0.0, abs(error_s) - offset_s) // step_s)
+    count = min(count, LINE_CELLS)
+    return (2 * count + 1) * (1 if error_s >= 0 else -1)
+
+
+class Filter:
+    """The filter's registers from the TDC word to the fine code."""
+
+    def __init__(self, kp_code, ki_code, fine):
+        self.kp, self.ki = kp_code, ki_code
+        self.word = 0
+        self.error = 0
+        self.proportional_product = 0
+        self.integral_product = 0
+        self.geared = False
+        self.integrator = fine * FRACTION
+        self.dither = 0
+        self.fine = fine
+
+    def clock(self, error_half, gear, hold=False):
+        """One reference edge: error_half is the TDC's word for the edge before, which the logic
+        registers on this edge, and gear the sequencer's gear on this edge. Returns the fine
+        code from this edge on."""
+        shift = 8 if self.geared else 7
+        proportional = self.proportional_product << shift
+        operand = self.integral_product << (3 if self.geared else 1)
+        share = halve(proportional) if self.geared and not gear else 0
+        integrator = min(max(self.integrator, 0), 256 * FRACTION - 1)
+        total = integrator + proportional + (self.dither << 8)
+        if not hold:
+            self.integrator = integrator + operand + share
+            if total < 0:
+                self.fine = 0
+            elif total >= 256 * FRACTION:
+                self.fine = 255
+            else:
+                self.fine = total // FRACTION
+                self.dither = (total >> 8) & 15
+
+        self.proportional_product = self.error * self.kp
+        self.integral_product = self.error * self.ki
+        self.geared = gear
+        self.error = self.word
+        self.word = error_half
+        return self.fine
+
+
+def settling_run(kdco_hz, step_s, fine_offset, phase_s, hold_cycles, gear_cycles, cycles, f_out=7.5e8,
+                 tdc_offset_s=0.0, lock_fine=128):
+    """Averaged phase error (s) at each reference edge and the fine code, for a start held at
+    lock_fine + fine_offset for hold_cycles, then acquisition with the gear for gear_cycles."""
+    kp, ki = design.loop_gains(kdco_hz, step_s, f_out)
+    kp_code, ki_code = design.gain_registers(kp, ki)
+    loop_filter = Filter(kp_code, ki_code, lock_fine + fine_offset)
+    registered = 0
+    error = phase_s
+    errors, codes = [], []
+    for cycle in range(cycles):
+        acquiring = cycle >= hold_cycles
+        gear = acquiring and cycle < hold_cycles + gear_cycles
+        fine = loop_filter.clock(registered, gear, hold=not acquiring)
+        registered = tdc_word(error, step_s, tdc_offset_s) if acquiring else 0
+        errors.append(error)
+        codes.append(fine)
+        error -= (fine - lock_fine) * kdco_hz / f_out * design.T_REF
+    return np.array(errors), np.array(codes), kp_code, ki_code
+
+
+def settle_time(errors, band_s=SETTLE_BAND_S):
+    """Time from the first edge to the cycle after which the error stays within band_s of zero."""
+    outside = np.nonzero(np.abs(errors) > band_s)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == errors.size - 1:
+        raise ValueError("the loop did not settle within the run")
+    return (outside[-1] + 1) * design.T_REF
+
+
+def release_steps(codes, proportional, release):
+    """Largest change of the fine code across the release, less that of its proportional term."""
+    window = slice(max(release - 2, 1), release + 4)
+    code_steps = np.abs(np.diff(codes)[window.start - 1:window.stop - 1])
+    term_steps = np.abs(np.diff(proportional)[window.start - 1:window.stop - 1])
+    return float(np.max(code_steps - term_steps))
+
+
+def starts(count, seed=7):
+    """Fine offsets of both signs, 16 codes, each with a start phase within 0.5 ns of zero. The
+    hold then moves the phase the way the offset drives it, as in the settling run."""
+    generator = np.random.default_rng(seed)
+    return [(16 * (1 if index % 2 else -1), generator.uniform(-0.5e-9, 0.5e-9)) for index in range(count)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--kdco-mhz", type=float, required=True)
+    parser.add_argument("--step-ps", type=float, required=True)
+    parser.add_argument("--gear-cycles", type=int, default=50)
+    parser.add_argument("--hold-cycles", type=int, default=19)
+    parser.add_argument("--starts", type=int, default=32)
+    arguments = parser.parse_args(argv)
+    times = []
+    for fine_offset, phase in starts(arguments.starts):
+        errors, _, kp_code, ki_code = settling_run(arguments.kdco_mhz * 1e6, arguments.step_ps * 1e-12, fine_offset,
+                                                   phase, arguments.hold_cycles, arguments.gear_cycles, 400)
+        times.append(settle_time(errors))
+    print(f"registers kp {kp_code}, ki {ki_code}, gear {arguments.gear_cycles} cycles, {len(times)} starts")
+    print(f"settle_min_us = {min(times) * 1e6:.3f}")
+    print(f"settle_max_us = {max(times) * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
