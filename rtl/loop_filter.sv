@@ -162,31 +162,41 @@ module loop_filter (
     logic signed [15:0] proportional_product;
     logic signed [15:0] integral_product;
 
-    // The gear as registered beside the products, in three flops (the integral term, and the
-    // low and high bits of the proportional term), because one flop would drive about 60 loads
+    // The sequencer decodes gear from its counter late in the cycle, so the filter takes it a
+    // cycle later from its own flop, which keeps the decode off the release share's path. The
+    // gear as registered beside the products is then held in three flops (the integral term, and
+    // the low and high bits of the proportional term), because one flop would drive about 60 loads.
+    logic gear_delayed;
     logic geared_integral;
     logic geared_low;
     logic geared_high;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            gear_delayed <= 1'b0;
+        else
+            gear_delayed <= gear;
+    end
 
     (* keep *) always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             geared_integral <= 1'b0;
         else
-            geared_integral <= gear;
+            geared_integral <= gear_delayed;
     end
 
     (* keep *) always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             geared_low <= 1'b0;
         else
-            geared_low <= gear;
+            geared_low <= gear_delayed;
     end
 
     (* keep *) always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             geared_high <= 1'b0;
         else
-            geared_high <= gear;
+            geared_high <= gear_delayed;
     end
 
     assign kp_product = error_for_kp * $signed({1'b0, kp_copy});
@@ -195,12 +205,13 @@ module loop_filter (
     // Stage 3: integrator and fine word, each held to 0 to 256 codes less one LSB. The register
     // keeps the integrator's sum before that clamp, and every reader clamps it, so the clamp
     // sits ahead of the adder, where it overlaps the operand selection, rather than behind it.
-    // The integrator cannot leave the range by more than one increment, and 22 bits hold that.
-    logic signed [21:0] integrator;
+    // The integrator cannot leave the range by more than one increment and one release share,
+    // and 24 bits hold that.
+    logic signed [23:0] integrator;
     logic [19:0]        integrator_value;
 
-    assign integrator_value = integrator[21] ? 20'd0
-                            : integrator[20] ? 20'hF_FFFF
+    assign integrator_value = integrator[23]    ? 20'd0
+                            : |integrator[22:20] ? 20'hF_FFFF
                             : integrator[19:0];
     assign integrator_code  = integrator_value[19:12];
 
@@ -216,57 +227,50 @@ module loop_filter (
     assign proportional[24:13] = geared_high ? proportional_geared[24:13]
                                              : proportional_plain[24:13];
 
-    // When the gear drops, the proportional term falls to half. The integrator takes half of the
-    // last geared term on the same edge as that term's own increment, so the next fine code
-    // holds what the lost half carried. The share is saturated to 128 codes, which keeps the
-    // three-operand sum inside the integrator's 22 bits.
-    function automatic logic signed [21:0] halve(input logic signed [24:0] value);
-        if (&value[24:20] || !(|value[24:20]))
-            return 22'($signed(value[20:1]));
-        return value[24] ? -22'sh07_FFFF : 22'sh07_FFFF;
-    endfunction
-
     // A band step moves the integrator by the band step in place of that cycle's increment,
     // through the same adder. The band tracker's request comes a cycle ahead of its step, so the
     // step's operand is prepared in a register (side) and only one choice is left ahead of the
     // adder. The gear's share enters the same sum through a carry-save step.
-    logic signed [21:0] step_word;
-    logic signed [21:0] side_next;
-    logic signed [21:0] side_operand;
+    logic signed [23:0] step_word;
+    logic signed [23:0] side_next;
+    logic signed [23:0] side_operand;
     logic               use_side;
     logic               side_carry;
     logic               stepping;
     logic               stepping_up;
-    logic [21:0]        integrator_operand;
-    logic [21:0]        integrator_sum;
+    logic [23:0]        integrator_operand;
+    logic [23:0]        integrator_sum;
     logic               releasing;
-    logic [21:0]        release_share;
-    logic [21:0]        share_save;
-    logic [21:0]        share_carry;
+    logic [23:0]        release_share;
+    logic [23:0]        share_save;
+    logic [23:0]        share_carry;
 
-    assign step_word = $signed({2'd0, band_step, 12'd0});
+    assign step_word = $signed({4'd0, band_step, 12'd0});
     assign side_next = request_up ? ~step_word : step_word;
 
     always_comb begin
         if (use_side)
             integrator_operand = side_operand;
         else if (geared_integral)
-            integrator_operand = 22'(integral_product) <<< 3;
+            integrator_operand = 24'(integral_product) <<< 3;
         else
-            integrator_operand = 22'(integral_product) <<< 1;
+            integrator_operand = 24'(integral_product) <<< 1;
     end
 
-    // gear release share
-    assign releasing     = geared_high && !gear;
-    assign release_share = releasing ? halve(proportional) : '0;
-    assign share_save    = {2'd0, integrator_value} ^ integrator_operand ^ release_share;
-    assign share_carry   = ({2'd0, integrator_value} & integrator_operand)
-                           | ({2'd0, integrator_value} & release_share)
+    // When the gear drops, the proportional term falls to half. The integrator takes the half that
+    // goes away on the same edge as that term's own increment, so the next fine code holds what
+    // the lost half carried. Halving the geared term is exact, and the share is not saturated,
+    // because a saturation test would sit ahead of the adder.
+    assign releasing     = geared_high && !gear_delayed;
+    assign release_share = releasing ? 24'(proportional >>> 1) : '0;
+    assign share_save    = {4'd0, integrator_value} ^ integrator_operand ^ release_share;
+    assign share_carry   = ({4'd0, integrator_value} & integrator_operand)
+                           | ({4'd0, integrator_value} & release_share)
                            | (integrator_operand & release_share);
 
-    carry_select #(.WIDTH(22), .SEGMENT(4)) integrator_adder (
+    carry_select #(.WIDTH(24), .SEGMENT(4)) integrator_adder (
         .a         (share_save),
-        .b         ({share_carry[20:0], 1'b0}),
+        .b         ({share_carry[22:0], 1'b0}),
         .carry_in  (side_carry),
         .sum       (integrator_sum),
         .carry_out ()
@@ -331,7 +335,7 @@ module loop_filter (
             side_carry           <= 1'b0;
             stepping             <= 1'b0;
             stepping_up          <= 1'b0;
-            integrator   <= 22'sd128 <<< 12;
+            integrator   <= 24'sd128 <<< 12;
             dither_acc   <= '0;
             fine         <= 8'd128;
         end else begin
@@ -352,7 +356,7 @@ module loop_filter (
             stepping_up          <= request_up;
 
             if (load) begin
-                integrator <= $signed({2'd0, fine_init, 12'd0});
+                integrator <= $signed({4'd0, fine_init, 12'd0});
                 dither_acc <= '0;
                 fine       <= fine_init;
             end else if (stepping) begin
