@@ -3,8 +3,8 @@
     python3 -m caddis.cycle_model --kdco-mhz 0.55 --step-ps 199
 
 The filter follows rtl/loop_filter.sv: mid-rise error in half LSB, gain products registered
-with the gear, integrator and fine word in 1/4096 code with a first-order dither, and the
-gear's release share on the edge where the gear drops. The DCO is linear in its fine code and
+with the gear (which the filter takes a cycle late), integrator and fine word in 1/4096 code
+with a first-order dither, and the gear's release share on the edge where the gear drops. The DCO is linear in its fine code and
 the TDC reads the phase error after an ideal cancellation of the modulator's pattern.
 """
 
@@ -18,12 +18,6 @@ from caddis import design
 FRACTION = 4096
 LINE_CELLS = 28
 SETTLE_BAND_S = 100e-12
-
-
-def halve(value):
-    """Half of a geared proportional term, saturated to 128 codes, as the filter's halve()."""
-    limit = 128 * FRACTION - 1
-    return max(-limit, min(limit, value >> 1))
 
 
 def tdc_word(error_s, step_s, offset_s=0.0):
@@ -42,6 +36,7 @@ class Filter:
         self.error = 0
         self.proportional_product = 0
         self.integral_product = 0
+        self.gear_delayed = False
         self.geared = False
         self.integrator = fine * FRACTION
         self.dither = 0
@@ -54,7 +49,7 @@ class Filter:
         shift = 8 if self.geared else 7
         proportional = self.proportional_product << shift
         operand = self.integral_product << (3 if self.geared else 1)
-        share = halve(proportional) if self.geared and not gear else 0
+        share = proportional >> 1 if self.geared and not self.gear_delayed else 0
         integrator = min(max(self.integrator, 0), 256 * FRACTION - 1)
         total = integrator + proportional + (self.dither << 8)
         if not hold:
@@ -69,7 +64,8 @@ class Filter:
 
         self.proportional_product = self.error * self.kp
         self.integral_product = self.error * self.ki
-        self.geared = gear
+        self.geared = self.gear_delayed
+        self.gear_delayed = gear
         self.error = self.word
         self.word = error_half
         return self.fine

@@ -25,6 +25,12 @@ def test_geared_proportional_term_and_latency():
     fines = [loop_filter.clock(6, True) for _ in range(5)]
     assert fines[:3] == [100, 100, 100]
     assert fines[3:] == [112, 112]
+    # the filter takes the gear a cycle late, and after a gear of one edge its release share
+    # holds the fine code where the gear put it
+    loop_filter = cycle_model.Filter(32, 0, 100)
+    fines = [loop_filter.clock(6, edge == 2) for edge in range(7)]
+    assert fines == [100, 100, 100, 106, 112, 112, 112]
+    assert loop_filter.integrator == 106 * cycle_model.FRACTION
 
 
 def test_release_moves_half_the_term_into_the_integrator():
@@ -33,11 +39,6 @@ def test_release_moves_half_the_term_into_the_integrator():
     fines = [loop_filter.clock(-8, False) for _ in range(6)]
     assert fines == [84] * 6
     assert loop_filter.integrator == 92 * cycle_model.FRACTION
-
-
-def test_halve_saturates_at_128_codes():
-    assert cycle_model.halve(10 * cycle_model.FRACTION) == 5 * cycle_model.FRACTION
-    assert cycle_model.halve(-1000 * cycle_model.FRACTION) == -(128 * cycle_model.FRACTION - 1)
 
 
 def test_step_response_follows_the_design():
