@@ -234,7 +234,7 @@ def measure_blocks(corner, folder):
         "kdco_mhz": model.fine_gain(law, range_code, band, fine) / 1e6,
         "current_ma": law["i_per_hz"] * frequency * 1e3, "vreg_075_v": law["vreg_ref"],
         "cal_code": code, "coarse_code": coarse, "step_ps": step * 1e12, "cal_fail": 0,
-        "cpu_s": measured["cpu_s"], "law": law,
+        "cpu_s": measured["cpu_s"], "law": law, "tdc_offset_ps": tdc["offset_s"] * 1e12,
     }
 
 
@@ -282,7 +282,7 @@ def top_level(step, presets):
         "dco": f" t_base={presets['t_base_s']:.8g} t_band={presets['t_band_s']:.8g} t_fine={presets['t_fine_s']:.8g}"
                f" range_factor={presets['range_factor']:.8g} k_vreg=0 vreg_ref={presets['vreg_fit_v']:.6g}"
                f" i_per_hz={presets['i_per_hz']:.6g} f_edge={F_TARGET:.6g}",
-        "tdc": f" step={presets['step_s']:.6g}",
+        "tdc": f" step={presets['step_s']:.6g} offset={presets['tdc_offset_s']:.6g}",
         "divider": f" mid_cycle={presets.get('mid_cycle', 0)}",
     }
     for cell, model in BEHAVIOURAL_NAMES.items():
@@ -377,6 +377,7 @@ def presets_for(blocks, fine_start, measured=None):
     return {"t_base_s": law["t_zero"], "t_band_s": law["t_band"], "t_fine_s": law["t_fine"], "range_factor": factor,
             "i_per_hz": law["i_per_hz"], "band": band,
             "vreg_fit_v": blocks["vreg_075_v"], "step_s": blocks["step_ps"] * 1e-12,
+            "tdc_offset_s": blocks["tdc_offset_ps"] * 1e-12,
             "fine_start": fine_start, "pvt_cap": int(blocks["cal_code"]), "range": range_code,
             "coarse": int(blocks["coarse_code"])}
 
@@ -1094,7 +1095,7 @@ def main(argv=None):
         kp_code, ki_code = filter_registers(blocks)
         print(f"blocks: DCO tuning and TDC line decks at {corner.name}, fitted laws, schematic")
         print_run("", blocks, ("range_075", "band_075", "fine_075", "f_075_ghz", "kdco_mhz", "current_ma", "vreg_075_v",
-                               "coarse_code", "cal_code", "step_ps"))
+                               "coarse_code", "cal_code", "step_ps", "tdc_offset_ps"))
         print(f"kp_code = {kp_code}\nki_code = {ki_code}")
         delay, probe_cpu = measured_pad_delay(corner, blocks, folder / "pad")
         blocks["pad_delay_s"] = delay

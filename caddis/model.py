@@ -42,6 +42,9 @@ TDC_CODE_CHANGE_S = 17e-9
 TDC_CODES = (16, 48)
 TDC_FIRST_TAP = 2
 TDC_LAST_TAP = 27
+# normal-mode windows for the line's offset, a quarter step apart
+TDC_OFFSET_ERRORS_S = (1.0e-9, 1.05e-9, 1.10e-9, 1.15e-9)
+TDC_WORD_AFTER_S = 8e-9
 
 # timing deck
 CLOCK_HZ = 0.75e9
@@ -406,11 +409,15 @@ def nearest_setting(law, target_hz, ranges):
 
 # TDC line
 
-def tdc_deck(corner, ports, windows):
+def tdc_deck(corner, ports, windows, errors=()):
     """The TDC in compensation mode with phase low and a 12 ns reference high phase, so each start
-    edge runs the whole line. Each window holds its own PVT_CAP (and coarse) code."""
+    edge runs the whole line. Each window holds its own PVT_CAP (and coarse) code. Then, for each
+    of `errors`, a window in normal mode at the first window's codes with the divider's edge that
+    much behind the reference's, whose word is written to words.txt."""
     # The codes change once the line has reset, 5 ns after the reference falls. At ss and PVT_CAP 48
     # the last tap rises about 10.2 ns after the start and falls 2.5 ns after the reference.
+    comp_windows = len(windows)
+    windows = list(windows) + [windows[0]] * len(errors)
     boundaries = [1e-9 + TDC_PERIOD_S * index + TDC_CODE_CHANGE_S for index in range(len(windows) - 1)]
     lines = [deck_head(corner, "caddis-clock model fit, TDC line"), f".include {ROOT / 'netlist' / 'tdc.spice'}"]
     lines.append("vsupply vdd 0 {vdd}")
@@ -418,9 +425,15 @@ def tdc_deck(corner, ports, windows):
     lines.append(bias_instance(corner, "ibias_dco", "ibias_tdc"))
     period = TDC_PERIOD_S
     lines.append(driven("ref", "ref", f"pulse(0 {{vdd}} 1n 40p 40p {TDC_HIGH_S - 40e-12:.6e} {period:.6e})"))
-    lines.append(driven("div", "div", f"pulse(0 {{vdd}} 1n 40p 40p {TDC_HIGH_S - 40e-12:.6e} {period:.6e})"))
+    delays = [0.0] * comp_windows + list(errors)
+    points = ["0 0"]
+    for index, delay in enumerate(delays):
+        rise = 1e-9 + period * index + delay
+        fall = 1e-9 + period * index + TDC_HIGH_S
+        points.append(f"{rise:.6e} 0 {rise + 40e-12:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + 40e-12:.6e} 0")
+    lines.append(driven("div", "div", "pwl(" + " ".join(points) + ")"))
     lines.append(pfd_instance(corner, "xpfd", "ref", "div", "up", "dn"))
-    lines.append(driven("comp", "comp", "{vdd}"))
+    lines.append(driven("comp", "comp", pwl_vdd([1] * comp_windows + [0] * len(errors), boundaries)))
     lines.append(driven("phase", "phase", "0"))
     nodes = {"vdd": "vdd", "vss": "0", "ibias": "ibias_tdc", "up": "up", "dn": "dn", "ref": "ref", "comp": "comp",
              "phase": "phase", "sign": "sign"}
@@ -441,13 +454,15 @@ def tdc_deck(corner, ports, windows):
         raise ModelError(f"the tdc has ports the model does not know: {' '.join(missing)}")
     lines.append("xtdc " + " ".join(nodes[port] for port in ports) + " tdc")
     first, last = f"v(xtdc.xline.tap{TDC_FIRST_TAP})", f"v(xtdc.xline.tap{TDC_LAST_TAP})"
+    words = " ".join(f"v(q{bit})" for bit in range(28))
     lines.append(f"""
 .options method=trap
 .tran 20p {period * len(windows):.6e} 0 50p
 .control
-save {first} {last}
+save {first} {last} {words}
 run
 wrdata line.txt {first} {last}
+wrdata words.txt {words}
 rusage all
 .endc
 .end
@@ -475,6 +490,24 @@ def line_steps(time, first_tap, last_tap, starts, span, level, taps=TDC_LAST_TAP
             raise ModelError(f"the start edge at {start:.4g} s did not run the line")
         steps.append((late[0] - early[0]) / taps)
     return steps
+
+
+def word_counts(time, words, instants, level):
+    """Taps set in the line's word at each instant."""
+    return [int(sum(np.interp(instant, time, word) > level for word in words)) for instant in instants]
+
+
+def fit_offset(errors, counts, steps):
+    """The line's offset o in count = (|error| - o) / step, from words at known errors.
+
+    Each word gives o within one step, error - (count + 1) step < o <= error - count step, so
+    we take the middle of each and average them. A count at either end of the line is an error.
+    """
+    if not errors or len(errors) != len(counts) or len(counts) != len(steps):
+        raise ModelError("one count and one step for each error of the offset windows")
+    if any(count <= 0 or count >= 28 for count in counts):
+        raise ModelError(f"an offset window's word sits at an end of the line: {list(counts)}")
+    return float(np.mean([error - (count + 0.5) * step for error, count, step in zip(errors, counts, steps)]))
 
 
 def fit_tdc(windows, steps):
@@ -693,13 +726,19 @@ def measure_blocks(corner, folder, tone):
     law.update(rejection)
 
     windows = tdc_windows("tdc_coarse0" in tdc_ports)
-    deck, starts = tdc_deck(corner, tdc_ports, windows)
+    deck, starts = tdc_deck(corner, tdc_ports, windows, TDC_OFFSET_ERRORS_S)
     _, seconds = loop.run_ngspice(deck, folder / "line", "line")
     cpu += seconds
     time, (first, last) = measure.read_wrdata(folder / "line" / "line.txt", columns=2)
-    steps = line_steps(time, first, last, starts, TDC_CODE_CHANGE_S, level)
+    steps = line_steps(time, first, last, starts[:len(windows)], TDC_CODE_CHANGE_S, level)
     tdc = fit_tdc(windows, steps)
     tdc["steps"] = list(zip(windows, steps))
+    time, words = measure.read_wrdata(folder / "line" / "words.txt", columns=28)
+    counts = word_counts(time, words, [start + TDC_WORD_AFTER_S for start in starts[len(windows):]], level)
+    code, coarse = windows[0]
+    step = (tdc["step_zero"] + tdc["step_code"] * code) * tdc["coarse_factors"][coarse]
+    tdc["offset_s"] = fit_offset(TDC_OFFSET_ERRORS_S, counts, [step] * len(counts))
+    tdc["offset_counts"] = counts
 
     _, seconds = loop.run_ngspice(timing_deck(corner), folder / "timing", "timing")
     cpu += seconds
@@ -904,7 +943,7 @@ xtdc 0 bias up dn d_ref comp phase pvt5 pvt4 pvt3 pvt2 pvt1 pvt0 coarse1 coarse0
 + {' '.join(f'q{bit}' for bit in range(27, -1, -1))} sign tdc_model
 + step_zero={tdc['step_zero']:.6e} step_code={tdc['step_code']:.6e} coarse0_factor={factors[0]:.6g}
 + coarse1_factor={factors[1]:.6g} coarse2_factor={factors[2]:.6g} coarse3_factor={factors[3]:.6g}
-+ early={timing['front_early_s']:.6e} late={timing['front_late_s']:.6e}
++ early={timing['front_early_s']:.6e} late={timing['front_late_s']:.6e} offset={tdc['offset_s']:.6e}
 alock [lock] [lock_level] model_out
 
 * ngspice drops the first parameter of an OSDI model card written as name(param, so keep the space
@@ -1185,7 +1224,7 @@ def print_fit(blocks):
         "fit_dco_error_pct": law["error_pct"], "fit_dco_vreg_mhz_per_v": law["k_vreg"] / 1e6,
         "fit_dco_vreg_v": law["vreg_ref"], "fit_dco_current_ma_per_ghz": law["i_per_hz"] * 1e12,
         "fit_tdc_step_zero_ps": tdc["step_zero"] * 1e12, "fit_tdc_step_code_ps": tdc["step_code"] * 1e12,
-        "fit_tdc_error_pct": tdc["error_pct"],
+        "fit_tdc_error_pct": tdc["error_pct"], "fit_tdc_offset_ps": tdc["offset_s"] * 1e12,
         "fit_divider_delay_ps": timing["divider_delay_s"] * 1e12, "fit_pfd_delay_ps": timing["pfd_delay_s"] * 1e12,
         "fit_pfd_dn_delay_ps": timing["pfd_dn_delay_s"] * 1e12, "fit_pfd_reset_ps": timing["pfd_reset_s"] * 1e12,
         "fit_front_early_ps": timing["front_early_s"] * 1e12, "fit_front_late_ps": timing["front_late_s"] * 1e12,

@@ -81,13 +81,13 @@ aout [d_up d_dn] [up dn] pfdb_out
 
 .subckt tdc_bhv vdd vss ibias up dn ref comp phase pvt_cap5 pvt_cap4 pvt_cap3 pvt_cap2 pvt_cap1 pvt_cap0
 + tdc_coarse1 tdc_coarse0 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 sign
-+ step=196p
++ step=196p offset=0
 rbias ibias vss 100k
 vsettled settled vss 1
 ain [up dn ref comp phase pvt_cap5 pvt_cap4 pvt_cap3 pvt_cap2 pvt_cap1 pvt_cap0 tdc_coarse1 tdc_coarse0]
 + [d_up d_dn d_ref d_comp d_phase d_pvt5 d_pvt4 d_pvt3 d_pvt2 d_pvt1 d_pvt0 d_coarse1 d_coarse0] tdcb_in
 xmodel vss settled d_up d_dn d_ref d_comp d_phase d_pvt5 d_pvt4 d_pvt3 d_pvt2 d_pvt1 d_pvt0 d_coarse1 d_coarse0
-+ d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_sign tdc_model step_zero={step} step_code=0
++ d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_sign tdc_model step_zero={step} step_code=0 offset={offset}
 aout [d_sign d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
 + [sign q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] tdcb_out
 .model tdcb_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)

@@ -88,7 +88,7 @@ areset [up dn] reset pfdm_reset
 + q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1
 + q0 sign
 + step_zero=140p step_code=1.87p coarse0_factor=1 coarse1_factor=1 coarse2_factor=1 coarse3_factor=1
-+ early=50p late=2.8n
++ early=50p late=2.8n offset=0
 
 * start and stop: up or dn and up and dn, or the reference's high phase (phase low) or low phase
 aearly ref ref_early tdcm_early
@@ -126,7 +126,11 @@ bstep step vss v='((step_zero + step_code * (32 * v(a_pvt5) + 16 * v(a_pvt4) + 8
 + + 2 * v(a_pvt1) + v(a_pvt0))) * (v(a_coarse1) > 0.5 ? (v(a_coarse0) > 0.5 ? coarse3_factor : coarse2_factor)
 + : (v(a_coarse0) > 0.5 ? coarse1_factor : coarse0_factor))) * 1e12'
 cramp ramp vss 1p
-bramp vss ramp i='v(run_analog) * max(v(bias, vss), 0.01) / v(step) - (1 - v(run_analog)) * v(ramp, vss) / 50'
+* In normal mode the ramp rests at minus the line's offset in taps, so a word reads
+* (|error| - offset) / step. The offset is measured in normal mode only.
+anormal_bridge [normal] [normal_analog] tdcm_level
+bramp vss ramp i='v(run_analog) * max(v(bias, vss), 0.01) / v(step)
++ - (1 - v(run_analog)) * (v(ramp, vss) + v(normal_analog) * offset * 1e12 / v(step)) / 50'
 
 * taps and sense flops
 btap0 tap0 vss v='v(ramp, vss) > 1 ? 1 : 0'

@@ -486,7 +486,7 @@ def test_model_deck_writes_the_dco_card_at_top_level():
         "law": {"t_zero": 2.4e-9, "t_band": -68e-12, "t_fine": -0.9e-12, "range_factors": RANGES, "range_ref": 3,
                 "k_vreg": 6e8, "vreg_ref": 1.5, "i_per_hz": 1.4e-12, "passing": 0.02},
         "tdc": {"step_zero": 140e-12, "step_code": 1.9e-12, "coarse_factors": {0: 1.1, 1: 1, 2: 0.9, 3: 0.8},
-                "coarse_ref": 1},
+                "coarse_ref": 1, "offset_s": 2e-10},
         "timing": {"divider_delay_s": 1.3e-10, "pfd_delay_s": 2.8e-9, "pfd_reset_s": 2e-10, "front_early_s": 6e-11,
                    "front_late_s": 2.9e-9},
         "start": {"bias_settle_s": 1.3e-6, "regulator_settle_s": 1.5e-6},
@@ -497,6 +497,28 @@ def test_model_deck_writes_the_dco_card_at_top_level():
     # ngspice drops the first parameter of an OSDI card written name(param
     assert ".model dco_ring_fit dco_phase (t_base=2.400000e-09" in deck
     assert "range_factor7=1.66" in deck
+    assert "offset=2.000000e-10" in deck
     # range and coarse trims that the logic does not drive are held low
     assert "alow_range0 range0 model_low" in deck and "alow_coarse1 coarse1 model_low" in deck
     assert "lor" in deck.split("eprvcd")[1]
+
+
+def test_line_offset_from_words_at_known_errors():
+    step = 200e-12
+    # a line that reads (|error| - 0.2 ns) / step, at errors a quarter step apart
+    errors = [1.0e-9, 1.05e-9, 1.10e-9, 1.15e-9]
+    counts = [int((error - 0.2e-9) // step) for error in errors]
+    assert counts == [4, 4, 4, 4]
+    assert model.fit_offset(errors, counts, [step] * 4) == pytest.approx(0.2e-9, abs=0.06e-9)
+    shifted = [int((error - 0.37e-9) // step) for error in errors]
+    assert model.fit_offset(errors, shifted, [step] * 4) == pytest.approx(0.37e-9, abs=0.06e-9)
+    with pytest.raises(model.ModelError):
+        model.fit_offset(errors, [0, 4, 4, 4], [step] * 4)
+    with pytest.raises(model.ModelError):
+        model.fit_offset(errors, counts[:3], [step] * 4)
+
+
+def test_word_counts_read_the_set_taps():
+    time = np.array([0.0, 1e-9, 2e-9])
+    words = [np.array([0.0, 1.8, 1.8])] * 5 + [np.array([0.0, 0.0, 1.8])] * 3 + [np.zeros(3)] * 20
+    assert model.word_counts(time, words, [0.5e-9, 1.5e-9, 2e-9], 0.9) == [0, 5, 8]
