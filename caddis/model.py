@@ -74,6 +74,8 @@ LOCK_CHECK_S = 100e-9
 MODEL_STEP_S = 1 / (50 * 0.8e9)
 GEAR_CYCLES = 200
 Q_DELAY = 2
+# cycles in a row inside the lock window before lock_detect raises lock
+LOCK_CYCLES = 64
 
 # signals of the logic by their names in the model deck
 DECK_NAMES = {"div_clk": "div", "bypass": "d_bypass", "clk": "d_ref", "rst_n": "d_rst_n"}
@@ -1083,6 +1085,26 @@ def lock_time(events, good_rise):
     return float(locks[0] - good_rise)
 
 
+def window_time(events, good_rise, lock_cycles=LOCK_CYCLES):
+    """Time from the start of acquisition to the phase error entering the lock window for good.
+
+    Band search holds the fine code, so acquisition starts at the first fine code change after
+    supply_good. lock_detect raises lock after lock_cycles reference cycles in a row inside its
+    window, so the error has stayed inside the window from lock_cycles cycles before lock.
+    """
+    locked = good_rise + lock_time(events, good_rise)
+    instants, codes = bus_history(events, "fine", BUSES["fine"])
+    held = codes[instants <= good_rise]
+    moves = instants[(instants > good_rise) & (instants < locked)]
+    if held.size == 0 or moves.size == 0:
+        raise ModelError("the fine code did not move between supply_good and lock")
+    start = moves[0]
+    entered = locked - lock_cycles * T_REF
+    if entered < start:
+        raise ModelError("lock came less than its window count of cycles after acquisition started")
+    return float(entered - start), float(start - good_rise)
+
+
 def outage_figures(events, cut, back, end, buses=BUSES):
     """Loss-of-reference figures around an outage from `cut` to `back`.
 
@@ -1291,6 +1313,9 @@ def main(argv=None):
         missing.append(f"calibration: {error}")
     try:
         print(f"lock_us = {lock_time(events, GOOD_RISE_S) * 1e6:.6g}")
+        window, start = window_time(events, GOOD_RISE_S)
+        print(f"acquire_start_us = {start * 1e6:.6g}")
+        print(f"acquire_to_window_us = {window * 1e6:.6g}")
     except ModelError as error:
         missing.append(f"lock_us: {error}")
     if lor and "reference_cut_s" in printed:

@@ -522,3 +522,29 @@ def test_word_counts_read_the_set_taps():
     time = np.array([0.0, 1e-9, 2e-9])
     words = [np.array([0.0, 1.8, 1.8])] * 5 + [np.array([0.0, 0.0, 1.8])] * 3 + [np.zeros(3)] * 20
     assert model.word_counts(time, words, [0.5e-9, 1.5e-9, 2e-9], 0.9) == [0, 5, 8]
+
+
+def fine_and_lock_events(fine_changes, lock_rise):
+    """Events of a fine bus (list of (time, code)) and a lock that rises once."""
+    events = {}
+    for bit in range(8):
+        events[f"fine{bit}"] = (np.array([t for t, _ in fine_changes]),
+                                np.array([(code >> bit) & 1 for _, code in fine_changes]))
+    events["lock"] = (np.array([0.0, lock_rise]), np.array([0, 1]))
+    return events
+
+
+def test_window_time_from_acquisition_to_the_lock_window():
+    events = fine_and_lock_events([(0.0, 128), (2.0e-6, 131), (3.0e-6, 126)], 10e-6)
+    window, start = model.window_time(events, 0.1e-6)
+    assert start == pytest.approx(1.9e-6)
+    assert window == pytest.approx(10e-6 - 64e-8 - 2.0e-6)
+    # a longer lock window count takes from the same time
+    assert model.window_time(events, 0.1e-6, lock_cycles=128)[0] == pytest.approx(window - 64e-8)
+
+
+def test_window_time_needs_a_moving_fine_code():
+    with pytest.raises(model.ModelError):
+        model.window_time(fine_and_lock_events([(0.0, 128)], 10e-6), 0.1e-6)
+    with pytest.raises(model.ModelError):
+        model.window_time(fine_and_lock_events([(0.0, 128), (9.9e-6, 130)], 10e-6), 0.1e-6)
