@@ -832,19 +832,31 @@ def build_logic(folder, parameters, rtl):
                         options + ["--top-module", "caddis_cosim"] + [str(source) for source in sources])
 
 
-def logic_parameters(blocks, n_target, range_code, band):
+def trimmed_step(tdc, code, coarse):
+    return (tdc["step_zero"] + tdc["step_code"] * code) * tdc["coarse_factors"][coarse]
+
+
+def logic_parameters(blocks, n_target, range_code, band, held=None):
+    """The logic's parameters, with the search started from range_code and band. The gains and
+    kc are set for that range and band and the trim that tdc_cal is predicted to hold, or for
+    held, the (range, band, PVT_CAP, coarse) that a run read back."""
     law = blocks["law"]
     f_target = n_target * F_REF
-    _, _, step, _ = design.tdc_trim(blocks["tdc"])
-    kdco = fine_gain(law, range_code, band, 128)
+    coarse, code, step, _ = design.tdc_trim(blocks["tdc"])
+    gain_range, gain_band = range_code, band
+    if held is not None:
+        gain_range, gain_band, code, coarse = held
+        step = trimmed_step(blocks["tdc"], code, coarse)
+    kdco = fine_gain(law, gain_range, gain_band, 128)
     kp, ki = design.loop_gains(kdco, step, f_target)
     kp_code, ki_code = design.gain_registers(kp, ki)
     # band search counts divider edges at ratio 8 over 64 reference cycles, 12.5 MHz a count
     count_hz = 8 * F_REF / 64
+    kdco_search = fine_gain(law, range_code, band, 128)
     return {"N_WORD": design.n_word(n_target), "KP": kp_code, "KI": ki_code,
             "KC": design.cancellation_register(step, n_target), "Q_DELAY": Q_DELAY, "GEAR_CYCLES": GEAR_CYCLES,
             "HOLD_CYCLES": 0, "PRESET": 0, "BAND_OVR": band, "FINE_OVR": 128, "PVT_OVR": 32, "OUT_INVERT": 0,
-            "OUT_INVERT_EXT": 0, "FINE_PER_COUNT": round(count_hz / kdco)}
+            "OUT_INVERT_EXT": 0, "FINE_PER_COUNT": round(count_hz / kdco_search)}
 
 
 def vector(names):
@@ -1085,6 +1097,22 @@ def lock_time(events, good_rise):
     return float(locks[0] - good_rise)
 
 
+def held_setting(events, good_rise):
+    """Range, band, PVT_CAP and coarse codes held when lock first rises."""
+    locked = good_rise + lock_time(events, good_rise)
+    held = []
+    for prefix in ("range", "band", "pvt", "coarse"):
+        if f"{prefix}0" not in events:
+            held.append(0)
+            continue
+        instants, codes = bus_history(events, prefix, BUSES[prefix])
+        before = codes[instants <= locked]
+        if before.size == 0 or before[-1] < 0:
+            raise ModelError(f"no known {prefix} code at lock")
+        held.append(int(before[-1]))
+    return tuple(held)
+
+
 def window_time(events, good_rise, lock_cycles=LOCK_CYCLES):
     """Time from the start of acquisition to the phase error entering the lock window for good.
 
@@ -1168,15 +1196,15 @@ def calibration_figures(events, good_rise):
             "cal_fail": level_at(events, "cal_fail", times[-1])}
 
 
-def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl"):
+def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl", held=None):
     pins = logic_pins((rtl / "sim" / "caddis_cosim.sv").read_text())
     law = blocks["law"]
-    # the gains are set for the range and band that the logic's search will pick
+    # the search starts from the range and band predicted for the target
     if blocks["has_range"]:
         range_code, band, _ = loop.logic_setting(law, n_target * F_REF)
     else:
         range_code, band = nearest_setting(law, n_target * F_REF, [law["range_ref"]])
-    parameters = logic_parameters(blocks, n_target, range_code, band)
+    parameters = logic_parameters(blocks, n_target, range_code, band, held)
     parameters["RANGE_OVR"] = range_code
     folder.mkdir(parents=True, exist_ok=True)
     build_logic(folder, parameters, rtl)
@@ -1187,9 +1215,10 @@ def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl"):
         raise ModelError("openvaf failed on model/dco_phase.va:\n" + result.stdout + result.stderr)
     log, cpu = loop.run_ngspice(model_deck(corner, blocks, n_target, lor, pins), folder, "model")
     events = read_vcd(folder / "events.vcd")
+    coarse, code, _, _ = design.tdc_trim(blocks["tdc"])
     figures = {"cpu_s": cpu, "band_override": band, "range_override": range_code, "kp_code": parameters["KP"],
-               "ki_code": parameters["KI"],
-               "kc_code": parameters["KC"]}
+               "ki_code": parameters["KI"], "kc_code": parameters["KC"],
+               "gains_at": held or (range_code, band, code, coarse)}
     printed = loop.parse_figures(log)
     end = max(times[-1] for times, _ in events.values() if times.size)
     figures["run_us"] = float(end * 1e6)
@@ -1292,6 +1321,18 @@ def main(argv=None):
         print_fit(blocks)
         lor = True
         figures, events, printed = run_model(corner, blocks, folder / "run", n_target, lor)
+        # The gains and kc must be those of the range, band and trim that the logic holds. Where
+        # the first run holds others than were predicted, the run is repeated with those.
+        runs, note = 1, ", as predicted and held"
+        try:
+            held = held_setting(events, GOOD_RISE_S)
+        except ModelError:
+            held, note = figures["gains_at"], ", as predicted, with no lock to read back"
+        if held != figures["gains_at"]:
+            first_cpu = figures["cpu_s"]
+            figures, events, printed = run_model(corner, blocks, folder / "rerun", n_target, lor, held=held)
+            figures["cpu_s"] += first_cpu
+            runs, note = 2, ", as a first run held them"
     except (ModelError, loop.LoopError, design.DesignError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -1299,6 +1340,8 @@ def main(argv=None):
     print(f"cold start, model at {corner.name}, N {n_target:g}, logic through d_cosim")
     print(f"  registers: kp {figures['kp_code']}, ki {figures['ki_code']}, kc {figures['kc_code']}, "
           f"range and band override registers {figures['range_override']} and {figures['band_override']}")
+    print("  gains and kc set for range {}, band {}, PVT_CAP {}, coarse {}".format(*figures["gains_at"]) + note)
+    print(f"model_runs = {runs}")
     end = figures["run_us"] * 1e-6
     held = {prefix: bus_history(events, prefix, width)[1][-1] for prefix, width in BUSES.items()
             if f"{prefix}0" in events}

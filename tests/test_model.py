@@ -548,3 +548,27 @@ def test_window_time_needs_a_moving_fine_code():
         model.window_time(fine_and_lock_events([(0.0, 128)], 10e-6), 0.1e-6)
     with pytest.raises(model.ModelError):
         model.window_time(fine_and_lock_events([(0.0, 128), (9.9e-6, 130)], 10e-6), 0.1e-6)
+
+
+def test_held_setting_reads_the_codes_at_lock():
+    events = fine_and_lock_events([(0.0, 128), (2.0e-6, 131)], 10e-6)
+    for prefix, width, changes in (("range", 3, [(0.0, 4), (3e-6, 3)]), ("band", 4, [(0.0, 8), (4e-6, 9), (11e-6, 10)]),
+                                   ("pvt", 6, [(0.0, 32), (1e-6, 9)]), ("coarse", 2, [(0.0, 1), (1e-6, 2)])):
+        for bit in range(width):
+            events[f"{prefix}{bit}"] = (np.array([t for t, _ in changes]),
+                                        np.array([(code >> bit) & 1 for _, code in changes]))
+    # the band step after lock is not the held band
+    assert model.held_setting(events, 0.1e-6) == (3, 9, 9, 2)
+
+
+def test_gains_and_kc_follow_the_held_trim():
+    law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
+    tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
+    blocks = {"law": law, "tdc": tdc}
+    predicted = model.logic_parameters(blocks, 7.5, 3, 8)
+    held = model.logic_parameters(blocks, 7.5, 3, 8, held=(3, 8, 9, 2))
+    step = model.trimmed_step(tdc, 9, 2)
+    assert held["KC"] == design.cancellation_register(step, 7.5)
+    assert held["KC"] != predicted["KC"]
+    # the search still starts where it was predicted
+    assert held["BAND_OVR"] == predicted["BAND_OVR"] and held["FINE_PER_COUNT"] == predicted["FINE_PER_COUNT"]
