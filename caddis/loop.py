@@ -279,7 +279,7 @@ def top_level(step, presets):
     text = split_output_bridge((ROOT / "netlist" / "pll.spice").read_text(), presets)
     choice = STEPS[step]
     model_parameters = {
-        "dco": f" t_base={presets['t_base_s']:.8g} t_band={presets['t_band_s']:.8g} t_fine={presets['t_fine_s']:.8g}"
+        "dco": f" t_base={presets['t_base_s']:.8g} t_band={presets['t_band_s']:.8g} {presets['fine_weights']}"
                f" range_factor={presets['range_factor']:.8g} k_vreg=0 vreg_ref={presets['vreg_fit_v']:.6g}"
                f" i_per_hz={presets['i_per_hz']:.6g} f_edge={F_TARGET:.6g}",
         "tdc": f" step={presets['step_s']:.6g} offset={presets['tdc_offset_s']:.6g}",
@@ -374,7 +374,8 @@ def presets_for(blocks, fine_start, measured=None):
     if measured is not None:
         fine, frequency = measured
         factor *= frequency / model_frequency(law, range_code, band, fine)
-    return {"t_base_s": law["t_zero"], "t_band_s": law["t_band"], "t_fine_s": law["t_fine"], "range_factor": factor,
+    return {"t_base_s": law["t_zero"], "t_band_s": law["t_band"], "fine_weights": model_fine_weights(law),
+            "range_factor": factor,
             "i_per_hz": law["i_per_hz"], "band": band,
             "vreg_fit_v": blocks["vreg_075_v"], "step_s": blocks["step_ps"] * 1e-12,
             "tdc_offset_s": blocks["tdc_offset_ps"] * 1e-12,
@@ -386,6 +387,12 @@ def model_frequency(law, range_code, band, fine):
     from caddis import model
 
     return model.tuned_frequency(law, range_code, band, fine)
+
+
+def model_fine_weights(law):
+    from caddis import model
+
+    return model.fine_weight_parameters(law)
 
 
 def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0, measured=None):

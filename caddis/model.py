@@ -136,6 +136,8 @@ def tuning_runs(has_range):
     first = [(base_range, 8, 128)]
     first += [(base_range, band, 128) for band in (0, 15)]
     first += [(base_range, 8, fine) for fine in (0, 255)]
+    # each fine bit alone, for the bank's own bit weights (bit 7 is the reference point)
+    first += [(base_range, 8, 1 << bit) for bit in range(7)]
     if not has_range:
         return [first]
     first += [(range_code, 8, 128) for range_code in range(base_range + 1, 8)]
@@ -346,13 +348,20 @@ def vreg_corrected(segment, k_vreg, vreg_ref):
     return segment["frequency_hz"] - k_vreg * (segment["vreg_v"] - vreg_ref)
 
 
+def fine_bits(fine):
+    fine = np.asarray(fine, dtype=int)
+    return np.stack([(fine >> bit) & 1 for bit in range(8)], axis=-1)
+
+
 def fit_tuning(points, range_ref):
-    """Fit f = factor[range] / (t_zero + t_band band + t_fine fine).
+    """Fit f = factor[range] / (t_zero + t_band band + sum of weight[b] for the fine bits set).
 
     points are (range, band, fine, frequency). The period law is fitted on the points at
     range_ref, where the factor is 1, and each other range's factor is the mean ratio of its
-    points to the law. A range with no point keeps a factor of 1. Returns the law and its
-    largest error in percent.
+    points to the law. A range with no point keeps a factor of 1. Each fine bit keeps its own
+    weight, so a bank whose bits are out of order gives a law that is not monotonic, as the
+    circuit is. t_fine is the mean weight of one code. Returns the law and its largest error
+    in percent.
     """
     points = np.asarray(points, dtype=float)
     if points.ndim != 2 or points.shape[1] != 4:
@@ -360,18 +369,21 @@ def fit_tuning(points, range_ref):
     if np.any(points[:, 3] <= 0):
         raise ModelError("a tuning point has no positive frequency")
     base = points[points[:, 0] == range_ref]
-    design = np.column_stack([np.ones(len(base)), base[:, 1], base[:, 2]])
-    if len(base) < 3 or np.linalg.matrix_rank(design) < 3:
-        raise ModelError("need three independent band and fine points at the reference range")
-    (t_zero, t_band, t_fine), *_ = np.linalg.lstsq(design, 1 / base[:, 3], rcond=None)
+    design = np.column_stack([np.ones(len(base)), base[:, 1], fine_bits(base[:, 2])])
+    if len(base) < 10 or np.linalg.matrix_rank(design) < 10:
+        raise ModelError("need ten independent band and fine-bit points at the reference range")
+    solution, *_ = np.linalg.lstsq(design, 1 / base[:, 3], rcond=None)
+    t_zero, t_band, weights = solution[0], solution[1], [float(weight) for weight in solution[2:]]
+    law = {"t_zero": float(t_zero), "t_band": float(t_band), "fine_weights": weights,
+           "t_fine": sum(weights) / 255, "range_factors": [1.0] * 8, "range_ref": range_ref}
     factors = [1.0] * 8
     for range_code in range(8):
         others = points[(points[:, 0] == range_code) & (points[:, 0] != range_ref)]
         if len(others):
-            factors[range_code] = float(np.mean(others[:, 3] * (t_zero + t_band * others[:, 1]
-                                                                 + t_fine * others[:, 2])))
-    law = {"t_zero": float(t_zero), "t_band": float(t_band), "t_fine": float(t_fine), "range_factors": factors,
-           "range_ref": range_ref}
+            # the law's factors are still 1 here, so it gives one over the period
+            factors[range_code] = float(np.mean([point[3] / tuned_frequency(law, range_code, *point[1:3])
+                                                 for point in others]))
+    law["range_factors"] = factors
     predicted = np.array([tuned_frequency(law, *point[:3]) for point in points])
     law["error_pct"] = float(np.max(np.abs(predicted / points[:, 3] - 1)) * 100)
     return law
@@ -387,15 +399,21 @@ def check_linear(law):
 
 
 def tuned_frequency(law, range_code, band, fine):
-    period = law["t_zero"] + law["t_band"] * band + law["t_fine"] * fine
+    """The law's frequency at a setting. A law with bit weights takes the fine code's bits."""
+    if "fine_weights" in law:
+        bits = fine_bits(int(round(fine)))
+        period = law["t_zero"] + law["t_band"] * band + float(np.dot(law["fine_weights"], bits))
+    else:
+        period = law["t_zero"] + law["t_band"] * band + law["t_fine"] * fine
     if period <= 0:
         raise ModelError(f"the tuning law gives no period at band {band}, fine {fine}")
     return law["range_factors"][int(range_code)] / period
 
 
 def fine_gain(law, range_code, band, fine):
-    """Frequency change for one fine code, from the law's slope."""
-    return tuned_frequency(law, range_code, band, fine + 0.5) - tuned_frequency(law, range_code, band, fine - 0.5)
+    """Frequency change for one fine code, from the law's mean weight of a code."""
+    frequency = tuned_frequency(law, range_code, band, fine)
+    return -frequency * frequency * law["t_fine"] / law["range_factors"][int(range_code)]
 
 
 def nearest_setting(law, target_hz, ranges):
@@ -859,6 +877,12 @@ def logic_parameters(blocks, n_target, range_code, band, held=None):
             "OUT_INVERT_EXT": 0, "FINE_PER_COUNT": round(count_hz / kdco_search)}
 
 
+def fine_weight_parameters(law):
+    """The fine bits' period weights as dco_phase's parameters t_fine0 to t_fine7."""
+    weights = law.get("fine_weights") or [law["t_fine"] * (1 << bit) for bit in range(8)]
+    return " ".join(f"t_fine{bit}={weight:.6e}" for bit, weight in enumerate(weights))
+
+
 def vector(names):
     return "[" + " ".join(names) + "]"
 
@@ -961,7 +985,8 @@ xtdc 0 bias up dn d_ref comp phase pvt5 pvt4 pvt3 pvt2 pvt1 pvt0 coarse1 coarse0
 alock [lock] [lock_level] model_out
 
 * ngspice drops the first parameter of an OSDI model card written as name(param, so keep the space
-.model dco_ring_fit dco_phase (t_base={law['t_zero']:.6e} t_band={law['t_band']:.6e} t_fine={law['t_fine']:.6e}
+.model dco_ring_fit dco_phase (t_base={law['t_zero']:.6e} t_band={law['t_band']:.6e}
++ {fine_weight_parameters(law)}
 + {' '.join(f'range_factor{code}={factor:.6g}' for code, factor in enumerate(law['range_factors']))}
 + k_vreg={law['k_vreg']:.6g} vreg_ref={law['vreg_ref']:.6g}
 + i_per_hz={law['i_per_hz']:.6e} f_edge={n_target * F_REF:.6g} vdd={corner.vdd})
@@ -1272,6 +1297,7 @@ def print_fit(blocks):
     values = {
         "fit_dco_t_zero_ps": law["t_zero"] * 1e12, "fit_dco_t_band_ps": law["t_band"] * 1e12,
         "fit_dco_t_fine_fs": law["t_fine"] * 1e15,
+        **{f"fit_dco_fine_bit{bit}_fs": weight * 1e15 for bit, weight in enumerate(law.get("fine_weights", []))},
         "fit_dco_error_pct": law["error_pct"], "fit_dco_vreg_mhz_per_v": law["k_vreg"] / 1e6,
         "fit_dco_vreg_v": law["vreg_ref"], "fit_dco_current_ma_per_ghz": law["i_per_hz"] * 1e12,
         "fit_tdc_step_zero_ps": tdc["step_zero"] * 1e12, "fit_tdc_step_code_ps": tdc["step_code"] * 1e12,
@@ -1354,13 +1380,22 @@ def main(argv=None):
             print(f"{name} = {calibration[name]:.6g}")
     except ModelError as error:
         missing.append(f"calibration: {error}")
-    try:
-        print(f"lock_us = {lock_time(events, GOOD_RISE_S) * 1e6:.6g}")
-        window, start = window_time(events, GOOD_RISE_S)
-        print(f"acquire_start_us = {start * 1e6:.6g}")
-        print(f"acquire_to_window_us = {window * 1e6:.6g}")
-    except ModelError as error:
-        missing.append(f"lock_us: {error}")
+    locked = "lock_seen_s" in printed
+    if locked:
+        try:
+            print(f"lock_us = {lock_time(events, GOOD_RISE_S) * 1e6:.6g}")
+            window, start = window_time(events, GOOD_RISE_S)
+            print(f"acquire_start_us = {start * 1e6:.6g}")
+            print(f"acquire_to_window_us = {window * 1e6:.6g}")
+        except ModelError as error:
+            missing.append(f"lock_us: {error}")
+    else:
+        # A run that never locks has run its whole search, so lock_us is given as that span,
+        # which is less than the lock time and fails the row as a figure.
+        searched = LOCK_LIMIT_S + LOCK_MARGIN_S
+        print(f"lock_us = {searched * 1e6:.6g}")
+        print(f"model: no lock within {searched * 1e6:.3g} us of supply_good; lock_us gives that span",
+              file=sys.stderr)
     if lor and "reference_cut_s" in printed:
         try:
             outage = outage_figures(events, printed["reference_cut_s"], printed["reference_back_s"],
@@ -1370,8 +1405,10 @@ def main(argv=None):
                 print(f"{name} = {outage[name]:.6g}")
         except ModelError as error:
             missing.append(f"loss of reference: {error}")
+    elif lor and locked:
+        missing.append("loss of reference: not run")
     elif lor:
-        missing.append("loss of reference: not run, because the cold start did not lock")
+        print("model: loss of reference not run, because the cold start did not lock", file=sys.stderr)
     blocks_cpu = blocks["cpu_s"] / 60
     print(f"blocks_cpu_min = {blocks_cpu:.6g}")
     print(f"model_cpu_min = {figures['cpu_s'] / 60:.6g}")

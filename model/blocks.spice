@@ -3,16 +3,19 @@
 * Each stands in for one cell or level while the loop is brought up and for the model's
 * corner runs. The run folder holds dco_phase.osdi.
 
-* DCO: the model's phase-integrating ring of model/dco_phase.va with the tuning law fitted at
-* the corner. The runs hold one range code, so one range factor serves every code. The ring
+* DCO: the model's phase-integrating ring of model/dco_phase.va with the tuning law and the fine
+* bits' weights fitted at the corner. The runs hold one range code, so one range factor serves every code. The ring
 * draws its current from vreg in proportion to its frequency, and its vreg term stays off (see
 * caddis/loop.py, presets_for).
 .subckt dco_bhv vreg vdd vss en ibias range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
-+ t_base=1.8e-9 t_band=-68e-12 t_fine=-0.93e-12 range_factor=1 k_vreg=0 vreg_ref=1.5 i_per_hz=1.4e-12 f_edge=0.75e9
++ t_base=1.8e-9 t_band=-68e-12 t_fine0=-0.93e-12 t_fine1=-1.86e-12 t_fine2=-3.72e-12 t_fine3=-7.44e-12
++ t_fine4=-14.88e-12 t_fine5=-29.76e-12 t_fine6=-59.52e-12 t_fine7=-119.04e-12
++ range_factor=1 k_vreg=0 vreg_ref=1.5 i_per_hz=1.4e-12 f_edge=0.75e9
 rbias ibias vss 100k
 vrun run vss 1
 nring vreg vss en run range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out dco_ring_bhv
-.model dco_ring_bhv dco_phase (t_base={t_base} t_band={t_band} t_fine={t_fine}
+.model dco_ring_bhv dco_phase (t_base={t_base} t_band={t_band} t_fine0={t_fine0} t_fine1={t_fine1}
++ t_fine2={t_fine2} t_fine3={t_fine3} t_fine4={t_fine4} t_fine5={t_fine5} t_fine6={t_fine6} t_fine7={t_fine7}
 + range_factor0={range_factor} range_factor1={range_factor} range_factor2={range_factor} range_factor3={range_factor}
 + range_factor4={range_factor} range_factor5={range_factor} range_factor6={range_factor} range_factor7={range_factor}
 + k_vreg={k_vreg} vreg_ref={vreg_ref} i_per_hz={i_per_hz} f_edge={f_edge} vdd={vdd})

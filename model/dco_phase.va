@@ -11,11 +11,18 @@ module dco_phase(vreg, vss, en, bias, range2, range1, range0, band3, band2, band
     electrical fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0;
     electrical cycles;
 
-    // tuning law: the period is linear in the band and fine capacitance, and each range code scales
-    // the frequency by its own measured factor
+    // tuning law: the period is linear in the band capacitance and in each fine bit's own measured
+    // weight, and each range code scales the frequency by its own measured factor
     parameter real t_base = 1.8e-9;
     parameter real t_band = -68e-12;
-    parameter real t_fine = -0.93e-12;
+    parameter real t_fine0 = -0.93e-12;
+    parameter real t_fine1 = -1.86e-12;
+    parameter real t_fine2 = -3.72e-12;
+    parameter real t_fine3 = -7.44e-12;
+    parameter real t_fine4 = -14.88e-12;
+    parameter real t_fine5 = -29.76e-12;
+    parameter real t_fine6 = -59.52e-12;
+    parameter real t_fine7 = -119.04e-12;
     parameter real range_factor0 = 1;
     parameter real range_factor1 = 1;
     parameter real range_factor2 = 1;
@@ -37,9 +44,10 @@ module dco_phase(vreg, vss, en, bias, range2, range1, range0, band3, band2, band
         vth = vdd / 2;
         range = 4 * (V(range2) > vth) + 2 * (V(range1) > vth) + (V(range0) > vth);
         band = 8 * (V(band3) > vth) + 4 * (V(band2) > vth) + 2 * (V(band1) > vth) + (V(band0) > vth);
-        fine = 128 * (V(fine7) > vth) + 64 * (V(fine6) > vth) + 32 * (V(fine5) > vth) + 16 * (V(fine4) > vth)
-             + 8 * (V(fine3) > vth) + 4 * (V(fine2) > vth) + 2 * (V(fine1) > vth) + (V(fine0) > vth);
-        period = t_base + t_band * band + t_fine * fine;
+        fine = t_fine7 * (V(fine7) > vth) + t_fine6 * (V(fine6) > vth) + t_fine5 * (V(fine5) > vth)
+             + t_fine4 * (V(fine4) > vth) + t_fine3 * (V(fine3) > vth) + t_fine2 * (V(fine2) > vth)
+             + t_fine1 * (V(fine1) > vth) + t_fine0 * (V(fine0) > vth);
+        period = t_base + t_band * band + fine;
         factor = range < 0.5 ? range_factor0 : range < 1.5 ? range_factor1 : range < 2.5 ? range_factor2
                : range < 3.5 ? range_factor3 : range < 4.5 ? range_factor4 : range < 5.5 ? range_factor5
                : range < 6.5 ? range_factor6 : range_factor7;

@@ -175,18 +175,21 @@ def test_tuning_law_without_range():
     assert fitted["t_band"] == pytest.approx(-68e-12, rel=1e-6)
 
 
-def test_a_fine_bank_wired_in_reverse_is_refused():
+def test_a_fine_bank_wired_in_reverse_gives_its_own_weights():
     law = {"t_zero": 2.4e-9, "t_band": -68e-12, "t_fine": -0.9e-12, "range_factors": RANGES, "range_ref": 3}
     settings = model.tuning_settings(True)
-    assert model.check_linear(model.fit_tuning(law_points(law, settings), 3))
+    fitted = model.check_linear(model.fit_tuning(law_points(law, settings), 3))
+    assert fitted["fine_weights"] == pytest.approx([-0.9e-12 * 2 ** bit for bit in range(8)], rel=1e-6)
+    assert fitted["t_fine"] == pytest.approx(-0.9e-12, rel=1e-6)
 
     def reversed_bits(code):
         return int(f"{code:08b}"[::-1], 2)
 
     wrong = [(r, b, f, model.tuned_frequency(law, r, b, reversed_bits(f))) for r, b, f in settings]
-    fitted = model.fit_tuning(wrong, 3)
-    with pytest.raises(model.ModelError):
-        model.check_linear(fitted)
+    fitted = model.check_linear(model.fit_tuning(wrong, 3))
+    assert fitted["fine_weights"] == pytest.approx([-0.9e-12 * 2 ** (7 - bit) for bit in range(8)], rel=1e-6)
+    # the law is not monotonic: code 1 runs faster than code 2
+    assert model.tuned_frequency(fitted, 3, 8, 1) > model.tuned_frequency(fitted, 3, 8, 2)
     with pytest.raises(model.ModelError):
         model.check_linear(dict(fitted, error_pct=float("nan")))
 
@@ -194,6 +197,10 @@ def test_a_fine_bank_wired_in_reverse_is_refused():
 def test_tuning_law_needs_band_and_fine_points():
     with pytest.raises(model.ModelError):
         model.fit_tuning([(0, 8, 128, 0.75e9), (0, 8, 0, 0.7e9)], 0)
+    # band and fine end points alone do not give the bits' weights
+    with pytest.raises(model.ModelError):
+        model.fit_tuning([(0, 8, 128, 0.75e9), (0, 0, 128, 0.5e9), (0, 15, 128, 0.9e9), (0, 8, 0, 0.7e9),
+                          (0, 8, 255, 0.8e9)], 0)
     with pytest.raises(model.ModelError):
         model.fit_tuning([(0, 8, 128, 0.75e9), (0, 0, 128, 0.5e9), (0, 8, 0, -1.0)], 0)
 
