@@ -1122,6 +1122,17 @@ def lock_time(events, good_rise):
     return float(locks[0] - good_rise)
 
 
+def code_span(events, prefix, start, span):
+    """Lowest and highest code of a bus from start to start + span."""
+    instants, codes = bus_history(events, prefix, BUSES[prefix])
+    before = codes[instants <= start]
+    inside = codes[(instants > start) & (instants <= start + span)]
+    seen = np.concatenate([before[-1:], inside])
+    if seen.size == 0 or np.any(seen < 0):
+        raise ModelError(f"no known {prefix} code from {start * 1e6:.3f} us on")
+    return int(seen.min()), int(seen.max())
+
+
 def held_setting(events, good_rise):
     """Range, band, PVT_CAP and coarse codes held when lock first rises."""
     locked = good_rise + lock_time(events, good_rise)
@@ -1387,6 +1398,8 @@ def main(argv=None):
             window, start = window_time(events, GOOD_RISE_S)
             print(f"acquire_start_us = {start * 1e6:.6g}")
             print(f"acquire_to_window_us = {window * 1e6:.6g}")
+            low, high = code_span(events, "fine", GOOD_RISE_S + start, GEAR_CYCLES * T_REF)
+            print(f"gear_fine_min = {low}\ngear_fine_max = {high}")
         except ModelError as error:
             missing.append(f"lock_us: {error}")
     else:

@@ -579,3 +579,10 @@ def test_gains_and_kc_follow_the_held_trim():
     assert held["KC"] != predicted["KC"]
     # the search still starts where it was predicted
     assert held["BAND_OVR"] == predicted["BAND_OVR"] and held["FINE_PER_COUNT"] == predicted["FINE_PER_COUNT"]
+
+
+def test_code_span_over_the_gear():
+    events = fine_and_lock_events([(0.0, 128), (2.0e-6, 200), (2.5e-6, 40), (5e-6, 255)], 10e-6)
+    assert model.code_span(events, "fine", 1.0e-6, 2e-6) == (40, 200)
+    assert model.code_span(events, "fine", 2.2e-6, 1e-6) == (40, 200)
+    assert model.code_span(events, "fine", 0.5e-6, 5e-6) == (40, 255)
