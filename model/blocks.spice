@@ -13,7 +13,10 @@
 + range_factor=1 k_vreg=0 vreg_ref=1.5 i_per_hz=1.4e-12 f_edge=0.75e9
 rbias ibias vss 100k
 vrun run vss 1
-nring vreg vss en run range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out dco_ring_bhv
+* The ring starts 0.5 ns in, because a ring running at the operating point would put its phase
+* node, which only a tiny leak holds at DC, near 1e21 V.
+bstart started vss v='v(en, vss) * min(max((time - 0.5n) / 0.1n, 0), 1)'
+nring vreg vss started run range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out dco_ring_bhv
 .model dco_ring_bhv dco_phase (t_base={t_base} t_band={t_band} t_fine0={t_fine0} t_fine1={t_fine1}
 + t_fine2={t_fine2} t_fine3={t_fine3} t_fine4={t_fine4} t_fine5={t_fine5} t_fine6={t_fine6} t_fine7={t_fine7}
 + range_factor0={range_factor} range_factor1={range_factor} range_factor2={range_factor} range_factor3={range_factor}
