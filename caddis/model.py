@@ -42,8 +42,8 @@ TDC_CODE_CHANGE_S = 17e-9
 TDC_CODES = (16, 48)
 TDC_FIRST_TAP = 2
 TDC_LAST_TAP = 27
-# normal-mode windows for the line's offset, a quarter step apart
-TDC_OFFSET_ERRORS_S = (1.0e-9, 1.05e-9, 1.10e-9, 1.15e-9)
+# normal-mode windows for the line's offset, a third of a step apart
+TDC_OFFSET_ERRORS_S = (1.0e-9, 1.067e-9, 1.133e-9)
 TDC_WORD_AFTER_S = 8e-9
 
 # timing deck
