@@ -22,6 +22,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -48,7 +49,8 @@ STEP_CYCLES = 10
 AGREEMENT_CYCLES = 100
 MODEL_PROBE_S = 45e-9
 MODEL_FREQUENCY_TOLERANCE = 2e-4
-IP_PROBE_S = 40e-9
+IP_PROBE_S = 100e-9
+IP_PROBE_EDGE_S = 4e-9
 SNAPSHOT_US = 3.0
 SNAPSHOT_RETAKE_US = 0.8
 SNAPSHOT_SPACING_S = 3e-9
@@ -93,7 +95,7 @@ RATIO_NODES = [f"v(xpll.ratio{bit})" for bit in range(3, -1, -1)]
 BASE_NODES = ["v(ref_clk)", "v(xpll.div)", "v(clk_out)", "i(vsupply)", "v(xpll.vreg)"] + FINE_NODES
 STEP_NODES = BASE_NODES + ["v(xpll.dco_out)"] + RATIO_NODES + ["v(xpll.xdivider.mod0)"]
 MODEL_STEP_NODES = BASE_NODES + ["v(xpll.dco_out)"]
-PROBE_NODES = ["v(xpll.dco_out)", "v(xpll.vreg)"]
+PROBE_NODES = ["v(ref_clk)", "v(xpll.dco_out)", "v(xpll.vreg)"]
 WAVE_COLUMNS = len(BASE_NODES)
 BAND_NODES = [f"v(xpll.band{bit})" for bit in range(3, -1, -1)]
 PVT_NODES = [f"v(xpll.pvt_cap{bit})" for bit in range(5, -1, -1)]
@@ -218,7 +220,7 @@ def measure_blocks(corner, folder):
     from caddis import model
 
     try:
-        measured = model.measure_blocks(corner, folder, tone=False)
+        measured = model.measure_blocks(corner, folder, tone=False, timing_and_start=False)
     except model.ModelError as error:
         raise LoopError(f"block decks: {error}") from None
     law, tdc = measured["law"], measured["tdc"]
@@ -238,13 +240,26 @@ def measure_blocks(corner, folder):
     }
 
 
+BUILT_LOGIC = {}
+BUILT_LOCK = threading.Lock()
+
+
 def build_logic(folder, parameters):
-    """Verilate the logic with its configuration as parameters, for d_cosim."""
+    """Verilate the logic with its configuration as parameters, for d_cosim. A configuration
+    built before in this process is copied rather than built again."""
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [ROOT / "rtl" / "sim" / "caddis_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
-    top = "caddis_cosim"
-    options = [f"-G{key}={value}" for key, value in parameters.items()]
-    return vlnggen(folder, "caddis_logic.so", options + ["--top-module", top] + [str(s) for s in sources])
+    key = tuple(sorted(parameters.items()))
+    with BUILT_LOCK:
+        built = BUILT_LOGIC.get(key)
+        if built is not None and built.is_file():
+            shutil.copy(built, folder / "caddis_logic.so")
+            return folder / "caddis_logic.so"
+        sources = [ROOT / "rtl" / "sim" / "caddis_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+        options = [f"-G{name}={value}" for name, value in parameters.items()]
+        target = vlnggen(folder, "caddis_logic.so", options + ["--top-module", "caddis_cosim"]
+                         + [str(source) for source in sources])
+        BUILT_LOGIC[key] = target
+        return target
 
 
 def vlnggen(folder, name, arguments):
@@ -969,19 +984,28 @@ def step_run(corner, blocks, folder, taken):
 
 
 def ip_probe(corner, blocks, folder, taken):
-    """The IP's own DCO frequency at the lock code: every block on transistors, restarted from
-    the snapshot with no reference edge, so that the logic holds its preset codes. The core
-    lacks the output switch, whose load moves the ring by about ten fine codes at tt, so the
-    core's own frequency is not the one that the step run starts from."""
+    """The IP's own DCO frequency at the lock code, and the reference pad's delay.
+
+    Every block is on transistors, restarted from the snapshot, and the logic holds its preset
+    codes until the one reference edge at the end of the run. The core lacks the output switch,
+    whose load moves the ring by about ten fine codes at tt, so the core's own frequency is not
+    the one that the step run starts from, and the IP's drifts for some tens of nanoseconds after
+    the restart. We take the mean over the second half of the run before the reference edge.
+    """
     presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"], 0)
-    _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, IP_PROBE_S, 1e-6, PROBE_NODES, taken["card"]),
-                         folder, "probe")
+    edge = IP_PROBE_S - IP_PROBE_EDGE_S
+    _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, IP_PROBE_S, edge, PROBE_NODES, taken["card"],
+                                 ref_edges=1), folder, "probe")
     time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(PROBE_NODES))
-    dco = measure.crossings(time, signals[0], corner.vdd / 2, "rise")
-    dco = dco[dco >= IP_PROBE_S / 4]
+    level = corner.vdd / 2
+    dco = measure.crossings(time, signals[1], level, "rise")
+    dco = dco[(dco >= edge / 2) & (dco <= edge)]
     if dco.size < 10:
-        raise LoopError(f"the IP probe shows {dco.size} DCO edges after {IP_PROBE_S / 4 * 1e9:g} ns")
-    return measure.mean_frequency(dco), cpu
+        raise LoopError(f"the IP probe shows {dco.size} DCO edges in the second half before its reference edge")
+    reference = measure.crossings(time, signals[0], level, "rise")
+    if reference.size != 1:
+        raise LoopError(f"the IP probe shows {reference.size} reference edges, expected 1")
+    return measure.mean_frequency(dco), float(reference[0] - edge), cpu
 
 
 def model_step_run(corner, blocks, folder, taken, probe_hz, step_s=LOCK_STEP_S):
@@ -1015,17 +1039,22 @@ def model_step_run(corner, blocks, folder, taken, probe_hz, step_s=LOCK_STEP_S):
     return figures
 
 
-def model_and_lor_runs(corner, blocks, folder, taken):
-    """The IP probe, the model's step run at the probe's frequency, and the loss-of-reference
-    run, one after the other on one process."""
-    probe_hz, cpu = ip_probe(corner, blocks, folder / "probe", taken)
+def model_and_lor_runs(corner, blocks, folder, taken, probing):
+    """The model's step run at the IP probe's frequency, then the loss-of-reference run."""
+    probe_hz, pad, _ = probing.result()
+    blocks = dict(blocks, pad_delay_s=pad)
     try:
         model_figures = model_step_run(corner, blocks, folder / "model", taken, probe_hz)
         model_failure = None
     except (LoopError, measure.MeasureError) as error:
         model_figures, model_failure = None, error
     lor_figures = lor_run(corner, blocks, folder / "lor", taken)
-    return probe_hz, cpu, model_figures, model_failure, lor_figures
+    return model_figures, model_failure, lor_figures
+
+
+def probed_step_run(corner, blocks, folder, taken, probing):
+    _, pad, _ = probing.result()
+    return step_run(corner, dict(blocks, pad_delay_s=pad), folder, taken)
 
 
 def long_run(corner, blocks, folder):
@@ -1104,9 +1133,6 @@ def main(argv=None):
         print_run("", blocks, ("range_075", "band_075", "fine_075", "f_075_ghz", "kdco_mhz", "current_ma", "vreg_075_v",
                                "coarse_code", "cal_code", "step_ps", "tdc_offset_ps"))
         print(f"kp_code = {kp_code}\nki_code = {ki_code}")
-        delay, probe_cpu = measured_pad_delay(corner, blocks, folder / "pad")
-        blocks["pad_delay_s"] = delay
-
         if arguments.stage == "bringup":
             taken = None
             if STEPS[arguments.step]["bias_ldo"]:
@@ -1122,6 +1148,7 @@ def main(argv=None):
             return 0
 
         if arguments.stage == "long":
+            blocks["pad_delay_s"], _ = measured_pad_delay(corner, blocks, folder / "pad")
             figures = long_run(corner, blocks, folder / "long")
             print(f"long run: every block on transistors from a snapshot, fine code {FINE_OFFSET} below, "
                   f"{LONG_STEP_S * 1e9:g} ns phase error, {corner.name}")
@@ -1137,73 +1164,111 @@ def main(argv=None):
             return 0 if settled else 1
 
         taken = lock_snapshot(corner, blocks, folder / "step", 0, LOCK_STEP_S)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        # three processes at most: the settling run, the probe and then the step run, and the
+        # model and lor runs once the probe has ended
+        with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
             settling = pool.submit(settling_run, corner, blocks, folder / "settling", taken)
-            stepping = pool.submit(step_run, corner, blocks, folder / "step", taken)
-            others = pool.submit(model_and_lor_runs, corner, blocks, folder, taken)
-            settle_figures = settling.result()
-            step_figures = stepping.result()
-            probe_hz, ip_probe_cpu, model_figures, model_failure, lor_figures = others.result()
-        step_figures.update({"snapshot_ghz": taken["frequency_hz"] / 1e9, "snapshot_vreg_v": taken["vreg_v"],
-                             "fine_lock": taken["fine_lock"], "snapshot_tries": taken["tries"],
-                             "snapshot_cpu_min": taken["cpu_s"] / 60, "probe_ghz": probe_hz / 1e9,
-                             "probe_cpu_min": ip_probe_cpu / 60})
-        compared = comparison(blocks, step_figures, model_figures, probe_hz)
+            probing = pool.submit(ip_probe, corner, blocks, folder / "probe", taken)
+            stepping = pool.submit(probed_step_run, corner, blocks, folder / "step", taken, probing)
+            others = pool.submit(model_and_lor_runs, corner, blocks, folder, taken, probing)
+            concurrent.futures.wait([settling, probing, stepping, others])
     except (LoopError, design.DesignError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    print(f"settling run: DCO and divider behavioural, fitted to the tuning law at {corner.name}, "
-          f"every other block on transistors")
-    print_run("settling_", settle_figures, ("fine_start", "hold_cycles", "settle_us",
-                                            "initial_phase_error_ns", "final_frequency_ghz", "final_fine_code",
-                                            "vreg_excursion_mv", "run_us", "cpu_min"))
-    print(f"step run: every block on transistors, from a snapshot in lock, "
-          f"{LOCK_STEP_S * 1e9:g} ns phase step, {corner.name}")
-    print_run("step_", step_figures, ("initial_phase_error_ns", "vreg_excursion_mv", "analog_power_mw",
-                                      "fine_lock", "snapshot_ghz", "probe_ghz", "snapshot_vreg_v", "snapshot_tries",
-                                      "snapshot_cpu_min", "probe_cpu_min", "cpu_min"))
-    print("step run, cycle by cycle: count, ratio given, phase error (ps), fine code in the next cycle")
-    for cycle in range(STEP_CYCLES):
-        print(f"  {cycle} {step_figures['counts'][cycle]} {step_figures['given'][cycle]} "
-              f"{step_figures['errors_ps'][cycle]:.0f} {step_figures['codes'][cycle + 1]}")
-    print(f"count_errors = {step_figures['count_errors']}")
-    print(f"correction_sign_errors = {step_figures['correction_sign_errors']}")
+    # a failed run leaves its own figures and those that need it unprinted, not the others
+    failures = []
 
-    print(f"loss-of-reference run: every block on transistors from the same snapshot, reference stopped "
-          f"after {LOR_EDGES} edges, {corner.name}")
-    print_run("lor_", lor_figures, ("flag_periods", "code_change_lsb", "last_edge_us", "cpu_min"))
+    def outcome(future, name):
+        try:
+            return future.result()
+        except (LoopError, design.DesignError, measure.MeasureError) as error:
+            failures.append(f"{name}: {error}")
+            return None
 
-    status = 0
-    print(f"designed response: registers kp {kp_code} and ki {ki_code}, DCO gain {blocks['kdco_mhz']:.4g} MHz, "
-          f"TDC step {blocks['step_ps']:.4g} ps, {design.LOOP_DELAY_CYCLES} cycles of latency, the IP's "
-          f"{compared['offset_mhz']:+.3f} MHz offset, step seen {compared['step_seen_ns']:.4g} ns")
-    print(f"design_error_pct = {compared['design_error_pct']:.6g}")
-    if model_figures is None:
-        print(f"loop: model step run: {model_failure}", file=sys.stderr)
-        status = 1
-    else:
-        print(f"model step run: every block behavioural, fitted at {corner.name}, DCO at the IP probe's frequency, "
-              f"{LOCK_STEP_S * 1e9:g} ns phase step")
+    settle_figures = outcome(settling, "settling run")
+    probed = outcome(probing, "IP probe")
+    step_figures = outcome(stepping, "step run") if probed else None
+    model_figures = model_failure = lor_figures = None
+    if probed:
+        result = outcome(others, "model and lor runs")
+        if result:
+            model_figures, model_failure, lor_figures = result
+            if model_failure is not None:
+                failures.append(f"model step run: {model_failure}")
+    total = blocks["cpu_s"] / 60 + taken["cpu_s"] / 60
+
+    if settle_figures:
+        print(f"settling run: DCO and divider behavioural, fitted to the tuning law at {corner.name}, "
+              f"every other block on transistors")
+        print_run("settling_", settle_figures, ("fine_start", "hold_cycles", "settle_us",
+                                                "initial_phase_error_ns", "final_frequency_ghz", "final_fine_code",
+                                                "vreg_excursion_mv", "run_us", "cpu_min"))
+        total += settle_figures["cpu_min"]
+    if probed:
+        probe_hz, pad_delay_s, probe_cpu = probed
+        print(f"IP probe: every block on transistors from the snapshot, no reference edge, {corner.name}")
+        print(f"probe_ghz = {probe_hz / 1e9:.6g}\nprobe_pad_delay_ps = {pad_delay_s * 1e12:.6g}\n"
+              f"probe_cpu_min = {probe_cpu / 60:.6g}")
+        total += probe_cpu / 60
+    print(f"snapshot_ghz = {taken['frequency_hz'] / 1e9:.6g}\nsnapshot_vreg_v = {taken['vreg_v']:.6g}\n"
+          f"fine_lock = {taken['fine_lock']}\nsnapshot_tries = {taken['tries']}\n"
+          f"snapshot_cpu_min = {taken['cpu_s'] / 60:.6g}")
+    if step_figures:
+        print(f"step run: every block on transistors, from a snapshot in lock, "
+              f"{LOCK_STEP_S * 1e9:g} ns phase step, {corner.name}")
+        print_run("step_", step_figures, ("initial_phase_error_ns", "vreg_excursion_mv", "analog_power_mw",
+                                          "cpu_min"))
+        print("step run, cycle by cycle: count, ratio given, phase error (ps), fine code in the next cycle")
+        for cycle in range(STEP_CYCLES):
+            print(f"  {cycle} {step_figures['counts'][cycle]} {step_figures['given'][cycle]} "
+                  f"{step_figures['errors_ps'][cycle]:.0f} {step_figures['codes'][cycle + 1]}")
+        print(f"count_errors = {step_figures['count_errors']}")
+        print(f"correction_sign_errors = {step_figures['correction_sign_errors']}")
+        total += step_figures["cpu_min"]
+    if lor_figures:
+        print(f"loss-of-reference run: every block on transistors from the same snapshot, reference stopped "
+              f"after {LOR_EDGES} edges, {corner.name}")
+        print_run("lor_", lor_figures, ("flag_periods", "code_change_lsb", "last_edge_us", "cpu_min"))
+        total += lor_figures["cpu_min"]
+    if model_figures:
+        print(f"model step run: every block behavioural, fitted at {corner.name}, DCO at the IP probe's "
+              f"frequency, {LOCK_STEP_S * 1e9:g} ns phase step")
         print_run("model_step_", model_figures, ("initial_phase_error_ns", "first_count", "probe_mhz", "cpu_min"))
-        print(f"model_design_error_pct = {compared['model_design_error_pct']:.6g}")
-        print(f"model_error_pct = {compared['model_error_pct']:.6g}")
-    print(f"phase error over {AGREEMENT_CYCLES} reference cycles (ps): transistors, model, designed, every tenth cycle")
-    for cycle in range(0, AGREEMENT_CYCLES + 1, 10):
-        model_value = f"{model_figures['response_s'][cycle] * 1e12:.0f}" if model_figures else "-"
-        print(f"  {cycle} {step_figures['response_s'][cycle] * 1e12:.0f} {model_value} "
-              f"{compared['designed_s'][cycle] * 1e12:.0f}")
-    np.savetxt(folder / "responses.txt", np.column_stack([
-        step_figures["response_s"], model_figures["response_s"] if model_figures else np.full(AGREEMENT_CYCLES + 1, np.nan),
-        compared["designed_s"]]), header="phase error (s) at each reference edge: transistors model designed")
+        total += model_figures["cpu_min"]
 
-    total = blocks["cpu_s"] / 60 + probe_cpu / 60 + settle_figures["cpu_min"] + step_figures["snapshot_cpu_min"] \
-        + step_figures["cpu_min"] + step_figures["probe_cpu_min"] + lor_figures["cpu_min"] \
-        + (model_figures["cpu_min"] if model_figures else 0)
+    if step_figures:
+        try:
+            compared = comparison(blocks, step_figures, model_figures, probe_hz)
+        except (LoopError, design.DesignError) as error:
+            failures.append(f"comparison: {error}")
+            compared = None
+        if compared:
+            print(f"designed response: registers kp {kp_code} and ki {ki_code}, DCO gain {blocks['kdco_mhz']:.4g} "
+                  f"MHz, TDC step {blocks['step_ps']:.4g} ps, {design.LOOP_DELAY_CYCLES} cycles of latency, the "
+                  f"IP's {compared['offset_mhz']:+.3f} MHz offset, step seen {compared['step_seen_ns']:.4g} ns")
+            print(f"design_error_pct = {compared['design_error_pct']:.6g}")
+            if model_figures:
+                print(f"model_design_error_pct = {compared['model_design_error_pct']:.6g}")
+                print(f"model_error_pct = {compared['model_error_pct']:.6g}")
+            print(f"phase error over {AGREEMENT_CYCLES} reference cycles (ps): transistors, model, designed, "
+                  f"every tenth cycle")
+            modelled = model_figures["response_s"] if model_figures else np.full(AGREEMENT_CYCLES + 1, np.nan)
+            for cycle in range(0, AGREEMENT_CYCLES + 1, 10):
+                print(f"  {cycle} {step_figures['response_s'][cycle] * 1e12:.0f} {modelled[cycle] * 1e12:.0f} "
+                      f"{compared['designed_s'][cycle] * 1e12:.0f}")
+            np.savetxt(folder / "responses.txt", np.column_stack([step_figures["response_s"], modelled,
+                                                                  compared["designed_s"]]),
+                       header="phase error (s) at each reference edge: transistors model designed")
+
     print(f"blocks_cpu_min = {blocks['cpu_s'] / 60:.6g}")
     print(f"cpu_min = {total:.6g}")
+    for failure in failures:
+        print(f"loop: {failure}", file=sys.stderr)
 
     # a lock figure only from a settling run that left a whole microsecond after settling
+    if settle_figures is None:
+        return 1
     if not settled_with_hold(settle_figures):
         print(f"loop: settling run not settled {settle_figures['settle_us']:.2f} us into "
               f"{settle_figures['run_us']:.2f} us", file=sys.stderr)
@@ -1212,7 +1277,7 @@ def main(argv=None):
         print("loop: the settling run started with less than 1 ns of phase error", file=sys.stderr)
         return 1
     print(f"tie_pp_ps = {settle_figures['tie_pp_ps']:.6g}")
-    return status
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

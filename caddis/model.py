@@ -704,7 +704,9 @@ def latest_settle(time, signals, start, fraction, final_span):
 
 # The measurements
 
-def measure_blocks(corner, folder, tone):
+def measure_blocks(corner, folder, tone, timing_and_start=True):
+    """The fitted tuning and TDC laws, and unless left out, the divider and PFD timing and the
+    bias and regulator start."""
     dco_ports = cell_ports(corner, "dco")
     tdc_ports = subckt_ports((ROOT / "netlist" / "tdc.spice").read_text(), "tdc")
     has_range = "range0" in dco_ports
@@ -759,6 +761,9 @@ def measure_blocks(corner, folder, tone):
     step = (tdc["step_zero"] + tdc["step_code"] * code) * tdc["coarse_factors"][coarse]
     tdc["offset_s"] = fit_offset(TDC_OFFSET_ERRORS_S, counts, [step] * len(counts))
     tdc["offset_counts"] = counts
+
+    if not timing_and_start:
+        return {"law": law, "tdc": tdc, "has_range": has_range, "has_coarse": "tdc_coarse0" in tdc_ports, "cpu_s": cpu}
 
     _, seconds = loop.run_ngspice(timing_deck(corner), folder / "timing", "timing")
     cpu += seconds
