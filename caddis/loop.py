@@ -59,7 +59,7 @@ SNAPSHOT_TRIES = 4
 SNAPSHOT_TOLERANCE_CODES = 3
 LONG_STOP_US = 2.6
 LOR_EDGES = 4
-LOR_PERIODS = 12
+LOR_PERIODS = 10
 
 # The behavioural divider reads its ratio only once the logic first moves it, so its first edge
 # follows the reference's first falling edge and cannot be placed against the reference. The
