@@ -74,8 +74,10 @@ LOCK_CHECK_S = 100e-9
 MODEL_STEP_S = 1 / (50 * 0.8e9)
 GEAR_CYCLES = 200
 Q_DELAY = 2
-# cycles in a row inside the lock window before lock_detect raises lock
-LOCK_CYCLES = 64
+# lock_detect's window at reset, in TDC steps, and the cycles over which the phase error is
+# averaged to take out the modulator's pattern
+LOCK_WINDOW_LSB = 2
+WINDOW_AVERAGE_CYCLES = 8
 
 # signals of the logic by their names in the model deck
 DECK_NAMES = {"div_clk": "div", "bypass": "d_bypass", "clk": "d_ref", "rst_n": "d_rst_n"}
@@ -1154,23 +1156,37 @@ def held_setting(events, good_rise):
     return tuple(held)
 
 
-def window_time(events, good_rise, lock_cycles=LOCK_CYCLES):
+def window_time(events, good_rise, step_s, window_lsb=LOCK_WINDOW_LSB, average=WINDOW_AVERAGE_CYCLES):
     """Time from the start of acquisition to the phase error entering the lock window for good.
 
     Band search holds the fine code, so acquisition starts at the first fine code change after
-    supply_good. lock_detect raises lock after lock_cycles reference cycles in a row inside its
-    window, so the error has stayed inside the window from lock_cycles cycles before lock.
+    supply_good. The phase error at each reference edge is the nearest divider edge's lead or
+    lag, averaged over `average` cycles to take out most of the modulator's pattern, and the
+    window is lock_detect's, window_lsb TDC steps. The error must stay inside it from that edge
+    until lock rises. lock itself comes later, because lock_detect only starts counting once
+    the gear has dropped.
     """
     locked = good_rise + lock_time(events, good_rise)
     instants, codes = bus_history(events, "fine", BUSES["fine"])
-    held = codes[instants <= good_rise]
     moves = instants[(instants > good_rise) & (instants < locked)]
-    if held.size == 0 or moves.size == 0:
+    if moves.size == 0:
         raise ModelError("the fine code did not move between supply_good and lock")
     start = moves[0]
-    entered = locked - lock_cycles * T_REF
-    if entered < start:
-        raise ModelError("lock came less than its window count of cycles after acquisition started")
+    references = rises(events, "d_ref")
+    references = references[(references >= start) & (references <= locked)]
+    dividers = rises(events, "div")
+    if references.size < average + 1 or dividers.size == 0:
+        raise ModelError("too few reference or divider edges between acquisition and lock")
+    nearest = np.clip(np.searchsorted(dividers, references), 1, dividers.size - 1)
+    before, after = dividers[nearest - 1], dividers[nearest]
+    errors = np.where(references - before < after - references, before, after) - references
+    means = np.convolve(errors, np.ones(average) / average, mode="valid")
+    outside = np.nonzero(np.abs(means) > window_lsb * step_s)[0]
+    entered_index = 0 if outside.size == 0 else outside[-1] + 1
+    if entered_index >= means.size:
+        raise ModelError("the phase error was outside the lock window when lock rose")
+    # the mean over cycles i to i + average - 1 is placed at its last cycle
+    entered = references[entered_index + average - 1]
     return float(entered - start), float(start - good_rise)
 
 
@@ -1400,7 +1416,7 @@ def main(argv=None):
     if locked:
         try:
             print(f"lock_us = {lock_time(events, GOOD_RISE_S) * 1e6:.6g}")
-            window, start = window_time(events, GOOD_RISE_S)
+            window, start = window_time(events, GOOD_RISE_S, trimmed_step(blocks["tdc"], *figures["gains_at"][2:]))
             print(f"acquire_start_us = {start * 1e6:.6g}")
             print(f"acquire_to_window_us = {window * 1e6:.6g}")
             low, high = code_span(events, "fine", GOOD_RISE_S + start, GEAR_CYCLES * T_REF)

@@ -541,20 +541,37 @@ def fine_and_lock_events(fine_changes, lock_rise):
     return events
 
 
+def edge_events(events, name, rises_s):
+    """A one-bit signal that rises at each instant and falls 5 ns later."""
+    rises_s = np.asarray(rises_s, dtype=float)
+    times = np.concatenate([rises_s, rises_s + 5e-9])
+    levels = np.concatenate([np.ones(rises_s.size, dtype=int), np.zeros(rises_s.size, dtype=int)])
+    order = np.argsort(times, kind="stable")
+    events[name] = (times[order], levels[order])
+
+
 def test_window_time_from_acquisition_to_the_lock_window():
-    events = fine_and_lock_events([(0.0, 128), (2.0e-6, 131), (3.0e-6, 126)], 10e-6)
-    window, start = model.window_time(events, 0.1e-6)
+    events = fine_and_lock_events([(0.0, 128), (2.0e-6, 131), (3.0e-6, 126)], 9.9e-6)
+    references = 0.05e-9 + np.arange(1000) * 10e-9
+    # the divider lags by 1 ns, falling to 0.1 ns from 5 us on, with a modulator pattern of
+    # +-0.6 ns that the average over eight cycles takes out
+    lag = np.where(references < 5e-6, 1e-9, 0.1e-9) + 0.6e-9 * (-1) ** np.arange(1000)
+    edge_events(events, "d_ref", references)
+    edge_events(events, "div", references + lag)
+    window, start = model.window_time(events, 0.1e-6, 200e-12)
     assert start == pytest.approx(1.9e-6)
-    assert window == pytest.approx(10e-6 - 64e-8 - 2.0e-6)
-    # a longer lock window count takes from the same time
-    assert model.window_time(events, 0.1e-6, lock_cycles=128)[0] == pytest.approx(window - 64e-8)
+    # the mean over eight cycles is inside 0.4 ns once six of them follow the fall
+    assert window == pytest.approx(5e-6 + 5 * 10e-9 - 2.0e-6, abs=2e-9)
+    # a window wider than the early lag holds from the start of acquisition
+    assert model.window_time(events, 0.1e-6, 600e-12)[0] < 0.1e-6
 
 
 def test_window_time_needs_a_moving_fine_code():
+    events = fine_and_lock_events([(0.0, 128)], 9.9e-6)
+    edge_events(events, "d_ref", np.arange(1000) * 10e-9)
+    edge_events(events, "div", np.arange(1000) * 10e-9)
     with pytest.raises(model.ModelError):
-        model.window_time(fine_and_lock_events([(0.0, 128)], 10e-6), 0.1e-6)
-    with pytest.raises(model.ModelError):
-        model.window_time(fine_and_lock_events([(0.0, 128), (9.9e-6, 130)], 10e-6), 0.1e-6)
+        model.window_time(events, 0.1e-6, 200e-12)
 
 
 def test_held_setting_reads_the_codes_at_lock():
