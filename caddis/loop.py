@@ -94,6 +94,9 @@ FINE_NODES = [f"v(xpll.fine{bit})" for bit in range(7, -1, -1)]
 RATIO_NODES = [f"v(xpll.ratio{bit})" for bit in range(3, -1, -1)]
 BASE_NODES = ["v(ref_clk)", "v(xpll.div)", "v(clk_out)", "i(vsupply)", "v(xpll.vreg)"] + FINE_NODES
 STEP_NODES = BASE_NODES + ["v(xpll.dco_out)"] + RATIO_NODES + ["v(xpll.xdivider.mod0)"]
+# bias lines that the step run also records, for the DCO's frequency against its code
+BIAS_NODES = ["v(xpll.ibias_dco)", "v(xpll.ibias_tdc)"]
+STARVE_NODE = "v(xpll.xdco.vstarve)"
 MODEL_STEP_NODES = BASE_NODES + ["v(xpll.dco_out)"]
 PROBE_NODES = ["v(ref_clk)", "v(xpll.dco_out)", "v(xpll.vreg)"]
 WAVE_COLUMNS = len(BASE_NODES)
@@ -805,9 +808,9 @@ def model_error(transistor_s, model_s, step_s):
     return float(np.max(np.abs(transistor_s - model_s)) / step_s * 100)
 
 
-def step_analysis(folder, vdd, step_s, fine_lock, kdco_hz, tdc_step_s, cycles=STEP_CYCLES):
+def step_analysis(folder, vdd, step_s, fine_lock, kdco_hz, tdc_step_s, cycles=STEP_CYCLES, extra=0):
     """Counts, correction signs and the response of the run started in lock with a phase step."""
-    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(STEP_NODES))
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(STEP_NODES) + extra)
     ref, div, out, current, vreg = signals[:5]
     fine_bits = signals[5:13]
     dco, ratio_bits, mod0 = signals[13], signals[14:18], signals[18]
@@ -964,22 +967,66 @@ def lock_snapshot(corner, blocks, folder, fine_offset, step_s):
     return taken
 
 
-def transistor_run(corner, blocks, folder, taken, fine_offset, step_s, stop_us, gear_cycles):
+def transistor_run(corner, blocks, folder, taken, fine_offset, step_s, stop_us, gear_cycles, nodes=STEP_NODES):
     """Every block on transistors, restarted from the snapshot with a phase step at the first
     reference edge."""
     presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"] + fine_offset, gear_cycles)
     # the reference's first edge (after the pad's delay) falls step_s before the divider's
     ref_delay = taken["divider_after_s"] - step_s - blocks["pad_delay_s"]
-    _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, stop_us * 1e-6, ref_delay, STEP_NODES,
+    _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, stop_us * 1e-6, ref_delay, nodes,
                                  taken["card"]), folder, "loop")
     return cpu
 
 
-def step_run(corner, blocks, folder, taken):
-    cpu = transistor_run(corner, blocks, folder, taken, 0, LOCK_STEP_S, STEP_STOP_US, 0)
+def bias_nodes(corner):
+    """The bias lines, and the DCO's starved rail where its netlist has one."""
+    text = corner.netlist.read_text() + (ROOT / "build" / "schematic" / "dco.spice").read_text()
+    return BIAS_NODES + ([STARVE_NODE] if re.search(r"\bvstarve\b", text) else [])
+
+
+def step_run(corner, blocks, folder, taken, probe_hz):
+    extra = bias_nodes(corner)
+    cpu = transistor_run(corner, blocks, folder, taken, 0, LOCK_STEP_S, STEP_STOP_US, 0, STEP_NODES + extra)
     figures = step_analysis(folder, corner.vdd, LOCK_STEP_S, taken["fine_lock"], blocks["kdco_mhz"],
-                            blocks["step_ps"] * 1e-12)
+                            blocks["step_ps"] * 1e-12, extra=len(extra))
+    figures.update(frequency_table(folder, corner.vdd, taken["fine_lock"], probe_hz, blocks["kdco_mhz"] * 1e6,
+                                   [name[2:-1].replace("xpll.", "") for name in extra]))
     figures["cpu_min"] = cpu / 60
+    return figures
+
+
+def frequency_table(folder, vdd, fine_lock, probe_hz, kdco_hz, names, cycles=AGREEMENT_CYCLES):
+    """The DCO's frequency in each reference cycle of the step run against the one its fine code
+    gives (the probe's frequency at the lock code plus the fitted gain), with the mean of each
+    recorded bias line, written to frequencies.txt.
+
+    Returns the largest departure and each line's span over the cycles, in mV.
+    """
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(STEP_NODES) + len(names))
+    level = vdd / 2
+    references = measure.crossings(time, signals[0], level, "rise")
+    dco = measure.crossings(time, signals[13], level, "rise")
+    if references.size < cycles + 1:
+        raise LoopError(f"{references.size} reference edges in the step run, fewer than {cycles + 1}")
+    codes = fine_codes(time, signals[5:13], references[:cycles] + 5e-9, level)
+    rows = []
+    for cycle in range(cycles):
+        start, stop = references[cycle], references[cycle + 1]
+        edges = dco[(dco >= start) & (dco < stop)]
+        if edges.size < 3:
+            raise LoopError(f"{edges.size} DCO edges in reference cycle {cycle} of the step run")
+        inside = (time >= start) & (time < stop)
+        frequency = measure.mean_frequency(edges)
+        expected = probe_hz + kdco_hz * (codes[cycle] - fine_lock)
+        rows.append([cycle, codes[cycle], frequency / 1e6, (frequency - expected) / 1e6]
+                    + [float(signals[len(STEP_NODES) + index][inside].mean()) * 1e3 for index in range(len(names))])
+    rows = np.array(rows)
+    np.savetxt(folder / "frequencies.txt", rows, fmt="%.4f",
+               header="cycle, fine code, DCO frequency (MHz), departure from the code's frequency (MHz), mean "
+                      + ", ".join(f"{name} (mV)" for name in names))
+    figures = {"departure_mhz": float(np.max(np.abs(rows[:, 3])))}
+    for index, name in enumerate(names):
+        figures[f"{name}_span_mv"] = float(np.ptp(rows[:, 4 + index]))
     return figures
 
 
@@ -1053,8 +1100,8 @@ def model_and_lor_runs(corner, blocks, folder, taken, probing):
 
 
 def probed_step_run(corner, blocks, folder, taken, probing):
-    _, pad, _ = probing.result()
-    return step_run(corner, dict(blocks, pad_delay_s=pad), folder, taken)
+    probe_hz, pad, _ = probing.result()
+    return step_run(corner, dict(blocks, pad_delay_s=pad), folder, taken, probe_hz)
 
 
 def long_run(corner, blocks, folder):
@@ -1218,7 +1265,9 @@ def main(argv=None):
         print(f"step run: every block on transistors, from a snapshot in lock, "
               f"{LOCK_STEP_S * 1e9:g} ns phase step, {corner.name}")
         print_run("step_", step_figures, ("initial_phase_error_ns", "vreg_excursion_mv", "analog_power_mw",
-                                          "cpu_min"))
+                                          "departure_mhz", "cpu_min"))
+        for name in sorted(key for key in step_figures if key.endswith("_span_mv")):
+            print(f"step_{name} = {step_figures[name]:.6g}")
         print("step run, cycle by cycle: count, ratio given, phase error (ps), fine code in the next cycle")
         for cycle in range(STEP_CYCLES):
             print(f"  {cycle} {step_figures['counts'][cycle]} {step_figures['given'][cycle]} "

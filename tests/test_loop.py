@@ -172,3 +172,45 @@ def test_model_error_refuses_unequal_or_garbled_responses():
         loop.model_error([1e-9, float("nan")], [1e-9, 0.5e-9], 1e-9)
     with pytest.raises(loop.LoopError):
         loop.model_error([1e-9, 0.5e-9], [1e-9, 0.5e-9], 0.0)
+
+
+def write_step_waves(path, frequencies, codes, extra):
+    """Synthetic step-run waves: reference edges every 10 ns from 5 ns, a DCO square wave at
+    the given frequency in each reference cycle, the fine code's bits, and extra lines."""
+    time = np.arange(0, 5e-9 + 10e-9 * len(frequencies) + 3e-9, 5e-12)
+    columns = [np.zeros_like(time) for _ in range(len(loop.STEP_NODES) + len(extra))]
+    columns[0] = np.where(((time - 5e-9) % 10e-9 < 5e-9) & (time >= 5e-9), 1.8, 0.0)
+    cycle = np.clip(((time - 5e-9) // 10e-9).astype(int), 0, len(frequencies) - 1)
+    phase = np.cumsum(np.asarray(frequencies)[cycle]) * 5e-12
+    columns[13] = np.where(phase % 1 < 0.5, 1.8, 0.0)
+    code = np.asarray(codes)[np.clip(((time - 10e-9) // 10e-9).astype(int), 0, len(codes) - 1)]
+    for bit in range(8):
+        columns[5 + bit] = np.where((code >> (7 - bit)) & 1, 1.8, 0.0)
+    for index, value in enumerate(extra):
+        columns[len(loop.STEP_NODES) + index] = np.full_like(time, value)
+    np.savetxt(path, np.column_stack([item for column in columns for item in (time, column)]))
+
+
+def test_frequency_table_finds_a_departure_from_the_code(tmp_path):
+    cycles = 12
+    codes = [100] * 6 + [110] * 6
+    # 0.5 MHz a code, and 6 MHz low in cycles 2 to 4 at the same code
+    frequencies = [750e6 + 0.5e6 * (code - 100) for code in codes]
+    for cycle in (2, 3, 4):
+        frequencies[cycle] -= 6e6
+    write_step_waves(tmp_path / "waves.txt", frequencies, codes, [0.6, 0.45])
+    figures = loop.frequency_table(tmp_path, 1.8, 100, 750e6, 0.5e6, ["ibias_dco", "ibias_tdc"], cycles=cycles - 1)
+    assert figures["departure_mhz"] == pytest.approx(6, abs=0.4)
+    assert figures["ibias_dco_span_mv"] == pytest.approx(0, abs=1e-6)
+    rows = np.loadtxt(tmp_path / "frequencies.txt")
+    assert rows[7, 1] == 110 and rows[7, 3] == pytest.approx(0, abs=0.4)
+    assert rows[3, 3] == pytest.approx(-6, abs=0.4)
+    # a wrong gain shows as a departure where the code moved
+    assert loop.frequency_table(tmp_path, 1.8, 100, 750e6, 1e6, ["ibias_dco", "ibias_tdc"],
+                                cycles=cycles - 1)["departure_mhz"] > 4.5
+
+
+def test_frequency_table_needs_enough_cycles(tmp_path):
+    write_step_waves(tmp_path / "waves.txt", [750e6] * 4, [100] * 4, [])
+    with pytest.raises(loop.LoopError):
+        loop.frequency_table(tmp_path, 1.8, 100, 750e6, 0.5e6, [], cycles=10)
