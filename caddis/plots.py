@@ -2,52 +2,52 @@
 
     python3 -m caddis.plots RUN_FOLDER doc/
 
-RUN_FOLDER is the folder of one `loop` bench run (it holds blocks/dco/dco.log and
+RUN_FOLDER is the folder of one `loop` bench run (it holds responses.txt and
 settling/waves.txt). The plots say which run made them.
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
+import numpy as np
 
 from caddis import loop, measure
 
 
-def band_table(log_text):
-    """Rows `band f_fine0_ghz f_fine255_ghz` printed by the dco bench, as a list of tuples."""
-    rows = []
-    lines = log_text.splitlines()
-    try:
-        start = next(i for i, line in enumerate(lines) if line.split() == ["band", "f_fine0_ghz", "f_fine255_ghz"])
-    except StopIteration:
-        raise measure.MeasureError("the dco log has no band table") from None
-    for line in lines[start + 1:]:
-        fields = line.split()
-        if len(fields) != 3 or not re.fullmatch(r"\d+", fields[0]):
-            break
-        rows.append((int(fields[0]), float(fields[1]), float(fields[2])))
-    if len(rows) != 16 or [row[0] for row in rows] != list(range(16)):
-        raise measure.MeasureError(f"the dco log's band table has {len(rows)} rows, expected bands 0 to 15")
-    return rows
+def read_responses(path):
+    """Phase error at each reference edge of a loop bench's step run, its model step run and the
+    designed response (columns of responses.txt, in seconds). A missing file, a short file or
+    one without three columns is an error; a model column of NaN means no model run."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    values = np.loadtxt(path, ndmin=2)
+    if values.shape[1] != 3 or values.shape[0] < 2:
+        raise measure.MeasureError(f"{path}: {values.shape[0]} rows of {values.shape[1]} columns, "
+                                   "expected three columns")
+    if not (np.all(np.isfinite(values[:, 0])) and np.all(np.isfinite(values[:, 2]))):
+        raise measure.MeasureError(f"{path}: the transistor or designed response holds no number")
+    return values[:, 0], values[:, 1], values[:, 2]
 
 
-def tuning_curves(rows, title, path):
+def step_response(path_in, title, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    transistors, modelled, designed = read_responses(path_in)
+    cycles = np.arange(transistors.size)
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for band, low, high in rows:
-        axes.plot([0, 255], [low, high], color=plt.cm.viridis(band / 15), linewidth=1.2)
-        axes.annotate(str(band), (255, high), fontsize=7, xytext=(3, -2), textcoords="offset points")
-    axes.axhspan(0.5, 0.8, color="0.9", zorder=0, label="0.5 to 0.8 GHz")
-    axes.set_xlabel("fine code")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_xlim(0, 275)
+    axes.plot(cycles, transistors * 1e9, color="C0", label="transistors")
+    if np.all(np.isfinite(modelled)):
+        axes.plot(cycles, modelled * 1e9, color="C1", label="model")
+    axes.plot(cycles, designed * 1e9, color="0.3", linestyle="--", label="designed")
+    axes.axhline(0, color="0.8", linewidth=0.8, zorder=0)
+    axes.set_xlabel("reference cycle after the step")
+    axes.set_ylabel("phase error (ns)")
     axes.set_title(title, fontsize=9)
-    axes.legend(loc="upper left", fontsize=8)
+    axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -89,8 +89,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=1.8)
     arguments = parser.parse_args(argv)
     try:
-        rows = band_table((arguments.run / "blocks" / "dco" / "dco.log").read_text())
-        tuning_curves(rows, f"DCO bands, fine code 0 and 255 ({arguments.label})", arguments.out / "dco_tuning.png")
+        step_response(arguments.run / "responses.txt",
+                      f"1 ns phase step from lock, N = 7.5 ({arguments.label})", arguments.out / "step_response.png")
         lock_transient(arguments.run / "settling", arguments.vdd,
                        f"Settling run from preset codes, N = 7.5 ({arguments.label}, DCO and divider model)",
                        arguments.out / "lock_transient.png")

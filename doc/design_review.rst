@@ -318,3 +318,88 @@ first reading take one row each.
        The two run side by side as one-thread processes, and the bench prints the CPU
        minutes of each. The single long run is ``make loop-long``.
      - The CPU time of each run, printed by the loop bench.
+
+Closed-loop comparison, gear and gains
+--------------------------------------
+
+The loop runner, the model and the loop filter were read together once the first comparison of
+the model with the transistors read 148 to 290% against 20%, with a cycle model of the filter's
+arithmetic beside them. Each row is a case found there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The model was fitted to the frequency of the snapshot's core, which lacks the output
+       switch. Its load moves the ring by about ten fine codes at tt, and a 2.8 MHz start
+       offset moves the response by about 70% of the step.
+     - Breaks model_agreement
+     - A probe of the restarted IP without a reference gives the DCO's own frequency at the
+       lock code, and the model's DCO is scaled to run there.
+     - The loop bench's IP probe (probe_ghz) and its model step run, which checks that the
+       model runs within 0.02% of it.
+   * - The snapshot may sit three fine codes (1.7 MHz) from 0.75 GHz, which turns the phase
+       step into a phase and frequency step.
+     - Breaks model_agreement and the designed response
+     - The model runs at the probe's frequency, so it sees the same offset, and the designed
+       response takes it as a ramp of the reference's lead.
+     - The loop bench's comparison, which prints the offset it used.
+   * - The transistor TDC reads (|error| - offset) / step, and the model's line fit never saw
+       the offset, about one step.
+     - About 25% of model_agreement
+     - The line deck adds three windows in normal mode at errors a third of a step apart and
+       fits the offset from their words. The model's TDC rests its ramp at minus the offset in
+       normal mode.
+     - fit_tdc_offset_ps of the model bench (142 ps at tt), and the unit tests of the fit.
+   * - The loop bench's behavioural DCO was a trapezoid-integrated quadrature oscillator, which
+       runs slow by (omega h)^2 / 12 and shifts with the events around it, while the model
+       integrates phase.
+     - Breaks model_agreement and the settling run's frequency
+     - Every loop run uses the phase-integrating DCO of the model. Its ring starts 0.5 ns in,
+       because a ring running at the operating point drives its phase node away.
+     - The loop bench's settling and model step runs.
+   * - The divider's first cycle runs at the preset ratio 8, so the loop sees 1 ns at edge 0
+       and 1.667 ns from edge 1, while the figure divided by 1 ns.
+     - Overstates model_agreement by two thirds
+     - Every difference is divided by the step that the loop sees from edge 1 on, which the
+       bench prints as step_seen_ns.
+     - The loop bench's comparison.
+   * - No response was given for what the loop was designed to do, so neither run could be
+       judged on its own.
+     - Hides a circuit cause behind a model error
+     - The designed response (the register gains, the measured DCO gain, the trimmed step, four
+       cycles of latency and the IP's offset) is printed beside both runs, with
+       design_error_pct for each and a third trace in the plot.
+     - The loop bench's comparison, and the unit tests of the designed response, whose
+       undershoot at tt is near -0.4 ns at cycle 75.
+   * - The snapshot's core carried a one-finger diode on ibias_tdc, where the line has about
+       27 pF of tail gates.
+     - Moves the bias lines at the restart
+     - The core carries the TDC's diode, all 6720 tail fingers of the line lumped into one
+       device, and the line's wire, all read from the TDC's netlists.
+     - The loop bench's snapshot, and the model's tuning and start decks, which carry the same
+       load.
+   * - The gear multiplied kp and ki by four, which keeps the PI zero, and on its release the
+       integrator took half of the geared proportional term where three quarters was needed,
+       a cycle late: the 400 ps rise after the release at tt.
+     - Slows settling to 3.6 us
+     - The gear doubles kp and quadruples ki, and the integrator takes the released half on the
+       edge where the gear drops, through a carry-save step. The filter takes the gear a cycle
+       late from a flop of its own to keep the sequencer's decode off that path.
+     - The loop filter's testbench, the cycle model's tests, the logic bench's gear_release
+       case and the loop bench's settling run.
+   * - At ss and N 6.37 the model bench set the gains for range 4, band 6 while the logic's
+       search picked range 3, band 9, a 12% loop-gain error.
+     - Wrong loop gain in the model
+     - The model bench reads the range, band and trim held at lock back from its run and,
+       where they differ from the prediction, repeats the run with the gains set there.
+     - model_runs and the gains line of the model bench.
+   * - kc followed the predicted trim (PVT_CAP 10, 199.7 ps at ss, N 5.013), not the code that
+       tdc_cal held (9, 196.7 ps).
+     - Leaves part of the modulator's pattern in the error
+     - kc and the gains are set from the step at the held code, read back as above.
+     - The same model bench runs, and the unit test of the held trim.
