@@ -159,3 +159,70 @@ def designed_response(gain_p, gain_i, inputs, delay=LOOP_DELAY_CYCLES):
         total += errors[j]
         sums[j] = total
     return errors
+
+
+# band search: divider edges at ratio 8 over 64 reference cycles
+SEARCH_RATIO = 8
+SEARCH_CYCLES = 64
+
+
+def search_count(frequency_hz, f_ref=F_REF):
+    """Divider edges that a band-search trial counts, to the nearest edge."""
+    return int(round(frequency_hz / SEARCH_RATIO * SEARCH_CYCLES / f_ref))
+
+
+def band_search(count, n):
+    """Range and band as the logic's band_search picks them, with count(range, band) giving each
+    trial's count at fine code 128.
+
+    A binary search over the range at band 8 keeps the nearer of the last range below 8 N and
+    the one above it, and a binary search over the band plus a trial of its neighbour keeps the
+    nearer of the two bands either side of 8 N. Distances are in eighths of a count.
+    """
+    target = 8 * n
+    fixed = math.floor(target * 8)
+
+    def judge(value):
+        return value < target, abs(value * 8 - fixed)
+
+    low_known = high_known = False
+    low_distance = high_distance = 0
+    result, current = 0, 4
+    for bit in (2, 1, 0):
+        below, distance = judge(count(current, 8))
+        if bit == 0:
+            kept = current if below else result
+            low_final = distance if below else low_distance
+            high_final = high_distance if below else distance
+            known = (below or low_known) and (not below or high_known)
+            range_code = kept + 1 if known and high_final < low_final and kept != 7 else kept
+            break
+        if below:
+            result, low_distance, low_known = current, distance, True
+        else:
+            high_distance, high_known = distance, True
+        current = (current if below else result) | (1 << (bit - 1))
+
+    band_result = low_band = low_distance = high_distance = 0
+    band = 8
+    for bit in (3, 2, 1, 0):
+        below, distance = judge(count(range_code, band))
+        if below:
+            band_result, low_band, low_distance = band, band, distance
+        else:
+            high_distance = distance
+        if bit == 0:
+            break
+        band = (band if below else band_result) | (1 << (bit - 1))
+    if below and band == 15:
+        neighbour = 14
+    elif below:
+        neighbour = band + 1
+    else:
+        neighbour, low_band = band_result, band_result
+    _, distance = judge(count(range_code, neighbour))
+    if neighbour == 14 and low_band == 15:
+        return range_code, 15
+    if neighbour == low_band:
+        return range_code, low_band if distance <= high_distance else low_band + 1
+    return range_code, low_band if low_distance <= distance else neighbour

@@ -201,13 +201,13 @@ def bench_deck(corner, bench, params=None):
 
 
 def logic_setting(law, target=F_TARGET):
-    """Range, band and fine code for the target, chosen as the logic's search does: the range
-    whose band 8 at fine 128 runs nearest the target, then the band nearest it at fine 128, then
-    the fine code from the tuning law."""
+    """Range, band and fine code for the target: the range and band that the logic's search
+    picks from the law's counts at fine 128, then the fine code from the tuning law."""
     from caddis import model
 
-    range_code = min(range(8), key=lambda code: abs(model.tuned_frequency(law, code, 8, 128) - target))
-    band = min(range(16), key=lambda code: abs(model.tuned_frequency(law, range_code, code, 128) - target))
+    range_code, band = design.band_search(
+        lambda trial_range, trial_band: design.search_count(model.tuned_frequency(law, trial_range, trial_band, 128)),
+        target / F_REF)
     period = law["range_factors"][range_code] / target
     fine = round((period - law["t_zero"] - law["t_band"] * band) / law["t_fine"])
     return range_code, band, fine

@@ -122,3 +122,25 @@ def test_designed_response_refuses_bad_inputs():
         design.designed_response(0.1, 0.01, [1.0])
     with pytest.raises(design.DesignError):
         design.designed_response(0.1, 0.01, [1.0, float("nan")])
+
+
+def test_search_count_is_edges_at_ratio_8_over_64_cycles():
+    assert design.search_count(0.75e9) == 60
+    assert design.search_count(0.7563e9) == 61
+
+
+def linear_counts(range_step, band_step, base):
+    return lambda range_code, band: base + range_step * range_code + band_step * band
+
+
+def test_band_search_keeps_the_nearer_range_and_band():
+    # band 8 counts 40, 46, 52, 58, 64, ... over the ranges, and each band adds 1.5 counts
+    counts = lambda range_code, band: int(28 + 6 * range_code + 1.5 * band)
+    # 8 N = 60 lies between range 3 (58) and range 4 (64), nearer 3; at range 3 bands 9 and
+    # 10 count 59 and 61, a tie that goes to the band below
+    assert design.band_search(counts, 7.5) == (3, 9)
+    # 8 N = 57.6 takes range 3, where band 8 (58) is nearer than band 7 (56)
+    assert design.band_search(counts, 7.2) == (3, 8)
+    # a ring far below the target needs the top range and band, and one far above the bottom
+    assert design.band_search(lambda range_code, band: 10 + range_code + band, 7.9) == (7, 15)
+    assert design.band_search(lambda range_code, band: 200 + range_code + band, 5.0) == (0, 0)

@@ -67,7 +67,8 @@ def test_logic_setting_picks_range_band_and_fine():
     law = {"t_zero": 1750e-12, "t_band": -36e-12, "t_fine": -0.53e-12, "range_factors": [0.6, 0.75, 0.9, 1.0, 1.15,
                                                                                           1.25, 1.35, 1.45]}
     range_code, band, fine = loop.logic_setting(law, 0.75e9)
-    assert (range_code, band) == (3, 10)
+    # bands 9 and 10 count 59 and 61 against 60, a tie that the search gives to the lower band
+    assert (range_code, band) == (3, 9)
     period = law["t_zero"] + law["t_band"] * band + law["t_fine"] * fine
     assert abs(1 / period - 0.75e9) < 0.6e6
     # a slower ring needs a higher range
