@@ -7,7 +7,7 @@
 * bits' weights fitted at the corner. The runs hold one range code, so one range factor serves every code. The ring
 * draws its current from vreg in proportion to its frequency, and its vreg term stays off (see
 * caddis/loop.py, presets_for).
-.subckt dco_bhv vreg vdd vss en ibias range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
+.subckt dco_bhv vreg vdd vss en fast_start ibias range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
 + t_base=1.8e-9 t_band=-68e-12 t_fine0=-0.93e-12 t_fine1=-1.86e-12 t_fine2=-3.72e-12 t_fine3=-7.44e-12
 + t_fine4=-14.88e-12 t_fine5=-29.76e-12 t_fine6=-59.52e-12 t_fine7=-119.04e-12
 + range_factor=1 k_vreg=0 vreg_ref=1.5 i_per_hz=1.4e-12 f_edge=0.75e9

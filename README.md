@@ -72,7 +72,7 @@ These commands cover daily work, run from the project's root. The first runs the
 
 | Command | What it does |
 |---|---|
-| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 3 CPU-minutes |
+| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 5.5 CPU-minutes |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
 | `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 50 CPU-minutes over three cores |
 | `make lor` | runs the lor bench at typical, the IP on transistors in lock with the reference stopped, about 6 CPU-minutes |
