@@ -40,7 +40,7 @@ GEAR_CYCLES = 100
 Q_DELAY = 2
 
 LONG_STEP_S = 1.5e-9
-SETTLE_STOP_US = 2.2
+SETTLE_STOP_US = 2.4
 SETTLE_BAND_S = 100e-12
 SETTLE_PHASE_S = 2e-9
 LOCK_STEP_S = 1e-9
@@ -113,6 +113,9 @@ CELLS = ("bias", "ldo", "dco", "div23_cell", "pfd", "tdc_front", "tdc_cell", "cl
 GOOD_RISE_S = 1e-9
 SIM_OPTIONS = ".options klu method=trap reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 bypass=1"
 STEP_TIME = 1 / (50 * F_TARGET)
+# The settling run's DCO integrates its phase exactly, so its time step is held to 25 a cycle,
+# which halves that run's time points; the transistor blocks still set their own steps.
+SETTLE_STEP_TIME = 1 / (25 * F_TARGET)
 
 
 class LoopError(RuntimeError):
@@ -424,7 +427,7 @@ def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0, 
     return presets
 
 
-def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial="", ref_edges=None):
+def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial="", ref_edges=None, step_time=STEP_TIME):
     """The closed-loop deck: IP top level, reference through a pad driver, supply and probes.
 
     The logic's outputs start at their preset levels (see inversion_masks), so the operating
@@ -474,7 +477,7 @@ cload clk_out 0 200f
 {initial}
 
 {SIM_OPTIONS}
-.tran {STEP_TIME:.4g} {stop_s:.6g}
+.tran {step_time:.4g} {stop_s:.6g}
 .control
 {osdi}save {probes}
 run
@@ -934,7 +937,8 @@ def settling_run(corner, blocks, folder, taken, step="settling"):
     if pattern is not None:
         initial = snapshot.ic_card({name: value for name, value in taken["nodes"].items() if pattern.fullmatch(name)})
     ref_delay = SETTLE_REF_DELAY_S
-    _, cpu = run_ngspice(ip_deck(corner, step, presets, SETTLE_STOP_US * 1e-6, ref_delay, BASE_NODES, initial),
+    _, cpu = run_ngspice(ip_deck(corner, step, presets, SETTLE_STOP_US * 1e-6, ref_delay, BASE_NODES, initial,
+                                 step_time=STEP_TIME if STEPS[step]["dco"] else SETTLE_STEP_TIME),
                          folder, "loop")
     figures = settling_analysis(folder, corner.vdd, hold)
     figures.update({"cpu_min": cpu / 60, "hold_cycles": hold, "fine_start": fine_start})
