@@ -666,8 +666,10 @@ def start_deck(corner, ports):
     lines.append(instance("xdco", "dco", ports, nodes))
     lines.append(dco_loads(corner))
     probes = "v(vreg) i(vdco_meter) i(vtdc_meter)"
+    # Gear, because at 1 ns steps the trapezoidal rule rings on the DCO's filtered bias input by
+    # 9% from one point to the next, and the current never reads as settled.
     lines.append(f"""
-.options method=trap
+.options method=gear
 .tran 1n {stop:.6e}
 .control
 save {probes}

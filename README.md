@@ -74,13 +74,12 @@ These commands cover daily work, run from the project's root. The first runs the
 |---|---|
 | `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 5.5 CPU-minutes |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
-| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 50 CPU-minutes over three cores |
-| `make lor` | runs the lor bench at typical, the IP on transistors in lock with the reference stopped, about 6 CPU-minutes |
+| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 60 CPU-minutes over three cores |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
 | `make modelcheck` | runs every cell's operating point at tt, ss and ff with ngspice's model check on, in the kit's binned and continuous models, and fails on any model error |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/, on `$(JOBS)` cores; its results are in `doc/crossings.md` |
 
-`signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, lor, loop_long, logic).
+`signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, loop_long, logic).
 
 The CPU cost of each bench at one corner, one ngspice thread a run, as measured while the blocks were designed:
 
@@ -93,9 +92,8 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | pfd | about 3 | 1 |
 | tdc | 5 to 7 | 7 (25 C, both temperature ends at both duties, and both ends alone), and 10 mismatch samples at tt |
 | bypass | about 3 | 3 (ref_duty 0.5, 0.49, 0.51) |
-| model | 2.7 to 4.1 | 3 (N 5.0, 7.5, 8.0) |
-| loop | about 50 over three processes, 25 to 30 of it in the settling run | 1 |
-| lor | about 6 | 1 |
+| model | 5.5 at tt, 6.6 to 7.1 at ss | 3 (N 5.0, 7.5, 8.0) |
+| loop | about 60 over three processes | 1 |
 | logic | 0.4 | 1, no corner |
 
 ## Tools
@@ -123,41 +121,45 @@ The register port is in the reference domain: a write is taken on the rising ref
 
 ## The closed loop on transistors
 
-One transistor run of the whole IP from a preset start to settling plus 1 us of hold costs more than 30 CPU-minutes on one thread, so the loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) uses the two-run form that the specification allows. Both runs start from the same measurements, and they run side by side as one-thread ngspice processes, with the model's run of the same phase step beside them.
+One transistor run of the whole IP from a preset start to settling plus 1 us of hold costs more than 30 CPU-minutes on one thread, so the loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) uses the two-run form that the specification allows. Every run starts from the same block measurements and the same node snapshot, and they run as one-thread ngspice processes, three at a time at most. The loop's design (filter gains, registers, the TDC trim and the designed response) is in `caddis/design.py`, which the transistor runs and the model both use.
 
-1. The bench measures only what the loop needs, with the model bench's short decks at the corner: the DCO's tuning over range, band and fine code (one deck), and the TDC line's step against PVT_CAP and the coarse code (one deck), each fitted to its law. From the laws it takes the range, band and fine code for 0.75 GHz as the logic's search picks them, the fine gain there, the ring's current and vreg, and the coarse and PVT_CAP codes that tdc_cal settles on with their step. It sets the filter gains from that gain and step for the sampled loop with its four cycles of latency (the registered TDC word and the filter's three stages): of the gain pairs with at least 55 degrees of phase margin and a closed-loop bandwidth within 10% of 1 MHz, it takes the one with the largest integral gain, which shortens the settling tail that the PI zero leaves.
-2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, where the regulator has settled. If that core runs more than three fine codes from 0.75 GHz, it moves the fine code and runs on for 0.8 us from the snapshot's nodes, up to four times in all. The output switch is not in the core, and its load on dco_out moves the ring by about ten fine codes at tt once the IP restarts, but with it in the core the operating point failed at ff (doc/failures/loop-snapshot-switch-load.md). The core's operating point is solved first with the bias block off and, where that fails as it does at ss, with the bias block on (doc/failures/loop-snapshot-operating-point.md).
-3. The settling run has the DCO and divider behavioural, fitted to the tuning law at the corner, and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The bias block and regulator restart from the snapshot, and the behavioural DCO draws the ring's measured current but takes no vreg term (see doc/failures/loop-settling-regulator-unloaded.md). The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 50 cycles, and the run lasts 3.6 us (see doc/failures/loop-gear-release.md). Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, which carries no modulator pattern, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
-4. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run lasts 1.2 us. Over its first ten reference cycles it prints count_errors (cycles in which the divider's count of DCO edges differs from the ratio word it latched) and correction_sign_errors (cycles in which the fine code stands on the wrong side of its locked value for the phase error measured a cycle before).
-5. The model step run repeats the step run on the model: every block behavioural, the DCO fitted to run at the snapshot's frequency at the snapshot's fine code, and the reference's first edge 1 ns before a divider edge found by a probe run without a reference. The bench compares the phase error at each of the first 100 reference edges of both runs (the output's time error against the ideal grid, as the TDC reads it once the modulator's pattern is removed) and prints model_error_pct, their largest difference as a share of the 1 ns step.
+1. The bench fits the DCO's tuning and the TDC line with the model bench's short decks at the corner. The tuning deck steps range, band and each fine bit alone, and the law keeps a weight for each fine bit. The line deck gives the step against PVT_CAP and the coarse code, and the line's offset from three words in normal mode at errors a third of a step apart. From the laws the bench takes the range, band and fine code for 0.75 GHz as the logic's search picks them, the fine gain there, and the coarse and PVT_CAP codes that tdc_cal settles on with their step. It sets the filter gains for the sampled loop with its four cycles of latency (the registered TDC word and the filter's three stages): of the gain pairs with at least 55 degrees of phase margin and a closed-loop bandwidth within 10% of 1 MHz, it takes the one with the largest integral gain.
+2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, with the TDC's whole load on ibias_tdc (its diode, the 6720 tail fingers of the line lumped into one device, and the line's wire). If that core runs more than three fine codes from 0.75 GHz, it moves the fine code and runs on for 0.8 us from the snapshot's nodes, up to four times in all. The output switch is not in the core, because with it the operating point failed at ff (doc/failures/loop-snapshot-switch-load.md).
+3. The settling run has the DCO and divider behavioural and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The DCO is the model's phase-integrating ring with the fitted law. The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 100 cycles, and the run lasts 2.4 us with its time step held to 25 a DCO cycle. Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
+4. The IP probe restarts every block on transistors from the snapshot with no reference edge for 96 ns, so the logic holds its preset codes, and gives the DCO's own frequency at the lock code over the second half of that time. One reference edge at its end gives the reference pad's delay.
+5. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run lasts 1.05 us. Over its first ten reference cycles it prints count_errors and correction_sign_errors. It also records ibias_dco, ibias_tdc and the DCO's starved rail, and writes the DCO's frequency in each cycle against the one its fine code gives (`frequencies.txt` in the step run's folder).
+6. The model step run repeats the step run with every block behavioural and the DCO scaled to run at the probe's frequency at the lock code, so the model starts where the transistors start.
+7. The lor run restarts every block on transistors in lock from the same snapshot with no phase step, stops the reference low after four edges, and prints lor_flag_periods (reference periods from the last reference edge to the rise of lor) and lor_code_change_lsb (the largest change of the fine, band and PVT_CAP codes from that edge to the end of the run, ten periods later). `make lor` is gone with the lor bench.
+
+The bench then compares the phase error at each of the first 100 reference edges (the DCO's time error against the ideal grid, as the TDC reads it once the modulator's pattern is removed) of three responses: the step run, the model step run, and the designed response of the linear sampled loop with the register gains, the fitted DCO gain, the trimmed step, four cycles of latency and the IP's frequency offset from 0.75 GHz. The divider's first cycle after the step runs at the preset ratio 8 rather than N, so the loop sees the 1 ns step at edge 0 and 1.667 ns from edge 1 on. The bench keeps that start and divides every difference by the step that the loop sees from edge 1 on (step_seen_ns). It prints model_error_pct (transistors against the model), design_error_pct (transistors against the design) and model_design_error_pct (model against the design), and writes the three responses to `responses.txt`.
 
 Every closed-loop deck uses ngspice's KLU solver. On a 60 ns piece of the step run at tt it kept the DCO's edges within 25 ps of a run with ten times tighter tolerances, where the default sparse solver drifted by 350 ps, and it is faster. The deck benches use it too, except the ldo bench, whose run at ff stopped at its first time point under KLU (timestep too small on a source branch) and keeps the default solver.
 
-The `lor` bench (`make lor`, `caddis/loop.py lor`) takes the same measurements and its own snapshot, restarts every block on transistors in lock with no phase step, stops the reference low after four edges, and prints flag_periods (reference periods from the last reference edge to the rise of lor) and code_change_lsb (the largest change of the fine, band and PVT_CAP codes from that edge to the end of the run, 12 periods later).
+The loop bench's figures at tt from a run outside CI, schematic (the model step run is the model), with the DCO before its bias filter:
 
-The loop bench's figures, schematic (the model step run is the model), from the whole CI run of this landing on a clean clone:
+| Figure | tt | Limit | Run |
+|---|---|---|---|
+| settled after the start | 1.24 us, not settled 1 us before the end of the 2.2 us run, so no tie_pp_ps | | settling run |
+| count_errors and correction_sign_errors over ten cycles | 0 and 0 | none | step run |
+| IP probe, snapshot's core | 755.34 MHz, 749.96 MHz at fine code 150 | | IP probe, snapshot |
+| design_error_pct, model_design_error_pct, model_error_pct | 74%, 65%, 137% | model_error_pct 20% | step run, model step run, designed response |
+| lor_flag_periods and lor_code_change_lsb | 6.73, 0 | 8 periods, none | lor run |
+| analog supply power in the step run | 5.97 mW | | step run |
+| CPU minutes of the whole bench | 64 | 40 | blocks 4.0, snapshot 6.4, settling run 27.9, IP probe 2.9, step run 17.8, model step run 0.7, lor run 3.9 |
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| tie_pp_ps over the last microsecond of the settling run | 32.7 ps | 37.8 ps | 39.3 ps | 500 ps | settling run, 3.6 us, gear 50 cycles |
-| settled after the start | 2.10 us | 0.67 us | 0.80 us | | settling run |
-| count_errors and correction_sign_errors over ten cycles | 0 and 0 | 0 and 0 | 0 and 0 | none | step run, 1.2 us |
-| model_error_pct over 100 cycles | 290% | 170% | 148% | 20% | step run against the model step run |
-| analog supply power in the step run | 6.27 mW | 5.38 mW | 6.43 mW | | step run |
-| lor flag_periods and code_change_lsb | 6.74, 0 | 6.78, 0 | 6.81, 0 | 8 periods, none | lor bench |
-| CPU minutes of the whole bench | 49.1 | 47.1 | 51.3 | 45 | blocks, snapshot, settling run (25 to 29), step run (11 to 14) and model step run (0.7) |
-
-After the gear's release at tt the averaged error rises by about 400 ps over 50 cycles and takes about 1.2 us to come back within 100 ps, so tt settles last and the run lasts 3.6 us. The model does not follow the transistors' phase step: the transistor run falls behind and then ahead of the model with the same fine codes, because the TDC's activity moves the DCO's bias (doc/failures/loop-model-agreement.md, doc/failures/loop-tdc-activity-moves-dco.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
+The ss and ff corners were not run since these changes. The settling run now lasts 2.4 us, because the one above settled 1.24 us in (0.91 us after acquisition started), and it holds its time step to 25 a DCO cycle, because at 50 a cycle its 2.2 us cost 27.9 CPU-minutes. The model does not follow the transistors' phase step, nor do the transistors follow the design: during the step run the IP's DCO departs from the frequency its fine code gives by up to 13 MHz, moved by the TDC's activity through the bias lines (doc/failures/loop-model-agreement.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
+A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis.cycle_model --kdco-mhz 0.55 --step-ps 199`) gives the settling time over 32 starts like the settling run's, 0.58 to 1.11 us with the gear on for 100 cycles.
+
 ## Plots
 
-`caddis/plots.py` makes the plots in `doc/plots/` from the folder of a loop bench run (`python3 -m caddis.plots build/signoff/caddis.sim.loop/spec/loop/tt doc/plots`).
+`caddis/plots.py` makes the step response and the settling plot in `doc/plots/` from the folder of a loop bench run (`python3 -m caddis.plots build/signoff/caddis.sim.loop/spec/loop/tt doc/plots`).
 
 | Plot | Run |
 |---|---|
-| `doc/plots/dco_tuning.png`: the 16 bands at fine codes 0 and 255 | dco bench inside the loop bench, tt 25 C, schematic |
+| `doc/plots/step_response.png`: the phase error after a 1 ns step from lock, on transistors, on the model and as designed | loop bench step run and model step run, tt, schematic and model, DCO before its bias filter |
 | `doc/plots/lock_transient.png`: the output's time error averaged over each reference cycle, and the fine code, from the preset start | loop bench settling run, tt, DCO and divider model, every other block schematic |
 | `doc/plots/dco_tuning_ranges.png`: every band's span from fine code 0 to 255 over the eight range codes, at ss -40 C 1.71 V, tt 25 C and ff 125 C 1.89 V (`python3 -m caddis.plot_dco RUN_FOLDER ...`) | dco bench at those three points, schematic |
 | `doc/plots/model_cold_start.png`: the trims, codes and flags of the model from supply_good through lock, loss of reference and relock (`python3 -m caddis.model --plot RUN_FOLDER PNG`) | model bench, tt, N 7.5, model |
