@@ -403,3 +403,17 @@ arithmetic beside them. Each row is a case found there.
      - Leaves part of the modulator's pattern in the error
      - kc and the gains are set from the step at the held code, read back as above.
      - The same model bench runs, and the unit test of the held trim.
+   * - The DCO's vreg sensitivity reads 22.5, 66, 113 and 743 MHz/V in different places: the
+       model's fit at ss and tt from a supply step, the dco bench from a vreg step, and older
+       notes.
+     - The model's supply path is not the circuit's
+     - Not built yet: the model still takes its own supply step (22.5 MHz/V at ss, 86.6 at tt
+       in the runs of this change), and the dco bench its vreg step.
+     - Nothing yet. The README names the source of each figure.
+   * - A model bench run cost 7.6 to 8.6 CPU-minutes at ss, most of it in the block decks
+       that it fits, against 5.
+     - CI time
+     - The logic's search is mirrored on the law's counts, so the gains are set at the range
+       and band it picks without a second run. The second run remains where tdc_cal holds
+       another PVT_CAP code than predicted.
+     - model_bench_cpu in the pending list: 5.5 CPU-minutes at tt and 6.6 to 7.1 at ss.
