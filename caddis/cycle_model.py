@@ -121,8 +121,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--kdco-mhz", type=float, required=True)
     parser.add_argument("--step-ps", type=float, required=True)
-    parser.add_argument("--gear-cycles", type=int, default=50)
-    parser.add_argument("--hold-cycles", type=int, default=19)
+    parser.add_argument("--gear-cycles", type=int, default=100)
+    parser.add_argument("--hold-cycles", type=int, default=33)
     parser.add_argument("--starts", type=int, default=32)
     arguments = parser.parse_args(argv)
     times = []

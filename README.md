@@ -152,7 +152,7 @@ The ss and ff corners were not run since these changes. The settling run now las
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
-A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis.cycle_model --kdco-mhz 0.55 --step-ps 199`) gives the settling time over 32 starts like the settling run's, 0.58 to 1.11 us with the gear on for 100 cycles.
+A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis.cycle_model --kdco-mhz 0.293 --step-ps 199.3`) gives the settling time over 32 starts like the settling run's: 1.03 to 1.13 us with the tt run's gains (kp 32, ki 37), 33 held cycles and the gear on for 100 cycles, where the settling run settled at 1.24 us.
 
 ## Plots
 
