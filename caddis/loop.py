@@ -27,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caddis import design, measure, snapshot
+from caddis import design, fits, measure, snapshot, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -104,8 +104,6 @@ BAND_NODES = [f"v(xpll.band{bit})" for bit in range(3, -1, -1)]
 PVT_NODES = [f"v(xpll.pvt_cap{bit})" for bit in range(5, -1, -1)]
 LOR_NODES = BASE_NODES + ["v(xpll.lor)"] + BAND_NODES + PVT_NODES
 
-CELLS = ("bias", "ldo", "dco", "div23_cell", "pfd", "tdc_front", "tdc_cell", "clk_switch", "clk_buf")
-
 # Tolerances for long runs of mostly digital activity, with the step held to 50 a DCO cycle.
 # KLU rather than the default sparse solver: on a 60 ns step run it kept the DCO's edges within
 # 25 ps of a run with ten times tighter tolerances, where the default solver drifted by 350 ps,
@@ -118,102 +116,8 @@ STEP_TIME = 1 / (50 * F_TARGET)
 SETTLE_STEP_TIME = 1 / (25 * F_TARGET)
 
 
-class LoopError(RuntimeError):
+class LoopError(spice.SpiceError):
     pass
-
-
-class Corner:
-    """The corner's environment as signoff gives it."""
-
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-                                     "SIGNOFF_VDD", "SIGNOFF_TEMP") if not os.environ.get(name)]
-        if missing:
-            raise LoopError("run under signoff (signoff sim signoff/caddis.toml loop): missing " + " ".join(missing))
-        self.header = Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.name = os.environ["SIGNOFF_CORNER"]
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.temp = float(os.environ["SIGNOFF_TEMP"])
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise LoopError(f"{path}: not found")
-
-    def cell_includes(self):
-        """signoff's netlist of the bench's own cell, and the other leaf cells' schematic netlists.
-
-        signoff hands the command bench only its own cell (the DCO, extracted once drawn), so
-        the rest come from make netlists.
-        """
-        defined = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), re.M | re.I))
-        lines = [f".include {self.netlist}"]
-        for cell in CELLS:
-            if cell in defined:
-                continue
-            path = ROOT / "build" / "schematic" / f"{cell}.spice"
-            if not path.is_file():
-                raise LoopError(f"{path}: not found; run make netlists")
-            lines.append(f".include {path}")
-        return "\n".join(lines)
-
-
-def parse_figures(text):
-    """Lines `name = number` as a dict; the last value of a name wins."""
-    figures = {}
-    for match in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    return figures
-
-
-def run_ngspice(deck, folder, name):
-    """Run one deck in batch mode; any ngspice error fails the run. Returns its log and CPU seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-    shutil.copy(ROOT / ".spiceinit", folder / ".spiceinit")
-    with log_path.open("w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_file,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        # wait4 gives this child's own CPU time, also while another run goes on beside it
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    log = log_path.read_text(errors="replace")
-    errors = [line for line in log.splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.I) and "no error" not in line.lower()]
-    if process.returncode != 0 or errors:
-        tail = "\n".join((errors or log.splitlines())[-15:])
-        raise LoopError(f"ngspice failed on {deck_path} (exit {process.returncode}):\n{tail}")
-    return log, usage.ru_utime + usage.ru_stime
-
-
-def bench_deck(corner, bench, params=None):
-    """A bench deck as signoff would run it: header, cells, then the deck with its includes inlined."""
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    lines = text.splitlines()
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.I)
-        body.append(f".include {ROOT / match.group(1)}" if match else line)
-    extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
-    return f"{lines[0]}\n.include {corner.header}\n{corner.cell_includes()}\n{extra}" + "\n".join(body) + "\n"
-
-
-def logic_setting(law, target=F_TARGET):
-    """Range, band and fine code for the target: the range and band that the logic's search
-    picks from the law's counts at fine 128, then the fine code from the tuning law."""
-    from caddis import model
-
-    range_code, band = design.band_search(
-        lambda trial_range, trial_band: design.search_count(model.tuned_frequency(law, trial_range, trial_band, 128)),
-        target / F_REF)
-    period = law["range_factors"][range_code] / target
-    fine = round((period - law["t_zero"] - law["t_band"] * band) / law["t_fine"])
-    return range_code, band, fine
 
 
 def measure_blocks(corner, folder):
@@ -223,23 +127,21 @@ def measure_blocks(corner, folder):
     trimmed TDC step, so it takes them from the fitted tuning and line laws rather than from the
     whole dco and tdc benches.
     """
-    from caddis import model
-
     try:
-        measured = model.measure_blocks(corner, folder, tone=False, timing_and_start=False)
-    except model.ModelError as error:
+        measured = fits.measure_blocks(corner, folder, tone=False, timing_and_start=False)
+    except fits.FitError as error:
         raise LoopError(f"block decks: {error}") from None
     law, tdc = measured["law"], measured["tdc"]
-    range_code, band, fine = logic_setting(law)
+    range_code, band, fine = fits.logic_setting(law, F_TARGET)
     if not 0 <= fine <= 255:
         raise LoopError(f"no fine code holds 0.75 GHz at {corner.name} (range {range_code}, band {band}, fine {fine})")
     coarse, code, step, failed = design.tdc_trim(tdc)
     if failed:
         raise LoopError(f"TDC compensation fails at {corner.name} (code {code}, coarse {coarse})")
-    frequency = model.tuned_frequency(law, range_code, band, fine)
+    frequency = fits.tuned_frequency(law, range_code, band, fine)
     return {
         "range_075": range_code, "band_075": band, "fine_075": fine, "f_075_ghz": frequency / 1e9,
-        "kdco_mhz": model.fine_gain(law, range_code, band, fine) / 1e6,
+        "kdco_mhz": fits.fine_gain(law, range_code, band, fine) / 1e6,
         "current_ma": law["i_per_hz"] * frequency * 1e3, "vreg_075_v": law["vreg_ref"],
         "cal_code": code, "coarse_code": coarse, "step_ps": step * 1e12, "cal_fail": 0,
         "cpu_s": measured["cpu_s"], "law": law, "tdc_offset_ps": tdc["offset_s"] * 1e12,
@@ -262,27 +164,10 @@ def build_logic(folder, parameters):
             return folder / "caddis_logic.so"
         sources = [ROOT / "rtl" / "sim" / "caddis_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
         options = [f"-G{name}={value}" for name, value in parameters.items()]
-        target = vlnggen(folder, "caddis_logic.so", options + ["--top-module", "caddis_cosim"]
+        target = spice.vlnggen(folder, "caddis_logic.so", options + ["--top-module", "caddis_cosim"]
                          + [str(source) for source in sources])
         BUILT_LOGIC[key] = target
         return target
-
-
-def vlnggen(folder, name, arguments):
-    """ngspice's vlnggen names its library after a .v source; ours are .sv, so we rename it."""
-    build = folder / f"{Path(name).stem}_build"
-    if build.exists():
-        shutil.rmtree(build)
-    build.mkdir(parents=True)
-    log = build / "vlnggen.log"
-    result = subprocess.run(["ngspice", "vlnggen", "--", "-Wno-fatal"] + arguments, cwd=build, stdout=log.open("w"),
-                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    libraries = sorted(set(build.glob("*.so")) | set(build.glob(".so")))
-    if result.returncode != 0 or len(libraries) != 1:
-        raise LoopError(f"vlnggen failed for {name}; see {log}")
-    target = folder / name
-    shutil.move(str(libraries[0]), target)
-    return target
 
 
 def build_models(folder):
@@ -394,26 +279,14 @@ def presets_for(blocks, fine_start, measured=None):
     factor = law["range_factors"][range_code]
     if measured is not None:
         fine, frequency = measured
-        factor *= frequency / model_frequency(law, range_code, band, fine)
-    return {"t_base_s": law["t_zero"], "t_band_s": law["t_band"], "fine_weights": model_fine_weights(law),
+        factor *= frequency / fits.tuned_frequency(law, range_code, band, fine)
+    return {"t_base_s": law["t_zero"], "t_band_s": law["t_band"], "fine_weights": fits.fine_weight_parameters(law),
             "range_factor": factor,
             "i_per_hz": law["i_per_hz"], "band": band,
             "vreg_fit_v": blocks["vreg_075_v"], "step_s": blocks["step_ps"] * 1e-12,
             "tdc_offset_s": blocks["tdc_offset_ps"] * 1e-12,
             "fine_start": fine_start, "pvt_cap": int(blocks["cal_code"]), "range": range_code,
             "coarse": int(blocks["coarse_code"])}
-
-
-def model_frequency(law, range_code, band, fine):
-    from caddis import model
-
-    return model.tuned_frequency(law, range_code, band, fine)
-
-
-def model_fine_weights(law):
-    from caddis import model
-
-    return model.fine_weight_parameters(law)
 
 
 def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0, measured=None):
@@ -499,60 +372,6 @@ OP_FAILED = "Dynamic gmin stepping failed"
 SNAPSHOT_CODES = (r"xpll\.(fine|band|range)\d", r"xpll\.xdr_(fine|band|range)\d\.\S+")
 
 
-def statements(text):
-    """SPICE lines with their continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
-
-
-def tdc_bias_load(node, ground):
-    """The TDC's load on its bias line as three devices: its mirror diode, every tail gate of
-    the line lumped into one device with its drain grounded, and the line's wire.
-
-    The tail count comes from the line and cell netlists, so the load follows the TDC.
-    """
-    line_text = (ROOT / "netlist" / "tdc.spice").read_text()
-    cell_path = ROOT / "build" / "schematic" / "tdc_cell.spice"
-    if not cell_path.is_file():
-        raise LoopError(f"{cell_path}: not found; run make netlists")
-    diode = cells = wire = None
-    subckt = None
-    for statement in statements(line_text):
-        fields = statement.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            subckt = fields[1]
-        elif subckt == "tdc_line" and fields[-1] == "tdc_cell":
-            cells = (cells or 0) + 1
-        elif subckt == "tdc_line" and fields[:3] == ["cw_ibias", "ibias", "vss"]:
-            wire = fields[3]
-        elif subckt == "tdc" and fields[1:3] == ["ibias", "ibias"]:
-            diode = fields[5:]
-    tails = {}
-    for statement in statements(cell_path.read_text()):
-        fields = statement.split()
-        if len(fields) > 5 and fields[0].upper().startswith("X") and fields[2] == "ibias":
-            values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
-            key = (fields[5], float(values["L"]), float(values["W"]))
-            tails[key] = tails.get(key, 0) + int(values.get("m", 1))
-    if diode is None or not cells or wire is None or len(tails) != 1:
-        raise LoopError("the TDC's bias diode, cells, wire or tail devices are not as expected in its netlists")
-    (model, length, width), fingers = next(iter(tails.items()))
-    return "\n".join([
-        f"xtdc_diode {node} {node} {ground} {ground} " + " ".join(diode),
-        f"xtdc_tails {ground} {node} {ground} {ground} {model} L={length:g} W={width:g} nf=1 "
-        f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g} "
-        f"m={cells * fingers}",
-        f"cw_tdc_bias {node} {ground} {wire}",
-    ])
-
-
 def snapshot_core(presets, restart=False, bias_at_start=False):
     """The IP's bias, regulator, DCO and divider with their instance names, their logic
     inputs held at the preset levels through the same output stages, and the TDC's load on
@@ -563,7 +382,7 @@ def snapshot_core(presets, restart=False, bias_at_start=False):
     levels = preset_outputs(presets)
     body = []
     found = set()
-    for statement in statements((ROOT / "netlist" / "pll.spice").read_text()):
+    for statement in spice.statements((ROOT / "netlist" / "pll.spice").read_text()):
         fields = statement.split()
         if not fields:
             continue
@@ -591,7 +410,7 @@ def snapshot_core(presets, restart=False, bias_at_start=False):
             found.add(fields[0])
     if found != set(SNAPSHOT_INSTANCES):
         raise LoopError(f"netlist/pll.spice lacks {sorted(set(SNAPSHOT_INSTANCES) - found)}")
-    body.append(tdc_bias_load("ibias_tdc", "vss"))
+    body.append(fits.tdc_bias_load("ibias_tdc", "vss"))
     return ".subckt caddis_pll_core vdd vss\n" + "\n".join(body) + "\n.ends\n"
 
 
@@ -652,10 +471,10 @@ def take_snapshot(corner, presets, folder, lead_s, start=None):
         # The core's operating point with the bias block off is found at tt, but at ss dynamic
         # gmin stepping fails there and ends on a false solution with vreg collapsing, while
         # with the bias block on it converges. We take whichever start converges.
-        log, cpu = run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, operating_point=True),
+        log, cpu = spice.run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, operating_point=True),
                                folder, "operating_point")
         bias_at_start = OP_FAILED in log
-    log, seconds = run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, initial, bias_at_start), folder,
+    log, seconds = spice.run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, initial, bias_at_start), folder,
                                "snapshot")
     cpu += seconds
     if OP_FAILED in log:
@@ -691,7 +510,7 @@ def take_snapshot(corner, presets, folder, lead_s, start=None):
 def pad_delay(corner, step, presets, folder):
     """The reference pad's delay into the IP's load, from a short run with one reference edge."""
     probe_edge = 12e-9
-    _, cpu = run_ngspice(ip_deck(corner, step, presets, probe_edge + 2e-9, probe_edge, BASE_NODES), folder, "pad")
+    _, cpu = spice.run_ngspice(ip_deck(corner, step, presets, probe_edge + 2e-9, probe_edge, BASE_NODES), folder, "pad")
     time, signals = measure.read_wrdata(folder / "waves.txt", columns=WAVE_COLUMNS)
     reference = measure.crossings(time, signals[0], corner.vdd / 2, "rise")
     if reference.size != 1:
@@ -937,7 +756,7 @@ def settling_run(corner, blocks, folder, taken, step="settling"):
     if pattern is not None:
         initial = snapshot.ic_card({name: value for name, value in taken["nodes"].items() if pattern.fullmatch(name)})
     ref_delay = SETTLE_REF_DELAY_S
-    _, cpu = run_ngspice(ip_deck(corner, step, presets, SETTLE_STOP_US * 1e-6, ref_delay, BASE_NODES, initial,
+    _, cpu = spice.run_ngspice(ip_deck(corner, step, presets, SETTLE_STOP_US * 1e-6, ref_delay, BASE_NODES, initial,
                                  step_time=STEP_TIME if STEPS[step]["dco"] else SETTLE_STEP_TIME),
                          folder, "loop")
     figures = settling_analysis(folder, corner.vdd, hold)
@@ -981,7 +800,7 @@ def transistor_run(corner, blocks, folder, taken, fine_offset, step_s, stop_us, 
     presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"] + fine_offset, gear_cycles)
     # the reference's first edge (after the pad's delay) falls step_s before the divider's
     ref_delay = taken["divider_after_s"] - step_s - blocks["pad_delay_s"]
-    _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, stop_us * 1e-6, ref_delay, nodes,
+    _, cpu = spice.run_ngspice(ip_deck(corner, "transistors", presets, stop_us * 1e-6, ref_delay, nodes,
                                  taken["card"]), folder, "loop")
     return cpu
 
@@ -1049,7 +868,7 @@ def ip_probe(corner, blocks, folder, taken):
     """
     presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"], 0)
     edge = IP_PROBE_S - IP_PROBE_EDGE_S
-    _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, IP_PROBE_S, edge, PROBE_NODES, taken["card"],
+    _, cpu = spice.run_ngspice(ip_deck(corner, "transistors", presets, IP_PROBE_S, edge, PROBE_NODES, taken["card"],
                                  ref_edges=1), folder, "probe")
     time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(PROBE_NODES))
     level = corner.vdd / 2
@@ -1074,7 +893,7 @@ def model_step_run(corner, blocks, folder, taken, probe_hz, step_s=LOCK_STEP_S):
     presets = dict(prepare_logic(folder, "behavioural", blocks, taken["fine_lock"], 0,
                                  measured=(taken["fine_lock"], probe_hz)), mid_cycle=1)
     pad, cpu = pad_delay(corner, "behavioural", presets, folder)
-    _, seconds = run_ngspice(ip_deck(corner, "behavioural", presets, MODEL_PROBE_S, 1e-6, MODEL_STEP_NODES),
+    _, seconds = spice.run_ngspice(ip_deck(corner, "behavioural", presets, MODEL_PROBE_S, 1e-6, MODEL_STEP_NODES),
                              folder, "probe")
     cpu += seconds
     time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(MODEL_STEP_NODES))
@@ -1087,7 +906,7 @@ def model_step_run(corner, blocks, folder, taken, probe_hz, step_s=LOCK_STEP_S):
     edges = measure.crossings(time, signals[1], corner.vdd / 2, "rise")
     if edges.size == 0 or edges[0] < GOOD_RISE_S + step_s + pad + 0.5e-9:
         raise LoopError("the model's divider gives no first edge that leaves room for the reference")
-    _, seconds = run_ngspice(ip_deck(corner, "behavioural", presets, edges[0] + STEP_STOP_US * 1e-6,
+    _, seconds = spice.run_ngspice(ip_deck(corner, "behavioural", presets, edges[0] + STEP_STOP_US * 1e-6,
                                      edges[0] - step_s - pad, MODEL_STEP_NODES), folder, "loop")
     figures = model_step_analysis(folder, corner.vdd, step_s)
     figures.update({"cpu_min": (cpu + seconds) / 60, "probe_mhz": frequency / 1e6})
@@ -1101,7 +920,7 @@ def model_and_lor_runs(corner, blocks, folder, taken, probing):
     try:
         model_figures = model_step_run(corner, blocks, folder / "model", taken, probe_hz)
         model_failure = None
-    except (LoopError, measure.MeasureError) as error:
+    except (spice.SpiceError, measure.MeasureError) as error:
         model_figures, model_failure = None, error
     lor_figures = lor_run(corner, blocks, folder / "lor", taken)
     return model_figures, model_failure, lor_figures
@@ -1126,7 +945,7 @@ def lor_run(corner, blocks, folder, taken):
     presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"], 0)
     ref_delay = taken["divider_after_s"] - blocks["pad_delay_s"]
     stop = ref_delay + (LOR_EDGES - 1 + LOR_PERIODS) * T_REF
-    _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, stop, ref_delay, LOR_NODES, taken["card"],
+    _, cpu = spice.run_ngspice(ip_deck(corner, "transistors", presets, stop, ref_delay, LOR_NODES, taken["card"],
                                  ref_edges=LOR_EDGES), folder, "loop")
     figures = lor_analysis(folder, corner.vdd)
     figures["cpu_min"] = cpu / 60
@@ -1180,7 +999,7 @@ def main(argv=None):
                         help="bringup: which blocks are on transistors (the rest behavioural)")
     arguments = parser.parse_args(argv)
     try:
-        corner = Corner()
+        corner = spice.Corner()
         folder = corner.folder
         blocks = measure_blocks(corner, folder / "blocks")
         kp_code, ki_code = filter_registers(blocks)
@@ -1227,7 +1046,7 @@ def main(argv=None):
             stepping = pool.submit(probed_step_run, corner, blocks, folder / "step", taken, probing)
             others = pool.submit(model_and_lor_runs, corner, blocks, folder, taken, probing)
             concurrent.futures.wait([settling, probing, stepping, others])
-    except (LoopError, design.DesignError, measure.MeasureError) as error:
+    except (spice.SpiceError, design.DesignError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
@@ -1237,7 +1056,7 @@ def main(argv=None):
     def outcome(future, name):
         try:
             return future.result()
-        except (LoopError, design.DesignError, measure.MeasureError) as error:
+        except (spice.SpiceError, design.DesignError, measure.MeasureError) as error:
             failures.append(f"{name}: {error}")
             return None
 
@@ -1297,7 +1116,7 @@ def main(argv=None):
     if step_figures:
         try:
             compared = comparison(blocks, step_figures, model_figures, probe_hz)
-        except (LoopError, design.DesignError) as error:
+        except (spice.SpiceError, design.DesignError) as error:
             failures.append(f"comparison: {error}")
             compared = None
         if compared:

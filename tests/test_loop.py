@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from caddis import loop
+from caddis import fits, loop, spice
 
 
 def test_fine_codes_read_msb_first():
@@ -14,7 +14,7 @@ def test_fine_codes_read_msb_first():
 
 def test_figures_parse_and_skip_garbage():
     text = "fmin_ghz = 0.45\nnote = none\n  kdco_mhz = 5.6e-01\nfmin_ghz = 0.44\n"
-    assert loop.parse_figures(text) == {"fmin_ghz": 0.44, "kdco_mhz": 0.56}
+    assert spice.parse_figures(text) == {"fmin_ghz": 0.44, "kdco_mhz": 0.56}
 
 
 def test_inversion_masks_mark_the_preset_high_bits():
@@ -66,14 +66,14 @@ def test_ratio_read_before_the_mod0_pulse_closes():
 def test_logic_setting_picks_range_band_and_fine():
     law = {"t_zero": 1750e-12, "t_band": -36e-12, "t_fine": -0.53e-12, "range_factors": [0.6, 0.75, 0.9, 1.0, 1.15,
                                                                                           1.25, 1.35, 1.45]}
-    range_code, band, fine = loop.logic_setting(law, 0.75e9)
+    range_code, band, fine = fits.logic_setting(law, 0.75e9)
     # bands 9 and 10 count 59 and 61 against 60, a tie that the search gives to the lower band
     assert (range_code, band) == (3, 9)
     period = law["t_zero"] + law["t_band"] * band + law["t_fine"] * fine
     assert abs(1 / period - 0.75e9) < 0.6e6
     # a slower ring needs a higher range
     slower = dict(law, range_factors=[factor * 0.8 for factor in law["range_factors"]])
-    assert loop.logic_setting(slower, 0.75e9)[0] > 3
+    assert fits.logic_setting(slower, 0.75e9)[0] > 3
 
 
 def write_lor_waves(folder, flag_rise_s, fine_after=200, edges=4, stop_s=200e-9):

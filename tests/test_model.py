@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from caddis import design, model
+from caddis import design, fits, model
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -35,23 +35,23 @@ def vcd(tmp_path, signals, scale="1 ps"):
 
 def test_ports_skip_parameters_and_continuations():
     text = ".subckt dco vreg vdd\n+ en out w=2\n.ends\n.subckt pfd a b\n.ends\n"
-    assert model.subckt_ports(text, "dco") == ["vreg", "vdd", "en", "out"]
-    with pytest.raises(model.ModelError):
-        model.subckt_ports(text, "ldo")
+    assert fits.subckt_ports(text, "dco") == ["vreg", "vdd", "en", "out"]
+    with pytest.raises(fits.FitError):
+        fits.subckt_ports(text, "ldo")
 
 
 def test_bits_least_significant_first_and_range():
-    assert model.bit_levels(6, 4) == [0, 1, 1, 0]
-    with pytest.raises(model.ModelError):
-        model.bit_levels(16, 4)
+    assert fits.bit_levels(6, 4) == [0, 1, 1, 0]
+    with pytest.raises(fits.FitError):
+        fits.bit_levels(16, 4)
 
 
 def test_instance_maps_ports_and_refuses_unknown():
-    line = model.instance("xs", "clk_switch", ["vdd", "dco", "lor", "out"], {"vdd": "vdd", "dco": "o", "out": "so"},
+    line = fits.instance("xs", "clk_switch", ["vdd", "dco", "lor", "out"], {"vdd": "vdd", "dco": "o", "out": "so"},
                           "low")
     assert line == "xs vdd o low so clk_switch"
-    with pytest.raises(model.ModelError):
-        model.instance("xs", "clk_switch", ["vdd", "lor"], {"vdd": "vdd"})
+    with pytest.raises(fits.FitError):
+        fits.instance("xs", "clk_switch", ["vdd", "lor"], {"vdd": "vdd"})
 
 
 # DCO
@@ -60,11 +60,11 @@ def test_segment_frequencies_and_averages():
     time, wave = square(0.75e9, 100e-9)
     vreg = np.full(time.size, 1.5)
     current = np.full(time.size, 1e-3)
-    figures = model.segment_figures(time, wave, vreg, current, [40e-9, 90e-9], 20e-9, 0.9)
+    figures = fits.segment_figures(time, wave, vreg, current, [40e-9, 90e-9], 20e-9, 0.9)
     assert figures[0]["frequency_hz"] == pytest.approx(0.75e9, rel=1e-3)
     assert figures[1]["current_a"] == pytest.approx(1e-3)
     time, wave = square(1.5e9, 100e-9)
-    assert model.segment_figures(time, wave, vreg, current, [40e-9], 20e-9, 0.9)[0]["frequency_hz"] == \
+    assert fits.segment_figures(time, wave, vreg, current, [40e-9], 20e-9, 0.9)[0]["frequency_hz"] == \
         pytest.approx(1.5e9, rel=1e-3)
 
 
@@ -75,28 +75,28 @@ def test_segment_windows_one_for_each_segment():
     time = np.concatenate([time, later[later >= 40e-9]])
     wave = np.concatenate([slow, fast[later >= 40e-9]])
     flat = np.ones(time.size)
-    short, long = model.segment_figures(time, wave, flat, flat, [60e-9, 60e-9], [15e-9, 30e-9], 0.9)
+    short, long = fits.segment_figures(time, wave, flat, flat, [60e-9, 60e-9], [15e-9, 30e-9], 0.9)
     assert short["frequency_hz"] == pytest.approx(1e9, rel=1e-3)
     assert long["frequency_hz"] < 0.95e9
     with pytest.raises(ValueError):
-        model.segment_figures(time, wave, flat, flat, [60e-9], [15e-9, 30e-9], 0.9)
+        fits.segment_figures(time, wave, flat, flat, [60e-9], [15e-9, 30e-9], 0.9)
 
 
 def test_segment_without_edges_fails():
     time, wave = square(0.75e9, 100e-9, start=80e-9)
     flat = np.ones(time.size)
-    with pytest.raises(model.ModelError):
-        model.segment_figures(time, wave, flat, flat, [40e-9], 20e-9, 0.9)
+    with pytest.raises(fits.FitError):
+        fits.segment_figures(time, wave, flat, flat, [40e-9], 20e-9, 0.9)
 
 
 def test_tone_amplitude_beside_a_drift():
     time = np.linspace(0, 2e-6, 4001)
     value = 1.5 + 0.01 * time / 1e-6 + 0.002 * np.sin(2 * np.pi * 1e6 * (time - 0.5e-6) + 0.7)
-    assert model.tone_amplitude(time, value, 0.5e-6, 1.5e-6, 1e6) == pytest.approx(0.002, rel=1e-3)
+    assert fits.tone_amplitude(time, value, 0.5e-6, 1.5e-6, 1e6) == pytest.approx(0.002, rel=1e-3)
     doubled = 1.5 + 0.004 * np.sin(2 * np.pi * 1e6 * time)
-    assert model.tone_amplitude(time, doubled, 0.5e-6, 1.5e-6, 1e6) == pytest.approx(0.004, rel=1e-3)
-    with pytest.raises(model.ModelError):
-        model.tone_amplitude(time, value, 0.5e-6, 0.6e-6, 1e6)
+    assert fits.tone_amplitude(time, doubled, 0.5e-6, 1.5e-6, 1e6) == pytest.approx(0.004, rel=1e-3)
+    with pytest.raises(fits.FitError):
+        fits.tone_amplitude(time, value, 0.5e-6, 0.6e-6, 1e6)
 
 
 def test_tone_figures_rejection_and_frequency():
@@ -108,7 +108,7 @@ def test_tone_figures_rejection_and_frequency():
     frequency = 0.75e9 + 5e6 * np.sin(2 * np.pi * 1e6 * time)
     phase = np.cumsum(frequency) * step
     out = np.where(np.sin(2 * np.pi * phase) > 0, 1.8, 0.0)
-    figures = model.tone_figures(time, out, vreg, supply, 0.1e-6, 1.1e-6, 0.9)
+    figures = fits.tone_figures(time, out, vreg, supply, 0.1e-6, 1.1e-6, 0.9)
     assert figures["psrr_db"] == pytest.approx(20 * np.log10(50), abs=0.05)
     assert figures["passing"] == pytest.approx(0.02, rel=1e-3)
     assert figures["supply_hz_per_v"] == pytest.approx(200e6, rel=0.02)
@@ -116,44 +116,44 @@ def test_tone_figures_rejection_and_frequency():
 
 def test_vreg_correction_sign():
     segment = {"frequency_hz": 0.75e9, "vreg_v": 1.51}
-    assert model.vreg_corrected(segment, 700e6, 1.50) == pytest.approx(0.75e9 - 7e6)
+    assert fits.vreg_corrected(segment, 700e6, 1.50) == pytest.approx(0.75e9 - 7e6)
 
 
 def test_tuning_runs_step_one_range_at_a_time():
-    runs = model.tuning_runs(True)
+    runs = fits.tuning_runs(True)
     assert runs[0][0] == (3, 8, 128)
-    settings = model.tuning_settings(True)
+    settings = fits.tuning_settings(True)
     assert sorted(code for code, band, fine in settings if (band, fine) == (8, 128)) == list(range(8))
     for run in runs:
         assert all(abs(after[0] - before[0]) <= 1 for before, after in zip(run, run[1:]))
-    assert model.tuning_runs(False) == [model.tuning_settings(False)]
-    assert {code for code, _, _ in model.tuning_settings(False)} == {0}
+    assert fits.tuning_runs(False) == [fits.tuning_settings(False)]
+    assert {code for code, _, _ in fits.tuning_settings(False)} == {0}
 
 
 def test_tuning_schedule_longer_after_a_range_step():
     settings = [(3, 8, 128), (3, 0, 128), (4, 8, 128), (5, 8, 128)]
-    ends = model.tuning_schedule(settings, False)
+    ends = fits.tuning_schedule(settings, False)
     lengths = np.diff([0] + ends)
-    assert lengths == pytest.approx([model.FIRST_SEGMENT_S, model.CODE_SEGMENT_S, model.RANGE_SEGMENT_S,
-                                     model.RANGE_SEGMENT_S])
-    with_tone = model.tuning_schedule(settings, True)
-    assert with_tone[:4] == ends and with_tone[-1] - with_tone[-2] == pytest.approx(model.TONE_S)
-    assert len(model.segment_windows(settings, True)) == len(with_tone)
+    assert lengths == pytest.approx([fits.FIRST_SEGMENT_S, fits.CODE_SEGMENT_S, fits.RANGE_SEGMENT_S,
+                                     fits.RANGE_SEGMENT_S])
+    with_tone = fits.tuning_schedule(settings, True)
+    assert with_tone[:4] == ends and with_tone[-1] - with_tone[-2] == pytest.approx(fits.TONE_S)
+    assert len(fits.segment_windows(settings, True)) == len(with_tone)
 
 
 def test_vreg_sensitivity_sign_and_refusal():
     nominal = {"frequency_hz": 0.70e9, "vreg_v": 1.46}
     raised = {"frequency_hz": 0.705e9, "vreg_v": 1.51}
-    assert model.vreg_sensitivity(nominal, raised) == pytest.approx(100e6)
-    assert model.vreg_sensitivity(raised, nominal) == pytest.approx(100e6)
+    assert fits.vreg_sensitivity(nominal, raised) == pytest.approx(100e6)
+    assert fits.vreg_sensitivity(raised, nominal) == pytest.approx(100e6)
     slower = dict(raised, frequency_hz=0.695e9)
-    assert model.vreg_sensitivity(nominal, slower) == pytest.approx(-100e6)
-    with pytest.raises(model.ModelError):
-        model.vreg_sensitivity(nominal, dict(raised, vreg_v=1.462))
+    assert fits.vreg_sensitivity(nominal, slower) == pytest.approx(-100e6)
+    with pytest.raises(fits.FitError):
+        fits.vreg_sensitivity(nominal, dict(raised, vreg_v=1.462))
 
 
 def law_points(law, settings):
-    return [setting + (model.tuned_frequency(law, *setting),) for setting in settings]
+    return [setting + (fits.tuned_frequency(law, *setting),) for setting in settings]
 
 
 RANGES = [0.52, 0.66, 0.83, 1.0, 1.17, 1.32, 1.5, 1.66]
@@ -161,7 +161,7 @@ RANGES = [0.52, 0.66, 0.83, 1.0, 1.17, 1.32, 1.5, 1.66]
 
 def test_tuning_law_recovered():
     law = {"t_zero": 2.4e-9, "t_band": -68e-12, "t_fine": -0.9e-12, "range_factors": RANGES, "range_ref": 3}
-    fitted = model.fit_tuning(law_points(law, model.tuning_settings(True)), 3)
+    fitted = fits.fit_tuning(law_points(law, fits.tuning_settings(True)), 3)
     for name in ("t_zero", "t_band", "t_fine"):
         assert fitted[name] == pytest.approx(law[name], rel=1e-6)
     assert fitted["range_factors"] == pytest.approx(RANGES, rel=1e-6)
@@ -170,51 +170,51 @@ def test_tuning_law_recovered():
 
 def test_tuning_law_without_range():
     law = {"t_zero": 2.4e-9, "t_band": -68e-12, "t_fine": -0.9e-12, "range_factors": [1.0] * 8, "range_ref": 0}
-    fitted = model.fit_tuning(law_points(law, model.tuning_settings(False)), 0)
+    fitted = fits.fit_tuning(law_points(law, fits.tuning_settings(False)), 0)
     assert fitted["range_factors"] == [1.0] * 8
     assert fitted["t_band"] == pytest.approx(-68e-12, rel=1e-6)
 
 
 def test_a_fine_bank_wired_in_reverse_gives_its_own_weights():
     law = {"t_zero": 2.4e-9, "t_band": -68e-12, "t_fine": -0.9e-12, "range_factors": RANGES, "range_ref": 3}
-    settings = model.tuning_settings(True)
-    fitted = model.check_linear(model.fit_tuning(law_points(law, settings), 3))
+    settings = fits.tuning_settings(True)
+    fitted = fits.check_linear(fits.fit_tuning(law_points(law, settings), 3))
     assert fitted["fine_weights"] == pytest.approx([-0.9e-12 * 2 ** bit for bit in range(8)], rel=1e-6)
     assert fitted["t_fine"] == pytest.approx(-0.9e-12, rel=1e-6)
 
     def reversed_bits(code):
         return int(f"{code:08b}"[::-1], 2)
 
-    wrong = [(r, b, f, model.tuned_frequency(law, r, b, reversed_bits(f))) for r, b, f in settings]
-    fitted = model.check_linear(model.fit_tuning(wrong, 3))
+    wrong = [(r, b, f, fits.tuned_frequency(law, r, b, reversed_bits(f))) for r, b, f in settings]
+    fitted = fits.check_linear(fits.fit_tuning(wrong, 3))
     assert fitted["fine_weights"] == pytest.approx([-0.9e-12 * 2 ** (7 - bit) for bit in range(8)], rel=1e-6)
     # the law is not monotonic: code 1 runs faster than code 2
-    assert model.tuned_frequency(fitted, 3, 8, 1) > model.tuned_frequency(fitted, 3, 8, 2)
-    with pytest.raises(model.ModelError):
-        model.check_linear(dict(fitted, error_pct=float("nan")))
+    assert fits.tuned_frequency(fitted, 3, 8, 1) > fits.tuned_frequency(fitted, 3, 8, 2)
+    with pytest.raises(fits.FitError):
+        fits.check_linear(dict(fitted, error_pct=float("nan")))
 
 
 def test_tuning_law_needs_band_and_fine_points():
-    with pytest.raises(model.ModelError):
-        model.fit_tuning([(0, 8, 128, 0.75e9), (0, 8, 0, 0.7e9)], 0)
+    with pytest.raises(fits.FitError):
+        fits.fit_tuning([(0, 8, 128, 0.75e9), (0, 8, 0, 0.7e9)], 0)
     # band and fine end points alone do not give the bits' weights
-    with pytest.raises(model.ModelError):
-        model.fit_tuning([(0, 8, 128, 0.75e9), (0, 0, 128, 0.5e9), (0, 15, 128, 0.9e9), (0, 8, 0, 0.7e9),
+    with pytest.raises(fits.FitError):
+        fits.fit_tuning([(0, 8, 128, 0.75e9), (0, 0, 128, 0.5e9), (0, 15, 128, 0.9e9), (0, 8, 0, 0.7e9),
                           (0, 8, 255, 0.8e9)], 0)
-    with pytest.raises(model.ModelError):
-        model.fit_tuning([(0, 8, 128, 0.75e9), (0, 0, 128, 0.5e9), (0, 8, 0, -1.0)], 0)
+    with pytest.raises(fits.FitError):
+        fits.fit_tuning([(0, 8, 128, 0.75e9), (0, 0, 128, 0.5e9), (0, 8, 0, -1.0)], 0)
 
 
 def test_fine_gain_and_nearest_band():
     law = {"t_zero": 2.389e-9, "t_band": -67.7e-12, "t_fine": -0.93e-12, "range_factors": [1.0] * 8,
            "range_ref": 0}
     # near 0.75 GHz one fine code moves the period by 0.93 ps, f^2 x 0.93 ps
-    assert model.fine_gain(law, 0, 14, 116) == pytest.approx(0.75e9 ** 2 * 0.93e-12, rel=0.01)
-    assert model.nearest_setting(law, 0.75e9, [0]) == (0, 14)
-    assert model.nearest_setting(law, 0.5e9, [0]) == (0, 4)
+    assert fits.fine_gain(law, 0, 14, 116) == pytest.approx(0.75e9 ** 2 * 0.93e-12, rel=0.01)
+    assert fits.nearest_setting(law, 0.75e9, [0]) == (0, 14)
+    assert fits.nearest_setting(law, 0.5e9, [0]) == (0, 4)
     law["range_factors"] = RANGES
     # range 7 at 1.66 times: band 0 mid-code runs 0.74 GHz
-    assert model.nearest_setting(law, 0.74e9, [3, 7]) == (7, 0)
+    assert fits.nearest_setting(law, 0.74e9, [3, 7]) == (7, 0)
 
 
 # TDC
@@ -227,7 +227,7 @@ def test_line_steps_from_tap_edges():
     for start, step in zip(starts, (150e-12, 200e-12, 250e-12)):
         first[(time >= start + 2 * step) & (time < start + 10e-9)] = 1.8
         last[(time >= start + 27 * step) & (time < start + 10e-9)] = 1.8
-    steps = model.line_steps(time, first, last, starts, 10e-9, 0.9)
+    steps = fits.line_steps(time, first, last, starts, 10e-9, 0.9)
     assert steps == pytest.approx([150e-12, 200e-12, 250e-12], rel=1e-3)
 
 
@@ -236,24 +236,24 @@ def test_line_steps_need_a_span_past_a_slow_line():
     time = np.arange(0, 20e-9, 2e-12)
     first = np.where((time >= 2.4e-9) & (time < 13e-9), 1.8, 0.0)
     last = np.where((time >= 11.2e-9) & (time < 14e-9), 1.8, 0.0)
-    assert model.line_steps(time, first, last, [1e-9], model.TDC_CODE_CHANGE_S, 0.9) == \
+    assert fits.line_steps(time, first, last, [1e-9], fits.TDC_CODE_CHANGE_S, 0.9) == \
         pytest.approx([8.8e-9 / 25], rel=1e-3)
-    with pytest.raises(model.ModelError):
-        model.line_steps(time, first, last, [1e-9], 10e-9, 0.9)
+    with pytest.raises(fits.FitError):
+        fits.line_steps(time, first, last, [1e-9], 10e-9, 0.9)
 
 
 def test_line_steps_swapped_taps_fail():
     time = np.arange(0, 20e-9, 2e-12)
     first = np.where(time >= 8e-9, 1.8, 0.0)
     last = np.where(time >= 3e-9, 1.8, 0.0)
-    with pytest.raises(model.ModelError):
-        model.line_steps(time, first, last, [1e-9], 10e-9, 0.9)
+    with pytest.raises(fits.FitError):
+        fits.line_steps(time, first, last, [1e-9], 10e-9, 0.9)
 
 
 def test_tdc_law_and_coarse_factors():
     windows = [(16, 1), (32, 1), (48, 1), (32, 0), (32, 2), (32, 3)]
     steps = [(140e-12 + 1.9e-12 * code) * {0: 1.2, 1: 1.0, 2: 0.85, 3: 0.75}[coarse] for code, coarse in windows]
-    fitted = model.fit_tdc(windows, steps)
+    fitted = fits.fit_tdc(windows, steps)
     assert fitted["step_zero"] == pytest.approx(140e-12, rel=1e-6)
     assert fitted["step_code"] == pytest.approx(1.9e-12, rel=1e-6)
     assert fitted["coarse_factors"][0] == pytest.approx(1.2)
@@ -261,10 +261,10 @@ def test_tdc_law_and_coarse_factors():
 
 
 def test_tdc_law_refuses_a_falling_step():
-    with pytest.raises(model.ModelError):
-        model.fit_tdc([(16, 0), (48, 0)], [200e-12, 150e-12])
-    with pytest.raises(model.ModelError):
-        model.fit_tdc([(16, 0)], [200e-12])
+    with pytest.raises(fits.FitError):
+        fits.fit_tdc([(16, 0), (48, 0)], [200e-12, 150e-12])
+    with pytest.raises(fits.FitError):
+        fits.fit_tdc([(16, 0)], [200e-12])
 
 
 def test_logic_gains_use_the_step_that_tdc_cal_holds():
@@ -281,9 +281,9 @@ def test_logic_gains_use_the_step_that_tdc_cal_holds():
 # Timing and start
 
 def test_delays_after_latest_cause():
-    assert model.delays_after([0, 1e-9, 2e-9], [1.1e-9, 2.3e-9], 0.5e-9) == pytest.approx(0.2e-9)
-    with pytest.raises(model.ModelError):
-        model.delays_after([5e-9], [1e-9], 1e-9)
+    assert fits.delays_after([0, 1e-9, 2e-9], [1.1e-9, 2.3e-9], 0.5e-9) == pytest.approx(0.2e-9)
+    with pytest.raises(fits.FitError):
+        fits.delays_after([5e-9], [1e-9], 1e-9)
 
 
 def test_timing_figures_from_edges():
@@ -300,7 +300,7 @@ def test_timing_figures_from_edges():
                pulses([2e-9, 12e-9, 22e-9], 5e-9), pulses([2.5e-9, 12.5e-9, 22.5e-9], 5e-9),
                pulses([4.8e-9, 14.8e-9, 24.8e-9], 0.7e-9), pulses([5.3e-9, 15.3e-9, 25.3e-9], 0.2e-9),
                pulses([2.06e-9, 12.06e-9, 22.06e-9], 5e-9), pulses([4.9e-9, 14.9e-9, 24.9e-9], 5e-9)]
-    figures = model.timing_figures(time, signals, 0.9)
+    figures = fits.timing_figures(time, signals, 0.9)
     assert figures["front_early_s"] == pytest.approx(0.06e-9, abs=2e-12)
     assert figures["front_late_s"] == pytest.approx(2.9e-9, abs=2e-12)
     assert figures["divider_delay_s"] == pytest.approx(0.12e-9, abs=2e-12)
@@ -308,32 +308,32 @@ def test_timing_figures_from_edges():
     assert figures["pfd_dn_delay_s"] == pytest.approx(2.8e-9, abs=2e-12)
     assert figures["pfd_reset_s"] == pytest.approx(0.2e-9, abs=2e-12)
     signals[1] = np.zeros(time.size)
-    with pytest.raises(model.ModelError):
-        model.timing_figures(time, signals, 0.9)
+    with pytest.raises(fits.FitError):
+        fits.timing_figures(time, signals, 0.9)
 
 
 def test_settle_after_exponential():
     time = np.linspace(0, 10e-6, 10001)
     value = 1 - np.exp(-np.clip(time - 1e-6, 0, None) / 0.5e-6)
     # 1% at ln(100) time constants
-    assert model.settle_after(time, value, 1e-6, 0.01, 0.5e-6) == pytest.approx(0.5e-6 * np.log(100), rel=0.01)
+    assert fits.settle_after(time, value, 1e-6, 0.01, 0.5e-6) == pytest.approx(0.5e-6 * np.log(100), rel=0.01)
     slower = 1 - np.exp(-np.clip(time - 1e-6, 0, None) / 1e-6)
-    assert model.settle_after(time, slower, 1e-6, 0.01, 0.5e-6) == pytest.approx(1e-6 * np.log(100), rel=0.01)
+    assert fits.settle_after(time, slower, 1e-6, 0.01, 0.5e-6) == pytest.approx(1e-6 * np.log(100), rel=0.01)
 
 
 def test_latest_settle_picks_the_slower_in_either_order():
     time = np.linspace(0, 10e-6, 10001)
     fast = 1 - np.exp(-time / 0.3e-6)
     slow = 1 - np.exp(-time / 0.9e-6)
-    one = model.latest_settle(time, (fast, slow), 0, 0.01, 0.5e-6)
-    other = model.latest_settle(time, (slow, fast), 0, 0.01, 0.5e-6)
+    one = fits.latest_settle(time, (fast, slow), 0, 0.01, 0.5e-6)
+    other = fits.latest_settle(time, (slow, fast), 0, 0.01, 0.5e-6)
     assert one == other == pytest.approx(0.9e-6 * np.log(100), rel=0.01)
 
 
 def test_settle_fails_when_still_moving():
     time = np.linspace(0, 1e-6, 1001)
-    with pytest.raises(model.ModelError):
-        model.settle_after(time, 1 + time * 1e6, 0, 0.01, 0.1e-6)
+    with pytest.raises(fits.FitError):
+        fits.settle_after(time, 1 + time * 1e6, 0, 0.01, 0.1e-6)
 
 
 # Logic pin map
@@ -363,18 +363,18 @@ def test_pin_map_read_in_order(monkeypatch):
 
 def test_pin_map_miscounted_or_unknown_fails(monkeypatch):
     monkeypatch.setattr(model, "KNOWN_INPUTS", {"div", "d_ref", "q1", "q0"})
-    with pytest.raises(model.ModelError):
+    with pytest.raises(fits.FitError):
         model.logic_pins(HEADER.replace("inputs, 4 pins", "inputs, 5 pins"))
-    with pytest.raises(model.ModelError):
+    with pytest.raises(fits.FitError):
         model.logic_pins(HEADER.replace("lor ", "spare "))
-    with pytest.raises(model.ModelError):
+    with pytest.raises(fits.FitError):
         model.logic_pins("module caddis_cosim;\n")
 
 
 def test_expand_counts_down_and_up():
     assert model.expand("q2", "q0") == ["q2", "q1", "q0"]
     assert model.expand("fine0", "fine1") == ["fine0", "fine1"]
-    with pytest.raises(model.ModelError):
+    with pytest.raises(fits.FitError):
         model.expand("q2", "fine0")
 
 
@@ -390,13 +390,13 @@ def test_vcd_case_file():
 
 
 def test_vcd_missing_or_garbled_fails(tmp_path):
-    with pytest.raises(model.ModelError):
+    with pytest.raises(fits.FitError):
         model.read_vcd(tmp_path / "none.vcd")
     bad = tmp_path / "bad.vcd"
     bad.write_text("$timescale 1 ps $end\n$var wire 1 ! lock $end\n$enddefinitions $end\n#10\n1?\n")
-    with pytest.raises(model.ModelError):
+    with pytest.raises(fits.FitError):
         model.read_vcd(bad)
-    with pytest.raises(model.ModelError):
+    with pytest.raises(fits.FitError):
         model.lock_time(model.read_vcd(CASES / "model_events.vcd"), 20e-9)
 
 
@@ -453,9 +453,9 @@ def test_outage_update_on_the_last_edge_is_not_a_change(tmp_path):
 
 def test_outage_without_flag_or_relock_fails(tmp_path):
     held = [(0, 1)], [(0, 0)]
-    with pytest.raises(model.ModelError):
+    with pytest.raises(fits.FitError):
         model.outage_figures(outage_events(tmp_path, held, held, lor_ps=2_500_000), CUT, BACK, 4e-6, {"fine": 2})
-    with pytest.raises(model.ModelError):
+    with pytest.raises(fits.FitError):
         model.outage_figures(outage_events(tmp_path, held, held, relock_ps=None), CUT, BACK, 4e-6, {"fine": 2})
 
 
@@ -475,7 +475,7 @@ def test_plot_writes_a_picture(tmp_path):
     vcd(tmp_path, {"lock": [(0, 0), (5000, 1)], **{f"band{bit}": [(0, 0), (2000, 1)] for bit in range(4)}})
     model.plot_cold_start(tmp_path, tmp_path / "cold.png")
     assert (tmp_path / "cold.png").stat().st_size > 1000
-    with pytest.raises(model.ModelError):
+    with pytest.raises(fits.FitError):
         model.plot_cold_start(tmp_path / "none", tmp_path / "none.png")
 
 
@@ -516,19 +516,19 @@ def test_line_offset_from_words_at_known_errors():
     errors = [1.0e-9, 1.05e-9, 1.10e-9, 1.15e-9]
     counts = [int((error - 0.2e-9) // step) for error in errors]
     assert counts == [4, 4, 4, 4]
-    assert model.fit_offset(errors, counts, [step] * 4) == pytest.approx(0.2e-9, abs=0.06e-9)
+    assert fits.fit_offset(errors, counts, [step] * 4) == pytest.approx(0.2e-9, abs=0.06e-9)
     shifted = [int((error - 0.37e-9) // step) for error in errors]
-    assert model.fit_offset(errors, shifted, [step] * 4) == pytest.approx(0.37e-9, abs=0.06e-9)
-    with pytest.raises(model.ModelError):
-        model.fit_offset(errors, [0, 4, 4, 4], [step] * 4)
-    with pytest.raises(model.ModelError):
-        model.fit_offset(errors, counts[:3], [step] * 4)
+    assert fits.fit_offset(errors, shifted, [step] * 4) == pytest.approx(0.37e-9, abs=0.06e-9)
+    with pytest.raises(fits.FitError):
+        fits.fit_offset(errors, [0, 4, 4, 4], [step] * 4)
+    with pytest.raises(fits.FitError):
+        fits.fit_offset(errors, counts[:3], [step] * 4)
 
 
 def test_word_counts_read_the_set_taps():
     time = np.array([0.0, 1e-9, 2e-9])
     words = [np.array([0.0, 1.8, 1.8])] * 5 + [np.array([0.0, 0.0, 1.8])] * 3 + [np.zeros(3)] * 20
-    assert model.word_counts(time, words, [0.5e-9, 1.5e-9, 2e-9], 0.9) == [0, 5, 8]
+    assert fits.word_counts(time, words, [0.5e-9, 1.5e-9, 2e-9], 0.9) == [0, 5, 8]
 
 
 def fine_and_lock_events(fine_changes, lock_rise):
@@ -570,7 +570,7 @@ def test_window_time_needs_a_moving_fine_code():
     events = fine_and_lock_events([(0.0, 128)], 9.9e-6)
     edge_events(events, "d_ref", np.arange(1000) * 10e-9)
     edge_events(events, "div", np.arange(1000) * 10e-9)
-    with pytest.raises(model.ModelError):
+    with pytest.raises(fits.FitError):
         model.window_time(events, 0.1e-6, 200e-12)
 
 
@@ -591,7 +591,7 @@ def test_gains_and_kc_follow_the_held_trim():
     blocks = {"law": law, "tdc": tdc}
     predicted = model.logic_parameters(blocks, 7.5, 3, 8)
     held = model.logic_parameters(blocks, 7.5, 3, 8, held=(3, 8, 9, 2))
-    step = model.trimmed_step(tdc, 9, 2)
+    step = fits.trimmed_step(tdc, 9, 2)
     assert held["KC"] == design.cancellation_register(step, 7.5)
     assert held["KC"] != predicted["KC"]
     # the search still starts where it was predicted

@@ -122,7 +122,7 @@ The register port is in the reference domain: a write is taken on the rising ref
 
 ## The closed loop on transistors
 
-One transistor run of the whole IP from a preset start to settling plus 1 us of hold costs more than 30 CPU-minutes on one thread, so the loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) uses the two-run form that the specification allows. Every run starts from the same block measurements and the same node snapshot, and they run as one-thread ngspice processes, three at a time at most. The loop's design (filter gains, registers, the TDC trim and the designed response) is in `caddis/design.py`, which the transistor runs and the model both use.
+One transistor run of the whole IP from a preset start to settling plus 1 us of hold costs more than 30 CPU-minutes on one thread, so the loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) uses the two-run form that the specification allows. Every run starts from the same block measurements and the same node snapshot, and they run as one-thread ngspice processes, three at a time at most. The loop's design (filter gains, registers, the TDC trim, the band search and the designed response) is in `caddis/design.py`, the block fits (tuning and TDC decks and their laws) in `caddis/fits.py` and the ngspice runs in `caddis/spice.py`. The transistor runs (`caddis/loop.py`) and the model (`caddis/model.py`) each import those, and neither imports the other.
 
 1. The bench fits the DCO's tuning and the TDC line with the model bench's short decks at the corner. The tuning deck steps range, band and each fine bit alone, and the law keeps a weight for each fine bit. The line deck gives the step against PVT_CAP and the coarse code, and the line's offset from three words in normal mode at errors a third of a step apart. From the laws the bench takes the range, band and fine code for 0.75 GHz as the logic's search picks them, the fine gain there, and the coarse and PVT_CAP codes that tdc_cal settles on with their step. It sets the filter gains for the sampled loop with its four cycles of latency (the registered TDC word and the filter's three stages): of the gain pairs with at least 55 degrees of phase margin and a closed-loop bandwidth within 10% of 1 MHz, it takes the one with the largest integral gain.
 2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, with the TDC's whole load on ibias_tdc (its diode, the 6720 tail fingers of the line lumped into one device, and the line's wire). If that core runs more than three fine codes from 0.75 GHz, it moves the fine code and runs on for 0.8 us from the snapshot's nodes, up to four times in all. The output switch is not in the core, because with it the operating point failed at ff (doc/failures/loop-snapshot-switch-load.md).
