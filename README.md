@@ -75,7 +75,7 @@ These commands cover daily work, run from the project's root. The first runs the
 |---|---|
 | `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 5.5 CPU-minutes |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
-| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 60 CPU-minutes over three cores |
+| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 37 CPU-minutes over three cores |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
 | `make modelcheck` | runs every cell's operating point at tt, ss and ff with ngspice's model check on, in the kit's binned and continuous models, and fails on any model error |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/, on `$(JOBS)` cores; its results are in `doc/crossings.md` |
@@ -94,7 +94,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | tdc | 5 to 7 | 7 (25 C, both temperature ends at both duties, and both ends alone), and 10 mismatch samples at tt |
 | bypass | about 3 | 3 (ref_duty 0.5, 0.49, 0.51) |
 | model | 5.5 at tt, 6.6 to 7.1 at ss | 3 (N 5.0, 7.5, 8.0) |
-| loop | about 60 over three processes | 1 |
+| loop | about 37 over three processes at tt | 1 |
 | logic | 0.4 | 1, no corner |
 
 ## Tools
@@ -136,23 +136,25 @@ The bench then compares the phase error at each of the first 100 reference edges
 
 Every closed-loop deck uses ngspice's KLU solver. On a 60 ns piece of the step run at tt it kept the DCO's edges within 25 ps of a run with ten times tighter tolerances, where the default sparse solver drifted by 350 ps, and it is faster. The deck benches use it too, except the ldo bench, whose run at ff stopped at its first time point under KLU (timestep too small on a source branch) and keeps the default solver.
 
-The loop bench's figures at tt from a run outside CI, schematic (the model step run is the model), with the DCO before its bias filter:
+The loop bench's figures at tt from a run outside CI with the final DCO, schematic (the model step run is the model):
 
 | Figure | tt | Limit | Run |
 |---|---|---|---|
-| settled after the start | 1.24 us, not settled 1 us before the end of the 2.2 us run, so no tie_pp_ps | | settling run |
+| tie_pp_ps over the last microsecond | 123.8 ps | 500 ps | settling run, 2.4 us, gear 100 cycles |
+| settled after the start | 1.16 us | | settling run |
 | count_errors and correction_sign_errors over ten cycles | 0 and 0 | none | step run |
-| IP probe, snapshot's core | 755.34 MHz, 749.96 MHz at fine code 150 | | IP probe, snapshot |
-| design_error_pct, model_design_error_pct, model_error_pct | 74%, 65%, 137% | model_error_pct 20% | step run, model step run, designed response |
-| lor_flag_periods and lor_code_change_lsb | 6.73, 0 | 8 periods, none | lor run |
-| analog supply power in the step run | 5.97 mW | | step run |
-| CPU minutes of the whole bench | 64 | 40 | blocks 4.0, snapshot 6.4, settling run 27.9, IP probe 2.9, step run 17.8, model step run 0.7, lor run 3.9 |
+| IP probe, and the snapshot's core | 749.89 MHz, 749.99 MHz at fine code 132 | | IP probe, snapshot |
+| design_error_pct, model_design_error_pct, model_error_pct | 50.8%, 61.0%, 65.7% | model_error_pct 20% | step run, model step run, designed response |
+| the DCO's departure from its code's frequency | -8.8 to +0.6 MHz | | step run |
+| lor_flag_periods and lor_code_change_lsb | 6.81, 0 | 8 periods, none | lor run |
+| analog supply power in the step run | 6.97 mW | | step run |
+| CPU minutes of the whole bench | 36.5 | 40 | blocks 4.9, snapshot 4.7, settling run 13.2, IP probe 1.5, step run 9.3, model step run 0.5, lor run 1.9 |
 
-The ss and ff corners were not run since these changes. The settling run now lasts 2.4 us, because the one above settled 1.24 us in (0.91 us after acquisition started), and it holds its time step to 25 a DCO cycle, because at 50 a cycle its 2.2 us cost 27.9 CPU-minutes. The model does not follow the transistors' phase step, nor do the transistors follow the design: during the step run the IP's DCO departs from the frequency its fine code gives by up to 13 MHz, moved by the TDC's activity through the bias lines (doc/failures/loop-model-agreement.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
+In an earlier run with the DCO before its bias filter the same comparison read 137%, 74% and 65%, the IP probe ran 5.3 MHz above 0.75 GHz and was still moving after the restart, and the bench cost 64 CPU-minutes, 27.9 of them in a settling run at 50 time steps a DCO cycle. The model does not follow the transistors' phase step, nor does either follow the design: once the reference starts, the DCO slows by 3.5 MHz at an unchanged code, and the model and the transistors share a tail to about -1.2 ns that the design lacks (doc/failures/loop-model-agreement.md). The step response is plotted in `doc/plots/step_response.png`. The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
-A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis.cycle_model --kdco-mhz 0.293 --step-ps 199.3`) gives the settling time over 32 starts like the settling run's: 1.03 to 1.13 us with the tt run's gains (kp 32, ki 37), 33 held cycles and the gear on for 100 cycles, where the settling run settled at 1.24 us.
+A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis.cycle_model --kdco-mhz 0.4237 --step-ps 199.3 --hold-cycles 23`) gives the settling time over 32 starts like the settling run's. With the gains of the final DCO at tt (kp 22, ki 25), 23 held cycles and the gear on for 100 cycles it settles in 0.59 to 1.82 us, where the settling run settled at 1.16 us, so some starts would leave a 2.4 us run too little hold. With the earlier DCO's gains (kp 32, ki 37) and 33 held cycles it gave 1.03 to 1.13 us against 1.24 us in that run.
 
 ## Plots
 
@@ -160,7 +162,7 @@ A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis
 
 | Plot | Run |
 |---|---|
-| `doc/plots/step_response.png`: the phase error after a 1 ns step from lock, on transistors, on the model and as designed | loop bench step run and model step run, tt, schematic and model, DCO before its bias filter |
+| `doc/plots/step_response.png`: the phase error after a 1 ns step from lock, on transistors, on the model and as designed | loop bench step run and model step run, tt, schematic and model |
 | `doc/plots/lock_transient.png`: the output's time error averaged over each reference cycle, and the fine code, from the preset start | loop bench settling run, tt, DCO and divider model, every other block schematic |
 | `doc/plots/dco_tuning_ranges.png`: every band's span from fine code 0 to 255 over the eight range codes, at ss -40 C 1.71 V, tt 25 C and ff 125 C 1.89 V (`python3 -m caddis.plot_dco RUN_FOLDER ...`) | dco bench at those three points, schematic |
 | `doc/plots/model_cold_start.png`: the trims, codes and flags of the model from supply_good through lock, loss of reference and relock (`python3 -m caddis.model --plot RUN_FOLDER PNG`) | model bench, tt, N 7.5, model |

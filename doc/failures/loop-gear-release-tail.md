@@ -10,4 +10,4 @@ The gear multiplied kp and ki by four each, which keeps the PI zero where it is,
 
 The gear now doubles kp and quadruples ki, which keeps the damping and doubles the bandwidth while it is on. On the edge where the gear drops, the integrator takes half of the last geared proportional term (exactly the half that goes away) in the same sum as that cycle's increment, through a carry-save step ahead of its adder. The filter takes the gear a cycle late from a flop of its own, because the sequencer decodes the gear from its counter late in the cycle and the share's path then missed the logic's setup time (-1.95 ns in the logic bench's estimate). The integrator is 24 bits wide so that the share needs no saturation test ahead of the adder, and the estimate is now +0.27 ns.
 
-A cycle model of the filter's arithmetic in a sampled loop (`caddis/cycle_model.py`, with the gains for 0.55 MHz a code and a 199 ps step) settles in 0.58 to 1.11 us over 32 starts with the gear on for 100 cycles, against 0.59 to 1.78 us with 50 cycles, so the settling run keeps the gear for 100 cycles. With the gains of the loop bench's tt run (kp 32, ki 37) and its 33 held cycles the cycle model settles in 1.03 to 1.13 us, and that run settled at 1.24 us, which left too little of its 2.2 us for the microsecond of hold, so the run now lasts 2.4 us. The logic bench's gear_release case shortens the gear to 20 cycles by register, so that it drops while the loop still moves, and checks that the fine code moves across the release by no more than the change of the proportional term at its plain gain and one integral increment.
+A cycle model of the filter's arithmetic in a sampled loop (`caddis/cycle_model.py`, with the gains for 0.55 MHz a code and a 199 ps step) settles in 0.58 to 1.11 us over 32 starts with the gear on for 100 cycles, against 0.59 to 1.78 us with 50 cycles, so the settling run keeps the gear for 100 cycles. With the gains of the loop bench's tt run (kp 32, ki 37) and its 33 held cycles the cycle model settles in 1.03 to 1.13 us, and that run settled at 1.24 us, which left too little of its 2.2 us for the microsecond of hold, so the run now lasts 2.4 us. The logic bench's gear_release case shortens the gear to 20 cycles by register, so that it drops while the loop still moves, and checks that the fine code moves across the release by no more than the change of the proportional term at its plain gain and one integral increment. With the final DCO at tt (0.424 MHz a code, kp 22, ki 25, 23 held cycles) the cycle model settles in 0.59 to 1.82 us over the same 32 starts, and the loop bench's settling run settled at 1.16 us into its 2.4 us.

@@ -14,24 +14,24 @@ The loop bench compares the phase error at each of the first 100 reference edges
 
 ## What the runs show
 
-In a loop bench run at tt outside CI, with the DCO before its bias filter, the snapshot took four tries to land at fine code 150, and the IP probe ran at 755.34 MHz, 5.3 MHz above 0.75 GHz. The probe's own frequency rose from 750.7 to 758.4 MHz over its first 40 ns and settled near 755 MHz, so the IP is not at rest when it restarts.
+Two loop bench runs at tt outside CI, schematic, measured the mended comparison, the first with the DCO before its bias filter and the second with the final DCO.
 
-| Comparison over 100 cycles, divided by 1.667 ns | tt |
-|---|---|
-| model_error_pct, transistors against the model | 137% |
-| design_error_pct, transistors against the design | 74% |
-| model_design_error_pct, model against the design | 65% |
+| Over 100 cycles, divided by 1.667 ns | earlier DCO | final DCO |
+|---|---|---|
+| model_error_pct, transistors against the model | 137% | 65.7% |
+| design_error_pct, transistors against the design | 74% | 50.8% |
+| model_design_error_pct, model against the design | 65% | 61.0% |
+| IP probe against 0.75 GHz | +5.3 MHz, still moving 8 MHz after the restart | -0.11 MHz, steady after 12 ns |
+| the DCO's departure from its code's frequency in the step run | -12.7 to +8.0 MHz | -8.8 to +0.6 MHz |
 
-The transistor run undershoots to -2.53 ns at cycle 40, where the design reaches -1.37 ns, then swings back to -0.03 ns at cycle 75 and down again to -1.2 ns at cycle 88. The step run's table of the DCO's frequency in each cycle against the one its fine code gives (the probe's frequency plus 0.293 MHz a code) shows why: in the first three cycles, with the code still at 150, the DCO ran 2.8 to 3.4 MHz below the probe, and over the run it departed from its code's frequency by -12.7 to +8.0 MHz. A fit of the DCO's frequency to a first-order lag of its code explains none of it (4.5 MHz rms left over), so the ring is moved by something outside the loop, which is the bias coupling that the TDC's activity causes (doc/failures/loop-tdc-activity-moves-dco.md).
+With the earlier DCO the IP was not at rest when it restarted, and the TDC's activity moved its bias (doc/failures/loop-tdc-activity-moves-dco.md). With the final DCO the probe runs steady at the lock code and ibias_dco holds within 1.2 mV through the step run, yet once the reference starts the DCO still slows by 3.5 MHz within three cycles at an unchanged fine code, while ibias_tdc falls by 26 mV over the run and the DCO's starved rail rises by 0.8 mV. The path from the TDC's activity to the ring is not found yet. These figures are in the step run's `frequencies.txt`.
 
-The model departs from the design too. Its response matches the linear loop within 7% only with 70% of the designed gain and a 7.0 MHz offset in place of 5.3 MHz, so part of the model's own departure is in the model and not in the transistors.
+The model departs from the design about as much as the transistors do. With the final DCO, the model and the transistors both end near -1.2 to -1.3 ns at cycle 100, where the design returns to -0.3 ns, and the model's response matches the linear loop within 10% only with half the designed gains and a 2.5 MHz offset. So the larger part of what is left is common to the model and the transistors (the logic, the modulator's cancellation or the TDC's count at small errors), and the smaller part is the transistors' slower start.
 
 ## Attempts after the comparison was mended
 
-Each attempt reran the model's step run against the same transistor step run at tt.
+1. The model's DCO with a linear fine law in place of the fine bits' measured weights, against the earlier DCO's step run: 136% (model against the design 62%).
+2. The model's TDC without the line's offset, against the same run: 126% (55%).
+3. The final DCO, whose bias is filtered from the TDC's activity, in the whole loop bench at tt: 65.7%.
 
-1. The model's DCO with a linear fine law in place of the fine bits' measured weights: 136% (model against the design 62%).
-2. The model's TDC without the line's offset: 126% (55%).
-3. The final DCO, with its bias filtered from the TDC's activity, in the whole loop bench at tt: see below.
-
-The row stays unmet. The next steps are to find the model's missing 30% of loop gain (the fine bits' weights near the lock code, and the TDC's count at small errors) and to restart the IP closer to rest, with the switch's load in the snapshot's core.
+The row stays unmet. The next step is the tail that the model and the transistors share: a run of the model with the cancellation off, and one with an ideal TDC, would show which of them holds the loop at -1.2 ns.
