@@ -61,7 +61,8 @@ Every figure below names the run that made it and whether it comes from the sche
 | Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 12.62 us | 13.65 us | 12.63 us | 20 us | model bench, model fitted to this corner's blocks, CI run |
 | Model | loss of reference flagged, codes moved while lost | 5.03 to 6.36 reference periods, 0 LSB | 3.83 to 5.05 periods, 0 LSB | 5.30 to 6.03 periods, 0 LSB | 8 periods, none | model bench, model, CI run |
 | Model | relock after the reference returns | 2.90 to 2.91 us | 2.91 us | 2.90 to 2.91 us | 10 us | model bench, model, CI run |
-| Model | supply_good to lock, and acquisition to the lock window, after the gear change | 12.62 and 0.76 us (N 7.5) | 14.32 and 2.68 us (N 5.013), 14.26 and 0.40 us (N 6.37) | not run | 20 us | model bench outside CI, DCO before its bias filter |
+| Model | supply_good to lock, and acquisition to the lock window, after the gear change | 12.62 and 0.76 us (N 7.5) | 14.32 and 2.68 us (N 5.013), 14.26 and 0.40 us (N 6.37), DCO before its bias filter; 13.65 and 0.77 us (N 7.999), final DCO | not run | 20 us | model bench outside CI, model |
+| Model | fine code during the gear, lowest and highest | 128 to 231 (N 7.5) | 106 to 255 (N 5.013), 114 to 254 (N 6.37), 111 to 212 (N 7.999) | not run | | model bench outside CI, model |
 
 The ss dco figures are missing because the dco bench stops at ss 125 C: no band of the range that its search picks holds 0.75 GHz within fine codes 16 to 239. A reworked DCO with a duty-correction loop, wider fine units and narrower band units meets every dco row at every corner on its own bench, and with a start card for its ring and integrator the loop bench's snapshot now solves with it and locks at tt. The bypass bench, however, measures it 89 ns after a fresh start, before its duty loop settles, so it is not in the IP yet (doc/failures/dco-duty-loop-ip-operating-point.md).
 
