@@ -369,6 +369,15 @@ SNAPSHOT_DRIVEN = re.compile(r"en_bias|en_ldo|fast_start|en_dco|range\d|band\d|f
 SNAPSHOT_LEAVE_OUT = (r"vdd", r"mark", r"xpll\.b_\w+")
 # the codes' own nets, which a retake with other codes must not hold at their old levels
 OP_FAILED = "Dynamic gmin stepping failed"
+# ngspice goes on to true gmin or source stepping after a failed dynamic step, and a start that
+# one of those completes is a start
+OP_RECOVERED = re.compile(r"(true gmin|source) stepping completed", re.I)
+
+
+def operating_point_failed(log):
+    """Whether ngspice found no operating point: dynamic gmin stepping failed and no later
+    stepping completed."""
+    return OP_FAILED in log and not OP_RECOVERED.search(log.split(OP_FAILED, 1)[1])
 SNAPSHOT_CODES = (r"xpll\.(fine|band|range)\d", r"xpll\.xdr_(fine|band|range)\d\.\S+")
 
 
@@ -473,11 +482,11 @@ def take_snapshot(corner, presets, folder, lead_s, start=None):
         # with the bias block on it converges. We take whichever start converges.
         log, cpu = spice.run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, operating_point=True),
                                folder, "operating_point")
-        bias_at_start = OP_FAILED in log
+        bias_at_start = operating_point_failed(log)
     log, seconds = spice.run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, initial, bias_at_start), folder,
                                "snapshot")
     cpu += seconds
-    if OP_FAILED in log:
+    if operating_point_failed(log):
         raise LoopError(f"the snapshot's operating point did not converge ({OP_FAILED.lower()}); see {folder}")
     names, values = snapshot.read_raw(folder / "snapshot.raw")
     column = {name: index for index, name in enumerate(names)}

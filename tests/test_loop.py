@@ -215,3 +215,12 @@ def test_frequency_table_needs_enough_cycles(tmp_path):
     write_step_waves(tmp_path / "waves.txt", [750e6] * 4, [100] * 4, [])
     with pytest.raises(loop.LoopError):
         loop.frequency_table(tmp_path, 1.8, 100, 750e6, 0.5e6, [], cycles=10)
+
+
+def test_operating_point_failed_only_without_a_later_stepping():
+    assert not loop.operating_point_failed("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert loop.operating_point_failed("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                                       "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n")
+    assert not loop.operating_point_failed("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                                           "Note: True gmin stepping completed\n")
+    assert not loop.operating_point_failed("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n")
