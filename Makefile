@@ -36,7 +36,7 @@ test-rtl:
 	bash tests/rtl/run.sh
 	bash tests/rtl/cosim.sh
 
-# the behavioural loop fitted at typical, from cold through the whole sequence, about 5.5 CPU-minutes
+# the behavioural loop fitted at typical, from cold through the whole sequence, about 5 CPU-minutes
 model: netlists
 	signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5
 

@@ -61,8 +61,8 @@ Every figure below names the run that made it and whether it comes from the sche
 | Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 12.62 us | 13.65 us | 12.63 us | 20 us | model bench, model fitted to this corner's blocks, CI run |
 | Model | loss of reference flagged, codes moved while lost | 5.03 to 6.36 reference periods, 0 LSB | 3.83 to 5.05 periods, 0 LSB | 5.30 to 6.03 periods, 0 LSB | 8 periods, none | model bench, model, CI run |
 | Model | relock after the reference returns | 2.90 to 2.91 us | 2.91 us | 2.90 to 2.91 us | 10 us | model bench, model, CI run |
-| Model | supply_good to lock, and acquisition to the lock window, after the gear change | 12.62 and 0.76 us (N 7.5) | 14.32 and 2.68 us (N 5.013), 14.26 and 0.40 us (N 6.37), DCO before its bias filter; 13.65 and 0.77 us (N 7.999), final DCO | not run | 20 us | model bench outside CI, model |
-| Model | fine code during the gear, lowest and highest | 128 to 231 (N 7.5) | 106 to 255 (N 5.013), 114 to 254 (N 6.37), 111 to 212 (N 7.999) | not run | | model bench outside CI, model |
+| Model | supply_good to lock, and acquisition to the lock window, after the gear change | 12.62 and 0.76 us (N 7.5), DCO before its bias filter; 12.62 and 0.64 us (N 7.5), final DCO | 14.32 and 2.68 us (N 5.013), 14.26 and 0.40 us (N 6.37), DCO before its bias filter; 13.65 and 0.77 us (N 7.999), final DCO | not run | 20 us | model bench outside CI, model |
+| Model | fine code during the gear, lowest and highest | 128 to 231 and 123 to 184 (N 7.5, earlier and final DCO) | 106 to 255 (N 5.013), 114 to 254 (N 6.37), 111 to 212 (N 7.999) | not run | | model bench outside CI, model |
 
 The ss dco figures are missing because the dco bench stops at ss 125 C: no band of the range that its search picks holds 0.75 GHz within fine codes 16 to 239. A reworked DCO with a duty-correction loop, wider fine units and narrower band units meets every dco row at every corner on its own bench, and with a start card for its ring and integrator the loop bench's snapshot now solves with it and locks at tt. The bypass bench, however, measures it 89 ns after a fresh start, before its duty loop settles, so it is not in the IP yet (doc/failures/dco-duty-loop-ip-operating-point.md).
 
@@ -74,7 +74,7 @@ These commands cover daily work, run from the project's root. The first runs the
 
 | Command | What it does |
 |---|---|
-| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 5.5 CPU-minutes |
+| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 5 CPU-minutes |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
 | `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 37 CPU-minutes over three cores |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
@@ -94,7 +94,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | pfd | about 3 | 1 |
 | tdc | 5 to 7 | 7 (25 C, both temperature ends at both duties, and both ends alone), and 10 mismatch samples at tt |
 | bypass | about 3 | 3 (ref_duty 0.5, 0.49, 0.51) |
-| model | 5.5 at tt, 6.6 to 7.1 at ss | 3 (N 5.0, 7.5, 8.0) |
+| model | 4.7 at tt and 7.0 at ss with the final DCO, each with a repeated run | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 37 over three processes at tt | 1 |
 | logic | 0.4 | 1, no corner |
 
