@@ -416,4 +416,5 @@ arithmetic beside them. Each row is a case found there.
      - The logic's search is mirrored on the law's counts, so the gains are set at the range
        and band it picks without a second run. The second run remains where tdc_cal holds
        another PVT_CAP code than predicted.
-     - model_bench_cpu in the pending list: 5.5 CPU-minutes at tt and 6.6 to 7.1 at ss.
+     - model_bench_cpu in the pending list: 4.7 CPU-minutes at tt and 7.0 at ss with the final
+       DCO.
