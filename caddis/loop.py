@@ -482,7 +482,7 @@ def take_snapshot(corner, presets, folder, lead_s, start=None):
         # with the bias block on it converges. We take whichever start converges.
         log, cpu = spice.run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, operating_point=True),
                                folder, "operating_point")
-        bias_at_start = operating_point_failed(log)
+        bias_at_start = OP_FAILED in log
     log, seconds = spice.run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, initial, bias_at_start), folder,
                                "snapshot")
     cpu += seconds
