@@ -151,7 +151,7 @@ The loop bench's figures at tt from a run outside CI with the final DCO, schemat
 | analog supply power in the step run | 6.97 mW | | step run |
 | CPU minutes of the whole bench | 36.5 | 40 | blocks 4.9, snapshot 4.7, settling run 13.2, IP probe 1.5, step run 9.3, model step run 0.5, lor run 1.9 |
 
-In an earlier run with the DCO before its bias filter the same comparison read 137%, 74% and 65%, the IP probe ran 5.3 MHz above 0.75 GHz and was still moving after the restart, and the bench cost 64 CPU-minutes, 27.9 of them in a settling run at 50 time steps a DCO cycle. The model does not follow the transistors' phase step, nor does either follow the design: once the reference starts, the DCO slows by 3.5 MHz at an unchanged code, and the model and the transistors share a tail to about -1.2 ns that the design lacks (doc/failures/loop-model-agreement.md). The step response is plotted in `doc/plots/step_response.png`. The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
+In an earlier run with the DCO before its bias filter the same comparison read 137%, 74% and 65%, the IP probe ran 5.3 MHz above 0.75 GHz and was still moving after the restart, and the bench cost 64 CPU-minutes, 27.9 of them in a settling run at 50 time steps a DCO cycle. The model does not follow the transistors' phase step, nor does either follow the design: once the reference starts, the DCO slows by 3.5 MHz at an unchanged code, and the model and the transistors share a tail to about -1.2 ns that the design lacks (doc/failures/loop-model-agreement.md). The step response is plotted in `doc/plots/step_response.png`. At ss the bench stops in its snapshot with the final DCO, whose core runs at 571 MHz at the code that the tuning law gives for 0.75 GHz (doc/failures/loop-snapshot-final-dco-ss.md), and ff was not run. The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
