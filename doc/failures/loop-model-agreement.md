@@ -34,4 +34,6 @@ The model departs from the design about as much as the transistors do. With the 
 2. The model's TDC without the line's offset, against the same run: 126% (55%).
 3. The final DCO, whose bias is filtered from the TDC's activity, in the whole loop bench at tt: 65.7%.
 
+Against the final DCO's step run the same two model variants gave 65.8% (linear fine law, model against the design 54.6%) and 74.5% (no TDC offset, 58.8%), so neither the fine bits' weights nor the offset holds the model away from the transistors.
+
 The row stays unmet. The next step is the tail that the model and the transistors share: a run of the model with the cancellation off, and one with an ideal TDC, would show which of them holds the loop at -1.2 ns.
