@@ -131,7 +131,7 @@ One transistor run of the whole IP from a preset start to settling plus 1 us of 
 4. The IP probe restarts every block on transistors from the snapshot with no reference edge for 96 ns, so the logic holds its preset codes, and gives the DCO's own frequency at the lock code over the second half of that time. One reference edge at its end gives the reference pad's delay.
 5. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run lasts 1.05 us. Over its first ten reference cycles it prints count_errors and correction_sign_errors. It also records ibias_dco, ibias_tdc and the DCO's starved rail, and writes the DCO's frequency in each cycle against the one its fine code gives (`frequencies.txt` in the step run's folder).
 6. The model step run repeats the step run with every block behavioural and the DCO scaled to run at the probe's frequency at the lock code, so the model starts where the transistors start.
-7. The lor run restarts every block on transistors in lock from the same snapshot with no phase step, stops the reference low after four edges, and prints lor_flag_periods (reference periods from the last reference edge to the rise of lor) and lor_code_change_lsb (the largest change of the fine, band and PVT_CAP codes from that edge to the end of the run, ten periods later). `make lor` is gone with the lor bench.
+7. The lor run restarts every block on transistors in lock from the same snapshot with no phase step, stops the reference low after four edges, and prints lor_flag_periods (reference periods from the last reference edge to the rise of lor) and lor_code_change_lsb (the largest change of the fine, band and PVT_CAP codes from that edge to the end of the run, ten periods later). It has no bench of its own, so the block fits and the snapshot are made once a corner.
 
 The bench then compares the phase error at each of the first 100 reference edges (the DCO's time error against the ideal grid, as the TDC reads it once the modulator's pattern is removed) of three responses: the step run, the model step run, and the designed response of the linear sampled loop with the register gains, the fitted DCO gain, the trimmed step, four cycles of latency and the IP's frequency offset from 0.75 GHz. The divider's first cycle after the step runs at the preset ratio 8 rather than N, so the loop sees the 1 ns step at edge 0 and 1.667 ns from edge 1 on. The bench keeps that start and divides every difference by the step that the loop sees from edge 1 on (step_seen_ns). It prints model_error_pct (transistors against the model), design_error_pct (transistors against the design) and model_design_error_pct (model against the design), and writes the three responses to `responses.txt`.
 
