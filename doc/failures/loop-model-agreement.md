@@ -14,15 +14,15 @@ The loop bench compares the phase error at each of the first 100 reference edges
 
 ## What the runs show
 
-Two loop bench runs at tt outside CI, schematic, measured the mended comparison, the first with the DCO before its bias filter and the second with the final DCO.
+Loop bench runs outside CI, schematic, measured the mended comparison: at tt with the DCO before its bias filter, and at tt and ff with the final DCO. At ss the bench stops in its snapshot with the final DCO (doc/failures/loop-snapshot-final-dco-ss.md).
 
-| Over 100 cycles, divided by 1.667 ns | earlier DCO | final DCO |
-|---|---|---|
-| model_error_pct, transistors against the model | 137% | 65.7% |
-| design_error_pct, transistors against the design | 74% | 50.8% |
-| model_design_error_pct, model against the design | 65% | 61.0% |
-| IP probe against 0.75 GHz | +5.3 MHz, still moving 8 MHz after the restart | -0.11 MHz, steady after 12 ns |
-| the DCO's departure from its code's frequency in the step run | -12.7 to +8.0 MHz | -8.8 to +0.6 MHz |
+| Over 100 cycles, divided by 1.667 ns | earlier DCO, tt | final DCO, tt | final DCO, ff |
+|---|---|---|---|
+| model_error_pct, transistors against the model | 137% | 65.7% | 58.6% |
+| design_error_pct, transistors against the design | 74% | 50.8% | 88.9% |
+| model_design_error_pct, model against the design | 65% | 61.0% | 42.5% |
+| IP probe against 0.75 GHz | +5.3 MHz, still moving 8 MHz after the restart | -0.11 MHz, steady after 12 ns | -2.6 MHz |
+| the DCO's departure from its code's frequency in the step run | -12.7 to +8.0 MHz | -8.8 to +0.6 MHz | up to 9.0 MHz |
 
 With the earlier DCO the IP was not at rest when it restarted, and the TDC's activity moved its bias (doc/failures/loop-tdc-activity-moves-dco.md). With the final DCO the probe runs steady at the lock code and ibias_dco holds within 1.2 mV through the step run, yet once the reference starts the DCO still slows by 3.5 MHz within three cycles at an unchanged fine code, while ibias_tdc falls by 26 mV over the run and the DCO's starved rail rises by 0.8 mV. The path from the TDC's activity to the ring is not found yet. These figures are in the step run's `frequencies.txt`.
 
