@@ -16,40 +16,41 @@ The single run from a preset start on transistors is `long` (make loop-long).
 
 import argparse
 import concurrent.futures
-import functools
 import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 
-from caddis import measure, snapshot
+from caddis import design, fits, measure, snapshot, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
-F_REF = 100e6
-T_REF = 1 / F_REF
+F_REF = design.F_REF
+T_REF = design.T_REF
 N_TARGET = 7.5
 F_TARGET = N_TARGET * F_REF
-BANDWIDTH = 1e6
 FINE_OFFSET = 16
-GEAR_CYCLES = 50
+GEAR_CYCLES = 100
 Q_DELAY = 2
 
 LONG_STEP_S = 1.5e-9
-SETTLE_STOP_US = 3.6
+SETTLE_STOP_US = 2.4
 SETTLE_BAND_S = 100e-12
 SETTLE_PHASE_S = 2e-9
 LOCK_STEP_S = 1e-9
-STEP_STOP_US = 1.2
+STEP_STOP_US = 1.05
 STEP_CYCLES = 10
 AGREEMENT_CYCLES = 100
 MODEL_PROBE_S = 45e-9
 MODEL_FREQUENCY_TOLERANCE = 2e-4
+IP_PROBE_S = 100e-9
+IP_PROBE_EDGE_S = 4e-9
 SNAPSHOT_US = 3.0
 SNAPSHOT_RETAKE_US = 0.8
 SNAPSHOT_SPACING_S = 3e-9
@@ -58,11 +59,7 @@ SNAPSHOT_TRIES = 4
 SNAPSHOT_TOLERANCE_CODES = 3
 LONG_STOP_US = 2.6
 LOR_EDGES = 4
-LOR_PERIODS = 12
-
-# tdc_cal's aim: a count sum of 50 over both half periods, and the coarse step's reach
-TDC_TARGET_SUM = 50
-TDC_COARSE_REACH = 3
+LOR_PERIODS = 10
 
 # The behavioural divider reads its ratio only once the logic first moves it, so its first edge
 # follows the reference's first falling edge and cannot be placed against the reference. The
@@ -97,13 +94,15 @@ FINE_NODES = [f"v(xpll.fine{bit})" for bit in range(7, -1, -1)]
 RATIO_NODES = [f"v(xpll.ratio{bit})" for bit in range(3, -1, -1)]
 BASE_NODES = ["v(ref_clk)", "v(xpll.div)", "v(clk_out)", "i(vsupply)", "v(xpll.vreg)"] + FINE_NODES
 STEP_NODES = BASE_NODES + ["v(xpll.dco_out)"] + RATIO_NODES + ["v(xpll.xdivider.mod0)"]
+# bias lines that the step run also records, for the DCO's frequency against its code
+BIAS_NODES = ["v(xpll.ibias_dco)", "v(xpll.ibias_tdc)"]
+STARVE_NODE = "v(xpll.xdco.vstarve)"
 MODEL_STEP_NODES = BASE_NODES + ["v(xpll.dco_out)"]
+PROBE_NODES = ["v(ref_clk)", "v(xpll.dco_out)", "v(xpll.vreg)"]
 WAVE_COLUMNS = len(BASE_NODES)
 BAND_NODES = [f"v(xpll.band{bit})" for bit in range(3, -1, -1)]
 PVT_NODES = [f"v(xpll.pvt_cap{bit})" for bit in range(5, -1, -1)]
 LOR_NODES = BASE_NODES + ["v(xpll.lor)"] + BAND_NODES + PVT_NODES
-
-CELLS = ("bias", "ldo", "dco", "div23_cell", "pfd", "tdc_front", "tdc_cell", "clk_switch", "clk_buf")
 
 # Tolerances for long runs of mostly digital activity, with the step held to 50 a DCO cycle.
 # KLU rather than the default sparse solver: on a 60 ns step run it kept the DCO's edges within
@@ -112,127 +111,13 @@ CELLS = ("bias", "ldo", "dco", "div23_cell", "pfd", "tdc_front", "tdc_cell", "cl
 GOOD_RISE_S = 1e-9
 SIM_OPTIONS = ".options klu method=trap reltol=2e-3 vntol=1e-4 abstol=1e-9 chgtol=1e-13 bypass=1"
 STEP_TIME = 1 / (50 * F_TARGET)
+# The settling run's DCO integrates its phase exactly, so its time step is held to 25 a cycle,
+# which halves that run's time points; the transistor blocks still set their own steps.
+SETTLE_STEP_TIME = 1 / (25 * F_TARGET)
 
 
-class LoopError(RuntimeError):
+class LoopError(spice.SpiceError):
     pass
-
-
-class Corner:
-    """The corner's environment as signoff gives it."""
-
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-                                     "SIGNOFF_VDD", "SIGNOFF_TEMP") if not os.environ.get(name)]
-        if missing:
-            raise LoopError("run under signoff (signoff sim signoff/caddis.toml loop): missing " + " ".join(missing))
-        self.header = Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.name = os.environ["SIGNOFF_CORNER"]
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.temp = float(os.environ["SIGNOFF_TEMP"])
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise LoopError(f"{path}: not found")
-
-    def cell_includes(self):
-        """signoff's netlist of the bench's own cell, and the other leaf cells' schematic netlists.
-
-        signoff hands the command bench only its own cell (the DCO, extracted once drawn), so
-        the rest come from make netlists.
-        """
-        defined = set(re.findall(r"^\.subckt\s+(\S+)", self.netlist.read_text(), re.M | re.I))
-        lines = [f".include {self.netlist}"]
-        for cell in CELLS:
-            if cell in defined:
-                continue
-            path = ROOT / "build" / "schematic" / f"{cell}.spice"
-            if not path.is_file():
-                raise LoopError(f"{path}: not found; run make netlists")
-            lines.append(f".include {path}")
-        return "\n".join(lines)
-
-
-def parse_figures(text):
-    """Lines `name = number` as a dict; the last value of a name wins."""
-    figures = {}
-    for match in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    return figures
-
-
-def run_ngspice(deck, folder, name):
-    """Run one deck in batch mode; any ngspice error fails the run. Returns its log and CPU seconds."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-    shutil.copy(ROOT / ".spiceinit", folder / ".spiceinit")
-    with log_path.open("w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_file,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        # wait4 gives this child's own CPU time, also while another run goes on beside it
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    log = log_path.read_text(errors="replace")
-    errors = [line for line in log.splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.I) and "no error" not in line.lower()]
-    if process.returncode != 0 or errors:
-        tail = "\n".join((errors or log.splitlines())[-15:])
-        raise LoopError(f"ngspice failed on {deck_path} (exit {process.returncode}):\n{tail}")
-    return log, usage.ru_utime + usage.ru_stime
-
-
-def bench_deck(corner, bench, params=None):
-    """A bench deck as signoff would run it: header, cells, then the deck with its includes inlined."""
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    lines = text.splitlines()
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.I)
-        body.append(f".include {ROOT / match.group(1)}" if match else line)
-    extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
-    return f"{lines[0]}\n.include {corner.header}\n{corner.cell_includes()}\n{extra}" + "\n".join(body) + "\n"
-
-
-def tdc_trim(tdc):
-    """The coarse and PVT_CAP codes that tdc_cal settles on, from the line's fitted law.
-
-    The count sum over both half periods is about T_REF over the step. tdc_cal steps the
-    coarse code from 1 at PVT_CAP 32 until the sum is within COARSE_REACH of 50, an end is
-    reached or the direction turns, then walks PVT_CAP to the code whose sum lies nearest 50.
-    """
-    def step(code, coarse):
-        return (tdc["step_zero"] + tdc["step_code"] * code) * tdc["coarse_factors"][coarse]
-
-    coarse, moved = 1, None
-    while True:
-        total = T_REF / step(32, coarse)
-        up = total < TDC_TARGET_SUM
-        if abs(total - TDC_TARGET_SUM) <= TDC_COARSE_REACH or (up and coarse == 3) or (not up and coarse == 0) \
-                or (moved is not None and moved != up):
-            break
-        coarse, moved = coarse + (1 if up else -1), up
-    code = min(range(64), key=lambda candidate: abs(T_REF / step(candidate, coarse) - TDC_TARGET_SUM))
-    failed = code in (0, 63) and abs(T_REF / step(code, coarse) - TDC_TARGET_SUM) > 0.5
-    return coarse, code, step(code, coarse), failed
-
-
-def logic_setting(law, target=F_TARGET):
-    """Range, band and fine code for the target, chosen as the logic's search does: the range
-    whose band 8 at fine 128 runs nearest the target, then the band nearest it at fine 128, then
-    the fine code from the tuning law."""
-    from caddis import model
-
-    range_code = min(range(8), key=lambda code: abs(model.tuned_frequency(law, code, 8, 128) - target))
-    band = min(range(16), key=lambda code: abs(model.tuned_frequency(law, range_code, code, 128) - target))
-    period = law["range_factors"][range_code] / target
-    fine = round((period - law["t_zero"] - law["t_band"] * band) / law["t_fine"])
-    return range_code, band, fine
 
 
 def measure_blocks(corner, folder):
@@ -242,132 +127,56 @@ def measure_blocks(corner, folder):
     trimmed TDC step, so it takes them from the fitted tuning and line laws rather than from the
     whole dco and tdc benches.
     """
-    from caddis import model
-
     try:
-        measured = model.measure_blocks(corner, folder, tone=False)
-    except model.ModelError as error:
+        measured = fits.measure_blocks(corner, folder, tone=False, timing_and_start=False)
+    except fits.FitError as error:
         raise LoopError(f"block decks: {error}") from None
     law, tdc = measured["law"], measured["tdc"]
-    range_code, band, fine = logic_setting(law)
+    range_code, band, fine = fits.logic_setting(law, F_TARGET)
     if not 0 <= fine <= 255:
         raise LoopError(f"no fine code holds 0.75 GHz at {corner.name} (range {range_code}, band {band}, fine {fine})")
-    coarse, code, step, failed = tdc_trim(tdc)
+    coarse, code, step, failed = design.tdc_trim(tdc)
     if failed:
         raise LoopError(f"TDC compensation fails at {corner.name} (code {code}, coarse {coarse})")
-    frequency = model.tuned_frequency(law, range_code, band, fine)
+    frequency = fits.tuned_frequency(law, range_code, band, fine)
     return {
         "range_075": range_code, "band_075": band, "fine_075": fine, "f_075_ghz": frequency / 1e9,
-        "kdco_mhz": model.fine_gain(law, range_code, band, fine) / 1e6,
+        "kdco_mhz": fits.fine_gain(law, range_code, band, fine) / 1e6,
         "current_ma": law["i_per_hz"] * frequency * 1e3, "vreg_075_v": law["vreg_ref"],
         "cal_code": code, "coarse_code": coarse, "step_ps": step * 1e12, "cal_fail": 0,
-        "cpu_s": measured["cpu_s"],
+        "cpu_s": measured["cpu_s"], "law": law, "tdc_offset_ps": tdc["offset_s"] * 1e12,
     }
 
 
-# Reference cycles from a phase error to the fine code's first effect on the divider edge beyond
-# the DCO's own cycle: the sampling edge, the registered TDC word and the filter's three stages
-LOOP_DELAY_CYCLES = 4
-PHASE_MARGIN_DEG = 55
-
-
-@functools.lru_cache(maxsize=None)
-def normalised_gains(delay=LOOP_DELAY_CYCLES, bandwidth=BANDWIDTH, margin=PHASE_MARGIN_DEG, f_ref=F_REF):
-    """kp and ki times the loop's gain k, for the sampled loop with its latency.
-
-    Per reference cycle the open loop is L(z) = k (kp + ki / (1 - 1/z)) / (z - 1) / z^delay,
-    so it depends on k kp and k ki alone. Over a grid of both we keep the pair with at least
-    `margin` degrees of phase margin and a closed-loop -3 dB bandwidth within 10% of
-    `bandwidth` that has the largest integral gain.
-    """
-    f = np.logspace(4, math.log10(0.49 * f_ref), 400)
-    zi = np.exp(-2j * math.pi * f / f_ref)
-    gp = np.logspace(-2.5, -0.3, 100)[:, None, None]
-    gi = np.logspace(-4, -1.3, 100)[None, :, None]
-    loop = (gp + gi / (1 - zi)) * zi / (1 - zi) * zi ** delay
-    below = np.abs(loop) < 1
-    crossing = np.argmax(below, axis=2)
-    at_crossing = np.take_along_axis(loop, crossing[..., None], axis=2)[..., 0]
-    phase_margin = np.degrees(np.angle(-at_crossing))
-    closed = np.abs(loop / (1 + loop))
-    corner = f[np.argmax(closed < 1 / math.sqrt(2), axis=2)]
-    usable = below.any(axis=2) & (phase_margin >= margin) & (closed[..., -1] < 1 / math.sqrt(2))
-    near = usable & (np.abs(np.log(corner / bandwidth)) < math.log(1.1))
-    if not near.any():
-        raise LoopError(f"no gains give {margin} degrees and {bandwidth:.3g} Hz with a delay of {delay} cycles")
-    # the PI zero sets the slow tail of the settling, so the largest integral gain wins
-    i, j = np.unravel_index(np.argmax(np.where(near, np.broadcast_to(gi[..., 0], near.shape), -np.inf)), near.shape)
-    return float(gp[i, 0, 0]), float(gi[0, j, 0]), float(phase_margin[i, j]), float(corner[i, j])
-
-
-def loop_gains(kdco_hz, step_s, f_out=F_TARGET, f_ref=F_REF, bandwidth=BANDWIDTH):
-    """Proportional and integral gains, in fine codes per TDC LSB, for a type-II loop.
-
-    One code moves the output by kdco_hz, which moves the divider edge by kdco/f_out of a
-    reference period per cycle, that is k = kdco / f_out * T_ref / step LSB per cycle.
-    """
-    if kdco_hz <= 0 or step_s <= 0:
-        raise LoopError(f"DCO gain {kdco_hz} Hz and TDC step {step_s} s must be positive")
-    k = kdco_hz / f_out / (f_ref * step_s)
-    gp, gi, _, _ = normalised_gains(bandwidth=bandwidth, f_ref=f_ref)
-    return gp / k, gi / k
-
-
-def gain_registers(kp, ki):
-    """Register codes: kp in 1/32 code per half LSB, ki in 1/2048 code per half LSB."""
-    kp_code = round(kp / 2 * 32)
-    ki_code = round(ki / 2 * 2048)
-    if not (1 <= kp_code <= 255 and 1 <= ki_code <= 255):
-        raise LoopError(f"gains kp={kp:.3f}, ki={ki:.5f} do not fit the registers ({kp_code}, {ki_code})")
-    return kp_code, ki_code
-
-
-def cancellation_register(step_s, n=N_TARGET, f_ref=F_REF):
-    """kc, the DCO period over the trimmed TDC step, in 8.8 fixed point (51/N after a good trim)."""
-    code = round(1 / (n * f_ref) / step_s * 256)
-    if not 0 < code < 65536:
-        raise LoopError(f"cancellation gain {code / 256:.3f} does not fit its register")
-    return code
-
-
-def n_word(n):
-    integer = int(math.floor(n))
-    fraction = round((n - integer) * 65536)
-    return (integer << 16) | fraction
+BUILT_LOGIC = {}
+BUILT_LOCK = threading.Lock()
 
 
 def build_logic(folder, parameters):
-    """Verilate the logic with its configuration as parameters, for d_cosim."""
+    """Verilate the logic with its configuration as parameters, for d_cosim. A configuration
+    built before in this process is copied rather than built again."""
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [ROOT / "rtl" / "sim" / "caddis_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
-    top = "caddis_cosim"
-    options = [f"-G{key}={value}" for key, value in parameters.items()]
-    return vlnggen(folder, "caddis_logic.so", options + ["--top-module", top] + [str(s) for s in sources])
-
-
-def vlnggen(folder, name, arguments):
-    """ngspice's vlnggen names its library after a .v source; ours are .sv, so we rename it."""
-    build = folder / f"{Path(name).stem}_build"
-    if build.exists():
-        shutil.rmtree(build)
-    build.mkdir(parents=True)
-    log = build / "vlnggen.log"
-    result = subprocess.run(["ngspice", "vlnggen", "--", "-Wno-fatal"] + arguments, cwd=build, stdout=log.open("w"),
-                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    libraries = sorted(set(build.glob("*.so")) | set(build.glob(".so")))
-    if result.returncode != 0 or len(libraries) != 1:
-        raise LoopError(f"vlnggen failed for {name}; see {log}")
-    target = folder / name
-    shutil.move(str(libraries[0]), target)
-    return target
+    key = tuple(sorted(parameters.items()))
+    with BUILT_LOCK:
+        built = BUILT_LOGIC.get(key)
+        if built is not None and built.is_file():
+            shutil.copy(built, folder / "caddis_logic.so")
+            return folder / "caddis_logic.so"
+        sources = [ROOT / "rtl" / "sim" / "caddis_cosim.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+        options = [f"-G{name}={value}" for name, value in parameters.items()]
+        target = spice.vlnggen(folder, "caddis_logic.so", options + ["--top-module", "caddis_cosim"]
+                         + [str(source) for source in sources])
+        BUILT_LOGIC[key] = target
+        return target
 
 
 def build_models(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = folder / "dco_model.osdi"
-    result = subprocess.run(["openvaf", str(ROOT / "model" / "dco.va"), "-o", str(osdi)], capture_output=True, text=True)
+    osdi = folder / "dco_phase.osdi"
+    result = subprocess.run(["openvaf", str(ROOT / "model" / "dco_phase.va"), "-o", str(osdi)],
+                            capture_output=True, text=True)
     if result.returncode != 0 or not osdi.is_file():
-        raise LoopError("openvaf failed on model/dco.va:\n" + result.stdout + result.stderr)
+        raise LoopError("openvaf failed on model/dco_phase.va:\n" + result.stdout + result.stderr)
     return osdi
 
 
@@ -376,10 +185,10 @@ def top_level(step, presets):
     text = split_output_bridge((ROOT / "netlist" / "pll.spice").read_text(), presets)
     choice = STEPS[step]
     model_parameters = {
-        "dco": f" f_ref={presets['f_fit_hz']:.6g} band_ref={presets['band']} fine_ref={presets['fine_fit']}"
-               f" k_fine={presets['kdco_hz']:.6g} k_vreg={presets['kvreg_hz_per_v']:.6g}"
-               f" vreg_ref={presets['vreg_fit_v']:.6g} i_ring={presets['ring_a']:.6g}",
-        "tdc": f" step={presets['step_s']:.6g}",
+        "dco": f" t_base={presets['t_base_s']:.8g} t_band={presets['t_band_s']:.8g} {presets['fine_weights']}"
+               f" range_factor={presets['range_factor']:.8g} k_vreg=0 vreg_ref={presets['vreg_fit_v']:.6g}"
+               f" i_per_hz={presets['i_per_hz']:.6g} f_edge={F_TARGET:.6g}",
+        "tdc": f" step={presets['step_s']:.6g} offset={presets['tdc_offset_s']:.6g}",
         "divider": f" mid_cycle={presets.get('mid_cycle', 0)}",
     }
     for cell, model in BEHAVIOURAL_NAMES.items():
@@ -438,34 +247,52 @@ def split_output_bridge(text, presets):
     return text[:match.start()] + "\n".join(lines) + text[match.end():]
 
 
+def filter_registers(blocks):
+    """kp and ki register codes from the DCO's gain and the trimmed TDC step."""
+    kp, ki = design.loop_gains(blocks["kdco_mhz"] * 1e6, blocks["step_ps"] * 1e-12, F_TARGET)
+    return design.gain_registers(kp, ki)
+
+
 def logic_parameters(blocks, fine_start, gear_cycles, hold_cycles=0):
-    kp, ki = loop_gains(blocks["kdco_mhz"] * 1e6, blocks["step_ps"] * 1e-12)
-    kp_code, ki_code = gain_registers(kp, ki)
+    kp_code, ki_code = filter_registers(blocks)
     return {
-        "N_WORD": n_word(N_TARGET), "KP": kp_code, "KI": ki_code,
-        "KC": cancellation_register(blocks["step_ps"] * 1e-12), "Q_DELAY": Q_DELAY, "GEAR_CYCLES": gear_cycles,
+        "N_WORD": design.n_word(N_TARGET), "KP": kp_code, "KI": ki_code,
+        "KC": design.cancellation_register(blocks["step_ps"] * 1e-12, N_TARGET), "Q_DELAY": Q_DELAY,
+        "GEAR_CYCLES": gear_cycles,
         "HOLD_CYCLES": hold_cycles, "PRESET": 1,
         "RANGE_OVR": int(blocks["range_075"]), "BAND_OVR": int(blocks["band_075"]), "FINE_OVR": fine_start,
         "PVT_OVR": int(blocks["cal_code"]), "COARSE_OVR": int(blocks["coarse_code"]),
     }
 
 
-def presets_for(blocks, fine_start):
-    """Codes and the behavioural blocks' fit. The behavioural DCO takes no vreg term: it draws
-    the ring's measured current as a DC load, which leaves the regulator wandering by several mV
-    over microseconds where the real ring does not, and at the measured sensitivity that wander
-    would move the model's frequency by megahertz."""
-    return {"kdco_hz": blocks["kdco_mhz"] * 1e6, "band": int(blocks["band_075"]), "fine_fit": int(blocks["fine_075"]),
-            "f_fit_hz": blocks["f_075_ghz"] * 1e9, "kvreg_hz_per_v": 0.0,
-            "vreg_fit_v": blocks["vreg_075_v"], "ring_a": blocks["current_ma"] * 1e-3, "step_s": blocks["step_ps"] * 1e-12,
-            "fine_start": fine_start, "pvt_cap": int(blocks["cal_code"]), "range": int(blocks["range_075"]),
+def presets_for(blocks, fine_start, measured=None):
+    """Codes and the behavioural blocks' fit.
+
+    The behavioural DCO follows the fitted period law at the held range. With measured, a
+    (fine code, frequency) pair, its range factor is scaled so that it runs at that frequency
+    at that code. It takes no vreg term: it draws the ring's mean current, which leaves the
+    regulator wandering by several mV over microseconds where the real ring does not, and at
+    the measured sensitivity that wander would move the model's frequency by megahertz.
+    """
+    law = blocks["law"]
+    range_code, band = int(blocks["range_075"]), int(blocks["band_075"])
+    factor = law["range_factors"][range_code]
+    if measured is not None:
+        fine, frequency = measured
+        factor *= frequency / fits.tuned_frequency(law, range_code, band, fine)
+    return {"t_base_s": law["t_zero"], "t_band_s": law["t_band"], "fine_weights": fits.fine_weight_parameters(law),
+            "range_factor": factor,
+            "i_per_hz": law["i_per_hz"], "band": band,
+            "vreg_fit_v": blocks["vreg_075_v"], "step_s": blocks["step_ps"] * 1e-12,
+            "tdc_offset_s": blocks["tdc_offset_ps"] * 1e-12,
+            "fine_start": fine_start, "pvt_cap": int(blocks["cal_code"]), "range": range_code,
             "coarse": int(blocks["coarse_code"])}
 
 
-def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0):
+def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0, measured=None):
     """Build the logic (and the behavioural models where the step has any) into the run folder."""
     parameters = logic_parameters(blocks, fine_start, gear_cycles, hold_cycles)
-    presets = presets_for(blocks, fine_start)
+    presets = presets_for(blocks, fine_start, measured)
     parameters["OUT_INVERT"], parameters["OUT_INVERT_EXT"] = inversion_masks(presets)
     build_logic(folder, parameters)
     if not all(STEPS[step].values()):
@@ -473,7 +300,7 @@ def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0):
     return presets
 
 
-def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial="", ref_edges=None):
+def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial="", ref_edges=None, step_time=STEP_TIME):
     """The closed-loop deck: IP top level, reference through a pad driver, supply and probes.
 
     The logic's outputs start at their preset levels (see inversion_masks), so the operating
@@ -489,7 +316,7 @@ def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial="", ref_e
     if behavioural:
         includes += [ROOT / "model" / "blocks.spice", ROOT / "model" / "loop_model.spice"]
     include_lines = "\n".join(f".include {path}" for path in includes)
-    osdi = "pre_osdi dco_model.osdi\n" if behavioural else ""
+    osdi = "pre_osdi dco_phase.osdi\n" if behavioural else ""
     probes = " ".join(nodes)
     reference = f"pulse(0 {{vdd}} {ref_delay_s:.6e} 50p 50p {0.5 * T_REF - 50e-12:.6e} {T_REF:.6e})"
     if ref_edges is not None:
@@ -523,7 +350,7 @@ cload clk_out 0 200f
 {initial}
 
 {SIM_OPTIONS}
-.tran {STEP_TIME:.4g} {stop_s:.6g}
+.tran {step_time:.4g} {stop_s:.6g}
 .control
 {osdi}save {probes}
 run
@@ -542,30 +369,29 @@ SNAPSHOT_DRIVEN = re.compile(r"en_bias|en_ldo|fast_start|en_dco|range\d|band\d|f
 SNAPSHOT_LEAVE_OUT = (r"vdd", r"mark", r"xpll\.b_\w+")
 # the codes' own nets, which a retake with other codes must not hold at their old levels
 OP_FAILED = "Dynamic gmin stepping failed"
+# ngspice goes on to true gmin or source stepping after a failed dynamic step, and a start that
+# one of those completes is a start
+OP_RECOVERED = re.compile(r"(true gmin|source) stepping completed", re.I)
+
+
+def operating_point_failed(log):
+    """Whether ngspice found no operating point: dynamic gmin stepping failed and no later
+    stepping completed."""
+    return OP_FAILED in log and not OP_RECOVERED.search(log.split(OP_FAILED, 1)[1])
 SNAPSHOT_CODES = (r"xpll\.(fine|band|range)\d", r"xpll\.xdr_(fine|band|range)\d\.\S+")
-
-
-def statements(text):
-    """SPICE lines with their continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    return joined
 
 
 def snapshot_core(presets, restart=False, bias_at_start=False):
     """The IP's bias, regulator, DCO and divider with their instance names, their logic
-    inputs held at the preset levels through the same output stages, and the TDC's bias diode.
+    inputs held at the preset levels through the same output stages, and the TDC's load on
+    its bias line.
     A restart from an earlier snapshot holds every input at its running level from the start,
     and bias_at_start holds the bias block's en high through the operating point.
     """
     levels = preset_outputs(presets)
     body = []
     found = set()
-    for statement in statements((ROOT / "netlist" / "pll.spice").read_text()):
+    for statement in spice.statements((ROOT / "netlist" / "pll.spice").read_text()):
         fields = statement.split()
         if not fields:
             continue
@@ -593,8 +419,7 @@ def snapshot_core(presets, restart=False, bias_at_start=False):
             found.add(fields[0])
     if found != set(SNAPSHOT_INSTANCES):
         raise LoopError(f"netlist/pll.spice lacks {sorted(set(SNAPSHOT_INSTANCES) - found)}")
-    body.append("xtdc_diode ibias_tdc ibias_tdc vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 "
-                "ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1")
+    body.append(fits.tdc_bias_load("ibias_tdc", "vss"))
     return ".subckt caddis_pll_core vdd vss\n" + "\n".join(body) + "\n.ends\n"
 
 
@@ -655,13 +480,13 @@ def take_snapshot(corner, presets, folder, lead_s, start=None):
         # The core's operating point with the bias block off is found at tt, but at ss dynamic
         # gmin stepping fails there and ends on a false solution with vreg collapsing, while
         # with the bias block on it converges. We take whichever start converges.
-        log, cpu = run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, operating_point=True),
+        log, cpu = spice.run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, operating_point=True),
                                folder, "operating_point")
         bias_at_start = OP_FAILED in log
-    log, seconds = run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, initial, bias_at_start), folder,
+    log, seconds = spice.run_ngspice(snapshot_deck(corner, presets, instants, 30e-9, initial, bias_at_start), folder,
                                "snapshot")
     cpu += seconds
-    if OP_FAILED in log:
+    if operating_point_failed(log):
         raise LoopError(f"the snapshot's operating point did not converge ({OP_FAILED.lower()}); see {folder}")
     names, values = snapshot.read_raw(folder / "snapshot.raw")
     column = {name: index for index, name in enumerate(names)}
@@ -694,7 +519,7 @@ def take_snapshot(corner, presets, folder, lead_s, start=None):
 def pad_delay(corner, step, presets, folder):
     """The reference pad's delay into the IP's load, from a short run with one reference edge."""
     probe_edge = 12e-9
-    _, cpu = run_ngspice(ip_deck(corner, step, presets, probe_edge + 2e-9, probe_edge, BASE_NODES), folder, "pad")
+    _, cpu = spice.run_ngspice(ip_deck(corner, step, presets, probe_edge + 2e-9, probe_edge, BASE_NODES), folder, "pad")
     time, signals = measure.read_wrdata(folder / "waves.txt", columns=WAVE_COLUMNS)
     reference = measure.crossings(time, signals[0], corner.vdd / 2, "rise")
     if reference.size != 1:
@@ -818,9 +643,9 @@ def model_error(transistor_s, model_s, step_s):
     return float(np.max(np.abs(transistor_s - model_s)) / step_s * 100)
 
 
-def step_analysis(folder, vdd, step_s, fine_lock, kdco_hz, tdc_step_s, cycles=STEP_CYCLES):
+def step_analysis(folder, vdd, step_s, fine_lock, kdco_hz, tdc_step_s, cycles=STEP_CYCLES, extra=0):
     """Counts, correction signs and the response of the run started in lock with a phase step."""
-    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(STEP_NODES))
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(STEP_NODES) + extra)
     ref, div, out, current, vreg = signals[:5]
     fine_bits = signals[5:13]
     dco, ratio_bits, mod0 = signals[13], signals[14:18], signals[18]
@@ -851,8 +676,9 @@ def model_step_analysis(folder, vdd, step_s):
     time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(MODEL_STEP_NODES))
     level = vdd / 2
     ref_edges, div_edges, dco_edges = (measure.crossings(time, signals[index], level, "rise") for index in (0, 1, 13))
-    response, _, boundaries = phase_response(ref_edges, div_edges, dco_edges, step_s, AGREEMENT_CYCLES)
-    return {"response_s": response, "initial_phase_error_ns": float(boundaries[0] - ref_edges[0]) * 1e9}
+    response, counts, boundaries = phase_response(ref_edges, div_edges, dco_edges, step_s, AGREEMENT_CYCLES)
+    return {"response_s": response, "first_count": int(counts[0]),
+            "initial_phase_error_ns": float(boundaries[0] - ref_edges[0]) * 1e9}
 
 
 def lor_analysis(folder, vdd, edges=LOR_EDGES):
@@ -939,7 +765,8 @@ def settling_run(corner, blocks, folder, taken, step="settling"):
     if pattern is not None:
         initial = snapshot.ic_card({name: value for name, value in taken["nodes"].items() if pattern.fullmatch(name)})
     ref_delay = SETTLE_REF_DELAY_S
-    _, cpu = run_ngspice(ip_deck(corner, step, presets, SETTLE_STOP_US * 1e-6, ref_delay, BASE_NODES, initial),
+    _, cpu = spice.run_ngspice(ip_deck(corner, step, presets, SETTLE_STOP_US * 1e-6, ref_delay, BASE_NODES, initial,
+                                 step_time=STEP_TIME if STEPS[step]["dco"] else SETTLE_STEP_TIME),
                          folder, "loop")
     figures = settling_analysis(folder, corner.vdd, hold)
     figures.update({"cpu_min": cpu / 60, "hold_cycles": hold, "fine_start": fine_start})
@@ -976,60 +803,141 @@ def lock_snapshot(corner, blocks, folder, fine_offset, step_s):
     return taken
 
 
-def transistor_run(corner, blocks, folder, taken, fine_offset, step_s, stop_us, gear_cycles):
+def transistor_run(corner, blocks, folder, taken, fine_offset, step_s, stop_us, gear_cycles, nodes=STEP_NODES):
     """Every block on transistors, restarted from the snapshot with a phase step at the first
     reference edge."""
     presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"] + fine_offset, gear_cycles)
     # the reference's first edge (after the pad's delay) falls step_s before the divider's
     ref_delay = taken["divider_after_s"] - step_s - blocks["pad_delay_s"]
-    _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, stop_us * 1e-6, ref_delay, STEP_NODES,
+    _, cpu = spice.run_ngspice(ip_deck(corner, "transistors", presets, stop_us * 1e-6, ref_delay, nodes,
                                  taken["card"]), folder, "loop")
     return cpu
 
 
-def step_run(corner, blocks, folder, taken):
-    cpu = transistor_run(corner, blocks, folder, taken, 0, LOCK_STEP_S, STEP_STOP_US, 0)
+def bias_nodes(corner):
+    """The bias lines, and the DCO's starved rail where its netlist has one."""
+    text = corner.netlist.read_text() + (ROOT / "build" / "schematic" / "dco.spice").read_text()
+    return BIAS_NODES + ([STARVE_NODE] if re.search(r"\bvstarve\b", text) else [])
+
+
+def step_run(corner, blocks, folder, taken, probe_hz):
+    extra = bias_nodes(corner)
+    cpu = transistor_run(corner, blocks, folder, taken, 0, LOCK_STEP_S, STEP_STOP_US, 0, STEP_NODES + extra)
     figures = step_analysis(folder, corner.vdd, LOCK_STEP_S, taken["fine_lock"], blocks["kdco_mhz"],
-                            blocks["step_ps"] * 1e-12)
+                            blocks["step_ps"] * 1e-12, extra=len(extra))
+    figures.update(frequency_table(folder, corner.vdd, taken["fine_lock"], probe_hz, blocks["kdco_mhz"] * 1e6,
+                                   [name[2:-1].replace("xpll.", "") for name in extra]))
     figures["cpu_min"] = cpu / 60
     return figures
 
 
-def model_step_run(corner, blocks, folder, taken, step_s=LOCK_STEP_S):
-    """The step run on the model: every block behavioural, the DCO run where the snapshot ran
-    at its fine code, the divider started in the middle of its cycle, and the reference's first
-    edge step_s before the divider's first edge, as in the step run.
+def frequency_table(folder, vdd, fine_lock, probe_hz, kdco_hz, names, cycles=AGREEMENT_CYCLES):
+    """The DCO's frequency in each reference cycle of the step run against the one its fine code
+    gives (the probe's frequency at the lock code plus the fitted gain), with the mean of each
+    recorded bias line, written to frequencies.txt.
 
-    Probe runs with no reference edge give the DCO's frequency and the divider's first edge,
-    which the logic's preset outputs leave unchanged until the first reference edge arrives.
-    The behavioural DCO runs about 0.2% slow at this time step, so its fitted frequency is
-    moved by what the first probe measured before the second probe.
+    Returns the largest departure and each line's span over the cycles, in mV.
     """
-    fitted = dict(blocks, fine_075=taken["fine_lock"], f_075_ghz=taken["frequency_hz"] / 1e9)
-    presets = dict(prepare_logic(folder, "behavioural", fitted, taken["fine_lock"], 0), mid_cycle=1)
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(STEP_NODES) + len(names))
+    level = vdd / 2
+    references = measure.crossings(time, signals[0], level, "rise")
+    dco = measure.crossings(time, signals[13], level, "rise")
+    if references.size < cycles + 1:
+        raise LoopError(f"{references.size} reference edges in the step run, fewer than {cycles + 1}")
+    codes = fine_codes(time, signals[5:13], references[:cycles] + 5e-9, level)
+    rows = []
+    for cycle in range(cycles):
+        start, stop = references[cycle], references[cycle + 1]
+        edges = dco[(dco >= start) & (dco < stop)]
+        if edges.size < 3:
+            raise LoopError(f"{edges.size} DCO edges in reference cycle {cycle} of the step run")
+        inside = (time >= start) & (time < stop)
+        frequency = measure.mean_frequency(edges)
+        expected = probe_hz + kdco_hz * (codes[cycle] - fine_lock)
+        rows.append([cycle, codes[cycle], frequency / 1e6, (frequency - expected) / 1e6]
+                    + [float(signals[len(STEP_NODES) + index][inside].mean()) * 1e3 for index in range(len(names))])
+    rows = np.array(rows)
+    np.savetxt(folder / "frequencies.txt", rows, fmt="%.4f",
+               header="cycle, fine code, DCO frequency (MHz), departure from the code's frequency (MHz), mean "
+                      + ", ".join(f"{name} (mV)" for name in names))
+    figures = {"departure_mhz": float(np.max(np.abs(rows[:, 3])))}
+    for index, name in enumerate(names):
+        figures[f"{name}_span_mv"] = float(np.ptp(rows[:, 4 + index]))
+    return figures
+
+
+def ip_probe(corner, blocks, folder, taken):
+    """The IP's own DCO frequency at the lock code, and the reference pad's delay.
+
+    Every block is on transistors, restarted from the snapshot, and the logic holds its preset
+    codes until the one reference edge at the end of the run. The core lacks the output switch,
+    whose load moves the ring by about ten fine codes at tt, so the core's own frequency is not
+    the one that the step run starts from, and the IP's drifts for some tens of nanoseconds after
+    the restart. We take the mean over the second half of the run before the reference edge.
+    """
+    presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"], 0)
+    edge = IP_PROBE_S - IP_PROBE_EDGE_S
+    _, cpu = spice.run_ngspice(ip_deck(corner, "transistors", presets, IP_PROBE_S, edge, PROBE_NODES, taken["card"],
+                                 ref_edges=1), folder, "probe")
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(PROBE_NODES))
+    level = corner.vdd / 2
+    dco = measure.crossings(time, signals[1], level, "rise")
+    dco = dco[(dco >= edge / 2) & (dco <= edge)]
+    if dco.size < 10:
+        raise LoopError(f"the IP probe shows {dco.size} DCO edges in the second half before its reference edge")
+    reference = measure.crossings(time, signals[0], level, "rise")
+    if reference.size != 1:
+        raise LoopError(f"the IP probe shows {reference.size} reference edges, expected 1")
+    return measure.mean_frequency(dco), float(reference[0] - edge), cpu
+
+
+def model_step_run(corner, blocks, folder, taken, probe_hz, step_s=LOCK_STEP_S):
+    """The step run on the model: every block behavioural, the DCO fitted to run at the IP
+    probe's frequency at the lock code, the divider started in the middle of its cycle, and the
+    reference's first edge step_s before the divider's first edge, as in the step run.
+
+    A probe run with no reference edge gives the divider's first edge, which the logic's preset
+    outputs leave unchanged until the first reference edge arrives, and checks the frequency.
+    """
+    presets = dict(prepare_logic(folder, "behavioural", blocks, taken["fine_lock"], 0,
+                                 measured=(taken["fine_lock"], probe_hz)), mid_cycle=1)
     pad, cpu = pad_delay(corner, "behavioural", presets, folder)
-    for probe in range(2):
-        if probe:
-            presets = dict(presets, f_fit_hz=presets["f_fit_hz"] * taken["frequency_hz"] / frequency)
-        _, seconds = run_ngspice(ip_deck(corner, "behavioural", presets, MODEL_PROBE_S, 1e-6,
-                                         MODEL_STEP_NODES), folder, f"probe{probe}")
-        cpu += seconds
-        time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(MODEL_STEP_NODES))
-        dco = measure.crossings(time, signals[13], corner.vdd / 2, "rise")
-        frequency = measure.mean_frequency(dco[dco >= MODEL_PROBE_S / 4])
-    if abs(frequency / taken["frequency_hz"] - 1) > MODEL_FREQUENCY_TOLERANCE:
-        raise LoopError(f"the model's DCO runs {frequency / 1e6:.3f} MHz against the snapshot's "
-                        f"{taken['frequency_hz'] / 1e6:.3f} MHz")
+    _, seconds = spice.run_ngspice(ip_deck(corner, "behavioural", presets, MODEL_PROBE_S, 1e-6, MODEL_STEP_NODES),
+                             folder, "probe")
+    cpu += seconds
+    time, signals = measure.read_wrdata(folder / "waves.txt", columns=len(MODEL_STEP_NODES))
+    dco = measure.crossings(time, signals[13], corner.vdd / 2, "rise")
+    frequency = measure.mean_frequency(dco[dco >= MODEL_PROBE_S / 4])
+    if abs(frequency / probe_hz - 1) > MODEL_FREQUENCY_TOLERANCE:
+        raise LoopError(f"the model's DCO runs {frequency / 1e6:.3f} MHz against the IP's {probe_hz / 1e6:.3f} MHz")
 
     # the logic must see the reference's edge before any divider edge after its reset
     edges = measure.crossings(time, signals[1], corner.vdd / 2, "rise")
     if edges.size == 0 or edges[0] < GOOD_RISE_S + step_s + pad + 0.5e-9:
         raise LoopError("the model's divider gives no first edge that leaves room for the reference")
-    _, seconds = run_ngspice(ip_deck(corner, "behavioural", presets, edges[0] + STEP_STOP_US * 1e-6,
+    _, seconds = spice.run_ngspice(ip_deck(corner, "behavioural", presets, edges[0] + STEP_STOP_US * 1e-6,
                                      edges[0] - step_s - pad, MODEL_STEP_NODES), folder, "loop")
     figures = model_step_analysis(folder, corner.vdd, step_s)
     figures.update({"cpu_min": (cpu + seconds) / 60, "probe_mhz": frequency / 1e6})
     return figures
+
+
+def model_and_lor_runs(corner, blocks, folder, taken, probing):
+    """The model's step run at the IP probe's frequency, then the loss-of-reference run."""
+    probe_hz, pad, _ = probing.result()
+    blocks = dict(blocks, pad_delay_s=pad)
+    try:
+        model_figures = model_step_run(corner, blocks, folder / "model", taken, probe_hz)
+        model_failure = None
+    except (spice.SpiceError, measure.MeasureError) as error:
+        model_figures, model_failure = None, error
+    lor_figures = lor_run(corner, blocks, folder / "lor", taken)
+    return model_figures, model_failure, lor_figures
+
+
+def probed_step_run(corner, blocks, folder, taken, probing):
+    probe_hz, pad, _ = probing.result()
+    return step_run(corner, dict(blocks, pad_delay_s=pad), folder, taken, probe_hz)
 
 
 def long_run(corner, blocks, folder):
@@ -1040,17 +948,16 @@ def long_run(corner, blocks, folder):
     return figures
 
 
-def lor_run(corner, blocks, folder):
-    """Every block on transistors, restarted in lock from a snapshot with no phase step, and the
-    reference stopped low after LOR_EDGES edges."""
-    taken = lock_snapshot(corner, blocks, folder, 0, 0)
+def lor_run(corner, blocks, folder, taken):
+    """Every block on transistors, restarted in lock from the snapshot with no phase step, and
+    the reference stopped low after LOR_EDGES edges."""
     presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"], 0)
     ref_delay = taken["divider_after_s"] - blocks["pad_delay_s"]
     stop = ref_delay + (LOR_EDGES - 1 + LOR_PERIODS) * T_REF
-    _, cpu = run_ngspice(ip_deck(corner, "transistors", presets, stop, ref_delay, LOR_NODES, taken["card"],
+    _, cpu = spice.run_ngspice(ip_deck(corner, "transistors", presets, stop, ref_delay, LOR_NODES, taken["card"],
                                  ref_edges=LOR_EDGES), folder, "loop")
     figures = lor_analysis(folder, corner.vdd)
-    figures.update({"snapshot_cpu_min": taken["cpu_s"] / 60, "cpu_min": cpu / 60, "fine_lock": taken["fine_lock"]})
+    figures["cpu_min"] = cpu / 60
     return figures
 
 
@@ -1070,33 +977,45 @@ def print_run(prefix, figures, names):
         print(f"{prefix}{name} = {figures[name]:.6g}")
 
 
+def comparison(blocks, step_figures, model_figures, probe_hz, step_s=LOCK_STEP_S):
+    """The designed response beside both runs, and the differences as shares of the step the
+    loop sees.
+
+    The divider's first cycle runs at the preset ratio, not N, so from edge 1 on the loop sees
+    the step plus that cycle's excess, and every figure is divided by that larger step.
+    """
+    extra = (step_figures["counts"][0] - N_TARGET) / F_TARGET
+    seen = step_s + extra
+    kp, ki = design.register_gains(*filter_registers(blocks))
+    k = design.loop_gain(blocks["kdco_mhz"] * 1e6, blocks["step_ps"] * 1e-12, F_TARGET)
+    inputs = design.step_inputs(step_s, AGREEMENT_CYCLES, extra, probe_hz - F_TARGET, F_TARGET)
+    designed = design.designed_response(k * kp, k * ki, inputs)
+    transistors = step_figures["response_s"]
+    figures = {"step_seen_ns": seen * 1e9, "offset_mhz": (probe_hz - F_TARGET) / 1e6, "designed_s": designed,
+               "design_error_pct": model_error(transistors, designed, seen)}
+    if model_figures is not None:
+        figures["model_design_error_pct"] = model_error(model_figures["response_s"], designed, seen)
+        figures["model_error_pct"] = model_error(transistors, model_figures["response_s"], seen)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("stage", choices=["loop", "long", "lor", "bringup"],
-                        help="the two-run loop bench, the single long run, the loss-of-reference run, "
-                             "or one bring-up step")
+    parser.add_argument("stage", choices=["loop", "long", "bringup"],
+                        help="the loop bench (settling, step, model step and loss-of-reference runs), the single "
+                             "long run, or one bring-up step")
     parser.add_argument("--step", choices=sorted(STEPS), default="settling",
                         help="bringup: which blocks are on transistors (the rest behavioural)")
-    parser.add_argument("--assume", metavar="NAME=VALUE,...",
-                        help="bring-up only: take the block figures as given instead of measuring them")
     arguments = parser.parse_args(argv)
     try:
-        corner = Corner()
+        corner = spice.Corner()
         folder = corner.folder
-        if arguments.assume:
-            blocks = {key: float(value) for key, value in (item.split("=") for item in arguments.assume.split(","))}
-            blocks["cpu_s"] = 0.0
-            print("loop: block figures assumed, not measured", file=sys.stderr)
-        else:
-            blocks = measure_blocks(corner, folder / "blocks")
-        kp, ki = loop_gains(blocks["kdco_mhz"] * 1e6, blocks["step_ps"] * 1e-12)
+        blocks = measure_blocks(corner, folder / "blocks")
+        kp_code, ki_code = filter_registers(blocks)
         print(f"blocks: DCO tuning and TDC line decks at {corner.name}, fitted laws, schematic")
         print_run("", blocks, ("range_075", "band_075", "fine_075", "f_075_ghz", "kdco_mhz", "current_ma", "vreg_075_v",
-                               "coarse_code", "cal_code", "step_ps"))
-        print(f"kp_code = {gain_registers(kp, ki)[0]}\nki_code = {gain_registers(kp, ki)[1]}")
-        delay, probe_cpu = measured_pad_delay(corner, blocks, folder / "pad")
-        blocks["pad_delay_s"] = delay
-
+                               "coarse_code", "cal_code", "step_ps", "tdc_offset_ps"))
+        print(f"kp_code = {kp_code}\nki_code = {ki_code}")
         if arguments.stage == "bringup":
             taken = None
             if STEPS[arguments.step]["bias_ldo"]:
@@ -1111,16 +1030,8 @@ def main(argv=None):
                 print(f"bringup_tie_pp_ps = {figures['tie_pp_ps']:.6g}")
             return 0
 
-        if arguments.stage == "lor":
-            figures = lor_run(corner, blocks, folder / "lor")
-            print(f"loss-of-reference run: every block on transistors from a snapshot in lock, reference stopped "
-                  f"after {LOR_EDGES} edges, {corner.name}")
-            print_run("", figures, ("flag_periods", "code_change_lsb", "last_edge_us", "fine_lock",
-                                    "snapshot_cpu_min", "cpu_min"))
-            print(f"blocks_cpu_min = {blocks['cpu_s'] / 60:.6g}")
-            return 0
-
         if arguments.stage == "long":
+            blocks["pad_delay_s"], _ = measured_pad_delay(corner, blocks, folder / "pad")
             figures = long_run(corner, blocks, folder / "long")
             print(f"long run: every block on transistors from a snapshot, fine code {FINE_OFFSET} below, "
                   f"{LONG_STEP_S * 1e9:g} ns phase error, {corner.name}")
@@ -1136,62 +1047,113 @@ def main(argv=None):
             return 0 if settled else 1
 
         taken = lock_snapshot(corner, blocks, folder / "step", 0, LOCK_STEP_S)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        # three processes at most: the settling run, the probe and then the step run, and the
+        # model and lor runs once the probe has ended
+        with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
             settling = pool.submit(settling_run, corner, blocks, folder / "settling", taken)
-            stepping = pool.submit(step_run, corner, blocks, folder / "step", taken)
-            modelling = pool.submit(model_step_run, corner, blocks, folder / "model", taken)
-            settle_figures = settling.result()
-            step_figures = stepping.result()
-            # a failed model run leaves model_error_pct unprinted, not the transistor figures
-            try:
-                model_figures = modelling.result()
-            except (LoopError, measure.MeasureError) as error:
-                print(f"loop: model step run: {error}", file=sys.stderr)
-                model_figures = None
-        step_figures.update({"snapshot_ghz": taken["frequency_hz"] / 1e9, "snapshot_vreg_v": taken["vreg_v"],
-                             "fine_lock": taken["fine_lock"], "snapshot_tries": taken["tries"],
-                             "snapshot_cpu_min": taken["cpu_s"] / 60})
-    except (LoopError, measure.MeasureError) as error:
+            probing = pool.submit(ip_probe, corner, blocks, folder / "probe", taken)
+            stepping = pool.submit(probed_step_run, corner, blocks, folder / "step", taken, probing)
+            others = pool.submit(model_and_lor_runs, corner, blocks, folder, taken, probing)
+            concurrent.futures.wait([settling, probing, stepping, others])
+    except (spice.SpiceError, design.DesignError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    print(f"settling run: DCO and divider behavioural, fitted to the dco bench at {corner.name}, "
-          f"every other block on transistors")
-    print_run("settling_", settle_figures, ("fine_start", "hold_cycles", "settle_us", "initial_phase_error_ns",
-                                            "final_frequency_ghz", "final_fine_code", "vreg_excursion_mv", "run_us",
-                                            "cpu_min"))
-    print(f"step run: every block on transistors, from a snapshot in lock, "
-          f"{LOCK_STEP_S * 1e9:g} ns phase step, {corner.name}")
-    print_run("step_", step_figures, ("initial_phase_error_ns", "vreg_excursion_mv", "analog_power_mw",
-                                      "fine_lock", "snapshot_ghz", "snapshot_vreg_v", "snapshot_tries",
-                                      "snapshot_cpu_min", "cpu_min"))
-    print("step run, cycle by cycle: count, ratio given, phase error (ps), fine code in the next cycle")
-    for cycle in range(STEP_CYCLES):
-        print(f"  {cycle} {step_figures['counts'][cycle]} {step_figures['given'][cycle]} "
-              f"{step_figures['errors_ps'][cycle]:.0f} {step_figures['codes'][cycle + 1]}")
-    print(f"count_errors = {step_figures['count_errors']}")
-    print(f"correction_sign_errors = {step_figures['correction_sign_errors']}")
-    status = 1
-    if model_figures is not None:
-        print(f"model step run: every block behavioural, fitted at {corner.name}, DCO at the snapshot's frequency, "
-              f"{LOCK_STEP_S * 1e9:g} ns phase step")
-        print_run("model_step_", model_figures, ("initial_phase_error_ns", "probe_mhz", "cpu_min"))
-        print(f"phase error over {AGREEMENT_CYCLES} reference cycles (ps), transistors then model, every tenth cycle")
-        for cycle in range(0, AGREEMENT_CYCLES + 1, 10):
-            print(f"  {cycle} {step_figures['response_s'][cycle] * 1e12:.0f} "
-                  f"{model_figures['response_s'][cycle] * 1e12:.0f}")
+    # a failed run leaves its own figures and those that need it unprinted, not the others
+    failures = []
+
+    def outcome(future, name):
         try:
-            agreement = model_error(step_figures["response_s"], model_figures["response_s"], LOCK_STEP_S)
-            print(f"model_error_pct = {agreement:.6g}")
-            status = 0
-        except LoopError as error:
-            print(f"loop: {error}", file=sys.stderr)
-    total = blocks["cpu_s"] / 60 + probe_cpu / 60 + settle_figures["cpu_min"] + step_figures["snapshot_cpu_min"] \
-        + step_figures["cpu_min"] + (model_figures["cpu_min"] if model_figures else 0)
+            return future.result()
+        except (spice.SpiceError, design.DesignError, measure.MeasureError) as error:
+            failures.append(f"{name}: {error}")
+            return None
+
+    settle_figures = outcome(settling, "settling run")
+    probed = outcome(probing, "IP probe")
+    step_figures = outcome(stepping, "step run") if probed else None
+    model_figures = model_failure = lor_figures = None
+    if probed:
+        result = outcome(others, "model and lor runs")
+        if result:
+            model_figures, model_failure, lor_figures = result
+            if model_failure is not None:
+                failures.append(f"model step run: {model_failure}")
+    total = blocks["cpu_s"] / 60 + taken["cpu_s"] / 60
+
+    if settle_figures:
+        print(f"settling run: DCO and divider behavioural, fitted to the tuning law at {corner.name}, "
+              f"every other block on transistors")
+        print_run("settling_", settle_figures, ("fine_start", "hold_cycles", "settle_us",
+                                                "initial_phase_error_ns", "final_frequency_ghz", "final_fine_code",
+                                                "vreg_excursion_mv", "run_us", "cpu_min"))
+        total += settle_figures["cpu_min"]
+    if probed:
+        probe_hz, pad_delay_s, probe_cpu = probed
+        print(f"IP probe: every block on transistors from the snapshot, no reference edge, {corner.name}")
+        print(f"probe_ghz = {probe_hz / 1e9:.6g}\nprobe_pad_delay_ps = {pad_delay_s * 1e12:.6g}\n"
+              f"probe_cpu_min = {probe_cpu / 60:.6g}")
+        total += probe_cpu / 60
+    print(f"snapshot_ghz = {taken['frequency_hz'] / 1e9:.6g}\nsnapshot_vreg_v = {taken['vreg_v']:.6g}\n"
+          f"fine_lock = {taken['fine_lock']}\nsnapshot_tries = {taken['tries']}\n"
+          f"snapshot_cpu_min = {taken['cpu_s'] / 60:.6g}")
+    if step_figures:
+        print(f"step run: every block on transistors, from a snapshot in lock, "
+              f"{LOCK_STEP_S * 1e9:g} ns phase step, {corner.name}")
+        print_run("step_", step_figures, ("initial_phase_error_ns", "vreg_excursion_mv", "analog_power_mw",
+                                          "departure_mhz", "cpu_min"))
+        for name in sorted(key for key in step_figures if key.endswith("_span_mv")):
+            print(f"step_{name} = {step_figures[name]:.6g}")
+        print("step run, cycle by cycle: count, ratio given, phase error (ps), fine code in the next cycle")
+        for cycle in range(STEP_CYCLES):
+            print(f"  {cycle} {step_figures['counts'][cycle]} {step_figures['given'][cycle]} "
+                  f"{step_figures['errors_ps'][cycle]:.0f} {step_figures['codes'][cycle + 1]}")
+        print(f"count_errors = {step_figures['count_errors']}")
+        print(f"correction_sign_errors = {step_figures['correction_sign_errors']}")
+        total += step_figures["cpu_min"]
+    if lor_figures:
+        print(f"loss-of-reference run: every block on transistors from the same snapshot, reference stopped "
+              f"after {LOR_EDGES} edges, {corner.name}")
+        print_run("lor_", lor_figures, ("flag_periods", "code_change_lsb", "last_edge_us", "cpu_min"))
+        total += lor_figures["cpu_min"]
+    if model_figures:
+        print(f"model step run: every block behavioural, fitted at {corner.name}, DCO at the IP probe's "
+              f"frequency, {LOCK_STEP_S * 1e9:g} ns phase step")
+        print_run("model_step_", model_figures, ("initial_phase_error_ns", "first_count", "probe_mhz", "cpu_min"))
+        total += model_figures["cpu_min"]
+
+    if step_figures:
+        try:
+            compared = comparison(blocks, step_figures, model_figures, probe_hz)
+        except (spice.SpiceError, design.DesignError) as error:
+            failures.append(f"comparison: {error}")
+            compared = None
+        if compared:
+            print(f"designed response: registers kp {kp_code} and ki {ki_code}, DCO gain {blocks['kdco_mhz']:.4g} "
+                  f"MHz, TDC step {blocks['step_ps']:.4g} ps, {design.LOOP_DELAY_CYCLES} cycles of latency, the "
+                  f"IP's {compared['offset_mhz']:+.3f} MHz offset, step seen {compared['step_seen_ns']:.4g} ns")
+            print(f"design_error_pct = {compared['design_error_pct']:.6g}")
+            if model_figures:
+                print(f"model_design_error_pct = {compared['model_design_error_pct']:.6g}")
+                print(f"model_error_pct = {compared['model_error_pct']:.6g}")
+            print(f"phase error over {AGREEMENT_CYCLES} reference cycles (ps): transistors, model, designed, "
+                  f"every tenth cycle")
+            modelled = model_figures["response_s"] if model_figures else np.full(AGREEMENT_CYCLES + 1, np.nan)
+            for cycle in range(0, AGREEMENT_CYCLES + 1, 10):
+                print(f"  {cycle} {step_figures['response_s'][cycle] * 1e12:.0f} {modelled[cycle] * 1e12:.0f} "
+                      f"{compared['designed_s'][cycle] * 1e12:.0f}")
+            np.savetxt(folder / "responses.txt", np.column_stack([step_figures["response_s"], modelled,
+                                                                  compared["designed_s"]]),
+                       header="phase error (s) at each reference edge: transistors model designed")
+
     print(f"blocks_cpu_min = {blocks['cpu_s'] / 60:.6g}")
     print(f"cpu_min = {total:.6g}")
+    for failure in failures:
+        print(f"loop: {failure}", file=sys.stderr)
 
     # a lock figure only from a settling run that left a whole microsecond after settling
+    if settle_figures is None:
+        return 1
     if not settled_with_hold(settle_figures):
         print(f"loop: settling run not settled {settle_figures['settle_us']:.2f} us into "
               f"{settle_figures['run_us']:.2f} us", file=sys.stderr)
@@ -1200,7 +1162,7 @@ def main(argv=None):
         print("loop: the settling run started with less than 1 ns of phase error", file=sys.stderr)
         return 1
     print(f"tie_pp_ps = {settle_figures['tie_pp_ps']:.6g}")
-    return status
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

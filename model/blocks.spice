@@ -1,18 +1,27 @@
 * Behavioural blocks for the loop model, with the transistor cells' ports
 *
 * Each stands in for one cell or level while the loop is brought up and for the model's
-* corner runs. The run folder holds dco_model.osdi.
+* corner runs. The run folder holds dco_phase.osdi.
 
-* DCO: tuning law fitted to the dco bench at its range code, which the loop runs hold, drawing
-* the ring's current from vreg so that
-* the regulator runs where it does with the real DCO
-.subckt dco_bhv vreg vdd vss en ibias range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
-+ f_ref=0.75e9 band_ref=8 fine_ref=128 k_band=30e6 k_fine=0.5e6 k_vreg=0 vreg_ref=1.5 i_ring=0
+* DCO: the model's phase-integrating ring of model/dco_phase.va with the tuning law and the fine
+* bits' weights fitted at the corner. The runs hold one range code, so one range factor serves every code. The ring
+* draws its current from vreg in proportion to its frequency, and its vreg term stays off (see
+* caddis/loop.py, presets_for).
+.subckt dco_bhv vreg vdd vss en fast_start ibias range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out
++ t_base=1.8e-9 t_band=-68e-12 t_fine0=-0.93e-12 t_fine1=-1.86e-12 t_fine2=-3.72e-12 t_fine3=-7.44e-12
++ t_fine4=-14.88e-12 t_fine5=-29.76e-12 t_fine6=-59.52e-12 t_fine7=-119.04e-12
++ range_factor=1 k_vreg=0 vreg_ref=1.5 i_per_hz=1.4e-12 f_edge=0.75e9
 rbias ibias vss 100k
-iring vreg vss {i_ring}
-nosc vreg vss band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out dco_va
-.model dco_va dco_model (f_ref={f_ref} band_ref={band_ref} fine_ref={fine_ref} k_band={k_band} k_fine={k_fine}
-+ k_vreg={k_vreg} vreg_ref={vreg_ref} vdd={vdd} vth={vdd/2})
+vrun run vss 1
+* The ring starts 0.5 ns in, because a ring running at the operating point would put its phase
+* node, which only a tiny leak holds at DC, near 1e21 V.
+bstart started vss v='v(en, vss) * min(max((time - 0.5n) / 0.1n, 0), 1)'
+nring vreg vss started run range2 range1 range0 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out dco_ring_bhv
+.model dco_ring_bhv dco_phase (t_base={t_base} t_band={t_band} t_fine0={t_fine0} t_fine1={t_fine1}
++ t_fine2={t_fine2} t_fine3={t_fine3} t_fine4={t_fine4} t_fine5={t_fine5} t_fine6={t_fine6} t_fine7={t_fine7}
++ range_factor0={range_factor} range_factor1={range_factor} range_factor2={range_factor} range_factor3={range_factor}
++ range_factor4={range_factor} range_factor5={range_factor} range_factor6={range_factor} range_factor7={range_factor}
++ k_vreg={k_vreg} vreg_ref={vreg_ref} i_per_hz={i_per_hz} f_edge={f_edge} vdd={vdd})
 .ends
 
 * divider: a 4-bit down counter of XSPICE gates that loads the ratio when it reaches 1,
@@ -78,13 +87,13 @@ aout [d_up d_dn] [up dn] pfdb_out
 
 .subckt tdc_bhv vdd vss ibias up dn ref comp phase pvt_cap5 pvt_cap4 pvt_cap3 pvt_cap2 pvt_cap1 pvt_cap0
 + tdc_coarse1 tdc_coarse0 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 sign
-+ step=196p
++ step=196p offset=0
 rbias ibias vss 100k
 vsettled settled vss 1
 ain [up dn ref comp phase pvt_cap5 pvt_cap4 pvt_cap3 pvt_cap2 pvt_cap1 pvt_cap0 tdc_coarse1 tdc_coarse0]
 + [d_up d_dn d_ref d_comp d_phase d_pvt5 d_pvt4 d_pvt3 d_pvt2 d_pvt1 d_pvt0 d_coarse1 d_coarse0] tdcb_in
 xmodel vss settled d_up d_dn d_ref d_comp d_phase d_pvt5 d_pvt4 d_pvt3 d_pvt2 d_pvt1 d_pvt0 d_coarse1 d_coarse0
-+ d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_sign tdc_model step_zero={step} step_code=0
++ d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_sign tdc_model step_zero={step} step_code=0 offset={offset}
 aout [d_sign d_q27 d_q26 d_q25 d_q24 d_q23 d_q22 d_q21 d_q20 d_q19 d_q18 d_q17 d_q16 d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
 + [sign q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] tdcb_out
 .model tdcb_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)

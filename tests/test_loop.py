@@ -3,62 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from caddis import loop
-
-
-def sampled_loop(kp, ki, k, delay, f):
-    zi = np.exp(-2j * np.pi * f / 100e6)
-    return k * (kp + ki / (1 - zi)) * zi / (1 - zi) * zi ** delay
-
-
-def margin_and_bandwidth(kp, ki, k, delay):
-    f = np.linspace(1e4, 10e6, 200001)
-    open_loop = sampled_loop(kp, ki, k, delay, f)
-    crossing = np.argmax(np.abs(open_loop) < 1)
-    closed = np.abs(open_loop / (1 + open_loop))
-    return 180 + np.degrees(np.angle(open_loop[crossing])), f[np.argmax(closed < 1 / np.sqrt(2))]
-
-
-def test_gains_give_the_bandwidth_and_margin():
-    kp, ki = loop.loop_gains(0.5e6, 196e-12)
-    k = 0.5e6 / 0.75e9 / (100e6 * 196e-12)
-    margin, bandwidth = margin_and_bandwidth(kp, ki, k, 4)
-    assert margin >= 55
-    assert bandwidth == pytest.approx(1e6, rel=0.1)
-
-
-def test_gains_follow_the_delay():
-    short = loop.normalised_gains(delay=1)
-    long = loop.normalised_gains(delay=8)
-    assert margin_and_bandwidth(long[0], long[1], 1.0, 8)[0] >= 55
-    assert margin_and_bandwidth(short[0], short[1], 1.0, 8)[0] < 55
-    with pytest.raises(loop.LoopError):
-        loop.normalised_gains(margin=89)
-
-
-def test_gains_scale_with_dco_gain():
-    slow = loop.loop_gains(0.25e6, 196e-12)
-    fast = loop.loop_gains(0.5e6, 196e-12)
-    assert slow[0] == pytest.approx(2 * fast[0])
-    assert slow[1] == pytest.approx(2 * fast[1])
-
-
-def test_gain_registers_round_and_refuse():
-    assert loop.gain_registers(1.5, 0.04) == (24, 41)
-    with pytest.raises(loop.LoopError):
-        loop.gain_registers(20.0, 0.04)
-    with pytest.raises(loop.LoopError):
-        loop.loop_gains(-1.0, 196e-12)
-
-
-def test_cancellation_register_is_period_over_step():
-    assert loop.cancellation_register(1 / (51 * 100e6)) == round(51 / 7.5 * 256)
-    assert loop.cancellation_register(2 / (51 * 100e6)) == round(51 / 7.5 * 128)
-
-
-def test_n_word():
-    assert loop.n_word(7.5) == (7 << 16) | 0x8000
-    assert loop.n_word(5.0) == 5 << 16
+from caddis import fits, loop, spice
 
 
 def test_fine_codes_read_msb_first():
@@ -69,7 +14,7 @@ def test_fine_codes_read_msb_first():
 
 def test_figures_parse_and_skip_garbage():
     text = "fmin_ghz = 0.45\nnote = none\n  kdco_mhz = 5.6e-01\nfmin_ghz = 0.44\n"
-    assert loop.parse_figures(text) == {"fmin_ghz": 0.44, "kdco_mhz": 0.56}
+    assert spice.parse_figures(text) == {"fmin_ghz": 0.44, "kdco_mhz": 0.56}
 
 
 def test_inversion_masks_mark_the_preset_high_bits():
@@ -118,35 +63,17 @@ def test_ratio_read_before_the_mod0_pulse_closes():
         loop.ratios_given(time, bits, mod0, [5e-9], 0.9)
 
 
-TDC_LAW = {"step_zero": 140e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.93, 3: 0.90}}
-
-
-def test_tdc_trim_steps_coarse_then_holds_the_nearest_code():
-    # PVT_CAP 32 at coarse 1 gives 220 ps (sum 45.5, outside 50 +- 3), so coarse steps up to 2
-    coarse, code, step, failed = loop.tdc_trim(TDC_LAW)
-    assert coarse == 2 and not failed
-    assert abs(step - 200e-12) < 2.5e-12
-    assert code == round((200e-12 / 0.93 - 140e-12) / 2.5e-12)
-
-
-def test_tdc_trim_steps_down_for_a_short_step_and_fails_out_of_reach():
-    fast = dict(TDC_LAW, step_zero=60e-12)
-    coarse, _, step, failed = loop.tdc_trim(fast)
-    assert coarse == 0 and not failed and abs(step - 200e-12) < 3e-12
-    slow = dict(TDC_LAW, step_zero=400e-12)
-    assert loop.tdc_trim(slow)[3]
-
-
 def test_logic_setting_picks_range_band_and_fine():
     law = {"t_zero": 1750e-12, "t_band": -36e-12, "t_fine": -0.53e-12, "range_factors": [0.6, 0.75, 0.9, 1.0, 1.15,
                                                                                           1.25, 1.35, 1.45]}
-    range_code, band, fine = loop.logic_setting(law, 0.75e9)
-    assert (range_code, band) == (3, 10)
+    range_code, band, fine = fits.logic_setting(law, 0.75e9)
+    # bands 9 and 10 count 59 and 61 against 60, a tie that the search gives to the lower band
+    assert (range_code, band) == (3, 9)
     period = law["t_zero"] + law["t_band"] * band + law["t_fine"] * fine
     assert abs(1 / period - 0.75e9) < 0.6e6
     # a slower ring needs a higher range
     slower = dict(law, range_factors=[factor * 0.8 for factor in law["range_factors"]])
-    assert loop.logic_setting(slower, 0.75e9)[0] > 3
+    assert fits.logic_setting(slower, 0.75e9)[0] > 3
 
 
 def write_lor_waves(folder, flag_rise_s, fine_after=200, edges=4, stop_s=200e-9):
@@ -246,3 +173,54 @@ def test_model_error_refuses_unequal_or_garbled_responses():
         loop.model_error([1e-9, float("nan")], [1e-9, 0.5e-9], 1e-9)
     with pytest.raises(loop.LoopError):
         loop.model_error([1e-9, 0.5e-9], [1e-9, 0.5e-9], 0.0)
+
+
+def write_step_waves(path, frequencies, codes, extra):
+    """Synthetic step-run waves: reference edges every 10 ns from 5 ns, a DCO square wave at
+    the given frequency in each reference cycle, the fine code's bits, and extra lines."""
+    time = np.arange(0, 5e-9 + 10e-9 * len(frequencies) + 3e-9, 5e-12)
+    columns = [np.zeros_like(time) for _ in range(len(loop.STEP_NODES) + len(extra))]
+    columns[0] = np.where(((time - 5e-9) % 10e-9 < 5e-9) & (time >= 5e-9), 1.8, 0.0)
+    cycle = np.clip(((time - 5e-9) // 10e-9).astype(int), 0, len(frequencies) - 1)
+    phase = np.cumsum(np.asarray(frequencies)[cycle]) * 5e-12
+    columns[13] = np.where(phase % 1 < 0.5, 1.8, 0.0)
+    code = np.asarray(codes)[np.clip(((time - 10e-9) // 10e-9).astype(int), 0, len(codes) - 1)]
+    for bit in range(8):
+        columns[5 + bit] = np.where((code >> (7 - bit)) & 1, 1.8, 0.0)
+    for index, value in enumerate(extra):
+        columns[len(loop.STEP_NODES) + index] = np.full_like(time, value)
+    np.savetxt(path, np.column_stack([item for column in columns for item in (time, column)]))
+
+
+def test_frequency_table_finds_a_departure_from_the_code(tmp_path):
+    cycles = 12
+    codes = [100] * 6 + [110] * 6
+    # 0.5 MHz a code, and 6 MHz low in cycles 2 to 4 at the same code
+    frequencies = [750e6 + 0.5e6 * (code - 100) for code in codes]
+    for cycle in (2, 3, 4):
+        frequencies[cycle] -= 6e6
+    write_step_waves(tmp_path / "waves.txt", frequencies, codes, [0.6, 0.45])
+    figures = loop.frequency_table(tmp_path, 1.8, 100, 750e6, 0.5e6, ["ibias_dco", "ibias_tdc"], cycles=cycles - 1)
+    assert figures["departure_mhz"] == pytest.approx(6, abs=0.4)
+    assert figures["ibias_dco_span_mv"] == pytest.approx(0, abs=1e-6)
+    rows = np.loadtxt(tmp_path / "frequencies.txt")
+    assert rows[7, 1] == 110 and rows[7, 3] == pytest.approx(0, abs=0.4)
+    assert rows[3, 3] == pytest.approx(-6, abs=0.4)
+    # a wrong gain shows as a departure where the code moved
+    assert loop.frequency_table(tmp_path, 1.8, 100, 750e6, 1e6, ["ibias_dco", "ibias_tdc"],
+                                cycles=cycles - 1)["departure_mhz"] > 4.5
+
+
+def test_frequency_table_needs_enough_cycles(tmp_path):
+    write_step_waves(tmp_path / "waves.txt", [750e6] * 4, [100] * 4, [])
+    with pytest.raises(loop.LoopError):
+        loop.frequency_table(tmp_path, 1.8, 100, 750e6, 0.5e6, [], cycles=10)
+
+
+def test_operating_point_failed_only_without_a_later_stepping():
+    assert not loop.operating_point_failed("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert loop.operating_point_failed("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                                       "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n")
+    assert not loop.operating_point_failed("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                                           "Note: True gmin stepping completed\n")
+    assert not loop.operating_point_failed("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n")

@@ -69,10 +69,12 @@ Every figure below names the run that made it and whether it comes from the sche
 | Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 12.62 us | 13.65 us | 12.63 us | 20 us | model bench, model fitted to this corner's blocks, CI run |
 | Model | loss of reference flagged, codes moved while lost | 5.03 to 6.36 reference periods, 0 LSB | 3.83 to 5.05 periods, 0 LSB | 5.30 to 6.03 periods, 0 LSB | 8 periods, none | model bench, model, CI run |
 | Model | relock after the reference returns | 2.90 to 2.91 us | 2.91 us | 2.90 to 2.91 us | 10 us | model bench, model, CI run |
+| Model | supply_good to lock, and acquisition to the lock window, after the gear change | 12.62 and 0.76 us (N 7.5), DCO before its bias filter; 12.62 and 0.64 us (N 7.5), final DCO | 14.32 and 2.68 us (N 5.013), 14.26 and 0.40 us (N 6.37), DCO before its bias filter; 13.65 and 0.77 us (N 7.999), final DCO | not run | 20 us | model bench outside CI, model |
+| Model | fine code during the gear, lowest and highest | 128 to 231 and 123 to 184 (N 7.5, earlier and final DCO) | 106 to 255 (N 5.013), 114 to 254 (N 6.37), 111 to 212 (N 7.999) | not run | | model bench outside CI, model |
 
 The dco figures come from one run of the dco bench at each corner and temperature end (signoff sim, schematic, run outside CI). The bench at ss, 125 C once stopped on a crossing that ngspice returned a picosecond before its window, not on the fine bank (doc/failures/dco-bench-crossing-before-td.md). The duty misses by 0.7 to 1.7 points at 125 C, because the output stage now follows the ring's own crossings, and those move with temperature (doc/failures/dco-output-duty.md).
 
-The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in the CI run of this landing. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
+The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in the CI run of the last landing, before the gear's change, and the row below them from runs of this change. lock_us is mostly the sequencer's timers and the 200 cycles of the gear, so the model bench also prints acquire_to_window_us, the time from the start of acquisition to the phase error (the divider's lead or lag averaged over eight cycles) staying inside lock_detect's window of two TDC steps. The model's vreg term is its own fit from a 60 mV supply step in its tuning deck (86.6 MHz/V at tt and 22.5 MHz/V at ss in these runs), which carries the supply's own effect on the bias, while the DCO row above is the dco bench's vreg step. The model's tuning deck also steps each fine bit alone, and the model's DCO carries each bit's weight, so a fine bank wired out of order gives a law that is not monotonic rather than a refused fit: on a copy with the planted fault that reverses the bits, the model did not lock within 22 us at tt and N 7.5. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Using it
 
@@ -80,15 +82,14 @@ These commands cover daily work, run from the project's root. The first runs the
 
 | Command | What it does |
 |---|---|
-| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 3 CPU-minutes |
+| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 5 CPU-minutes |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
-| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 50 CPU-minutes over three cores |
-| `make lor` | runs the lor bench at typical, the IP on transistors in lock with the reference stopped, about 6 CPU-minutes |
+| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 37 CPU-minutes over three cores |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
 | `make modelcheck` | runs every cell's operating point at tt, ss and ff with ngspice's model check on, in the kit's binned and continuous models, and fails on any model error |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/, on `$(JOBS)` cores; its results are in `doc/crossings.md` |
 
-`signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, lor, loop_long, logic).
+`signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, loop_long, logic).
 
 The CPU cost of each bench at one corner, one ngspice thread a run, as measured while the blocks were designed:
 
@@ -101,9 +102,8 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | pfd | 2.9 to 4.4 | 1 |
 | tdc | 1.7 to 3.4 at the temperature ends, 0.7 to 1.0 for a mismatch sample at 25 C | 4 (both temperature ends at both duties), and 10 mismatch samples at tt |
 | bypass | 3.8 to 5.5 | 2 (ref_duty 0.49 and 0.51) |
-| model | 2.7 to 4.1 | 3 (N 5.0, 7.5, 8.0) |
-| loop | about 50 over three processes, 25 to 30 of it in the settling run | 1 |
-| lor | about 6 | 1 |
+| model | 4.7 at tt and 7.0 at ss with the final DCO, each with a repeated run | 3 (N 5.0, 7.5, 8.0) |
+| loop | about 37 over three processes at tt | 1 |
 | logic | 0.8 to 0.9 | 1, no corner |
 
 ## Tools
@@ -131,41 +131,47 @@ The register port is in the reference domain: a write is taken on the rising ref
 
 ## The closed loop on transistors
 
-One transistor run of the whole IP from a preset start to settling plus 1 us of hold costs more than 30 CPU-minutes on one thread, so the loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) uses the two-run form that the specification allows. Both runs start from the same measurements, and they run side by side as one-thread ngspice processes, with the model's run of the same phase step beside them.
+One transistor run of the whole IP from a preset start to settling plus 1 us of hold costs more than 30 CPU-minutes on one thread, so the loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) uses the two-run form that the specification allows. Every run starts from the same block measurements and the same node snapshot, and they run as one-thread ngspice processes, three at a time at most. The loop's design (filter gains, registers, the TDC trim, the band search and the designed response) is in `caddis/design.py`, the block fits (tuning and TDC decks and their laws) in `caddis/fits.py` and the ngspice runs in `caddis/spice.py`. The transistor runs (`caddis/loop.py`) and the model (`caddis/model.py`) each import those, and neither imports the other.
 
-1. The bench measures only what the loop needs, with the model bench's short decks at the corner: the DCO's tuning over range, band and fine code (one deck), and the TDC line's step against PVT_CAP and the coarse code (one deck), each fitted to its law. From the laws it takes the range, band and fine code for 0.75 GHz as the logic's search picks them, the fine gain there, the ring's current and vreg, and the coarse and PVT_CAP codes that tdc_cal settles on with their step. It sets the filter gains from that gain and step for the sampled loop with its four cycles of latency (the registered TDC word and the filter's three stages): of the gain pairs with at least 55 degrees of phase margin and a closed-loop bandwidth within 10% of 1 MHz, it takes the one with the largest integral gain, which shortens the settling tail that the PI zero leaves.
-2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, where the regulator has settled. If that core runs more than three fine codes from 0.75 GHz, it moves the fine code and runs on for 0.8 us from the snapshot's nodes, up to four times in all. The output switch is not in the core, and its load on dco_out moves the ring by about ten fine codes at tt once the IP restarts, but with it in the core the operating point failed at ff (doc/failures/loop-snapshot-switch-load.md). The core's operating point is solved first with the bias block off and, where that fails as it does at ss, with the bias block on (doc/failures/loop-snapshot-operating-point.md).
-3. The settling run has the DCO and divider behavioural, fitted to the tuning law at the corner, and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The bias block and regulator restart from the snapshot, and the behavioural DCO draws the ring's measured current but takes no vreg term (see doc/failures/loop-settling-regulator-unloaded.md). The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 50 cycles, and the run lasts 3.6 us (see doc/failures/loop-gear-release.md). Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, which carries no modulator pattern, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
-4. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run lasts 1.2 us. Over its first ten reference cycles it prints count_errors (cycles in which the divider's count of DCO edges differs from the ratio word it latched) and correction_sign_errors (cycles in which the fine code stands on the wrong side of its locked value for the phase error measured a cycle before).
-5. The model step run repeats the step run on the model: every block behavioural, the DCO fitted to run at the snapshot's frequency at the snapshot's fine code, and the reference's first edge 1 ns before a divider edge found by a probe run without a reference. The bench compares the phase error at each of the first 100 reference edges of both runs (the output's time error against the ideal grid, as the TDC reads it once the modulator's pattern is removed) and prints model_error_pct, their largest difference as a share of the 1 ns step.
+1. The bench fits the DCO's tuning and the TDC line with the model bench's short decks at the corner. The tuning deck steps range, band and each fine bit alone, and the law keeps a weight for each fine bit. The line deck gives the step against PVT_CAP and the coarse code, and the line's offset from three words in normal mode at errors a third of a step apart. From the laws the bench takes the range, band and fine code for 0.75 GHz as the logic's search picks them, the fine gain there, and the coarse and PVT_CAP codes that tdc_cal settles on with their step. It sets the filter gains for the sampled loop with its four cycles of latency (the registered TDC word and the filter's three stages): of the gain pairs with at least 55 degrees of phase margin and a closed-loop bandwidth within 10% of 1 MHz, it takes the one with the largest integral gain.
+2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, with the TDC's whole load on ibias_tdc (its diode, the 6720 tail fingers of the line lumped into one device, and the line's wire). If that core runs more than three fine codes from 0.75 GHz, it moves the fine code and runs on for 0.8 us from the snapshot's nodes, up to four times in all. The output switch is not in the core, because with it the operating point failed at ff (doc/failures/loop-snapshot-switch-load.md).
+3. The settling run has the DCO and divider behavioural and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The DCO is the model's phase-integrating ring with the fitted law. The fine code starts 16 codes below its target (above it at ss) and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 100 cycles, and the run lasts 2.4 us with its time step held to 25 a DCO cycle. Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, and the run prints tie_pp_ps over its last microsecond only if it settled at least 1 us before its end.
+4. The IP probe restarts every block on transistors from the snapshot with no reference edge for 96 ns, so the logic holds its preset codes, and gives the DCO's own frequency at the lock code over the second half of that time. One reference edge at its end gives the reference pad's delay.
+5. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run lasts 1.05 us. Over its first ten reference cycles it prints count_errors and correction_sign_errors. It also records ibias_dco, ibias_tdc and the DCO's starved rail, and writes the DCO's frequency in each cycle against the one its fine code gives (`frequencies.txt` in the step run's folder).
+6. The model step run repeats the step run with every block behavioural and the DCO scaled to run at the probe's frequency at the lock code, so the model starts where the transistors start.
+7. The lor run restarts every block on transistors in lock from the same snapshot with no phase step, stops the reference low after four edges, and prints lor_flag_periods (reference periods from the last reference edge to the rise of lor) and lor_code_change_lsb (the largest change of the fine, band and PVT_CAP codes from that edge to the end of the run, ten periods later). It has no bench of its own, so the block fits and the snapshot are made once a corner.
+
+The bench then compares the phase error at each of the first 100 reference edges (the DCO's time error against the ideal grid, as the TDC reads it once the modulator's pattern is removed) of three responses: the step run, the model step run, and the designed response of the linear sampled loop with the register gains, the fitted DCO gain, the trimmed step, four cycles of latency and the IP's frequency offset from 0.75 GHz. The divider's first cycle after the step runs at the preset ratio 8 rather than N, so the loop sees the 1 ns step at edge 0 and 1.667 ns from edge 1 on. The bench keeps that start and divides every difference by the step that the loop sees from edge 1 on (step_seen_ns). It prints model_error_pct (transistors against the model), design_error_pct (transistors against the design) and model_design_error_pct (model against the design), and writes the three responses to `responses.txt`.
 
 Every closed-loop deck uses ngspice's KLU solver. On a 60 ns piece of the step run at tt it kept the DCO's edges within 25 ps of a run with ten times tighter tolerances, where the default sparse solver drifted by 350 ps, and it is faster. The deck benches use it too, except the ldo bench, whose run at ff stopped at its first time point under KLU (timestep too small on a source branch) and keeps the default solver.
 
-The `lor` bench (`make lor`, `caddis/loop.py lor`) takes the same measurements and its own snapshot, restarts every block on transistors in lock with no phase step, stops the reference low after four edges, and prints flag_periods (reference periods from the last reference edge to the rise of lor) and code_change_lsb (the largest change of the fine, band and PVT_CAP codes from that edge to the end of the run, 12 periods later).
+The loop bench's figures at tt and ff from runs outside CI with the final DCO, schematic (the model step run is the model):
 
-The loop bench's figures, schematic (the model step run is the model), from the whole CI run of this landing on a clean clone:
+| Figure | tt | ff | Limit | Run |
+|---|---|---|---|---|
+| tie_pp_ps over the last microsecond | 123.8 ps | 189.5 ps | 500 ps | settling run, 2.4 us, gear 100 cycles |
+| settled after the start | 1.16 us | 1.34 us | | settling run |
+| count_errors and correction_sign_errors over ten cycles | 0 and 0 | 0 and 0 | none | step run |
+| IP probe, and the snapshot's core | 749.89 MHz, 749.99 MHz at fine code 132 | 747.39 MHz, 751.02 MHz at fine code 135 | | IP probe, snapshot |
+| design_error_pct, model_design_error_pct, model_error_pct | 50.8%, 61.0%, 65.7% | 88.9%, 42.5%, 58.6% | model_error_pct 20% | step run, model step run, designed response |
+| the DCO's largest departure from its code's frequency | 8.8 MHz | 9.0 MHz | | step run |
+| lor_flag_periods and lor_code_change_lsb | 6.81, 0 | 6.76, 0 | 8 periods, none | lor run |
+| analog supply power in the step run | 6.97 mW | 7.23 mW | | step run |
+| CPU minutes of the whole bench | 36.5 | 37.7 | 40 | blocks 4.9 and 3.9, snapshot 4.7 and 4.6, settling run 13.2 and 12.6, IP probe 1.5 and 2.0, step run 9.3 and 11.2, model step run 0.5 and 0.4, lor run 1.9 and 2.4 |
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| tie_pp_ps over the last microsecond of the settling run | 32.7 ps | 37.8 ps | 39.3 ps | 500 ps | settling run, 3.6 us, gear 50 cycles |
-| settled after the start | 2.10 us | 0.67 us | 0.80 us | | settling run |
-| count_errors and correction_sign_errors over ten cycles | 0 and 0 | 0 and 0 | 0 and 0 | none | step run, 1.2 us |
-| model_error_pct over 100 cycles | 290% | 170% | 148% | 20% | step run against the model step run |
-| analog supply power in the step run | 6.27 mW | 5.38 mW | 6.43 mW | | step run |
-| lor flag_periods and code_change_lsb | 6.74, 0 | 6.78, 0 | 6.81, 0 | 8 periods, none | lor bench |
-| CPU minutes of the whole bench | 49.1 | 47.1 | 51.3 | 45 | blocks, snapshot, settling run (25 to 29), step run (11 to 14) and model step run (0.7) |
-
-After the gear's release at tt the averaged error rises by about 400 ps over 50 cycles and takes about 1.2 us to come back within 100 ps, so tt settles last and the run lasts 3.6 us. The model does not follow the transistors' phase step: the transistor run falls behind and then ahead of the model with the same fine codes, because the TDC's activity moves the DCO's bias (doc/failures/loop-model-agreement.md, doc/failures/loop-tdc-activity-moves-dco.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
+In an earlier run with the DCO before its bias filter the same comparison read 137%, 74% and 65%, the IP probe ran 5.3 MHz above 0.75 GHz and was still moving after the restart, and the bench cost 64 CPU-minutes, 27.9 of them in a settling run at 50 time steps a DCO cycle. The model does not follow the transistors' phase step, nor does either follow the design: once the reference starts, the DCO slows by 3.5 MHz at an unchanged code, and the model and the transistors share a tail to about -1.2 ns that the design lacks (doc/failures/loop-model-agreement.md). The step response is plotted in `doc/plots/step_response.png`. At ss the bench stops in its snapshot with the final DCO, whose core runs at 571 MHz at the code that the tuning law gives for 0.75 GHz (doc/failures/loop-snapshot-final-dco-ss.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
+A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis.cycle_model --kdco-mhz 0.4237 --step-ps 199.3 --hold-cycles 23`) gives the settling time over 32 starts like the settling run's. With the gains of the final DCO at tt (kp 22, ki 25), 23 held cycles and the gear on for 100 cycles it settles in 0.59 to 1.82 us, where the settling run settled at 1.16 us, so some starts would leave a 2.4 us run too little hold. With the earlier DCO's gains (kp 32, ki 37) and 33 held cycles it gave 1.03 to 1.13 us against 1.24 us in that run.
+
 ## Plots
 
-`caddis/plots.py` makes the plots in `doc/plots/` from the folder of a loop bench run (`python3 -m caddis.plots build/signoff/caddis.sim.loop/spec/loop/tt doc/plots`).
+`caddis/plots.py` makes the step response and the settling plot in `doc/plots/` from the folder of a loop bench run (`python3 -m caddis.plots build/signoff/caddis.sim.loop/spec/loop/tt doc/plots`).
 
 | Plot | Run |
 |---|---|
-| `doc/plots/dco_tuning.png`: the 16 bands at fine codes 0 and 255 | dco bench inside the loop bench, tt 25 C, schematic |
+| `doc/plots/step_response.png`: the phase error after a 1 ns step from lock, on transistors, on the model and as designed | loop bench step run and model step run, tt, schematic and model |
 | `doc/plots/lock_transient.png`: the output's time error averaged over each reference cycle, and the fine code, from the preset start | loop bench settling run, tt, DCO and divider model, every other block schematic |
 | `doc/plots/dco_tuning_ranges.png`: every band's span from fine code 0 to 255 over the eight range codes, at ss -40 C 1.71 V, tt 25 C and ff 125 C 1.89 V (`python3 -m caddis.plot_dco RUN_FOLDER ...`) | dco bench at those three points, schematic |
 | `doc/plots/model_cold_start.png`: the trims, codes and flags of the model from supply_good through lock, loss of reference and relock (`python3 -m caddis.model --plot RUN_FOLDER PNG`) | model bench, tt, N 7.5, model |
