@@ -404,9 +404,12 @@ def snapshot_core(presets, restart=False, bias_at_start=False):
                 # held high through the operating point it drifts away and takes vreg with it
                 body.append(f"vb_{name} b_{name} vss pwl(0 {{vdd}} 1n {{vdd}} 1.05n 0)")
             elif name == "fast_start" and not restart:
-                # the DCO's bias filter charges through its switch while fast_start is high, as in the
-                # IP's own sequence; from 0 V through the filter's resistor it would take over 20 us
-                body.append(f"vb_{name} b_{name} vss pwl(0 0 1.5u 0 1.505u {{vdd}})")
+                # The DCO's bias filter charges through its switch while fast_start is high, and from
+                # 0 V through the filter's resistor it would take over 20 us. The switch opens 2.3 us
+                # after en_bias, as in the IP's own sequence, because at ss the bias block is still
+                # settling at 1.5 us and the filter would keep the unsettled level.
+                release = (fits.BIAS_CYCLES + fits.FAST_START_CYCLES) * T_REF
+                body.append(f"vb_{name} b_{name} vss pwl(0 0 {release:.6e} 0 {release + 5e-9:.6e} {{vdd}})")
             elif name == "en_dco" and not restart:
                 # a 0.5 ns low pulse on en starts the ring from a known state, because from its
                 # metastable operating point the starved ring can stay put
