@@ -145,21 +145,20 @@ The bench then compares the phase error at each of the first 100 reference edges
 
 Every closed-loop deck uses ngspice's KLU solver. On a 60 ns piece of the step run at tt it kept the DCO's edges within 25 ps of a run with ten times tighter tolerances, where the default sparse solver drifted by 350 ps, and it is faster. The deck benches use it too, except the ldo bench, whose run at ff stopped at its first time point under KLU (timestep too small on a source branch) and keeps the default solver.
 
-The loop bench's figures at tt and ff from runs outside CI with the final DCO, schematic (the model step run is the model):
+The loop bench's figures, schematic (the model step run is the model). The tt and ss columns come from `signoff sim signoff/caddis.toml loop` on the merged project with the final DCO, the PFD's longer reset, the divider's clk3 keeper and the present logic; the ff column is from a run with the final DCO before those merges and before the snapshot's fast_start release moved to 2.3 us.
 
-| Figure | tt | ff | Limit | Run |
-|---|---|---|---|---|
-| tie_pp_ps over the last microsecond | 123.8 ps | 189.5 ps | 500 ps | settling run, 2.4 us, gear 100 cycles |
-| settled after the start | 1.16 us | 1.34 us | | settling run |
-| count_errors and correction_sign_errors over ten cycles | 0 and 0 | 0 and 0 | none | step run |
-| IP probe, and the snapshot's core | 749.89 MHz, 749.99 MHz at fine code 132 | 747.39 MHz, 751.02 MHz at fine code 135 | | IP probe, snapshot |
-| design_error_pct, model_design_error_pct, model_error_pct | 50.8%, 61.0%, 65.7% | 88.9%, 42.5%, 58.6% | model_error_pct 20% | step run, model step run, designed response |
-| the DCO's largest departure from its code's frequency | 8.8 MHz | 9.0 MHz | | step run |
-| lor_flag_periods and lor_code_change_lsb | 6.81, 0 | 6.76, 0 | 8 periods, none | lor run |
-| analog supply power in the step run | 6.97 mW | 7.23 mW | | step run |
-| CPU minutes of the whole bench | 36.5 | 37.7 | 40 | blocks 4.9 and 3.9, snapshot 4.7 and 4.6, settling run 13.2 and 12.6, IP probe 1.5 and 2.0, step run 9.3 and 11.2, model step run 0.5 and 0.4, lor run 1.9 and 2.4 |
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| tie_pp_ps over the last microsecond | 158.5 ps | 77.1 ps | 189.5 ps | 500 ps | settling run, 2.4 us, gear 100 cycles |
+| settled after the start | 1.32 us | 1.17 us | 1.34 us | | settling run |
+| count_errors and correction_sign_errors over ten cycles | 0 and 0 | 0 and 0 | 0 and 0 | none | step run |
+| IP probe, and the snapshot's core | 750.02 MHz, 749.78 MHz at fine code 138 | 750.71 MHz, 749.94 MHz at fine code 189 | 747.39 MHz, 751.02 MHz at fine code 135 | | IP probe, snapshot |
+| design_error_pct, model_design_error_pct, model_error_pct | 80.4%, 59.9%, 53.2% | 131.9%, 53.6%, 79.7% | 88.9%, 42.5%, 58.6% | model_error_pct 20% | step run, model step run, designed response |
+| lor_flag_periods and lor_code_change_lsb | 6.81, 0 | 6.76, 0 | 6.76, 0 | 8 periods, none | lor run |
+| analog supply power in the step run | 7.08 mW | 6.20 mW | 7.23 mW | | step run |
+| CPU minutes of the whole bench | 32.6 | 30.3 | 37.7 | 40 | tt and ss: blocks 2.6 and 2.5, snapshot 4.4 and 4.7, settling run 12.3 and 11.4, IP probe 1.7 and 1.3, step run 9.2 and 8.5, model step run 0.5 and 0.5, lor run 2.0 and 1.5 |
 
-In an earlier run with the DCO before its bias filter the same comparison read 137%, 74% and 65%, the IP probe ran 5.3 MHz above 0.75 GHz and was still moving after the restart, and the bench cost 64 CPU-minutes, 27.9 of them in a settling run at 50 time steps a DCO cycle. The model does not follow the transistors' phase step, nor does either follow the design: once the reference starts, the DCO slows by 3.5 MHz at an unchanged code, and the model and the transistors share a tail to about -1.2 ns that the design lacks (doc/failures/loop-model-agreement.md). The step response is plotted in `doc/plots/step_response.png`. At ss the bench stops in its snapshot with the final DCO, whose core runs at 571 MHz at the code that the tuning law gives for 0.75 GHz (doc/failures/loop-snapshot-final-dco-ss.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
+In an earlier run with the DCO before its bias filter the same comparison read 137%, 74% and 65%, the IP probe ran 5.3 MHz above 0.75 GHz and was still moving after the restart, and the bench cost 64 CPU-minutes, 27.9 of them in a settling run at 50 time steps a DCO cycle. The model does not follow the transistors' phase step, nor does either follow the design: once the reference starts, the DCO slows by 3.5 MHz at an unchanged code, and the model and the transistors share a tail to about -1.2 ns that the design lacks (doc/failures/loop-model-agreement.md). The step response is plotted in `doc/plots/step_response.png`. At ss the snapshot's core first ran at 571 MHz at the code that the tuning law gives for 0.75 GHz, because fast_start fell 1.5 us after en_bias while the bias block was still settling and the DCO's bias filter kept the unsettled level. fast_start now falls 2.3 us after en_bias, as the sequencer lets it, and the core starts at 720.6 MHz there and reaches 0.75 GHz in two retakes, 71 fine codes above the law's code (doc/failures/loop-snapshot-final-dco-ss.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
