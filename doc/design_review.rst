@@ -370,13 +370,6 @@ A clean clone ran the whole CI on a second machine of the same kind, and the cel
 were read again with single cases simulated at the crossings of the ranges. These rows cover
 what that turned up.
 
-Closed-loop comparison, gear and gains
---------------------------------------
-
-The loop runner, the model and the loop filter were read together once the first comparison of
-the model with the transistors read 148 to 290% against 20%, with a cycle model of the filter's
-arithmetic beside them. Each row is a case found there.
-
 .. list-table::
    :header-rows: 1
    :widths: 28 12 32 28
@@ -462,7 +455,8 @@ arithmetic beside them. Each row is a case found there.
        ibias_dco by under 0.1 uV on average, and 49 mV pulled off ibias_tdc moved it by
        0.12 uV, so the bias block is not the path
        (doc/failures/loop-tdc-activity-moves-dco.md).
-     - That deck, run outside CI. The snapshot core's TDC load is unchanged.
+     - That deck, run outside CI. The snapshot core now carries the line's tails on
+       ibias_tdc as well (see the closed-loop rows below).
    * - The regulator's vreg falls with the DCO's range code, and the ldo bench's dropout row
        used only its own ideal load.
      - Could hide a dropout with the DCO's largest current
@@ -471,6 +465,22 @@ arithmetic beside them. Each row is a case found there.
        (doc/failures/dco-regulator-load.md).
      - ldo_dropout_dco from the ldo bench at every corner (313.0 mV at tt and 297.1 mV at
        ss, against 285).
+
+Closed-loop comparison, gear and gains
+--------------------------------------
+
+The loop runner, the model and the loop filter were read together once the first comparison of
+the model with the transistors read 148 to 290% against 20%, with a cycle model of the filter's
+arithmetic beside them. Each row is a case found there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - The model was fitted to the frequency of the snapshot's core, which lacks the output
        switch. Its load moves the ring by about ten fine codes at tt, and a 2.8 MHz start
        offset moves the response by about 70% of the step.
@@ -555,3 +565,11 @@ arithmetic beside them. Each row is a case found there.
        another PVT_CAP code than predicted.
      - model_bench_cpu in the pending list: 4.7 CPU-minutes at tt and 7.0 at ss with the final
        DCO.
+   * - With the final DCO the loop bench stopped at ss in its snapshot: the core ran at
+       571 MHz at the code that the tuning law gives for 0.75 GHz, because fast_start fell
+       1.5 us after en_bias while the bias block was still settling, and the DCO's bias
+       filter kept that level.
+     - Leaves every loop row without a figure at ss
+     - The core releases fast_start 2.3 us after en_bias, as the sequencer does
+       (doc/failures/loop-snapshot-final-dco-ss.md).
+     - The loop bench at ss (tie_pp_ps 77.1 ps, snapshot at 749.9 MHz after two retakes).
