@@ -495,7 +495,7 @@ arithmetic beside them. Each row is a case found there.
      - The model runs at the probe's frequency, so it sees the same offset, and the designed
        response takes it as a ramp of the reference's lead.
      - The loop bench's comparison, which prints the offset it used.
-   * - The transistor TDC reads (|error| - offset) / step, and the model's line fit never saw
+   * - The transistor TDC reads (\|error\| - offset) / step, and the model's line fit never saw
        the offset, about one step.
      - About 25% of model_agreement
      - The line deck adds three windows in normal mode at errors a third of a step apart and
