@@ -158,7 +158,7 @@ The loop bench's figures, schematic (the model step run is the model). The tt an
 | analog supply power in the step run | 7.08 mW | 6.20 mW | 7.23 mW | | step run |
 | CPU minutes of the whole bench | 32.6 | 30.3 | 37.7 | 40 | tt and ss: blocks 2.6 and 2.5, snapshot 4.4 and 4.7, settling run 12.3 and 11.4, IP probe 1.7 and 1.3, step run 9.2 and 8.5, model step run 0.5 and 0.5, lor run 2.0 and 1.5 |
 
-In an earlier run with the DCO before its bias filter the same comparison read 137%, 74% and 65%, the IP probe ran 5.3 MHz above 0.75 GHz and was still moving after the restart, and the bench cost 64 CPU-minutes, 27.9 of them in a settling run at 50 time steps a DCO cycle. The model does not follow the transistors' phase step, nor does either follow the design: once the reference starts, the DCO slows by 3.5 MHz at an unchanged code, and the model and the transistors share a tail to about -1.2 ns that the design lacks (doc/failures/loop-model-agreement.md). The step response is plotted in `doc/plots/step_response.png`. At ss the snapshot's core first ran at 571 MHz at the code that the tuning law gives for 0.75 GHz, because fast_start fell 1.5 us after en_bias while the bias block was still settling and the DCO's bias filter kept the unsettled level. fast_start now falls 2.3 us after en_bias, as the sequencer lets it, and the core starts at 720.6 MHz there and reaches 0.75 GHz in two retakes, 71 fine codes above the law's code (doc/failures/loop-snapshot-final-dco-ss.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
+In the clean-clone CI run of the merged project the loop bench stopped at ff because its settling run did not settle by the 100 ps test: the averaged time error overshot to -449 ps, came back within 160 ps by 1.2 us and wandered between -40 and +158 ps to the end of the 2.4 us run with the fine code at 137 to 139. The ff run in the table gave nearly the same trace and passed the test by a few ps, so the run is too short for the slow tail at ff. In that CI run the step run at ff gave 0 count and 0 correction sign errors, the lor run flagged after 6.79 periods, and model_error_pct read 51.7%. In an earlier run with the DCO before its bias filter the same comparison read 137%, 74% and 65%, the IP probe ran 5.3 MHz above 0.75 GHz and was still moving after the restart, and the bench cost 64 CPU-minutes, 27.9 of them in a settling run at 50 time steps a DCO cycle. The model does not follow the transistors' phase step, nor does either follow the design: once the reference starts, the DCO slows by 3.5 MHz at an unchanged code, and the model and the transistors share a tail to about -1.2 ns that the design lacks (doc/failures/loop-model-agreement.md). The step response is plotted in `doc/plots/step_response.png`. At ss the snapshot's core first ran at 571 MHz at the code that the tuning law gives for 0.75 GHz, because fast_start fell 1.5 us after en_bias while the bias block was still settling and the DCO's bias filter kept the unsettled level. fast_start now falls 2.3 us after en_bias, as the sequencer lets it, and the core starts at 720.6 MHz there and reaches 0.75 GHz in two retakes, 71 fine codes above the law's code (doc/failures/loop-snapshot-final-dco-ss.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
