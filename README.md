@@ -87,7 +87,7 @@ These commands cover daily work, run from the project's root. The first runs the
 | `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 37 CPU-minutes over three cores |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
 | `make modelcheck` | runs every cell's operating point at tt, ss and ff with ngspice's model check on, in the kit's binned and continuous models, and fails on any model error |
-| `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/, on `$(JOBS)` cores; its results are in `doc/crossings.md` |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/, on `$(JOBS)` cores, for the benches that `CROSSING_BENCHES` names (all by default); its results are in `doc/crossings.md` |
 
 `signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, loop_long, logic).
 
@@ -110,7 +110,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 
 The project needs ngspice 45 with d_cosim and vlnggen, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD (for the logic's timing estimate), OpenVAF, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run signoff/caddis.toml` judges the project against the specification's rows at the tt, ss and ff corners, and `signoff run signoff/caddis_dco.toml` judges the DCO alone once it is drawn. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` installs the packages, builds the netlists, runs `make test` and `make modelcheck`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs the packages, builds the netlists, runs `make test` and `make modelcheck`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It prints the wall time of each step and configuration, and the CPU minutes of every simulation run, which `.ci/cpu_meter.py` samples from /proc because neither signoff nor ngspice reports a run's CPU.
 
 ## Registers
 
