@@ -66,15 +66,15 @@ Every figure below names the run that made it and whether it comes from the sche
 | Logic | unknown outputs after reset | 0 | | | none | logic bench, Icarus |
 | Logic | worst setup slack, synthesised, unplaced | +0.78 ns at ss 100 C 1.60 V with a 5% derate | | | 0 | logic bench, Yosys and OpenROAD, run outside CI |
 | Logic | size, synthesised to sky130_fd_sc_hd at tt | 4,845 cells, 46,288 um2, 817 flops | | | reported | logic bench, Yosys, run outside CI |
-| Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 12.62 us | 13.65 us | 12.63 us | 20 us | model bench, model fitted to this corner's blocks, CI run |
-| Model | loss of reference flagged, codes moved while lost | 5.03 to 6.36 reference periods, 0 LSB | 3.83 to 5.05 periods, 0 LSB | 5.30 to 6.03 periods, 0 LSB | 8 periods, none | model bench, model, CI run |
-| Model | relock after the reference returns | 2.90 to 2.91 us | 2.91 us | 2.90 to 2.91 us | 10 us | model bench, model, CI run |
-| Model | supply_good to lock, and acquisition to the lock window, after the gear change | 12.62 and 0.76 us (N 7.5), DCO before its bias filter; 12.62 and 0.64 us (N 7.5), final DCO | 14.32 and 2.68 us (N 5.013), 14.26 and 0.40 us (N 6.37), DCO before its bias filter; 13.65 and 0.77 us (N 7.999), final DCO | not run | 20 us | model bench outside CI, model |
+| Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 15.97 / 15.23 / 15.23 us | 16.26 us at each N | 15.98 / 15.23 / 15.24 us | 20 us | model bench, model fitted to this corner's blocks, clean-clone CI run of this landing |
+| Model | loss of reference flagged, codes moved while lost | 4.03 to 4.77 reference periods, 0 LSB | 5.03 to 6.37 periods, 0 LSB | 3.83 to 6.04 periods, 0 LSB | 8 periods, none | model bench, model, clean-clone CI run of this landing |
+| Model | relock after the reference returns | 2.96 to 2.97 us | 2.97 us | 2.96 to 2.97 us | 10 us | model bench, model, clean-clone CI run of this landing |
+| Model | acquisition to the lock window, N 5.0 / 7.5 / 8.0 | 3.17 / 0.59 / 0.93 us | 3.22 / 0.36 / 3.04 us | 3.26 / 3.10 / 3.07 us | | model bench, model, clean-clone CI run of this landing |
 | Model | fine code during the gear, lowest and highest | 128 to 231 and 123 to 184 (N 7.5, earlier and final DCO) | 106 to 255 (N 5.013), 114 to 254 (N 6.37), 111 to 212 (N 7.999) | not run | | model bench outside CI, model |
 
 The dco figures come from one run of the dco bench at each corner and temperature end (signoff sim, schematic, run outside CI). The bench at ss, 125 C once stopped on a crossing that ngspice returned a picosecond before its window, not on the fine bank (doc/failures/dco-bench-crossing-before-td.md). The duty misses by 0.7 to 1.7 points at 125 C, because the output stage now follows the ring's own crossings, and those move with temperature (doc/failures/dco-output-duty.md).
 
-The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in the CI run of the last landing, before the gear's change, and the row below them from runs of this change. lock_us is mostly the sequencer's timers and the 200 cycles of the gear, so the model bench also prints acquire_to_window_us, the time from the start of acquisition to the phase error (the divider's lead or lag averaged over eight cycles) staying inside lock_detect's window of two TDC steps. The model's vreg term is its own fit from a 60 mV supply step in its tuning deck (86.6 MHz/V at tt and 22.5 MHz/V at ss in these runs), which carries the supply's own effect on the bias, while the DCO row above is the dco bench's vreg step. The model's tuning deck also steps each fine bit alone, and the model's DCO carries each bit's weight, so a fine bank wired out of order gives a law that is not monotonic rather than a refused fit: on a copy with the planted fault that reverses the bits, the model did not lock within 22 us at tt and N 7.5. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
+The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in the clean-clone CI run of this landing. Lock now takes 2.6 to 3.6 us longer than before, because the loop steps to the neighbouring band and back to measure the band step before it asserts lock, and the gear runs 200 cycles. lock_us is mostly the sequencer's timers and the 200 cycles of the gear, so the model bench also prints acquire_to_window_us, the time from the start of acquisition to the phase error (the divider's lead or lag averaged over eight cycles) staying inside lock_detect's window of two TDC steps. The model's vreg term is its own fit from a 60 mV supply step in its tuning deck (86.6 MHz/V at tt and 22.5 MHz/V at ss in these runs), which carries the supply's own effect on the bias, while the DCO row above is the dco bench's vreg step. The model's tuning deck also steps each fine bit alone, and the model's DCO carries each bit's weight, so a fine bank wired out of order gives a law that is not monotonic rather than a refused fit: on a copy with the planted fault that reverses the bits, the model did not lock within 22 us at tt and N 7.5. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Using it
 
