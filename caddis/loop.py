@@ -368,6 +368,7 @@ SNAPSHOT_DRIVEN = re.compile(r"en_bias|en_ldo|fast_start|en_dco|range\d|band\d|f
 # nodes held by sources in the snapshot deck and by the logic's bridges in the IP
 SNAPSHOT_LEAVE_OUT = (r"vdd", r"mark", r"xpll\.b_\w+")
 # the codes' own nets, which a retake with other codes must not hold at their old levels
+SNAPSHOT_CODES = (r"xpll\.(fine|band|range)\d", r"xpll\.xdr_(fine|band|range)\d\.\S+")
 OP_FAILED = "Dynamic gmin stepping failed"
 # ngspice goes on to true gmin or source stepping after a failed dynamic step, and a start that
 # one of those completes is a start
@@ -378,7 +379,6 @@ def operating_point_failed(log):
     """Whether ngspice found no operating point: dynamic gmin stepping failed and no later
     stepping completed."""
     return OP_FAILED in log and not OP_RECOVERED.search(log.split(OP_FAILED, 1)[1])
-SNAPSHOT_CODES = (r"xpll\.(fine|band|range)\d", r"xpll\.xdr_(fine|band|range)\d\.\S+")
 
 
 def snapshot_core(presets, restart=False, bias_at_start=False):

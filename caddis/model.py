@@ -15,8 +15,8 @@ from caddis import design, fits, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
-F_REF = 100e6
-T_REF = 1 / F_REF
+F_REF = design.F_REF
+T_REF = design.T_REF
 DEFAULT_N = 7.5
 
 # model run
