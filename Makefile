@@ -8,7 +8,7 @@ JOBS ?= 2
 CELLS := bias ldo dco div23_cell pfd tdc_front tdc_cell clk_switch clk_buf
 SCHEMATIC_NETLISTS := $(patsubst %,build/schematic/%.spice,$(CELLS))
 
-.PHONY: all netlists test test-python test-rtl model loop loop-long crossings modelcheck clean
+.PHONY: all netlists layout test test-python test-rtl model loop loop-long crossings modelcheck clean
 
 all: netlists
 
@@ -25,6 +25,22 @@ build/schematic/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' $(@D)/$*.raw.spice >$@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat $@.log; exit 1; }
 	@grep -q '^\.ends' $@ || { echo "no .ends in $@"; exit 1; }
+
+# The DCO drawn in batch Magic. Its schematic for LVS drops the estimated wire loads
+# (the Cw_ capacitors), because the extraction supplies them.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/dco.gds build/layout/dco_schematic.spice
+
+build/layout/dco.gds: layout/dco.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) >dco.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; grep -i -B2 -A2 error $(@D)/dco.log | tail -20; exit 1; }
+
+build/layout/dco_schematic.spice: build/schematic/dco.spice
+	@mkdir -p $(@D)
+	grep -v '^Cw_' $< >$@
 
 # unit tests of the measurement code and the logic
 test: test-python test-rtl
