@@ -27,9 +27,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Via1 is taller than wide so that metal1 and metal2 enclose its cut by 0.085 um above
+# and below, which the rules ask for on one of every two adjacent sides.
 proc via {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set half_width [expr {$size / 2.0}]
+    set half_height [expr {$layer eq "via1" ? 0.16 : $half_width}]
+    rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] \
+        [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
 
 # Spines are handed out in the order nets are named here, nearest the devices last.
@@ -169,6 +173,7 @@ proc mos {name type w l nf terminals} {
 # the top nets get the lowest tracks.
 proc mim {name w l count top bottom} {
     global cursor row_y bridges
+    set cursor [expr {$cursor + 1.6}]
     set bounds [place_at $cursor $row_y sky130::sky130_fd_pr__cap_mim_m3_1 $name \
         w $w l $l nx $count ny 1]
     lassign $bounds x1 y1 x2 y2
@@ -276,7 +281,7 @@ proc finish {ports} {
             error "spine $net has no track"
         }
         set ys [lsort -real $tracks($net)]
-        set top [lindex $ys end]
+        set top [expr {max([lindex $ys end], [lindex $ys 0] + 0.8)}]
         if {[lsearch $ports $net] >= 0} {set top $row_y}
         set x $spine_x($net)
         rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
@@ -295,7 +300,7 @@ set ports {vreg vdd vss en fast_start ibias range2 range1 range0 band3 band2 ban
     fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 out}
 
 spines vdd vss vreg ibias fast_start range2 range1 range0 out band3 band2 band1 band0 \
-    fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 set_b reset_b en en_b boost nbias \
+    fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 set_b reset_b en en_b nbias \
     bias_filtered vstarve band3_b band2_b band1_b band0_b switch1 switch2 switch3 \
     ring1 ring2 ring3
 set x_origin [expr {$spine_count * $pitch + 2.0}]
