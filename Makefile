@@ -27,10 +27,13 @@ build/schematic/%.spice: xschem/%.sch
 	@grep -q '^\.ends' $@ || { echo "no .ends in $@"; exit 1; }
 
 # The DCO drawn in batch Magic. Its schematic for LVS drops the estimated wire loads
-# (the Cw_ capacitors), because the extraction supplies them.
+# (the Cw_ capacitors), because the extraction supplies them. The extracted netlist that
+# the benches simulate has its parallel fingers merged into one card each, which cuts
+# its MOSFETs from about 1,300 to under 200. signoff extract is run on a copy of the
+# configuration without its extracted key, because that key names the merged file.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/dco.gds build/layout/dco_schematic.spice
+layout: build/layout/dco.gds build/layout/dco_schematic.spice build/layout/dco_merged.spice
 
 build/layout/dco.gds: layout/dco.tcl
 	@mkdir -p $(@D)
@@ -41,6 +44,11 @@ build/layout/dco.gds: layout/dco.tcl
 build/layout/dco_schematic.spice: build/schematic/dco.spice
 	@mkdir -p $(@D)
 	grep -v '^Cw_' $< >$@
+
+build/layout/dco_merged.spice: build/layout/dco.gds build/layout/dco_schematic.spice caddis/extracted.py
+	grep -v '^extracted' signoff/caddis_dco.toml >build/layout/extract.toml
+	signoff extract build/layout/extract.toml dco
+	$(PYTHON) -m caddis.extracted build/extracted/dco.spice $@
 
 # unit tests of the measurement code and the logic
 test: test-python test-rtl
