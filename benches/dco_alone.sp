@@ -42,7 +42,7 @@ Cw_out out 0 10f
 .control
 set num_threads=1
 save v(out) v(vreg)
-tran 20p 400n
+tran 20p 600n
 
 * The regulator recovers from the start-up load step within a few hundred ns, so two
 * windows of 20 periods are compared and the later one is reported.
@@ -51,12 +51,12 @@ let early_first = -1
 let early_last = -1
 let late_first = -1
 let late_last = -1
-meas tran early_first when v(out)=$&half rise=1 td=250n
-meas tran early_last when v(out)=$&half rise=21 td=250n
-meas tran late_first when v(out)=$&half rise=1 td=330n
-meas tran late_last when v(out)=$&half rise=21 td=330n
+meas tran early_first when v(out)=$&half rise=1 td=450n
+meas tran early_last when v(out)=$&half rise=21 td=450n
+meas tran late_first when v(out)=$&half rise=1 td=530n
+meas tran late_last when v(out)=$&half rise=21 td=530n
 let failed = 0
-if late_first < 330n - 5e-12
+if late_first < 530n - 5e-12
   let failed = 1
 end
 if late_last <= late_first
@@ -66,7 +66,7 @@ if early_last <= early_first
   let failed = 1
 end
 if failed > 0
-  echo stop: fewer than 21 rises in one of the windows after 250 and 330 ns
+  echo stop: fewer than 21 rises in one of the windows after 450 and 530 ns
 else
   let fmax = 20e-9 / (late_last - late_first)
   let fearly = 20e-9 / (early_last - early_first)
@@ -74,7 +74,7 @@ else
   let vreg_v = 0
   meas tran vreg_v avg v(vreg) from=$&late_first to=$&late_last
   if abs(drift_pct) > 0.5
-    echo stop: the frequency still moved $&drift_pct % between the windows after 250 and 330 ns
+    echo stop: the frequency still moved $&drift_pct % between the windows after 450 and 530 ns
   else
     echo fmax_ghz = $&fmax
     echo fmax_drift_pct = $&drift_pct
