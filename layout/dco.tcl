@@ -37,11 +37,18 @@ proc via {layer x y size} {
 }
 
 # Spines are handed out in the order nets are named here, nearest the devices last.
+# The ring nodes get an empty slot on each side of their spines and tracks, which cuts
+# their coupling to the neighbouring wires, because their wiring sets the ring's speed.
+set quiet {ring1 ring2 ring3}
+
 proc spines {args} {
-    global spine_x spine_count pitch
+    global spine_x spine_count pitch quiet
     foreach net $args {
+        set spaced [expr {[lsearch $quiet $net] >= 0}]
+        if {$spaced} {incr spine_count}
         set spine_x($net) [expr {0.6 + $spine_count * $pitch}]
         incr spine_count
+        if {$spaced} {incr spine_count}
     }
 }
 
@@ -234,18 +241,25 @@ proc resistor {name l count a b body} {
 # Close a row: one metal4 track a net above it, stubs up to the tracks, and the track's
 # end points kept for the spines.
 proc row_end {} {
-    global stubs bridges row_top row_y pitch spine_x tracks
+    global stubs bridges row_top row_y pitch spine_x tracks quiet
     set order {}
     foreach bridge $bridges {
         set net [lindex $bridge 0]
         if {[lsearch $order $net] < 0} {lappend order $net}
+    }
+    foreach net $quiet {
+        if {[lsearch $order $net] < 0 && [lsearch -index 0 $stubs $net] >= 0} {lappend order $net}
     }
     foreach item $stubs {
         set net [lindex $item 0]
         if {[lsearch $order $net] < 0} {lappend order $net}
     }
     set y [expr {$row_top + 0.8}]
+    set previous_quiet 0
     foreach net $order {
+        set spaced [expr {[lsearch $quiet $net] >= 0}]
+        if {$spaced && !$previous_quiet && $y > $row_top + 0.8} {set y [expr {$y + $pitch}]}
+        set previous_quiet $spaced
         set xs {}
         foreach item $stubs {
             lassign $item name x y_start
@@ -268,7 +282,7 @@ proc row_end {} {
         }
         set xs [lsort -real $xs]
         rect metal4 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
-        set y [expr {$y + $pitch}]
+        set y [expr {$y + ($spaced ? 2 : 1) * $pitch}]
     }
     set row_y [expr {$y + 1.0}]
 }
