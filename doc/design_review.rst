@@ -573,3 +573,43 @@ arithmetic beside them. Each row is a case found there.
      - The core releases fast_start 2.3 us after en_bias, as the sequencer does
        (doc/failures/loop-snapshot-final-dco-ss.md).
      - The loop bench at ss (tie_pp_ps 77.1 ps, snapshot at 749.9 MHz after two retakes).
+
+DCO layout
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The drawn ring runs at 0.65 to 0.68 of the schematic without wire loads, because each
+       ring node carries 214 to 257 fF of extracted wiring against the 20 fF estimate. At its
+       fastest codes it gives 0.657 GHz at ss, -40 C.
+     - Breaks dco_reach and output_high at ss on the drawn DCO
+     - Not built yet: the ring and banks need a re-tune in the schematic and the drawing
+       together, or a floorplan with each node's banks beside its stage. The IP's
+       configuration stays on the schematic DCO until then
+       (doc/failures/dco-layout-reach.md).
+     - dco_alone at every corner and both temperature ends in caddis_dco.toml, and
+       caddis_dco:spec:dco_reach in the pending list.
+   * - The output stage's latch and drivers were sized against 2 fF estimates. With its
+       inner nets running between rows (40 to 48 fF) the stage stopped toggling at 0.83 GHz.
+     - Loses the output on the drawn DCO
+     - The stage keeps the floorplan in which only set_b and reset_b cross rows
+       (doc/failures/dco-layout-output-stage.md).
+     - dco_alone, which fails when out has no edges.
+   * - Magic extracts every finger as its own transistor, 1,297 in all, and a dco_alone run
+       then costs 5.2 CPU-minutes for 400 ns.
+     - CI time
+     - Parallel fingers are merged into one card with m before simulation
+       (caddis/extracted.py), within 0.01% of the flat netlist's frequency.
+     - tests/test_extracted.py, and the lvs check, which holds the merged netlist to the
+       schematic.
+   * - A band bank drawn on the wrong ring node still gives a working ring, with one node
+       slower than the others.
+     - Unequal loads on the ring nodes
+     - LVS of the drawn DCO against its schematic.
+     - The layout_band_plate_node fault in caddis_dco.toml, caught by lvs.
