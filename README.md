@@ -27,7 +27,7 @@ The DCO's ring runs from vreg into one long current sink fed by ibias_dco, which
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistor netlists from xschem, with estimated wire loads), the model or an extracted layout. Nothing is drawn yet, so no figure is from an extracted layout. The corners are tt (1.8 V, 25 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low), each bench also at the temperatures its rows name.
+Every figure below names the run that made it and whether it comes from the schematic (transistor netlists from xschem, with estimated wire loads), the model or an extracted layout. Only the DCO is drawn so far. The table's DCO rows are still from the schematic, because the IP's configuration simulates the schematic DCO, and the drawn DCO's own figures are in the DCO layout section below. The corners are tt (1.8 V, 25 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low), each bench also at the temperatures its rows name.
 
 | Block | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -76,6 +76,40 @@ The dco figures come from one run of the dco bench at each corner and temperatur
 
 The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in the clean-clone CI run of this landing. Lock now takes 2.6 to 3.6 us longer than before, because the loop steps to the neighbouring band and back to measure the band step before it asserts lock, and the gear runs 200 cycles. lock_us is mostly the sequencer's timers and the 200 cycles of the gear, so the model bench also prints acquire_to_window_us, the time from the start of acquisition to the phase error (the divider's lead or lag averaged over eight cycles) staying inside lock_detect's window of two TDC steps. The model's vreg term is its own fit from a 60 mV supply step in its tuning deck (86.6 MHz/V at tt and 22.5 MHz/V at ss in these runs), which carries the supply's own effect on the bias, while the DCO row above is the dco bench's vreg step. The model's tuning deck also steps each fine bit alone, and the model's DCO carries each bit's weight, so a fine bank wired out of order gives a law that is not monotonic rather than a refused fit: on a copy with the planted fault that reverses the bits, the model did not lock within 22 us at tt and N 7.5. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
+## DCO layout
+
+The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which `make layout` runs in batch Magic to write `build/layout/dco.gds`. Every device comes from the kit's own generator with its own guard ring, and is placed in rows from the bottom up: the starving sink with its three range segments (sizes and area as in the schematic), the bias input with the filter resistor (14 segments of 40 um in series) and the boost mirror, the MIM rows of the starving and filter capacitors, the ring (starving switches, NMOS and PMOS, three stages drawn alike at one pitch), one band bank row and one fine bank row for each ring node, and the output stage in two rows. A band bank row holds the four switches and the binary MIM units of one node, with the node on every top plate, so each node sees the same bank in the same place. Each terminal leaves its device on a metal2 strap to a metal3 stub, which rises to one metal4 track for its net in the channel above the row, and nets that span rows are joined by metal3 spines at the left edge. The ring nodes have a free slot beside their spines and tracks. The ports are labelled on their spines at the top edge.
+
+`signoff/caddis_dco.toml` signs the drawn DCO off on its own, against the schematic netlist without its estimated wire loads. The extracted netlist keeps all of Magic's capacitance (capacitance only), and `make layout` merges its parallel fingers into one card each (`caddis/extracted.py`), which cuts a dco_alone run from 5.2 to 0.9 CPU-minutes and moves its frequency by under 0.01%.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 91,504 um2 (dco.area_um2) | `signoff run signoff/caddis_dco.toml --only drc,lvs,pex,faults` |
+| Wiring capacitance | 4,524.3 fF (dco.wiring_fF) | same run |
+| DRC | no violation in the kit's KLayout deck and in Magic's full rules | same run |
+| LVS | 127 devices and 22 ports match | same run |
+| Layout fault | a band bank on the wrong ring node is caught by lvs | same run |
+| Wiring on ring1, ring2, ring3 | 256.5, 251.9 and 213.8 fF | the extracted netlist of the same run |
+
+The highest frequency at range 7, band 15 and fine 255 (dco_alone bench, the DCO loaded by the divider cell and the bypass switch's inputs, bias and regulator schematic), against the limit of 0.8 GHz:
+
+| Corner | -40 C extracted | -40 C schematic without wire loads | ratio | 125 C extracted | 125 C schematic without wire loads | ratio |
+|---|---|---|---|---|---|---|
+| tt | 0.8017 GHz | 1.2185 GHz | 0.658 | 0.8785 GHz | 1.2992 GHz | 0.676 |
+| ss | 0.6569 GHz | 1.0011 GHz | 0.656 | 0.7398 GHz | 1.0969 GHz | 0.674 |
+| ff | 1.0000 GHz | 1.5349 GHz | 0.651 | 1.0556 GHz | 1.5624 GHz | 0.676 |
+
+These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI) gives the output rows below. Its fmax over the dco bench's schematic figure in the Results table is 0.689 and 0.707 at tt, 0.690 and 0.708 at ss, and 0.682 and 0.706 at ff (-40 and 125 C), where that schematic carries its estimated wire loads.
+
+| Figure, -40 / 125 C | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| fmin (output_low) | 0.248 / 0.284 GHz | 0.201 / 0.232 GHz | 0.317 / 0.364 GHz | at most 0.5 GHz |
+| fmax (output_high) | 0.7996 / 0.876 GHz | 0.660 / 0.736 GHz | 0.996 / 1.053 GHz | at least 0.8 GHz |
+| least band overlap (band_overlap) | 76.5 / 79.4% | 57.6 / 71.6% | 83.7 / 85.2% | at least 20% |
+| duty near 0.8 GHz | not measured / 55.0% | not measured | 57.6 / 54.5% | 48.5 to 51.5% |
+
+At tt -40 C no setting reaches 0.8 GHz, and at ss no band of range 7 holds 0.75 GHz within fine codes 16 to 239, so the bench stops there after its band maps, and its other figures at those points are void. The extracted ring runs at about two thirds of the schematic because each ring node reaches ten rows of this floorplan (doc/failures/dco-layout-reach.md). The IP's configuration therefore still simulates the schematic DCO, its schematic keeps the estimated wire loads, and the model and loop benches have not been run on the drawn DCO. `doc/plots/dco_layout.png` shows the drawing.
+
 ## Using it
 
 These commands cover daily work, run from the project's root. The first runs the model at typical from cold and prints the loop's figures.
@@ -83,6 +117,7 @@ These commands cover daily work, run from the project's root. The first runs the
 | Command | What it does |
 |---|---|
 | `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 5 CPU-minutes |
+| `make layout` | draws the DCO in batch Magic (`build/layout/dco.gds`), writes its schematic netlist without the estimated wire loads, and extracts it with `signoff extract` and merges its parallel fingers (`build/layout/dco_merged.spice`), in about 11 CPU-seconds |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
 | `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 37 CPU-minutes over three cores |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
@@ -105,6 +140,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | model | 4.7 at tt and 7.0 at ss with the final DCO, each with a repeated run | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 37 over three processes at tt | 1 |
 | logic | 0.8 to 0.9 | 1, no corner |
+| dco_alone (caddis_dco.toml) | 0.8 to 0.93 on the drawn DCO, 0.7 to 1.1 on its schematic | 2 (-40 and 125 C) |
 
 ## Tools
 
@@ -173,6 +209,7 @@ A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis
 | `doc/plots/step_response.png`: the phase error after a 1 ns step from lock, on transistors, on the model and as designed | loop bench step run and model step run, tt, schematic and model |
 | `doc/plots/lock_transient.png`: the output's time error averaged over each reference cycle, and the fine code, from the preset start | loop bench settling run, tt, DCO and divider model, every other block schematic |
 | `doc/plots/dco_tuning_ranges.png`: every band's span from fine code 0 to 255 over the eight range codes, at ss -40 C 1.71 V, tt 25 C and ff 125 C 1.89 V (`python3 -m caddis.plot_dco RUN_FOLDER ...`) | dco bench at those three points, schematic |
+| `doc/plots/dco_layout.png`: the drawn DCO, from build/layout/dco.gds (`$PYTHON_EXE -m caddis.plot_layout build/layout/dco.gds doc/plots/dco_layout.png`) | `make layout`, the drawing of the layout section's runs |
 | `doc/plots/model_cold_start.png`: the trims, codes and flags of the model from supply_good through lock, loss of reference and relock (`python3 -m caddis.model --plot RUN_FOLDER PNG`) | model bench, tt, N 7.5, model |
 
 ## Documents
