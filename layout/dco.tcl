@@ -360,12 +360,12 @@ row_end
 # Ring, three stages drawn alike
 set stage_x {}
 row_begin
+mos ring_reset pfet 0.42 0.15 1 {d ring1 g en s vreg b vreg}
 foreach k {1 2 3} {
     lappend stage_x $cursor
     mos starve_switch$k nfet 5 0.15 8 [list d switch$k g en s vstarve b vss]
     set cursor [expr {[lindex $stage_x end] + 32.0}]
 }
-mos ring_reset pfet 0.42 0.15 1 {d ring1 g en s vreg b vreg}
 row_end
 
 row_begin
@@ -382,15 +382,17 @@ foreach k {1 2 3} previous {3 1 2} {
 }
 row_end
 
-# Band bank, one row a ring node, binary units on the node as top plate
+# Band bank, one row a ring node, binary units on the node as top plate. The units come
+# first in the row, so that the node's track ends at the last of them.
 foreach k {1 2 3} {
     row_begin
     foreach bit {3 2 1 0} {
+        mim band_cap${k}_$bit 2.3 2.3 [expr {1 << $bit}] ring$k plate${k}_$bit
+    }
+    set cursor [expr {$cursor + 1.0}]
+    foreach bit {3 2 1 0} {
         mos band_switch${k}_$bit nfet 1.4 0.15 [expr {1 << $bit}] \
             [list d plate${k}_$bit g band${bit}_b s vss b vss]
-    }
-    foreach bit {3 2 1 0} {
-        mim band_cap${k}_$bit 2.3 2.3 [expr {1 << $bit}] ring$k plate${k}_$bit
     }
     row_end
 }
@@ -404,14 +406,9 @@ foreach k {1 2 3} {
     row_end
 }
 
-# Band and enable inverters, and the two comparators of the output stage
+# The two comparators of the output stage, first in their row to keep the ring tracks
+# short, and the band and enable inverters
 row_begin
-foreach bit {3 2 1 0} {
-    mos band_inverter_p$bit pfet 0.84 0.15 1 [list d band${bit}_b g band$bit s vdd b vdd]
-    mos band_inverter_n$bit nfet 0.42 0.15 1 [list d band${bit}_b g band$bit s vss b vss]
-}
-mos enable_inverter_p pfet 0.84 0.15 1 {d en_b g en s vdd b vdd}
-mos enable_inverter_n nfet 0.42 0.15 1 {d en_b g en s vss b vss}
 foreach {side mirror_p mirror_n output input_p input_n} {
         1 mirror_p1 mirror_n1 set_b ring2 ring1
         2 mirror_p2 mirror_n2 reset_b ring1 ring2} {
@@ -427,6 +424,12 @@ foreach {side mirror_p mirror_n output input_p input_n} {
     mos compare_load_p${side}b pfet 4 0.15 1 [list d $output g $mirror_n s vdd b vdd]
     mos compare_clear$side nfet 0.42 0.15 1 [list d $output g en_b s vss b vss]
 }
+foreach bit {3 2 1 0} {
+    mos band_inverter_p$bit pfet 0.84 0.15 1 [list d band${bit}_b g band$bit s vdd b vdd]
+    mos band_inverter_n$bit nfet 0.42 0.15 1 [list d band${bit}_b g band$bit s vss b vss]
+}
+mos enable_inverter_p pfet 0.84 0.15 1 {d en_b g en s vdd b vdd}
+mos enable_inverter_n nfet 0.42 0.15 1 {d en_b g en s vss b vss}
 row_end
 
 # Latch and output drivers
