@@ -585,9 +585,9 @@ DCO layout
      - Severity
      - Fix
      - Covered by
-   * - The drawn ring runs at 0.65 to 0.68 of the schematic without wire loads, because each
-       ring node carries 214 to 257 fF of extracted wiring against the 20 fF estimate. At its
-       fastest codes it gives 0.657 GHz at ss, -40 C.
+   * - The drawn ring runs at 0.67 to 0.69 of the schematic without wire loads, because each
+       ring node carries 212 to 243 fF of extracted wiring against the 20 fF estimate. At its
+       fastest codes it gives 0.674 GHz at ss, -40 C.
      - Breaks dco_reach and output_high at ss on the drawn DCO
      - Not built yet: the ring and banks need a re-tune in the schematic and the drawing
        together, or a floorplan with each node's banks beside its stage. The IP's

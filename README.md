@@ -78,7 +78,7 @@ The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in
 
 ## DCO layout
 
-The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which `make layout` runs in batch Magic to write `build/layout/dco.gds`. Every device comes from the kit's own generator with its own guard ring, and is placed in rows from the bottom up: the starving sink with its three range segments (sizes and area as in the schematic), the bias input with the filter resistor (14 segments of 40 um in series) and the boost mirror, the MIM rows of the starving and filter capacitors, the ring (starving switches, NMOS and PMOS, three stages drawn alike at one pitch), one band bank row and one fine bank row for each ring node, and the output stage in two rows. A band bank row holds the four switches and the binary MIM units of one node, with the node on every top plate, so each node sees the same bank in the same place. Each terminal leaves its device on a metal2 strap to a metal3 stub, which rises to one metal4 track for its net in the channel above the row, and nets that span rows are joined by metal3 spines at the left edge. The ring nodes have a free slot beside their spines and tracks. The ports are labelled on their spines at the top edge.
+The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which `make layout` runs in batch Magic to write `build/layout/dco.gds`. Every device comes from the kit's own generator with its own guard ring, and is placed in rows from the bottom up: the starving sink with its three range segments (sizes and area as in the schematic), the bias input with the filter resistor (14 segments of 40 um in series) and the boost mirror, the MIM rows of the starving and filter capacitors, the ring (starving switches, NMOS and PMOS, three stages drawn alike at one pitch), one band bank row and one fine bank row for each ring node, and the output stage in two rows. A band bank row holds the four switches and the binary MIM units of one node, with the node on every top plate, so each node sees the same bank in the same place. Each terminal leaves its device on a metal2 strap to a metal3 stub, which rises to one metal4 track for its net in the channel above the row, and nets that span rows are joined by metal3 spines at the left edge. The ring nodes have a free slot beside their spines and tracks, and what loads them in a row (the ring reset device, the comparators, the band units) is placed nearest the spines, so that their tracks end soon. The ports are labelled on their spines at the top edge.
 
 `signoff/caddis_dco.toml` signs the drawn DCO off on its own, against the schematic netlist without its estimated wire loads. The extracted netlist keeps all of Magic's capacitance (capacitance only), and `make layout` merges its parallel fingers into one card each (`caddis/extracted.py`), which cuts a dco_alone run from 5.2 to 0.9 CPU-minutes and moves its frequency by under 0.01%.
 
@@ -89,15 +89,15 @@ The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which
 | DRC | no violation in the kit's KLayout deck and in Magic's full rules | same run |
 | LVS | 127 devices and 22 ports match | same run |
 | Layout fault | a band bank on the wrong ring node is caught by lvs | same run |
-| Wiring on ring1, ring2, ring3 | 256.5, 251.9 and 213.8 fF | the extracted netlist of the same run |
+| Wiring on ring1, ring2, ring3 | 234.9, 242.9 and 212.2 fF | the extracted netlist of the same run |
 
 The highest frequency at range 7, band 15 and fine 255 (dco_alone bench, the DCO loaded by the divider cell and the bypass switch's inputs, bias and regulator schematic), against the limit of 0.8 GHz:
 
 | Corner | -40 C extracted | -40 C schematic without wire loads | ratio | 125 C extracted | 125 C schematic without wire loads | ratio |
 |---|---|---|---|---|---|---|
-| tt | 0.8017 GHz | 1.2185 GHz | 0.658 | 0.8785 GHz | 1.2992 GHz | 0.676 |
-| ss | 0.6569 GHz | 1.0011 GHz | 0.656 | 0.7398 GHz | 1.0969 GHz | 0.674 |
-| ff | 1.0000 GHz | 1.5349 GHz | 0.651 | 1.0556 GHz | 1.5624 GHz | 0.676 |
+| tt | 0.8217 GHz | 1.2185 GHz | 0.674 | 0.8989 GHz | 1.2992 GHz | 0.692 |
+| ss | 0.6736 GHz | 1.0011 GHz | 0.673 | 0.7576 GHz | 1.0969 GHz | 0.691 |
+| ff | 1.0241 GHz | 1.5349 GHz | 0.667 | 1.0790 GHz | 1.5624 GHz | 0.691 |
 
 These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI) gives the output rows below. Its fmax over the dco bench's schematic figure in the Results table is 0.689 and 0.707 at tt, 0.690 and 0.708 at ss, and 0.682 and 0.706 at ff (-40 and 125 C), where that schematic carries its estimated wire loads.
 
