@@ -588,7 +588,8 @@ DCO layout
    * - The drawn ring runs at 0.67 to 0.69 of the schematic without wire loads, because each
        ring node carries 212 to 243 fF of extracted wiring against the 20 fF estimate. At its
        fastest codes it gives 0.674 GHz at ss, -40 C.
-     - Breaks dco_reach and output_high at ss on the drawn DCO
+     - Breaks dco_reach and output_high at ss on the drawn DCO, where the duty also reads
+       60.4% at tt, -40 C
      - Not built yet: the ring and banks need a re-tune in the schematic and the drawing
        together, or a floorplan with each node's banks beside its stage. The IP's
        configuration stays on the schematic DCO until then

@@ -99,16 +99,16 @@ The highest frequency at range 7, band 15 and fine 255 (dco_alone bench, the DCO
 | ss | 0.6736 GHz | 1.0011 GHz | 0.673 | 0.7576 GHz | 1.0969 GHz | 0.691 |
 | ff | 1.0241 GHz | 1.5349 GHz | 0.667 | 1.0790 GHz | 1.5624 GHz | 0.691 |
 
-These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI) gives the output rows below. Its fmax over the dco bench's schematic figure in the Results table is 0.689 and 0.707 at tt, 0.690 and 0.708 at ss, and 0.682 and 0.706 at ff (-40 and 125 C), where that schematic carries its estimated wire loads.
+These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.75 CPU-minutes a run at tt) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads is RATIOS.
 
 | Figure, -40 / 125 C | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| fmin (output_low) | 0.248 / 0.284 GHz | 0.201 / 0.232 GHz | 0.317 / 0.364 GHz | at most 0.5 GHz |
-| fmax (output_high) | 0.7996 / 0.876 GHz | 0.660 / 0.736 GHz | 0.996 / 1.053 GHz | at least 0.8 GHz |
-| least band overlap (band_overlap) | 76.5 / 79.4% | 57.6 / 71.6% | 83.7 / 85.2% | at least 20% |
-| duty near 0.8 GHz | not measured / 55.0% | not measured | 57.6 / 54.5% | 48.5 to 51.5% |
+| fmin (output_low) | 0.251 / 0.287 GHz | 0.204 / 0.233 GHz | 0.321 / 0.369 GHz | at most 0.5 GHz |
+| fmax (output_high) | 0.818 / 0.895 GHz | 0.676 / 0.755 GHz | 1.020 / 1.076 GHz | at least 0.8 GHz |
+| least band overlap (band_overlap) | 73.7 / 73.4% | 46.0 / 35.9% | 84.4 / 84.9% | at least 20% |
+| duty near 0.8 GHz | 60.4 / 55.6% | not measured | not measured | 48.5 to 51.5% |
 
-At tt -40 C no setting reaches 0.8 GHz, and at ss no band of range 7 holds 0.75 GHz within fine codes 16 to 239, so the bench stops there after its band maps, and its other figures at those points are void. The extracted ring runs at about two thirds of the schematic because each ring node reaches ten rows of this floorplan (doc/failures/dco-layout-reach.md). The IP's configuration therefore still simulates the schematic DCO, its schematic keeps the estimated wire loads, and the model and loop benches have not been run on the drawn DCO. `doc/plots/dco_layout.png` shows the drawing.
+At tt the bench runs to its end, and its other figures hold: fine span 3.80 / 4.71 band steps, fine step 0.222 / 0.321 MHz, current 1.97 to 2.10 mA, vreg sensitivity 156 / 91 MHz/V and temperature ratio 1.084 / 1.094. At ss no band of range 7 holds 0.75 GHz at -40 C, and no band reaches 0.8 GHz at 125 C. At ff the bench's search for the setting nearest 0.8 GHz looks only at bands whose two edges it has mapped, and found none, although fmax is 1.02 GHz. The bench stops after its band maps at these points, so its other figures there are void. The extracted ring runs at about two thirds of the schematic because each ring node reaches ten rows of this floorplan (doc/failures/dco-layout-reach.md), and the duty moves from 51.3% to 60.4% at tt, -40 C. The IP's configuration therefore still simulates the schematic DCO, its schematic keeps the estimated wire loads, and the model and loop benches have not been run on the drawn DCO. `doc/plots/dco_layout.png` shows the drawing.
 
 ## Using it
 
