@@ -13,7 +13,6 @@ set grid 0.005
 set pitch 0.8
 set spine_count 0
 array set spine_x {}
-set rows {}
 set row_y 0.0
 set x_origin 0.0
 
@@ -77,7 +76,9 @@ proc grow_row {top} {
     if {$top > $row_top} {set row_top $top}
 }
 
-# Place a kit cell with its lower left corner at x, y and return its bounding box in um
+# Kit cells are generated at the origin and then moved, because the generator places a
+# cell by its own box, which is smaller than the well around it. Both return the
+# bounding box in um.
 proc place {args} {
     global grid
     box 0 0 0 0
@@ -89,7 +90,6 @@ proc place {args} {
 }
 
 proc place_at {x y args} {
-    global grid
     set bounds [eval place $args]
     lassign $bounds x1 y1 x2 y2
     set dx [on_grid [expr {$x - $x1}]]
@@ -119,6 +119,7 @@ proc mos {name type w l nf terminals} {
     set cy [expr {($y1 + $y2) / 2.0}]
     set half_width [expr {($x2 - $x1) / 2.0}]
     set half_height [expr {($y2 - $y1) / 2.0}]
+    # finger pitch and gate pad offset as the kit's generator draws them
     if {$nf == 1} {
         set step [expr {$l + 0.29}]
     } else {
