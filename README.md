@@ -84,8 +84,8 @@ The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 91,504 um2 (dco.area_um2) | `signoff run signoff/caddis_dco.toml --only drc,lvs,pex,faults` |
-| Wiring capacitance | 4,524.3 fF (dco.wiring_fF) | same run |
+| Area | 91,504 um2 (dco.area_um2) | `signoff run signoff/caddis_dco.toml --only lock,drc,lvs,pex,faults` |
+| Wiring capacitance | 4,710.5 fF (dco.wiring_fF) | same run |
 | DRC | no violation in the kit's KLayout deck and in Magic's full rules | same run |
 | LVS | 127 devices and 22 ports match | same run |
 | Layout fault | a band bank on the wrong ring node is caught by lvs | same run |
@@ -99,7 +99,7 @@ The highest frequency at range 7, band 15 and fine 255 (dco_alone bench, the DCO
 | ss | 0.6736 GHz | 1.0011 GHz | 0.673 | 0.7576 GHz | 1.0969 GHz | 0.691 |
 | ff | 1.0241 GHz | 1.5349 GHz | 0.667 | 1.0790 GHz | 1.5624 GHz | 0.691 |
 
-These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.75 CPU-minutes a run at tt) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads is RATIOS.
+These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.75 CPU-minutes a run at tt) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff, run alongside) is 0.706 / 0.722 at tt, 0.707 / 0.723 at ss and 0.698 / 0.722 at ff.
 
 | Figure, -40 / 125 C | tt | ss | ff | Limit |
 |---|---|---|---|---|
