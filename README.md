@@ -80,7 +80,7 @@ The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in
 
 The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which `make layout` runs in batch Magic to write `build/layout/dco.gds`. Every device comes from the kit's own generator with its own guard ring, and is placed in rows from the bottom up: the starving sink with its three range segments (sizes and area as in the schematic), the bias input with the filter resistor (14 segments of 40 um in series) and the boost mirror, the MIM rows of the starving and filter capacitors, the ring (starving switches, NMOS and PMOS, three stages drawn alike at one pitch), one band bank row and one fine bank row for each ring node, and the output stage in two rows. A band bank row holds the four switches and the binary MIM units of one node, with the node on every top plate, so each node sees the same bank in the same place. Each terminal leaves its device on a metal2 strap to a metal3 stub, which rises to one metal4 track for its net in the channel above the row, and nets that span rows are joined by metal3 spines at the left edge. The ring nodes have a free slot beside their spines and tracks, and what loads them in a row (the ring reset device, the comparators, the band units) is placed nearest the spines, so that their tracks end soon. The ports are labelled on their spines at the top edge.
 
-`signoff/caddis_dco.toml` signs the drawn DCO off on its own, against the schematic netlist without its estimated wire loads. The extracted netlist keeps all of Magic's capacitance (capacitance only), and `make layout` merges its parallel fingers into one card each (`caddis/extracted.py`), which cuts a dco_alone run from 5.2 to 0.9 CPU-minutes and moves its frequency by under 0.01%.
+`signoff/caddis_dco.toml` signs the drawn DCO off on its own, against the schematic netlist without its estimated wire loads. The extracted netlist keeps all of Magic's capacitance (capacitance only), and `make layout` merges its parallel fingers into one card each (`caddis/extracted.py`), which cuts a 400 ns dco_alone run from 5.2 to 0.6 CPU-minutes and moves its frequency by under 0.01%.
 
 | Figure | Value | Run |
 |---|---|---|
