@@ -44,8 +44,9 @@ set num_threads=1
 save v(out) v(vreg)
 tran 20p 600n
 
-* The regulator recovers from the start-up load step within a few hundred ns, so two
-* windows of 20 periods are compared and the later one is reported.
+* The regulator takes up to half a microsecond to recover from the start-up load step
+* (ss, -40 C), so two windows of 20 periods are compared, the later one is reported, and
+* a drift of over 0.5% between them gives no figure.
 let half = vdd_nominal / 2
 let early_first = -1
 let early_last = -1
