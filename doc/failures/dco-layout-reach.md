@@ -16,7 +16,7 @@ Attempts:
 1. First floorplan, tracks and spines at the minimum pitch: 0.6345 GHz at ss, -40 C.
 2. The ring nodes' spines and tracks get a free slot on each side, which takes about 26 fF off each node on average: 0.6569 GHz (+3.5%).
 3. Shorter ring tracks over the output stage, with the comparators in a row of their own (input pairs first), and again with the comparators, latch and drivers in one row: ring1 and ring2 lost another 7 to 9 fF, but the output stage stopped toggling in both (doc/failures/dco-layout-output-stage.md), so the output stage's rows of attempt 2 were kept.
-4. The ring reset device first in its row, the comparators first in theirs (each comparator's devices still together), and the band units ahead of their switches, so that the ring tracks end sooner: 0.6736 GHz (+2.5%), with ring1 down from 257 to 235 fF.
+4. The ring reset device first in its row, the comparators first in theirs (each comparator's devices still together), and the band units ahead of their switches, so that the ring tracks end sooner: 0.6736 GHz (+2.5%), with ring1 down from 257 to 235 fF. A second free slot on each side of the ring nodes took only 4 to 8 fF more off them in an extraction, about 1% by the fit below, and was not kept.
 
 At ss, -40 C the row needs 19% more frequency. Fitting f to 1/(C0 + Cw) over attempts 1 and 4 gives C0 near 370 fF a node, so 19% needs the wiring down to about 130 fF a node, about half of what this row-and-channel floorplan gives. What is left is a re-tune of the ring and banks in the schematic and the drawing together (the sink's current at range 7, or smaller band and fine banks with the fine span and band overlap held), or a floorplan that places each node's band and fine banks beside its ring stage. Neither fitted in this change.
 
