@@ -140,7 +140,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | model | 4.7 at tt and 7.0 at ss with the final DCO, each with a repeated run | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 37 over three processes at tt | 1 |
 | logic | 0.8 to 0.9 | 1, no corner |
-| dco_alone (caddis_dco.toml) | 0.8 to 0.93 on the drawn DCO, 0.7 to 1.1 on its schematic | 2 (-40 and 125 C) |
+| dco_alone (caddis_dco.toml) | 0.85 to 0.94 on the drawn DCO, 0.7 to 1.1 on its schematic | 2 (-40 and 125 C) |
 
 ## Tools
 
