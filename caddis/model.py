@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caddis import design, fits, measure, spice
+from caddis import design, fits, measure, noise, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -718,6 +718,11 @@ def main(argv=None):
         missing.append("loss of reference: not run")
     elif lor:
         print("model: loss of reference not run, because the cold start did not lock", file=sys.stderr)
+    if lor and locked and n_target == DEFAULT_N:
+        try:
+            noise.bench(corner, blocks, figures, events, printed, folder / "noise", n_target)
+        except (fits.FitError, spice.SpiceError, measure.MeasureError, design.DesignError) as error:
+            missing.append(f"noise budget: {error}")
     blocks_cpu = blocks["cpu_s"] / 60
     print(f"blocks_cpu_min = {blocks_cpu:.6g}")
     print(f"model_cpu_min = {figures['cpu_s'] / 60:.6g}")
