@@ -526,16 +526,20 @@ def run_figures(folder, corner, kicks, window):
     if time[-1] < window[1]:
         raise NoiseError(f"the run ended at {time[-1]:.4g} s, before its tone did")
     edges = measure.crossings(time, out, corner.vdd / 2, "rise")
+    # The kicks are timed on ring2, whose slower edges the time step resolves far better than
+    # the output stage's (0.1 to 0.4 ps rms against up to 3.4 ps at ff), and the tone on the output.
+    settled = (time > window[0] - 30e-9) & (time < window[0])
+    ring_edges = measure.crossings(time, ring2, 0.5 * (ring2[settled].max() + ring2[settled].min()), "rise")
     before = edges[(edges > window[0] - 30e-9) & (edges < window[0])]
     if before.size < 10:
         raise NoiseError(f"{before.size} DCO edges in the 30 ns before the tone")
     period = float(np.median(np.diff(before)))
     figures = {}
     if kicks.size:
-        kicked = edges[(edges > kicks[0] - 6 * period) & (edges < kicks[-1] + 6 * period)]
+        kicked = ring_edges[(ring_edges > kicks[0] - 6 * period) & (ring_edges < kicks[-1] + 6 * period)]
         shifts, phases, residual = kick_shifts(kicked, kicks, period)
         figures = {"kick_phases": phases, "sensitivity_s_per_c": shifts / KICK_CHARGE_C, "kick_residual_s": residual}
-    points, _, cycle = bias_points(time, {"ring1": ring1, "ring2": ring2, "ring3": ring3}, edges, before=window[0])
+    points, _, cycle = bias_points(time, {"ring1": ring1, "ring2": ring2, "ring3": ring3}, ring_edges, before=window[0])
     span = (time > window[0] - 10 * period) & (time < window[0])
     amplitude, tone_residual = tone_fit(edges, window[0], window[1], steps=kicks)
     return {**figures, "period_s": period, "points": points, "cycle_s": cycle,
@@ -549,24 +553,31 @@ def measure_dco(corner, setting, period, folder):
     deck, kicks, window = run_deck(corner, setting, period)
     _, run_cpu = spice.run_ngspice(deck, folder / "run", "run")
     run = run_figures(folder / "run", corner, kicks, window)
-
     deck = noise_deck(corner, setting, run["points"], run["vreg_v"], run["nbias_v"], run["vstarve_v"])
-    log, noise_cpu = spice.run_ngspice(deck, folder / "noise", "noise")
+    _, noise_cpu = spice.run_ngspice(deck, folder / "noise", "noise")
+    figures = dco_figures(folder / "noise", run)
+    figures["cpu_s"] = run_cpu + noise_cpu
+    return figures
+
+
+def dco_figures(folder, run):
+    """The ring's rates, the sink and chain densities and vreg's density from the noise
+    deck's tables, with the impulse sensitivity of the kick and tone run."""
+    folder = Path(folder)
     ring = []
     for index in range(len(run["points"]["ring1"])):
-        frequency, density = read_noise_table(folder / "noise" / f"ring{index}.txt")
+        frequency, density = read_noise_table(folder / f"ring{index}.txt")
         fit = (frequency >= NOISE_FIT_LOW_HZ) & (frequency <= NOISE_FIT_HIGH_HZ)
         ring.append(white_and_flicker(frequency[fit], density[fit]))
-    tables = {name: read_noise_table(folder / "noise" / f"{name}.txt") for name in ("chain", "sink", "vreg")}
-    current = re.search(r"i\(vmeter_starve_chain\)\s*=\s*([-+0-9.eE]+)", (folder / "noise" / "sink_current.txt").read_text()
-                        if (folder / "noise" / "sink_current.txt").is_file() else "")
+    tables = {name: read_noise_table(folder / f"{name}.txt") for name in ("chain", "sink", "vreg")}
+    printed = folder / "sink_current.txt"
+    current = re.search(r"i\(vmeter_starve_chain\)\s*=\s*([-+0-9.eE]+)", printed.read_text() if printed.is_file() else "")
     if current is None:
         raise NoiseError("the noise deck did not print the sink current")
 
     # the ring's sensitivity at the bias points, from a periodic fit to the kicks
     coefficients = fourier_fit(run["kick_phases"], run["sensitivity_s_per_c"])
-    phases = np.arange(len(ring)) / len(ring)
-    sensitivity = fourier_value(coefficients, phases)
+    sensitivity = fourier_value(coefficients, np.arange(len(ring)) / len(ring))
     white = np.array([value[0] for value in ring])
     flicker = np.array([value[1] for value in ring])
     _, rate_white, rate_flicker = ring_time_psd(np.array([1.0]), sensitivity, white, flicker)
@@ -574,7 +585,7 @@ def measure_dco(corner, setting, period, folder):
             "ring_white": white, "ring_flicker": flicker, "ring_sensitivity": sensitivity,
             "isf_coefficients": coefficients, "sink_current_a": abs(float(current.group(1))),
             "table_hz": tables["chain"][0], "chain_density": tables["chain"][1], "sink_density": tables["sink"][1],
-            "vreg_density": tables["vreg"][1], "cpu_s": run_cpu + noise_cpu}
+            "vreg_density": tables["vreg"][1]}
 
 
 # The reference spur
@@ -662,6 +673,8 @@ def bench(corner, blocks, figures, events, printed, folder, n_target):
     sources = source_densities(frequency, measured, loop, f_out)
     shaped, rms, total = budget(frequency, sources, loop)
     free_running = sum(density for density, path in sources.values() if path == "dco")
+    at_1mhz = {name: float(phase_noise_dbc(np.interp(1e6, frequency, density), f_out))
+               for name, (density, path) in sources.items() if path == "dco"}
 
     spur = reference_spur_dbc(instants, fine_codes, lambda value: fits.tuned_frequency(law, range_code, band, value),
                               start, stop, f_out)
@@ -678,6 +691,8 @@ def bench(corner, blocks, figures, events, printed, folder, n_target):
     for name in sorted(rms, key=lambda key: -rms[key]):
         print(f"  {name}: {rms[name] * 1e12:.3f} ps rms")
     print(f"  dominant source: {dominant(rms)}")
+    for name, level in at_1mhz.items():
+        print(f"  {name}, free running: {level:.1f} dBc/Hz at 1 MHz")
     values = {
         "jitter_rms_ps": total * 1e12,
         "ref_spur_dbc": spur,
@@ -696,7 +711,7 @@ def bench(corner, blocks, figures, events, printed, folder, n_target):
     record = {"corner": corner.name, "n_target": n_target, "frequency_hz": frequency.tolist(),
               "sources": {name: density.tolist() for name, density in shaped.items()},
               "rms_ps": {name: value * 1e12 for name, value in rms.items()}, "total_ps": total * 1e12,
-              "free_running_dco": free_running.tolist(), "figures": values}
+              "free_running_dco": free_running.tolist(), "free_running_1mhz_dbc": at_1mhz, "figures": values}
     (folder / "budget.json").write_text(json.dumps(record))
     return values
 
