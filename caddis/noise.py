@@ -13,16 +13,14 @@ import numpy as np
 from caddis import design, fits, measure, spice
 from caddis.design import F_REF, T_REF
 
-BOLTZMANN = 1.380649e-23
-
 # jitter band and output frequency of the specification
 BAND_LOW_HZ = 10e3
 BAND_HIGH_HZ = 50e6
 F_OUT = 0.75e9
 
-# The kick and tone run. The ring settles from its start within 80 ns, then takes one small charge
-# kick into ring1 every KICK_CYCLES cycles, each a cycle plus 1/KICKS later in phase than the last,
-# and after that the whole 1.8 V supply carries the tone.
+# The kick and tone run. The ring settles from its start within 80 ns, the supply tone starts at
+# SETTLE_S, and the charge kicks into ring1 fall in the tone's first 160 ns. A time step above
+# 40 ps made the fits worse and the run no cheaper at ff.
 SETTLE_S = 100e-9
 KICKS = 30
 KICK_CYCLES = 4.618
@@ -44,7 +42,7 @@ NOISE_FIT_LOW_HZ = 1e3
 NOISE_FIT_HIGH_HZ = 1e8
 
 # supply paths for the shares: the pins each one feeds
-SUPPLY_PATHS = ("regulator", "bias", "dco_mirror", "fine_bits")
+SUPPLY_PATHS = ("regulator", "bias", "dco_mirror", "logic_pins")
 
 # The reference is no part of the IP. The budget takes a crystal source with a white floor of
 # -150 dBc/Hz at 100 MHz, which is an assumption and no measurement.
@@ -352,7 +350,7 @@ def run_deck(corner, setting, period, tone_paths=SUPPLY_PATHS + ("loads",), kick
     kicks = kick_times(period, kicks)
     tone_on, tone_off = tone_window()
     stop = tone_off + 2e-9
-    nets = {"regulator": "vdd_regulator", "bias": "vdd_bias", "dco_mirror": "vdd_dco", "fine_bits": "vdd_fine",
+    nets = {"regulator": "vdd_regulator", "bias": "vdd_bias", "dco_mirror": "vdd_dco", "logic_pins": "vdd_logic",
             "loads": "vdd"}
     lines = [fits.deck_head(corner, "caddis-clock noise budget, DCO charge kicks and supply tone")]
     lines.append("vsupply vdd_source 0 {vdd}")
@@ -361,8 +359,8 @@ def run_deck(corner, setting, period, tone_paths=SUPPLY_PATHS + ("loads",), kick
         amplitude = TONE_VPP / 2 if path in tone_paths else 0
         lines.append(f"btone_{path} {net} vdd_source v='time > {tone_on:.6e} && time < {tone_off:.6e} ? "
                      f"{amplitude} * sin({omega:.6e} * (time - {tone_on:.6e})) : 0'")
-    lines.append(pin_driver("bias_en", "bias_en", 1, "vdd_fine"))
-    lines.append(pin_driver("fast_start", "fast_start", 0, "vdd_fine"))
+    lines.append(pin_driver("bias_en", "bias_en", 1, "vdd_logic"))
+    lines.append(pin_driver("fast_start", "fast_start", 0, "vdd_logic"))
     lines.append(fits.instance("xbias", "bias", fits.cell_ports(corner, "bias"),
                                {"vdd": "vdd_bias", "vss": "0", "en": "bias_en", "ibias_ldo": "ibias_ldo",
                                 "ibias_dco": "ibias_dco", "ibias_tdc": "ibias_tdc"}))
@@ -374,14 +372,14 @@ def run_deck(corner, setting, period, tone_paths=SUPPLY_PATHS + ("loads",), kick
     edge = fits.EDGE_S
     enable = (f"pwl(0 {{vdd}} {fits.EN_PULSE_S:.6e} {{vdd}} {fits.EN_PULSE_S + edge:.6e} 0 "
               f"{fits.EN_PULSE_S + fits.EN_LOW_S:.6e} 0 {fits.EN_PULSE_S + fits.EN_LOW_S + edge:.6e} {{vdd}})")
-    lines.append(f"ven en_source 0 {enable}\nxen en_source en vdd_fine 0 logic_drv")
+    lines.append(f"ven en_source 0 {enable}\nxen en_source en vdd_logic 0 logic_drv")
     nodes = {"vreg": "vreg_dco", "vdd": "vdd_dco", "vss": "0", "en": "en", "fast_start": "fast_start",
              "ibias": "ibias_dco", "out": "out"}
     for name, width, code in (("range", 3, range_code), ("band", 4, band), ("fine", 8, fine)):
         for bit, level in enumerate(fits.bit_levels(code, width)):
             pin = f"{name}{bit}"
             if pin in dco_ports:
-                lines.append(pin_driver(pin, pin, level, "vdd_fine"))
+                lines.append(pin_driver(pin, pin, level, "vdd_logic"))
                 nodes[pin] = pin
     lines.append(fits.instance("xdco", "dco", dco_ports, nodes))
     lines.append(fits.dco_loads(corner))
@@ -420,15 +418,16 @@ def bias_points(time, waves, edges, phases=NOISE_PHASES, before=SETTLE_S):
     return {name: np.interp(instants, time, value) for name, value in waves.items()}, start, end - start
 
 
-def noise_deck(corner, setting, points, vreg, nbias, vstarve):
-    """Four copies of the DCO, each with its own bias block and regulator.
+def noise_deck(corner, setting, points, vreg, nbias, vstarve, copies=("ring", "chain", "sink", "regulator")):
+    """Copies of the DCO, each with its own bias block and regulator.
 
     ring: vreg from a quiet source, vstarve held, and the ring's nodes held at each bias point
     in turn, for the noise current into ring1's hold. chain: the ring's nodes held at 0 V so
     that no ring current reaches vstarve, whose hold then takes the sink's noise with that of
     the bias chain. sink: as chain with nbias held too, so vstarve's hold sees the sink alone.
     regulator: the DCO runs from its regulator with the ring at its operating point, for the
-    noise on vreg.
+    noise on vreg. Every analysis solves the whole deck's operating point again, so the ring's
+    twelve go in a deck of their own.
     """
     dco_ports = fits.cell_ports(corner, "dco")
     range_code, band, fine = setting
@@ -436,7 +435,7 @@ def noise_deck(corner, setting, points, vreg, nbias, vstarve):
     lines.append("vsupply vdd 0 {vdd}")
     lines.append("vhigh high 0 {vdd}")
     lines.append(f"vreg_quiet vreg_quiet 0 dc {vreg:.6f} ac 1")
-    for copy in ("ring", "chain", "sink", "regulator"):
+    for copy in copies:
         lines.append(fits.instance(f"xbias_{copy}", "bias", fits.cell_ports(corner, "bias"),
                                    {"vdd": "vdd", "vss": "0", "en": "high", "ibias_ldo": f"ibias_ldo_{copy}",
                                     "ibias_dco": f"ibias_dco_{copy}", "ibias_tdc": f"ibias_tdc_{copy}"}))
@@ -462,18 +461,24 @@ def noise_deck(corner, setting, points, vreg, nbias, vstarve):
         lines.append(f"vhold_starve_{copy} xdco_{copy}.vstarve starve_meter_{copy} dc {vstarve:.6f}")
         lines.append(f"vmeter_starve_{copy} starve_meter_{copy} 0 0")
         lines.append(f"hstarve_{copy} starve_sense_{copy} 0 vmeter_starve_{copy} 1")
-    lines.append("hring ring_sense 0 vmeter_ring1_ring 1")
-    lines.append(f"vhold_nbias xdco_sink.nbias 0 dc {nbias:.6f}")
     sweep = "dec 5 1e3 1e9"
-    control = [".control", "op", "print i(vmeter_starve_chain) > sink_current.txt"]
-    for index in range(len(points["ring1"])):
+    control = [".control", "op"]
+    if "ring" in copies:
+        lines.append("hring ring_sense 0 vmeter_ring1_ring 1")
+    if "sink" in copies:
+        lines.append(f"vhold_nbias xdco_sink.nbias 0 dc {nbias:.6f}")
+    if "chain" in copies:
+        control.append("print i(vmeter_starve_chain) > sink_current.txt")
+    for index in range(len(points["ring1"]) if "ring" in copies else 0):
         for ring in (1, 2, 3):
             control.append(f"alter vhold_ring{ring}_ring dc={points[f'ring{ring}'][index]:.6f}")
         control.append(f"noise v(ring_sense) vreg_quiet {sweep}")
         control.append("setplot previous")
         control.append(f"wrdata ring{index}.txt onoise_spectrum")
-    for name, output in (("chain", "v(starve_sense_chain)"), ("sink", "v(starve_sense_sink)"),
-                         ("vreg", "v(vreg_regulator)")):
+    for name, copy, output in (("chain", "chain", "v(starve_sense_chain)"), ("sink", "sink", "v(starve_sense_sink)"),
+                               ("vreg", "regulator", "v(vreg_regulator)")):
+        if copy not in copies:
+            continue
         control.append(f"noise {output} vreg_quiet {sweep}")
         control.append("setplot previous")
         control.append(f"wrdata {name}.txt onoise_spectrum")
@@ -553,8 +558,11 @@ def measure_dco(corner, setting, period, folder):
     deck, kicks, window = run_deck(corner, setting, period)
     _, run_cpu = spice.run_ngspice(deck, folder / "run", "run")
     run = run_figures(folder / "run", corner, kicks, window)
-    deck = noise_deck(corner, setting, run["points"], run["vreg_v"], run["nbias_v"], run["vstarve_v"])
-    _, noise_cpu = spice.run_ngspice(deck, folder / "noise", "noise")
+    noise_cpu = 0.0
+    for name, copies in (("ring", ("ring",)), ("chain", ("chain", "sink", "regulator"))):
+        deck = noise_deck(corner, setting, run["points"], run["vreg_v"], run["nbias_v"], run["vstarve_v"], copies)
+        _, seconds = spice.run_ngspice(deck, folder / "noise", name)
+        noise_cpu += seconds
     figures = dco_figures(folder / "noise", run)
     figures["cpu_s"] = run_cpu + noise_cpu
     return figures
@@ -784,9 +792,8 @@ def main(argv=None):
             plot_budget(arguments.budget, arguments.png, arguments.title)
         elif arguments.command == "shares":
             corner = spice.Corner()
-            setting = tuple(arguments.setting)
-            law_period = 1 / F_OUT
-            supply_shares(corner, setting, law_period, arguments.folder)
+            # the shares runs carry no kicks, so the period is only a guess for the deck
+            supply_shares(corner, tuple(arguments.setting), 1 / F_OUT, arguments.folder)
     except (NoiseError, spice.SpiceError, measure.MeasureError, fits.FitError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
