@@ -8,7 +8,7 @@ JOBS ?= 2
 CELLS := bias ldo dco div23_cell pfd tdc_front tdc_cell clk_switch clk_buf
 SCHEMATIC_NETLISTS := $(patsubst %,build/schematic/%.spice,$(CELLS))
 
-.PHONY: all netlists test test-python test-rtl model loop loop-long crossings modelcheck clean
+.PHONY: all netlists test test-python test-rtl model loop loop-long crossings modelcheck datasheet clean
 
 all: netlists
 
@@ -56,6 +56,11 @@ crossings: netlists
 # every cell's operating point at tt, ss and ff with ngspice's model check on
 modelcheck: netlists
 	$(PYTHON) -m caddis.modelcheck --jobs $(JOBS)
+
+# the datasheet's specification table from a signoff report (build/signoff/caddis by default)
+REPORT ?= build/signoff/caddis
+datasheet:
+	$(PYTHON) -m caddis.datasheet $(REPORT) doc/datasheet.md
 
 clean:
 	rm -rf build

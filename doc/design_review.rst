@@ -573,3 +573,26 @@ arithmetic beside them. Each row is a case found there.
      - The core releases fast_start 2.3 us after en_bias, as the sequencer does
        (doc/failures/loop-snapshot-final-dco-ss.md).
      - The loop bench at ss (tie_pp_ps 77.1 ps, snapshot at 749.9 MHz after two retakes).
+   * - The noise budget at tt gives 42.39 ps rms from 10 kHz to 50 MHz, 39.5 ps of it from
+       the DCO's own bias mirror (MN17, MP5, MP6, MN18), which sits behind the bias filter and
+       feeds the sink at about 20 to 1, so its noise reaches the ring unfiltered (-83.6 dBc/Hz
+       at 1 MHz against -99.3 for the ring's flicker).
+     - Breaks jitter and jitter_stretch
+     - Not built yet: the filter belongs on nbias, or the mirror needs a larger share of the
+       sink's current (doc/failures/noise-bias-mirror.md).
+     - The model bench's noise budget at N 7.5, at every corner (estimate, DCO decks on the
+       schematic).
+   * - 10 mVpp at 1 MHz on vdd moves the DCO by 970 kHz pp at tt, 240 ps pp through the loop,
+       because the supply reaches the ring around the regulator: through the DCO's own mirror
+       on vdd (62%) and the logic's pins (35%), while the plan counted the regulator alone.
+     - Breaks supply_jitter
+     - Not built yet: the mirror and the enable and range switches want the regulated rail or a
+       filter on nbias (doc/failures/noise-supply-paths.md).
+     - The model bench's kick and tone run at N 7.5, at every corner, and the shares runs at tt
+       outside CI.
+   * - The model holds the DCO's frequency over each reference period, so its locked run has
+       no line at 100 MHz, and coupling at the reference rate is not modelled.
+     - Leaves reference_spur without a real estimate
+     - None yet. The bench prints the line of its fine code's record, and the README says that
+       it is the floor of that record.
+     - ref_spur_dbc of the model bench.

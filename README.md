@@ -87,6 +87,7 @@ These commands cover daily work, run from the project's root. The first runs the
 | `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 37 CPU-minutes over three cores |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
 | `make modelcheck` | runs every cell's operating point at tt, ss and ff with ngspice's model check on, in the kit's binned and continuous models, and fails on any model error |
+| `make datasheet` | rewrites the specification table of `doc/datasheet.md` from a signoff report (`REPORT=build/signoff/caddis` by default) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/, on `$(JOBS)` cores, for the benches that `CROSSING_BENCHES` names (all by default); its results are in `doc/crossings.md` |
 
 `signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, loop_long, logic).
@@ -164,6 +165,58 @@ The same runner brings the loop up one block at a time (`python3 -m caddis.loop 
 
 A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis.cycle_model --kdco-mhz 0.4237 --step-ps 199.3 --hold-cycles 23`) gives the settling time over 32 starts like the settling run's. With the gains of the final DCO at tt (kp 22, ki 25), 23 held cycles and the gear on for 100 cycles it settles in 0.59 to 1.82 us, where the settling run settled at 1.16 us, so some starts would leave a 2.4 us run too little hold. With the earlier DCO's gains (kp 32, ki 37) and 33 held cycles it gave 1.03 to 1.13 us against 1.24 us in that run.
 
+## Noise budget
+
+The noise budget (`caddis/noise.py`) runs inside the model bench after the model's locked run at N 7.5, at every corner, and prints jitter_rms_ps, ref_spur_dbc and supply_jitter_pspp. Every figure it gives is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so we take the DCO's device noise from .noise at bias points across its cycle and its impulse sensitivity from charge kicks, and carry each source through the loop's transfer.
+
+The budget makes two ngspice runs on the DCO that signoff hands the model bench (the schematic until the DCO is drawn, the extracted netlist after that), with the regulator, the bias block, the DCO's loads and the TDC's bias load on transistors, at the range, band and mean fine code that the model held in lock.
+
+1. The kick and tone run lasts 1.1 us with a 40 ps time step. From 100 ns the whole 1.8 V supply carries 10 mVpp at 1 MHz, and from 120 ns 30 triangular kicks of 25 fC go into ring1, 4.618 DCO periods apart, so that their phases step through the cycle by the golden fraction whatever the period turns out to be. One least-squares fit of ring2's rising edges near the kicks (a smooth drift and a step at each kick) gives the delay that each kick leaves, and a six-harmonic fit of delay against phase is the impulse sensitivity, as delay per charge. We time the kicks on ring2 because the time step resolves its slower edges to 0.13 ps rms at tt, where the output stage's edges scatter by 0.85 ps (3.4 ps at ff). A second fit, of the output's edges over the tone's microsecond, gives the tone's time error.
+2. The noise deck runs .noise from 1 kHz to 1 GHz on four copies of the DCO, each with its own bias block and regulator. In the first the ring's nodes are held at each of 12 bias points of one cycle, taken from the run just before the tone, with vreg from a quiet source and vstarve held, and the noise current into ring1's hold is fitted as white plus flicker. The second holds the ring at 0 V, so that vstarve's hold sees only the sink and the bias chain behind it. The third also holds nbias (the sink alone), and the fourth runs the DCO from its regulator for the noise on vreg.
+
+The ring's three nodes are alike a third of a cycle apart, so their powers add. White noise adds the cycle's mean of h²W (h the delay per charge, W the white current density), and slow noise adds the square of the mean of h√F, which is the sensitivity's DC term weighted by the way the noise follows the cycle. The sink and the bias chain set the ring's current, so they enter as a frequency noise through the exponent of frequency against current, which the range factors of the tuning deck give (0.82 at tt). The loop is the sampled loop of `caddis/design.py` with the gains in the registers, the fine gain of the fitted law at the lock code, the trimmed TDC step and four cycles of latency. A source at the DCO is shaped by |1/(1+L)|² and a source at the TDC by |L/(1+L)|².
+
+| Source | How it is estimated | Enters at | tt | ss | ff |
+|---|---|---|---|---|---|
+| bias chain into ibias_dco | nbias free, less the sink | DCO | 39.52 ps | 38.42 ps | 39.75 ps |
+| TDC quantisation | the trimmed step over √12, white at 100 MHz | TDC | 10.69 ps | 10.75 ps | 10.45 ps |
+| DCO ring, flicker | (mean of h√F)² over the cycle, three nodes | DCO | 7.26 ps | 6.02 ps | 12.20 ps |
+| DCO sink | nbias held | DCO | 7.02 ps | 6.30 ps | 8.25 ps |
+| DCO ring, thermal | mean of h²W over the cycle, three nodes | DCO | 3.91 ps | 3.60 ps | 5.77 ps |
+| fine-code quantisation | one fine step over √12 after the first-order dither | DCO | 1.66 ps | 1.65 ps | 1.91 ps |
+| regulator | vreg's noise at the model's vreg sensitivity | DCO | 1.23 ps | 0.32 ps | 1.79 ps |
+| reference | an assumed crystal floor of -150 dBc/Hz at 100 MHz | TDC | 0.09 ps | 0.10 ps | 0.10 ps |
+| modulator residual | MASH 1-1 error at the cancellation gain error of the run (kc against the trimmed step, +0.013% at tt) | TDC | 0.002 ps | 0.002 ps | 0.003 ps |
+| jitter_rms_ps, 10 kHz to 50 MHz | sum of squares | | 42.39 ps | 41.03 ps | 44.12 ps |
+
+The row holds 15 ps at tt (12 ps for the stretch row), so the estimate misses it. The DCO's own bias mirror (MN17, MP5, MP6 and MN18) sits behind the bias filter and feeds the sink at about 20 to 1, so its noise reaches the ring unfiltered, -83.6 dBc/Hz at 1 MHz free running at tt against -99.3 and -102.8 dBc/Hz for the ring's flicker and thermal noise (doc/failures/noise-bias-mirror.md). Without that term the budget sums to 15.4 ps at tt. The reference is no part of the IP and its floor is an assumption, not a measurement. The PFD's, the divider's, the switch's and the output buffer's own edge noise is not estimated yet. `doc/plots/phase_noise_by_source.png` shows each source at the output (`python3 -m caddis.noise plot RUN_FOLDER/noise/budget.json PNG`).
+
+The model holds the DCO's frequency over each reference period, because the fine code changes once a period at a fixed instant after the reference edge, so its locked run carries almost no line at 100 MHz. The bench prints ref_spur_dbc from the fine code's history over the last microsecond of lock (-296 dBc at tt, -117 dBc at ss and -89.6 dBc at ff). What little it finds comes from the picoseconds by which the model's own time steps move the code's changes off the reference grid, so it is not an estimate of a real spur, and the stretch row's pass says nothing about the circuit. Coupling at the reference rate through the supply, the substrate and the bias lines is not in the model. The one such path that was measured, the TDC's pull on ibias_dco, gave 1.7 uV pp ahead of the DCO's 26 kHz bias filter (doc/failures/loop-tdc-activity-moves-dco.md).
+
+The two runs added 2.54, 2.19 and 5.96 CPU-minutes to the model bench's run at N 7.5 at tt, ss and ff in the runs above, and the whole bench run took 8.93, 7.43 and 13.70 CPU-minutes (the tt run repeats the model's run because tdc_cal held another trim than predicted). At ff most of the noise's share was the noise deck, whose twelve ring analyses solved the operating point of all four copies again each time. The deck has since been split in two, which gave the same densities from the ff run's bias points in 12.6 CPU-seconds instead of 156, so the budget now adds about 2.3 CPU-minutes at tt and 3.6 at ff, nearly all of it the kick and tone run. These runs shared the machine with four other simulations, and a tt run in a quieter hour took 1.97 CPU-minutes for the noise.
+
+## Supply-induced jitter
+
+The kick and tone run gives the DCO's time error for 10 mVpp at 1 MHz on the whole 1.8 V supply, with the regulator, the bias block, the DCO and its loads on transistors and the logic's pins driven from the same supply. The bench prints its peak-to-peak value free running (supply_open_loop_pspp) and through the loop's |1/(1+L)| at 1 MHz, which peaks a little there (supply_jitter_pspp).
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| DCO frequency, peak to peak | 970 kHz | 1022 kHz | 875 kHz | |
+| time error free running, peak to peak | 205.9 ps | 216.9 ps | 185.7 ps | |
+| supply_jitter_pspp, through the loop | 239.7 ps | 254.3 ps | 214.5 ps | 40 ps |
+
+The plan counted only the regulator's path, but the supply reaches the ring by three more. We ran the tone on each supply net alone at tt, range 4, band 7 and fine code 132 (`python3 -m caddis.noise shares FOLDER RANGE BAND FINE` in the environment that signoff gives a command bench, outside CI, about 1.8 CPU-minutes a path). The amplitudes below are free running and add as phasors.
+
+| Path | Amplitude | Share of the whole |
+|---|---|---|
+| regulator (the ldo's vdd) | 4.5 ps | -3% |
+| bias block (the bias cell's vdd) | 5.7 ps | -2% |
+| the DCO's own vdd pin (the MP5 and MP6 mirror, the band bank's inverters and the output stage) | 63.5 ps | 62% |
+| the logic's pins (fine, band and range bits, en) | 36.0 ps | 35% |
+| every net together | 102.0 ps | |
+
+Each share is the path's projection on the whole. The regulator and the bias block act 132 and 109 degrees away from it, so they take a little off, and the loads' own supply (the first divider cell and the switch) and the fits' scatter make up the last 8%. Most of the DCO pin's part comes from its mirror, because the tone moves nbias by 32 uV peak and the ring follows nbias at about 1% a millivolt (doc/failures/noise-supply-paths.md).
+
 ## Plots
 
 `caddis/plots.py` makes the step response and the settling plot in `doc/plots/` from the folder of a loop bench run (`python3 -m caddis.plots build/signoff/caddis.sim.loop/spec/loop/tt doc/plots`).
@@ -173,6 +226,7 @@ A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis
 | `doc/plots/step_response.png`: the phase error after a 1 ns step from lock, on transistors, on the model and as designed | loop bench step run and model step run, tt, schematic and model |
 | `doc/plots/lock_transient.png`: the output's time error averaged over each reference cycle, and the fine code, from the preset start | loop bench settling run, tt, DCO and divider model, every other block schematic |
 | `doc/plots/dco_tuning_ranges.png`: every band's span from fine code 0 to 255 over the eight range codes, at ss -40 C 1.71 V, tt 25 C and ff 125 C 1.89 V (`python3 -m caddis.plot_dco RUN_FOLDER ...`) | dco bench at those three points, schematic |
+| `doc/plots/phase_noise_by_source.png`: each source's phase noise at the output and their sum, from the noise budget (`python3 -m caddis.noise plot RUN_FOLDER/noise/budget.json PNG`) | model bench, tt, N 7.5, DCO decks on the schematic, estimate |
 | `doc/plots/model_cold_start.png`: the trims, codes and flags of the model from supply_good through lock, loss of reference and relock (`python3 -m caddis.model --plot RUN_FOLDER PNG`) | model bench, tt, N 7.5, model |
 
 ## Documents
