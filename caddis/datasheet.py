@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -148,7 +149,17 @@ def table(configuration, report, pending):
     if len(listed) != len(rows):
         raise DatasheetError(f"the table has {len(listed)} rows and the configuration {len(rows)}")
     reasons = pending_reasons(pending)
-    lines = ["| Row | Limit | Min | Typical | Max | Unit | Run | From | Status |",
+    origin = f"the signoff report in {Path(report).name}"
+    report_file = Path(report) / "report.json"
+    if report_file.is_file():
+        try:
+            record = json.loads(report_file.read_text())
+            origin = f"a signoff run of the {record['name']} configuration, whose verdict was {record['verdict']}"
+        except (ValueError, KeyError):
+            raise DatasheetError(f"{report_file}: not a signoff report") from None
+    lines = [f"Figures from {origin}. Min and max are taken over every corner and setting of a row, and "
+             "typical over its tt ones.", "",
+             "| Row | Limit | Min | Typical | Max | Unit | Run | From | Status |",
              "|---|---|---|---|---|---|---|---|---|"]
     waiting = []
     for row, shown in zip(rows, listed):

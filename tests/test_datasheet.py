@@ -17,7 +17,7 @@ def generated(tmp_path, **changes):
 
 
 def test_rows_keep_their_order_and_spread(tmp_path):
-    lines = generated(tmp_path).splitlines()
+    lines = generated(tmp_path).splitlines()[2:]
     assert lines[2].startswith("| jitter | at most 15 | 42.5 | 42.5 | 42.5 | ps | model bench, n_target=7.5 | "
                                "model fitted to schematic blocks, estimate | missed on the schematic |")
     # least, the two tt values, greatest, whatever order they come in
