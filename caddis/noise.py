@@ -291,6 +291,13 @@ def source_densities(frequency, measured, loop, f_out=F_OUT):
     vreg's density (V^2/Hz) and its sensitivity, and the loop's step, fine gain and
     cancellation gain error.
     """
+    needed = {"ring_white_rate", "ring_flicker_rate", "current_exponent", "sink_current_a", "table_hz", "sink_density",
+              "chain_density", "vreg_density", "k_vreg_hz_per_v", "cancellation_error"}
+    missing = sorted(needed - set(measured)) + sorted({"step_s", "kdco_hz"} - set(loop))
+    if missing:
+        raise NoiseError("the budget lacks " + ", ".join(missing))
+    if not measured["sink_current_a"] > 0:
+        raise NoiseError("the sink current must be positive")
     sources = {}
     two_pi_f = 2 * math.pi * frequency
     sources["TDC quantisation"] = (np.full(frequency.shape, sampled_white(loop["step_s"] ** 2 / 12)), "input")

@@ -168,3 +168,29 @@ def test_current_exponent_from_the_sink_and_range_factors():
     assert noise.current_exponent(DCO_NETLIST, square_root, 3) == pytest.approx(0.5)
     with pytest.raises(noise.NoiseError):
         noise.current_exponent(DCO_NETLIST.replace("segment2", "other"), factors, 3)
+
+
+def measured_dco():
+    table = np.logspace(3, 9, 31)
+    return {"ring_white_rate": 1e-15, "ring_flicker_rate": 1e-9, "current_exponent": 0.8, "sink_current_a": 1.5e-3,
+            "table_hz": table, "sink_density": np.full(31, 1e-21), "chain_density": np.full(31, 4e-21),
+            "vreg_density": np.full(31, 1e-15), "k_vreg_hz_per_v": 1e8, "cancellation_error": 0.1}
+
+
+def test_sources_need_every_input_and_scale_as_expected():
+    frequency = noise.frequency_grid()
+    loop = {"gain_p": 0.05, "gain_i": 0.002, "delay": 4, "step_s": 198e-12, "kdco_hz": 0.4e6}
+    sources = noise.source_densities(frequency, measured_dco(), loop)
+    # the chain is what the sink's hold sees beyond the sink alone, three times the sink here
+    assert sources["bias chain into ibias_dco"][0] == pytest.approx(3 * sources["DCO sink"][0])
+    # fractional frequency noise of (0.8 / 1.5 mA)^2 x 1e-21 A^2/Hz, at 1 MHz
+    expected = (0.8 / 1.5e-3) ** 2 * 1e-21 / (2 * math.pi * frequency) ** 2
+    assert sources["DCO sink"][0] == pytest.approx(expected)
+    assert sources["TDC quantisation"][0][0] == pytest.approx(2 * (198e-12) ** 2 / 12 / 100e6)
+    for name in measured_dco():
+        partial = measured_dco()
+        del partial[name]
+        with pytest.raises(noise.NoiseError):
+            noise.source_densities(frequency, partial, loop)
+    with pytest.raises(noise.NoiseError):
+        noise.source_densities(frequency, measured_dco(), {"gain_p": 0.05, "gain_i": 0.002, "delay": 4})
