@@ -19,7 +19,7 @@ BAND_HIGH_HZ = 50e6
 F_OUT = 0.75e9
 
 # The kick and tone run. The ring settles from its start within 80 ns, the supply tone starts at
-# SETTLE_S, and the charge kicks into ring1 fall in the tone's first 160 ns. A time step above
+# SETTLE_S, and the charge kicks into ring1 fall in the tone's first 210 ns. A time step above
 # 40 ps made the fits worse and the run no cheaper at ff.
 SETTLE_S = 100e-9
 KICKS = 30
@@ -41,7 +41,7 @@ NOISE_PHASES = 12
 NOISE_FIT_LOW_HZ = 1e3
 NOISE_FIT_HIGH_HZ = 1e8
 
-# supply paths for the shares: the pins each one feeds
+# supply paths of the shares runs, each with a net of its own in the deck
 SUPPLY_PATHS = ("regulator", "bias", "dco_mirror", "logic_pins")
 
 # The reference is no part of the IP. The budget takes a crystal source with a white floor of
@@ -665,7 +665,7 @@ def bench(corner, blocks, figures, events, printed, folder, n_target):
     law, tdc = blocks["law"], blocks["tdc"]
     f_out = n_target * F_REF
     start, stop = lock_window(events, printed)
-    # the first microsecond of lock still carries the band-step measurement's tail
+    # the last microsecond of the hold at most
     start = max(start, stop - 1e-6)
     range_code, band, (instants, fine_codes) = held_codes(events, start, stop)
     inside = (instants > start) & (instants < stop)
