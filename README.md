@@ -193,7 +193,7 @@ The row holds 15 ps at tt (12 ps for the stretch row), so the estimate misses it
 
 The model holds the DCO's frequency over each reference period, because the fine code changes once a period at a fixed instant after the reference edge, so its locked run carries almost no line at 100 MHz. The bench prints ref_spur_dbc from the fine code's history over the last microsecond of lock (-296 dBc at tt, -117 dBc at ss and -89.6 dBc at ff). What little it finds comes from the picoseconds by which the model's own time steps move the code's changes off the reference grid, so it is not an estimate of a real spur, and the stretch row's pass says nothing about the circuit. Coupling at the reference rate through the supply, the substrate and the bias lines is not in the model. The one such path that was measured, the TDC's pull on ibias_dco, gave 1.7 uV pp ahead of the DCO's 26 kHz bias filter (doc/failures/loop-tdc-activity-moves-dco.md).
 
-The two runs added 2.54, 2.19 and 5.96 CPU-minutes to the model bench's run at N 7.5 at tt, ss and ff in the runs above, and the whole bench run took 8.93, 7.43 and 13.70 CPU-minutes (the tt run repeats the model's run because tdc_cal held another trim than predicted). At ff most of the noise's share was the noise deck, whose twelve ring analyses solved the operating point of all four copies again each time. The deck has since been split in two, which gave the same densities from the ff run's bias points in 12.6 CPU-seconds instead of 156, so the budget now adds about 2.3 CPU-minutes at tt and 3.6 at ff, nearly all of it the kick and tone run. These runs shared the machine with four other simulations, and a tt run in a quieter hour took 1.97 CPU-minutes for the noise.
+The two runs added 2.54, 2.19 and 5.96 CPU-minutes to the model bench's run at N 7.5 at tt, ss and ff in the runs above, and the whole bench run took 8.93, 7.43 and 13.70 CPU-minutes (the tt run repeats the model's run because tdc_cal held another trim than predicted). At ff most of the noise's share was the noise deck, whose twelve ring analyses solved the operating point of all four copies again each time. The deck has since been split in two, which gave the same densities from the ff run's bias points in 12.6 CPU-seconds instead of 156. A model bench run at ff with the split deck gave the same figures, 4.18 CPU-minutes for the noise and 12.39 for the whole run, nearly all of the noise's share now the kick and tone run. These runs shared the machine with four other simulations, and a tt run in a quieter hour took 1.97 CPU-minutes for the noise.
 
 ## Supply-induced jitter
 
