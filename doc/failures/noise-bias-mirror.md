@@ -15,4 +15,4 @@ Without the mirror's term the budget sums to 15.4 ps, so the ring, the sink and 
 
 We tried one change on a copy of the DCO's netlist, outside the project's files: a second filter of 560 kOhm and 10.9 pF between nbias and the sink's gates. Only the noise deck ran on it (tt, at the bias points of the model bench's tt run), not the kick and tone run. The chain's noise at 1 MHz fell from 241 to 51 pA/sqrt(Hz), about the sink's own, and the budget from 42.39 to 18.0 ps, with 9.4 ps left from the chain. That is the filter resistor's own noise and the mirror's flicker below the loop's bandwidth, so a filter alone does not reach 15 ps.
 
-The fix belongs in the DCO. The filter has to sit where the sink takes its gate voltage (nbias), or the mirror has to carry a share of the sink current large enough that its own noise is small beside the sink's. It is not built yet, so jitter and jitter_stretch stay on the pending list with the figure above.
+The fix belongs in the DCO. The mirror has to carry a share of the sink's current large enough that its own noise is small beside the sink's, and a filter on nbias then has to be quieter than the one tried (a smaller resistor on a larger capacitor). It is not built yet, so jitter stays on the pending list with the figure above, and jitter_stretch, which gates nothing, prints it as missed.
