@@ -578,8 +578,9 @@ arithmetic beside them. Each row is a case found there.
        feeds the sink at about 20 to 1, so its noise reaches the ring unfiltered (-83.6 dBc/Hz
        at 1 MHz against -99.3 for the ring's flicker).
      - Breaks jitter and jitter_stretch
-     - Not built yet: the filter belongs on nbias, or the mirror needs a larger share of the
-       sink's current (doc/failures/noise-bias-mirror.md).
+     - Not built yet. The mirror needs a larger share of the sink's current and a quiet filter
+       on nbias. A second filter alone, tried on a copy of the netlist, gave 18.0 ps
+       (doc/failures/noise-bias-mirror.md).
      - The model bench's noise budget at N 7.5, at every corner (estimate, DCO decks on the
        schematic).
    * - 10 mVpp at 1 MHz on vdd moves the DCO by 970 kHz pp at tt, 240 ps pp through the loop,
