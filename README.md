@@ -231,6 +231,7 @@ Each share is the path's projection on the whole. The regulator and the bias blo
 
 ## Documents
 
+- `doc/datasheet.md`: the IP's datasheet, whose specification table `make datasheet` writes from a signoff report (`caddis/datasheet.py`).
 - `doc/design_review.rst`: the faults found in the plan before design, their fixes and what covers them.
 - `doc/failures/`: one short note for each design failure met on the way, with its cause and fix.
 - `doc/crossings.md`: each block's shortest bench at the crossings of the ranges, with every figure, the misses and their causes.
