@@ -125,6 +125,17 @@ module caddis_logic #(
 
     assign status = {4'd0, state_code, 3'd0, locked_once, cal_fail, lor_ref, lol, lock_valid && !lor_ref};
 
+    // The trims change on the falling edge, so the read port takes them from the rising edge a
+    // cycle later, which leaves the read path a whole period
+    logic [7:0] trims_read;
+
+    always_ff @(posedge clk or negedge reg_rst_n) begin
+        if (!reg_rst_n)
+            trims_read <= '0;
+        else
+            trims_read <= {tdc_coarse, pvt_cap};
+    end
+
     registers #(
         .N_WORD         (N_WORD),
         .KP             (KP),
@@ -151,7 +162,7 @@ module caddis_logic #(
         .reg_rdata       (reg_rdata),
         .status          (status),
         .codes           ({1'b0, dco_range, band, fine}),
-        .trims           ({6'd0, tdc_coarse, 2'd0, pvt_cap}),
+        .trims           ({6'd0, trims_read[7:6], 2'd0, trims_read[5:0]}),
         .band_step       (band_step),
         .n_written       (n_written),
         .n_word          (n_word),
@@ -174,19 +185,23 @@ module caddis_logic #(
     );
 
     // TDC word and sign, registered on the edge that samples them. The word is complemented
-    // when the sign is negative (line_word), and that inversion is made ahead of the flops, where
-    // the word leaves 1.8 ns of the period unused, to shorten the filter's first stage. The trim
-    // counts the same flops and undoes the inversion on its count.
-    logic [27:0] line_word;
+    // when the sign is negative, and counted in groups of four taps (line_groups), both ahead of
+    // the flops, where the word leaves part of the period unused, so the filter's first stage
+    // and the trim start from seven 3-bit counts rather than 28 taps. The trim undoes the
+    // inversion on its count.
+    logic [20:0] group_next;
+    logic [20:0] line_groups;
     logic        sign_word;
+
+    tdc_groups taps (.word(sign ? q : ~q), .groups(group_next));
 
     always_ff @(posedge clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
-            line_word <= '0;
-            sign_word <= 1'b1;
+            line_groups <= '0;
+            sign_word   <= 1'b1;
         end else begin
-            line_word <= sign ? q : ~q;
-            sign_word <= sign;
+            line_groups <= group_next;
+            sign_word   <= sign;
         end
     end
 
@@ -290,7 +305,7 @@ module caddis_logic #(
         .skip_coarse (override_enable[4]),
         .skip_walk   (override_enable[3]),
         .coarse_init (override_enable[4] ? coarse_ovr : 2'd1),
-        .line_word   (line_word),
+        .line_groups (line_groups),
         .sign_word   (sign_word),
         .pvt_cap     (cal_code),
         .tdc_coarse  (cal_coarse),
@@ -387,7 +402,7 @@ module caddis_logic #(
     loop_filter filter (
         .clk             (clk),
         .rst_n           (filter_rst_n),
-        .line_word       (line_word),
+        .line_groups     (line_groups),
         .sign_word       (sign_word),
         .q_acc           (q_acc),
         .kc              (kc_short),

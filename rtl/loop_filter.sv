@@ -4,13 +4,14 @@
 // (cancelled error, gain products, integrator and fine code), so a word registered on edge k
 // reaches fine on edge k + 3. The integrator and the fine word are kept in 1/4096 fine code, and
 // the four fractional bits that reach the 8-bit code go through a first-order dither. The word
-// arrives complemented when its sign is negative (line_word). The acquisition gear doubles kp and
-// quadruples ki, and on the edge where it drops the integrator takes the half of the proportional
-// term that goes away, so the fine code carries on without a step.
+// arrives as the counts of its groups of four taps, complemented when its sign is negative. The
+// acquisition gear doubles kp and quadruples ki, and on the edge where it drops the integrator
+// takes the half of the proportional term that goes away, so the fine code carries on without a
+// step.
 module loop_filter (
     input  logic               clk,
     input  logic               rst_n,
-    input  logic [27:0]        line_word,
+    input  logic [20:0]        line_groups,
     input  logic               sign_word,
     input  logic signed [17:0] q_acc,
     input  logic [7:0]         kc,
@@ -112,7 +113,7 @@ module loop_filter (
 
     // Stage 1: phase error in half-LSB, at most 57 + 41. With a negative sign we count the
     // zeros, since -(2 count + 1) = 2 (28 - count) - 57, so the sign only sets a constant. The
-    // constant and the cancellation are added into the same sum as the line's bits, so that one
+    // constant and the cancellation are added into the same sum as the group counts, so that one
     // adder tree ends in one carry chain rather than a popcount followed by a subtraction.
     logic [7:0] error_offset;
     logic [7:0] error_next;
@@ -121,8 +122,8 @@ module loop_filter (
 
     always_comb begin
         error_next = ~cancel + error_offset;
-        for (int i = 0; i < 28; i++)
-            error_next = error_next + {6'd0, line_word[i], 1'b0};
+        for (int g = 0; g < 7; g++)
+            error_next = error_next + {4'd0, line_groups[3 * g +: 3], 1'b0};
     end
 
     // Each product reads its own copy of the error, to halve the fanout at its input. keep

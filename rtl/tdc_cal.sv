@@ -14,7 +14,7 @@ module tdc_cal #(
     input  logic        skip_coarse,
     input  logic        skip_walk,
     input  logic [1:0]  coarse_init,
-    input  logic [27:0] line_word,
+    input  logic [20:0] line_groups,
     input  logic        sign_word,
     output logic [5:0]  pvt_cap,
     output logic [1:0]  tdc_coarse,
@@ -57,7 +57,11 @@ module tdc_cal #(
 
     logic [4:0] line_count;
 
-    popcount #(.WIDTH(28)) line (.bits(line_word), .count(line_count));
+    always_comb begin
+        line_count = '0;
+        for (int g = 0; g < 7; g++)
+            line_count = line_count + 5'(line_groups[3 * g +: 3]);
+    end
 
     assign word_count = sign_word ? line_count : 5'd28 - line_count;
 

@@ -6,6 +6,7 @@ module tb_loop_filter;
     logic               clk = 1'b0;
     logic               rst_n = 1'b0;
     logic [27:0]        line_word = '1;
+    logic [20:0]        line_groups;
     logic               sign_word = 1'b0;
     logic signed [17:0] q_acc = '0;
     logic [7:0]         kc = 8'd109;
@@ -24,6 +25,8 @@ module tb_loop_filter;
     logic [7:0]         integrator_code;
 
     always #5 clk = ~clk;
+
+    tdc_groups taps (.word(line_word), .groups(line_groups));
 
     loop_filter dut (.*);
 

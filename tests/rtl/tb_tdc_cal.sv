@@ -12,6 +12,7 @@ module tb_tdc_cal;
     logic [1:0]  coarse_init = 2'd1;
     logic [27:0] q = '0;
     logic [27:0] line_word = '0;
+    logic [20:0] line_groups;
     logic        sign_word = 1'b1;
     bit          sign = 1'b1;
     logic [5:0]  pvt_cap;
@@ -42,6 +43,8 @@ module tb_tdc_cal;
     logic       launch_comp;
     logic       launch_phase;
 
+    tdc_groups taps (.word(line_word), .groups(line_groups));
+
     tdc_cal dut (
         .*,
         .pvt_cap    (launch_code),
@@ -55,8 +58,8 @@ module tb_tdc_cal;
     assign #(LOGIC_NS) comp       = launch_comp;
     assign #(LOGIC_NS) phase      = launch_phase;
 
-    // Word register of caddis_logic. The sign alternates here, so the trim must undo the
-    // complement that a negative sign brings.
+    // Word register of caddis_logic, counted in groups after the flops rather than before. The
+    // sign alternates here, so the trim must undo the complement that a negative sign brings.
     always @(posedge clk) begin
         sign      <= !sign;
         line_word <= sign ? q : ~q;
