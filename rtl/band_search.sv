@@ -34,6 +34,13 @@ module band_search (
         FINISH
     } step_t;
 
+    // The search idles between starts, so its clock runs only while a search is in hand. The
+    // count's synchroniser stops with it and is fresh again within the first settle.
+    step_t step;
+    logic  clk_gated;
+
+    clock_gate gate (.clk(clk), .enable(start || step != IDLE), .gated(clk_gated));
+
     // Divider edge count, brought over from the divider domain in Gray code
     logic [7:0] gray_meta;
     logic [7:0] gray_sync;
@@ -44,7 +51,6 @@ module band_search (
             edges[i] = ^(gray_sync >> i);
 
     // Trial sequencing
-    step_t      step;
     logic [1:0] bit_index;
     logic       counting;
     logic [1:0] judging;
@@ -90,7 +96,7 @@ module band_search (
 
     assign busy = step != IDLE;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_gated or negedge rst_n) begin
         if (!rst_n) begin
             gray_meta <= '0;
             gray_sync <= '0;
@@ -100,7 +106,7 @@ module band_search (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_gated or negedge rst_n) begin
         if (!rst_n) begin
             step          <= IDLE;
             bit_index     <= '0;

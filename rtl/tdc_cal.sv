@@ -40,6 +40,12 @@ module tdc_cal #(
     logic [6:0] wait_count;
     logic       ending;
 
+    // The trim idles once it is done, so its clock runs from a start to the cycle after its
+    // last code, whose falling edge launches the final trims
+    logic clk_gated;
+
+    clock_gate gate (.clk(clk), .enable(start || state != IDLE || ending), .gated(clk_gated));
+
     // Trim codes, decided on the rising edge and launched on the falling one
     logic [5:0] code;
     logic [1:0] coarse;
@@ -77,7 +83,7 @@ module tdc_cal #(
     logic [5:0] previous_code;
     logic       have_previous;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_gated or negedge rst_n) begin
         if (!rst_n)
             sum <= '0;
         else
@@ -122,7 +128,7 @@ module tdc_cal #(
 
     assign busy = state != IDLE;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_gated or negedge rst_n) begin
         if (!rst_n) begin
             state         <= IDLE;
             wait_count    <= '0;
@@ -263,7 +269,7 @@ module tdc_cal #(
     // hold-like constraint: phase must reach the front end after the stop of the high window,
     // which the front end takes on its undelayed path. comp stays on the rising edge, because
     // the windows it cuts as it turns on or off are never counted.
-    always_ff @(negedge clk or negedge fall_rst_n) begin
+    always_ff @(negedge clk_gated or negedge fall_rst_n) begin
         if (!fall_rst_n) begin
             pvt_cap    <= START_CODE;
             tdc_coarse <= 2'd1;

@@ -27,8 +27,8 @@ run() {
 
 run tb_loop_filter "$root/rtl/loop_filter.sv" "$root/rtl/carry_select.sv" "$root/rtl/tdc_groups.sv"
 run tb_mash11 "$root/rtl/mash11.sv" "$root/rtl/carry_select.sv"
-run tb_tdc_cal "$root/rtl/tdc_cal.sv" "$root/rtl/tdc_groups.sv"
-run tb_band_search "$root/rtl/band_search.sv" "$root/rtl/edge_counter.sv"
+run tb_tdc_cal "$root/rtl/tdc_cal.sv" "$root/rtl/tdc_groups.sv" "$root/rtl/clock_gate.sv"
+run tb_band_search "$root/rtl/band_search.sv" "$root/rtl/edge_counter.sv" "$root/rtl/clock_gate.sv"
 run tb_lock_detect "$root/rtl/lock_detect.sv" "$root/rtl/popcount.sv"
 run tb_lor_detect "$root/rtl/lor_detect.sv" "$root/rtl/edge_counter.sv" "$root/rtl/reset_sync.sv"
 run tb_caddis_logic "$root"/rtl/*.sv
