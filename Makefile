@@ -8,7 +8,7 @@ JOBS ?= 2
 CELLS := bias ldo dco div23_cell pfd tdc_front tdc_cell clk_switch clk_buf
 SCHEMATIC_NETLISTS := $(patsubst %,build/schematic/%.spice,$(CELLS))
 
-.PHONY: all netlists test test-python test-rtl model loop loop-long crossings modelcheck clean
+.PHONY: all netlists test test-python test-rtl model loop loop-long flow logic-power crossings modelcheck clean
 
 all: netlists
 
@@ -47,6 +47,17 @@ loop: netlists
 # the single run on transistors from a preset start to settling plus 1 us, about 34 CPU-minutes
 loop-long: netlists
 	signoff sim signoff/caddis.toml loop_long --corner tt
+
+# the logic through OpenROAD-flow-scripts, timed at its slow and fast corners (the flow bench)
+flow:
+	signoff sim signoff/caddis.toml flow --corner tt
+
+# the routed logic's power at tt, on the model bench's locked run at N 7.5, into flow/logic_power.txt
+MODEL_RUN ?= build/signoff/caddis.sim.model/spec/model/tt_n_target_7.5
+logic-power: netlists
+	flow/run.sh
+	signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5
+	$(PYTHON) -m caddis.power $(MODEL_RUN)
 
 # every block's shortest bench at the crossings of the ranges, outside CI; results go in doc/crossings.md
 CROSSING_BENCHES ?= bias,ldo,dco,divider,pfd,tdc,bypass

@@ -573,3 +573,54 @@ arithmetic beside them. Each row is a case found there.
      - The core releases fast_start 2.3 us after en_bias, as the sequencer does
        (doc/failures/loop-snapshot-final-dco-ss.md).
      - The loop bench at ss (tie_pp_ps 77.1 ps, snapshot at 749.9 MHz after two retakes).
+
+Logic through the routed flow
+-----------------------------
+
+The logic was taken through OpenROAD-flow-scripts to a routed design and timed one corner at a
+time, and its power in lock was estimated from the routed netlist. Each row is a case found in
+those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first routed logic missed setup at the slow corner by 2.16 ns, where the unplaced
+       estimate had read +0.78 ns. The flow built the count of the TDC word from the kit's
+       adder cells, and the trims were read back in the half period after their falling edge.
+     - Breaks setup_slack_slow
+     - Adders are left to ABC, the word is counted in groups of four taps ahead of its flops,
+       the read port takes the trims from the rising edge, and each output is constrained for
+       its receiver (doc/failures/flow-phase-error-slow-corner.md).
+     - setup_slack_slow from the flow bench (+0.084 ns).
+   * - Detailed routing stopped with 20 met3 spacing violations between the pins at the die's
+       edge and VDD.
+     - Breaks route_violations
+     - A 4 um core margin (doc/failures/flow-edge-pin-spacing.md).
+     - route_violations from the flow bench (0).
+   * - The flow cost 20.7 to 23.7 CPU-minutes against the bench's 20, three quarters of it
+       in detailed routing, which ran pin access and routing twice because one or two antenna
+       violations were left after the first pass.
+     - CI time
+     - A site of padding on each side of every cell, which halved pin access and brought the
+       flow to 15.5 CPU-minutes. A diode margin at global routing did not stop the second
+       pass and was dropped (doc/failures/flow-bench-cpu.md).
+     - The flow bench's own CPU (16.0 CPU-minutes).
+   * - The routed logic took 8.94 mW in lock at tt, mostly its clock tree of clkbuf_16 and
+       flops clocked every cycle, which with the analog blocks' 7.08 mW reaches the 16 mW
+       limit.
+     - Breaks power
+     - A tree of clkbuf_4 and clkbuf_8, and the clocks of tdc_cal and band_search gated while
+       they idle (6.96 mW).
+     - flow/logic_power.txt from make logic-power, which the loop bench adds to its step
+       run. The loop bench has not been run with it, so the power row stays pending.
+   * - With smaller clock buffers the tree grew to 2.1 ns, and the ratio, launched on the
+       falling edge from a set flop behind a clock inverter, missed its 1.5 ns ahead of the
+       divider's load window by 47 ps at the slow corner.
+     - Breaks setup_slack_slow
+     - The ratio's top bit is held inverted, so every ratio flop is a falling-edge reset flop.
+     - setup_slack_slow from the flow bench.

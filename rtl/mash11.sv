@@ -72,6 +72,13 @@ module mash11 (
 
     assign ratio_base     = integer_part + {3'd0, carry1_previous} - {3'd0, carry2_previous};
     assign ratio_next     = carry2 ? ratio_base + 4'd1 : ratio_base;
+
+    // The ratio's top bit is held inverted, so that every ratio flop resets to zero. The kit has
+    // no set flop on the falling edge, and a rising-edge one behind a clock inverter left the
+    // ratio too late for the divider at the slow corner.
+    logic [3:0] ratio_held;
+
+    assign ratio = ratio_held ^ 4'b1000;
     assign error_no_carry = -$signed({2'b00, error1});
     assign error_carry    = 18'sd65536 - $signed({2'b00, error1});
 
@@ -82,7 +89,7 @@ module mash11 (
             error2          <= '0;
             carry1_previous <= 1'b0;
             carry2_previous <= 1'b0;
-            ratio           <= 4'd8;
+            ratio_held      <= 4'd0;
             q_acc           <= '0;
         end else if (fixed_q) begin
             // Cleared while band search holds the ratio, so that after a write of N an integer N
@@ -92,7 +99,7 @@ module mash11 (
             error2          <= '0;
             carry1_previous <= 1'b0;
             carry2_previous <= 1'b0;
-            ratio           <= 4'd8;
+            ratio_held      <= 4'd0;
             q_acc           <= '0;
         end else begin
             lfsr            <= {1'b0, lfsr[15:1]} ^ (lfsr[0] ? 16'hB400 : 16'h0000);
@@ -100,7 +107,7 @@ module mash11 (
             error2          <= sum2;
             carry1_previous <= carry1;
             carry2_previous <= carry2;
-            ratio           <= ratio_next;
+            ratio_held      <= ratio_next ^ 4'b1000;
             q_acc           <= carry2 ? error_carry : error_no_carry;
         end
     end

@@ -62,10 +62,11 @@ Every figure below names the run that made it and whether it comes from the sche
 | Divider | power at 0.75 GHz, ratio 8 | 0.104 mW | 0.097 mW | 0.111 mW | 0.5 mW | divider bench, schematic, signoff sim outside CI |
 | Output | shortest phase through a bypass switch at 0.8 GHz, ref_duty 0.49 and 0.51 | 587.6 ps | 594.3 ps | 611.7 ps (0.49 only) | 560 ps | bypass bench, schematic |
 | Output | 20-80% edge into 200 fF | 66.9 ps | 83.3 ps | 57.2 ps | 120 ps | bypass bench, schematic |
-| Logic | cases of the logic bench, and failures | 32, 0 | | | at least 6, none | logic bench, behavioural model in Icarus |
-| Logic | unknown outputs after reset | 0 | | | none | logic bench, Icarus |
-| Logic | worst setup slack, synthesised, unplaced | +0.78 ns at ss 100 C 1.60 V with a 5% derate | | | 0 | logic bench, Yosys and OpenROAD, run outside CI |
-| Logic | size, synthesised to sky130_fd_sc_hd at tt | 4,845 cells, 46,288 um2, 817 flops | | | reported | logic bench, Yosys, run outside CI |
+| Logic | cases of the logic bench, and failures | 33, 0 | | | at least 6, none | logic bench, behavioural model in Icarus, signoff sim outside CI |
+| Logic | unknown outputs after reset | 0 | | | none | logic bench, Icarus, signoff sim outside CI |
+| Logic | worst setup and hold slack, routed, 5% derate | +0.084 and +0.152 ns at slow, +1.948 and +0.098 ns at fast | | | 0 | flow bench, routed and extracted, signoff sim outside CI |
+| Logic | size, routed on sky130hd | 5,931 cells, 811 flops, 55,502 um2 of cells in a core of 125,570 um2 (44.2%) | | | reported | flow bench, signoff sim outside CI |
+| Logic | power in lock at 0.75 GHz | 6.96 mW | | | reported | flow/logic_power.txt, routed netlist replayed on the model bench's run at N 7.5 |
 | Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 15.97 / 15.23 / 15.23 us | 16.26 us at each N | 15.98 / 15.23 / 15.24 us | 20 us | model bench, model fitted to this corner's blocks, clean-clone CI run of this landing |
 | Model | loss of reference flagged, codes moved while lost | 4.03 to 4.77 reference periods, 0 LSB | 5.03 to 6.37 periods, 0 LSB | 3.83 to 6.04 periods, 0 LSB | 8 periods, none | model bench, model, clean-clone CI run of this landing |
 | Model | relock after the reference returns | 2.96 to 2.97 us | 2.97 us | 2.96 to 2.97 us | 10 us | model bench, model, clean-clone CI run of this landing |
@@ -87,9 +88,11 @@ These commands cover daily work, run from the project's root. The first runs the
 | `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 37 CPU-minutes over three cores |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
 | `make modelcheck` | runs every cell's operating point at tt, ss and ff with ngspice's model check on, in the kit's binned and continuous models, and fails on any model error |
+| `make flow` | runs the logic through OpenROAD-flow-scripts and times the routed design at its slow and fast corners (`signoff sim signoff/caddis.toml flow --corner tt`), about 16 CPU-minutes on two cores |
+| `make logic-power` | runs the flow and the model bench at tt and N 7.5, and writes the routed logic's power in lock to `flow/logic_power.txt`, about 23 CPU-minutes |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/, on `$(JOBS)` cores, for the benches that `CROSSING_BENCHES` names (all by default); its results are in `doc/crossings.md` |
 
-`signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, loop_long, logic).
+`signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, loop_long, logic, flow).
 
 The CPU cost of each bench at one corner, one ngspice thread a run, as measured while the blocks were designed:
 
@@ -104,11 +107,12 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | bypass | 3.8 to 5.5 | 2 (ref_duty 0.49 and 0.51) |
 | model | 4.7 at tt and 7.0 at ss with the final DCO, each with a repeated run | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 37 over three processes at tt | 1 |
-| logic | 0.8 to 0.9 | 1, no corner |
+| logic | 0.6 to 0.9 | 1, no corner |
+| flow | 16.0, two threads in detailed routing | 1, no corner |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and vlnggen, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD (for the logic's timing estimate), OpenVAF, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run signoff/caddis.toml` judges the project against the specification's rows at the tt, ss and ff corners, and `signoff run signoff/caddis_dco.toml` judges the DCO alone once it is drawn. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with d_cosim and vlnggen, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD (for the logic's flow, timing and power), OpenVAF, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run signoff/caddis.toml` judges the project against the specification's rows at the tt, ss and ff corners, and `signoff run signoff/caddis_dco.toml` judges the DCO alone once it is drawn. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 `.ci/run` installs the packages, builds the netlists, runs `make test` and `make modelcheck`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It prints the wall time of each step and configuration, and the CPU minutes of every simulation run, which `.ci/cpu_meter.py` samples from /proc because neither signoff nor ngspice reports a run's CPU.
 
@@ -127,7 +131,62 @@ The register port is in the reference domain: a write is taken on the rising ref
 | 0x09 | FINE_PER_COUNT | fine codes worth one band-search count |
 | 0x0A | OVERRIDE | override enables for range, band, fine, PVT_CAP and tdc_coarse |
 | 0x0B to 0x0F | RANGE, BAND, FINE, PVT_CAP, TDC_COARSE | override and preset codes |
-| 0x10 to 0x13 | STATUS, CODES, TRIMS, BAND_STEP | read only: flags and sequencer state, the codes in use, the trims, the band step |
+| 0x10 to 0x13 | STATUS, CODES, TRIMS, BAND_STEP | read only: flags and sequencer state, the codes in use, the trims (a reference cycle late), the band step |
+
+## The logic through OpenROAD
+
+`flow/run.sh` runs OpenROAD-flow-scripts from `$FLOW_HOME` on caddis_logic for the sky130hd platform, from synthesis (Yosys with read_slang, every file of `rtl/`) through detailed routing and the flow's final report. Its settings are in `flow/config.mk` and its constraints in `flow/constraint.sdc`, and everything it writes goes under `build/flow/`, which each run empties first. The flow repairs the slow and fast corners together (ss 100 C 1.60 V and ff -40 C 1.95 V, with 0.1 ns of setup and hold margin), keeps every lpflow cell out, leaves adders to ABC because the kit's adder cells are slow at ss, builds the clock tree from clkbuf_4 and clkbuf_8, and places the cells at 40% with a site of padding on each side. The flow's own `make lvs` fails as installed. The logic has no LVS row, so nothing here depends on it, and signoff runs Magic and Netgen on the drawn blocks.
+
+The logic has three clocks. Every crossing between them is bounded to 5 ns at the first flop of its synchroniser (set_max_delay -ignore_clock_latency, with no hold check), and every other path between the clocks is timed as if synchronous, so an unsynchronised crossing would show up as a slack.
+
+| Clock | Source | Period | Flops on it |
+|---|---|---|---|
+| reference | clk | 10 ns | nearly all of the logic, some on the falling edge |
+| divider | div_clk | 5 ns, ratio 4 at 0.8 GHz | the edge counter that band search reads, the halving flop, their reset |
+| divider_half | div_half, the divider halved | 10 ns | the loss-of-reference sampler |
+
+| Crossing | From | To |
+|---|---|---|
+| divider edge count (Gray) | divider | search.gray_meta |
+| reference edge count (Gray), lor_ack | reference | reference_watch.sample_meta, ack_meta |
+| lor | divider_half | lor_meta |
+| lor and lock at their ports | divider_half | whatever reads them |
+
+The TDC word and sign arrive 2 to 8 ns after the rising reference edge. The register port and bypass arrive 0.5 to 2 ns after it, and reg_rdata must leave 2 ns before the next one. The ratio must be stable 1.5 ns before the next rising edge, to clear the divider's load window, and every other code and enable must have settled by that edge, ahead of the 2 ns by which the PFD delays it. The reset input is asynchronous and reaches only the reset synchronisers.
+
+The flow bench (`make flow`, the `flow` bench of `signoff/caddis.toml`, `caddis/flow.py`) runs the script and then times the routed design in one OpenROAD session for each corner, as signoff times one corner at a time. Each session extracts the routed design with OpenRCX and the platform's rules, scaled by 1.11 at the slow corner and 0.89 at the fast one to stand for maximum and minimum RC, reads the committed SDC with propagated clocks and its 5% derate, early and late, on cells and nets, and reports the worst setup (recovery included) and hold slack. derate_pct is the smallest derate that the timer writes back with its constraints, and route_violations adds the last violation count of detailed routing to the nets that check_antennas flags. A missing report, an unknown line in one, or a failed step fails the bench.
+
+These figures come from one run of the flow bench (signoff sim, run outside CI), routed and extracted.
+
+| Figure | slow | fast | Limit |
+|---|---|---|---|
+| worst setup slack, 5% derate | +0.084 ns | +1.948 ns | 0 |
+| worst hold slack, 5% derate | +0.152 ns | +0.098 ns | 0 |
+| derate read back | 5% | 5% | 5% |
+| detailed-route DRC and antenna violations | 0 | | 0 |
+
+| Size, routed | Value |
+|---|---|
+| cells (fill and tap cells excluded) | 5,931 |
+| flops | 811 |
+| cell area | 55,502 um2 |
+| core area, and die area | 125,570 um2, 132,009 um2 |
+| utilisation of the core | 44.2% |
+| CPU of the bench | 16.0 CPU-minutes |
+
+## The logic's power
+
+The power row adds the logic to the analog blocks. `make logic-power` runs the flow and the model bench at tt and N 7.5, reruns the model's deck with the logic's inputs recorded, and replays them on the routed netlist in Icarus with the kit's cell models (zero-delay cells, with 0.1 ns from clock to output in the flops). The replay writes the registers with the parameters that the model's logic was built with, and it must match the model run's lock time and its fine code in every reference cycle of the window, or nothing is written. OpenSTA then reports the routed design's power at tt (1.8 V, 25 C, nominal extraction) with the switching of the microsecond in lock before the model stops the reference. The result goes to `flow/logic_power.txt`, which is generated and committed, and the loop bench prints power_mw as its step run's supply power (step_analog_power_mw) plus logic_power_mw from that file. The flow bench fails when the file was made on another routed netlist, so it must be remade after any change that moves the netlist or its routing.
+
+The first routed logic took 8.94 mW in lock, which with the analog blocks' 7.08 mW would reach the 16 mW limit. Most of it was the clock: a tree of clkbuf_16 and 811 flops clocked every cycle. A tree of clkbuf_4 and clkbuf_8 saved 0.34 mW. tdc_cal and band_search are idle in lock, so their clocks are now gated by the kit's integrated clock gate, which saved a further 1.65 mW, mostly in their 207 flops and their share of the tree. The glitch power of the combinational logic is not in these figures.
+
+| Run | Clock tree | Flops | Other logic | Logic in all |
+|---|---|---|---|---|
+| clkbuf_16 tree, every block clocked | 3.78 mW | 3.78 mW | 1.38 mW | 8.94 mW |
+| clkbuf_4 and clkbuf_8 tree | 3.44 mW | 3.78 mW | 1.38 mW | 8.61 mW |
+| and tdc_cal and band_search gated (the committed report) | 2.60 mW | 2.92 mW | 1.43 mW | 6.96 mW |
+
+Each row is a flow run with `make logic-power`'s replay on the same model bench run at tt and N 7.5. The last row's routed netlist is the one whose figures are above. With the 7.08 mW of the analog blocks in the loop bench's step run at tt in the clean-clone CI run, the IP would take 14.04 mW against 16, but the loop bench has not been run since it began to add the logic.
 
 ## The closed loop on transistors
 
