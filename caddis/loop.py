@@ -27,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caddis import design, fits, measure, snapshot, spice
+from caddis import design, fits, measure, power, snapshot, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -1107,6 +1107,10 @@ def main(argv=None):
                                           "departure_mhz", "cpu_min"))
         for name in sorted(key for key in step_figures if key.endswith("_span_mv")):
             print(f"step_{name} = {step_figures[name]:.6g}")
+        try:
+            print(power.power_lines(step_figures["analog_power_mw"]))
+        except power.PowerError as error:
+            failures.append(f"power: {error}")
         print("step run, cycle by cycle: count, ratio given, phase error (ps), fine code in the next cycle")
         for cycle in range(STEP_CYCLES):
             print(f"  {cycle} {step_figures['counts'][cycle]} {step_figures['given'][cycle]} "
