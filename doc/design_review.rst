@@ -615,7 +615,7 @@ those runs.
        limit.
      - Breaks power
      - A tree of clkbuf_4 and clkbuf_8, and the clocks of tdc_cal and band_search gated while
-       they idle (6.96 mW).
+       they idle (6.97 mW).
      - flow/logic_power.txt from make logic-power, which the loop bench adds to its step
        run. The loop bench has not been run with it, so the power row stays pending.
    * - With smaller clock buffers the tree grew to 2.1 ns, and the ratio, launched on the

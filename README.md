@@ -66,7 +66,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | Logic | unknown outputs after reset | 0 | | | none | logic bench, Icarus, signoff sim outside CI |
 | Logic | worst setup and hold slack, routed, 5% derate | +0.084 and +0.152 ns at slow, +1.948 and +0.098 ns at fast | | | 0 | flow bench, routed and extracted, signoff sim outside CI |
 | Logic | size, routed on sky130hd | 5,931 cells, 811 flops, 55,502 um2 of cells in a core of 125,570 um2 (44.2%) | | | reported | flow bench, signoff sim outside CI |
-| Logic | power in lock at 0.75 GHz | 6.96 mW | | | reported | flow/logic_power.txt, routed netlist replayed on the model bench's run at N 7.5 |
+| Logic | power in lock at 0.75 GHz | 6.97 mW | | | reported | flow/logic_power.txt, routed netlist replayed on the model bench's run at N 7.5 |
 | Model | supply_good to lock, N 5.0 / 7.5 / 8.0 | 15.97 / 15.23 / 15.23 us | 16.26 us at each N | 15.98 / 15.23 / 15.24 us | 20 us | model bench, model fitted to this corner's blocks, clean-clone CI run of this landing |
 | Model | loss of reference flagged, codes moved while lost | 4.03 to 4.77 reference periods, 0 LSB | 5.03 to 6.37 periods, 0 LSB | 3.83 to 6.04 periods, 0 LSB | 8 periods, none | model bench, model, clean-clone CI run of this landing |
 | Model | relock after the reference returns | 2.96 to 2.97 us | 2.97 us | 2.96 to 2.97 us | 10 us | model bench, model, clean-clone CI run of this landing |
@@ -178,15 +178,15 @@ These figures come from one run of the flow bench (signoff sim, run outside CI),
 
 The power row adds the logic to the analog blocks. `make logic-power` runs the flow and the model bench at tt and N 7.5, reruns the model's deck with the logic's inputs recorded, and replays them on the routed netlist in Icarus with the kit's cell models (zero-delay cells, with 0.1 ns from clock to output in the flops). The replay writes the registers with the parameters that the model's logic was built with, and it must match the model run's lock time and its fine code in every reference cycle of the window, or nothing is written. OpenSTA then reports the routed design's power at tt (1.8 V, 25 C, nominal extraction) with the switching of the microsecond in lock before the model stops the reference. The result goes to `flow/logic_power.txt`, which is generated and committed, and the loop bench prints power_mw as its step run's supply power (step_analog_power_mw) plus logic_power_mw from that file. The flow bench fails when the file was made on another routed netlist, so it must be remade after any change that moves the netlist or its routing.
 
-The first routed logic took 8.94 mW in lock, which with the analog blocks' 7.08 mW would reach the 16 mW limit. Most of it was the clock: a tree of clkbuf_16 and 811 flops clocked every cycle. A tree of clkbuf_4 and clkbuf_8 saved 0.34 mW. tdc_cal and band_search are idle in lock, so their clocks are now gated by the kit's integrated clock gate, which saved a further 1.65 mW, mostly in their 207 flops and their share of the tree. The glitch power of the combinational logic is not in these figures.
+The first routed logic took 8.94 mW in lock, which with the analog blocks' 7.08 mW would reach the 16 mW limit. Most of it was the clock: a tree of clkbuf_16 and 811 flops clocked every cycle. A tree of clkbuf_4 and clkbuf_8 saved 0.34 mW. tdc_cal and band_search are idle in lock, so their clocks are now gated by the kit's integrated clock gate, which saved a further 1.64 mW, mostly in their 207 flops and their share of the tree. The glitch power of the combinational logic is not in these figures.
 
 | Run | Clock tree | Flops | Other logic | Logic in all |
 |---|---|---|---|---|
 | clkbuf_16 tree, every block clocked | 3.78 mW | 3.78 mW | 1.38 mW | 8.94 mW |
 | clkbuf_4 and clkbuf_8 tree | 3.44 mW | 3.78 mW | 1.38 mW | 8.61 mW |
-| and tdc_cal and band_search gated (the committed report) | 2.60 mW | 2.92 mW | 1.43 mW | 6.96 mW |
+| and tdc_cal and band_search gated (the committed report) | 2.60 mW | 2.92 mW | 1.44 mW | 6.97 mW |
 
-Each row is a flow run with `make logic-power`'s replay on the same model bench run at tt and N 7.5. The last row's routed netlist is the one whose figures are above. With the 7.08 mW of the analog blocks in the loop bench's step run at tt in the clean-clone CI run, the IP would take 14.04 mW against 16, but the loop bench has not been run since it began to add the logic.
+Each row is a flow run with `make logic-power`'s replay on a model bench run at tt and N 7.5. The first two replay a model run made before the clock gates and the change to the ratio flops, and the last one a run of the present logic, whose routed netlist is the one whose figures are above (the earlier model run gave 6.96 mW on it). The last row also has the cell padding and the ratio change. With the 7.08 mW of the analog blocks in the loop bench's step run at tt in the clean-clone CI run, the IP would take 14.05 mW against 16, but the loop bench has not been run since it began to add the logic.
 
 ## The closed loop on transistors
 
