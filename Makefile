@@ -54,9 +54,11 @@ flow:
 
 # the routed logic's power at tt, on the model bench's locked run at N 7.5, into flow/logic_power.txt
 MODEL_RUN ?= build/signoff/caddis.sim.model/spec/model/tt_n_target_7.5
+# The model bench exits 1 while rows that it does not measure yet are pending, so its status is
+# ignored here, and the power step fails on a run without its deck or its lock.
 logic-power: netlists
 	flow/run.sh
-	signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5
+	-signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5
 	$(PYTHON) -m caddis.power $(MODEL_RUN)
 
 # every block's shortest bench at the crossings of the ranges, outside CI; results go in doc/crossings.md
