@@ -89,7 +89,7 @@ These commands cover daily work, run from the project's root. The first runs the
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
 | `make modelcheck` | runs every cell's operating point at tt, ss and ff with ngspice's model check on, in the kit's binned and continuous models, and fails on any model error |
 | `make flow` | runs the logic through OpenROAD-flow-scripts and times the routed design at its slow and fast corners (`signoff sim signoff/caddis.toml flow --corner tt`), about 16 CPU-minutes on two cores |
-| `make logic-power` | runs the flow and the model bench at tt and N 7.5, and writes the routed logic's power in lock to `flow/logic_power.txt`, about 23 CPU-minutes |
+| `make logic-power` | runs the flow and the model bench at tt and N 7.5, and writes the routed logic's power in lock to `flow/logic_power.txt`, about 24 CPU-minutes |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/, on `$(JOBS)` cores, for the benches that `CROSSING_BENCHES` names (all by default); its results are in `doc/crossings.md` |
 
 `signoff sim signoff/caddis.toml BENCH --corner tt` runs any one bench at one corner (bias, ldo, dco, divider, pfd, tdc, bypass, model, loop, loop_long, logic, flow).
