@@ -16,9 +16,11 @@ EN_PULSE_S = 1e-9
 EN_LOW_S = 0.5e-9
 FIRST_SEGMENT_S = 90e-9
 FIRST_WINDOW_S = 20e-9
-CODE_SEGMENT_S = 25e-9
+# A band or fine step settles within about 5 ns and a one-code range step in some tens of ns
+CODE_SEGMENT_S = 15e-9
 RANGE_SEGMENT_S = 50e-9
-WINDOW_S = 15e-9
+WINDOW_S = 10e-9
+RANGE_WINDOW_S = 15e-9
 TONE_S = 1e-6
 TONE_HZ = 1e6
 TONE_VPP = 0.05
@@ -119,7 +121,10 @@ def tuning_schedule(settings, tone):
 
 def segment_windows(settings, tone):
     """Measuring window at the end of each segment of tuning_schedule."""
-    return [FIRST_WINDOW_S] + [WINDOW_S] * (len(settings) - 1) + [WINDOW_S, TONE_S] * tone
+    windows = [FIRST_WINDOW_S]
+    for previous, setting in zip(settings, settings[1:]):
+        windows.append(WINDOW_S if setting[0] == previous[0] else RANGE_WINDOW_S)
+    return windows + [RANGE_WINDOW_S, TONE_S] * tone
 
 
 def dco_deck(corner, ports, settings, tone, output="tuning", supply_run=True):
@@ -171,7 +176,7 @@ def dco_deck(corner, ports, settings, tone, output="tuning", supply_run=True):
         supply = f"alter vstep dc={SUPPLY_STEP_V}\ntran 20p {SUPPLY_RUN_S:.6e}\n" \
                  "wrdata supply.txt v(out) v(vreg_dco) i(vreg_meter) v(vdd)"
     lines.append(f"""
-.options method=trap
+.options klu method=trap
 .tran 20p {ends[-1]:.6e}
 .control
 save v(out) v(vreg_dco) i(vreg_meter) v(vdd)
@@ -431,7 +436,7 @@ def tdc_deck(corner, ports, windows, errors=()):
     first, last = f"v(xtdc.xline.tap{TDC_FIRST_TAP})", f"v(xtdc.xline.tap{TDC_LAST_TAP})"
     words = " ".join(f"v(q{bit})" for bit in range(28))
     lines.append(f"""
-.options method=trap
+.options klu method=trap
 .tran 20p {period * len(windows):.6e} 0 50p
 .control
 save {first} {last} {words}
@@ -543,7 +548,7 @@ def timing_deck(corner):
         lines.append(f"x{node}_load {node} 0 logic_load")
     probes = "v(clock) v(div) v(ref) v(late) v(up) v(dn) v(xfront_comp.ref_early) v(xfront_comp.ref_late)"
     lines.append(f"""
-.options method=trap
+.options klu method=trap
 .tran 10p 26n
 .control
 save {probes}
@@ -617,7 +622,7 @@ def start_deck(corner, ports):
     # Gear, because at 1 ns steps the trapezoidal rule rings on the DCO's filtered bias input by
     # 9% from one point to the next, and the current never reads as settled.
     lines.append(f"""
-.options method=gear
+.options klu method=gear
 .tran 1n {stop:.6e}
 .control
 save {probes}

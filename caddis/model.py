@@ -39,6 +39,10 @@ Q_DELAY = 2
 LOCK_WINDOW_LSB = 2
 WINDOW_AVERAGE_CYCLES = 8
 
+# The model TDC's windows in compensation mode, from the gate delays of tdc_model: the ramp runs
+# 4 ps longer than the high phase and 16 ps shorter than the low phase before its flops sample it
+COMP_WINDOW_SHIFTS_S = (4e-12, -16e-12)
+
 # signals of the logic by their names in the model deck
 DECK_NAMES = {"div_clk": "div", "bypass": "d_bypass", "clk": "d_ref", "rst_n": "d_rst_n"}
 DECK_PATTERNS = ((r"dco_range(\d)", "range{}"), (r"tdc_coarse(\d)", "coarse{}"), (r"pvt_cap(\d)", "pvt{}"))
@@ -142,13 +146,53 @@ def build_logic(folder, parameters, rtl):
                         options + ["--top-module", "caddis_cosim"] + [str(source) for source in sources])
 
 
+def comp_sum(tdc, code, coarse):
+    """The model TDC's count sum over both half periods in compensation mode."""
+    step = fits.trimmed_step(tdc, code, coarse)
+    if not step > 0:
+        raise ModelError(f"the TDC law gives no step at PVT_CAP {code}, coarse {coarse}")
+    return sum(min(28, math.floor((T_REF / 2 + shift) / step)) for shift in COMP_WINDOW_SHIFTS_S)
+
+
+def model_trim(tdc):
+    """The coarse and PVT_CAP codes that tdc_cal holds on the model's TDC.
+
+    design.tdc_trim takes the code nearest a sum of 50 on the continuous law, but the logic
+    counts whole taps and its walk from PVT_CAP 32 stops at the first code whose sum is 50, or
+    at the nearer of the two codes across 50 (the later on a tie). That is often a code or two
+    short of the nearest one, and the gains must be set for the code that is held.
+    """
+    coarse, moved = 1, None
+    while True:
+        total = comp_sum(tdc, 32, coarse)
+        up = total < design.TDC_TARGET_SUM
+        if abs(total - design.TDC_TARGET_SUM) <= design.TDC_COARSE_REACH or (up and coarse == 3) \
+                or (not up and coarse == 0) or (moved is not None and moved != up):
+            break
+        coarse, moved = coarse + (1 if up else -1), up
+    code, previous = 32, None
+    while True:
+        total = comp_sum(tdc, code, coarse)
+        above = total > design.TDC_TARGET_SUM
+        if total == design.TDC_TARGET_SUM:
+            return coarse, code
+        if previous is not None and (previous[1] > design.TDC_TARGET_SUM) != above:
+            nearer = abs(previous[1] - design.TDC_TARGET_SUM) < abs(total - design.TDC_TARGET_SUM)
+            return coarse, previous[0] if nearer else code
+        if (above and code == 63) or (not above and code == 0):
+            return coarse, code
+        previous = (code, total)
+        code += 1 if above else -1
+
+
 def logic_parameters(blocks, n_target, range_code, band, held=None):
     """The logic's parameters, with the search started from range_code and band. The gains and
     kc are set for that range and band and the trim that tdc_cal is predicted to hold, or for
     held, the (range, band, PVT_CAP, coarse) that a run read back."""
     law = blocks["law"]
     f_target = n_target * F_REF
-    coarse, code, step, _ = design.tdc_trim(blocks["tdc"])
+    coarse, code = model_trim(blocks["tdc"])
+    step = fits.trimmed_step(blocks["tdc"], code, coarse)
     gain_range, gain_band = range_code, band
     if held is not None:
         gain_range, gain_band, code, coarse = held
@@ -547,7 +591,7 @@ def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl", held=None
         raise ModelError("openvaf failed on model/dco_phase.va:\n" + result.stdout + result.stderr)
     log, cpu = spice.run_ngspice(model_deck(corner, blocks, n_target, lor, pins), folder, "model")
     events = read_vcd(folder / "events.vcd")
-    coarse, code, _, _ = design.tdc_trim(blocks["tdc"])
+    coarse, code = model_trim(blocks["tdc"])
     figures = {"cpu_s": cpu, "band_override": band, "range_override": range_code, "kp_code": parameters["KP"],
                "ki_code": parameters["KI"], "kc_code": parameters["KC"],
                "gains_at": held or (range_code, band, code, coarse)}

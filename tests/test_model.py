@@ -139,6 +139,10 @@ def test_tuning_schedule_longer_after_a_range_step():
     with_tone = fits.tuning_schedule(settings, True)
     assert with_tone[:4] == ends and with_tone[-1] - with_tone[-2] == pytest.approx(fits.TONE_S)
     assert len(fits.segment_windows(settings, True)) == len(with_tone)
+    windows = fits.segment_windows(settings, False)
+    assert windows == pytest.approx([fits.FIRST_WINDOW_S, fits.WINDOW_S, fits.RANGE_WINDOW_S, fits.RANGE_WINDOW_S])
+    assert fits.RANGE_WINDOW_S > fits.WINDOW_S
+    assert all(window < length for window, length in zip(windows, lengths))
 
 
 def test_vreg_sensitivity_sign_and_refusal():
@@ -271,11 +275,45 @@ def test_logic_gains_use_the_step_that_tdc_cal_holds():
     law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
     # a long step at coarse 1, so tdc_cal moves the coarse code before it walks PVT_CAP
     tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
-    coarse, _, step, _ = design.tdc_trim(tdc)
+    coarse, code = model.model_trim(tdc)
     assert coarse != 1
+    step = fits.trimmed_step(tdc, code, coarse)
     parameters = model.logic_parameters({"law": law, "tdc": tdc}, 7.5, 3, 8)
     assert parameters["KC"] == design.cancellation_register(step, 7.5)
     assert parameters["KC"] != design.cancellation_register(2 * step, 7.5)
+
+
+def test_model_trim_stops_at_the_first_sum_of_50():
+    # the line law of the model bench at ff, where tdc_cal held coarse 0 and PVT_CAP 39
+    tdc = {"step_zero": 105.11e-12, "step_code": 1.92312e-12,
+           "coarse_factors": {0: 1.07655, 1: 1.0, 2: 0.858826, 3: 0.843624}}
+    assert model.model_trim(tdc) == (0, 39)
+    assert design.tdc_trim(tdc)[:2] == (0, 42)
+    assert model.comp_sum(tdc, 38, 0) == 51 and model.comp_sum(tdc, 39, 0) == 50
+
+
+def test_model_trim_walks_down_from_a_short_sum():
+    tdc = {"step_zero": 150e-12, "step_code": 2e-12, "coarse_factors": {0: 1.2, 1: 1.0, 2: 0.95, 3: 0.85}}
+    assert model.comp_sum(tdc, 32, 1) == 46
+    assert model.model_trim(tdc) == (2, 29)
+
+
+def test_model_trim_keeps_the_nearer_code_across_50():
+    law = {"step_code": 9e-12, "coarse_factors": {coarse: 1.0 for coarse in range(4)}}
+    # sums 52 then 49, and 51 then 48
+    assert model.model_trim({**law, "step_zero": -97e-12}) == (1, 33)
+    assert model.model_trim({**law, "step_zero": -96e-12}) == (1, 32)
+    # 49 at 32, then 51 at 31: a tie keeps the later code
+    tie = {"step_zero": -56e-12, "step_code": 8e-12, "coarse_factors": law["coarse_factors"]}
+    assert [model.comp_sum(tie, code, 1) for code in (32, 31)] == [49, 51]
+    assert model.model_trim(tie) == (1, 31)
+
+
+def test_model_trim_ends_at_the_bank_and_refuses_no_step():
+    slow = {"step_zero": 300e-12, "step_code": 2e-12, "coarse_factors": {coarse: 1.0 for coarse in range(4)}}
+    assert model.model_trim(slow) == (3, 0)
+    with pytest.raises(model.ModelError):
+        model.comp_sum({**slow, "step_zero": -300e-12}, 32, 1)
 
 
 # Timing and start
