@@ -39,6 +39,9 @@ TDC_LAST_TAP = 27
 # normal-mode windows for the line's offset, a third of a step apart
 TDC_OFFSET_ERRORS_S = (1.0e-9, 1.067e-9, 1.133e-9)
 TDC_WORD_AFTER_S = 8e-9
+# a normal-mode window only runs a few taps, so it is shorter, with its word read in the high phase
+TDC_OFFSET_PERIOD_S = 12e-9
+TDC_OFFSET_HIGH_S = 9e-9
 
 # timing deck
 CLOCK_HZ = 0.75e9
@@ -392,26 +395,29 @@ def nearest_setting(law, target_hz, ranges):
 def tdc_deck(corner, ports, windows, errors=()):
     """The TDC in compensation mode with phase low and a 12 ns reference high phase, so each start
     edge runs the whole line. Each window holds its own PVT_CAP (and coarse) code. Then, for each
-    of `errors`, a window in normal mode at the first window's codes with the divider's edge that
-    much behind the reference's, whose word is written to words.txt."""
+    of `errors`, a shorter window in normal mode at the first window's codes with the divider's
+    edge that much behind the reference's, whose word is written to words.txt."""
     # The codes change once the line has reset, 5 ns after the reference falls. At ss and PVT_CAP 48
     # the last tap rises about 10.2 ns after the start and falls 2.5 ns after the reference.
     comp_windows = len(windows)
     windows = list(windows) + [windows[0]] * len(errors)
-    boundaries = [1e-9 + TDC_PERIOD_S * index + TDC_CODE_CHANGE_S for index in range(len(windows) - 1)]
+    lengths = [TDC_PERIOD_S] * comp_windows + [TDC_OFFSET_PERIOD_S] * len(errors)
+    highs = [TDC_HIGH_S] * comp_windows + [TDC_OFFSET_HIGH_S] * len(errors)
+    starts = [1e-9 + sum(lengths[:index]) for index in range(len(windows))]
+    boundaries = [start + TDC_CODE_CHANGE_S - TDC_PERIOD_S for start in starts[1:]]
     lines = [deck_head(corner, "caddis-clock model fit, TDC line"), f".include {ROOT / 'netlist' / 'tdc.spice'}"]
     lines.append("vsupply vdd 0 {vdd}")
     lines.append(driven("bias_en", "bias_en", "{vdd}"))
     lines.append(bias_instance(corner, "ibias_dco", "ibias_tdc"))
-    period = TDC_PERIOD_S
-    lines.append(driven("ref", "ref", f"pulse(0 {{vdd}} 1n 40p 40p {TDC_HIGH_S - 40e-12:.6e} {period:.6e})"))
     delays = [0.0] * comp_windows + list(errors)
-    points = ["0 0"]
-    for index, delay in enumerate(delays):
-        rise = 1e-9 + period * index + delay
-        fall = 1e-9 + period * index + TDC_HIGH_S
-        points.append(f"{rise:.6e} 0 {rise + 40e-12:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + 40e-12:.6e} 0")
-    lines.append(driven("div", "div", "pwl(" + " ".join(points) + ")"))
+    reference, divider = ["0 0"], ["0 0"]
+    for start, high, delay in zip(starts, highs, delays):
+        fall = start + high
+        reference.append(f"{start:.6e} 0 {start + 40e-12:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + 40e-12:.6e} 0")
+        rise = start + delay
+        divider.append(f"{rise:.6e} 0 {rise + 40e-12:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + 40e-12:.6e} 0")
+    lines.append(driven("ref", "ref", "pwl(" + " ".join(reference) + ")"))
+    lines.append(driven("div", "div", "pwl(" + " ".join(divider) + ")"))
     lines.append(pfd_instance(corner, "xpfd", "ref", "div", "up", "dn"))
     lines.append(driven("comp", "comp", pwl_vdd([1] * comp_windows + [0] * len(errors), boundaries)))
     lines.append(driven("phase", "phase", "0"))
@@ -437,7 +443,7 @@ def tdc_deck(corner, ports, windows, errors=()):
     words = " ".join(f"v(q{bit})" for bit in range(28))
     lines.append(f"""
 .options klu method=trap
-.tran 20p {period * len(windows):.6e} 0 50p
+.tran 20p {starts[-1] + lengths[-1]:.6e} 0 50p
 .control
 save {first} {last} {words}
 run
@@ -447,7 +453,6 @@ rusage all
 .endc
 .end
 """)
-    starts = [1e-9 + period * index for index in range(len(windows))]
     return "\n".join(lines), starts
 
 
