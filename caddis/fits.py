@@ -801,9 +801,21 @@ def tdc_bias_load(node, ground):
 def logic_setting(law, target):
     """Range, band and fine code for the target: the range and band that the logic's search
     picks from the law's counts at fine 128, then the fine code from the tuning law."""
-    range_code, band = design.band_search(
-        lambda trial_range, trial_band: design.search_count(tuned_frequency(law, trial_range, trial_band, 128)),
-        target / F_REF)
+    n = target / F_REF
+
+    def count(trial_range, trial_band):
+        return design.search_count(tuned_frequency(law, trial_range, trial_band, 128))
+
+    range_code, band = design.band_search(count, n)
+
+    # Where ranges 4, 2 and 1 all count at or above 8 N, the logic also counts range 0 and keeps
+    # range 1 if that lies nearer, a trial that design.band_search leaves out. The bands are then
+    # searched again in range 1, by letting every range count as range 1.
+    if range_code == 0 and all(count(trial, 8) >= 8 * n for trial in (4, 2, 1)) and count(0, 8) < 8 * n:
+        fixed = math.floor(64 * n)
+        if abs(8 * count(1, 8) - fixed) < abs(8 * count(0, 8) - fixed):
+            range_code = 1
+            band = design.band_search(lambda _, trial_band: count(1, trial_band), n)[1]
     period = law["range_factors"][range_code] / target
     fine = round((period - law["t_zero"] - law["t_band"] * band) / law["t_fine"])
     return range_code, band, fine

@@ -209,6 +209,13 @@ def logic_parameters(blocks, n_target, range_code, band, held=None):
             "OUT_INVERT_EXT": 0, "FINE_PER_COUNT": round(count_hz / kdco_search)}
 
 
+def registers_match(blocks, n_target, figures, held):
+    """Whether gains and kc set for the held (range, band, PVT_CAP, coarse) fill the registers as
+    the run's own did."""
+    again = logic_parameters(blocks, n_target, figures["range_override"], figures["band_override"], held)
+    return all(again[key] == figures["parameters"][key] for key in ("KP", "KI", "KC"))
+
+
 def vector(names):
     return "[" + " ".join(names) + "]"
 
@@ -593,7 +600,7 @@ def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl", held=None
     events = read_vcd(folder / "events.vcd")
     coarse, code = model_trim(blocks["tdc"])
     figures = {"cpu_s": cpu, "band_override": band, "range_override": range_code, "kp_code": parameters["KP"],
-               "ki_code": parameters["KI"], "kc_code": parameters["KC"],
+               "ki_code": parameters["KI"], "kc_code": parameters["KC"], "parameters": parameters,
                "gains_at": held or (range_code, band, code, coarse)}
     printed = spice.parse_figures(log)
     end = max(times[-1] for times, _ in events.values() if times.size)
@@ -699,13 +706,20 @@ def main(argv=None):
         lor = True
         figures, events, printed = run_model(corner, blocks, folder / "run", n_target, lor)
         # The gains and kc must be those of the range, band and trim that the logic holds. Where
-        # the first run holds others than were predicted, the run is repeated with those.
+        # the first run holds others than were predicted and they give other registers, the run
+        # is repeated with those. Equal registers give the same logic, so that run would repeat
+        # this one exactly.
         runs, note = 1, ", as predicted and held"
         try:
             held = held_setting(events, GOOD_RISE_S)
         except ModelError:
             held, note = figures["gains_at"], ", as predicted, with no lock to read back"
         if held != figures["gains_at"]:
+            if registers_match(blocks, n_target, figures, held):
+                note = ", as predicted; range {}, band {}, PVT_CAP {} and coarse {} were held, with the same " \
+                       "registers".format(*held)
+                figures["trim"] = held[2:]
+        if held != figures["gains_at"] and "trim" not in figures:
             first_cpu = figures["cpu_s"]
             figures, events, printed = run_model(corner, blocks, folder / "rerun", n_target, lor, held=held)
             figures["cpu_s"] += first_cpu
@@ -735,7 +749,8 @@ def main(argv=None):
     if locked:
         try:
             print(f"lock_us = {lock_time(events, GOOD_RISE_S) * 1e6:.6g}")
-            window, start = window_time(events, GOOD_RISE_S, fits.trimmed_step(blocks["tdc"], *figures["gains_at"][2:]))
+            trim = figures.get("trim", figures["gains_at"][2:])
+            window, start = window_time(events, GOOD_RISE_S, fits.trimmed_step(blocks["tdc"], *trim))
             print(f"acquire_start_us = {start * 1e6:.6g}")
             print(f"acquire_to_window_us = {window * 1e6:.6g}")
             low, high = code_span(events, "fine", GOOD_RISE_S + start, GEAR_CYCLES * T_REF)

@@ -209,6 +209,23 @@ def test_tuning_law_needs_band_and_fine_points():
         fits.fit_tuning([(0, 8, 128, 0.75e9), (0, 0, 128, 0.5e9), (0, 8, 0, -1.0)], 0)
 
 
+def test_logic_setting_counts_range_0_when_every_range_tried_lies_above():
+    # the law of the model bench at tt: at 0.5 GHz ranges 4, 2 and 1 count 61, 48 and 41 against
+    # 40, range 0 counts 34, and the logic keeps range 1, where band 6 counts 40
+    weights = [-1816.43e-15, -2139.36e-15, -3391.59e-15, -6280.48e-15, -12525.5e-15, -25781e-15, -53432e-15,
+               -109439e-15]
+    law = {"t_zero": 1779.89e-12, "t_band": -24.8655e-12, "fine_weights": weights, "t_fine": sum(weights) / 255,
+           "range_factors": [0.616266, 0.752464, 0.881082, 1, 1.12115, 1.23582, 1.34634, 1.45325], "range_ref": 3}
+    assert design.band_search(lambda range_code, band: design.search_count(
+        fits.tuned_frequency(law, range_code, band, 128)), 5.0)[0] == 0
+    range_code, band, fine = fits.logic_setting(law, 0.5e9)
+    assert (range_code, band) == (1, 6)
+    assert fits.tuned_frequency(law, range_code, band, fine) == pytest.approx(0.5e9, rel=2e-3)
+    # where range 0 lies nearer, it stays
+    slow = {**law, "range_factors": [0.70, 0.80] + law["range_factors"][2:]}
+    assert fits.logic_setting(slow, 0.5e9)[0] == 0
+
+
 def test_fine_gain_and_nearest_band():
     law = {"t_zero": 2.389e-9, "t_band": -67.7e-12, "t_fine": -0.93e-12, "range_factors": [1.0] * 8,
            "range_ref": 0}
@@ -634,6 +651,18 @@ def test_gains_and_kc_follow_the_held_trim():
     assert held["KC"] != predicted["KC"]
     # the search still starts where it was predicted
     assert held["BAND_OVR"] == predicted["BAND_OVR"] and held["FINE_PER_COUNT"] == predicted["FINE_PER_COUNT"]
+
+
+def test_registers_match_only_for_the_same_gains_and_kc():
+    law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
+    tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
+    blocks = {"law": law, "tdc": tdc}
+    coarse, code = model.model_trim(tdc)
+    figures = {"range_override": 3, "band_override": 8, "parameters": model.logic_parameters(blocks, 7.5, 3, 8)}
+    assert model.registers_match(blocks, 7.5, figures, (3, 8, code, coarse))
+    # another PVT_CAP code moves kc, and a band far off moves the gains
+    assert not model.registers_match(blocks, 7.5, figures, (3, 8, code + 4, coarse))
+    assert not model.registers_match(blocks, 7.5, figures, (3, 0, code, coarse))
 
 
 def test_code_span_over_the_gear():
