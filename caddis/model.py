@@ -33,6 +33,7 @@ RELOCK_HOLD_S = 1e-6
 LOCK_CHECK_S = 100e-9
 MODEL_STEP_S = 1 / (50 * 0.8e9)
 GEAR_CYCLES = 200
+SEARCH_WATCH_S = 1e-6
 Q_DELAY = 2
 # lock_detect's window at reset, in TDC steps, and the cycles over which the phase error is
 # averaged to take out the modulator's pattern
@@ -220,7 +221,47 @@ def vector(names):
     return "[" + " ".join(names) + "]"
 
 
-def model_deck(corner, blocks, n_target, lor, pins):
+def search_check(settings, trim, vdd, limit):
+    """Control lines that stop the run at the end of the band search and cut it short there
+    unless its range and band are among `settings` (range x 16 + band) and its trim is `trim`
+    (PVT_CAP x 4 + coarse). The rest of the run follows `rest`, indented, in their else branch."""
+    half = vdd / 2
+
+    def code(name, prefix, width, threshold):
+        # a vector's element compares only as a scalar of its own
+        lines = [f"let {name} = 0"]
+        for bit in range(width):
+            lines += [f"let probe = v({prefix}{bit})", "let bit_level = probe[last]",
+                      f"let {name} = {name} + {1 << bit} * (bit_level gt {threshold:g})"]
+        return "\n".join(lines)
+
+    codes = "\n".join([code("search_range", "xdco.a_range", 3, half), code("search_band", "xdco.a_band", 4, half),
+                       code("search_pvt", "xtdc.a_pvt", 6, 0.5), code("search_coarse", "xtdc.a_coarse", 2, 0.5)])
+    return f"""delete all
+* the search holds the fine code at 128, so its first move marks the end of the search
+stop when v(xdco.a_fine0) > {half:g}
+stop when v(xdco.a_fine7) < {half:g}
+stop when v(lock_level) > 0.5
+stop when time > {limit:.6e}
+resume
+let last = length(time) - 1
+{codes}
+let setting = 16 * search_range + search_band
+let found = 0
+if 4 * search_pvt + search_coarse = {trim}
+  compose accepted values {' '.join(str(setting) for setting in settings)}
+  let index = 0
+  while index < length(accepted)
+    if accepted[index] = setting
+      let found = 1
+    end
+    let index = index + 1
+  end
+end
+"""
+
+
+def model_deck(corner, blocks, n_target, lor, pins, check=None):
     law, tdc, timing, start = blocks["law"], blocks["tdc"], blocks["timing"], blocks["start"]
     factors = tdc["coarse_factors"]
     lock_limit = GOOD_RISE_S + LOCK_LIMIT_S + LOCK_MARGIN_S
@@ -280,6 +321,30 @@ def model_deck(corner, blocks, n_target, lor, pins):
   resume"""
     else:
         after_lock = ""
+    code_nodes, first_stop, checked, check_end = "", "stop when v(lock_level) > 0.5", "", ""
+    if check is not None:
+        settings, trim = check
+        code_nodes = " " + " ".join(f"v(xdco.a_{name})" for name in
+                                    ["fine0", "fine7"] + [f"range{bit}" for bit in range(3)]
+                                    + [f"band{bit}" for bit in range(4)]) \
+            + " " + " ".join(f"v(xtdc.a_{name})" for name in [f"pvt{bit}" for bit in range(6)]
+                             + ["coarse0", "coarse1"])
+        # the logic's fine code is 0 until its reset ends
+        first_stop = f"stop when time > {GOOD_RISE_S + SEARCH_WATCH_S:.6e}"
+        checked = search_check(settings, trim, corner.vdd, lock_limit) + """if found = 0
+  let cut = time[last]
+  echo search_range = $&search_range
+  echo search_band = $&search_band
+  echo search_pvt = $&search_pvt
+  echo search_coarse = $&search_coarse
+  echo search_cut_s = $&cut
+else
+delete all
+stop when v(lock_level) > 0.5
+stop when time > """ + f"{lock_limit:.6e}" + """
+resume
+"""
+        check_end = "end\n"
     return f"""caddis-clock loop model, corner {corner.name}, N {n_target}
 .param vdd={corner.vdd}
 .temp {corner.temp}
@@ -333,11 +398,11 @@ alock [lock] [lock_level] model_out
 .control
 pre_osdi dco_phase.osdi
 set num_threads=1
-save v(vreg) v(lock_level)
-stop when v(lock_level) > 0.5
+save v(vreg) v(lock_level){code_nodes}
+{first_stop}
 stop when time > {lock_limit:.6e}
 tran {MODEL_STEP_S:.4g} {whole_run:.6e}
-let last = length(time) - 1
+{checked}let last = length(time) - 1
 let now = time[last]
 let level = v(lock_level)
 if level[last] > 0.5
@@ -346,7 +411,7 @@ if level[last] > 0.5
 else
   echo no lock by $&now
 end
-eprvcd {probes} > events.vcd
+{check_end}eprvcd {probes} > events.vcd
 rusage all
 .endc
 .end
@@ -579,7 +644,14 @@ def calibration_figures(events, good_rise):
             "cal_fail": level_at(events, "cal_fail", times[-1])}
 
 
-def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl", held=None):
+def accepted_settings(blocks, n_target, figures, trim):
+    """Range x 16 + band of every setting whose gains fill the registers as the run's own, at
+    the trim (PVT_CAP, coarse)."""
+    return [16 * range_code + band for range_code in range(8) for band in range(16)
+            if registers_match(blocks, n_target, figures, (range_code, band) + tuple(trim))]
+
+
+def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl", held=None, check=False):
     pins = logic_pins((rtl / "sim" / "caddis_cosim.sv").read_text())
     law = blocks["law"]
     # the search starts from the range and band predicted for the target
@@ -596,9 +668,13 @@ def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl", held=None
                             capture_output=True, text=True)
     if result.returncode != 0 or not osdi.is_file():
         raise ModelError("openvaf failed on model/dco_phase.va:\n" + result.stdout + result.stderr)
-    log, cpu = spice.run_ngspice(model_deck(corner, blocks, n_target, lor, pins), folder, "model")
-    events = read_vcd(folder / "events.vcd")
     coarse, code = model_trim(blocks["tdc"])
+    search = None
+    if check:
+        own = {"range_override": range_code, "band_override": band, "parameters": parameters}
+        search = (accepted_settings(blocks, n_target, own, (code, coarse)), 4 * code + coarse)
+    log, cpu = spice.run_ngspice(model_deck(corner, blocks, n_target, lor, pins, search), folder, "model")
+    events = read_vcd(folder / "events.vcd")
     figures = {"cpu_s": cpu, "band_override": band, "range_override": range_code, "kp_code": parameters["KP"],
                "ki_code": parameters["KI"], "kc_code": parameters["KC"], "parameters": parameters,
                "gains_at": held or (range_code, band, code, coarse)}
@@ -704,17 +780,23 @@ def main(argv=None):
         blocks = fits.measure_blocks(corner, folder / "blocks", tone=arguments.tone)
         print_fit(blocks)
         lor = True
-        figures, events, printed = run_model(corner, blocks, folder / "run", n_target, lor)
         # The gains and kc must be those of the range, band and trim that the logic holds. Where
         # the first run holds others than were predicted and they give other registers, the run
         # is repeated with those. Equal registers give the same logic, so that run would repeat
-        # this one exactly.
+        # this one exactly. The first run is cut at the end of its band search where the search
+        # or the trim already gives other registers.
+        figures, events, printed = run_model(corner, blocks, folder / "run", n_target, lor, check=True)
         runs, note = 1, ", as predicted and held"
-        try:
-            held = held_setting(events, GOOD_RISE_S)
-        except ModelError:
-            held, note = figures["gains_at"], ", as predicted, with no lock to read back"
-        if held != figures["gains_at"]:
+        cut = "search_cut_s" in printed
+        if cut:
+            held = tuple(int(printed[f"search_{name}"]) for name in ("range", "band", "pvt", "coarse"))
+            note = ", as the first run's search and trim gave them, that run cut at the end of its search"
+        else:
+            try:
+                held = held_setting(events, GOOD_RISE_S)
+            except ModelError:
+                held, note = figures["gains_at"], ", as predicted, with no lock to read back"
+        if held != figures["gains_at"] and not cut:
             if registers_match(blocks, n_target, figures, held):
                 note = ", as predicted; range {}, band {}, PVT_CAP {} and coarse {} were held, with the same " \
                        "registers".format(*held)
@@ -723,7 +805,9 @@ def main(argv=None):
             first_cpu = figures["cpu_s"]
             figures, events, printed = run_model(corner, blocks, folder / "rerun", n_target, lor, held=held)
             figures["cpu_s"] += first_cpu
-            runs, note = 2, ", as a first run held them"
+            runs = 2
+            if not cut:
+                note = ", as a first run held them"
     except (fits.FitError, spice.SpiceError, design.DesignError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -563,6 +563,31 @@ def test_model_deck_writes_the_dco_card_at_top_level():
     # range and coarse trims that the logic does not drive are held low
     assert "alow_range0 range0 model_low" in deck and "alow_coarse1 coarse1 model_low" in deck
     assert "lor" in deck.split("eprvcd")[1]
+    assert "search_cut_s" not in deck
+
+    # with the check, the run stops where the fine code first leaves 128 and goes on only for an
+    # accepted setting at the predicted trim; the rest of the run sits in the else branch
+    checked = model.model_deck(Corner(), blocks, 7.5, True, pins, ([70, 71], 4 * 29 + 2))
+    control = checked.split(".control")[1]
+    assert "stop when v(xdco.a_fine0) > 0.9" in control and "stop when v(xdco.a_fine7) < 0.9" in control
+    assert "compose accepted values 70 71" in control and "if 4 * search_pvt + search_coarse = 118" in control
+    assert "let probe = v(xdco.a_band3)\nlet bit_level = probe[last]\nlet search_band = search_band + 8 * " \
+           "(bit_level gt 0.9)" in control
+    assert "let search_pvt = search_pvt + 32 * (bit_level gt 0.5)" in control
+    cut, rest = control.split("if found = 0")[1].split("else", 1)
+    assert "echo search_cut_s" in cut and "lock_seen_s" not in cut
+    assert "lock_seen_s" in rest and "reference_cut_s" in rest
+    assert control.index("eprvcd") > control.rindex("\nend\n")
+
+
+def test_accepted_settings_hold_the_run_own_registers():
+    law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
+    tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
+    blocks = {"law": law, "tdc": tdc}
+    coarse, code = model.model_trim(tdc)
+    figures = {"range_override": 3, "band_override": 8, "parameters": model.logic_parameters(blocks, 7.5, 3, 8)}
+    settings = model.accepted_settings(blocks, 7.5, figures, (code, coarse))
+    assert 16 * 3 + 8 in settings and 16 * 3 + 0 not in settings
 
 
 def test_line_offset_from_words_at_known_errors():
