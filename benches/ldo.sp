@@ -62,7 +62,7 @@ cdco_load dco_out vss 20f
 * AC current across Rprobe is a series voltage into the OTA input, which draws no current
 iprobe xldo.feedback xldo.feedback_gate dc 0 ac 1u
 
-.options method=trap
+.options klu method=trap
 .control
 * every figure starts failing, so a measure that does not run shows
 let vreg_final = -1
@@ -124,8 +124,8 @@ if load_nominal = 0.003
     alter vband2 dc = 0
     alter vband1 dc = 0
     alter vband0 dc = 0
-    stop when time > 0.5u
-    tran 26p 2.2u
+    stop when time > 0.3u
+    tran 35p 2.0u
 
     * Setting for 0.75 GHz at fine code 128 inside the same run: a binary
     * search over range at band 8, one over band, then the band above, 70 ns a
@@ -240,9 +240,9 @@ if load_nominal = 0.003
 
     * The fit covers one whole period of the tone. Two periods cost 3.4 more
     * CPU-minutes and moved psrr_db by 0.13 dB at tt.
-    let window_start = 1.2u
-    let window_middle = 1.7u
-    let window_end = 2.2u
+    let window_start = 1.0u
+    let window_middle = 1.5u
+    let window_end = 2.0u
     let dco_period = -1
     let dco_current = -1
     let vreg_first = -1
@@ -272,7 +272,7 @@ if load_nominal = 0.003
     set window_start = "$&window_start"
     set window_length = 1e-6
 
-    * Least squares on 1, t, t^2, sin and cos by Gram-Schmidt. The 26 ps grid
+    * Least squares on 1, t, t^2, sin and cos by Gram-Schmidt. The 35 ps grid
     * averages away the DCO's own ripple.
     linearize v(vdd) v(vreg)
     let inside = (time ge $window_start) * (time le ($window_start + $window_length))
