@@ -62,7 +62,7 @@ cdco_load dco_out vss 20f
 * AC current across Rprobe is a series voltage into the OTA input, which draws no current
 iprobe xldo.feedback xldo.feedback_gate dc 0 ac 1u
 
-.options klu method=trap
+.options method=trap
 .control
 * every figure starts failing, so a measure that does not run shows
 let vreg_final = -1
