@@ -803,8 +803,13 @@ def main(argv=None):
                 figures["trim"] = held[2:]
         if held != figures["gains_at"] and "trim" not in figures:
             first_cpu = figures["cpu_s"]
-            figures, events, printed = run_model(corner, blocks, folder / "rerun", n_target, lor, held=held)
+            # The second run stops where the first did, so its steps, and with them the trim, the
+            # search and the codes it holds, stay those of the first run up to there.
+            figures, events, printed = run_model(corner, blocks, folder / "rerun", n_target, lor, held=held,
+                                                 check=True)
             figures["cpu_s"] += first_cpu
+            if "search_cut_s" in printed:
+                raise ModelError("the second run's search or trim gave other registers than the first run's")
             runs = 2
             if not cut:
                 note = ", as a first run held them"
