@@ -34,6 +34,7 @@ LOCK_CHECK_S = 100e-9
 MODEL_STEP_S = 1 / (50 * 0.8e9)
 GEAR_CYCLES = 200
 SEARCH_WATCH_S = 1e-6
+MAX_RUNS = 3
 Q_DELAY = 2
 # lock_detect's window at reset, in TDC steps, and the cycles over which the phase error is
 # averaged to take out the modulator's pattern
@@ -221,43 +222,64 @@ def vector(names):
     return "[" + " ".join(names) + "]"
 
 
-def search_check(settings, trim, vdd, limit):
-    """Control lines that stop the run at the end of the band search and cut it short there
-    unless its range and band are among `settings` (range x 16 + band) and its trim is `trim`
-    (PVT_CAP x 4 + coarse). The rest of the run follows `rest`, indented, in their else branch."""
+def control_code(name, prefix, width, threshold):
+    """Control lines that read a bus from its bridged bits at the last time point into `name`."""
+    # a vector's element compares only once it is a scalar of its own
+    lines = [f"let {name} = 0"]
+    for bit in range(width):
+        lines += [f"let probe = v({prefix}{bit})", "let bit_level = probe[last]",
+                  f"let {name} = {name} + {1 << bit} * (bit_level gt {threshold:g})"]
+    return "\n".join(lines)
+
+
+def run_checks(settings, trim, vdd, limit):
+    """Control lines that stop the run where compensation mode ends and where the band search
+    ends, and cut it short there unless the trim is `trim` (PVT_CAP x 4 + coarse) and then the
+    range and band are among `settings` (range x 16 + band). They leave two if blocks open, so
+    the rest of the run and two `end` lines must follow."""
     half = vdd / 2
-
-    def code(name, prefix, width, threshold):
-        # a vector's element compares only as a scalar of its own
-        lines = [f"let {name} = 0"]
-        for bit in range(width):
-            lines += [f"let probe = v({prefix}{bit})", "let bit_level = probe[last]",
-                      f"let {name} = {name} + {1 << bit} * (bit_level gt {threshold:g})"]
-        return "\n".join(lines)
-
-    codes = "\n".join([code("search_range", "xdco.a_range", 3, half), code("search_band", "xdco.a_band", 4, half),
-                       code("search_pvt", "xtdc.a_pvt", 6, 0.5), code("search_coarse", "xtdc.a_coarse", 2, 0.5)])
+    stops = f"stop when v(lock_level) > 0.5\nstop when time > {limit:.6e}\nresume\nlet last = length(time) - 1"
+    trim_code = "\n".join([control_code("held_pvt", "xtdc.a_pvt", 6, 0.5),
+                           control_code("held_coarse", "xtdc.a_coarse", 2, 0.5)])
+    setting_code = "\n".join([control_code("held_range", "xdco.a_range", 3, half),
+                              control_code("held_band", "xdco.a_band", 4, half)])
     return f"""delete all
+stop when v(comp_level) > 0.5
+{stops}
+delete all
+stop when v(comp_level) < 0.5
+{stops}
+{trim_code}
+if 4 * held_pvt + held_coarse <> {trim}
+  let cut = time[last]
+  echo held_pvt = $&held_pvt
+  echo held_coarse = $&held_coarse
+  echo trim_cut_s = $&cut
+else
+delete all
 * the search holds the fine code at 128, so its first move marks the end of the search
 stop when v(xdco.a_fine0) > {half:g}
 stop when v(xdco.a_fine7) < {half:g}
-stop when v(lock_level) > 0.5
-stop when time > {limit:.6e}
-resume
-let last = length(time) - 1
-{codes}
-let setting = 16 * search_range + search_band
+{stops}
+{setting_code}
+let setting = 16 * held_range + held_band
 let found = 0
-if 4 * search_pvt + search_coarse = {trim}
-  compose accepted values {' '.join(str(setting) for setting in settings)}
-  let index = 0
-  while index < length(accepted)
-    if accepted[index] = setting
-      let found = 1
-    end
-    let index = index + 1
+compose accepted values {' '.join(str(setting) for setting in settings)}
+let index = 0
+while index < length(accepted)
+  if accepted[index] = setting
+    let found = 1
   end
+  let index = index + 1
 end
+if found = 0
+  let cut = time[last]
+  echo held_range = $&held_range
+  echo held_band = $&held_band
+  echo search_cut_s = $&cut
+else
+delete all
+{stops}
 """
 
 
@@ -321,30 +343,19 @@ def model_deck(corner, blocks, n_target, lor, pins, check=None):
   resume"""
     else:
         after_lock = ""
-    code_nodes, first_stop, checked, check_end = "", "stop when v(lock_level) > 0.5", "", ""
+    code_nodes, first_stop, checked, check_end, comp_bridge = "", "stop when v(lock_level) > 0.5", "", "", ""
     if check is not None:
         settings, trim = check
-        code_nodes = " " + " ".join(f"v(xdco.a_{name})" for name in
-                                    ["fine0", "fine7"] + [f"range{bit}" for bit in range(3)]
-                                    + [f"band{bit}" for bit in range(4)]) \
+        code_nodes = " v(comp_level) " + " ".join(f"v(xdco.a_{name})" for name in
+                                                  ["fine0", "fine7"] + [f"range{bit}" for bit in range(3)]
+                                                  + [f"band{bit}" for bit in range(4)]) \
             + " " + " ".join(f"v(xtdc.a_{name})" for name in [f"pvt{bit}" for bit in range(6)]
                              + ["coarse0", "coarse1"])
-        # the logic's fine code is 0 until its reset ends
+        # comp and the fine code stay low until the logic's reset ends
         first_stop = f"stop when time > {GOOD_RISE_S + SEARCH_WATCH_S:.6e}"
-        checked = search_check(settings, trim, corner.vdd, lock_limit) + """if found = 0
-  let cut = time[last]
-  echo search_range = $&search_range
-  echo search_band = $&search_band
-  echo search_pvt = $&search_pvt
-  echo search_coarse = $&search_coarse
-  echo search_cut_s = $&cut
-else
-delete all
-stop when v(lock_level) > 0.5
-stop when time > """ + f"{lock_limit:.6e}" + """
-resume
-"""
-        check_end = "end\n"
+        checked = run_checks(settings, trim, corner.vdd, lock_limit)
+        check_end = "end\nend\n"
+        comp_bridge = "acomp [comp] [comp_level] model_out\n"
     return f"""caddis-clock loop model, corner {corner.name}, N {n_target}
 .param vdd={corner.vdd}
 .temp {corner.temp}
@@ -381,7 +392,7 @@ xtdc 0 bias up dn d_ref comp phase pvt5 pvt4 pvt3 pvt2 pvt1 pvt0 coarse1 coarse0
 + coarse1_factor={factors[1]:.6g} coarse2_factor={factors[2]:.6g} coarse3_factor={factors[3]:.6g}
 + early={timing['front_early_s']:.6e} late={timing['front_late_s']:.6e} offset={tdc['offset_s']:.6e}
 alock [lock] [lock_level] model_out
-
+{comp_bridge}
 * ngspice drops the first parameter of an OSDI model card written as name(param, so keep the space
 .model dco_ring_fit dco_phase (t_base={law['t_zero']:.6e} t_band={law['t_band']:.6e}
 + {fits.fine_weight_parameters(law)}
@@ -669,6 +680,8 @@ def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl", held=None
     if result.returncode != 0 or not osdi.is_file():
         raise ModelError("openvaf failed on model/dco_phase.va:\n" + result.stdout + result.stderr)
     coarse, code = model_trim(blocks["tdc"])
+    if held is not None:
+        code, coarse = held[2:]
     search = None
     if check:
         own = {"range_override": range_code, "band_override": band, "parameters": parameters}
@@ -677,7 +690,7 @@ def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl", held=None
     events = read_vcd(folder / "events.vcd")
     figures = {"cpu_s": cpu, "band_override": band, "range_override": range_code, "kp_code": parameters["KP"],
                "ki_code": parameters["KI"], "kc_code": parameters["KC"], "parameters": parameters,
-               "gains_at": held or (range_code, band, code, coarse)}
+               "gains_at": (range_code, band, code, coarse) if held is None else held}
     printed = spice.parse_figures(log)
     end = max(times[-1] for times, _ in events.values() if times.size)
     figures["run_us"] = float(end * 1e6)
@@ -780,39 +793,45 @@ def main(argv=None):
         blocks = fits.measure_blocks(corner, folder / "blocks", tone=arguments.tone)
         print_fit(blocks)
         lor = True
-        # The gains and kc must be those of the range, band and trim that the logic holds. Where
-        # the first run holds others than were predicted and they give other registers, the run
-        # is repeated with those. Equal registers give the same logic, so that run would repeat
-        # this one exactly. The first run is cut at the end of its band search where the search
-        # or the trim already gives other registers.
-        figures, events, printed = run_model(corner, blocks, folder / "run", n_target, lor, check=True)
-        runs, note = 1, ", as predicted and held"
-        cut = "search_cut_s" in printed
-        if cut:
-            held = tuple(int(printed[f"search_{name}"]) for name in ("range", "band", "pvt", "coarse"))
-            note = ", as the first run's search and trim gave them, that run cut at the end of its search"
-        else:
-            try:
-                held = held_setting(events, GOOD_RISE_S)
-            except ModelError:
-                held, note = figures["gains_at"], ", as predicted, with no lock to read back"
-        if held != figures["gains_at"] and not cut:
-            if registers_match(blocks, n_target, figures, held):
-                note = ", as predicted; range {}, band {}, PVT_CAP {} and coarse {} were held, with the same " \
-                       "registers".format(*held)
-                figures["trim"] = held[2:]
-        if held != figures["gains_at"] and "trim" not in figures:
-            first_cpu = figures["cpu_s"]
-            # The second run stops where the first did, so its steps, and with them the trim, the
-            # search and the codes it holds, stay those of the first run up to there.
-            figures, events, printed = run_model(corner, blocks, folder / "rerun", n_target, lor, held=held,
+        # The gains and kc must be those of the range, band and trim that the logic holds. A run
+        # is cut where compensation mode or the band search ends if the trim or the search gives
+        # other registers than it was built with, and the next run is built for what it held.
+        # Every run stops at the same points, so up to the cut it repeats the one before. Where
+        # the codes held at lock give other registers, the run is repeated too. Equal registers
+        # give the same logic, so that run would repeat this one exactly.
+        held, runs, cpu, notes = None, 0, 0.0, []
+        while True:
+            if runs == MAX_RUNS:
+                raise ModelError(f"the gains still followed other codes than were held after {runs} runs")
+            figures, events, printed = run_model(corner, blocks, folder / f"run{runs + 1}", n_target, lor, held,
                                                  check=True)
-            figures["cpu_s"] += first_cpu
+            runs += 1
+            cpu += figures["cpu_s"]
+            predicted = figures["gains_at"]
+            if "trim_cut_s" in printed:
+                held = predicted[:2] + (int(printed["held_pvt"]), int(printed["held_coarse"]))
+                notes.append(f"run {runs} cut where compensation mode ended")
+                continue
             if "search_cut_s" in printed:
-                raise ModelError("the second run's search or trim gave other registers than the first run's")
-            runs = 2
-            if not cut:
-                note = ", as a first run held them"
+                held = (int(printed["held_range"]), int(printed["held_band"])) + predicted[2:]
+                notes.append(f"run {runs} cut where the band search ended")
+                continue
+            try:
+                at_lock = held_setting(events, GOOD_RISE_S)
+            except ModelError:
+                notes.append("with no lock to read back")
+                break
+            if at_lock == predicted:
+                break
+            if registers_match(blocks, n_target, figures, at_lock):
+                notes.append("range {}, band {}, PVT_CAP {} and coarse {} were held at lock, with the same "
+                             "registers".format(*at_lock))
+                figures["trim"] = at_lock[2:]
+                break
+            held = at_lock
+            notes.append(f"run {runs} held other codes at lock")
+        figures["cpu_s"] = cpu
+        note = "".join(f", {text}" for text in notes) or ", as predicted and held"
     except (fits.FitError, spice.SpiceError, design.DesignError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

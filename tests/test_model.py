@@ -565,19 +565,25 @@ def test_model_deck_writes_the_dco_card_at_top_level():
     assert "lor" in deck.split("eprvcd")[1]
     assert "search_cut_s" not in deck
 
-    # with the check, the run stops where the fine code first leaves 128 and goes on only for an
-    # accepted setting at the predicted trim; the rest of the run sits in the else branch
+    # with the checks, the run stops where compensation mode ends and goes on only at the
+    # predicted trim, then stops where the fine code first leaves 128 and goes on only for an
+    # accepted setting; the rest of the run sits in the inner else branch
     checked = model.model_deck(Corner(), blocks, 7.5, True, pins, ([70, 71], 4 * 29 + 2))
     control = checked.split(".control")[1]
-    assert "stop when v(xdco.a_fine0) > 0.9" in control and "stop when v(xdco.a_fine7) < 0.9" in control
-    assert "compose accepted values 70 71" in control and "if 4 * search_pvt + search_coarse = 118" in control
-    assert "let probe = v(xdco.a_band3)\nlet bit_level = probe[last]\nlet search_band = search_band + 8 * " \
+    assert "acomp [comp] [comp_level] model_out" in checked
+    assert control.index("stop when v(comp_level) > 0.5") < control.index("stop when v(comp_level) < 0.5") \
+        < control.index("stop when v(xdco.a_fine0) > 0.9")
+    assert "stop when v(xdco.a_fine7) < 0.9" in control
+    assert "if 4 * held_pvt + held_coarse <> 118" in control and "compose accepted values 70 71" in control
+    assert "let probe = v(xdco.a_band3)\nlet bit_level = probe[last]\nlet held_band = held_band + 8 * " \
            "(bit_level gt 0.9)" in control
-    assert "let search_pvt = search_pvt + 32 * (bit_level gt 0.5)" in control
-    cut, rest = control.split("if found = 0")[1].split("else", 1)
-    assert "echo search_cut_s" in cut and "lock_seen_s" not in cut
+    assert "let held_pvt = held_pvt + 32 * (bit_level gt 0.5)" in control
+    trim_cut, rest = control.split("if 4 * held_pvt + held_coarse <> 118")[1].split("else", 1)
+    assert "echo trim_cut_s" in trim_cut and "lock_seen_s" not in trim_cut
+    search_cut, rest = rest.split("if found = 0")[1].split("else", 1)
+    assert "echo search_cut_s" in search_cut and "lock_seen_s" not in search_cut
     assert "lock_seen_s" in rest and "reference_cut_s" in rest
-    assert control.index("eprvcd") > control.rindex("\nend\n")
+    assert control.count("\nend\nend\neprvcd") == 1
 
 
 def test_accepted_settings_hold_the_run_own_registers():
