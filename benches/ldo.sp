@@ -124,12 +124,14 @@ if load_nominal = 0.003
     alter vband2 dc = 0
     alter vband1 dc = 0
     alter vband0 dc = 0
-    stop when time > 0.3u
-    tran 35p 2.0u
+    stop when time > 0.2u
+    tran 35p 1.8u
 
     * Setting for 0.75 GHz at fine code 128 inside the same run: a binary
-    * search over range at band 8, one over band, then the band above, 70 ns a
-    * trial with ten periods measured at its end. A setting is range x 16 + band.
+    * search over range at band 8, one over band, then the band above, with ten
+    * periods measured at the end of each trial. A trial takes 70 ns after a range
+    * step, which settles slowly, and 42 ns after a band step. A setting is
+    * range x 16 + band.
     * The rail is still recovering from the DCO start, so trials read a little
     * low. The second run replays the settings of the first.
     let target = 0.75e9
@@ -143,6 +145,9 @@ if load_nominal = 0.003
       let now = time[length(time) - 1]
       if $tone_sign > 0
         let from = now - 45n
+        if trial > 3
+          let from = now - 17n
+        end
         let trial_period = -1
         meas tran trial_period trig v(dco_out) val=$half rise=1 td=$&from targ v(dco_out) val=$half rise=11 td=$&from
         let freq = 0
@@ -231,6 +236,9 @@ if load_nominal = 0.003
       let trial = trial + 1
       if trial < 8
         let finish = now + 70n
+        if trial > 3
+          let finish = now + 42n
+        end
         stop when time > $&finish
       end
       resume
@@ -240,9 +248,9 @@ if load_nominal = 0.003
 
     * The fit covers one whole period of the tone. Two periods cost 3.4 more
     * CPU-minutes and moved psrr_db by 0.13 dB at tt.
-    let window_start = 1.0u
-    let window_middle = 1.5u
-    let window_end = 2.0u
+    let window_start = 0.8u
+    let window_middle = 1.3u
+    let window_end = 1.8u
     let dco_period = -1
     let dco_current = -1
     let vreg_first = -1
