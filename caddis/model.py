@@ -697,6 +697,51 @@ def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl", held=None
     return figures, events, printed
 
 
+def held_runs(run, blocks, n_target):
+    """Model runs until the gains and kc follow the codes that the logic holds.
+
+    run(index, held) makes run number index with the gains and kc set for held, or for the
+    prediction where held is None. A run is cut where compensation mode or the band search ends
+    if the trim or the search gives other registers than it was built with, and the next run is
+    built for what it held. Every run stops at the same points, so up to the cut it repeats the
+    one before. Where the codes held at lock give other registers, the run is repeated too.
+    Equal registers give the same logic, so that run would repeat this one exactly.
+    """
+    held, runs, cpu, notes = None, 0, 0.0, []
+    while True:
+        if runs == MAX_RUNS:
+            raise ModelError(f"the gains still followed other codes than were held after {runs} runs")
+        figures, events, printed = run(runs + 1, held)
+        runs += 1
+        cpu += figures["cpu_s"]
+        predicted = figures["gains_at"]
+        if "trim_cut_s" in printed:
+            held = predicted[:2] + (int(printed["held_pvt"]), int(printed["held_coarse"]))
+            notes.append(f"run {runs} cut where compensation mode ended")
+            continue
+        if "search_cut_s" in printed:
+            held = (int(printed["held_range"]), int(printed["held_band"])) + predicted[2:]
+            notes.append(f"run {runs} cut where the band search ended")
+            continue
+        try:
+            at_lock = held_setting(events, GOOD_RISE_S)
+        except ModelError:
+            notes.append("with no lock to read back")
+            break
+        if at_lock == predicted:
+            break
+        if registers_match(blocks, n_target, figures, at_lock):
+            notes.append("range {}, band {}, PVT_CAP {} and coarse {} were held at lock, with the same "
+                         "registers".format(*at_lock))
+            figures["trim"] = at_lock[2:]
+            break
+        held = at_lock
+        notes.append(f"run {runs} held other codes at lock")
+    figures["cpu_s"] = cpu
+    note = "".join(f", {text}" for text in notes) or ", as predicted and held"
+    return figures, events, printed, runs, note
+
+
 def plot_cold_start(folder, path):
     """Trim and tuning codes and the status flags against time from supply_good, from the
     events.vcd of a model run."""
@@ -793,45 +838,9 @@ def main(argv=None):
         blocks = fits.measure_blocks(corner, folder / "blocks", tone=arguments.tone)
         print_fit(blocks)
         lor = True
-        # The gains and kc must be those of the range, band and trim that the logic holds. A run
-        # is cut where compensation mode or the band search ends if the trim or the search gives
-        # other registers than it was built with, and the next run is built for what it held.
-        # Every run stops at the same points, so up to the cut it repeats the one before. Where
-        # the codes held at lock give other registers, the run is repeated too. Equal registers
-        # give the same logic, so that run would repeat this one exactly.
-        held, runs, cpu, notes = None, 0, 0.0, []
-        while True:
-            if runs == MAX_RUNS:
-                raise ModelError(f"the gains still followed other codes than were held after {runs} runs")
-            figures, events, printed = run_model(corner, blocks, folder / f"run{runs + 1}", n_target, lor, held,
-                                                 check=True)
-            runs += 1
-            cpu += figures["cpu_s"]
-            predicted = figures["gains_at"]
-            if "trim_cut_s" in printed:
-                held = predicted[:2] + (int(printed["held_pvt"]), int(printed["held_coarse"]))
-                notes.append(f"run {runs} cut where compensation mode ended")
-                continue
-            if "search_cut_s" in printed:
-                held = (int(printed["held_range"]), int(printed["held_band"])) + predicted[2:]
-                notes.append(f"run {runs} cut where the band search ended")
-                continue
-            try:
-                at_lock = held_setting(events, GOOD_RISE_S)
-            except ModelError:
-                notes.append("with no lock to read back")
-                break
-            if at_lock == predicted:
-                break
-            if registers_match(blocks, n_target, figures, at_lock):
-                notes.append("range {}, band {}, PVT_CAP {} and coarse {} were held at lock, with the same "
-                             "registers".format(*at_lock))
-                figures["trim"] = at_lock[2:]
-                break
-            held = at_lock
-            notes.append(f"run {runs} held other codes at lock")
-        figures["cpu_s"] = cpu
-        note = "".join(f", {text}" for text in notes) or ", as predicted and held"
+        figures, events, printed, runs, note = held_runs(
+            lambda index, held: run_model(corner, blocks, folder / f"run{index}", n_target, lor, held=held,
+                                          check=True), blocks, n_target)
     except (fits.FitError, spice.SpiceError, design.DesignError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

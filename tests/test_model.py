@@ -701,3 +701,34 @@ def test_code_span_over_the_gear():
     assert model.code_span(events, "fine", 1.0e-6, 2e-6) == (40, 200)
     assert model.code_span(events, "fine", 2.2e-6, 1e-6) == (40, 200)
     assert model.code_span(events, "fine", 0.5e-6, 5e-6) == (40, 255)
+
+
+def test_held_runs_build_each_run_for_what_the_one_before_held(monkeypatch):
+    law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
+    tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
+    blocks = {"law": law, "tdc": tdc}
+    coarse, code = model.model_trim(tdc)
+    outcomes = [{"trim_cut_s": 4e-6, "held_pvt": code - 1, "held_coarse": coarse},
+                {"search_cut_s": 10e-6, "held_range": 3, "held_band": 0},
+                {"lock_seen_s": 15e-6}]
+    asked = []
+
+    def run(index, held):
+        asked.append((index, held))
+        predicted = (3, 8, code, coarse) if held is None else held
+        figures = {"cpu_s": 10.0, "gains_at": predicted, "range_override": 3, "band_override": 8,
+                   "parameters": model.logic_parameters(blocks, 7.5, 3, 8, held)}
+        return figures, {}, outcomes[index - 1]
+
+    monkeypatch.setattr(model, "held_setting", lambda events, good_rise: (3, 0, code - 1, coarse))
+    figures, _, printed, runs, note = model.held_runs(run, blocks, 7.5)
+    assert asked == [(1, None), (2, (3, 8, code - 1, coarse)), (3, (3, 0, code - 1, coarse))]
+    assert runs == 3 and figures["cpu_s"] == 30.0 and "lock_seen_s" in printed
+    assert "run 1 cut where compensation mode ended" in note and "run 2 cut where the band search ended" in note
+
+    # a run that keeps holding other codes stops the bench rather than run on
+    outcomes[:] = [{"trim_cut_s": 4e-6, "held_pvt": code - 1, "held_coarse": coarse}] * 3
+    asked.clear()
+    with pytest.raises(model.ModelError):
+        model.held_runs(run, blocks, 7.5)
+    assert len(asked) == model.MAX_RUNS
