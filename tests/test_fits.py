@@ -50,3 +50,48 @@ def test_fit_lines_must_be_complete(tmp_path):
     broken.write_text("\n".join(line for line in text.splitlines() if "range5" not in line))
     with pytest.raises(KeyError):
         fitted(broken)
+
+
+def test_output_stage_is_the_buffer_last_inverter():
+    stage = fits.output_stage().splitlines()
+    assert stage[0] == ".subckt logic_out in out vdd vss" and stage[-1] == ".ends"
+    devices = [line.split() for line in stage[1:-1]]
+    assert [fields[:3] for fields in devices if fields[0].startswith("x")] == [["xmp2", "out", "in"],
+                                                                               ["xmn2", "out", "in"]]
+    assert any(fields[0] == "cw" for fields in devices)
+
+
+def test_output_stage_refuses_a_buffer_it_does_not_know(tmp_path, monkeypatch):
+    (tmp_path / "netlist").mkdir()
+    (tmp_path / "netlist" / "drivers.spice").write_text(".subckt logic_drv in out vdd vss\n"
+                                                       "xmp1 out in vdd vdd pfet w=1\n.ends\n")
+    monkeypatch.setattr(fits, "ROOT", tmp_path)
+    with pytest.raises(fits.FitError):
+        fits.output_stage()
+
+
+def test_tuning_deck_holds_each_pin_through_the_output_stage(tmp_path):
+    class Corner:
+        name, vdd = "tt", 1.8
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+
+        def cell_includes(self):
+            return ".include cells.spice"
+
+    Corner.netlist.write_text("")
+    for cell in ("bias", "ldo", "clk_switch", "div23_cell"):
+        if not (spice.ROOT / "build" / "schematic" / f"{cell}.spice").is_file():
+            pytest.skip("make netlists first")
+    ports = ["vreg", "vdd", "vss", "en", "fast_start", "ibias"] + [f"range{bit}" for bit in range(3)] \
+        + [f"band{bit}" for bit in range(4)] + [f"fine{bit}" for bit in range(8)] + ["out"]
+    settings = [(3, 8, 128), (3, 8, 0)]
+    deck, _ = fits.dco_deck(Corner(), ports, settings, False, supply_run=False)
+    lines = deck.splitlines()
+    # fine7 is 1 then 0, so its inverted source is low then high
+    source = next(line for line in lines if line.startswith("vfine7 "))
+    assert source.startswith("vfine7 fine7_source 0 pwl(0 {vdd * 0}") and source.endswith("{vdd * 1})")
+    assert "xfine7 fine7_source fine7 vdd 0 logic_out" in lines
+    assert "vbias_en bias_en_source 0 0" in lines and "vfast_start fast_start_source 0 {vdd}" in lines
+    assert not any(line.endswith(" logic_drv") and line.startswith(("xfine", "xband", "xrange", "xen"))
+                   for line in lines)
