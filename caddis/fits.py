@@ -468,10 +468,8 @@ def tdc_deck(corner, ports, windows, errors=()):
     lines.append("xtdc " + " ".join(nodes[port] for port in ports) + " tdc")
     first, last = f"v(xtdc.xline.tap{TDC_FIRST_TAP})", f"v(xtdc.xline.tap{TDC_LAST_TAP})"
     words = " ".join(f"v(q{bit})" for bit in range(28))
-    # The line's dynamic nodes defeat the dynamic gmin stepping of the operating point, and the
-    # plain stepping reaches the same point, within 14 uV, in 40% fewer iterations.
     lines.append(f"""
-.options klu method=trap gminsteps=10
+.options klu method=trap
 .tran 20p {starts[-1] + lengths[-1]:.6e} 0 50p
 .control
 save {first} {last} {words}
@@ -582,7 +580,7 @@ def timing_deck(corner):
         lines.append(f"x{node}_load {node} 0 logic_load")
     probes = "v(clock) v(div) v(ref) v(late) v(up) v(dn) v(xfront_comp.ref_early) v(xfront_comp.ref_late)"
     lines.append(f"""
-.options klu method=trap gminsteps=10
+.options klu method=trap
 .tran 10p 26n
 .control
 save {probes}
