@@ -573,3 +573,27 @@ arithmetic beside them. Each row is a case found there.
      - The core releases fast_start 2.3 us after en_bias, as the sequencer does
        (doc/failures/loop-snapshot-final-dco-ss.md).
      - The loop bench at ss (tie_pp_ps 77.1 ps, snapshot at 749.9 MHz after two retakes).
+   * - A model bench run took 4.9 to 5.4 CPU-minutes at tt and ss and 6.5 to 6.6 at ff in
+       the clean-clone CI run, most of it in the block decks that it fits, and the whole run
+       was repeated where tdc_cal held another PVT_CAP code than predicted (42 predicted and
+       39 held at ff, N 5.0).
+     - CI time
+     - Every fit deck runs on KLU, the tuning deck takes a band or fine point 15 ns after
+       its step, and the line deck's normal-mode windows are 12 ns. The trim is predicted on
+       the model TDC's whole-tap counts, and a run is cut where compensation mode or the
+       band search ends if they give other registers (doc/failures/model-second-run.md).
+     - The model bench at tt, ss and ff, N 5.0 and 8.0, and the unit tests of the trim and
+       of the run loop.
+   * - At tt and N 5.0 the search was predicted at range 0, band 15, where the logic picked
+       range 1: ranges 4, 2 and 1 all count above 8 N, and the logic then also counts range
+       0, a trial that design.band_search leaves out.
+     - Gains 22% off, or a second run
+     - fits.logic_setting makes the trial of range 0 and searches the bands again in
+       range 1 where that lies nearer.
+     - The unit test of the search at tt, N 5.0, and the model bench there.
+   * - The ldo bench's run at 3 mA with the DCO took 7.8 CPU-minutes at ff against 6.
+     - CI time
+     - The rejection runs start the setting search at 0.2 us, give a band trial 42 ns,
+       fit the tone from 0.8 to 1.8 us and run on a 35 ps step. KLU stops the second
+       rejection run at its first step, so the bench keeps the default solver.
+     - The ldo bench at tt and ff at 3 mA.
