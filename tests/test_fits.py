@@ -32,10 +32,11 @@ def loop_reads(law, tdc):
             "vreg": law["vreg_ref"], "trim": (coarse, code), "step": step, "offset": tdc["offset_s"]}
 
 
-def test_shorter_fit_decks_leave_what_the_loop_reads():
-    # the model bench at tt and N 5.0, schematic, with the fit decks before and after they were cut
-    before = loop_reads(*fitted(CASES / "model_fit_tt_longer_decks.txt"))
-    after = loop_reads(*fitted(CASES / "model_fit_tt.txt"))
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_shorter_fit_decks_leave_what_the_loop_reads(corner):
+    # the model bench at N 5.0, schematic, with the fit decks before and after they were cut
+    before = loop_reads(*fitted(CASES / f"model_fit_{corner}_longer_decks.txt"))
+    after = loop_reads(*fitted(CASES / f"model_fit_{corner}.txt"))
     assert after["setting"] == before["setting"] and after["trim"] == before["trim"]
     assert abs(after["fine"] - before["fine"]) <= 2
     for name in ("frequency", "current", "vreg", "step"):

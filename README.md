@@ -76,13 +76,26 @@ The dco figures come from one run of the dco bench at each corner and temperatur
 
 The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in the clean-clone CI run of this landing. Lock now takes 2.6 to 3.6 us longer than before, because the loop steps to the neighbouring band and back to measure the band step before it asserts lock, and the gear runs 200 cycles. lock_us is mostly the sequencer's timers and the 200 cycles of the gear, so the model bench also prints acquire_to_window_us, the time from the start of acquisition to the phase error (the divider's lead or lag averaged over eight cycles) staying inside lock_detect's window of two TDC steps. The model's vreg term is its own fit from a 60 mV supply step in its tuning deck (86.6 MHz/V at tt and 22.5 MHz/V at ss in these runs), which carries the supply's own effect on the bias, while the DCO row above is the dco bench's vreg step. The model's tuning deck also steps each fine bit alone, and the model's DCO carries each bit's weight, so a fine bank wired out of order gives a law that is not monotonic rather than a refused fit: on a copy with the planted fault that reverses the bits, the model did not lock within 22 us at tt and N 7.5. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
+The model bench's block decks have since been cut to keep a run within 5 CPU-minutes. Every fit deck runs on KLU, the tuning deck takes a band or fine point over 10 ns from 5 ns after its step (a range point still over 15 ns from 35 ns after its step) and holds its pins through the logic buffer's output stage alone, and the line deck's normal-mode windows last 12 ns instead of 20. At tt and ff the figures that the loop bench takes from these laws moved by at most one fine code at 0.75 GHz and 0.4% in DCO gain, and the TDC law did not move (tests/test_fits.py holds both pairs of runs). The gains and kc must follow the trim and the search that the logic holds, so the bench predicts the trim on the model TDC's whole-tap counts and the search with the logic's trial of range 0. Near a boundary the model's trim and band still differ from run to run by one code, so the bench cuts a run where compensation mode or the band search ends if they give other registers, and builds the next run for what was held (doc/failures/model-second-run.md). A run cut at the end of compensation mode costs about 0.3 CPU-minutes and one cut at the end of the search about 0.7. These runs of `signoff sim` on the schematic, outside CI on a shared machine, gave:
+
+| Corner, N | lock_us | acquire_to_window_us | lor_flag_periods | relock_us | Model runs | CPU minutes |
+|---|---|---|---|---|---|---|
+| tt, 5.0 | 15.97 | 3.25 | 6.03 | 2.97 | 1 | 4.04 (6.57 with the earlier decks and a repeated run) |
+| tt, 8.0 | TT8LOCK | TT8WIN | TT8LOR | TT8RELOCK | TT8RUNS | TT8CPU |
+| ss, 5.0 | SS5LOCK | SS5WIN | SS5LOR | SS5RELOCK | SS5RUNS | SS5CPU |
+| ss, 8.0 | 16.26 | 3.10 | 5.04 | 2.96 | 1 | 3.26 |
+| ff, 5.0 | 15.98 | 3.26 | 4.03 | 2.96 | 1 | 4.18 (7.01 with the earlier decks and a repeated run) |
+| ff, 8.0 | 15.24 | 3.04 | 6.03 | 2.97 | 1 | 4.96 (5.39 for a run cut at the end of compensation mode, on the decks before the output-stage drivers) |
+
+No code moved while the reference was away in any of them.
+
 ## Using it
 
 These commands cover daily work, run from the project's root. The first runs the model at typical from cold and prints the loop's figures.
 
 | Command | What it does |
 |---|---|
-| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 5 CPU-minutes |
+| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 4 CPU-minutes |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
 | `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 37 CPU-minutes over three cores |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
