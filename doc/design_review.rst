@@ -579,11 +579,15 @@ arithmetic beside them. Each row is a case found there.
        39 held at ff, N 5.0).
      - CI time
      - Every fit deck runs on KLU, the tuning deck takes a band or fine point 15 ns after
-       its step, and the line deck's normal-mode windows are 12 ns. The trim is predicted on
-       the model TDC's whole-tap counts, and a run is cut where compensation mode or the
-       band search ends if they give other registers (doc/failures/model-second-run.md).
-     - The model bench at tt, ss and ff, N 5.0 and 8.0, and the unit tests of the trim and
-       of the run loop.
+       its step and holds its pins through the buffer's output stage alone, and the line
+       deck's normal-mode windows are 12 ns. The trim is predicted on the model TDC's
+       whole-tap counts, and a run is cut where compensation mode or the band search ends
+       if they give other registers, then built again for what it held
+       (doc/failures/model-second-run.md). Still open: 3.3 to 5.0 CPU-minutes a run, and
+       5.4 at ff, N 8.0 with a cut run.
+     - The model bench at tt, ss and ff, N 5.0 and 8.0, the unit tests of the trim, the
+       search and the run loop, and the comparison of the fits before and after at tt and
+       ff in tests/test_fits.py.
    * - At tt and N 5.0 the search was predicted at range 0, band 15, where the logic picked
        range 1: ranges 4, 2 and 1 all count above 8 N, and the logic then also counts range
        0, a trial that design.band_search leaves out.

@@ -81,7 +81,7 @@ The model bench's block decks have since been cut to keep a run within 5 CPU-min
 | Corner, N | lock_us | acquire_to_window_us | lor_flag_periods | relock_us | Model runs | CPU minutes |
 |---|---|---|---|---|---|---|
 | tt, 5.0 | 15.97 | 3.25 | 6.03 | 2.97 | 1 | 4.04 (6.57 with the earlier decks and a repeated run) |
-| tt, 8.0 | TT8LOCK | TT8WIN | TT8LOR | TT8RELOCK | TT8RUNS | TT8CPU |
+| tt, 8.0 | 15.23 | 0.84 | 6.03 | 2.96 | 2, the first cut at the end of the search | 4.94 |
 | ss, 5.0 | SS5LOCK | SS5WIN | SS5LOR | SS5RELOCK | SS5RUNS | SS5CPU |
 | ss, 8.0 | 16.26 | 3.10 | 5.04 | 2.96 | 1 | 3.26 |
 | ff, 5.0 | 15.98 | 3.26 | 4.03 | 2.96 | 1 | 4.18 (7.01 with the earlier decks and a repeated run) |
@@ -109,13 +109,13 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | Bench | CPU minutes a run | Runs a corner |
 |---|---|---|
 | bias | 0.06 | 2 (-40, 125 C) |
-| ldo | 4.5 to 4.9 at 3 mA with the DCO, 0.4 to 0.5 at no load | 3 (no load, 3 mA with the DCO, 4 mA) |
+| ldo | LDOTT at tt and 5.8 at ff at 3 mA with the DCO (5.3 and 7.8 before its rejection runs were shortened), 0.4 to 0.5 at no load | 3 (no load, 3 mA with the DCO, 4 mA) |
 | dco | 3.3 to 4.4 | 2 (-40 and 125 C) |
 | divider | 2.2 to 2.9 | 1 |
 | pfd | 2.9 to 4.4 | 1 |
 | tdc | 1.7 to 3.4 at the temperature ends, 0.7 to 1.0 for a mismatch sample at 25 C | 4 (both temperature ends at both duties), and 10 mismatch samples at tt |
 | bypass | 3.8 to 5.5 | 2 (ref_duty 0.49 and 0.51) |
-| model | 4.7 at tt and 7.0 at ss with the final DCO, each with a repeated run | 3 (N 5.0, 7.5, 8.0) |
+| model | 3.3 to 5.0, of which 2.1 to 3.8 in the block decks, and up to 0.7 more where a run is cut and built again for the codes it held | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 37 over three processes at tt | 1 |
 | logic | 0.8 to 0.9 | 1, no corner |
 
