@@ -82,7 +82,7 @@ The model bench's block decks have since been cut to keep a run within 5 CPU-min
 |---|---|---|---|---|---|---|
 | tt, 5.0 | 15.97 | 3.25 | 6.03 | 2.97 | 1 | 4.04 (6.57 with the earlier decks and a repeated run) |
 | tt, 8.0 | 15.23 | 0.84 | 6.03 | 2.96 | 2, the first cut at the end of the search | 4.94 |
-| ss, 5.0 | SS5LOCK | SS5WIN | SS5LOR | SS5RELOCK | SS5RUNS | SS5CPU |
+| ss, 5.0 | 16.26 | 3.25 | 4.03 | 2.97 | 2, the first cut at the end of the search | 4.75 |
 | ss, 8.0 | 16.26 | 3.10 | 5.04 | 2.96 | 1 | 3.26 |
 | ff, 5.0 | 15.98 | 3.26 | 4.03 | 2.96 | 1 | 4.18 (7.01 with the earlier decks and a repeated run) |
 | ff, 8.0 | 15.24 | 3.04 | 6.03 | 2.97 | 1 | 4.96 (5.39 for a run cut at the end of compensation mode, on the decks before the output-stage drivers) |
