@@ -243,6 +243,9 @@ end
 let range = range_low
 
 let try = 0
+let tried = vector(6)*0 - 1
+let seen = 0
+let index = 0
 while try lt 6
   reset
   alter rpreload = $&preload_ohm
@@ -283,6 +286,7 @@ while try lt 6
   let ghz = 16e-9/(rise_last - rise_first)
   let preload_ohm = preload_ohm*preload_current/(dco_current - idle_current)
   echo "try $&try: band $&band fine $&fine $&ghz GHz, preload $&preload_ohm ohm"
+  let tried[try] = 256*band + fine
 
   if ghz le 0.8
     if ghz gt best_ghz
@@ -343,6 +347,19 @@ while try lt 6
     if next_fine eq fine
       break
     end
+  end
+  * A setting tried before would only repeat that try, as the search swings between the two
+  * codes either side of 0.8 GHz.
+  let seen = 0
+  let index = 0
+  while index le try
+    if tried[index] eq 256*next_band + next_fine
+      let seen = 1
+    end
+    let index = index + 1
+  end
+  if seen eq 1
+    break
   end
   let band = next_band
   let fine = next_fine

@@ -87,7 +87,7 @@ The model bench's block decks have since been cut to keep a run within 5 CPU-min
 | ff, 5.0 | 15.98 | 3.26 | 4.03 | 2.96 | 1 | 4.18 (7.01 with the earlier decks and a repeated run) |
 | ff, 8.0 | 15.24 | 3.04 | 6.03 | 2.97 | 1 | 4.96 (5.39 for a run cut at the end of compensation mode, on the decks before the output-stage drivers) |
 
-No code moved while the reference was away in any of them.
+No code moved while the reference was away in any of them. On a copy with the planted fault that reverses the fine bits, the bench on these decks fitted the reversed weights (109 ps for fine0 and 0.4 ps for fine7) and did not lock within 22 us at tt and N 7.5, as before.
 
 ## Using it
 
