@@ -601,3 +601,9 @@ arithmetic beside them. Each row is a case found there.
        fit the tone from 0.8 to 1.8 us and run on a 35 ps step. KLU stops the second
        rejection run at its first step, so the bench keeps the default solver.
      - The ldo bench at tt and ff at 3 mA.
+   * - The bypass bench took 4.3 to 5.7 CPU-minutes a run, and its code search at ff swung
+       between fine codes 127 and 128 either side of 0.8 GHz, trying 127 a second time.
+     - CI time
+     - The search stops where its next setting is one it has tried. Still open: 5.5
+       CPU-minutes at ff against an aim of 3.5.
+     - The bypass bench at ff, ref_duty 0.49, with every figure as before.
