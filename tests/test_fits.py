@@ -96,3 +96,30 @@ def test_tuning_deck_holds_each_pin_through_the_output_stage(tmp_path):
     assert "vbias_en bias_en_source 0 0" in lines and "vfast_start fast_start_source 0 {vdd}" in lines
     assert not any(line.endswith(" logic_drv") and line.startswith(("xfine", "xband", "xrange", "xen"))
                    for line in lines)
+
+
+def test_tdc_deck_gives_normal_mode_windows_of_their_own_length(tmp_path):
+    class Corner:
+        name, vdd = "tt", 1.8
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+
+        def cell_includes(self):
+            return ".include cells.spice"
+
+    Corner.netlist.write_text("")
+    for cell in ("bias", "pfd"):
+        if not (spice.ROOT / "build" / "schematic" / f"{cell}.spice").is_file():
+            pytest.skip("make netlists first")
+    ports = fits.subckt_ports((spice.ROOT / "netlist" / "tdc.spice").read_text(), "tdc")
+    windows = fits.tdc_windows(True)
+    deck, starts = fits.tdc_deck(Corner(), ports, windows, fits.TDC_OFFSET_ERRORS_S)
+    gaps = [after - before for before, after in zip(starts, starts[1:])]
+    assert gaps == pytest.approx([fits.TDC_PERIOD_S] * len(windows) + [fits.TDC_OFFSET_PERIOD_S] * 2)
+    # each word is read in its window's high phase, before the next window starts
+    assert fits.TDC_WORD_AFTER_S < fits.TDC_OFFSET_HIGH_S < fits.TDC_OFFSET_PERIOD_S
+    stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+    assert stop == pytest.approx(starts[-1] + fits.TDC_OFFSET_PERIOD_S)
+    # compensation mode ends 3 ns before the first normal-mode window
+    comp = next(line for line in deck.splitlines() if line.startswith("vcomp "))
+    assert f"{starts[len(windows)] - 3e-9:.6e}" in comp
