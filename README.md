@@ -81,12 +81,15 @@ The model bench's block decks have since been cut to keep a run within 5 CPU-min
 | Corner, N | lock_us | acquire_to_window_us | lor_flag_periods | relock_us | Model runs | CPU minutes |
 |---|---|---|---|---|---|---|
 | tt, 5.0 | 15.97 | 3.25 | 6.03 | 2.97 | 1 | 4.04 (6.57 with the earlier decks and a repeated run) |
+| tt, 7.5 | 15.23 | 0.50 | 4.77 | 2.97 | 1 | 3.78 |
 | tt, 8.0 | 15.23 | 0.84 | 6.03 | 2.96 | 2, the first cut at the end of the search | 4.94 |
 | ss, 5.0 | 16.26 | 3.25 | 4.03 | 2.97 | 2, the first cut at the end of the search | 4.75 |
 | ss, 8.0 | 16.26 | 3.10 | 5.04 | 2.96 | 1 | 3.26 |
 | ff, 5.0 | 15.98 | 3.26 | 4.03 | 2.96 | 1 | 4.18 (7.01 with the earlier decks and a repeated run) |
+| ff, 7.5 | 15.24 | 3.03 | 4.23 | 2.97 | 1 | 5.61, its line deck at 1.6 CPU-minutes beside another line deck, against 0.9 to 1.1 in the other ff runs |
 | ff, 8.0 | 15.24 | 3.04 | 6.03 | 2.97 | 1 | 4.96 (5.39 for a run cut at the end of compensation mode, on the decks before the output-stage drivers) |
 
+The CPU time of one deck moved by up to 50% between these runs with the load on the machine, so the figures above are not a bound for a quieter one.
 No code moved while the reference was away in any of them. On a copy with the planted fault that reverses the fine bits, the bench on these decks fitted the reversed weights (109 ps for fine0 and 0.4 ps for fine7) and did not lock within 22 us at tt and N 7.5, as before.
 
 ## Using it
