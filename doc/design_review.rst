@@ -599,8 +599,12 @@ arithmetic beside them. Each row is a case found there.
      - CI time
      - The rejection runs start the setting search at 0.2 us, give a band trial 42 ns,
        fit the tone from 0.8 to 1.8 us and run on a 35 ps step. KLU stops the second
-       rejection run at its first step, so the bench keeps the default solver.
-     - The ldo bench at tt and ff at 3 mA.
+       rejection run at its first step, so the bench keeps the default solver. Still open:
+       psrr_db moved from 40.79 to 40.66 dB at tt and from 38.10 to 37.54 dB at ss against
+       the longer runs, and vreg drifts 17.9 mV over the window at ss, where the bench
+       allows 20.
+     - The ldo bench at tt, ss and ff at 3 mA (3.6, 4.0 and 5.8 CPU-minutes, against 5.3,
+       5.4 and 7.8 before).
    * - The bypass bench took 4.3 to 5.7 CPU-minutes a run, and its code search at ff swung
        between fine codes 127 and 128 either side of 0.8 GHz, trying 127 a second time.
      - CI time

@@ -112,7 +112,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | Bench | CPU minutes a run | Runs a corner |
 |---|---|---|
 | bias | 0.06 | 2 (-40, 125 C) |
-| ldo | 3.6 at tt and 5.8 at ff at 3 mA with the DCO (5.3 and 7.8 before its rejection runs were shortened), 0.4 to 0.5 at no load | 3 (no load, 3 mA with the DCO, 4 mA) |
+| ldo | 3.6 at tt, 4.0 at ss and 5.8 at ff at 3 mA with the DCO (5.3, 5.4 and 7.8 before its rejection runs were shortened), 0.4 to 0.5 at no load | 3 (no load, 3 mA with the DCO, 4 mA) |
 | dco | 3.3 to 4.4 | 2 (-40 and 125 C) |
 | divider | 2.2 to 2.9 | 1 |
 | pfd | 2.9 to 4.4 | 1 |
