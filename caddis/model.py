@@ -34,7 +34,7 @@ LOCK_CHECK_S = 100e-9
 MODEL_STEP_S = 1 / (50 * 0.8e9)
 GEAR_CYCLES = 200
 SEARCH_WATCH_S = 1e-6
-MAX_RUNS = 3
+MAX_RUNS = 4
 Q_DELAY = 2
 # lock_detect's window at reset, in TDC steps, and the cycles over which the phase error is
 # averaged to take out the modulator's pattern
@@ -733,6 +733,12 @@ def held_runs(run, blocks, n_target):
         if registers_match(blocks, n_target, figures, at_lock):
             notes.append("range {}, band {}, PVT_CAP {} and coarse {} were held at lock, with the same "
                          "registers".format(*at_lock))
+            figures["trim"] = at_lock[2:]
+            break
+        # band tracking after the search can move the band again in the next run, so the codes
+        # held at lock start one more run at most
+        if any("at lock" in text for text in notes):
+            notes.append("range {}, band {}, PVT_CAP {} and coarse {} were held at lock".format(*at_lock))
             figures["trim"] = at_lock[2:]
             break
         held = at_lock

@@ -732,3 +732,26 @@ def test_held_runs_build_each_run_for_what_the_one_before_held(monkeypatch):
     with pytest.raises(model.ModelError):
         model.held_runs(run, blocks, 7.5)
     assert len(asked) == model.MAX_RUNS
+
+
+def test_held_runs_repeat_once_for_codes_held_at_lock(monkeypatch):
+    law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
+    tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
+    blocks = {"law": law, "tdc": tdc}
+    coarse, code = model.model_trim(tdc)
+    asked = []
+
+    def run(index, held):
+        asked.append(held)
+        predicted = (3, 8, code, coarse) if held is None else held
+        figures = {"cpu_s": 10.0, "gains_at": predicted, "range_override": 3, "band_override": 8,
+                   "parameters": model.logic_parameters(blocks, 7.5, 3, 8, held)}
+        return figures, {}, {"lock_seen_s": 15e-6}
+
+    # band tracking ends on band 0 after a search on 8, then on 8 again
+    ends = iter([(3, 0, code, coarse), (3, 8, code, coarse)])
+    monkeypatch.setattr(model, "held_setting", lambda events, good_rise: next(ends))
+    figures, _, _, runs, note = model.held_runs(run, blocks, 7.5)
+    assert asked == [None, (3, 0, code, coarse)] and runs == 2
+    assert "run 1 held other codes at lock" in note and note.endswith(f"coarse {coarse} were held at lock")
+    assert figures["trim"] == (code, coarse)

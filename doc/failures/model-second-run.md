@@ -10,7 +10,7 @@ Neither prediction can be exact. The model's ramp is sampled on its 25 ps time s
 
 - A run stops where compensation mode ends and again where the band search ends (the fine code's first move away from 128). If the trim, or then the range and band, give other KP, KI or KC registers than the run was built with, the run is cut there, and the next run is built for what it held. Every run stops at the same points, so up to its cut it repeats the run before.
 - A run goes on to the end where the codes held at lock give the same registers, because equal registers build the same logic and a repeat would give the same run.
-- After three runs the bench fails rather than report figures for gains that do not follow the held codes.
+- The codes held at lock start one more run at most, because band tracking can end elsewhere in the next run, and after four runs the bench fails rather than report figures for gains that do not follow the held codes.
 
 | Run (model bench, schematic fits, outside CI) | Runs | CPU minutes |
 |---|---|---|
