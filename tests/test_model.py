@@ -727,7 +727,7 @@ def test_held_runs_build_each_run_for_what_the_one_before_held(monkeypatch):
     assert "run 1 cut where compensation mode ended" in note and "run 2 cut where the band search ended" in note
 
     # a run that keeps holding other codes stops the bench rather than run on
-    outcomes[:] = [{"trim_cut_s": 4e-6, "held_pvt": code - 1, "held_coarse": coarse}] * 3
+    outcomes[:] = [{"trim_cut_s": 4e-6, "held_pvt": code - 1, "held_coarse": coarse}] * model.MAX_RUNS
     asked.clear()
     with pytest.raises(model.ModelError):
         model.held_runs(run, blocks, 7.5)
