@@ -89,7 +89,7 @@ The model bench's block decks have since been cut to keep a run within 5 CPU-min
 | ff, 7.5 | 15.24 | 3.03 | 4.23 | 2.97 | 1 | 5.61, its line deck at 1.6 CPU-minutes beside another line deck, against 0.9 to 1.1 in the other ff runs |
 | ff, 8.0 | 15.24 | 3.04 | 6.03 | 2.97 | 1 | 4.96 (5.39 for a run cut at the end of compensation mode, on the decks before the output-stage drivers) |
 
-The CPU time of one deck moved by up to 50% between these runs with the load on the machine, so the figures above are not a bound for a quieter one.
+The CPU time of one deck moved by up to 50% between these runs with the load on the machine: a second run of ff at N 8.0 gave the same figures in 5.48 CPU-minutes, and one of tt at N 8.0 in 5.01.
 No code moved while the reference was away in any of them. On a copy with the planted fault that reverses the fine bits, the bench on these decks fitted the reversed weights (109 ps for fine0 and 0.4 ps for fine7) and did not lock within 22 us at tt and N 7.5, as before.
 
 ## Using it
