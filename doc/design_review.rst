@@ -584,7 +584,8 @@ arithmetic beside them. Each row is a case found there.
        whole-tap counts, and a run is cut where compensation mode or the band search ends
        if they give other registers, then built again for what it held
        (doc/failures/model-second-run.md). Still open: 3.3 to 5.0 CPU-minutes a run, but
-       5.6 at ff, N 7.5 on a loaded machine and 5.4 at ff, N 8.0 with a cut run.
+       5.5 and 5.6 at ff, N 8.0 and 7.5 on a loaded machine, and 5.4 at ff, N 8.0 with a
+       cut run.
      - The model bench at tt, ss and ff, N 5.0 and 8.0, the unit tests of the trim, the
        search and the run loop, and the comparison of the fits before and after at tt and
        ff in tests/test_fits.py.
