@@ -16,9 +16,11 @@ EN_PULSE_S = 1e-9
 EN_LOW_S = 0.5e-9
 FIRST_SEGMENT_S = 90e-9
 FIRST_WINDOW_S = 20e-9
-CODE_SEGMENT_S = 25e-9
+# A band or fine step settles within about 5 ns and a one-code range step in some tens of ns
+CODE_SEGMENT_S = 15e-9
 RANGE_SEGMENT_S = 50e-9
-WINDOW_S = 15e-9
+WINDOW_S = 10e-9
+RANGE_WINDOW_S = 15e-9
 TONE_S = 1e-6
 TONE_HZ = 1e6
 TONE_VPP = 0.05
@@ -37,6 +39,9 @@ TDC_LAST_TAP = 27
 # normal-mode windows for the line's offset, a third of a step apart
 TDC_OFFSET_ERRORS_S = (1.0e-9, 1.067e-9, 1.133e-9)
 TDC_WORD_AFTER_S = 8e-9
+# a normal-mode window only runs a few taps, so it is shorter, with its word read in the high phase
+TDC_OFFSET_PERIOD_S = 12e-9
+TDC_OFFSET_HIGH_S = 9e-9
 
 # timing deck
 CLOCK_HZ = 0.75e9
@@ -75,6 +80,32 @@ def bit_levels(value, width):
 def driven(name, node, source):
     """A logic-side source and the buffer that drives the pin, as the IP's logic would."""
     return f"v{name} {name}_source 0 {source}\nx{name} {name}_source {node} vdd 0 logic_drv"
+
+
+def output_stage():
+    """logic_drv's output inverter alone, as subcircuit logic_out, from netlist/drivers.spice."""
+    body, inside = [], False
+    for statement in spice.statements((ROOT / "netlist" / "drivers.spice").read_text()):
+        fields = statement.split()
+        if fields[:2] == [".subckt", "logic_drv"]:
+            inside = True
+        elif inside and fields and fields[0].lower() == ".ends":
+            break
+        elif inside and fields and fields[0][0].lower() in "xc" and fields[1] == "out":
+            body.append(" ".join(["in" if field == "mid" else field for field in fields]))
+    if len(body) != 3 or not any(line.lower().startswith("c") for line in body):
+        raise FitError("logic_drv in netlist/drivers.spice has no output inverter and wire as expected")
+    return "\n".join([".subckt logic_out in out vdd vss"] + body + [".ends"])
+
+
+def staged(name, node, inverted):
+    """A pin held by logic_drv's output inverter, whose input is the ideal source `inverted`.
+
+    The tuning deck drives its static and stepped pins this way: the output stage gives the pin
+    the buffer's own impedance, which moved the ring by 1.2 to 1.6% against ideal sources at ff,
+    and the first stage, which only shapes the edges, is left out to save its devices.
+    """
+    return f"v{name} {name}_source 0 {inverted}\nx{name} {name}_source {node} vdd 0 logic_out"
 
 
 def deck_head(corner, title):
@@ -119,7 +150,10 @@ def tuning_schedule(settings, tone):
 
 def segment_windows(settings, tone):
     """Measuring window at the end of each segment of tuning_schedule."""
-    return [FIRST_WINDOW_S] + [WINDOW_S] * (len(settings) - 1) + [WINDOW_S, TONE_S] * tone
+    windows = [FIRST_WINDOW_S]
+    for previous, setting in zip(settings, settings[1:]):
+        windows.append(WINDOW_S if setting[0] == previous[0] else RANGE_WINDOW_S)
+    return windows + [RANGE_WINDOW_S, TONE_S] * tone
 
 
 def dco_deck(corner, ports, settings, tone, output="tuning", supply_run=True):
@@ -140,16 +174,17 @@ def dco_deck(corner, ports, settings, tone, output="tuning", supply_run=True):
                      f"{TONE_VPP / 2} * sin({2 * math.pi * TONE_HZ:.6e} * (time - {tone_from:.6e})) : 0'")
     else:
         lines.append("vtone vdd vdd_stepped 0")
-    lines.append(driven("bias_en", "bias_en", "{vdd}"))
-    lines.append(driven("fast_start", "fast_start", "0"))
+    lines.append(output_stage())
+    lines.append(staged("bias_en", "bias_en", "0"))
+    lines.append(staged("fast_start", "fast_start", "{vdd}"))
     lines.append(bias_instance(corner, "ibias_dco", "ibias_tdc"))
     lines.append(ldo_instance(corner, "bias_en"))
     lines.append(tdc_bias_load("ibias_tdc", "0"))
     lines.append("vreg_meter vreg vreg_dco 0")
     # The ring is on at the operating point, so the regulator starts loaded. A short low pulse
     # on en then starts it from a known state rather than from its metastable point.
-    lines.append(driven("en", "en", f"pwl(0 {{vdd}} {EN_PULSE_S:.6e} {{vdd}} {EN_PULSE_S + EDGE_S:.6e} 0 "
-                                    f"{EN_PULSE_S + EN_LOW_S:.6e} 0 {EN_PULSE_S + EN_LOW_S + EDGE_S:.6e} {{vdd}})"))
+    lines.append(staged("en", "en", f"pwl(0 0 {EN_PULSE_S:.6e} 0 {EN_PULSE_S + EDGE_S:.6e} {{vdd}} "
+                                    f"{EN_PULSE_S + EN_LOW_S:.6e} {{vdd}} {EN_PULSE_S + EN_LOW_S + EDGE_S:.6e} 0)"))
     codes = {}
     for index, (name, width) in enumerate((("range", 3), ("band", 4), ("fine", 8))):
         for bit in range(width):
@@ -159,7 +194,7 @@ def dco_deck(corner, ports, settings, tone, output="tuning", supply_run=True):
     for pin, levels in codes.items():
         if pin.startswith("range") and not has_range:
             continue
-        lines.append(driven(pin, pin, pwl_vdd(levels, boundaries)))
+        lines.append(staged(pin, pin, pwl_vdd([1 - level for level in levels], boundaries)))
         nodes[pin] = pin
     missing = [port for port in ports if port not in nodes]
     if missing:
@@ -171,7 +206,7 @@ def dco_deck(corner, ports, settings, tone, output="tuning", supply_run=True):
         supply = f"alter vstep dc={SUPPLY_STEP_V}\ntran 20p {SUPPLY_RUN_S:.6e}\n" \
                  "wrdata supply.txt v(out) v(vreg_dco) i(vreg_meter) v(vdd)"
     lines.append(f"""
-.options method=trap
+.options klu method=trap
 .tran 20p {ends[-1]:.6e}
 .control
 save v(out) v(vreg_dco) i(vreg_meter) v(vdd)
@@ -387,26 +422,29 @@ def nearest_setting(law, target_hz, ranges):
 def tdc_deck(corner, ports, windows, errors=()):
     """The TDC in compensation mode with phase low and a 12 ns reference high phase, so each start
     edge runs the whole line. Each window holds its own PVT_CAP (and coarse) code. Then, for each
-    of `errors`, a window in normal mode at the first window's codes with the divider's edge that
-    much behind the reference's, whose word is written to words.txt."""
+    of `errors`, a shorter window in normal mode at the first window's codes with the divider's
+    edge that much behind the reference's, whose word is written to words.txt."""
     # The codes change once the line has reset, 5 ns after the reference falls. At ss and PVT_CAP 48
     # the last tap rises about 10.2 ns after the start and falls 2.5 ns after the reference.
     comp_windows = len(windows)
     windows = list(windows) + [windows[0]] * len(errors)
-    boundaries = [1e-9 + TDC_PERIOD_S * index + TDC_CODE_CHANGE_S for index in range(len(windows) - 1)]
+    lengths = [TDC_PERIOD_S] * comp_windows + [TDC_OFFSET_PERIOD_S] * len(errors)
+    highs = [TDC_HIGH_S] * comp_windows + [TDC_OFFSET_HIGH_S] * len(errors)
+    starts = [1e-9 + sum(lengths[:index]) for index in range(len(windows))]
+    boundaries = [start + TDC_CODE_CHANGE_S - TDC_PERIOD_S for start in starts[1:]]
     lines = [deck_head(corner, "caddis-clock model fit, TDC line"), f".include {ROOT / 'netlist' / 'tdc.spice'}"]
     lines.append("vsupply vdd 0 {vdd}")
     lines.append(driven("bias_en", "bias_en", "{vdd}"))
     lines.append(bias_instance(corner, "ibias_dco", "ibias_tdc"))
-    period = TDC_PERIOD_S
-    lines.append(driven("ref", "ref", f"pulse(0 {{vdd}} 1n 40p 40p {TDC_HIGH_S - 40e-12:.6e} {period:.6e})"))
     delays = [0.0] * comp_windows + list(errors)
-    points = ["0 0"]
-    for index, delay in enumerate(delays):
-        rise = 1e-9 + period * index + delay
-        fall = 1e-9 + period * index + TDC_HIGH_S
-        points.append(f"{rise:.6e} 0 {rise + 40e-12:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + 40e-12:.6e} 0")
-    lines.append(driven("div", "div", "pwl(" + " ".join(points) + ")"))
+    reference, divider = ["0 0"], ["0 0"]
+    for start, high, delay in zip(starts, highs, delays):
+        fall = start + high
+        reference.append(f"{start:.6e} 0 {start + 40e-12:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + 40e-12:.6e} 0")
+        rise = start + delay
+        divider.append(f"{rise:.6e} 0 {rise + 40e-12:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + 40e-12:.6e} 0")
+    lines.append(driven("ref", "ref", "pwl(" + " ".join(reference) + ")"))
+    lines.append(driven("div", "div", "pwl(" + " ".join(divider) + ")"))
     lines.append(pfd_instance(corner, "xpfd", "ref", "div", "up", "dn"))
     lines.append(driven("comp", "comp", pwl_vdd([1] * comp_windows + [0] * len(errors), boundaries)))
     lines.append(driven("phase", "phase", "0"))
@@ -431,8 +469,8 @@ def tdc_deck(corner, ports, windows, errors=()):
     first, last = f"v(xtdc.xline.tap{TDC_FIRST_TAP})", f"v(xtdc.xline.tap{TDC_LAST_TAP})"
     words = " ".join(f"v(q{bit})" for bit in range(28))
     lines.append(f"""
-.options method=trap
-.tran 20p {period * len(windows):.6e} 0 50p
+.options klu method=trap
+.tran 20p {starts[-1] + lengths[-1]:.6e} 0 50p
 .control
 save {first} {last} {words}
 run
@@ -442,7 +480,6 @@ rusage all
 .endc
 .end
 """)
-    starts = [1e-9 + period * index for index in range(len(windows))]
     return "\n".join(lines), starts
 
 
@@ -543,7 +580,7 @@ def timing_deck(corner):
         lines.append(f"x{node}_load {node} 0 logic_load")
     probes = "v(clock) v(div) v(ref) v(late) v(up) v(dn) v(xfront_comp.ref_early) v(xfront_comp.ref_late)"
     lines.append(f"""
-.options method=trap
+.options klu method=trap
 .tran 10p 26n
 .control
 save {probes}
@@ -617,7 +654,7 @@ def start_deck(corner, ports):
     # Gear, because at 1 ns steps the trapezoidal rule rings on the DCO's filtered bias input by
     # 9% from one point to the next, and the current never reads as settled.
     lines.append(f"""
-.options method=gear
+.options klu method=gear
 .tran 1n {stop:.6e}
 .control
 save {probes}
@@ -791,9 +828,21 @@ def tdc_bias_load(node, ground):
 def logic_setting(law, target):
     """Range, band and fine code for the target: the range and band that the logic's search
     picks from the law's counts at fine 128, then the fine code from the tuning law."""
-    range_code, band = design.band_search(
-        lambda trial_range, trial_band: design.search_count(tuned_frequency(law, trial_range, trial_band, 128)),
-        target / F_REF)
+    n = target / F_REF
+
+    def count(trial_range, trial_band):
+        return design.search_count(tuned_frequency(law, trial_range, trial_band, 128))
+
+    range_code, band = design.band_search(count, n)
+
+    # Where ranges 4, 2 and 1 all count at or above 8 N, the logic also counts range 0 and keeps
+    # range 1 if that lies nearer, a trial that design.band_search leaves out. The bands are then
+    # searched again in range 1, by letting every range count as range 1.
+    if range_code == 0 and all(count(trial, 8) >= 8 * n for trial in (4, 2, 1)) and count(0, 8) < 8 * n:
+        fixed = math.floor(64 * n)
+        if abs(8 * count(1, 8) - fixed) < abs(8 * count(0, 8) - fixed):
+            range_code = 1
+            band = design.band_search(lambda _, trial_band: count(1, trial_band), n)[1]
     period = law["range_factors"][range_code] / target
     fine = round((period - law["t_zero"] - law["t_band"] * band) / law["t_fine"])
     return range_code, band, fine

@@ -33,11 +33,17 @@ RELOCK_HOLD_S = 1e-6
 LOCK_CHECK_S = 100e-9
 MODEL_STEP_S = 1 / (50 * 0.8e9)
 GEAR_CYCLES = 200
+SEARCH_WATCH_S = 1e-6
+MAX_RUNS = 4
 Q_DELAY = 2
 # lock_detect's window at reset, in TDC steps, and the cycles over which the phase error is
 # averaged to take out the modulator's pattern
 LOCK_WINDOW_LSB = 2
 WINDOW_AVERAGE_CYCLES = 8
+
+# The model TDC's windows in compensation mode, from the gate delays of tdc_model: the ramp runs
+# 4 ps longer than the high phase and 16 ps shorter than the low phase before its flops sample it
+COMP_WINDOW_SHIFTS_S = (4e-12, -16e-12)
 
 # signals of the logic by their names in the model deck
 DECK_NAMES = {"div_clk": "div", "bypass": "d_bypass", "clk": "d_ref", "rst_n": "d_rst_n"}
@@ -142,13 +148,53 @@ def build_logic(folder, parameters, rtl):
                         options + ["--top-module", "caddis_cosim"] + [str(source) for source in sources])
 
 
+def comp_sum(tdc, code, coarse):
+    """The model TDC's count sum over both half periods in compensation mode."""
+    step = fits.trimmed_step(tdc, code, coarse)
+    if not step > 0:
+        raise ModelError(f"the TDC law gives no step at PVT_CAP {code}, coarse {coarse}")
+    return sum(min(28, math.floor((T_REF / 2 + shift) / step)) for shift in COMP_WINDOW_SHIFTS_S)
+
+
+def model_trim(tdc):
+    """The coarse and PVT_CAP codes that tdc_cal holds on the model's TDC.
+
+    design.tdc_trim takes the code nearest a sum of 50 on the continuous law, but the logic
+    counts whole taps and its walk from PVT_CAP 32 stops at the first code whose sum is 50, or
+    at the nearer of the two codes across 50 (the later on a tie). That is often a code or two
+    short of the nearest one, and the gains must be set for the code that is held.
+    """
+    coarse, moved = 1, None
+    while True:
+        total = comp_sum(tdc, 32, coarse)
+        up = total < design.TDC_TARGET_SUM
+        if abs(total - design.TDC_TARGET_SUM) <= design.TDC_COARSE_REACH or (up and coarse == 3) \
+                or (not up and coarse == 0) or (moved is not None and moved != up):
+            break
+        coarse, moved = coarse + (1 if up else -1), up
+    code, previous = 32, None
+    while True:
+        total = comp_sum(tdc, code, coarse)
+        above = total > design.TDC_TARGET_SUM
+        if total == design.TDC_TARGET_SUM:
+            return coarse, code
+        if previous is not None and (previous[1] > design.TDC_TARGET_SUM) != above:
+            nearer = abs(previous[1] - design.TDC_TARGET_SUM) < abs(total - design.TDC_TARGET_SUM)
+            return coarse, previous[0] if nearer else code
+        if (above and code == 63) or (not above and code == 0):
+            return coarse, code
+        previous = (code, total)
+        code += 1 if above else -1
+
+
 def logic_parameters(blocks, n_target, range_code, band, held=None):
     """The logic's parameters, with the search started from range_code and band. The gains and
     kc are set for that range and band and the trim that tdc_cal is predicted to hold, or for
     held, the (range, band, PVT_CAP, coarse) that a run read back."""
     law = blocks["law"]
     f_target = n_target * F_REF
-    coarse, code, step, _ = design.tdc_trim(blocks["tdc"])
+    coarse, code = model_trim(blocks["tdc"])
+    step = fits.trimmed_step(blocks["tdc"], code, coarse)
     gain_range, gain_band = range_code, band
     if held is not None:
         gain_range, gain_band, code, coarse = held
@@ -165,11 +211,79 @@ def logic_parameters(blocks, n_target, range_code, band, held=None):
             "OUT_INVERT_EXT": 0, "FINE_PER_COUNT": round(count_hz / kdco_search)}
 
 
+def registers_match(blocks, n_target, figures, held):
+    """Whether gains and kc set for the held (range, band, PVT_CAP, coarse) fill the registers as
+    the run's own did."""
+    again = logic_parameters(blocks, n_target, figures["range_override"], figures["band_override"], held)
+    return all(again[key] == figures["parameters"][key] for key in ("KP", "KI", "KC"))
+
+
 def vector(names):
     return "[" + " ".join(names) + "]"
 
 
-def model_deck(corner, blocks, n_target, lor, pins):
+def control_code(name, prefix, width, threshold):
+    """Control lines that read a bus from its bridged bits at the last time point into `name`."""
+    # a vector's element compares only once it is a scalar of its own
+    lines = [f"let {name} = 0"]
+    for bit in range(width):
+        lines += [f"let probe = v({prefix}{bit})", "let bit_level = probe[last]",
+                  f"let {name} = {name} + {1 << bit} * (bit_level gt {threshold:g})"]
+    return "\n".join(lines)
+
+
+def run_checks(settings, trim, vdd, limit):
+    """Control lines that stop the run where compensation mode ends and where the band search
+    ends, and cut it short there unless the trim is `trim` (PVT_CAP x 4 + coarse) and then the
+    range and band are among `settings` (range x 16 + band). They leave two if blocks open, so
+    the rest of the run and two `end` lines must follow."""
+    half = vdd / 2
+    stops = f"stop when v(lock_level) > 0.5\nstop when time > {limit:.6e}\nresume\nlet last = length(time) - 1"
+    trim_code = "\n".join([control_code("held_pvt", "xtdc.a_pvt", 6, 0.5),
+                           control_code("held_coarse", "xtdc.a_coarse", 2, 0.5)])
+    setting_code = "\n".join([control_code("held_range", "xdco.a_range", 3, half),
+                              control_code("held_band", "xdco.a_band", 4, half)])
+    return f"""delete all
+stop when v(comp_level) > 0.5
+{stops}
+delete all
+stop when v(comp_level) < 0.5
+{stops}
+{trim_code}
+if 4 * held_pvt + held_coarse <> {trim}
+  let cut = time[last]
+  echo held_pvt = $&held_pvt
+  echo held_coarse = $&held_coarse
+  echo trim_cut_s = $&cut
+else
+delete all
+* the search holds the fine code at 128, so its first move marks the end of the search
+stop when v(xdco.a_fine0) > {half:g}
+stop when v(xdco.a_fine7) < {half:g}
+{stops}
+{setting_code}
+let setting = 16 * held_range + held_band
+let found = 0
+compose accepted values {' '.join(str(setting) for setting in settings)}
+let index = 0
+while index < length(accepted)
+  if accepted[index] = setting
+    let found = 1
+  end
+  let index = index + 1
+end
+if found = 0
+  let cut = time[last]
+  echo held_range = $&held_range
+  echo held_band = $&held_band
+  echo search_cut_s = $&cut
+else
+delete all
+{stops}
+"""
+
+
+def model_deck(corner, blocks, n_target, lor, pins, check=None):
     law, tdc, timing, start = blocks["law"], blocks["tdc"], blocks["timing"], blocks["start"]
     factors = tdc["coarse_factors"]
     lock_limit = GOOD_RISE_S + LOCK_LIMIT_S + LOCK_MARGIN_S
@@ -229,6 +343,19 @@ def model_deck(corner, blocks, n_target, lor, pins):
   resume"""
     else:
         after_lock = ""
+    code_nodes, first_stop, checked, check_end, comp_bridge = "", "stop when v(lock_level) > 0.5", "", "", ""
+    if check is not None:
+        settings, trim = check
+        code_nodes = " v(comp_level) " + " ".join(f"v(xdco.a_{name})" for name in
+                                                  ["fine0", "fine7"] + [f"range{bit}" for bit in range(3)]
+                                                  + [f"band{bit}" for bit in range(4)]) \
+            + " " + " ".join(f"v(xtdc.a_{name})" for name in [f"pvt{bit}" for bit in range(6)]
+                             + ["coarse0", "coarse1"])
+        # comp and the fine code stay low until the logic's reset ends
+        first_stop = f"stop when time > {GOOD_RISE_S + SEARCH_WATCH_S:.6e}"
+        checked = run_checks(settings, trim, corner.vdd, lock_limit)
+        check_end = "end\nend\n"
+        comp_bridge = "acomp [comp] [comp_level] model_out\n"
     return f"""caddis-clock loop model, corner {corner.name}, N {n_target}
 .param vdd={corner.vdd}
 .temp {corner.temp}
@@ -265,7 +392,7 @@ xtdc 0 bias up dn d_ref comp phase pvt5 pvt4 pvt3 pvt2 pvt1 pvt0 coarse1 coarse0
 + coarse1_factor={factors[1]:.6g} coarse2_factor={factors[2]:.6g} coarse3_factor={factors[3]:.6g}
 + early={timing['front_early_s']:.6e} late={timing['front_late_s']:.6e} offset={tdc['offset_s']:.6e}
 alock [lock] [lock_level] model_out
-
+{comp_bridge}
 * ngspice drops the first parameter of an OSDI model card written as name(param, so keep the space
 .model dco_ring_fit dco_phase (t_base={law['t_zero']:.6e} t_band={law['t_band']:.6e}
 + {fits.fine_weight_parameters(law)}
@@ -282,11 +409,11 @@ alock [lock] [lock_level] model_out
 .control
 pre_osdi dco_phase.osdi
 set num_threads=1
-save v(vreg) v(lock_level)
-stop when v(lock_level) > 0.5
+save v(vreg) v(lock_level){code_nodes}
+{first_stop}
 stop when time > {lock_limit:.6e}
 tran {MODEL_STEP_S:.4g} {whole_run:.6e}
-let last = length(time) - 1
+{checked}let last = length(time) - 1
 let now = time[last]
 let level = v(lock_level)
 if level[last] > 0.5
@@ -295,7 +422,7 @@ if level[last] > 0.5
 else
   echo no lock by $&now
 end
-eprvcd {probes} > events.vcd
+{check_end}eprvcd {probes} > events.vcd
 rusage all
 .endc
 .end
@@ -528,7 +655,14 @@ def calibration_figures(events, good_rise):
             "cal_fail": level_at(events, "cal_fail", times[-1])}
 
 
-def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl", held=None):
+def accepted_settings(blocks, n_target, figures, trim):
+    """Range x 16 + band of every setting whose gains fill the registers as the run's own, at
+    the trim (PVT_CAP, coarse)."""
+    return [16 * range_code + band for range_code in range(8) for band in range(16)
+            if registers_match(blocks, n_target, figures, (range_code, band) + tuple(trim))]
+
+
+def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl", held=None, check=False):
     pins = logic_pins((rtl / "sim" / "caddis_cosim.sv").read_text())
     law = blocks["law"]
     # the search starts from the range and band predicted for the target
@@ -545,16 +679,73 @@ def run_model(corner, blocks, folder, n_target, lor, rtl=ROOT / "rtl", held=None
                             capture_output=True, text=True)
     if result.returncode != 0 or not osdi.is_file():
         raise ModelError("openvaf failed on model/dco_phase.va:\n" + result.stdout + result.stderr)
-    log, cpu = spice.run_ngspice(model_deck(corner, blocks, n_target, lor, pins), folder, "model")
+    coarse, code = model_trim(blocks["tdc"])
+    if held is not None:
+        code, coarse = held[2:]
+    search = None
+    if check:
+        own = {"range_override": range_code, "band_override": band, "parameters": parameters}
+        search = (accepted_settings(blocks, n_target, own, (code, coarse)), 4 * code + coarse)
+    log, cpu = spice.run_ngspice(model_deck(corner, blocks, n_target, lor, pins, search), folder, "model")
     events = read_vcd(folder / "events.vcd")
-    coarse, code, _, _ = design.tdc_trim(blocks["tdc"])
     figures = {"cpu_s": cpu, "band_override": band, "range_override": range_code, "kp_code": parameters["KP"],
-               "ki_code": parameters["KI"], "kc_code": parameters["KC"],
-               "gains_at": held or (range_code, band, code, coarse)}
+               "ki_code": parameters["KI"], "kc_code": parameters["KC"], "parameters": parameters,
+               "gains_at": (range_code, band, code, coarse) if held is None else held}
     printed = spice.parse_figures(log)
     end = max(times[-1] for times, _ in events.values() if times.size)
     figures["run_us"] = float(end * 1e6)
     return figures, events, printed
+
+
+def held_runs(run, blocks, n_target):
+    """Model runs until the gains and kc follow the codes that the logic holds.
+
+    run(index, held) makes run number index with the gains and kc set for held, or for the
+    prediction where held is None. A run is cut where compensation mode or the band search ends
+    if the trim or the search gives other registers than it was built with, and the next run is
+    built for what it held. Every run stops at the same points, so up to the cut it repeats the
+    one before. Where the codes held at lock give other registers, the run is repeated too.
+    Equal registers give the same logic, so that run would repeat this one exactly.
+    """
+    held, runs, cpu, notes = None, 0, 0.0, []
+    while True:
+        if runs == MAX_RUNS:
+            raise ModelError(f"the gains still followed other codes than were held after {runs} runs")
+        figures, events, printed = run(runs + 1, held)
+        runs += 1
+        cpu += figures["cpu_s"]
+        predicted = figures["gains_at"]
+        if "trim_cut_s" in printed:
+            held = predicted[:2] + (int(printed["held_pvt"]), int(printed["held_coarse"]))
+            notes.append(f"run {runs} cut where compensation mode ended")
+            continue
+        if "search_cut_s" in printed:
+            held = (int(printed["held_range"]), int(printed["held_band"])) + predicted[2:]
+            notes.append(f"run {runs} cut where the band search ended")
+            continue
+        try:
+            at_lock = held_setting(events, GOOD_RISE_S)
+        except ModelError:
+            notes.append("with no lock to read back")
+            break
+        if at_lock == predicted:
+            break
+        if registers_match(blocks, n_target, figures, at_lock):
+            notes.append("range {}, band {}, PVT_CAP {} and coarse {} were held at lock, with the same "
+                         "registers".format(*at_lock))
+            figures["trim"] = at_lock[2:]
+            break
+        # band tracking after the search can move the band again in the next run, so the codes
+        # held at lock start one more run at most
+        if any("at lock" in text for text in notes):
+            notes.append("range {}, band {}, PVT_CAP {} and coarse {} were held at lock".format(*at_lock))
+            figures["trim"] = at_lock[2:]
+            break
+        held = at_lock
+        notes.append(f"run {runs} held other codes at lock")
+    figures["cpu_s"] = cpu
+    note = "".join(f", {text}" for text in notes) or ", as predicted and held"
+    return figures, events, printed, runs, note
 
 
 def plot_cold_start(folder, path):
@@ -653,19 +844,9 @@ def main(argv=None):
         blocks = fits.measure_blocks(corner, folder / "blocks", tone=arguments.tone)
         print_fit(blocks)
         lor = True
-        figures, events, printed = run_model(corner, blocks, folder / "run", n_target, lor)
-        # The gains and kc must be those of the range, band and trim that the logic holds. Where
-        # the first run holds others than were predicted, the run is repeated with those.
-        runs, note = 1, ", as predicted and held"
-        try:
-            held = held_setting(events, GOOD_RISE_S)
-        except ModelError:
-            held, note = figures["gains_at"], ", as predicted, with no lock to read back"
-        if held != figures["gains_at"]:
-            first_cpu = figures["cpu_s"]
-            figures, events, printed = run_model(corner, blocks, folder / "rerun", n_target, lor, held=held)
-            figures["cpu_s"] += first_cpu
-            runs, note = 2, ", as a first run held them"
+        figures, events, printed, runs, note = held_runs(
+            lambda index, held: run_model(corner, blocks, folder / f"run{index}", n_target, lor, held=held,
+                                          check=True), blocks, n_target)
     except (fits.FitError, spice.SpiceError, design.DesignError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -691,7 +872,8 @@ def main(argv=None):
     if locked:
         try:
             print(f"lock_us = {lock_time(events, GOOD_RISE_S) * 1e6:.6g}")
-            window, start = window_time(events, GOOD_RISE_S, fits.trimmed_step(blocks["tdc"], *figures["gains_at"][2:]))
+            trim = figures.get("trim", figures["gains_at"][2:])
+            window, start = window_time(events, GOOD_RISE_S, fits.trimmed_step(blocks["tdc"], *trim))
             print(f"acquire_start_us = {start * 1e6:.6g}")
             print(f"acquire_to_window_us = {window * 1e6:.6g}")
             low, high = code_span(events, "fine", GOOD_RISE_S + start, GEAR_CYCLES * T_REF)

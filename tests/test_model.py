@@ -139,6 +139,10 @@ def test_tuning_schedule_longer_after_a_range_step():
     with_tone = fits.tuning_schedule(settings, True)
     assert with_tone[:4] == ends and with_tone[-1] - with_tone[-2] == pytest.approx(fits.TONE_S)
     assert len(fits.segment_windows(settings, True)) == len(with_tone)
+    windows = fits.segment_windows(settings, False)
+    assert windows == pytest.approx([fits.FIRST_WINDOW_S, fits.WINDOW_S, fits.RANGE_WINDOW_S, fits.RANGE_WINDOW_S])
+    assert fits.RANGE_WINDOW_S > fits.WINDOW_S
+    assert all(window < length for window, length in zip(windows, lengths))
 
 
 def test_vreg_sensitivity_sign_and_refusal():
@@ -203,6 +207,23 @@ def test_tuning_law_needs_band_and_fine_points():
                           (0, 8, 255, 0.8e9)], 0)
     with pytest.raises(fits.FitError):
         fits.fit_tuning([(0, 8, 128, 0.75e9), (0, 0, 128, 0.5e9), (0, 8, 0, -1.0)], 0)
+
+
+def test_logic_setting_counts_range_0_when_every_range_tried_lies_above():
+    # the law of the model bench at tt: at 0.5 GHz ranges 4, 2 and 1 count 61, 48 and 41 against
+    # 40, range 0 counts 34, and the logic keeps range 1, where band 6 counts 40
+    weights = [-1816.43e-15, -2139.36e-15, -3391.59e-15, -6280.48e-15, -12525.5e-15, -25781e-15, -53432e-15,
+               -109439e-15]
+    law = {"t_zero": 1779.89e-12, "t_band": -24.8655e-12, "fine_weights": weights, "t_fine": sum(weights) / 255,
+           "range_factors": [0.616266, 0.752464, 0.881082, 1, 1.12115, 1.23582, 1.34634, 1.45325], "range_ref": 3}
+    assert design.band_search(lambda range_code, band: design.search_count(
+        fits.tuned_frequency(law, range_code, band, 128)), 5.0)[0] == 0
+    range_code, band, fine = fits.logic_setting(law, 0.5e9)
+    assert (range_code, band) == (1, 6)
+    assert fits.tuned_frequency(law, range_code, band, fine) == pytest.approx(0.5e9, rel=2e-3)
+    # where range 0 lies nearer, it stays
+    slow = {**law, "range_factors": [0.70, 0.80] + law["range_factors"][2:]}
+    assert fits.logic_setting(slow, 0.5e9)[0] == 0
 
 
 def test_fine_gain_and_nearest_band():
@@ -271,11 +292,45 @@ def test_logic_gains_use_the_step_that_tdc_cal_holds():
     law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
     # a long step at coarse 1, so tdc_cal moves the coarse code before it walks PVT_CAP
     tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
-    coarse, _, step, _ = design.tdc_trim(tdc)
+    coarse, code = model.model_trim(tdc)
     assert coarse != 1
+    step = fits.trimmed_step(tdc, code, coarse)
     parameters = model.logic_parameters({"law": law, "tdc": tdc}, 7.5, 3, 8)
     assert parameters["KC"] == design.cancellation_register(step, 7.5)
     assert parameters["KC"] != design.cancellation_register(2 * step, 7.5)
+
+
+def test_model_trim_stops_at_the_first_sum_of_50():
+    # the line law of the model bench at ff, where tdc_cal held coarse 0 and PVT_CAP 39
+    tdc = {"step_zero": 105.11e-12, "step_code": 1.92312e-12,
+           "coarse_factors": {0: 1.07655, 1: 1.0, 2: 0.858826, 3: 0.843624}}
+    assert model.model_trim(tdc) == (0, 39)
+    assert design.tdc_trim(tdc)[:2] == (0, 42)
+    assert model.comp_sum(tdc, 38, 0) == 51 and model.comp_sum(tdc, 39, 0) == 50
+
+
+def test_model_trim_walks_down_from_a_short_sum():
+    tdc = {"step_zero": 150e-12, "step_code": 2e-12, "coarse_factors": {0: 1.2, 1: 1.0, 2: 0.95, 3: 0.85}}
+    assert model.comp_sum(tdc, 32, 1) == 46
+    assert model.model_trim(tdc) == (2, 29)
+
+
+def test_model_trim_keeps_the_nearer_code_across_50():
+    law = {"step_code": 9e-12, "coarse_factors": {coarse: 1.0 for coarse in range(4)}}
+    # sums 52 then 49, and 51 then 48
+    assert model.model_trim({**law, "step_zero": -97e-12}) == (1, 33)
+    assert model.model_trim({**law, "step_zero": -96e-12}) == (1, 32)
+    # 49 at 32, then 51 at 31: a tie keeps the later code
+    tie = {"step_zero": -56e-12, "step_code": 8e-12, "coarse_factors": law["coarse_factors"]}
+    assert [model.comp_sum(tie, code, 1) for code in (32, 31)] == [49, 51]
+    assert model.model_trim(tie) == (1, 31)
+
+
+def test_model_trim_ends_at_the_bank_and_refuses_no_step():
+    slow = {"step_zero": 300e-12, "step_code": 2e-12, "coarse_factors": {coarse: 1.0 for coarse in range(4)}}
+    assert model.model_trim(slow) == (3, 0)
+    with pytest.raises(model.ModelError):
+        model.comp_sum({**slow, "step_zero": -300e-12}, 32, 1)
 
 
 # Timing and start
@@ -508,6 +563,37 @@ def test_model_deck_writes_the_dco_card_at_top_level():
     # range and coarse trims that the logic does not drive are held low
     assert "alow_range0 range0 model_low" in deck and "alow_coarse1 coarse1 model_low" in deck
     assert "lor" in deck.split("eprvcd")[1]
+    assert "search_cut_s" not in deck
+
+    # with the checks, the run stops where compensation mode ends and goes on only at the
+    # predicted trim, then stops where the fine code first leaves 128 and goes on only for an
+    # accepted setting; the rest of the run sits in the inner else branch
+    checked = model.model_deck(Corner(), blocks, 7.5, True, pins, ([70, 71], 4 * 29 + 2))
+    control = checked.split(".control")[1]
+    assert "acomp [comp] [comp_level] model_out" in checked
+    assert control.index("stop when v(comp_level) > 0.5") < control.index("stop when v(comp_level) < 0.5") \
+        < control.index("stop when v(xdco.a_fine0) > 0.9")
+    assert "stop when v(xdco.a_fine7) < 0.9" in control
+    assert "if 4 * held_pvt + held_coarse <> 118" in control and "compose accepted values 70 71" in control
+    assert "let probe = v(xdco.a_band3)\nlet bit_level = probe[last]\nlet held_band = held_band + 8 * " \
+           "(bit_level gt 0.9)" in control
+    assert "let held_pvt = held_pvt + 32 * (bit_level gt 0.5)" in control
+    trim_cut, rest = control.split("if 4 * held_pvt + held_coarse <> 118")[1].split("else", 1)
+    assert "echo trim_cut_s" in trim_cut and "lock_seen_s" not in trim_cut
+    search_cut, rest = rest.split("if found = 0")[1].split("else", 1)
+    assert "echo search_cut_s" in search_cut and "lock_seen_s" not in search_cut
+    assert "lock_seen_s" in rest and "reference_cut_s" in rest
+    assert control.count("\nend\nend\neprvcd") == 1
+
+
+def test_accepted_settings_hold_the_run_own_registers():
+    law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
+    tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
+    blocks = {"law": law, "tdc": tdc}
+    coarse, code = model.model_trim(tdc)
+    figures = {"range_override": 3, "band_override": 8, "parameters": model.logic_parameters(blocks, 7.5, 3, 8)}
+    settings = model.accepted_settings(blocks, 7.5, figures, (code, coarse))
+    assert 16 * 3 + 8 in settings and 16 * 3 + 0 not in settings
 
 
 def test_line_offset_from_words_at_known_errors():
@@ -598,8 +684,74 @@ def test_gains_and_kc_follow_the_held_trim():
     assert held["BAND_OVR"] == predicted["BAND_OVR"] and held["FINE_PER_COUNT"] == predicted["FINE_PER_COUNT"]
 
 
+def test_registers_match_only_for_the_same_gains_and_kc():
+    law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
+    tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
+    blocks = {"law": law, "tdc": tdc}
+    coarse, code = model.model_trim(tdc)
+    figures = {"range_override": 3, "band_override": 8, "parameters": model.logic_parameters(blocks, 7.5, 3, 8)}
+    assert model.registers_match(blocks, 7.5, figures, (3, 8, code, coarse))
+    # another PVT_CAP code moves kc, and a band far off moves the gains
+    assert not model.registers_match(blocks, 7.5, figures, (3, 8, code + 4, coarse))
+    assert not model.registers_match(blocks, 7.5, figures, (3, 0, code, coarse))
+
+
 def test_code_span_over_the_gear():
     events = fine_and_lock_events([(0.0, 128), (2.0e-6, 200), (2.5e-6, 40), (5e-6, 255)], 10e-6)
     assert model.code_span(events, "fine", 1.0e-6, 2e-6) == (40, 200)
     assert model.code_span(events, "fine", 2.2e-6, 1e-6) == (40, 200)
     assert model.code_span(events, "fine", 0.5e-6, 5e-6) == (40, 255)
+
+
+def test_held_runs_build_each_run_for_what_the_one_before_held(monkeypatch):
+    law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
+    tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
+    blocks = {"law": law, "tdc": tdc}
+    coarse, code = model.model_trim(tdc)
+    outcomes = [{"trim_cut_s": 4e-6, "held_pvt": code - 1, "held_coarse": coarse},
+                {"search_cut_s": 10e-6, "held_range": 3, "held_band": 0},
+                {"lock_seen_s": 15e-6}]
+    asked = []
+
+    def run(index, held):
+        asked.append((index, held))
+        predicted = (3, 8, code, coarse) if held is None else held
+        figures = {"cpu_s": 10.0, "gains_at": predicted, "range_override": 3, "band_override": 8,
+                   "parameters": model.logic_parameters(blocks, 7.5, 3, 8, held)}
+        return figures, {}, outcomes[index - 1]
+
+    monkeypatch.setattr(model, "held_setting", lambda events, good_rise: (3, 0, code - 1, coarse))
+    figures, _, printed, runs, note = model.held_runs(run, blocks, 7.5)
+    assert asked == [(1, None), (2, (3, 8, code - 1, coarse)), (3, (3, 0, code - 1, coarse))]
+    assert runs == 3 and figures["cpu_s"] == 30.0 and "lock_seen_s" in printed
+    assert "run 1 cut where compensation mode ended" in note and "run 2 cut where the band search ended" in note
+
+    # a run that keeps holding other codes stops the bench rather than run on
+    outcomes[:] = [{"trim_cut_s": 4e-6, "held_pvt": code - 1, "held_coarse": coarse}] * model.MAX_RUNS
+    asked.clear()
+    with pytest.raises(model.ModelError):
+        model.held_runs(run, blocks, 7.5)
+    assert len(asked) == model.MAX_RUNS
+
+
+def test_held_runs_repeat_once_for_codes_held_at_lock(monkeypatch):
+    law = {"t_zero": 1.6e-9, "t_band": -0.02e-9, "t_fine": -0.001e-9, "range_factors": [1.0] * 8, "range_ref": 3}
+    tdc = {"step_zero": 160e-12, "step_code": 2.5e-12, "coarse_factors": {0: 1.16, 1: 1.0, 2: 0.80, 3: 0.70}}
+    blocks = {"law": law, "tdc": tdc}
+    coarse, code = model.model_trim(tdc)
+    asked = []
+
+    def run(index, held):
+        asked.append(held)
+        predicted = (3, 8, code, coarse) if held is None else held
+        figures = {"cpu_s": 10.0, "gains_at": predicted, "range_override": 3, "band_override": 8,
+                   "parameters": model.logic_parameters(blocks, 7.5, 3, 8, held)}
+        return figures, {}, {"lock_seen_s": 15e-6}
+
+    # band tracking ends on band 0 after a search on 8, then on 8 again
+    ends = iter([(3, 0, code, coarse), (3, 8, code, coarse)])
+    monkeypatch.setattr(model, "held_setting", lambda events, good_rise: next(ends))
+    figures, _, _, runs, note = model.held_runs(run, blocks, 7.5)
+    assert asked == [None, (3, 0, code, coarse)] and runs == 2
+    assert "run 1 held other codes at lock" in note and note.endswith(f"coarse {coarse} were held at lock")
+    assert figures["trim"] == (code, coarse)

@@ -77,6 +77,22 @@ The dco figures come from one run of the dco bench at each corner and temperatur
 
 The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in the clean-clone CI run of this landing. Lock now takes 2.6 to 3.6 us longer than before, because the loop steps to the neighbouring band and back to measure the band step before it asserts lock, and the gear runs 200 cycles. lock_us is mostly the sequencer's timers and the 200 cycles of the gear, so the model bench also prints acquire_to_window_us, the time from the start of acquisition to the phase error (the divider's lead or lag averaged over eight cycles) staying inside lock_detect's window of two TDC steps. The model's vreg term is its own fit from a 60 mV supply step in its tuning deck (86.6 MHz/V at tt and 22.5 MHz/V at ss in these runs), which carries the supply's own effect on the bias, while the DCO row above is the dco bench's vreg step. The model's tuning deck also steps each fine bit alone, and the model's DCO carries each bit's weight, so a fine bank wired out of order gives a law that is not monotonic rather than a refused fit: on a copy with the planted fault that reverses the bits, the model did not lock within 22 us at tt and N 7.5. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
+The model bench's block decks have since been cut to keep a run within 5 CPU-minutes. Every fit deck runs on KLU, the tuning deck takes a band or fine point over 10 ns from 5 ns after its step (a range point still over 15 ns from 35 ns after its step) and holds its pins through the logic buffer's output stage alone, and the line deck's normal-mode windows last 12 ns instead of 20. At tt and ff the figures that the loop bench takes from these laws moved by at most one fine code at 0.75 GHz and 0.4% in DCO gain, and the TDC law did not move (tests/test_fits.py holds both pairs of runs). The gains and kc must follow the trim and the search that the logic holds, so the bench predicts the trim on the model TDC's whole-tap counts and the search with the logic's trial of range 0. Near a boundary the model's trim and band still differ from run to run by one code, so the bench cuts a run where compensation mode or the band search ends if they give other registers, and builds the next run for what was held (doc/failures/model-second-run.md). A run cut at the end of compensation mode costs about 0.3 CPU-minutes and one cut at the end of the search about 0.7. These runs of `signoff sim` on the schematic, outside CI on a shared machine, gave:
+
+| Corner, N | lock_us | acquire_to_window_us | lor_flag_periods | relock_us | Model runs | CPU minutes |
+|---|---|---|---|---|---|---|
+| tt, 5.0 | 15.97 | 3.25 | 6.03 | 2.97 | 1 | 4.04 (6.57 with the earlier decks and a repeated run) |
+| tt, 7.5 | 15.23 | 0.50 | 4.77 | 2.97 | 1 | 3.78 |
+| tt, 8.0 | 15.23 | 0.84 | 6.03 | 2.96 | 2, the first cut at the end of the search | 4.94 |
+| ss, 5.0 | 16.26 | 3.25 | 4.03 | 2.97 | 2, the first cut at the end of the search | 4.75 |
+| ss, 8.0 | 16.26 | 3.10 | 5.04 | 2.96 | 1 | 3.26 |
+| ff, 5.0 | 15.98 | 3.26 | 4.03 | 2.96 | 1 | 4.18 (7.01 with the earlier decks and a repeated run) |
+| ff, 7.5 | 15.24 | 3.03 | 4.23 | 2.97 | 1 | 5.61, its line deck at 1.6 CPU-minutes beside another line deck, against 0.9 to 1.1 in the other ff runs |
+| ff, 8.0 | 15.24 | 3.04 | 6.03 | 2.97 | 1 | 4.96 (5.39 for a run cut at the end of compensation mode, on the decks before the output-stage drivers) |
+
+The CPU time of one deck moved by up to 50% between these runs with the load on the machine: a second run of ff at N 8.0 gave the same figures in 5.48 CPU-minutes, and one of tt at N 8.0 in 5.01.
+No code moved while the reference was away in any of them. On a copy with the planted fault that reverses the fine bits, the bench on these decks fitted the reversed weights (109 ps for fine0 and 0.4 ps for fine7) and did not lock within 22 us at tt and N 7.5, as before.
+
 ## DCO layout
 
 The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which `make layout` runs in batch Magic to write `build/layout/dco.gds`. Every device comes from the kit's own generator with its own guard ring, and is placed in rows from the bottom up: the starving sink with its three range segments (sizes and area as in the schematic), the bias input with the filter resistor (14 segments of 40 um in series) and the boost mirror, the MIM rows of the starving and filter capacitors, the ring (starving switches, NMOS and PMOS, three stages drawn alike at one pitch), one band bank row and one fine bank row for each ring node, and the output stage in two rows. A band bank row holds the four switches and the binary MIM units of one node, with the node on every top plate, so each node sees the same bank in the same place. Each terminal leaves its device on a metal2 strap to a metal3 stub, which rises to one metal4 track for its net in the channel above the row, and nets that span rows are joined by metal3 spines at the left edge. The ring nodes have a free slot beside their spines and tracks, and what loads them in a row (the ring reset device, the comparators, the band units) is placed nearest the spines, so that their tracks end soon. The ports are labelled on their spines at the top edge.
@@ -117,7 +133,7 @@ These commands cover daily work, run from the project's root. The first runs the
 
 | Command | What it does |
 |---|---|
-| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 5 CPU-minutes |
+| `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 4 CPU-minutes |
 | `make layout` | draws the DCO in batch Magic (`build/layout/dco.gds`), writes its schematic netlist without the estimated wire loads, and extracts it with `signoff extract` and merges its parallel fingers (`build/layout/dco_merged.spice`), in about 11 CPU-seconds |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
 | `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 37 CPU-minutes over three cores |
@@ -135,13 +151,13 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | Bench | CPU minutes a run | Runs a corner |
 |---|---|---|
 | bias | 0.06 | 2 (-40, 125 C) |
-| ldo | 4.5 to 4.9 at 3 mA with the DCO, 0.4 to 0.5 at no load | 3 (no load, 3 mA with the DCO, 4 mA) |
+| ldo | 3.6 at tt, 4.0 at ss and 5.8 at ff at 3 mA with the DCO (5.3, 5.4 and 7.8 before its rejection runs were shortened), 0.4 to 0.5 at no load | 3 (no load, 3 mA with the DCO, 4 mA) |
 | dco | 3.3 to 4.4 | 2 (-40 and 125 C) |
 | divider | 2.2 to 2.9 | 1 |
 | pfd | 2.9 to 4.4 | 1 |
 | tdc | 1.7 to 3.4 at the temperature ends, 0.7 to 1.0 for a mismatch sample at 25 C | 4 (both temperature ends at both duties), and 10 mismatch samples at tt |
 | bypass | 3.8 to 5.5 | 2 (ref_duty 0.49 and 0.51) |
-| model | 4.7 at tt and 7.0 at ss with the final DCO, each with a repeated run | 3 (N 5.0, 7.5, 8.0) |
+| model | 3.3 to 5.0, of which 2.1 to 3.8 in the block decks, and up to 0.7 more where a run is cut and built again for the codes it held | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 37 over three processes at tt | 1 |
 | logic | 0.8 to 0.9 | 1, no corner |
 | dco_alone (caddis_dco.toml) | 0.85 to 0.94 on the drawn DCO, 0.7 to 1.1 on its schematic | 2 (-40 and 125 C) |
