@@ -3,6 +3,7 @@ regulator start, from short transistor decks at the corner."""
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -26,6 +27,10 @@ TONE_HZ = 1e6
 TONE_VPP = 0.05
 SUPPLY_STEP_V = 0.06
 SUPPLY_RUN_S = 50e-9
+
+# block decks side by side, so a fit takes about its longest deck's time
+DECKS_AT_ONCE = 3
+
 EDGE_S = 100e-12
 FIT_LIMIT_PCT = 1.5
 
@@ -702,15 +707,30 @@ def measure_blocks(corner, folder, tone, timing_and_start=True):
     cpu = 0.0
     level = corner.vdd / 2
 
+    # every deck at once, up to DECKS_AT_ONCE processes, each in a folder of its own
     runs = tuning_runs(has_range)
+    with ThreadPoolExecutor(max_workers=DECKS_AT_ONCE) as pool:
+        tuning_jobs = []
+        for index, run in enumerate(runs):
+            name = "tuning" if index == 0 else f"tuning{index}"
+            with_tone = tone and index == 0
+            deck, ends = dco_deck(corner, dco_ports, run, with_tone, name, supply_run=index == 0)
+            job = pool.submit(spice.run_ngspice, deck, folder / name, name)
+            tuning_jobs.append((name, run, with_tone, ends, job))
+        windows = tdc_windows("tdc_coarse0" in tdc_ports)
+        deck, starts = tdc_deck(corner, tdc_ports, windows, TDC_OFFSET_ERRORS_S)
+        line_job = pool.submit(spice.run_ngspice, deck, folder / "line", "line")
+        if timing_and_start:
+            timing_job = pool.submit(spice.run_ngspice, timing_deck(corner), folder / "timing", "timing")
+            deck, bias_on, ldo_on, stop = start_deck(corner, dco_ports)
+            start_job = pool.submit(spice.run_ngspice, deck, folder / "start", "start")
+        jobs = [job for *_, job in tuning_jobs] + [line_job] + ([timing_job, start_job] if timing_and_start else [])
+        for job in jobs:
+            cpu += job.result()[1]
+
     settings, segments, rejection = [], [], {}
-    for index, run in enumerate(runs):
-        name = "tuning" if index == 0 else f"tuning{index}"
-        with_tone = tone and index == 0
-        deck, ends = dco_deck(corner, dco_ports, run, with_tone, name, supply_run=index == 0)
-        _, seconds = spice.run_ngspice(deck, folder / "tuning", name)
-        cpu += seconds
-        time, (out, vreg, current, supply) = measure.read_wrdata(folder / "tuning" / f"{name}.txt", columns=4)
+    for index, (name, run, with_tone, ends, _) in enumerate(tuning_jobs):
+        time, (out, vreg, current, supply) = measure.read_wrdata(folder / name / f"{name}.txt", columns=4)
         found = segment_figures(time, out, vreg, current, ends, segment_windows(run, with_tone), level)
         if with_tone:
             rejection = tone_figures(time, out, vreg, supply, ends[-2], ends[-1], level)
@@ -736,10 +756,6 @@ def measure_blocks(corner, folder, tone, timing_and_start=True):
     law["points"] = points
     law.update(rejection)
 
-    windows = tdc_windows("tdc_coarse0" in tdc_ports)
-    deck, starts = tdc_deck(corner, tdc_ports, windows, TDC_OFFSET_ERRORS_S)
-    _, seconds = spice.run_ngspice(deck, folder / "line", "line")
-    cpu += seconds
     time, (first, last) = measure.read_wrdata(folder / "line" / "line.txt", columns=2)
     steps = line_steps(time, first, last, starts[:len(windows)], TDC_CODE_CHANGE_S, level)
     tdc = fit_tdc(windows, steps)
@@ -754,14 +770,9 @@ def measure_blocks(corner, folder, tone, timing_and_start=True):
     if not timing_and_start:
         return {"law": law, "tdc": tdc, "has_range": has_range, "has_coarse": "tdc_coarse0" in tdc_ports, "cpu_s": cpu}
 
-    _, seconds = spice.run_ngspice(timing_deck(corner), folder / "timing", "timing")
-    cpu += seconds
     time, signals = measure.read_wrdata(folder / "timing" / "timing.txt", columns=8)
     timing = timing_figures(time, signals, level)
 
-    deck, bias_on, ldo_on, stop = start_deck(corner, dco_ports)
-    _, seconds = spice.run_ngspice(deck, folder / "start", "start")
-    cpu += seconds
     time, (vreg, dco_bias, tdc_bias) = measure.read_wrdata(folder / "start" / "start.txt", columns=3)
     # the bias currents step again when the regulator starts, so they are judged to the end
     bias_settle = latest_settle(time, (dco_bias, tdc_bias), bias_on, SETTLE_FRACTION, 200e-9)
