@@ -33,8 +33,8 @@ Because the reset values are parameters, a simulation can start the IP in lock f
 | 0x11 | CODES | [7:0] | read only | Fine code at the DCO |
 | | | [11:8] | | Band |
 | | | [14:12] | | Range |
-| 0x12 | TRIMS | [5:0] | read only | PVT_CAP at the TDC |
-| | | [9:8] | | tdc_coarse |
+| 0x12 | TRIMS | [5:0] | read only | PVT_CAP at the TDC, one reference cycle after it changes |
+| | | [9:8] | | tdc_coarse, one reference cycle after it changes |
 | 0x13 | BAND_STEP | [7:0] | read only | Band step in fine codes used by band tracking, as last measured |
 
 Other addresses read as zero, and bits not listed read as zero.
