@@ -26,3 +26,5 @@ The estimate moves by up to about 0.8 ns from one edit to the next, because abc 
 | after these changes | +0.955 | lock detector's count of cycles inside the window; the filter's error stage +1.06 |
 
 Both later rows are from `python3 -m caddis.logic` (Yosys to sky130_fd_sc_hd, OpenROAD at ss 100 C 1.60 V, 5% derate, unplaced), with 22 cases and no failures in the last. Synthesis estimate, no layout.
+
+The routed flow later replaced the complemented word: the TDC word is now counted in groups of four taps ahead of its flops (doc/failures/flow-phase-error-slow-corner.md), and line_word is gone.
