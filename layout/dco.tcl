@@ -398,11 +398,16 @@ foreach k {1 2 3} {
     row_end
 }
 
-# Fine bank, MOS capacitors on every ring node
+# Fine bank, MOS capacitors on every ring node. The schematic's 0.6 um units are drawn
+# as fingers of up to 4.8 um with the same gate area, which makes the row a fifth as
+# wide and so shortens the ring node's track and gate straps.
 foreach k {1 2 3} {
     row_begin
     foreach bit {7 6 5 4 3 2 1 0} {
-        mos fine_cap${k}_$bit nfet 0.6 0.15 [expr {1 << $bit}] [list sd fine$bit g ring$k b vss]
+        set units [expr {1 << $bit}]
+        set fingers [expr {max($units / 8, 1)}]
+        set width [expr {0.6 * $units / $fingers}]
+        mos fine_cap${k}_$bit nfet $width 0.15 $fingers [list sd fine$bit g ring$k b vss]
     }
     row_end
 }
