@@ -442,18 +442,18 @@ row_end
 row_begin
 mos latch_set_p pfet 2 0.15 1 {d latch g set_b s vdd b vdd}
 mos latch_hold_p pfet 2 0.15 1 {d latch g latch_b s vdd b vdd}
-mos latch_set_n nfet 2 0.15 1 {d latch g set_b s latch_stack b vss}
-mos latch_hold_n nfet 2 0.15 1 {d latch_stack g latch_b s vss b vss}
+mos latch_set_n nfet 4 0.15 1 {d latch g set_b s latch_stack b vss}
+mos latch_hold_n nfet 4 0.15 1 {d latch_stack g latch_b s vss b vss}
 mos latch_reset_p pfet 2 0.15 1 {d latch_b g reset_b s vdd b vdd}
 mos latch_back_p pfet 2 0.15 1 {d latch_b g latch s vdd b vdd}
-mos latch_reset_n nfet 2 0.15 1 {d latch_b g reset_b s latch_b_stack b vss}
-mos latch_back_n nfet 2 0.15 1 {d latch_b_stack g latch s vss b vss}
-mos drive_b_p pfet 2 0.15 1 {d drive_b g latch s vdd b vdd}
-mos drive_b_n nfet 1 0.15 1 {d drive_b g latch s vss b vss}
+mos latch_reset_n nfet 4 0.15 1 {d latch_b g reset_b s latch_b_stack b vss}
+mos latch_back_n nfet 4 0.15 1 {d latch_b_stack g latch s vss b vss}
+mos drive_b_p pfet 4 0.15 1 {d drive_b g latch s vdd b vdd}
+mos drive_b_n nfet 2 0.15 1 {d drive_b g latch s vss b vss}
 mos drive_b_keep_p pfet 1 0.15 1 {d drive_b g drive s vdd b vdd}
 mos drive_b_keep_n nfet 0.5 0.15 1 {d drive_b g drive s vss b vss}
-mos drive_p pfet 2 0.15 1 {d drive g latch_b s vdd b vdd}
-mos drive_n nfet 1 0.15 1 {d drive g latch_b s vss b vss}
+mos drive_p pfet 4 0.15 1 {d drive g latch_b s vdd b vdd}
+mos drive_n nfet 2 0.15 1 {d drive g latch_b s vss b vss}
 mos drive_keep_p pfet 1 0.15 1 {d drive g drive_b s vdd b vdd}
 mos drive_keep_n nfet 0.5 0.15 1 {d drive g drive_b s vss b vss}
 mos output_p pfet 3 0.15 1 {d out g drive_b s vdd b vdd}
