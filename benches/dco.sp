@@ -128,6 +128,8 @@ let current_ma = 0
 let vreg_075 = 0
 let range_080 = -1
 let band_080 = -1
+let extra_range = -1
+let search_080 = 0
 let fine_080 = -1
 let fine_best = -1
 let f_080 = 0
@@ -153,6 +155,13 @@ while done = 0
   * band maps: every band at the searched range, and at the others the edges
   * that the range overlap and the overlap of bands 0, 1, 14 and 15 need
   if phase = 1
+    let set_range = plan_range[index]
+    let set_band = plan_band[index]
+    let set_fine = plan_fine[index]
+  end
+
+  * the rest of a range that spans 0.8 GHz
+  if phase = 4
     let set_range = plan_range[index]
     let set_band = plan_band[index]
     let set_fine = plan_fine[index]
@@ -232,7 +241,7 @@ while done = 0
   let from = finish - segment + wait
   if finish > 4.45u
     echo stop: the main run reached its end at phase $&phase
-    let failed = 1
+    let failed = failed + 1
     let done = 1
   end
   delete all
@@ -265,15 +274,15 @@ while done = 0
   end
   if rise_first < from - 5e-12
     echo stop: no rise after $&from s at range $&set_range band $&set_band fine $&set_fine
-    let failed = 1
+    let failed = failed + 1
   end
   if rise_last <= rise_first
     echo stop: no fourth rise within three segments after $&from s at range $&set_range band $&set_band fine $&set_fine
-    let failed = 1
+    let failed = failed + 1
   end
   if fall_first <= rise_first
     echo stop: no fall after the first rise at range $&set_range band $&set_band fine $&set_fine
-    let failed = 1
+    let failed = failed + 1
   end
   let period = (rise_last - rise_first) / 3
   let frequency = 1e-9 / period
@@ -373,7 +382,7 @@ while done = 0
       end
       if band_075 < 0
         echo stop: no band of range $&range_075 holds 0.75 GHz within fine codes 16 to 239
-        let failed = 1
+        let failed = failed + 1
         let done = 1
       end
       let next_phase = 2
@@ -402,44 +411,7 @@ while done = 0
       let f_075 = frequency
       let current_ma = 1000 * reg_current
       let vreg_075 = reg_voltage
-      let best = 1000
-      let r = 0
-      while r < 8
-        let b = 0
-        while b < 16
-          let low = map[32 * r + 2 * b]
-          let high = map[32 * r + 2 * b + 1]
-          let code = -1
-          if low > 0
-            if high > low
-              let code = floor(255 * (top - low) / (high - low))
-            end
-          end
-          if low > 0
-            if code >= 0
-              if code <= 255
-                let distance = abs(code - 128)
-                if r <> range_075
-                  let distance = distance + 1000
-                end
-                if distance < best
-                  let best = distance
-                  let range_080 = r
-                  let band_080 = b
-                  let fine_080 = code
-                end
-              end
-            end
-          end
-          let b = b + 1
-        end
-        let r = r + 1
-      end
-      if range_080 < 0
-        echo stop: no band of any range reaches 0.8 GHz within its fine codes
-        let failed = 1
-        let done = 1
-      end
+      let search_080 = 1
       let next_phase = 3
     end
     let index = index + 1
@@ -469,6 +441,102 @@ while done = 0
     end
     if tries_080 >= 4
       let done = 1
+    end
+  end
+
+  * the rest of a range that spans 0.8 GHz, mapped when no band mapped so far holds it
+  if phase = 4
+    let map[32 * set_range + 2 * set_band + set_fine / 255] = frequency
+    let index = index + 1
+    if index >= plan_count
+      let search_080 = 1
+    end
+  end
+
+  * setting nearest 0.8 GHz, preferring the 0.75 GHz range
+  * A band of another range carries 1000 on its distance from mid-code, so the search
+  * starts above that to let such a band be chosen.
+  if search_080 > 0
+    let search_080 = 0
+    let best = 100000
+    let r = 0
+    while r < 8
+      let b = 0
+      while b < 16
+        let low = map[32 * r + 2 * b]
+        let high = map[32 * r + 2 * b + 1]
+        let code = -1
+        if low > 0
+          if high > low
+            let code = floor(255 * (top - low) / (high - low))
+          end
+        end
+        if low > 0
+          if code >= 0
+            if code <= 255
+              let distance = abs(code - 128)
+              if r <> range_075
+                let distance = distance + 1000
+              end
+              if distance < best
+                let best = distance
+                let range_080 = r
+                let band_080 = b
+                let fine_080 = code
+              end
+            end
+          end
+        end
+        let b = b + 1
+      end
+      let r = r + 1
+    end
+    let next_phase = 3
+    if range_080 < 0
+      if extra_range < 0
+        let r = 0
+        while r < 8
+          let low = map[32 * r]
+          let high = map[32 * r + 31]
+          if extra_range < 0
+            if low > 0
+              if low <= top
+                if high >= top
+                  let extra_range = r
+                end
+              end
+            end
+          end
+          let r = r + 1
+        end
+        if extra_range >= 0
+          * its first setting runs twice, as after every range change
+          let plan_count = 0
+          let k = 0
+          while k < 32
+            if map[32 * extra_range + k] < 0
+              if plan_count = 0
+                let plan_range[0] = extra_range
+                let plan_band[0] = floor(k / 2)
+                let plan_fine[0] = 255 * (k - 2 * floor(k / 2))
+                let plan_count = 1
+              end
+              let plan_range[plan_count] = extra_range
+              let plan_band[plan_count] = floor(k / 2)
+              let plan_fine[plan_count] = 255 * (k - 2 * floor(k / 2))
+              let plan_count = plan_count + 1
+            end
+            let k = k + 1
+          end
+          let next_phase = 4
+          let index = 0
+        end
+      end
+      if next_phase = 3
+        echo stop: no band of any range reaches 0.8 GHz within its fine codes, and no range spans it from band 0 to band 15
+        let failed = failed + 1
+        let done = 1
+      end
     end
   end
 
@@ -558,14 +626,14 @@ echo overlap_pct = $&overlap_pct
 echo range_overlap_pct = $&range_overlap_pct
 if fine_best < 0
   echo stop: no try at 0.8 GHz came out at or below it
-  let failed = 1
+  let failed = failed + 1
 end
 if f_080 < top - 0.01
   echo stop: no setting lies within 10 MHz below 0.8 GHz, the best is $&f_080 GHz
-  let failed = 1
+  let failed = failed + 1
 end
 if failed > 0
-  echo stop: a measurement or a code search failed, see the stop lines above
+  echo stop: $&failed checks failed, the last in phase $&phase (0 range search, 1 band maps, 2 the 0.75 GHz setting, 3 the 0.8 GHz setting, 4 the extra band map), each named on its stop line above
   quit 1
 end
 echo fine_span_bands = $&fine_span_bands
