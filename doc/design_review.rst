@@ -614,3 +614,26 @@ DCO layout
      - Unequal loads on the ring nodes
      - LVS of the drawn DCO against its schematic.
      - The layout_band_plate_node fault in caddis_dco.toml, caught by lvs.
+   * - The fine bank was drawn in fingers of 0.6 um, 255 of them on each ring node, and its
+       rows were the widest of the DCO, so each ring node carried about 66 fF of gate straps
+       and track in them.
+     - Slows the drawn ring by about 10% at every corner
+     - The fine units are drawn as fingers of up to 4.8 um with the schematic's gate area
+       (doc/failures/dco-layout-reach.md).
+     - dco_alone at every corner and both temperature ends, and the lvs check.
+   * - With the faster drawn ring, the output stage stopped at 0.83 GHz at ss, 125 C, because
+       drive_b could not rise through its 35 fF of wiring.
+     - Loses the output on the drawn DCO
+     - The latch's pull-downs and the output drivers are doubled in the schematic and the
+       drawing (doc/failures/dco-layout-output-stage.md).
+     - dco_alone at ss, 125 C (0.8333 GHz), and the dco bench on the schematic at tt, ss and
+       ff with every row met as before.
+   * - The dco bench's search for the setting nearest 0.8 GHz gave a band of any other range
+       a distance of over 1000 codes and started its best at 1000, so it never left the
+       0.75 GHz range, and the other ranges had only bands 0 and 15 mapped on both edges.
+     - Voids every dco figure of a run where the 0.75 GHz range tops out below 0.8 GHz (the
+       drawn DCO at ff)
+     - The search starts above that distance, and when no mapped band holds 0.8 GHz, the
+       bench maps the rest of the lowest range that spans it and searches again. Its last
+       stop line counts the failed checks and names the phase.
+     - The dco bench on the drawn DCO at ff, run outside CI.
