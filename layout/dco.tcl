@@ -365,7 +365,7 @@ mos ring_reset pfet 0.42 0.15 1 {d ring1 g en s vreg b vreg}
 foreach k {1 2 3} {
     lappend stage_x $cursor
     mos starve_switch$k nfet 5 0.15 8 [list d switch$k g en s vstarve b vss]
-    set cursor [expr {[lindex $stage_x end] + 32.0}]
+    set cursor [expr {[lindex $stage_x end] + 16.0}]
 }
 row_end
 
