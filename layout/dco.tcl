@@ -44,10 +44,10 @@ proc spines {args} {
     global spine_x spine_count pitch quiet
     foreach net $args {
         set spaced [expr {[lsearch $quiet $net] >= 0}]
-        if {$spaced} {incr spine_count}
+        if {$spaced} {incr spine_count 2}
         set spine_x($net) [expr {0.6 + $spine_count * $pitch}]
         incr spine_count
-        if {$spaced} {incr spine_count}
+        if {$spaced} {incr spine_count 2}
     }
 }
 
@@ -259,7 +259,7 @@ proc row_end {} {
     set previous_quiet 0
     foreach net $order {
         set spaced [expr {[lsearch $quiet $net] >= 0}]
-        if {$spaced && !$previous_quiet && $y > $row_top + 0.8} {set y [expr {$y + $pitch}]}
+        if {$spaced && !$previous_quiet && $y > $row_top + 0.8} {set y [expr {$y + 2 * $pitch}]}
         set previous_quiet $spaced
         set xs {}
         foreach item $stubs {
@@ -283,7 +283,7 @@ proc row_end {} {
         }
         set xs [lsort -real $xs]
         rect metal4 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
-        set y [expr {$y + ($spaced ? 2 : 1) * $pitch}]
+        set y [expr {$y + ($spaced ? 3 : 1) * $pitch}]
     }
     set row_y [expr {$y + 1.0}]
 }
