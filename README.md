@@ -39,15 +39,15 @@ Every figure below names the run that made it and whether it comes from the sche
 | Regulator | dropout at 0 and 4 mA | 306 and 315 mV | 288 and 299 mV | 324 and 330 mV | 285 mV | ldo bench, schematic |
 | Regulator | dropout with the DCO's largest current (range 7, band 15, fine 255) | 313.0 mV at 2.14 mA | 297.1 mV at 1.85 mA | not run | 285 mV | ldo bench, schematic |
 | Regulator | own current | 67.5 uA | 62.5 uA | 77.8 uA | 80 uA | ldo bench, schematic |
-| DCO | range over every setting, -40 / 125 C | 0.321 to 1.16 / 0.367 to 1.24 GHz | 0.258 to 0.956 / 0.293 to 1.04 GHz | 0.414 to 1.46 / 0.469 to 1.49 GHz | 0.5 to 0.8 GHz covered | dco bench, schematic |
-| DCO | least band overlap, -40 / 125 C | 82.9 / 82.4% | 71.0 / 75.4% | 88.5 / 84.7% | 20% | dco bench, schematic |
+| DCO | range over every setting, -40 / 125 C | 0.321 to 1.16 / 0.367 to 1.24 GHz | 0.258 to 0.956 / 0.293 to 1.05 GHz | 0.414 to 1.46 / 0.469 to 1.49 GHz | 0.5 to 0.8 GHz covered | dco bench, schematic |
+| DCO | least band overlap, -40 / 125 C | 82.9 / 82.5% | 74.2 / 75.3% | 87.7 / 84.8% | 20% | dco bench, schematic |
 | DCO | least range overlap, -40 / 125 C | 173 / 159% | 251 / 215% | 126 / 130% | 20% | dco bench, schematic |
-| DCO | fine span at 0.75 GHz, -40 / 125 C | 5.76 / 7.30 band steps | 3.81 / 5.38 | 9.47 / 10.1 | 3 | dco bench, schematic |
-| DCO | fine step at 0.75 GHz, -40 / 125 C | 0.359 / 0.372 MHz | 0.215 / 0.296 MHz | 0.525 / 0.525 MHz | 0.6 MHz (tt) | dco bench, schematic |
-| DCO | duty near 0.8 GHz, -40 / 125 C | 51.3 / 52.6% | 51.3 / 52.2% | 50.6 / 53.2% | 48.5 to 51.5% | dco bench, schematic |
-| DCO | vreg sensitivity at 0.75 GHz, -40 / 125 C | 142 / 87 MHz/V | 138 / 88 MHz/V | 131 / 102 MHz/V | 400 MHz/V | dco bench, schematic |
-| DCO | frequency ratio -40 to 125 C at fixed codes, from each end | 1.086 / 1.095 | 1.081 / 1.089 | 1.080 / 1.090 | 1.25 | dco bench, schematic |
-| DCO | current from vreg at 0.75 GHz, -40 / 125 C | 1.53 / 1.38 mA | 1.61 / 1.51 mA | 1.39 / 1.19 mA | 3 mA | dco bench, schematic |
+| DCO | fine span at 0.75 GHz, -40 / 125 C | 5.76 / 7.19 band steps | 3.83 / 5.06 | 9.64 / 10.1 | 3 | dco bench, schematic |
+| DCO | fine step at 0.75 GHz, -40 / 125 C | 0.353 / 0.366 MHz | 0.209 / 0.290 MHz | 0.484 / 0.525 MHz | 0.6 MHz (tt) | dco bench, schematic |
+| DCO | duty near 0.8 GHz, -40 / 125 C | 51.4 / 52.4% | 51.3 / 52.1% | 50.2 / 52.5% | 48.5 to 51.5% | dco bench, schematic |
+| DCO | vreg sensitivity at 0.75 GHz, -40 / 125 C | 144 / 86 MHz/V | 146 / 87 MHz/V | 133 / 105 MHz/V | 400 MHz/V | dco bench, schematic |
+| DCO | frequency ratio -40 to 125 C at fixed codes, from each end | 1.086 / 1.095 | 1.081 / 1.088 | 1.080 / 1.090 | 1.25 | dco bench, schematic |
+| DCO | current from vreg at 0.75 GHz, -40 / 125 C | 1.53 / 1.38 mA | 1.62 / 1.51 mA | 1.39 / 1.19 mA | 3 mA | dco bench, schematic |
 | TDC | step after trim, -40 / 125 C, both ref_duty values | 192.2 to 196.5 ps | 192.6 to 202.1 ps | 197.4 to 197.6 ps | 188 to 206 ps | tdc bench, schematic, signoff sim outside CI |
 | TDC | step after trim under mismatch, 10 samples | 191.9 to 198.7 ps on the cells before the PVT_CAP driver and coarse change (CI run); 193.1 and 196.0 ps for samples 1 and 2 of the present cells and PFD (signoff sim outside CI) | | | 188 to 206 ps | tdc bench, schematic |
 | TDC | step before trim (PVT_CAP 32, coarse 1), -40 / 125 C | 216.0 / 221.5 ps | 286.0 / 280.8 ps | 162.3 / 184.1 ps | reported | tdc bench, schematic, signoff sim outside CI |
@@ -72,34 +72,34 @@ Every figure below names the run that made it and whether it comes from the sche
 | Model | acquisition to the lock window, N 5.0 / 7.5 / 8.0 | 3.17 / 0.59 / 0.93 us | 3.22 / 0.36 / 3.04 us | 3.26 / 3.10 / 3.07 us | | model bench, model, clean-clone CI run of this landing |
 | Model | fine code during the gear, lowest and highest | 128 to 231 and 123 to 184 (N 7.5, earlier and final DCO) | 106 to 255 (N 5.013), 114 to 254 (N 6.37), 111 to 212 (N 7.999) | not run | | model bench outside CI, model |
 
-The dco figures come from one run of the dco bench at each corner and temperature end (signoff sim, schematic, run outside CI). The bench at ss, 125 C once stopped on a crossing that ngspice returned a picosecond before its window, not on the fine bank (doc/failures/dco-bench-crossing-before-td.md). The duty misses by 0.7 to 1.7 points at 125 C, because the output stage now follows the ring's own crossings, and those move with temperature (doc/failures/dco-output-duty.md).
+The dco figures come from one run of the dco bench at each corner and temperature end (signoff sim, schematic, run outside CI) after the output stage's latch and drivers were resized for the drawn loads (doc/failures/dco-layout-output-stage.md). The bench at ss, 125 C once stopped on a crossing that ngspice returned a picosecond before its window, not on the fine bank (doc/failures/dco-bench-crossing-before-td.md). The duty misses by 0.6 to 1.0 points at 125 C, because the output stage now follows the ring's own crossings, and those move with temperature (doc/failures/dco-output-duty.md).
 
 The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in the clean-clone CI run of this landing. Lock now takes 2.6 to 3.6 us longer than before, because the loop steps to the neighbouring band and back to measure the band step before it asserts lock, and the gear runs 200 cycles. lock_us is mostly the sequencer's timers and the 200 cycles of the gear, so the model bench also prints acquire_to_window_us, the time from the start of acquisition to the phase error (the divider's lead or lag averaged over eight cycles) staying inside lock_detect's window of two TDC steps. The model's vreg term is its own fit from a 60 mV supply step in its tuning deck (86.6 MHz/V at tt and 22.5 MHz/V at ss in these runs), which carries the supply's own effect on the bias, while the DCO row above is the dco bench's vreg step. The model's tuning deck also steps each fine bit alone, and the model's DCO carries each bit's weight, so a fine bank wired out of order gives a law that is not monotonic rather than a refused fit: on a copy with the planted fault that reverses the bits, the model did not lock within 22 us at tt and N 7.5. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## DCO layout
 
-The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which `make layout` runs in batch Magic to write `build/layout/dco.gds`. Every device comes from the kit's own generator with its own guard ring, and is placed in rows from the bottom up: the starving sink with its three range segments (sizes and area as in the schematic), the bias input with the filter resistor (14 segments of 40 um in series) and the boost mirror, the MIM rows of the starving and filter capacitors, the ring (starving switches, NMOS and PMOS, three stages drawn alike at one pitch), one band bank row and one fine bank row for each ring node, and the output stage in two rows. A band bank row holds the four switches and the binary MIM units of one node, with the node on every top plate, so each node sees the same bank in the same place. Each terminal leaves its device on a metal2 strap to a metal3 stub, which rises to one metal4 track for its net in the channel above the row, and nets that span rows are joined by metal3 spines at the left edge. The ring nodes have a free slot beside their spines and tracks, and what loads them in a row (the ring reset device, the comparators, the band units) is placed nearest the spines, so that their tracks end soon. The ports are labelled on their spines at the top edge.
+The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which `make layout` runs in batch Magic to write `build/layout/dco.gds`. Every device comes from the kit's own generator with its own guard ring, and is placed in rows from the bottom up: the starving sink with its three range segments (sizes and area as in the schematic), the bias input with the filter resistor (14 segments of 40 um in series) and the boost mirror, the MIM rows of the starving and filter capacitors, the ring (starving switches, NMOS and PMOS, three stages drawn alike at a 16 um pitch), one band bank row and one fine bank row for each ring node, and the output stage in two rows. A band bank row holds the four switches and the binary MIM units of one node, with the node on every top plate, so each node sees the same bank in the same place. The fine bank's 0.6 um units are drawn as fingers of up to 4.8 um with the same gate area (bit 7 as 16 fingers of 4.8 um), which keeps its rows a fifth as wide as one finger a unit would. Each terminal leaves its device on a metal2 strap to a metal3 stub, which rises to one metal4 track for its net in the channel above the row, and nets that span rows are joined by metal3 spines at the left edge. The ring nodes have two free slots on each side of their spines and tracks, and what loads them in a row (the ring reset device, the comparators, the band units) is placed nearest the spines, so that their tracks end soon. The ports are labelled on their spines at the top edge.
 
 `signoff/caddis_dco.toml` signs the drawn DCO off on its own, against the schematic netlist without its estimated wire loads. The extracted netlist keeps all of Magic's capacitance (capacitance only), and `make layout` merges its parallel fingers into one card each (`caddis/extracted.py`), which cuts a 400 ns dco_alone run from 5.2 to 0.6 CPU-minutes and moves its frequency by under 0.01%.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 91,504 um2 (dco.area_um2) | `signoff run signoff/caddis_dco.toml --only lock,drc,lvs,pex,faults` |
-| Wiring capacitance | 4,710.5 fF (dco.wiring_fF) | same run |
+| Area | 99,809 um2 (dco.area_um2) | `signoff run signoff/caddis_dco.toml --only lock,drc,lvs,pex,faults` |
+| Wiring capacitance | 4,349.8 fF (dco.wiring_fF) | same run |
 | DRC | no violation in the kit's KLayout deck and in Magic's full rules | same run |
 | LVS | 127 devices and 22 ports match | same run |
 | Layout fault | a band bank on the wrong ring node is caught by lvs | same run |
-| Wiring on ring1, ring2, ring3 | 234.9, 242.9 and 212.2 fF | the extracted netlist of the same run |
+| Wiring on ring1, ring2, ring3 | 163.9, 165.0 and 136.9 fF | the extracted netlist of the same run |
 
 The highest frequency at range 7, band 15 and fine 255 (dco_alone bench, the DCO loaded by the divider cell and the bypass switch's inputs, bias and regulator schematic), against the limit of 0.8 GHz:
 
 | Corner | -40 C extracted | -40 C schematic without wire loads | ratio | 125 C extracted | 125 C schematic without wire loads | ratio |
 |---|---|---|---|---|---|---|
-| tt | 0.8217 GHz | 1.2185 GHz | 0.674 | 0.8989 GHz | 1.2992 GHz | 0.692 |
-| ss | 0.6736 GHz | 1.0011 GHz | 0.673 | 0.7576 GHz | 1.0969 GHz | 0.691 |
-| ff | 1.0241 GHz | 1.5349 GHz | 0.667 | 1.0790 GHz | 1.5624 GHz | 0.691 |
+| tt | 0.9296 GHz | 1.2185 GHz | 0.763 | 1.0093 GHz | 1.2993 GHz | 0.777 |
+| ss | 0.7609 GHz | 1.0011 GHz | 0.760 | 0.8502 GHz | 1.0970 GHz | 0.775 |
+| ff | 1.1595 GHz | 1.5352 GHz | 0.755 | 1.2110 GHz | 1.5624 GHz | 0.775 |
 
-These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.75 CPU-minutes a run at tt) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff, run alongside) is 0.706 / 0.722 at tt, 0.707 / 0.723 at ss and 0.698 / 0.722 at ff.
+These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI (2.0 to 2.4 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.75 CPU-minutes a run at tt) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff, run alongside) is 0.706 / 0.722 at tt, 0.707 / 0.723 at ss and 0.698 / 0.722 at ff.
 
 | Figure, -40 / 125 C | tt | ss | ff | Limit |
 |---|---|---|---|---|
