@@ -99,7 +99,7 @@ The highest frequency at range 7, band 15 and fine 255 (dco_alone bench, the DCO
 | ss | 0.7609 GHz | 1.0011 GHz | 0.760 | 0.8502 GHz | 1.0970 GHz | 0.775 |
 | ff | 1.1595 GHz | 1.5352 GHz | 0.755 | 1.2110 GHz | 1.5624 GHz | 0.775 |
 
-These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI (2.0 to 2.4 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.75 CPU-minutes a run at tt) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff, run alongside) is 0.706 / 0.722 at tt, 0.707 / 0.723 at ss and 0.698 / 0.722 at ff.
+These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI (1.9 to 2.5 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.75 CPU-minutes a run at tt) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff, run alongside) is 0.706 / 0.722 at tt, 0.707 / 0.723 at ss and 0.698 / 0.722 at ff.
 
 | Figure, -40 / 125 C | tt | ss | ff | Limit |
 |---|---|---|---|---|
