@@ -99,16 +99,17 @@ The highest frequency at range 7, band 15 and fine 255 (dco_alone bench, the DCO
 | ss | 0.7609 GHz | 1.0011 GHz | 0.760 | 0.8502 GHz | 1.0970 GHz | 0.775 |
 | ff | 1.1595 GHz | 1.5352 GHz | 0.755 | 1.2110 GHz | 1.5624 GHz | 0.775 |
 
-These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI (1.9 to 2.5 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.75 CPU-minutes a run at tt) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff, run alongside) is 0.706 / 0.722 at tt, 0.707 / 0.723 at ss and 0.698 / 0.722 at ff.
+These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI (1.9 to 2.5 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.3 to 3.9 CPU-minutes a run) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff) is 0.798 / 0.809 at tt, 0.803 / 0.812 at ss and 0.790 / 0.809 at ff.
 
 | Figure, -40 / 125 C | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| fmin (output_low) | 0.251 / 0.287 GHz | 0.204 / 0.233 GHz | 0.321 / 0.369 GHz | at most 0.5 GHz |
-| fmax (output_high) | 0.818 / 0.895 GHz | 0.676 / 0.755 GHz | 1.020 / 1.076 GHz | at least 0.8 GHz |
-| least band overlap (band_overlap) | 73.7 / 73.4% | 46.0 / 35.9% | 84.4 / 84.9% | at least 20% |
-| duty near 0.8 GHz | 60.4 / 55.6% | not measured | not measured | 48.5 to 51.5% |
+| fmin (output_low) | 0.274 / 0.314 GHz | 0.221 / 0.252 GHz | 0.352 / 0.402 GHz | at most 0.5 GHz |
+| fmax (output_high) | 0.925 / 1.003 GHz | 0.768 / 0.849 GHz | 1.155 / 1.207 GHz | at least 0.8 GHz |
+| least band overlap (band_overlap) | 80.3 / 83.8% | 68.7% / 50.4% | 85.8 / 87.7% | at least 20% |
+| fine span at 0.75 GHz (dco_fine_span) | 4.59 / 5.29 band steps | not measured / 5.01 | 7.45 / 7.03 | at least 3 |
+| duty near 0.8 GHz (dco_duty) | 57.6 / 54.1% | not measured / 57.1% | 54.8 / 52.9% | 48.5 to 51.5% |
 
-At tt the bench runs to its end, and its other figures hold: fine span 3.80 / 4.71 band steps, fine step 0.222 / 0.321 MHz, current 1.97 to 2.10 mA, vreg sensitivity 156 / 91 MHz/V and temperature ratio 1.084 / 1.094. At ss no band of range 7 holds 0.75 GHz at -40 C, and no band reaches 0.8 GHz at 125 C. At ff the bench's search for the setting nearest 0.8 GHz looks only at bands whose two edges it has mapped, and found none, although fmax is 1.02 GHz. The bench stops after its band maps at these points, so its other figures there are void. The extracted ring runs at about two thirds of the schematic because each ring node reaches ten rows of this floorplan (doc/failures/dco-layout-reach.md), and the duty moves from 51.3% to 60.4% at tt, -40 C. The IP's configuration therefore still simulates the schematic DCO, its schematic keeps the estimated wire loads, and the model and loop benches have not been run on the drawn DCO. `doc/plots/dco_layout.png` shows the drawing.
+Where the bench runs to its end, its other figures hold: fine step 0.216 / 0.303 MHz at tt, current 1.63 to 1.91 mA, vreg sensitivity 75 to 162 MHz/V and temperature ratio 1.082 to 1.095. At ff the 0.75 GHz range tops out below 0.8 GHz at -40 C, and the bench now maps the rest of range 4 and takes band 15 there. At ss, -40 C no setting reaches 0.8 GHz, so the bench stops after its band maps there and its other figures are void. The extracted ring runs at about three quarters of the schematic because each ring node reaches ten rows of this floorplan (doc/failures/dco-layout-reach.md), and the duty moves from 51.4% to 57.6% at tt, -40 C. The IP's configuration therefore still simulates the schematic DCO, its schematic keeps the estimated wire loads, and the model and loop benches have not been run on the drawn DCO. `doc/plots/dco_layout.png` shows the drawing.
 
 ## Using it
 
