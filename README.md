@@ -105,7 +105,7 @@ These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with
 |---|---|---|---|---|
 | fmin (output_low) | 0.274 / 0.314 GHz | 0.221 / 0.252 GHz | 0.352 / 0.402 GHz | at most 0.5 GHz |
 | fmax (output_high) | 0.925 / 1.003 GHz | 0.768 / 0.849 GHz | 1.155 / 1.207 GHz | at least 0.8 GHz |
-| least band overlap (band_overlap) | 80.3 / 83.8% | 68.7% / 50.4% | 85.8 / 87.7% | at least 20% |
+| least band overlap (band_overlap) | 80.3 / 83.8% | 68.7 / 50.4% | 85.8 / 87.7% | at least 20% |
 | fine span at 0.75 GHz (dco_fine_span) | 4.59 / 5.29 band steps | not measured / 5.01 | 7.45 / 7.03 | at least 3 |
 | duty near 0.8 GHz (dco_duty) | 57.6 / 54.1% | not measured / 57.1% | 54.8 / 52.9% | 48.5 to 51.5% |
 
