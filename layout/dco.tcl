@@ -44,10 +44,10 @@ proc spines {args} {
     global spine_x spine_count pitch quiet
     foreach net $args {
         set spaced [expr {[lsearch $quiet $net] >= 0}]
-        if {$spaced} {incr spine_count}
+        if {$spaced} {incr spine_count 2}
         set spine_x($net) [expr {0.6 + $spine_count * $pitch}]
         incr spine_count
-        if {$spaced} {incr spine_count}
+        if {$spaced} {incr spine_count 2}
     }
 }
 
@@ -259,7 +259,7 @@ proc row_end {} {
     set previous_quiet 0
     foreach net $order {
         set spaced [expr {[lsearch $quiet $net] >= 0}]
-        if {$spaced && !$previous_quiet && $y > $row_top + 0.8} {set y [expr {$y + $pitch}]}
+        if {$spaced && !$previous_quiet && $y > $row_top + 0.8} {set y [expr {$y + 2 * $pitch}]}
         set previous_quiet $spaced
         set xs {}
         foreach item $stubs {
@@ -283,7 +283,7 @@ proc row_end {} {
         }
         set xs [lsort -real $xs]
         rect metal4 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
-        set y [expr {$y + ($spaced ? 2 : 1) * $pitch}]
+        set y [expr {$y + ($spaced ? 3 : 1) * $pitch}]
     }
     set row_y [expr {$y + 1.0}]
 }
@@ -365,7 +365,7 @@ mos ring_reset pfet 0.42 0.15 1 {d ring1 g en s vreg b vreg}
 foreach k {1 2 3} {
     lappend stage_x $cursor
     mos starve_switch$k nfet 5 0.15 8 [list d switch$k g en s vstarve b vss]
-    set cursor [expr {[lindex $stage_x end] + 32.0}]
+    set cursor [expr {[lindex $stage_x end] + 16.0}]
 }
 row_end
 
@@ -398,11 +398,16 @@ foreach k {1 2 3} {
     row_end
 }
 
-# Fine bank, MOS capacitors on every ring node
+# Fine bank, MOS capacitors on every ring node. The schematic's 0.6 um units are drawn
+# as fingers of up to 4.8 um with the same gate area, which makes the row a fifth as
+# wide and so shortens the ring node's track and gate straps.
 foreach k {1 2 3} {
     row_begin
     foreach bit {7 6 5 4 3 2 1 0} {
-        mos fine_cap${k}_$bit nfet 0.6 0.15 [expr {1 << $bit}] [list sd fine$bit g ring$k b vss]
+        set units [expr {1 << $bit}]
+        set fingers [expr {max($units / 8, 1)}]
+        set width [expr {0.6 * $units / $fingers}]
+        mos fine_cap${k}_$bit nfet $width 0.15 $fingers [list sd fine$bit g ring$k b vss]
     }
     row_end
 }
@@ -437,18 +442,18 @@ row_end
 row_begin
 mos latch_set_p pfet 2 0.15 1 {d latch g set_b s vdd b vdd}
 mos latch_hold_p pfet 2 0.15 1 {d latch g latch_b s vdd b vdd}
-mos latch_set_n nfet 2 0.15 1 {d latch g set_b s latch_stack b vss}
-mos latch_hold_n nfet 2 0.15 1 {d latch_stack g latch_b s vss b vss}
+mos latch_set_n nfet 4 0.15 1 {d latch g set_b s latch_stack b vss}
+mos latch_hold_n nfet 4 0.15 1 {d latch_stack g latch_b s vss b vss}
 mos latch_reset_p pfet 2 0.15 1 {d latch_b g reset_b s vdd b vdd}
 mos latch_back_p pfet 2 0.15 1 {d latch_b g latch s vdd b vdd}
-mos latch_reset_n nfet 2 0.15 1 {d latch_b g reset_b s latch_b_stack b vss}
-mos latch_back_n nfet 2 0.15 1 {d latch_b_stack g latch s vss b vss}
-mos drive_b_p pfet 2 0.15 1 {d drive_b g latch s vdd b vdd}
-mos drive_b_n nfet 1 0.15 1 {d drive_b g latch s vss b vss}
+mos latch_reset_n nfet 4 0.15 1 {d latch_b g reset_b s latch_b_stack b vss}
+mos latch_back_n nfet 4 0.15 1 {d latch_b_stack g latch s vss b vss}
+mos drive_b_p pfet 4 0.15 1 {d drive_b g latch s vdd b vdd}
+mos drive_b_n nfet 2 0.15 1 {d drive_b g latch s vss b vss}
 mos drive_b_keep_p pfet 1 0.15 1 {d drive_b g drive s vdd b vdd}
 mos drive_b_keep_n nfet 0.5 0.15 1 {d drive_b g drive s vss b vss}
-mos drive_p pfet 2 0.15 1 {d drive g latch_b s vdd b vdd}
-mos drive_n nfet 1 0.15 1 {d drive g latch_b s vss b vss}
+mos drive_p pfet 4 0.15 1 {d drive g latch_b s vdd b vdd}
+mos drive_n nfet 2 0.15 1 {d drive g latch_b s vss b vss}
 mos drive_keep_p pfet 1 0.15 1 {d drive g drive_b s vdd b vdd}
 mos drive_keep_n nfet 0.5 0.15 1 {d drive g drive_b s vss b vss}
 mos output_p pfet 3 0.15 1 {d out g drive_b s vdd b vdd}
