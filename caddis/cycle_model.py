@@ -17,7 +17,29 @@ from caddis import design
 
 FRACTION = 4096
 LINE_CELLS = 28
-SETTLE_BAND_S = 100e-12
+
+
+def mash_errors(n, cycles, seed=0xACE1):
+    """The modulator's accumulated error at each reference edge in 1/65536 DCO period, as
+    rtl/mash11.sv forms q_acc, with the pseudo-random LSB on a non-zero fraction."""
+    fraction = round((n - int(n)) * 65536)
+    first = second = 0
+    lfsr = seed
+    errors = []
+    for _ in range(cycles):
+        dither = int(fraction != 0 and lfsr & 1)
+        total1 = first + fraction + dither
+        total2 = second + first
+        errors.append(65536 - first if total2 >> 16 else -first)
+        first, second = total1 & 0xFFFF, total2 & 0xFFFF
+        lfsr = (lfsr >> 1) ^ (0xB400 if lfsr & 1 else 0)
+    return np.array(errors)
+
+
+def cancellation(q_acc, kc_code):
+    """The filter's cancellation in half LSB: kc rounded to 4.4 times q_acc to 1/256 period."""
+    short = min(255, (kc_code >> 4) + ((kc_code >> 3) & 1))
+    return (short * (int(q_acc) >> 8) + 1024) >> 11
 
 
 def tdc_word(error_s, step_s, offset_s=0.0):
@@ -72,12 +94,18 @@ class Filter:
 
 
 def settling_run(kdco_hz, step_s, fine_offset, phase_s, hold_cycles, gear_cycles, cycles, f_out=7.5e8,
-                 tdc_offset_s=0.0, lock_fine=128):
+                 tdc_offset_s=0.0, lock_fine=128, n=None, registers=None):
     """Averaged phase error (s) at each reference edge and the fine code, for a start held at
-    lock_fine + fine_offset for hold_cycles, then acquisition with the gear for gear_cycles."""
-    kp, ki = design.loop_gains(kdco_hz, step_s, f_out)
-    kp_code, ki_code = design.gain_registers(kp, ki)
+    lock_fine + fine_offset for hold_cycles, then acquisition with the gear for gear_cycles.
+
+    With n, the TDC reads the error plus the modulator's accumulated error at that N, and the
+    filter takes off its cancellation, so the line's steps fall where the pattern puts them.
+    registers gives kp and ki codes in place of the designed ones.
+    """
+    kp_code, ki_code = registers or design.gain_registers(*design.loop_gains(kdco_hz, step_s, f_out))
     loop_filter = Filter(kp_code, ki_code, lock_fine + fine_offset)
+    pattern = mash_errors(n, cycles) if n is not None else np.zeros(cycles, dtype=int)
+    kc_code = design.cancellation_register(step_s, f_out / design.F_REF) if n is not None else 0
     registered = 0
     error = phase_s
     errors, codes = [], []
@@ -85,14 +113,17 @@ def settling_run(kdco_hz, step_s, fine_offset, phase_s, hold_cycles, gear_cycles
         acquiring = cycle >= hold_cycles
         gear = acquiring and cycle < hold_cycles + gear_cycles
         fine = loop_filter.clock(registered, gear, hold=not acquiring)
-        registered = tdc_word(error, step_s, tdc_offset_s) if acquiring else 0
+        registered = 0
+        if acquiring:
+            sampled = error + pattern[cycle] / 65536 / f_out
+            registered = tdc_word(sampled, step_s, tdc_offset_s) - cancellation(pattern[cycle], kc_code)
         errors.append(error)
         codes.append(fine)
         error -= (fine - lock_fine) * kdco_hz / f_out * design.T_REF
     return np.array(errors), np.array(codes), kp_code, ki_code
 
 
-def settle_time(errors, band_s=SETTLE_BAND_S):
+def settle_time(errors, band_s=design.SETTLE_BAND_S):
     """Time from the first edge to the cycle after which the error stays within band_s of zero."""
     outside = np.nonzero(np.abs(errors) > band_s)[0]
     if outside.size == 0:

@@ -9,6 +9,10 @@ F_REF = 100e6
 T_REF = 1 / F_REF
 BANDWIDTH = 1e6
 
+# settled: the output's time error, averaged over each reference cycle, within this band of its
+# final mean for the rest of the run
+SETTLE_BAND_S = 100e-12
+
 # Reference cycles from a phase error to the fine code's first effect on the divider edge beyond
 # the DCO's own cycle: the sampling edge, the registered TDC word and the filter's three stages
 LOOP_DELAY_CYCLES = 4

@@ -41,7 +41,6 @@ Q_DELAY = 2
 
 LONG_STEP_S = 1.5e-9
 SETTLE_STOP_US = 2.4
-SETTLE_BAND_S = 100e-12
 SETTLE_PHASE_S = 2e-9
 LOCK_STEP_S = 1e-9
 STEP_STOP_US = 1.05
@@ -57,6 +56,9 @@ SNAPSHOT_SPACING_S = 3e-9
 SNAPSHOT_CANDIDATES = 5
 SNAPSHOT_TRIES = 4
 SNAPSHOT_TOLERANCE_CODES = 3
+# At ff the core's DCO wanders by about 3 MHz over some 60 ns, so a frequency read over 20 ns
+# could be six codes off and the aim took four tries. The frequency is read over 120 ns.
+SNAPSHOT_FREQUENCY_S = 120e-9
 LONG_STOP_US = 2.6
 LOR_EDGES = 4
 LOR_PERIODS = 10
@@ -265,7 +267,7 @@ def logic_parameters(blocks, fine_start, gear_cycles, hold_cycles=0):
     }
 
 
-def presets_for(blocks, fine_start, measured=None):
+def presets_for(blocks, fine_start, measured=None, linear=False):
     """Codes and the behavioural blocks' fit.
 
     The behavioural DCO follows the fitted period law at the held range. With measured, a
@@ -273,8 +275,11 @@ def presets_for(blocks, fine_start, measured=None):
     at that code. It takes no vreg term: it draws the ring's mean current, which leaves the
     regulator wandering by several mV over microseconds where the real ring does not, and at
     the measured sensitivity that wander would move the model's frequency by megahertz.
+    With linear, every fine bit takes the law's mean code step instead of its own weight.
     """
     law = blocks["law"]
+    if linear:
+        law = {name: value for name, value in law.items() if name != "fine_weights"}
     range_code, band = int(blocks["range_075"]), int(blocks["band_075"])
     factor = law["range_factors"][range_code]
     if measured is not None:
@@ -289,10 +294,10 @@ def presets_for(blocks, fine_start, measured=None):
             "coarse": int(blocks["coarse_code"])}
 
 
-def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0, measured=None):
+def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0, measured=None, linear=False):
     """Build the logic (and the behavioural models where the step has any) into the run folder."""
     parameters = logic_parameters(blocks, fine_start, gear_cycles, hold_cycles)
-    presets = presets_for(blocks, fine_start, measured)
+    presets = presets_for(blocks, fine_start, measured, linear)
     parameters["OUT_INVERT"], parameters["OUT_INVERT_EXT"] = inversion_masks(presets)
     build_logic(folder, parameters)
     if not all(STEPS[step].values()):
@@ -300,11 +305,13 @@ def prepare_logic(folder, step, blocks, fine_start, gear_cycles, hold_cycles=0, 
     return presets
 
 
-def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial="", ref_edges=None, step_time=STEP_TIME):
+def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial="", ref_edges=None, step_time=STEP_TIME,
+            operating_point=False):
     """The closed-loop deck: IP top level, reference through a pad driver, supply and probes.
 
     The logic's outputs start at their preset levels (see inversion_masks), so the operating
-    point already sees the preset codes and enables.
+    point already sees the preset codes and enables. With operating_point, the deck solves the
+    operating point alone and writes every node to operating_point.raw.
     """
     choice = STEPS[step]
     includes = [ROOT / "netlist" / "drivers.spice"]
@@ -327,6 +334,24 @@ def ip_deck(corner, step, presets, stop_s, ref_delay_s, nodes, initial="", ref_e
             points.append(f"{rise:.6e} 0 {rise + 50e-12:.6e} {{vdd}} {rise + 0.5 * T_REF:.6e} {{vdd}} "
                           f"{rise + 0.5 * T_REF + 50e-12:.6e} 0")
         reference = "pwl(" + " ".join(points) + ")"
+    analysis = f""".tran {step_time:.4g} {stop_s:.6g}
+.control
+{osdi}save {probes}
+run
+wrdata waves.txt {probes}
+rusage all
+.endc
+.end"""
+    if operating_point:
+        # op ignores the .ic card, so a transient of one short step gives its initial solution
+        analysis = f""".tran 1e-13 1e-13
+.control
+{osdi}set filetype=ascii
+run
+write operating_point.raw
+rusage all
+.endc
+.end"""
     return f"""caddis-clock closed loop, {step}, corner {corner.name}
 .include {corner.header}
 {corner.cell_includes()}
@@ -350,14 +375,7 @@ cload clk_out 0 200f
 {initial}
 
 {SIM_OPTIONS}
-.tran {step_time:.4g} {stop_s:.6g}
-.control
-{osdi}save {probes}
-run
-wrdata waves.txt {probes}
-rusage all
-.endc
-.end
+{analysis}
 """
 
 
@@ -428,12 +446,13 @@ def snapshot_core(presets, restart=False, bias_at_start=False):
 
 def snapshot_deck(corner, presets, instants, after_s, initial="", bias_at_start=False, operating_point=False):
     """A run of the core from its operating point with the ring enabled (or from an earlier
-    snapshot's .ic card), kept from 35 ns before the first candidate instant to after_s past the
-    last. PWL corners put a time point on each candidate instant. With operating_point, the
+    snapshot's .ic card), kept from SNAPSHOT_FREQUENCY_S before the first candidate instant to
+    after_s past the last. PWL corners put a time point on each candidate instant. With operating_point, the
     deck solves the operating point alone."""
     includes = "\n".join(f".include {ROOT / 'netlist' / name}" for name in ("drivers.spice", "divider.spice"))
     corners = " ".join(f"{instant:.6e} 0" for instant in instants)
-    analysis = f""".tran {STEP_TIME:.4g} {instants[-1] + after_s:.6e} {max(0.0, instants[0] - 35e-9):.6e}
+    kept = max(0.0, instants[0] - SNAPSHOT_FREQUENCY_S - 5e-9)
+    analysis = f""".tran {STEP_TIME:.4g} {instants[-1] + after_s:.6e} {kept:.6e}
 .control
 set filetype=ascii
 save all
@@ -468,8 +487,8 @@ def take_snapshot(corner, presets, folder, lead_s, start=None):
     The reference in the next run must have an edge before the divider's first edge, or the
     PFD takes that divider edge against no reference edge. Candidates 3 ns apart, over more
     than a divider period, always hold one such instant. Returns the .ic card, the nodes, the
-    time from the instant to that divider edge, the DCO's frequency over the 20 ns before the
-    instant, vreg and the CPU seconds.
+    time from the instant to that divider edge, the DCO's frequency over the SNAPSHOT_FREQUENCY_S
+    before the instant, vreg and the CPU seconds.
     """
     initial = ""
     last = SNAPSHOT_US * 1e-6
@@ -513,10 +532,31 @@ def take_snapshot(corner, presets, folder, lead_s, start=None):
         "nodes": nodes,
         "card": snapshot.ic_card(nodes, SNAPSHOT_LEAVE_OUT),
         "divider_after_s": float(after),
-        "frequency_hz": measure.mean_frequency(dco[(dco <= chosen) & (dco >= chosen - 20e-9)]),
+        "frequency_hz": measure.mean_frequency(dco[(dco <= chosen) & (dco >= chosen - SNAPSHOT_FREQUENCY_S)]),
         "vreg_v": nodes["v(xpll.vreg)"],
         "cpu_s": cpu,
     }
+
+
+# sources and the logic's output bridges drive these nodes of the IP deck
+IP_LEAVE_OUT = (r"vdd", r"ref_raw", r"good_raw", r"bypass_raw", r"xpll\.b_\w+")
+
+
+def ip_operating_point(corner, blocks, folder, taken):
+    """The whole IP's operating point from the snapshot's card, as a card of every node.
+
+    Each restart of the IP on transistors spent one to two CPU-minutes at ff solving the same
+    operating point (dynamic gmin stepping fails there and true gmin stepping follows), so it
+    is solved once, and the probe, step and lor runs hold every node at it.
+    """
+    presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"], 0)
+    _, cpu = spice.run_ngspice(ip_deck(corner, "transistors", presets, 0, 0, [], taken["card"], operating_point=True),
+                               folder, "operating_point")
+    names, values = snapshot.read_raw(folder / "operating_point.raw")
+    if names[0] != "time" or values[0, 0] != 0:
+        raise LoopError("the IP's operating point run does not start at time 0")
+    nodes = {name: float(values[0, column]) for column, name in enumerate(names) if name.startswith("v(")}
+    return snapshot.ic_card(nodes, IP_LEAVE_OUT), cpu
 
 
 def pad_delay(corner, step, presets, folder):
@@ -538,7 +578,7 @@ def fine_codes(time, bits, sample_times, level):
     return code
 
 
-def settling_analysis(folder, vdd, start_cycle=0, settle_band=SETTLE_BAND_S):
+def settling_analysis(folder, vdd, start_cycle=0, settle_band=design.SETTLE_BAND_S):
     """Settling, time error over the last microsecond, and the start's phase error.
 
     The output's time error against the ideal 0.75 GHz grid, averaged over each reference
@@ -568,12 +608,14 @@ def settling_analysis(folder, vdd, start_cycle=0, settle_band=SETTLE_BAND_S):
     end = time[-1]
     last = out_edges[out_edges >= end - 1e-6]
     tie = measure.time_error(last, 1 / F_TARGET)
+    acquiring = out_edges[out_edges >= cycles[start_cycle]]
     samples = ref_edges[ref_edges + 5e-9 < end] + 5e-9
     codes = fine_codes(time, signals[5:13], samples, level)
     running = vreg[time >= end - 1e-6].mean()
     return {
         "settle_us": settled_s * 1e6,
         "tie_pp_ps": measure.peak_to_peak(tie) * 1e12,
+        "acquired_tie_pp_ps": measure.peak_to_peak(measure.time_error(acquiring, 1 / F_TARGET)) * 1e12,
         "initial_phase_error_ns": initial * 1e9,
         "final_frequency_ghz": measure.mean_frequency(last) / 1e9,
         "final_fine_code": float(codes[samples >= end - 1e-6].mean()),
@@ -762,7 +804,10 @@ def settling_run(corner, blocks, folder, taken, step="settling"):
         fine_start = int(blocks["fine_075"]) + sign * FINE_OFFSET
     drift = T_REF * FINE_OFFSET * blocks["kdco_mhz"] * 1e6 / F_TARGET
     hold = math.ceil(SETTLE_PHASE_S / drift)
-    presets = prepare_logic(folder, step, blocks, fine_start, GEAR_CYCLES, hold)
+    # The DCO model takes the law's mean code step on every fine bit. The fit's own bit weights
+    # are not good enough in the low bits: at ff it gave bit 0 four times its measured step, the
+    # law ran backwards from code 139 to 140 beside the lock code, and the loop hunted by 200 ps.
+    presets = prepare_logic(folder, step, blocks, fine_start, GEAR_CYCLES, hold, linear=True)
     pattern = snapshot_nodes(step)
     initial = ""
     if pattern is not None:
@@ -781,20 +826,28 @@ def lock_snapshot(corner, blocks, folder, fine_offset, step_s):
 
     The DCO in the IP does not run exactly where its tuning law puts it, so the snapshot is
     retaken with the fine code moved until the core runs within SNAPSHOT_TOLERANCE_CODES fine
-    steps of 0.75 GHz (fine_offset codes away from that where asked). A retake that ran only
-    0.3 us after the code change read the frequency up to 3 MHz away from a settled run, so
-    each retake runs SNAPSHOT_RETAKE_US.
+    steps of 0.75 GHz (fine_offset codes away from that where asked). Each retake runs
+    SNAPSHOT_RETAKE_US, so that the regulator takes the new load. From the second try on, the
+    gain is the core's own between its last two tries, where that lies within a factor of two
+    of the fitted gain.
     """
     kdco = blocks["kdco_mhz"] * 1e6
     fine_lock = int(blocks["fine_075"])
     lead = 3e-9 + step_s
     cpu = 0.0
     taken = None
+    tried = []
     for attempt in range(SNAPSHOT_TRIES):
         presets = presets_for(blocks, fine_lock + fine_offset)
         taken = take_snapshot(corner, presets, folder / f"snapshot{attempt}", lead, taken and taken["nodes"])
         cpu += taken["cpu_s"]
-        correction = round((F_TARGET + fine_offset * kdco - taken["frequency_hz"]) / kdco)
+        tried.append((fine_lock, taken["frequency_hz"]))
+        gain = kdco
+        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
+            measured = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+            if 0.5 <= measured / kdco <= 2:
+                gain = measured
+        correction = round((F_TARGET + fine_offset * gain - taken["frequency_hz"]) / gain)
         if abs(correction) <= SNAPSHOT_TOLERANCE_CODES:
             break
         fine_lock += correction
@@ -925,9 +978,17 @@ def model_step_run(corner, blocks, folder, taken, probe_hz, step_s=LOCK_STEP_S):
     return figures
 
 
-def model_and_lor_runs(corner, blocks, folder, taken, probing):
+def restarted_probe(corner, blocks, folder, taken):
+    """The IP's operating point from the snapshot, then the probe from it. Returns the probe's
+    figures and the snapshot with the card of every IP node, which the step and lor runs take."""
+    card, cpu = ip_operating_point(corner, blocks, folder / "operating_point", taken)
+    restarted = dict(taken, card=card, operating_point_cpu_s=cpu)
+    return ip_probe(corner, blocks, folder / "probe", restarted), restarted
+
+
+def model_and_lor_runs(corner, blocks, folder, probing):
     """The model's step run at the IP probe's frequency, then the loss-of-reference run."""
-    probe_hz, pad, _ = probing.result()
+    (probe_hz, pad, _), taken = probing.result()
     blocks = dict(blocks, pad_delay_s=pad)
     try:
         model_figures = model_step_run(corner, blocks, folder / "model", taken, probe_hz)
@@ -938,8 +999,8 @@ def model_and_lor_runs(corner, blocks, folder, taken, probing):
     return model_figures, model_failure, lor_figures
 
 
-def probed_step_run(corner, blocks, folder, taken, probing):
-    probe_hz, pad, _ = probing.result()
+def probed_step_run(corner, blocks, folder, probing):
+    (probe_hz, pad, _), taken = probing.result()
     return step_run(corner, dict(blocks, pad_delay_s=pad), folder, taken, probe_hz)
 
 
@@ -1050,13 +1111,13 @@ def main(argv=None):
             return 0 if settled else 1
 
         taken = lock_snapshot(corner, blocks, folder / "step", 0, LOCK_STEP_S)
-        # three processes at most: the settling run, the probe and then the step run, and the
-        # model and lor runs once the probe has ended
+        # three processes at most: the settling run, the IP's operating point, the probe and
+        # then the step run, and the model and lor runs once the probe has ended
         with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
             settling = pool.submit(settling_run, corner, blocks, folder / "settling", taken)
-            probing = pool.submit(ip_probe, corner, blocks, folder / "probe", taken)
-            stepping = pool.submit(probed_step_run, corner, blocks, folder / "step", taken, probing)
-            others = pool.submit(model_and_lor_runs, corner, blocks, folder, taken, probing)
+            probing = pool.submit(restarted_probe, corner, blocks, folder, taken)
+            stepping = pool.submit(probed_step_run, corner, blocks, folder / "step", probing)
+            others = pool.submit(model_and_lor_runs, corner, blocks, folder, probing)
             concurrent.futures.wait([settling, probing, stepping, others])
     except (spice.SpiceError, design.DesignError, measure.MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)
@@ -1092,11 +1153,13 @@ def main(argv=None):
                                                 "vreg_excursion_mv", "run_us", "cpu_min"))
         total += settle_figures["cpu_min"]
     if probed:
-        probe_hz, pad_delay_s, probe_cpu = probed
-        print(f"IP probe: every block on transistors from the snapshot, no reference edge, {corner.name}")
+        (probe_hz, pad_delay_s, probe_cpu), restarted = probed
+        print(f"IP probe: every block on transistors from the IP's operating point at the snapshot, no reference "
+              f"edge, {corner.name}")
         print(f"probe_ghz = {probe_hz / 1e9:.6g}\nprobe_pad_delay_ps = {pad_delay_s * 1e12:.6g}\n"
-              f"probe_cpu_min = {probe_cpu / 60:.6g}")
-        total += probe_cpu / 60
+              f"probe_cpu_min = {probe_cpu / 60:.6g}\n"
+              f"operating_point_cpu_min = {restarted['operating_point_cpu_s'] / 60:.6g}")
+        total += (probe_cpu + restarted["operating_point_cpu_s"]) / 60
     print(f"snapshot_ghz = {taken['frequency_hz'] / 1e9:.6g}\nsnapshot_vreg_v = {taken['vreg_v']:.6g}\n"
           f"fine_lock = {taken['fine_lock']}\nsnapshot_tries = {taken['tries']}\n"
           f"snapshot_cpu_min = {taken['cpu_s'] / 60:.6g}")
@@ -1154,17 +1217,24 @@ def main(argv=None):
     for failure in failures:
         print(f"loop: {failure}", file=sys.stderr)
 
-    # a lock figure only from a settling run that left a whole microsecond after settling
     if settle_figures is None:
-        return 1
-    if not settled_with_hold(settle_figures):
-        print(f"loop: settling run not settled {settle_figures['settle_us']:.2f} us into "
-              f"{settle_figures['run_us']:.2f} us", file=sys.stderr)
         return 1
     if abs(settle_figures["initial_phase_error_ns"]) < 1:
         print("loop: the settling run started with less than 1 ns of phase error", file=sys.stderr)
         return 1
-    print(f"tie_pp_ps = {settle_figures['tie_pp_ps']:.6g}")
+
+    # The lock figure is the last microsecond only where the run settled a whole microsecond
+    # before its end. Otherwise it is the time error over the whole run from the start of
+    # acquisition, which holds the pull-in, so the lock rows fail on a measured figure while the
+    # step and lor figures still count.
+    if settled_with_hold(settle_figures):
+        print(f"tie_pp_ps = {settle_figures['tie_pp_ps']:.6g}")
+    else:
+        print(f"settling run not settled {settle_figures['settle_us']:.2f} us into {settle_figures['run_us']:.2f} us: "
+              f"tie_pp_ps over the whole run from the start of acquisition")
+        print(f"tie_pp_ps = {settle_figures['acquired_tie_pp_ps']:.6g}")
+        print(f"loop: settling run not settled {settle_figures['settle_us']:.2f} us into "
+              f"{settle_figures['run_us']:.2f} us", file=sys.stderr)
     return 1 if failures else 0
 
 

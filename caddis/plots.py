@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caddis import loop, measure
+from caddis import design, loop, measure
 
 
 def read_responses(path):
@@ -70,7 +70,7 @@ def lock_transient(folder, vdd, title, path):
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=100)
     upper.plot(cycles[:-1] * 1e6, means * 1e9, color="C0")
-    upper.axhspan(-loop.SETTLE_BAND_S * 1e9, loop.SETTLE_BAND_S * 1e9, color="0.9", zorder=0)
+    upper.axhspan(-design.SETTLE_BAND_S * 1e9, design.SETTLE_BAND_S * 1e9, color="0.9", zorder=0)
     upper.set_ylabel("output time error (ns)")
     upper.set_title(title, fontsize=9)
     lower.step(samples * 1e6, codes, where="post", color="C1")

@@ -224,3 +224,44 @@ def test_operating_point_failed_only_without_a_later_stepping():
     assert not loop.operating_point_failed("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
                                            "Note: True gmin stepping completed\n")
     assert not loop.operating_point_failed("Warning: Dynamic gmin stepping failed\nNote: Source stepping completed\n")
+
+
+def write_settling_waves(folder, error, stop_s=1.4e-6, step_s=60e-12):
+    """Synthetic settling-run waves: reference edges every 10 ns from 1 ns, and clk_out on the
+    0.75 GHz grid delayed by error(time), as sines sampled every step_s."""
+    time = np.arange(0, stop_s, step_s)
+    ref = 0.9 + 0.9 * np.sin(2 * np.pi * (time - 1e-9) / 10e-9)
+    out = 0.9 + 0.9 * np.sin(2 * np.pi * 0.75e9 * (time - error(time)))
+    constant = np.full_like(time, 1.5)
+    columns = [ref, ref, out, constant, constant] + [np.full_like(time, 1.8 * (bit == 7)) for bit in range(7, -1, -1)]
+    assert len(columns) == len(loop.BASE_NODES)
+    np.savetxt(folder / "waves.txt", np.column_stack([part for column in columns for part in (time, column)]),
+               fmt="%.6e")
+
+
+def test_settling_analysis_times_the_settling_and_both_time_errors(tmp_path):
+    def decaying(time, sign=1):
+        return sign * 2e-9 * np.exp(-np.clip(time - 100e-9, 0, None) / 50e-9)
+
+    write_settling_waves(tmp_path, decaying)
+    figures = loop.settling_analysis(tmp_path, 1.8, start_cycle=10)
+    # within 100 ps once 2 ns exp(-t / 50 ns) has fallen by 20, 150 ns after the decay starts
+    assert 0.23 < figures["settle_us"] < 0.28
+    assert figures["tie_pp_ps"] < 20
+    assert 1900 < figures["acquired_tie_pp_ps"] < 2100
+    assert 1.6 < figures["initial_phase_error_ns"] < 2.0
+    assert loop.settled_with_hold(figures)
+
+    write_settling_waves(tmp_path, lambda time: decaying(time, -1))
+    assert -2.0 < loop.settling_analysis(tmp_path, 1.8, start_cycle=10)["initial_phase_error_ns"] < -1.6
+
+
+def test_settling_analysis_finds_a_wander_that_never_settles(tmp_path):
+    write_settling_waves(tmp_path, lambda time: 150e-12 * np.sin(2 * np.pi * time / 0.5e-6))
+    figures = loop.settling_analysis(tmp_path, 1.8, start_cycle=10)
+    assert figures["settle_us"] == float("inf")
+    assert not loop.settled_with_hold(figures)
+    assert 280 < figures["acquired_tie_pp_ps"] < 320
+    (tmp_path / "waves.txt").write_text("0 1 0\n")
+    with pytest.raises(Exception):
+        loop.settling_analysis(tmp_path, 1.8)
