@@ -4,8 +4,10 @@
 
 The filter follows rtl/loop_filter.sv: mid-rise error in half LSB, gain products registered
 with the gear (which the filter takes a cycle late), integrator and fine word in 1/4096 code
-with a first-order dither, and the gear's release share on the edge where the gear drops. The DCO is linear in its fine code and
-the TDC reads the phase error after an ideal cancellation of the modulator's pattern.
+with a first-order dither, and the gear's release share on the edge where the gear drops. The DCO
+is linear in its fine code. The TDC reads the phase error after an ideal cancellation of the
+modulator's pattern, or, given N, the error with the pattern on it less the filter's own
+cancellation.
 """
 
 import argparse

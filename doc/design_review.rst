@@ -573,3 +573,53 @@ arithmetic beside them. Each row is a case found there.
      - The core releases fast_start 2.3 us after en_bias, as the sequencer does
        (doc/failures/loop-snapshot-final-dco-ss.md).
      - The loop bench at ss (tie_pp_ps 77.1 ps, snapshot at 749.9 MHz after two retakes).
+
+Loop bench at ff and its cost
+-----------------------------
+
+The loop bench's settling run at ff was studied from the waveforms of the clean-clone CI run and
+of reruns from its snapshot, and the bench's cost was read run by run. Each row is a case found
+there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ff the settling run's averaged time error wandered between -40 and +158 ps to the
+       end of its 2.4 us, so it never settled by the 100 ps test. The DCO model's law ran
+       backwards from fine code 139 to 140 beside the lock code, because the tuning fit gave
+       bit 0 four times the step measured for it alone.
+     - Leaves every loop row without a figure at ff
+     - The settling run's DCO model takes the law's mean code step on every fine bit
+       (doc/failures/loop-settling-ff-fine-law.md). The model bench keeps the bit weights.
+     - The loop bench at ff (settled 1.25 us, tie_pp_ps 146.2 ps).
+   * - A settling run that did not settle made the bench exit with an error, which voided the
+       step and lor figures at that corner as well.
+     - Hides met rows
+     - Where the run is measured but not settled, the bench prints tie_pp_ps over the whole
+       run from the start of acquisition, so the lock rows fail on a measured figure and the
+       others count. A run that stops or cannot be measured still fails the bench.
+     - The unit tests of settling_analysis with a settled and a wandering record.
+   * - At ff the snapshot took four tries to come within three fine codes of 0.75 GHz: the
+       core's DCO wanders by about 3 MHz over some 60 ns, and its frequency was read over
+       20 ns.
+     - CI time
+     - The frequency is read over 120 ns, and from the second try on the code is moved by the
+       core's own gain between its last two tries.
+     - snapshot_tries in the loop bench (two at ff).
+   * - The probe, step and lor runs each solved the whole IP's operating point from the
+       snapshot's card, one to two CPU-minutes each at ff, because dynamic gmin stepping fails
+       there.
+     - CI time
+     - The operating point is solved once and the three runs hold every node of the IP at it.
+     - operating_point_cpu_min and the runs' own CPU in the loop bench (1.2, and 1.0, 13.4 and
+       1.9 at ff).
+   * - The loop bench took 50.0 CPU-minutes at ff in the clean-clone CI run against 40.
+     - CI time
+     - The two rows above. The settling run and the step run are still 17.2 and 13.4
+       CPU-minutes at ff.
+     - loop_bench_cpu in the pending list.

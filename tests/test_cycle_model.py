@@ -68,3 +68,25 @@ def test_settle_time_needs_a_settled_end():
     assert cycle_model.settle_time(np.array([1e-9, 0.2e-9, 0.0, 0.0])) == pytest.approx(2 * design.T_REF)
     with pytest.raises(ValueError):
         cycle_model.settle_time(np.array([1e-9, 0.0, 1e-9]))
+
+
+def test_modulator_pattern_at_a_half_and_at_an_integer():
+    pattern = cycle_model.mash_errors(7.5, 8) / 65536
+    assert pattern == pytest.approx([0, -0.5, 0, 0.5, 0, -0.5, 0, 0.5], abs=1e-3)
+    assert not np.any(cycle_model.mash_errors(7.0, 16))
+
+
+def test_cancellation_in_half_lsb_both_signs():
+    # a half period of 1.333 ns over a 200 ps step is 3.33 LSB, 6.67 half LSB
+    kc_code = design.cancellation_register(200e-12, 7.5)
+    assert cycle_model.cancellation(32768, kc_code) == 7
+    assert cycle_model.cancellation(-32768, kc_code) == -7
+    assert cycle_model.cancellation(0, kc_code) == 0
+    assert cycle_model.cancellation(32768, 2 * kc_code) == 13
+
+
+def test_settling_with_the_modulator_pattern():
+    errors, _, _, _ = cycle_model.settling_run(0.49e6, 200e-12, -14, 1.8e-9, 20, 100, 300, tdc_offset_s=30e-12,
+                                               n=7.5)
+    assert cycle_model.settle_time(errors) < 1.3e-6
+    assert np.ptp(errors[200:]) < 100e-12
