@@ -66,10 +66,11 @@ LOR_PERIODS = 10
 # The behavioural divider reads its ratio only once the logic first moves it, so its first edge
 # follows the reference's first falling edge and cannot be placed against the reference. The
 # settling run therefore holds its preset codes until the fine code's offset has moved the phase
-# by SETTLE_PHASE_S, and at ss the offset is above the target instead of below, so the phase
-# error takes both signs over the corners.
+# by SETTLE_PHASE_S. The offset is below the target at every corner. With it above at ss, the
+# hold worked against the first divider edge's own lag of about 1.4 ns and left 0.64 ns of phase
+# error at the start of acquisition.
 SETTLE_REF_DELAY_S = 1.5e-9
-FINE_SIGN = {"ss": 1}
+FINE_SIGN = -1
 
 # transistor cells (True) or behavioural models (False), in the order the loop was brought up
 BLOCKS = ("dco", "divider", "pfd", "tdc", "bias_ldo", "output")
@@ -797,7 +798,7 @@ def settling_run(corner, blocks, folder, taken, step="settling"):
     transistor blocks restarted from the snapshot (taken at that offset where the DCO is on
     transistors), held until the phase has moved by SETTLE_PHASE_S. The settling run has the
     behavioural DCO and divider, fitted to the dco bench, and every other block on transistors."""
-    sign = FINE_SIGN.get(corner.name, -1)
+    sign = FINE_SIGN
     if STEPS[step]["dco"]:
         fine_start = taken["fine_lock"] + sign * FINE_OFFSET
     else:
@@ -1083,7 +1084,7 @@ def main(argv=None):
         if arguments.stage == "bringup":
             taken = None
             if STEPS[arguments.step]["bias_ldo"]:
-                offset = FINE_SIGN.get(corner.name, -1) * FINE_OFFSET if STEPS[arguments.step]["dco"] else 0
+                offset = FINE_SIGN * FINE_OFFSET if STEPS[arguments.step]["dco"] else 0
                 taken = lock_snapshot(corner, blocks, folder / arguments.step, offset, LONG_STEP_S)
             figures = settling_run(corner, blocks, folder / arguments.step, taken, arguments.step)
             print(f"bring-up run, step {arguments.step}: {', '.join(b for b in BLOCKS if STEPS[arguments.step][b]) or 'no'}"
