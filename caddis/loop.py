@@ -448,8 +448,8 @@ def snapshot_core(presets, restart=False, bias_at_start=False):
 def snapshot_deck(corner, presets, instants, after_s, initial="", bias_at_start=False, operating_point=False):
     """A run of the core from its operating point with the ring enabled (or from an earlier
     snapshot's .ic card), kept from SNAPSHOT_FREQUENCY_S before the first candidate instant to
-    after_s past the last. PWL corners put a time point on each candidate instant. With operating_point, the
-    deck solves the operating point alone."""
+    after_s past the last. PWL corners put a time point on each candidate instant. With
+    operating_point, the deck solves the operating point alone."""
     includes = "\n".join(f".include {ROOT / 'netlist' / name}" for name in ("drivers.spice", "divider.spice"))
     corners = " ".join(f"{instant:.6e} 0" for instant in instants)
     kept = max(0.0, instants[0] - SNAPSHOT_FREQUENCY_S - 5e-9)

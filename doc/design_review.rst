@@ -597,6 +597,12 @@ there.
      - The settling run's DCO model takes the law's mean code step on every fine bit
        (doc/failures/loop-settling-ff-fine-law.md). The model bench keeps the bit weights.
      - The loop bench at ff (settled 1.25 us, tie_pp_ps 146.2 ps).
+   * - With the linear fine law, the settling run at ss, which started 16 codes above its
+       target, reached acquisition with 0.64 ns of phase error, because the hold worked
+       against the first divider edge's own lag of about 1.4 ns.
+     - Leaves every loop row without a figure at ss
+     - The start is 16 codes below the target at every corner.
+     - The loop bench at ss (SS_START ns at the start of acquisition).
    * - A settling run that did not settle made the bench exit with an error, which voided the
        step and lor figures at that corner as well.
      - Hides met rows

@@ -233,7 +233,8 @@ def write_settling_waves(folder, error, stop_s=1.4e-6, step_s=60e-12):
     ref = 0.9 + 0.9 * np.sin(2 * np.pi * (time - 1e-9) / 10e-9)
     out = 0.9 + 0.9 * np.sin(2 * np.pi * 0.75e9 * (time - error(time)))
     constant = np.full_like(time, 1.5)
-    columns = [ref, ref, out, constant, constant] + [np.full_like(time, 1.8 * (bit == 7)) for bit in range(7, -1, -1)]
+    columns = [ref, ref, out, constant, constant]
+    columns += [np.full_like(time, 1.8 * (bit == 7)) for bit in range(7, -1, -1)]
     assert len(columns) == len(loop.BASE_NODES)
     np.savetxt(folder / "waves.txt", np.column_stack([part for column in columns for part in (time, column)]),
                fmt="%.6e")

@@ -29,6 +29,8 @@ The second run passed only because the wander happened to stay inside the band a
 
 The settling run's DCO model now takes the law's mean code step on every fine bit, which is also the gain the loop's registers are designed for. The model bench keeps the fitted bit weights, which its fine-bits fault needs to see a reversed bank. How well the block fits measure the low bits stays open there.
 
+The linear law also moved the model's frequency at the start codes. At ss, where the start was 16 codes above the target, the hold then worked against the first divider edge's own lag of about 1.4 ns and left only 0.64 ns of phase error at the start of acquisition, against the 1 ns the bench asks for. The start is now below the target at every corner.
+
 The snapshot's aim was mended beside this. At ff the core's own DCO wanders by about 3 MHz over some 60 ns, which the tuning deck does not show, so a frequency read over 20 ns could be six codes off and the aim took four tries. The frequency is now read over 120 ns before the snapshot instant, and from the second try on the correction uses the core's own gain between its last two tries.
 
 The loop bench at ff with this fix (`signoff sim signoff/caddis.toml loop --corner ff`, schematic) settled 1.25 us into its 2.4 us settling run, with tie_pp_ps 146.2 ps. A wander of about 100 ps peak to peak is left after settling, as the phase crosses the flat steps that the line's quantization and the modulator's pattern at N 7.5 make around the lock point.
