@@ -602,7 +602,7 @@ there.
        against the first divider edge's own lag of about 1.4 ns.
      - Leaves every loop row without a figure at ss
      - The start is 16 codes below the target at every corner.
-     - The loop bench at ss (SS_START ns at the start of acquisition).
+     - The loop bench at ss (2.95 ns at the start of acquisition).
    * - A settling run that did not settle made the bench exit with an error, which voided the
        step and lor figures at that corner as well.
      - Hides met rows

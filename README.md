@@ -84,7 +84,7 @@ These commands cover daily work, run from the project's root. The first runs the
 |---|---|
 | `make model` | fits the behavioural loop to the blocks at typical and runs it from supply_good through calibration, band search, acquisition and lock, then stops and returns the reference (`signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`), about 5 CPU-minutes |
 | `make test` | runs the unit tests of the measurement code (pytest), the logic (Icarus) and the logic's d_cosim wrapper (ngspice and Verilator) |
-| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 37 CPU-minutes over three cores |
+| `make loop` | runs the loop bench at typical (`signoff sim signoff/caddis.toml loop --corner tt`) and prints its figures, about 40 CPU-minutes over three cores |
 | `make loop-long` | runs the single transistor run from a preset start at typical, about 34 CPU-minutes on one core |
 | `make modelcheck` | runs every cell's operating point at tt, ss and ff with ngspice's model check on, in the kit's binned and continuous models, and fails on any model error |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (ss at -40 C, ff at 125 C and 1.71 V, the passives against the transistors, and sf and fs for the dco and bypass benches), judged by `signoff run` on a configuration that `caddis/crossings.py` writes into build/, on `$(JOBS)` cores, for the benches that `CROSSING_BENCHES` names (all by default); its results are in `doc/crossings.md` |
@@ -103,7 +103,7 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | tdc | 1.7 to 3.4 at the temperature ends, 0.7 to 1.0 for a mismatch sample at 25 C | 4 (both temperature ends at both duties), and 10 mismatch samples at tt |
 | bypass | 3.8 to 5.5 | 2 (ref_duty 0.49 and 0.51) |
 | model | 4.7 at tt and 7.0 at ss with the final DCO, each with a repeated run | 3 (N 5.0, 7.5, 8.0) |
-| loop | about 37 over three processes at tt | 1 |
+| loop | about 40 over three processes at tt, 44 at ff | 1 |
 | logic | 0.8 to 0.9 | 1, no corner |
 
 ## Tools
@@ -145,20 +145,23 @@ The bench then compares the phase error at each of the first 100 reference edges
 
 Every closed-loop deck uses ngspice's KLU solver. On a 60 ns piece of the step run at tt it kept the DCO's edges within 25 ps of a run with ten times tighter tolerances, where the default sparse solver drifted by 350 ps, and it is faster. The deck benches use it too, except the ldo bench, whose run at ff stopped at its first time point under KLU (timestep too small on a source branch) and keeps the default solver.
 
-The loop bench's figures, schematic (the model step run is the model). The tt and ss columns come from `signoff sim signoff/caddis.toml loop` on the merged project with the final DCO, the PFD's longer reset, the divider's clk3 keeper and the present logic; the ff column is from a run with the final DCO before those merges and before the snapshot's fast_start release moved to 2.3 us.
+The loop bench's figures, schematic (the model step run is the model). Each column comes from one `signoff sim signoff/caddis.toml loop` at that corner outside CI, with the settling run's linear fine law, the IP's operating point solved once and the snapshot's frequency read over 120 ns. Other runs shared the machine, which made CPU times some 10% longer than on a quiet one: the same settling run at ff took 15.6 and 17.2 CPU-minutes at the same iteration count.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| tie_pp_ps over the last microsecond | 158.5 ps | 77.1 ps | 189.5 ps | 500 ps | settling run, 2.4 us, gear 100 cycles |
-| settled after the start | 1.32 us | 1.17 us | 1.34 us | | settling run |
+| tie_pp_ps over the last microsecond | 125.0 ps | 183.3 ps | 146.2 ps | 500 ps | settling run, 2.4 us, gear 100 cycles |
+| settled after the start | 1.24 us | 1.28 us | 1.25 us | | settling run |
 | count_errors and correction_sign_errors over ten cycles | 0 and 0 | 0 and 0 | 0 and 0 | none | step run |
-| IP probe, and the snapshot's core | 750.02 MHz, 749.78 MHz at fine code 138 | 750.71 MHz, 749.94 MHz at fine code 189 | 747.39 MHz, 751.02 MHz at fine code 135 | | IP probe, snapshot |
-| design_error_pct, model_design_error_pct, model_error_pct | 80.4%, 59.9%, 53.2% | 131.9%, 53.6%, 79.7% | 88.9%, 42.5%, 58.6% | model_error_pct 20% | step run, model step run, designed response |
-| lor_flag_periods and lor_code_change_lsb | 6.81, 0 | 6.76, 0 | 6.76, 0 | 8 periods, none | lor run |
-| analog supply power in the step run | 7.08 mW | 6.20 mW | 7.23 mW | | step run |
-| CPU minutes of the whole bench | 32.6 | 30.3 | 37.7 | 40 | tt and ss: blocks 2.6 and 2.5, snapshot 4.4 and 4.7, settling run 12.3 and 11.4, IP probe 1.7 and 1.3, step run 9.2 and 8.5, model step run 0.5 and 0.5, lor run 2.0 and 1.5 |
+| IP probe, and the snapshot's core | 749.90 MHz, 749.90 MHz at fine code 137 | 752.22 MHz, 750.90 MHz at fine code 192 | 749.64 MHz, 749.53 MHz at fine code 131 | | IP probe, snapshot |
+| snapshot tries | 2 | 3 | 2 | | snapshot |
+| design_error_pct, model_design_error_pct, model_error_pct | 85.0%, 56.0%, 29.4% | 118.2%, 49.8%, 68.8% | 105.6%, 52.1%, 55.7% | model_error_pct 20% | step run, model step run, designed response |
+| lor_flag_periods and lor_code_change_lsb | 6.80, 0 | 6.75, 0 | 6.75, 0 | 8 periods, none | lor run |
+| analog supply power in the step run | 6.99 mW | 6.19 mW | 7.68 mW | | step run |
+| CPU minutes of the whole bench | 40.5 | 43.6 | 44.5 | 40 | see below |
 
-In the clean-clone CI run of the merged project the loop bench stopped at ff because its settling run did not settle by the 100 ps test: the averaged time error overshot to -449 ps, came back within 160 ps by 1.2 us and wandered between -40 and +158 ps to the end of the 2.4 us run with the fine code at 137 to 139. The ff run in the table gave nearly the same trace and passed the test by a few ps, so the run is too short for the slow tail at ff. In that CI run the step run at ff gave 0 count and 0 correction sign errors, the lor run flagged after 6.79 periods, and model_error_pct read 51.7%. In an earlier run with the DCO before its bias filter the same comparison read 137%, 74% and 65%, the IP probe ran 5.3 MHz above 0.75 GHz and was still moving after the restart, and the bench cost 64 CPU-minutes, 27.9 of them in a settling run at 50 time steps a DCO cycle. The model does not follow the transistors' phase step, nor does either follow the design: once the reference starts, the DCO slows by 3.5 MHz at an unchanged code, and the model and the transistors share a tail to about -1.2 ns that the design lacks (doc/failures/loop-model-agreement.md). The step response is plotted in `doc/plots/step_response.png`. At ss the snapshot's core first ran at 571 MHz at the code that the tuning law gives for 0.75 GHz, because fast_start fell 1.5 us after en_bias while the bias block was still settling and the DCO's bias filter kept the unsettled level. fast_start now falls 2.3 us after en_bias, as the sequencer lets it, and the core starts at 720.6 MHz there and reaches 0.75 GHz in two retakes, 71 fine codes above the law's code (doc/failures/loop-snapshot-final-dco-ss.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
+The CPU minutes of each part at tt, ss and ff were: block decks 3.7, 3.7 and 4.2; snapshot 4.8, 5.2 and 5.1; settling run 16.4, 17.2 and 17.2; the IP's operating point 1.2, 1.2 and 1.2; IP probe 1.1, 1.3 and 1.0; step run 11.5, 12.6 and 13.4; model step run 0.5, 0.5 and 0.5; lor run 1.4, 1.8 and 1.9. At most three of the runs go on at once.
+
+In the clean-clone CI run of the merged project the settling run at ff did not settle by the 100 ps test. Its averaged time error wandered between -40 and +158 ps to the end of the 2.4 us run, and the bench's error then voided the step and lor figures at ff as well. The cause was the DCO model's fine law. The tuning fit spreads the law's bend over every bit alike, which at ff gave bit 0 four times its own measured step, so the model ran slower at fine code 140 than at 139, beside the lock code, and the loop hunted between them (doc/failures/loop-settling-ff-fine-law.md). With the law's mean code step on every bit, the settling run at ff settles 1.25 us into the run. In an earlier run with the DCO before its bias filter the model comparison read 137%, 74% and 65%, the IP probe ran 5.3 MHz above 0.75 GHz and was still moving after the restart, and the bench cost 64 CPU-minutes, 27.9 of them in a settling run at 50 time steps a DCO cycle. The model does not follow the transistors' phase step, nor does either follow the design: once the reference starts, the DCO slows by 3.5 MHz at an unchanged code, and the model and the transistors share a tail to about -1.2 ns that the design lacks (doc/failures/loop-model-agreement.md). The step response is plotted in `doc/plots/step_response.png`. At ss the snapshot's core first ran at 571 MHz at the code that the tuning law gives for 0.75 GHz, because fast_start fell 1.5 us after en_bias while the bias block was still settling and the DCO's bias filter kept the unsettled level. fast_start now falls 2.3 us after en_bias, as the sequencer lets it, and the core starts at 720.6 MHz there and reaches 0.75 GHz 71 fine codes above the law's code (doc/failures/loop-snapshot-final-dco-ss.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
