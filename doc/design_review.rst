@@ -596,7 +596,8 @@ there.
      - Leaves every loop row without a figure at ff
      - The settling run's DCO model takes the law's mean code step on every fine bit
        (doc/failures/loop-settling-ff-fine-law.md). The model bench keeps the bit weights.
-     - The loop bench at ff (settled 1.25 us, tie_pp_ps 146.2 ps).
+     - The loop bench at tt, ss and ff (settled 1.24, 1.28 and 1.25 us, tie_pp_ps 125.0,
+       183.3 and 146.2 ps).
    * - With the linear fine law, the settling run at ss, which started 16 codes above its
        target, reached acquisition with 0.64 ns of phase error, because the hold worked
        against the first divider edge's own lag of about 1.4 ns.

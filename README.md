@@ -145,7 +145,7 @@ The bench then compares the phase error at each of the first 100 reference edges
 
 Every closed-loop deck uses ngspice's KLU solver. On a 60 ns piece of the step run at tt it kept the DCO's edges within 25 ps of a run with ten times tighter tolerances, where the default sparse solver drifted by 350 ps, and it is faster. The deck benches use it too, except the ldo bench, whose run at ff stopped at its first time point under KLU (timestep too small on a source branch) and keeps the default solver.
 
-The loop bench's figures, schematic (the model step run is the model). Each column comes from one `signoff sim signoff/caddis.toml loop` at that corner outside CI, with the settling run's linear fine law, the IP's operating point solved once and the snapshot's frequency read over 120 ns. Other runs shared the machine, which made CPU times some 10% longer than on a quiet one: the same settling run at ff took 15.6 and 17.2 CPU-minutes at the same iteration count.
+The loop bench's figures, schematic (the model step run is the model). Each column comes from one `signoff sim signoff/caddis.toml loop` at that corner outside CI, with the settling run's linear fine law, the IP's operating point solved once and the snapshot's frequency read over 120 ns. Other runs shared the machine, which made CPU times some 10% longer than on a quiet one: two settling runs at ff with nearly the same iteration count took 15.6 and 17.2 CPU-minutes.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|

@@ -33,6 +33,6 @@ The linear law also moved the model's frequency at the start codes. At ss, where
 
 The snapshot's aim was mended beside this. At ff the core's own DCO wanders by about 3 MHz over some 60 ns, which the tuning deck does not show, so a frequency read over 20 ns could be six codes off and the aim took four tries. The frequency is now read over 120 ns before the snapshot instant, and from the second try on the correction uses the core's own gain between its last two tries.
 
-The loop bench at ff with this fix (`signoff sim signoff/caddis.toml loop --corner ff`, schematic) settled 1.25 us into its 2.4 us settling run, with tie_pp_ps 146.2 ps. A wander of about 100 ps peak to peak is left after settling, as the phase crosses the flat steps that the line's quantization and the modulator's pattern at N 7.5 make around the lock point.
+The loop bench at ff with this fix (`signoff sim signoff/caddis.toml loop --corner ff`, schematic) settled 1.25 us into its 2.4 us settling run, with tie_pp_ps 146.2 ps. At tt and ss the bench settled at 1.24 and 1.28 us, with 125.0 and 183.3 ps. A wander of about 100 ps peak to peak is left after settling, as the phase crosses the flat steps that the line's quantization and the modulator's pattern at N 7.5 make around the lock point.
 
 Found with the settling run alone at ff (`python3 -m caddis.loop` pieces in the environment of a signoff bench), schematic, from the clean-clone CI run's snapshot.
