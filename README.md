@@ -91,7 +91,7 @@ The model bench's block decks have since been cut to keep a run within 5 CPU-min
 | ff, 8.0 | 15.24 | 3.04 | 6.03 | 2.97 | 1 | 4.96 (5.39 for a run cut at the end of compensation mode, on the decks before the output-stage drivers) |
 
 The CPU time of one deck moved by up to 50% between these runs with the load on the machine: a second run of ff at N 8.0 gave the same figures in 5.48 CPU-minutes, and one of tt at N 8.0 in 5.01.
-No code moved while the reference was away in any of them. On a copy with the planted fault that reverses the fine bits, the bench on these decks fitted the reversed weights (109 ps for fine0 and 0.4 ps for fine7) and did not lock within 22 us at tt and N 7.5, as before.
+No code moved while the reference was away in any of them. On a copy with the planted fault that reverses the fine bits, the bench on these decks fitted the reversed weights (109 ps for fine0 and 0.4 ps for fine7) and did not lock within 22 us at tt and N 7.5, as before. On such a copy of the present project, `signoff sim` of the model bench did not lock within 22 us at tt and N 5.0 or 8.0 (8.7 and 8.9 CPU-minutes), and at ss and N 5.0 it stopped in its tuning fit with four DCO edges in a window that needs five, so the bench still stops there rather than giving a figure. The fault is judged on lock_from_cold_typical, the tt and N 5.0 run of lock_from_cold, because signoff reruns a fault's rows two runs at a time and the nine runs of lock_from_cold took 23 minutes of a CI run.
 
 ## DCO layout
 
