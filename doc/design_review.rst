@@ -393,6 +393,14 @@ what that turned up.
        and the CPU minutes of every run and bench.
      - The CPU table that .ci/run prints, and doc/failures/tdc-bench-cost.md. The whole CI
        has not been rerun after these changes, so ci_time stays pending.
+   * - The clean-clone CI run took 65 minutes, 23 of them in the faults, most of it the
+       fine-bits fault. signoff reruns a fault's row two runs at a time, and lock_from_cold
+       has nine runs, each of 6 to 9 CPU-minutes on a copy that does not lock.
+     - CI misses 60 minutes
+     - The fault is judged on lock_from_cold_typical, lock_from_cold's run at tt and N 5.0,
+       which the spec check shares with lock_from_cold. On a copy with the fault that run
+       gave 22 us, no lock, in 8.7 CPU-minutes.
+     - The fault check of the clean-clone CI run, and the CPU table that .ci/run prints.
    * - While ratio3_held is low the third divider cell gets no clock, its div_eval is
        precharged high and clk3 floats. At ff, 1.71 V and 125 C it leaked past mid-rail in
        about 150 ns and the first period of 8 after ratio 7 counted 4. In the loop at N just
