@@ -630,8 +630,10 @@ DCO layout
      - Breaks dco_reach and output_high at ss on the drawn DCO, where the duty also reads
        60.4% at tt, -40 C
      - Not built yet: the ring and banks need a re-tune in the schematic and the drawing
-       together, or a floorplan with each node's banks beside its stage. The IP's
-       configuration stays on the schematic DCO until then
+       together, or a floorplan with each node's banks beside its stage. Five re-tunes of
+       the range segments with the latch's pull-ups reached 0.810 to 0.825 GHz, but moved the
+       duty, the range search or the vreg step of the dco bench on the schematic out of
+       their bounds. The IP's configuration stays on the schematic DCO until then
        (doc/failures/dco-layout-reach.md).
      - dco_alone at every corner and both temperature ends in caddis_dco.toml, and
        caddis_dco:spec:dco_reach in the pending list.

@@ -116,7 +116,7 @@ The highest frequency at range 7, band 15 and fine 255 (dco_alone bench, the DCO
 | ss | 0.7609 GHz | 1.0011 GHz | 0.760 | 0.8502 GHz | 1.0970 GHz | 0.775 |
 | ff | 1.1595 GHz | 1.5352 GHz | 0.755 | 1.2110 GHz | 1.5624 GHz | 0.775 |
 
-These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI (1.9 to 2.5 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.3 to 3.9 CPU-minutes a run) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff) is 0.798 / 0.809 at tt, 0.803 / 0.812 at ss and 0.790 / 0.809 at ff.
+These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI (1.9 to 2.5 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). Re-tunes of the sink's range segments, with the latch's pull-ups widened, reached 0.810 to 0.825 GHz there, but each broke a row of the dco bench on the schematic that was met, so this drawing stays. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.3 to 3.9 CPU-minutes a run) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff) is 0.798 / 0.809 at tt, 0.803 / 0.812 at ss and 0.790 / 0.809 at ff.
 
 | Figure, -40 / 125 C | tt | ss | ff | Limit |
 |---|---|---|---|---|
