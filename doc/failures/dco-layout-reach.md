@@ -29,8 +29,8 @@ Attempts:
 11. The top range segment (MN12) enlarged alone, from 84 to 100, 104, 106, 110 and 120 units, with its switch scaled. These were tried on the extracted netlist with the sink's cards edited, at ss, -40 C only. With 100 units the bench read 0.8010 GHz, but out fell only to 0.44 V and latch to 0.21 V. From 104 units up out had no edges. At 110 units the ring itself ran at 0.824 GHz (vstarve at 0.137 V), while latch fell only to 0.32 V and drive_b rose only to 0.79 V. So the output stage, not the ring, stops near 0.80 GHz at ss, -40 C. Its latch falls only after reset_b has lifted latch_b through the 2 um pull-up MP24, and that path did not finish within the 0.45 ns for which set_b was high.
 12. Both input pull-ups of the latch (MP22 and MP24) at 4 um. On the edited netlist 110 units gave 0.8245 GHz and 120 units 0.8459 GHz, and stacked pull-downs of 6 um instead of 4 added nothing (0.8246). Drawn with 110 units and a 24 um switch, the caddis_dco run passed drc, lvs, pex and the fault, and dco_reach read 1.0133 / 1.0928 GHz at tt, 0.8246 / 0.9206 at ss and 1.2629 / 1.3070 at ff (-40 / 125 C), with the area (99,809 um2) and the ring nodes' wiring unchanged. The dco bench on the schematic then failed at ss. At 125 C the range search kept range 3, because band 8 of range 4 already read above 0.75 GHz, and band 15 of range 3 ended at 0.7344 GHz, so the bench found no 0.75 GHz setting. The current step from range 3 to 4 had grown from 15% to 33%. At -40 C the duty read 51.91% (51.35% before), and vreg moved 55.03 mV for the 60 mV supply step, outside the bench's 45 to 55 mV, so the vreg sensitivity was void. This was not kept.
 13. Segments of 21, 47 and 106 units, so that no range step exceeds the first one (26%), with 254 units at range 7. At ss, 125 C band 15 of range 3 reached 0.7557 GHz, but 0.75 GHz then needed fine code 241 (the bench allows 16 to 239) while band 8 of range 4 still read above it, so the bench stopped again. The duty read 51.92% at ss, -40 C, 50.79% at ff, -40 C and 53.51% at ff, 125 C (52.47% before), and the vreg step 54.77 mV at ss, -40 C. Each ff run of the bench took 7.9 CPU-minutes on the shared machine. Only the schematic bench was run on it, and it was not kept.
-14. A fixed part of 84 units and segments of 22, 44 and 97, which gives 247 units at range 7 (2.94 times range 0) with steps of 26% from range 0 to 1 and at most 21% above, and only MP24 at 4 um, which starts the latch's fall sooner. On the edited extracted netlist ss, -40 C gave 0.8100 GHz, and the same with MP24 at 3 um or MP22 also at 3 um. On the schematic the range search now held 0.75 GHz at ss, 125 C (range 4, duty 48.76%), and fmin at ff, 125 C rose to 0.4866 GHz (duty 50.24%). But the duty fell to 47.75% at ss, -40 C and 47.99% at ff, -40 C against the 48.5% floor, and vreg moved 55.89 mV at ss, -40 C (1.76 mA at range 6), so the vreg sensitivity was void there. Each run of the bench took 6.5 CPU-minutes at ss. This was not kept.
-15. As attempt 14 with MP24 at 3 um, on a copy of the schematic netlists. At ss, -40 C the duty read 48.79%, but vreg again moved 55.95 mV (1.75 mA at range 6), so the vreg sensitivity stayed void. At ff, -40 C the duty read 49.01%. This was not kept.
+14. A fixed part of 84 units and segments of 22, 44 and 97, which gives 247 units at range 7 (2.94 times range 0) with steps of 26% from range 0 to 1 and at most 21% above, and only MP24 at 4 um, which starts the latch's fall sooner. On the edited extracted netlist ss, -40 C gave 0.8100 GHz, and the same with MP24 at 3 um or MP22 also at 3 um. On the schematic the range search now held 0.75 GHz at ss, 125 C (range 4, duty 48.76%), and fmin at ff, 125 C rose to 0.4866 GHz (duty 50.24%). But the duty fell to 47.75% at ss, -40 C and 47.99% at ff, -40 C against the 48.5% floor, and vreg moved 55.89 mV at ss, -40 C (1.76 mA at range 6), so the vreg sensitivity was void there. Each run of the bench took 6.5 CPU-minutes at ss and 7.7 at ff on the shared machine, more than the 4.4 that the bench's time-out was set from. This was not kept.
+15. As attempt 14 with MP24 at 3 um, on a copy of the schematic netlists. At ss, -40 C the duty read 48.79%, but vreg again moved 55.95 mV (1.75 mA at range 6), so the vreg sensitivity stayed void. At ff, -40 C the duty read 49.01%. The two runs took 7.2 and 8.2 CPU-minutes. This was not kept.
 
 With the present drawing the ring nodes carry 137 to 165 fF, and ss, -40 C needs 5.1% more frequency for the limit. Fitting f to 1/(C0 + Cw) over attempts 4 and 5 (230 and 164 fF a node on average) gives C0 near 465 fF, so the limit needs about 125 fF a node and 0.84 GHz about 100 fF. Of what is left, 36 to 37 fF a node couples to vreg (the ring PMOS's sources and well, and vreg's own tracks), and 39 to 52 fF goes to vss, much of it in the tracks and spines that span seven rows. Scaling the ring's devices instead raises the frequency only on the wiring's share of the load (about 5% for 1.25 times the width), and it also raises fmin, which at ff, 125 C is already 0.469 GHz on the schematic against the 0.5 GHz limit, so it needs the range segments re-tuned with it. A floorplan with each node's banks in a column above its own stage is what remains besides the re-tune.
 
