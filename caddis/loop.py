@@ -40,10 +40,11 @@ GEAR_CYCLES = 100
 Q_DELAY = 2
 
 LONG_STEP_S = 1.5e-9
-SETTLE_STOP_US = 2.4
 SETTLE_PHASE_S = 2e-9
 LOCK_STEP_S = 1e-9
-STEP_STOP_US = 1.05
+# a step run ends this long after the last reference edge that the comparison reads, which
+# leaves room for the divider's edge after it
+STEP_TAIL_S = 6e-9
 STEP_CYCLES = 10
 AGREEMENT_CYCLES = 100
 MODEL_PROBE_S = 45e-9
@@ -71,6 +72,9 @@ LOR_PERIODS = 10
 # error at the start of acquisition.
 SETTLE_REF_DELAY_S = 1.5e-9
 FINE_SIGN = -1
+# The settling runs at tt, ss and ff settled 5 to 50 ns after the gear's release, so the run
+# ends this long after the release plus the microsecond of hold.
+SETTLE_MARGIN_S = 0.12e-6
 
 # transistor cells (True) or behavioural models (False), in the order the loop was brought up
 BLOCKS = ("dco", "divider", "pfd", "tdc", "bias_ldo", "output")
@@ -814,12 +818,37 @@ def settling_run(corner, blocks, folder, taken, step="settling"):
     if pattern is not None:
         initial = snapshot.ic_card({name: value for name, value in taken["nodes"].items() if pattern.fullmatch(name)})
     ref_delay = SETTLE_REF_DELAY_S
-    _, cpu = spice.run_ngspice(ip_deck(corner, step, presets, SETTLE_STOP_US * 1e-6, ref_delay, BASE_NODES, initial,
+    _, cpu = spice.run_ngspice(ip_deck(corner, step, presets, settle_stop(hold), ref_delay, BASE_NODES, initial,
                                  step_time=STEP_TIME if STEPS[step]["dco"] else SETTLE_STEP_TIME),
                          folder, "loop")
     figures = settling_analysis(folder, corner.vdd, hold)
     figures.update({"cpu_min": cpu / 60, "hold_cycles": hold, "fine_start": fine_start})
     return figures
+
+
+def aimed_lock_code(blocks, tried, fine_offset=0):
+    """The lock code for the next snapshot try, from the tries so far as (lock code, frequency)
+    pairs, each run at its lock code plus fine_offset.
+
+    After one try the tuning law's mean code step is scaled through the core's frequency and
+    solved for 0.75 GHz, which follows the law's bend over the 70 codes that the core needs at
+    ss. Later tries take the core's own gain between the last two, where that lies within a
+    factor of two of the fitted gain.
+    """
+    fine_lock, frequency = tried[-1]
+    if len(tried) > 1 and tried[-2][0] != fine_lock:
+        gain = (frequency - tried[-2][1]) / (fine_lock - tried[-2][0])
+        if 0.5 <= gain / (blocks["kdco_mhz"] * 1e6) <= 2:
+            return fine_lock + fine_offset + round((F_TARGET - frequency) / gain)
+    law = {name: value for name, value in blocks["law"].items() if name != "fine_weights"}
+    range_code, band = int(blocks["range_075"]), int(blocks["band_075"])
+    scale = frequency / fits.tuned_frequency(law, range_code, band, fine_lock + fine_offset)
+    period = scale * law["range_factors"][range_code] / F_TARGET
+    return round((period - law["t_zero"] - law["t_band"] * band) / law["t_fine"])
+
+
+def settle_stop(hold_cycles):
+    return SETTLE_REF_DELAY_S + (hold_cycles + GEAR_CYCLES) * T_REF + SETTLE_MARGIN_S + 1e-6
 
 
 def lock_snapshot(corner, blocks, folder, fine_offset, step_s):
@@ -828,11 +857,9 @@ def lock_snapshot(corner, blocks, folder, fine_offset, step_s):
     The DCO in the IP does not run exactly where its tuning law puts it, so the snapshot is
     retaken with the fine code moved until the core runs within SNAPSHOT_TOLERANCE_CODES fine
     steps of 0.75 GHz (fine_offset codes away from that where asked). Each retake runs
-    SNAPSHOT_RETAKE_US, so that the regulator takes the new load. From the second try on, the
-    gain is the core's own between its last two tries, where that lies within a factor of two
-    of the fitted gain.
+    SNAPSHOT_RETAKE_US, so that the regulator takes the new load, and aimed_lock_code picks
+    its code.
     """
-    kdco = blocks["kdco_mhz"] * 1e6
     fine_lock = int(blocks["fine_075"])
     lead = 3e-9 + step_s
     cpu = 0.0
@@ -843,12 +870,7 @@ def lock_snapshot(corner, blocks, folder, fine_offset, step_s):
         taken = take_snapshot(corner, presets, folder / f"snapshot{attempt}", lead, taken and taken["nodes"])
         cpu += taken["cpu_s"]
         tried.append((fine_lock, taken["frequency_hz"]))
-        gain = kdco
-        if len(tried) > 1 and tried[-1][0] != tried[-2][0]:
-            measured = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
-            if 0.5 <= measured / kdco <= 2:
-                gain = measured
-        correction = round((F_TARGET + fine_offset * gain - taken["frequency_hz"]) / gain)
+        correction = aimed_lock_code(blocks, tried, fine_offset) - fine_lock
         if abs(correction) <= SNAPSHOT_TOLERANCE_CODES:
             break
         fine_lock += correction
@@ -860,15 +882,20 @@ def lock_snapshot(corner, blocks, folder, fine_offset, step_s):
     return taken
 
 
-def transistor_run(corner, blocks, folder, taken, fine_offset, step_s, stop_us, gear_cycles, nodes=STEP_NODES):
+def transistor_run(corner, blocks, folder, taken, fine_offset, step_s, gear_cycles, stop_us=None, nodes=STEP_NODES):
     """Every block on transistors, restarted from the snapshot with a phase step at the first
-    reference edge."""
+    reference edge, to stop_us or else STEP_TAIL_S past the last edge that the comparison reads."""
     presets = prepare_logic(folder, "transistors", blocks, taken["fine_lock"] + fine_offset, gear_cycles)
     # the reference's first edge (after the pad's delay) falls step_s before the divider's
     ref_delay = taken["divider_after_s"] - step_s - blocks["pad_delay_s"]
-    _, cpu = spice.run_ngspice(ip_deck(corner, "transistors", presets, stop_us * 1e-6, ref_delay, nodes,
-                                 taken["card"]), folder, "loop")
+    stop = step_stop(ref_delay + blocks["pad_delay_s"]) if stop_us is None else stop_us * 1e-6
+    _, cpu = spice.run_ngspice(ip_deck(corner, "transistors", presets, stop, ref_delay, nodes, taken["card"]),
+                               folder, "loop")
     return cpu
+
+
+def step_stop(first_edge_s):
+    return first_edge_s + AGREEMENT_CYCLES * T_REF + STEP_TAIL_S
 
 
 def bias_nodes(corner):
@@ -879,7 +906,7 @@ def bias_nodes(corner):
 
 def step_run(corner, blocks, folder, taken, probe_hz):
     extra = bias_nodes(corner)
-    cpu = transistor_run(corner, blocks, folder, taken, 0, LOCK_STEP_S, STEP_STOP_US, 0, STEP_NODES + extra)
+    cpu = transistor_run(corner, blocks, folder, taken, 0, LOCK_STEP_S, 0, nodes=STEP_NODES + extra)
     figures = step_analysis(folder, corner.vdd, LOCK_STEP_S, taken["fine_lock"], blocks["kdco_mhz"],
                             blocks["step_ps"] * 1e-12, extra=len(extra))
     figures.update(frequency_table(folder, corner.vdd, taken["fine_lock"], probe_hz, blocks["kdco_mhz"] * 1e6,
@@ -972,7 +999,7 @@ def model_step_run(corner, blocks, folder, taken, probe_hz, step_s=LOCK_STEP_S):
     edges = measure.crossings(time, signals[1], corner.vdd / 2, "rise")
     if edges.size == 0 or edges[0] < GOOD_RISE_S + step_s + pad + 0.5e-9:
         raise LoopError("the model's divider gives no first edge that leaves room for the reference")
-    _, seconds = spice.run_ngspice(ip_deck(corner, "behavioural", presets, edges[0] + STEP_STOP_US * 1e-6,
+    _, seconds = spice.run_ngspice(ip_deck(corner, "behavioural", presets, step_stop(edges[0] - step_s),
                                      edges[0] - step_s - pad, MODEL_STEP_NODES), folder, "loop")
     figures = model_step_analysis(folder, corner.vdd, step_s)
     figures.update({"cpu_min": (cpu + seconds) / 60, "probe_mhz": frequency / 1e6})
@@ -1007,7 +1034,7 @@ def probed_step_run(corner, blocks, folder, probing):
 
 def long_run(corner, blocks, folder):
     taken = lock_snapshot(corner, blocks, folder, -FINE_OFFSET, LONG_STEP_S)
-    cpu = transistor_run(corner, blocks, folder, taken, -FINE_OFFSET, LONG_STEP_S, LONG_STOP_US, GEAR_CYCLES)
+    cpu = transistor_run(corner, blocks, folder, taken, -FINE_OFFSET, LONG_STEP_S, GEAR_CYCLES, LONG_STOP_US)
     figures = settling_analysis(folder, corner.vdd)
     figures.update({"snapshot_cpu_min": taken["cpu_s"] / 60, "cpu_min": cpu / 60})
     return figures

@@ -76,6 +76,50 @@ def test_logic_setting_picks_range_band_and_fine():
     assert fits.logic_setting(slower, 0.75e9)[0] > 3
 
 
+AIM_LAW = {"t_zero": 1750e-12, "t_band": -36e-12, "t_fine": -0.53e-12,
+           "range_factors": [0.6, 0.75, 0.9, 1.0, 1.15, 1.25, 1.35, 1.45]}
+
+
+def aim_blocks(law=AIM_LAW):
+    return {"law": law, "range_075": 3, "band_075": 9, "fine_075": 175,
+            "kdco_mhz": fits.fine_gain(law, 3, 9, 175) / 1e6}
+
+
+def test_first_aim_scales_the_law_through_the_core():
+    blocks = aim_blocks()
+    # a core 2% slower than the law needs the code where 0.98 times the law gives 0.75 GHz
+    core = lambda code: 0.98 * fits.tuned_frequency(AIM_LAW, 3, 9, code)
+    aimed = loop.aimed_lock_code(blocks, [(175, core(175))])
+    assert abs(core(aimed) - 0.75e9) < 0.6 * 0.98 * fits.fine_gain(AIM_LAW, 3, 9, aimed)
+    assert 215 < aimed < 235
+    # a faster core is aimed below, and a core on the law stays where it is
+    assert loop.aimed_lock_code(blocks, [(175, 1.02 * fits.tuned_frequency(AIM_LAW, 3, 9, 175))]) < 140
+    assert loop.aimed_lock_code(blocks, [(175, fits.tuned_frequency(AIM_LAW, 3, 9, 175))]) == 175
+    # fine bit weights do not bend the aim
+    weighted = dict(AIM_LAW, fine_weights=[AIM_LAW["t_fine"] * 3 * (1 << bit) for bit in range(8)])
+    assert loop.aimed_lock_code(aim_blocks(weighted), [(175, core(175))]) == aimed
+
+
+def test_later_aims_take_the_core_gain_within_a_factor_of_two():
+    blocks = aim_blocks()
+    gain = blocks["kdco_mhz"] * 1e6
+    # the core moves 1.5 times the fitted gain a code; 20 codes short at 140
+    tried = [(100, 0.75e9 - 60 * 1.5 * gain), (140, 0.75e9 - 20 * 1.5 * gain)]
+    assert loop.aimed_lock_code(blocks, tried) == 160
+    # with an offset the tries ran 16 codes below their lock codes, and the aim is the lock code
+    assert loop.aimed_lock_code(blocks, [(116, tried[0][1]), (156, tried[1][1])], -16) == 160
+    # a gain of the wrong sign or three times the fit falls back on the scaled law
+    for factor in (-1.5, 3):
+        bad = [(100, 0.75e9 - 60 * factor * gain), (140, 0.75e9 - 20 * factor * gain)]
+        assert loop.aimed_lock_code(blocks, bad) == loop.aimed_lock_code(blocks, bad[-1:])
+
+
+def test_step_runs_end_after_the_compared_edges():
+    stop = loop.step_stop(4e-9)
+    assert stop == pytest.approx(4e-9 + loop.AGREEMENT_CYCLES * loop.T_REF + loop.STEP_TAIL_S)
+    assert 0 < loop.STEP_TAIL_S < loop.T_REF
+
+
 def write_lor_waves(folder, flag_rise_s, fine_after=200, edges=4, stop_s=200e-9):
     """Synthetic lor-run waves: reference edges every 10 ns from 10 ns, fine code 200 until
     the last edge and fine_after from 5 ns after it, band 10, PVT_CAP 30."""

@@ -247,10 +247,10 @@ Each row is a flow run with `make logic-power`'s replay on a model bench run at 
 One transistor run of the whole IP from a preset start to settling plus 1 us of hold costs more than 30 CPU-minutes on one thread, so the loop bench (`caddis/loop.py`, the `loop` bench of `signoff/caddis.toml`) uses the two-run form that the specification allows. Every run starts from the same block measurements and the same node snapshot, and they run as one-thread ngspice processes, three at a time at most. The loop's design (filter gains, registers, the TDC trim, the band search and the designed response) is in `caddis/design.py`, the block fits (tuning and TDC decks and their laws) in `caddis/fits.py` and the ngspice runs in `caddis/spice.py`. The transistor runs (`caddis/loop.py`) and the model (`caddis/model.py`) each import those, and neither imports the other.
 
 1. The bench fits the DCO's tuning and the TDC line with the model bench's short decks at the corner. The tuning deck steps range, band and each fine bit alone, and the law keeps a weight for each fine bit. The line deck gives the step against PVT_CAP and the coarse code, and the line's offset from three words in normal mode at errors a third of a step apart. From the laws the bench takes the range, band and fine code for 0.75 GHz as the logic's search picks them, the fine gain there, and the coarse and PVT_CAP codes that tdc_cal settles on with their step. It sets the filter gains for the sampled loop with its four cycles of latency (the registered TDC word and the filter's three stages): of the gain pairs with at least 55 degrees of phase margin and a closed-loop bandwidth within 10% of 1 MHz, it takes the one with the largest integral gain.
-2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, with the TDC's whole load on ibias_tdc (its diode, the 6720 tail fingers of the line lumped into one device, and the line's wire). If that core runs more than three fine codes from 0.75 GHz, it moves the fine code and runs on for 0.8 us from the snapshot's nodes, up to four times in all. The core's frequency is read over the 120 ns before the snapshot's instant, because at ff the core's DCO wanders by about 3 MHz over some 60 ns. From the second try on, the code is moved by the core's own gain between its last two tries. The output switch is not in the core, because with it the operating point failed at ff (doc/failures/loop-snapshot-switch-load.md).
-3. The settling run has the DCO and divider behavioural and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The DCO is the model's phase-integrating ring with the fitted law, with the law's mean code step on every fine bit rather than each bit's fitted weight (doc/failures/loop-settling-ff-fine-law.md). The fine code starts 16 codes below its target and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 100 cycles, and the run lasts 2.4 us with its time step held to 25 a DCO cycle. Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, and the run gives tie_pp_ps over its last microsecond only if it settled at least 1 us before its end. Otherwise the bench prints tie_pp_ps over the whole run from the start of acquisition, which holds the pull-in, so the lock rows fail on a measured figure while the step and lor figures still count. A run that stops or cannot be measured still fails the bench.
+2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, with the TDC's whole load on ibias_tdc (its diode, the 6720 tail fingers of the line lumped into one device, and the line's wire). If that core runs more than three fine codes from 0.75 GHz, it moves the fine code and runs on for 0.8 us from the snapshot's nodes, up to four times in all. The core's frequency is read over the 120 ns before the snapshot's instant, because at ff the core's DCO wanders by about 3 MHz over some 60 ns. After the first try we scale the law's mean code step through the core's frequency and solve it for 0.75 GHz, which follows the law's bend where the core needs many codes (71 at ss). From the third try on, the code is moved by the core's own gain between its last two tries. The output switch is not in the core, because with it the operating point failed at ff (doc/failures/loop-snapshot-switch-load.md).
+3. The settling run has the DCO and divider behavioural and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The DCO is the model's phase-integrating ring with the fitted law, with the law's mean code step on every fine bit rather than each bit's fitted weight (doc/failures/loop-settling-ff-fine-law.md). The fine code starts 16 codes below its target and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 100 cycles. The runs so far settled 5 to 50 ns after the gear's release, so the run ends 0.12 us after the release plus the microsecond of hold (2.35 us at tt, with 23 held cycles). Its time step is held to 25 a DCO cycle. Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, and the run gives tie_pp_ps over its last microsecond only if it settled at least 1 us before its end. Otherwise the bench prints tie_pp_ps over the whole run from the start of acquisition, which holds the pull-in, so the lock rows fail on a measured figure while the step and lor figures still count. A run that stops or cannot be measured still fails the bench.
 4. The IP's operating point is solved once from the snapshot's card, and the probe, step and lor runs hold every node of the IP at it, because each of them spent one to two CPU-minutes at ff solving the same point. The IP probe restarts every block on transistors there with no reference edge for 96 ns, so the logic holds its preset codes, and gives the DCO's own frequency at the lock code over the second half of that time. One reference edge at its end gives the reference pad's delay.
-5. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run lasts 1.05 us. Over its first ten reference cycles it prints count_errors and correction_sign_errors. It also records ibias_dco, ibias_tdc and the DCO's starved rail, and writes the DCO's frequency in each cycle against the one its fine code gives (`frequencies.txt` in the step run's folder).
+5. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run ends 6 ns after the 100th reference edge past it, the last one that the comparison reads (1.01 to 1.02 us). Over its first ten reference cycles it prints count_errors and correction_sign_errors. It also records ibias_dco, ibias_tdc and the DCO's starved rail, and writes the DCO's frequency in each cycle against the one its fine code gives (`frequencies.txt` in the step run's folder).
 6. The model step run repeats the step run with every block behavioural and the DCO scaled to run at the probe's frequency at the lock code, so the model starts where the transistors start.
 7. The lor run restarts every block on transistors in lock from the same snapshot with no phase step, stops the reference low after four edges, and prints lor_flag_periods (reference periods from the last reference edge to the rise of lor) and lor_code_change_lsb (the largest change of the fine, band and PVT_CAP codes from that edge to the end of the run, ten periods later). It has no bench of its own, so the block fits and the snapshot are made once a corner.
 
@@ -278,7 +278,7 @@ In the clean-clone CI run of the merged project the settling run at ff did not s
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
-A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis.cycle_model --kdco-mhz 0.4237 --step-ps 199.3 --hold-cycles 23`) gives the settling time over 32 starts like the settling run's. With the gains of the final DCO at tt (kp 22, ki 25), 23 held cycles and the gear on for 100 cycles it settles in 0.59 to 1.82 us, where the settling run settled at 1.16 us, so some starts would leave a 2.4 us run too little hold. With the earlier DCO's gains (kp 32, ki 37) and 33 held cycles it gave 1.03 to 1.13 us against 1.24 us in that run.
+A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis.cycle_model --kdco-mhz 0.4237 --step-ps 199.3 --hold-cycles 23`) gives the settling time over 32 starts like the settling run's. With the gains of the final DCO at tt (kp 22, ki 25), 23 held cycles and the gear on for 100 cycles it settles in 0.59 to 1.82 us, where the settling run settled at 1.16 us, so some starts would leave the settling run too little hold. With the earlier DCO's gains (kp 32, ki 37) and 33 held cycles it gave 1.03 to 1.13 us against 1.24 us in that run.
 
 ## Noise budget
 
