@@ -72,7 +72,7 @@ LOR_PERIODS = 10
 # error at the start of acquisition.
 SETTLE_REF_DELAY_S = 1.5e-9
 FINE_SIGN = -1
-# The settling runs at tt, ss and ff settled 5 to 50 ns after the gear's release, so the run
+# The settling runs at tt, ss and ff settled at most 50 ns after the gear's release, so the run
 # ends this long after the release plus the microsecond of hold.
 SETTLE_MARGIN_S = 0.12e-6
 

@@ -6,9 +6,9 @@ Both long runs spend their time in Newton iterations at the step limit. In a tt 
 
 ## What was cut
 
-- The snapshot's second try is aimed with the tuning law's mean code step scaled through the core's frequency, rather than with the fitted gain at the law's code. This follows the law's bend over the 71 codes that the core needs at ss, where the fitted gain left the second try outside the three-code window and took a third 0.8 us try. From the third try on the core's own gain between its last two tries is used, as before. At tt the new aim gives fine code 137 from the first try's 747.34 MHz, the same code as before, so the tt figures are unchanged by it.
+- The snapshot's second try is aimed with the tuning law's mean code step scaled through the core's frequency, rather than with the fitted gain at the law's code, so that it follows the law's bend where the core needs many codes (71 at ss). At tt it gives fine code 137 from the first try's 747.34 MHz at 131, the same code as before, and two tries. At ff the first try ran at 758.34 MHz at fine code 141 and the aim gave 124, as the fitted gain would have, but the core ran at 745.55 MHz there. Its own gain was 0.752 MHz a code against the fitted 0.488, and a third try at 130 was needed. The core's gain is not known before its second try, so the new aim saved no try at tt or ff, and ss was not rerun.
 - The step run and the model step run end 6 ns after the 100th reference edge past the first, the last edge that the comparison reads, instead of lasting 1.05 us (about 35 ns less).
-- The settling run ends 0.12 us after the gear's release plus the microsecond of hold (2.35 us at tt) instead of lasting 2.4 us. The earlier runs settled within 50 ns of the release.
+- The settling run ends 0.12 us after the gear's release plus the microsecond of hold (2.35 us at tt) instead of lasting 2.4 us. The earlier runs settled within 50 ns after the release, and the tt run here 70 ns before it.
 
 Tolerances and time steps were not touched.
 
@@ -18,4 +18,4 @@ We ran the snapshot's core from its operating point to 2.4 us, past fast_start's
 
 ## Result
 
-The tt and ff runs with these cuts are listed in the README's loop bench section. This machine was shared with other benches at a load of 7 to 11 on eight cores during those runs, and the same decks took 1.5 to 2 times the CPU of the earlier runs (the snapshot's first 3 us run 444 CPU-seconds at tt here), so the totals are not comparable with the 40-minute limit. The cuts save about 4% of the settling run and 3% of the step run, and a 0.8 us try where the second try now lands, which does not bring the bench within 40 CPU-minutes on the earlier machine either. loop_bench_cpu stays pending.
+The tt and ff runs with these cuts are in the README's loop bench section. This machine was shared with other benches at a load of 7 to 12 on eight cores during those runs, and the same decks took 1.5 to 2 times the CPU of the earlier runs (the snapshot's first 3 us run took 444 CPU-seconds at tt here), so their totals of 87.9 CPU-minutes at tt and 107.2 at ff cannot be set against the 40-minute limit. The cuts save 2 to 3.5% of the settling run and about 3.5% of the step run, which is under a CPU-minute a corner at the earlier machine's pace, so the bench still misses its limit and loop_bench_cpu stays pending. A larger cut has to come from the settling run's time step or the snapshot's tries, and each of those needs its own check that the edges and the snapshot's state do not move.
