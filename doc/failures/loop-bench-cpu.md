@@ -2,7 +2,7 @@
 
 The loop bench took 41.1, 44.3 and 44.9 CPU-minutes at tt, ss and ff outside CI, and 50.0 at ff in the clean-clone CI run, against 40 a corner. The settling run (16.4 to 17.2) and the step run (11.5 to 13.4) are two thirds of it, the snapshot 4.8 to 5.2 and the block decks 3.7 to 4.2.
 
-Both long runs spend their time in Newton iterations at the step limit. In a tt run of the unchanged bench on this machine the whole IP took about 6 ms an iteration and 4.2 iterations a time point, every point at the 50-a-cycle limit, and the snapshot's core about 0.9 ms an iteration, again 4.2 a point. The IP's operating point took 1,735 iterations of some 60 ms each in gmin stepping (117 s), while the probe, step and lor runs solve theirs from its card in about 15 iterations. No operating point is solved twice in the bench, so there was nothing to gain there.
+Both long runs spend their time in Newton iterations at the step limit. In a tt run of the unchanged bench on this machine, stopped during its settling and step runs, the whole IP took about 6 ms an iteration and 4.2 iterations a time point, every point at the 50-a-cycle limit, and the snapshot's core about 0.9 ms an iteration, again 4.2 a point. The IP's operating point took 1,735 iterations of some 60 ms each in gmin stepping (117 s), while the probe, step and lor runs solve theirs from its card in about 15 iterations. Only the snapshot core's operating point is solved twice, in a check deck and in its first run, and that takes seconds, so there was nothing to gain there.
 
 ## What was cut
 
