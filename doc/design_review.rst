@@ -676,6 +676,13 @@ DCO layout
        bench maps the rest of the lowest range that spans it and searches again. Its last
        stop line counts the failed checks and names the phase.
      - The dco bench on the drawn DCO at ff, run outside CI.
+   * - Magic writes a large perimeter with a scale suffix (ps=3.30286k on the mirror's gate
+       capacitor), and the step that merges the extracted fingers read it as a plain float and
+       stopped make layout.
+     - Stops the drawn DCO's extraction
+     - caddis/extracted.py reads SPICE scale suffixes, with known-answer tests and a garbled
+       number that fails.
+     - tests/test_extracted.py, and make layout with the mirror's gate filter drawn.
 
 Noise budget and supply paths
 -----------------------------
@@ -693,11 +700,14 @@ Noise budget and supply paths
        feeds the sink at about 20 to 1, so its noise reaches the ring unfiltered (-83.6 dBc/Hz
        at 1 MHz against -99.3 for the ring's flicker).
      - Breaks jitter and jitter_stretch
-     - Not built yet. The mirror needs a larger share of the sink's current and a quiet filter
-       on nbias. A second filter alone, tried on a copy of the netlist, gave 18.0 ps
-       (doc/failures/noise-bias-mirror.md).
+     - MN18 has 48 sink units and MP6 six times MP5, so the sink sees 3.4 times the mirror's
+       current, and MP6's gate has its own filter (R2, 560 kOhm, and a 38 pF PMOS capacitor to
+       vdd, shorted while fast_start is high or en is low). The filter went on MP6's gate and
+       not on nbias, where a range step's kick would settle through the resistor for
+       microseconds. The chain's term fell to 13.34 ps and the budget to 20.43 ps at tt, still
+       above 15 ps, so jitter stays pending (doc/failures/noise-bias-mirror.md).
      - The model bench's noise budget at N 7.5, at every corner (estimate, DCO decks on the
-       schematic).
+       schematic), run at tt outside CI on the new DCO, and the drawn DCO's drc, lvs and pex.
    * - 10 mVpp at 1 MHz on vdd moves the DCO by 970 kHz pp at tt, 240 ps pp through the loop,
        because the supply reaches the ring around the regulator: through the DCO's own mirror
        on vdd (62%) and the logic's pins (35%), while the plan counted the regulator alone.

@@ -95,16 +95,16 @@ No code moved while the reference was away in any of them. On a copy with the pl
 
 ## DCO layout
 
-The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which `make layout` runs in batch Magic to write `build/layout/dco.gds`. Every device comes from the kit's own generator with its own guard ring, and is placed in rows from the bottom up: the starving sink with its three range segments (sizes and area as in the schematic), the bias input with the filter resistor (14 segments of 40 um in series) and the boost mirror, the MIM rows of the starving and filter capacitors, the ring (starving switches, NMOS and PMOS, three stages drawn alike at a 16 um pitch), one band bank row and one fine bank row for each ring node, and the output stage in two rows. A band bank row holds the four switches and the binary MIM units of one node, with the node on every top plate, so each node sees the same bank in the same place. The fine bank's 0.6 um units are drawn as fingers of up to 4.8 um with the same gate area (bit 7 as 16 fingers of 4.8 um), which keeps its rows a fifth as wide as one finger a unit would. Each terminal leaves its device on a metal2 strap to a metal3 stub, which rises to one metal4 track for its net in the channel above the row, and nets that span rows are joined by metal3 spines at the left edge. The ring nodes have two free slots on each side of their spines and tracks, and what loads them in a row (the ring reset device, the comparators, the band units) is placed nearest the spines, so that their tracks end soon. The ports are labelled on their spines at the top edge.
+The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which `make layout` runs in batch Magic to write `build/layout/dco.gds`. Every device comes from the kit's own generator with its own guard ring, and is placed in rows from the bottom up: the starving sink with its three range segments (sizes and area as in the schematic), the bias input with the two filter resistors (each 14 segments of 40 um in series) and the boost mirror's input side, the MIM rows of the starving and filter capacitors, the mirror's output (48 fingers of 8 um, as its diode is drawn) and the PMOS capacitor on its gate, the ring (starving switches, NMOS and PMOS, three stages drawn alike at a 16 um pitch), one band bank row and one fine bank row for each ring node, and the output stage in two rows. A band bank row holds the four switches and the binary MIM units of one node, with the node on every top plate, so each node sees the same bank in the same place. The fine bank's 0.6 um units are drawn as fingers of up to 4.8 um with the same gate area (bit 7 as 16 fingers of 4.8 um), which keeps its rows a fifth as wide as one finger a unit would. Each terminal leaves its device on a metal2 strap to a metal3 stub, which rises to one metal4 track for its net in the channel above the row, and nets that span rows are joined by metal3 spines at the left edge. The ring nodes have two free slots on each side of their spines and tracks, and what loads them in a row (the ring reset device, the comparators, the band units) is placed nearest the spines, so that their tracks end soon. The ports are labelled on their spines at the top edge.
 
 `signoff/caddis_dco.toml` signs the drawn DCO off on its own, against the schematic netlist without its estimated wire loads. The extracted netlist keeps all of Magic's capacitance (capacitance only), and `make layout` merges its parallel fingers into one card each (`caddis/extracted.py`), which cuts a 400 ns dco_alone run from 5.2 to 0.6 CPU-minutes and moves its frequency by under 0.01%.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 99,809 um2 (dco.area_um2) | `signoff run signoff/caddis_dco.toml --only lock,drc,lvs,pex,faults` |
-| Wiring capacitance | 4,349.8 fF (dco.wiring_fF) | same run |
+| Area | 111,422 um2 (dco.area_um2), 99,809 um2 before the mirror's gate filter | `signoff run signoff/caddis_dco.toml --only lock,drc,lvs,pex,faults` (1.5 CPU-minutes) |
+| Wiring capacitance | 5,924.6 fF (dco.wiring_fF), most of the increase on boost_filtered and nbias | same run |
 | DRC | no violation in the kit's KLayout deck and in Magic's full rules | same run |
-| LVS | 127 devices and 22 ports match | same run |
+| LVS | 153 devices and 22 ports match | same run |
 | Layout fault | a band bank on the wrong ring node is caught by lvs | same run |
 | Wiring on ring1, ring2, ring3 | 163.9, 165.0 and 136.9 fF | the extracted netlist of the same run |
 
@@ -240,7 +240,7 @@ The first routed logic took 8.94 mW in lock, which with the analog blocks' 7.08 
 | clkbuf_4 and clkbuf_8 tree | 3.44 mW | 3.78 mW | 1.38 mW | 8.61 mW |
 | and tdc_cal and band_search gated (the committed report) | 2.60 mW | 2.92 mW | 1.44 mW | 6.97 mW |
 
-Each row is a flow run with `make logic-power`'s replay on a model bench run at tt and N 7.5. The first two replay a model run made before the clock gates and the change to the ratio flops, and the last one a run of the present logic, whose routed netlist is the one whose figures are above (the earlier model run gave 6.96 mW on it). The last row also has the cell padding and the ratio change. With the 7.08 mW of the analog blocks in the loop bench's step run at tt in the clean-clone CI run, the IP would take 14.05 mW against 16, but the loop bench has not been run since it began to add the logic.
+Each row is a flow run with `make logic-power`'s replay on a model bench run at tt and N 7.5. The first two replay a model run made before the clock gates and the change to the ratio flops, and the last one a run of the present logic, whose routed netlist is the one whose figures are above (the earlier model run gave 6.96 mW on it). The last row also has the cell padding and the ratio change. With the 7.08 mW of the analog blocks in the loop bench's step run at tt in the clean-clone CI run, the IP would take 14.05 mW against 16, but the loop bench has not been run since it began to add the logic. The DCO's bias mirror has since grown to cut its noise and draws about 0.39 mA more from vdd (1.21 against 0.82 mA into the DCO's vdd pin at the operating point at tt), which would bring the sum to about 14.8 mW. The loop bench has not been run on it either.
 
 ## The closed loop on transistors
 
@@ -291,22 +291,24 @@ The budget makes two ngspice runs on the DCO that signoff hands the model bench 
 
 The ring's three nodes are alike a third of a cycle apart, so their powers add. White noise adds the cycle's mean of h²W (h the delay per charge, W the white current density), and slow noise adds the square of the mean of h√F, which is the sensitivity's DC term weighted by the way the noise follows the cycle. The sink and the bias chain set the ring's current, so they enter as a frequency noise through the exponent of frequency against current, which the range factors of the tuning deck give (0.82 at tt). The loop is the sampled loop of `caddis/design.py` with the gains in the registers, the fine gain of the fitted law at the lock code, the trimmed TDC step and four cycles of latency. A source at the DCO is shaped by |1/(1+L)|² and a source at the TDC by |L/(1+L)|².
 
-| Source | How it is estimated | Enters at | tt | ss | ff |
-|---|---|---|---|---|---|
-| bias chain into ibias_dco | nbias free, less the sink | DCO | 39.52 ps | 38.42 ps | 39.75 ps |
-| TDC quantisation | the trimmed step over √12, white at 100 MHz | TDC | 10.69 ps | 10.75 ps | 10.45 ps |
-| DCO ring, flicker | (mean of h√F)² over the cycle, three nodes | DCO | 7.26 ps | 6.02 ps | 12.20 ps |
-| DCO sink | nbias held | DCO | 7.02 ps | 6.30 ps | 8.25 ps |
-| DCO ring, thermal | mean of h²W over the cycle, three nodes | DCO | 3.91 ps | 3.60 ps | 5.77 ps |
-| fine-code quantisation | one fine step over √12 after the first-order dither | DCO | 1.66 ps | 1.65 ps | 1.91 ps |
-| regulator | vreg's noise at the model's vreg sensitivity | DCO | 1.23 ps | 0.32 ps | 1.79 ps |
-| reference | an assumed crystal floor of -150 dBc/Hz at 100 MHz | TDC | 0.09 ps | 0.10 ps | 0.10 ps |
-| modulator residual | MASH 1-1 error at the cancellation gain error of the run (kc against the trimmed step, +0.013% at tt) | TDC | 0.002 ps | 0.002 ps | 0.003 ps |
-| jitter_rms_ps, 10 kHz to 50 MHz | sum of squares | | 42.39 ps | 41.03 ps | 44.12 ps |
+| Source | How it is estimated | Enters at | tt | tt, earlier DCO |
+|---|---|---|---|---|
+| bias chain into ibias_dco | nbias free, less the sink | DCO | 13.34 ps | 39.52 ps |
+| TDC quantisation | the trimmed step over √12, white at 100 MHz | TDC | 10.69 ps | 10.69 ps |
+| DCO ring, flicker | (mean of h√F)² over the cycle, three nodes | DCO | 7.45 ps | 7.26 ps |
+| DCO sink | nbias held | DCO | 6.95 ps | 7.02 ps |
+| DCO ring, thermal | mean of h²W over the cycle, three nodes | DCO | 4.02 ps | 3.91 ps |
+| fine-code quantisation | one fine step over √12 after the first-order dither | DCO | 1.66 ps | 1.66 ps |
+| regulator | vreg's noise at the model's vreg sensitivity | DCO | 1.61 ps | 1.23 ps |
+| reference | an assumed crystal floor of -150 dBc/Hz at 100 MHz | TDC | 0.09 ps | 0.09 ps |
+| modulator residual | MASH 1-1 error at the cancellation gain error of the run (kc against the trimmed step, +0.013% at tt) | TDC | 0.002 ps | 0.002 ps |
+| jitter_rms_ps, 10 kHz to 50 MHz | sum of squares | | 20.43 ps | 42.39 ps |
 
-The row holds 15 ps at tt (12 ps for the stretch row), so the estimate misses it. The DCO's own bias mirror (MN17, MP5, MP6 and MN18) sits behind the bias filter and feeds the sink at about 20 to 1, so its noise reaches the ring unfiltered, -83.6 dBc/Hz at 1 MHz free running at tt against -99.3 and -102.8 dBc/Hz for the ring's flicker and thermal noise (doc/failures/noise-bias-mirror.md). Without that term the budget sums to 15.4 ps at tt. The reference is no part of the IP and its floor is an assumption, not a measurement. The PFD's, the divider's, the switch's and the output buffer's own edge noise is not estimated yet. `doc/plots/phase_noise_by_source.png` shows each source at the output (`python3 -m caddis.noise plot RUN_FOLDER/noise/budget.json PNG`).
+The tt column comes from `signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5` on the current DCO (schematic, 15.0 CPU-minutes on a busy machine, 4.72 of them for the noise). The earlier column is the same bench on the DCO before its bias mirror was changed, which gave 41.03 ps at ss and 44.12 ps at ff; ss and ff have not been run on the current DCO.
 
-The model holds the DCO's frequency over each reference period, because the fine code changes once a period at a fixed instant after the reference edge, so its locked run carries almost no line at 100 MHz. The bench prints ref_spur_dbc from the fine code's history over the last microsecond of lock (-296 dBc at tt, -117 dBc at ss and -89.6 dBc at ff). What little it finds comes from the picoseconds by which the model's own time steps move the code's changes off the reference grid, so it is not an estimate of a real spur, and the stretch row's pass says nothing about the circuit. Coupling at the reference rate through the supply, the substrate and the bias lines is not in the model. The one such path that was measured, the TDC's pull on ibias_dco, gave 1.7 uV pp ahead of the DCO's 26 kHz bias filter (doc/failures/loop-tdc-activity-moves-dco.md).
+The row holds 15 ps at tt (12 ps for the stretch row), so the estimate still misses it. In the earlier DCO the bias mirror behind the bias filter (MN17, MP5, MP6 and MN18) fed the sink at about 20 to 1, so its noise reached the ring unfiltered, -83.6 dBc/Hz at 1 MHz free running. MP6's gate now has a filter of its own (R2 and a 38 pF PMOS capacitor to vdd, near 7 kHz), and MN18 and MP6 carry six times the current, so the sink sees about 3.4 times the mirror's current. The chain's term fell to 13.34 ps and -92.9 dBc/Hz at 1 MHz, against -99.1 and -102.5 dBc/Hz for the ring's flicker and thermal noise. What is left is mostly MN18's own noise (doc/failures/noise-bias-mirror.md). The reference is no part of the IP and its floor is an assumption, not a measurement. The PFD's, the divider's, the switch's and the output buffer's own edge noise is not estimated yet. `doc/plots/phase_noise_by_source.png` shows each source at the output (`python3 -m caddis.noise plot RUN_FOLDER/noise/budget.json PNG`).
+
+The model holds the DCO's frequency over each reference period, because the fine code changes once a period at a fixed instant after the reference edge, so its locked run carries almost no line at 100 MHz. The bench prints ref_spur_dbc from the fine code's history over the last microsecond of lock (-90.0 dBc at tt on the current DCO and -296 dBc in the run before it, -117 dBc at ss and -89.6 dBc at ff). What little it finds comes from the picoseconds by which the model's own time steps move the code's changes off the reference grid, so it is not an estimate of a real spur, and the stretch row's pass says nothing about the circuit. Coupling at the reference rate through the supply, the substrate and the bias lines is not in the model. The one such path that was measured, the TDC's pull on ibias_dco, gave 1.7 uV pp ahead of the DCO's 26 kHz bias filter (doc/failures/loop-tdc-activity-moves-dco.md).
 
 The two runs added 2.54, 2.19 and 5.96 CPU-minutes to the model bench's run at N 7.5 at tt, ss and ff in the runs above, and the whole bench run took 8.93, 7.43 and 13.70 CPU-minutes (the tt run repeats the model's run because tdc_cal held another trim than predicted). At ff most of the noise's share was the noise deck, whose twelve ring analyses solved the operating point of all four copies again each time. The deck has since been split in two, which gave the same densities from the ff run's bias points in 12.6 CPU-seconds instead of 156. A model bench run at ff with the split deck gave the same figures, 4.18 CPU-minutes for the noise and 12.39 for the whole run, nearly all of the noise's share now the kick and tone run. These runs shared the machine with four other simulations, and a tt run in a quieter hour took 1.97 CPU-minutes for the noise.
 
