@@ -116,7 +116,7 @@ The highest frequency at range 7, band 15 and fine 255 (dco_alone bench, the DCO
 | ss | 0.7609 GHz | 1.0011 GHz | 0.760 | 0.8502 GHz | 1.0970 GHz | 0.775 |
 | ff | 1.1595 GHz | 1.5352 GHz | 0.755 | 1.2110 GHz | 1.5624 GHz | 0.775 |
 
-These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI (1.9 to 2.5 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.3 to 3.9 CPU-minutes a run) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff) is 0.798 / 0.809 at tt, 0.803 / 0.812 at ss and 0.790 / 0.809 at ff.
+These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI (1.9 to 2.5 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). With the bias mirror's gate filter drawn, the extracted columns read 0.9267 / 1.0073 GHz at tt, 0.7588 / 0.8487 at ss and 1.1549 / 1.2090 at ff (3.7 to 4.7 CPU-minutes a corner), 0.2 to 0.4% below the table, and the schematic columns and the dco bench on the drawn DCO were not run again. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.3 to 3.9 CPU-minutes a run) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff) is 0.798 / 0.809 at tt, 0.803 / 0.812 at ss and 0.790 / 0.809 at ff.
 
 | Figure, -40 / 125 C | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -316,23 +316,25 @@ The two runs added 2.54, 2.19 and 5.96 CPU-minutes to the model bench's run at N
 
 The kick and tone run gives the DCO's time error for 10 mVpp at 1 MHz on the whole 1.8 V supply, with the regulator, the bias block, the DCO and its loads on transistors and the logic's pins driven from the same supply. The bench prints its peak-to-peak value free running (supply_open_loop_pspp) and through the loop's |1/(1+L)| at 1 MHz, which peaks a little there (supply_jitter_pspp).
 
-| Figure | tt | ss | ff | Limit |
+| Figure | tt | tt, earlier DCO | ss, earlier DCO | ff, earlier DCO | Limit |
+|---|---|---|---|---|---|
+| DCO frequency, peak to peak | 393 kHz | 970 kHz | 1022 kHz | 875 kHz | |
+| time error free running, peak to peak | 83.4 ps | 205.9 ps | 216.9 ps | 185.7 ps | |
+| supply_jitter_pspp, through the loop | 97.0 ps | 239.7 ps | 254.3 ps | 214.5 ps | 40 ps |
+
+The tt column is the model bench run of the noise budget above. The earlier columns are the DCO before MP6's gate got its own filter, and ss and ff have not been run since.
+
+The plan counted only the regulator's path, but the supply reaches the ring by three more. We ran the tone on each supply net alone at tt, range 4 and band 7 (`python3 -m caddis.noise shares FOLDER RANGE BAND FINE` in the environment that signoff gives a command bench, outside CI, 4.4 to 5.4 CPU-minutes a path on a busy machine). The amplitudes below are free running and add as phasors.
+
+| Path | Current DCO, fine 134 | Share of the whole | Earlier DCO, fine 132 | Share of the whole |
 |---|---|---|---|---|
-| DCO frequency, peak to peak | 970 kHz | 1022 kHz | 875 kHz | |
-| time error free running, peak to peak | 205.9 ps | 216.9 ps | 185.7 ps | |
-| supply_jitter_pspp, through the loop | 239.7 ps | 254.3 ps | 214.5 ps | 40 ps |
+| regulator (the ldo's vdd) | 4.0 ps | -3% | 4.5 ps | -3% |
+| bias block (the bias cell's vdd) | 3.8 ps | -4% | 5.7 ps | -2% |
+| the DCO's own vdd pin (the MP5 and MP6 mirror, the band bank's inverters and the output stage) | 3.4 ps | 7% | 63.5 ps | 62% |
+| the logic's pins (fine, band and range bits, en) | 35.9 ps | 93% | 36.0 ps | 35% |
+| every net together | 38.4 ps | | 102.0 ps | |
 
-The plan counted only the regulator's path, but the supply reaches the ring by three more. We ran the tone on each supply net alone at tt, range 4, band 7 and fine code 132 (`python3 -m caddis.noise shares FOLDER RANGE BAND FINE` in the environment that signoff gives a command bench, outside CI, about 1.8 CPU-minutes a path). The amplitudes below are free running and add as phasors.
-
-| Path | Amplitude | Share of the whole |
-|---|---|---|
-| regulator (the ldo's vdd) | 4.5 ps | -3% |
-| bias block (the bias cell's vdd) | 5.7 ps | -2% |
-| the DCO's own vdd pin (the MP5 and MP6 mirror, the band bank's inverters and the output stage) | 63.5 ps | 62% |
-| the logic's pins (fine, band and range bits, en) | 36.0 ps | 35% |
-| every net together | 102.0 ps | |
-
-Each share is the path's projection on the whole. The regulator and the bias block act 132 and 109 degrees away from it, so they take a little off, and the loads' own supply (the first divider cell and the switch) and the fits' scatter make up the last 8%. Most of the DCO pin's part comes from its mirror, because the tone moves nbias by 32 uV peak and the ring follows nbias at about 1% a millivolt (doc/failures/noise-supply-paths.md).
+Each share is the path's projection on the whole, and the loads' own supply (the first divider cell and the switch) and the fits' scatter make up the rest. In the earlier DCO most of the own pin's part came from its mirror, because the tone moved nbias by 32 uV peak and the ring follows nbias at about 1% a millivolt. MP6's gate now has a capacitor to vdd behind R2, so above the filter's corner the gate follows the supply and MN17's part of the tone is filtered out. What is left is the logic's pins, whose high level is the supply: en on the ring's pull-down switches, range2 on a segment switch and the fine bits that are high on their varactors (doc/failures/noise-supply-paths.md).
 
 ## Plots
 

@@ -20,9 +20,9 @@ MN18 has the sink's own unit at the sink's own current density, so its share of 
 
 ## Fix
 
-MN18 now has 48 sink units and MP6 is six times MP5, so the mirror's output carries 456 uA and the sink about 3.4 times that. MP6's gate is filtered on its own node (boost_filtered): R2 (560 kOhm, as R1) from MP5's diode, and MP32, a PMOS capacitor of 48 fingers of 24 um by 4 um (about 38 pF, a corner near 7 kHz) to vdd, so the gate follows the supply above the corner. Two minimum NMOS switches short R2, MN82 while fast_start is high and MN83 while en is low, in the same way as MN15 and MN16 short R1. MN17 and MP5 are then behind a filter, and MN18 and MP6 carry six times the current for the same relative noise.
+MN18 now has 48 sink units and MP6 is six times MP5, so the mirror's output carries 456 uA and the sink about 3.4 times that. MP6's gate is filtered on its own node (boost_filtered): R2 (560 kOhm, as R1) from MP5's diode, and MP32, a PMOS capacitor of 48 fingers of 24 um by 4 um (about 38 pF, a corner near 7 kHz) to vdd, so the gate follows the supply above the corner. Two minimum NMOS switches short R2, MN82 while fast_start is high and MN83 while en is low, in the same way as MN15 and MN16 short R1. MN17 and MP5 are then behind a filter, and MN18 and MP6 carry six times the current, which cuts their noise against that current by about 2.4 times.
 
-We did not put the filter between MN18 and the sink's gates, which was the first idea. A range step kicks nbias by about 0.5 pC (a segment's channel leaving triode), and the time integral of the kick grows with the resistance that nbias sees. Behind even 10 kOhm a range step would move the count of a 64-cycle band search trial by some percent, against a settle of 80 ns in the logic. Today MN18 alone holds nbias, and with six times its conductance a range step settles sooner than before.
+We did not put the filter between MN18 and the sink's gates, which was the first idea. A range step kicks nbias by about 0.5 pC (a segment's channel leaving triode), and the time integral of the kick grows with the resistance that nbias sees. By that estimate (not a run), behind even 10 kOhm a range step would move the count of a 64-cycle band search trial by some percent, against a settle of 80 ns in the logic. MN18 alone still holds nbias, now with six times its conductance, and the range-step deck was not run again.
 
 The mirror's extra 380 uA costs about 0.7 mW on vdd (operating point of the DCO with its bias and regulator at tt, 1.21 mA against 0.82 mA into its vdd pin). The IP's power at tt was 14.05 mW of 16 before the change, so about 14.8 mW is expected. The loop bench that prints power_mw has not been run on the new DCO.
 
