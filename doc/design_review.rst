@@ -714,9 +714,9 @@ Noise budget and supply paths
      - Breaks supply_jitter
      - Partly built. MP6's gate is filtered with a capacitor to vdd, so it follows the supply
        above 7 kHz, and the DCO's own pin fell from 63.5 to 3.4 ps free running. The whole
-       gives 97.0 ps pp through the loop at tt, and the logic's pins (en, range2 and the fine
-       bits, whose high level is the supply) are now 93% of it. Inverters on vreg that re-drive
-       them are not built (doc/failures/noise-supply-paths.md).
+       gives 97.0 ps pp through the loop at tt, and the logic's pins, whose high level is the
+       supply, are now 93% of it, nearly all through en (31.5 of 35.9 ps). Inverters on vreg
+       that re-drive en are not built (doc/failures/noise-supply-paths.md).
      - The model bench's kick and tone run at N 7.5, at every corner, run at tt outside CI on
        the new DCO, and the shares runs at tt outside CI.
    * - The model holds the DCO's frequency over each reference period, so its locked run has

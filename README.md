@@ -334,7 +334,7 @@ The plan counted only the regulator's path, but the supply reaches the ring by t
 | the logic's pins (fine, band and range bits, en) | 35.9 ps | 93% | 36.0 ps | 35% |
 | every net together | 38.4 ps | | 102.0 ps | |
 
-Each share is the path's projection on the whole, and the loads' own supply (the first divider cell and the switch) and the fits' scatter make up the rest. In the earlier DCO most of the own pin's part came from its mirror, because the tone moved nbias by 32 uV peak and the ring follows nbias at about 1% a millivolt. MP6's gate now has a capacitor to vdd behind R2, so above the filter's corner the gate follows the supply and MN17's part of the tone is filtered out. What is left is the logic's pins, whose high level is the supply: en on the ring's pull-down switches, range2 on a segment switch and the fine bits that are high on their varactors (doc/failures/noise-supply-paths.md).
+Each share is the path's projection on the whole, and the loads' own supply (the first divider cell and the switch) and the fits' scatter make up the rest. In the earlier DCO most of the own pin's part came from its mirror, because the tone moved nbias by 32 uV peak and the ring follows nbias at about 1% a millivolt. MP6's gate now has a capacitor to vdd behind R2, so above the filter's corner the gate follows the supply and MN17's part of the tone is filtered out. What is left is the logic's pins, whose high level is the supply. With the tone on one group of pins at a time, en gives 31.5 ps (the ring's pull-down switches and the comparators' tails), the fine bits 3.1 ps and the range bits 0.7 ps (doc/failures/noise-supply-paths.md).
 
 ## Plots
 

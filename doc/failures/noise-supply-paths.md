@@ -22,4 +22,13 @@ The DCO's own pin was the largest path. MP5 is a diode on vdd and MP6 mirrored i
 
 MP6's gate now has its own filter, R2 and a 38 pF PMOS capacitor to vdd with a corner near 7 kHz (doc/failures/noise-bias-mirror.md). Above the corner the gate follows vdd through the capacitor, so MP6's gate-source voltage holds and MN17's part of the tone is filtered out. The model bench at tt, N 7.5 (schematic, outside CI, an estimate) now gives 392.8 kHz pp, 83.4 ps pp free running and 97.0 ps pp through the loop, against 970 kHz, 205.9 and 239.7 ps before. The shares runs on the current DCO (4.4 to 5.4 CPU-minutes a path on a busy machine) put its own pin at 3.4 ps, 7% of the whole as a projection, and the logic's pins at 35.9 ps, 93% of it. The logic's pins are now nearly the whole path.
 
-The logic's pins are not changed yet. Their high level is the supply: en on the ring's pull-down switches (MN4 to MN6), range2 on a segment switch of the sink, and the two fine bits that are high at the lock code on their varactors. Inverters inside the DCO on vreg could re-drive en and the range bits onto those devices. For the fine bits the varactors' high level sets the fine gain, so a lower level means re-measuring the fine bank, and the charge of a fine bit's change would then come from the regulator once a reference period. The band bank's inverters and the output stage also stay on vdd. supply_jitter stays on the pending list with the figure above. ss and ff have not been run on the current DCO.
+The logic's pins are not changed yet. Their high level is the supply: en on the ring's pull-down switches (MN4 to MN6) and on the comparators' NMOS tails (MN62 and MN68), range2 on a segment switch of the sink, and the fine bits that are high at the lock code on their varactors. We split that path with the tone on one group of pins at a time (same deck, current DCO, tt, outside CI, 4.9 to 5.2 CPU-minutes a run):
+
+| Pins carrying the tone | Amplitude, free running |
+|---|---|
+| en | 31.5 ps |
+| the fine bits (7, 2 and 1 high at code 134) | 3.1 ps |
+| the range bits (range2 high) | 0.7 ps |
+| every logic pin | 35.9 ps |
+
+So en is nearly all of it. Inverters inside the DCO on vreg could re-drive en onto MN4 to MN6 and the two tails. Their gates would then sit at vreg (1.37 to 1.56 V across the corners in the dco_alone runs) instead of 1.8 V, which weakens the switches at the top range and the comparators' tails, so fmax and the duty would have to be measured again. The fine bits matter less, and for them the varactors' high level sets the fine gain, while the charge of a fine bit's change would come from the regulator once a reference period. The band bank's inverters and the output stage also stay on vdd. supply_jitter stays on the pending list with the figure above. ss and ff have not been run on the current DCO.
