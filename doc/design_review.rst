@@ -704,10 +704,12 @@ Noise budget and supply paths
        current, and MP6's gate has its own filter (R2, 560 kOhm, and a 38 pF PMOS capacitor to
        vdd, shorted while fast_start is high or en is low). The filter went on MP6's gate and
        not on nbias, where a range step's kick would settle through the resistor for
-       microseconds. The chain's term fell to 13.34 ps and the budget to 20.43 ps at tt, still
-       above 15 ps, so jitter stays pending (doc/failures/noise-bias-mirror.md).
+       microseconds. The chain's term fell to 13.34 ps and the budget to 20.43 ps at tt (19.08
+       and 23.32 ps at ss and ff), still above 15 ps, so jitter stays pending
+       (doc/failures/noise-bias-mirror.md).
      - The model bench's noise budget at N 7.5, at every corner (estimate, DCO decks on the
-       schematic), run at tt outside CI on the new DCO, and the drawn DCO's drc, lvs and pex.
+       schematic), run at tt, ss and ff outside CI on the new DCO, and the drawn DCO's drc, lvs
+       and pex.
    * - 10 mVpp at 1 MHz on vdd moves the DCO by 970 kHz pp at tt, 240 ps pp through the loop,
        because the supply reaches the ring around the regulator: through the DCO's own mirror
        on vdd (62%) and the logic's pins (35%), while the plan counted the regulator alone.
@@ -717,8 +719,9 @@ Noise budget and supply paths
        gives 97.0 ps pp through the loop at tt, and the logic's pins, whose high level is the
        supply, are now 93% of it, nearly all through en (31.5 of 35.9 ps). Inverters on vreg
        that re-drive en are not built (doc/failures/noise-supply-paths.md).
-     - The model bench's kick and tone run at N 7.5, at every corner, run at tt outside CI on
-       the new DCO, and the shares runs at tt outside CI.
+     - The model bench's kick and tone run at N 7.5, at every corner, run at tt, ss and ff
+       outside CI on the new DCO (97.0, 139.5 and 84.7 ps pp), and the shares runs at tt
+       outside CI.
    * - The model holds the DCO's frequency over each reference period, so its locked run has
        no line at 100 MHz, and coupling at the reference rate is not modelled.
      - Leaves reference_spur without a real estimate

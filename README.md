@@ -291,24 +291,24 @@ The budget makes two ngspice runs on the DCO that signoff hands the model bench 
 
 The ring's three nodes are alike a third of a cycle apart, so their powers add. White noise adds the cycle's mean of h²W (h the delay per charge, W the white current density), and slow noise adds the square of the mean of h√F, which is the sensitivity's DC term weighted by the way the noise follows the cycle. The sink and the bias chain set the ring's current, so they enter as a frequency noise through the exponent of frequency against current, which the range factors of the tuning deck give (0.82 at tt). The loop is the sampled loop of `caddis/design.py` with the gains in the registers, the fine gain of the fitted law at the lock code, the trimmed TDC step and four cycles of latency. A source at the DCO is shaped by |1/(1+L)|² and a source at the TDC by |L/(1+L)|².
 
-| Source | How it is estimated | Enters at | tt | tt, earlier DCO |
-|---|---|---|---|---|
-| bias chain into ibias_dco | nbias free, less the sink | DCO | 13.34 ps | 39.52 ps |
-| TDC quantisation | the trimmed step over √12, white at 100 MHz | TDC | 10.69 ps | 10.69 ps |
-| DCO ring, flicker | (mean of h√F)² over the cycle, three nodes | DCO | 7.45 ps | 7.26 ps |
-| DCO sink | nbias held | DCO | 6.95 ps | 7.02 ps |
-| DCO ring, thermal | mean of h²W over the cycle, three nodes | DCO | 4.02 ps | 3.91 ps |
-| fine-code quantisation | one fine step over √12 after the first-order dither | DCO | 1.66 ps | 1.66 ps |
-| regulator | vreg's noise at the model's vreg sensitivity | DCO | 1.61 ps | 1.23 ps |
-| reference | an assumed crystal floor of -150 dBc/Hz at 100 MHz | TDC | 0.09 ps | 0.09 ps |
-| modulator residual | MASH 1-1 error at the cancellation gain error of the run (kc against the trimmed step, +0.013% at tt) | TDC | 0.002 ps | 0.002 ps |
-| jitter_rms_ps, 10 kHz to 50 MHz | sum of squares | | 20.43 ps | 42.39 ps |
+| Source | How it is estimated | Enters at | tt | ss | ff | tt, earlier DCO |
+|---|---|---|---|---|---|---|
+| bias chain into ibias_dco | nbias free, less the sink | DCO | 13.34 ps | 13.01 ps | 13.69 ps | 39.52 ps |
+| TDC quantisation | the trimmed step over √12, white at 100 MHz | TDC | 10.69 ps | 10.56 ps | 10.61 ps | 10.69 ps |
+| DCO ring, flicker | (mean of h√F)² over the cycle, three nodes | DCO | 7.45 ps | 5.66 ps | 11.64 ps | 7.26 ps |
+| DCO sink | nbias held | DCO | 6.95 ps | 5.97 ps | 8.33 ps | 7.02 ps |
+| DCO ring, thermal | mean of h²W over the cycle, three nodes | DCO | 4.02 ps | 3.34 ps | 5.58 ps | 3.91 ps |
+| fine-code quantisation | one fine step over √12 after the first-order dither | DCO | 1.66 ps | 1.52 ps | 1.91 ps | 1.66 ps |
+| regulator | vreg's noise at the model's vreg sensitivity | DCO | 1.61 ps | 1.43 ps | 2.02 ps | 1.23 ps |
+| reference | an assumed crystal floor of -150 dBc/Hz at 100 MHz | TDC | 0.09 ps | 0.09 ps | 0.10 ps | 0.09 ps |
+| modulator residual | MASH 1-1 error at the cancellation gain error of the run (kc against the trimmed step, +0.013% at tt) | TDC | 0.002 ps | 0.002 ps | 0.003 ps | 0.002 ps |
+| jitter_rms_ps, 10 kHz to 50 MHz | sum of squares | | 20.43 ps | 19.08 ps | 23.32 ps | 42.39 ps |
 
-The tt column comes from `signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5` on the current DCO (schematic, 15.0 CPU-minutes on a busy machine, 4.72 of them for the noise). The earlier column is the same bench on the DCO before its bias mirror was changed, which gave 41.03 ps at ss and 44.12 ps at ff; ss and ff have not been run on the current DCO.
+The first three columns come from `signoff sim signoff/caddis.toml model --corner C --at n_target=7.5` on the current DCO (schematic, outside CI, 15.0, 15.2 and 22.4 CPU-minutes at tt, ss and ff on a busy machine, 4.7, 3.8 and 9.3 of them for the noise). The lock settings were range 4, band 7 at tt, range 6, band 6 at ss and range 2, band 10 at ff. The last column is the same bench on the DCO before its bias mirror was changed, which gave 41.03 ps at ss and 44.12 ps at ff.
 
-The row holds 15 ps at tt (12 ps for the stretch row), so the estimate still misses it. In the earlier DCO the bias mirror behind the bias filter (MN17, MP5, MP6 and MN18) fed the sink at about 20 to 1, so its noise reached the ring unfiltered, -83.6 dBc/Hz at 1 MHz free running. MP6's gate now has a filter of its own (R2 and a 38 pF PMOS capacitor to vdd, near 7 kHz), and MN18 and MP6 carry six times the current, so the sink sees about 3.4 times the mirror's current. The chain's term fell to 13.34 ps and -92.9 dBc/Hz at 1 MHz, against -99.1 and -102.5 dBc/Hz for the ring's flicker and thermal noise. What is left is mostly MN18's own noise (doc/failures/noise-bias-mirror.md). The reference is no part of the IP and its floor is an assumption, not a measurement. The PFD's, the divider's, the switch's and the output buffer's own edge noise is not estimated yet. `doc/plots/phase_noise_by_source.png` shows each source at the output (`python3 -m caddis.noise plot RUN_FOLDER/noise/budget.json PNG`).
+The row holds 15 ps at tt (12 ps for the stretch row), so the estimate still misses it, and ss and ff miss by as much. In the earlier DCO the bias mirror behind the bias filter (MN17, MP5, MP6 and MN18) fed the sink at about 20 to 1, so its noise reached the ring unfiltered, -83.6 dBc/Hz at 1 MHz free running. MP6's gate now has a filter of its own (R2 and a 38 pF PMOS capacitor to vdd, near 7 kHz), and MN18 and MP6 carry six times the current, so the sink sees about 3.4 times the mirror's current. The chain's term fell to 13.34 ps at tt and -92.9 dBc/Hz at 1 MHz, against -99.1 and -102.5 dBc/Hz for the ring's flicker and thermal noise. What is left is mostly MN18's own noise (doc/failures/noise-bias-mirror.md). The reference is no part of the IP and its floor is an assumption, not a measurement. The PFD's, the divider's, the switch's and the output buffer's own edge noise is not estimated yet. `doc/plots/phase_noise_by_source.png` shows each source at the output (`python3 -m caddis.noise plot RUN_FOLDER/noise/budget.json PNG`).
 
-The model holds the DCO's frequency over each reference period, because the fine code changes once a period at a fixed instant after the reference edge, so its locked run carries almost no line at 100 MHz. The bench prints ref_spur_dbc from the fine code's history over the last microsecond of lock (-90.0 dBc at tt on the current DCO and -296 dBc in the run before it, -117 dBc at ss and -89.6 dBc at ff). What little it finds comes from the picoseconds by which the model's own time steps move the code's changes off the reference grid, so it is not an estimate of a real spur, and the stretch row's pass says nothing about the circuit. Coupling at the reference rate through the supply, the substrate and the bias lines is not in the model. The one such path that was measured, the TDC's pull on ibias_dco, gave 1.7 uV pp ahead of the DCO's 26 kHz bias filter (doc/failures/loop-tdc-activity-moves-dco.md).
+The model holds the DCO's frequency over each reference period, because the fine code changes once a period at a fixed instant after the reference edge, so its locked run carries almost no line at 100 MHz. The bench prints ref_spur_dbc from the fine code's history over the last microsecond of lock (-90.0, -114.6 and -90.5 dBc at tt, ss and ff on the current DCO, and -296, -117 and -89.6 dBc before it). What little it finds comes from the picoseconds by which the model's own time steps move the code's changes off the reference grid, so it is not an estimate of a real spur, and the stretch row's pass says nothing about the circuit. Coupling at the reference rate through the supply, the substrate and the bias lines is not in the model. The one such path that was measured, the TDC's pull on ibias_dco, gave 1.7 uV pp ahead of the DCO's 26 kHz bias filter (doc/failures/loop-tdc-activity-moves-dco.md).
 
 The two runs added 2.54, 2.19 and 5.96 CPU-minutes to the model bench's run at N 7.5 at tt, ss and ff in the runs above, and the whole bench run took 8.93, 7.43 and 13.70 CPU-minutes (the tt run repeats the model's run because tdc_cal held another trim than predicted). At ff most of the noise's share was the noise deck, whose twelve ring analyses solved the operating point of all four copies again each time. The deck has since been split in two, which gave the same densities from the ff run's bias points in 12.6 CPU-seconds instead of 156. A model bench run at ff with the split deck gave the same figures, 4.18 CPU-minutes for the noise and 12.39 for the whole run, nearly all of the noise's share now the kick and tone run. These runs shared the machine with four other simulations, and a tt run in a quieter hour took 1.97 CPU-minutes for the noise.
 
@@ -316,13 +316,13 @@ The two runs added 2.54, 2.19 and 5.96 CPU-minutes to the model bench's run at N
 
 The kick and tone run gives the DCO's time error for 10 mVpp at 1 MHz on the whole 1.8 V supply, with the regulator, the bias block, the DCO and its loads on transistors and the logic's pins driven from the same supply. The bench prints its peak-to-peak value free running (supply_open_loop_pspp) and through the loop's |1/(1+L)| at 1 MHz, which peaks a little there (supply_jitter_pspp).
 
-| Figure | tt | tt, earlier DCO | ss, earlier DCO | ff, earlier DCO | Limit |
-|---|---|---|---|---|---|
-| DCO frequency, peak to peak | 393 kHz | 970 kHz | 1022 kHz | 875 kHz | |
-| time error free running, peak to peak | 83.4 ps | 205.9 ps | 216.9 ps | 185.7 ps | |
-| supply_jitter_pspp, through the loop | 97.0 ps | 239.7 ps | 254.3 ps | 214.5 ps | 40 ps |
+| Figure | tt | ss | ff | tt, earlier DCO | ss, earlier DCO | ff, earlier DCO | Limit |
+|---|---|---|---|---|---|---|---|
+| DCO frequency, peak to peak | 393 kHz | 559 kHz | 342 kHz | 970 kHz | 1022 kHz | 875 kHz | |
+| time error free running, peak to peak | 83.4 ps | 118.7 ps | 72.6 ps | 205.9 ps | 216.9 ps | 185.7 ps | |
+| supply_jitter_pspp, through the loop | 97.0 ps | 139.5 ps | 84.7 ps | 239.7 ps | 254.3 ps | 214.5 ps | 40 ps |
 
-The tt column is the model bench run of the noise budget above. The earlier columns are the DCO before MP6's gate got its own filter, and ss and ff have not been run since.
+The first three columns are the model bench runs of the noise budget above, and the earlier columns the DCO before MP6's gate got its own filter.
 
 The plan counted only the regulator's path, but the supply reaches the ring by three more. We ran the tone on each supply net alone at tt, range 4 and band 7 (`python3 -m caddis.noise shares FOLDER RANGE BAND FINE` in the environment that signoff gives a command bench, outside CI, 4.4 to 5.4 CPU-minutes a path on a busy machine). The amplitudes below are free running and add as phasors.
 

@@ -53,4 +53,4 @@ The model bench at tt, N 7.5 (`signoff sim signoff/caddis.toml model --corner tt
 | share six times, MP6's gate filtered with 80 fingers of 16 um by 4 um (42 pF) | 13.32 ps | 20.43 ps |
 | the kept DCO, 48 fingers of 24 um by 4 um (38 pF) | 13.34 ps | 20.43 ps |
 
-The estimate still misses 15 ps, so jitter stays on the pending list. What is left of the chain is MN18's own noise, which only a larger share of the sink's current can lower, and the power leaves little room for that. The ring's flicker, the sink and the TDC's quantisation make up the rest. The ss and ff corners have not been run on the new DCO.
+The estimate still misses 15 ps, so jitter stays on the pending list. What is left of the chain is MN18's own noise, which only a larger share of the sink's current can lower, and the power leaves little room for that. The ring's flicker, the sink and the TDC's quantisation make up the rest. At ss and ff the same bench on the kept DCO gave 19.08 and 23.32 ps, with 13.01 and 13.69 ps from the chain (41.03 and 44.12 ps before).

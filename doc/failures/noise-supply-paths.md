@@ -31,4 +31,4 @@ The logic's pins are not changed yet. Their high level is the supply: en on the 
 | the range bits (range2 high) | 0.7 ps |
 | every logic pin | 35.9 ps |
 
-So en is nearly all of it. Inverters inside the DCO on vreg could re-drive en onto MN4 to MN6 and the two tails. Their gates would then sit at vreg (1.37 to 1.56 V across the corners in the dco_alone runs) instead of 1.8 V, which weakens the switches at the top range and the comparators' tails, so fmax and the duty would have to be measured again. The fine bits matter less, and for them the varactors' high level sets the fine gain, while the charge of a fine bit's change would come from the regulator once a reference period. The band bank's inverters and the output stage also stay on vdd. supply_jitter stays on the pending list with the figure above. ss and ff have not been run on the current DCO.
+So en is nearly all of it. Inverters inside the DCO on vreg could re-drive en onto MN4 to MN6 and the two tails. Their gates would then sit at vreg (1.37 to 1.56 V across the corners in the dco_alone runs) instead of 1.8 V, which weakens the switches at the top range and the comparators' tails, so fmax and the duty would have to be measured again. The fine bits matter less, and for them the varactors' high level sets the fine gain, while the charge of a fine bit's change would come from the regulator once a reference period. The band bank's inverters and the output stage also stay on vdd. supply_jitter stays on the pending list. At ss and ff the model bench on the current DCO gave 139.5 and 84.7 ps pp through the loop (254.3 and 214.5 before).
