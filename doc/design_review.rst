@@ -686,13 +686,6 @@ DCO layout
        bench maps the rest of the lowest range that spans it and searches again. Its last
        stop line counts the failed checks and names the phase.
      - The dco bench on the drawn DCO at ff, run outside CI.
-   * - Magic writes a large perimeter with a scale suffix (ps=3.30286k on the mirror's gate
-       capacitor), and the step that merges the extracted fingers read it as a plain float and
-       stopped make layout.
-     - Stops the drawn DCO's extraction
-     - caddis/extracted.py reads SPICE scale suffixes, with known-answer tests and a garbled
-       number that fails.
-     - tests/test_extracted.py, and make layout with the mirror's gate filter drawn.
 
 Noise budget and supply paths
 -----------------------------
@@ -710,27 +703,18 @@ Noise budget and supply paths
        feeds the sink at about 20 to 1, so its noise reaches the ring unfiltered (-83.6 dBc/Hz
        at 1 MHz against -99.3 for the ring's flicker).
      - Breaks jitter and jitter_stretch
-     - MN18 has 48 sink units and MP6 six times MP5, so the sink sees 3.4 times the mirror's
-       current, and MP6's gate has its own filter (R2, 560 kOhm, and a 38 pF PMOS capacitor to
-       vdd, shorted while fast_start is high or en is low). The filter went on MP6's gate and
-       not on nbias, where a range step's kick would settle through the resistor for
-       microseconds. The chain's term fell to 13.34 ps and the budget to 20.43 ps at tt (19.08
-       and 23.32 ps at ss and ff), still above 15 ps, so jitter stays pending
+     - Not built yet. The mirror needs a larger share of the sink's current and a quiet filter
+       on nbias. A second filter alone, tried on a copy of the netlist, gave 18.0 ps
        (doc/failures/noise-bias-mirror.md).
      - The model bench's noise budget at N 7.5, at every corner (estimate, DCO decks on the
-       schematic), run at tt, ss and ff outside CI on the new DCO, and the drawn DCO's drc, lvs
-       and pex.
+       schematic).
    * - 10 mVpp at 1 MHz on vdd moves the DCO by 970 kHz pp at tt, 240 ps pp through the loop,
        because the supply reaches the ring around the regulator: through the DCO's own mirror
        on vdd (62%) and the logic's pins (35%), while the plan counted the regulator alone.
      - Breaks supply_jitter
-     - Partly built. MP6's gate is filtered with a capacitor to vdd, so it follows the supply
-       above 7 kHz, and the DCO's own pin fell from 63.5 to 3.4 ps free running. The whole
-       gives 97.0 ps pp through the loop at tt, and the logic's pins, whose high level is the
-       supply, are now 93% of it, nearly all through en (31.5 of 35.9 ps). Inverters on vreg
-       that re-drive en are not built (doc/failures/noise-supply-paths.md).
-     - The model bench's kick and tone run at N 7.5, at every corner, run at tt, ss and ff
-       outside CI on the new DCO (97.0, 139.5 and 84.7 ps pp), and the shares runs at tt
+     - Not built yet: the mirror and the enable and range switches want the regulated rail or a
+       filter on nbias (doc/failures/noise-supply-paths.md).
+     - The model bench's kick and tone run at N 7.5, at every corner, and the shares runs at tt
        outside CI.
    * - The model holds the DCO's frequency over each reference period, so its locked run has
        no line at 100 MHz, and coupling at the reference rate is not modelled.

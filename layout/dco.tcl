@@ -316,7 +316,7 @@ set ports {vreg vdd vss en fast_start ibias range2 range1 range0 band3 band2 ban
 
 spines vdd vss vreg ibias fast_start range2 range1 range0 out band3 band2 band1 band0 \
     fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 set_b reset_b en en_b nbias \
-    bias_filtered boost_filtered vstarve band3_b band2_b band1_b band0_b switch1 switch2 switch3 \
+    bias_filtered vstarve band3_b band2_b band1_b band0_b switch1 switch2 switch3 \
     ring1 ring2 ring3
 set x_origin [expr {$spine_count * $pitch + 2.0}]
 
@@ -335,7 +335,7 @@ mos sink_segment1 nfet 12 1 42 {d segment1 g nbias s vss b vss}
 mos range_switch1 nfet 4 0.15 2 {d vstarve g range1 s segment1 b vss}
 mos sink_segment0 nfet 12 1 21 {d segment0 g nbias s vss b vss}
 mos range_switch0 nfet 4 0.15 1 {d vstarve g range0 s segment0 b vss}
-mos sink_mirror nfet 12 1 48 {d nbias g nbias s vss b vss}
+mos sink_mirror nfet 12 1 8 {d nbias g nbias s vss b vss}
 row_end
 
 # Bias input and its filter
@@ -346,9 +346,7 @@ mos disable_switch nfet 0.42 0.15 1 {d ibias g en_b s bias_filtered b vss}
 resistor filter_resistor 40 14 bias_filtered ibias vss
 mos boost_input nfet 8 4 8 {d boost g bias_filtered s vss b vss}
 mos boost_mirror pfet 8 4 8 {d boost g boost s vdd b vdd}
-resistor mirror_filter_resistor 40 14 boost_filtered boost vss
-mos mirror_fast_start_switch nfet 0.42 0.15 1 {d boost g fast_start s boost_filtered b vss}
-mos mirror_disable_switch nfet 0.42 0.15 1 {d boost g en_b s boost_filtered b vss}
+mos boost_output pfet 8 4 8 {d nbias g boost s vdd b vdd}
 row_end
 
 row_begin
@@ -358,17 +356,6 @@ row_end
 
 row_begin
 mim filter_cap_b 30 30 4 bias_filtered vss
-row_end
-
-# Mirror output on its filtered gate, in the fingers of its diode so that the two match
-row_begin
-mos boost_output pfet 8 4 48 {d nbias g boost_filtered s vdd b vdd}
-row_end
-
-# The gate's capacitor, a PMOS in inversion to vdd. Fingers of 24 um keep every p-diffusion
-# within 15 um of the guard ring's n-tap.
-row_begin
-mos mirror_filter_cap pfet 24 4 48 {sd vdd g boost_filtered b vdd}
 row_end
 
 # Ring, three stages drawn alike

@@ -95,16 +95,16 @@ No code moved while the reference was away in any of them. On a copy with the pl
 
 ## DCO layout
 
-The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which `make layout` runs in batch Magic to write `build/layout/dco.gds`. Every device comes from the kit's own generator with its own guard ring, and is placed in rows from the bottom up: the starving sink with its three range segments (sizes and area as in the schematic), the bias input with the two filter resistors (each 14 segments of 40 um in series) and the boost mirror's input side, the MIM rows of the starving and filter capacitors, the mirror's output (48 fingers of 8 um, as its diode is drawn) and the PMOS capacitor on its gate, the ring (starving switches, NMOS and PMOS, three stages drawn alike at a 16 um pitch), one band bank row and one fine bank row for each ring node, and the output stage in two rows. A band bank row holds the four switches and the binary MIM units of one node, with the node on every top plate, so each node sees the same bank in the same place. The fine bank's 0.6 um units are drawn as fingers of up to 4.8 um with the same gate area (bit 7 as 16 fingers of 4.8 um), which keeps its rows a fifth as wide as one finger a unit would. Each terminal leaves its device on a metal2 strap to a metal3 stub, which rises to one metal4 track for its net in the channel above the row, and nets that span rows are joined by metal3 spines at the left edge. The ring nodes have two free slots on each side of their spines and tracks, and what loads them in a row (the ring reset device, the comparators, the band units) is placed nearest the spines, so that their tracks end soon. The ports are labelled on their spines at the top edge.
+The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which `make layout` runs in batch Magic to write `build/layout/dco.gds`. Every device comes from the kit's own generator with its own guard ring, and is placed in rows from the bottom up: the starving sink with its three range segments (sizes and area as in the schematic), the bias input with the filter resistor (14 segments of 40 um in series) and the boost mirror, the MIM rows of the starving and filter capacitors, the ring (starving switches, NMOS and PMOS, three stages drawn alike at a 16 um pitch), one band bank row and one fine bank row for each ring node, and the output stage in two rows. A band bank row holds the four switches and the binary MIM units of one node, with the node on every top plate, so each node sees the same bank in the same place. The fine bank's 0.6 um units are drawn as fingers of up to 4.8 um with the same gate area (bit 7 as 16 fingers of 4.8 um), which keeps its rows a fifth as wide as one finger a unit would. Each terminal leaves its device on a metal2 strap to a metal3 stub, which rises to one metal4 track for its net in the channel above the row, and nets that span rows are joined by metal3 spines at the left edge. The ring nodes have two free slots on each side of their spines and tracks, and what loads them in a row (the ring reset device, the comparators, the band units) is placed nearest the spines, so that their tracks end soon. The ports are labelled on their spines at the top edge.
 
 `signoff/caddis_dco.toml` signs the drawn DCO off on its own, against the schematic netlist without its estimated wire loads. The extracted netlist keeps all of Magic's capacitance (capacitance only), and `make layout` merges its parallel fingers into one card each (`caddis/extracted.py`), which cuts a 400 ns dco_alone run from 5.2 to 0.6 CPU-minutes and moves its frequency by under 0.01%.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 111,422 um2 (dco.area_um2), 99,809 um2 before the mirror's gate filter | `signoff run signoff/caddis_dco.toml --only lock,drc,lvs,pex,faults` (1.5 CPU-minutes) |
-| Wiring capacitance | 5,924.6 fF (dco.wiring_fF), most of the increase on boost_filtered and nbias | same run |
+| Area | 99,809 um2 (dco.area_um2) | `signoff run signoff/caddis_dco.toml --only lock,drc,lvs,pex,faults` |
+| Wiring capacitance | 4,349.8 fF (dco.wiring_fF) | same run |
 | DRC | no violation in the kit's KLayout deck and in Magic's full rules | same run |
-| LVS | 153 devices and 22 ports match | same run |
+| LVS | 127 devices and 22 ports match | same run |
 | Layout fault | a band bank on the wrong ring node is caught by lvs | same run |
 | Wiring on ring1, ring2, ring3 | 163.9, 165.0 and 136.9 fF | the extracted netlist of the same run |
 
@@ -116,7 +116,7 @@ The highest frequency at range 7, band 15 and fine 255 (dco_alone bench, the DCO
 | ss | 0.7609 GHz | 1.0011 GHz | 0.760 | 0.8502 GHz | 1.0970 GHz | 0.775 |
 | ff | 1.1595 GHz | 1.5352 GHz | 0.755 | 1.2110 GHz | 1.5624 GHz | 0.775 |
 
-These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI (1.9 to 2.5 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). Re-tunes of the sink's range segments, with the latch's pull-ups widened, reached 0.810 to 0.825 GHz there, but each broke a row of the dco bench on the schematic that was met, so this drawing stays. With the bias mirror's gate filter drawn, the extracted columns read 0.9267 / 1.0073 GHz at tt, 0.7588 / 0.8487 at ss and 1.1549 / 1.2090 at ff (3.7 to 4.7 CPU-minutes a corner), 0.2 to 0.4% below the table, and the schematic columns and the dco bench on the drawn DCO were not run again. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.3 to 3.9 CPU-minutes a run) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff) is 0.798 / 0.809 at tt, 0.803 / 0.812 at ss and 0.790 / 0.809 at ff.
+These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI (1.9 to 2.5 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). Re-tunes of the sink's range segments, with the latch's pull-ups widened, reached 0.810 to 0.825 GHz there, but each broke a row of the dco bench on the schematic that was met, so this drawing stays. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.3 to 3.9 CPU-minutes a run) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff) is 0.798 / 0.809 at tt, 0.803 / 0.812 at ss and 0.790 / 0.809 at ff.
 
 | Figure, -40 / 125 C | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -240,7 +240,7 @@ The first routed logic took 8.94 mW in lock, which with the analog blocks' 7.08 
 | clkbuf_4 and clkbuf_8 tree | 3.44 mW | 3.78 mW | 1.38 mW | 8.61 mW |
 | and tdc_cal and band_search gated (the committed report) | 2.60 mW | 2.92 mW | 1.44 mW | 6.97 mW |
 
-Each row is a flow run with `make logic-power`'s replay on a model bench run at tt and N 7.5. The first two replay a model run made before the clock gates and the change to the ratio flops, and the last one a run of the present logic, whose routed netlist is the one whose figures are above (the earlier model run gave 6.96 mW on it). The last row also has the cell padding and the ratio change. With the 7.08 mW of the analog blocks in the loop bench's step run at tt in the clean-clone CI run, the IP would take 14.05 mW against 16, but the loop bench has not been run since it began to add the logic. The DCO's bias mirror has since grown to cut its noise and draws about 0.39 mA more from vdd (1.21 against 0.82 mA into the DCO's vdd pin at the operating point at tt), which would bring the sum to about 14.8 mW. The loop bench has not been run on it either.
+Each row is a flow run with `make logic-power`'s replay on a model bench run at tt and N 7.5. The first two replay a model run made before the clock gates and the change to the ratio flops, and the last one a run of the present logic, whose routed netlist is the one whose figures are above (the earlier model run gave 6.96 mW on it). The last row also has the cell padding and the ratio change. With the 7.08 mW of the analog blocks in the loop bench's step run at tt in the clean-clone CI run, the IP would take 14.05 mW against 16, but the loop bench has not been run since it began to add the logic.
 
 ## The closed loop on transistors
 
@@ -293,24 +293,22 @@ The budget makes two ngspice runs on the DCO that signoff hands the model bench 
 
 The ring's three nodes are alike a third of a cycle apart, so their powers add. White noise adds the cycle's mean of h²W (h the delay per charge, W the white current density), and slow noise adds the square of the mean of h√F, which is the sensitivity's DC term weighted by the way the noise follows the cycle. The sink and the bias chain set the ring's current, so they enter as a frequency noise through the exponent of frequency against current, which the range factors of the tuning deck give (0.82 at tt). The loop is the sampled loop of `caddis/design.py` with the gains in the registers, the fine gain of the fitted law at the lock code, the trimmed TDC step and four cycles of latency. A source at the DCO is shaped by |1/(1+L)|² and a source at the TDC by |L/(1+L)|².
 
-| Source | How it is estimated | Enters at | tt | ss | ff | tt, earlier DCO |
-|---|---|---|---|---|---|---|
-| bias chain into ibias_dco | nbias free, less the sink | DCO | 13.34 ps | 13.01 ps | 13.69 ps | 39.52 ps |
-| TDC quantisation | the trimmed step over √12, white at 100 MHz | TDC | 10.69 ps | 10.56 ps | 10.61 ps | 10.69 ps |
-| DCO ring, flicker | (mean of h√F)² over the cycle, three nodes | DCO | 7.45 ps | 5.66 ps | 11.64 ps | 7.26 ps |
-| DCO sink | nbias held | DCO | 6.95 ps | 5.97 ps | 8.33 ps | 7.02 ps |
-| DCO ring, thermal | mean of h²W over the cycle, three nodes | DCO | 4.02 ps | 3.34 ps | 5.58 ps | 3.91 ps |
-| fine-code quantisation | one fine step over √12 after the first-order dither | DCO | 1.66 ps | 1.52 ps | 1.91 ps | 1.66 ps |
-| regulator | vreg's noise at the model's vreg sensitivity | DCO | 1.61 ps | 1.43 ps | 2.02 ps | 1.23 ps |
-| reference | an assumed crystal floor of -150 dBc/Hz at 100 MHz | TDC | 0.09 ps | 0.09 ps | 0.10 ps | 0.09 ps |
-| modulator residual | MASH 1-1 error at the cancellation gain error of the run (kc against the trimmed step, +0.013% at tt) | TDC | 0.002 ps | 0.002 ps | 0.003 ps | 0.002 ps |
-| jitter_rms_ps, 10 kHz to 50 MHz | sum of squares | | 20.43 ps | 19.08 ps | 23.32 ps | 42.39 ps |
+| Source | How it is estimated | Enters at | tt | ss | ff |
+|---|---|---|---|---|---|
+| bias chain into ibias_dco | nbias free, less the sink | DCO | 39.52 ps | 38.42 ps | 39.75 ps |
+| TDC quantisation | the trimmed step over √12, white at 100 MHz | TDC | 10.69 ps | 10.75 ps | 10.45 ps |
+| DCO ring, flicker | (mean of h√F)² over the cycle, three nodes | DCO | 7.26 ps | 6.02 ps | 12.20 ps |
+| DCO sink | nbias held | DCO | 7.02 ps | 6.30 ps | 8.25 ps |
+| DCO ring, thermal | mean of h²W over the cycle, three nodes | DCO | 3.91 ps | 3.60 ps | 5.77 ps |
+| fine-code quantisation | one fine step over √12 after the first-order dither | DCO | 1.66 ps | 1.65 ps | 1.91 ps |
+| regulator | vreg's noise at the model's vreg sensitivity | DCO | 1.23 ps | 0.32 ps | 1.79 ps |
+| reference | an assumed crystal floor of -150 dBc/Hz at 100 MHz | TDC | 0.09 ps | 0.10 ps | 0.10 ps |
+| modulator residual | MASH 1-1 error at the cancellation gain error of the run (kc against the trimmed step, +0.013% at tt) | TDC | 0.002 ps | 0.002 ps | 0.003 ps |
+| jitter_rms_ps, 10 kHz to 50 MHz | sum of squares | | 42.39 ps | 41.03 ps | 44.12 ps |
 
-The first three columns come from `signoff sim signoff/caddis.toml model --corner C --at n_target=7.5` on the current DCO (schematic, outside CI, 15.0, 15.2 and 22.4 CPU-minutes at tt, ss and ff on a busy machine, 4.7, 3.8 and 9.3 of them for the noise). The lock settings were range 4, band 7 at tt, range 6, band 6 at ss and range 2, band 10 at ff. The last column is the same bench on the DCO before its bias mirror was changed, which gave 41.03 ps at ss and 44.12 ps at ff.
+The row holds 15 ps at tt (12 ps for the stretch row), so the estimate misses it. The DCO's own bias mirror (MN17, MP5, MP6 and MN18) sits behind the bias filter and feeds the sink at about 20 to 1, so its noise reaches the ring unfiltered, -83.6 dBc/Hz at 1 MHz free running at tt against -99.3 and -102.8 dBc/Hz for the ring's flicker and thermal noise (doc/failures/noise-bias-mirror.md). Without that term the budget sums to 15.4 ps at tt. The reference is no part of the IP and its floor is an assumption, not a measurement. The PFD's, the divider's, the switch's and the output buffer's own edge noise is not estimated yet. `doc/plots/phase_noise_by_source.png` shows each source at the output (`python3 -m caddis.noise plot RUN_FOLDER/noise/budget.json PNG`).
 
-The row holds 15 ps at tt (12 ps for the stretch row), so the estimate still misses it, and ss and ff miss by as much. In the earlier DCO the bias mirror behind the bias filter (MN17, MP5, MP6 and MN18) fed the sink at about 20 to 1, so its noise reached the ring unfiltered, -83.6 dBc/Hz at 1 MHz free running. MP6's gate now has a filter of its own (R2 and a 38 pF PMOS capacitor to vdd, near 7 kHz), and MN18 and MP6 carry six times the current, so the sink sees about 3.4 times the mirror's current. The chain's term fell to 13.34 ps at tt and -92.9 dBc/Hz at 1 MHz, against -99.1 and -102.5 dBc/Hz for the ring's flicker and thermal noise. What is left is mostly MN18's own noise (doc/failures/noise-bias-mirror.md). The reference is no part of the IP and its floor is an assumption, not a measurement. The PFD's, the divider's, the switch's and the output buffer's own edge noise is not estimated yet. `doc/plots/phase_noise_by_source.png` shows each source at the output (`python3 -m caddis.noise plot RUN_FOLDER/noise/budget.json PNG`).
-
-The model holds the DCO's frequency over each reference period, because the fine code changes once a period at a fixed instant after the reference edge, so its locked run carries almost no line at 100 MHz. The bench prints ref_spur_dbc from the fine code's history over the last microsecond of lock (-90.0, -114.6 and -90.5 dBc at tt, ss and ff on the current DCO, and -296, -117 and -89.6 dBc before it). What little it finds comes from the picoseconds by which the model's own time steps move the code's changes off the reference grid, so it is not an estimate of a real spur, and the stretch row's pass says nothing about the circuit. Coupling at the reference rate through the supply, the substrate and the bias lines is not in the model. The one such path that was measured, the TDC's pull on ibias_dco, gave 1.7 uV pp ahead of the DCO's 26 kHz bias filter (doc/failures/loop-tdc-activity-moves-dco.md).
+The model holds the DCO's frequency over each reference period, because the fine code changes once a period at a fixed instant after the reference edge, so its locked run carries almost no line at 100 MHz. The bench prints ref_spur_dbc from the fine code's history over the last microsecond of lock (-296 dBc at tt, -117 dBc at ss and -89.6 dBc at ff). What little it finds comes from the picoseconds by which the model's own time steps move the code's changes off the reference grid, so it is not an estimate of a real spur, and the stretch row's pass says nothing about the circuit. Coupling at the reference rate through the supply, the substrate and the bias lines is not in the model. The one such path that was measured, the TDC's pull on ibias_dco, gave 1.7 uV pp ahead of the DCO's 26 kHz bias filter (doc/failures/loop-tdc-activity-moves-dco.md).
 
 The two runs added 2.54, 2.19 and 5.96 CPU-minutes to the model bench's run at N 7.5 at tt, ss and ff in the runs above, and the whole bench run took 8.93, 7.43 and 13.70 CPU-minutes (the tt run repeats the model's run because tdc_cal held another trim than predicted). At ff most of the noise's share was the noise deck, whose twelve ring analyses solved the operating point of all four copies again each time. The deck has since been split in two, which gave the same densities from the ff run's bias points in 12.6 CPU-seconds instead of 156. A model bench run at ff with the split deck gave the same figures, 4.18 CPU-minutes for the noise and 12.39 for the whole run, nearly all of the noise's share now the kick and tone run. These runs shared the machine with four other simulations, and a tt run in a quieter hour took 1.97 CPU-minutes for the noise.
 
@@ -318,25 +316,23 @@ The two runs added 2.54, 2.19 and 5.96 CPU-minutes to the model bench's run at N
 
 The kick and tone run gives the DCO's time error for 10 mVpp at 1 MHz on the whole 1.8 V supply, with the regulator, the bias block, the DCO and its loads on transistors and the logic's pins driven from the same supply. The bench prints its peak-to-peak value free running (supply_open_loop_pspp) and through the loop's |1/(1+L)| at 1 MHz, which peaks a little there (supply_jitter_pspp).
 
-| Figure | tt | ss | ff | tt, earlier DCO | ss, earlier DCO | ff, earlier DCO | Limit |
-|---|---|---|---|---|---|---|---|
-| DCO frequency, peak to peak | 393 kHz | 559 kHz | 342 kHz | 970 kHz | 1022 kHz | 875 kHz | |
-| time error free running, peak to peak | 83.4 ps | 118.7 ps | 72.6 ps | 205.9 ps | 216.9 ps | 185.7 ps | |
-| supply_jitter_pspp, through the loop | 97.0 ps | 139.5 ps | 84.7 ps | 239.7 ps | 254.3 ps | 214.5 ps | 40 ps |
-
-The first three columns are the model bench runs of the noise budget above, and the earlier columns the DCO before MP6's gate got its own filter.
-
-The plan counted only the regulator's path, but the supply reaches the ring by three more. We ran the tone on each supply net alone at tt, range 4 and band 7 (`python3 -m caddis.noise shares FOLDER RANGE BAND FINE` in the environment that signoff gives a command bench, outside CI, 4.4 to 5.4 CPU-minutes a path on a busy machine). The amplitudes below are free running and add as phasors.
-
-| Path | Current DCO, fine 134 | Share of the whole | Earlier DCO, fine 132 | Share of the whole |
+| Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| regulator (the ldo's vdd) | 4.0 ps | -3% | 4.5 ps | -3% |
-| bias block (the bias cell's vdd) | 3.8 ps | -4% | 5.7 ps | -2% |
-| the DCO's own vdd pin (the MP5 and MP6 mirror, the band bank's inverters and the output stage) | 3.4 ps | 7% | 63.5 ps | 62% |
-| the logic's pins (fine, band and range bits, en) | 35.9 ps | 93% | 36.0 ps | 35% |
-| every net together | 38.4 ps | | 102.0 ps | |
+| DCO frequency, peak to peak | 970 kHz | 1022 kHz | 875 kHz | |
+| time error free running, peak to peak | 205.9 ps | 216.9 ps | 185.7 ps | |
+| supply_jitter_pspp, through the loop | 239.7 ps | 254.3 ps | 214.5 ps | 40 ps |
 
-Each share is the path's projection on the whole, and the loads' own supply (the first divider cell and the switch) and the fits' scatter make up the rest. In the earlier DCO most of the own pin's part came from its mirror, because the tone moved nbias by 32 uV peak and the ring follows nbias at about 1% a millivolt. MP6's gate now has a capacitor to vdd behind R2, so above the filter's corner the gate follows the supply and MN17's part of the tone is filtered out. What is left is the logic's pins, whose high level is the supply. With the tone on one group of pins at a time, en gives 31.5 ps (the ring's pull-down switches and the comparators' tails), the fine bits 3.1 ps and the range bits 0.7 ps (doc/failures/noise-supply-paths.md).
+The plan counted only the regulator's path, but the supply reaches the ring by three more. We ran the tone on each supply net alone at tt, range 4, band 7 and fine code 132 (`python3 -m caddis.noise shares FOLDER RANGE BAND FINE` in the environment that signoff gives a command bench, outside CI, about 1.8 CPU-minutes a path). The amplitudes below are free running and add as phasors.
+
+| Path | Amplitude | Share of the whole |
+|---|---|---|
+| regulator (the ldo's vdd) | 4.5 ps | -3% |
+| bias block (the bias cell's vdd) | 5.7 ps | -2% |
+| the DCO's own vdd pin (the MP5 and MP6 mirror, the band bank's inverters and the output stage) | 63.5 ps | 62% |
+| the logic's pins (fine, band and range bits, en) | 36.0 ps | 35% |
+| every net together | 102.0 ps | |
+
+Each share is the path's projection on the whole. The regulator and the bias block act 132 and 109 degrees away from it, so they take a little off, and the loads' own supply (the first divider cell and the switch) and the fits' scatter make up the last 8%. Most of the DCO pin's part comes from its mirror, because the tone moves nbias by 32 uV peak and the ring follows nbias at about 1% a millivolt (doc/failures/noise-supply-paths.md).
 
 ## Plots
 

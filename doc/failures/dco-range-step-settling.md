@@ -4,6 +4,4 @@ In the first runs of the range trim, band 0 read higher than band 1 at every ran
 
 The sink gate (nbias) is now driven by a diode of 8 sink units at 80 uA, fed from ibias through an 8x mirror, so the kick lands on a node with 8 times the conductance and stays away from the bias block. Its mirror devices are 4 um long so that vdd does not reach the sink current through them. A range step now settles within about 40 ns, which the logic's 64-cycle trials cover many times over. The testbench waits 40 ns after every range change before it measures.
 
-Since then the diode has grown to 48 sink units at 456 uA and its PMOS mirror to six times its input, to lower their noise (doc/failures/noise-bias-mirror.md). nbias is held harder still, but the range-step deck has not been run again. The dco testbench at tt gave the same verdicts after the change as before it (every row met but dco_duty, which misses at 125 C as it did).
-
 Shown by the dco testbench at tt, 25 C and by a range-step deck of the DCO alone with ideal ibias.
