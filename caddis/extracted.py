@@ -9,8 +9,28 @@ AREA_KEYS = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
+# SPICE scale suffixes, longest first so that meg is not read as m
+SUFFIXES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
+            ("p", 1e-12), ("f", 1e-15))
+
+
 class NetlistError(ValueError):
     pass
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix (Magic writes a large perimeter as 3.3k)."""
+    value = text.strip().lower()
+    for suffix, scale in SUFFIXES:
+        if value.endswith(suffix):
+            mantissa = value[:-len(suffix)]
+            break
+    else:
+        mantissa, scale = value, 1.0
+    try:
+        return float(mantissa) * scale
+    except ValueError:
+        raise NetlistError(f"not a number: {text!r}") from None
 
 
 def logical_lines(text):
@@ -71,7 +91,7 @@ def merge(text):
         # source and drain are interchangeable, so the pair is sorted for the key
         ends = tuple(sorted((device["drain"], device["source"])))
         key = (device["model"], device["gate"], device["body"], ends,
-               float(device["params"]["w"]), float(device["params"]["l"]))
+               number(device["params"]["w"]), number(device["params"]["l"]))
         if key not in groups:
             groups[key] = []
             order.append(key)
@@ -94,7 +114,7 @@ def merge(text):
             swapped = finger["drain"] != first["drain"]
             for key in AREA_KEYS:
                 target = SWAPPED[key] if swapped else key
-                totals[target] += float(finger["params"].get(key, "0"))
+                totals[target] += number(finger["params"].get(key, "0"))
         for key in AREA_KEYS:
             fields.append(f"{key}={totals[key] / count:.6g}")
         fields.append(f"w={first['params']['w']}")

@@ -68,3 +68,22 @@ def test_command_reports_a_bad_netlist(tmp_path, capsys):
     source.write_text("X0 a b\n")
     assert extracted.main([str(source), str(tmp_path / "out.spice")]) == 1
     assert "no .subckt" in capsys.readouterr().err
+
+
+def test_scale_suffixes_are_read():
+    assert extracted.number("3.30286k") == pytest.approx(3302.86)
+    assert extracted.number("2meg") == pytest.approx(2e6)
+    assert extracted.number("1.5u") == pytest.approx(1.5e-6)
+    assert extracted.number("0.29") == pytest.approx(0.29)
+
+
+def test_suffixed_perimeters_add_up():
+    text = NETLIST.replace("ad=0.5 pd=3.0 as=0.7 ps=4.0", "ad=0.5 pd=3.0 as=0.7 ps=2k")
+    first = params(cards(extracted.merge(text))["X0"])
+    # X1 is reversed, so its ps lands on the first finger's pd
+    assert float(first["pd"]) == pytest.approx((2.0 + 2000) / 2)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(extracted.NetlistError):
+        extracted.number("3.3kk")
