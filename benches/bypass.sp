@@ -192,9 +192,11 @@ let idle_current = 0
 let preload_current = 0
 
 * range search
-* The lowest range code whose top setting reaches 0.8 GHz keeps the target in the
+* The lowest range code whose top setting reaches 0.82 GHz keeps the target in the
 * upper bands, where the code search starts. These three tries only choose the range,
-* so they are shorter and time 8 periods from 60 ns.
+* so they are shorter and time 8 periods from 60 ns. Each starts on the preload fitted
+* at the range before it, and on the drawn DCO at ss such a try read 1.5% above the
+* code search's, so the range must clear 0.8 GHz by 20 MHz.
 let range_low = 0
 let range_high = 7
 let range = 0
@@ -233,7 +235,7 @@ while range_low lt range_high
   let ghz = 8e-9/(rise_last - rise_first)
   let preload_ohm = preload_ohm*preload_current/(dco_current - idle_current)
   echo "range $&range: top setting $&ghz GHz, preload $&preload_ohm ohm"
-  if ghz ge 0.8
+  if ghz ge 0.82
     let range_high = range
   else
     let range_low = range + 1

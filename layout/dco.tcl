@@ -438,13 +438,14 @@ mos enable_inverter_p pfet 0.84 0.15 1 {d en_b g en s vdd b vdd}
 mos enable_inverter_n nfet 0.42 0.15 1 {d en_b g en s vss b vss}
 row_end
 
-# Latch and output drivers
+# Latch and output drivers. The reset pull-up is wider than the set pull-up, because out
+# falls only after the reset edge has crossed both sides of the latch.
 row_begin
 mos latch_set_p pfet 2 0.15 1 {d latch g set_b s vdd b vdd}
 mos latch_hold_p pfet 2 0.15 1 {d latch g latch_b s vdd b vdd}
 mos latch_set_n nfet 4 0.15 1 {d latch g set_b s latch_stack b vss}
 mos latch_hold_n nfet 4 0.15 1 {d latch_stack g latch_b s vss b vss}
-mos latch_reset_p pfet 2 0.15 1 {d latch_b g reset_b s vdd b vdd}
+mos latch_reset_p pfet 2.75 0.15 1 {d latch_b g reset_b s vdd b vdd}
 mos latch_back_p pfet 2 0.15 1 {d latch_b g latch s vdd b vdd}
 mos latch_reset_n nfet 4 0.15 1 {d latch_b g reset_b s latch_b_stack b vss}
 mos latch_back_n nfet 4 0.15 1 {d latch_b_stack g latch s vss b vss}
