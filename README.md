@@ -39,15 +39,15 @@ Every figure below names the run that made it and whether it comes from the sche
 | Regulator | dropout at 0 and 4 mA | 306 and 315 mV | 288 and 299 mV | 324 and 330 mV | 285 mV | ldo bench, schematic |
 | Regulator | dropout with the DCO's largest current (range 7, band 15, fine 255) | 313.0 mV at 2.14 mA | 297.1 mV at 1.85 mA | not run | 285 mV | ldo bench, schematic |
 | Regulator | own current | 67.5 uA | 62.5 uA | 77.8 uA | 80 uA | ldo bench, schematic |
-| DCO | range over every setting, -40 / 125 C | 0.321 to 1.16 / 0.367 to 1.24 GHz | 0.258 to 0.956 / 0.293 to 1.05 GHz | 0.414 to 1.46 / 0.469 to 1.49 GHz | 0.5 to 0.8 GHz covered | dco bench, schematic |
-| DCO | least band overlap, -40 / 125 C | 82.9 / 82.5% | 74.2 / 75.3% | 87.7 / 84.8% | 20% | dco bench, schematic |
+| DCO | range over every setting, -40 / 125 C | 0.321 to 1.16 / 0.367 to 1.24 GHz | 0.258 to 0.956 / 0.293 to 1.04 GHz | 0.414 to 1.46 / 0.469 to 1.49 GHz | 0.5 to 0.8 GHz covered | dco bench, schematic |
+| DCO | least band overlap, -40 / 125 C | 82.8 / 82.5% | 74.2 / 75.3% | 88.3 / 84.7% | 20% | dco bench, schematic |
 | DCO | least range overlap, -40 / 125 C | 173 / 159% | 251 / 215% | 126 / 130% | 20% | dco bench, schematic |
-| DCO | fine span at 0.75 GHz, -40 / 125 C | 5.76 / 7.19 band steps | 3.83 / 5.06 | 9.64 / 10.1 | 3 | dco bench, schematic |
-| DCO | fine step at 0.75 GHz, -40 / 125 C | 0.353 / 0.366 MHz | 0.209 / 0.290 MHz | 0.484 / 0.525 MHz | 0.6 MHz (tt) | dco bench, schematic |
-| DCO | duty near 0.8 GHz, -40 / 125 C | 51.4 / 52.4% | 51.3 / 52.1% | 50.2 / 52.5% | 48.5 to 51.5% | dco bench, schematic |
-| DCO | vreg sensitivity at 0.75 GHz, -40 / 125 C | 144 / 86 MHz/V | 146 / 87 MHz/V | 133 / 105 MHz/V | 400 MHz/V | dco bench, schematic |
+| DCO | fine span at 0.75 GHz, -40 / 125 C | 5.79 / 7.22 band steps | 3.79 / 5.05 | 9.18 / 10.0 | 3 | dco bench, schematic |
+| DCO | fine step at 0.75 GHz, -40 / 125 C | 0.360 / 0.360 MHz | 0.209 / 0.302 MHz | 0.508 / 0.525 MHz | 0.6 MHz (tt) | dco bench, schematic |
+| DCO | duty near 0.8 GHz, -40 / 125 C | 49.9 / 51.0% | 49.6 / 50.4% | 48.9 / 51.3% | 48.5 to 51.5% | dco bench, schematic |
+| DCO | vreg sensitivity at 0.75 GHz, -40 / 125 C | 142 / 88 MHz/V | 137 / 87 MHz/V | 131 / 104 MHz/V | 400 MHz/V | dco bench, schematic |
 | DCO | frequency ratio -40 to 125 C at fixed codes, from each end | 1.086 / 1.095 | 1.081 / 1.088 | 1.080 / 1.090 | 1.25 | dco bench, schematic |
-| DCO | current from vreg at 0.75 GHz, -40 / 125 C | 1.53 / 1.38 mA | 1.62 / 1.51 mA | 1.39 / 1.19 mA | 3 mA | dco bench, schematic |
+| DCO | current from vreg at 0.75 GHz, -40 / 125 C | 1.53 / 1.38 mA | 1.61 / 1.52 mA | 1.39 / 1.19 mA | 3 mA | dco bench, schematic |
 | TDC | step after trim, -40 / 125 C, both ref_duty values | 192.2 to 196.5 ps | 192.6 to 202.1 ps | 197.4 to 197.6 ps | 188 to 206 ps | tdc bench, schematic, signoff sim outside CI |
 | TDC | step after trim under mismatch, 10 samples | 191.9 to 198.7 ps on the cells before the PVT_CAP driver and coarse change (CI run); 193.1 and 196.0 ps for samples 1 and 2 of the present cells and PFD (signoff sim outside CI) | | | 188 to 206 ps | tdc bench, schematic |
 | TDC | step before trim (PVT_CAP 32, coarse 1), -40 / 125 C | 216.0 / 221.5 ps | 286.0 / 280.8 ps | 162.3 / 184.1 ps | reported | tdc bench, schematic, signoff sim outside CI |
@@ -60,7 +60,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | Divider | ratios 4 to 15 at 0.3 to 1.8 GHz | no wrong period | no wrong period | no wrong period | none | divider bench, schematic, signoff sim outside CI |
 | Divider | a ratio below 8 held for 2.35 us at 0.3 GHz, then 8 | no wrong period | no wrong period | no wrong period | none | divider bench, schematic, signoff sim outside CI |
 | Divider | power at 0.75 GHz, ratio 8 | 0.104 mW | 0.097 mW | 0.111 mW | 0.5 mW | divider bench, schematic, signoff sim outside CI |
-| Output | shortest phase through a bypass switch at 0.8 GHz, ref_duty 0.49 and 0.51 | 587.6 ps | 594.3 ps | 611.7 ps (0.49 only) | 560 ps | bypass bench, schematic |
+| Output | shortest phase through a bypass switch at 0.8 GHz, ref_duty 0.49 and 0.51 | 607.9 ps | 618.1 ps | 620.7 ps | 560 ps | bypass bench, schematic |
 | Output | 20-80% edge into 200 fF | 66.9 ps | 83.3 ps | 57.2 ps | 120 ps | bypass bench, schematic |
 | Logic | cases of the logic bench, and failures | 33, 0 | | | at least 6, none | logic bench, behavioural model in Icarus, signoff sim outside CI |
 | Logic | unknown outputs after reset | 0 | | | none | logic bench, Icarus, signoff sim outside CI |
@@ -73,7 +73,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | Model | acquisition to the lock window, N 5.0 / 7.5 / 8.0 | 3.17 / 0.59 / 0.93 us | 3.22 / 0.36 / 3.04 us | 3.26 / 3.10 / 3.07 us | | model bench, model, clean-clone CI run of this landing |
 | Model | fine code during the gear, lowest and highest | 128 to 231 and 123 to 184 (N 7.5, earlier and final DCO) | 106 to 255 (N 5.013), 114 to 254 (N 6.37), 111 to 212 (N 7.999) | not run | | model bench outside CI, model |
 
-The dco figures come from one run of the dco bench at each corner and temperature end (signoff sim, schematic, run outside CI) after the output stage's latch and drivers were resized for the drawn loads (doc/failures/dco-layout-output-stage.md). The bench at ss, 125 C once stopped on a crossing that ngspice returned a picosecond before its window, not on the fine bank (doc/failures/dco-bench-crossing-before-td.md). The duty misses by 0.6 to 1.0 points at 125 C, because the output stage now follows the ring's own crossings, and those move with temperature (doc/failures/dco-output-duty.md).
+The dco figures come from one run of the dco bench at each corner and temperature end (signoff sim, schematic, run outside CI) with the output latch's reset pull-up widened for the drawn loads (doc/failures/dco-layout-output-duty.md). The bench at ss, 125 C once stopped on a crossing that ngspice returned a picosecond before its window, not on the fine bank (doc/failures/dco-bench-crossing-before-td.md). The duty follows the ring's own crossings, which move with temperature (doc/failures/dco-output-duty.md), and the stage now lands them inside the row at both ends. The Output rows come from one run of the bypass bench at each corner and both reference duties (signoff sim, schematic, run outside CI), with its range search now asking a range's top setting for 0.82 GHz.
 
 The model rows come from the model bench at N 5.0, 7.5 and 8.0 at each corner in the clean-clone CI run of this landing. Lock now takes 2.6 to 3.6 us longer than before, because the loop steps to the neighbouring band and back to measure the band step before it asserts lock, and the gear runs 200 cycles. lock_us is mostly the sequencer's timers and the 200 cycles of the gear, so the model bench also prints acquire_to_window_us, the time from the start of acquisition to the phase error (the divider's lead or lag averaged over eight cycles) staying inside lock_detect's window of two TDC steps. The model's vreg term is its own fit from a 60 mV supply step in its tuning deck (86.6 MHz/V at tt and 22.5 MHz/V at ss in these runs), which carries the supply's own effect on the bias, while the DCO row above is the dco bench's vreg step. The model's tuning deck also steps each fine bit alone, and the model's DCO carries each bit's weight, so a fine bank wired out of order gives a law that is not monotonic rather than a refused fit: on a copy with the planted fault that reverses the bits, the model did not lock within 22 us at tt and N 7.5. The model's tuning deck now starts the ring loaded and steps the range one code at a time, which mended both its stop at ss and the trim that never ended at ff and N 5.0 (doc/failures/model-tuning-deck-settling.md). Figures still missing or missed, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -128,6 +128,14 @@ These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with
 
 Where the bench runs to its end, its other figures hold: fine step 0.216 / 0.303 MHz at tt, current 1.63 to 1.91 mA, vreg sensitivity 75 to 162 MHz/V and temperature ratio 1.082 to 1.095. At ff the 0.75 GHz range tops out below 0.8 GHz at -40 C, and the bench now maps the rest of range 4 and takes band 15 there. At ss, -40 C no setting reaches 0.8 GHz, so the bench stops after its band maps there and its other figures are void. The extracted ring runs at about three quarters of the schematic because each ring node reaches ten rows of this floorplan (doc/failures/dco-layout-reach.md), and the duty moves from 51.4% to 57.6% at tt, -40 C. The IP's configuration therefore still simulates the schematic DCO, its schematic keeps the estimated wire loads, and the model and loop benches have not been run on the drawn DCO. `doc/plots/dco_layout.png` shows the drawing.
 
+`signoff/caddis_drawn.toml` runs the bypass bench on the drawn DCO, extracted, with every other block on its schematic, and holds it to bypass_pulse_drawn, which copies the specification's bypass_pulse row. The output latch's reset pull-up is 2.75 um against 2 um on the set side, because out falls only after the reset edge has crossed both sides of the latch, and the drawn latch nets carry 27 to 33 fF of wiring (doc/failures/dco-layout-output-duty.md). These figures come from `signoff sim signoff/caddis_drawn.toml bypass --corner C`, run outside CI. Both reference duties gave the same figures within 0.3 ps.
+
+| Corner | Shortest phase at clk_out | DCO duty | DCO setting | 20-80% edge | CPU minutes a run |
+|---|---|---|---|---|---|
+| tt | 599.2 ps | 51.6% | range 5, band 15, fine 207 (0.798 GHz) | 66.9 ps | 4.5 |
+| ss | 619.0 ps | 50.0% | range 7, band 15, fine 123 (0.791 GHz) | 83.2 ps | 4.1 |
+| ff | 599.8 ps | 51.1% | range 4, band 15, fine 95 (0.799 GHz) | 57.2 ps | 6.1 |
+
 ## Using it
 
 These commands cover daily work, run from the project's root. The first runs the model at typical from cold and prints the loop's figures.
@@ -161,12 +169,13 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | model | 3.3 to 5.0, of which 2.1 to 3.8 in the block decks, and up to 0.7 more where a run is cut and built again for the codes it held | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 40 over three processes at tt, 44 at ff | 1 |
 | logic | 0.8 to 0.9 | 1, no corner |
+| bypass (caddis_drawn.toml) | 4.1 to 6.1 on the drawn DCO | 2 (ref_duty 0.49 and 0.51) |
 | dco_alone (caddis_dco.toml) | 0.85 to 0.94 on the drawn DCO, 0.7 to 1.1 on its schematic | 2 (-40 and 125 C) |
 | flow | 16.0, two threads in detailed routing | 1, no corner |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and vlnggen, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD (for the logic's flow, timing and power), OpenVAF, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run signoff/caddis.toml` judges the project against the specification's rows at the tt, ss and ff corners, and `signoff run signoff/caddis_dco.toml` judges the DCO alone once it is drawn. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with d_cosim and vlnggen, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD (for the logic's flow, timing and power), OpenVAF, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run signoff/caddis.toml` judges the project against the specification's rows at the tt, ss and ff corners, `signoff run signoff/caddis_dco.toml` judges the DCO alone once it is drawn, and `signoff run signoff/caddis_drawn.toml` judges the bypass path with it. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 `.ci/run` installs the packages, builds the netlists, runs `make test` and `make modelcheck`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It prints the wall time of each step and configuration, and the CPU minutes of every simulation run, which `.ci/cpu_meter.py` samples from /proc because neither signoff nor ngspice reports a run's CPU.
 

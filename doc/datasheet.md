@@ -185,11 +185,10 @@ The jitter rows and the supply-jitter row miss by far, and for reasons in the DC
 
 ## Closing note
 
-The performance table comes from the clean-clone CI run of the project before the noise budget was added, so its jitter, jitter_stretch, supply_jitter and reference_spur rows have no figure there. `make datasheet` rewrites the table from a later signoff report. The jitter section comes from `signoff sim` runs of the model bench at N 7.5 at tt, ss and ff outside CI, and the supply paths from one run of each path at tt. The DCO is not drawn, so nothing was run on an extracted netlist, and the DCO's row of its own configuration has no figure.
+The performance table comes from the clean-clone CI run of the project before the noise budget was added, so its jitter, jitter_stretch, supply_jitter and reference_spur rows have no figure there. `make datasheet` rewrites the table from a later signoff report. The jitter section comes from `signoff sim` runs of the model bench at N 7.5 at tt, ss and ff outside CI, and the supply paths from one run of each path at tt. The drawn DCO has two configurations of its own. With it, extracted, the bypass bench gives a shortest output phase of 599.2, 619.0 and 599.8 ps at tt, ss and ff (bypass_pulse_drawn, `signoff sim` of `signoff/caddis_drawn.toml` outside CI), and its reach is in the pending list.
 
-Two open rows have three or more recorded attempts behind them, and are printed as unmet with their best figure:
+One open row has three or more recorded attempts behind it, and is printed as unmet with its best figure:
 
-- dco_duty: 52.6% at tt 125 C against 51.5%. Four output stages and their variants were tried (doc/failures/dco-output-duty.md).
 - model_agreement: 51.7% at ff and 53.2% at tt against 20%. After the comparison was mended, three attempts gave 136%, 126% and 65.7% at tt (doc/failures/loop-model-agreement.md).
 
 The jitter, jitter_stretch and supply_jitter rows are missed with the figures above, and their fix lies in the DCO, which has not had its three attempts. Every other row that is open is listed under the table with its reason.
