@@ -101,8 +101,8 @@ The DCO is drawn by `layout/dco.tcl`, a Magic script for this block alone, which
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 99,809 um2 (dco.area_um2) | `signoff run signoff/caddis_dco.toml --only lock,drc,lvs,pex,faults` |
-| Wiring capacitance | 4,349.8 fF (dco.wiring_fF) | same run |
+| Area | 99,809 um2 (dco.area_um2) | `signoff run signoff/caddis_dco.toml` |
+| Wiring capacitance | 4,350.2 fF (dco.wiring_fF) | same run |
 | DRC | no violation in the kit's KLayout deck and in Magic's full rules | same run |
 | LVS | 127 devices and 22 ports match | same run |
 | Layout fault | a band bank on the wrong ring node is caught by lvs | same run |
@@ -113,20 +113,20 @@ The highest frequency at range 7, band 15 and fine 255 (dco_alone bench, the DCO
 | Corner | -40 C extracted | -40 C schematic without wire loads | ratio | 125 C extracted | 125 C schematic without wire loads | ratio |
 |---|---|---|---|---|---|---|
 | tt | 0.9296 GHz | 1.2185 GHz | 0.763 | 1.0093 GHz | 1.2993 GHz | 0.777 |
-| ss | 0.7609 GHz | 1.0011 GHz | 0.760 | 0.8502 GHz | 1.0970 GHz | 0.775 |
-| ff | 1.1595 GHz | 1.5352 GHz | 0.755 | 1.2110 GHz | 1.5624 GHz | 0.775 |
+| ss | 0.7608 GHz | 1.0011 GHz | 0.760 | 0.8502 GHz | 1.0970 GHz | 0.775 |
+| ff | 1.1594 GHz | 1.5352 GHz | 0.755 | 1.2110 GHz | 1.5624 GHz | 0.775 |
 
-These come from `signoff sim signoff/caddis_dco.toml dco_alone --corner C`, with `--schematic` for the schematic columns, run outside CI (1.9 to 2.5 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). Re-tunes of the sink's range segments, with the latch's pull-ups widened, reached 0.810 to 0.825 GHz there, but each broke a row of the dco bench on the schematic that was met, so this drawing stays. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.3 to 3.9 CPU-minutes a run) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.462 / 1.492 at ff) is 0.798 / 0.809 at tt, 0.803 / 0.812 at ss and 0.790 / 0.809 at ff.
+The extracted columns come from `signoff run signoff/caddis_dco.toml` with the output latch's wider reset pull-up, and the schematic columns from `signoff sim signoff/caddis_dco.toml dco_alone --corner C --schematic` before it, run outside CI (1.9 to 2.5 CPU-minutes for the two temperature ends of a corner). dco_reach is met at tt and ff and at ss, 125 C, and misses at ss, -40 C by 5% (doc/failures/dco-layout-reach.md). Re-tunes of the sink's range segments, with the latch's pull-ups widened, reached 0.810 to 0.825 GHz there, but each broke a row of the dco bench on the schematic that was met, so this drawing stays. The dco bench on the extracted DCO (a copy of `signoff/caddis.toml` that gives the dco cell its layout, run outside CI, 3.0 to 3.4 CPU-minutes a run) gives the output rows below. Its fmax over the same bench's on the schematic with estimated wire loads (1.158 / 1.240 GHz at tt, 0.956 / 1.045 at ss, 1.463 / 1.493 at ff) is 0.798 / 0.809 at tt, 0.800 / 0.810 at ss and 0.789 / 0.808 at ff.
 
 | Figure, -40 / 125 C | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | fmin (output_low) | 0.274 / 0.314 GHz | 0.221 / 0.252 GHz | 0.352 / 0.402 GHz | at most 0.5 GHz |
-| fmax (output_high) | 0.925 / 1.003 GHz | 0.768 / 0.849 GHz | 1.155 / 1.207 GHz | at least 0.8 GHz |
-| least band overlap (band_overlap) | 80.3 / 83.8% | 68.7 / 50.4% | 85.8 / 87.7% | at least 20% |
-| fine span at 0.75 GHz (dco_fine_span) | 4.59 / 5.29 band steps | not measured / 5.01 | 7.45 / 7.03 | at least 3 |
-| duty near 0.8 GHz (dco_duty) | 57.6 / 54.1% | not measured / 57.1% | 54.8 / 52.9% | 48.5 to 51.5% |
+| fmax (output_high) | 0.924 / 1.003 GHz | 0.765 / 0.847 GHz | 1.155 / 1.207 GHz | at least 0.8 GHz |
+| least band overlap (band_overlap) | 80.2 / 82.9% | 67.7 / 49.9% | 86.0 / 87.6% | at least 20% |
+| fine span at 0.75 GHz (dco_fine_span) | 4.53 / 5.32 band steps | not measured / 5.04 | 7.46 / 7.07 | at least 3 |
+| duty near 0.8 GHz (dco_duty) | 52.6 / 49.8% | not measured / 50.0% | 51.1 / 49.3% | 48.5 to 51.5% |
 
-Where the bench runs to its end, its other figures hold: fine step 0.216 / 0.303 MHz at tt, current 1.63 to 1.91 mA, vreg sensitivity 75 to 162 MHz/V and temperature ratio 1.082 to 1.095. At ff the 0.75 GHz range tops out below 0.8 GHz at -40 C, and the bench now maps the rest of range 4 and takes band 15 there. At ss, -40 C no setting reaches 0.8 GHz, so the bench stops after its band maps there and its other figures are void. The extracted ring runs at about three quarters of the schematic because each ring node reaches ten rows of this floorplan (doc/failures/dco-layout-reach.md), and the duty moves from 51.4% to 57.6% at tt, -40 C. The IP's configuration therefore still simulates the schematic DCO, its schematic keeps the estimated wire loads, and the model and loop benches have not been run on the drawn DCO. `doc/plots/dco_layout.png` shows the drawing.
+Where the bench runs to its end, its other figures hold: fine step 0.199 / 0.303 MHz at tt, current 1.63 to 1.91 mA, vreg sensitivity 74 to 161 MHz/V and temperature ratio 1.082 to 1.095. At ff the 0.75 GHz range tops out below 0.8 GHz at -40 C, and the bench now maps the rest of range 4 and takes band 15 there. At ss, -40 C no setting reaches 0.8 GHz, so the bench stops after its band maps there and its other figures are void. The extracted ring runs at about three quarters of the schematic because each ring node reaches ten rows of this floorplan (doc/failures/dco-layout-reach.md). The duty at tt, -40 C reads 52.6% here against 49.9% on the schematic, the one measured duty of the drawn DCO outside the row. The IP's configuration still simulates the schematic DCO because of the reach at ss, -40 C. Its schematic keeps the estimated wire loads, and the model and loop benches have not been run on the drawn DCO. `doc/plots/dco_layout.png` shows the drawing.
 
 `signoff/caddis_drawn.toml` runs the bypass bench on the drawn DCO, extracted, with every other block on its schematic, and holds it to bypass_pulse_drawn, which copies the specification's bypass_pulse row. The output latch's reset pull-up is 2.75 um against 2 um on the set side, because out falls only after the reset edge has crossed both sides of the latch, and the drawn latch nets carry 27 to 33 fF of wiring (doc/failures/dco-layout-output-duty.md). These figures come from `signoff sim signoff/caddis_drawn.toml bypass --corner C`, run outside CI. Both reference duties gave the same figures within 0.3 ps.
 
@@ -330,6 +330,8 @@ The kick and tone run gives the DCO's time error for 10 mVpp at 1 MHz on the who
 | DCO frequency, peak to peak | 970 kHz | 1022 kHz | 875 kHz | |
 | time error free running, peak to peak | 205.9 ps | 216.9 ps | 185.7 ps | |
 | supply_jitter_pspp, through the loop | 239.7 ps | 254.3 ps | 214.5 ps | 40 ps |
+
+The tables above come from the runs before the output latch's reset pull-up was widened. One run of the model bench at tt and N 7.5 after it (signoff sim, schematic, outside CI, 5.7 CPU-minutes) gave 42.51 ps rms and 247.2 ps pp.
 
 The plan counted only the regulator's path, but the supply reaches the ring by three more. We ran the tone on each supply net alone at tt, range 4, band 7 and fine code 132 (`python3 -m caddis.noise shares FOLDER RANGE BAND FINE` in the environment that signoff gives a command bench, outside CI, about 1.8 CPU-minutes a path). The amplitudes below are free running and add as phasors.
 

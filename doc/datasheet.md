@@ -154,8 +154,8 @@ Rows without a figure in this report, and the reason each is open:
 - hold_slack_fast: the logic's OpenROAD flow script is not built
 - timing_derate: the logic's OpenROAD flow script is not built
 - route_violations: the logic's OpenROAD flow script is not built
-- supply_jitter: 239.7, 254.3 and 214.5 ps pp at tt, ss and ff against 40 (estimate, model bench at N 7.5, with the DCO, regulator and bias block on the schematic): 10 mVpp at 1 MHz on vdd moves the DCO by 970 kHz pp at tt, because the supply reaches the ring around the regulator, through the DCO's own PMOS mirror on vdd (62% at tt) and the logic's pins (35%), while the regulator's own path gives 4.5 of the 102 ps amplitude free running; the fix lies in the DCO (doc/failures/noise-supply-paths.md)
-- jitter: 42.39 ps rms at tt against 15 (estimate, model bench at N 7.5, with the DCO's .noise and impulse sensitivity on the schematic): 39.5 ps of it comes from the DCO's own bias mirror (MN17, MP5, MP6, MN18), which sits behind the bias filter and feeds the sink at about 20 to 1 (-83.6 dBc/Hz at 1 MHz free running); without it the sum is 15.4 ps; the PFD's, divider's, switch's and buffer's own edge noise is not estimated (doc/failures/noise-bias-mirror.md)
+- supply_jitter: 247.2, 254.3 and 214.5 ps pp at tt, ss and ff against 40 (estimate, model bench at N 7.5, with the DCO, regulator and bias block on the schematic, the tt figure with the output latch's wider reset pull-up): 10 mVpp at 1 MHz on vdd moves the DCO by 970 kHz pp at tt, because the supply reaches the ring around the regulator, through the DCO's own PMOS mirror on vdd (62% at tt) and the logic's pins (35%), while the regulator's own path gives 4.5 of the 102 ps amplitude free running; the fix lies in the DCO (doc/failures/noise-supply-paths.md)
+- jitter: 42.51 ps rms at tt against 15 (estimate, model bench at N 7.5, with the DCO's .noise and impulse sensitivity on the schematic and the output latch's wider reset pull-up): 39.5 ps of it comes from the DCO's own bias mirror (MN17, MP5, MP6, MN18), which sits behind the bias filter and feeds the sink at about 20 to 1 (-83.6 dBc/Hz at 1 MHz free running); without it the sum is 15.4 ps; the PFD's, divider's, switch's and buffer's own edge noise is not estimated (doc/failures/noise-bias-mirror.md)
 - jitter_stretch: not measured in this report
 - reference_spur: not measured in this report
 <!-- end of the generated specification table -->

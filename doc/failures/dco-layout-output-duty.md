@@ -32,6 +32,6 @@ On the same deck, the reset pull-up gave these duties (the schematic columns use
 
 Widening both stacked pull-downs of the latch from 4 to 8 um instead gave 53.28% at tt. We kept 2.75 um, which leaves the schematic's cold corners furthest from the dco_duty row's 48.5% floor.
 
-With the fix, the bypass bench on the drawn DCO gives 599.2 ps at tt, 619.0 ps at ss and 599.8 ps at ff, with the DCO at 51.6%, 50.0% and 51.1%. On the schematic, the dco bench now reads 49.9 / 51.0% at tt, 49.6 / 50.4% at ss and 48.9 / 51.3% at ff (-40 / 125 C), so dco_duty is met at the hot corners as well, and dco_reach on the drawn DCO stays at 0.761 GHz at ss, -40 C.
+With the fix, the bypass bench on the drawn DCO gives 599.2 ps at tt, 619.0 ps at ss and 599.8 ps at ff, with the DCO at 51.6%, 50.0% and 51.1%. On the schematic, the dco bench now reads 49.9 / 51.0% at tt, 49.6 / 50.4% at ss and 48.9 / 51.3% at ff (-40 / 125 C), so dco_duty is met at the hot corners as well, and dco_reach on the drawn DCO stays at 0.761 GHz at ss, -40 C. The dco bench on the drawn DCO reads 52.6 / 49.8% at tt, 50.0% at ss, 125 C and 51.1 / 49.3% at ff, with its other rows as before. The model bench at tt and N 7.5 gave 42.51 ps rms and 247.2 ps pp, against 42.39 and 239.7 before.
 
-Shown by `signoff sim signoff/caddis_drawn.toml bypass --corner C` before and after the fix, and the deck above.
+Shown by `signoff sim signoff/caddis_drawn.toml bypass --corner C` before and after the fix, the deck above, `signoff sim` of the dco and bypass benches of `signoff/caddis.toml` and of the dco bench on a copy that gives the dco cell its layout, `signoff run signoff/caddis_dco.toml`, and `signoff sim signoff/caddis.toml model --corner tt --at n_target=7.5`.
