@@ -128,7 +128,7 @@ The extracted columns come from `signoff run signoff/caddis_dco.toml` with the o
 
 Where the bench runs to its end, its other figures hold: fine step 0.199 / 0.303 MHz at tt, current 1.63 to 1.91 mA, vreg sensitivity 74 to 161 MHz/V and temperature ratio 1.082 to 1.095. At ff the 0.75 GHz range tops out below 0.8 GHz at -40 C, and the bench now maps the rest of range 4 and takes band 15 there. At ss, -40 C no setting reaches 0.8 GHz, so the bench stops after its band maps there and its other figures are void. The extracted ring runs at about three quarters of the schematic because each ring node reaches ten rows of this floorplan (doc/failures/dco-layout-reach.md). The duty at tt, -40 C reads 52.6% here against 49.9% on the schematic, the one measured duty of the drawn DCO outside the row. The IP's configuration still simulates the schematic DCO because of the reach at ss, -40 C. Its schematic keeps the estimated wire loads, and the model and loop benches have not been run on the drawn DCO. `doc/plots/dco_layout.png` shows the drawing.
 
-`signoff/caddis_drawn.toml` runs the bypass bench on the drawn DCO, extracted, with every other block on its schematic, and holds it to bypass_pulse_drawn, which copies the specification's bypass_pulse row. The output latch's reset pull-up is 2.75 um against 2 um on the set side, because out falls only after the reset edge has crossed both sides of the latch, and the drawn latch nets carry 27 to 33 fF of wiring (doc/failures/dco-layout-output-duty.md). These figures come from `signoff sim signoff/caddis_drawn.toml bypass --corner C`, run outside CI. Both reference duties gave the same figures within 0.3 ps.
+`signoff/caddis_drawn.toml` runs the bypass bench on the drawn DCO, extracted, with every other block on its schematic, and holds it to bypass_pulse_drawn, which copies the specification's bypass_pulse row. The output latch's reset pull-up is 2.75 um against 2 um on the set side, because out falls only after the reset edge has crossed both sides of the latch, and the drawn latch nets carry 27 to 33 fF of wiring (doc/failures/dco-layout-output-duty.md). These figures come from `signoff sim signoff/caddis_drawn.toml bypass --corner C`, run outside CI, and `signoff run signoff/caddis_drawn.toml` gave the same figures and SIGNOFF PASS in 27.9 CPU-minutes for its six runs. Both reference duties gave the same figures within 0.3 ps.
 
 | Corner | Shortest phase at clk_out | DCO duty | DCO setting | 20-80% edge | CPU minutes a run |
 |---|---|---|---|---|---|
