@@ -156,8 +156,8 @@ Rows without a figure in this report, and the reason each is open:
 - hold_slack_fast: the logic's OpenROAD flow script is not built
 - timing_derate: the logic's OpenROAD flow script is not built
 - route_violations: the logic's OpenROAD flow script is not built
-- supply_jitter: 239.7, 254.3 and 214.5 ps pp at tt, ss and ff against 40 (estimate, model bench at N 7.5, with the DCO, regulator and bias block on the schematic): 10 mVpp at 1 MHz on vdd moves the DCO by 970 kHz pp at tt, because the supply reaches the ring around the regulator, through the DCO's own PMOS mirror on vdd (62% at tt) and the logic's pins (35%), while the regulator's own path gives 4.5 of the 102 ps amplitude free running; the fix lies in the DCO (doc/failures/noise-supply-paths.md)
-- jitter: 42.39 ps rms at tt against 15 (estimate, model bench at N 7.5, with the DCO's .noise and impulse sensitivity on the schematic): 39.5 ps of it comes from the DCO's own bias mirror (MN17, MP5, MP6, MN18), which sits behind the bias filter and feeds the sink at about 20 to 1 (-83.6 dBc/Hz at 1 MHz free running); without it the sum is 15.4 ps; the PFD's, divider's, switch's and buffer's own edge noise is not estimated (doc/failures/noise-bias-mirror.md)
+- supply_jitter: 247.2, 254.3 and 214.5 ps pp at tt, ss and ff against 40 (estimate, model bench at N 7.5, with the DCO, regulator and bias block on the schematic, the tt figure with the output latch's wider reset pull-up): 10 mVpp at 1 MHz on vdd moves the DCO by 970 kHz pp at tt, because the supply reaches the ring around the regulator, through the DCO's own PMOS mirror on vdd (62% at tt) and the logic's pins (35%), while the regulator's own path gives 4.5 of the 102 ps amplitude free running; the fix lies in the DCO (doc/failures/noise-supply-paths.md)
+- jitter: 42.51 ps rms at tt against 15 (estimate, model bench at N 7.5, with the DCO's .noise and impulse sensitivity on the schematic and the output latch's wider reset pull-up): 39.5 ps of it comes from the DCO's own bias mirror (MN17, MP5, MP6, MN18), which sits behind the bias filter and feeds the sink at about 20 to 1 (-83.6 dBc/Hz at 1 MHz free running); without it the sum is 15.4 ps; the PFD's, divider's, switch's and buffer's own edge noise is not estimated (doc/failures/noise-bias-mirror.md)
 - jitter_stretch: not measured in this report
 - reference_spur: not measured in this report
 <!-- end of the generated specification table -->
@@ -187,11 +187,10 @@ The jitter rows and the supply-jitter row miss by far, and for reasons in the DC
 
 ## Closing note
 
-The performance table comes from the clean-clone CI run of the project before the noise budget was added, so its jitter, jitter_stretch, supply_jitter and reference_spur rows have no figure there. `make datasheet` rewrites the table from a later signoff report. The jitter section comes from `signoff sim` runs of the model bench at N 7.5 at tt, ss and ff outside CI, and the supply paths from one run of each path at tt. The table comes from the schematic DCO. The drawn DCO is signed off in its own configuration on its extracted netlist, and its figures are in the README's DCO layout section, where output_high misses at ss, -40 C.
+The performance table comes from the clean-clone CI run of the project before the noise budget was added, so its jitter, jitter_stretch, supply_jitter and reference_spur rows have no figure there. `make datasheet` rewrites the table from a later signoff report. The jitter section comes from `signoff sim` runs of the model bench at N 7.5 at tt, ss and ff outside CI, and the supply paths from one run of each path at tt. The table comes from the schematic DCO. The drawn DCO is signed off in two configurations of its own on its extracted netlist, and its figures are in the README's DCO layout section, where output_high misses at ss, -40 C. With it, the bypass bench gives a shortest output phase of 599.2, 619.0 and 599.8 ps at tt, ss and ff (bypass_pulse_drawn, `signoff sim` of `signoff/caddis_drawn.toml` outside CI).
 
-Two open rows have three or more recorded attempts behind them, and are printed as unmet with their best figure:
+One open row has three or more recorded attempts behind it, and is printed as unmet with its best figure:
 
-- dco_duty: 52.6% at tt 125 C against 51.5%. Four output stages and their variants were tried (doc/failures/dco-output-duty.md).
 - model_agreement: 51.7% at ff and 53.2% at tt against 20%. After the comparison was mended, three attempts gave 136%, 126% and 65.7% at tt (doc/failures/loop-model-agreement.md).
 
 The jitter, jitter_stretch and supply_jitter rows are missed with the figures above, and their fix lies in the DCO, which has not had its three attempts. Every other row that is open is listed under the table with its reason.
