@@ -28,31 +28,33 @@ vref ref_src 0 pulse(0 {vdd} 1n 40p 40p {ref_high-40p} {ref_period})
 vdiv div_src 0 pulse(0 {vdd} 1n 40p 40p {ref_high-40p} {ref_period})
 xref ref_src ref vdd 0 logic_drv
 xdiv div_src div vdd 0 logic_drv
+cw_ref ref 0 15f
 xpfd vdd 0 ref div up dn pfd
 
 * comp, phase, PVT_CAP and coarse bits from the logic
-* These are DC sources that the control block alters between stops, each through a logic driver.
-.func bit(c, n) {vdd*(floor(c/2**n) - 2*floor(c/2**(n+1)))}
-vcomp comp_src 0 dc {vdd*comp_on}
-vphase phase_src 0 dc 0
-vc5 c5_src 0 dc {bit(code,5)}
-vc4 c4_src 0 dc {bit(code,4)}
-vc3 c3_src 0 dc {bit(code,3)}
-vc2 c2_src 0 dc {bit(code,2)}
-vc1 c1_src 0 dc {bit(code,1)}
-vc0 c0_src 0 dc {bit(code,0)}
-vk1 k1_src 0 dc {bit(coarse,1)}
-vk0 k0_src 0 dc {bit(coarse,0)}
-xcomp comp_src comp vdd 0 logic_drv
-xphase phase_src phase vdd 0 logic_drv
-xc5 c5_src pvt_cap5 vdd 0 logic_drv
-xc4 c4_src pvt_cap4 vdd 0 logic_drv
-xc3 c3_src pvt_cap3 vdd 0 logic_drv
-xc2 c2_src pvt_cap2 vdd 0 logic_drv
-xc1 c1_src pvt_cap1 vdd 0 logic_drv
-xc0 c0_src pvt_cap0 vdd 0 logic_drv
-xk1 k1_src tdc_coarse1 vdd 0 logic_drv
-xk0 k0_src tdc_coarse0 vdd 0 logic_drv
+* These are DC sources that the control block alters between stops, each through the final
+* inverter of a standard-cell output, so every source holds the inverse of its bit.
+.func bit_b(c, n) {vdd*(1 - floor(c/2**n) + 2*floor(c/2**(n+1)))}
+vcomp comp_src 0 dc {vdd*(1 - comp_on)}
+vphase phase_src 0 dc {vdd}
+vc5 c5_src 0 dc {bit_b(code,5)}
+vc4 c4_src 0 dc {bit_b(code,4)}
+vc3 c3_src 0 dc {bit_b(code,3)}
+vc2 c2_src 0 dc {bit_b(code,2)}
+vc1 c1_src 0 dc {bit_b(code,1)}
+vc0 c0_src 0 dc {bit_b(code,0)}
+vk1 k1_src 0 dc {bit_b(coarse,1)}
+vk0 k0_src 0 dc {bit_b(coarse,0)}
+xcomp comp_src comp vdd 0 logic_out_stage
+xphase phase_src phase vdd 0 logic_out_stage
+xc5 c5_src pvt_cap5 vdd 0 logic_out_stage
+xc4 c4_src pvt_cap4 vdd 0 logic_out_stage
+xc3 c3_src pvt_cap3 vdd 0 logic_out_stage
+xc2 c2_src pvt_cap2 vdd 0 logic_out_stage
+xc1 c1_src pvt_cap1 vdd 0 logic_out_stage
+xc0 c0_src pvt_cap0 vdd 0 logic_out_stage
+xk1 k1_src tdc_coarse1 vdd 0 logic_out_stage
+xk0 k0_src tdc_coarse0 vdd 0 logic_out_stage
 
 xtdc vdd_tdc 0 ibias up dn ref comp phase pvt_cap5 pvt_cap4 pvt_cap3 pvt_cap2 pvt_cap1 pvt_cap0 tdc_coarse1 tdc_coarse0
 + q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 sign tdc
@@ -94,7 +96,7 @@ xlsign sign 0 logic_load
 * a 1 ns step limit, and this source's own truncation error holds the step near 18 ps while it
 * swings. It rests at the operating point, and the control block lets it swing only while the
 * line is busy, from just before each rising edge to 1.5 ns after the high phase's stop, and from
-* just before the low phase's start to the end of the slot. A guard that rested over the whole
+* just before the low phase's start to 1.5 ns after its stop. A guard that rested over the whole
 * low phase lost counts there. Its frequency is kept off the simple fractions of the step so that
 * no sampling of it looks flat.
 vguard guard 0 sin(0 0 6.7g)
@@ -105,11 +107,17 @@ cguard guard 0 1p
 
 .control
 * The whole calibration runs in one transient that stops at the logic's edges, where the control
-* block reads the line and alters the sources. A code slot takes two reference cycles from a rising
-* edge r: the high phase is measured from r, phase rises 0.5 ns after the falling edge, the low phase
-* ends 10 ns later through the delayed reference, and phase falls with the next code 0.5 ns after
-* the following falling edge. The bench decides at once where the logic keeps each sum a slot later,
-* so the held code is the same.
+* block reads the line and alters the sources. A code slot starts at a rising edge r. The high phase
+* is measured from r, phase rises 0.1 ns after the falling edge, the low phase ends through the
+* delayed reference, and phase falls 0.1 ns after the following falling edge. Those are the launch
+* times of the top level's logic bridges. The high word is read at r + 10 ns and the low word at
+* r + 20 ns, the rising edges where tdc_cal takes them.
+* The logic launches the next code with the falling phase and decides on each sum a slot later.
+* The bench decides at once instead, so it needs the low word before it launches the next code.
+* It therefore waits one more cycle and launches the code 0.1 ns after the falling edge that
+* follows r + 20 ns, which gives the code the same 5 ns before the next high window. The walk then
+* holds the same code. A code change inside the low window, which the logic makes at the slow
+* corners, is left out, and it moves the line by at most one PVT_CAP code for the last nanosecond.
 *
 * The run goes through these phases:
 * - PVT_CAP 32 at coarse code 1 from the operating point, for the untrimmed step and sum.
@@ -129,7 +137,7 @@ cguard guard 0 1p
 
 * only the nodes that the figures need, which keeps the long run light
 save vdd xtdc.xline.tap2 xtdc.xline.tap7 xtdc.xline.tap12 xtdc.xline.tap22 vtdc#branch
-save xtdc.start xtdc.stop
+save xtdc.start xtdc.stop phase
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
 save q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27
 setplot const
@@ -162,6 +170,11 @@ let untrimmed_step = -1
 let restart = 1
 let high_read = 9.9e-9
 let low_guard = -1
+let low_end = -1
+let stop_high = -1
+let stop_low = -1
+let high_margin = -1
+let low_margin = -1
 let gating = 0
 let timed = 0
 let creep = 0
@@ -205,15 +218,15 @@ while stage < 7
     alter @vguard[sin] = [ 0 1 6.7g ]
 
     * phase rises after the falling edge
-    let t_event = r + high_time + 0.5e-9
+    let t_event = r + high_time + 0.1e-9
     set t_text = $&t_event
     delete all
     stop when time = $t_text
     resume
     setplot const
-    alter vphase dc = $&vdd_value
+    alter vphase dc = 0
 
-    * high phase count and taps
+    * taps of the high phase
     let t_event = r + high_read
     let tap_from = r
     let tap_to = r + high_time
@@ -226,14 +239,6 @@ while stage < 7
     setplot $tran_plot
     let half = v(vdd)[0]/2
     let n = length(time)
-    let count = 0
-    let k = 0
-    while k < 28
-      if v(q$&k)[n-1] > half
-        let count = count + 1
-      end
-      let k = k + 1
-    end
     * Tap crossings are found on the vectors, not by measure, because a slow code may not reach
     * tap 22 or even tap 12 before the high phase ends, and a failed measure is an error. The step
     * comes from the longest of the three spans that the high phase covers.
@@ -270,7 +275,6 @@ while stage < 7
     if t_tap2 < 0.5 & t_tap22 < 0.5
       let step_value = (t_tap22 - t_tap2)/20*1e12
     end
-    set high_text = $&count
     set step_text = $&step_value
 
     * the guard rests between the high phase's stop and the low phase's start
@@ -286,14 +290,46 @@ while stage < 7
       alter @vguard[sin] = [ 0 1 6.7g ]
     end
 
-    * low phase count, then the decision and the next code
-    let t_event = r + 10e-9 + high_time + 0.5e-9
+    * phase falls after the next falling edge
+    let t_event = r + 10e-9 + high_time + 0.1e-9
     set t_text = $&t_event
+    delete all
+    stop when time = $t_text
+    resume
+    setplot const
+    alter vphase dc = $&vdd_value
+
+    * the guard rests once the low phase's stop has passed
+    if gating = 1 & low_end > 10e-9 + high_time + 0.2e-9
+      let t_event = r + low_end
+      set t_text = $&t_event
+      delete all
+      stop when time = $t_text
+      resume
+      setplot const
+    end
+    alter @vguard[sin] = [ 0 0 6.7g ]
+
+    * both words at the rising edges where the logic takes them
+    let t_event = r + 20e-9
+    let t_high_word = r + 10e-9
+    set t_text = $&t_event
+    set high_word_text = $&t_high_word
     delete all
     stop when time = $t_text
     resume
     setplot $tran_plot
     let n = length(time)
+    let at_high_word = floor(mean(time le $high_word_text)*n + 0.5) - 1
+    let count = 0
+    let k = 0
+    while k < 28
+      if v(q$&k)[at_high_word] > half
+        let count = count + 1
+      end
+      let k = k + 1
+    end
+    set high_text = $&count
     let count = 0
     let k = 0
     while k < 28
@@ -321,27 +357,62 @@ while stage < 7
       let crossing = (v_before lt half) and (v_after ge half) and window
       let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
       let start_low = vecmin(t_cross*crossing + (1 - crossing)) - r_now
+      let window = (before ge r_now + start_low) and (after le r_now + 20e-9)
+      let v_before = v(xtdc.stop)[0,n-2]
+      let v_after = v(xtdc.stop)[1,n-1]
+      let crossing = (v_before lt half) and (v_after ge half) and window
+      let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
+      let stop_low = vecmin(t_cross*crossing + (1 - crossing)) - r_now
+      let window = (before ge r_now) and (after le r_now + 10e-9)
+      let v_before = v(phase)[0,n-2]
+      let v_after = v(phase)[1,n-1]
+      let crossing = (v_before lt half) and (v_after ge half) and window
+      let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
+      let phase_rise = vecmin(t_cross*crossing + (1 - crossing)) - r_now
+      let window = (before ge r_now + 10e-9) and (after le r_now + 20e-9)
+      let crossing = (v_before gt half) and (v_after le half) and window
+      let t_cross = before + (half - v_before)/(v_after - v_before - 1e-12)*(after - before)
+      let phase_fall = vecmin(t_cross*crossing + (1 - crossing)) - r_now
       set stop_high_text = $&stop_high
       set start_low_text = $&start_low
+      set stop_low_text = $&stop_low
+      set phase_rise_text = $&phase_rise
+      set phase_fall_text = $&phase_fall
       setplot const
       let timed = 1
       let stop_high = $stop_high_text
       let start_low = $start_low_text
-      echo "front end: high phase stop at $&stop_high, low phase start at $&start_low after the edge"
-      if stop_high < 0.5e-6 & start_low < 0.5e-6
+      let stop_low = $stop_low_text
+      let phase_rise = $phase_rise_text
+      let phase_fall = $phase_fall_text
+      echo "front end: high stop $&stop_high, low start $&start_low, low stop $&stop_low, phase rise $&phase_rise, phase fall $&phase_fall after the edge"
+      if stop_high < 0.5e-6 & start_low < 0.5e-6 & stop_low < 0.5e-6
         let high_read = stop_high + 1.5e-9
         let low_guard = start_low - 0.5e-9
+        let low_end = stop_low + 1.5e-9
         if low_guard - high_read > 1e-9
           let gating = 1
         end
       end
+      if stop_high < 0.5e-6 & phase_rise < 0.5e-6
+        let high_margin = phase_rise - stop_high
+      end
+      if stop_low < 0.5e-6 & phase_fall < 0.5e-6
+        let low_margin = phase_fall - stop_low
+      end
     end
+
+    * the next code after the following falling edge
+    let t_event = r + 20e-9 + high_time + 0.1e-9
+    set t_text = $&t_event
+    delete all
+    stop when time = $t_text
+    resume
     setplot const
-    alter @vguard[sin] = [ 0 0 6.7g ]
     let sum = $high_text + $low_text
     let slots = slots + 1
     echo "slot $&slots at $&r coarse $&coarse code $&code high $high_text low $low_text sum $&sum step $step_text"
-    let next_r = r + 20e-9
+    let next_r = r + 30e-9
 
   else
     let sum = sums[code]
@@ -537,18 +608,18 @@ while stage < 7
   * power in normal mode at the held code, after the loop
   if next_stage = 6
     let next_stage = 7
-    alter vcomp dc = 0
+    alter vcomp dc = $&vdd_value
   end
 
-  alter vphase dc = 0
-  let bit5 = vdd_value*(floor(code/32) - 2*floor(code/64))
-  let bit4 = vdd_value*(floor(code/16) - 2*floor(code/32))
-  let bit3 = vdd_value*(floor(code/8) - 2*floor(code/16))
-  let bit2 = vdd_value*(floor(code/4) - 2*floor(code/8))
-  let bit1 = vdd_value*(floor(code/2) - 2*floor(code/4))
-  let bit0 = vdd_value*(code - 2*floor(code/2))
-  let coarse_bit1 = vdd_value*(floor(coarse/2) - 2*floor(coarse/4))
-  let coarse_bit0 = vdd_value*(coarse - 2*floor(coarse/2))
+  * inverted, for the output stages
+  let bit5 = vdd_value*(1 - floor(code/32) + 2*floor(code/64))
+  let bit4 = vdd_value*(1 - floor(code/16) + 2*floor(code/32))
+  let bit3 = vdd_value*(1 - floor(code/8) + 2*floor(code/16))
+  let bit2 = vdd_value*(1 - floor(code/4) + 2*floor(code/8))
+  let bit1 = vdd_value*(1 - floor(code/2) + 2*floor(code/4))
+  let bit0 = vdd_value*(1 - code + 2*floor(code/2))
+  let coarse_bit1 = vdd_value*(1 - floor(coarse/2) + 2*floor(coarse/4))
+  let coarse_bit0 = vdd_value*(1 - coarse + 2*floor(coarse/2))
   alter vc5 dc = $&bit5
   alter vc4 dc = $&bit4
   alter vc3 dc = $&bit3
@@ -597,6 +668,17 @@ if step_ps < 0 | steps[neighbour] < 0 | untrimmed_step < 0
   let failures = failures + 1
 end
 
+* time from each window's stop to the change of phase at the front end
+if high_margin = -1 | low_margin = -1
+  let failures = failures + 1
+end
+let high_margin_ns = high_margin*1e9
+let low_margin_ns = low_margin*1e9
+let phase_margin_ns = high_margin_ns
+if low_margin_ns < high_margin_ns
+  let phase_margin_ns = low_margin_ns
+end
+
 * line delay that a count sum of 50 stands for, less one period, per phase
 let offset_ps = (50*step_ps - 10000)/2
 
@@ -613,6 +695,9 @@ else
   echo "offset_ps = $&offset_ps"
   echo "untrimmed_sum = $&untrimmed_sum"
   echo "slots = $&slots"
+  echo "high_margin_ns = $&high_margin_ns"
+  echo "low_margin_ns = $&low_margin_ns"
+  echo "phase_margin_ns = $&phase_margin_ns"
 end
 rusage
 .endc
