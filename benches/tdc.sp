@@ -134,10 +134,12 @@ cguard guard 0 1p
 *
 * Scalars live in the const plot, and results of the tran plot cross over as shell variables. A
 * measure that fails keeps its old value, so each one is preset to -1 and counted if it stays there.
+* Every stop at a time has a twin that fires on the first step past it. A timepoint once landed
+* just short of a stop at ss and -40 C, the equality never held, and the run went on to its end.
 
 * only the nodes that the figures need, which keeps the long run light
 save vdd xtdc.xline.tap2 xtdc.xline.tap7 xtdc.xline.tap12 xtdc.xline.tap22 vtdc#branch
-save xtdc.start xtdc.stop phase
+save xtdc.start xtdc.stop xtdc.xfront.select
 save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13
 save q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27
 setplot const
@@ -207,6 +209,7 @@ while stage < 7
     set t_text = $&t_event
     delete all
     stop when time = $t_text
+    stop when time > $t_text
     if restart = 1
       tran 20p 3u 0 1n
       set tran_plot = $curplot
@@ -222,6 +225,7 @@ while stage < 7
     set t_text = $&t_event
     delete all
     stop when time = $t_text
+    stop when time > $t_text
     resume
     setplot const
     alter vphase dc = 0
@@ -235,6 +239,7 @@ while stage < 7
     set tap_to_text = $&tap_to
     delete all
     stop when time = $t_text
+    stop when time > $t_text
     resume
     setplot $tran_plot
     let half = v(vdd)[0]/2
@@ -285,6 +290,7 @@ while stage < 7
       set t_text = $&t_event
       delete all
       stop when time = $t_text
+      stop when time > $t_text
       resume
       setplot const
       alter @vguard[sin] = [ 0 1 6.7g ]
@@ -295,6 +301,7 @@ while stage < 7
     set t_text = $&t_event
     delete all
     stop when time = $t_text
+    stop when time > $t_text
     resume
     setplot const
     alter vphase dc = $&vdd_value
@@ -305,6 +312,7 @@ while stage < 7
       set t_text = $&t_event
       delete all
       stop when time = $t_text
+      stop when time > $t_text
       resume
       setplot const
     end
@@ -317,6 +325,7 @@ while stage < 7
     set high_word_text = $&t_high_word
     delete all
     stop when time = $t_text
+    stop when time > $t_text
     resume
     setplot $tran_plot
     let n = length(time)
@@ -364,28 +373,28 @@ while stage < 7
       let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
       let stop_low = vecmin(t_cross*crossing + (1 - crossing)) - r_now
       let window = (before ge r_now) and (after le r_now + 10e-9)
-      let v_before = v(phase)[0,n-2]
-      let v_after = v(phase)[1,n-1]
+      let v_before = v(xtdc.xfront.select)[0,n-2]
+      let v_after = v(xtdc.xfront.select)[1,n-1]
       let crossing = (v_before lt half) and (v_after ge half) and window
       let t_cross = before + (half - v_before)/(v_after - v_before + 1e-12)*(after - before)
-      let phase_rise = vecmin(t_cross*crossing + (1 - crossing)) - r_now
+      let select_rise = vecmin(t_cross*crossing + (1 - crossing)) - r_now
       let window = (before ge r_now + 10e-9) and (after le r_now + 20e-9)
       let crossing = (v_before gt half) and (v_after le half) and window
       let t_cross = before + (half - v_before)/(v_after - v_before - 1e-12)*(after - before)
-      let phase_fall = vecmin(t_cross*crossing + (1 - crossing)) - r_now
+      let select_fall = vecmin(t_cross*crossing + (1 - crossing)) - r_now
       set stop_high_text = $&stop_high
       set start_low_text = $&start_low
       set stop_low_text = $&stop_low
-      set phase_rise_text = $&phase_rise
-      set phase_fall_text = $&phase_fall
+      set select_rise_text = $&select_rise
+      set select_fall_text = $&select_fall
       setplot const
       let timed = 1
       let stop_high = $stop_high_text
       let start_low = $start_low_text
       let stop_low = $stop_low_text
-      let phase_rise = $phase_rise_text
-      let phase_fall = $phase_fall_text
-      echo "front end: high stop $&stop_high, low start $&start_low, low stop $&stop_low, phase rise $&phase_rise, phase fall $&phase_fall after the edge"
+      let select_rise = $select_rise_text
+      let select_fall = $select_fall_text
+      echo "front end: high stop $&stop_high, low start $&start_low, low stop $&stop_low, select rise $&select_rise, select fall $&select_fall after the edge"
       if stop_high < 0.5e-6 & start_low < 0.5e-6 & stop_low < 0.5e-6
         let high_read = stop_high + 1.5e-9
         let low_guard = start_low - 0.5e-9
@@ -394,11 +403,11 @@ while stage < 7
           let gating = 1
         end
       end
-      if stop_high < 0.5e-6 & phase_rise < 0.5e-6
-        let high_margin = phase_rise - stop_high
+      if stop_high < 0.5e-6 & select_rise < 0.5e-6
+        let high_margin = select_rise - stop_high
       end
-      if stop_low < 0.5e-6 & phase_fall < 0.5e-6
-        let low_margin = phase_fall - stop_low
+      if stop_low < 0.5e-6 & select_fall < 0.5e-6
+        let low_margin = select_fall - stop_low
       end
     end
 
@@ -407,6 +416,7 @@ while stage < 7
     set t_text = $&t_event
     delete all
     stop when time = $t_text
+    stop when time > $t_text
     resume
     setplot const
     let sum = $high_text + $low_text
@@ -639,6 +649,7 @@ set t_from_text = $&t_from
 set t_text = $&t_event
 delete all
 stop when time = $t_text
+stop when time > $t_text
 resume
 setplot $tran_plot
 let tdc_current = 1
@@ -668,7 +679,7 @@ if step_ps < 0 | steps[neighbour] < 0 | untrimmed_step < 0
   let failures = failures + 1
 end
 
-* time from each window's stop to the change of phase at the front end
+* time from each window's stop to the change of the window select
 if high_margin = -1 | low_margin = -1
   let failures = failures + 1
 end

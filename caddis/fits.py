@@ -38,6 +38,7 @@ FIT_LIMIT_PCT = 1.5
 TDC_PERIOD_S = 20e-9
 TDC_HIGH_S = 12e-9
 TDC_CODE_CHANGE_S = 17e-9
+TDC_COMP_RISE_S = 0.5e-9
 TDC_CODES = (16, 48)
 TDC_FIRST_TAP = 2
 TDC_LAST_TAP = 27
@@ -451,7 +452,10 @@ def tdc_deck(corner, ports, windows, errors=()):
     lines.append(driven("ref", "ref", "pwl(" + " ".join(reference) + ")"))
     lines.append(driven("div", "div", "pwl(" + " ".join(divider) + ")"))
     lines.append(pfd_instance(corner, "xpfd", "ref", "div", "up", "dn"))
-    lines.append(driven("comp", "comp", pwl_vdd([1] * comp_windows + [0] * len(errors), boundaries)))
+    # comp rises just before the first edge, so that the front end's phase latch, open in normal
+    # mode, starts compensation with phase low rather than wherever the operating point left it
+    lines.append(driven("comp", "comp", pwl_vdd([0] + [1] * comp_windows + [0] * len(errors),
+                                                [TDC_COMP_RISE_S] + boundaries)))
     lines.append(driven("phase", "phase", "0"))
     nodes = {"vdd": "vdd", "vss": "0", "ibias": "ibias_tdc", "up": "up", "dn": "dn", "ref": "ref", "comp": "comp",
              "phase": "phase", "sign": "sign"}

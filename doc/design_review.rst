@@ -362,6 +362,11 @@ first reading take one row each.
      - One register for the TDC word, the trim's count corrected for the sign instead, and
        the search's band-step product removed. 817 flops and 4,845 cells.
      - The logic bench's synthesis at tt and its setup slack estimate (0.78 ns).
+   * - At ss, -40 C phase cut the compensation windows, so the trim held 183.5 ps or ended
+       in cal_fail.
+     - Breaks tdc_step and lock
+     - A latch passes phase to the window select only between windows.
+     - tdc_step and tdc_phase_margin at every corner.
 
 Clean-clone CI run and the crossings
 ------------------------------------

@@ -263,12 +263,12 @@ module tdc_cal #(
         end
     end
 
-    // Launch on the falling edge. The high window ends on a falling edge and the low window on
-    // the delayed reference ends about 4 ns after the next rising edge, so only a falling edge
-    // lies outside both, and the front end selects its window by the level of phase. This is a
-    // hold-like constraint: phase must reach the front end after the stop of the high window,
-    // which the front end takes on its undelayed path. comp stays on the rising edge, because
-    // the windows it cuts as it turns on or off are never counted.
+    // Launch on the falling edge. The front end latches phase only while the reference is low
+    // and its delayed copy is high, after the stop of either window, so phase has no minimum
+    // delay. It must reach the front end within 2 ns of the falling edge, before the delayed
+    // reference falls at ff. At ss the low window ends up to 1.7 ns after this edge, so its last
+    // taps run on the next code, which is at most one code away during the walk. comp stays on
+    // the rising edge, because the windows it cuts as it turns on or off are never counted.
     always_ff @(negedge clk_gated or negedge fall_rst_n) begin
         if (!fall_rst_n) begin
             pvt_cap    <= START_CODE;

@@ -23,7 +23,7 @@ ref_clk --->| pfd       |----------->| tdc       |------------->| logic (100 MHz
 
 Every analog block is an xschem leaf cell under `xschem/`, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas and estimated wire loads. The TDC line (`netlist/tdc.spice`), the divider chain (`netlist/divider.spice`) and the whole IP (`netlist/pll.spice`) are hand-written SPICE. The logic is SystemVerilog in `rtl/`, and runs inside ngspice through d_cosim and Verilator in the model and the closed-loop decks. The behavioural blocks are in `model/`, and the Python that runs and measures the loop and the model is in `caddis/`.
 
-The DCO's ring runs from vreg into one long current sink fed by ibias_dco, which the bias block makes flat in temperature. Three binary segments of that sink (range[2:0]) scale its current from 1 to 2.84 times in steps of about 26%, so band search picks the range at each corner before it picks the band. The DCO filters its bias on its mirror gate (560 kOhm and 10.9 pF, near 26 kHz), with the resistor shorted while fast_start is high and while en is low, so the filter is charged when the ring starts. Its output stage has two comparators with swapped inputs on ring1 and ring2 whose matched falling edges set and reset a latch, so the duty holds from the first cycle. The TDC's cells carry a 2-bit coarse trim of their starving current (tdc_coarse[1:0]), which tdc_cal sets before it walks PVT_CAP.
+The DCO's ring runs from vreg into one long current sink fed by ibias_dco, which the bias block makes flat in temperature. Three binary segments of that sink (range[2:0]) scale its current from 1 to 2.84 times in steps of about 26%, so band search picks the range at each corner before it picks the band. The DCO filters its bias on its mirror gate (560 kOhm and 10.9 pF, near 26 kHz), with the resistor shorted while fast_start is high and while en is low, so the filter is charged when the ring starts. Its output stage has two comparators with swapped inputs on ring1 and ring2 whose matched falling edges set and reset a latch, so the duty holds from the first cycle. The TDC's cells carry a 2-bit coarse trim of their starving current (tdc_coarse[1:0]), which tdc_cal sets before it walks PVT_CAP. In compensation mode the TDC's front end takes the high half from the reference and the low half from a delayed copy of it, and it passes tdc_cal's phase to its window select only while the reference is low and the copy is high, so a change of phase never ends a window early or late.
 
 ## Results
 
@@ -48,14 +48,15 @@ Every figure below names the run that made it and whether it comes from the sche
 | DCO | vreg sensitivity at 0.75 GHz, -40 / 125 C | 144 / 86 MHz/V | 146 / 87 MHz/V | 133 / 105 MHz/V | 400 MHz/V | dco bench, schematic |
 | DCO | frequency ratio -40 to 125 C at fixed codes, from each end | 1.086 / 1.095 | 1.081 / 1.088 | 1.080 / 1.090 | 1.25 | dco bench, schematic |
 | DCO | current from vreg at 0.75 GHz, -40 / 125 C | 1.53 / 1.38 mA | 1.62 / 1.51 mA | 1.39 / 1.19 mA | 3 mA | dco bench, schematic |
-| TDC | step after trim, -40 / 125 C, both ref_duty values | 192.2 to 196.5 ps | 192.6 to 202.1 ps | 197.4 to 197.6 ps | 188 to 206 ps | tdc bench, schematic, signoff sim outside CI |
-| TDC | step after trim under mismatch, 10 samples | 191.9 to 198.7 ps on the cells before the PVT_CAP driver and coarse change (CI run); 193.1 and 196.0 ps for samples 1 and 2 of the present cells and PFD (signoff sim outside CI) | | | 188 to 206 ps | tdc bench, schematic |
-| TDC | step before trim (PVT_CAP 32, coarse 1), -40 / 125 C | 216.0 / 221.5 ps | 286.0 / 280.8 ps | 162.3 / 184.1 ps | reported | tdc bench, schematic, signoff sim outside CI |
-| TDC | one code as a share of the step | 0.91 to 1.08% | 0.90 to 1.34% | 1.08 to 1.31% | 1.5% | tdc bench, schematic, signoff sim outside CI |
-| TDC | line and front-end power, with the PFD's longer reset | 0.58 to 0.65 mW | 0.56 to 0.61 mW | 0.49 to 0.66 mW | 1 mW | tdc bench, schematic, signoff sim outside CI |
-| PFD | earliest and latest stop after a reference edge | 3.16 and 5.50 ns | 4.66 and 5.84 ns | 2.20 and 5.39 ns | 2 to 8 ns | pfd bench, schematic, signoff sim outside CI |
+| TDC | step after trim, -40 / 125 C, both ref_duty values | 192.3 to 196.6 ps | 188.9 to 191.8 ps | 197.5 to 198.0 ps | 188 to 206 ps | tdc bench, schematic, signoff sim outside CI |
+| TDC | step after trim under mismatch, 10 samples | 190.8 to 197.4 ps | | | 188 to 206 ps | tdc bench, schematic, signoff sim outside CI |
+| TDC | step before trim (PVT_CAP 32, coarse 1), -40 / 125 C | 216.0 / 221.8 ps | 286.0 / 281.0 ps | 162.4 / 184.4 ps | reported | tdc bench, schematic, signoff sim outside CI |
+| TDC | one code as a share of the step | 0.87 to 1.07% | 0.93 to 1.35% | 1.04 to 1.29% | 1.5% | tdc bench, schematic, signoff sim outside CI |
+| TDC | line and front-end power, with the PFD's longer reset | 0.55 to 0.61 mW | 0.58 to 0.64 mW | 0.49 to 0.53 mW | 1 mW | tdc bench, schematic, signoff sim outside CI |
+| TDC | time from each compensation window's stop to the change of the window select | 1.00 to 1.16 ns | 1.33 to 1.57 ns | 0.77 to 0.91 ns | at least 0.5 ns | tdc bench, schematic, signoff sim outside CI |
+| PFD | earliest and latest stop after a reference edge | 3.16 and 5.51 ns | 4.66 and 5.84 ns | 2.21 and 5.40 ns | 2 to 8 ns | pfd bench, schematic, signoff sim outside CI |
 | PFD | overlap of up and dn at zero offset | 456 ps | 608 ps | 342 ps | at least 150 ps | pfd bench, schematic, signoff sim outside CI |
-| PFD | reference-to-up less divider-to-dn delay | -1.86 ps | -3.43 ps | -1.86 ps | -10 to 10 ps | pfd bench, schematic, signoff sim outside CI |
+| PFD | reference-to-up less divider-to-dn delay | -1.92 ps | -3.49 ps | -1.88 ps | -10 to 10 ps | pfd bench, schematic, signoff sim outside CI |
 | PFD | stops missing or extra, of the ten that reach 80% of the supply | none | none | none | none | pfd bench, schematic, signoff sim outside CI |
 | Divider | ratios 4 to 15 at 0.3 to 1.8 GHz | no wrong period | no wrong period | no wrong period | none | divider bench, schematic, signoff sim outside CI |
 | Divider | a ratio below 8 held for 2.35 us at 0.3 GHz, then 8 | no wrong period | no wrong period | no wrong period | none | divider bench, schematic, signoff sim outside CI |
@@ -155,8 +156,8 @@ The CPU cost of each bench at one corner, one ngspice thread a run, as measured 
 | ldo | 3.6 at tt, 4.0 at ss and 5.8 at ff at 3 mA with the DCO (5.3, 5.4 and 7.8 before its rejection runs were shortened), 0.4 to 0.5 at no load | 3 (no load, 3 mA with the DCO, 4 mA) |
 | dco | 3.3 to 4.4 | 2 (-40 and 125 C) |
 | divider | 2.2 to 2.9 | 1 |
-| pfd | 2.9 to 4.4 | 1 |
-| tdc | 1.7 to 3.4 at the temperature ends, 0.7 to 1.0 for a mismatch sample at 25 C | 4 (both temperature ends at both duties), and 10 mismatch samples at tt |
+| pfd | about 2.1 | 1 |
+| tdc | 1.8 to 2.8 at the temperature ends, 0.8 to 1.8 for a mismatch sample at 25 C | 4 (both temperature ends at both duties), and 10 mismatch samples at tt |
 | bypass | 3.8 to 5.5 | 2 (ref_duty 0.49 and 0.51) |
 | model | 3.3 to 5.0, of which 2.1 to 3.8 in the block decks, and up to 0.7 more where a run is cut and built again for the codes it held | 3 (N 5.0, 7.5, 8.0) |
 | loop | about 40 over three processes at tt, 44 at ff | 1 |
