@@ -115,8 +115,8 @@ cguard guard 0 1p
 * The logic launches the next code with the falling phase and decides on each sum a slot later.
 * The bench decides at once instead, so it needs the low word before it launches the next code.
 * It therefore waits one more cycle and launches the code 0.1 ns after the falling edge that
-* follows r + 20 ns, which gives the code the same 5 ns before the next high window. The walk then
-* holds the same code. A code change inside the low window, which the logic makes at the slow
+* follows r + 20 ns, which gives the code the same 5 ns before the next high window. The walk
+* follows tdc_cal's rule on the same sums. A code change inside the low window, which the logic makes at the slow
 * corners, is left out, and it moves the line by at most one PVT_CAP code for the last nanosecond.
 *
 * The run goes through these phases:
@@ -126,7 +126,7 @@ cguard guard 0 1p
 *   gates) settles within it. At ss and -40 C a read of PVT_CAP 32 after the simulated wait gave the
 *   same sum as the restarted one.
 *   The read of PVT_CAP 32 at the last coarse code counts for the walk.
-* - The first two codes of the walk at the logic's rhythm, then the far end of the bank.
+* - The first two codes of the walk, then the far end of the bank.
 * - A bracket search between them (the count sum falls as the code rises), then the walk over the
 *   last codes, which reuses the bracket's reads.
 * - The held code and its neighbour, where not read before, for the figures.
@@ -134,8 +134,8 @@ cguard guard 0 1p
 *
 * Scalars live in the const plot, and results of the tran plot cross over as shell variables. A
 * measure that fails keeps its old value, so each one is preset to -1 and counted if it stays there.
-* Every stop at a time has a twin that fires on the first step past it. A timepoint once landed
-* just short of a stop at ss and -40 C, the equality never held, and the run went on to its end.
+* Every stop at a time has a twin that fires on the first step past it, because a timepoint can
+* land just short of the stop, and the equality then never holds.
 
 * only the nodes that the figures need, which keeps the long run light
 save vdd xtdc.xline.tap2 xtdc.xline.tap7 xtdc.xline.tap12 xtdc.xline.tap22 vtdc#branch
