@@ -37,7 +37,21 @@ CPU minutes of these runs, one ngspice thread a run, sampled each second by `.ci
 | divider | 2.82 | 2.65 | 2.49 | 2.88 |
 | pfd | 4.18 | 3.89 | 3.77 | 4.12 |
 
-The crossings of the other five benches were not rerun. Their figures below, and the divider and pfd figures of the same tables, are from the earlier run of all seven benches, made before these changes. The PFD's longer reset keeps the TDC's start and stop high for longer in normal mode, so the tdc bench's power at the crossings is likely higher than that run shows (at ss, -40 C the CI corner's tdc_power at ref_duty 0.49 rose from 0.417 to 0.562 mW).
+The crossings of the bias, ldo, dco and bypass benches were not rerun, and the tdc bench's rerun is in the next section. Their figures below, and the divider, pfd and tdc figures of the same tables, are from the earlier run of all seven benches, made before these changes. The PFD's longer reset keeps the TDC's start and stop high for longer in normal mode, so the tdc bench's power at the crossings is likely higher than that run shows (at ss, -40 C the CI corner's tdc_power at ref_duty 0.49 rose from 0.417 to 0.562 mW).
+
+## TDC after the phase latch
+
+The TDC's front end now latches phase between the compensation windows, and the tdc bench reads each word on the rising edge where the logic takes it, with a row on the time from each window's stop to the change of the window select (doc/failures/tdc_front-phase-cuts-windows.md). `make crossings CROSSING_BENCHES=tdc JOBS=1` ran the tdc bench alone at the four crossings, on the schematic, and signed off with every row met.
+
+| Row | Figure | Limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|---|
+| tdc_step | tdc.step_ps | 188 to 206 | 189.1 / 190.7 | 196.3 / 198.5 | 196.7 / 196.7 | 196.4 / 196.5 |
+| tdc_step_untrimmed | tdc.untrimmed_step_ps | reported | 255.0 / 255.0 | 219.4 / 219.4 | 244.5 / 244.6 | 225.7 / 225.9 |
+| tdc_code_size | tdc.code_pct | at most 1.5 | 0.826 / 0.795 | 1.144 / 1.082 | 1.039 / 1.041 | 1.388 / 1.396 |
+| tdc_phase_margin | tdc.phase_margin_ns | at least 0.5 | 1.343 / 1.342 | 1.087 / 1.088 | 1.570 / 1.570 | 0.770 / 0.770 |
+| tdc_power | tdc.power_mw | at most 1 | 0.595 / 0.591 | 0.608 / 0.604 | 0.641 / 0.639 | 0.604 / 0.603 |
+
+Each cell gives ref_duty 0.49 / 0.51. The power at ss_cold no longer depends on the duty (0.412 and 0.095 mW in the earlier run, see below). The eight runs took 17.7 CPU-minutes in all (user and system time of the make target), and ngspice's own elapsed time was 1.9 to 2.8 minutes a run.
 
 ## Results of the earlier run
 
