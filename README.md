@@ -258,7 +258,7 @@ One transistor run of the whole IP from a preset start to settling plus 1 us of 
 
 1. The bench fits the DCO's tuning and the TDC line with the model bench's short decks at the corner. The tuning deck steps range, band and each fine bit alone, and the law keeps a weight for each fine bit. The line deck gives the step against PVT_CAP and the coarse code, and the line's offset from three words in normal mode at errors a third of a step apart. From the laws the bench takes the range, band and fine code for 0.75 GHz as the logic's search picks them, the fine gain there, and the coarse and PVT_CAP codes that tdc_cal settles on with their step. It sets the filter gains for the sampled loop with its four cycles of latency (the registered TDC word and the filter's three stages): of the gain pairs with at least 55 degrees of phase margin and a closed-loop bandwidth within 10% of 1 MHz, it takes the one with the largest integral gain.
 2. It takes a node snapshot of a 3 us run of the DCO, regulator, bias and divider at ratio 8, with the TDC's whole load on ibias_tdc (its diode, the 6720 tail fingers of the line lumped into one device, and the line's wire). If that core runs more than three fine codes from 0.75 GHz, it moves the fine code and runs on for 0.8 us from the snapshot's nodes, up to four times in all. The core's frequency is read over the 120 ns before the snapshot's instant, because at ff the core's DCO wanders by about 3 MHz over some 60 ns. After the first try we scale the law's mean code step through the core's frequency and solve it for 0.75 GHz, which follows the law's bend where the core needs many codes (71 at ss). From the third try on, the code is moved by the core's own gain between its last two tries. The output switch is not in the core, because with it the operating point failed at ff (doc/failures/loop-snapshot-switch-load.md).
-3. The settling run has the DCO and divider behavioural and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The DCO is the model's phase-integrating ring with the fitted law, with the law's mean code step on every fine bit rather than each bit's fitted weight (doc/failures/loop-settling-ff-fine-law.md). The fine code starts 16 codes below its target and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 100 cycles. The runs so far settled between 70 ns before and 50 ns after the gear's release, so the run ends 0.12 us after the release plus the microsecond of hold (2.35 us at tt, with 23 held cycles). Its time step is held to 25 a DCO cycle. Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, and the run gives tie_pp_ps over its last microsecond only if it settled at least 1 us before its end. Otherwise the bench prints tie_pp_ps over the whole run from the start of acquisition, which holds the pull-in, so the lock rows fail on a measured figure while the step and lor figures still count. A run that stops or cannot be measured still fails the bench.
+3. The settling run has the DCO and divider behavioural and every other block on transistors (PFD, TDC, bias, regulator, switch, buffer), with the logic through d_cosim. The DCO is the model's phase-integrating ring with the fitted law, with the law's mean code step on every fine bit rather than each bit's fitted weight (doc/failures/loop-settling-ff-fine-law.md). The fine code starts 16 codes below its target and is held until that offset has moved the phase by 2 ns, then the loop acquires with the gear on for 100 cycles. The cycle model below, with each corner's fitted step, line offset and gains, settles up to 1.17 us after the gear's release, and the run at ss settled 1.10 us after it, so the run ends 1.2 us after the release plus the microsecond of hold (3.43 us at tt and ss, with 23 held cycles; doc/failures/loop-settling-run-length-ss.md). Its time step is held to 25 a DCO cycle. Settling is judged on the output's time error against the ideal 0.75 GHz grid averaged over each reference cycle, and the run gives tie_pp_ps over its last microsecond only if it settled at least 1 us before its end. Otherwise the bench prints tie_pp_ps over the whole run from the start of acquisition, which holds the pull-in, so the lock rows fail on a measured figure while the step and lor figures still count. A run that stops or cannot be measured still fails the bench.
 4. The IP's operating point is solved once from the snapshot's card, and the probe, step and lor runs hold every node of the IP at it, because each of them spent one to two CPU-minutes at ff solving the same point. The IP probe restarts every block on transistors there with no reference edge for 96 ns, so the logic holds its preset codes, and gives the DCO's own frequency at the lock code over the second half of that time. One reference edge at its end gives the reference pad's delay.
 5. The step run has every block on transistors and restarts in lock from the snapshot. The reference's first edge is placed 1 ns before the divider's next edge, and the run ends 6 ns after the 100th reference edge past it, the last one that the comparison reads (1.01 to 1.02 us). Over its first ten reference cycles it prints count_errors and correction_sign_errors. It also records ibias_dco, ibias_tdc and the DCO's starved rail, and writes the DCO's frequency in each cycle against the one its fine code gives (`frequencies.txt` in the step run's folder).
 6. The model step run repeats the step run with every block behavioural and the DCO scaled to run at the probe's frequency at the lock code, so the model starts where the transistors start.
@@ -268,29 +268,29 @@ The bench then compares the phase error at each of the first 100 reference edges
 
 Every closed-loop deck uses ngspice's KLU solver. On a 60 ns piece of the step run at tt it kept the DCO's edges within 25 ps of a run with ten times tighter tolerances, where the default sparse solver drifted by 350 ps, and it is faster. The deck benches use it too, except the ldo bench, whose run at ff stopped at its first time point under KLU (timestep too small on a source branch) and keeps the default solver.
 
-The loop bench's figures, schematic (the model step run is the model). Each column comes from one `signoff sim signoff/caddis.toml loop` at that corner outside CI. The tt and ff columns are runs with the settling and step runs ended where their figures need them. These two ran side by side on a machine shared with other benches at a load of 7 to 12 on its eight cores, where the same decks took 1.5 to 2 times the CPU of the earlier runs, so their CPU minutes cannot be set against the others. The ss column is an earlier run with a 2.4 us settling run and a 1.05 us step run, which was not repeated.
+The loop bench's figures, schematic (the model step run is the model). Each column comes from one `signoff sim signoff/caddis.toml loop` at that corner outside CI, with the settling run ending 1.2 us after the gear's release plus the microsecond of hold. The three ran side by side on eight cores.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| tie_pp_ps over the last microsecond | 66.3 ps | 183.3 ps | 64.3 ps | 500 ps | settling run, gear 100 cycles |
-| settled after the start, and the run's length | 1.16 us of 2.35 us | 1.28 us of 2.4 us | 1.15 us of 2.32 us | | settling run |
+| tie_pp_ps over the last microsecond | 50.7 ps | 93.2 ps | 56.8 ps | 500 ps | settling run, gear 100 cycles |
+| settled after the start, and the run's length | 1.16 us of 3.43 us | 2.33 us of 3.43 us | 1.15 us of 3.40 us | | settling run |
 | count_errors and correction_sign_errors over ten cycles | 0 and 0 | 0 and 0 | 0 and 0 | none | step run |
-| IP probe, and the snapshot's core | 749.97 MHz, 749.88 MHz at fine code 137 | 752.22 MHz, 750.90 MHz at fine code 192 | 751.13 MHz, 749.05 MHz at fine code 130 | | IP probe, snapshot |
-| snapshot tries | 2 | 3 | 3 | | snapshot |
-| design_error_pct, model_design_error_pct, model_error_pct | 48.9%, 56.9%, 83.8% | 118.2%, 49.8%, 68.8% | 89.6%, 53.9%, 55.5% | model_error_pct 20% | step run, model step run, designed response |
-| lor_flag_periods and lor_code_change_lsb | 6.81, 0 | 6.75, 0 | 6.78, 0 | 8 periods, none | lor run |
-| analog supply power in the step run | 7.09 mW | 6.19 mW | 7.59 mW | | step run |
-| CPU minutes of the whole bench (user and system time of signoff sim) | 87.9 | 44.3 | 107.2 | 40 | see below |
+| IP probe, and the snapshot's core | 749.81 MHz, 749.90 MHz at fine code 137 | 750.79 MHz, 751.12 MHz at fine code 136 | 751.29 MHz, 751.04 MHz at fine code 132 | | IP probe, snapshot |
+| snapshot tries | 2 | 3 | 2 | | snapshot |
+| design_error_pct, model_design_error_pct, model_error_pct | 35.2%, 57.4%, 46.7% | 133.2%, 63.4%, 72.0% | 35.5%, 57.5%, 59.8% | model_error_pct 20% | step run, model step run, designed response |
+| lor_flag_periods and lor_code_change_lsb | 6.81, 0 | 6.73, 0 | 6.81, 0 | 8 periods, none | lor run |
+| analog supply power in the step run | 7.01 mW | 6.30 mW | 7.46 mW | | step run |
+| CPU minutes of the whole bench (user and system time of signoff sim) | 38.3 | 35.9 | 43.4 | 40 | see below |
 
-In the tt and ff runs the parts took, in CPU minutes: block decks 5.9 and 7.1, snapshot 10.8 and 15.5, settling run 38.2 and 40.4, the IP's operating point 2.3 and 1.9, IP probe 2.0 and 2.8, step run 23.1 and 32.6, model step run 1.2 and 1.1, and lor run 3.0 and 4.4. In the earlier runs at tt, ss and ff they were: block decks 3.7, 3.7 and 4.2, snapshot 4.8, 5.2 and 5.1, settling run 16.4, 17.2 and 17.2, the IP's operating point 1.2, 1.2 and 1.2, IP probe 1.1, 1.3 and 1.0, step run 11.5, 12.6 and 13.4, model step run 0.5, 0.5 and 0.5, and lor run 1.4, 1.8 and 1.9, with 41.1, 44.3 and 44.9 CPU-minutes for the whole signoff sim. At most three of the runs go on at once.
+In these runs at tt, ss and ff the parts took, in CPU minutes: block decks 2.2, 2.1 and 2.7, snapshot 4.1, 4.7 and 4.4, settling run 18.3, 16.9 and 20.7, the IP's operating point 1.3, 1.5 and 1.1, IP probe 0.9, 0.8 and 1.0, step run 9.0, 7.5 and 10.8, model step run 0.4, 0.4 and 0.4, and lor run 1.4, 1.4 and 1.7. At most three of the runs go on at once. In the clean-clone CI run before the settling run was lengthened, with 2.35 us settling runs, the whole bench took 41.1, 39.3 and 46.7 CPU-minutes at tt, ss and ff beside the other benches.
 
-The shorter runs save 2 to 3.5% of the settling run and about 3.5% of the step run, which is under a CPU-minute a corner at the earlier machine's pace, so the bench still misses its 40 CPU-minutes (doc/failures/loop-bench-cpu.md). The step response at tt moved against the earlier tt run, whose snapshot took the same fine code: model_error_pct went from 29.4% to 83.8% and design_error_pct from 85.0% to 48.9%, with the transistors at -0.77 ns at cycle 100 where the model stays near -1.26 ns. The earlier tt run's IP probe read 749.90 MHz against 749.97 MHz here, so the two step runs did not start from the same state, and the cause has not been traced.
+The bench misses its 40 CPU-minutes at ff, and in CI beside the other benches at every corner (doc/failures/loop-bench-cpu.md). The step response moves from run to run with the IP probe's frequency: at tt model_error_pct has read 29.4%, 83.8% and 46.7% in runs whose probes read 749.90, 749.97 and 749.81 MHz, and the cause has not been traced.
 
 In the clean-clone CI run of the merged project the settling run at ff did not settle by the 100 ps test. Its averaged time error wandered between -40 and +158 ps to the end of the 2.4 us run, and the bench's error then voided the step and lor figures at ff as well. The cause was the DCO model's fine law. The tuning fit spreads the law's bend over every bit alike, which at ff gave bit 0 four times its own measured step, so the model ran slower at fine code 140 than at 139, beside the lock code, and the loop hunted between them (doc/failures/loop-settling-ff-fine-law.md). With the law's mean code step on every bit, the settling run at ff settles 1.25 us into the run. In an earlier run with the DCO before its bias filter the model comparison read 137%, 74% and 65%, the IP probe ran 5.3 MHz above 0.75 GHz and was still moving after the restart, and the bench cost 64 CPU-minutes, 27.9 of them in a settling run at 50 time steps a DCO cycle. The model does not follow the transistors' phase step, nor does either follow the design: once the reference starts, the DCO slows by 3.5 MHz at an unchanged code, and the model and the transistors share a tail to about -1.2 ns that the design lacks (doc/failures/loop-model-agreement.md). The step response is plotted in `doc/plots/step_response.png`. At ss the snapshot's core first ran at 571 MHz at the code that the tuning law gives for 0.75 GHz, because fast_start fell 1.5 us after en_bias while the bias block was still settling and the DCO's bias filter kept the unsettled level. fast_start now falls 2.3 us after en_bias, as the sequencer lets it, and the core starts at 720.6 MHz there and reaches 0.75 GHz 71 fine codes above the law's code (doc/failures/loop-snapshot-final-dco-ss.md). The single run from a preset start (`make loop-long`) took 22.7 CPU-minutes for 2.6 us of the whole IP on transistors, before the KLU solver and the present blocks, and did not settle.
 
 The same runner brings the loop up one block at a time (`python3 -m caddis.loop bringup --step NAME`, in the environment that signoff gives a bench, with the steps behavioural, dco, divider, pfd, tdc, settling and transistors), each step being a deck with those blocks on transistors and the rest behavioural.
 
-A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis.cycle_model --kdco-mhz 0.4237 --step-ps 199.3 --hold-cycles 23`) gives the settling time over 32 starts like the settling run's. With the gains of the final DCO at tt (kp 22, ki 25), 23 held cycles and the gear on for 100 cycles it settles in 0.59 to 1.82 us, where the settling run settled at 1.16 us, so some starts would leave the settling run too little hold. With the earlier DCO's gains (kp 32, ki 37) and 33 held cycles it gave 1.03 to 1.13 us against 1.24 us in that run.
+A cycle model of the filter's arithmetic in the sampled loop (`python3 -m caddis.cycle_model --kdco-mhz 0.4237 --step-ps 199.3 --hold-cycles 23`) gives the settling time over 32 starts like the settling run's. With the gains of the final DCO at tt (kp 22, ki 25), 23 held cycles and the gear on for 100 cycles it settles in 0.59 to 1.82 us, where the settling run settled at 1.16 us, so some starts would leave the settling run too little hold. With the earlier DCO's gains (kp 32, ki 37) and 33 held cycles it gave 1.03 to 1.13 us against 1.24 us in that run. Called from Python with N 7.5 (the modulator's pattern and the filter's cancellation) and each corner's fitted step, line offset and gains from the loop bench's clean-clone CI run (kp 22, 22 and 19, ki 25, 26 and 22, line offset 140.7, 173.4 and 49.5 ps, 23, 23 and 20 held cycles), it settles over 64 starts up to 0.82, 0.75 and 1.17 us after the gear's release at tt, ss and ff, which sets the settling run's length.
 
 ## Noise budget
 
