@@ -74,7 +74,7 @@ SETTLE_REF_DELAY_S = 1.5e-9
 FINE_SIGN = -1
 # The cycle model (caddis/cycle_model.py) at N 7.5, with each corner's fitted TDC step, line
 # offset and gains from the loop bench, settles up to 0.82, 0.75 and 1.17 us after the gear's
-# release at tt, ss and ff over 64 starts, and the settling run at ss settled 1.02 us after it, so
+# release at tt, ss and ff over 64 starts, and the settling run at ss settled 1.10 us after it, so
 # the run ends this long after the release plus the microsecond of hold.
 SETTLE_MARGIN_S = 1.2e-6
 
